@@ -1,0 +1,1 @@
+"""Benches, corners and the ngspice runner."""

@@ -1,0 +1,214 @@
+"""ngspice benches of a regulator, written as decks with control scripts.
+
+Every bench wraps the block the same way: ideal bench sources on VIN, VREF and IBIAS, a load
+current sink on VOUT, and a 0 V probe between VOUT and VSENSE that closes the loop. The probe
+is where the loop-gain benches break the loop: VOUT is driven by the pass device and the
+output capacitance, VSENSE feeds only the divider and the VCCS, so one probe cuts every path
+of the loop. The same benches take the schematic or the extracted netlist (`NetlistView`).
+"""
+from __future__ import annotations
+
+import enum
+from dataclasses import dataclass
+from pathlib import Path
+
+from abrail.sim.corners import Condition
+from abrail.sim.ngspice import Deck
+
+# Ports every regulator view must have, in the bench's own names.
+REGULATOR_PORTS = ("VIN", "VOUT", "VSENSE", "VREF", "GND", "IBIAS")
+
+AC_SWEEP = "ac dec 20 1 1e9"
+PSR_FREQS_HZ = (10.0, 1e5, 1e6)
+CONTROL_HEAD = ("set wr_singlescale", "set wr_vecnames", "option numdgt=12")
+
+
+class NetlistView(enum.Enum):
+    SCHEMATIC = "schematic"
+    EXTRACTED = "extracted"
+
+
+@dataclass(frozen=True)
+class DutView:
+    """A netlist of the block and the order of its subcircuit's ports."""
+    view: NetlistView
+    netlist: Path
+    subckt: str
+    ports: tuple[str, ...]
+
+    def __post_init__(self):
+        missing = set(REGULATOR_PORTS) - set(self.ports)
+        if missing:
+            raise ValueError(f"{self.subckt}: ports missing: {sorted(missing)}")
+
+    def instance(self) -> str:
+        return f"XDUT {' '.join(bench_net(p) for p in self.ports)} {self.subckt}"
+
+
+def bench_net(port: str) -> str:
+    # ngspice reads a node named gnd as node 0, which would short the ground-current probe.
+    return "gndpin" if port.upper() == "GND" else port.lower()
+
+
+@dataclass(frozen=True)
+class BenchSetup:
+    """The bench's own sources: the reference voltage and the bias current of the block."""
+    vref_v: float
+    ibias_ua: float
+    ibias_into_block: bool
+
+    def __post_init__(self):
+        if not 0.0 < self.vref_v < 3.3:
+            raise ValueError("VREF must lie between the rails")
+        if not 0.0 < self.ibias_ua < 100.0:
+            raise ValueError("IBIAS must be a small positive current")
+
+    def bias_line(self) -> str:
+        # Both directions draw the bias current from VIN, so I(VIN) - Iload is the whole
+        # quiescent current of the block.
+        if self.ibias_into_block:
+            return f"IBIAS vin ibias DC {self.ibias_ua:g}u"
+        return f"IBIAS ibias 0 DC {self.ibias_ua:g}u"
+
+
+def _deck_head(title: str, dut: DutView, cond: Condition) -> list[str]:
+    return [f"* {title}: {dut.subckt} ({dut.view.value}) at {cond.label}",
+            *cond.corner.lib_lines(),
+            f".include {dut.netlist.resolve()}",
+            dut.instance(),
+            "VGND gndpin 0 DC 0"]
+
+
+def _sources(setup: BenchSetup, cond: Condition, vin_extra: str = "") -> list[str]:
+    return [f"VIN vin 0 DC {cond.vin_v:g} {vin_extra}".rstrip(),
+            f"VREF vref 0 DC {setup.vref_v:g}",
+            setup.bias_line()]
+
+
+def _load(cond: Condition) -> str:
+    return f"ILOAD vout 0 DC {cond.load_ma:g}m"
+
+
+def _control(*lines: str) -> list[str]:
+    return [".control", *CONTROL_HEAD, *lines, ".endc", ".end", ""]
+
+
+def op_deck(dut: DutView, setup: BenchSetup, cond: Condition,
+            device_params: tuple[tuple[str, str, str], ...] = ()) -> Deck:
+    """Output voltage, quiescent current, and small-signal values for the hand analysis.
+
+    device_params: (key, ngspice device path, parameter), e.g.
+    ("gm_pass", "@n.xdut.xmpass.nsg13_hv_pmos", "gm").
+    """
+    prints = [f'echo "ABRAIL {key} $&{path}[{param}]"' for key, path, param in device_params]
+    lines = [*_deck_head("operating point", dut, cond), *_sources(setup, cond), _load(cond),
+             "VPROBE vout vsense DC 0",
+             *_control("op",
+                       'echo "ABRAIL vout $&v(vout)"',
+                       'echo "ABRAIL i_vin $&i(vin)"',
+                       *prints)]
+    return Deck("op", "\n".join(lines), scalars=("vout", "i_vin", *(k for k, _, _ in device_params)))
+
+
+def load_sweep_deck(dut: DutView, setup: BenchSetup, cond: Condition) -> Deck:
+    """Output voltage over the whole load range of the specification, for load regulation."""
+    lines = [*_deck_head("load sweep", dut, cond), *_sources(setup, cond),
+             "ILOAD vout 0 DC 0.1m", "VPROBE vout vsense DC 0",
+             *_control("dc ILOAD 0.1m 10m 0.1m", "wrdata load_sweep.txt v(vout)")]
+    return Deck("load_sweep", "\n".join(lines), tables=("load_sweep",))
+
+
+def tian_deck(dut: DutView, setup: BenchSetup, cond: Condition) -> Deck:
+    """Loop gain by Tian's double injection at the VOUT-VSENSE probe: one voltage and one
+    current injection, from which the return ratio follows with both sides' loading kept."""
+    lines = [*_deck_head("loop gain, Tian's probe", dut, cond), *_sources(setup, cond), _load(cond),
+             "VPROBE vout vsense DC 0 AC 1",
+             "IPROBE 0 vout DC 0 AC 0",
+             *_control(AC_SWEEP,
+                       "wrdata tian_v.txt v(vout) v(vsense) i(vprobe)",
+                       "alter @vprobe[acmag]=0",
+                       "alter @iprobe[acmag]=1",
+                       AC_SWEEP,
+                       "wrdata tian_i.txt v(vout) v(vsense) i(vprobe)")]
+    return Deck("tian", "\n".join(lines), tables=("tian_v", "tian_i"))
+
+
+def lc_break_deck(dut: DutView, setup: BenchSetup, cond: Condition) -> Deck:
+    """Loop gain by the classic LC break: a huge inductor closes the loop at DC, a huge
+    capacitor injects at VSENSE. It is a second, independent measure of the loop gain."""
+    lines = [*_deck_head("loop gain, LC break", dut, cond), *_sources(setup, cond), _load(cond),
+             "LBREAK vout vsense 1e9",
+             "CINJ vsense vinj 1",
+             "VINJ vinj 0 DC 0 AC 1",
+             *_control(AC_SWEEP, "wrdata lc_break.txt v(vout) v(vsense)")]
+    return Deck("lc_break", "\n".join(lines), tables=("lc_break",))
+
+
+def psr_ac_deck(dut: DutView, setup: BenchSetup, cond: Condition) -> Deck:
+    lines = [*_deck_head("PSR, small signal", dut, cond), *_sources(setup, cond, "AC 1"), _load(cond),
+             "VPROBE vout vsense DC 0",
+             *_control("ac dec 10 1 1e8", "wrdata psr_ac.txt v(vout)")]
+    return Deck("psr_ac", "\n".join(lines), tables=("psr_ac",))
+
+
+# The transient PSR cross-check: a sine of this amplitude on VIN, and the periods simulated.
+PSR_TRAN_AMPLITUDE_V = 0.01
+PSR_TRAN_PERIODS = 6
+PSR_TRAN_POINTS_PER_PERIOD = 200
+
+
+def psr_tran_deck(dut: DutView, setup: BenchSetup, cond: Condition, freq_hz: float) -> Deck:
+    """PSR from a transient with a sine on VIN, read by a fit at the ripple frequency."""
+    period = 1.0 / freq_hz
+    step = period / PSR_TRAN_POINTS_PER_PERIOD
+    name = f"psr_tran_{int(freq_hz)}"
+    lines = [*_deck_head(f"PSR, transient at {freq_hz:g} Hz", dut, cond),
+             *_sources(setup, cond, f"SIN({cond.vin_v:g} {PSR_TRAN_AMPLITUDE_V:g} {freq_hz:g})"),
+             _load(cond), "VPROBE vout vsense DC 0",
+             ".options reltol=1e-6 abstol=1e-15 vntol=1e-10 method=gear",
+             *_control(f"tran {step:.6g} {PSR_TRAN_PERIODS * period:.6g} 0 {step:.6g}",
+                       f"linearize v(vout) v(vin)",
+                       f"wrdata {name}.txt v(vout) v(vin)")]
+    return Deck(name, "\n".join(lines), tables=(name,))
+
+
+# The undershoot row of the specification: a 1 to 5 mA step with 1 us edges.
+STEP_LOW_MA = 1.0
+STEP_HIGH_MA = 5.0
+STEP_EDGE_S = 1e-6
+
+
+def load_step_deck(dut: DutView, setup: BenchSetup, cond: Condition) -> Deck:
+    t0 = 20e-6
+    lines = [*_deck_head("load step", dut, cond), *_sources(setup, cond),
+             f"ILOAD vout 0 PWL(0 {STEP_LOW_MA}m {t0:g} {STEP_LOW_MA}m {t0 + STEP_EDGE_S:g} {STEP_HIGH_MA}m "
+             f"{t0 + 40e-6:g} {STEP_HIGH_MA}m {t0 + 40e-6 + STEP_EDGE_S:g} {STEP_LOW_MA}m)",
+             "VPROBE vout vsense DC 0",
+             *_control("tran 10n 100u 0 10n", "linearize v(vout)", "wrdata load_step.txt v(vout)")]
+    return Deck("load_step", "\n".join(lines), tables=("load_step",))
+
+
+# Start-up: VIN ramps from 0 to its value in this time, with the reference already present.
+STARTUP_RAMP_S = 10e-6
+
+
+def startup_deck(dut: DutView, setup: BenchSetup, cond: Condition) -> Deck:
+    lines = [*_deck_head("start-up", dut, cond),
+             f"VIN vin 0 PWL(0 0 {STARTUP_RAMP_S:g} {cond.vin_v:g})",
+             f"VREF vref 0 DC {setup.vref_v:g}", setup.bias_line(), _load(cond),
+             "VPROBE vout vsense DC 0",
+             *_control("tran 10n 200u 0 20n uic", "linearize v(vout) i(vin)", "wrdata startup.txt v(vout) i(vin)")]
+    return Deck("startup", "\n".join(lines), tables=("startup",))
+
+
+NOISE_BAND_HZ = (10.0, 1e6)
+
+
+def noise_deck(dut: DutView, setup: BenchSetup, cond: Condition) -> Deck:
+    """Integrated output noise over the band, with noiseless bench sources."""
+    lo, hi = NOISE_BAND_HZ
+    lines = [*_deck_head("output noise", dut, cond), *_sources(setup, cond, "AC 1"), _load(cond),
+             "VPROBE vout vsense DC 0",
+             *_control(f"noise v(vout) vin dec 20 {lo:g} {hi:g}", "setplot noise2",
+                       'echo "ABRAIL onoise_total $&onoise_total"')]
+    return Deck("noise", "\n".join(lines), scalars=("onoise_total",))

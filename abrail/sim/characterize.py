@@ -1,0 +1,214 @@
+"""Run the regulator benches over a set of conditions and read every figure from them.
+
+Each figure comes with the condition and run folder that made it. A second, independent
+simulation reads each reported figure again (`CrossCheck`): Tian's probe against the LC
+break, PSR from .ac against a transient with a sine on VIN, load regulation from the DC sweep
+against two separate operating points, and output voltage and quiescent current from the
+operating point against the settled start-up transient.
+"""
+from __future__ import annotations
+
+import math
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from abrail.sim import benches, measure
+from abrail.sim.benches import BenchSetup, DutView
+from abrail.sim.corners import Condition, Corner, LOAD_MAX_MA, LOAD_MIN_MA
+from abrail.sim.ngspice import Deck, RunResult, run_many
+
+
+@dataclass(frozen=True)
+class Reading:
+    """One figure measured at one condition."""
+    quantity: str
+    value: float
+    unit: str
+    condition: str
+    run_folder: str
+
+    def __post_init__(self):
+        if not math.isfinite(self.value):
+            raise ValueError(f"{self.quantity} at {self.condition} is not finite")
+
+
+@dataclass(frozen=True)
+class CrossCheck:
+    """A figure read by two independent simulations, and the agreement asked of them."""
+    quantity: str
+    condition: str
+    primary: float
+    secondary: float
+    tolerance: float
+    relative: bool
+    primary_run: str
+    secondary_run: str
+
+    @property
+    def difference(self) -> float:
+        if self.relative:
+            return abs(self.primary - self.secondary) / max(abs(self.primary), abs(self.secondary))
+        return abs(self.primary - self.secondary)
+
+    @property
+    def agrees(self) -> bool:
+        return self.difference <= self.tolerance
+
+
+# Agreement asked of the two readings of each figure: tight enough that a factor of 2, a
+# swapped sign or a min taken for a max fails.
+PM_TOLERANCE_DEG = 5.0
+UGF_TOLERANCE_REL = 0.25
+PSR_TOLERANCE_DB = 1.5
+LOAD_REG_TOLERANCE_REL = 0.10
+VOUT_TOLERANCE_V = 1e-3
+IQ_TOLERANCE_REL = 0.05
+
+
+@dataclass(frozen=True)
+class Characterization:
+    readings: tuple[Reading, ...]
+    cross_checks: tuple[CrossCheck, ...]
+    op_values: dict  # condition label -> operating-point scalars (for the hand analysis)
+    loop_gain: dict  # condition label -> (freq, T) from Tian's probe
+
+
+def _jobs_for(dut: DutView, setup: BenchSetup, conditions: tuple[Condition, ...],
+              device_params, root: Path) -> list[tuple[str, Deck, Path]]:
+    jobs: list[tuple[str, Deck, Path]] = []
+    corners_seen: list[Corner] = []
+    for cond in conditions:
+        folder = root / cond.label
+        for deck in (benches.op_deck(dut, setup, cond, device_params),
+                     benches.tian_deck(dut, setup, cond),
+                     benches.lc_break_deck(dut, setup, cond),
+                     benches.psr_ac_deck(dut, setup, cond),
+                     *(benches.psr_tran_deck(dut, setup, cond, f) for f in benches.PSR_FREQS_HZ),
+                     benches.noise_deck(dut, setup, cond)):
+            jobs.append((cond.label, deck, folder / deck.name))
+        if cond.corner not in corners_seen:
+            corners_seen.append(cond.corner)
+    for corner in corners_seen:
+        cond = Condition(corner, LOAD_MIN_MA)
+        folder = root / corner.name
+        for deck in (benches.load_sweep_deck(dut, setup, cond),
+                     benches.load_step_deck(dut, setup, cond),
+                     benches.startup_deck(dut, setup, cond)):
+            jobs.append((corner.name, deck, folder / deck.name))
+    return jobs
+
+
+def characterize(dut: DutView, setup: BenchSetup, conditions: tuple[Condition, ...], root: Path,
+                 device_params=(), workers: int | None = None) -> Characterization:
+    jobs = _jobs_for(dut, setup, conditions, device_params, Path(root))
+    results = run_many([(deck, folder) for _, deck, folder in jobs],
+                       workers or max(1, os.cpu_count() or 1))
+    by_key: dict[tuple[str, str], RunResult] = {(label, r.deck): r for (label, _, _), r in zip(jobs, results)}
+    readings: list[Reading] = []
+    checks: list[CrossCheck] = []
+    op_values: dict = {}
+    loop: dict = {}
+
+    def add(quantity, value, unit, label, run: RunResult):
+        readings.append(Reading(quantity, float(value), unit, label, str(run.folder)))
+
+    for cond in conditions:
+        label = cond.label
+        op = by_key[(label, "op")]
+        op_values[label] = op.scalars
+        iq = -op.scalars["i_vin"] - cond.load_ma * 1e-3
+        add("vout", op.scalars["vout"], "V", label, op)
+        add("iq", iq * 1e6, "uA", label, op)
+
+        tian = by_key[(label, "tian")]
+        t_tian = measure.tian_loop_gain(tian.tables["tian_v"], tian.tables["tian_i"])
+        freq = tian.tables["tian_v"].scale
+        loop[label] = (freq, t_tian)
+        m_tian = measure.loop_margins(freq, t_tian)
+        add("phase_margin", m_tian.phase_margin_deg, "deg", label, tian)
+        add("ugf", m_tian.ugf_hz, "Hz", label, tian)
+        # With no -180 degree crossing below 1 GHz the gain margin is unbounded in the sweep,
+        # and the report says so instead of printing a number.
+        if math.isfinite(m_tian.gain_margin_db):
+            add("gain_margin", m_tian.gain_margin_db, "dB", label, tian)
+        add("loop_gain_dc", m_tian.dc_gain_db, "dB", label, tian)
+
+        lc = by_key[(label, "lc_break")]
+        m_lc = measure.loop_margins(lc.tables["lc_break"].scale, measure.lc_break_loop_gain(lc.tables["lc_break"]))
+        checks.append(CrossCheck("phase_margin", label, m_tian.phase_margin_deg, m_lc.phase_margin_deg,
+                                 PM_TOLERANCE_DEG, False, str(tian.folder), str(lc.folder)))
+        checks.append(CrossCheck("ugf", label, m_tian.ugf_hz, m_lc.ugf_hz,
+                                 UGF_TOLERANCE_REL, True, str(tian.folder), str(lc.folder)))
+
+        psr = by_key[(label, "psr_ac")]
+        table = psr.tables["psr_ac"]
+        for f in benches.PSR_FREQS_HZ:
+            value = measure.db(measure.value_at(table.scale, table.columns["v(vout)"], f))
+            quantity = f"psr_{_freq_name(f)}"
+            add(quantity, value, "dB", label, psr)
+            tran = by_key[(label, f"psr_tran_{int(f)}")]
+            tt = tran.tables[f"psr_tran_{int(f)}"]
+            periods = benches.PSR_TRAN_PERIODS // 2
+            a_out = measure.sine_amplitude(tt.scale, tt.columns["v(vout)"], f, periods)
+            a_in = measure.sine_amplitude(tt.scale, tt.columns["v(vin)"], f, periods)
+            checks.append(CrossCheck(quantity, label, value, measure.db(a_out / a_in), PSR_TOLERANCE_DB,
+                                     False, str(psr.folder), str(tran.folder)))
+
+        noise = by_key[(label, "noise")]
+        add("output_noise", noise.scalars["onoise_total"] * 1e6, "uVrms", label, noise)
+
+    for corner_name in dict.fromkeys(c.corner.name for c in conditions):
+        sweep = by_key[(corner_name, "load_sweep")]
+        table = sweep.tables["load_sweep"]
+        loads_ma = table.scale * 1e3
+        vout = table.columns["v(vout)"]
+        reg = measure.load_regulation_mv_per_ma(loads_ma, vout)
+        add("load_regulation", reg, "mV/mA", corner_name, sweep)
+        ops = {c.load_ma: by_key[(c.label, "op")] for c in conditions if c.corner.name == corner_name}
+        if LOAD_MIN_MA in ops and LOAD_MAX_MA in ops:
+            v_lo = ops[LOAD_MIN_MA].scalars["vout"]
+            v_hi = ops[LOAD_MAX_MA].scalars["vout"]
+            reg_op = abs(v_lo - v_hi) * 1e3 / (LOAD_MAX_MA - LOAD_MIN_MA)
+            checks.append(CrossCheck("load_regulation", corner_name, reg, reg_op, LOAD_REG_TOLERANCE_REL, True,
+                                     str(sweep.folder), str(ops[LOAD_MIN_MA].folder)))
+
+        step = by_key[(corner_name, "load_step")]
+        st = step.tables["load_step"]
+        t_step = 20e-6
+        add("undershoot", measure.undershoot_v(st.scale, st.columns["v(vout)"], t_step, t_step + 40e-6) * 1e3,
+            "mV", corner_name, step)
+
+        start = by_key[(corner_name, "startup")]
+        su = start.tables["startup"]
+        add("startup_time", measure.settling_time_s(su.scale, su.columns["v(vout)"], 0.01) * 1e6,
+            "us", corner_name, start)
+        # The settled start-up transient reads the output voltage again, at the lightest load.
+        light = [c for c in conditions if c.corner.name == corner_name and c.load_ma == LOAD_MIN_MA]
+        if light:
+            op = by_key[(light[0].label, "op")]
+            checks.append(CrossCheck("vout", light[0].label, op.scalars["vout"], float(su.columns["v(vout)"][-1]),
+                                     VOUT_TOLERANCE_V, False, str(op.folder), str(start.folder)))
+            iq_tran = (-float(np.real(su.columns["i(vin)"][-1])) - light[0].load_ma * 1e-3) * 1e6
+            iq_op = (-op.scalars["i_vin"] - light[0].load_ma * 1e-3) * 1e6
+            checks.append(CrossCheck("iq", light[0].label, iq_op, iq_tran, IQ_TOLERANCE_REL, True,
+                                     str(op.folder), str(start.folder)))
+    return Characterization(tuple(readings), tuple(checks), op_values, loop)
+
+
+def _freq_name(f_hz: float) -> str:
+    if f_hz >= 1e6:
+        return f"{f_hz / 1e6:g}mhz"
+    if f_hz >= 1e3:
+        return f"{f_hz / 1e3:g}khz"
+    return f"{f_hz:g}hz"
+
+
+def worst(readings: tuple[Reading, ...], quantity: str, higher_is_worse: bool) -> Reading:
+    """The worst reading of one quantity over all conditions."""
+    pool = [r for r in readings if r.quantity == quantity]
+    if not pool:
+        raise ValueError(f"no reading of {quantity}")
+    return max(pool, key=lambda r: r.value) if higher_is_worse else min(pool, key=lambda r: r.value)

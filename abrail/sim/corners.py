@@ -1,0 +1,96 @@
+"""Process corners and operating conditions as types.
+
+Each corner names one section of each of the kit's corner libraries; a section name cannot be
+a parameter in ngspice, so every corner gets a deck of its own.
+"""
+from __future__ import annotations
+
+import enum
+from dataclasses import dataclass
+
+# The specification's binding list holds over -40 to 125 degC and 0.1 to 10 mA of load.
+TEMP_MIN_C = -40.0
+TEMP_MAX_C = 125.0
+LOAD_MIN_MA = 0.1
+LOAD_MAX_MA = 10.0
+
+
+class MosCorner(enum.Enum):
+    TT = "mos_tt"
+    SS = "mos_ss"
+    FF = "mos_ff"
+    SF = "mos_sf"
+    FS = "mos_fs"
+
+
+class ResCorner(enum.Enum):
+    TYP = "res_typ"
+    BCS = "res_bcs"
+    WCS = "res_wcs"
+
+
+class CapCorner(enum.Enum):
+    TYP = "cap_typ"
+    BCS = "cap_bcs"
+    WCS = "cap_wcs"
+
+
+class HbtCorner(enum.Enum):
+    TYP = "hbt_typ"
+    BCS = "hbt_bcs"
+    WCS = "hbt_wcs"
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    mos: MosCorner
+    res: ResCorner
+    cap: CapCorner
+    hbt: HbtCorner
+    temp_c: float
+
+    def __post_init__(self):
+        if not self.name.replace("_", "").isalnum():
+            raise ValueError(f"corner name {self.name!r} must be usable as a folder name")
+        if not TEMP_MIN_C <= self.temp_c <= TEMP_MAX_C:
+            raise ValueError(f"{self.name}: {self.temp_c} degC is outside the specification's range")
+
+    def lib_lines(self) -> list[str]:
+        # The lv library is loaded too so that a block with sg13_lv devices needs no other deck.
+        return [
+            f".lib cornerMOShv.lib {self.mos.value}",
+            f".lib cornerMOSlv.lib {self.mos.value}",
+            f".lib cornerHBT.lib {self.hbt.value}",
+            f".lib cornerRES.lib {self.res.value}",
+            f".lib cornerCAP.lib {self.cap.value}",
+            f".temp {self.temp_c:g}",
+        ]
+
+
+TYPICAL = Corner("tt_27", MosCorner.TT, ResCorner.TYP, CapCorner.TYP, HbtCorner.TYP, 27.0)
+SLOW_HOT = Corner("ss_125", MosCorner.SS, ResCorner.WCS, CapCorner.WCS, HbtCorner.WCS, 125.0)
+FAST_COLD = Corner("ff_m40", MosCorner.FF, ResCorner.BCS, CapCorner.BCS, HbtCorner.BCS, -40.0)
+
+# The short form that CI runs: typical and two extremes.
+SHORT_FORM = (TYPICAL, SLOW_HOT, FAST_COLD)
+
+
+@dataclass(frozen=True)
+class Condition:
+    """One operating point of a bench: a corner, a load current and an input voltage."""
+    corner: Corner
+    load_ma: float
+    vin_v: float = 3.3
+
+    def __post_init__(self):
+        if not LOAD_MIN_MA - 1e-12 <= self.load_ma <= LOAD_MAX_MA + 1e-12:
+            raise ValueError(f"load {self.load_ma} mA is outside the specification's range")
+
+    @property
+    def label(self) -> str:
+        return f"{self.corner.name}_{self.load_ma:g}mA".replace(".", "p")
+
+
+def short_form_conditions() -> tuple[Condition, ...]:
+    return tuple(Condition(c, load) for c in SHORT_FORM for load in (LOAD_MIN_MA, LOAD_MAX_MA))

@@ -1,0 +1,167 @@
+"""ngspice runner and parser, kept apart.
+
+The runner writes a deck into a fresh run folder beside a copy of the kit's .spiceinit and runs
+ngspice in batch with one thread. The parser reads what the deck's control block printed
+(`ABRAIL <key> <value>` lines) and the tables it wrote with `wrdata`; every key and table the
+deck promised must be there and finite, or the run fails.
+"""
+from __future__ import annotations
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from abrail import kit
+
+RESULT_LINE = re.compile(r"^ABRAIL (\S+) (\S+)\s*$")
+# ngspice keeps going after many faults; these lines mean a result cannot be trusted.
+FATAL_PATTERNS = (
+    re.compile(r"^\s*Error", re.IGNORECASE),
+    re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
+    re.compile(r"doAnalyses: .*failed", re.IGNORECASE),
+    re.compile(r"Timestep too small", re.IGNORECASE),
+    re.compile(r"singular matrix", re.IGNORECASE),
+    re.compile(r"could not find", re.IGNORECASE),
+    re.compile(r"unknown subckt", re.IGNORECASE),
+)
+# A watchdog only: a deck that runs this long has hung, and a hang is a failure.
+WATCHDOG_S = 900
+
+
+class SimError(RuntimeError):
+    """A bench that could not run or whose output cannot be read."""
+
+
+@dataclass(frozen=True)
+class Deck:
+    name: str
+    text: str
+    scalars: tuple[str, ...] = ()
+    tables: tuple[str, ...] = ()
+
+    def __post_init__(self):
+        if not self.name.replace("_", "").isalnum():
+            raise ValueError(f"deck name {self.name!r} must be usable as a file name")
+        if not self.scalars and not self.tables:
+            raise ValueError(f"deck {self.name} promises no result")
+
+
+@dataclass(frozen=True)
+class Table:
+    """One wrdata table: the scale column and, per vector, a real or complex column."""
+    scale: np.ndarray
+    columns: dict[str, np.ndarray] = field(default_factory=dict)
+
+
+@dataclass(frozen=True)
+class RunResult:
+    deck: str
+    folder: Path
+    scalars: dict[str, float]
+    tables: dict[str, Table]
+
+
+def run_deck(deck: Deck, folder: Path) -> Path:
+    """Run one deck in a run folder that must not exist yet; returns the folder."""
+    folder = Path(folder)
+    if folder.exists():
+        raise SimError(f"{folder}: a run folder is never reused")
+    folder.mkdir(parents=True)
+    shutil.copy(kit.spiceinit(), folder / ".spiceinit")
+    (folder / f"{deck.name}.sp").write_text(deck.text)
+    env = dict(os.environ, PDK=kit.PDK_NAME, OMP_NUM_THREADS="1")
+    exe = shutil.which("ngspice")
+    if exe is None:
+        raise SimError("ngspice is not on PATH")
+    try:
+        proc = subprocess.run([exe, "-b", f"{deck.name}.sp"], cwd=folder, env=env,
+                              capture_output=True, text=True, timeout=WATCHDOG_S)
+    except subprocess.TimeoutExpired as exc:
+        raise SimError(f"{folder}: ngspice hung past the watchdog") from exc
+    (folder / "ngspice.out").write_text(proc.stdout)
+    (folder / "ngspice.err").write_text(proc.stderr)
+    (folder / "ngspice.rc").write_text(f"{proc.returncode}\n")
+    return folder
+
+
+def parse_table(path: Path) -> Table:
+    """Read a wrdata table written with wr_singlescale and wr_vecnames."""
+    if not path.is_file():
+        raise SimError(f"{path}: table missing")
+    lines = [ln for ln in path.read_text().splitlines() if ln.strip()]
+    if len(lines) < 2:
+        raise SimError(f"{path}: table has no data")
+    names = lines[0].split()
+    try:
+        data = np.array([[float(x) for x in ln.split()] for ln in lines[1:]])
+    except ValueError as exc:
+        raise SimError(f"{path}: unparsed line in table") from exc
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise SimError(f"{path}: ragged table")
+    if not np.all(np.isfinite(data)):
+        raise SimError(f"{path}: table holds a value that is not finite")
+    columns: dict[str, np.ndarray] = {}
+    i = 1
+    while i < len(names):
+        # A complex vector is written as two columns under the same name.
+        if i + 1 < len(names) and names[i + 1] == names[i]:
+            columns[names[i]] = data[:, i] + 1j * data[:, i + 1]
+            i += 2
+        else:
+            columns[names[i]] = data[:, i]
+            i += 1
+    return Table(scale=data[:, 0], columns=columns)
+
+
+def parse_run(deck: Deck, folder: Path) -> RunResult:
+    folder = Path(folder)
+    out_path = folder / "ngspice.out"
+    rc_path = folder / "ngspice.rc"
+    if not out_path.is_file() or not rc_path.is_file():
+        raise SimError(f"{folder}: no ngspice output")
+    rc = rc_path.read_text().strip()
+    if rc != "0":
+        raise SimError(f"{folder}: ngspice exited {rc}")
+    text = out_path.read_text() + "\n" + (folder / "ngspice.err").read_text()
+    for line in text.splitlines():
+        for pat in FATAL_PATTERNS:
+            if pat.search(line):
+                raise SimError(f"{folder}: {line.strip()}")
+    scalars: dict[str, float] = {}
+    for line in text.splitlines():
+        m = RESULT_LINE.match(line.strip())
+        if m:
+            key, raw = m.groups()
+            try:
+                value = float(raw)
+            except ValueError as exc:
+                raise SimError(f"{folder}: {key} = {raw!r} is not a number") from exc
+            if not math.isfinite(value):
+                raise SimError(f"{folder}: {key} is not finite")
+            if key in scalars:
+                raise SimError(f"{folder}: {key} printed twice")
+            scalars[key] = value
+    missing = [k for k in deck.scalars if k not in scalars]
+    if missing:
+        raise SimError(f"{folder}: results missing: {', '.join(missing)}")
+    tables = {name: parse_table(folder / f"{name}.txt") for name in deck.tables}
+    return RunResult(deck=deck.name, folder=folder, scalars=scalars, tables=tables)
+
+
+def run_and_parse(deck: Deck, folder: Path) -> RunResult:
+    return parse_run(deck, run_deck(deck, folder))
+
+
+def run_many(jobs: list[tuple[Deck, Path]], workers: int | None = None) -> list[RunResult]:
+    """Run decks in parallel, one ngspice process (one thread) a worker, one folder a run."""
+    workers = workers or max(1, os.cpu_count() or 1)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(run_and_parse, deck, folder) for deck, folder in jobs]
+        return [f.result() for f in futures]

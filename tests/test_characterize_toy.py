@@ -1,0 +1,74 @@
+"""The whole bench set on a regulator of ideal elements whose figures are known in closed form
+(the test input in tests/cases/sim/toy_regulator.sp). Each figure the pipeline reports is held
+against the closed form tightly enough to catch a factor of 2, a swapped sign or min for max."""
+import math
+
+import numpy as np
+import pytest
+
+from abrail.sim.benches import BenchSetup, DutView, NetlistView
+from abrail.sim.characterize import Reading, characterize, worst
+from abrail.sim.corners import TYPICAL, Condition
+
+from conftest import CASES
+
+GM1, REA, CEA, GM2, RDS, R1, R2, COUT = 10e-6, 10e6, 100e-12, 10e-3, 20e3, 100e3, 100e3, 1e-12
+BETA = R2 / (R1 + R2)
+
+
+def _closed_form_loop(f):
+    s = 2j * np.pi * f
+    zea = 1 / (1 / REA + s * CEA)
+    zout = 1 / (1 / RDS + 1 / (R1 + R2) + s * COUT)
+    return BETA * GM1 * zea * GM2 * zout
+
+
+@pytest.fixture(scope="module")
+def toy(tmp_path_factory):
+    dut = DutView(NetlistView.SCHEMATIC, CASES / "sim" / "toy_regulator.sp", "toy_regulator",
+                  ("VIN", "VOUT", "VSENSE", "VREF", "GND", "IBIAS"))
+    conds = (Condition(TYPICAL, 0.1), Condition(TYPICAL, 10.0))
+    return characterize(dut, BenchSetup(0.6, 2.0, True), conds, tmp_path_factory.mktemp("toy"), workers=2)
+
+
+def _get(ch, quantity, cond="tt_27_0p1mA"):
+    (r,) = [r for r in ch.readings if r.quantity == quantity and r.condition == cond]
+    return r.value
+
+
+def test_loop_figures_match_the_closed_form(toy):
+    f = np.logspace(0, 9, 200001)
+    t = _closed_form_loop(f)
+    mag = np.abs(t)
+    i = int(np.nonzero(mag < 1)[0][0])
+    pm = 180 + math.degrees(np.angle(t[i]))
+    assert _get(toy, "loop_gain_dc") == pytest.approx(20 * math.log10(abs(_closed_form_loop(np.array([1.0]))[0])), abs=0.05)
+    assert _get(toy, "phase_margin") == pytest.approx(pm, abs=0.5)
+    assert _get(toy, "ugf") == pytest.approx(f[i], rel=0.02)
+
+
+def test_psr_and_regulation_match_the_closed_form(toy):
+    t0 = abs(_closed_form_loop(np.array([1e-3]))[0])
+    zout = 1 / (1 / RDS + 1 / (R1 + R2))
+    assert _get(toy, "psr_10hz") == pytest.approx(20 * math.log10(zout / RDS / (1 + t0)), abs=0.2)
+    reg = [r for r in toy.readings if r.quantity == "load_regulation"]
+    assert reg[0].value == pytest.approx(zout / (1 + t0), rel=0.01)  # ohms = mV/mA
+    assert _get(toy, "vout") == pytest.approx(0.6 / BETA, abs=1e-3)
+    # The bias resistor of 100 kohm at the bias node is the toy's only quiescent path besides
+    # the divider: 1.2 V / 200 kohm = 6 uA, plus the 2 uA bias current.
+    assert _get(toy, "iq") == pytest.approx(6.0 + 2.0, rel=1e-3)
+
+
+def test_every_cross_check_agrees_on_the_toy(toy):
+    assert toy.cross_checks
+    bad = [c for c in toy.cross_checks if not c.agrees]
+    assert not bad, bad
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_picks_the_right_end_in_either_order(order):
+    rs = [Reading("pm", 50.0, "deg", "a", "r1"), Reading("pm", 70.0, "deg", "b", "r2")][::order]
+    assert worst(tuple(rs), "pm", higher_is_worse=False).value == 50.0
+    assert worst(tuple(rs), "pm", higher_is_worse=True).value == 70.0
+    psr = [Reading("psr", -60.0, "dB", "a", "r1"), Reading("psr", -45.0, "dB", "b", "r2")][::order]
+    assert worst(tuple(psr), "psr", higher_is_worse=True).value == -45.0

@@ -1,0 +1,109 @@
+"""The ngspice runner and parser fail on every kind of missing or broken output."""
+import math
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from abrail.sim.ngspice import Deck, SimError, parse_run, parse_table, run_and_parse
+
+from conftest import CASES
+
+GOOD_DECK = Deck("op", "* x\nR1 a 0 1k\nV1 a 0 1\n.control\nop\necho \"ABRAIL v $&v(a)\"\n.endc\n.end\n", scalars=("v",))
+
+
+def _fake_run(tmp_path: Path, out: str, rc: str = "0", err: str = "") -> Path:
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / "ngspice.out").write_text(out)
+    (folder / "ngspice.err").write_text(err)
+    (folder / "ngspice.rc").write_text(rc + "\n")
+    return folder
+
+
+def test_a_good_run_is_read(tmp_path):
+    result = run_and_parse(GOOD_DECK, tmp_path / "r")
+    assert result.scalars["v"] == pytest.approx(1.0)
+
+
+def test_a_run_folder_is_never_reused(tmp_path):
+    run_and_parse(GOOD_DECK, tmp_path / "r")
+    with pytest.raises(SimError, match="never reused"):
+        run_and_parse(GOOD_DECK, tmp_path / "r")
+
+
+def test_missing_output_fails(tmp_path):
+    folder = tmp_path / "empty"
+    folder.mkdir()
+    with pytest.raises(SimError, match="no ngspice output"):
+        parse_run(GOOD_DECK, folder)
+
+
+def test_nonzero_exit_fails(tmp_path):
+    with pytest.raises(SimError, match="exited 1"):
+        parse_run(GOOD_DECK, _fake_run(tmp_path, "ABRAIL v 1.0\n", rc="1"))
+
+
+def test_missing_key_fails(tmp_path):
+    with pytest.raises(SimError, match="results missing: v"):
+        parse_run(GOOD_DECK, _fake_run(tmp_path, "nothing here\n"))
+
+
+@pytest.mark.parametrize("raw", ["nan", "inf", "-inf"])
+def test_value_not_finite_fails(tmp_path, raw):
+    with pytest.raises(SimError, match="not finite"):
+        parse_run(GOOD_DECK, _fake_run(tmp_path, f"ABRAIL v {raw}\n"))
+
+
+def test_unparsed_value_fails(tmp_path):
+    with pytest.raises(SimError, match="not a number"):
+        parse_run(GOOD_DECK, _fake_run(tmp_path, "ABRAIL v 1.0.0\n"))
+
+
+def test_a_key_printed_twice_fails(tmp_path):
+    with pytest.raises(SimError, match="twice"):
+        parse_run(GOOD_DECK, _fake_run(tmp_path, "ABRAIL v 1\nABRAIL v 2\n"))
+
+
+@pytest.mark.parametrize("line", ["Error: no such vector", "op simulation(s) aborted",
+                                  "doAnalyses: TRAN:  Timestep too small", "Warning: singular matrix"])
+def test_fatal_lines_fail_even_with_results(tmp_path, line):
+    with pytest.raises(SimError):
+        parse_run(GOOD_DECK, _fake_run(tmp_path, f"ABRAIL v 1.0\n{line}\n"))
+
+
+def test_a_crashed_ngspice_fails(tmp_path):
+    deck = Deck("op", "* x\nR1 a 0 1k\nX1 a nosuchsubckt\n.control\nop\necho \"ABRAIL v $&v(a)\"\n.endc\n.end\n",
+                scalars=("v",))
+    with pytest.raises(SimError):
+        run_and_parse(deck, tmp_path / "r")
+
+
+def _write_table(path: Path, text: str) -> Path:
+    path.write_text(text)
+    return path
+
+
+def test_table_complex_columns_are_paired(tmp_path):
+    t = parse_table(_write_table(tmp_path / "t.txt",
+                                 " frequency v(a) v(a) i(v1)\n 1 0.5 -0.1 2\n 10 0.4 -0.2 3\n"))
+    assert np.allclose(t.columns["v(a)"], [0.5 - 0.1j, 0.4 - 0.2j])
+    assert np.allclose(t.columns["i(v1)"], [2, 3])
+
+
+@pytest.mark.parametrize("text,match", [
+    ("", "no data"),
+    (" frequency v(a)\n", "no data"),
+    (" frequency v(a)\n 1 0.5\n 10\n", "ragged|unparsed"),
+    (" frequency v(a)\n 1 0.5\n 10 abc\n", "unparsed"),
+    (" frequency v(a)\n 1 nan\n", "not finite"),
+])
+def test_broken_tables_fail(tmp_path, text, match):
+    with pytest.raises(SimError, match=match):
+        parse_table(_write_table(tmp_path / "t.txt", text))
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(SimError, match="missing"):
+        parse_table(tmp_path / "none.txt")
