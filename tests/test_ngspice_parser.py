@@ -67,7 +67,8 @@ def test_a_key_printed_twice_fails(tmp_path):
 
 
 @pytest.mark.parametrize("line", ["Error: no such vector", "op simulation(s) aborted",
-                                  "doAnalyses: TRAN:  Timestep too small", "Warning: singular matrix"])
+                                  "doAnalyses: TRAN:  Timestep too small",
+                                  "Note: Transient op finished successfully"])
 def test_fatal_lines_fail_even_with_results(tmp_path, line):
     with pytest.raises(SimError):
         parse_run(GOOD_DECK, _fake_run(tmp_path, f"ABRAIL v 1.0\n{line}\n"))

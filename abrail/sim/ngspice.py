@@ -21,14 +21,17 @@ import numpy as np
 from abrail import kit
 
 RESULT_LINE = re.compile(r"^ABRAIL (\S+) (\S+)\s*$")
-# ngspice keeps going after many faults; these lines mean a result cannot be trusted.
+# ngspice keeps going after many faults; these lines mean a result cannot be trusted. A
+# "singular matrix" warning on the way to an operating point is not among them: ngspice prints
+# it before gmin stepping, which then succeeds. When every stepping method fails, ngspice falls
+# back to a "transient op" and may finish with a wrong point and exit 0, so that is fatal.
 FATAL_PATTERNS = (
     re.compile(r"^\s*Error", re.IGNORECASE),
     re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
     re.compile(r"doAnalyses: .*failed", re.IGNORECASE),
     re.compile(r"Timestep too small", re.IGNORECASE),
-    re.compile(r"singular matrix", re.IGNORECASE),
     re.compile(r"could not find", re.IGNORECASE),
+    re.compile(r"transient op", re.IGNORECASE),
     re.compile(r"unknown subckt", re.IGNORECASE),
 )
 # A watchdog only: a deck that runs this long has hung, and a hang is a failure.

@@ -1,0 +1,44 @@
+# abrail: each step reads what the step before wrote under build/$(BLOCK)/.
+PYTHON ?= python3
+BLOCK ?= ldo_core
+export PDK := ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+export PYTHON_EXE ?= /opt/eda/bin/python3
+FLOW = $(PYTHON) -m abrail.flow --block $(BLOCK)
+
+.PHONY: setup netlist sim gds drc lvs pex pexsim verdict faults signoff test golden clean
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+netlist:
+	$(FLOW) netlist
+sim: netlist
+	$(FLOW) sim
+gds:
+	$(FLOW) gds
+drc: gds
+	$(FLOW) drc
+lvs: gds
+	$(FLOW) lvs
+pex: gds
+	$(FLOW) pex
+pexsim: pex
+	$(FLOW) pexsim
+verdict: sim pexsim
+	$(FLOW) verdict
+faults:
+	$(FLOW) faults
+# The main job: every step, then the verdict tables and the one list of what is unmet.
+signoff: verdict drc lvs faults
+	$(FLOW) report
+
+test: signoff
+	$(PYTHON) -m pytest -q -p no:cacheprovider
+
+# Golden netlists and LEF are regenerated only on request.
+golden:
+	$(FLOW) golden
+
+clean:
+	rm -rf build

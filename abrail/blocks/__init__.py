@@ -1,0 +1,1 @@
+"""One module a block: frozen parameters and the views written from them."""

@@ -1,0 +1,193 @@
+"""The sign-off flow of a block, one step a command; each step reads what the one before wrote
+under build/<block>/.
+
+    python3 -m abrail.flow --block ldo_core netlist|sim|gds|drc|lvs|pex|pexsim|verdict|faults|report|golden
+
+A step that cannot run (a missing tool, file or report section, a crash, a time-out) exits
+non-zero; it never writes a pass.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import shutil
+import sys
+from dataclasses import asdict
+from pathlib import Path
+
+from abrail import report as rep
+from abrail.analysis import hand
+from abrail.blocks import ldo_core
+from abrail.sim.benches import DutView, NetlistView
+from abrail.sim.characterize import characterize
+from abrail.sim.corners import short_form_conditions
+
+REPO = Path(__file__).resolve().parent.parent
+BUILD = REPO / "build"
+GOLDEN = REPO / "tests" / "cases" / "golden"
+
+
+class FlowError(RuntimeError):
+    """A step could not run or found its input missing."""
+
+
+def workers() -> int:
+    """One ngspice thread a worker, as many workers as cores."""
+    return max(1, len(os.sched_getaffinity(0)))
+
+
+def out_dir(block: str) -> Path:
+    return BUILD / block
+
+
+def _need(path: Path) -> Path:
+    if not path.is_file():
+        raise FlowError(f"{path}: missing; run the step that writes it first")
+    return path
+
+
+def _fresh(path: Path) -> Path:
+    if path.exists():
+        shutil.rmtree(path)
+    path.mkdir(parents=True)
+    return path
+
+
+def step_netlist(block: str) -> None:
+    d = out_dir(block)
+    d.mkdir(parents=True, exist_ok=True)
+    (d / f"{block}.spice").write_text(ldo_core.netlist())
+    print(f"netlist: {d / f'{block}.spice'}")
+
+
+def _simulate(block: str, view: NetlistView, netlist: Path) -> None:
+    d = out_dir(block)
+    params = ldo_core.LdoCoreParams()
+    dut = DutView(view, _need(netlist), ldo_core.NAME, ldo_core.PINS)
+    root = _fresh(d / "sim" / view.value)
+    ch = characterize(dut, params.bench_setup(), short_form_conditions(), root,
+                      device_params=hand.op_params(), workers=workers())
+    data = {
+        "view": view.value,
+        "netlist": str(netlist),
+        "readings": [asdict(r) for r in ch.readings],
+        "cross_checks": [dict(asdict(c), agrees=c.agrees, difference=c.difference) for c in ch.cross_checks],
+        "hand": rep.hand_checks(params, ch),
+    }
+    (d / f"sim_{view.value}.json").write_text(json.dumps(data, indent=1))
+    print(f"sim ({view.value}): {len(ch.readings)} figures, {len(ch.cross_checks)} cross-checks")
+
+
+def step_sim(block: str) -> None:
+    _simulate(block, NetlistView.SCHEMATIC, out_dir(block) / f"{block}.spice")
+
+
+def step_gds(block: str) -> None:
+    from abrail.layout.views import generate
+    views = generate(ldo_core.block(), out_dir(block))
+    print(f"gds: {views.gds}\ncdl: {views.cdl}\nlef: {views.lef}")
+
+
+def step_drc(block: str) -> None:
+    from abrail.flows.drc import run_drc
+    d = out_dir(block)
+    result = run_drc(_need(d / f"{block}.gds"), _fresh(d / "drc"))
+    (d / "drc.json").write_text(json.dumps(rep.drc_record(result), indent=1))
+    print(result.summary())
+    if not result.passed:
+        raise FlowError("DRC failed")
+
+
+def step_lvs(block: str) -> None:
+    from abrail.flows.lvs import run_lvs
+    d = out_dir(block)
+    work = _fresh(d / "lvs")
+    results = {
+        "block": run_lvs(_need(d / f"{block}.gds"), _need(d / f"{block}.cdl"), work / "block"),
+        "wrapper": run_lvs(_need(d / f"{block}_wrap.gds"), _need(d / f"{block}_wrap.cdl"), work / "wrapper"),
+    }
+    (d / "lvs.json").write_text(json.dumps({k: rep.lvs_record(v) for k, v in results.items()}, indent=1))
+    for k, v in results.items():
+        print(f"LVS {k}: {v.summary()}")
+    if not all(v.passed for v in results.values()):
+        raise FlowError("LVS failed")
+
+
+def step_pex(block: str) -> None:
+    from abrail.flows.pex import extract
+    d = out_dir(block)
+    result = extract(_need(d / f"{block}.gds"), block, _fresh(d / "pex"), ldo_core.PINS)
+    (d / "pex.json").write_text(json.dumps(rep.pex_record(result), indent=1))
+    print(f"pex: {result.netlist} ({sum(result.extracted.devices.values())} devices, "
+          f"{result.extracted.resistors} R, {result.extracted.capacitors} C, {result.run.seconds:.0f} s)")
+
+
+def step_pexsim(block: str) -> None:
+    record = json.loads(_need(out_dir(block) / "pex.json").read_text())
+    _simulate(block, NetlistView.EXTRACTED, Path(record["netlist"]))
+
+
+def step_verdict(block: str) -> None:
+    d = out_dir(block)
+    sims = {v: json.loads(_need(d / f"sim_{v.value}.json").read_text()) for v in NetlistView}
+    layout_area = rep.area_mm2(d / f"{block}.gds") if (d / f"{block}.gds").is_file() else None
+    outcome = rep.judge_views(sims, layout_area)
+    (d / "verdict.json").write_text(json.dumps(outcome, indent=1))
+    print(f"verdict: {d / 'verdict.json'}")
+
+
+def step_faults(block: str) -> None:
+    from abrail import faults
+    d = out_dir(block)
+    results = faults.run_all(REPO, _fresh(d / "faults"))
+    (d / "faults.json").write_text(json.dumps(results, indent=1))
+    missed = [r for r in results if not r["caught"]]
+    for r in results:
+        print(f"fault {r['id']}: {'caught' if r['caught'] else 'NOT CAUGHT'} by {r['gate']}: {r['detail']}")
+    if missed:
+        raise FlowError(f"{len(missed)} planted fault(s) not caught")
+
+
+def step_report(block: str) -> None:
+    ok = rep.print_report(out_dir(block))
+    if not ok:
+        raise FlowError("sign-off failed: see the report above")
+
+
+def step_golden(block: str) -> None:
+    """Rewrite the golden netlist, CDL and LEF from today's generator (on request only)."""
+    from abrail.layout.views import generate
+    GOLDEN.mkdir(parents=True, exist_ok=True)
+    (GOLDEN / f"{block}.spice").write_text(ldo_core.netlist())
+    tmp = _fresh(BUILD / "golden_tmp")
+    views = generate(ldo_core.block(), tmp)
+    shutil.copy(views.cdl, GOLDEN / f"{block}.cdl")
+    shutil.copy(views.lef, GOLDEN / f"{block}.lef")
+    shutil.rmtree(tmp)
+    print(f"golden: rewritten in {GOLDEN}")
+
+
+STEPS = {
+    "netlist": step_netlist, "sim": step_sim, "gds": step_gds, "drc": step_drc, "lvs": step_lvs,
+    "pex": step_pex, "pexsim": step_pexsim, "verdict": step_verdict, "faults": step_faults,
+    "report": step_report, "golden": step_golden,
+}
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="abrail.flow")
+    ap.add_argument("--block", default=ldo_core.NAME, choices=[ldo_core.NAME])
+    ap.add_argument("step", choices=list(STEPS))
+    args = ap.parse_args(argv)
+    os.environ["PDK"] = "ihp-sg13g2"
+    try:
+        STEPS[args.step](args.block)
+    except Exception as exc:  # every failure of a step is a failed step, printed and non-zero
+        print(f"abrail.flow {args.step}: FAILED: {type(exc).__name__}: {exc}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,1 @@
+"""Runners and parsers for the kit's flows: DRC and LVS (KLayout decks)."""

@@ -1,0 +1,169 @@
+"""The kit's KLayout DRC deck: a runner and a strict parser.
+
+The runner calls the kit's run_drc.py on one GDS in a fresh run folder, with the extra
+(maximal) rules on and density off (density belongs to a finished tile with fill). The
+parser reads the merged .lyrdb and the run logs. Anything it cannot read, or a run that did
+not finish, is a failure with a reason, never a pass.
+"""
+from __future__ import annotations
+
+import os
+import re
+import signal
+import subprocess
+import tempfile
+import time
+import xml.etree.ElementTree as ET
+from dataclasses import dataclass
+from pathlib import Path
+
+from abrail.layout.kit import KitError, klayout_dir
+
+# Two KLayout threads per run: the machine is shared (run_drc.py passes --density_thr on to
+# both decks as their thread count).
+THREADS = 2
+TIMEOUT_S = 1800
+
+# One rule of each deck that must appear among the report's categories: proof that the main
+# deck and the extra (maximal) deck both wrote their tables into the merged report.
+SENTINELS = {"main deck": "M1.a", "maximal deck": "LU.a"}
+
+
+class DrcParseError(RuntimeError):
+    """The DRC report or log is missing, truncated or not what the deck writes."""
+
+
+@dataclass(frozen=True)
+class DrcResult:
+    gds: Path
+    run_dir: Path
+    returncode: int | None       # None: the run timed out or did not start
+    seconds: float
+    counts: dict[str, int]       # rule -> number of violations, for every category in the report
+    problems: tuple[str, ...]    # why the result cannot be trusted; empty when it can
+
+    def __post_init__(self):
+        if any(n < 0 for n in self.counts.values()):
+            raise ValueError("a negative violation count")
+
+    @property
+    def violations(self) -> dict[str, int]:
+        return {rule: n for rule, n in sorted(self.counts.items()) if n}
+
+    @property
+    def passed(self) -> bool:
+        return not self.problems and not self.violations and self.returncode == 0
+
+    def summary(self) -> str:
+        if self.passed:
+            return f"DRC clean: {len(self.counts)} rules checked in {self.seconds:.0f} s"
+        parts = [f"{rule}: {n}" for rule, n in self.violations.items()] + list(self.problems)
+        return "DRC FAILED: " + "; ".join(parts)
+
+
+def run_logged(cmd: list[str], cwd: Path, log: Path, timeout_s: float) -> int | None:
+    """Exit code of `cmd`, or None when it ran past `timeout_s`; its output goes to `log`.
+    On a time-out the whole process group this call started is killed (KLayout children too)."""
+    with open(log, "w") as out:
+        proc = subprocess.Popen(cmd, cwd=cwd, stdout=out, stderr=subprocess.STDOUT, start_new_session=True)
+        try:
+            return proc.wait(timeout=timeout_s)
+        except subprocess.TimeoutExpired:
+            os.killpg(proc.pid, signal.SIGKILL)
+            proc.wait()
+            return None
+
+
+def parse_lyrdb(path: Path) -> dict[str, int]:
+    """Rule -> violation count from a KLayout results database; raises on anything malformed."""
+    path = Path(path)
+    if not path.is_file():
+        raise DrcParseError(f"no DRC report at {path}")
+    try:
+        root = ET.parse(path).getroot()
+    except ET.ParseError as exc:
+        raise DrcParseError(f"{path}: unreadable report ({exc})") from exc
+    if root.tag != "report-database":
+        raise DrcParseError(f"{path}: not a KLayout report database (root {root.tag!r})")
+    cats, items = root.find("categories"), root.find("items")
+    if cats is None or items is None:
+        raise DrcParseError(f"{path}: the report has no categories or no items section")
+    counts: dict[str, int] = {}
+    for cat in cats.iter("category"):
+        name = cat.findtext("name")
+        if not name:
+            raise DrcParseError(f"{path}: a category without a name")
+        counts[name.strip()] = 0
+    if not counts:
+        raise DrcParseError(f"{path}: the report lists no rules")
+    for item in items.findall("item"):
+        ref = (item.findtext("category") or "").strip().strip("'")
+        if ref not in counts:
+            raise DrcParseError(f"{path}: an item of unknown rule {ref!r}")
+        counts[ref] += 1
+    for deck, rule in SENTINELS.items():
+        if rule not in counts:
+            raise DrcParseError(f"{path}: rule {rule} is missing, so the {deck} did not report")
+    return counts
+
+
+def _log_problems(run_dir: Path) -> list[str]:
+    """Signs in the run's logs that the run did not finish or dropped part of the report."""
+    logs = sorted(run_dir.glob("drc_run_*.log"))
+    if len(logs) != 1:
+        return [f"expected one run log in {run_dir}, found {len(logs)}"]
+    text = logs[0].read_text(errors="replace")
+    problems = []
+    if "Total DRC Run time" not in text:
+        problems.append("the run log does not reach its end")
+    for pattern in (r"Error parsing '.*'", r"generated an exception", r"Traceback"):
+        problems += [f"run log: {m.group(0)}" for m in re.finditer(pattern, text)]
+    for table_log in run_dir.glob("*.log"):
+        if table_log == logs[0]:
+            continue
+        if "completed in" not in table_log.read_text(errors="replace"):
+            problems.append(f"{table_log.name} does not report completion")
+    return problems
+
+
+def parse_drc_run(gds: Path, run_dir: Path, returncode: int | None, seconds: float) -> DrcResult:
+    """Read a finished run folder. Exit codes: 0 clean, 1 violations; anything else is a failure."""
+    problems: list[str] = []
+    if returncode is None:
+        problems.append("the DRC run timed out")
+    elif returncode not in (0, 1):
+        problems.append(f"run_drc.py exited with {returncode}")
+    reports = sorted(run_dir.glob("*_full.lyrdb"))
+    counts: dict[str, int] = {}
+    if len(reports) != 1:
+        problems.append(f"expected one merged report in {run_dir}, found {len(reports)}")
+    else:
+        try:
+            counts = parse_lyrdb(reports[0])
+        except DrcParseError as exc:
+            problems.append(str(exc))
+    problems += _log_problems(run_dir)
+    violations = any(counts.values())
+    if returncode == 0 and violations:
+        problems.append("run_drc.py exited 0 but the report holds violations")
+    if returncode == 1 and counts and not violations:
+        problems.append("run_drc.py exited 1 but the report holds no violation")
+    return DrcResult(Path(gds), run_dir, returncode, seconds, counts, tuple(problems))
+
+
+def run_drc(gds: Path, work: Path, timeout_s: float = TIMEOUT_S) -> DrcResult:
+    """Run the kit's full DRC deck (extra rules on, density off) on `gds` in a new folder under `work`."""
+    gds = Path(gds).resolve()
+    if not gds.is_file():
+        raise FileNotFoundError(gds)
+    script = klayout_dir() / "tech" / "drc" / "run_drc.py"
+    if not script.is_file():
+        raise KitError(f"no DRC runner at {script}")
+    python = os.environ.get("PYTHON_EXE") or "python3"
+    Path(work).mkdir(parents=True, exist_ok=True)
+    run_dir = Path(tempfile.mkdtemp(prefix=f"drc_{gds.stem}_", dir=Path(work).resolve()))
+    cmd = [python, str(script), f"--path={gds}", f"--run_dir={run_dir}", "--no_density", "--mp=1",
+           f"--density_thr={THREADS}"]
+    start = time.monotonic()
+    returncode = run_logged(cmd, run_dir, run_dir / "runner.out", timeout_s)
+    return parse_drc_run(gds, run_dir, returncode, time.monotonic() - start)

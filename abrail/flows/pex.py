@@ -1,0 +1,395 @@
+"""Parasitic extraction (R and C) of a block's GDS with Magic and the kit's tech.
+
+The runner writes a Tcl script, runs Magic under a watchdog and returns the raw netlist.
+The parser reads that netlist, checks it, and writes a netlist that a bench calls exactly
+like the schematic subcircuit: the same name and the schematic's port order, connected by
+name (Magic writes the ports in label order).
+
+Magic writes one device per finger (w per finger, no ng or m), the poly resistors as
+`X.. rhigh l= w=` and the MIM as `X.. cap_cmim l= w=`; the kit's models take those as they are.
+Three fix-ups are applied to what Magic writes, recorded in the output's header:
+- the capacitors of nodes with no DC path (only capacitors on them) are dropped. Magic gives a
+  poly resistor's body a node of its own; ngspice's operating point then fails at that node
+  (singular matrix), and the resistor model carries the body capacitance itself;
+- rppd, rhigh and rsil get postsim=1, the models' switch that leaves out the head
+  capacitance and contact resistance an extractor reports itself;
+- a net named gnd (any case) is renamed: ngspice reads gnd as its node 0 even as a subckt's
+  port, which would tie the block's ground pin to the bench's ground.
+"""
+from __future__ import annotations
+
+import math
+import os
+import re
+import shutil
+import signal
+import subprocess
+import time
+from collections import Counter
+from dataclasses import dataclass, field
+from pathlib import Path
+from types import MappingProxyType
+from typing import Mapping, Sequence
+
+from abrail import kit
+
+TCL_TEMPLATE = Path(__file__).with_name("magic_extract.tcl")
+DONE_MARKER = "ABRAIL-PEX-DONE"
+
+# Terminals of the kit's subcircuits, to catch a device Magic wrote with a terminal missing.
+DEVICE_PINS = {
+    "sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "sg13_hv_nmos": 4, "sg13_hv_pmos": 4,
+    "rppd": 3, "rhigh": 3, "rsil": 3, "cap_cmim": 2,
+}
+POLY_RESISTORS = ("rppd", "rhigh", "rsil")
+# Magic extracts npn13G2 with the emitter on a node of its own (not connected to the Metal1
+# above it), le and we swapped, and no Nx (one device for any Nx, while the model's current
+# scales with Nx only): the result would simulate and be wrong.
+REFUSED_MODELS = {m: f"Magic drops the {m} emitter connection and its Nx"
+                  for m in ("npn13g2", "npn13g2l", "npn13g2v")}
+
+_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+_TCL_UNSAFE = re.compile(r"[{}\\\n\r\[\]$\"]")
+_SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+           "p": 1e-12, "f": 1e-15, "a": 1e-18}
+_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*",
+                     re.IGNORECASE)
+# Node names extresist writes for the pieces of a net: OUT.t2, OUT.n0.
+_NET_OF_NODE = re.compile(r"^(.*)\.[tn]\d+$")
+
+
+class PexError(RuntimeError):
+    """The extraction did not give a usable netlist."""
+
+
+def spice_value(text: str) -> float:
+    """A SPICE number with its scale suffix (1.5f, 2.2k, 3meg, 1e-15)."""
+    match = _NUMBER.fullmatch(text)
+    if not match:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    scale = _SUFFIX[match.group(2).lower()] if match.group(2) else 1.0
+    value = float(match.group(1)) * scale
+    if not math.isfinite(value):
+        raise ValueError(f"not a finite SPICE number: {text!r}")
+    return value
+
+
+def net_of(node: str) -> str:
+    match = _NET_OF_NODE.match(node)
+    return match.group(1) if match else node
+
+
+# ----------------------------------------------------------------------------- runner
+
+@dataclass(frozen=True)
+class MagicSettings:
+    """How Magic runs. timeout_s is the watchdog: extresist has been seen to hang for more
+    than ten minutes, and a hang is a failure."""
+    timeout_s: float = 300.0
+    resistance: bool = True
+    tolerance: float = 10.0
+    executable: str = "magic"
+
+    def __post_init__(self):
+        if not self.timeout_s > 0:
+            raise ValueError("the watchdog needs a positive time limit")
+        if not self.tolerance > 0:
+            raise ValueError("extresist tolerance must be positive")
+
+
+@dataclass(frozen=True)
+class MagicRun:
+    netlist: Path
+    log: Path
+    seconds: float
+
+    def __post_init__(self):
+        if not self.netlist.is_file():
+            raise PexError(f"{self.netlist}: Magic wrote no netlist (log: {self.log})")
+
+
+def _tcl_word(text: str) -> str:
+    if _TCL_UNSAFE.search(text):
+        raise PexError(f"{text!r}: characters that cannot go into the Magic script")
+    return "{" + text + "}"
+
+
+def run_magic(gds: Path, top: str, run_dir: Path,
+              settings: MagicSettings = MagicSettings()) -> MagicRun:
+    """Extract the cell `top` of `gds` in the fresh folder `run_dir`; return Magic's netlist."""
+    gds = Path(gds).resolve()
+    run_dir = Path(run_dir).resolve()
+    if not _NAME.fullmatch(top):
+        raise PexError(f"{top!r}: the top cell name must be an identifier (it names the subckt)")
+    if not gds.is_file():
+        raise PexError(f"{gds}: no such GDS file")
+    # A reused folder could hand back an old netlist as if this run had written it.
+    if run_dir.exists() and any(run_dir.iterdir()):
+        raise PexError(f"{run_dir}: the run folder must be new or empty")
+    tool = shutil.which(settings.executable)
+    if tool is None:
+        raise PexError(f"{settings.executable}: Magic is not installed or not on PATH")
+    try:
+        rc_file = kit.magicrc()
+    except kit.KitError as err:
+        raise PexError(f"the kit's Magic tech: {err}") from err
+    run_dir.mkdir(parents=True, exist_ok=True)
+
+    out = run_dir / f"{top}.magic.spice"
+    script = run_dir / "extract.tcl"
+    script.write_text("\n".join([
+        f"set pex(gds) {_tcl_word(str(gds))}",
+        f"set pex(top) {top}",
+        f"set pex(out) {_tcl_word(str(out))}",
+        f"set pex(resist) {int(settings.resistance)}",
+        f"set pex(tolerance) {settings.tolerance:g}",
+        f"source {_tcl_word(str(TCL_TEMPLATE))}",
+        ""]))
+    log = run_dir / "magic.log"
+    start = time.monotonic()
+    with log.open("w") as log_file:
+        proc = subprocess.Popen(
+            [tool, "-dnull", "-noconsole", "-rcfile", str(rc_file), str(script)],
+            cwd=run_dir, stdin=subprocess.DEVNULL, stdout=log_file, stderr=subprocess.STDOUT,
+            start_new_session=True)
+        try:
+            code = proc.wait(timeout=settings.timeout_s)
+        except subprocess.TimeoutExpired:
+            os.killpg(proc.pid, signal.SIGKILL)
+            proc.wait()
+            raise PexError(f"Magic hung: no end after {settings.timeout_s:g} s (log: {log})")
+    seconds = time.monotonic() - start
+    text = log.read_text(errors="replace")
+    if code < 0:
+        raise PexError(f"Magic crashed with signal {-code} (log: {log})")
+    if code != 0:
+        raise PexError(f"Magic failed with exit code {code} (log: {log}):\n{_tail(text)}")
+    if DONE_MARKER not in text or "Error parsing" in text:
+        raise PexError(f"Magic stopped before the end of the script (log: {log}):\n{_tail(text)}")
+    return MagicRun(out, log, seconds)
+
+
+def _tail(text: str, lines: int = 15) -> str:
+    return "\n".join(text.splitlines()[-lines:])
+
+
+# ----------------------------------------------------------------------------- parser
+
+@dataclass(frozen=True)
+class Element:
+    name: str
+    nodes: tuple[str, ...]
+    model: str | None   # None for R and C
+    value: float | None  # ohms or farads for R and C
+    text: str           # the whole line as Magic wrote it (continuations joined)
+
+
+@dataclass(frozen=True)
+class PexNetlist:
+    """One extracted subcircuit, checked: every expected port is there and reaches a device
+    terminal, there is at least one device, and nothing refers to the bench's ground."""
+    path: Path
+    subckt: str
+    ports: tuple[str, ...]            # in Magic's order
+    expected_ports: tuple[str, ...]   # in the order the bench uses
+    elements: tuple[Element, ...]
+    devices: Mapping[str, int] = field(init=False)
+    resistors: int = field(init=False)
+    capacitors: int = field(init=False)
+    floating_nodes: frozenset[str] = field(init=False)
+
+    def __post_init__(self):
+        devices = Counter(e.model for e in self.elements if e.model is not None)
+        object.__setattr__(self, "devices", MappingProxyType(dict(devices)))
+        object.__setattr__(self, "resistors", sum(e.name[0] in "Rr" for e in self.elements))
+        object.__setattr__(self, "capacitors",
+                           sum(e.name[0] in "Cc" and e.value > 0 for e in self.elements))
+        dc_nodes = set(self.ports)
+        for e in self.elements:
+            if e.name[0] not in "Cc":
+                dc_nodes.update(e.nodes)
+        object.__setattr__(self, "floating_nodes", frozenset(
+            n for e in self.elements if e.name[0] in "Cc" for n in e.nodes if n not in dc_nodes))
+
+        if not self.expected_ports or len(set(self.expected_ports)) != len(self.expected_ports):
+            raise PexError(f"{self.expected_ports}: no ports, or a port named twice")
+        missing = [p for p in self.expected_ports if p not in self.ports]
+        if missing:
+            raise PexError(f"{self.path}: subckt {self.subckt} has no port {', '.join(missing)} "
+                           f"(Magic wrote {' '.join(self.ports) or 'no ports'})")
+        if not self.devices:
+            raise PexError(f"{self.path}: no devices in subckt {self.subckt}")
+        for model, why in REFUSED_MODELS.items():
+            if model in self.devices:
+                raise PexError(f"{self.path}: {why}; its extraction cannot be used")
+        if any("0" in e.nodes for e in self.elements):
+            raise PexError(f"{self.path}: elements on global node 0: the substrate is on no "
+                           "labelled net (tie it with a ptap1 to a labelled VSS)")
+        self._check_ports_reach_devices()
+
+    def _gnd_renames(self) -> dict[str, str]:
+        nodes = set(self.ports) | {n for e in self.elements for n in e.nodes}
+        rename = {n: f"{n}_net" for n in nodes if n.lower() == "gnd"}
+        clash = nodes.intersection(rename.values())
+        if clash:
+            raise PexError(f"{self.path}: cannot rename the gnd net, {', '.join(clash)} exists")
+        return rename
+
+    def _check_ports_reach_devices(self):
+        """Each port must reach a device terminal through metal (R elements): a port that
+        only has capacitors is cut off, as Magic's npn emitter is."""
+        parent: dict[str, str] = {}
+
+        def find(n: str) -> str:
+            root = n
+            while parent.get(root, root) != root:
+                root = parent[root]
+            while n != root:
+                parent[n], n = root, parent[n]
+            return root
+
+        for e in self.elements:
+            if e.name[0] in "Rr":
+                parent[find(e.nodes[0])] = find(e.nodes[1])
+        terminals = {find(n) for e in self.elements if e.model is not None for n in e.nodes}
+        cut = [p for p in self.expected_ports if find(p) not in terminals]
+        if cut:
+            raise PexError(f"{self.path}: port {', '.join(cut)} reaches no device terminal")
+
+    def cap_between(self, a: str, b: str) -> float:
+        """Parasitic capacitance in F between the nets a and b (all pieces of each net)."""
+        return sum(e.value for e in self.elements if e.name[0] in "Cc"
+                   and {net_of(e.nodes[0]), net_of(e.nodes[1])} == {a, b})
+
+    def write(self, out: Path, name: str | None = None) -> Path:
+        """The fixed-up subckt as `<name>__magic`, and `<name>` with the expected port order
+        calling it by name. Magic's ports that are not expected stay nets inside `<name>`."""
+        name = name or self.subckt
+        if not _NAME.fullmatch(name):
+            raise PexError(f"{name!r}: a subckt name must be an identifier")
+        inner = f"{name}__magic"
+        rename = self._gnd_renames()
+        body = []
+        dropped = 0
+        for e in self.elements:
+            if e.name[0] in "Cc" and self.floating_nodes.intersection(e.nodes):
+                dropped += 1
+                continue
+            tokens = e.text.split()
+            tokens[1:1 + len(e.nodes)] = [rename.get(n, n) for n in e.nodes]
+            if e.model in POLY_RESISTORS and "postsim=" not in e.text.lower():
+                tokens.append("postsim=1")
+            body.append(" ".join(tokens))
+        magic_ports = " ".join(rename.get(p, p) for p in self.ports)
+        ports = " ".join(rename.get(p, p) for p in self.expected_ports)
+        header = [
+            f"* {name}: extracted with Magic from {self.path.name} (subckt {self.subckt})",
+            f"* devices: {', '.join(f'{m} {n}' for m, n in sorted(self.devices.items()))}",
+            f"* parasitics: {self.resistors} R, {self.capacitors} C",
+            f"* fix-ups: dropped {dropped} C on {len(self.floating_nodes)} nodes with no DC path;"
+            " postsim=1 on poly resistors; gnd renamed: "
+            + (", ".join(f"{a} -> {b}" for a, b in rename.items()) or "none"),
+        ]
+        lines = header + ["", f".subckt {inner} {magic_ports}", *body, f".ends {inner}",
+                          "", f".subckt {name} {ports}", f"Xpex {magic_ports} {inner}",
+                          f".ends {name}", ""]
+        out = Path(out)
+        out.write_text("\n".join(lines))
+        return out
+
+
+def _logical_lines(text: str) -> list[str]:
+    """Lines with `+` continuations joined, comments and `$` tails removed."""
+    lines: list[str] = []
+    for raw in text.splitlines():
+        line = raw.split("$", 1)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+"):
+            if not lines:
+                raise PexError("a continuation line with nothing to continue")
+            lines[-1] += " " + line.lstrip()[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def _element(line: str) -> Element:
+    tokens = line.split()
+    kind = tokens[0][0].upper()
+    if kind in "RC":
+        if len(tokens) < 4:
+            raise ValueError("fewer than two nodes and a value")
+        return Element(tokens[0], tuple(tokens[1:3]), None, spice_value(tokens[3]), line)
+    if kind in "XMQD":
+        params = [i for i, t in enumerate(tokens) if "=" in t]
+        end = params[0] if params else len(tokens)
+        if end < 3:
+            raise ValueError("no nodes or no model")
+        model = tokens[end - 1].lower()
+        nodes = tuple(tokens[1:end - 1])
+        for t in tokens[end:]:
+            key, _, value = t.partition("=")
+            if not key or not value:
+                raise ValueError(f"a broken parameter {t!r}")
+        pins = DEVICE_PINS.get(model)
+        if pins is not None and len(nodes) != pins:
+            raise ValueError(f"{model} with {len(nodes)} terminals, the kit's has {pins}")
+        return Element(tokens[0], nodes, model, None, line)
+    raise ValueError(f"an element of kind {kind} that Magic does not write")
+
+
+def parse_netlist(path: Path, top: str, ports: Sequence[str]) -> PexNetlist:
+    """Read Magic's ngspice netlist of the cell `top` and check it against `ports`."""
+    path = Path(path)
+    if not path.is_file():
+        raise PexError(f"{path}: no extracted netlist")
+    text = path.read_text(errors="replace")
+    if not text.strip():
+        raise PexError(f"{path}: the extracted netlist is empty")
+    lines = _logical_lines(text)
+    start = [i for i, line in enumerate(lines)
+             if line.lower().startswith(".subckt ") and line.split()[1] == top]
+    if len(start) != 1:
+        raise PexError(f"{path}: {'no' if not start else 'more than one'} subckt {top}")
+    head = start[0]
+    ends = [i for i in range(head + 1, len(lines)) if lines[i].lower().split()[0] == ".ends"]
+    if not ends:
+        raise PexError(f"{path}: subckt {top} has no .ends: the netlist is truncated")
+    magic_ports = tuple(lines[head].split()[2:])
+    elements = []
+    for line in lines[head + 1:ends[0]]:
+        if line.startswith("."):
+            raise PexError(f"{path}: unexpected {line.split()[0]} inside subckt {top}")
+        try:
+            elements.append(_element(line))
+        except ValueError as err:
+            raise PexError(f"{path}: a broken element line ({err}): {line}") from None
+    return PexNetlist(path, top, magic_ports, tuple(ports), tuple(elements))
+
+
+# ----------------------------------------------------------------------------- both
+
+@dataclass(frozen=True)
+class PexResult:
+    netlist: Path        # to include in a bench: subckt `name` with the expected port order
+    extracted: PexNetlist
+    run: MagicRun
+
+    def __post_init__(self):
+        if not self.netlist.is_file():
+            raise PexError(f"{self.netlist}: the bench netlist was not written")
+
+
+def extract(gds: Path, top: str, run_dir: Path, ports: Sequence[str], name: str | None = None,
+            settings: MagicSettings = MagicSettings()) -> PexResult:
+    """Run Magic on `gds`, check what it wrote and write `<run_dir>/<name>.pex.spice`,
+    whose subckt `name` (default `top`) has `ports` in this order."""
+    run = run_magic(gds, top, run_dir, settings)
+    extracted = parse_netlist(run.netlist, top, ports)
+    if settings.resistance and extracted.resistors == 0:
+        raise PexError(f"{run.netlist}: no parasitic resistance was extracted (log: {run.log})")
+    if extracted.capacitors == 0:
+        raise PexError(f"{run.netlist}: no parasitic capacitance was extracted")
+    out = extracted.write(Path(run_dir) / f"{name or top}.pex.spice", name)
+    return PexResult(out, extracted, run)

@@ -1,0 +1,164 @@
+"""The layout generator without the kit's flows: the description checks itself, rule values and
+layers come from the kit, and the written GDS, CDL and LEF agree with each other."""
+from __future__ import annotations
+
+import re
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from abrail.devices import MimCap, Mos, MosKind, TapKind
+from abrail.layout import Block, Placement, Row, generate, kit
+from abrail.layout.build import build
+
+sys.path.insert(0, str(Path(__file__).parent / "cases" / "layout"))
+import ldo_like  # noqa: E402
+
+
+def test_wrong_kit_name_fails():
+    with pytest.raises(kit.KitError):
+        kit.klayout_dir("nokit")
+
+
+def test_rules_and_layers_come_from_the_kit():
+    assert kit.layer("Metal3", "text") == (30, 25)
+    assert kit.layer("Metal4", "pin") == (50, 2)
+    assert 0 < kit.rule("Mn_b") < 1 and 0 < kit.rule("V1_a") < 1
+    with pytest.raises(kit.KitError):
+        kit.rule("No_such_rule")
+    v1 = kit.via_rules()[("Metal1", "Metal2")]
+    assert v1.size == kit.rule("V1_a") and v1.enc_below == max(kit.rule("V1_c"), kit.rule("V1_c1"))
+
+
+def test_block_checks_its_placement():
+    block = ldo_like.block()
+    rows = block.placement.rows
+    with pytest.raises(ValueError, match="placement misses"):
+        replace(block, placement=Placement(rows[:-1]))
+    with pytest.raises(ValueError, match="more than one row"):
+        Placement(rows + (Row(("MN_B0",)),))
+    with pytest.raises(ValueError, match="touch no device"):
+        replace(block, pins=block.pins + ("NOPE",))
+    with pytest.raises(ValueError):
+        Row(())
+
+
+def test_nmos_body_off_the_substrate_net_is_refused():
+    block = ldo_like.block()
+    devices = tuple(replace(d, b="VIN") if d.name == "MN_B0" else d for d in block.devices)
+    with pytest.raises(ValueError, match="substrate"):
+        build(replace(block, devices=devices))
+
+
+def test_m_above_one_is_refused():
+    cap = MimCap("C1", "A", "B", w=10.0, l=10.0, m=2)
+    mos = Mos("M1", MosKind.HV_NMOS, "A", "A", "B", "B", w=1.0, l=1.0)
+    block = Block("b", ("A", "B"), (cap, mos), Placement((Row(("C1", "M1")),)), substrate_net="B")
+    with pytest.raises(ValueError, match="m>1"):
+        build(block)
+
+
+@pytest.fixture(scope="module")
+def views(tmp_path_factory):
+    return generate(ldo_like.block(), tmp_path_factory.mktemp("ldo_like"))
+
+
+def _top(gds: Path) -> tuple[kdb.Layout, kdb.Cell]:
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    (top,) = layout.top_cells()
+    return layout, top
+
+
+def test_pins_are_labelled_at_the_top_edge(views):
+    layout, top = _top(views.gds)
+    li_text = layout.find_layer(*kit.layer("Metal4", "text"))
+    li_pin = layout.find_layer(*kit.layer("Metal4", "pin"))
+    labels = {s.text.string: s.text for s in top.shapes(li_text).each() if s.is_text()}
+    assert set(labels) == set(ldo_like.PINS)
+    pins = kdb.Region(top.shapes(li_pin))
+    for text in labels.values():
+        assert pins.interacting(kdb.Region(kdb.Box(text.x - 1, text.y - 1, text.x + 1, text.y + 1))).count() == 1
+    assert all(p.bbox().top == top.bbox().top for p in pins.each())
+
+
+def test_cdl_lists_devices_and_ties(views):
+    text = views.cdl.read_text()
+    block = ldo_like.block()
+    assert re.search(rf"^\.SUBCKT {block.name} {' '.join(block.pins)}$", text, re.MULTILINE)
+    for d in block.devices:
+        assert re.search(rf"^[MRC]{d.name} ", text, re.MULTILINE), d.name
+    nmos = [d for d in block.devices if isinstance(d, Mos) and not d.kind.is_pmos]
+    pmos = [d for d in block.devices if isinstance(d, Mos) and d.kind.is_pmos]
+    ties = [d for d in views.laid_out if getattr(d, "kind", None) in (TapKind.PTAP, TapKind.NTAP)]
+    assert {t.name.split("_ptap1")[0] for t in ties if t.kind is TapKind.PTAP} == {d.name for d in nmos}
+    assert {t.name.split("_ntap1")[0] for t in ties if t.kind is TapKind.NTAP} == {d.name for d in pmos}
+    # the pass device's 20 um fingers are too tall for one tie within the latch-up distance
+    assert {t.name for t in ties if t.name.startswith("MP_PASS")} == {"MP_PASS_ntap1_bot", "MP_PASS_ntap1_top"}
+
+
+def test_every_mos_has_a_tie_within_the_latch_up_distance(views):
+    layout, top = _top(views.gds)
+    li_act = layout.find_layer(*kit.layer("Activ"))
+    for d in ldo_like.block().devices:
+        if not isinstance(d, Mos):
+            continue
+        tile = layout.cell(f"T_{d.name}")
+        device_act, tie_act = kdb.Region(), kdb.Region()
+        for inst in tile.each_inst():
+            reg = kdb.Region(inst.cell.begin_shapes_rec(li_act)).transformed(inst.cplx_trans)
+            if inst.cell.name.startswith(("ptap1", "ntap1")):
+                tie_act += reg
+            else:
+                device_act += reg
+        limit = kit.rule("LU_a" if d.kind.is_pmos else "LU_b") / layout.dbu
+        # every corner of the device's active lies within the limit of some tie
+        corners = [kdb.Point(x, y) for b in [device_act.bbox()] for x in (b.left, b.right) for y in (b.bottom, b.top)]
+        for c in corners:
+            nearest = min(_distance(t.bbox(), c) for t in tie_act.each())
+            assert nearest <= limit, (d.name, c)
+
+
+def _distance(box: kdb.Box, p: kdb.Point) -> float:
+    dx = max(box.left - p.x, 0, p.x - box.right)
+    dy = max(box.bottom - p.y, 0, p.y - box.top)
+    return (dx * dx + dy * dy) ** 0.5
+
+
+def test_lef_matches_the_layout(views):
+    layout, top = _top(views.gds)
+    lef = views.lef.read_text()
+    bb = top.dbbox()
+    size = re.search(r"SIZE ([\d.]+) BY ([\d.]+) ;", lef)
+    assert size and abs(float(size.group(1)) - bb.width()) < 1e-3 and abs(float(size.group(2)) - bb.height()) < 1e-3
+    for pin in ldo_like.PINS:
+        assert re.search(rf"PIN {pin}\n.*?LAYER Metal4 ;\n\s+RECT [\d. ]+;\n.*?END {pin}", lef, re.DOTALL), pin
+    obs = lef.split("  OBS")[1]
+    for metal in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"):
+        assert f"LAYER {metal} ;" in obs
+
+
+def test_wrapper_instantiates_the_block(views):
+    layout, top = _top(views.wrapper_gds)
+    assert top.name == views.wrapper_top
+    assert [i.cell.name for i in top.each_inst()] == [views.top]
+    text = views.wrapper_cdl.read_text()
+    assert f"X{views.top} {' '.join(ldo_like.PINS)} {views.top}" in text
+
+
+def test_wide_nets_get_a_column_per_strip_and_wide_wires():
+    block = ldo_like.block()
+    built = build(block)
+    passdev = block.device("MP_PASS")
+    points = [a for name, a in built.access if name == "MP_PASS"]
+    assert sum(a.net == "VIN" and a.y < min(p.y for p in points if p.net == "VOUT") for a in points) \
+        == passdev.ng // 2 + 1 + 1  # every source strip, plus the lower tie's column (VIN is its body net)
+    assert sum(a.net == "VOUT" for a in points) == (passdev.ng + 1) // 2
+    assert sum(a.net == "gate" for a in points) == 1  # a narrow net keeps one column
+    li = built.layout.find_layer(*kit.layer("Metal3"))
+    heights = {s.bbox().height() for s in built.cell.shapes(li).each()}
+    assert round(dict(block.placement.wide_nets)["VIN"] / built.layout.dbu) in heights
+
