@@ -31,11 +31,6 @@ ROW_OF_QUANTITY = {
 # A cross-check on a quantity that is not a row makes these rows' figures undecided.
 CHECK_FEEDS = {"ugf": "phase_margin"}
 
-# Agreement asked of the hand analysis against ngspice: a factor of 2 (6 dB) must fail.
-HAND_DB_TOLERANCE = 4.0
-HAND_RATIO_TOLERANCE = 1.6
-
-
 # ----------------------------------------------------------------------------- hand analysis
 
 def hand_checks(params, ch: Characterization) -> list[dict]:
@@ -43,35 +38,12 @@ def hand_checks(params, ch: Characterization) -> list[dict]:
     out = []
     for cond in short_form_conditions():
         label = cond.label
-        op = ch.op_values[label]
-        model = hand.analyse(op, beta=params.beta, c_out=params.cout_farad, c2=params.c2_farad,
-                             c_miller=params.miller_farad, mirror_ratio=params.vccs_mirror_ratio)
+        model = hand.analyse(ch.op_values[label], beta=params.beta, c_out=params.cout_farad,
+                             c2=params.c2_farad, c_miller=params.miller_farad,
+                             mirror_ratio=params.vccs_mirror_ratio)
         freq, t = ch.loop_gain[label]
-        sim_a0_db = 20 * math.log10(abs(t[0]))
-        mag_db = 20 * np.log10(np.abs(t))
-        below = np.nonzero(mag_db < sim_a0_db - 3.0)[0]
-        sim_pole = float(freq[below[0]]) if len(below) else math.nan
-        sim_ugf = next(r.value for r in ch.readings if r.quantity == "ugf" and r.condition == label)
         sim_psr = next(r.value for r in ch.readings if r.quantity == "psr_10hz" and r.condition == label)
-        pairs = [
-            ("a0_db", 20 * math.log10(model.a0), sim_a0_db, "db"),
-            ("psr_dc_db", 20 * math.log10(model.psr_dc), sim_psr, "db"),
-            ("dominant_pole_hz", model.dominant_pole_hz, sim_pole, "ratio"),
-            ("ugf_hz", model.ugf_hz(), sim_ugf, "ratio"),
-        ]
-        for name, h, s, kind in pairs:
-            if kind == "db":
-                agrees = abs(h - s) <= HAND_DB_TOLERANCE
-            else:
-                agrees = math.isfinite(s) and max(h / s, s / h) <= HAND_RATIO_TOLERANCE
-            out.append({"condition": label, "quantity": name, "hand": h, "ngspice": s, "agrees": bool(agrees)})
-        out.append({"condition": label, "quantity": "model", "hand": None, "ngspice": None, "agrees": True,
-                    "values": {"a0_db": 20 * math.log10(model.a0), "wp1_hz": model.wp1 / (2 * math.pi),
-                               "wp2_hz": model.wp2 / (2 * math.pi), "wz_hz": model.wz / (2 * math.pi),
-                               "psr_dc_paper_db": 20 * math.log10(model.psr_dc_paper),
-                               "r_e_ohm": model.r_e, "r_out_ohm": model.r_out,
-                               "r_divider_ohm": model.r_divider, "gm_in_s": model.gm_in,
-                               "gm_pass_s": model.gm_pass}})
+        out += [dict(c, condition=label) for c in hand.compare(model, freq, t, sim_psr)]
     return out
 
 

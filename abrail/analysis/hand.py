@@ -27,6 +27,8 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass
 
+import numpy as np
+
 # (key, device instance, PSP operating-point parameter) read from the operating point.
 _DEVICES = {
     "in": "xmp_in1", "f1": "xmn_f1", "casc": "xmn_casc1", "vc2": "xmp_vc2", "vm2": "xmp_vm2",
@@ -151,3 +153,40 @@ def analyse(op: dict[str, float], *, beta: float, c_out: float, c2: float, c_mil
     open_loop_supply_gain = (op["gds_pass"] + gmp * (1 - gate_follows)) * r_out
     psr_dc = open_loop_supply_gain / (1 + a0)
     return HandLoop(a0, wp1, wp2, wz, wpv, 1.0 / a0, psr_dc, r_e, r_out, r_divider, gm_in, gmp)
+
+
+# Agreement asked of the hand model against ngspice: a factor of 2 (6.02 dB) must fail.
+DB_TOLERANCE = 4.0
+RATIO_TOLERANCE = 1.6
+
+
+def compare(model: HandLoop, freq: np.ndarray, loop_gain: np.ndarray, sim_psr_10hz_db: float) -> list[dict]:
+    """The hand model against the simulated loop gain (Tian's probe) and PSR at 10 Hz."""
+    mag_db = 20 * np.log10(np.abs(loop_gain))
+    sim_a0_db = float(mag_db[0])
+    below = np.nonzero(mag_db < sim_a0_db - 3.0)[0]
+    sim_pole = float(freq[below[0]]) if len(below) else math.nan
+    ups = np.nonzero((mag_db[:-1] >= 0) & (mag_db[1:] < 0))[0]
+    sim_ugf = float(freq[ups[-1]]) if len(ups) else math.nan
+    pairs = [
+        ("a0_db", 20 * math.log10(model.a0), sim_a0_db, "db"),
+        ("psr_dc_db", 20 * math.log10(model.psr_dc), sim_psr_10hz_db, "db"),
+        ("dominant_pole_hz", model.dominant_pole_hz, sim_pole, "ratio"),
+        ("ugf_hz", model.ugf_hz(), sim_ugf, "ratio"),
+    ]
+    out = []
+    for name, h, s, kind in pairs:
+        if kind == "db":
+            agrees = math.isfinite(s) and abs(h - s) <= DB_TOLERANCE
+        else:
+            agrees = math.isfinite(s) and max(h / s, s / h) <= RATIO_TOLERANCE
+        out.append({"quantity": name, "hand": h, "ngspice": s, "agrees": bool(agrees)})
+    out.append({"quantity": "model", "hand": None, "ngspice": None, "agrees": True,
+                "values": {"a0_db": 20 * math.log10(model.a0), "wp1_hz": model.wp1 / (2 * math.pi),
+                           "wp2_hz": model.wp2 / (2 * math.pi), "wz_hz": model.wz / (2 * math.pi),
+                           "wpv_hz": model.wpv / (2 * math.pi),
+                           "psr_dc_paper_db": 20 * math.log10(model.psr_dc_paper),
+                           "r_e_ohm": model.r_e, "r_out_ohm": model.r_out,
+                           "r_divider_ohm": model.r_divider, "gm_in_s": model.gm_in,
+                           "gm_pass_s": model.gm_pass}})
+    return out
