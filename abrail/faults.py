@@ -39,22 +39,26 @@ class Fault:
     gate: Gate
     row: str = ""    # for a SPEC_ROW gate: the row whose figure must fail its limit
     quantity: str = ""  # the bench quantity that measures that row
+    family: str = ""    # the bench family that measures it
 
     def __post_init__(self):
         if not self.patch.endswith(".patch"):
             raise ValueError(f"{self.id}: a fault is a .patch file")
-        if (self.gate is Gate.SPEC_ROW) != bool(self.row and self.quantity):
+        if (self.gate is Gate.SPEC_ROW) != bool(self.row and self.quantity and self.family):
             raise ValueError(f"{self.id}: a specification gate names its row and quantity, others none")
 
     @property
-    def steps(self) -> tuple[str, ...]:
-        return {Gate.SPEC_ROW: ("netlist", "sim"), Gate.LVS: ("gds", "lvs"), Gate.DRC: ("gds", "drc")}[self.gate]
+    def steps(self) -> tuple[tuple[str, ...], ...]:
+        if self.gate is Gate.SPEC_ROW:
+            return ("netlist",), ("sim", "--families", self.family)
+        return ("gds",), (self.gate.value.lower(),)
 
 
 FAULTS = (
-    Fault("fault_c2_tenth", "c2_tenth.patch", Gate.SPEC_ROW, "phase_margin", "phase_margin"),
-    Fault("fault_cascode_shorted", "cascode_shorted.patch", Gate.SPEC_ROW, "psr_10hz", "psr_10hz"),
-    Fault("fault_device_missized", "pass_device_missized.patch", Gate.SPEC_ROW, "load_regulation", "load_regulation"),
+    Fault("fault_c2_tenth", "c2_tenth.patch", Gate.SPEC_ROW, "phase_margin", "phase_margin", "loop"),
+    Fault("fault_cascode_shorted", "cascode_shorted.patch", Gate.SPEC_ROW, "psr_10hz", "psr_10hz", "psr"),
+    Fault("fault_device_missized", "pass_device_missized.patch", Gate.SPEC_ROW, "load_regulation",
+          "load_regulation", "regulation"),
     Fault("fault_divider_tap_open", "divider_tap_open.patch", Gate.LVS),
     Fault("fault_net_shorted", "net_shorted.patch", Gate.LVS),
     Fault("fault_wl_past_tolerance", "width_one_grid_step.patch", Gate.LVS),
@@ -91,11 +95,11 @@ def _run_steps(fault: Fault, tree: Path) -> list[tuple[str, int, str]]:
     env = dict(os.environ, PYTHONPATH=str(tree), PDK="ihp-sg13g2")
     out = []
     for step in fault.steps:
-        proc = subprocess.run([sys.executable, "-m", "abrail.flow", step], cwd=tree, env=env,
+        proc = subprocess.run([sys.executable, "-m", "abrail.flow", *step], cwd=tree, env=env,
                               capture_output=True, text=True, timeout=WATCHDOG_S)
-        (tree / f"{step}.out").write_text(proc.stdout + proc.stderr)
-        out.append((step, proc.returncode, (proc.stdout + proc.stderr).strip().splitlines()[-1:] and
-                    (proc.stdout + proc.stderr).strip().splitlines()[-1] or ""))
+        text = (proc.stdout + proc.stderr).strip()
+        (tree / f"{step[0]}.out").write_text(text + "\n")
+        out.append((step[0], proc.returncode, text.splitlines()[-1] if text else ""))
         if proc.returncode != 0:
             break
     return out

@@ -20,7 +20,7 @@ from abrail import report as rep
 from abrail.analysis import hand
 from abrail.blocks import ldo_core
 from abrail.sim.benches import DutView, NetlistView
-from abrail.sim.characterize import characterize
+from abrail.sim.characterize import ALL_FAMILIES, Family, characterize
 from abrail.sim.corners import short_form_conditions
 
 REPO = Path(__file__).resolve().parent.parent
@@ -61,26 +61,33 @@ def step_netlist(block: str) -> None:
     print(f"netlist: {d / f'{block}.spice'}")
 
 
-def _simulate(block: str, view: NetlistView, netlist: Path) -> None:
+def _simulate(block: str, view: NetlistView, netlist: Path,
+              families: frozenset[Family] = ALL_FAMILIES) -> None:
     d = out_dir(block)
     params = ldo_core.LdoCoreParams()
     dut = DutView(view, _need(netlist), ldo_core.NAME, ldo_core.PINS)
     root = _fresh(d / "sim" / view.value)
+    # The hand analysis reads named devices' small-signal values: the schematic has them; the
+    # extracted netlist has Magic's names, one device a finger, so it is held against the
+    # schematic only.
+    schematic = view is NetlistView.SCHEMATIC
     ch = characterize(dut, params.bench_setup(), short_form_conditions(), root,
-                      device_params=hand.op_params(), workers=workers())
+                      device_params=hand.op_params() if schematic else (), workers=workers(),
+                      families=families)
     data = {
         "view": view.value,
         "netlist": str(netlist),
         "readings": [asdict(r) for r in ch.readings],
         "cross_checks": [dict(asdict(c), agrees=c.agrees, difference=c.difference) for c in ch.cross_checks],
-        "hand": rep.hand_checks(params, ch),
+        "families": sorted(f.value for f in families),
+        "hand": rep.hand_checks(params, ch) if schematic and Family.LOOP in families and Family.PSR in families else [],
     }
     (d / f"sim_{view.value}.json").write_text(json.dumps(data, indent=1))
     print(f"sim ({view.value}): {len(ch.readings)} figures, {len(ch.cross_checks)} cross-checks")
 
 
-def step_sim(block: str) -> None:
-    _simulate(block, NetlistView.SCHEMATIC, out_dir(block) / f"{block}.spice")
+def step_sim(block: str, families: frozenset[Family] = ALL_FAMILIES) -> None:
+    _simulate(block, NetlistView.SCHEMATIC, out_dir(block) / f"{block}.spice", families)
 
 
 def step_gds(block: str) -> None:
@@ -179,10 +186,15 @@ def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="abrail.flow")
     ap.add_argument("--block", default=ldo_core.NAME, choices=[ldo_core.NAME])
     ap.add_argument("step", choices=list(STEPS))
+    ap.add_argument("--families", default=",".join(sorted(f.value for f in ALL_FAMILIES)),
+                    help="sim only: the bench families to run (a planted fault runs the one it needs)")
     args = ap.parse_args(argv)
     os.environ["PDK"] = "ihp-sg13g2"
     try:
-        STEPS[args.step](args.block)
+        if args.step == "sim":
+            step_sim(args.block, frozenset(Family(f) for f in args.families.split(",")))
+        else:
+            STEPS[args.step](args.block)
     except Exception as exc:  # every failure of a step is a failed step, printed and non-zero
         print(f"abrail.flow {args.step}: FAILED: {type(exc).__name__}: {exc}", file=sys.stderr)
         return 1

@@ -19,8 +19,34 @@ the paper's form with R2 replaced by the equivalent resistance of our input stag
 follower's pole (gm_sf+gmb_sf)/C2 of the paper's equation 10 is kept. Equation 3's C2 term
 drops out: our C2 does not load VOUT. The Miller capacitor CM adds to C_gdp in equation 4.
 
-R_E is the resistance at the gate node: the NMOS cascode over the folded node (N_F1, P_IN1 and
-the VCCS cascode P_VC2 in parallel) against the PMOS cascoded load.
+R_E, the resistance at the gate node, is three branches in parallel: the NMOS cascode over the
+folded node (N_F1, P_IN1 and the VCCS cascode P_VC2 in parallel), the PMOS cascoded load, and
+the weak-avalanche (impact-ionisation) current of N_CASC1 from the gate node to the substrate.
+That third branch is what the model used to miss: at light load the pass gate sits near VIN,
+N_CASC1 holds about 2.2 V across it, and its avalanche current (a fraction of a nA) rises so
+steeply with V_DS that its conductance, about 4 nS, is larger than the two cascodes' together
+(about 2.5 nS): R_E falls from about 380 to 150 Mohm. The kit's PSP model carries this current
+from drain to bulk (op parameter iavl) and leaves it out of gds. Its slope is read off the
+model's own law, I_avl = A1 dV exp(-A2/dV) I_ds with dV ~ V_DS - V_DSAT:
+    g_avl = dI_avl/dV_DS = I_avl (1/dV + A2/dV^2).
+At 10 mA the gate is about 1.3 V lower, dV shrinks, and g_avl drops by three decades.
+
+The same current sets how the gate follows VIN (the paper's equation 7 assumes the error
+amplifier's output does not move with the supply). The PMOS load (source, mirror gate and
+cascode bias all referred to VIN) and the mirror's diode side (its drain nmir follows VIN)
+both hand the gate a current per volt of ripple: 1/r_up, and 1/r_down plus N_CASC2's own
+avalanche conductance through the 1:1 mirror. With 1/R_E = 1/r_up + 1/r_down + g_avl1 the gate
+follows VIN by
+    alpha = R_E (1/r_up + 1/r_down + g_avl2),   1 - alpha = R_E (g_avl1 - g_avl2):
+it follows VIN all but exactly, and the rest is the difference of the two cascodes' avalanche
+conductances. At 10 mA g_avl1 is gone, alpha > 1 and VOUT moves against VIN. The ripple
+currents that reach both folded nodes alike (the tail's, the VCCS mirror's and its replica's)
+cancel through the mirror and are left out.
+
+What the model does not capture: the error amplifier's internal poles (the folded node, the
+load mirror's and the VCCS mirror's gate nodes, each some 10 to 30 MHz), which the paper's
+equation 1 also ignores; the body term of PSP's avalanche law (about 2 % on g_avl); the ~5 %
+by which V_DS - V_DSAT understates the model's own dV; mismatch of the two halves.
 """
 from __future__ import annotations
 
@@ -36,21 +62,29 @@ _DEVICES = {
 }
 _PARAMS = ("gm", "gds", "gmb")
 _PASS_CAPS = ("cgg", "cgsol", "cgdol", "cgd")
+# The two NMOS cascodes whose drains sit high, at the gate node and at the load mirror's diode
+# nmir: their avalanche current (iavl), V_DS, V_DSAT and the avalanche law's A2 at temperature.
+_AVALANCHE = {"casc": "xmn_casc1", "casc2": "xmn_casc2"}
+_AVALANCHE_PARAMS = (("iavl", "iavl"), ("vds", "vds"), ("vdss", "vdss"), ("a2", "lp_a2"))
 
 
 def _model(instance: str) -> str:
     return "nsg13_hv_pmos" if instance.startswith("xmp") else "nsg13_hv_nmos"
 
 
+def _path(instance: str) -> str:
+    return f"@n.xdut.{instance}.{_model(instance)}"
+
+
 def op_params() -> tuple[tuple[str, str, str], ...]:
     """What the operating-point bench must print for the hand analysis."""
     out = []
     for key, inst in _DEVICES.items():
-        path = f"@n.xdut.{inst}.{_model(inst)}"
         for p in _PARAMS:
-            out.append((f"{p}_{key}", path, p))
-    path = f"@n.xdut.{_DEVICES['pass']}.{_model(_DEVICES['pass'])}"
-    out += [(f"{c}_pass", path, c) for c in _PASS_CAPS]
+            out.append((f"{p}_{key}", _path(inst), p))
+    out += [(f"{c}_pass", _path(_DEVICES["pass"]), c) for c in _PASS_CAPS]
+    for key, inst in _AVALANCHE.items():
+        out += [(f"{name}_{key}", _path(inst), p) for name, p in _AVALANCHE_PARAMS]
     # The divider's current, read off the r3_cmc device of its first segment.
     out.append(("ibody_div", "@n.xdut.xrtop1.nr1", "ibody"))
     return tuple(out)
@@ -60,58 +94,148 @@ def _par(*rs: float) -> float:
     return 1.0 / sum(1.0 / r for r in rs)  # 1/inf is 0: an open branch drops out
 
 
+def avalanche_conductance(iavl: float, vds: float, vdsat: float, a2: float) -> float:
+    """dI_avl/dV_DS of PSP's weak-avalanche law I_avl = A1 dV exp(-A2/dV) I_ds, dV = V_DS - V_DSAT."""
+    dv = vds - vdsat
+    if dv <= 0 or iavl <= 0:
+        return 0.0
+    return iavl * (1.0 / dv + a2 / dv ** 2)
+
+
 @dataclass(frozen=True)
 class HandLoop:
-    a0: float           # DC loop gain A*beta, V/V
-    wp1: float          # rad/s, output pole
-    wp2: float          # rad/s, gate pole
-    wz: float           # rad/s, VCCS zero
-    wpv: float          # rad/s, the follower's pole (paper equation 10)
-    psr_dc_paper: float  # V/V, equation 7 as the paper writes it: 1/(A beta)
-    psr_dc: float       # V/V, equation 7 with our open-loop supply gain in front
-    r_e: float          # ohm, error-amplifier output resistance
+    """The two-node loop (gate node, output node) in primitive small-signal values.
+
+    The derived quantities (A0, poles, zero, PSR) are properties, so that a designer, or a
+    test, can change one primitive (R_E, gm_in, C2, ...) and see every figure follow."""
+    gm_in: float        # S, input pair
+    r_e: float          # ohm, error-amplifier output resistance at the gate
+    gmp: float          # S, pass device
+    gds_pass: float     # S
     r_out: float        # ohm, rds || (R1+R2) || R_L
     r_divider: float    # ohm, R1 + R2
-    gm_in: float
-    gm_pass: float
+    beta: float         # R1/(R1+R2)
+    c_gate: float       # F, gate to VIN (the pass device's source and body)
+    c_m: float          # F, gate to VOUT: CM plus the pass device's C_gd
+    c_out: float        # F, VOUT to ground
+    c2: float           # F, VCCS capacitor
+    mirror_ratio: float  # K of the VCCS mirror
+    eta: float          # gm_sf/(gm_sf+gmb_sf), the follower's gain
+    gm_sf_total: float  # S, gm_sf + gmb_sf
+    alpha: float        # how the gate follows VIN with the loop open, V/V
+    g_avl_gate: float = 0.0    # S, N_CASC1's avalanche conductance (inside r_e), for the record
+    g_avl_mirror: float = 0.0  # S, N_CASC2's, for the record
+
+    # ---- the paper's quantities
+    @property
+    def a0(self) -> float:
+        """Equation 2."""
+        return self.gm_in * self.r_e * self.gmp * self.r_out * self.beta
+
+    def _b(self) -> tuple[float, float]:
+        r_e, r_o, c_g, c_o, c_m = self.r_e, self.r_out, self.c_gate, self.c_out, self.c_m
+        b1 = r_e * (c_g + c_m) + r_o * (c_o + c_m) + self.gmp * r_e * r_o * c_m
+        b2 = r_e * r_o * (c_g * c_o + c_g * c_m + c_o * c_m)
+        return b1, b2
+
+    @property
+    def poles(self) -> tuple[float, float]:
+        """Equations 3 and 4: the two roots of 1 + b1 s + b2 s^2 of the gate node (R_E, C_gate)
+        and the output (R_out, C_out) coupled by C_m. The paper's closed forms are these roots
+        when the gate's Miller term dominates b1 and leaves the output pole at 1/(R_o C_o). At
+        light load R_o is large and C_m splits the poles: the output pole moves up to about
+        gmp C_m / (C_o (C_g + C_m)), which equation 3 does not show; the roots keep it."""
+        b1, b2 = self._b()
+        disc = b1 * b1 - 4 * b2
+        if disc < 0:
+            w0 = 1 / math.sqrt(b2)  # a complex pair: both at the natural frequency
+            return w0, w0
+        root = math.sqrt(disc)
+        return 2 / (b1 + root), (b1 + root) / (2 * b2)
+
+    @property
+    def wp1(self) -> float:
+        return self.poles[0]
+
+    @property
+    def wp2(self) -> float:
+        return self.poles[1]
+
+    @property
+    def wz(self) -> float:
+        """Equation 5 for our VCCS: wZ = gm beta / (K eta C2)."""
+        return self.gm_in * self.beta / (self.mirror_ratio * self.eta * self.c2)
+
+    @property
+    def wpv(self) -> float:
+        """The follower's pole, equation 10: (gm_sf + gmb_sf) / C2."""
+        return self.gm_sf_total / self.c2
+
+    @property
+    def gbw_hz(self) -> float:
+        """Where the mid-band asymptote gm_in beta / (s C_m) reaches unity."""
+        return self.gm_in * self.beta / (2 * math.pi * self.c_m)
+
+    # ---- transfer functions of the two-node circuit
+    def _y_fb(self, s: complex) -> complex:
+        """Current into the gate node per volt of VOUT: the input pair and the VCCS."""
+        return self.gm_in * self.beta * (1 + (s / self.wz) / (1 + s / self.wpv))
+
+    def _det(self, s: complex) -> complex:
+        b1, b2 = self._b()
+        return (1 + b1 * s + b2 * s * s) / (self.r_e * self.r_out)
 
     def loop_gain(self, f_hz: float) -> complex:
+        """Equation 1 with our zero: A0 (1 + s/wZ') / ((1 + s/wp1)(1 + s/wp2)), and the Miller
+        zero (1 - s C_m/gmp) that the two-node circuit carries (far above the crossover)."""
         s = 2j * math.pi * f_hz
-        vccs = 1 + (s / self.wz) / (1 + s / self.wpv)
-        return self.a0 * vccs / ((1 + s / self.wp1) * (1 + s / self.wp2))
+        return self._y_fb(s) * (self.gmp - s * self.c_m) / self._det(s)
 
-    def ugf_hz(self) -> float:
-        """Unity-gain frequency of the two-pole, one-zero model, by bisection in log f."""
-        lo, hi = 1e-3, 1e12
-        if abs(self.loop_gain(lo)) < 1 or abs(self.loop_gain(hi)) > 1:
-            raise ValueError("the hand model has no unity-gain crossing")
+    def psr(self, f_hz: float) -> complex:
+        """VOUT/VIN with the loop closed, the paper's equation 6 for our two nodes: the open-loop
+        supply gain over 1 + T. VIN reaches the gate through alpha/R_E and C_gate, VOUT through
+        the pass device's gmp and rds; at DC this is
+            PSR_dc = (gds + gmp (1 - alpha)) r_out / (1 + A0)                 (7, ours)
+        which is the paper's 1/(A0) only when (gds + gmp (1 - alpha)) r_out = 1."""
+        s = 2j * math.pi * f_hz
+        g_e = 1 / self.r_e
+        num = ((g_e + s * (self.c_gate + self.c_m)) * (self.gmp + self.gds_pass)
+               - (self.gmp - s * self.c_m) * (self.alpha * g_e + s * self.c_gate))
+        return num / (self._det(s) + self._y_fb(s) * (self.gmp - s * self.c_m))
+
+    @property
+    def psr_dc(self) -> float:
+        """Equation 7, ours (signed: negative when VOUT moves against VIN)."""
+        return (self.gds_pass + self.gmp * (1 - self.alpha)) * self.r_out / (1 + self.a0)
+
+    @property
+    def psr_dc_paper(self) -> float:
+        """Equation 7 as the paper writes it: 1/(A beta)."""
+        return 1.0 / self.a0
+
+    def _bisect(self, above, lo: float = 1e-3, hi: float = 1e12) -> float:
+        if not above(lo) or above(hi):
+            raise ValueError("no crossing")
         for _ in range(200):
             mid = math.sqrt(lo * hi)
-            if abs(self.loop_gain(mid)) > 1:
-                lo = mid
-            else:
-                hi = mid
+            lo, hi = (mid, hi) if above(mid) else (lo, mid)
         return math.sqrt(lo * hi)
+
+    def ugf_hz(self) -> float:
+        """Unity-gain frequency of the model, by bisection in log f."""
+        try:
+            return self._bisect(lambda f: abs(self.loop_gain(f)) > 1)
+        except ValueError:
+            raise ValueError("the hand model has no unity-gain crossing") from None
+
+    def f3db_hz(self) -> float:
+        """Where |T| is 3 dB below A0: the dominant pole, read as the simulation is."""
+        level = self.a0 / 10 ** (3 / 20)
+        return self._bisect(lambda f: abs(self.loop_gain(f)) > level, lo=1e-6)
 
     @property
     def dominant_pole_hz(self) -> float:
         return min(self.wp1, self.wp2) / (2 * math.pi)
-
-
-def _two_poles(r_e: float, c_g: float, r_o: float, c_o: float, gmp: float, c_gd: float) -> tuple[float, float]:
-    """The two poles of the gate node (R_E, C_g) and the output (R_o, C_o) coupled by the pass
-    device's C_gd: the roots of 1 + b1 s + b2 s^2. Equations 3 and 4 of the paper are these
-    roots when the gate's Miller term dominates b1 and leaves the output pole at 1/(R_o C_o).
-    At light load R_o is large and C_gd splits the poles: the output pole moves up to about
-    gmp C_gd / (C_o (C_g + C_gd)), which equation 3 does not show; the roots keep it."""
-    b1 = r_e * (c_g + c_gd) + r_o * (c_o + c_gd) + gmp * r_e * r_o * c_gd
-    b2 = r_e * r_o * (c_g * c_o + c_g * c_gd + c_o * c_gd)
-    disc = b1 * b1 - 4 * b2
-    if disc < 0:
-        w0 = 1 / math.sqrt(b2)  # a complex pair: both at the natural frequency
-        return w0, w0
-    root = math.sqrt(disc)
-    return 2 / (b1 + root), (b1 + root) / (2 * b2)
 
 
 def analyse(op: dict[str, float], *, beta: float, c_out: float, c2: float, c_miller: float,
@@ -121,72 +245,117 @@ def analyse(op: dict[str, float], *, beta: float, c_out: float, c2: float, c_mil
     r_load is the load's small-signal resistance: the benches load the block with a current
     sink, which has none (infinite), where the paper's R_L is a resistive load.
     """
+    missing = [k for k, _, _ in op_params() if k not in op] + (["vout"] if "vout" not in op else [])
+    if missing:
+        raise KeyError(f"the operating point lacks {', '.join(missing)}: "
+                       "run the op bench with device_params=hand.op_params()")
+
     def ro(key: str) -> float:
         return 1.0 / op[f"gds_{key}"]
 
+    def g_avl(key: str) -> float:
+        return avalanche_conductance(op[f"iavl_{key}"], op[f"vds_{key}"], op[f"vdss_{key}"],
+                                     op[f"a2_{key}"])
+
     vout = op["vout"]
     gm_in = op["gm_in"]
-    # Output resistance of the VCCS cascode into fold, and the two sides of the gate node.
+    # Output resistance of the VCCS cascode into fold, and the branches of the gate node.
     r_vccs = (op["gm_vc2"] + op["gmb_vc2"]) * ro("vc2") * ro("vm2")
     r_fold = _par(ro("f1"), ro("in"), r_vccs)
     r_down = (op["gm_casc"] + op["gmb_casc"]) * ro("casc") * r_fold
     r_up = (op["gm_lcasc"] + op["gmb_lcasc"]) * ro("lcasc") * ro("load")
-    r_e = _par(r_down, r_up)
+    g_avl_gate = g_avl("casc")      # N_CASC1: drain at the gate node
+    g_avl_mirror = g_avl("casc2")   # N_CASC2: drain at the mirror's diode node nmir
+    r_e = 1.0 / (1 / r_up + 1 / r_down + g_avl_gate)
+    # The gate follows VIN: the current the ripple hands the gate node, times R_E.
+    alpha = r_e * (1 / r_up + 1 / r_down + g_avl_mirror)
     gmp = op["gm_pass"]
     r_divider = vout / abs(op["ibody_div"])
     r_out = _par(ro("pass"), r_divider, r_load)
-    a0 = gm_in * r_e * gmp * r_out * beta                                   # (2)
     c_gd_pass = op["cgdol_pass"] + abs(op["cgd_pass"])
     c_gate = op["cgg_pass"] + op["cgsol_pass"] + op["cgdol_pass"] - c_gd_pass
-    # The Miller capacitor CM sits beside the pass device's C_gd, from gate to VOUT.
-    wp1, wp2 = _two_poles(r_e, c_gate, r_out, c_out, gmp, c_gd_pass + c_miller)  # (3), (4)
-    # (5), our VCCS: the follower passes eta = gm/(gm+gmb) of vout to C2, and the mirror
-    # multiplies the current by K: i = K eta s C2 vout / (1 + s C2/(gm_sf+gmb_sf)).
     gm_sf_total = op["gm_sf"] + op["gmb_sf"]
-    eta = op["gm_sf"] / gm_sf_total
-    wz = gm_in * beta / (mirror_ratio * eta * c2)
-    wpv = gm_sf_total / c2
-    # (7): the paper's 1/(A beta) assumes an open-loop supply gain of one. Ours: the ripple
-    # reaches VOUT through the pass device's rds and through its Vgs, of which the gate node
-    # (a divider of R_up to VIN over R_down to ground) takes back the share R_down/(R_up+R_down).
-    gate_follows = r_down / (r_up + r_down)
-    open_loop_supply_gain = (op["gds_pass"] + gmp * (1 - gate_follows)) * r_out
-    psr_dc = open_loop_supply_gain / (1 + a0)
-    return HandLoop(a0, wp1, wp2, wz, wpv, 1.0 / a0, psr_dc, r_e, r_out, r_divider, gm_in, gmp)
+    return HandLoop(gm_in=gm_in, r_e=r_e, gmp=gmp, gds_pass=op["gds_pass"], r_out=r_out,
+                    r_divider=r_divider, beta=beta, c_gate=c_gate, c_m=c_gd_pass + c_miller,
+                    c_out=c_out, c2=c2, mirror_ratio=mirror_ratio, eta=op["gm_sf"] / gm_sf_total,
+                    gm_sf_total=gm_sf_total, alpha=alpha, g_avl_gate=g_avl_gate,
+                    g_avl_mirror=g_avl_mirror)
 
 
-# Agreement asked of the hand model against ngspice: a factor of 2 (6.02 dB) must fail.
-DB_TOLERANCE = 4.0
-RATIO_TOLERANCE = 1.6
+# Agreement asked of the hand model against ngspice. A factor of 2 in any one primitive must
+# fail: 2 is 6.02 dB, and these sit well inside it.
+DB_TOLERANCE = 3.0
+RATIO_TOLERANCE = 1.4
+# Mid-band: a hundredth of the gain-bandwidth, decades above the dominant pole and below wZ.
+MIDBAND_FRACTION = 0.01
+PSR_FREQ_HZ = 10.0
+
+
+def _interp_db(freq: np.ndarray, mag_db: np.ndarray, f: float) -> float:
+    return float(np.interp(math.log10(f), np.log10(freq), mag_db))
+
+
+def _sim_f3db(freq: np.ndarray, mag_db: np.ndarray) -> float:
+    level = mag_db[0] - 3.0
+    below = np.nonzero(mag_db < level)[0]
+    if not len(below) or below[0] == 0:
+        return math.nan
+    i = below[0]
+    x0, x1 = math.log10(freq[i - 1]), math.log10(freq[i])
+    y0, y1 = mag_db[i - 1], mag_db[i]
+    return 10 ** (x0 + (level - y0) * (x1 - x0) / (y1 - y0))
 
 
 def compare(model: HandLoop, freq: np.ndarray, loop_gain: np.ndarray, sim_psr_10hz_db: float) -> list[dict]:
-    """The hand model against the simulated loop gain (Tian's probe) and PSR at 10 Hz."""
+    """The hand model against the simulated loop gain (Tian's probe) and the .ac PSR at 10 Hz.
+
+    Compared, each where the two-pole-one-zero model is honest:
+      a0_db            |T| at the sweep's first point (well below the dominant pole): eq. 2
+      dominant_pole_hz the -3 dB frequency of |T|: eqs. 3-4, through R_E, gmp, r_out, C_m
+      midband_db       |T| at a hundredth of the gain-bandwidth, gm_in beta/(2 pi f C_m):
+                       the mid-band gain, free of R_E and of every pole but the dominant one
+      gbw_db           |T| at the gain-bandwidth itself: there the VCCS zero lifts |T| above
+                       the mid-band asymptote (eq. 5, through C2), and at light load the
+                       split output pole pulls it down (through C_out)
+      psr_10hz_db      the closed-loop PSR at 10 Hz (eqs. 6-7 for our two nodes; magnitude)
+    Not compared, because the model cannot predict them by construction: the unity-gain
+    frequency and phase margin. At heavy load the VCCS zero holds |T| within a few dB of unity
+    over a decade, so the crossing (and its phase) is set by the error amplifier's internal
+    poles that the paper's equation 1 ignores; a fraction of a dB there moves the crossing by
+    an octave. The model's UGF is kept in the record, not judged.
+    """
     mag_db = 20 * np.log10(np.abs(loop_gain))
-    sim_a0_db = float(mag_db[0])
-    below = np.nonzero(mag_db < sim_a0_db - 3.0)[0]
-    sim_pole = float(freq[below[0]]) if len(below) else math.nan
-    ups = np.nonzero((mag_db[:-1] >= 0) & (mag_db[1:] < 0))[0]
-    sim_ugf = float(freq[ups[-1]]) if len(ups) else math.nan
+    hand_ugf = model.ugf_hz()  # raises if the model never crosses unity
+    f_mid = MIDBAND_FRACTION * model.gbw_hz
+    f_gbw = model.gbw_hz
+
+    def hand_db(f: float) -> float:
+        return 20 * math.log10(abs(model.loop_gain(f)))
+
+    in_sweep = lambda f: freq[0] <= f <= freq[-1]
     pairs = [
-        ("a0_db", 20 * math.log10(model.a0), sim_a0_db, "db"),
-        ("psr_dc_db", 20 * math.log10(model.psr_dc), sim_psr_10hz_db, "db"),
-        ("dominant_pole_hz", model.dominant_pole_hz, sim_pole, "ratio"),
-        ("ugf_hz", model.ugf_hz(), sim_ugf, "ratio"),
+        ("a0_db", 20 * math.log10(model.a0), float(mag_db[0]), "db"),
+        ("dominant_pole_hz", model.f3db_hz(), _sim_f3db(freq, mag_db), "ratio"),
+        ("midband_db", hand_db(f_mid), _interp_db(freq, mag_db, f_mid) if in_sweep(f_mid) else math.nan, "db"),
+        ("gbw_db", hand_db(f_gbw), _interp_db(freq, mag_db, f_gbw) if in_sweep(f_gbw) else math.nan, "db"),
+        ("psr_10hz_db", 20 * math.log10(abs(model.psr(PSR_FREQ_HZ))), sim_psr_10hz_db, "db"),
     ]
     out = []
     for name, h, s, kind in pairs:
         if kind == "db":
             agrees = math.isfinite(s) and abs(h - s) <= DB_TOLERANCE
         else:
-            agrees = math.isfinite(s) and max(h / s, s / h) <= RATIO_TOLERANCE
+            agrees = math.isfinite(s) and s > 0 and max(h / s, s / h) <= RATIO_TOLERANCE
         out.append({"quantity": name, "hand": h, "ngspice": s, "agrees": bool(agrees)})
     out.append({"quantity": "model", "hand": None, "ngspice": None, "agrees": True,
                 "values": {"a0_db": 20 * math.log10(model.a0), "wp1_hz": model.wp1 / (2 * math.pi),
                            "wp2_hz": model.wp2 / (2 * math.pi), "wz_hz": model.wz / (2 * math.pi),
-                           "wpv_hz": model.wpv / (2 * math.pi),
+                           "wpv_hz": model.wpv / (2 * math.pi), "gbw_hz": f_gbw,
+                           "midband_hz": f_mid, "ugf_hz": hand_ugf,
+                           "psr_dc_db": 20 * math.log10(abs(model.psr_dc)),
                            "psr_dc_paper_db": 20 * math.log10(model.psr_dc_paper),
-                           "r_e_ohm": model.r_e, "r_out_ohm": model.r_out,
-                           "r_divider_ohm": model.r_divider, "gm_in_s": model.gm_in,
-                           "gm_pass_s": model.gm_pass}})
+                           "alpha": model.alpha, "r_e_ohm": model.r_e,
+                           "g_avl_gate_s": model.g_avl_gate, "g_avl_mirror_s": model.g_avl_mirror,
+                           "r_out_ohm": model.r_out, "r_divider_ohm": model.r_divider,
+                           "gm_in_s": model.gm_in, "gm_pass_s": model.gmp}})
     return out

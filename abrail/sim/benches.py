@@ -158,8 +158,9 @@ def psr_ac_deck(dut: DutView, setup: BenchSetup, cond: Condition) -> Deck:
 
 # The transient PSR cross-check: a sine of this amplitude on VIN, and the periods simulated.
 PSR_TRAN_AMPLITUDE_V = 0.01
-PSR_TRAN_PERIODS = 6
-PSR_TRAN_POINTS_PER_PERIOD = 200
+PSR_TRAN_PERIODS = 5
+PSR_TRAN_FIT_PERIODS = 3      # the last periods, read by the fit once the start has settled
+PSR_TRAN_POINTS_PER_PERIOD = 100
 
 
 def psr_tran_deck(dut: DutView, setup: BenchSetup, cond: Condition, freq_hz: float) -> Deck:
@@ -185,13 +186,19 @@ STEP_HIGH_MA = 5.0
 STEP_EDGE_S = 1e-6
 
 
+STEP_AT_S = 10e-6
+STEP_HOLD_S = 20e-6
+
+
 def load_step_deck(dut: DutView, setup: BenchSetup, cond: Condition) -> Deck:
-    t0 = 20e-6
+    t0, t1 = STEP_AT_S, STEP_AT_S + STEP_HOLD_S
     lines = [*_deck_head("load step", dut, cond), *_sources(setup, cond),
              f"ILOAD vout 0 PWL(0 {STEP_LOW_MA}m {t0:g} {STEP_LOW_MA}m {t0 + STEP_EDGE_S:g} {STEP_HIGH_MA}m "
-             f"{t0 + 40e-6:g} {STEP_HIGH_MA}m {t0 + 40e-6 + STEP_EDGE_S:g} {STEP_LOW_MA}m)",
+             f"{t1:g} {STEP_HIGH_MA}m {t1 + STEP_EDGE_S:g} {STEP_LOW_MA}m)",
              "VPROBE vout vsense DC 0",
-             *_control("tran 10n 100u 0 10n", "linearize v(vout)", "wrdata load_step.txt v(vout)")]
+             # 50 ns steps: twenty on each 1 us edge.
+             *_control(f"tran 50n {t1 + STEP_HOLD_S:g} 0 50n", "linearize v(vout)",
+                       "wrdata load_step.txt v(vout)")]
     return Deck("load_step", "\n".join(lines), tables=("load_step",))
 
 
@@ -204,7 +211,7 @@ def startup_deck(dut: DutView, setup: BenchSetup, cond: Condition) -> Deck:
              f"VIN vin 0 PWL(0 0 {STARTUP_RAMP_S:g} {cond.vin_v:g})",
              f"VREF vref 0 DC {setup.vref_v:g}", setup.bias_line(), _load(cond),
              "VPROBE vout vsense DC 0",
-             *_control("tran 10n 200u 0 20n uic", "linearize v(vout) i(vin)", "wrdata startup.txt v(vout) i(vin)")]
+             *_control("tran 50n 100u 0 50n uic", "linearize v(vout) i(vin)", "wrdata startup.txt v(vout) i(vin)")]
     return Deck("startup", "\n".join(lines), tables=("startup",))
 
 

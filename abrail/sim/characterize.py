@@ -8,6 +8,7 @@ operating point against the settled start-up transient.
 """
 from __future__ import annotations
 
+import enum
 import math
 import os
 from dataclasses import dataclass
@@ -76,34 +77,52 @@ class Characterization:
     loop_gain: dict  # condition label -> (freq, T) from Tian's probe
 
 
-def _jobs_for(dut: DutView, setup: BenchSetup, conditions: tuple[Condition, ...],
-              device_params, root: Path) -> list[tuple[str, Deck, Path]]:
-    jobs: list[tuple[str, Deck, Path]] = []
-    corners_seen: list[Corner] = []
-    for cond in conditions:
-        folder = root / cond.label
-        for deck in (benches.op_deck(dut, setup, cond, device_params),
-                     benches.tian_deck(dut, setup, cond),
-                     benches.lc_break_deck(dut, setup, cond),
-                     benches.psr_ac_deck(dut, setup, cond),
-                     *(benches.psr_tran_deck(dut, setup, cond, f) for f in benches.PSR_FREQS_HZ),
-                     benches.noise_deck(dut, setup, cond)):
-            jobs.append((cond.label, deck, folder / deck.name))
-        if cond.corner not in corners_seen:
-            corners_seen.append(cond.corner)
-    for corner in corners_seen:
-        cond = Condition(corner, LOAD_MIN_MA)
-        folder = root / corner.name
-        for deck in (benches.load_sweep_deck(dut, setup, cond),
-                     benches.load_step_deck(dut, setup, cond),
-                     benches.startup_deck(dut, setup, cond)):
-            jobs.append((corner.name, deck, folder / deck.name))
-    return jobs
+class Family(enum.Enum):
+    """Groups of benches. The operating point always runs; a planted fault that one row must
+    catch runs only the family that measures that row."""
+    LOOP = "loop"                # Tian's probe, LC break
+    PSR = "psr"                  # .ac, transients with a sine on VIN
+    NOISE = "noise"
+    REGULATION = "regulation"    # DC load sweep
+    TRANSIENT = "transient"      # load step, start-up
+
+
+ALL_FAMILIES = frozenset(Family)
+
+
+def _condition_decks(dut, setup, cond, device_params, families) -> list[Deck]:
+    decks = [benches.op_deck(dut, setup, cond, device_params)]
+    if Family.LOOP in families:
+        decks += [benches.tian_deck(dut, setup, cond), benches.lc_break_deck(dut, setup, cond)]
+    if Family.PSR in families:
+        decks += [benches.psr_ac_deck(dut, setup, cond),
+                  *(benches.psr_tran_deck(dut, setup, cond, f) for f in benches.PSR_FREQS_HZ)]
+    if Family.NOISE in families:
+        decks.append(benches.noise_deck(dut, setup, cond))
+    return decks
+
+
+def _corner_decks(dut, setup, corner: Corner, families) -> list[Deck]:
+    cond = Condition(corner, LOAD_MIN_MA)
+    decks = []
+    if Family.REGULATION in families:
+        decks.append(benches.load_sweep_deck(dut, setup, cond))
+    if Family.TRANSIENT in families:
+        decks += [benches.load_step_deck(dut, setup, cond), benches.startup_deck(dut, setup, cond)]
+    return decks
 
 
 def characterize(dut: DutView, setup: BenchSetup, conditions: tuple[Condition, ...], root: Path,
-                 device_params=(), workers: int | None = None) -> Characterization:
-    jobs = _jobs_for(dut, setup, conditions, device_params, Path(root))
+                 device_params=(), workers: int | None = None,
+                 families: frozenset[Family] = ALL_FAMILIES) -> Characterization:
+    root = Path(root)
+    corners = list(dict.fromkeys(c.corner for c in conditions))
+    jobs: list[tuple[str, Deck, Path]] = []
+    for cond in conditions:
+        jobs += [(cond.label, d, root / cond.label / d.name)
+                 for d in _condition_decks(dut, setup, cond, device_params, families)]
+    for corner in corners:
+        jobs += [(corner.name, d, root / corner.name / d.name) for d in _corner_decks(dut, setup, corner, families)]
     results = run_many([(deck, folder) for _, deck, folder in jobs],
                        workers or max(1, os.cpu_count() or 1))
     by_key: dict[tuple[str, str], RunResult] = {(label, r.deck): r for (label, _, _), r in zip(jobs, results)}
@@ -123,78 +142,81 @@ def characterize(dut: DutView, setup: BenchSetup, conditions: tuple[Condition, .
         add("vout", op.scalars["vout"], "V", label, op)
         add("iq", iq * 1e6, "uA", label, op)
 
-        tian = by_key[(label, "tian")]
-        t_tian = measure.tian_loop_gain(tian.tables["tian_v"], tian.tables["tian_i"])
-        freq = tian.tables["tian_v"].scale
-        loop[label] = (freq, t_tian)
-        m_tian = measure.loop_margins(freq, t_tian)
-        add("phase_margin", m_tian.phase_margin_deg, "deg", label, tian)
-        add("ugf", m_tian.ugf_hz, "Hz", label, tian)
-        # With no -180 degree crossing below 1 GHz the gain margin is unbounded in the sweep,
-        # and the report says so instead of printing a number.
-        if math.isfinite(m_tian.gain_margin_db):
-            add("gain_margin", m_tian.gain_margin_db, "dB", label, tian)
-        add("loop_gain_dc", m_tian.dc_gain_db, "dB", label, tian)
+        if Family.LOOP in families:
+            tian = by_key[(label, "tian")]
+            t_tian = measure.tian_loop_gain(tian.tables["tian_v"], tian.tables["tian_i"])
+            freq = tian.tables["tian_v"].scale
+            loop[label] = (freq, t_tian)
+            m_tian = measure.loop_margins(freq, t_tian)
+            add("phase_margin", m_tian.phase_margin_deg, "deg", label, tian)
+            add("ugf", m_tian.ugf_hz, "Hz", label, tian)
+            # With no -180 degree crossing below 1 GHz the gain margin is unbounded in the
+            # sweep, and the report says so instead of printing a number.
+            if math.isfinite(m_tian.gain_margin_db):
+                add("gain_margin", m_tian.gain_margin_db, "dB", label, tian)
+            add("loop_gain_dc", m_tian.dc_gain_db, "dB", label, tian)
+            lc = by_key[(label, "lc_break")]
+            m_lc = measure.loop_margins(lc.tables["lc_break"].scale,
+                                        measure.lc_break_loop_gain(lc.tables["lc_break"]))
+            checks.append(CrossCheck("phase_margin", label, m_tian.phase_margin_deg, m_lc.phase_margin_deg,
+                                     PM_TOLERANCE_DEG, False, str(tian.folder), str(lc.folder)))
+            checks.append(CrossCheck("ugf", label, m_tian.ugf_hz, m_lc.ugf_hz,
+                                     UGF_TOLERANCE_REL, True, str(tian.folder), str(lc.folder)))
 
-        lc = by_key[(label, "lc_break")]
-        m_lc = measure.loop_margins(lc.tables["lc_break"].scale, measure.lc_break_loop_gain(lc.tables["lc_break"]))
-        checks.append(CrossCheck("phase_margin", label, m_tian.phase_margin_deg, m_lc.phase_margin_deg,
-                                 PM_TOLERANCE_DEG, False, str(tian.folder), str(lc.folder)))
-        checks.append(CrossCheck("ugf", label, m_tian.ugf_hz, m_lc.ugf_hz,
-                                 UGF_TOLERANCE_REL, True, str(tian.folder), str(lc.folder)))
+        if Family.PSR in families:
+            psr = by_key[(label, "psr_ac")]
+            table = psr.tables["psr_ac"]
+            for f in benches.PSR_FREQS_HZ:
+                value = measure.db(measure.value_at(table.scale, table.columns["v(vout)"], f))
+                quantity = f"psr_{_freq_name(f)}"
+                add(quantity, value, "dB", label, psr)
+                tran = by_key[(label, f"psr_tran_{int(f)}")]
+                tt = tran.tables[f"psr_tran_{int(f)}"]
+                a_out = measure.sine_amplitude(tt.scale, tt.columns["v(vout)"], f, benches.PSR_TRAN_FIT_PERIODS)
+                a_in = measure.sine_amplitude(tt.scale, tt.columns["v(vin)"], f, benches.PSR_TRAN_FIT_PERIODS)
+                checks.append(CrossCheck(quantity, label, value, measure.db(a_out / a_in), PSR_TOLERANCE_DB,
+                                         False, str(psr.folder), str(tran.folder)))
 
-        psr = by_key[(label, "psr_ac")]
-        table = psr.tables["psr_ac"]
-        for f in benches.PSR_FREQS_HZ:
-            value = measure.db(measure.value_at(table.scale, table.columns["v(vout)"], f))
-            quantity = f"psr_{_freq_name(f)}"
-            add(quantity, value, "dB", label, psr)
-            tran = by_key[(label, f"psr_tran_{int(f)}")]
-            tt = tran.tables[f"psr_tran_{int(f)}"]
-            periods = benches.PSR_TRAN_PERIODS // 2
-            a_out = measure.sine_amplitude(tt.scale, tt.columns["v(vout)"], f, periods)
-            a_in = measure.sine_amplitude(tt.scale, tt.columns["v(vin)"], f, periods)
-            checks.append(CrossCheck(quantity, label, value, measure.db(a_out / a_in), PSR_TOLERANCE_DB,
-                                     False, str(psr.folder), str(tran.folder)))
+        if Family.NOISE in families:
+            noise = by_key[(label, "noise")]
+            add("output_noise", noise.scalars["onoise_total"] * 1e6, "uVrms", label, noise)
 
-        noise = by_key[(label, "noise")]
-        add("output_noise", noise.scalars["onoise_total"] * 1e6, "uVrms", label, noise)
+    for corner in corners:
+        name = corner.name
+        ops = {c.load_ma: by_key[(c.label, "op")] for c in conditions if c.corner == corner}
+        if Family.REGULATION in families:
+            sweep = by_key[(name, "load_sweep")]
+            table = sweep.tables["load_sweep"]
+            reg = measure.load_regulation_mv_per_ma(table.scale * 1e3, table.columns["v(vout)"])
+            add("load_regulation", reg, "mV/mA", name, sweep)
+            if LOAD_MIN_MA in ops and LOAD_MAX_MA in ops:
+                v_lo = ops[LOAD_MIN_MA].scalars["vout"]
+                v_hi = ops[LOAD_MAX_MA].scalars["vout"]
+                reg_op = abs(v_lo - v_hi) * 1e3 / (LOAD_MAX_MA - LOAD_MIN_MA)
+                checks.append(CrossCheck("load_regulation", name, reg, reg_op, LOAD_REG_TOLERANCE_REL, True,
+                                         str(sweep.folder), str(ops[LOAD_MIN_MA].folder)))
 
-    for corner_name in dict.fromkeys(c.corner.name for c in conditions):
-        sweep = by_key[(corner_name, "load_sweep")]
-        table = sweep.tables["load_sweep"]
-        loads_ma = table.scale * 1e3
-        vout = table.columns["v(vout)"]
-        reg = measure.load_regulation_mv_per_ma(loads_ma, vout)
-        add("load_regulation", reg, "mV/mA", corner_name, sweep)
-        ops = {c.load_ma: by_key[(c.label, "op")] for c in conditions if c.corner.name == corner_name}
-        if LOAD_MIN_MA in ops and LOAD_MAX_MA in ops:
-            v_lo = ops[LOAD_MIN_MA].scalars["vout"]
-            v_hi = ops[LOAD_MAX_MA].scalars["vout"]
-            reg_op = abs(v_lo - v_hi) * 1e3 / (LOAD_MAX_MA - LOAD_MIN_MA)
-            checks.append(CrossCheck("load_regulation", corner_name, reg, reg_op, LOAD_REG_TOLERANCE_REL, True,
-                                     str(sweep.folder), str(ops[LOAD_MIN_MA].folder)))
-
-        step = by_key[(corner_name, "load_step")]
-        st = step.tables["load_step"]
-        t_step = 20e-6
-        add("undershoot", measure.undershoot_v(st.scale, st.columns["v(vout)"], t_step, t_step + 40e-6) * 1e3,
-            "mV", corner_name, step)
-
-        start = by_key[(corner_name, "startup")]
-        su = start.tables["startup"]
-        add("startup_time", measure.settling_time_s(su.scale, su.columns["v(vout)"], 0.01) * 1e6,
-            "us", corner_name, start)
-        # The settled start-up transient reads the output voltage again, at the lightest load.
-        light = [c for c in conditions if c.corner.name == corner_name and c.load_ma == LOAD_MIN_MA]
-        if light:
-            op = by_key[(light[0].label, "op")]
-            checks.append(CrossCheck("vout", light[0].label, op.scalars["vout"], float(su.columns["v(vout)"][-1]),
-                                     VOUT_TOLERANCE_V, False, str(op.folder), str(start.folder)))
-            iq_tran = (-float(np.real(su.columns["i(vin)"][-1])) - light[0].load_ma * 1e-3) * 1e6
-            iq_op = (-op.scalars["i_vin"] - light[0].load_ma * 1e-3) * 1e6
-            checks.append(CrossCheck("iq", light[0].label, iq_op, iq_tran, IQ_TOLERANCE_REL, True,
-                                     str(op.folder), str(start.folder)))
+        if Family.TRANSIENT in families:
+            step = by_key[(name, "load_step")]
+            st = step.tables["load_step"]
+            t_step = benches.STEP_AT_S
+            add("undershoot", measure.undershoot_v(st.scale, st.columns["v(vout)"], t_step,
+                                                   t_step + benches.STEP_HOLD_S) * 1e3, "mV", name, step)
+            start = by_key[(name, "startup")]
+            su = start.tables["startup"]
+            add("startup_time", measure.settling_time_s(su.scale, su.columns["v(vout)"], 0.01) * 1e6,
+                "us", name, start)
+            # The settled start-up transient reads the output voltage and the quiescent
+            # current again, at the lightest load.
+            if LOAD_MIN_MA in ops:
+                op = ops[LOAD_MIN_MA]
+                label = Condition(corner, LOAD_MIN_MA).label
+                checks.append(CrossCheck("vout", label, op.scalars["vout"], float(su.columns["v(vout)"][-1]),
+                                         VOUT_TOLERANCE_V, False, str(op.folder), str(start.folder)))
+                iq_tran = (-float(np.real(su.columns["i(vin)"][-1])) - LOAD_MIN_MA * 1e-3) * 1e6
+                iq_op = (-op.scalars["i_vin"] - LOAD_MIN_MA * 1e-3) * 1e6
+                checks.append(CrossCheck("iq", label, iq_op, iq_tran, IQ_TOLERANCE_REL, True,
+                                         str(op.folder), str(start.folder)))
     return Characterization(tuple(readings), tuple(checks), op_values, loop)
 
 
