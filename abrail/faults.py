@@ -61,6 +61,7 @@ FAULTS = (
           "load_regulation", "regulation"),
     Fault("fault_divider_tap_open", "divider_tap_open.patch", Gate.LVS),
     Fault("fault_net_shorted", "net_shorted.patch", Gate.LVS),
+    Fault("fault_net_opened", "net_opened.patch", Gate.LVS),
     Fault("fault_wl_past_tolerance", "width_one_grid_step.patch", Gate.LVS),
     Fault("fault_ports_swapped", "ports_swapped.patch", Gate.LVS),
     Fault("fault_spacing_cut", "spacing_cut.patch", Gate.DRC),

@@ -17,15 +17,19 @@ from dataclasses import asdict
 from pathlib import Path
 
 from abrail import report as rep
-from abrail.analysis import hand
+from abrail.analysis import compensation, hand
 from abrail.blocks import ldo_core
 from abrail.sim.benches import DutView, NetlistView
 from abrail.sim.characterize import ALL_FAMILIES, Family, characterize
-from abrail.sim.corners import short_form_conditions
+from abrail.sim.corners import LOAD_MIN_MA, TYPICAL, Condition, short_form_conditions
 
 REPO = Path(__file__).resolve().parent.parent
 BUILD = REPO / "build"
 GOLDEN = REPO / "tests" / "cases" / "golden"
+
+
+# C2 is designed where the output pole meets the crossover: at typical, at the lightest load.
+C2_DESIGN_CONDITION = Condition(TYPICAL, LOAD_MIN_MA)
 
 
 class FlowError(RuntimeError):
@@ -81,6 +85,9 @@ def _simulate(block: str, view: NetlistView, netlist: Path,
         "cross_checks": [dict(asdict(c), agrees=c.agrees, difference=c.difference) for c in ch.cross_checks],
         "families": sorted(f.value for f in families),
         "hand": rep.hand_checks(params, ch) if schematic and Family.LOOP in families and Family.PSR in families else [],
+        "c2_design": (compensation.c2_design(ch.op_values[C2_DESIGN_CONDITION.label], c_miller=params.miller_farad,
+                                             mirror_ratio=params.vccs_mirror_ratio, c2_drawn=params.c2_farad)
+                      if schematic else None),
     }
     (d / f"sim_{view.value}.json").write_text(json.dumps(data, indent=1))
     print(f"sim ({view.value}): {len(ch.readings)} figures, {len(ch.cross_checks)} cross-checks")
@@ -139,7 +146,7 @@ def step_verdict(block: str) -> None:
     d = out_dir(block)
     sims = {v: json.loads(_need(d / f"sim_{v.value}.json").read_text()) for v in NetlistView}
     layout_area = rep.area_mm2(d / f"{block}.gds") if (d / f"{block}.gds").is_file() else None
-    outcome = rep.judge_views(sims, layout_area)
+    outcome = rep.collect_measurements(sims, layout_area)
     (d / "verdict.json").write_text(json.dumps(outcome, indent=1))
     print(f"verdict: {d / 'verdict.json'}")
 

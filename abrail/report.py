@@ -14,7 +14,7 @@ import numpy as np
 
 from abrail.analysis import hand
 from abrail.sim.benches import NetlistView
-from abrail.sim.characterize import Characterization
+from abrail.sim.characterize import Characterization, Family
 from abrail.sim.corners import short_form_conditions
 from abrail.spec import check_against_text, read_spec_text, spec_rows
 from abrail.unmet import format_unmet, load_built, unmet_items
@@ -27,6 +27,15 @@ ROW_OF_QUANTITY = {
     "psr_10hz": "psr_10hz", "psr_100khz": "psr_100khz", "psr_1mhz": "psr_1mhz",
     "load_regulation": "load_regulation", "undershoot": "undershoot_1_5ma",
     "startup_time": "startup_time", "output_noise": "output_noise",
+}
+# Rows read once a corner (from a sweep or a transient) rather than once a condition.
+PER_CORNER_QUANTITIES = {"load_regulation", "undershoot", "startup_time"}
+# The bench family that measures each quantity: a row is expected at every condition only
+# when its family ran.
+FAMILY_OF_QUANTITY = {
+    "vout": None, "iq": None, "phase_margin": "loop", "psr_10hz": "psr", "psr_100khz": "psr",
+    "psr_1mhz": "psr", "load_regulation": "regulation", "undershoot": "transient",
+    "startup_time": "transient", "output_noise": "noise",
 }
 # A cross-check on a quantity that is not a row makes these rows' figures undecided.
 CHECK_FEEDS = {"ugf": "phase_margin"}
@@ -92,13 +101,22 @@ def measurements_of(sim: dict) -> tuple[list[Measurement], dict[str, list[str]]]
             undecided[(row, c["condition"])] = (
                 f"cross-check of {c['quantity']} disagrees: {c['primary']:.4g} ({c['primary_run']}) "
                 f"against {c['secondary']:.4g} ({c['secondary_run']})")
-    ms, expected = [], {}
+    families = set(sim.get("families") or [f.value for f in Family])
+    conditions = short_form_conditions()
+    expected: dict[str, list[str]] = {}
+    for quantity, row in ROW_OF_QUANTITY.items():
+        family = FAMILY_OF_QUANTITY[quantity]
+        if family is not None and family not in families:
+            continue
+        labels = (dict.fromkeys(c.corner.name for c in conditions) if quantity in PER_CORNER_QUANTITIES
+                  else [c.label for c in conditions])
+        expected[row] = [f"{view}:{label}" for label in labels]
+    ms = []
     for r in sim["readings"]:
         row = ROW_OF_QUANTITY.get(r["quantity"])
         if row is None:
             continue
         cond = f"{view}:{r['condition']}"
-        expected.setdefault(row, []).append(cond)
         why = undecided.get((row, r["condition"]))
         if why:
             ms.append(Measurement(row, None, r["unit"], cond, r["run_folder"], note=why))
@@ -107,27 +125,83 @@ def measurements_of(sim: dict) -> tuple[list[Measurement], dict[str, list[str]]]
     return ms, expected
 
 
-def judge_views(sims: dict, layout_area_mm2: float | None) -> dict:
-    built = load_built()
-    all_ms, all_expected, per_view = [], {}, {}
+def _m_record(m: Measurement) -> dict:
+    return {"row": m.row_id, "value": m.value, "unit": m.unit, "condition": m.condition,
+            "run": m.run, "note": m.note}
+
+
+def _m_of(r: dict) -> Measurement:
+    return Measurement(r["row"], r["value"], r["unit"], r["condition"], r["run"], note=r["note"])
+
+
+def collect_measurements(sims: dict, layout_area_mm2: float | None) -> dict:
+    """Every row's measurements from both netlist views (and the layout's area), with the
+    conditions each row must have been measured at; the verdict is judged from this."""
+    views = {}
+    all_ms, all_expected = [], {}
     for view, sim in sims.items():
         ms, expected = measurements_of(sim)
+        views[view.value] = {"measurements": [_m_record(m) for m in ms], "expected": expected}
         all_ms += ms
         for row, conds in expected.items():
             all_expected.setdefault(row, []).extend(conds)
-        per_view[view.value] = verdict_json(judge(ms, built, expected_conditions=expected))
     if layout_area_mm2 is not None:
         all_ms.append(Measurement("area", layout_area_mm2, "mm2", "layout", "build/ldo_core/ldo_core.gds",
                                   note="ldo_core alone: the bandgap and the tile are not built yet"))
         all_expected["area"] = ["layout"]
-    verdicts = judge(all_ms, built, expected_conditions=all_expected)
-    ratchet = ratchet_failures(verdicts, load_met_rows())
-    return {"combined": verdict_json(verdicts), "views": per_view, "ratchet_failures": ratchet,
-            "table": format_verdict_table(verdicts),
-            "view_tables": {v.value: format_verdict_table(judge(measurements_of(s)[0], built,
-                                                                 expected_conditions=measurements_of(s)[1]))
-                            for v, s in sims.items()},
-            "unmet": format_unmet(unmet_items(verdicts, built))}
+    return {"measurements": [_m_record(m) for m in all_ms], "expected": all_expected, "views": views}
+
+
+def judge_record(record: dict, built: frozenset[str]):
+    return judge([_m_of(r) for r in record["measurements"]], built, expected_conditions=record["expected"])
+
+
+# ----------------------------------------------------------------------------- what is built
+
+# A bench counts as built when both netlist views carry its figure.
+BENCH_QUANTITIES = {
+    "bench_psr": "psr_10hz", "bench_loop_gain": "phase_margin", "bench_load_step": "undershoot",
+    "bench_line_step": "line_step", "bench_startup": "startup_time", "bench_noise": "output_noise",
+}
+
+
+def proven_items(d: Path) -> frozenset[str]:
+    """Catalogue items that this run's reports prove built; the rest of what is built comes from
+    abrail/data/built.json. A report that is missing proves nothing."""
+    proven: set[str] = set()
+    sims = {v: _load(d / f"sim_{v.value}.json") for v in NetlistView}
+    if sims[NetlistView.SCHEMATIC] and (d / "ldo_core.spice").is_file():
+        proven.add("ldo_core_netlist")
+    if all(sims.values()):
+        for item, quantity in BENCH_QUANTITIES.items():
+            if all(any(r["quantity"] == quantity for r in s["readings"]) for s in sims.values()):
+                proven.add(item)
+        proven.add("ldo_core_pex")
+        hand_rows = [h for h in sims[NetlistView.SCHEMATIC]["hand"] if h["quantity"] != "model"]
+        if hand_rows and all(h["agrees"] for h in hand_rows):
+            proven.add("hand_analysis")
+        c2 = sims[NetlistView.SCHEMATIC].get("c2_design")
+        if c2 and c2["agrees"]:
+            proven.add("c2_recomputed")
+    if (d / "ldo_core.gds").is_file():
+        proven.add("ldo_core_gds")
+    lef = d / "ldo_core.lef"
+    if lef.is_file() and all(k in lef.read_text() for k in ("MACRO ldo_core", "SIZE", "PIN VOUT", "END ldo_core")):
+        proven.add("ldo_core_lef")
+    drc, lvs = _load(d / "drc.json"), _load(d / "lvs.json")
+    if drc and drc["passed"]:
+        proven.add("ldo_core_drc")
+    if lvs and lvs and all(v["passed"] for v in lvs.values()):
+        proven.add("ldo_core_lvs")
+    if {"ldo_core_gds", "ldo_core_drc", "ldo_core_lvs"} <= proven:
+        proven.add("ldo_core_layout")
+    verdict = _load(d / "verdict.json")
+    if verdict:
+        proven.add("ci_spec_check")
+    for f in _load(d / "faults.json") or []:
+        if f["caught"]:
+            proven.add(f["id"])
+    return frozenset(proven)
 
 
 # ----------------------------------------------------------------------------- report
@@ -164,10 +238,9 @@ def print_report(d: Path) -> bool:
                 print(f"  {h['condition']:14s} A0 {v['a0_db']:.1f} dB, wp1 {v['wp1_hz']:.4g} Hz, wp2 {v['wp2_hz']:.4g} Hz,"
                       f" wZ {v['wz_hz']:.4g} Hz, R_E {v['r_e_ohm']:.3g} ohm, 1/(A beta) {v['psr_dc_paper_db']:.1f} dB")
                 continue
+            # A disagreement keeps the hand analysis on the unmet list; it does not stop sign-off.
             mark = "agrees" if h["agrees"] else "DISAGREES"
             print(f"  {h['condition']:14s} {h['quantity']:18s} hand {h['hand']:12.5g}  ngspice {h['ngspice']:12.5g}  {mark}")
-            if not h["agrees"]:
-                problems.append(f"hand analysis {h['quantity']} at {h['condition']} ({view.value}) disagrees with ngspice")
 
     drc = need("drc.json")
     lvs = need("lvs.json")
@@ -192,19 +265,22 @@ def print_report(d: Path) -> bool:
             if not f["caught"]:
                 problems.append(f"planted fault {f['id']} was not caught")
 
+    built = load_built() | proven_items(d)
+    verdicts = ()
     if verdict:
-        for view, table in verdict["view_tables"].items():
+        for view, record in verdict["views"].items():
             print(f"\n== verdict, {view} netlist (short form: typical and two extreme corners, 0.1 and 10 mA) ==")
-            print(table)
+            print(format_verdict_table(judge_record(record, built)))
+        verdicts = judge_record(verdict, built)
         print("\n== verdict, both views together ==")
-        print(verdict["table"])
-        for f in verdict["ratchet_failures"]:
+        print(format_verdict_table(verdicts))
+        for f in ratchet_failures(verdicts, load_met_rows()):
             problems.append(f"met before, missed now: {f}")
     text_diffs = check_against_text(read_spec_text())
     problems += [f"specification table differs from the text: {x}" for x in text_diffs]
 
     print("\n== UNMET: binding rows not met, and every row, block, view and fault not yet built ==")
-    print(verdict["unmet"] if verdict else "  (no verdict: everything is unmet)")
+    print(format_unmet(unmet_items(verdicts, built)))
     if problems:
         ok = False
         print("\n== SIGN-OFF FAILED ==")

@@ -148,3 +148,18 @@ def test_tian_probe_matches_the_closed_form_loop_gain(tmp_path):
     # A swapped injection (sign) or a halved gain would miss by far more.
     assert np.max(np.abs(-t / expected - 1)) > 1
     assert np.max(np.abs(t / (2 * expected) - 1)) > 0.4
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_peak_deviation_is_a_magnitude_either_way(sign):
+    t = np.linspace(0, 40e-6, 4001)
+    v = np.full_like(t, 1.2)
+    v[(t > 12e-6) & (t < 13e-6)] += sign * 0.02
+    v[(t > 20e-6) & (t < 21e-6)] -= sign * 0.005
+    assert measure.peak_deviation_v(t, v, 10e-6) == pytest.approx(0.02)
+
+
+def test_peak_deviation_outside_the_record_is_undecided():
+    t = np.linspace(0, 5e-6, 51)
+    with pytest.raises(MeasureError):
+        measure.peak_deviation_v(t, np.ones_like(t), 10e-6)

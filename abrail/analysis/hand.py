@@ -22,14 +22,16 @@ drops out: our C2 does not load VOUT. The Miller capacitor CM adds to C_gdp in e
 R_E, the resistance at the gate node, is three branches in parallel: the NMOS cascode over the
 folded node (N_F1, P_IN1 and the VCCS cascode P_VC2 in parallel), the PMOS cascoded load, and
 the weak-avalanche (impact-ionisation) current of N_CASC1 from the gate node to the substrate.
-That third branch is what the model used to miss: at light load the pass gate sits near VIN,
-N_CASC1 holds about 2.2 V across it, and its avalanche current (a fraction of a nA) rises so
-steeply with V_DS that its conductance, about 4 nS, is larger than the two cascodes' together
-(about 2.5 nS): R_E falls from about 380 to 150 Mohm. The kit's PSP model carries this current
-from drain to bulk (op parameter iavl) and leaves it out of gds. Its slope is read off the
-model's own law, I_avl = A1 dV exp(-A2/dV) I_ds with dV ~ V_DS - V_DSAT:
+That third branch is what the model used to miss. At light load the pass gate sits near VIN,
+N_CASC1 holds about 2.2 V across it, and its avalanche current (under a nA) rises so steeply
+with V_DS that its conductance is about 4 nS, more than the two cascodes' together (about
+2.5 nS): R_E falls from about 380 to 150 Mohm. The kit's PSP model does count this current in
+gds, but there it is 1.5 % of gds and the cascode formula gm ro r_fold multiplies all of gds
+away, as if it flowed to the source; it flows to the body instead, past the cascode's feedback,
+and so appears at the gate undivided. Its slope follows from the model's own law,
+I_avl = A1 dV exp(-A2/dV) I_ds with dV ~ V_DS - V_DSAT:
     g_avl = dI_avl/dV_DS = I_avl (1/dV + A2/dV^2).
-At 10 mA the gate is about 1.3 V lower, dV shrinks, and g_avl drops by three decades.
+At 10 mA the gate is about 0.85 V lower, dV shrinks, and g_avl drops by two to four decades.
 
 The same current sets how the gate follows VIN (the paper's equation 7 assumes the error
 amplifier's output does not move with the supply). The PMOS load (source, mirror gate and
@@ -43,9 +45,17 @@ conductances. At 10 mA g_avl1 is gone, alpha > 1 and VOUT moves against VIN. The
 currents that reach both folded nodes alike (the tail's, the VCCS mirror's and its replica's)
 cancel through the mirror and are left out.
 
+The feedback factor has a pole of its own, as the paper's equation 8 gives beta a frequency
+dependence: the tap fb is loaded by P_IN2's gate (half its gate-source and gate-body capacitance,
+since the tail follows half of the input, plus its gate-drain overlap) and by the rhigh
+segments' own capacitance to the substrate. The Elmore time constant of that RC ladder, driven
+from VSENSE, puts the pole near 9 MHz: beta(s) = beta/(1 + s tau_fb). It reaches only the input
+pair's path; the VCCS takes VSENSE before the divider. Without it |T| near the gain-bandwidth
+comes out 1.5 dB high, as much as halving C2 would lower it.
+
 What the model does not capture: the error amplifier's internal poles (the folded node, the
-load mirror's and the VCCS mirror's gate nodes, each some 10 to 30 MHz), which the paper's
-equation 1 also ignores; the body term of PSP's avalanche law (about 2 % on g_avl); the ~5 %
+load mirror's and the VCCS mirror's gate nodes, each some 15 to 50 MHz), which the paper's
+equation 1 also ignores: they cost some 10 to 20 degrees near the crossover; the body term of PSP's avalanche law (about 2 % on g_avl); the ~5 %
 by which V_DS - V_DSAT understates the model's own dV; mismatch of the two halves.
 """
 from __future__ import annotations
@@ -66,6 +76,14 @@ _PASS_CAPS = ("cgg", "cgsol", "cgdol", "cgd")
 # nmir: their avalanche current (iavl), V_DS, V_DSAT and the avalanche law's A2 at temperature.
 _AVALANCHE = {"casc": "xmn_casc1", "casc2": "xmn_casc2"}
 _AVALANCHE_PARAMS = (("iavl", "iavl"), ("vds", "vds"), ("vdss", "vdss"), ("a2", "lp_a2"))
+# P_IN1's gate capacitances (P_IN2, at the tap, is its twin at the same bias).
+_INPUT_CAPS = ("cgg", "cgsol", "cgdol")
+# The divider's first segment: its small-signal resistance and the area and perimeter that the
+# r3_cmc model charges to each terminal.
+_DIVIDER = (("r_seg_div", "r_ac"), ("a1_div", "a1"), ("p1_div", "p1"))
+# rhigh's capacitance to the substrate, the kit's model card (ca, cp of rmod_rhigh).
+RHIGH_CA_F_PER_UM2 = 90e-18
+RHIGH_CP_F_PER_UM = 25e-18
 
 
 def _model(instance: str) -> str:
@@ -85,6 +103,8 @@ def op_params() -> tuple[tuple[str, str, str], ...]:
     out += [(f"{c}_pass", _path(_DEVICES["pass"]), c) for c in _PASS_CAPS]
     for key, inst in _AVALANCHE.items():
         out += [(f"{name}_{key}", _path(inst), p) for name, p in _AVALANCHE_PARAMS]
+    out += [(f"{c}_in", _path(_DEVICES["in"]), c) for c in _INPUT_CAPS]
+    out += [(key, "@n.xdut.xrtop1.nr1", p) for key, p in _DIVIDER]
     # The divider's current, read off the r3_cmc device of its first segment.
     out.append(("ibody_div", "@n.xdut.xrtop1.nr1", "ibody"))
     return tuple(out)
@@ -100,6 +120,22 @@ def avalanche_conductance(iavl: float, vds: float, vdsat: float, a2: float) -> f
     if dv <= 0 or iavl <= 0:
         return 0.0
     return iavl * (1.0 / dv + a2 / dv ** 2)
+
+
+def tap_time_constant(n_segments: int, beta: float, r_seg: float, c_node: float, c_tap: float) -> float:
+    """Elmore time constant of beta(s) for a ladder of n equal segments from VSENSE (an AC
+    source in the loop) to ground, c_node at every inner node and c_tap more at the tap.
+    Each node's capacitor draws s C v_k, v_k its share of VSENSE, and that current makes at the
+    tap the transfer resistance between the node and the tap, both ends of the ladder grounded:
+        tau = sum_k C_k (v_k/v_sense) Z_tap,k / beta."""
+    tap = round(n_segments * (1 - beta))     # segments above the tap
+    tau = 0.0
+    for k in range(1, n_segments):           # inner nodes, counted from VSENSE
+        share = (n_segments - k) / n_segments
+        lo, hi = min(k, tap), max(k, tap)
+        z = r_seg * lo * (n_segments - hi) / n_segments
+        tau += (c_node + (c_tap if k == tap else 0.0)) * share * z
+    return tau / beta
 
 
 @dataclass(frozen=True)
@@ -123,6 +159,7 @@ class HandLoop:
     eta: float          # gm_sf/(gm_sf+gmb_sf), the follower's gain
     gm_sf_total: float  # S, gm_sf + gmb_sf
     alpha: float        # how the gate follows VIN with the loop open, V/V
+    tau_fb: float = 0.0  # s, the divider tap's time constant: beta(s) = beta/(1 + s tau_fb)
     g_avl_gate: float = 0.0    # S, N_CASC1's avalanche conductance (inside r_e), for the record
     g_avl_mirror: float = 0.0  # S, N_CASC2's, for the record
 
@@ -179,7 +216,8 @@ class HandLoop:
     # ---- transfer functions of the two-node circuit
     def _y_fb(self, s: complex) -> complex:
         """Current into the gate node per volt of VOUT: the input pair and the VCCS."""
-        return self.gm_in * self.beta * (1 + (s / self.wz) / (1 + s / self.wpv))
+        vccs = self.gm_in * self.beta * (s / self.wz) / (1 + s / self.wpv)
+        return self.gm_in * self.beta / (1 + s * self.tau_fb) + vccs
 
     def _det(self, s: complex) -> complex:
         b1, b2 = self._b()
@@ -275,10 +313,17 @@ def analyse(op: dict[str, float], *, beta: float, c_out: float, c2: float, c_mil
     c_gd_pass = op["cgdol_pass"] + abs(op["cgd_pass"])
     c_gate = op["cgg_pass"] + op["cgsol_pass"] + op["cgdol_pass"] - c_gd_pass
     gm_sf_total = op["gm_sf"] + op["gmb_sf"]
+    # The tap's load: P_IN2's gate, half of whose gate-source and gate-body capacitance the
+    # tail's half swing takes back (the intrinsic gate-drain part is nil in saturation), and the
+    # rhigh segments' capacitance, half of each segment at either end.
+    c_input = op["cgg_in"] / 2 + op["cgsol_in"] / 2 + op["cgdol_in"]
+    c_end = RHIGH_CA_F_PER_UM2 * op["a1_div"] * 1e12 + RHIGH_CP_F_PER_UM * op["p1_div"] * 1e6
+    n_seg = max(2, round(r_divider / op["r_seg_div"]))
+    tau_fb = tap_time_constant(n_seg, beta, r_divider / n_seg, 2 * c_end, c_input)
     return HandLoop(gm_in=gm_in, r_e=r_e, gmp=gmp, gds_pass=op["gds_pass"], r_out=r_out,
                     r_divider=r_divider, beta=beta, c_gate=c_gate, c_m=c_gd_pass + c_miller,
                     c_out=c_out, c2=c2, mirror_ratio=mirror_ratio, eta=op["gm_sf"] / gm_sf_total,
-                    gm_sf_total=gm_sf_total, alpha=alpha, g_avl_gate=g_avl_gate,
+                    gm_sf_total=gm_sf_total, alpha=alpha, tau_fb=tau_fb, g_avl_gate=g_avl_gate,
                     g_avl_mirror=g_avl_mirror)
 
 
@@ -351,6 +396,7 @@ def compare(model: HandLoop, freq: np.ndarray, loop_gain: np.ndarray, sim_psr_10
                 "values": {"a0_db": 20 * math.log10(model.a0), "wp1_hz": model.wp1 / (2 * math.pi),
                            "wp2_hz": model.wp2 / (2 * math.pi), "wz_hz": model.wz / (2 * math.pi),
                            "wpv_hz": model.wpv / (2 * math.pi), "gbw_hz": f_gbw,
+                           "tap_pole_hz": 1 / (2 * math.pi * model.tau_fb) if model.tau_fb else math.inf,
                            "midband_hz": f_mid, "ugf_hz": hand_ugf,
                            "psr_dc_db": 20 * math.log10(abs(model.psr_dc)),
                            "psr_dc_paper_db": 20 * math.log10(model.psr_dc_paper),

@@ -202,6 +202,24 @@ def load_step_deck(dut: DutView, setup: BenchSetup, cond: Condition) -> Deck:
     return Deck("load_step", "\n".join(lines), tables=("load_step",))
 
 
+# Line step: VIN from 3.0 to 3.6 V and back, with 1 us edges (the specification names the
+# bench and gives it no limit; the deviation is printed).
+LINE_LOW_V = 3.0
+LINE_HIGH_V = 3.6
+
+
+def line_step_deck(dut: DutView, setup: BenchSetup, cond: Condition) -> Deck:
+    t0, t1 = STEP_AT_S, STEP_AT_S + STEP_HOLD_S
+    lines = [*_deck_head("line step", dut, cond),
+             f"VIN vin 0 PWL(0 {LINE_LOW_V} {t0:g} {LINE_LOW_V} {t0 + STEP_EDGE_S:g} {LINE_HIGH_V} "
+             f"{t1:g} {LINE_HIGH_V} {t1 + STEP_EDGE_S:g} {LINE_LOW_V})",
+             f"VREF vref 0 DC {setup.vref_v:g}", setup.bias_line(), _load(cond),
+             "VPROBE vout vsense DC 0",
+             *_control(f"tran 50n {t1 + STEP_HOLD_S:g} 0 50n", "linearize v(vout)",
+                       "wrdata line_step.txt v(vout)")]
+    return Deck("line_step", "\n".join(lines), tables=("line_step",))
+
+
 # Start-up: VIN ramps from 0 to its value in this time, with the reference already present.
 STARTUP_RAMP_S = 10e-6
 

@@ -108,7 +108,8 @@ def _corner_decks(dut, setup, corner: Corner, families) -> list[Deck]:
     if Family.REGULATION in families:
         decks.append(benches.load_sweep_deck(dut, setup, cond))
     if Family.TRANSIENT in families:
-        decks += [benches.load_step_deck(dut, setup, cond), benches.startup_deck(dut, setup, cond)]
+        decks += [benches.load_step_deck(dut, setup, cond), benches.line_step_deck(dut, setup, cond),
+                  benches.startup_deck(dut, setup, cond)]
     return decks
 
 
@@ -202,6 +203,10 @@ def characterize(dut: DutView, setup: BenchSetup, conditions: tuple[Condition, .
             t_step = benches.STEP_AT_S
             add("undershoot", measure.undershoot_v(st.scale, st.columns["v(vout)"], t_step,
                                                    t_step + benches.STEP_HOLD_S) * 1e3, "mV", name, step)
+            line = by_key[(name, "line_step")]
+            ls = line.tables["line_step"]
+            add("line_step", measure.peak_deviation_v(ls.scale, ls.columns["v(vout)"], benches.STEP_AT_S) * 1e3,
+                "mV", name, line)
             start = by_key[(name, "startup")]
             su = start.tables["startup"]
             add("startup_time", measure.settling_time_s(su.scale, su.columns["v(vout)"], 0.01) * 1e6,

@@ -125,6 +125,15 @@ def undershoot_v(t: np.ndarray, v: np.ndarray, t_step: float, t_end: float) -> f
     return float(np.mean(before) - np.min(during))
 
 
+def peak_deviation_v(t: np.ndarray, v: np.ndarray, t_step: float) -> float:
+    """Greatest |v - v_settled| after a step, v_settled being the mean over 5 us before it."""
+    before = v[(t > t_step - 5e-6) & (t < t_step)]
+    after = v[t >= t_step]
+    if len(before) == 0 or len(after) == 0:
+        raise MeasureError("the step lies outside the transient")
+    return float(np.max(np.abs(after - np.mean(before))))
+
+
 def settling_time_s(t: np.ndarray, v: np.ndarray, band: float) -> float:
     """Time after which v stays within +/-band (relative) of its final value.
 

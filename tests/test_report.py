@@ -1,0 +1,148 @@
+"""The sign-off report: undecided figures, what a run proves built, and a report whose inputs
+are missing or broken failing instead of passing."""
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+from abrail import report
+from abrail.sim.benches import NetlistView
+from abrail.sim.corners import short_form_conditions
+from abrail.verdict import Status
+
+
+def _reading(q, v, unit, cond):
+    return {"quantity": q, "value": v, "unit": unit, "condition": cond, "run_folder": f"runs/{cond}/{q}"}
+
+
+LABELS = [c.label for c in short_form_conditions()]
+CORNERS = list(dict.fromkeys(c.corner.name for c in short_form_conditions()))
+
+
+def _sim(view, pm=None, check_agrees=True, quantity="phase_margin"):
+    pm = pm or [60.0 + i for i in range(len(LABELS))]
+    return {"view": view, "families": ["loop", "regulation"],
+            "readings": [_reading("phase_margin", v, "deg", c) for v, c in zip(pm, LABELS)]
+                        + [_reading("load_regulation", 0.1, "mV/mA", c) for c in CORNERS],
+            "cross_checks": [{"quantity": quantity, "condition": LABELS[1], "primary": 70.0, "secondary": 30.0,
+                              "agrees": check_agrees, "primary_run": "p", "secondary_run": "s"}],
+            "hand": []}
+
+
+def _verdicts(sims):
+    rec = report.collect_measurements(sims, None)
+    return {v.row_id: v for v in report.judge_record(rec, frozenset())}
+
+
+def _both(sch, ext):
+    return {NetlistView.SCHEMATIC: sch, NetlistView.EXTRACTED: ext}
+
+
+def test_agreeing_views_meet_the_row():
+    v = _verdicts(_both(_sim("schematic"), _sim("extracted")))
+    assert v["phase_margin"].status is Status.MET
+    assert v["load_regulation"].status is Status.MET
+
+
+@pytest.mark.parametrize("quantity", ["phase_margin", "ugf"])
+def test_a_disagreeing_cross_check_makes_the_figure_undecided(quantity):
+    v = _verdicts(_both(_sim("schematic", check_agrees=False, quantity=quantity), _sim("extracted")))
+    assert v["phase_margin"].status is not Status.MET
+
+
+@pytest.mark.parametrize("view_failing", ["schematic", "extracted"])
+@pytest.mark.parametrize("position", [0, 3, 5])
+def test_one_condition_of_one_view_just_past_the_limit_fails_the_row(view_failing, position):
+    pm = [70.0] * len(LABELS)
+    pm[position] = 44.99
+    sims = _both(_sim("schematic", pm if view_failing == "schematic" else None),
+                 _sim("extracted", pm if view_failing == "extracted" else None))
+    v = _verdicts(sims)["phase_margin"]
+    assert v.status is Status.NOT_MET and v.worst == pytest.approx(44.99)
+    assert v.condition == f"{view_failing}:{LABELS[position]}"
+
+
+@pytest.mark.parametrize("view_missing", ["schematic", "extracted"])
+def test_a_view_missing_a_condition_is_not_met(view_missing):
+    sims = _both(_sim("schematic"), _sim("extracted"))
+    victim = sims[NetlistView(view_missing)]
+    victim["readings"] = [r for r in victim["readings"] if r["condition"] != LABELS[2]]
+    assert _verdicts(sims)["phase_margin"].status is not Status.MET
+
+
+def test_a_row_whose_bench_did_not_run_is_not_met():
+    sims = _both(_sim("schematic"), _sim("extracted"))
+    assert _verdicts(sims)["undershoot_1_5ma"].status is Status.NOT_MEASURED
+
+
+def test_nothing_is_proven_by_missing_reports(tmp_path):
+    assert report.proven_items(tmp_path) == frozenset()
+
+
+def test_failed_gates_prove_nothing(tmp_path):
+    (tmp_path / "drc.json").write_text(json.dumps({"passed": False}))
+    (tmp_path / "lvs.json").write_text(json.dumps({"block": {"passed": True}, "wrapper": {"passed": False}}))
+    (tmp_path / "faults.json").write_text(json.dumps([{"id": "fault_c2_tenth", "caught": False}]))
+    proven = report.proven_items(tmp_path)
+    assert not proven & {"ldo_core_drc", "ldo_core_lvs", "ldo_core_layout", "fault_c2_tenth"}
+
+
+def test_passed_gates_prove_their_items(tmp_path):
+    (tmp_path / "drc.json").write_text(json.dumps({"passed": True}))
+    (tmp_path / "lvs.json").write_text(json.dumps({"block": {"passed": True}, "wrapper": {"passed": True}}))
+    (tmp_path / "faults.json").write_text(json.dumps([{"id": "fault_c2_tenth", "caught": True}]))
+    (tmp_path / "ldo_core.gds").write_bytes(b"\0")
+    assert {"ldo_core_drc", "ldo_core_lvs", "ldo_core_layout", "fault_c2_tenth"} <= report.proven_items(tmp_path)
+
+
+def test_hand_analysis_is_built_only_when_every_check_agrees(tmp_path):
+    for agrees, built in ((True, True), (False, False)):
+        for view in ("schematic", "extracted"):
+            sim = _sim(view)
+            sim["hand"] = [{"quantity": "a0_db", "agrees": True}, {"quantity": "ugf_hz", "agrees": agrees}]
+            (tmp_path / f"sim_{view}.json").write_text(json.dumps(sim))
+        assert ("hand_analysis" in report.proven_items(tmp_path)) is built
+
+
+SIGNOFF = Path(__file__).resolve().parents[1] / "build" / "ldo_core"
+REPORTS = ("verdict.json", "sim_schematic.json", "sim_extracted.json", "drc.json", "lvs.json",
+           "pex.json", "faults.json")
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("victim", REPORTS)
+def test_the_report_fails_when_a_step_report_is_removed(tmp_path, victim, capsys):
+    # Reads the reports of this checkout's sign-off (make signoff runs before the tests).
+    for name in REPORTS:
+        if not (SIGNOFF / name).is_file():
+            pytest.fail(f"{SIGNOFF / name}: the sign-off has not run")
+        shutil.copy(SIGNOFF / name, tmp_path / name)
+    assert report.print_report(tmp_path)
+    (tmp_path / victim).unlink()
+    assert not report.print_report(tmp_path)
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("victim", ["drc.json", "lvs.json", "faults.json"])
+def test_the_report_fails_on_a_failed_gate(tmp_path, victim):
+    for name in REPORTS:
+        shutil.copy(SIGNOFF / name, tmp_path / name)
+    data = json.loads((tmp_path / victim).read_text())
+    if victim == "drc.json":
+        data["passed"] = False
+    elif victim == "lvs.json":
+        data["wrapper"]["passed"] = False
+    else:
+        data[0]["caught"] = False
+    (tmp_path / victim).write_text(json.dumps(data))
+    assert not report.print_report(tmp_path)
+
+
+@pytest.mark.slow
+def test_the_report_fails_on_a_garbled_report(tmp_path):
+    for name in REPORTS:
+        shutil.copy(SIGNOFF / name, tmp_path / name)
+    (tmp_path / "lvs.json").write_text('{"block": {"passed": tr')
+    with pytest.raises(json.JSONDecodeError):
+        report.print_report(tmp_path)
