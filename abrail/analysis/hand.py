@@ -362,6 +362,9 @@ def compare(model: HandLoop, freq: np.ndarray, loop_gain: np.ndarray, sim_psr_10
       gbw_db           |T| at the gain-bandwidth itself: there the VCCS zero lifts |T| above
                        the mid-band asymptote (eq. 5, through C2), and at light load the
                        split output pole pulls it down (through C_out)
+      gbw2_db          |T| at twice the gain-bandwidth: at heavy load the plateau K eta C2/C_m
+                       that the zero leaves, at light load the output pole's roll-off (C_out);
+                       the ignored internal poles cost under 1 dB here, but 20-30 degrees
       psr_10hz_db      the closed-loop PSR at 10 Hz (eqs. 6-7 for our two nodes; magnitude)
     Not compared, because the model cannot predict them by construction: the unity-gain
     frequency and phase margin. At heavy load the VCCS zero holds |T| within a few dB of unity
@@ -383,6 +386,8 @@ def compare(model: HandLoop, freq: np.ndarray, loop_gain: np.ndarray, sim_psr_10
         ("dominant_pole_hz", model.f3db_hz(), _sim_f3db(freq, mag_db), "ratio"),
         ("midband_db", hand_db(f_mid), _interp_db(freq, mag_db, f_mid) if in_sweep(f_mid) else math.nan, "db"),
         ("gbw_db", hand_db(f_gbw), _interp_db(freq, mag_db, f_gbw) if in_sweep(f_gbw) else math.nan, "db"),
+        ("gbw2_db", hand_db(2 * f_gbw),
+         _interp_db(freq, mag_db, 2 * f_gbw) if in_sweep(2 * f_gbw) else math.nan, "db"),
         ("psr_10hz_db", 20 * math.log10(abs(model.psr(PSR_FREQ_HZ))), sim_psr_10hz_db, "db"),
     ]
     out = []
