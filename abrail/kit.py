@@ -14,13 +14,13 @@ class KitError(RuntimeError):
     """The kit or one of its files is not where it should be."""
 
 
-def root() -> Path:
+def root(kit: str = PDK_NAME) -> Path:
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise KitError("PDK_ROOT is not set")
-    path = Path(pdk_root) / PDK_NAME
+    path = Path(pdk_root) / kit
     if not path.is_dir():
-        raise KitError(f"{path}: kit not found")
+        raise KitError(f"no kit named {kit!r} under {pdk_root}")
     return path
 
 

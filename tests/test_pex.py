@@ -181,7 +181,7 @@ def test_runner_fails_on_missing_tool(tmp_path, gds):
 def test_runner_fails_on_missing_kit(tmp_path, gds, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     settings = pex.MagicSettings(executable=_fake_magic(tmp_path, "exit 0"))
-    with pytest.raises(pex.PexError, match="kit not found"):
+    with pytest.raises(pex.PexError, match="no kit named"):
         pex.run_magic(gds, "top", tmp_path / "run", settings)
 
 

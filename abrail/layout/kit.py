@@ -8,7 +8,6 @@ from __future__ import annotations
 
 import functools
 import json
-import os
 import sys
 import xml.etree.ElementTree as ET
 from dataclasses import dataclass
@@ -16,26 +15,14 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from abrail.kit import PDK_NAME, KitError, root
+
 LIBRARY = "SG13_dev"
 
 
-class KitError(RuntimeError):
-    """The kit or one of its files is missing or not what this code expects."""
-
-
-def kit_root(kit: str = "ihp-sg13g2") -> Path:
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise KitError("PDK_ROOT is not set")
-    root = Path(pdk_root) / kit
-    if not root.is_dir():
-        raise KitError(f"no kit named {kit!r} under {pdk_root}")
-    return root
-
-
-def klayout_dir(kit: str = "ihp-sg13g2") -> Path:
+def klayout_dir(kit: str = PDK_NAME) -> Path:
     """K in the kit notes: the kit's KLayout folder."""
-    path = kit_root(kit) / "libs.tech" / "klayout"
+    path = root(kit) / "libs.tech" / "klayout"
     if not path.is_dir():
         raise KitError(f"the kit has no KLayout folder at {path}")
     return path
@@ -51,7 +38,7 @@ def _drc_json(kdir: Path) -> Path:
 
 
 @functools.lru_cache(maxsize=None)
-def drc_rules(kit: str = "ihp-sg13g2") -> dict[str, float]:
+def drc_rules(kit: str = PDK_NAME) -> dict[str, float]:
     """Rule name (as in the deck, e.g. 'Mn_b') -> value in um (or um2 for areas)."""
     data = json.loads(_drc_json(klayout_dir(kit)).read_text())
     rules = {}
@@ -63,7 +50,7 @@ def drc_rules(kit: str = "ihp-sg13g2") -> dict[str, float]:
     return rules
 
 
-def rule(name: str, kit: str = "ihp-sg13g2") -> float:
+def rule(name: str, kit: str = PDK_NAME) -> float:
     rules = drc_rules(kit)
     if name not in rules:
         raise KitError(f"the kit's DRC rules have no {name}")
@@ -71,7 +58,7 @@ def rule(name: str, kit: str = "ihp-sg13g2") -> float:
 
 
 @functools.lru_cache(maxsize=None)
-def layer_map(kit: str = "ihp-sg13g2") -> dict[str, tuple[int, int]]:
+def layer_map(kit: str = PDK_NAME) -> dict[str, tuple[int, int]]:
     """'Metal1.drawing' -> (8, 0), from the kit's sg13g2.lyp."""
     lyp = klayout_dir(kit) / "tech" / "sg13g2.lyp"
     if not lyp.is_file():
@@ -86,7 +73,7 @@ def layer_map(kit: str = "ihp-sg13g2") -> dict[str, tuple[int, int]]:
     return out
 
 
-def layer(name: str, purpose: str = "drawing", kit: str = "ihp-sg13g2") -> tuple[int, int]:
+def layer(name: str, purpose: str = "drawing", kit: str = PDK_NAME) -> tuple[int, int]:
     key = f"{name}.{purpose}"
     layers = layer_map(kit)
     if key not in layers:
@@ -95,7 +82,7 @@ def layer(name: str, purpose: str = "drawing", kit: str = "ihp-sg13g2") -> tuple
 
 
 @functools.lru_cache(maxsize=None)
-def load_pcells(kit: str = "ihp-sg13g2") -> kdb.Library:
+def load_pcells(kit: str = PDK_NAME) -> kdb.Library:
     """Register the kit's PCell library in this process (as the kit notes describe)."""
     kdir = klayout_dir(kit)
     for sub in ("python", "python/pycell4klayout-api/source/python"):
@@ -125,7 +112,7 @@ class ViaRule:
 
 
 @functools.lru_cache(maxsize=None)
-def via_rules(kit: str = "ihp-sg13g2") -> dict[tuple[str, str], ViaRule]:
+def via_rules(kit: str = PDK_NAME) -> dict[tuple[str, str], ViaRule]:
     """(lower metal, upper metal) -> ViaRule. Enclosures use the endcap value on all sides,
     which satisfies both the side and the endcap rule whatever the wire direction; the cut
     space is the one for large arrays, which holds for any array."""
@@ -142,16 +129,16 @@ def via_rules(kit: str = "ihp-sg13g2") -> dict[tuple[str, str], ViaRule]:
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
 
 
-def metal_width(metal: str, kit: str = "ihp-sg13g2") -> float:
+def metal_width(metal: str, kit: str = PDK_NAME) -> float:
     r = drc_rules(kit)
     return {"Metal1": r["M1_a"], "TopMetal1": r["TM1_a"]}.get(metal, r["Mn_a"])
 
 
-def metal_space(metal: str, kit: str = "ihp-sg13g2") -> float:
+def metal_space(metal: str, kit: str = PDK_NAME) -> float:
     r = drc_rules(kit)
     return {"Metal1": r["M1_b"], "TopMetal1": r["TM1_b"]}.get(metal, r["Mn_b"])
 
 
-def metal_min_area(metal: str, kit: str = "ihp-sg13g2") -> float:
+def metal_min_area(metal: str, kit: str = PDK_NAME) -> float:
     r = drc_rules(kit)
     return {"Metal1": r["M1_d"], "TopMetal1": 0.0}.get(metal, r["Mn_d"])
