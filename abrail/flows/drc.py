@@ -17,7 +17,8 @@ import xml.etree.ElementTree as ET
 from dataclasses import dataclass
 from pathlib import Path
 
-from abrail.layout.kit import KitError, klayout_dir
+from abrail import kit
+from abrail.layout.kit import deck_runner
 
 # Two KLayout threads per run: the machine is shared (run_drc.py passes --density_thr on to
 # both decks as their thread count).
@@ -156,10 +157,8 @@ def run_drc(gds: Path, work: Path, timeout_s: float = TIMEOUT_S) -> DrcResult:
     gds = Path(gds).resolve()
     if not gds.is_file():
         raise FileNotFoundError(gds)
-    script = klayout_dir() / "tech" / "drc" / "run_drc.py"
-    if not script.is_file():
-        raise KitError(f"no DRC runner at {script}")
-    python = os.environ.get("PYTHON_EXE") or "python3"
+    script = deck_runner("drc")
+    python = kit.python_exe()
     Path(work).mkdir(parents=True, exist_ok=True)
     run_dir = Path(tempfile.mkdtemp(prefix=f"drc_{gds.stem}_", dir=Path(work).resolve()))
     cmd = [python, str(script), f"--path={gds}", f"--run_dir={run_dir}", "--no_density", "--mp=1",

@@ -7,7 +7,6 @@ and the run's own log, in a folder used once, must report the match.
 """
 from __future__ import annotations
 
-import os
 import re
 import tempfile
 import time
@@ -17,7 +16,8 @@ from pathlib import Path
 import klayout.db as kdb
 
 from abrail.flows.drc import run_logged
-from abrail.layout.kit import KitError, klayout_dir
+from abrail import kit
+from abrail.layout.kit import deck_runner
 
 TIMEOUT_S = 1200
 # An error-severity log entry of the comparer, e.g. M(E B('Port mismatch \'A\' vs. \'B\'')).
@@ -153,10 +153,8 @@ def run_lvs(layout: Path, netlist: Path, work: Path, timeout_s: float = TIMEOUT_
     for f in (layout, netlist):
         if not f.is_file():
             raise FileNotFoundError(f)
-    script = klayout_dir() / "tech" / "lvs" / "run_lvs.py"
-    if not script.is_file():
-        raise KitError(f"no LVS runner at {script}")
-    python = os.environ.get("PYTHON_EXE") or "python3"
+    script = deck_runner("lvs")
+    python = kit.python_exe()
     Path(work).mkdir(parents=True, exist_ok=True)
     run_dir = Path(tempfile.mkdtemp(prefix=f"lvs_{layout.stem}_", dir=Path(work).resolve()))
     cmd = [python, str(script), f"--layout={layout}", f"--netlist={netlist}", f"--run_dir={run_dir}",

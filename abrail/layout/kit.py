@@ -28,6 +28,14 @@ def klayout_dir(kit: str = PDK_NAME) -> Path:
     return path
 
 
+def deck_runner(deck: str) -> Path:
+    """The kit's runner script of one KLayout deck: run_drc.py or run_lvs.py."""
+    script = klayout_dir() / "tech" / deck / f"run_{deck}.py"
+    if not script.is_file():
+        raise KitError(f"no {deck.upper()} runner at {script}")
+    return script
+
+
 def _drc_json(kdir: Path) -> Path:
     # Same order as the deck's run_drc.py: the PCell library's file first, then the deck's default.
     for candidate in (kdir / "python" / "sg13g2_pycell_lib" / "sg13g2_tech_mod.json",
