@@ -199,15 +199,20 @@ WIDE_NETS = (("VIN", 5.0), ("VOUT", 5.0), ("GND", 3.0))
 
 def placement(p: LdoCoreParams) -> Placement:
     n = p.divider_segments
+    # Three output capacitors a row, and the divider in two rows of equal segments, keep the
+    # block near square: in one row each, they made it 620 um wide and 0.13 mm2.
+    half = p.cout_count // 2
     return Placement(rows=(
-        Row(tuple(f"OUT{i + 1}" for i in range(p.cout_count)) + ("C2", "CM")),
+        Row(tuple(f"OUT{i + 1}" for i in range(half)) + ("C2",)),
+        Row(tuple(f"OUT{i + 1}" for i in range(half, p.cout_count)) + ("CM",)),
         Row(("PASS",)),
         Row(("P_BIAS", "P_CBN", "P_CBD", "P_TAIL", "P_IN1", "P_IN2", "P_LOAD1", "P_LOAD2",
              "P_LCASC1", "P_LCASC2", "P_VM1", "P_VC1", "P_VM2", "P_VC2",
              "P_VMR1", "P_VCR1", "P_VMR2", "P_VCR2")),
         Row(("N_BIAS", "N_PB", "N_CBD", "N_CBP", "N_F1", "N_F2", "N_CASC1", "N_CASC2",
              "N_SF", "N_SFB", "N_SFR", "N_SFBR")),
-        Row(tuple(f"TOP{i + 1}" for i in range(n)) + tuple(f"BOT{i + 1}" for i in range(n))),
+        Row(tuple(f"TOP{i + 1}" for i in range(n))),
+        Row(tuple(f"BOT{i + 1}" for i in range(n))),
     ), wide_nets=WIDE_NETS)
 
 
