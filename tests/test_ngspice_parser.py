@@ -108,3 +108,8 @@ def test_broken_tables_fail(tmp_path, text, match):
 def test_missing_table_fails(tmp_path):
     with pytest.raises(SimError, match="missing"):
         parse_table(tmp_path / "none.txt")
+
+
+def test_each_run_is_held_to_one_thread(tmp_path):
+    run_and_parse(GOOD_DECK, tmp_path / "r")
+    assert "set num_threads=1" in (tmp_path / "r" / ".spiceinit").read_text()

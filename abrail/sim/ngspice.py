@@ -77,9 +77,12 @@ def run_deck(deck: Deck, folder: Path) -> Path:
     if folder.exists():
         raise SimError(f"{folder}: a run folder is never reused")
     folder.mkdir(parents=True)
-    shutil.copy(kit.spiceinit(), folder / ".spiceinit")
+    # The kit's .spiceinit, plus one line: this ngspice is built with OpenMP and runs two
+    # threads by default (OMP_NUM_THREADS is not read); two such runs on two cores spin on
+    # each other's barriers and take a hundred times as long. One thread a run.
+    (folder / ".spiceinit").write_text(kit.spiceinit().read_text() + "\nset num_threads=1\n")
     (folder / f"{deck.name}.sp").write_text(deck.text)
-    env = dict(os.environ, PDK=kit.PDK_NAME, OMP_NUM_THREADS="1")
+    env = dict(os.environ, PDK=kit.PDK_NAME, OMP_NUM_THREADS="1", OMP_WAIT_POLICY="PASSIVE")
     exe = shutil.which("ngspice")
     if exe is None:
         raise SimError("ngspice is not on PATH")
