@@ -21,13 +21,14 @@ from abrail.analysis import compensation, hand
 from abrail.blocks import ldo_core
 from abrail.sim.benches import DutView, NetlistView
 from abrail.sim.characterize import ALL_FAMILIES, Family, characterize
-from abrail.sim.corners import LOAD_MIN_MA, TYPICAL, Condition, short_form_conditions
+from abrail.sim.corners import LOAD_MIN_MA, TYPICAL, Condition, monte_carlo_conditions, short_form_conditions
 
 REPO = Path(__file__).resolve().parent.parent
 BUILD = REPO / "build"
 GOLDEN = REPO / "tests" / "cases" / "golden"
 
 
+MONTE_CARLO = "montecarlo"
 # C2 is designed where the output pole meets the crossover: at typical, at the lightest load.
 C2_DESIGN_CONDITION = Condition(TYPICAL, LOAD_MIN_MA)
 
@@ -66,21 +67,26 @@ def step_netlist(block: str) -> None:
 
 
 def _simulate(block: str, view: NetlistView, netlist: Path,
-              families: frozenset[Family] = ALL_FAMILIES) -> None:
+              families: frozenset[Family] = ALL_FAMILIES, conditions=None, name: str = "") -> None:
     d = out_dir(block)
     params = ldo_core.LdoCoreParams()
     dut = DutView(view, _need(netlist), ldo_core.NAME, ldo_core.PINS)
-    root = _fresh(d / "sim" / view.value)
+    name = name or view.value
+    conditions = conditions or short_form_conditions()
+    root = _fresh(d / "sim" / name)
     # The hand analysis reads named devices' small-signal values: the schematic has them; the
     # extracted netlist has Magic's names, one device a finger, so it is held against the
     # schematic only.
-    schematic = view is NetlistView.SCHEMATIC
-    ch = characterize(dut, params.bench_setup(), short_form_conditions(), root,
+    schematic = view is NetlistView.SCHEMATIC and not name.startswith("montecarlo")
+    ch = characterize(dut, params.bench_setup(), conditions, root,
                       device_params=hand.op_params() if schematic else (), workers=workers(),
                       families=families)
     data = {
-        "view": view.value,
+        "view": name,
         "netlist": str(netlist),
+        # What was asked for: a figure missing at any of these is a figure not measured.
+        "conditions": [c.label for c in conditions],
+        "corners": list(dict.fromkeys(c.corner.name for c in conditions)),
         "readings": [asdict(r) for r in ch.readings],
         "cross_checks": [dict(asdict(c), agrees=c.agrees, difference=c.difference) for c in ch.cross_checks],
         "families": sorted(f.value for f in families),
@@ -89,12 +95,18 @@ def _simulate(block: str, view: NetlistView, netlist: Path,
                                              mirror_ratio=params.vccs_mirror_ratio, c2_drawn=params.c2_farad)
                       if schematic else None),
     }
-    (d / f"sim_{view.value}.json").write_text(json.dumps(data, indent=1))
-    print(f"sim ({view.value}): {len(ch.readings)} figures, {len(ch.cross_checks)} cross-checks")
+    (d / f"sim_{name}.json").write_text(json.dumps(data, indent=1))
+    print(f"sim ({name}): {len(ch.readings)} figures, {len(ch.cross_checks)} cross-checks")
 
 
 def step_sim(block: str, families: frozenset[Family] = ALL_FAMILIES) -> None:
     _simulate(block, NetlistView.SCHEMATIC, out_dir(block) / f"{block}.spice", families)
+
+
+def step_mc(block: str) -> None:
+    """The short fixed-seed Monte Carlo: mismatch at typical, 30 seeds, loop and PSR benches."""
+    _simulate(block, NetlistView.SCHEMATIC, out_dir(block) / f"{block}.spice",
+              frozenset({Family.LOOP, Family.PSR}), monte_carlo_conditions(), name=MONTE_CARLO)
 
 
 def step_gds(block: str) -> None:
@@ -144,7 +156,7 @@ def step_pexsim(block: str) -> None:
 
 def step_verdict(block: str) -> None:
     d = out_dir(block)
-    sims = {v: json.loads(_need(d / f"sim_{v.value}.json").read_text()) for v in NetlistView}
+    sims = [json.loads(_need(d / f"sim_{name}.json").read_text()) for name in rep.SIM_RECORDS]
     layout_area = rep.area_mm2(d / f"{block}.gds") if (d / f"{block}.gds").is_file() else None
     outcome = rep.collect_measurements(sims, layout_area)
     (d / "verdict.json").write_text(json.dumps(outcome, indent=1))
@@ -183,7 +195,7 @@ def step_golden(block: str) -> None:
 
 
 STEPS = {
-    "netlist": step_netlist, "sim": step_sim, "gds": step_gds, "drc": step_drc, "lvs": step_lvs,
+    "netlist": step_netlist, "sim": step_sim, "mc": step_mc, "gds": step_gds, "drc": step_drc, "lvs": step_lvs,
     "pex": step_pex, "pexsim": step_pexsim, "verdict": step_verdict, "faults": step_faults,
     "report": step_report, "golden": step_golden,
 }

@@ -28,6 +28,16 @@ ROW_OF_QUANTITY = {
     "load_regulation": "load_regulation", "undershoot": "undershoot_1_5ma",
     "startup_time": "startup_time", "output_noise": "output_noise",
 }
+# Figures that are no row of the specification, printed at their worst.
+OTHER_FIGURES = (("ugf", False), ("gain_margin", False), ("loop_gain_dc", False), ("line_step", True))
+# The specification's CI list: 30 fixed-seed Monte Carlo runs.
+MONTE_CARLO_RUNS = 30
+SIM_RECORDS = ("schematic", "extracted", "montecarlo")
+VIEW_TITLES = {
+    "schematic": "schematic netlist, short form (typical and two extreme corners, 0.1 and 10 mA)",
+    "extracted": "extracted netlist (R and C), short form",
+    "montecarlo": "schematic netlist, mismatch at typical, 30 fixed seeds, 0.1 mA",
+}
 # Rows read once a corner (from a sweep or a transient) rather than once a condition.
 PER_CORNER_QUANTITIES = {"load_regulation", "undershoot", "startup_time"}
 # The bench family that measures each quantity: a row is expected at every condition only
@@ -101,15 +111,13 @@ def measurements_of(sim: dict) -> tuple[list[Measurement], dict[str, list[str]]]
             undecided[(row, c["condition"])] = (
                 f"cross-check of {c['quantity']} disagrees: {c['primary']:.4g} ({c['primary_run']}) "
                 f"against {c['secondary']:.4g} ({c['secondary_run']})")
-    families = set(sim.get("families") or [f.value for f in Family])
-    conditions = short_form_conditions()
+    families = set(sim["families"])
     expected: dict[str, list[str]] = {}
     for quantity, row in ROW_OF_QUANTITY.items():
         family = FAMILY_OF_QUANTITY[quantity]
         if family is not None and family not in families:
             continue
-        labels = (dict.fromkeys(c.corner.name for c in conditions) if quantity in PER_CORNER_QUANTITIES
-                  else [c.label for c in conditions])
+        labels = sim["corners"] if quantity in PER_CORNER_QUANTITIES else sim["conditions"]
         expected[row] = [f"{view}:{label}" for label in labels]
     ms = []
     for r in sim["readings"]:
@@ -134,14 +142,15 @@ def _m_of(r: dict) -> Measurement:
     return Measurement(r["row"], r["value"], r["unit"], r["condition"], r["run"], note=r["note"])
 
 
-def collect_measurements(sims: dict, layout_area_mm2: float | None) -> dict:
-    """Every row's measurements from both netlist views (and the layout's area), with the
-    conditions each row must have been measured at; the verdict is judged from this."""
+def collect_measurements(sims: list[dict], layout_area_mm2: float | None) -> dict:
+    """Every row's measurements from every simulation record (the schematic, the extracted
+    netlist, the Monte Carlo) and the layout's area, with the conditions each row must have
+    been measured at; the verdict is judged from this."""
     views = {}
     all_ms, all_expected = [], {}
-    for view, sim in sims.items():
+    for sim in sims:
         ms, expected = measurements_of(sim)
-        views[view.value] = {"measurements": [_m_record(m) for m in ms], "expected": expected}
+        views[sim["view"]] = {"measurements": [_m_record(m) for m in ms], "expected": expected}
         all_ms += ms
         for row, conds in expected.items():
             all_expected.setdefault(row, []).extend(conds)
@@ -183,6 +192,10 @@ def proven_items(d: Path) -> frozenset[str]:
         c2 = sims[NetlistView.SCHEMATIC].get("c2_design")
         if c2 and c2["agrees"]:
             proven.add("c2_recomputed")
+    mc = _load(d / "sim_montecarlo.json")
+    if mc and len(mc["conditions"]) >= MONTE_CARLO_RUNS and {r["condition"] for r in mc["readings"]
+                                                              if r["quantity"] == "phase_margin"} == set(mc["conditions"]):
+        proven.add("monte_carlo_30")
     if (d / "ldo_core.gds").is_file():
         proven.add("ldo_core_gds")
     lef = d / "ldo_core.lef"
@@ -210,6 +223,16 @@ def _load(path: Path) -> dict | list | None:
     return json.loads(path.read_text()) if path.is_file() else None
 
 
+def print_spread(sim: dict) -> None:
+    """Mean, standard deviation and range of each figure over the Monte Carlo seeds."""
+    print(f"\n== spread over {len(sim['conditions'])} seeds (mismatch at typical) ==")
+    for quantity in dict.fromkeys(r["quantity"] for r in sim["readings"]):
+        values = np.array([r["value"] for r in sim["readings"] if r["quantity"] == quantity])
+        unit = next(r["unit"] for r in sim["readings"] if r["quantity"] == quantity)
+        print(f"  {quantity:16s} mean {values.mean():12.5g}  sigma {values.std(ddof=1) if len(values) > 1 else 0.0:10.4g}"
+              f"  min {values.min():12.5g}  max {values.max():12.5g} {unit} ({len(values)} runs)")
+
+
 def print_report(d: Path) -> bool:
     """Print every step's outcome, the verdict tables and the unmet list; True when every gate
     holds (DRC, LVS, extraction, planted faults, the met-row ratchet, the specification text)."""
@@ -223,15 +246,25 @@ def print_report(d: Path) -> bool:
         return data
 
     verdict = need("verdict.json")
-    for view in NetlistView:
-        sim = need(f"sim_{view.value}.json")
+    for view in SIM_RECORDS:
+        sim = need(f"sim_{view}.json")
         if sim is None:
             continue
-        print(f"\n== cross-checks, {view.value} netlist (each figure read by a second simulation) ==")
+        print(f"\n== cross-checks, {view} (each figure read by a second simulation) ==")
         for c in sim["cross_checks"]:
             mark = "agrees" if c["agrees"] else "DISAGREES"
-            print(f"  {c['quantity']:16s} {c['condition']:14s} {c['primary']:12.5g} vs {c['secondary']:12.5g}  {mark}")
-        print(f"\n== hand analysis against ngspice, {view.value} netlist ==")
+            print(f"  {c['quantity']:16s} {c['condition']:28s} {c['primary']:12.5g} vs {c['secondary']:12.5g}  {mark}")
+        print(f"\n== other figures, {view}: worst over its conditions ==")
+        for quantity, higher_is_worse in OTHER_FIGURES:
+            pool = [r for r in sim["readings"] if r["quantity"] == quantity]
+            if pool:
+                w = (max if higher_is_worse else min)(pool, key=lambda r: r["value"])
+                print(f"  {quantity:16s} {w['value']:12.5g} {w['unit']:6s} at {w['condition']} ({w['run_folder']})")
+        if view == "montecarlo":
+            print_spread(sim)
+        if not sim["hand"]:
+            continue
+        print(f"\n== hand analysis against ngspice, {view} ==")
         for h in sim["hand"]:
             if h["quantity"] == "model":
                 v = h["values"]
@@ -269,7 +302,7 @@ def print_report(d: Path) -> bool:
     verdicts = ()
     if verdict:
         for view, record in verdict["views"].items():
-            print(f"\n== verdict, {view} netlist (short form: typical and two extreme corners, 0.1 and 10 mA) ==")
+            print(f"\n== verdict, {view}: {VIEW_TITLES.get(view, view)} ==")
             print(format_verdict_table(judge_record(record, built)))
         verdicts = judge_record(verdict, built)
         print("\n== verdict, both views together ==")

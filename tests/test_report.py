@@ -22,7 +22,7 @@ CORNERS = list(dict.fromkeys(c.corner.name for c in short_form_conditions()))
 
 def _sim(view, pm=None, check_agrees=True, quantity="phase_margin"):
     pm = pm or [60.0 + i for i in range(len(LABELS))]
-    return {"view": view, "families": ["loop", "regulation"],
+    return {"view": view, "families": ["loop", "regulation"], "conditions": LABELS, "corners": CORNERS,
             "readings": [_reading("phase_margin", v, "deg", c) for v, c in zip(pm, LABELS)]
                         + [_reading("load_regulation", 0.1, "mV/mA", c) for c in CORNERS],
             "cross_checks": [{"quantity": quantity, "condition": LABELS[1], "primary": 70.0, "secondary": 30.0,
@@ -36,7 +36,7 @@ def _verdicts(sims):
 
 
 def _both(sch, ext):
-    return {NetlistView.SCHEMATIC: sch, NetlistView.EXTRACTED: ext}
+    return [sch, ext]
 
 
 def test_agreeing_views_meet_the_row():
@@ -66,7 +66,7 @@ def test_one_condition_of_one_view_just_past_the_limit_fails_the_row(view_failin
 @pytest.mark.parametrize("view_missing", ["schematic", "extracted"])
 def test_a_view_missing_a_condition_is_not_met(view_missing):
     sims = _both(_sim("schematic"), _sim("extracted"))
-    victim = sims[NetlistView(view_missing)]
+    victim = sims[0 if view_missing == "schematic" else 1]
     victim["readings"] = [r for r in victim["readings"] if r["condition"] != LABELS[2]]
     assert _verdicts(sims)["phase_margin"].status is not Status.MET
 
@@ -106,8 +106,8 @@ def test_hand_analysis_is_built_only_when_every_check_agrees(tmp_path):
 
 
 SIGNOFF = Path(__file__).resolve().parents[1] / "build" / "ldo_core"
-REPORTS = ("verdict.json", "sim_schematic.json", "sim_extracted.json", "drc.json", "lvs.json",
-           "pex.json", "faults.json")
+REPORTS = ("verdict.json", "sim_schematic.json", "sim_extracted.json", "sim_montecarlo.json",
+           "drc.json", "lvs.json", "pex.json", "faults.json")
 
 
 @pytest.mark.slow

@@ -72,8 +72,10 @@ class BenchSetup:
 
 
 def _deck_head(title: str, dut: DutView, cond: Condition) -> list[str]:
+    # .options seed makes a mismatch draw repeatable (set rndseed does not).
+    seed = [] if cond.seed is None else [f".options seed={cond.seed}"]
     return [f"* {title}: {dut.subckt} ({dut.view.value}) at {cond.label}",
-            *cond.corner.lib_lines(),
+            *cond.corner.lib_lines(), *seed,
             f".include {dut.netlist.resolve()}",
             dut.instance(),
             "VGND gndpin 0 DC 0",

@@ -103,6 +103,8 @@ def _condition_decks(dut, setup, cond, device_params, families) -> list[Deck]:
 
 
 def _corner_decks(dut, setup, corner: Corner, families) -> list[Deck]:
+    if not families & {Family.REGULATION, Family.TRANSIENT}:
+        return []
     cond = Condition(corner, LOAD_MIN_MA)
     decks = []
     if Family.REGULATION in families:

@@ -49,6 +49,9 @@ class Corner:
     cap: CapCorner
     hbt: HbtCorner
     temp_c: float
+    # Each instance draws its own mismatch from the kit's *_mismatch sections. The process
+    # sections (*_stat) are never loaded with them: the second definition would be ignored.
+    mismatch: bool = False
 
     def __post_init__(self):
         if not self.name.replace("_", "").isalnum():
@@ -58,12 +61,13 @@ class Corner:
 
     def lib_lines(self) -> list[str]:
         # The lv library is loaded too so that a block with sg13_lv devices needs no other deck.
+        tail = "_mismatch" if self.mismatch else ""
         return [
-            f".lib cornerMOShv.lib {self.mos.value}",
-            f".lib cornerMOSlv.lib {self.mos.value}",
-            f".lib cornerHBT.lib {self.hbt.value}",
-            f".lib cornerRES.lib {self.res.value}",
-            f".lib cornerCAP.lib {self.cap.value}",
+            f".lib cornerMOShv.lib {self.mos.value}{tail}",
+            f".lib cornerMOSlv.lib {self.mos.value}{tail}",
+            f".lib cornerHBT.lib {self.hbt.value}{tail}",
+            f".lib cornerRES.lib {self.res.value}{tail}",
+            f".lib cornerCAP.lib {self.cap.value}{tail}",
             f".temp {self.temp_c:g}",
         ]
 
@@ -74,6 +78,10 @@ FAST_COLD = Corner("ff_m40", MosCorner.FF, ResCorner.BCS, CapCorner.BCS, HbtCorn
 
 # The short form that CI runs: typical and two extremes.
 SHORT_FORM = (TYPICAL, SLOW_HOT, FAST_COLD)
+# Mismatch at typical: the short fixed-seed Monte Carlo of CI.
+TYPICAL_MISMATCH = Corner("tt_27_mismatch", MosCorner.TT, ResCorner.TYP, CapCorner.TYP, HbtCorner.TYP, 27.0,
+                          mismatch=True)
+MONTE_CARLO_SEEDS = tuple(range(1, 31))
 
 
 @dataclass(frozen=True)
@@ -82,15 +90,24 @@ class Condition:
     corner: Corner
     load_ma: float
     vin_v: float = 3.3
+    seed: int | None = None  # ngspice's .options seed, for a corner with mismatch
 
     def __post_init__(self):
         if not LOAD_MIN_MA - 1e-12 <= self.load_ma <= LOAD_MAX_MA + 1e-12:
             raise ValueError(f"load {self.load_ma} mA is outside the specification's range")
+        if (self.seed is None) == self.corner.mismatch:
+            raise ValueError("a corner with mismatch needs a seed, and only such a corner takes one")
 
     @property
     def label(self) -> str:
-        return f"{self.corner.name}_{self.load_ma:g}mA".replace(".", "p")
+        seed = "" if self.seed is None else f"_seed{self.seed:02d}"
+        return f"{self.corner.name}_{self.load_ma:g}mA{seed}".replace(".", "p")
 
 
 def short_form_conditions() -> tuple[Condition, ...]:
     return tuple(Condition(c, load) for c in SHORT_FORM for load in (LOAD_MIN_MA, LOAD_MAX_MA))
+
+
+def monte_carlo_conditions(seeds: tuple[int, ...] = MONTE_CARLO_SEEDS) -> tuple[Condition, ...]:
+    """Mismatch at typical and the lightest load, where the phase margin is least."""
+    return tuple(Condition(TYPICAL_MISMATCH, LOAD_MIN_MA, seed=s) for s in seeds)
