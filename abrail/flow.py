@@ -10,6 +10,7 @@ from __future__ import annotations
 
 import argparse
 import json
+import math
 import os
 import shutil
 import sys
@@ -88,7 +89,9 @@ def _simulate(block: str, view: NetlistView, netlist: Path,
         "conditions": [c.label for c in conditions],
         "corners": list(dict.fromkeys(c.corner.name for c in conditions)),
         "readings": [asdict(r) for r in ch.readings],
-        "cross_checks": [dict(asdict(c), agrees=c.agrees, difference=c.difference) for c in ch.cross_checks],
+        "cross_checks": [dict(asdict(c), agrees=c.agrees,
+                              difference=c.difference if math.isfinite(c.difference) else None)
+                         for c in ch.cross_checks],
         "families": sorted(f.value for f in families),
         "hand": rep.hand_checks(params, ch) if schematic and Family.LOOP in families and Family.PSR in families else [],
         "c2_design": (compensation.c2_design(ch.op_values[C2_DESIGN_CONDITION.label], c_miller=params.miller_farad,

@@ -48,7 +48,7 @@ FAMILY_OF_QUANTITY = {
     "startup_time": "transient", "output_noise": "noise",
 }
 # A cross-check on a quantity that is not a row makes these rows' figures undecided.
-CHECK_FEEDS = {"ugf": "phase_margin"}
+CHECK_FEEDS = {"ugf": "phase_margin", "gain_margin": "phase_margin"}
 
 # ----------------------------------------------------------------------------- hand analysis
 
@@ -101,6 +101,10 @@ def area_mm2(gds: Path) -> float:
 
 # ----------------------------------------------------------------------------- verdict
 
+def _num(x: float | None) -> str:
+    return "none" if x is None else f"{x:.5g}"
+
+
 def measurements_of(sim: dict) -> tuple[list[Measurement], dict[str, list[str]]]:
     """Measurements of one view, with the figures whose cross-check disagrees made undecided."""
     view = sim["view"]
@@ -109,8 +113,8 @@ def measurements_of(sim: dict) -> tuple[list[Measurement], dict[str, list[str]]]
         if not c["agrees"]:
             row = ROW_OF_QUANTITY.get(c["quantity"]) or CHECK_FEEDS.get(c["quantity"])
             undecided[(row, c["condition"])] = (
-                f"cross-check of {c['quantity']} disagrees: {c['primary']:.4g} ({c['primary_run']}) "
-                f"against {c['secondary']:.4g} ({c['secondary_run']})")
+                f"cross-check of {c['quantity']} disagrees: {_num(c['primary'])} ({c['primary_run']}) "
+                f"against {_num(c['secondary'])} ({c['secondary_run']})")
     families = set(sim["families"])
     expected: dict[str, list[str]] = {}
     for quantity, row in ROW_OF_QUANTITY.items():
@@ -253,7 +257,7 @@ def print_report(d: Path) -> bool:
         print(f"\n== cross-checks, {view} (each figure read by a second simulation) ==")
         for c in sim["cross_checks"]:
             mark = "agrees" if c["agrees"] else "DISAGREES"
-            print(f"  {c['quantity']:16s} {c['condition']:28s} {c['primary']:12.5g} vs {c['secondary']:12.5g}  {mark}")
+            print(f"  {c['quantity']:16s} {c['condition']:28s} {_num(c['primary']):>12s} vs {_num(c['secondary']):>12s}  {mark}")
         print(f"\n== other figures, {view}: worst over its conditions ==")
         for quantity, higher_is_worse in OTHER_FIGURES:
             pool = [r for r in sim["readings"] if r["quantity"] == quantity]

@@ -72,3 +72,19 @@ def test_worst_picks_the_right_end_in_either_order(order):
     assert worst(tuple(rs), "pm", higher_is_worse=True).value == 70.0
     psr = [Reading("psr", -60.0, "dB", "a", "r1"), Reading("psr", -45.0, "dB", "b", "r2")][::order]
     assert worst(tuple(psr), "psr", higher_is_worse=True).value == -45.0
+
+
+@pytest.mark.parametrize("primary,secondary,agrees", [
+    (60.0, 64.9, True), (60.0, 65.1, False), (65.1, 60.0, False),   # just inside and past, both orders
+    (10.0, None, False), (None, 10.0, False),                      # one reading found no figure
+])
+def test_cross_check_tolerance_and_missing_figures(primary, secondary, agrees):
+    from abrail.sim.characterize import CrossCheck
+    assert CrossCheck("phase_margin", "c", primary, secondary, 5.0, False, "a", "b").agrees is agrees
+
+
+@pytest.mark.parametrize("a,b", [(1.0, 1.24), (1.24, 1.0)])
+def test_relative_cross_check_in_both_orders(a, b):
+    from abrail.sim.characterize import CrossCheck
+    assert CrossCheck("ugf", "c", a, b, 0.25, True, "x", "y").agrees
+    assert not CrossCheck("ugf", "c", a, 2 * b, 0.25, True, "x", "y").agrees

@@ -41,8 +41,8 @@ class CrossCheck:
     """A figure read by two independent simulations, and the agreement asked of them."""
     quantity: str
     condition: str
-    primary: float
-    secondary: float
+    primary: float | None
+    secondary: float | None
     tolerance: float
     relative: bool
     primary_run: str
@@ -50,6 +50,8 @@ class CrossCheck:
 
     @property
     def difference(self) -> float:
+        if self.primary is None or self.secondary is None:
+            return math.inf  # one reading found no figure where the other found one
         if self.relative:
             return abs(self.primary - self.secondary) / max(abs(self.primary), abs(self.secondary))
         return abs(self.primary - self.secondary)
@@ -64,6 +66,7 @@ class CrossCheck:
 PM_TOLERANCE_DEG = 5.0
 UGF_TOLERANCE_REL = 0.25
 PSR_TOLERANCE_DB = 1.5
+GM_TOLERANCE_DB = 1.5
 LOAD_REG_TOLERANCE_REL = 0.10
 VOUT_TOLERANCE_V = 1e-3
 IQ_TOLERANCE_REL = 0.05
@@ -165,6 +168,11 @@ def characterize(dut: DutView, setup: BenchSetup, conditions: tuple[Condition, .
                                      PM_TOLERANCE_DEG, False, str(tian.folder), str(lc.folder)))
             checks.append(CrossCheck("ugf", label, m_tian.ugf_hz, m_lc.ugf_hz,
                                      UGF_TOLERANCE_REL, True, str(tian.folder), str(lc.folder)))
+            if math.isfinite(m_tian.gain_margin_db) or math.isfinite(m_lc.gain_margin_db):
+                # One probe finding a -180 degree crossing and the other none is a disagreement.
+                checks.append(CrossCheck("gain_margin", label, _finite_or_none(m_tian.gain_margin_db),
+                                         _finite_or_none(m_lc.gain_margin_db), GM_TOLERANCE_DB, False,
+                                         str(tian.folder), str(lc.folder)))
 
         if Family.PSR in families:
             psr = by_key[(label, "psr_ac")]
@@ -225,6 +233,10 @@ def characterize(dut: DutView, setup: BenchSetup, conditions: tuple[Condition, .
                 checks.append(CrossCheck("iq", label, iq_op, iq_tran, IQ_TOLERANCE_REL, True,
                                          str(op.folder), str(start.folder)))
     return Characterization(tuple(readings), tuple(checks), op_values, loop)
+
+
+def _finite_or_none(x: float) -> float | None:
+    return x if math.isfinite(x) else None
 
 
 def _freq_name(f_hz: float) -> str:

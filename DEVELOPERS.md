@@ -1,0 +1,39 @@
+# Working on abrail
+
+House rules that every change keeps. The specification ("Capless LDO specification", in
+`../shared/spec/`) is the authority; `../shared/INDEX.md` lists every shared document and
+`../shared/kit-notes.md` the measured facts about the kit and the tools.
+
+## Layout of the code
+- `abrail/devices.py`: typed kit devices; each writes its ngspice line, its CDL line and its PCell call.
+- `abrail/blocks/<block>.py`: one module a block: a frozen `XxxParams`, `devices()`, `placement()`,
+  `block()` and `netlist()` from that one source.
+- `abrail/sim/`: corners and conditions as types (`corners.py`), the benches as ngspice decks
+  (`benches.py`), the runner and parser (`ngspice.py`), the readers of figures (`measure.py`) and
+  the characterisation over conditions with its cross-checks (`characterize.py`).
+- `abrail/analysis/`: the hand analysis (`hand.py`) and the design of C2 (`compensation.py`).
+- `abrail/layout/`: placement, routing, ties, pins, GDS, CDL, LEF; rule values read from the kit.
+- `abrail/flows/`: runner and parser, kept apart, for the kit's DRC, the kit's LVS and Magic's extraction.
+- `abrail/spec.py`, `abrail/data/spec_table.json`: the specification table as data, checked against the text.
+- `abrail/verdict.py`, `abrail/unmet.py`, `abrail/report.py`: the verdict, the one unmet list, the report.
+- `abrail/faults.py`, `tests/cases/faults/*.patch`: the fixed list of planted faults.
+- `abrail/flow.py`, `Makefile`: one step a target, each reading what the step before wrote under `build/`.
+
+## Rules
+- A limit is the specification's and never changes; rows are data in `abrail/data/spec_table.json`.
+- A check that cannot run fails: a missing tool, file or report section, an unparsed line, a crash
+  or a time-out is never a pass, a zero or a silent skip. Each gate has a test that removes or
+  garbles its input.
+- Every gate has a case just past its limit on each side, and a case where one condition of several
+  fails; every worst-of value has a test on unequal inputs in both orders.
+- A planted fault is a patch in `tests/cases/faults/` whose first lines say it is a deliberate test
+  bug; it is applied to a copy by `abrail.faults`, never switched on in the product. A design is
+  never made weaker so that a fault gets caught.
+- No ideal element stays in a block; benches may put them around it.
+- Commit sources, small views, golden text and short reports; never GDS, waveforms, extraction
+  output or logs (`.gitignore`). Golden netlists and LEF change only through `make golden`.
+- Cite a document by title and section, never by file name. Name no process or kit that is not on
+  the machine (a wrong-kit test passes the made-up name `nokit`).
+- Reports and docs say what was run and what was not, and each figure names the run that made it.
+- Simulations: one ngspice thread a run (`set num_threads=1` beside the kit's `.spiceinit`), one
+  run folder a worker, fixed seeds, limits by count.
