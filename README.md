@@ -64,9 +64,80 @@ worker, as many workers as cores.
 
 A figure whose two readings disagree is undecided, and an undecided figure is never a pass.
 
+## The block: ldo_core
+
+`abrail/blocks/ldo_core.py`. Pins VIN, VOUT, VSENSE, VREF, GND, IBIAS. VOUT (pass device and
+output capacitor) and VSENSE (divider and VCCS input) are separate pins joined at the load: the
+benches close the loop between them through a 0 V probe, which is where the loop-gain benches
+break it. In this issue the bench drives VREF (0.6 V, the divider is 1:1) and pushes 2 µA into
+IBIAS; the bandgap and its bias come later.
+
+- Folded-cascode error amplifier on sg13_hv devices: PMOS input pair (40/2 µm), NMOS folding
+  sinks and cascodes, PMOS cascoded mirror load.
+- Pass device sg13_hv_pmos, 400/0.5 µm in 40 fingers.
+- Divider of eight rhigh segments (2 × 70 µm), tap `fb`.
+- VCCS as in the reference paper, section 3.2: an NMOS source follower on VSENSE drives C2
+  (cap_cmim 23 × 23 µm, 0.79 pF), and a cascoded 1:2 PMOS mirror puts its current into the
+  folded node `fold`. C2 is designed in `abrail/analysis/compensation.py` from our own sizes
+  (C2 = Cc / (r K η), the zero a quarter below the crossover); the paper's 0.18 pF is not used.
+- Output capacitor: six cap_cmim of 74 × 74 µm, 49.3 pF (rule MIM.g limits one device to 5625 µm²).
+- Two elements beyond the paper's figure, with their reasons in the module: a 0.86 pF cap_cmim
+  `CM` from the gate to VOUT beside the pass device's own C_gd (without it the loop oscillates
+  at 10 mA), and a replica of the VCCS without C2 into the other folded node (so the VCCS's
+  bias leaves no systematic offset).
+- The ngspice view calls the ground net `GND_net`: ngspice reads a node named gnd as node 0,
+  even as a subcircuit's port.
+
 ## Where things stand
 
-`make signoff` prints the state; its last section is the list of what is unmet. The output
-voltage, the quiescent current and the PSR rows need the bandgap (and the output voltage the
-trims) before they can be judged as the specification writes them; until then they stay on
-the list with the figure measured with the bench's reference beside them.
+`make signoff` prints the state; its last section is the one list of what is unmet. The
+figures below are those of the `make signoff` run of 2026-12-17 on this repository's main
+(schematic and extracted netlist at the short-form corners, and the 30-seed Monte Carlo); CI
+prints the same tables on every landing.
+
+| row | limit | worst of all runs | where | status |
+|---|---|---|---|---|
+| output voltage | 1.20 V ± 20 mV after trim | 1.1892 to 1.2123 V untrimmed with the bench's reference (σ 6.1 mV over 30 seeds) | Monte Carlo | needs the bandgap and the trims |
+| PSR at 10 Hz | ≤ −50 dB | −75.6 dB | Monte Carlo, seed 4 | needs the bandgap (its own supply ripple) |
+| PSR at 100 kHz | ≤ −20 dB | −28.2 dB | extracted, ss 125 °C, 10 mA | needs the bandgap |
+| phase margin (Tian's probe) | ≥ 45° | 57.9° | extracted, ff −40 °C, 0.1 mA | met |
+| load regulation | ≤ 1 mV/mA | 0.019 mV/mA | extracted, ss 125 °C | met |
+| quiescent current | ≤ 100 µA with the bandgap | 36.6 µA for ldo_core alone | schematic, ff −40 °C | needs the bandgap |
+| PSR at 1 MHz (stretch) | ≤ −20 dB | −9.6 dB | extracted, ss 125 °C, 0.1 mA | not met (crossover near 3 MHz at 0.1 mA) |
+| undershoot, 1 → 5 mA (stretch) | ≤ 150 mV | 56 mV | extracted, ss 125 °C | met |
+| start-up time (stretch) | measured | 10.1 µs | schematic, ss 125 °C | printed |
+| output noise 10 Hz–1 MHz (stretch) | measured | 225 µVrms | extracted, ss 125 °C | printed |
+| area (stretch) | ≤ 0.12 mm² | 0.099 mm² | ldo_core alone | met for the core; the bandgap is not in it yet |
+
+Layout: zero errors on the kit's full DRC deck with density off (862 rule tables read); LVS
+matches the block and the wrapper that calls it by position; Magic extracts 1503 R and 488 C.
+All nine planted faults are caught by their gates (see `make faults`). The hand analysis agrees
+with ngspice at all six short-form conditions on A0, the dominant pole, the mid-band gain, the
+gain at the gain-bandwidth and twice it, and the PSR at 10 Hz; it leaves out the internal poles
+near crossover, so its phase margin is not compared (the module says so).
+
+## What was run and what was not
+
+- Run in CI on every landing: the benches above at tt 27 °C, ss/wcs 125 °C and ff/bcs −40 °C,
+  each at 0.1 and 10 mA, on the schematic and on the extracted netlist; the 30-seed Monte Carlo
+  (mismatch at typical, 0.1 mA, loop gain and PSR); DRC, LVS, extraction; the planted faults.
+- Not run yet: the sf and fs corners and the temperature sweep between the extremes (the full
+  corner sweep stays on the unmet list); Monte Carlo at the extreme corners, at 10 mA, and of the
+  transient benches; the extracted netlist under mismatch.
+- Figures read by one simulation only (no second reading yet): undershoot, start-up time, output
+  noise, the line-step deviation and the DC loop gain (the last is held against the hand analysis).
+- Every gate's own inputs are removed or garbled by a test and must fail; CI prints any cross-check
+  that disagrees, and such a figure counts as not met.
+
+## Notes on the kit and tools found here
+
+- The ngspice on these machines is built with OpenMP and runs two threads a run whatever
+  OMP_NUM_THREADS says; two runs on two cores then spin on each other and take about a hundred
+  times as long. Each run folder's `.spiceinit` adds `set num_threads=1`.
+- With its tight absolute tolerances the transient PSR bench converges only with the default
+  reltol; each deck carries `.options rshunt=1e13`, which removes the singular first Newton step
+  that the rhigh models' internal nodes give (10 TΩ beside a 400 MΩ node changes no reading).
+- At light load the NMOS cascode of the folded node sees 2.2 V and PSP's avalanche current from
+  drain to body sets the amplifier's output resistance (see `abrail/analysis/hand.py`).
+
+No package was substituted: every package the project imports is served as named.
