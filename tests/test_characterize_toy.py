@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from abrail.sim.benches import BenchSetup, DutView, NetlistView
-from abrail.sim.characterize import Reading, characterize, worst
+from abrail.sim.characterize import characterize
 from abrail.sim.corners import TYPICAL, Condition
 
 from conftest import CASES
@@ -63,15 +63,6 @@ def test_every_cross_check_agrees_on_the_toy(toy):
     assert toy.cross_checks
     bad = [c for c in toy.cross_checks if not c.agrees]
     assert not bad, bad
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_worst_picks_the_right_end_in_either_order(order):
-    rs = [Reading("pm", 50.0, "deg", "a", "r1"), Reading("pm", 70.0, "deg", "b", "r2")][::order]
-    assert worst(tuple(rs), "pm", higher_is_worse=False).value == 50.0
-    assert worst(tuple(rs), "pm", higher_is_worse=True).value == 70.0
-    psr = [Reading("psr", -60.0, "dB", "a", "r1"), Reading("psr", -45.0, "dB", "b", "r2")][::order]
-    assert worst(tuple(psr), "psr", higher_is_worse=True).value == -45.0
 
 
 @pytest.mark.parametrize("primary,secondary,agrees", [

@@ -245,11 +245,3 @@ def _freq_name(f_hz: float) -> str:
     if f_hz >= 1e3:
         return f"{f_hz / 1e3:g}khz"
     return f"{f_hz:g}hz"
-
-
-def worst(readings: tuple[Reading, ...], quantity: str, higher_is_worse: bool) -> Reading:
-    """The worst reading of one quantity over all conditions."""
-    pool = [r for r in readings if r.quantity == quantity]
-    if not pool:
-        raise ValueError(f"no reading of {quantity}")
-    return max(pool, key=lambda r: r.value) if higher_is_worse else min(pool, key=lambda r: r.value)
