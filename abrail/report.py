@@ -227,14 +227,31 @@ def _load(path: Path) -> dict | list | None:
     return json.loads(path.read_text()) if path.is_file() else None
 
 
+def worst_reading(readings: list[dict], quantity: str, higher_is_worse: bool) -> dict | None:
+    """The worst reading of one quantity over its conditions, or None when there is none."""
+    pool = [r for r in readings if r["quantity"] == quantity]
+    if not pool:
+        return None
+    return (max if higher_is_worse else min)(pool, key=lambda r: r["value"])
+
+
+def spread(readings: list[dict], quantity: str) -> dict:
+    """Mean, sample standard deviation, least and greatest value of one quantity."""
+    values = np.array([r["value"] for r in readings if r["quantity"] == quantity])
+    if len(values) < 2:
+        raise ValueError(f"a spread of {quantity} needs at least two readings")
+    return {"mean": float(values.mean()), "sigma": float(values.std(ddof=1)),
+            "min": float(values.min()), "max": float(values.max()), "runs": len(values)}
+
+
 def print_spread(sim: dict) -> None:
     """Mean, standard deviation and range of each figure over the Monte Carlo seeds."""
     print(f"\n== spread over {len(sim['conditions'])} seeds (mismatch at typical) ==")
     for quantity in dict.fromkeys(r["quantity"] for r in sim["readings"]):
-        values = np.array([r["value"] for r in sim["readings"] if r["quantity"] == quantity])
+        sp = spread(sim["readings"], quantity)
         unit = next(r["unit"] for r in sim["readings"] if r["quantity"] == quantity)
-        print(f"  {quantity:16s} mean {values.mean():12.5g}  sigma {values.std(ddof=1) if len(values) > 1 else 0.0:10.4g}"
-              f"  min {values.min():12.5g}  max {values.max():12.5g} {unit} ({len(values)} runs)")
+        print(f"  {quantity:16s} mean {sp['mean']:12.5g}  sigma {sp['sigma']:10.4g}"
+              f"  min {sp['min']:12.5g}  max {sp['max']:12.5g} {unit} ({sp['runs']} runs)")
 
 
 def print_report(d: Path) -> bool:
@@ -260,9 +277,8 @@ def print_report(d: Path) -> bool:
             print(f"  {c['quantity']:16s} {c['condition']:28s} {_num(c['primary']):>12s} vs {_num(c['secondary']):>12s}  {mark}")
         print(f"\n== other figures, {view}: worst over its conditions ==")
         for quantity, higher_is_worse in OTHER_FIGURES:
-            pool = [r for r in sim["readings"] if r["quantity"] == quantity]
-            if pool:
-                w = (max if higher_is_worse else min)(pool, key=lambda r: r["value"])
+            w = worst_reading(sim["readings"], quantity, higher_is_worse)
+            if w:
                 print(f"  {quantity:16s} {w['value']:12.5g} {w['unit']:6s} at {w['condition']} ({w['run_folder']})")
         if view == "montecarlo":
             print_spread(sim)

@@ -146,3 +146,19 @@ def test_the_report_fails_on_a_garbled_report(tmp_path):
     (tmp_path / "lvs.json").write_text('{"block": {"passed": tr')
     with pytest.raises(json.JSONDecodeError):
         report.print_report(tmp_path)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_reading_and_spread_in_either_order(order):
+    rs = [_reading("ugf", 2e6, "Hz", "a"), _reading("ugf", 5e6, "Hz", "b"), _reading("pm", 1.0, "deg", "c")][::order]
+    assert report.worst_reading(rs, "ugf", higher_is_worse=False)["condition"] == "a"
+    assert report.worst_reading(rs, "ugf", higher_is_worse=True)["condition"] == "b"
+    assert report.worst_reading(rs, "none", higher_is_worse=True) is None
+    sp = report.spread(rs, "ugf")
+    assert (sp["min"], sp["max"], sp["runs"]) == (2e6, 5e6, 2)
+    assert sp["mean"] == pytest.approx(3.5e6) and sp["sigma"] == pytest.approx(2.1213e6, rel=1e-4)
+
+
+def test_a_spread_of_one_reading_is_refused():
+    with pytest.raises(ValueError):
+        report.spread([_reading("ugf", 2e6, "Hz", "a")], "ugf")
