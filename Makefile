@@ -6,7 +6,7 @@ export PDK_ROOT ?= /opt/pdk
 export PYTHON_EXE ?= /opt/eda/bin/python3
 FLOW = $(PYTHON) -m abrail.flow --block $(BLOCK)
 
-.PHONY: setup netlist sim mc gds drc lvs pex pexsim verdict faults signoff test golden clean
+.PHONY: setup netlist sim corners mc gds drc lvs pex pexsim verdict faults signoff test golden clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -15,6 +15,8 @@ netlist:
 	$(FLOW) netlist
 sim: netlist
 	$(FLOW) sim
+corners: netlist
+	$(FLOW) corners
 mc: netlist
 	$(FLOW) mc
 gds:
@@ -27,7 +29,7 @@ pex: gds
 	$(FLOW) pex
 pexsim: pex
 	$(FLOW) pexsim
-verdict: sim mc pexsim
+verdict: sim corners mc pexsim
 	$(FLOW) verdict
 faults:
 	$(FLOW) faults

@@ -22,7 +22,8 @@ from abrail.analysis import compensation, hand
 from abrail.blocks import ldo_core
 from abrail.sim.benches import DutView, NetlistView
 from abrail.sim.characterize import ALL_FAMILIES, Family, characterize
-from abrail.sim.corners import LOAD_MIN_MA, TYPICAL, Condition, monte_carlo_conditions, short_form_conditions
+from abrail.sim.corners import (LOAD_MIN_MA, TYPICAL, Condition, monte_carlo_conditions,
+                                remaining_corner_conditions, short_form_conditions)
 
 REPO = Path(__file__).resolve().parent.parent
 BUILD = REPO / "build"
@@ -30,6 +31,7 @@ GOLDEN = REPO / "tests" / "cases" / "golden"
 
 
 MONTE_CARLO = "montecarlo"
+CORNERS = "corners"
 # C2 is designed where the output pole meets the crossover: at typical, at the lightest load.
 C2_DESIGN_CONDITION = Condition(TYPICAL, LOAD_MIN_MA)
 
@@ -78,7 +80,8 @@ def _simulate(block: str, view: NetlistView, netlist: Path,
     # The hand analysis reads named devices' small-signal values: the schematic has them; the
     # extracted netlist has Magic's names, one device a finger, so it is held against the
     # schematic only.
-    schematic = view is NetlistView.SCHEMATIC and not name.startswith("montecarlo")
+    # The hand analysis and C2's design are held against the short form only.
+    schematic = view is NetlistView.SCHEMATIC and name == view.value
     ch = characterize(dut, params.bench_setup(), conditions, root,
                       device_params=hand.op_params() if schematic else (), workers=workers(),
                       families=families)
@@ -110,6 +113,12 @@ def step_mc(block: str) -> None:
     """The short fixed-seed Monte Carlo: mismatch at typical, 30 seeds, loop and PSR benches."""
     _simulate(block, NetlistView.SCHEMATIC, out_dir(block) / f"{block}.spice",
               frozenset({Family.LOOP, Family.PSR}), monte_carlo_conditions(), name=MONTE_CARLO)
+
+
+def step_corners(block: str) -> None:
+    """The rest of the full corner sweep: every MOS corner at -40, 27 and 125 degC, both loads."""
+    _simulate(block, NetlistView.SCHEMATIC, out_dir(block) / f"{block}.spice",
+              conditions=remaining_corner_conditions(), name=CORNERS)
 
 
 def step_gds(block: str) -> None:
@@ -198,7 +207,7 @@ def step_golden(block: str) -> None:
 
 
 STEPS = {
-    "netlist": step_netlist, "sim": step_sim, "mc": step_mc, "gds": step_gds, "drc": step_drc, "lvs": step_lvs,
+    "netlist": step_netlist, "sim": step_sim, "corners": step_corners, "mc": step_mc, "gds": step_gds, "drc": step_drc, "lvs": step_lvs,
     "pex": step_pex, "pexsim": step_pexsim, "verdict": step_verdict, "faults": step_faults,
     "report": step_report, "golden": step_golden,
 }

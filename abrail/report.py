@@ -15,7 +15,7 @@ import numpy as np
 from abrail.analysis import hand
 from abrail.sim.benches import NetlistView
 from abrail.sim.characterize import Characterization, Family
-from abrail.sim.corners import short_form_conditions
+from abrail.sim.corners import FULL_CORNERS, short_form_conditions
 from abrail.spec import check_against_text, read_spec_text, spec_rows
 from abrail.unmet import format_unmet, load_built, unmet_items
 from abrail.verdict import (Measurement, format_verdict_table, judge, load_met_rows,
@@ -32,9 +32,10 @@ ROW_OF_QUANTITY = {
 OTHER_FIGURES = (("ugf", False), ("gain_margin", False), ("loop_gain_dc", False), ("line_step", True))
 # The specification's CI list: 30 fixed-seed Monte Carlo runs.
 MONTE_CARLO_RUNS = 30
-SIM_RECORDS = ("schematic", "extracted", "montecarlo")
+SIM_RECORDS = ("schematic", "corners", "extracted", "montecarlo")
 VIEW_TITLES = {
     "schematic": "schematic netlist, short form (typical and two extreme corners, 0.1 and 10 mA)",
+    "corners": "schematic netlist, the rest of the corners (every MOS corner at -40, 27, 125 degC), 0.1 and 10 mA",
     "extracted": "extracted netlist (R and C), short form",
     "montecarlo": "schematic netlist, mismatch at typical, 30 fixed seeds, 0.1 mA",
 }
@@ -196,6 +197,11 @@ def proven_items(d: Path) -> frozenset[str]:
         c2 = sims[NetlistView.SCHEMATIC].get("c2_design")
         if c2 and c2["agrees"]:
             proven.add("c2_recomputed")
+    corners = _load(d / "sim_corners.json")
+    if corners and sims[NetlistView.SCHEMATIC]:
+        swept = set(corners["corners"]) | set(sims[NetlistView.SCHEMATIC]["corners"])
+        if swept >= {c.name for c in FULL_CORNERS}:
+            proven.add("corners_sweep")
     mc = _load(d / "sim_montecarlo.json")
     if mc and len(mc["conditions"]) >= MONTE_CARLO_RUNS and {r["condition"] for r in mc["readings"]
                                                               if r["quantity"] == "phase_margin"} == set(mc["conditions"]):

@@ -163,3 +163,12 @@ def test_peak_deviation_outside_the_record_is_undecided():
     t = np.linspace(0, 5e-6, 51)
     with pytest.raises(MeasureError):
         measure.peak_deviation_v(t, np.ones_like(t), 10e-6)
+
+
+def test_a_transient_still_moving_before_its_step_is_undecided():
+    t = np.linspace(0, 40e-6, 4001)
+    v = 1.2 + 1e-3 * np.exp(-t / 20e-6)   # still settling from its starting point
+    with pytest.raises(MeasureError, match="not settled"):
+        measure.peak_deviation_v(t, v, 10e-6)
+    with pytest.raises(MeasureError, match="not settled"):
+        measure.undershoot_v(t, v, 10e-6, 30e-6)

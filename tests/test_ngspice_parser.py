@@ -113,3 +113,11 @@ def test_missing_table_fails(tmp_path):
 def test_each_run_is_held_to_one_thread(tmp_path):
     run_and_parse(GOOD_DECK, tmp_path / "r")
     assert "set num_threads=1" in (tmp_path / "r" / ".spiceinit").read_text()
+
+
+def test_only_a_transient_deck_accepts_a_transient_op(tmp_path):
+    out = "Note: Transient op started\nNote: Transient op finished successfully\nABRAIL v 1.0\n"
+    tran = Deck("step", GOOD_DECK.text, scalars=("v",), accepts_transient_op=True)
+    assert parse_run(tran, _fake_run(tmp_path, out)).scalars["v"] == 1.0
+    with pytest.raises(SimError, match="Transient op"):
+        parse_run(GOOD_DECK, tmp_path / "run")

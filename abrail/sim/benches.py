@@ -63,12 +63,15 @@ class BenchSetup:
         if not 0.0 < self.ibias_ua < 100.0:
             raise ValueError("IBIAS must be a small positive current")
 
-    def bias_line(self) -> str:
+    def bias_line(self, ramp_s: float | None = None) -> str:
+        """The bias source; with ramp_s it rises from zero with VIN, as a real bias would
+        (an ideal 2 uA forced into a block with no supply stalls the start-up transient)."""
         # Both directions draw the bias current from VIN, so I(VIN) - Iload is the whole
         # quiescent current of the block.
+        value = f"DC {self.ibias_ua:g}u" if ramp_s is None else f"PWL(0 0 {ramp_s:g} {self.ibias_ua:g}u)"
         if self.ibias_into_block:
-            return f"IBIAS vin ibias DC {self.ibias_ua:g}u"
-        return f"IBIAS ibias 0 DC {self.ibias_ua:g}u"
+            return f"IBIAS vin ibias {value}"
+        return f"IBIAS ibias 0 {value}"
 
 
 def _deck_head(title: str, dut: DutView, cond: Condition) -> list[str]:
@@ -179,7 +182,7 @@ def psr_tran_deck(dut: DutView, setup: BenchSetup, cond: Condition, freq_hz: flo
              *_control(f"tran {step:.6g} {PSR_TRAN_PERIODS * period:.6g} 0 {step:.6g}",
                        f"linearize v(vout) v(vin)",
                        f"wrdata {name}.txt v(vout) v(vin)")]
-    return Deck(name, "\n".join(lines), tables=(name,))
+    return Deck(name, "\n".join(lines), tables=(name,), accepts_transient_op=True)
 
 
 # The undershoot row of the specification: a 1 to 5 mA step with 1 us edges.
@@ -201,7 +204,7 @@ def load_step_deck(dut: DutView, setup: BenchSetup, cond: Condition) -> Deck:
              # 50 ns steps: twenty on each 1 us edge.
              *_control(f"tran 50n {t1 + STEP_HOLD_S:g} 0 50n", "linearize v(vout)",
                        "wrdata load_step.txt v(vout)")]
-    return Deck("load_step", "\n".join(lines), tables=("load_step",))
+    return Deck("load_step", "\n".join(lines), tables=("load_step",), accepts_transient_op=True)
 
 
 # Line step: VIN from 3.0 to 3.6 V and back, with 1 us edges (the specification names the
@@ -219,7 +222,7 @@ def line_step_deck(dut: DutView, setup: BenchSetup, cond: Condition) -> Deck:
              "VPROBE vout vsense DC 0",
              *_control(f"tran 50n {t1 + STEP_HOLD_S:g} 0 50n", "linearize v(vout)",
                        "wrdata line_step.txt v(vout)")]
-    return Deck("line_step", "\n".join(lines), tables=("line_step",))
+    return Deck("line_step", "\n".join(lines), tables=("line_step",), accepts_transient_op=True)
 
 
 # Start-up: VIN ramps from 0 to its value in this time, with the reference already present.
@@ -229,7 +232,7 @@ STARTUP_RAMP_S = 10e-6
 def startup_deck(dut: DutView, setup: BenchSetup, cond: Condition) -> Deck:
     lines = [*_deck_head("start-up", dut, cond),
              f"VIN vin 0 PWL(0 0 {STARTUP_RAMP_S:g} {cond.vin_v:g})",
-             f"VREF vref 0 DC {setup.vref_v:g}", setup.bias_line(), _load(cond),
+             f"VREF vref 0 DC {setup.vref_v:g}", setup.bias_line(STARTUP_RAMP_S), _load(cond),
              "VPROBE vout vsense DC 0",
              *_control("tran 50n 100u 0 50n uic", "linearize v(vout) i(vin)", "wrdata startup.txt v(vout) i(vin)")]
     return Deck("startup", "\n".join(lines), tables=("startup",))

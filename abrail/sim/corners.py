@@ -108,6 +108,26 @@ def short_form_conditions() -> tuple[Condition, ...]:
     return tuple(Condition(c, load) for c in SHORT_FORM for load in (LOAD_MIN_MA, LOAD_MAX_MA))
 
 
+def _corner(mos: MosCorner, temp_c: float) -> Corner:
+    # Resistors, capacitors and bipolars follow the MOS corner: worst-case speed with slow MOS,
+    # best-case with fast, typical with typical and the skewed corners.
+    side = {MosCorner.SS: ("WCS", "WCS", "WCS"), MosCorner.FF: ("BCS", "BCS", "BCS")}.get(mos, ("TYP", "TYP", "TYP"))
+    name = f"{mos.value[4:]}_{'m' if temp_c < 0 else ''}{abs(temp_c):g}"
+    return Corner(name, mos, ResCorner[side[0]], CapCorner[side[1]], HbtCorner[side[2]], temp_c)
+
+
+# Every MOS corner of the kit at the ends and the middle of the specification's temperature range.
+FULL_TEMPERATURES_C = (TEMP_MIN_C, 27.0, TEMP_MAX_C)
+FULL_CORNERS = tuple(_corner(m, t) for m in MosCorner for t in FULL_TEMPERATURES_C)
+
+
+def remaining_corner_conditions() -> tuple[Condition, ...]:
+    """The full corner sweep less the short form, which runs on its own."""
+    short = {c.name for c in SHORT_FORM}
+    return tuple(Condition(c, load) for c in FULL_CORNERS if c.name not in short
+                 for load in (LOAD_MIN_MA, LOAD_MAX_MA))
+
+
 def monte_carlo_conditions(seeds: tuple[int, ...] = MONTE_CARLO_SEEDS) -> tuple[Condition, ...]:
     """Mismatch at typical and the lightest load, where the phase margin is least."""
     return tuple(Condition(TYPICAL_MISMATCH, LOAD_MIN_MA, seed=s) for s in seeds)

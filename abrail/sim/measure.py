@@ -116,20 +116,34 @@ def load_regulation_mv_per_ma(load_ma: np.ndarray, vout: np.ndarray) -> float:
     return float(abs(vout[0] - vout[-1]) * 1e3 / (load_ma[-1] - load_ma[0]))
 
 
+# Before a step the output must sit still to this much: a transient that starts from a wrong
+# operating point is still moving there, and its reading is undecided.
+SETTLED_BEFORE_STEP_V = 1e-4
+
+
+def _settled_before(t: np.ndarray, v: np.ndarray, t_step: float) -> np.ndarray:
+    before = v[(t > t_step - 5e-6) & (t < t_step)]
+    if len(before) == 0:
+        raise MeasureError("the step lies outside the transient")
+    if np.ptp(before) > SETTLED_BEFORE_STEP_V:
+        raise MeasureError(f"the output moves {np.ptp(before) * 1e3:.3g} mV before the step: not settled")
+    return before
+
+
 def undershoot_v(t: np.ndarray, v: np.ndarray, t_step: float, t_end: float) -> float:
     """Drop below the settled output just before the step, within the step's window."""
-    before = v[(t > t_step - 5e-6) & (t < t_step)]
+    before = _settled_before(t, v, t_step)
     during = v[(t >= t_step) & (t < t_end)]
-    if len(before) == 0 or len(during) == 0:
+    if len(during) == 0:
         raise MeasureError("the load step lies outside the transient")
     return float(np.mean(before) - np.min(during))
 
 
 def peak_deviation_v(t: np.ndarray, v: np.ndarray, t_step: float) -> float:
     """Greatest |v - v_settled| after a step, v_settled being the mean over 5 us before it."""
-    before = v[(t > t_step - 5e-6) & (t < t_step)]
+    before = _settled_before(t, v, t_step)
     after = v[t >= t_step]
-    if len(before) == 0 or len(after) == 0:
+    if len(after) == 0:
         raise MeasureError("the step lies outside the transient")
     return float(np.max(np.abs(after - np.mean(before))))
 

@@ -23,17 +23,21 @@ from abrail import kit
 RESULT_LINE = re.compile(r"^ABRAIL (\S+) (\S+)\s*$")
 # ngspice keeps going after many faults; these lines mean a result cannot be trusted. A
 # "singular matrix" warning on the way to an operating point is not among them: ngspice prints
-# it before gmin stepping, which then succeeds. When every stepping method fails, ngspice falls
-# back to a "transient op" and may finish with a wrong point and exit 0, so that is fatal.
+# it before gmin stepping, which then succeeds.
 FATAL_PATTERNS = (
     re.compile(r"^\s*Error", re.IGNORECASE),
     re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
     re.compile(r"doAnalyses: .*failed", re.IGNORECASE),
     re.compile(r"Timestep too small", re.IGNORECASE),
     re.compile(r"could not find", re.IGNORECASE),
-    re.compile(r"transient op", re.IGNORECASE),
     re.compile(r"unknown subckt", re.IGNORECASE),
 )
+# When every stepping method fails, ngspice falls back to a "transient op": it ramps the
+# sources in time and takes where they settle. An operating-point or small-signal deck refuses
+# that point (with a floating node it has been seen to finish "successfully" with a wrong one).
+# A transient deck may accept it, because its reader checks that the output sits still before
+# the stimulus starts, or holds the figure against a second simulation.
+TRANSIENT_OP = re.compile(r"transient op", re.IGNORECASE)
 # A watchdog only: a deck that runs this long has hung, and a hang is a failure.
 WATCHDOG_S = 900
 
@@ -48,6 +52,7 @@ class Deck:
     text: str
     scalars: tuple[str, ...] = ()
     tables: tuple[str, ...] = ()
+    accepts_transient_op: bool = False
 
     def __post_init__(self):
         if not self.name.replace("_", "").isalnum():
@@ -136,8 +141,9 @@ def parse_run(deck: Deck, folder: Path) -> RunResult:
     if rc != "0":
         raise SimError(f"{folder}: ngspice exited {rc}")
     text = out_path.read_text() + "\n" + (folder / "ngspice.err").read_text()
+    fatal = FATAL_PATTERNS if deck.accepts_transient_op else (*FATAL_PATTERNS, TRANSIENT_OP)
     for line in text.splitlines():
-        for pat in FATAL_PATTERNS:
+        for pat in fatal:
             if pat.search(line):
                 raise SimError(f"{folder}: {line.strip()}")
     scalars: dict[str, float] = {}
