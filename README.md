@@ -92,17 +92,17 @@ IBIAS; the bandgap and its bias come later.
 
 `make signoff` prints the state; its last section is the one list of what is unmet. The
 figures below are those of the `make signoff` run of 2026-12-17 on this repository's main
-(schematic and extracted netlist at the short-form corners, and the 30-seed Monte Carlo); CI
-prints the same tables on every landing.
+(schematic at every MOS corner, extracted netlist at the short-form corners, and the 30-seed
+Monte Carlo); CI prints the same tables on every landing.
 
 | row | limit | worst of all runs | where | status |
 |---|---|---|---|---|
 | output voltage | 1.20 V ± 20 mV after trim | 1.1892 to 1.2123 V untrimmed with the bench's reference (σ 6.1 mV over 30 seeds) | Monte Carlo | needs the bandgap and the trims |
-| PSR at 10 Hz | ≤ −50 dB | −75.6 dB | Monte Carlo, seed 4 | needs the bandgap (its own supply ripple) |
+| PSR at 10 Hz | ≤ −50 dB | −75.0 dB | schematic, ff 125 °C, 10 mA | needs the bandgap (its own supply ripple) |
 | PSR at 100 kHz | ≤ −20 dB | −28.2 dB | extracted, ss 125 °C, 10 mA | needs the bandgap |
-| phase margin (Tian's probe) | ≥ 45° | 57.9° | extracted, ff −40 °C, 0.1 mA | met |
-| load regulation | ≤ 1 mV/mA | 0.019 mV/mA | extracted, ss 125 °C | met |
-| quiescent current | ≤ 100 µA with the bandgap | 36.6 µA for ldo_core alone | schematic, ff −40 °C | needs the bandgap |
+| phase margin (Tian's probe) | ≥ 45° | 57.9° (65.2° on the schematic at every corner, 66.2° under mismatch) | extracted, ff −40 °C, 0.1 mA | met |
+| load regulation | ≤ 1 mV/mA | 0.021 mV/mA | schematic, ff 125 °C | met |
+| quiescent current | ≤ 100 µA with the bandgap | 38.1 µA for ldo_core alone | schematic, ff 125 °C, 0.1 mA | needs the bandgap |
 | PSR at 1 MHz (stretch) | ≤ −20 dB | −9.6 dB | extracted, ss 125 °C, 0.1 mA | not met (crossover near 3 MHz at 0.1 mA) |
 | undershoot, 1 → 5 mA (stretch) | ≤ 150 mV | 56 mV | extracted, ss 125 °C | met |
 | start-up time (stretch) | measured | 10.1 µs | schematic, ss 125 °C | printed |
@@ -118,12 +118,17 @@ near crossover, so its phase margin is not compared (the module says so).
 
 ## What was run and what was not
 
-- Run in CI on every landing: the benches above at tt 27 °C, ss/wcs 125 °C and ff/bcs −40 °C,
-  each at 0.1 and 10 mA, on the schematic and on the extracted netlist; the 30-seed Monte Carlo
-  (mismatch at typical, 0.1 mA, loop gain and PSR); DRC, LVS, extraction; the planted faults.
-- Not run yet: the sf and fs corners and the temperature sweep between the extremes (the full
-  corner sweep stays on the unmet list); Monte Carlo at the extreme corners, at 10 mA, and of the
-  transient benches; the extracted netlist under mismatch.
+- Run in CI on every landing: every bench above on the schematic at each MOS corner (tt, ss, ff,
+  sf, fs) at −40, 27 and 125 °C, with resistors, capacitors and bipolars at wcs with ss, bcs with
+  ff and typical otherwise, each at 0.1 and 10 mA; the same benches on the extracted netlist at
+  tt 27 °C, ss/wcs 125 °C and ff/bcs −40 °C; the 30-seed Monte Carlo (mismatch at typical,
+  0.1 mA, loop gain and PSR); DRC, LVS, extraction; the planted faults. The whole of `.ci/run`
+  took 24 minutes on two cores of this machine before the corner sweep was added, which adds
+  about three.
+- Not run yet: temperatures between −40, 27 and 125 °C; the resistor and capacitor corners
+  crossed against the MOS corners (they follow them); Monte Carlo at the extreme corners, at 10 mA,
+  and of the transient benches; the extracted netlist at the skewed corners and under mismatch;
+  an input voltage other than 3.3 V (the line step moves it between 3.0 and 3.6 V).
 - Figures read by one simulation only (no second reading yet): undershoot, start-up time, output
   noise, the line-step deviation and the DC loop gain (the last is held against the hand analysis).
 - Every gate's own inputs are removed or garbled by a test and must fail; CI prints any cross-check
