@@ -123,8 +123,8 @@ near crossover, so its phase margin is not compared (the module says so).
   ff and typical otherwise, each at 0.1 and 10 mA; the same benches on the extracted netlist at
   tt 27 °C, ss/wcs 125 °C and ff/bcs −40 °C; the 30-seed Monte Carlo (mismatch at typical,
   0.1 mA, loop gain and PSR); DRC, LVS, extraction; the planted faults. The whole of `.ci/run`
-  took 24 minutes on two cores of this machine before the corner sweep was added, which adds
-  about three.
+  on a clean clone with an empty HOME, pinned to two cores of this machine, took 14.5 minutes
+  (511 tests passed).
 - Not run yet: temperatures between −40, 27 and 125 °C; the resistor and capacitor corners
   crossed against the MOS corners (they follow them); Monte Carlo at the extreme corners, at 10 mA,
   and of the transient benches; the extracted netlist at the skewed corners and under mismatch;
