@@ -6,7 +6,7 @@ export PDK_ROOT ?= /opt/pdk
 export PYTHON_EXE ?= /opt/eda/bin/python3
 FLOW = $(PYTHON) -m abrail.flow --block $(BLOCK)
 
-.PHONY: setup netlist sim corners mc gds drc lvs pex pexsim verdict faults signoff test golden clean
+.PHONY: setup netlist sim corners mc gds drc lvs pex pexsim verdict faults signoff record test golden clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -39,6 +39,10 @@ signoff: verdict drc lvs faults
 
 test: signoff
 	$(PYTHON) -m pytest -q -p no:cacheprovider
+
+# Binding rows that the last sign-off meets go into the met-row record, on request; commit it.
+record:
+	$(FLOW) record
 
 # Golden netlists and LEF are regenerated only on request.
 golden:

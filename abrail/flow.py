@@ -193,6 +193,12 @@ def step_report(block: str) -> None:
         raise FlowError("sign-off failed: see the report above")
 
 
+def step_record(block: str) -> None:
+    """Write the binding rows this sign-off meets into abrail/data/met_rows.json (on request)."""
+    for r in rep.record_met_rows(out_dir(block)):
+        print(f"recorded: {r.row_id} {r.figure:.6g} {r.unit} at {r.condition} (run {r.run})")
+
+
 def step_golden(block: str) -> None:
     """Rewrite the golden netlist, CDL and LEF from today's generator (on request only)."""
     from abrail.layout.views import generate
@@ -209,7 +215,7 @@ def step_golden(block: str) -> None:
 STEPS = {
     "netlist": step_netlist, "sim": step_sim, "corners": step_corners, "mc": step_mc, "gds": step_gds, "drc": step_drc, "lvs": step_lvs,
     "pex": step_pex, "pexsim": step_pexsim, "verdict": step_verdict, "faults": step_faults,
-    "report": step_report, "golden": step_golden,
+    "report": step_report, "record": step_record, "golden": step_golden,
 }
 
 

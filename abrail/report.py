@@ -17,9 +17,9 @@ from abrail.sim.benches import NetlistView
 from abrail.sim.characterize import Characterization, Family
 from abrail.sim.corners import FULL_CORNERS, short_form_conditions
 from abrail.spec import check_against_text, read_spec_text, spec_rows
-from abrail.unmet import format_unmet, load_built, unmet_items
-from abrail.verdict import (Measurement, format_verdict_table, judge, load_met_rows,
-                            ratchet_failures, verdict_json)
+from abrail.unmet import check_catalogue_against_text, format_unmet, load_built, unmet_items
+from abrail.verdict import (MET_ROWS_PATH, Measurement, format_verdict_table, judge, load_met_rows,
+                            newly_met, ratchet_failures, write_met_rows)
 
 # Bench quantities that are rows of the specification table, by row id.
 ROW_OF_QUANTITY = {
@@ -335,8 +335,9 @@ def print_report(d: Path) -> bool:
         print(format_verdict_table(verdicts))
         for f in ratchet_failures(verdicts, load_met_rows()):
             problems.append(f"met before, missed now: {f}")
-    text_diffs = check_against_text(read_spec_text())
-    problems += [f"specification table differs from the text: {x}" for x in text_diffs]
+    text = read_spec_text()
+    problems += [f"specification table differs from the text: {x}" for x in check_against_text(text)]
+    problems += [f"unmet catalogue differs from the text: {x}" for x in check_catalogue_against_text(text)]
 
     print("\n== UNMET: binding rows not met, and every row, block, view and fault not yet built ==")
     print(format_unmet(unmet_items(verdicts, built)))
@@ -348,3 +349,20 @@ def print_report(d: Path) -> bool:
     else:
         print("\n== sign-off gates hold (DRC, LVS, extraction, faults, ratchet); unmet rows are listed above ==")
     return ok
+
+
+def record_met_rows(d: Path, met_rows: Path = MET_ROWS_PATH) -> list:
+    """Add the binding rows that this sign-off meets to the met-row record (to be committed);
+    refused while any recorded row is missed."""
+    verdict = _load(d / "verdict.json")
+    if verdict is None:
+        raise FileNotFoundError(d / "verdict.json")
+    verdicts = judge_record(verdict, load_built() | proven_items(d))
+    met = load_met_rows(met_rows)
+    failures = ratchet_failures(verdicts, met)
+    if failures:
+        raise ValueError(f"rows met before are missed now: {failures}")
+    fresh = newly_met(verdicts, met)
+    if fresh:
+        write_met_rows({**met, **{r.row_id: r for r in fresh}}, met_rows)
+    return fresh

@@ -6,24 +6,19 @@ and no release is cut while it holds a row. The list is empty only when everythi
 built. What is built is registered by id in abrail/data/built.json (or passed in as a set);
 register a fault only once CI plants it and a check catches it.
 
-Run as `python -m abrail.unmet --measurements FILE` to print the verdict table, the unmet list
-and the met-rows ratchet; the exit code is 1 when a row once met is missed.
+The sign-off report (abrail.report) prints this list after the verdict tables.
 """
 from __future__ import annotations
 
-import argparse
 import enum
 import json
 import re
-import sys
 from collections.abc import Iterable
 from dataclasses import dataclass
 from pathlib import Path
 
-from abrail.spec import RowKind, check_against_text, read_spec_text, spec_rows
-from abrail.verdict import (MET_ROWS_PATH, RowVerdict, Status, format_verdict_table, judge,
-                            load_measurements, load_met_rows, newly_met, ratchet_failures,
-                            write_met_rows, write_verdict_json)
+from abrail.spec import RowKind, spec_rows
+from abrail.verdict import RowVerdict, Status
 
 BUILT_PATH = Path(__file__).resolve().parent / "data" / "built.json"
 
@@ -299,47 +294,3 @@ def format_unmet(items: list[UnmetItem]) -> str:
     for i in items:
         lines.append(f"- [{i.category.value}] {i.id.ljust(width)}  {i.title}: {i.detail}")
     return "\n".join(lines)
-
-
-def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m abrail.unmet", description=__doc__.split("\n\n")[0])
-    parser.add_argument("--measurements", type=Path, required=True,
-                        help="JSON list of {row, value, unit, condition, run, note}")
-    parser.add_argument("--expected", type=Path,
-                        help="JSON object: row id -> condition labels that must be measured")
-    parser.add_argument("--built", type=Path, default=BUILT_PATH)
-    parser.add_argument("--met-rows", type=Path, default=MET_ROWS_PATH)
-    parser.add_argument("--verdict-json", type=Path, help="where to write the verdict")
-    parser.add_argument("--record", action="store_true",
-                        help="add binding rows met now to the met-rows file (to be committed)")
-    args = parser.parse_args(argv)
-
-    # The specification's own text must still agree with the table and the catalogue.
-    text = read_spec_text()
-    drift = check_against_text(text) + check_catalogue_against_text(text)
-    expected = json.loads(args.expected.read_text(encoding="utf-8")) if args.expected else None
-    built = load_built(args.built)
-    verdicts = judge(load_measurements(args.measurements), built, expected)
-    met = load_met_rows(args.met_rows)
-
-    print(format_verdict_table(verdicts))
-    print()
-    print(format_unmet(unmet_items(verdicts, built)))
-    if args.verdict_json:
-        write_verdict_json(verdicts, args.verdict_json)
-    failures = ratchet_failures(verdicts, met)
-    for problem in drift:
-        print(f"SPEC TEXT: {problem}")
-    for failure in failures:
-        print(f"RATCHET: {failure}")
-    fresh = newly_met(verdicts, met)
-    for rec in fresh:
-        print(f"NEWLY MET: {rec.row_id} {rec.figure:.6g} {rec.unit} at {rec.condition} (run {rec.run})")
-    if args.record and fresh and not failures:
-        write_met_rows({**met, **{r.row_id: r for r in fresh}}, args.met_rows)
-        print(f"recorded {len(fresh)} row(s) in {args.met_rows}")
-    return 1 if failures or drift else 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -162,3 +162,37 @@ def test_worst_reading_and_spread_in_either_order(order):
 def test_a_spread_of_one_reading_is_refused():
     with pytest.raises(ValueError):
         report.spread([_reading("ugf", 2e6, "Hz", "a")], "ugf")
+
+
+# --------------------------------------------------------------------------- the met-row record
+
+def _signoff_dir(tmp_path, pm):
+    d = tmp_path / "build"
+    d.mkdir()
+    sims = _both(_sim("schematic", pm), _sim("extracted"))
+    (d / "verdict.json").write_text(json.dumps(report.collect_measurements(sims, None)))
+    return d
+
+
+def test_record_writes_binding_rows_met_and_no_others(tmp_path):
+    met = tmp_path / "met.json"
+    met.write_text(json.dumps({"rows": []}))
+    fresh = report.record_met_rows(_signoff_dir(tmp_path, None), met)
+    recorded = {r["row"] for r in json.loads(met.read_text())["rows"]}
+    assert recorded == {r.row_id for r in fresh} == {"phase_margin", "load_regulation"}
+
+
+def test_record_is_refused_while_a_met_row_is_missed(tmp_path):
+    met = tmp_path / "met.json"
+    met.write_text(json.dumps({"rows": [{"row": "phase_margin", "figure": 61.0, "unit": "°",
+                                         "condition": "x", "run": "r"}]}))
+    pm = [70.0] * len(LABELS)
+    pm[4] = 44.99
+    with pytest.raises(ValueError, match="missed"):
+        report.record_met_rows(_signoff_dir(tmp_path, pm), met)
+    assert json.loads(met.read_text())["rows"][0]["figure"] == 61.0
+
+
+def test_record_without_a_verdict_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        report.record_met_rows(tmp_path, tmp_path / "met.json")

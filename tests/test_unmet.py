@@ -7,7 +7,7 @@ import pytest
 
 from abrail.spec import RowKind, Sense, row_by_id, spec_rows
 from abrail.unmet import (BUILT_PATH, CATALOGUE, CATALOGUE_IDS, Category, CatalogueItem, UnmetItem,
-                          check_built, check_catalogue_against_text, format_unmet, load_built, main,
+                          check_built, check_catalogue_against_text, format_unmet, load_built,
                           unmet_items)
 from abrail.verdict import Measurement, Status, judge, newly_met
 
@@ -181,57 +181,3 @@ def test_a_garbled_built_registry_fails(tmp_path, content):
 
 def test_check_built_returns_a_frozen_set():
     assert check_built(["bandgap", "bandgap"]) == frozenset({"bandgap"})
-
-
-# ---- The command CI runs ----
-
-def _write(path: Path, data) -> Path:
-    path.write_text(json.dumps(data, ensure_ascii=False), encoding="utf-8")
-    return path
-
-
-def _as_json(records):
-    return [{"row": m.row_id, "value": m.value, "unit": m.unit, "condition": m.condition, "run": m.run}
-            for m in records]
-
-
-def test_command_prints_the_list_and_writes_the_verdict(tmp_path, capsys):
-    measurements = _write(tmp_path / "m.json", _as_json(passing_measurements()))
-    met = _write(tmp_path / "met.json", {"rows": []})
-    verdict = tmp_path / "verdict.json"
-    code = main(["--measurements", str(measurements), "--met-rows", str(met),
-                 "--verdict-json", str(verdict)])
-    out = capsys.readouterr().out
-    assert code == 0
-    assert "UNMET:" in out and "bandgap" in out and "NEWLY MET: phase_margin" in out
-    assert "NEWLY MET: psr_" not in out  # the PSR rows need the bandgap first
-    assert len(json.loads(verdict.read_text(encoding="utf-8"))["rows"]) == len(spec_rows())
-
-
-def test_command_fails_when_a_met_row_is_missed(tmp_path, capsys):
-    met = _write(tmp_path / "met.json", {"rows": [
-        {"row": "phase_margin", "figure": 61.0, "unit": "°", "condition": "ss_125C", "run": "runs/0001"}]})
-    passing = _write(tmp_path / "ok.json", _as_json(passing_measurements()))
-    assert main(["--measurements", str(passing), "--met-rows", str(met)]) == 0
-    capsys.readouterr()
-    records = [m for m in passing_measurements() if m.row_id != "phase_margin"]
-    records.append(Measurement("phase_margin", 44.5, "°", "ss_125C", "runs/0010"))
-    measurements = _write(tmp_path / "m.json", _as_json(records))
-    assert main(["--measurements", str(measurements), "--met-rows", str(met)]) == 1
-    out = capsys.readouterr().out
-    assert "RATCHET: phase_margin: met before" in out and "now not met" in out
-
-
-def test_command_records_newly_met_rows(tmp_path, capsys):
-    measurements = _write(tmp_path / "m.json", _as_json(passing_measurements()))
-    met = _write(tmp_path / "met.json", {"rows": []})
-    assert main(["--measurements", str(measurements), "--met-rows", str(met), "--record"]) == 0
-    recorded = {r["row"] for r in json.loads(met.read_text(encoding="utf-8"))["rows"]}
-    # Binding rows only; the rows that need the bandgap are not met while it is missing.
-    assert recorded == {r.id for r in spec_rows() if r.kind is RowKind.BINDING and not r.needs}
-    assert recorded == {"phase_margin", "load_regulation"}
-
-
-def test_command_fails_on_a_missing_input(tmp_path):
-    with pytest.raises(FileNotFoundError):
-        main(["--measurements", str(tmp_path / "absent.json"), "--met-rows", str(tmp_path / "none.json")])
