@@ -1,7 +1,10 @@
 """The sign-off flow of a block, one step a command; each step reads what the one before wrote
 under build/<block>/.
 
-    python3 -m abrail.flow --block ldo_core netlist|sim|gds|drc|lvs|pex|pexsim|verdict|faults|report|golden
+    python3 -m abrail.flow --block ldo_core STEP
+
+with STEP one of netlist, sim, corners, mc, gds, drc, lvs, pex, pexsim, verdict, faults, report,
+record, golden (the Makefile names the same steps).
 
 A step that cannot run (a missing tool, file or report section, a crash, a time-out) exits
 non-zero; it never writes a pass.
@@ -77,10 +80,9 @@ def _simulate(block: str, view: NetlistView, netlist: Path,
     name = name or view.value
     conditions = conditions or short_form_conditions()
     root = _fresh(d / "sim" / name)
-    # The hand analysis reads named devices' small-signal values: the schematic has them; the
-    # extracted netlist has Magic's names, one device a finger, so it is held against the
-    # schematic only.
-    # The hand analysis and C2's design are held against the short form only.
+    # The hand analysis and C2's design read named devices' small-signal values, which the
+    # extracted netlist (Magic's names, one device a finger) lacks: they are held against the
+    # schematic's short form only.
     schematic = view is NetlistView.SCHEMATIC and name == view.value
     ch = characterize(dut, params.bench_setup(), conditions, root,
                       device_params=hand.op_params() if schematic else (), workers=workers(),
@@ -96,7 +98,8 @@ def _simulate(block: str, view: NetlistView, netlist: Path,
                               difference=c.difference if math.isfinite(c.difference) else None)
                          for c in ch.cross_checks],
         "families": sorted(f.value for f in families),
-        "hand": rep.hand_checks(params, ch) if schematic and Family.LOOP in families and Family.PSR in families else [],
+        "hand": (rep.hand_checks(params, ch)
+                 if schematic and {Family.LOOP, Family.PSR} <= families else []),
         "c2_design": (compensation.c2_design(ch.op_values[C2_DESIGN_CONDITION.label], c_miller=params.miller_farad,
                                              mirror_ratio=params.vccs_mirror_ratio, c2_drawn=params.c2_farad)
                       if schematic else None),

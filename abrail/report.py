@@ -288,6 +288,11 @@ def print_report(d: Path) -> bool:
                 print(f"  {quantity:16s} {w['value']:12.5g} {w['unit']:6s} at {w['condition']} ({w['run_folder']})")
         if view == "montecarlo":
             print_spread(sim)
+        c2 = sim.get("c2_design")
+        if c2:
+            print(f"\n== C2 from our own sizes, {view} ==\n  C_gd+CM {c2['c_gate_drain_f'] * 1e12:.3f} pF, "
+                  f"K {c2['mirror_ratio']:g}, eta {c2['eta']:.3f}: design {c2['c2_design_f'] * 1e12:.3f} pF, "
+                  f"drawn {c2['c2_drawn_f'] * 1e12:.3f} pF ({'agrees' if c2['agrees'] else 'DISAGREES'})")
         if not sim["hand"]:
             continue
         print(f"\n== hand analysis against ngspice, {view} ==")
