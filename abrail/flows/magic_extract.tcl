@@ -1,7 +1,8 @@
 # Parasitic extraction (R and C) of one GDS cell with Magic and the kit's tech.
 #
-# Sourced by the script that abrail/flows/pex.py writes into the run folder, which first sets
-# the array pex: gds, top, out (netlist file), resist (0 or 1), tolerance (extresist).
+# Sourced, from a copy beside it, by the script that abrail/flows/pex.py writes into Magic's
+# pinned working folder, which first sets the array pex: gds, top, out (netlist file), resist
+# (0 or 1), tolerance (extresist).
 # Magic exits 0 after a Tcl error in a script, with nothing done, so every step runs inside
 # a catch that exits 3, and the runner also requires the end marker.
 

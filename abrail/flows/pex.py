@@ -18,6 +18,8 @@ Three fix-ups are applied to what Magic writes, recorded in the output's header:
 """
 from __future__ import annotations
 
+import contextlib
+import fcntl
 import math
 import os
 import re
@@ -49,7 +51,6 @@ REFUSED_MODELS = {m: f"Magic drops the {m} emitter connection and its Nx"
                   for m in ("npn13g2", "npn13g2l", "npn13g2v")}
 
 _NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
-_TCL_UNSAFE = re.compile(r"[{}\\\n\r\[\]$\"]")
 _SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
            "p": 1e-12, "f": 1e-15, "a": 1e-18}
 _NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*",
@@ -83,8 +84,8 @@ def net_of(node: str) -> str:
 
 @dataclass(frozen=True)
 class MagicSettings:
-    """How Magic runs. timeout_s is the watchdog: extresist has been seen to hang for more
-    than ten minutes, and a hang is a failure."""
+    """How Magic runs. timeout_s is a hang guard only (extresist has been seen to hang for more
+    than ten minutes, and a hang is a failure); the extraction of ldo_core takes about 2 s."""
     timeout_s: float = 300.0
     resistance: bool = True
     tolerance: float = 10.0
@@ -108,15 +109,33 @@ class MagicRun:
             raise PexError(f"{self.netlist}: Magic wrote no netlist (log: {self.log})")
 
 
-def _tcl_word(text: str) -> str:
-    if _TCL_UNSAFE.search(text):
-        raise PexError(f"{text!r}: characters that cannot go into the Magic script")
-    return "{" + text + "}"
+# Magic walks its hash tables in the order of heap addresses, so the order of its extracted
+# network, the names extresist gives the pieces of a net and the last digit of a summed
+# capacitance change from run to run (three runs of one GDS gave three netlists here). Every
+# input of the process is therefore pinned, and one GDS gives one netlist:
+# - address-space randomisation off (setarch -R);
+# - a fixed environment (Tcl copies it onto the heap);
+# - one fixed working folder with fixed file names (the length of the working path moved the
+#   heap: the same GDS extracted in folders of two path lengths gave two netlists);
+# - a fixed seed for Magic's random numbers (the kit's magicrc seeds them from the clock).
+# Runs share the folder one at a time, under a lock.
+PINNED_FOLDER = Path("/tmp") / f"abrail-magic-{os.getuid()}"
+PINNED_ENV_PATH = "/usr/local/bin:/usr/bin:/bin"
+PINNED_SEED = 1
+PINNED_GDS = "layout.gds"
+
+
+def _pinned_command(tool: str, rc_file: Path, script: str) -> list[str]:
+    setarch = shutil.which("setarch")
+    if setarch is None:
+        raise PexError("setarch is not on PATH: Magic cannot run with address randomisation off")
+    return [setarch, os.uname().machine, "-R", tool, "-dnull", "-noconsole", "-rcfile", str(rc_file), script]
 
 
 def run_magic(gds: Path, top: str, run_dir: Path,
               settings: MagicSettings = MagicSettings()) -> MagicRun:
-    """Extract the cell `top` of `gds` in the fresh folder `run_dir`; return Magic's netlist."""
+    """Extract the cell `top` of `gds`; Magic's netlist, log and script end up in the fresh
+    folder `run_dir`."""
     gds = Path(gds).resolve()
     run_dir = Path(run_dir).resolve()
     if not _NAME.fullmatch(top):
@@ -131,35 +150,47 @@ def run_magic(gds: Path, top: str, run_dir: Path,
         raise PexError(f"{settings.executable}: Magic is not installed or not on PATH")
     try:
         rc_file = kit.magicrc()
+        pdk_root = kit.root().parent
     except kit.KitError as err:
         raise PexError(f"the kit's Magic tech: {err}") from err
     run_dir.mkdir(parents=True, exist_ok=True)
 
-    out = run_dir / f"{top}.magic.spice"
-    script = run_dir / "extract.tcl"
-    script.write_text("\n".join([
-        f"set pex(gds) {_tcl_word(str(gds))}",
+    out_name = f"{top}.magic.spice"
+    script = "\n".join([
+        f"random seed {PINNED_SEED}",
+        f"set pex(gds) {PINNED_GDS}",
         f"set pex(top) {top}",
-        f"set pex(out) {_tcl_word(str(out))}",
+        f"set pex(out) {out_name}",
         f"set pex(resist) {int(settings.resistance)}",
         f"set pex(tolerance) {settings.tolerance:g}",
-        f"source {_tcl_word(str(TCL_TEMPLATE))}",
-        ""]))
+        f"source {TCL_TEMPLATE.name}",
+        ""])
+    env = {"HOME": "/nonexistent", "PATH": PINNED_ENV_PATH, "PDK_ROOT": str(pdk_root), "PDK": kit.PDK_NAME}
+    command = _pinned_command(tool, rc_file, "extract.tcl")
+    with _pinned_folder() as work:
+        shutil.copyfile(gds, work / PINNED_GDS)
+        shutil.copyfile(TCL_TEMPLATE, work / TCL_TEMPLATE.name)
+        (work / "extract.tcl").write_text(script)
+        log = work / "magic.log"
+        start = time.monotonic()
+        with log.open("w") as log_file:
+            proc = subprocess.Popen(command, cwd=work, env=env, stdin=subprocess.DEVNULL,
+                                    stdout=log_file, stderr=subprocess.STDOUT, start_new_session=True)
+            try:
+                code = proc.wait(timeout=settings.timeout_s)
+            except subprocess.TimeoutExpired:
+                os.killpg(proc.pid, signal.SIGKILL)
+                proc.wait()
+                code = None
+        seconds = time.monotonic() - start
+        for name in ("extract.tcl", "magic.log", out_name):
+            if (work / name).is_file():
+                shutil.copyfile(work / name, run_dir / name)
     log = run_dir / "magic.log"
-    start = time.monotonic()
-    with log.open("w") as log_file:
-        proc = subprocess.Popen(
-            [tool, "-dnull", "-noconsole", "-rcfile", str(rc_file), str(script)],
-            cwd=run_dir, stdin=subprocess.DEVNULL, stdout=log_file, stderr=subprocess.STDOUT,
-            start_new_session=True)
-        try:
-            code = proc.wait(timeout=settings.timeout_s)
-        except subprocess.TimeoutExpired:
-            os.killpg(proc.pid, signal.SIGKILL)
-            proc.wait()
-            raise PexError(f"Magic hung: no end after {settings.timeout_s:g} s (log: {log})")
-    seconds = time.monotonic() - start
+    out = run_dir / out_name
     text = log.read_text(errors="replace")
+    if code is None:
+        raise PexError(f"Magic hung: no end after {settings.timeout_s:g} s (log: {log})")
     if code < 0:
         raise PexError(f"Magic crashed with signal {-code} (log: {log})")
     if code != 0:
@@ -167,6 +198,21 @@ def run_magic(gds: Path, top: str, run_dir: Path,
     if DONE_MARKER not in text or "Error parsing" in text:
         raise PexError(f"Magic stopped before the end of the script (log: {log}):\n{_tail(text)}")
     return MagicRun(out, log, seconds)
+
+
+@contextlib.contextmanager
+def _pinned_folder():
+    """The one working folder of every Magic run of this user, emptied, held under a lock."""
+    lock = PINNED_FOLDER.with_suffix(".lock")
+    with lock.open("w") as handle:
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        try:
+            if PINNED_FOLDER.exists():
+                shutil.rmtree(PINNED_FOLDER)
+            PINNED_FOLDER.mkdir()
+            yield PINNED_FOLDER
+        finally:
+            fcntl.flock(handle, fcntl.LOCK_UN)
 
 
 def _tail(text: str, lines: int = 15) -> str:
@@ -229,7 +275,7 @@ class PexNetlist:
 
     def _gnd_renames(self) -> dict[str, str]:
         nodes = set(self.ports) | {n for e in self.elements for n in e.nodes}
-        rename = {n: f"{n}_net" for n in nodes if n.lower() == "gnd"}
+        rename = {n: f"{n}_net" for n in sorted(nodes) if n.lower() == "gnd"}
         clash = nodes.intersection(rename.values())
         if clash:
             raise PexError(f"{self.path}: cannot rename the gnd net, {', '.join(clash)} exists")
@@ -262,8 +308,9 @@ class PexNetlist:
                    and {net_of(e.nodes[0]), net_of(e.nodes[1])} == {a, b})
 
     def write(self, out: Path, name: str | None = None) -> Path:
-        """The fixed-up subckt as `<name>__magic`, and `<name>` with the expected port order
-        calling it by name. Magic's ports that are not expected stay nets inside `<name>`."""
+        """The fixed-up subckt as `<name>__magic`, its elements in a canonical order, and
+        `<name>` with the expected port order calling it by name. Magic's ports that are not
+        expected stay nets inside `<name>`."""
         name = name or self.subckt
         if not _NAME.fullmatch(name):
             raise PexError(f"{name!r}: a subckt name must be an identifier")
@@ -280,6 +327,8 @@ class PexNetlist:
             if e.model in POLY_RESISTORS and "postsim=" not in e.text.lower():
                 tokens.append("postsim=1")
             body.append(" ".join(tokens))
+        # A canonical order: devices, then resistors, then capacitors, each sorted by its line.
+        body.sort(key=lambda line: ("XRC".find(line[0].upper()), line))
         magic_ports = " ".join(rename.get(p, p) for p in self.ports)
         ports = " ".join(rename.get(p, p) for p in self.expected_ports)
         header = [

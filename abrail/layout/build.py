@@ -160,9 +160,16 @@ def _check_columns(points: list[Access], width: int, block: Block):
             raise ValueError(f"{block.name}: Metal2 columns of {a.net} and {b.net} at x={a.x} and {b.x} dbu are too close")
 
 
-def write_gds(built: Built, path: Path) -> Path:
+def write_layout(layout: kdb.Layout, path: Path) -> Path:
+    """Every cell of `layout` as GDS2, with no time stamps: the same sources give the same bytes
+    (KLayout otherwise writes the time of writing into the library and every cell header)."""
     opts = kdb.SaveLayoutOptions()
     opts.format = "GDS2"
     opts.select_all_cells()
-    built.layout.write(str(path), opts)
+    opts.gds2_write_timestamps = False
+    layout.write(str(path), opts)
     return path
+
+
+def write_gds(built: Built, path: Path) -> Path:
+    return write_layout(built.layout, path)

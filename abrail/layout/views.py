@@ -11,7 +11,7 @@ import klayout.db as kdb
 from abrail.devices import Device
 from abrail.layout import kit
 from abrail.layout.block import Block
-from abrail.layout.build import Built, build, write_gds
+from abrail.layout.build import Built, build, write_gds, write_layout
 from abrail.layout.draw import DBU_UM, Canvas
 
 
@@ -62,10 +62,7 @@ def wrapper_gds(built: Built, path: Path) -> Path:
     cv = Canvas(layout, wrap)
     for pin in built.pins:
         cv.text(pin.layer, pin.net, pin.box.center().x, pin.box.center().y)
-    opts = kdb.SaveLayoutOptions()
-    opts.format = "GDS2"
-    layout.write(str(path), opts)
-    return path
+    return write_layout(layout, path)
 
 
 def lef_text(built: Built) -> str:
