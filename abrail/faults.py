@@ -1,9 +1,18 @@
-"""The fixed list of planted faults, and the runner that proves each one is caught.
+"""The fixed list of planted faults, and the runner that proves each one is caught by the gate
+that must catch it, with the evidence it must produce.
 
 Each fault is a patch in tests/cases/faults/ that says in its first lines that it is a
 deliberate test bug. The runner copies the sources, applies the patch to the copy, runs the
-named gate there, and reports the fault caught only when that gate reaches a verdict and the
-verdict fails: a patch that does not apply, a crashed step or a missing report is a miss.
+gate's steps there and reads the gate's report. A fault counts as caught only when
+- the gate reached a verdict and the verdict fails (a patch that does not apply, a crashed
+  step or a missing report is a miss);
+- the failure is the one the fault must cause: the named row of the specification falls
+  outside its limit, LVS reports the named device, net or pin, DRC reports the named rule;
+- a control copy, made from the same sources without a patch and run through the same steps
+  in the same run, passes that gate;
+- for a fault that LVS alone must catch (a W or L off by one grid step, two ports swapped),
+  DRC is clean on the fault's copy and every binding row of the specification is within its
+  limit on the copy's extracted netlist, as on the control's.
 The product holds no switch for any of them.
 """
 from __future__ import annotations
@@ -18,12 +27,16 @@ from dataclasses import dataclass
 from decimal import Decimal
 from pathlib import Path
 
-from abrail.spec import row_by_id
-from abrail.verdict import passes
+from abrail.spec import RowKind, SpecRow, row_by_id
+from abrail.verdict import badness, passes
 
 PATCHES = Path(__file__).resolve().parent.parent / "tests" / "cases" / "faults"
-# A watchdog only: a gate that runs this long in a copy has hung, and a hang is a miss.
+BLOCK = "ldo_core"
+# A hang guard only: the slowest step of a copy (the extracted netlist's benches) takes about
+# two minutes on two cores; a step that runs this long has hung, and a hang is a miss.
 WATCHDOG_S = 3600
+# The bench families that measure the binding rows; the other families measure stretch rows.
+BINDING_FAMILIES = "loop,psr,regulation"
 
 
 class Gate(enum.Enum):
@@ -32,40 +45,129 @@ class Gate(enum.Enum):
     DRC = "DRC"
 
 
+class Verdict(enum.Enum):
+    PASSED = "passed"
+    FAILED = "failed"
+    NO_VERDICT = "no verdict"
+
+
+@dataclass(frozen=True)
+class GateResult:
+    """What one gate said of one copy: its verdict, whether the failure the fault must cause
+    was among what it reported, and what it saw."""
+    verdict: Verdict
+    evidence_found: bool
+    detail: str
+
+    def __post_init__(self):
+        if self.evidence_found and self.verdict is not Verdict.FAILED:
+            raise ValueError("evidence of a fault is found only in a failing verdict")
+
+    def record(self) -> dict:
+        return {"verdict": self.verdict.value, "evidence_found": self.evidence_found, "detail": self.detail}
+
+
+@dataclass(frozen=True)
+class RowEvidence:
+    """The row whose figure must fall outside its limit, the bench quantity that measures it on
+    the schematic and the bench family that runs it."""
+    row: str
+    quantity: str
+    family: str
+
+    gate = Gate.SPEC_ROW
+
+    def describe(self) -> str:
+        return f"the row {self.row} outside {row_by_id(self.row).limit_text()}"
+
+
+@dataclass(frozen=True)
+class LvsEvidence:
+    """What LVS must report: in the named run (the block alone, or the wrapper that calls it by
+    position), an item of one of `kinds` whose name, on either side, is one of `names`."""
+    run: str
+    kinds: tuple[str, ...]
+    names: tuple[str, ...]
+
+    gate = Gate.LVS
+
+    def __post_init__(self):
+        if self.run not in LVS_RUNS:
+            raise ValueError(f"{self.run!r}: LVS runs are {LVS_RUNS}")
+        if not self.kinds or not self.names or any(n != n.upper() for n in self.names):
+            raise ValueError("LVS evidence names its kinds and its names, upper case as the deck writes them")
+
+    def describe(self) -> str:
+        return f"LVS of the {self.run} reports a {' or '.join(self.kinds)} named {' or '.join(self.names)}"
+
+
+@dataclass(frozen=True)
+class DrcEvidence:
+    rule: str
+
+    gate = Gate.DRC
+
+    def describe(self) -> str:
+        return f"DRC reports rule {self.rule}"
+
+
+LVS_RUNS = ("block", "wrapper")
+Evidence = RowEvidence | LvsEvidence | DrcEvidence
+
+
 @dataclass(frozen=True)
 class Fault:
-    id: str          # the unmet list's catalogue id
-    patch: str       # file name in tests/cases/faults/
-    gate: Gate
-    row: str = ""    # for a SPEC_ROW gate: the row whose figure must fail its limit
-    quantity: str = ""  # the bench quantity that measures that row
-    family: str = ""    # the bench family that measures it
+    id: str             # unique in the list
+    catalogue: str      # the unmet list's catalogue item this fault stands for
+    patch: str          # file name in tests/cases/faults/
+    evidence: Evidence
+    lvs_alone: bool = False  # also shown to pass DRC and the specification rows
 
     def __post_init__(self):
         if not self.patch.endswith(".patch"):
             raise ValueError(f"{self.id}: a fault is a .patch file")
-        if (self.gate is Gate.SPEC_ROW) != bool(self.row and self.quantity and self.family):
-            raise ValueError(f"{self.id}: a specification gate names its row and quantity, others none")
+        if self.lvs_alone and self.evidence.gate is not Gate.LVS:
+            raise ValueError(f"{self.id}: only an LVS fault can be one that LVS alone catches")
+
+    @property
+    def gate(self) -> Gate:
+        return self.evidence.gate
 
     @property
     def steps(self) -> tuple[tuple[str, ...], ...]:
-        if self.gate is Gate.SPEC_ROW:
-            return ("netlist",), ("sim", "--families", self.family)
+        if isinstance(self.evidence, RowEvidence):
+            return ("netlist",), ("sim", "--families", self.evidence.family)
+        if self.lvs_alone:
+            return ("gds",), ("lvs",), ("drc",), ("pex",), ("pexsim", "--families", BINDING_FAMILIES)
         return ("gds",), (self.gate.value.lower(),)
 
 
+_CASC = LvsEvidence("block", ("device",), ("N_CASC1",))
 FAULTS = (
-    Fault("fault_c2_tenth", "c2_tenth.patch", Gate.SPEC_ROW, "phase_margin", "phase_margin", "loop"),
-    Fault("fault_cascode_shorted", "cascode_shorted.patch", Gate.SPEC_ROW, "psr_10hz", "psr_10hz", "psr"),
-    Fault("fault_device_missized", "pass_device_missized.patch", Gate.SPEC_ROW, "load_regulation",
-          "load_regulation", "regulation"),
-    Fault("fault_divider_tap_open", "divider_tap_open.patch", Gate.LVS),
-    Fault("fault_net_shorted", "net_shorted.patch", Gate.LVS),
-    Fault("fault_net_opened", "net_opened.patch", Gate.LVS),
-    Fault("fault_wl_past_tolerance", "width_one_grid_step.patch", Gate.LVS),
-    Fault("fault_ports_swapped", "ports_swapped.patch", Gate.LVS),
-    Fault("fault_spacing_cut", "spacing_cut.patch", Gate.DRC),
+    Fault("fault_c2_tenth", "fault_c2_tenth", "c2_tenth.patch", RowEvidence("phase_margin", "phase_margin", "loop")),
+    Fault("fault_cascode_shorted", "fault_cascode_shorted", "cascode_shorted.patch",
+          RowEvidence("psr_10hz", "psr_10hz", "psr")),
+    Fault("fault_device_missized", "fault_device_missized", "pass_device_missized.patch",
+          RowEvidence("load_regulation", "load_regulation", "regulation")),
+    Fault("fault_divider_tap_open", "fault_divider_tap_open", "divider_tap_open.patch",
+          LvsEvidence("block", ("net",), ("FB",))),
+    # rt1 wired to rt2 merges two nets of the divider; the comparer may name either net or a
+    # segment on them (the segments are alike, so which one it pairs off is its choice).
+    Fault("fault_net_shorted", "fault_net_shorted", "net_shorted.patch",
+          LvsEvidence("block", ("net", "device"), ("RT1", "RT2", "TOP1", "TOP2", "TOP3"))),
+    Fault("fault_net_opened", "fault_net_opened", "net_opened.patch", LvsEvidence("block", ("net",), ("TAIL",))),
+    Fault("fault_w_wider", "fault_wl_past_tolerance", "w_one_grid_step_wider.patch", _CASC, lvs_alone=True),
+    Fault("fault_w_narrower", "fault_wl_past_tolerance", "w_one_grid_step_narrower.patch", _CASC, lvs_alone=True),
+    Fault("fault_l_longer", "fault_wl_past_tolerance", "l_one_grid_step_longer.patch", _CASC, lvs_alone=True),
+    Fault("fault_l_shorter", "fault_wl_past_tolerance", "l_one_grid_step_shorter.patch", _CASC, lvs_alone=True),
+    # The deck matches top-level pins by name: only the wrapper, which calls the block by
+    # position, sees the swap.
+    Fault("fault_ports_swapped", "fault_ports_swapped", "ports_swapped.patch",
+          LvsEvidence("wrapper", ("pin",), ("VREF", "IBIAS")), lvs_alone=True),
+    Fault("fault_spacing_cut", "fault_spacing_cut", "spacing_cut.patch", DrcEvidence("M3.b")),
 )
+FAULT_IDS = tuple(f.id for f in FAULTS)
+assert len(set(FAULT_IDS)) == len(FAULT_IDS), "fault ids are unique"
 
 
 def copy_sources(repo: Path, dest: Path) -> Path:
@@ -92,64 +194,253 @@ def apply_patch(patch: Path, tree: Path) -> str | None:
     return None if proc.returncode == 0 else f"patch did not apply: {proc.stdout.strip()} {proc.stderr.strip()}"
 
 
-def _run_steps(fault: Fault, tree: Path) -> list[tuple[str, int, str]]:
+def run_steps(steps: tuple[tuple[str, ...], ...], tree: Path) -> list[tuple[str, int, str]]:
+    """Run flow steps in a copy, in order; (step, exit code, last line) of each step run. A
+    failing step still lets the next run (a failing LVS or DRC step is a verdict, and the
+    following steps are the other gates)."""
     env = dict(os.environ, PYTHONPATH=str(tree), PDK="ihp-sg13g2")
     out = []
-    for step in fault.steps:
-        proc = subprocess.run([sys.executable, "-m", "abrail.flow", *step], cwd=tree, env=env,
-                              capture_output=True, text=True, timeout=WATCHDOG_S)
-        text = (proc.stdout + proc.stderr).strip()
+    for step in steps:
+        try:
+            proc = subprocess.run([sys.executable, "-m", "abrail.flow", *step], cwd=tree, env=env,
+                                  capture_output=True, text=True, timeout=WATCHDOG_S)
+            code, text = proc.returncode, (proc.stdout + proc.stderr).strip()
+        except subprocess.TimeoutExpired:
+            code, text = -1, f"hung past the {WATCHDOG_S} s guard"
         (tree / f"{step[0]}.out").write_text(text + "\n")
-        out.append((step[0], proc.returncode, text.splitlines()[-1] if text else ""))
-        if proc.returncode != 0:
-            break
+        out.append((step[0], code, text.splitlines()[-1] if text else ""))
     return out
 
 
-def judge_fault(fault: Fault, tree: Path, steps: list[tuple[str, int, str]]) -> tuple[bool, str]:
-    """Whether the gate ran to a verdict and failed, and what it saw."""
-    build = tree / "build" / "ldo_core"
-    if fault.gate is Gate.SPEC_ROW:
-        if any(rc != 0 for _, rc, _ in steps):
-            return False, f"a step crashed before a verdict: {steps[-1]}"
-        sim = json.loads((build / "sim_schematic.json").read_text())
-        row = row_by_id(fault.row)
-        figures = [r for r in sim["readings"] if r["quantity"] == fault.quantity]
-        if not figures:
-            return False, f"no figure of {fault.quantity}"
-        failing = [r for r in figures if not passes(row, Decimal(repr(r["value"])))]
-        if not failing:
-            worst = max(figures, key=lambda r: r["value"]) if row.sense.value == "at_most" else min(figures, key=lambda r: r["value"])
-            return False, f"{fault.row} still within {row.limit_text()}: worst {worst['value']:.4g} at {worst['condition']}"
-        f = failing[0]
-        return True, (f"{fault.row} fails {row.limit_text()} at {len(failing)} of {len(figures)} conditions, "
-                      f"e.g. {f['value']:.4g} {f['unit']} at {f['condition']}")
-    report = build / ("lvs.json" if fault.gate is Gate.LVS else "drc.json")
-    if not report.is_file():
-        return False, f"no {fault.gate.value} report: {steps[-1] if steps else 'no step ran'}"
-    data = json.loads(report.read_text())
-    if fault.gate is Gate.DRC:
-        if data["passed"] or not data["violations"]:
-            return False, "DRC passed"
-        return True, f"DRC violations {data['violations']}"
-    failed = {k: v for k, v in data.items() if not v["passed"]}
+# ----------------------------------------------------------------------------- the gates
+
+def _load(path: Path) -> dict | None:
+    return json.loads(path.read_text()) if path.is_file() else None
+
+
+def worst_figure(row: SpecRow, readings: list[dict]) -> dict:
+    """The reading of a row's quantity that is worst against its limit; on a tie the first."""
+    if not readings:
+        raise ValueError(f"{row.id}: no reading to take the worst of")
+    worst = readings[0]
+    for r in readings[1:]:
+        if badness(row, Decimal(repr(r["value"]))) > badness(row, Decimal(repr(worst["value"]))):
+            worst = r
+    return worst
+
+
+def judge_row(evidence: RowEvidence, build: Path) -> GateResult:
+    """The schematic's figures of the row's quantity against its limit."""
+    sim = _load(build / "sim_schematic.json")
+    if sim is None:
+        return GateResult(Verdict.NO_VERDICT, False, "no schematic simulation record")
+    row = row_by_id(evidence.row)
+    figures = [r for r in sim["readings"] if r["quantity"] == evidence.quantity]
+    absent = sorted(set(sim["conditions"]) - {r["condition"] for r in figures})
+    if not figures or absent:
+        return GateResult(Verdict.NO_VERDICT, False, f"no figure of {evidence.quantity} at "
+                                                      f"{', '.join(absent) or 'any condition'}")
+    failing = [r for r in figures if not passes(row, Decimal(repr(r["value"])))]
+    worst = worst_figure(row, figures)
+    text = f"worst {worst['value']:.4g} {worst['unit']} at {worst['condition']}"
+    if not failing:
+        return GateResult(Verdict.PASSED, False, f"{evidence.row} within {row.limit_text()} at all "
+                                                 f"{len(figures)} conditions: {text}")
+    return GateResult(Verdict.FAILED, True, f"{evidence.row} outside {row.limit_text()} at {len(failing)} "
+                                            f"of {len(figures)} conditions: {text}")
+
+
+def judge_lvs(evidence: LvsEvidence | None, build: Path) -> GateResult:
+    """Both LVS runs; with evidence, whether the named run reports the named item."""
+    data = _load(build / "lvs.json")
+    if data is None:
+        return GateResult(Verdict.NO_VERDICT, False, "no LVS report")
+    runs = {k: data.get(k) for k in LVS_RUNS}
+    unread = [k for k, v in runs.items() if not v or not v.get("circuits")]
+    if unread:
+        return GateResult(Verdict.NO_VERDICT, False, f"LVS gave no circuit verdict in the {', '.join(unread)} run")
+    failed = {k: v for k, v in runs.items() if not v["passed"]}
     if not failed:
-        return False, "LVS matched"
-    if any(not v["circuits"] for v in failed.values()):
-        return False, f"LVS gave no circuit verdict: {failed}"
-    return True, "; ".join(f"{k}: {v['summary']}" for k, v in failed.items())
+        return GateResult(Verdict.PASSED, False, "both runs match")
+    detail = "; ".join(f"{k}: {v['summary']}" for k, v in failed.items())
+    if evidence is None:
+        return GateResult(Verdict.FAILED, False, detail)
+    named = set(evidence.names)
+    hits = [m for m in runs[evidence.run].get("mismatches", [])
+            if m["kind"] in evidence.kinds and named & {n.upper() for n in (m["layout"], m["schematic"]) if n}]
+    if hits:
+        h = hits[0]
+        return GateResult(Verdict.FAILED, True, f"{evidence.run}: {h['kind']} {h['layout'] or '-'} / "
+                                                f"{h['schematic'] or '-'} {h['status']}; {detail}")
+    return GateResult(Verdict.FAILED, False, f"not the evidence asked for ({evidence.describe()}): {detail}")
 
 
-def run_fault(fault: Fault, repo: Path, work: Path) -> dict:
+def judge_drc(evidence: DrcEvidence | None, build: Path) -> GateResult:
+    data = _load(build / "drc.json")
+    if data is None:
+        return GateResult(Verdict.NO_VERDICT, False, "no DRC report")
+    if data.get("problems") or not data.get("rules_checked"):
+        return GateResult(Verdict.NO_VERDICT, False, f"DRC did not run to a verdict: {data.get('problems')}")
+    if data["passed"] and not data["violations"]:
+        return GateResult(Verdict.PASSED, False, f"clean, {data['rules_checked']} rules checked")
+    detail = f"violations {data['violations']}"
+    if evidence is None:
+        return GateResult(Verdict.FAILED, False, detail)
+    if data["violations"].get(evidence.rule, 0) > 0:
+        return GateResult(Verdict.FAILED, True, detail)
+    return GateResult(Verdict.FAILED, False, f"not the evidence asked for ({evidence.describe()}): {detail}")
+
+
+def judge_binding_rows(build: Path) -> GateResult:
+    """Every binding row's figures on the extracted netlist, each decided and within its limit."""
+    from abrail.report import measurements_of  # the verdict's own reading of a record
+    sim = _load(build / "sim_extracted.json")
+    if sim is None:
+        return GateResult(Verdict.NO_VERDICT, False, "no extracted-netlist simulation record")
+    measurements, expected = measurements_of(sim)
+    binding = [r for r in expected if row_by_id(r).kind is RowKind.BINDING]
+    if not binding:
+        return GateResult(Verdict.NO_VERDICT, False, "no binding row was measured")
+    outside = []
+    for row_id in binding:
+        row = row_by_id(row_id)
+        by_condition = {m.condition: m for m in measurements if m.row_id == row_id}
+        for cond in expected[row_id]:
+            m = by_condition.get(cond)
+            if m is None:
+                return GateResult(Verdict.NO_VERDICT, False, f"{row_id}: no figure at {cond}")
+            if m.value is None or not passes(row, m.exact):
+                outside.append(f"{row_id} at {cond}: {m.value if m.value is not None else m.note}")
+    if outside:
+        return GateResult(Verdict.FAILED, False, "; ".join(outside))
+    return GateResult(Verdict.PASSED, False, f"{', '.join(binding)} within their limits on the extracted netlist")
+
+
+def judge_gate(fault: Fault, build: Path) -> GateResult:
+    ev = fault.evidence
+    if isinstance(ev, RowEvidence):
+        return judge_row(ev, build)
+    if isinstance(ev, LvsEvidence):
+        return judge_lvs(ev, build)
+    return judge_drc(ev, build)
+
+
+def judge_fault(fault: Fault, build: Path, control: Path) -> dict:
+    """The fault's record: its gate on the copy and on the control, and for a fault that LVS
+    alone must catch, DRC and the binding rows on the copy."""
+    gate = judge_gate(fault, build)
+    control_gate = judge_gate(fault, control)
+    others = {}
+    if fault.lvs_alone:
+        others = {"DRC": judge_drc(None, build), "binding rows": judge_binding_rows(build)}
+    reasons = []
+    if gate.verdict is not Verdict.FAILED:
+        reasons.append(f"the {fault.gate.value} gate {gate.verdict.value}")
+    elif not gate.evidence_found:
+        reasons.append("the gate failed without the evidence asked for")
+    if control_gate.verdict is not Verdict.PASSED:
+        reasons.append(f"the control copy's {fault.gate.value} gate {control_gate.verdict.value}")
+    reasons += [f"{name} on the copy {r.verdict.value}, not passed" for name, r in others.items()
+                if r.verdict is not Verdict.PASSED]
+    return {"id": fault.id, "catalogue": fault.catalogue, "patch": fault.patch, "gate": fault.gate.value,
+            "evidence": fault.evidence.describe(), "lvs_alone": fault.lvs_alone,
+            "caught": not reasons, "why_not": reasons, "on_copy": gate.record(),
+            "on_control": control_gate.record(), "other_gates_on_copy": {k: v.record() for k, v in others.items()}}
+
+
+# ----------------------------------------------------------------------------- the runner
+
+def control_steps(faults: tuple[Fault, ...] = FAULTS) -> tuple[tuple[str, ...], ...]:
+    """Every step any fault runs, once, with the union of the bench families."""
+    families = sorted({f.evidence.family for f in faults if isinstance(f.evidence, RowEvidence)})
+    steps: list[tuple[str, ...]] = []
+    if families:
+        steps += [("netlist",), ("sim", "--families", ",".join(families))]
+    steps += [("gds",), ("lvs",), ("drc",)]
+    if any(f.lvs_alone for f in faults):
+        steps += [("pex",), ("pexsim", "--families", BINDING_FAMILIES)]
+    return tuple(steps)
+
+
+def build_of(tree: Path) -> Path:
+    return tree / "build" / BLOCK
+
+
+def run_control(repo: Path, work: Path, faults: tuple[Fault, ...] = FAULTS) -> dict:
+    tree = copy_sources(repo, work / "control")
+    steps = run_steps(control_steps(faults), tree)
+    return {"copy": str(tree), "steps": [list(s) for s in steps]}
+
+
+def run_fault(fault: Fault, repo: Path, work: Path, control: Path) -> dict:
     tree = copy_sources(repo, work / fault.id)
     problem = apply_patch(PATCHES / fault.patch, tree)
     if problem:
-        return {"id": fault.id, "gate": fault.gate.value, "caught": False, "detail": problem}
-    steps = _run_steps(fault, tree)
-    caught, detail = judge_fault(fault, tree, steps)
-    return {"id": fault.id, "gate": fault.gate.value, "caught": caught, "detail": detail,
-            "copy": str(tree)}
+        return {"id": fault.id, "catalogue": fault.catalogue, "patch": fault.patch, "gate": fault.gate.value,
+                "evidence": fault.evidence.describe(), "lvs_alone": fault.lvs_alone, "caught": False,
+                "why_not": [problem], "copy": str(tree)}
+    steps = run_steps(fault.steps, tree)
+    return dict(judge_fault(fault, build_of(tree), control), copy=str(tree), steps=[list(s) for s in steps])
 
 
-def run_all(repo: Path, work: Path) -> list[dict]:
-    return [run_fault(f, repo, work) for f in FAULTS]
+def run_all(repo: Path, work: Path) -> dict:
+    control = run_control(repo, work)
+    records = [run_fault(f, repo, work, build_of(Path(control["copy"]))) for f in FAULTS]
+    return {"list": list(FAULT_IDS), "control": control, "faults": records}
+
+
+# ----------------------------------------------------------------------------- the record
+
+def record_problems(data: object) -> list[str]:
+    """Why a faults record cannot stand: not the fixed list exactly once each, no control run,
+    a fault missed, or a fault caught without its evidence. Empty when every fault is caught."""
+    if not isinstance(data, dict) or not data:
+        return ["the faults record is empty or not a record"]
+    problems = []
+    if data.get("list") != list(FAULT_IDS):
+        problems.append(f"the record's list {data.get('list')} is not the fixed list {list(FAULT_IDS)}")
+    control = data.get("control")
+    if not isinstance(control, dict) or not control.get("steps"):
+        problems.append("no control run of the unpatched copy")
+    records = data.get("faults")
+    if not isinstance(records, list):
+        return problems + ["the record holds no list of faults"]
+    ids = [r.get("id") for r in records if isinstance(r, dict)]
+    for fid in FAULT_IDS:
+        n = ids.count(fid)
+        if n != 1:
+            problems.append(f"{fid} appears {n} times, not once")
+    problems += [f"{fid} is not a fault of the fixed list" for fid in ids if fid not in FAULT_IDS]
+    for r in records:
+        if not isinstance(r, dict) or r.get("id") not in FAULT_IDS:
+            continue
+        fault = FAULTS[FAULT_IDS.index(r["id"])]
+        problems += [f"{fault.id}: {p}" for p in _fault_record_problems(fault, r)]
+    return problems
+
+
+def _fault_record_problems(fault: Fault, r: dict) -> list[str]:
+    if r.get("why_not"):
+        return [f"not caught: {'; '.join(r['why_not'])}"]
+    if r.get("caught") is not True:
+        return ["not marked caught"]
+    on_copy, on_control = r.get("on_copy") or {}, r.get("on_control") or {}
+    problems = []
+    if on_copy.get("verdict") != Verdict.FAILED.value or on_copy.get("evidence_found") is not True:
+        problems.append(f"the copy's gate shows no evidence ({fault.evidence.describe()})")
+    if on_control.get("verdict") != Verdict.PASSED.value:
+        problems.append("the control copy did not pass the gate")
+    if r.get("evidence") != fault.evidence.describe():
+        problems.append(f"caught by other evidence than {fault.evidence.describe()!r}")
+    others = r.get("other_gates_on_copy") or {}
+    if fault.lvs_alone and {k: v.get("verdict") for k, v in others.items()} != {
+            "DRC": Verdict.PASSED.value, "binding rows": Verdict.PASSED.value}:
+        problems.append("not shown to pass DRC and the binding rows, so not caught by LVS alone")
+    return problems
+
+
+def caught_catalogue_items(data: object) -> frozenset[str]:
+    """Catalogue items whose every fault the record shows caught (none when the record fails)."""
+    if record_problems(data):
+        return frozenset()
+    return frozenset(f.catalogue for f in FAULTS)

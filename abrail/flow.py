@@ -164,9 +164,9 @@ def step_pex(block: str) -> None:
           f"{result.extracted.resistors} R, {result.extracted.capacitors} C, {result.run.seconds:.0f} s)")
 
 
-def step_pexsim(block: str) -> None:
+def step_pexsim(block: str, families: frozenset[Family] = ALL_FAMILIES) -> None:
     record = json.loads(_need(out_dir(block) / "pex.json").read_text())
-    _simulate(block, NetlistView.EXTRACTED, Path(record["netlist"]))
+    _simulate(block, NetlistView.EXTRACTED, Path(record["netlist"]), families)
 
 
 def step_verdict(block: str) -> None:
@@ -181,13 +181,14 @@ def step_verdict(block: str) -> None:
 def step_faults(block: str) -> None:
     from abrail import faults
     d = out_dir(block)
-    results = faults.run_all(REPO, _fresh(d / "faults"))
-    (d / "faults.json").write_text(json.dumps(results, indent=1))
-    missed = [r for r in results if not r["caught"]]
-    for r in results:
-        print(f"fault {r['id']}: {'caught' if r['caught'] else 'NOT CAUGHT'} by {r['gate']}: {r['detail']}")
-    if missed:
-        raise FlowError(f"{len(missed)} planted fault(s) not caught")
+    record = faults.run_all(REPO, _fresh(d / "faults"))
+    (d / "faults.json").write_text(json.dumps(record, indent=1))
+    for r in record["faults"]:
+        print(f"fault {r['id']}: {'caught' if r['caught'] else 'NOT CAUGHT'} by {r['gate']} "
+              f"({r['evidence']}): {(r.get('on_copy') or {}).get('detail') or '; '.join(r['why_not'])}")
+    problems = faults.record_problems(record)
+    if problems:
+        raise FlowError("planted faults: " + "; ".join(problems))
 
 
 def step_report(block: str) -> None:
@@ -227,12 +228,12 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--block", default=ldo_core.NAME, choices=[ldo_core.NAME])
     ap.add_argument("step", choices=list(STEPS))
     ap.add_argument("--families", default=",".join(sorted(f.value for f in ALL_FAMILIES)),
-                    help="sim only: the bench families to run (a planted fault runs the one it needs)")
+                    help="sim and pexsim only: the bench families to run (a planted fault runs those it needs)")
     args = ap.parse_args(argv)
     os.environ["PDK"] = "ihp-sg13g2"
     try:
-        if args.step == "sim":
-            step_sim(args.block, frozenset(Family(f) for f in args.families.split(",")))
+        if args.step in ("sim", "pexsim"):
+            STEPS[args.step](args.block, frozenset(Family(f) for f in args.families.split(",")))
         else:
             STEPS[args.step](args.block)
     except Exception as exc:  # every failure of a step is a failed step, printed and non-zero

@@ -8,16 +8,20 @@ from __future__ import annotations
 
 import json
 import math
+from dataclasses import asdict
 from pathlib import Path
 
 import numpy as np
 
+from abrail import faults as planted
 from abrail.analysis import hand
+from abrail.flows.drc import SENTINELS as DRC_SENTINELS
 from abrail.sim.benches import NetlistView
 from abrail.sim.characterize import Characterization, Family
 from abrail.sim.corners import FULL_CORNERS, short_form_conditions
 from abrail.spec import check_against_text, read_spec_text, spec_rows
 from abrail.unmet import check_catalogue_against_text, format_unmet, load_built, unmet_items
+from abrail.faults import LVS_RUNS
 from abrail.verdict import (MET_ROWS_PATH, Measurement, format_verdict_table, judge, load_met_rows,
                             newly_met, ratchet_failures, write_met_rows)
 
@@ -30,6 +34,7 @@ ROW_OF_QUANTITY = {
 }
 # Figures that are no row of the specification, printed at their worst.
 OTHER_FIGURES = (("ugf", False), ("gain_margin", False), ("loop_gain_dc", False), ("line_step", True))
+BLOCK_NAME = "ldo_core"
 # The specification's CI list: 30 fixed-seed Monte Carlo runs.
 MONTE_CARLO_RUNS = 30
 SIM_RECORDS = ("schematic", "corners", "extracted", "montecarlo")
@@ -70,23 +75,112 @@ def hand_checks(params, ch: Characterization) -> list[dict]:
 # ----------------------------------------------------------------------------- step records
 
 def drc_record(result) -> dict:
-    return {"passed": result.passed, "summary": result.summary(), "run_dir": str(result.run_dir),
-            "seconds": result.seconds, "violations": result.violations, "rules_checked": len(result.counts),
-            "problems": list(result.problems)}
+    return {"deck": result.deck, "gds": str(result.gds), "passed": result.passed, "summary": result.summary(),
+            "run_dir": str(result.run_dir), "seconds": result.seconds, "violations": result.violations,
+            "rules_checked": len(result.counts), "rules": sorted(result.counts), "problems": list(result.problems)}
 
 
 def lvs_record(result) -> dict:
-    return {"passed": result.passed, "summary": result.summary(), "run_dir": str(result.run_dir),
+    return {"deck": result.deck, "layout": str(result.layout), "netlist": str(result.netlist),
+            "passed": result.passed, "summary": result.summary(), "run_dir": str(result.run_dir),
             "seconds": result.seconds, "problems": list(result.problems),
             "circuits": [{"layout": c.layout, "schematic": c.schematic, "status": c.status,
                           "layout_devices": c.layout_devices, "schematic_devices": c.schematic_devices}
-                         for c in result.circuits]}
+                         for c in result.circuits],
+            "mismatches": [asdict(m) for m in result.mismatches]}
 
 
 def pex_record(result) -> dict:
     ex = result.extracted
     return {"netlist": str(result.netlist), "raw": str(result.run.netlist), "seconds": result.run.seconds,
             "devices": dict(ex.devices), "resistors": ex.resistors, "capacitors": ex.capacitors}
+
+
+# ----------------------------------------------------------------------------- records checked
+
+def _is_count(x) -> bool:
+    return isinstance(x, int) and not isinstance(x, bool)
+
+
+def _missing_keys(name: str, rec: dict, keys: tuple[str, ...]) -> list[str]:
+    return [f"{name}: no {k!r}" for k in keys if k not in rec]
+
+
+def _deck_problems(name: str, rec: dict, runner: str) -> list[str]:
+    deck = rec.get("deck")
+    if not isinstance(deck, str) or Path(deck).name != runner:
+        return [f"{name}: does not name the kit's deck ({runner}): {deck!r}"]
+    return []
+
+
+def drc_record_problems(rec: object) -> list[str]:
+    """Why a DRC record cannot stand as a clean DRC: empty, partial, not naming the kit's deck
+    and the rule tables it read, inconsistent, or not clean."""
+    if not isinstance(rec, dict) or not rec:
+        return ["drc.json: empty"]
+    keys = ("deck", "passed", "violations", "rules_checked", "rules", "problems")
+    problems = _missing_keys("drc.json", rec, keys)
+    if problems:
+        return problems
+    problems += _deck_problems("drc.json", rec, "run_drc.py")
+    rules = rec["rules"]
+    if not _is_count(rec["rules_checked"]) or rec["rules_checked"] < 1 or not isinstance(rules, list) \
+            or len(rules) != rec["rules_checked"]:
+        problems.append(f"drc.json: {rec['rules_checked']!r} rule tables read, and {len(rules)} listed")
+    else:
+        problems += [f"drc.json: rule {rule} of the {deck} is not among the tables read"
+                     for deck, rule in DRC_SENTINELS.items() if rule not in rules]
+    if rec["problems"]:
+        problems.append(f"drc.json: the run cannot be trusted: {rec['problems']}")
+    if rec["violations"]:
+        problems.append(f"DRC is not clean: {rec['violations']}")
+    if rec["passed"] is not True and not problems:
+        problems.append("drc.json: not passed, with no violation or problem named")
+    return problems
+
+
+def lvs_record_problems(rec: object) -> list[str]:
+    """Why an LVS record cannot stand: not both runs (the block, and the wrapper that calls it
+    by position), a run without circuits or devices, or a run that does not match."""
+    if not isinstance(rec, dict) or not rec:
+        return ["lvs.json: empty"]
+    problems = []
+    for run in LVS_RUNS:
+        r = rec.get(run)
+        name = f"lvs.json, {run} run"
+        if not isinstance(r, dict) or not r:
+            problems.append(f"{name}: missing")
+            continue
+        missing = _missing_keys(name, r, ("deck", "passed", "circuits", "mismatches", "problems"))
+        if missing:
+            problems += missing
+            continue
+        problems += _deck_problems(name, r, "run_lvs.py")
+        if not r["circuits"] or any(not c.get("layout_devices") or not c.get("schematic_devices")
+                                    for c in r["circuits"] if c.get("layout") == BLOCK_NAME):
+            problems.append(f"{name}: no circuit of the block with devices on both sides")
+        if r["passed"] is not True or r["problems"] or r["mismatches"]:
+            problems.append(f"LVS of the {run} does not match: {r.get('summary')}")
+    problems += [f"lvs.json: {k!r} is not a run of the sign-off" for k in rec if k not in LVS_RUNS]
+    return problems
+
+
+def pex_record_problems(rec: object) -> list[str]:
+    """Why an extraction record cannot stand: empty, no netlist on disk, no devices, or no
+    resistance or capacitance extracted."""
+    if not isinstance(rec, dict) or not rec:
+        return ["pex.json: empty"]
+    problems = _missing_keys("pex.json", rec, ("netlist", "devices", "resistors", "capacitors"))
+    if problems:
+        return problems
+    if not isinstance(rec["netlist"], str) or not Path(rec["netlist"]).is_file():
+        problems.append(f"pex.json: the extracted netlist {rec['netlist']!r} is not there")
+    if not isinstance(rec["devices"], dict) or not rec["devices"]:
+        problems.append("pex.json: no devices extracted")
+    for kind in ("resistors", "capacitors"):
+        if not _is_count(rec[kind]) or rec[kind] < 1:
+            problems.append(f"pex.json: {rec[kind]!r} {kind}")
+    return problems
 
 
 def area_mm2(gds: Path) -> float:
@@ -184,13 +278,15 @@ def proven_items(d: Path) -> frozenset[str]:
     abrail/data/built.json. A report that is missing proves nothing."""
     proven: set[str] = set()
     sims = {v: _load(d / f"sim_{v.value}.json") for v in NetlistView}
+    drc, lvs, pex = _load(d / "drc.json"), _load(d / "lvs.json"), _load(d / "pex.json")
     if sims[NetlistView.SCHEMATIC] and (d / "ldo_core.spice").is_file():
         proven.add("ldo_core_netlist")
     if all(sims.values()):
         for item, quantity in BENCH_QUANTITIES.items():
             if all(any(r["quantity"] == quantity for r in s["readings"]) for s in sims.values()):
                 proven.add(item)
-        proven.add("ldo_core_pex")
+        if pex is not None and not pex_record_problems(pex):
+            proven.add("ldo_core_pex")
         hand_rows = [h for h in sims[NetlistView.SCHEMATIC]["hand"] if h["quantity"] != "model"]
         if hand_rows and all(h["agrees"] for h in hand_rows):
             proven.add("hand_analysis")
@@ -211,19 +307,18 @@ def proven_items(d: Path) -> frozenset[str]:
     lef = d / "ldo_core.lef"
     if lef.is_file() and all(k in lef.read_text() for k in ("MACRO ldo_core", "SIZE", "PIN VOUT", "END ldo_core")):
         proven.add("ldo_core_lef")
-    drc, lvs = _load(d / "drc.json"), _load(d / "lvs.json")
-    if drc and drc["passed"]:
+    if drc is not None and not drc_record_problems(drc):
         proven.add("ldo_core_drc")
-    if lvs and lvs and all(v["passed"] for v in lvs.values()):
+    if lvs is not None and not lvs_record_problems(lvs):
         proven.add("ldo_core_lvs")
     if {"ldo_core_gds", "ldo_core_drc", "ldo_core_lvs"} <= proven:
         proven.add("ldo_core_layout")
     verdict = _load(d / "verdict.json")
     if verdict:
         proven.add("ci_spec_check")
-    for f in _load(d / "faults.json") or []:
-        if f["caught"]:
-            proven.add(f["id"])
+    faults = _load(d / "faults.json")
+    if faults is not None:
+        proven |= planted.caught_catalogue_items(faults)
     return frozenset(proven)
 
 
@@ -311,23 +406,27 @@ def print_report(d: Path) -> bool:
     pex = need("pex.json")
     faults = need("faults.json")
     print("\n== layout ==")
-    if drc:
-        print(f"  DRC: {drc['summary']} ({drc['run_dir']})")
-        if not drc["passed"]:
-            problems.append("DRC is not clean")
-    if lvs:
+    # A section that is there must also be whole: an empty or partial record is a failure.
+    if drc is not None:
+        print(f"  DRC: {drc.get('summary')} ({drc.get('run_dir')}; deck {drc.get('deck')})")
+        problems += drc_record_problems(drc)
+    if lvs is not None:
         for k, v in lvs.items():
-            print(f"  LVS {k}: {v['summary']} ({v['run_dir']})")
-            if not v["passed"]:
-                problems.append(f"LVS of the {k} does not match")
-    if pex:
-        print(f"  extraction: {pex['netlist']}: devices {pex['devices']}, {pex['resistors']} R, {pex['capacitors']} C")
-    print("\n== planted faults (each a patch applied to a copy) ==")
+            print(f"  LVS {k}: {v.get('summary') if isinstance(v, dict) else v}")
+        problems += lvs_record_problems(lvs)
+    if pex is not None:
+        print(f"  extraction: {pex.get('netlist')}: devices {pex.get('devices')}, {pex.get('resistors')} R, "
+              f"{pex.get('capacitors')} C")
+        problems += pex_record_problems(pex)
+    print("\n== planted faults (each a patch applied to a copy; a control copy without a patch) ==")
     if faults is not None:
-        for f in faults:
-            print(f"  {f['id']:26s} {'caught' if f['caught'] else 'NOT CAUGHT':10s} by {f['gate']}: {f['detail']}")
-            if not f["caught"]:
-                problems.append(f"planted fault {f['id']} was not caught")
+        for f in faults.get("faults", []) if isinstance(faults, dict) else []:
+            seen = (f.get("on_copy") or {}).get("detail") or "; ".join(f.get("why_not", []))
+            print(f"  {f.get('id', '?'):24s} {'caught' if f.get('caught') else 'NOT CAUGHT':10s} by "
+                  f"{f.get('gate')}, evidence: {f.get('evidence')}: {seen}")
+            for name, other in (f.get("other_gates_on_copy") or {}).items():
+                print(f"  {'':24s} {'':10s} {name} on the copy: {other.get('verdict')}: {other.get('detail')}")
+        problems += [f"planted faults: {p}" for p in planted.record_problems(faults)]
 
     built = load_built() | proven_items(d)
     verdicts = ()
@@ -352,7 +451,8 @@ def print_report(d: Path) -> bool:
         for p in problems:
             print(f"  - {p}")
     else:
-        print("\n== sign-off gates hold (DRC, LVS, extraction, faults, ratchet); unmet rows are listed above ==")
+        print("\n== sign-off gates hold (DRC, LVS, extraction, planted faults with their control, ratchet); "
+              "unmet rows are listed above ==")
     return ok
 
 

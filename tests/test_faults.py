@@ -1,25 +1,62 @@
-"""The planted-fault runner: its list, its patches, and its judgement of each gate, including
-every way the gate can fail to reach a verdict (which is a miss, never a catch)."""
+"""The planted-fault runner: its fixed list, its patches, and its judgement of each gate: a
+verdict reached, the evidence the fault must cause, a control that passes, and for the faults
+that LVS alone must catch, DRC and the binding rows passed on the copy. Every way a gate can
+fail to reach a verdict is a miss, never a catch."""
 import json
 from pathlib import Path
 
 import pytest
 
 from abrail import faults
-from abrail.faults import FAULTS, PATCHES, Fault, Gate, apply_patch, copy_sources, judge_fault
-from abrail.unmet import CATALOGUE_IDS
+from abrail.faults import (FAULTS, PATCHES, DrcEvidence, Fault, LvsEvidence, RowEvidence, Verdict, apply_patch,
+                           copy_sources, judge_binding_rows, judge_drc, judge_fault, judge_lvs, judge_row,
+                           worst_figure)
+from abrail.sim.corners import short_form_conditions
+from abrail.spec import row_by_id
+from abrail.unmet import CATALOGUE, CATALOGUE_IDS, Category
 
 REPO = Path(__file__).resolve().parents[1]
 
 
 def test_the_fault_list_is_fixed_and_known():
-    ids = [f.id for f in FAULTS]
-    assert len(ids) == len(set(ids))
-    assert set(ids) <= CATALOGUE_IDS
-    # The specification's own list, as far as the blocks exist today.
-    for needed in ("fault_c2_tenth", "fault_cascode_shorted", "fault_divider_tap_open",
-                   "fault_wl_past_tolerance", "fault_ports_swapped", "fault_spacing_cut"):
-        assert needed in ids
+    assert len(faults.FAULT_IDS) == len(set(faults.FAULT_IDS))
+    assert {f.catalogue for f in FAULTS} <= CATALOGUE_IDS
+    # Every fault of the catalogue whose block exists today has its patch.
+    planted = {f.catalogue for f in FAULTS}
+    for needed in ("fault_c2_tenth", "fault_cascode_shorted", "fault_divider_tap_open", "fault_device_missized",
+                   "fault_net_shorted", "fault_net_opened", "fault_wl_past_tolerance", "fault_ports_swapped",
+                   "fault_spacing_cut"):
+        assert needed in planted
+    assert all(item.id in planted or item.id in NOT_YET for item in CATALOGUE if item.category is Category.FAULT)
+
+
+# Faults of the specification whose blocks are not built yet (they stay on the unmet list).
+NOT_YET = {"fault_npn_ratio_1to1", "fault_trim_bits_swapped", "fault_guard_ring_removed"}
+
+
+def test_w_and_l_each_way_one_grid_step():
+    wl = [f for f in FAULTS if f.catalogue == "fault_wl_past_tolerance"]
+    assert {f.patch for f in wl} == {"w_one_grid_step_wider.patch", "w_one_grid_step_narrower.patch",
+                                     "l_one_grid_step_longer.patch", "l_one_grid_step_shorter.patch"}
+    for f in wl:
+        text = (PATCHES / f.patch).read_text()
+        assert "0.005" in text and f.lvs_alone
+
+
+def test_lvs_alone_faults_run_drc_and_the_binding_rows():
+    for f in FAULTS:
+        names = [s[0] for s in f.steps]
+        if f.lvs_alone:
+            assert {"lvs", "drc", "pex", "pexsim"} <= set(names)
+        assert names[0] in ("netlist", "gds")
+
+
+def test_the_control_runs_every_step_of_every_fault():
+    control = {s[0] for s in faults.control_steps()}
+    for f in FAULTS:
+        assert {s[0] for s in f.steps} <= control
+    sim = next(s for s in faults.control_steps() if s[0] == "sim")
+    assert set(sim[2].split(",")) == {f.evidence.family for f in FAULTS if isinstance(f.evidence, RowEvidence)}
 
 
 @pytest.mark.parametrize("fault", FAULTS, ids=lambda f: f.id)
@@ -28,9 +65,8 @@ def test_each_patch_says_it_is_a_deliberate_test_bug(fault):
     assert "deliberate test bug" in head
 
 
-@pytest.fixture(scope="module")
-def tree_copy(tmp_path_factory):
-    return tmp_path_factory.mktemp("src")
+def test_every_patch_file_is_on_the_list():
+    assert {p.name for p in PATCHES.glob("*.patch")} == {f.patch for f in FAULTS}
 
 
 @pytest.mark.parametrize("fault", FAULTS, ids=lambda f: f.id)
@@ -61,99 +97,235 @@ def test_a_missing_patch_is_a_miss(tmp_path):
     assert "missing" in apply_patch(tmp_path / "none.patch", tmp_path)
 
 
-# --------------------------------------------------------------------------- spec-row gates
+# --------------------------------------------------------------------------- specification rows
 
-PM = Fault("fault_c2_tenth", "c2_tenth.patch", Gate.SPEC_ROW, "phase_margin", "phase_margin", "loop")
-PSR = Fault("fault_cascode_shorted", "cascode_shorted.patch", Gate.SPEC_ROW, "psr_10hz", "psr_10hz", "psr")
-OK_STEPS = [("netlist", 0, ""), ("sim", 0, "")]
-
-
-def _tree_with_sim(tmp_path, quantity, values, unit):
-    build = tmp_path / "build" / "ldo_core"
-    build.mkdir(parents=True)
-    readings = [{"quantity": quantity, "value": v, "unit": unit, "condition": f"c{i}", "run_folder": f"r{i}"}
-                for i, v in enumerate(values)]
-    (build / "sim_schematic.json").write_text(json.dumps({"readings": readings}))
-    return tmp_path
+PM = RowEvidence("phase_margin", "phase_margin", "loop")
+PSR = RowEvidence("psr_10hz", "psr_10hz", "psr")
+LABELS = [c.label for c in short_form_conditions()]
 
 
-@pytest.mark.parametrize("values,caught", [
-    ([60.0, 44.99, 70.0], True),     # one condition just past the limit, the rest passing
-    ([44.99, 60.0, 70.0], True),
-    ([60.0, 70.0, 44.99], True),
-    ([45.0, 60.0], False),           # exactly at the limit passes, so the fault is missed
-    ([45.01, 90.0], False),
+def _sim_build(tmp_path, quantity, values, unit, name="sim_schematic.json", conditions=None):
+    build = tmp_path / "build"
+    build.mkdir(parents=True, exist_ok=True)
+    conditions = conditions or [f"c{i}" for i in range(len(values))]
+    readings = [{"quantity": quantity, "value": v, "unit": unit, "condition": c, "run_folder": f"r{i}"}
+                for i, (v, c) in enumerate(zip(values, conditions))]
+    (build / name).write_text(json.dumps({"conditions": conditions, "readings": readings}))
+    return build
+
+
+@pytest.mark.parametrize("values,verdict", [
+    ([60.0, 44.99, 70.0], Verdict.FAILED),     # one condition just past the limit, the rest passing
+    ([44.99, 60.0, 70.0], Verdict.FAILED),
+    ([60.0, 70.0, 44.99], Verdict.FAILED),
+    ([45.0, 60.0], Verdict.PASSED),            # exactly at the limit passes
+    ([45.01, 90.0], Verdict.PASSED),
 ])
-def test_phase_margin_gate(tmp_path, values, caught):
-    ok, detail = judge_fault(PM, _tree_with_sim(tmp_path, "phase_margin", values, "deg"), OK_STEPS)
-    assert ok is caught, detail
+def test_phase_margin_gate(tmp_path, values, verdict):
+    got = judge_row(PM, _sim_build(tmp_path, "phase_margin", values, "deg"))
+    assert got.verdict is verdict and got.evidence_found is (verdict is Verdict.FAILED), got.detail
 
 
-@pytest.mark.parametrize("values,caught", [
-    ([-80.0, -49.99], True),
-    ([-49.99, -80.0], True),
-    ([-50.0, -80.0], False),
-    ([-50.01, -90.0], False),
+@pytest.mark.parametrize("values,verdict", [
+    ([-80.0, -49.99], Verdict.FAILED),
+    ([-49.99, -80.0], Verdict.FAILED),
+    ([-50.0, -80.0], Verdict.PASSED),
+    ([-50.01, -90.0], Verdict.PASSED),
 ])
-def test_psr_gate_on_the_other_side(tmp_path, values, caught):
-    ok, detail = judge_fault(PSR, _tree_with_sim(tmp_path, "psr_10hz", values, "dB"), OK_STEPS)
-    assert ok is caught, detail
+def test_psr_gate_on_the_other_side(tmp_path, values, verdict):
+    assert judge_row(PSR, _sim_build(tmp_path, "psr_10hz", values, "dB")).verdict is verdict
 
 
-def test_a_crashed_simulation_is_a_miss(tmp_path):
-    tree = _tree_with_sim(tmp_path, "phase_margin", [10.0], "deg")
-    ok, detail = judge_fault(PM, tree, [("netlist", 0, ""), ("sim", 1, "FAILED")])
-    assert not ok and "crashed" in detail
+def test_a_condition_without_a_figure_is_no_verdict(tmp_path):
+    build = _sim_build(tmp_path, "phase_margin", [60.0, 61.0], "deg", conditions=["a", "b"])
+    data = json.loads((build / "sim_schematic.json").read_text())
+    data["conditions"].append("c")
+    (build / "sim_schematic.json").write_text(json.dumps(data))
+    assert judge_row(PM, build).verdict is Verdict.NO_VERDICT
 
 
-def test_no_figure_is_a_miss(tmp_path):
-    ok, _ = judge_fault(PM, _tree_with_sim(tmp_path, "psr_10hz", [-10.0], "dB"), OK_STEPS)
-    assert not ok
+def test_no_figure_is_no_verdict(tmp_path):
+    assert judge_row(PM, _sim_build(tmp_path, "psr_10hz", [-10.0], "dB")).verdict is Verdict.NO_VERDICT
 
 
-def test_a_missing_sim_report_is_not_a_catch(tmp_path):
-    with pytest.raises(FileNotFoundError):
-        judge_fault(PM, tmp_path, OK_STEPS)
+def test_a_missing_sim_record_is_no_verdict(tmp_path):
+    assert judge_row(PM, tmp_path).verdict is Verdict.NO_VERDICT
 
 
-# --------------------------------------------------------------------------- layout gates
-
-LVS = Fault("fault_divider_tap_open", "divider_tap_open.patch", Gate.LVS)
-DRC = Fault("fault_spacing_cut", "spacing_cut.patch", Gate.DRC)
-
-
-def _tree_with(tmp_path, name, data):
-    build = tmp_path / "build" / "ldo_core"
-    build.mkdir(parents=True)
-    (build / name).write_text(json.dumps(data))
-    return tmp_path
-
-
-def _lvs(passed, circuits=True):
-    return {"passed": passed, "summary": "x", "circuits": [{"status": "NoMatch"}] if circuits else []}
-
-
-@pytest.mark.parametrize("data,caught", [
-    ({"block": _lvs(True), "wrapper": _lvs(True)}, False),
-    ({"block": _lvs(True), "wrapper": _lvs(False)}, True),     # one of the two runs fails
-    ({"block": _lvs(False), "wrapper": _lvs(True)}, True),
-    ({"block": _lvs(False, circuits=False), "wrapper": _lvs(True)}, False),  # no verdict at all
+@pytest.mark.parametrize("row_id,values,worst", [
+    ("phase_margin", [60.0, 44.0, 70.0], 44.0),   # at least: the least is worst
+    ("psr_10hz", [-80.0, -49.0, -60.0], -49.0),   # at most: the greatest is worst
+    ("vout_trimmed", [1.19, 1.205, 1.23], 1.23),  # window: farthest from 1.20 V
 ])
-def test_lvs_gate(tmp_path, data, caught):
-    ok, detail = judge_fault(LVS, _tree_with(tmp_path, "lvs.json", data), [("gds", 0, ""), ("lvs", 1, "")])
-    assert ok is caught, detail
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_worst_figure_in_either_order(row_id, values, worst, order):
+    readings = [{"value": v, "condition": str(v)} for v in values][::order]
+    assert worst_figure(row_by_id(row_id), readings)["value"] == worst
 
 
-def test_a_missing_lvs_report_is_a_miss(tmp_path):
-    ok, detail = judge_fault(LVS, tmp_path, [("gds", 1, "crash")])
-    assert not ok and "no LVS report" in detail
+# --------------------------------------------------------------------------- LVS
+
+def _mm(kind, layout, schematic, status="Mismatch"):
+    return {"circuit": "ldo_core", "kind": kind, "layout": layout, "schematic": schematic, "status": status}
 
 
-@pytest.mark.parametrize("data,caught", [
-    ({"passed": True, "violations": {}}, False),
-    ({"passed": False, "violations": {"M3.b": 1}}, True),
-    ({"passed": False, "violations": {}}, False),   # failed for another reason: no rule caught it
+def _lvs_build(tmp_path, block=(), wrapper=(), circuits=True):
+    build = tmp_path / "build"
+    build.mkdir(parents=True, exist_ok=True)
+
+    def run(mismatches):
+        return {"passed": not mismatches, "summary": "x", "mismatches": list(mismatches),
+                "circuits": [{"status": "NoMatch" if mismatches else "Match"}] if circuits else []}
+    (build / "lvs.json").write_text(json.dumps({"block": run(block), "wrapper": run(wrapper)}))
+    return build
+
+
+TAP = LvsEvidence("block", ("net",), ("FB",))
+SWAP = LvsEvidence("wrapper", ("pin",), ("VREF", "IBIAS"))
+
+
+@pytest.mark.parametrize("block,wrapper,verdict,found", [
+    ((), (), Verdict.PASSED, False),
+    ([_mm("net", "$I2", "FB")], [_mm("net", "$I2", "FB")], Verdict.FAILED, True),
+    ([_mm("net", "$I2", "FB")], (), Verdict.FAILED, True),                 # the named run fails, the other passes
+    ([_mm("net", "$7", "VOUT")], (), Verdict.FAILED, False),               # another net: the wrong evidence
+    ([_mm("device", "$2", "FB")], (), Verdict.FAILED, False),              # the name on another kind
+    ((), [_mm("net", "$I2", "FB")], Verdict.FAILED, False),                # the name in the other run
 ])
-def test_drc_gate(tmp_path, data, caught):
-    ok, detail = judge_fault(DRC, _tree_with(tmp_path, "drc.json", data), [("gds", 0, ""), ("drc", 1, "")])
-    assert ok is caught, detail
+def test_lvs_gate_reads_its_evidence(tmp_path, block, wrapper, verdict, found):
+    got = judge_lvs(TAP, _lvs_build(tmp_path, block, wrapper))
+    assert (got.verdict, got.evidence_found) == (verdict, found), got.detail
+
+
+@pytest.mark.parametrize("wrapper,found", [
+    ([_mm("pin", "IBIAS", "VREF", "PortMismatch")], True),
+    ([_mm("pin", "VREF", "IBIAS", "PortMismatch")], True),
+    ([_mm("pin", "VOUT", "VSENSE", "PortMismatch")], False),
+])
+def test_port_swap_evidence(tmp_path, wrapper, found):
+    assert judge_lvs(SWAP, _lvs_build(tmp_path, (), wrapper)).evidence_found is found
+
+
+def test_lvs_without_a_circuit_verdict_is_no_verdict(tmp_path):
+    assert judge_lvs(TAP, _lvs_build(tmp_path, [_mm("net", "$1", "FB")], circuits=False)).verdict \
+        is Verdict.NO_VERDICT
+
+
+def test_lvs_without_the_wrapper_run_is_no_verdict(tmp_path):
+    build = _lvs_build(tmp_path, [_mm("net", "$1", "FB")])
+    data = json.loads((build / "lvs.json").read_text())
+    del data["wrapper"]
+    (build / "lvs.json").write_text(json.dumps(data))
+    assert judge_lvs(TAP, build).verdict is Verdict.NO_VERDICT
+
+
+def test_a_missing_lvs_report_is_no_verdict(tmp_path):
+    assert judge_lvs(TAP, tmp_path).verdict is Verdict.NO_VERDICT
+
+
+# --------------------------------------------------------------------------- DRC
+
+def _drc_build(tmp_path, violations, problems=()):
+    build = tmp_path / "build"
+    build.mkdir(parents=True, exist_ok=True)
+    (build / "drc.json").write_text(json.dumps({"passed": not violations and not problems, "violations": violations,
+                                                "rules_checked": 862, "problems": list(problems)}))
+    return build
+
+
+@pytest.mark.parametrize("violations,verdict,found", [
+    ({}, Verdict.PASSED, False),
+    ({"M3.b": 1}, Verdict.FAILED, True),
+    ({"M3.b": 202, "M4.b": 68}, Verdict.FAILED, True),
+    ({"M4.b": 68}, Verdict.FAILED, False),        # another rule: the wrong evidence
+])
+def test_drc_gate_reads_its_rule(tmp_path, violations, verdict, found):
+    got = judge_drc(DrcEvidence("M3.b"), _drc_build(tmp_path, violations))
+    assert (got.verdict, got.evidence_found) == (verdict, found)
+
+
+def test_a_drc_run_with_problems_is_no_verdict(tmp_path):
+    got = judge_drc(DrcEvidence("M3.b"), _drc_build(tmp_path, {"M3.b": 3}, ["the run log does not reach its end"]))
+    assert got.verdict is Verdict.NO_VERDICT
+
+
+# --------------------------------------------------------------------------- binding rows on the extracted netlist
+
+def _ext_sim(pm=70.0, reg=0.1, agrees=True):
+    corners = ["tt_27"]
+    return {"view": "extracted", "families": ["loop", "regulation"], "conditions": ["tt_27_0p1mA"],
+            "corners": corners,
+            "readings": [{"quantity": "phase_margin", "value": pm, "unit": "deg", "condition": "tt_27_0p1mA",
+                          "run_folder": "r"},
+                         {"quantity": "load_regulation", "value": reg, "unit": "mV/mA", "condition": "tt_27",
+                          "run_folder": "r"},
+                         {"quantity": "vout", "value": 1.2, "unit": "V", "condition": "tt_27_0p1mA", "run_folder": "r"},
+                         {"quantity": "iq", "value": 38.0, "unit": "uA", "condition": "tt_27_0p1mA", "run_folder": "r"}],
+            "cross_checks": [{"quantity": "phase_margin", "condition": "tt_27_0p1mA", "primary": pm,
+                              "secondary": pm, "agrees": agrees, "primary_run": "p", "secondary_run": "s"}]}
+
+
+@pytest.mark.parametrize("kwargs,verdict", [
+    ({}, Verdict.PASSED),
+    ({"pm": 44.99}, Verdict.FAILED),
+    ({"reg": 1.01}, Verdict.FAILED),
+    ({"agrees": False}, Verdict.FAILED),       # an undecided figure is no pass
+])
+def test_binding_rows_on_the_extracted_netlist(tmp_path, kwargs, verdict):
+    (tmp_path / "sim_extracted.json").write_text(json.dumps(_ext_sim(**kwargs)))
+    assert judge_binding_rows(tmp_path).verdict is verdict
+
+
+def test_binding_rows_without_a_record_is_no_verdict(tmp_path):
+    assert judge_binding_rows(tmp_path).verdict is Verdict.NO_VERDICT
+
+
+# --------------------------------------------------------------------------- a fault's record
+
+SWAPPED = next(f for f in FAULTS if f.id == "fault_ports_swapped")
+SPACING = next(f for f in FAULTS if f.id == "fault_spacing_cut")
+
+
+def _layout_builds(tmp_path, fault_wrapper, control_wrapper=(), drc=None, pm=70.0):
+    copy_build = _lvs_build(tmp_path / "copy", (), fault_wrapper)
+    _drc_build(tmp_path / "copy", drc or {})
+    (copy_build / "sim_extracted.json").write_text(json.dumps(_ext_sim(pm=pm)))
+    control = _lvs_build(tmp_path / "control", (), control_wrapper)
+    return copy_build, control
+
+
+def test_an_lvs_alone_fault_is_caught(tmp_path):
+    copy_build, control = _layout_builds(tmp_path, [_mm("pin", "IBIAS", "VREF", "PortMismatch")])
+    rec = judge_fault(SWAPPED, copy_build, control)
+    assert rec["caught"], rec["why_not"]
+
+
+@pytest.mark.parametrize("damage", ["control fails", "drc fails", "rows fail", "wrong evidence"])
+def test_an_lvs_alone_fault_is_missed(tmp_path, damage):
+    swap = [_mm("pin", "IBIAS", "VREF", "PortMismatch")]
+    copy_build, control = _layout_builds(
+        tmp_path, swap if damage != "wrong evidence" else [_mm("net", "$1", "VOUT")],
+        control_wrapper=swap if damage == "control fails" else (),
+        drc={"M1.a": 1} if damage == "drc fails" else None, pm=40.0 if damage == "rows fail" else 70.0)
+    rec = judge_fault(SWAPPED, copy_build, control)
+    assert not rec["caught"] and rec["why_not"]
+
+
+def test_a_drc_fault_with_a_failing_control_is_missed(tmp_path):
+    copy_build = _drc_build(tmp_path / "copy", {"M3.b": 4})
+    control = _drc_build(tmp_path / "control", {"M1.a": 1})
+    rec = judge_fault(SPACING, copy_build, control)
+    assert not rec["caught"] and any("control" in w for w in rec["why_not"])
+    control = _drc_build(tmp_path / "control2", {})
+    assert judge_fault(SPACING, copy_build, control)["caught"]
+
+
+def test_a_fault_definition_checks_itself():
+    with pytest.raises(ValueError):
+        Fault("x", "fault_spacing_cut", "x.diff", DrcEvidence("M3.b"))
+    with pytest.raises(ValueError):
+        Fault("x", "fault_spacing_cut", "x.patch", DrcEvidence("M3.b"), lvs_alone=True)
+    with pytest.raises(ValueError):
+        LvsEvidence("top", ("net",), ("FB",))
+    with pytest.raises(ValueError):
+        LvsEvidence("block", ("net",), ("fb",))

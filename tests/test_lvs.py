@@ -10,7 +10,8 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from abrail.flows.lvs import LvsParseError, error_entries, parse_lvs_run, parse_lvsdb, run_lvs
+from abrail.flows.lvs import (LvsParseError, Mismatch, error_entries, parse_lvs_run, parse_lvsdb, port_mismatches,
+                              run_lvs)
 from abrail.layout import generate
 
 sys.path.insert(0, str(Path(__file__).parent / "cases" / "layout"))
@@ -29,7 +30,7 @@ def test_garbled_lvsdb_raises_or_fails(tmp_path, text):
     path = tmp_path / "blk.lvsdb"
     path.write_text(text)
     try:
-        _, problems = parse_lvsdb(path)
+        _, problems, _ = parse_lvsdb(path)
     except LvsParseError:
         return
     assert problems  # read without error, but nothing in it can pass
@@ -42,6 +43,18 @@ def test_error_entries_are_read():
                                    "error entry: Net $2 is not matching any net from reference netlist"]
     assert error_entries(" M(E  X('other form'))\n")  # an error entry in an unknown form still fails
     assert error_entries(" M(W B('a warning'))\n") == []
+
+
+def test_port_errors_are_pin_mismatches_of_their_circuit():
+    text = (" X(blk BLK 1\n  L(\n  )\n )\n X(blk_wrap BLK_WRAP 1\n  L(\n"
+            "   M(E B('Port mismatch \\'IBIAS\\' vs. \\'VREF\\''))\n"
+            "   M(E B('Net $2 is not matching any net from reference netlist'))\n  )\n")
+    assert port_mismatches(text) == [Mismatch("blk_wrap", "pin", "IBIAS", "VREF", "PortMismatch")]
+    assert Mismatch("c", "pin", "IBIAS", None, "x").names() == {"IBIAS"}
+    with pytest.raises(ValueError):
+        Mismatch("c", "wire", "A", "B", "x")
+    with pytest.raises(ValueError):
+        Mismatch("c", "net", None, None, "x")
 
 
 def test_run_folder_without_database_fails(tmp_path):

@@ -88,14 +88,6 @@ def test_failed_gates_prove_nothing(tmp_path):
     assert not proven & {"ldo_core_drc", "ldo_core_lvs", "ldo_core_layout", "fault_c2_tenth"}
 
 
-def test_passed_gates_prove_their_items(tmp_path):
-    (tmp_path / "drc.json").write_text(json.dumps({"passed": True}))
-    (tmp_path / "lvs.json").write_text(json.dumps({"block": {"passed": True}, "wrapper": {"passed": True}}))
-    (tmp_path / "faults.json").write_text(json.dumps([{"id": "fault_c2_tenth", "caught": True}]))
-    (tmp_path / "ldo_core.gds").write_bytes(b"\0")
-    assert {"ldo_core_drc", "ldo_core_lvs", "ldo_core_layout", "fault_c2_tenth"} <= report.proven_items(tmp_path)
-
-
 def test_hand_analysis_is_built_only_when_every_check_agrees(tmp_path):
     for agrees, built in ((True, True), (False, False)):
         for view in ("schematic", "extracted"):
@@ -110,39 +102,52 @@ REPORTS = ("verdict.json", "sim_schematic.json", "sim_corners.json", "sim_extrac
            "drc.json", "lvs.json", "pex.json", "faults.json")
 
 
-@pytest.mark.slow
-@pytest.mark.parametrize("victim", REPORTS)
-def test_the_report_fails_when_a_step_report_is_removed(tmp_path, victim, capsys):
-    # Reads the reports of this checkout's sign-off (make signoff runs before the tests).
+def _copy_signoff(tmp_path):
     for name in REPORTS:
         if not (SIGNOFF / name).is_file():
             pytest.fail(f"{SIGNOFF / name}: the sign-off has not run")
         shutil.copy(SIGNOFF / name, tmp_path / name)
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("victim", REPORTS)
+def test_the_report_fails_when_a_step_report_is_removed(tmp_path, victim, capsys):
+    # Reads the reports of this checkout's sign-off (make signoff runs before the tests).
+    _copy_signoff(tmp_path)
     assert report.print_report(tmp_path)
     (tmp_path / victim).unlink()
     assert not report.print_report(tmp_path)
 
 
-@pytest.mark.slow
-@pytest.mark.parametrize("victim", ["drc.json", "lvs.json", "faults.json"])
-def test_the_report_fails_on_a_failed_gate(tmp_path, victim):
-    for name in REPORTS:
-        shutil.copy(SIGNOFF / name, tmp_path / name)
-    data = json.loads((tmp_path / victim).read_text())
+def _damaged(data: dict, victim: str, how: str) -> dict:
+    if how == "empty":
+        return {}
     if victim == "drc.json":
-        data["passed"] = False
-    elif victim == "lvs.json":
-        data["wrapper"]["passed"] = False
-    else:
-        data[0]["caught"] = False
-    (tmp_path / victim).write_text(json.dumps(data))
+        return dict(data, passed=False) if how == "failed" else {k: v for k, v in data.items() if k != "rules"}
+    if victim == "lvs.json":
+        if how == "failed":
+            return dict(data, wrapper=dict(data["wrapper"], passed=False))
+        return {"block": data["block"]}
+    if victim == "pex.json":
+        return dict(data, resistors=0) if how == "failed" else {k: v for k, v in data.items() if k != "netlist"}
+    if how == "failed":
+        return dict(data, faults=[dict(data["faults"][0], caught=False)] + data["faults"][1:])
+    return dict(data, faults=data["faults"][1:])
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("how", ["failed", "partial", "empty"])
+@pytest.mark.parametrize("victim", ["drc.json", "lvs.json", "pex.json", "faults.json"])
+def test_the_report_refuses_a_failed_partial_or_empty_gate(tmp_path, victim, how):
+    _copy_signoff(tmp_path)
+    data = json.loads((tmp_path / victim).read_text())
+    (tmp_path / victim).write_text(json.dumps(_damaged(data, victim, how)))
     assert not report.print_report(tmp_path)
 
 
 @pytest.mark.slow
 def test_the_report_fails_on_a_garbled_report(tmp_path):
-    for name in REPORTS:
-        shutil.copy(SIGNOFF / name, tmp_path / name)
+    _copy_signoff(tmp_path)
     (tmp_path / "lvs.json").write_text('{"block": {"passed": tr')
     with pytest.raises(json.JSONDecodeError):
         report.print_report(tmp_path)

@@ -14,7 +14,7 @@ import subprocess
 import tempfile
 import time
 import xml.etree.ElementTree as ET
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from abrail import kit
@@ -23,6 +23,8 @@ from abrail.layout.kit import deck_runner
 # Two KLayout threads per run: the machine is shared (run_drc.py passes --density_thr on to
 # both decks as their thread count).
 THREADS = 2
+# A hang guard only: the full deck on ldo_core took 70 s on two cores (the sign-off of
+# 2026-12-17); a run that takes this long has hung, and a hang is a failure.
 TIMEOUT_S = 1800
 
 # One rule of each deck that must appear among the report's categories: proof that the main
@@ -42,6 +44,7 @@ class DrcResult:
     seconds: float
     counts: dict[str, int]       # rule -> number of violations, for every category in the report
     problems: tuple[str, ...]    # why the result cannot be trusted; empty when it can
+    deck: str = ""               # the kit's runner script that made the report
 
     def __post_init__(self):
         if any(n < 0 for n in self.counts.values()):
@@ -165,4 +168,4 @@ def run_drc(gds: Path, work: Path, timeout_s: float = TIMEOUT_S) -> DrcResult:
            f"--density_thr={THREADS}"]
     start = time.monotonic()
     returncode = run_logged(cmd, run_dir, run_dir / "runner.out", timeout_s)
-    return parse_drc_run(gds, run_dir, returncode, time.monotonic() - start)
+    return replace(parse_drc_run(gds, run_dir, returncode, time.monotonic() - start), deck=str(script))

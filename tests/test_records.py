@@ -1,0 +1,231 @@
+"""The sign-off refuses each empty or partial record of its layout gates: DRC must name the
+kit's deck and the rule tables it read, LVS must hold the block's and the wrapper's runs,
+extraction its R and C counts and its netlist, and the planted faults every fault of the fixed
+list exactly once, each caught with its own evidence and passed by the control copy."""
+import copy
+import json
+
+import pytest
+
+from abrail import faults, report
+from abrail.faults import FAULTS, Verdict
+
+
+def drc_ok() -> dict:
+    rules = sorted({"M1.a", "LU.a", "M3.b", "NW.b"})
+    return {"deck": "/kit/libs.tech/klayout/tech/drc/run_drc.py", "gds": "x.gds", "passed": True,
+            "summary": "DRC clean", "run_dir": "r", "seconds": 1.0, "violations": {},
+            "rules_checked": len(rules), "rules": rules, "problems": []}
+
+
+def _lvs_run() -> dict:
+    return {"deck": "/kit/libs.tech/klayout/tech/lvs/run_lvs.py", "passed": True, "summary": "LVS clean",
+            "run_dir": "r", "seconds": 1.0, "problems": [], "mismatches": [],
+            "circuits": [{"layout": "ldo_core", "schematic": "LDO_CORE", "status": "Match",
+                          "layout_devices": 120, "schematic_devices": 120}]}
+
+
+def lvs_ok() -> dict:
+    return {"block": _lvs_run(), "wrapper": _lvs_run()}
+
+
+def pex_ok(tmp_path) -> dict:
+    netlist = tmp_path / "ldo_core.pex.spice"
+    netlist.write_text(".subckt ldo_core\n.ends\n")
+    return {"netlist": str(netlist), "raw": "raw", "seconds": 2.0, "devices": {"sg13_hv_pmos": 73},
+            "resistors": 1503, "capacitors": 488}
+
+
+def _caught(f: faults.Fault) -> dict:
+    others = {"DRC": {"verdict": "passed", "evidence_found": False, "detail": ""},
+              "binding rows": {"verdict": "passed", "evidence_found": False, "detail": ""}} if f.lvs_alone else {}
+    return {"id": f.id, "catalogue": f.catalogue, "patch": f.patch, "gate": f.gate.value,
+            "evidence": f.evidence.describe(), "lvs_alone": f.lvs_alone, "caught": True, "why_not": [],
+            "on_copy": {"verdict": "failed", "evidence_found": True, "detail": "seen"},
+            "on_control": {"verdict": "passed", "evidence_found": False, "detail": "clean"},
+            "other_gates_on_copy": others}
+
+
+def faults_ok() -> dict:
+    return {"list": list(faults.FAULT_IDS), "control": {"copy": "c", "steps": [["gds", 0, ""]]},
+            "faults": [_caught(f) for f in FAULTS]}
+
+
+# --------------------------------------------------------------------------- whole records pass
+
+def test_whole_records_pass(tmp_path):
+    assert report.drc_record_problems(drc_ok()) == []
+    assert report.lvs_record_problems(lvs_ok()) == []
+    assert report.pex_record_problems(pex_ok(tmp_path)) == []
+    assert faults.record_problems(faults_ok()) == []
+
+
+@pytest.mark.parametrize("check", [report.drc_record_problems, report.lvs_record_problems,
+                                   report.pex_record_problems, faults.record_problems])
+@pytest.mark.parametrize("empty", [{}, [], None, "x"])
+def test_an_empty_section_fails(check, empty):
+    assert check(empty)
+
+
+# --------------------------------------------------------------------------- DRC
+
+@pytest.mark.parametrize("damage", [
+    lambda r: r.pop("deck"),
+    lambda r: r.update(deck="/elsewhere/my_drc.py"),
+    lambda r: r.pop("rules_checked"),
+    lambda r: r.update(rules_checked=0, rules=[]),
+    lambda r: r.update(rules_checked=len(r["rules"]) + 1),      # a count that is not the list's
+    lambda r: r.update(rules=[x for x in r["rules"] if x != "LU.a"], rules_checked=len(r["rules"]) - 1),
+    lambda r: r.update(rules=[x for x in r["rules"] if x != "M1.a"], rules_checked=len(r["rules"]) - 1),
+    lambda r: r.update(violations={"M1.a": 1}),
+    lambda r: r.update(problems=["a table log does not report completion"]),
+    lambda r: r.update(passed=False),
+    lambda r: r.pop("violations"),
+], ids=["no deck", "other deck", "no count", "zero tables", "count not the list", "no maximal deck",
+        "no main deck", "a violation", "a problem", "not passed", "no violations key"])
+def test_a_partial_or_failing_drc_record_fails(damage):
+    rec = drc_ok()
+    damage(rec)
+    assert report.drc_record_problems(rec)
+
+
+# --------------------------------------------------------------------------- LVS
+
+@pytest.mark.parametrize("damage", [
+    lambda r: r.pop("wrapper"),
+    lambda r: r.pop("block"),
+    lambda r: r.update(wrapper={}),
+    lambda r: r["block"].update(circuits=[]),
+    lambda r: r["block"]["circuits"][0].update(layout_devices=0),
+    lambda r: r["wrapper"].update(passed=False),
+    lambda r: r["block"].pop("deck"),
+    lambda r: r["wrapper"].update(mismatches=[{"circuit": "ldo_core", "kind": "pin", "layout": "VREF",
+                                               "schematic": "IBIAS", "status": "PortMismatch"}]),
+    lambda r: r["block"].update(problems=["the match line appears 0 times, not once"]),
+    lambda r: r.update(extra=_lvs_run()),
+], ids=["no wrapper run", "no block run", "empty wrapper run", "no circuits", "no devices", "wrapper fails",
+        "no deck", "a mismatch", "a problem", "an unknown run"])
+def test_a_partial_or_failing_lvs_record_fails(damage):
+    rec = lvs_ok()
+    damage(rec)
+    assert report.lvs_record_problems(rec)
+
+
+# --------------------------------------------------------------------------- extraction
+
+@pytest.mark.parametrize("damage", [
+    lambda r: r.pop("netlist"),
+    lambda r: r.update(netlist="/no/such/netlist.spice"),
+    lambda r: r.update(resistors=0),
+    lambda r: r.update(capacitors=0),
+    lambda r: r.pop("capacitors"),
+    lambda r: r.update(devices={}),
+    lambda r: r.update(resistors=True),
+], ids=["no netlist", "netlist gone", "no R", "no C", "no C count", "no devices", "a flag for a count"])
+def test_a_partial_pex_record_fails(tmp_path, damage):
+    rec = pex_ok(tmp_path)
+    damage(rec)
+    assert report.pex_record_problems(rec)
+
+
+# --------------------------------------------------------------------------- planted faults
+
+def test_a_missing_fault_fails():
+    rec = faults_ok()
+    rec["faults"] = [r for r in rec["faults"] if r["id"] != "fault_l_shorter"]
+    assert any("fault_l_shorter appears 0 times" in p for p in faults.record_problems(rec))
+
+
+def test_a_fault_twice_fails():
+    rec = faults_ok()
+    rec["faults"].append(copy.deepcopy(rec["faults"][0]))
+    assert any("appears 2 times" in p for p in faults.record_problems(rec))
+
+
+def test_an_unknown_fault_fails():
+    rec = faults_ok()
+    rec["faults"].append(dict(rec["faults"][0], id="fault_made_up"))
+    assert faults.record_problems(rec)
+
+
+def test_another_list_fails():
+    rec = faults_ok()
+    rec["list"] = rec["list"][:-1]
+    assert faults.record_problems(rec)
+
+
+def test_no_control_run_fails():
+    rec = faults_ok()
+    del rec["control"]
+    assert any("control" in p for p in faults.record_problems(rec))
+
+
+@pytest.mark.parametrize("index", range(len(FAULTS)), ids=[f.id for f in FAULTS])
+def test_one_fault_caught_by_the_wrong_evidence_fails(index):
+    rec = faults_ok()
+    rec["faults"][index]["on_copy"]["evidence_found"] = False
+    assert faults.record_problems(rec)
+
+
+@pytest.mark.parametrize("index", range(len(FAULTS)), ids=[f.id for f in FAULTS])
+def test_one_fault_whose_control_failed_fails(index):
+    rec = faults_ok()
+    rec["faults"][index]["on_control"]["verdict"] = "failed"
+    assert faults.record_problems(rec)
+
+
+def test_a_fault_claiming_other_evidence_fails():
+    rec = faults_ok()
+    rec["faults"][3]["evidence"] = "LVS of the block reports a net named VOUT"
+    assert faults.record_problems(rec)
+
+
+@pytest.mark.parametrize("gate", ["DRC", "binding rows"])
+@pytest.mark.parametrize("fault", [f for f in FAULTS if f.lvs_alone], ids=lambda f: f.id)
+def test_an_lvs_alone_fault_also_caught_elsewhere_fails(fault, gate):
+    rec = faults_ok()
+    entry = next(r for r in rec["faults"] if r["id"] == fault.id)
+    entry["other_gates_on_copy"][gate]["verdict"] = Verdict.FAILED.value
+    assert faults.record_problems(rec)
+
+
+def test_a_missed_fault_fails():
+    rec = faults_ok()
+    rec["faults"][0].update(caught=False, why_not=["the specification row gate passed"])
+    assert faults.record_problems(rec)
+
+
+def test_caught_items_only_from_a_whole_record():
+    assert faults.caught_catalogue_items(faults_ok()) == {f.catalogue for f in FAULTS}
+    rec = faults_ok()
+    rec["faults"].pop()
+    assert faults.caught_catalogue_items(rec) == frozenset()
+
+
+# --------------------------------------------------------------------------- what a run proves
+
+def _write(d, name, data):
+    (d / name).write_text(json.dumps(data))
+
+
+def test_whole_records_prove_their_items(tmp_path):
+    _write(tmp_path, "drc.json", drc_ok())
+    _write(tmp_path, "lvs.json", lvs_ok())
+    _write(tmp_path, "faults.json", faults_ok())
+    (tmp_path / "ldo_core.gds").write_bytes(b"\0")
+    proven = report.proven_items(tmp_path)
+    assert {"ldo_core_drc", "ldo_core_lvs", "ldo_core_layout", "fault_c2_tenth", "fault_wl_past_tolerance"} <= proven
+
+
+@pytest.mark.parametrize("name,data", [("drc.json", {}), ("lvs.json", {"block": _lvs_run()}),
+                                       ("faults.json", {"faults": []})])
+def test_partial_records_prove_nothing(tmp_path, name, data):
+    _write(tmp_path, "drc.json", drc_ok())
+    _write(tmp_path, "lvs.json", lvs_ok())
+    _write(tmp_path, "faults.json", faults_ok())
+    (tmp_path / "ldo_core.gds").write_bytes(b"\0")
+    _write(tmp_path, name, data)
+    proven = report.proven_items(tmp_path)
+    lost = {"drc.json": {"ldo_core_drc", "ldo_core_layout"}, "lvs.json": {"ldo_core_lvs", "ldo_core_layout"},
+            "faults.json": {"fault_c2_tenth"}}[name]
+    assert not proven & lost
