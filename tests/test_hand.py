@@ -1,8 +1,8 @@
 """The hand analysis against stored ngspice results: it agrees on the true values, and a factor
 of 2 in any one primitive (gm_in, R_E, gmp, C_out, C2, beta) makes some comparison fail.
 
-The stored case (tests/cases/hand/ldo_core_short_form.json) is a real run of the op bench and
-Tian's probe on the schematic of ldo_core (written by tests/cases/hand/README.md's recipe): the
+The stored case (tests/fixtures/ldo_core_short_form.json) is a real run of the op bench and
+Tian's probe on the schematic of ldo_core (tests/fixtures/README.md says how it was made): the
 op scalars, the loop gain and the .ac PSR at 10 Hz at the listed conditions.
 """
 import dataclasses
@@ -12,10 +12,10 @@ import math
 import numpy as np
 import pytest
 
-from conftest import CASES
+from conftest import FIXTURES
 from abrail.analysis import hand
 
-CASE = CASES / "hand" / "ldo_core_short_form.json"
+CASE = FIXTURES / "ldo_core_short_form.json"
 PRIMITIVES = ("gm_in", "r_e", "gmp", "c_out", "c2", "beta")
 
 

@@ -14,8 +14,10 @@ from abrail.flows import pex
 from abrail.sim import ngspice
 from abrail.sim.corners import TYPICAL
 
+from conftest import FIXTURES
+
 CASES = Path(__file__).parent / "cases" / "pex"
-GOOD = CASES / "pex_small.magic.spice"  # Magic's output for pex_case.small, kept as it was
+GOOD = FIXTURES / "pex_small.magic.spice"  # Magic's output for pex_case.small, kept as it was
 PORTS = ("VDD", "VSS", "IN", "OUT", "BIAS")
 
 
@@ -135,7 +137,7 @@ def test_parser_fails_on_a_port_cut_off_from_devices(tmp_path):
 def test_parser_refuses_magic_npn(tmp_path):
     # Magic's real output for an npn13G2 with C, B on Metal1 and E on Metal2: emitter dropped.
     with pytest.raises(pex.PexError, match="emitter"):
-        pex.parse_netlist(CASES / "npn13g2.magic.spice", "q1", ("C", "B", "E"))
+        pex.parse_netlist(FIXTURES / "npn13g2.magic.spice", "q1", ("C", "B", "E"))
 
 
 def test_parser_fails_on_global_ground(tmp_path):
