@@ -1,0 +1,140 @@
+"""Each cross-checked figure just past its agreement on either side, and just inside it, through
+the report's path (abrail.report.measurements_of, then abrail.verdict.judge).
+
+Just past: the figure becomes undecided (no value, the disagreement in its note) and its row is
+not met; a row still waiting for a block stays "needs block" and its notes name the
+disagreement. Just inside: the row is judged on its figure. The secondary reading lies above
+and below the primary; for a relative agreement the two readings are also given the other way
+round, which the greater-of-the-two denominator must not notice.
+"""
+from dataclasses import asdict
+
+import pytest
+
+from abrail import report
+from abrail.sim import characterize as ch
+from abrail.sim.characterize import CrossCheck
+from abrail.spec import row_by_id
+from abrail.verdict import Status, load_met_rows, ratchet_failures
+
+LABEL = "tt_27_0p1mA"
+CORNER = "tt_27"
+VIEW = "schematic"
+
+# (tolerance, relative, a figure inside its row's limit, unit, the condition it is read at)
+CHECKED = {
+    "phase_margin": (ch.PM_TOLERANCE_DEG, False, 60.0, "deg", LABEL),
+    "ugf": (ch.UGF_TOLERANCE_REL, True, 1.5e6, "Hz", LABEL),
+    "gain_margin": (ch.GM_TOLERANCE_DB, False, 12.0, "dB", LABEL),
+    "psr_10hz": (ch.PSR_TOLERANCE_DB, False, -75.0, "dB", LABEL),
+    "psr_100khz": (ch.PSR_TOLERANCE_DB, False, -28.0, "dB", LABEL),
+    "psr_1mhz": (ch.PSR_TOLERANCE_DB, False, -25.0, "dB", LABEL),
+    "load_regulation": (ch.LOAD_REG_TOLERANCE_REL, True, 0.02, "mV/mA", CORNER),
+    "vout": (ch.VOUT_TOLERANCE_V, False, 1.2, "V", LABEL),
+    "iq": (ch.IQ_TOLERANCE_REL, True, 38.0, "uA", LABEL),
+}
+# The row a disagreement makes undecided: its own, or the one it feeds.
+ROW = {q: report.ROW_OF_QUANTITY.get(q) or report.CHECK_FEEDS[q] for q in CHECKED}
+QUANTITY_OF_ROW = {row: q for q, row in report.ROW_OF_QUANTITY.items()}
+# Row figures that no second simulation reads yet: they have no cross-check to be past.
+READ_ONCE = {"undershoot", "startup_time", "output_noise"}
+# Rows met today (abrail/data/met_rows.json): an undecided figure must fail the ratchet.
+MET_TODAY = set(load_met_rows())
+STEP = 1e-6  # "just": a millionth of the tolerance past or inside it
+
+
+def _pair(quantity: str, past: bool, secondary_above: bool, swapped: bool) -> tuple[float, float]:
+    tolerance, relative, x, _, _ = CHECKED[quantity]
+    d = tolerance * (1 + STEP if past else 1 - STEP)
+    if relative:
+        # |p - s| / max(|p|, |s|) = d, with x the larger or the smaller of the two
+        other = x / (1 - d) if secondary_above else x * (1 - d)
+    else:
+        other = x + d if secondary_above else x - d
+    return (other, x) if swapped else (x, other)
+
+
+def _record(quantity: str, primary: float | None, secondary: float | None) -> dict:
+    """One view at one condition: every figure inside its limit, and one cross-check."""
+    readings = [{"quantity": q, "value": x, "unit": unit, "condition": cond, "run_folder": f"runs/{cond}/{q}"}
+                for q, (_, _, x, unit, cond) in CHECKED.items()]
+    readings.append({"quantity": "loop_gain_dc", "value": 80.0, "unit": "dB", "condition": LABEL,
+                     "run_folder": f"runs/{LABEL}/tian"})
+    tolerance, relative, _, _, cond = CHECKED[quantity]
+    check = CrossCheck(quantity, cond, primary, secondary, tolerance, relative, "runs/primary", "runs/secondary")
+    return {"view": VIEW, "families": ["loop", "psr", "regulation"], "conditions": [LABEL], "corners": [CORNER],
+            "readings": readings, "cross_checks": [dict(asdict(check), agrees=check.agrees)], "hand": []}
+
+
+def _verdicts(record: dict, built: frozenset[str]) -> dict:
+    collected = report.collect_measurements([record], None)
+    return {v.row_id: v for v in report.judge_record(collected, built)}
+
+
+def _measurement(record: dict, row_id: str):
+    ms, _ = report.measurements_of(record)
+    (m,) = [m for m in ms if m.row_id == row_id]
+    return m
+
+
+CASES = [(q, above, swapped) for q in CHECKED for above in (True, False)
+         for swapped in ((False, True) if CHECKED[q][1] else (False,))]
+CASE_IDS = [f"{q}-secondary_{'above' if above else 'below'}{'-swapped' if swapped else ''}"
+            for q, above, swapped in CASES]
+
+
+def test_every_cross_checked_quantity_is_covered():
+    assert set(CHECKED) == (set(report.ROW_OF_QUANTITY) - READ_ONCE) | set(report.CHECK_FEEDS)
+
+
+@pytest.mark.parametrize("quantity, above, swapped", CASES, ids=CASE_IDS)
+def test_just_past_the_agreement_the_figure_is_undecided_and_its_row_not_met(quantity, above, swapped):
+    primary, secondary = _pair(quantity, past=True, secondary_above=above, swapped=swapped)
+    record = _record(quantity, primary, secondary)
+    assert not record["cross_checks"][0]["agrees"]
+    row = row_by_id(ROW[quantity])
+    m = _measurement(record, row.id)
+    assert m.value is None and m.note.startswith(f"cross-check of {quantity} disagrees")
+
+    # With every block the row needs built, the undecided figure fails it.
+    every_block = _verdicts(record, frozenset(row.needs))[row.id]
+    assert every_block.status is Status.NOT_MET and every_block.worst is None
+    assert every_block.condition == f"{VIEW}:{CHECKED[quantity][4]}"
+
+    # With today's blocks: rows met today are not met, and the ratchet fails; rows that still
+    # need a block stay so, with no figure, and their notes name the disagreement.
+    today = _verdicts(record, frozenset())[row.id]
+    notes = " ".join(today.notes)
+    assert f"cross-check of {quantity} disagrees" in notes and today.worst is None
+    if row.needs:
+        assert today.status is Status.NEEDS_BLOCK
+    else:
+        assert today.status is Status.NOT_MET
+    if row.id in MET_TODAY:
+        failures = ratchet_failures(_verdicts(record, frozenset()).values(), load_met_rows())
+        assert any(f.startswith(f"{row.id}: met before") for f in failures)
+
+
+@pytest.mark.parametrize("quantity, above, swapped", CASES, ids=CASE_IDS)
+def test_just_inside_the_agreement_the_row_is_judged_on_its_figure(quantity, above, swapped):
+    primary, secondary = _pair(quantity, past=False, secondary_above=above, swapped=swapped)
+    record = _record(quantity, primary, secondary)
+    assert record["cross_checks"][0]["agrees"]
+    row = row_by_id(ROW[quantity])
+    figure = CHECKED[QUANTITY_OF_ROW[row.id]][2]
+    assert _measurement(record, row.id).value == figure
+
+    every_block = _verdicts(record, frozenset(row.needs))[row.id]
+    assert (every_block.status, every_block.worst) == (Status.MET, figure)
+    today = _verdicts(record, frozenset())[row.id]
+    assert today.worst == figure
+    assert today.status is (Status.NEEDS_BLOCK if row.needs else Status.MET)
+    assert not any("disagrees" in n for n in today.notes)
+
+
+@pytest.mark.parametrize("found_by", ["primary_only", "secondary_only"])
+def test_a_gain_margin_one_probe_finds_and_the_other_does_not_is_undecided(found_by):
+    primary, secondary = (12.0, None) if found_by == "primary_only" else (None, 12.0)
+    record = _record("gain_margin", primary, secondary)
+    assert not record["cross_checks"][0]["agrees"]
+    assert _verdicts(record, frozenset())["phase_margin"].status is Status.NOT_MET
