@@ -112,10 +112,73 @@ def step_sim(block: str, families: frozenset[Family] = ALL_FAMILIES) -> None:
     _simulate(block, NetlistView.SCHEMATIC, out_dir(block) / f"{block}.spice", families)
 
 
+MC_FAMILIES = frozenset({Family.LOOP, Family.PSR})
+# The Monte Carlo's nominal run: the seeds' condition with mismatch off.
+MC_NOMINAL = Condition(TYPICAL, LOAD_MIN_MA)
+
+
+def _figures_by_bench(readings: list[dict]) -> dict[str, dict[str, tuple]]:
+    """condition -> bench (its run folder's name) -> that bench's (quantity, value) pairs."""
+    out: dict[str, dict[str, list]] = {}
+    for r in readings:
+        out.setdefault(r["condition"], {}).setdefault(Path(r["run_folder"]).name, []).append(
+            (r["quantity"], r["value"]))
+    return {c: {b: tuple(sorted(f)) for b, f in benches.items()} for c, benches in out.items()}
+
+
+def mismatch_problems(record: dict) -> list[str]:
+    """Why the Monte Carlo record does not prove that mismatch was drawn ([] when it does).
+
+    A seed repeats a run at a bench when every figure of that bench is the same. The record
+    proves mismatch when, at every bench of the nominal run, no seed repeats the nominal run and
+    no two seeds repeat each other: both counts must be zero. Each bench is its own deck with its
+    own seed, so a deck that loses its mismatch shows on its own. One figure alone may tie by
+    chance: ngspice echoes the operating point's with six digits (10 uV of VOUT, 1 nA of
+    current), and two real draws can land on the same one; all of a bench's figures at once do
+    not."""
+    if "nominal" not in record:
+        return ["the record holds no nominal run (mismatch off) to compare the seeds with"]
+    nominal = _figures_by_bench(record["nominal"]["readings"]).get(record["nominal"]["condition"])
+    if not nominal:
+        return ["the nominal run has no figures"]
+    seeds = _figures_by_bench(record["readings"])
+    problems = [] if len(record["conditions"]) >= 2 else ["fewer than two seeds"]
+    first: dict[tuple[str, tuple], str] = {}
+    for label in record["conditions"]:
+        for bench, figures in nominal.items():
+            mine = seeds.get(label, {}).get(bench)
+            if mine is None:
+                problems.append(f"{label} has no figures from {bench}")
+                continue
+            if mine == figures:
+                problems.append(f"{label} repeats the nominal run at {bench}")
+            other = first.setdefault((bench, mine), label)
+            if other != label:
+                problems.append(f"{label} repeats {other} at {bench}")
+    return problems
+
+
 def step_mc(block: str) -> None:
-    """The short fixed-seed Monte Carlo: mismatch at typical, 30 seeds, loop and PSR benches."""
-    _simulate(block, NetlistView.SCHEMATIC, out_dir(block) / f"{block}.spice",
-              frozenset({Family.LOOP, Family.PSR}), monte_carlo_conditions(), name=MONTE_CARLO)
+    """The short fixed-seed Monte Carlo: mismatch at typical, 30 seeds, loop and PSR benches,
+    and the same benches once with mismatch off. The record keeps the nominal run's figures;
+    it is set aside, and the step fails, unless they prove that mismatch was drawn."""
+    d = out_dir(block)
+    netlist = d / f"{block}.spice"
+    _simulate(block, NetlistView.SCHEMATIC, netlist, MC_FAMILIES, monte_carlo_conditions(), name=MONTE_CARLO)
+    path = d / f"sim_{MONTE_CARLO}.json"
+    record = json.loads(path.read_text())
+    path.unlink()  # written again only once it proves mismatch: a failure below leaves no record
+    dut = DutView(NetlistView.SCHEMATIC, _need(netlist), ldo_core.NAME, ldo_core.PINS)
+    nominal = characterize(dut, ldo_core.LdoCoreParams().bench_setup(), (MC_NOMINAL,),
+                           _fresh(d / "sim" / f"{MONTE_CARLO}_nominal"), workers=workers(), families=MC_FAMILIES)
+    record["nominal"] = {"condition": MC_NOMINAL.label, "readings": [asdict(r) for r in nominal.readings]}
+    problems = mismatch_problems(record)
+    if problems:
+        rejected = d / f"sim_{MONTE_CARLO}.rejected.json"
+        rejected.write_text(json.dumps(record, indent=1))
+        raise FlowError(f"the Monte Carlo does not prove mismatch ({rejected}): " + "; ".join(problems))
+    path.write_text(json.dumps(record, indent=1))
+    print(f"mc: mismatch proven against the nominal run {MC_NOMINAL.label}")
 
 
 def step_corners(block: str) -> None:
