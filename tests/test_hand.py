@@ -1,9 +1,9 @@
 """The hand analysis against stored ngspice results: it agrees on the true values, and a factor
 of 2 in any one primitive (gm_in, R_E, gmp, C_out, C2, beta) makes some comparison fail.
 
-The stored case (tests/fixtures/ldo_core_short_form.json) is a real run of the op bench and
-Tian's probe on the schematic of ldo_core (tests/fixtures/README.md says how it was made): the
-op scalars, the loop gain and the .ac PSR at 10 Hz at the listed conditions.
+The stored run (tests/fixtures/ldo_core_short_form.json; tests/fixtures/README.md says how it
+was made) holds the op bench's scalars, Tian's loop gain and the .ac PSR at 10 Hz on the
+schematic of ldo_core at tt 27 C, 0.1 and 10 mA.
 """
 import dataclasses
 import json
@@ -14,6 +14,7 @@ import pytest
 
 from conftest import FIXTURES
 from abrail.analysis import hand
+from abrail.sim import measure
 
 CASE = FIXTURES / "ldo_core_short_form.json"
 PRIMITIVES = ("gm_in", "r_e", "gmp", "c_out", "c2", "beta")
@@ -65,15 +66,67 @@ def test_tolerances_let_a_factor_of_two_fail():
     assert hand.RATIO_TOLERANCE < 2
 
 
+def _r_e_of_the_loop(case, label) -> float:
+    """R_E as the simulated loop gain implies it: equation 2 solved for R_E, with |T| at the
+    sweep's first point (decades below the dominant pole) and gm_in, gmp, r_out and beta from
+    the operating point as analyse() reads them."""
+    model = _model(case, label)
+    freq, t, _ = _loop(case, label)
+    assert freq[0] < model.f3db_hz() / 100
+    return abs(t[0]) / (model.gm_in * model.gmp * model.r_out * model.beta)
+
+
 def test_light_load_r_e_holds_the_cascode_avalanche(case):
-    # The designer's ngspice measurement (a test current at the gate, the loop opened): R_E is
-    # about 153 Mohm at 0.1 mA and 358 Mohm at 10 mA at tt 27 C.
     light = _model(case, "tt_27_0p1mA")
     heavy = _model(case, "tt_27_10mA")
-    assert light.r_e == pytest.approx(153e6, rel=0.1)
-    assert heavy.r_e == pytest.approx(358e6, rel=0.1)
+    assert light.r_e == pytest.approx(_r_e_of_the_loop(case, "tt_27_0p1mA"), rel=0.1)
+    assert heavy.r_e == pytest.approx(_r_e_of_the_loop(case, "tt_27_10mA"), rel=0.1)
+    # Without the avalanche branch the light-load R_E would miss the loop's by over a factor 2.
+    assert 1 / (1 / light.r_e - light.g_avl_gate) > 2 * _r_e_of_the_loop(case, "tt_27_0p1mA")
     assert light.g_avl_gate > 1 / light.r_e / 2     # the avalanche branch dominates at light load
     assert heavy.g_avl_gate < 0.01 / heavy.r_e      # and is under 1 % of 1/R_E at heavy load
+
+
+def test_the_figures_the_hand_module_quotes_come_from_the_stored_run(case):
+    # abrail/analysis/hand.py quotes these figures of the stored run at tt 27 C.
+    light, heavy = _model(case, "tt_27_0p1mA"), _model(case, "tt_27_10mA")
+    op_light, op_heavy = case["conditions"]["tt_27_0p1mA"]["op"], case["conditions"]["tt_27_10mA"]["op"]
+    assert op_light["vds_casc"] == pytest.approx(2.2, abs=0.05)
+    assert op_light["iavl_casc"] == pytest.approx(0.76e-9, rel=0.02)
+    assert light.g_avl_gate == pytest.approx(4.2e-9, rel=0.05)
+    assert 1 / light.r_e - light.g_avl_gate == pytest.approx(2.6e-9, rel=0.05)
+    assert 1 / (1 / light.r_e - light.g_avl_gate) == pytest.approx(380e6, rel=0.05)
+    assert light.r_e == pytest.approx(150e6, rel=0.05)
+    assert light.g_avl_gate / op_light["gds_casc"] == pytest.approx(0.016, rel=0.05)
+    assert op_light["vds_casc"] - op_heavy["vds_casc"] == pytest.approx(0.84, abs=0.01)
+    assert math.log10(light.g_avl_gate / heavy.g_avl_gate) == pytest.approx(2.6, abs=0.1)
+    assert (light.alpha, heavy.alpha) == (pytest.approx(0.76, abs=0.01), pytest.approx(1.9, abs=0.05))
+    assert 1 / (2 * math.pi * light.tau_fb) == pytest.approx(8.9e6, rel=0.02)
+
+    def db_at_gbw(model):
+        return 20 * math.log10(abs(model.loop_gain(model.gbw_hz)))
+
+    no_tap = dataclasses.replace(light, tau_fb=0.0)
+    half_c2 = dataclasses.replace(light, c2=light.c2 / 2)
+    assert db_at_gbw(no_tap) - db_at_gbw(light) == pytest.approx(1.8, abs=0.1)
+    assert db_at_gbw(light) - db_at_gbw(half_c2) == pytest.approx(3.6, abs=0.1)
+
+    def lag_deg(model, label, f_hz):
+        """How far the simulated phase lags the model's at f_hz."""
+        freq, t, _ = _loop(case, label)
+        return math.degrees(np.angle(model.loop_gain(f_hz) / measure.value_at(freq, t, f_hz)))
+
+    def crossover(label):
+        freq, t, _ = _loop(case, label)
+        return measure.loop_margins(freq, t).ugf_hz
+
+    assert lag_deg(light, "tt_27_0p1mA", crossover("tt_27_0p1mA")) == pytest.approx(13, abs=1)
+    assert lag_deg(heavy, "tt_27_10mA", crossover("tt_27_10mA")) == pytest.approx(35, abs=1)
+    for model, label in ((light, "tt_27_0p1mA"), (heavy, "tt_27_10mA")):
+        freq, t, _ = _loop(case, label)
+        f2 = 2 * model.gbw_hz
+        assert abs(20 * math.log10(abs(model.loop_gain(f2) / measure.value_at(freq, t, f2)))) < 0.3
+        assert lag_deg(model, label, f2) == pytest.approx(27, abs=1)
 
 
 def test_missing_op_key_fails_loudly(case):

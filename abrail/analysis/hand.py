@@ -22,16 +22,17 @@ drops out: our C2 does not load VOUT. The Miller capacitor CM adds to C_gdp in e
 R_E, the resistance at the gate node, is three branches in parallel: the NMOS cascode over the
 folded node (N_F1, P_IN1 and the VCCS cascode P_VC2 in parallel), the PMOS cascoded load, and
 the weak-avalanche (impact-ionisation) current of N_CASC1 from the gate node to the substrate.
-That third branch is what the model used to miss. At light load the pass gate sits near VIN,
-N_CASC1 holds about 2.2 V across it, and its avalanche current (under a nA) rises so steeply
-with V_DS that its conductance is about 4 nS, more than the two cascodes' together (about
-2.5 nS): R_E falls from about 380 to 150 Mohm. The kit's PSP model does count this current in
-gds, but there it is 1.5 % of gds and the cascode formula gm ro r_fold multiplies all of gds
-away, as if it flowed to the source; it flows to the body instead, past the cascode's feedback,
-and so appears at the gate undivided. Its slope follows from the model's own law,
+That third branch is what the model used to miss. (The figures here are analyse() on the stored
+short-form run at tt 27 C: tests/fixtures/ldo_core_short_form.json, held by tests/test_hand.py.)
+At light load the pass gate sits near VIN, N_CASC1 holds 2.2 V across it at 0.1 mA, and its
+avalanche current (0.76 nA) rises so steeply with V_DS that its conductance is 4.2 nS, more than
+the two cascodes' together (2.6 nS): R_E falls from 380 to 150 Mohm. The kit's PSP model does
+count this current in gds, but there it is 1.6 % of gds and the cascode formula gm ro r_fold
+multiplies all of gds away, as if it flowed to the source; it flows to the body instead, past
+the cascode's feedback, and so appears at the gate undivided. Its slope follows from the model's own law,
 I_avl = A1 dV exp(-A2/dV) I_ds with dV ~ V_DS - V_DSAT:
     g_avl = dI_avl/dV_DS = I_avl (1/dV + A2/dV^2).
-At 10 mA the gate is about 0.85 V lower, dV shrinks, and g_avl drops by two to four decades.
+At 10 mA the gate is 0.84 V lower, dV shrinks, and g_avl drops by 2.6 decades.
 
 The same current sets how the gate follows VIN (the paper's equation 7 assumes the error
 amplifier's output does not move with the supply). The PMOS load (source, mirror gate and
@@ -40,8 +41,8 @@ both hand the gate a current per volt of ripple: 1/r_up, and 1/r_down plus N_CAS
 avalanche conductance through the 1:1 mirror. With 1/R_E = 1/r_up + 1/r_down + g_avl1 the gate
 follows VIN by
     alpha = R_E (1/r_up + 1/r_down + g_avl2),   1 - alpha = R_E (g_avl1 - g_avl2):
-it follows VIN all but exactly, and the rest is the difference of the two cascodes' avalanche
-conductances. At 10 mA g_avl1 is gone, alpha > 1 and VOUT moves against VIN. The ripple
+it follows VIN but for the difference of the two cascodes' avalanche conductances (alpha 0.76
+at 0.1 mA). At 10 mA g_avl1 is gone, alpha > 1 (1.9) and VOUT moves against VIN. The ripple
 currents that reach both folded nodes alike (the tail's, the VCCS mirror's and its replica's)
 cancel through the mirror and are left out.
 
@@ -49,14 +50,15 @@ The feedback factor has a pole of its own, as the paper's equation 8 gives beta 
 dependence: the tap fb is loaded by P_IN2's gate (half its gate-source and gate-body capacitance,
 since the tail follows half of the input, plus its gate-drain overlap) and by the rhigh
 segments' own capacitance to the substrate. The Elmore time constant of that RC ladder, driven
-from VSENSE, puts the pole near 9 MHz: beta(s) = beta/(1 + s tau_fb). It reaches only the input
-pair's path; the VCCS takes VSENSE before the divider. Without it |T| near the gain-bandwidth
-comes out 1.5 dB high, as much as halving C2 would lower it.
+from VSENSE, puts the pole at 8.9 MHz: beta(s) = beta/(1 + s tau_fb). It reaches only the input
+pair's path; the VCCS takes VSENSE before the divider. Without it |T| at the gain-bandwidth
+comes out 1.8 dB high, half as much as halving C2 lowers it there.
 
 What the model does not capture: the error amplifier's internal poles (the folded node, the
-load mirror's and the VCCS mirror's gate nodes, each some 15 to 50 MHz), which the paper's
-equation 1 also ignores: they cost some 10 to 20 degrees near the crossover; the body term of PSP's avalanche law (about 2 % on g_avl); the ~5 %
-by which V_DS - V_DSAT understates the model's own dV; mismatch of the two halves.
+load mirror's and the VCCS mirror's gate nodes), which the paper's equation 1 also ignores: at
+the simulated crossover the phase lags the model's by 13 degrees at 0.1 mA and 35 at 10 mA; the
+body term of PSP's avalanche law; the part by which V_DS - V_DSAT understates the model's own
+dV; mismatch of the two halves.
 """
 from __future__ import annotations
 
@@ -364,13 +366,14 @@ def compare(model: HandLoop, freq: np.ndarray, loop_gain: np.ndarray, sim_psr_10
                        split output pole pulls it down (through C_out)
       gbw2_db          |T| at twice the gain-bandwidth: at heavy load the plateau K eta C2/C_m
                        that the zero leaves, at light load the output pole's roll-off (C_out);
-                       the ignored internal poles cost under 1 dB here, but 20-30 degrees
+                       the ignored internal poles cost under 0.3 dB here, but 27 degrees
+                       (tt 27 C, the stored run of tests/test_hand.py)
       psr_10hz_db      the closed-loop PSR at 10 Hz (eqs. 6-7 for our two nodes; magnitude)
     Not compared, because the model cannot predict them by construction: the unity-gain
-    frequency and phase margin. At heavy load the VCCS zero holds |T| within a few dB of unity
-    over a decade, so the crossing (and its phase) is set by the error amplifier's internal
-    poles that the paper's equation 1 ignores; a fraction of a dB there moves the crossing by
-    an octave. The model's UGF is kept in the record, not judged.
+    frequency and phase margin. At heavy load the VCCS zero holds |T| close to unity over a wide
+    band, so the crossing (and its phase) is set by the error amplifier's internal poles that
+    the paper's equation 1 ignores; a fraction of a dB there moves the crossing a long way. The
+    model's UGF is kept in the record, not judged.
     """
     mag_db = 20 * np.log10(np.abs(loop_gain))
     hand_ugf = model.ugf_hz()  # raises if the model never crosses unity
