@@ -9,10 +9,12 @@ the folded node `fold`; about 50 pF of cap_cmim holds VOUT.
 
 Two elements go beyond the paper's figure. A 0.86 pF cap_cmim CM from the gate to VOUT adds
 to the pass device's own Cgd (equation 4's C_gdp): without it the loop oscillates at 10 mA
-(phase margin about -43 degrees), and the only other way to stability was an input pair of a
-few uS, whose offset would grow with every current error. A replica of the VCCS without C2
-puts the same DC current into the other folded node, so that the VCCS's bias leaves no
-systematic offset (one mis-sized sink moved VOUT by 57 mV without it).
+(phase margin -43 degrees by Tian's probe at tt 27 C, 10 mA, on a copy of this netlist without
+CM; ngspice 45, commit bb646c6, 2026-12-17), and the only other way to stability was a far
+weaker input pair, whose offset would grow with every current error. A replica of the VCCS
+without C2 puts the same DC current into the other folded node, so that the VCCS's bias leaves
+no systematic offset (without the replica's six devices the op bench puts VOUT at 0.88 V at
+tt 27 C, 0.1 mA, in the same run).
 
 VOUT (the pass device and the output capacitor) and VSENSE (the divider and the VCCS input)
 are separate pins, joined at the load: the bench closes the loop between them through its
@@ -200,7 +202,8 @@ WIDE_NETS = (("VIN", 5.0), ("VOUT", 5.0), ("GND", 3.0))
 def placement(p: LdoCoreParams) -> Placement:
     n = p.divider_segments
     # Three output capacitors a row, and the divider in two rows of equal segments, keep the
-    # block near square: in one row each, they made it 620 um wide and 0.13 mm2.
+    # block near square: in one row each, the same generator draws it 618 um wide and 0.131 mm2
+    # (the gds step on a copy with one row each, commit bb646c6, 2026-12-17).
     half = p.cout_count // 2
     return Placement(rows=(
         Row(tuple(f"OUT{i + 1}" for i in range(half)) + ("C2",)),
