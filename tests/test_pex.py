@@ -44,7 +44,7 @@ def test_parser_reads_magic_output():
     assert net.resistors == 33
     assert net.capacitors == 34  # the zero-valued ones are not counted
     assert net.floating_nodes == {"a_n1400_100#", "a_n3000_100#"}  # R1's and R2's bodies
-    # The MIM's plates see a few fF of parasitics, not its 73.5 fF again.
+    # The MIM's plates see a few fF of parasitics, not its own 73.5 fF (7 x 7 um at 1.5 fF/um2) again.
     assert 1e-15 < net.cap_between("OUT", "VSS") < 15e-15
 
 
@@ -274,16 +274,16 @@ def test_extraction_of_small_case_simulates(tmp_path):
     assert got.resistors > 10 and got.capacitors > 10
     assert got.floating_nodes  # R1's body, dropped in the output
     assert ".subckt pex_small_rc VDD VSS IN OUT BIAS\n" in result.netlist.read_text()
-    mim_f = 1.5e-3 * 7e-6 * 7e-6  # cap_cmim at cap_typ, 1.5 fF/um2
+    mim_f = 1.5e-3 * 7e-6 * 7e-6  # cap_cmim at cap_typ, 1.5 fF/um2 (the kit notes, MIM)
     assert got.cap_between("OUT", "VSS") < 0.3 * mim_f
 
     schematic = _copy(tmp_path, case.spice(), "schematic.spice")
     want = _op(tmp_path, schematic, case.top, case.ports)
     pex_op = _op(tmp_path, result.netlist, "pex_small_rc", case.ports)
-    # The devices are the schematic's (with every parasitic R shorted, OUT matched to 0.1 mV);
+    # The devices are the schematic's (with every parasitic R shorted, OUT matches it);
     # what is left is the IR drop of the wiring and the substrate, at a high-gain node.
     assert pex_op["bias"] == pytest.approx(want["bias"], abs=5e-3)
     assert pex_op["out"] == pytest.approx(want["out"], abs=40e-3)
     assert pex_op["i_vdd"] == pytest.approx(want["i_vdd"], rel=0.02)
-    # R2, the rppd, now has the wiring in series (about 80 Ohm on its 2.7 kOhm).
+    # R2, the rppd, now has the wiring in series.
     assert abs(want["i_in"]) * 0.95 < abs(pex_op["i_in"]) < abs(want["i_in"])

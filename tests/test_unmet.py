@@ -51,7 +51,7 @@ def test_text_without_the_list_of_patches_is_rejected():
     assert len(problems) == len(CATALOGUE) + 1
 
 
-def test_catalogue_covers_what_the_brief_names():
+def test_catalogue_covers_what_the_specification_names():
     for item_id in ("ldo_core", "bandgap", "bandgap_trim", "divider_trim", "trim_routine", "corners_sweep",
                     "monte_carlo_30", "ring_vco", "vco_ripple_sensitivity", "trim_register", "test_tile",
                     "tile_pads", "test_mux", "measurement_plan", "verilog_a_model", "datasheet",

@@ -157,7 +157,8 @@ def characterize(dut: DutView, setup: BenchSetup, conditions: tuple[Condition, .
             add("phase_margin", m_tian.phase_margin_deg, "deg", label, tian)
             add("ugf", m_tian.ugf_hz, "Hz", label, tian)
             # With no -180 degree crossing below 1 GHz the gain margin is unbounded in the
-            # sweep, and the report says so instead of printing a number.
+            # sweep and no reading is kept: the report's worst gain margin is taken over the
+            # conditions that have one, and is left out when none has.
             if math.isfinite(m_tian.gain_margin_db):
                 add("gain_margin", m_tian.gain_margin_db, "dB", label, tian)
             add("loop_gain_dc", m_tian.dc_gain_db, "dB", label, tian)
