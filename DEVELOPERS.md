@@ -32,6 +32,9 @@ House rules that every change keeps. The specification ("Capless LDO specificati
 - No ideal element stays in a block; benches may put them around it.
 - Commit sources, small views, golden text and short reports; never GDS, waveforms, extraction
   output or logs (`.gitignore`). Golden netlists and LEF change only through `make golden`.
+- A file a tool wrote (ngspice, Magic) that a test reads lives in `tests/fixtures/`, with one line
+  in its README on how it was made (call, commit, date); test inputs the project writes itself
+  live in `tests/cases/`.
 - Cite a document by title and section, never by file name. Name no process or kit that is not on
   the machine (a wrong-kit test passes the made-up name `nokit`).
 - Reports and docs say what was run and what was not, and each figure names the run that made it.
