@@ -59,7 +59,7 @@ def test_the_gds_holds_no_time_stamp(tmp_path):
 
 # ----------------------------------------------------------------------------- extraction
 
-SMALL = REPO / "tests" / "fixtures" / "pex" / "pex_small.magic.spice"
+SMALL = REPO / "tests" / "fixtures" / "pex_small.magic.spice"
 SMALL_PORTS = ("VDD", "VSS", "IN", "OUT", "BIAS")
 
 
@@ -76,9 +76,8 @@ def _shuffled_lines(src: Path, dest: Path, seed: int) -> Path:
 
 @pytest.mark.parametrize("seed", (1, 2, 3))
 def test_the_written_netlist_is_in_a_canonical_order(tmp_path, seed):
-    source = SMALL if SMALL.is_file() else REPO / "tests" / "cases" / "pex" / "pex_small.magic.spice"
-    original = pex.parse_netlist(source, "pex_small", SMALL_PORTS)
-    shuffled_file = _shuffled_lines(source, tmp_path / source.name, seed)
+    original = pex.parse_netlist(SMALL, "pex_small", SMALL_PORTS)
+    shuffled_file = _shuffled_lines(SMALL, tmp_path / SMALL.name, seed)
     shuffled = pex.parse_netlist(shuffled_file, "pex_small", SMALL_PORTS)
     assert [e.text for e in shuffled.elements] != [e.text for e in original.elements]
     a = original.write(tmp_path / "a.spice").read_text()
