@@ -23,6 +23,7 @@ import os
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from decimal import Decimal
 from pathlib import Path
@@ -230,13 +231,16 @@ def worst_figure(row: SpecRow, readings: list[dict]) -> dict:
 
 
 def judge_row(evidence: RowEvidence, build: Path) -> GateResult:
-    """The schematic's figures of the row's quantity against its limit."""
+    """The schematic's figures of the row's quantity against its limit, at every condition (or
+    corner, for a figure read once a corner) the record asked for."""
+    from abrail.report import PER_CORNER_QUANTITIES
     sim = _load(build / "sim_schematic.json")
     if sim is None:
         return GateResult(Verdict.NO_VERDICT, False, "no schematic simulation record")
     row = row_by_id(evidence.row)
     figures = [r for r in sim["readings"] if r["quantity"] == evidence.quantity]
-    absent = sorted(set(sim["conditions"]) - {r["condition"] for r in figures})
+    asked = sim["corners"] if evidence.quantity in PER_CORNER_QUANTITIES else sim["conditions"]
+    absent = sorted(set(asked) - {r["condition"] for r in figures})
     if not figures or absent:
         return GateResult(Verdict.NO_VERDICT, False, f"no figure of {evidence.quantity} at "
                                                       f"{', '.join(absent) or 'any condition'}")
@@ -372,21 +376,32 @@ def run_control(repo: Path, work: Path, faults: tuple[Fault, ...] = FAULTS) -> d
     return {"copy": str(tree), "steps": [list(s) for s in steps]}
 
 
-def run_fault(fault: Fault, repo: Path, work: Path, control: Path) -> dict:
+def plant_and_run(fault: Fault, repo: Path, work: Path) -> tuple[Path, str | None, list]:
+    """The fault's copy, why its patch did not apply (or None), and the steps run there."""
     tree = copy_sources(repo, work / fault.id)
     problem = apply_patch(PATCHES / fault.patch, tree)
+    return tree, problem, [] if problem else run_steps(fault.steps, tree)
+
+
+def fault_record(fault: Fault, tree: Path, problem: str | None, steps: list, control: Path) -> dict:
     if problem:
         return {"id": fault.id, "catalogue": fault.catalogue, "patch": fault.patch, "gate": fault.gate.value,
                 "evidence": fault.evidence.describe(), "lvs_alone": fault.lvs_alone, "caught": False,
                 "why_not": [problem], "copy": str(tree)}
-    steps = run_steps(fault.steps, tree)
     return dict(judge_fault(fault, build_of(tree), control), copy=str(tree), steps=[list(s) for s in steps])
 
 
-def run_all(repo: Path, work: Path) -> dict:
-    control = run_control(repo, work)
-    records = [run_fault(f, repo, work, build_of(Path(control["copy"]))) for f in FAULTS]
-    return {"list": list(FAULT_IDS), "control": control, "faults": records}
+def run_all(repo: Path, work: Path, parallel: int = 1) -> dict:
+    """The control and every fault, `parallel` copies at a time (each step a process of its
+    own: most are single-threaded), then each fault judged against the control."""
+    with ThreadPoolExecutor(max_workers=max(1, parallel)) as pool:
+        control_job = pool.submit(run_control, repo, work)
+        jobs = [pool.submit(plant_and_run, f, repo, work) for f in FAULTS]
+        control = control_job.result()
+        runs = [j.result() for j in jobs]
+    control_build = build_of(Path(control["copy"]))
+    return {"list": list(FAULT_IDS), "control": control,
+            "faults": [fault_record(f, *run, control_build) for f, run in zip(FAULTS, runs)]}
 
 
 # ----------------------------------------------------------------------------- the record

@@ -244,7 +244,7 @@ def step_verdict(block: str) -> None:
 def step_faults(block: str) -> None:
     from abrail import faults
     d = out_dir(block)
-    record = faults.run_all(REPO, _fresh(d / "faults"))
+    record = faults.run_all(REPO, _fresh(d / "faults"), parallel=workers())
     (d / "faults.json").write_text(json.dumps(record, indent=1))
     for r in record["faults"]:
         print(f"fault {r['id']}: {'caught' if r['caught'] else 'NOT CAUGHT'} by {r['gate']} "

@@ -104,13 +104,14 @@ PSR = RowEvidence("psr_10hz", "psr_10hz", "psr")
 LABELS = [c.label for c in short_form_conditions()]
 
 
-def _sim_build(tmp_path, quantity, values, unit, name="sim_schematic.json", conditions=None):
+def _sim_build(tmp_path, quantity, values, unit, conditions=None, corners=("k0",)):
     build = tmp_path / "build"
     build.mkdir(parents=True, exist_ok=True)
     conditions = conditions or [f"c{i}" for i in range(len(values))]
     readings = [{"quantity": quantity, "value": v, "unit": unit, "condition": c, "run_folder": f"r{i}"}
                 for i, (v, c) in enumerate(zip(values, conditions))]
-    (build / name).write_text(json.dumps({"conditions": conditions, "readings": readings}))
+    (build / "sim_schematic.json").write_text(json.dumps({"conditions": conditions, "corners": list(corners),
+                                                          "readings": readings}))
     return build
 
 
@@ -134,6 +135,29 @@ def test_phase_margin_gate(tmp_path, values, verdict):
 ])
 def test_psr_gate_on_the_other_side(tmp_path, values, verdict):
     assert judge_row(PSR, _sim_build(tmp_path, "psr_10hz", values, "dB")).verdict is verdict
+
+
+REGULATION = RowEvidence("load_regulation", "load_regulation", "regulation")
+
+
+@pytest.mark.parametrize("values,verdict", [
+    ([0.02, 1.01, 0.03], Verdict.FAILED),
+    ([1.01, 0.02, 0.03], Verdict.FAILED),
+    ([1.0, 0.02, 0.99], Verdict.PASSED),
+])
+def test_a_row_read_once_a_corner_is_judged_at_every_corner(tmp_path, values, verdict):
+    corners = ["tt_27", "ss_125", "ff_m40"]
+    build = _sim_build(tmp_path, "load_regulation", values, "mV/mA", conditions=corners, corners=corners)
+    data = json.loads((build / "sim_schematic.json").read_text())
+    data["conditions"] = ["tt_27_0p1mA", "tt_27_10mA"]   # the conditions are not where it is read
+    (build / "sim_schematic.json").write_text(json.dumps(data))
+    assert judge_row(REGULATION, build).verdict is verdict
+
+
+def test_a_corner_without_its_figure_is_no_verdict(tmp_path):
+    build = _sim_build(tmp_path, "load_regulation", [0.02, 0.03], "mV/mA", conditions=["a", "b"],
+                       corners=["a", "b", "c"])
+    assert judge_row(REGULATION, build).verdict is Verdict.NO_VERDICT
 
 
 def test_a_condition_without_a_figure_is_no_verdict(tmp_path):
