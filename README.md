@@ -38,14 +38,14 @@ Each make target is one step; each reads what the step before wrote under `build
 | `netlist` | the ngspice subcircuit from `LdoCoreParams` | `ldo_core.spice` |
 | `sim` | every bench at typical (tt, 27 °C) and two extremes (ss/wcs at 125 °C, ff/bcs at −40 °C), each at 0.1 and 10 mA, with a second, independent reading of each figure and the hand analysis | `sim_schematic.json`, `sim/schematic/<condition>/<bench>/` |
 | `corners` | the same benches on the schematic at every other MOS corner, at −40, 27 and 125 °C | `sim_corners.json` |
-| `mc` | loop gain and PSR under mismatch at typical, 30 fixed seeds | `sim_montecarlo.json` |
-| `gds` | layout from the same description; the CDL (with the ties the layout adds), the LEF, and a wrapper that calls the block by position | `ldo_core.gds`, `ldo_core.cdl`, `ldo_core.lef`, `ldo_core_wrap.*` |
+| `mc` | loop gain and PSR under mismatch at typical, 30 fixed seeds, and the same benches once with mismatch off; it fails unless no seed repeats another's or the nominal run's figures | `sim_montecarlo.json` |
+| `gds` | layout from the same description; the CDL (with the ties the layout adds), the LEF, and a wrapper that calls the block by position; no time stamps, so the same sources give the same bytes | `ldo_core.gds`, `ldo_core.cdl`, `ldo_core.lef`, `ldo_core_wrap.*` |
 | `drc` | the kit's full KLayout DRC deck, density off (density and fill belong to the finished tile) | `drc.json`, `drc/` |
 | `lvs` | the kit's KLayout LVS (`run_lvs.py`, deep mode) on the block and on the wrapper | `lvs.json`, `lvs/` |
-| `pex` | Magic with the kit's tech: R and C extraction | `pex.json`, `pex/ldo_core.pex.spice` |
+| `pex` | Magic with the kit's tech: R and C extraction, with every input of Magic's process pinned so that one GDS gives one netlist, written in a canonical order | `pex.json`, `pex/ldo_core.pex.spice` |
 | `pexsim` | the same benches on the extracted netlist | `sim_extracted.json` |
 | `verdict` | every figure, worst over every condition of the schematic, the corners, the Monte Carlo and the extracted netlist, against the specification table | `verdict.json` |
-| `faults` | the fixed list of planted faults, each a patch applied to a copy, each caught by its gate | `faults.json` |
+| `faults` | the fixed list of planted faults, each a patch applied to a copy, each caught by its gate with the evidence it must cause, and a control copy without a patch that passes every gate | `faults.json` |
 | `signoff` | all of the above, then the report and the unmet list | — |
 | `record` | adds the binding rows the last sign-off meets to `abrail/data/met_rows.json` (on request; commit it); once there, a row that is missed fails CI | — |
 | `golden` | rewrites the golden netlist, CDL and LEF in `tests/cases/golden/` (on request only) | — |
