@@ -121,3 +121,32 @@ def test_only_a_transient_deck_accepts_a_transient_op(tmp_path):
     assert parse_run(tran, _fake_run(tmp_path, out)).scalars["v"] == 1.0
     with pytest.raises(SimError, match="Transient op"):
         parse_run(GOOD_DECK, tmp_path / "run")
+
+
+TRAN_DECK = Deck("step", GOOD_DECK.text, scalars=("v",), max_tran_points=100)
+
+
+@pytest.mark.parametrize("accepted,rejected,ok", [(90, 10, True), (90, 11, False), (101, 0, False), (0, 101, False)])
+def test_a_transient_past_its_count_of_time_points_fails(tmp_path, accepted, rejected, ok):
+    out = f"ABRAIL v 1.0\nTransient timepoints = {accepted}\nRejected timepoints = {rejected}\n"
+    folder = _fake_run(tmp_path, out)
+    if ok:
+        assert parse_run(TRAN_DECK, folder).scalars["v"] == 1.0
+    else:
+        with pytest.raises(SimError, match="time points, more than"):
+            parse_run(TRAN_DECK, folder)
+
+
+@pytest.mark.parametrize("counts", ["Transient timepoints = 10\n", "Rejected timepoints = 0\n", "",
+                                    "Transient timepoints = 10\nTransient timepoints = 10\nRejected timepoints = 0\n"])
+def test_a_transient_without_its_counts_fails(tmp_path, counts):
+    with pytest.raises(SimError, match="count of|twice"):
+        parse_run(TRAN_DECK, _fake_run(tmp_path, "ABRAIL v 1.0\n" + counts))
+
+
+def test_a_real_transient_prints_its_counts(tmp_path):
+    text = ("* rc\nV1 a 0 PWL(0 0 1u 1)\nR1 a b 1k\nC1 b 0 1n\n.control\ntran 10n 10u 0 10n\n"
+            "rusage tranpoints rejected\nlet vend = v(b)[length(v(b)) - 1]\necho \"ABRAIL v $&vend\"\n.endc\n.end\n")
+    assert run_and_parse(Deck("rc", text, scalars=("v",), max_tran_points=4000), tmp_path / "a").scalars["v"] > 0.99
+    with pytest.raises(SimError, match="more than the 999"):
+        run_and_parse(Deck("rc", text, scalars=("v",), max_tran_points=999), tmp_path / "b")

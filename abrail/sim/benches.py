@@ -9,6 +9,7 @@ of the loop. The same benches take the schematic or the extracted netlist (`Netl
 from __future__ import annotations
 
 import enum
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -86,7 +87,34 @@ def _deck_head(title: str, dut: DutView, cond: Condition) -> list[str]:
             # resistors' internal nodes give the first Newton step, so the operating point
             # converges at every corner; at the highest-impedance node of the block (about
             # 400 Mohm) it changes nothing that the benches can read.
-            ".options rshunt=1e13"]
+            ".options rshunt=1e13",
+            # Work is bounded by counts: Newton iterations for the operating point (itl1) and for
+            # each point of a DC sweep (itl2), and for each time point (itl4), after which
+            # ngspice cuts the step by 8 and stops below 1e-11 of the largest step.
+            f".options itl1={ITL1} itl2={ITL2} itl4={ITL4}"]
+
+
+# ngspice's own defaults, written out so that every deck says what bounds its work.
+ITL1 = 100
+ITL2 = 50
+ITL4 = 10
+# A transient's largest step sets the least number of time points it takes, stop / step. It may
+# take more where the circuit moves fast (each rejected step counts too), but a run that takes
+# more than this many times the least has left the transient the deck was written for, and fails.
+# Measured on 2026-12-17: at most 1.07 times the least, every transient deck on the schematic and
+# 38 orderings of the extracted ldo_core at ff_m40, tt_27 and ss_125.
+TRAN_POINTS_FACTOR = 4
+
+
+def _tran(step_s: float, stop_s: float, uic: bool = False) -> tuple[str, ...]:
+    """A transient whose largest step is its output step, and the counts the parser checks."""
+    return (f"tran {step_s:.6g} {stop_s:.6g} 0 {step_s:.6g}{' uic' if uic else ''}",
+            "rusage tranpoints rejected")
+
+
+def _max_tran_points(step_s: float, stop_s: float) -> int:
+    # Rounded first: 5e-5 / 1e-7 is 500.00000000000006 in floating point.
+    return TRAN_POINTS_FACTOR * math.ceil(round(stop_s / step_s, 6))
 
 
 def _sources(setup: BenchSetup, cond: Condition, vin_extra: str = "") -> list[str]:
@@ -172,6 +200,7 @@ def psr_tran_deck(dut: DutView, setup: BenchSetup, cond: Condition, freq_hz: flo
     """PSR from a transient with a sine on VIN, read by a fit at the ripple frequency."""
     period = 1.0 / freq_hz
     step = period / PSR_TRAN_POINTS_PER_PERIOD
+    stop = PSR_TRAN_PERIODS * period
     name = f"psr_tran_{int(freq_hz)}"
     lines = [*_deck_head(f"PSR, transient at {freq_hz:g} Hz", dut, cond),
              *_sources(setup, cond, f"SIN({cond.vin_v:g} {PSR_TRAN_AMPLITUDE_V:g} {freq_hz:g})"),
@@ -179,10 +208,11 @@ def psr_tran_deck(dut: DutView, setup: BenchSetup, cond: Condition, freq_hz: flo
              # Tight absolute tolerances read a ripple of microvolts; reltol stays at its default,
              # with which the operating point converges by source stepping.
              ".options abstol=1e-14 vntol=1e-9 method=gear",
-             *_control(f"tran {step:.6g} {PSR_TRAN_PERIODS * period:.6g} 0 {step:.6g}",
-                       f"linearize v(vout) v(vin)",
+             *_control(*_tran(step, stop),
+                       "linearize v(vout) v(vin)",
                        f"wrdata {name}.txt v(vout) v(vin)")]
-    return Deck(name, "\n".join(lines), tables=(name,), accepts_transient_op=True)
+    return Deck(name, "\n".join(lines), tables=(name,), accepts_transient_op=True,
+                max_tran_points=_max_tran_points(step, stop))
 
 
 # The undershoot row of the specification: a 1 to 5 mA step with 1 us edges.
@@ -193,6 +223,8 @@ STEP_EDGE_S = 1e-6
 
 STEP_AT_S = 10e-6
 STEP_HOLD_S = 20e-6
+# 50 ns steps: twenty on each 1 us edge.
+STEP_TRAN_STEP_S = 50e-9
 
 
 def load_step_deck(dut: DutView, setup: BenchSetup, cond: Condition) -> Deck:
@@ -201,10 +233,10 @@ def load_step_deck(dut: DutView, setup: BenchSetup, cond: Condition) -> Deck:
              f"ILOAD vout 0 PWL(0 {STEP_LOW_MA}m {t0:g} {STEP_LOW_MA}m {t0 + STEP_EDGE_S:g} {STEP_HIGH_MA}m "
              f"{t1:g} {STEP_HIGH_MA}m {t1 + STEP_EDGE_S:g} {STEP_LOW_MA}m)",
              "VPROBE vout vsense DC 0",
-             # 50 ns steps: twenty on each 1 us edge.
-             *_control(f"tran 50n {t1 + STEP_HOLD_S:g} 0 50n", "linearize v(vout)",
+             *_control(*_tran(STEP_TRAN_STEP_S, t1 + STEP_HOLD_S), "linearize v(vout)",
                        "wrdata load_step.txt v(vout)")]
-    return Deck("load_step", "\n".join(lines), tables=("load_step",), accepts_transient_op=True)
+    return Deck("load_step", "\n".join(lines), tables=("load_step",), accepts_transient_op=True,
+                max_tran_points=_max_tran_points(STEP_TRAN_STEP_S, t1 + STEP_HOLD_S))
 
 
 # Line step: VIN from 3.0 to 3.6 V and back, with 1 us edges (the specification names the
@@ -220,13 +252,16 @@ def line_step_deck(dut: DutView, setup: BenchSetup, cond: Condition) -> Deck:
              f"{t1:g} {LINE_HIGH_V} {t1 + STEP_EDGE_S:g} {LINE_LOW_V})",
              f"VREF vref 0 DC {setup.vref_v:g}", setup.bias_line(), _load(cond),
              "VPROBE vout vsense DC 0",
-             *_control(f"tran 50n {t1 + STEP_HOLD_S:g} 0 50n", "linearize v(vout)",
+             *_control(*_tran(STEP_TRAN_STEP_S, t1 + STEP_HOLD_S), "linearize v(vout)",
                        "wrdata line_step.txt v(vout)")]
-    return Deck("line_step", "\n".join(lines), tables=("line_step",), accepts_transient_op=True)
+    return Deck("line_step", "\n".join(lines), tables=("line_step",), accepts_transient_op=True,
+                max_tran_points=_max_tran_points(STEP_TRAN_STEP_S, t1 + STEP_HOLD_S))
 
 
 # Start-up: VIN ramps from 0 to its value in this time, with the reference already present.
 STARTUP_RAMP_S = 10e-6
+STARTUP_STEP_S = 50e-9
+STARTUP_STOP_S = 100e-6
 
 
 def startup_deck(dut: DutView, setup: BenchSetup, cond: Condition) -> Deck:
@@ -234,8 +269,10 @@ def startup_deck(dut: DutView, setup: BenchSetup, cond: Condition) -> Deck:
              f"VIN vin 0 PWL(0 0 {STARTUP_RAMP_S:g} {cond.vin_v:g})",
              f"VREF vref 0 DC {setup.vref_v:g}", setup.bias_line(STARTUP_RAMP_S), _load(cond),
              "VPROBE vout vsense DC 0",
-             *_control("tran 50n 100u 0 50n uic", "linearize v(vout) i(vin)", "wrdata startup.txt v(vout) i(vin)")]
-    return Deck("startup", "\n".join(lines), tables=("startup",))
+             *_control(*_tran(STARTUP_STEP_S, STARTUP_STOP_S, uic=True), "linearize v(vout) i(vin)",
+                       "wrdata startup.txt v(vout) i(vin)")]
+    return Deck("startup", "\n".join(lines), tables=("startup",),
+                max_tran_points=_max_tran_points(STARTUP_STEP_S, STARTUP_STOP_S))
 
 
 NOISE_BAND_HZ = (10.0, 1e6)

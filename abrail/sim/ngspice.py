@@ -38,6 +38,10 @@ FATAL_PATTERNS = (
 # A transient deck may accept it, because its reader checks that the output sits still before
 # the stimulus starts, or holds the figure against a second simulation.
 TRANSIENT_OP = re.compile(r"transient op", re.IGNORECASE)
+# The counts of a transient, as `rusage tranpoints rejected` prints them ("Transient
+# timepoints" are the accepted ones).
+TRAN_COUNTS = {"accepted": re.compile(r"^\s*Transient timepoints\s*=\s*(\d+)\s*$"),
+               "rejected": re.compile(r"^\s*Rejected timepoints\s*=\s*(\d+)\s*$")}
 # A watchdog only: a deck that runs this long has hung, and a hang is a failure.
 WATCHDOG_S = 900
 
@@ -53,12 +57,17 @@ class Deck:
     scalars: tuple[str, ...] = ()
     tables: tuple[str, ...] = ()
     accepts_transient_op: bool = False
+    # A transient deck's bound on its time points, accepted and rejected, read from its
+    # `rusage tranpoints rejected` lines.
+    max_tran_points: int | None = None
 
     def __post_init__(self):
         if not self.name.replace("_", "").isalnum():
             raise ValueError(f"deck name {self.name!r} must be usable as a file name")
         if not self.scalars and not self.tables:
             raise ValueError(f"deck {self.name} promises no result")
+        if self.max_tran_points is not None and self.max_tran_points < 1:
+            raise ValueError(f"deck {self.name}: a bound on time points must be positive")
 
 
 @dataclass(frozen=True)
@@ -163,8 +172,29 @@ def parse_run(deck: Deck, folder: Path) -> RunResult:
     missing = [k for k in deck.scalars if k not in scalars]
     if missing:
         raise SimError(f"{folder}: results missing: {', '.join(missing)}")
+    if deck.max_tran_points is not None:
+        points = _tran_points(text, folder)
+        if points > deck.max_tran_points:
+            raise SimError(f"{folder}: the transient took {points} time points, more than the "
+                           f"{deck.max_tran_points} its step allows")
     tables = {name: parse_table(folder / f"{name}.txt") for name in deck.tables}
     return RunResult(deck=deck.name, folder=folder, scalars=scalars, tables=tables)
+
+
+def _tran_points(text: str, folder: Path) -> int:
+    """Accepted plus rejected time points of the one transient of a run."""
+    counts: dict[str, int] = {}
+    for line in text.splitlines():
+        for key, pat in TRAN_COUNTS.items():
+            m = pat.match(line)
+            if m:
+                if key in counts:
+                    raise SimError(f"{folder}: {key} time points printed twice")
+                counts[key] = int(m.group(1))
+    missing = [k for k in TRAN_COUNTS if k not in counts]
+    if missing:
+        raise SimError(f"{folder}: no count of {' and '.join(missing)} time points")
+    return sum(counts.values())
 
 
 def run_and_parse(deck: Deck, folder: Path) -> RunResult:
