@@ -94,7 +94,8 @@ def _deck_head(title: str, dut: DutView, cond: Condition) -> list[str]:
             f".options itl1={ITL1} itl2={ITL2} itl4={ITL4}"]
 
 
-# ngspice's own defaults, written out so that every deck says what bounds its work.
+# ngspice's own defaults, written out so that every deck says what bounds its work. Raising
+# itl4 to 100 rescued none of the start-up runs that stopped (see STARTUP_RELTOL).
 ITL1 = 100
 ITL2 = 50
 ITL4 = 10
@@ -262,6 +263,21 @@ def line_step_deck(dut: DutView, setup: BenchSetup, cond: Condition) -> Deck:
 STARTUP_RAMP_S = 10e-6
 STARTUP_STEP_S = 50e-9
 STARTUP_STOP_S = 100e-6
+# Why the start-up deck sets reltol. Near VIN = 1.1 V the block wakes up: the inner nodes of
+# the VCCS's cascoded mirror and of its replica (pv1, pv2, pvr1, pvr2) swing by 0.5 to 0.7 V in
+# 16 to 20 ns (10 to 90 %, up to 55 V/us, read with 1 ns steps at ff -40 degC). With ngspice's
+# default reltol of 1e-3 the truncation-error control had let the step grow to its 50 ns cap
+# while the block was still, so the first step into the wake-up failed its Newton iteration on
+# most orderings of the extracted netlist (29 to 34 of 38 at ff -40 degC). ngspice then cuts the
+# step by 8 and retries, and whether a retry converged was decided by rounding alone: by the
+# order of the netlist's lines (even writing the step as 5e-08 instead of 50n changed which
+# orderings stopped). About one ordering in ten never converged again and stopped with
+# "Timestep too small", at ff -40 degC and at tt 27 degC. Neither itl4 of 100, gmin, gear, nor a
+# start from an operating point instead of uic removed it. With reltol 1e-4 the same control
+# shrinks the step to 3.5 to 4 ns as the wake-up begins, and no step failed on any of 38
+# orderings at ff -40 degC. Measured on 2026-12-17, ngspice 45, ldo_core extracted by Magic,
+# 0.1 mA.
+STARTUP_RELTOL = 1e-4
 
 
 def startup_deck(dut: DutView, setup: BenchSetup, cond: Condition) -> Deck:
@@ -269,6 +285,7 @@ def startup_deck(dut: DutView, setup: BenchSetup, cond: Condition) -> Deck:
              f"VIN vin 0 PWL(0 0 {STARTUP_RAMP_S:g} {cond.vin_v:g})",
              f"VREF vref 0 DC {setup.vref_v:g}", setup.bias_line(STARTUP_RAMP_S), _load(cond),
              "VPROBE vout vsense DC 0",
+             f".options reltol={STARTUP_RELTOL:g}",
              *_control(*_tran(STARTUP_STEP_S, STARTUP_STOP_S, uic=True), "linearize v(vout) i(vin)",
                        "wrdata startup.txt v(vout) i(vin)")]
     return Deck("startup", "\n".join(lines), tables=("startup",),
