@@ -272,18 +272,42 @@ STARTUP_STOP_S = 100e-6
 # step by 8 and retries, and whether a retry converged was decided by rounding alone: by the
 # order of the netlist's lines (even writing the step as 5e-08 instead of 50n changed which
 # orderings stopped). About one ordering in ten never converged again and stopped with
-# "Timestep too small", at ff -40 degC and at tt 27 degC. Neither itl4 of 100, gmin, gear, nor a
-# start from an operating point instead of uic removed it. With reltol 1e-4 the same control
-# shrinks the step to 3.5 to 4 ns as the wake-up begins, and no step failed on any of 38
-# orderings at ff -40 degC. Measured on 2026-12-17, ngspice 45, ldo_core extracted by Magic,
-# 0.1 mA.
+# "Timestep too small", at ff -40 degC and at tt 27 degC. Neither itl4 of 100, gmin, gear, a
+# start from an operating point instead of uic, nor the load below removed it. With reltol 1e-4
+# the same control shrinks the step to 3.5 to 4 ns as the wake-up begins: no step failed on any
+# of 78 orderings at ff -40 degC (38 of them also with the ideal load sink), all converged at
+# tt 27 and ss 125 degC too, and a run took at most 2129 time points, accepted and rejected,
+# where the default reltol took about 2040. A cap of 25 ns on the step did the same at twice the
+# time points. Measured on 2026-12-17, ngspice 45, ldo_core extracted by Magic, 0.1 mA.
 STARTUP_RELTOL = 1e-4
+# The start-up load is a current sink with a knee at this voltage: it draws tanh(V/knee) of the
+# load current, none at 0 V, 99.5 % at 0.3 V and all of it to 1e-10 at 1.2 V.
+STARTUP_LOAD_KNEE_V = 0.1
+
+
+def startup_load(cond: Condition) -> str:
+    """The load of the start-up bench: the condition's load current once VOUT has headroom.
+
+    Why not the ideal sink of the other benches: from t = 0, with VIN still near 0 V, an ideal
+    0.1 mA sink pulls the uncharged output down at 2 V/us (0.1 mA into 49 pF) to -0.98 V at
+    ff -40 degC. CM drags the pass device's gate below ground with it, so that the pass device
+    feeds the sink from a VIN of a few hundred millivolts, and the divider's rhigh are driven
+    past their model's vmax (ngspice warns), until the loop wakes near VIN = 1.1 V and brings
+    VOUT back through 0 V at 2.5 V/us. Measured on 2026-12-17, ngspice 45, ldo_core extracted
+    by Magic, ff_m40 at 0.1 mA. A real load draws no current from an unpowered output; this one
+    is a sink that saturates like a MOS current source, and at the settled output it is the
+    other benches' sink: the start-up time, the settled VOUT and I(VIN) came out the same with
+    either load at ff_m40, tt_27 and ss_125. It is not what makes the deck converge on every
+    ordering (see STARTUP_RELTOL): with this load and the default reltol, 4 of 38 orderings
+    still stopped.
+    """
+    return f"BLOAD vout 0 I={cond.load_ma:g}m*tanh(v(vout)/{STARTUP_LOAD_KNEE_V:g})"
 
 
 def startup_deck(dut: DutView, setup: BenchSetup, cond: Condition) -> Deck:
     lines = [*_deck_head("start-up", dut, cond),
              f"VIN vin 0 PWL(0 0 {STARTUP_RAMP_S:g} {cond.vin_v:g})",
-             f"VREF vref 0 DC {setup.vref_v:g}", setup.bias_line(STARTUP_RAMP_S), _load(cond),
+             f"VREF vref 0 DC {setup.vref_v:g}", setup.bias_line(STARTUP_RAMP_S), startup_load(cond),
              "VPROBE vout vsense DC 0",
              f".options reltol={STARTUP_RELTOL:g}",
              *_control(*_tran(STARTUP_STEP_S, STARTUP_STOP_S, uic=True), "linearize v(vout) i(vin)",
