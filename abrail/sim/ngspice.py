@@ -42,7 +42,9 @@ TRANSIENT_OP = re.compile(r"transient op", re.IGNORECASE)
 # timepoints" are the accepted ones).
 TRAN_COUNTS = {"accepted": re.compile(r"^\s*Transient timepoints\s*=\s*(\d+)\s*$"),
                "rejected": re.compile(r"^\s*Rejected timepoints\s*=\s*(\d+)\s*$")}
-# A watchdog only: a deck that runs this long has hung, and a hang is a failure.
+# A watchdog only: a deck that runs this long has hung, and a hang is a failure. Every deck is
+# bounded by counts (Newton iterations, time points); the slowest of them, the start-up of the
+# extracted ldo_core at tt 27 degC, took 8.5 s alone on one core (2026-12-17), a hundredth of this.
 WATCHDOG_S = 900
 
 

@@ -36,4 +36,9 @@ House rules that every change keeps. The specification ("Capless LDO specificati
   the machine (a wrong-kit test passes the made-up name `nokit`).
 - Reports and docs say what was run and what was not, and each figure names the run that made it.
 - Simulations: one ngspice thread a run (`set num_threads=1` beside the kit's `.spiceinit`), one
-  run folder a worker, fixed seeds, limits by count.
+  run folder a worker, fixed seeds, limits by count: every deck states itl1, itl2 and itl4, and a
+  transient deck declares the most time points it may take (`Deck.max_tran_points`); the
+  watchdog in seconds is a hang guard only.
+- A bench converges on every ordering of the same extracted network (Magic's order changes from
+  run to run): a deck that converges on one ordering and stops on another is a broken deck, fixed
+  in the deck, never by sorting the netlist.

@@ -147,5 +147,21 @@ near crossover, so its phase margin is not compared (the module says so).
   that the rhigh models' internal nodes give (10 TΩ beside a 400 MΩ node changes no reading).
 - At light load the NMOS cascode of the folded node sees 2.2 V and PSP's avalanche current from
   drain to body sets the amplifier's output resistance (see `abrail/analysis/hand.py`).
+- Magic writes the same extracted network in a different order on each run. With ngspice's
+  default reltol the start-up transient stopped with "Timestep too small" on some orderings of
+  the extracted ldo_core: on 10 of 78 at ff −40 °C and 4 of 78 at tt 27 °C (none at ss 125 °C),
+  with the deck of commit bb646c6 (ngspice 45, 2026-12-17). Near VIN = 1.1 V the block wakes up
+  and nodes of the VCCS mirrors swing 0.6 V in under 20 ns; the step control entered that with
+  its largest step (50 ns), the Newton iteration of the step failed on most orderings, and
+  whether the retries converged was decided by rounding alone. The start-up deck runs with
+  reltol 1e-4, which shrinks the step to 3.5 to 4 ns there: all 78 orderings then converge at
+  the three short-form corners with the same figures. The load step, the line step and the
+  transient PSR converged on 38 of them before and after. `tests/test_startup_orderings.py` runs
+  five orderings. The start-up load is a sink that needs headroom: an ideal 0.1 mA sink pulled the
+  unpowered output to −0.98 V and the divider's rhigh past their model's vmax.
+- Every deck states its iteration limits (itl1, itl2, itl4), and a transient fails when it takes
+  more than four times the time points its largest step implies. `ngspice.WATCHDOG_S` (900 s) is
+  a hang guard only: the slowest deck, the start-up of the extracted ldo_core at tt 27 °C, took
+  8.5 s alone on one core.
 
 No package was substituted: every package the project imports is served as named.
