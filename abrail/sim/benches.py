@@ -85,8 +85,9 @@ def _deck_head(title: str, dut: DutView, cond: Condition) -> list[str]:
             "VGND gndpin 0 DC 0",
             # 10 Tohm from every node to ground: it removes the singular matrix that the poly
             # resistors' internal nodes give the first Newton step, so the operating point
-            # converges at every corner; at the highest-impedance node of the block (about
-            # 400 Mohm) it changes nothing that the benches can read.
+            # converges at every corner. At the highest-impedance node of the block, the gate
+            # (147 Mohm at 0.1 mA and 354 Mohm at 10 mA, tt 27 degC, in the short-form run kept
+            # in tests/fixtures/ldo_core_short_form.json), it adds under 0.002 % of its conductance.
             ".options rshunt=1e13",
             # Work is bounded by counts: Newton iterations for the operating point (itl1) and for
             # each point of a DC sweep (itl2), and for each time point (itl4), after which

@@ -28,7 +28,16 @@ House rules that every change keeps. The specification ("Capless LDO specificati
   fails; every worst-of value has a test on unequal inputs in both orders.
 - A planted fault is a patch in `tests/cases/faults/` whose first lines say it is a deliberate test
   bug; it is applied to a copy by `abrail.faults`, never switched on in the product. A design is
-  never made weaker so that a fault gets caught.
+  never made weaker so that a fault gets caught. Each fault names the evidence its gate must
+  report (the row, the LVS device, net or pin, the DRC rule), a control copy without a patch
+  passes the same gate in the same run, and a fault that LVS alone must catch is also shown to
+  pass DRC and the binding rows. A new patch is written against today's sources and applies
+  without an offset.
+- Same sources, same bytes: views carry no time stamp, nothing takes its order from a set or a
+  hash, and Magic runs with every input of its process pinned (`abrail.flows.pex`), so two
+  extractions of one GDS are identical (`tests/test_determinism.py`).
+- A record of a gate (drc.json, lvs.json, pex.json, faults.json) is checked whole by the report:
+  an empty or partial record is a failure, never a pass.
 - No ideal element stays in a block; benches may put them around it.
 - Commit sources, small views, golden text and short reports; never GDS, waveforms, extraction
   output or logs (`.gitignore`). Golden netlists and LEF change only through `make golden`.
@@ -42,6 +51,6 @@ House rules that every change keeps. The specification ("Capless LDO specificati
   run folder a worker, fixed seeds, limits by count: every deck states itl1, itl2 and itl4, and a
   transient deck declares the most time points it may take (`Deck.max_tran_points`); the
   watchdog in seconds is a hang guard only.
-- A bench converges on every ordering of the same extracted network (Magic's order changes from
-  run to run): a deck that converges on one ordering and stops on another is a broken deck, fixed
-  in the deck, never by sorting the netlist.
+- A bench converges on every ordering of the same extracted network (Magic's own order is now
+  pinned, but the next kit or tool version may write another): a deck that converges on one
+  ordering and stops on another is a broken deck, fixed in the deck, never by sorting the netlist.

@@ -144,7 +144,8 @@ near crossover, so its phase margin is not compared (the module says so).
   times as long. Each run folder's `.spiceinit` adds `set num_threads=1`.
 - With its tight absolute tolerances the transient PSR bench converges only with the default
   reltol; each deck carries `.options rshunt=1e13`, which removes the singular first Newton step
-  that the rhigh models' internal nodes give (10 TΩ beside a 400 MΩ node changes no reading).
+  that the rhigh models' internal nodes give (10 TΩ beside the gate's 147 to 354 MΩ, at tt 27 °C in
+  the short-form run kept in `tests/fixtures/`, adds under 0.002 % of its conductance).
 - At light load the NMOS cascode of the folded node sees 2.2 V and PSP's avalanche current from
   drain to body sets the amplifier's output resistance (see `abrail/analysis/hand.py`).
 - Magic writes the same extracted network in a different order on each run. With ngspice's
