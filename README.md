@@ -94,9 +94,9 @@ IBIAS; the bandgap and its bias come later.
 ## Where things stand
 
 `make signoff` prints the state; its last section is the one list of what is unmet. The
-figures below are those of the `make signoff` run of 2026-12-17 on this repository's main
-(schematic at every MOS corner, extracted netlist at the short-form corners, and the 30-seed
-Monte Carlo); CI prints the same tables on every landing.
+figures below are those of `.ci/run` on a clean clone of commit 99a0343 (2026-12-17, the first
+of the three runs below): schematic at every MOS corner, extracted netlist at the short-form
+corners, and the 30-seed Monte Carlo. CI prints the same tables on every landing.
 
 | row | limit | worst of all runs | where | status |
 |---|---|---|---|---|
@@ -106,7 +106,7 @@ Monte Carlo); CI prints the same tables on every landing.
 | phase margin (Tian's probe) | ≥ 45° | 57.9° (65.2° on the schematic at every corner, 66.2° under mismatch) | extracted, ff −40 °C, 0.1 mA | met |
 | load regulation | ≤ 1 mV/mA | 0.021 mV/mA | schematic, ff 125 °C | met |
 | quiescent current | ≤ 100 µA with the bandgap | 38.1 µA for ldo_core alone | schematic, ff 125 °C, 0.1 mA | needs the bandgap |
-| PSR at 1 MHz (stretch) | ≤ −20 dB | −9.6 dB | extracted, ss 125 °C, 0.1 mA | not met (crossover near 3 MHz at 0.1 mA) |
+| PSR at 1 MHz (stretch) | ≤ −20 dB | −9.6 dB | extracted, ss 125 °C, 0.1 mA | needs the bandgap; outside the limit with the bench's reference (the loop's unity-gain frequency is 3.62 to 3.73 MHz over the 30 seeds at tt 27 °C, 0.1 mA) |
 | undershoot, 1 → 5 mA (stretch) | ≤ 150 mV | 56 mV | extracted, ss 125 °C | met |
 | start-up time (stretch) | measured | 10.1 µs | schematic, ss 125 °C | printed |
 | output noise 10 Hz–1 MHz (stretch) | measured | 225 µVrms | extracted, ss 125 °C | printed |
@@ -114,10 +114,26 @@ Monte Carlo); CI prints the same tables on every landing.
 
 Layout: zero errors on the kit's full DRC deck with density off (862 rule tables read); LVS
 matches the block and the wrapper that calls it by position; Magic extracts 1503 R and 488 C.
-All nine planted faults are caught by their gates (see `make faults`). The hand analysis agrees
-with ngspice at all six short-form conditions on A0, the dominant pole, the mid-band gain, the
-gain at the gain-bandwidth and twice it, and the PSR at 10 Hz; it leaves out the internal poles
-near crossover, so its phase margin is not compared (the module says so).
+The GDS and the extracted netlist of the three runs are byte for byte the same, and the same as
+those of a clean-clone run in another folder of an earlier draft with the same layout and
+extraction code. All twelve planted faults are caught by their gates with the evidence
+each must cause, and the control copy passes every gate (see `make faults`):
+
+| fault | gate | evidence seen |
+|---|---|---|
+| C2 cut to a tenth | phase margin | 28.1° at ff −40 °C, 0.1 mA (3 of 6 conditions under 45°) |
+| folded cascode shorted | PSR at 10 Hz | +5.7 dB at ff −40 °C, 10 mA (all 6 conditions) |
+| pass device a twentieth of its width | load regulation | 646 mV/mA at ss 125 °C (all 3 corners) |
+| divider tap opened in the layout | LVS, block | net FB |
+| rt1 shorted to rt2 in the layout | LVS, block | divider segment TOP3 |
+| the input pair's tail opened in the layout | LVS, block | net TAIL |
+| N_CASC1's W one 5 nm step wider, narrower; its L one step longer, shorter | LVS alone, block | device N_CASC1; DRC clean and every binding row within its limit on the copy's extracted netlist |
+| VREF and IBIAS swapped in the .SUBCKT line | LVS alone, wrapper | pins IBIAS / VREF; DRC clean and every binding row within its limit on the copy's extracted netlist |
+| routing tracks 0.15 µm apart | DRC | M3.b (202) |
+
+The hand analysis agrees with ngspice at all six short-form conditions on A0, the dominant pole,
+the mid-band gain, the gain at the gain-bandwidth and twice it, and the PSR at 10 Hz; it leaves
+out the internal poles near crossover, so its phase margin is not compared (the module says so).
 
 ## What was run and what was not
 
@@ -125,15 +141,24 @@ near crossover, so its phase margin is not compared (the module says so).
   sf, fs) at −40, 27 and 125 °C, with resistors, capacitors and bipolars at wcs with ss, bcs with
   ff and typical otherwise, each at 0.1 and 10 mA; the same benches on the extracted netlist at
   tt 27 °C, ss/wcs 125 °C and ff/bcs −40 °C; the 30-seed Monte Carlo (mismatch at typical,
-  0.1 mA, loop gain and PSR); DRC, LVS, extraction; the planted faults. The whole of `.ci/run`
-  on a clean clone with an empty HOME, pinned to two cores of this machine, took 14.5 minutes
-  (511 tests passed).
+  0.1 mA, loop gain and PSR) and its nominal run; DRC, LVS, extraction; the planted faults and
+  their control copy; the test suite, including two extractions of one GDS compared byte for
+  byte and the start-up deck on five orderings of the extracted netlist.
+- `.ci/run` on a clean clone of commit 99a0343 with an empty HOME (the command the stop hook
+  prints, pinned to two cores of this machine with `taskset -c 0,1`), three times in a row: each
+  passed, in 27.7, 29.6 and 31.0 minutes (816 tests each). Of the first run's time the planted
+  faults took 13.5 minutes and the test suite 4.6. Before this, the same command had failed in
+  `pexsim` on the ordering that the pinned Magic writes (the start-up deck at ff −40 °C), which is
+  what the start-up deck's reltol mends.
 - Not run yet: temperatures between −40, 27 and 125 °C; the resistor and capacitor corners
   crossed against the MOS corners (they follow them); Monte Carlo at the extreme corners, at 10 mA,
   and of the transient benches; the extracted netlist at the skewed corners and under mismatch;
   an input voltage other than 3.3 V (the line step moves it between 3.0 and 3.6 V).
 - Figures read by one simulation only (no second reading yet): undershoot, start-up time, output
   noise, the line-step deviation and the DC loop gain (the last is held against the hand analysis).
+- The planted faults that LVS alone must catch are shown to pass the binding rows on the copy's
+  extracted netlist at the short form with the loop, PSR and regulation benches; the transient and
+  noise benches (stretch rows only) are not run on those copies.
 - Every gate's own inputs are removed or garbled by a test and must fail; CI prints any cross-check
   that disagrees, and such a figure counts as not met.
 
