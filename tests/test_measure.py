@@ -39,25 +39,65 @@ def test_two_pole_margin_matches_closed_form():
     assert m.phase_margin_deg == pytest.approx(pm, abs=0.5)
 
 
-def test_three_pole_loop_has_a_gain_margin():
+def test_three_pole_loop_past_minus_one_is_unstable_by_every_reading():
     s = 2j * np.pi * F
     t = 100 / (1 + s / (2 * np.pi * 1e3)) ** 3
     m = measure.loop_margins(F, t)
-    # phase -180 at f = sqrt(3) * 1 kHz, where |T| = 100/8
-    assert m.gain_margin_db == pytest.approx(-20 * math.log10(100 / 8), abs=0.2)
+    # phase -180 at f = sqrt(3) * 1 kHz, where |T| = 100/8: outside the unit circle, so it is no
+    # gain margin but a crossing of its own, and the gain margin is unbounded
+    (c,) = m.conditional_crossings
+    assert c.freq_hz == pytest.approx(math.sqrt(3) * 1e3, rel=1e-3)
+    assert c.gain_margin_db == pytest.approx(-20 * math.log10(100 / 8), abs=0.05)
+    assert math.isinf(m.gain_margin_db) and not m.gain_crossings
     assert m.phase_margin_deg < 0
+    # 1 + s/w)^3 + 100 = 0 has two roots in the right half plane
+    assert measure.encirclements(F, t) == 2
+    assert not measure.nyquist_verdict(2, 0).stable
+
+
+def _sections(s, gain, poles=(), pairs=(), leads=(), allpasses=()):
+    """A loop gain from real poles (Hz), pole pairs (Hz, Q), leads (zero Hz, pole Hz) and
+    all-passes (Hz)."""
+    t = gain * np.ones_like(s)
+    for f in poles:
+        t = t / (1 + s / (2 * np.pi * f))
+    for f, q in pairs:
+        w = 2 * np.pi * f
+        t = t / (1 + s / (q * w) + (s / w) ** 2)
+    for fz, fp in leads:
+        t = t * (1 + s / (2 * np.pi * fz)) / (1 + s / (2 * np.pi * fp))
+    for f in allpasses:
+        t = t * (1 - s / (2 * np.pi * f)) / (1 + s / (2 * np.pi * f))
+    return t
+
+
+def _past_360(f):
+    """Three crossings; after the first the phase passes -360 degrees, and the last crossing,
+    at -337 degrees from DC, has the least margin (23 degrees)."""
+    return _sections(2j * np.pi * f, 1000, poles=(1e2, 3e8), pairs=((2e7, 6),), leads=((3e5, 3e7),),
+                     allpasses=(2e6, 2e6))
 
 
 def test_least_margin_over_several_crossings_is_judged():
-    # A loop that dips through unity twice: the margin judged is the least of the two.
-    s = 2j * np.pi * F
-    t = 3.0 * (1 + s / (2 * np.pi * 1e4)) / ((1 + s / (2 * np.pi * 1e2)) * (1 + s / (2 * np.pi * 1e3))) * 40
-    t = t / (1 + s / (2 * np.pi * 1e6)) ** 2
-    m = measure.loop_margins(F, t)
+    # A loop that crosses unity three times, the phase past -360 degrees at the last two: the
+    # margin judged is the least of the three, each wrapped into (-180, 180].
+    m = measure.loop_margins(F, _past_360(F))
+    # the expectation from the same T on a grid a thousand times finer
+    fine = np.logspace(0, 9, 900001)
+    t = _past_360(fine)
     mag = 20 * np.log10(np.abs(t))
-    ph = np.degrees(np.unwrap(np.angle(t)))
-    crossings = [i for i in range(len(F) - 1) if mag[i] >= 0 > mag[i + 1]]
-    assert m.phase_margin_deg == pytest.approx(min(180 + ph[i] for i in crossings), abs=1.0)
+    ph = np.degrees(np.angle(t))
+    crossings = [i for i in range(len(fine) - 1) if (mag[i] >= 0) != (mag[i + 1] >= 0)]
+    wrapped = [(180 + ph[i] + 180) % 360 - 180 for i in crossings]
+    assert [c.direction for c in m.crossings] == ["down", "up", "down"]
+    assert [c.freq_hz for c in m.crossings] == pytest.approx(fine[crossings], rel=1e-3)
+    assert [c.phase_margin_deg for c in m.crossings] == pytest.approx(wrapped, abs=0.2)
+    assert m.phase_margin_deg == pytest.approx(min(wrapped), abs=0.2)
+    assert m.judged == 2 and m.ugf_hz == m.crossings[2].freq_hz
+    # read from DC without wrapping, the last two margins would be below -180 degrees
+    unwrapped = np.degrees(np.unwrap(np.angle(t)))
+    assert all(180 + unwrapped[i] < -180 for i in crossings[1:])
+    assert measure.encirclements(F, _past_360(F)) == 0
 
 
 def test_no_unity_crossing_is_undecided():
@@ -68,6 +108,143 @@ def test_no_unity_crossing_is_undecided():
 def test_positive_feedback_is_refused():
     with pytest.raises(MeasureError, match="not a negative-feedback loop"):
         measure.loop_margins(F, -_two_pole(100, 1e3, 1e6))
+
+
+def _rotated(t, degrees):
+    return t * np.exp(1j * np.radians(degrees))
+
+
+# The single-pole loop's own angle at the sweep's first point, which the rotations below add to.
+LOW_END_LAG_DEG = math.degrees(math.atan(F[0] / 1e3))
+
+
+@pytest.mark.parametrize("lag, refused", [(measure.DC_PHASE_LIMIT_DEG - 0.05, False),
+                                          (measure.DC_PHASE_LIMIT_DEG + 0.05, True)],
+                         ids=["inside", "past"])
+def test_the_dc_phase_limit_on_each_side(lag, refused):
+    t = _rotated(_two_pole(1000, 1e3, 1e12), -(lag - LOW_END_LAG_DEG))
+    if refused:
+        with pytest.raises(MeasureError, match="not a negative-feedback loop"):
+            measure.loop_margins(F, t)
+    else:
+        assert measure.loop_margins(F, t).phase_margin_deg == pytest.approx(90 - lag, abs=0.5)
+
+
+def _with_a_jump(t, degrees, at=800):
+    """t turned by `degrees` from point `at` on: one step of that much more between two points."""
+    out = t.copy()
+    out[at:] = _rotated(out[at:], degrees)
+    return out
+
+
+@pytest.mark.parametrize("jump, refused", [(measure.MAX_ANGLE_STEP_DEG - 1, False),
+                                           (measure.MAX_ANGLE_STEP_DEG + 1, True)],
+                         ids=["inside", "past"])
+@pytest.mark.parametrize("sign", [1, -1], ids=["lead", "lag"])
+def test_a_sweep_too_coarse_for_the_angle_on_each_side(jump, refused, sign):
+    # At 100 MHz the single-pole loop's own step is a few thousandths of a degree.
+    t = _with_a_jump(_two_pole(1000, 1e3, 1e12), sign * jump)
+    if refused:
+        with pytest.raises(MeasureError, match="sweep too coarse"):
+            measure.loop_margins(F, t)
+    else:
+        measure.loop_margins(F, t)
+    # 1 + T turns with T where |T| is large: a jump at 10 kHz, where |T| is 100
+    t_large = _with_a_jump(_two_pole(1000, 1e3, 1e12), sign * jump, at=400)
+    if refused:
+        with pytest.raises(MeasureError, match="sweep too coarse"):
+            measure.encirclements(F, t_large)
+    else:
+        measure.encirclements(F, t_large)
+
+
+@pytest.mark.parametrize("start, refused", [(measure.LOW_END_ANGLE_DEG - 0.05, False),
+                                            (measure.LOW_END_ANGLE_DEG + 0.05, True)],
+                         ids=["inside", "past"])
+@pytest.mark.parametrize("side", [0, 180], ids=["positive", "negative"])
+def test_the_low_end_must_be_real_on_each_side(start, refused, side):
+    sign = 1 if side == 0 else -1
+    t = sign * _rotated(_two_pole(0.5, 1e3, 1e12), start + LOW_END_LAG_DEG)
+    if refused:
+        with pytest.raises(MeasureError, match="does not start at DC"):
+            measure.encirclements(F, t)
+    else:
+        assert measure.encirclements(F, t) == 0
+
+
+@pytest.mark.parametrize("top, refused", [(measure.TOP_END_MAX_GAIN * 0.99, False),
+                                          (measure.TOP_END_MAX_GAIN * 1.01, True)],
+                         ids=["inside", "past"])
+def test_the_top_end_must_be_well_inside_on_each_side(top, refused):
+    t = _two_pole(1.0, 1e3, 1e12)
+    t = t * top / abs(t[-1])
+    if refused:
+        with pytest.raises(MeasureError, match="stops before"):
+            measure.encirclements(F, t)
+    else:
+        assert measure.encirclements(F, t) == 0
+
+
+def test_positive_feedback_above_unity_is_one_clockwise_encirclement():
+    # T = -3/(1 + s/w): 1 + T = 0 at s = 2w, one closed-loop pole in the right half plane.
+    t = -_two_pole(3.0, 1e3, 1e12)
+    assert measure.encirclements(F, t) == 1
+    assert measure.nyquist_verdict(1, 0).closed_loop_unstable == 1
+
+
+@pytest.mark.parametrize("start, refused", [(math.degrees(math.pi * measure.HALF_TURN_RESIDUE) - 1, False),
+                                            (math.degrees(math.pi * measure.HALF_TURN_RESIDUE) + 1, True)],
+                         ids=["inside", "past"])
+def test_ends_that_do_not_close_the_curve_on_each_side(start, refused):
+    # T starts at -1 + 0.01 e^(j start), nearly real, where 1 + T has the angle `start`, and
+    # turns it back to 0 by the top: a residue of start / 180 half turns.
+    radius = np.logspace(-2, math.log10(1.05), len(F))
+    t = radius * np.exp(1j * np.radians(np.linspace(start, 0, len(F)))) - 1
+    if refused:
+        with pytest.raises(MeasureError, match="do not close"):
+            measure.encirclements(F, t)
+    else:
+        assert measure.encirclements(F, t) == 0
+
+
+@pytest.mark.parametrize("n, p, z", [(0, 0, 0), (2, 0, 2), (-2, 2, 0), (-1, 3, 2)])
+def test_nyquist_verdict_adds_the_open_loop_poles(n, p, z):
+    v = measure.nyquist_verdict(n, p)
+    assert (v.encirclements, v.open_loop_unstable, v.closed_loop_unstable, v.stable) == (n, p, z, z == 0)
+
+
+@pytest.mark.parametrize("n, p", [(-2, 1), (-1, 0), (0, -1)])
+def test_nyquist_verdict_refuses_too_few_open_loop_poles(n, p):
+    with pytest.raises(MeasureError):
+        measure.nyquist_verdict(n, p)
+
+
+def test_sensitivity_peak_of_a_two_pole_loop():
+    t = _two_pole(1e4, 100.0, 1e6)
+    m = measure.loop_margins(F, t)
+    expected = np.max(-20 * np.log10(np.abs(1 + t)))
+    assert m.sensitivity_peak_db == pytest.approx(expected)
+    assert m.sensitivity_peak_hz == F[np.argmax(-20 * np.log10(np.abs(1 + t)))]
+    # near the crossing, where |1 + T| = 2 sin(PM/2) at the least
+    assert m.sensitivity_peak_db >= -20 * math.log10(2 * math.sin(math.radians(m.phase_margin_deg) / 2)) - 0.01
+
+
+GOOD = _two_pole(1000, 1e3, 1e6)
+
+
+@pytest.mark.parametrize("freq, t", [
+    (F[:2], GOOD[:2]),                                   # too short
+    (F, GOOD[:-1]),                                      # one value short of its frequencies
+    (F[::-1], GOOD),                                     # falling frequencies
+    (np.where(np.arange(len(F)) == 5, F[4], F), GOOD),  # a frequency repeated
+    (F, np.where(np.arange(len(F)) == 7, np.nan, GOOD)),
+    (F, np.where(np.arange(len(F)) == 7, 0, GOOD)),     # no angle
+    (F - F[0], GOOD),                                    # starts at 0 Hz
+], ids=["two_points", "ragged", "falling", "repeated", "nan", "zero", "zero_hz"])
+@pytest.mark.parametrize("reader", [measure.loop_margins, measure.encirclements], ids=["margins", "nyquist"])
+def test_garbled_or_short_loop_input_is_undecided(freq, t, reader):
+    with pytest.raises(MeasureError):
+        reader(freq, t)
 
 
 def test_value_at_outside_the_sweep_is_undecided():
@@ -172,3 +349,131 @@ def test_a_transient_still_moving_before_its_step_is_undecided():
         measure.peak_deviation_v(t, v, 10e-6)
     with pytest.raises(MeasureError, match="not settled"):
         measure.undershoot_v(t, v, 10e-6, 30e-6)
+
+
+# ----------------------------------------------------------------------------- the kick's reading
+
+KICK_DT = 10e-9
+KICK_QUARTER = 1000            # points in a quarter of the record after the kick
+KICK_BEFORE = 1000             # points before it: 10 us, settled at 1.2 V
+KICK_T = np.arange(KICK_BEFORE + 4 * KICK_QUARTER + 1) * KICK_DT
+T_KICK = KICK_T[KICK_BEFORE]
+
+
+def _kick(amplitudes, half=50, before=None):
+    """1.2 V, then from the kick a square wave of `half` points a half period whose amplitude in
+    quarter k of the record after the kick is amplitudes[k]; `before` adds a wobble before it."""
+    k = np.arange(4 * KICK_QUARTER + 1)
+    wave = np.where((k // half) % 2 == 0, 1.0, -1.0) * np.asarray(amplitudes)[np.minimum(k // KICK_QUARTER, 3)]
+    v = np.full_like(KICK_T, 1.2)
+    v[KICK_BEFORE:] += wave
+    if before is not None:
+        v[:KICK_BEFORE] += before * (np.arange(KICK_BEFORE) % 2)
+    return v
+
+
+def _read(v):
+    return measure.kick_response(KICK_T, v, T_KICK)
+
+
+E = 1e-3  # the kick's first peak, volts
+
+
+@pytest.mark.parametrize("amplitudes, decays", [
+    # the last quarter against the first: held (or grown) at SUSTAIN_RATIO or more
+    ((E, E, E, 0.91 * E), False),
+    ((E, E, E, 1.5 * E), False),
+    ((E, E, E, 0.89 * E), None),                  # just under: neither held nor halved since the third
+    # below KICK_FLOOR of the first peak it has decayed, whatever the third quarter held
+    ((E, E, 0.0099 * E / 0.7, 0.0099 * E), True),
+    ((E, E, 0.0101 * E / 0.7, 0.0101 * E), None),  # just over: 0.7 of the third, undecided
+    # otherwise the last quarter against the third: halved, or held
+    ((E, E, 0.2 * E, 0.098 * E), True),
+    ((E, E, 0.2 * E, 0.102 * E), None),
+    ((E, E, 0.2 * E, 0.182 * E), False),
+    ((E, E, 0.2 * E, 0.178 * E), None),
+], ids=["held_just_over", "grown", "held_just_under", "floor_under", "floor_over", "halved_just",
+        "halved_not_quite", "held_late_just_over", "held_late_just_under"])
+def test_kick_thresholds_on_each_side(amplitudes, decays):
+    v = _kick(amplitudes)
+    if decays is None:
+        with pytest.raises(MeasureError, match="undecided"):
+            _read(v)
+    else:
+        r = _read(v)
+        assert r.decays is decays
+        assert (r.first_peak_v, r.middle_peak_v, r.last_peak_v) == pytest.approx(amplitudes[::2] + amplitudes[3:])
+
+
+@pytest.mark.parametrize("wobble, refused", [(0.0099 * E, False), (0.0101 * E, True)], ids=["under", "over"])
+def test_kick_needs_the_output_still_before_it_on_each_side(wobble, refused):
+    v = _kick((E, E, 0, 0), before=wobble)
+    if refused:
+        with pytest.raises(MeasureError, match="before the kick"):
+            _read(v)
+    else:
+        assert _read(v).decays
+
+
+@pytest.mark.parametrize("half, refused", [(KICK_QUARTER // 2 - 5, False), (KICK_QUARTER // 2 + 5, True)],
+                         ids=["fits", "too_slow"])
+def test_the_slowest_swing_must_fit_a_quarter_on_each_side(half, refused):
+    # One swing up and one down of `half` points each, then still: the slowest period is 2 half.
+    k = np.arange(4 * KICK_QUARTER + 1)
+    v = np.full_like(KICK_T, 1.2)
+    v[KICK_BEFORE:] += np.select([k < half, k < 2 * half], [E, -E / 2], 0.0)
+    if refused:
+        with pytest.raises(MeasureError, match="shorter than the slowest"):
+            _read(v)
+    else:
+        r = _read(v)
+        assert r.decays and r.slowest_period_s == pytest.approx(2 * half * KICK_DT)
+
+
+@pytest.mark.parametrize("half, refused", [(measure.MIN_POINTS_PER_PERIOD // 2, False),
+                                           (measure.MIN_POINTS_PER_PERIOD // 2 - 1, True)],
+                         ids=["enough", "too_few"])
+def test_points_a_period_on_each_side(half, refused):
+    v = _kick((E, E, 0, 0), half=half)
+    if refused:
+        with pytest.raises(MeasureError, match="points a period"):
+            _read(v)
+    else:
+        assert _read(v).decays
+
+
+@pytest.mark.parametrize("rate, decays", [(-1e6, True), (1e5, False)], ids=["falling", "growing"])
+def test_a_kick_that_never_crosses_is_read_by_its_envelope(rate, decays):
+    dt = np.clip(KICK_T - T_KICK, 0, None)
+    v = 1.2 + np.where(KICK_T >= T_KICK, E * np.exp(rate * dt), 0.0)
+    r = _read(v)
+    assert r.decays is decays and r.slowest_period_s is None
+
+
+# The least first peak whose floor the record's digits can hold, at an output of 1.2 V.
+READABLE_KICK_V = measure.RECORD_RESOLUTION * 1.2 / measure.KICK_FLOOR
+
+
+@pytest.mark.parametrize("peak, refused", [(READABLE_KICK_V * 1.1, False), (READABLE_KICK_V * 0.9, True)],
+                         ids=["readable", "too_small"])
+def test_a_kick_too_small_for_the_record_on_each_side(peak, refused):
+    v = _kick((peak, peak, 0, 0))
+    if refused:
+        with pytest.raises(MeasureError, match="too little"):
+            _read(v)
+    else:
+        assert _read(v).decays
+
+
+@pytest.mark.parametrize("t, v, t_kick", [
+    (KICK_T, _kick((0, 0, 0, 0)), T_KICK),                          # the kick moved nothing
+    (KICK_T, _kick((E, E, 0, 0)), KICK_T[-1] + 1e-6),              # kick after the record
+    (KICK_T, _kick((E, E, 0, 0)), KICK_T[-40]),                     # too few points after it
+    (KICK_T, _kick((E, E, 0, 0)), KICK_T[-1]),                      # the record ends at the kick
+    (KICK_T[::-1], _kick((E, E, 0, 0)), T_KICK),                    # time running backwards
+    (KICK_T, _kick((E, E, 0, 0))[:-1], T_KICK),                     # ragged
+    (KICK_T, np.where(KICK_T > 20e-6, np.nan, 1.2), T_KICK),        # not finite
+], ids=["no_response", "kick_outside", "short_after", "ends_at_kick", "backwards", "ragged", "nan"])
+def test_garbled_or_short_kick_input_is_undecided(t, v, t_kick):
+    with pytest.raises(MeasureError):
+        measure.kick_response(t, v, t_kick)

@@ -2,8 +2,9 @@
 when min and max (or first and last, or the sense of a comparison) change places in the code.
 
 The sites: the readers of abrail.sim.measure (least phase margin and its unity-gain frequency
-over several crossings, least gain margin over several -180 degree crossings, undershoot, line
-step, settling time, the settled-before-the-step gate), the hand analysis (dominant pole, the
+over crossings falling and rising, least gain margin over several -180 degree crossings and the
+ones outside the unit circle kept apart, the greatest sensitivity, the kick's peaks, undershoot,
+line step, settling time, the settled-before-the-step gate), the hand analysis (dominant pole, the
 order of its two poles, the divider tap's Elmore sum, the ratio it compares by), the verdict's
 badness, worst measurement and margin on both sides of a window, the report's worst of each
 other figure, and the guards that take the smaller or larger of two values (the MIM side, the
@@ -42,25 +43,52 @@ def _loop(mag_points, phase_points) -> np.ndarray:
     return 10 ** (mag / 20) * np.exp(1j * np.radians(phase))
 
 
-def _two_crossing_loop(phase_at_first, phase_at_second, gain_at_first_180, gain_at_second_180):
-    """|T| falls through 0 dB at log f = 1.8 and again at 5.5 (it rises back above 0 dB between),
-    with the phase flat at each crossing; the phase falls through -180 degrees at about log f
-    6.4 and again at about 7.7 (it rises back above between), with |T| flat there."""
+def _three_crossing_loop(phase_at_first, phase_at_up, phase_at_last, gain_at_first_180, gain_at_second_180):
+    """|T| falls through 0 dB at log f = 1.8, rises back through it at 3.5 and falls again at
+    5.5, with the phase flat at each crossing; the phase falls through -180 degrees at about
+    log f 6.4, rises back at 6.7 and falls again at 7.7, with |T| flat there (gain_at_first_180
+    at the first two, gain_at_second_180 at the last)."""
     mag = [(0, 40), (1, 40), (2, -10), (3, -10), (4, 10), (5, 10), (6, -10),
            (6.2, gain_at_first_180), (7.0, gain_at_first_180), (7.5, gain_at_second_180), (9, gain_at_second_180)]
-    phase = [(0, 0), (0.5, 0), (1.5, phase_at_first), (2.5, phase_at_first), (4.5, phase_at_second),
-             (6.0, phase_at_second), (6.5, -190), (7.0, -160), (8.0, -190), (9, -190)]
+    phase = [(0, 0), (0.5, 0), (1.5, phase_at_first), (2.1, phase_at_first), (3.2, phase_at_up), (3.8, phase_at_up),
+             (4.5, phase_at_last), (6.0, phase_at_last), (6.5, -190), (7.0, -160), (8.0, -190), (9, -190)]
     return _loop(mag, phase)
 
 
-@pytest.mark.parametrize("phases, least_at", [((-140.0, -120.0), 1.8), ((-120.0, -140.0), 5.5)],
-                         ids=["least_margin_first", "least_margin_last"])
+@pytest.mark.parametrize("phases, least_at, judged", [((-140.0, -125.0, -120.0), 1.8, 0),
+                                                      ((-125.0, -140.0, -120.0), 3.5, 1),
+                                                      ((-120.0, -125.0, -140.0), 5.5, 2)],
+                         ids=["least_margin_first", "least_margin_rising", "least_margin_last"])
 @pytest.mark.parametrize("gains", [(-6.0, -12.0), (-12.0, -6.0)], ids=["least_gm_first", "least_gm_last"])
-def test_loop_margins_judge_the_least_margin_at_its_own_crossing_in_either_order(phases, least_at, gains):
-    m = measure.loop_margins(F, _two_crossing_loop(*phases, *gains))
+def test_loop_margins_judge_the_least_margin_at_its_own_crossing_in_either_order(phases, least_at, judged, gains):
+    m = measure.loop_margins(F, _three_crossing_loop(*phases, *gains))
+    assert [c.direction for c in m.crossings] == ["down", "up", "down"]
+    assert [c.phase_margin_deg for c in m.crossings] == pytest.approx([180 + p for p in phases], abs=0.01)
     assert m.phase_margin_deg == pytest.approx(40.0, abs=0.01)
+    assert m.judged == judged and m.judged_crossing is m.crossings[judged]
     assert m.ugf_hz == pytest.approx(10 ** least_at, rel=1e-3)
     assert m.gain_margin_db == pytest.approx(6.0, abs=0.01)
+    assert sorted(c.gain_margin_db for c in m.gain_crossings) == pytest.approx(sorted([-gains[0]] * 2 + [-gains[1]]),
+                                                                               abs=0.01)
+
+
+@pytest.mark.parametrize("gains, inside, outside", [((6.0, -12.0), [12.0], [-6.0, -6.0]),
+                                                    ((-12.0, 6.0), [12.0, 12.0], [-6.0])],
+                         ids=["outside_first", "outside_last"])
+def test_a_real_axis_crossing_outside_the_unit_circle_is_no_gain_margin_in_either_order(gains, inside, outside):
+    m = measure.loop_margins(F, _three_crossing_loop(-120.0, -125.0, -130.0, *gains))
+    assert [c.gain_margin_db for c in m.gain_crossings] == pytest.approx(inside, abs=0.01)
+    assert [c.gain_margin_db for c in m.conditional_crossings] == pytest.approx(outside, abs=0.01)
+    assert m.gain_margin_db == pytest.approx(12.0, abs=0.01)
+
+
+@pytest.mark.parametrize("gains, region", [((-6.0, -12.0), (6.2, 7.0)), ((-12.0, -6.0), (7.5, 9.0))],
+                         ids=["nearer_first", "nearer_last"])
+def test_the_sensitivity_peak_is_the_nearest_approach_to_minus_one_in_either_order(gains, region):
+    # |T| = -6 dB on the negative real axis: |1 + T| = 1 - 10^(-6/20), against 1 - 10^(-12/20)
+    m = measure.loop_margins(F, _three_crossing_loop(-120.0, -125.0, -130.0, *gains))
+    assert m.sensitivity_peak_db == pytest.approx(-20 * math.log10(1 - 10 ** (-6 / 20)), abs=0.01)
+    assert 10 ** region[0] <= m.sensitivity_peak_hz <= 10 ** region[1]
 
 
 # ----------------------------------------------------------------------------- transients
@@ -111,6 +139,18 @@ def test_an_output_drifting_either_way_before_its_step_is_undecided(sign):
         measure.undershoot_v(T, v, 10e-6, 30e-6)
     with pytest.raises(measure.MeasureError, match="not settled"):
         measure.peak_deviation_v(T, v, 10e-6)
+
+
+@pytest.mark.parametrize("order", ["larger_first", "larger_last"])
+def test_the_kick_reads_each_window_at_its_largest_whenever_it_comes(order):
+    # After a kick at 20 us a ring of 1 us period, 1 mV in the first quarter of the record after
+    # it (20 to 40 us) and 0.3 mV after, but for a burst of 0.95 mV early or late in the last
+    # quarter (80 to 100 us): the last peak is the burst, and the output does not decay.
+    burst = (82e-6, 84e-6) if order == "larger_first" else (94e-6, 96e-6)
+    envelope = np.select([T < 20e-6, T < 40e-6, (T >= burst[0]) & (T < burst[1])], [0.0, 1e-3, 0.95e-3], 0.3e-3)
+    ring = np.where(np.round((T - 20e-6) / 0.5e-6 - 0.5) % 2 == 0, 1.0, -1.0)
+    r = measure.kick_response(T, V_SETTLED + envelope * ring, 20e-6)
+    assert (r.first_peak_v, r.last_peak_v, r.decays) == (pytest.approx(1e-3), pytest.approx(0.95e-3), False)
 
 
 # ----------------------------------------------------------------------------- hand analysis
