@@ -6,7 +6,7 @@ export PDK_ROOT ?= /opt/pdk
 export PYTHON_EXE ?= /opt/eda/bin/python3
 FLOW = $(PYTHON) -m abrail.flow --block $(BLOCK)
 
-.PHONY: setup netlist sim corners mc gds drc lvs pex pexsim verdict faults signoff record test golden clean
+.PHONY: setup netlist sim corners mc gds drc lvs pex pexsim verdict faults signoff full bench record test golden clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -40,7 +40,17 @@ signoff: verdict drc lvs faults
 test: signoff
 	$(PYTHON) -m pytest -q -p no:cacheprovider
 
-# Binding rows that the last sign-off meets go into the met-row record, on request; commit it.
+# Every bench family over the whole binding grid, on both netlist views (about an hour on 8
+# cores); it writes abrail/data/full_run.json: commit it.
+full: netlist pex
+	$(FLOW) full
+
+# Any regulator netlist on this kit on the same benches, against the specification table:
+#   make bench NETLIST=reg.spice SUBCKT=vendor_ldo PINS="VIN=VDD VOUT=OUT VSENSE=FB GND=VSS" BENCH_ARGS="--pin VREF=REF --vref 0.6"
+bench:
+	$(PYTHON) -m abrail.bench --netlist $(NETLIST) --subckt $(SUBCKT) $(foreach p,$(PINS),--pin $(p)) $(BENCH_ARGS)
+
+# Binding rows that the full run meets go into the met-row record, on request; commit it.
 record:
 	$(FLOW) record
 

@@ -36,8 +36,9 @@ BLOCK = "ldo_core"
 # A hang guard only: the slowest step of a copy (the extracted netlist's benches) takes about
 # two minutes on two cores; a step that runs this long has hung, and a hang is a miss.
 WATCHDOG_S = 3600
-# The bench families that measure the binding rows; the other families measure stretch rows.
-BINDING_FAMILIES = "loop,psr,regulation"
+# The bench families that measure the binding rows, with their second readings; the other
+# families measure stretch rows.
+BINDING_FAMILIES = "loop,psr,regulation,second"
 
 
 class Gate(enum.Enum):
@@ -137,7 +138,7 @@ class Fault:
     @property
     def steps(self) -> tuple[tuple[str, ...], ...]:
         if isinstance(self.evidence, RowEvidence):
-            return ("netlist",), ("sim", "--families", self.evidence.family)
+            return ("netlist",), ("sim", "--families", f"{self.evidence.family},second")
         if self.lvs_alone:
             return ("gds",), ("lvs",), ("drc",), ("pex",), ("pexsim", "--families", BINDING_FAMILIES)
         return ("gds",), (self.gate.value.lower(),)
@@ -232,14 +233,17 @@ def worst_figure(row: SpecRow, readings: list[dict]) -> dict:
 
 def judge_row(evidence: RowEvidence, build: Path) -> GateResult:
     """The schematic's figures of the row's quantity against its limit, at every condition (or
-    corner, for a figure read once a corner) the record asked for."""
-    from abrail.report import PER_CORNER_QUANTITIES
+    supply, for a figure read once a corner and input voltage) the record asked for."""
+    from abrail.report import FAMILY_OF_QUANTITY, PER_SUPPLY_QUANTITIES, record_plan
     sim = _load(build / "sim_schematic.json")
     if sim is None:
         return GateResult(Verdict.NO_VERDICT, False, "no schematic simulation record")
     row = row_by_id(evidence.row)
     figures = [r for r in sim["readings"] if r["quantity"] == evidence.quantity]
-    asked = sim["corners"] if evidence.quantity in PER_CORNER_QUANTITIES else sim["conditions"]
+    plan, supplies = record_plan(sim)
+    family = FAMILY_OF_QUANTITY.get(evidence.quantity)
+    asked = [label for label, fams in (supplies if evidence.quantity in PER_SUPPLY_QUANTITIES else plan).items()
+             if family is None or family in fams]
     absent = sorted(set(asked) - {r["condition"] for r in figures})
     if not figures or absent:
         return GateResult(Verdict.NO_VERDICT, False, f"no figure of {evidence.quantity} at "
@@ -359,7 +363,7 @@ def control_steps(faults: tuple[Fault, ...] = FAULTS) -> tuple[tuple[str, ...], 
     families = sorted({f.evidence.family for f in faults if isinstance(f.evidence, RowEvidence)})
     steps: list[tuple[str, ...]] = []
     if families:
-        steps += [("netlist",), ("sim", "--families", ",".join(families))]
+        steps += [("netlist",), ("sim", "--families", ",".join([*families, "second"]))]
     steps += [("gds",), ("lvs",), ("drc",)]
     if any(f.lvs_alone for f in faults):
         steps += [("pex",), ("pexsim", "--families", BINDING_FAMILIES)]

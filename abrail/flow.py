@@ -24,7 +24,7 @@ from abrail import report as rep
 from abrail.analysis import compensation, hand
 from abrail.blocks import ldo_core
 from abrail.sim.benches import DutView, NetlistView
-from abrail.sim.characterize import ALL_FAMILIES, Family, characterize
+from abrail.sim.characterize import ALL_FAMILIES, Family, characterize, uniform_plan
 from abrail.sim.corners import (LOAD_MIN_MA, TYPICAL, Condition, monte_carlo_conditions,
                                 remaining_corner_conditions, short_form_conditions)
 
@@ -72,38 +72,52 @@ def step_netlist(block: str) -> None:
     print(f"netlist: {d / f'{block}.spice'}")
 
 
+def sim_record(name: str, netlist: Path, plan: dict, ch) -> dict:
+    """The record of one set of benches: what was asked for at each condition (a figure missing
+    where its family ran is a figure not measured), the figures, the second readings."""
+    supplies: dict[str, set] = {}
+    for cond, fams in plan.items():
+        supplies.setdefault(cond.supply_label, set()).update(f.value for f in fams)
+    families = sorted({f.value for fams in plan.values() for f in fams})
+    return {
+        "view": name,
+        "netlist": str(netlist),
+        "conditions": [c.label for c in plan],
+        "plan": {c.label: sorted(f.value for f in fams) for c, fams in plan.items()},
+        "supplies": {k: sorted(v) for k, v in supplies.items()},
+        "corners": list(dict.fromkeys(c.corner.name for c in plan)),
+        "families": families,
+        "readings": [asdict(r) for r in ch.readings],
+        "cross_checks": [dict(asdict(c), agrees=c.agrees,
+                              difference=c.difference if math.isfinite(c.difference) else None)
+                         for c in ch.cross_checks],
+        "failures": [asdict(f) for f in ch.failures],
+    }
+
+
+def _dut(view: NetlistView, netlist: Path) -> DutView:
+    return DutView(view, _need(netlist), ldo_core.NAME, ldo_core.PINS)
+
+
 def _simulate(block: str, view: NetlistView, netlist: Path,
               families: frozenset[Family] = ALL_FAMILIES, conditions=None, name: str = "") -> None:
     d = out_dir(block)
     params = ldo_core.LdoCoreParams()
-    dut = DutView(view, _need(netlist), ldo_core.NAME, ldo_core.PINS)
+    dut = _dut(view, netlist)
     name = name or view.value
-    conditions = conditions or short_form_conditions()
+    plan = uniform_plan(conditions or short_form_conditions(), families)
     root = _fresh(d / "sim" / name)
     # The hand analysis and C2's design read named devices' small-signal values, which the
     # extracted netlist (Magic's names, one device a finger) lacks: they are held against the
     # schematic's short form only.
     schematic = view is NetlistView.SCHEMATIC and name == view.value
-    ch = characterize(dut, params.bench_setup(), conditions, root,
-                      device_params=hand.op_params() if schematic else (), workers=workers(),
-                      families=families)
-    data = {
-        "view": name,
-        "netlist": str(netlist),
-        # What was asked for: a figure missing at any of these is a figure not measured.
-        "conditions": [c.label for c in conditions],
-        "corners": list(dict.fromkeys(c.corner.name for c in conditions)),
-        "readings": [asdict(r) for r in ch.readings],
-        "cross_checks": [dict(asdict(c), agrees=c.agrees,
-                              difference=c.difference if math.isfinite(c.difference) else None)
-                         for c in ch.cross_checks],
-        "families": sorted(f.value for f in families),
-        "hand": (rep.hand_checks(params, ch)
-                 if schematic and {Family.LOOP, Family.PSR} <= families else []),
-        "c2_design": (compensation.c2_design(ch.op_values[C2_DESIGN_CONDITION.label], c_miller=params.miller_farad,
-                                             mirror_ratio=params.vccs_mirror_ratio, c2_drawn=params.c2_farad)
-                      if schematic else None),
-    }
+    ch = characterize(dut, params.bench_setup(), plan, root,
+                      device_params=hand.op_params() if schematic else (), workers=workers())
+    data = sim_record(name, netlist, plan, ch)
+    data["hand"] = (rep.hand_checks(params, ch) if schematic and {Family.LOOP, Family.PSR} <= families else [])
+    data["c2_design"] = (compensation.c2_design(ch.op_values[C2_DESIGN_CONDITION.label], c_miller=params.miller_farad,
+                                                mirror_ratio=params.vccs_mirror_ratio, c2_drawn=params.c2_farad)
+                         if schematic else None)
     (d / f"sim_{name}.json").write_text(json.dumps(data, indent=1))
     print(f"sim ({name}): {len(ch.readings)} figures, {len(ch.cross_checks)} cross-checks")
 
@@ -112,7 +126,7 @@ def step_sim(block: str, families: frozenset[Family] = ALL_FAMILIES) -> None:
     _simulate(block, NetlistView.SCHEMATIC, out_dir(block) / f"{block}.spice", families)
 
 
-MC_FAMILIES = frozenset({Family.LOOP, Family.PSR})
+MC_FAMILIES = frozenset({Family.LOOP, Family.PSR, Family.SECOND})
 # The Monte Carlo's nominal run: the seeds' condition with mismatch off.
 MC_NOMINAL = Condition(TYPICAL, LOAD_MIN_MA)
 
@@ -168,7 +182,7 @@ def step_mc(block: str) -> None:
     path = d / f"sim_{MONTE_CARLO}.json"
     record = json.loads(path.read_text())
     path.unlink()  # written again only once it proves mismatch: a failure below leaves no record
-    dut = DutView(NetlistView.SCHEMATIC, _need(netlist), ldo_core.NAME, ldo_core.PINS)
+    dut = _dut(NetlistView.SCHEMATIC, netlist)
     nominal = characterize(dut, ldo_core.LdoCoreParams().bench_setup(), (MC_NOMINAL,),
                            _fresh(d / "sim" / f"{MONTE_CARLO}_nominal"), workers=workers(), families=MC_FAMILIES)
     record["nominal"] = {"condition": MC_NOMINAL.label, "readings": [asdict(r) for r in nominal.readings]}
@@ -185,6 +199,37 @@ def step_corners(block: str) -> None:
     """The rest of the full corner sweep: every MOS corner at -40, 27 and 125 degC, both loads."""
     _simulate(block, NetlistView.SCHEMATIC, out_dir(block) / f"{block}.spice",
               conditions=remaining_corner_conditions(), name=CORNERS)
+
+
+FULL = "full"
+
+
+def step_full(block: str) -> None:
+    """Every bench family over the whole binding grid, on the schematic and on the extracted
+    netlist; the record goes to abrail/data/full_run.json (commit it) and the run's folders to
+    build/<block>/full/<commit>/."""
+    from abrail import grid
+    d = out_dir(block)
+    commit, dirty = grid.source_commit(REPO)
+    run = f"full-{commit}{'-dirty' if dirty else ''}"
+    root = _fresh(d / FULL / run)
+    netlists = {NetlistView.SCHEMATIC.value: _need(d / f"{block}.spice"),
+                NetlistView.EXTRACTED.value: Path(json.loads(_need(d / "pex.json").read_text())["netlist"])}
+    setup = ldo_core.LdoCoreParams().bench_setup()
+    sims, usages = [], {}
+    for view, netlist in netlists.items():
+        ch, plan, usage = grid.run_grid(_dut(NetlistView(view), netlist), setup, root / view, workers(), view)
+        sim = sim_record(view, netlist, plan, ch)
+        (root / f"sim_{view}.json").write_text(json.dumps(sim, indent=1))
+        sims.append(sim)
+        usages[view] = usage
+        print(f"full grid, {view}: {len(ch.readings)} figures, {len(ch.cross_checks)} cross-checks, "
+              f"{len(ch.failures)} failed benches; {usage.text()}")
+    record = rep.full_run_record(sims, run, commit, dirty, netlists, usages, root)
+    grid.FULL_RUN_PATH.write_text(json.dumps(record, indent=1, ensure_ascii=False) + "\n")
+    rep.print_full_run(record)
+    total = grid.Usage(sum(u.cpu_s for u in usages.values()), sum(u.wall_s for u in usages.values()), workers())
+    print(f"full run {run}: {total.text()}")
 
 
 def step_gds(block: str) -> None:
@@ -282,7 +327,7 @@ def step_golden(block: str) -> None:
 STEPS = {
     "netlist": step_netlist, "sim": step_sim, "corners": step_corners, "mc": step_mc, "gds": step_gds, "drc": step_drc, "lvs": step_lvs,
     "pex": step_pex, "pexsim": step_pexsim, "verdict": step_verdict, "faults": step_faults,
-    "report": step_report, "record": step_record, "golden": step_golden,
+    "report": step_report, "record": step_record, "golden": step_golden, "full": step_full,
 }
 
 

@@ -18,12 +18,12 @@ from abrail.analysis import hand
 from abrail.flows.drc import SENTINELS as DRC_SENTINELS
 from abrail.sim.benches import NetlistView
 from abrail.sim.characterize import Characterization, Family
-from abrail.sim.corners import FULL_CORNERS, short_form_conditions
+from abrail.sim.corners import FULL_CORNERS, CapCorner, MosCorner, ResCorner, short_form_conditions
 from abrail.spec import check_against_text, read_spec_text, spec_rows
 from abrail.unmet import check_catalogue_against_text, format_unmet, load_built, unmet_items
 from abrail.faults import LVS_RUNS
-from abrail.verdict import (MET_ROWS_PATH, Measurement, format_verdict_table, judge, load_met_rows,
-                            newly_met, ratchet_failures, write_met_rows)
+from abrail.verdict import (MET_ROWS_PATH, Measurement, MetRecord, format_verdict_table, judge, load_met_rows,
+                            ratchet_failures, write_met_rows)
 
 # Bench quantities that are rows of the specification table, by row id.
 ROW_OF_QUANTITY = {
@@ -33,7 +33,8 @@ ROW_OF_QUANTITY = {
     "startup_time": "startup_time", "output_noise": "output_noise",
 }
 # Figures that are no row of the specification, printed at their worst.
-OTHER_FIGURES = (("ugf", False), ("gain_margin", False), ("loop_gain_dc", False), ("line_step", True))
+OTHER_FIGURES = (("ugf", False), ("gain_margin", False), ("sensitivity_peak", True), ("crossings", True),
+                 ("kick_decay", True), ("loop_gain_dc", False), ("line_step", True))
 BLOCK_NAME = "ldo_core"
 # The specification's CI list: 30 fixed-seed Monte Carlo runs.
 MONTE_CARLO_RUNS = 30
@@ -44,17 +45,20 @@ VIEW_TITLES = {
     "extracted": "extracted netlist (R and C), short form",
     "montecarlo": "schematic netlist, mismatch at typical, 30 fixed seeds, 0.1 mA",
 }
-# Rows read once a corner (from a sweep or a transient) rather than once a condition.
-PER_CORNER_QUANTITIES = {"load_regulation", "undershoot", "startup_time"}
-# The bench family that measures each quantity: a row is expected at every condition only
-# when its family ran.
+# Rows read once a supply (a corner and an input voltage, the load swept or stepped) rather
+# than once a condition.
+PER_SUPPLY_QUANTITIES = {"load_regulation", "undershoot"}
+# The bench family that measures each quantity: a row is expected at a condition only when its
+# family ran there.
 FAMILY_OF_QUANTITY = {
     "vout": None, "iq": None, "phase_margin": "loop", "psr_10hz": "psr", "psr_100khz": "psr",
     "psr_1mhz": "psr", "load_regulation": "regulation", "undershoot": "transient",
     "startup_time": "transient", "output_noise": "noise",
 }
-# A cross-check on a quantity that is not a row makes these rows' figures undecided.
-CHECK_FEEDS = {"ugf": "phase_margin", "gain_margin": "phase_margin"}
+# A cross-check on a quantity that is not a row makes these rows' figures undecided: the loop's
+# stability read twice (Nyquist and a kick) stands behind its phase margin.
+CHECK_FEEDS = {"ugf": "phase_margin", "gain_margin": "phase_margin", "crossings": "phase_margin",
+               "stable": "phase_margin"}
 
 # ----------------------------------------------------------------------------- hand analysis
 
@@ -200,6 +204,16 @@ def _num(x: float | None) -> str:
     return "none" if x is None else f"{x:.5g}"
 
 
+def record_plan(sim: dict) -> tuple[dict[str, set], dict[str, set]]:
+    """The families asked for at each condition and at each supply of a sim record. A record
+    that ran the same families everywhere may name only its conditions, corners and families."""
+    if "plan" in sim:
+        return ({k: set(v) for k, v in sim["plan"].items()},
+                {k: set(v) for k, v in sim["supplies"].items()})
+    families = set(sim["families"])
+    return {c: families for c in sim["conditions"]}, {c: families for c in sim["corners"]}
+
+
 def measurements_of(sim: dict) -> tuple[list[Measurement], dict[str, list[str]]]:
     """Measurements of one view, with the figures whose cross-check disagrees made undecided."""
     view = sim["view"]
@@ -210,14 +224,14 @@ def measurements_of(sim: dict) -> tuple[list[Measurement], dict[str, list[str]]]
             undecided[(row, c["condition"])] = (
                 f"cross-check of {c['quantity']} disagrees: {_num(c['primary'])} ({c['primary_run']}) "
                 f"against {_num(c['secondary'])} ({c['secondary_run']})")
-    families = set(sim["families"])
+    plan, supplies = record_plan(sim)
     expected: dict[str, list[str]] = {}
     for quantity, row in ROW_OF_QUANTITY.items():
         family = FAMILY_OF_QUANTITY[quantity]
-        if family is not None and family not in families:
-            continue
-        labels = sim["corners"] if quantity in PER_CORNER_QUANTITIES else sim["conditions"]
-        expected[row] = [f"{view}:{label}" for label in labels]
+        where = supplies if quantity in PER_SUPPLY_QUANTITIES else plan
+        labels = [label for label, fams in where.items() if family is None or family in fams]
+        if labels:
+            expected[row] = [f"{view}:{label}" for label in labels]
     ms = []
     for r in sim["readings"]:
         row = ROW_OF_QUANTITY.get(r["quantity"])
@@ -345,6 +359,19 @@ def spread(readings: list[dict], quantity: str) -> dict:
             "min": float(values.min()), "max": float(values.max()), "runs": len(values)}
 
 
+def nyquist_text(readings: list[dict]) -> str:
+    """The Nyquist count of every loop read: N = 0 everywhere, or each condition where it is not
+    (N > 0: the closed loop is unstable; N < 0: the open loop has unstable poles of its own)."""
+    counts = [r for r in readings if r["quantity"] == "encirclements"]
+    off = [r for r in counts if r["value"] != 0]
+    if not counts:
+        return "  Nyquist: no loop read"
+    if not off:
+        return f"  Nyquist: no encirclement of -1 at any of {len(counts)} conditions"
+    return f"  Nyquist: encirclements of -1 at {len(off)} of {len(counts)} conditions: " + ", ".join(
+        f"N = {r['value']:g} at {r['condition']}" for r in off)
+
+
 def print_spread(sim: dict) -> None:
     """Mean, standard deviation and range of each figure over the Monte Carlo seeds."""
     print(f"\n== spread over {len(sim['conditions'])} seeds (mismatch at typical) ==")
@@ -381,6 +408,7 @@ def print_report(d: Path) -> bool:
             w = worst_reading(sim["readings"], quantity, higher_is_worse)
             if w:
                 print(f"  {quantity:16s} {w['value']:12.5g} {w['unit']:6s} at {w['condition']} ({w['run_folder']})")
+        print(nyquist_text(sim["readings"]))
         if view == "montecarlo":
             print_spread(sim)
         c2 = sim.get("c2_design")
@@ -443,8 +471,15 @@ def print_report(d: Path) -> bool:
     problems += [f"specification table differs from the text: {x}" for x in check_against_text(text)]
     problems += [f"unmet catalogue differs from the text: {x}" for x in check_catalogue_against_text(text)]
 
-    print("\n== UNMET: binding rows not met, and every row, block, view and fault not yet built ==")
-    print(format_unmet(unmet_items(verdicts, built)))
+    netlists = {NetlistView.SCHEMATIC.value: d / f"{BLOCK_NAME}.spice"}
+    if isinstance(pex, dict) and isinstance(pex.get("netlist"), str):
+        netlists[NetlistView.EXTRACTED.value] = Path(pex["netlist"])
+    from abrail import grid
+    grid_status, grid_problems = grid_verdicts(grid.load_full_run(), netlists)
+    print(not_run_text(d))
+    print("\n== UNMET: binding rows not met (here and over the full grid), and every row, block, view "
+          "and fault not yet built ==")
+    print(format_unmet(unmet_items(verdicts, built, grid_status, grid_problems)))
     if problems:
         ok = False
         print("\n== SIGN-OFF FAILED ==")
@@ -456,18 +491,139 @@ def print_report(d: Path) -> bool:
     return ok
 
 
-def record_met_rows(d: Path, met_rows: Path = MET_ROWS_PATH) -> list:
-    """Add the binding rows that this sign-off meets to the met-row record (to be committed);
-    refused while any recorded row is missed."""
+# ----------------------------------------------------------------------------- the full grid
+
+def not_run_text(d: Path) -> str:
+    """Which conditions of the binding grid this run did not reach, by axis and in number."""
+    from abrail.sim.corners import GRID_LOADS_MA, GRID_TEMPERATURES_C, VIN_WINDOW_V, grid_conditions
+    ran = set()
+    for view in ("schematic", "corners", "extracted"):
+        sim = _load(d / f"sim_{view}.json")
+        if sim is not None:
+            ran |= set(sim["conditions"])
+    conds = grid_conditions()
+    reached = [c for c in conds if c.label in ran]
+    lines = [f"\n== conditions of the binding grid this run did not reach: {len(conds) - len(reached)} "
+             f"of {len(conds)} ({len(reached)} reached; make full runs them all) =="]
+    for axis, values, of in (("MOS corner", [m.value for m in MosCorner], lambda c: c.corner.mos.value),
+                             ("resistor corner", [r.value for r in ResCorner], lambda c: c.corner.res.value),
+                             ("capacitor corner", [x.value for x in CapCorner], lambda c: c.corner.cap.value),
+                             ("temperature (degC)", list(GRID_TEMPERATURES_C), lambda c: c.corner.temp_c),
+                             ("load (mA)", list(GRID_LOADS_MA), lambda c: c.load_ma),
+                             ("VIN (V)", list(VIN_WINDOW_V), lambda c: c.vin_v)):
+        seen = {of(c) for c in reached}
+        missing = [f"{v:g}" if isinstance(v, float) else str(v) for v in values if v not in seen]
+        lines.append(f"  {axis:18s} never reached: {', '.join(missing) or 'none'}")
+    return "\n".join(lines)
+
+
+def _relative_run(run: str | None, root: Path, name: str) -> str | None:
+    """A run folder named inside its full run, which no later run overwrites."""
+    if run is None:
+        return None
+    try:
+        return f"{name}/{Path(run).relative_to(root).as_posix()}"
+    except ValueError:
+        return run
+
+
+def full_run_record(sims: list[dict], run: str, commit: str, dirty: bool, netlists: dict[str, Path],
+                    usages: dict, root: Path) -> dict:
+    """The committed record of a full-grid run: each row's worst figure and its condition over
+    both views, the worst of the figures printed beside the phase margin, every failed bench."""
+    from abrail import grid
+    outcome = collect_measurements(sims, None)
+    verdicts = judge_record(outcome, load_built())
+    rows = []
+    for v in verdicts:
+        rows.append({"id": v.row_id, "kind": v.kind.value, "limit": v.limit, "status": v.status.value,
+                     "status_text": v.status_text, "worst": v.worst, "unit": v.unit, "condition": v.condition,
+                     "run": _relative_run(v.run, root, run), "margin": v.margin,
+                     "conditions_judged": len(v.conditions_judged)})
+    others = {}
+    for sim in sims:
+        for quantity, higher_is_worse in (("gain_margin", False), ("sensitivity_peak", True),
+                                          ("phase_margin", False), ("crossings", True)):
+            w = worst_reading(sim["readings"], quantity, higher_is_worse)
+            if w:
+                others.setdefault(quantity, {})[sim["view"]] = {
+                    "value": w["value"], "unit": w["unit"], "condition": w["condition"],
+                    "run": _relative_run(w["run_folder"], root, run)}
+    failures = [dict(f, view=sim["view"], run_folder=_relative_run(f["run_folder"], root, run))
+                for sim in sims for f in sim["failures"]]
+    disagreements = [dict(c, view=sim["view"]) for sim in sims for c in sim["cross_checks"] if not c["agrees"]]
+    return {
+        "about": "The last run of every bench family over the whole binding grid (make full); a binding "
+                 "row is recorded as met only from this record.",
+        "run": run, "commit": commit, "dirty": dirty,
+        "netlists": {view: {"path": str(path), "sha256": grid.file_hash(path)} for view, path in netlists.items()},
+        "benches_sha256": grid.bench_hash(),
+        "grid": grid.grid_description(),
+        "usage": {view: grid.usage_record(u) for view, u in usages.items()},
+        "figures": sum(len(sim["readings"]) for sim in sims),
+        "cross_checks": sum(len(sim["cross_checks"]) for sim in sims),
+        "rows": rows,
+        "other_figures": others,
+        "failures": failures,
+        "disagreements": [{k: c[k] for k in ("view", "quantity", "condition", "primary", "secondary")}
+                          for c in disagreements],
+    }
+
+
+def print_full_run(record: dict) -> None:
+    print(f"\n== full grid: run {record['run']} ({record['grid']['conditions']} conditions, both views) ==")
+    header = ("row", "kind", "limit", "worst", "at", "status")
+    lines = [header] + [(r["id"], r["kind"], r["limit"],
+                         "-" if r["worst"] is None else f"{r['worst']:.5g} {r['unit']}",
+                         r["condition"] or "-", r["status_text"]) for r in record["rows"]]
+    widths = [max(len(str(line[i])) for line in lines) for i in range(len(header))]
+    for line in lines:
+        print("  " + "  ".join(str(c).ljust(w) for c, w in zip(line, widths)).rstrip())
+    for quantity, views in record["other_figures"].items():
+        for view, w in views.items():
+            print(f"  {quantity:16s} worst {w['value']:.5g} {w['unit']} at {view}:{w['condition']}")
+    for view, u in record["usage"].items():
+        print(f"  {view}: CPU {u['cpu_s']:.0f} s, wall {u['wall_s']:.0f} s, {u['workers']} workers, "
+              f"core use {100 * u['core_use']:.0f} %")
+    print(f"  failed benches: {len(record['failures'])}; second readings that disagree: "
+          f"{len(record['disagreements'])}")
+
+
+def grid_verdicts(record: dict | None, netlists: dict[str, Path]) -> tuple[dict[str, str], list[str]]:
+    """row id -> its status over the full grid, from the committed record, when the record
+    stands for today's netlists; else no row, and the reasons."""
+    from abrail import grid
+    problems = grid.full_run_problems(record, netlists)
+    if problems:
+        return {}, problems
+    return {r["id"]: r["status"] for r in record["rows"]}, []
+
+
+def record_met_rows(d: Path, met_rows: Path = MET_ROWS_PATH, full_run: dict | None = None) -> list:
+    """Add the binding rows that the full-grid run meets to the met-row record (to be committed).
+    Refused while the full run does not stand for today's netlists, and while any recorded row
+    is missed by the last sign-off."""
+    from abrail import grid
+    record = grid.load_full_run() if full_run is None else (full_run or None)
+    netlists = {NetlistView.SCHEMATIC.value: d / f"{BLOCK_NAME}.spice"}
+    pex = _load(d / "pex.json")
+    if pex is not None:
+        netlists[NetlistView.EXTRACTED.value] = Path(pex["netlist"])
+    _, problems = grid_verdicts(record, netlists)
+    if pex is None:
+        problems.append("no extraction record: the full run's extracted netlist cannot be compared")
+    if problems:
+        raise ValueError("the full run cannot be recorded: " + "; ".join(problems))
     verdict = _load(d / "verdict.json")
     if verdict is None:
         raise FileNotFoundError(d / "verdict.json")
-    verdicts = judge_record(verdict, load_built() | proven_items(d))
     met = load_met_rows(met_rows)
-    failures = ratchet_failures(verdicts, met)
+    failures = ratchet_failures(judge_record(verdict, load_built() | proven_items(d)), met)
     if failures:
         raise ValueError(f"rows met before are missed now: {failures}")
-    fresh = newly_met(verdicts, met)
+    fresh = [MetRecord(r["id"], r["worst"], r["unit"], r["condition"], f"full run {record['run']}: {r['run']}")
+             for r in record["rows"] if r["kind"] == "binding" and r["status"] == "met"
+             and r["id"] not in met]
     if fresh:
         write_met_rows({**met, **{r.row_id: r for r in fresh}}, met_rows)
     return fresh

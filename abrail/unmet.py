@@ -13,7 +13,7 @@ from __future__ import annotations
 import enum
 import json
 import re
-from collections.abc import Iterable
+from collections.abc import Iterable, Mapping
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -267,11 +267,15 @@ def _row_item(row_id: str, v: RowVerdict | None, kind: RowKind, title: str, limi
     return UnmetItem(row_id, category, title, detail, blocks_release=kind is RowKind.BINDING)
 
 
-def unmet_items(verdicts: Iterable[RowVerdict], built: Iterable[str]) -> list[UnmetItem]:
-    """Rows first, in table order: every binding row not met, every stretch row not met or
-    not measured (a stretch row with no limit that was measured is done). Then every
-    catalogue item not in `built`."""
+def unmet_items(verdicts: Iterable[RowVerdict], built: Iterable[str], grid: Mapping[str, str],
+                grid_problems: Iterable[str] = ()) -> list[UnmetItem]:
+    """Rows first, in table order: every binding row not met both in this run and over the full
+    grid (`grid`: row id -> its status in the full-grid run that stands for today's netlists,
+    empty when none does, with `grid_problems` saying why), every stretch row not met or not
+    measured (a stretch row with no limit that was measured is done). Then every catalogue item
+    not in `built`."""
     built = check_built(built)
+    why_no_grid = "; ".join(grid_problems) or "no full-grid run"
     by_id = {v.row_id: v for v in verdicts}
     items = []
     for row in spec_rows():
@@ -280,6 +284,11 @@ def unmet_items(verdicts: Iterable[RowVerdict], built: Iterable[str]) -> list[Un
                                   or (row.kind is RowKind.STRETCH and v.status is Status.MEASURED))
         if not done:
             items.append(_row_item(row.id, v, row.kind, row.title, row.limit_text()))
+        elif row.kind is RowKind.BINDING and grid.get(row.id) != Status.MET.value:
+            over = f"{grid[row.id]} over the full grid" if row.id in grid else why_no_grid
+            items.append(UnmetItem(row.id, Category.BINDING_ROW, row.title,
+                                   f"{row.limit_text()}: met in this run, not over the full grid: {over}",
+                                   blocks_release=True))
     items += [UnmetItem(item.id, item.category, item.title, f"not built ({item.source})", True)
               for item in CATALOGUE if item.id not in built]
     return items

@@ -371,12 +371,6 @@ def ratchet_failures(verdicts: Iterable[RowVerdict], met: Mapping[str, MetRecord
     return failures
 
 
-def newly_met(verdicts: Iterable[RowVerdict], met: Mapping[str, MetRecord]) -> list[MetRecord]:
-    """Binding rows met in this verdict and not yet recorded."""
-    return [MetRecord(v.row_id, v.worst, v.unit, v.condition, v.run) for v in verdicts
-            if v.gates and v.status is Status.MET and v.row_id not in met]
-
-
 def write_met_rows(met: Mapping[str, MetRecord], path: Path = MET_ROWS_PATH) -> None:
     data = {"about": "Binding rows of the specification once met, with the worst figure, "
                      "condition and run that met them; a row here fails CI when missed.",

@@ -83,8 +83,28 @@ CASE_IDS = [f"{q}-secondary_{'above' if above else 'below'}{'-swapped' if swappe
             for q, above, swapped in CASES]
 
 
+# Counts and verdicts read twice, which agree only when equal: the number of unity crossings
+# that each probe sees, and stability by Nyquist against the kick.
+COUNTED = {"crossings": (2.0, 3.0), "stable": (1.0, 0.0)}
+
+
 def test_every_cross_checked_quantity_is_covered():
-    assert set(CHECKED) == (set(report.ROW_OF_QUANTITY) - READ_ONCE) | set(report.CHECK_FEEDS)
+    assert set(CHECKED) | set(COUNTED) == (set(report.ROW_OF_QUANTITY) - READ_ONCE) | set(report.CHECK_FEEDS)
+
+
+@pytest.mark.parametrize("quantity", sorted(COUNTED))
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_count_read_twice_agrees_only_when_equal(quantity, order):
+    a, b = COUNTED[quantity][::order]
+    for secondary, agrees in ((b, False), (a, True)):
+        check = CrossCheck(quantity, LABEL, a, secondary, 0.0, False, "runs/primary", "runs/secondary")
+        assert check.agrees is agrees
+        record = _record("phase_margin", 60.0, 60.0)
+        record["cross_checks"].append(dict(asdict(check), agrees=check.agrees))
+        m = _measurement(record, "phase_margin")
+        assert (m.value is None) is not agrees
+        if not agrees:
+            assert m.note.startswith(f"cross-check of {quantity} disagrees")
 
 
 @pytest.mark.parametrize("quantity, above, swapped", CASES, ids=CASE_IDS)

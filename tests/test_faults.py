@@ -11,6 +11,7 @@ from abrail import faults
 from abrail.faults import (FAULTS, PATCHES, DrcEvidence, Fault, LvsEvidence, RowEvidence, Verdict, apply_patch,
                            copy_sources, judge_binding_rows, judge_drc, judge_fault, judge_lvs, judge_row,
                            worst_figure)
+from abrail.sim.characterize import Family
 from abrail.sim.corners import short_form_conditions
 from abrail.spec import row_by_id
 from abrail.unmet import CATALOGUE, CATALOGUE_IDS, Category
@@ -56,7 +57,9 @@ def test_the_control_runs_every_step_of_every_fault():
     for f in FAULTS:
         assert {s[0] for s in f.steps} <= control
     sim = next(s for s in faults.control_steps() if s[0] == "sim")
-    assert set(sim[2].split(",")) == {f.evidence.family for f in FAULTS if isinstance(f.evidence, RowEvidence)}
+    # The families whose rows the faults must fail, with their second readings.
+    assert set(sim[2].split(",")) == {f.evidence.family for f in FAULTS if isinstance(f.evidence, RowEvidence)} | {
+        "second"}
 
 
 @pytest.mark.parametrize("fault", FAULTS, ids=lambda f: f.id)
@@ -111,6 +114,7 @@ def _sim_build(tmp_path, quantity, values, unit, conditions=None, corners=("k0",
     readings = [{"quantity": quantity, "value": v, "unit": unit, "condition": c, "run_folder": f"r{i}"}
                 for i, (v, c) in enumerate(zip(values, conditions))]
     (build / "sim_schematic.json").write_text(json.dumps({"conditions": conditions, "corners": list(corners),
+                                                          "families": sorted(f.value for f in Family),
                                                           "readings": readings}))
     return build
 

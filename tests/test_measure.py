@@ -477,3 +477,41 @@ def test_a_kick_too_small_for_the_record_on_each_side(peak, refused):
 def test_garbled_or_short_kick_input_is_undecided(t, v, t_kick):
     with pytest.raises(MeasureError):
         measure.kick_response(t, v, t_kick)
+
+
+def _one_swing_then_still(blip, at, width):
+    """The kick's first swing (E over 100 points, then nothing), and one swing of `blip` of
+    `width` points each side of the settled value, starting `at` points after the kick."""
+    v = np.full_like(KICK_T, 1.2)
+    v[KICK_BEFORE:KICK_BEFORE + 100] += E
+    v[KICK_BEFORE + at:KICK_BEFORE + at + width] -= blip
+    v[KICK_BEFORE + at + width:KICK_BEFORE + at + 2 * width] += blip
+    return v
+
+
+@pytest.mark.parametrize("blip, refused", [(0.099 * E, False), (0.101 * E, True)], ids=["small", "large"])
+def test_a_fast_ripple_in_the_first_quarter_is_read_only_from_a_tenth_of_e(blip, refused):
+    # Five points each side of the settled value: ten a period, under MIN_POINTS_PER_PERIOD.
+    v = _one_swing_then_still(blip, 200, 5)
+    if refused:
+        with pytest.raises(MeasureError, match="points a period"):
+            _read(v)
+    else:
+        assert _read(v).decays
+
+
+@pytest.mark.parametrize("half, refused", [(10, False), (5, True)], ids=["twenty_points", "ten_points"])
+def test_a_small_fast_swing_where_m_and_l_are_read_is_read(half, refused):
+    # Slow swings of E and 0.3 E in the first half, then a ring of 5 % of E in the third quarter
+    # and 0.5 % in the last: under SWING_READ of E, and still read, since M is read there.
+    k = np.arange(4 * KICK_QUARTER + 1)
+    quarter = np.minimum(k // KICK_QUARTER, 3)
+    halves = np.where(quarter < 2, 50, half)
+    amplitude = np.array([E, 0.3 * E, 0.05 * E, 0.005 * E])[quarter]
+    v = np.full_like(KICK_T, 1.2)
+    v[KICK_BEFORE:] += np.where((k // halves) % 2 == 0, 1.0, -1.0) * amplitude
+    if refused:
+        with pytest.raises(MeasureError, match="points a period"):
+            _read(v)
+    else:
+        assert _read(v).decays

@@ -171,20 +171,56 @@ def test_a_spread_of_one_reading_is_refused():
 
 # --------------------------------------------------------------------------- the met-row record
 
-def _signoff_dir(tmp_path, pm):
+def _signoff_dir(tmp_path, pm, full_pm=None):
+    """A sign-off folder (its verdict, netlist and extraction record) and a full-grid record made
+    on the same netlists; full_pm sets the full run's phase margins apart from the sign-off's."""
     d = tmp_path / "build"
     d.mkdir()
     sims = _both(_sim("schematic", pm), _sim("extracted"))
     (d / "verdict.json").write_text(json.dumps(report.collect_measurements(sims, None)))
-    return d
+    (d / "ldo_core.spice").write_text("* schematic")
+    (d / "ldo_core.pex.spice").write_text("* extracted")
+    (d / "pex.json").write_text(json.dumps({"netlist": str(d / "ldo_core.pex.spice")}))
+    full = [dict(s, failures=[]) for s in _both(_sim("schematic", full_pm or pm), _sim("extracted"))]
+    netlists = {"schematic": d / "ldo_core.spice", "extracted": d / "ldo_core.pex.spice"}
+    return d, report.full_run_record(full, "full-abc123", "abc123", False, netlists, {}, d)
 
 
-def test_record_writes_binding_rows_met_and_no_others(tmp_path):
+def test_record_writes_binding_rows_the_full_run_meets_and_no_others(tmp_path):
     met = tmp_path / "met.json"
     met.write_text(json.dumps({"rows": []}))
-    fresh = report.record_met_rows(_signoff_dir(tmp_path, None), met)
-    recorded = {r["row"] for r in json.loads(met.read_text())["rows"]}
-    assert recorded == {r.row_id for r in fresh} == {"phase_margin", "load_regulation"}
+    d, full = _signoff_dir(tmp_path, None)
+    fresh = report.record_met_rows(d, met, full)
+    recorded = {r["row"]: r for r in json.loads(met.read_text())["rows"]}
+    assert set(recorded) == {r.row_id for r in fresh} == {"phase_margin", "load_regulation"}
+    # The record names the full run and the commit, not a build folder alone.
+    assert recorded["phase_margin"]["run"].startswith("full run full-abc123: ")
+
+
+def test_a_row_the_full_run_misses_is_not_recorded(tmp_path):
+    met = tmp_path / "met.json"
+    met.write_text(json.dumps({"rows": []}))
+    full_pm = [70.0] * len(LABELS)
+    full_pm[2] = 44.99
+    d, full = _signoff_dir(tmp_path, None, full_pm)
+    fresh = report.record_met_rows(d, met, full)
+    assert {r.row_id for r in fresh} == {"load_regulation"}
+
+
+@pytest.mark.parametrize("damage", ["dirty", "netlist", "failures", "none"])
+def test_record_is_refused_unless_the_full_run_stands_for_today(tmp_path, damage):
+    met = tmp_path / "met.json"
+    met.write_text(json.dumps({"rows": []}))
+    d, full = _signoff_dir(tmp_path, None)
+    if damage == "dirty":
+        full["dirty"] = True
+    elif damage == "netlist":
+        (d / "ldo_core.spice").write_text("* changed since the full run")
+    elif damage == "failures":
+        full["failures"] = [{"condition": "tt_27_0p1mA", "bench": "tian"}]
+    with pytest.raises(ValueError, match="cannot be recorded"):
+        report.record_met_rows(d, met, full if damage != "none" else {})
+    assert json.loads(met.read_text())["rows"] == []
 
 
 def test_record_is_refused_while_a_met_row_is_missed(tmp_path):
@@ -193,11 +229,14 @@ def test_record_is_refused_while_a_met_row_is_missed(tmp_path):
                                          "condition": "x", "run": "r"}]}))
     pm = [70.0] * len(LABELS)
     pm[4] = 44.99
+    d, full = _signoff_dir(tmp_path, pm, [70.0] * len(LABELS))
     with pytest.raises(ValueError, match="missed"):
-        report.record_met_rows(_signoff_dir(tmp_path, pm), met)
+        report.record_met_rows(d, met, full)
     assert json.loads(met.read_text())["rows"][0]["figure"] == 61.0
 
 
 def test_record_without_a_verdict_fails(tmp_path):
+    d, full = _signoff_dir(tmp_path, None)
+    (d / "verdict.json").unlink()
     with pytest.raises(FileNotFoundError):
-        report.record_met_rows(tmp_path, tmp_path / "met.json")
+        report.record_met_rows(d, tmp_path / "met.json", full)

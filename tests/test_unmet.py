@@ -9,11 +9,15 @@ from abrail.spec import RowKind, Sense, row_by_id, spec_rows
 from abrail.unmet import (BUILT_PATH, CATALOGUE, CATALOGUE_IDS, Category, CatalogueItem, UnmetItem,
                           check_built, check_catalogue_against_text, format_unmet, load_built,
                           unmet_items)
-from abrail.verdict import Measurement, Status, judge, newly_met
+from abrail.verdict import Measurement, Status, judge
 
 REPO_ROOT = Path(__file__).resolve().parents[1]
 SPEC_TEXT = REPO_ROOT.parent / "shared" / "spec" / "capless-ldo-specification.md"
 CASES = Path(__file__).resolve().parent / "cases" / "spec"
+
+
+# Every binding row met over the full grid: the list then rests on this run's verdicts alone.
+GRID_MET = {r.id: "met" for r in spec_rows() if r.kind is RowKind.BINDING}
 
 
 def passing_measurements() -> list[Measurement]:
@@ -93,17 +97,17 @@ def test_unmet_item_checks_itself():
 
 def test_an_unbuilt_block_is_listed_and_dropped_once_built():
     verdicts = judge([])
-    assert "bandgap" in {i.id for i in unmet_items(verdicts, built=set())}
-    assert "bandgap" not in {i.id for i in unmet_items(verdicts, built={"bandgap"})}
+    assert "bandgap" in {i.id for i in unmet_items(verdicts, built=set(), grid=GRID_MET)}
+    assert "bandgap" not in {i.id for i in unmet_items(verdicts, built={"bandgap"}, grid=GRID_MET)}
 
 
 def test_an_unknown_built_id_is_refused():
     with pytest.raises(ValueError, match="bandgp"):
-        unmet_items(judge([]), built={"bandgp"})
+        unmet_items(judge([]), built={"bandgp"}, grid=GRID_MET)
 
 
 def test_nothing_measured_nothing_built_lists_every_row_and_item():
-    items = unmet_items(judge([]), built=set())
+    items = unmet_items(judge([]), built=set(), grid=GRID_MET)
     ids = [i.id for i in items]
     assert ids == [r.id for r in spec_rows()] + [c.id for c in CATALOGUE]
     assert all(i.blocks_release for i in items if i.category is not Category.STRETCH_ROW)
@@ -115,7 +119,7 @@ def test_nothing_measured_nothing_built_lists_every_row_and_item():
 
 def test_a_binding_row_not_met_is_listed_with_its_worst_figure():
     records = passing_measurements() + [Measurement("phase_margin", 44.5, "°", "ss_125C", "runs/0009")]
-    items = {i.id: i for i in unmet_items(judge(records), built=CATALOGUE_IDS)}
+    items = {i.id: i for i in unmet_items(judge(records), built=CATALOGUE_IDS, grid=GRID_MET)}
     assert list(items) == ["vout_trimmed", "psr_10hz", "psr_100khz", "phase_margin", "iq_total", "psr_1mhz"]
     assert items["phase_margin"].detail == "≥ 45°: not met, worst 44.5° at ss_125C (run runs/0009)"
     # Rows waiting for a block print today's figure, labelled as the bench's.
@@ -138,33 +142,32 @@ def test_a_psr_row_inside_its_limit_still_needs_the_bandgap_and_stays_unmet():
     assert (v.worst, v.condition, v.run) == (-62.0, "ss_125C", "runs/0011") and v.margin > 0
     assert v.figure_text() == "-62 dB (with the bench's reference)"
     assert any("inside the limit; not a judgement" in n and "supply ripple" in n for n in v.notes)
-    items = {i.id: i for i in unmet_items(verdicts, built=built)}
+    items = {i.id: i for i in unmet_items(verdicts, built=built, grid=GRID_MET)}
     assert items["psr_10hz"].detail == ("≤ -50 dB: needs bandgap, worst -62 dB (with the bench's reference) "
                                         "at ss_125C (run runs/0011)")
     assert items["psr_10hz"].blocks_release is True
-    assert "psr_10hz" not in [r.row_id for r in newly_met(verdicts, {})]
     # Once the bandgap is built, the same figure meets the row and it leaves the list.
     now_built = judge(records, built=CATALOGUE_IDS)
     assert {v.row_id: v for v in now_built}["psr_10hz"].status is Status.MET
-    assert "psr_10hz" not in {i.id for i in unmet_items(now_built, built=CATALOGUE_IDS)}
+    assert "psr_10hz" not in {i.id for i in unmet_items(now_built, built=CATALOGUE_IDS, grid=GRID_MET)}
 
 
 def test_stretch_rows_are_listed_but_block_no_release():
     records = [m for m in passing_measurements() if m.row_id != "area"]
     records.append(Measurement("area", 0.2, "mm²", "layout", "runs/gds"))
-    items = {i.id: i for i in unmet_items(judge(records), built=CATALOGUE_IDS)}
+    items = {i.id: i for i in unmet_items(judge(records), built=CATALOGUE_IDS, grid=GRID_MET)}
     assert items["area"].category is Category.STRETCH_ROW
     assert items["area"].blocks_release is False
 
 
 def test_the_list_is_empty_only_when_everything_is_met_and_built():
     verdicts = judge(passing_measurements(), built=CATALOGUE_IDS)
-    assert unmet_items(verdicts, built=CATALOGUE_IDS) == []
+    assert unmet_items(verdicts, built=CATALOGUE_IDS, grid=GRID_MET) == []
     assert format_unmet([]).startswith("UNMET: none.")
     one_short = CATALOGUE_IDS - {"fault_ports_swapped"}
-    assert [i.id for i in unmet_items(verdicts, built=one_short)] == ["fault_ports_swapped"]
+    assert [i.id for i in unmet_items(verdicts, built=one_short, grid=GRID_MET)] == ["fault_ports_swapped"]
     missing_row = [v for v in verdicts if v.row_id != "startup_time"]
-    assert [i.id for i in unmet_items(missing_row, built=CATALOGUE_IDS)] == ["startup_time"]
+    assert [i.id for i in unmet_items(missing_row, built=CATALOGUE_IDS, grid=GRID_MET)] == ["startup_time"]
 
 
 def test_the_committed_built_registry_reads():
@@ -181,3 +184,19 @@ def test_a_garbled_built_registry_fails(tmp_path, content):
 
 def test_check_built_returns_a_frozen_set():
     assert check_built(["bandgap", "bandgap"]) == frozenset({"bandgap"})
+
+
+def test_a_row_met_here_and_not_over_the_full_grid_stays_listed():
+    verdicts = judge(passing_measurements(), built=CATALOGUE_IDS)
+    short = dict(GRID_MET, phase_margin="not met")
+    items = unmet_items(verdicts, built=CATALOGUE_IDS, grid=short)
+    assert [i.id for i in items] == ["phase_margin"]
+    assert items[0].blocks_release and "not met over the full grid" in items[0].detail
+
+
+def test_with_no_full_grid_run_every_binding_row_stays_listed_with_the_reason():
+    verdicts = judge(passing_measurements(), built=CATALOGUE_IDS)
+    items = unmet_items(verdicts, built=CATALOGUE_IDS, grid={}, grid_problems=["the full run ran on another netlist"])
+    binding = [r.id for r in spec_rows() if r.kind is RowKind.BINDING]
+    assert [i.id for i in items] == binding
+    assert all("the full run ran on another netlist" in i.detail for i in items)

@@ -9,7 +9,7 @@ import pytest
 from abrail.spec import RowKind, Sense, row_by_id, spec_rows
 from abrail.verdict import (MET_ROWS_PATH, Measurement, MetRecord, RowVerdict, Status,
                             format_verdict_table, judge, judge_row, load_measurements,
-                            load_met_rows, newly_met, ratchet_failures, worst_measurement,
+                            load_met_rows, ratchet_failures, worst_measurement,
                             write_met_rows, write_verdict_json)
 
 LIMITED = [r for r in spec_rows() if r.sense is not Sense.MEASURED_ONLY]
@@ -376,25 +376,20 @@ def test_ratchet_fails_when_a_recorded_row_is_not_judged(tmp_path):
 def test_stretch_rows_never_gate(tmp_path):
     verdicts = judge([meas("undershoot_1_5ma", 120.0), meas("area", 0.1), meas("phase_margin", 60.0)])
     by_id = {v.row_id: v for v in verdicts}
-    # The stretch rows are met, and still not recorded: only the binding row is.
+    # The stretch rows are met, and the record refuses them: only a binding row gates.
     assert by_id["undershoot_1_5ma"].status is Status.MET and by_id["area"].status is Status.MET
-    assert [r.row_id for r in newly_met(verdicts, {})] == ["phase_margin"]
     with pytest.raises(ValueError, match="stretch"):
         load_met_rows(_met_file(tmp_path, [dict(PSR_MET, row="psr_1mhz")]))
     with pytest.raises(ValueError, match="stretch"):
         load_met_rows(_met_file(tmp_path, [dict(PM_MET, row="undershoot_1_5ma", figure=120.0, unit="mV")]))
 
 
-def test_newly_met_round_trip(tmp_path):
-    verdicts = judge([meas("phase_margin", 48.0, "ss"), meas("phase_margin", 65.0, "tt"),
-                      meas("load_regulation", 0.4, "tt"), meas("load_regulation", 0.9, "ff")])
-    fresh = newly_met(verdicts, {})
-    assert [(r.row_id, r.figure, r.condition) for r in fresh] == [("phase_margin", 48.0, "ss"),
-                                                                  ("load_regulation", 0.9, "ff")]
+def test_met_rows_round_trip(tmp_path):
+    rows = {"phase_margin": MetRecord("phase_margin", 48.0, "°", "ss", "full run full-abc: ss/tian"),
+            "load_regulation": MetRecord("load_regulation", 0.9, "mV/mA", "ff", "full run full-abc: ff/load_sweep")}
     path = tmp_path / "met.json"
-    write_met_rows({r.row_id: r for r in fresh}, path)
-    assert load_met_rows(path) == {r.row_id: r for r in fresh}
-    assert newly_met(verdicts, load_met_rows(path)) == []
+    write_met_rows(rows, path)
+    assert load_met_rows(path) == rows
 
 
 @pytest.mark.parametrize("rows", [

@@ -278,8 +278,11 @@ def test_window_tie_goes_to_the_first_given(order):
 # ----------------------------------------------------------------------------- the report's other figures
 
 # Which way each figure the report prints at its worst gets worse: a slower crossover, a
-# smaller gain margin and a smaller DC loop gain are worse; a larger line-step deviation is worse.
-WORSE_WHEN = {"ugf": "lower", "gain_margin": "lower", "loop_gain_dc": "lower", "line_step": "higher"}
+# smaller gain margin and a smaller DC loop gain are worse; a larger line-step deviation, a
+# higher peak of the sensitivity function, more unity crossings and a kick that decays less
+# (a greater last-to-first peak ratio) are worse.
+WORSE_WHEN = {"ugf": "lower", "gain_margin": "lower", "loop_gain_dc": "lower", "line_step": "higher",
+              "sensitivity_peak": "higher", "crossings": "higher", "kick_decay": "higher"}
 
 
 def test_every_other_figure_has_a_direction():

@@ -1,23 +1,23 @@
 """ngspice benches of a regulator, written as decks with control scripts.
 
-Every bench wraps the block the same way: ideal bench sources on VIN, VREF and IBIAS, a load
-current sink on VOUT, and a 0 V probe between VOUT and VSENSE that closes the loop. The probe
-is where the loop-gain benches break the loop: VOUT is driven by the pass device and the
-output capacitance, VSENSE feeds only the divider and the VCCS, so one probe cuts every path
-of the loop. The same benches take the schematic or the extracted netlist (`NetlistView`).
+Every bench wraps the block the same way: ideal bench sources on VIN and on those of VREF and
+IBIAS that the regulator has, a load current sink on VOUT, and a 0 V probe between VOUT and
+VSENSE that closes the loop. The probe is where the loop-gain benches break the loop: VOUT is
+driven by the pass device and the output capacitance, VSENSE feeds only the divider and the
+VCCS, so one probe cuts every path of the loop. Every bench runs at its condition's VIN. The
+same benches take the schematic or the extracted netlist (`NetlistView`), or any regulator
+through a map from roles to its ports (`DutView`).
 """
 from __future__ import annotations
 
 import enum
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
 from abrail.sim.corners import Condition
 from abrail.sim.ngspice import Deck
-
-# Ports every regulator view must have, in the bench's own names.
-REGULATOR_PORTS = ("VIN", "VOUT", "VSENSE", "VREF", "GND", "IBIAS")
 
 AC_SWEEP = "ac dec 20 0.01 1e9"
 PSR_FREQS_HZ = (10.0, 1e5, 1e6)
@@ -29,39 +29,91 @@ class NetlistView(enum.Enum):
     EXTRACTED = "extracted"
 
 
+class Role(enum.Enum):
+    """What a regulator's port is for, in the specification's terms; the value is the bench's net.
+
+    ngspice reads a node named gnd as node 0, which would short the ground-current probe, so the
+    ground role's net is gndpin."""
+    VIN = "vin"
+    VOUT = "vout"
+    VSENSE = "vsense"
+    VREF = "vref"
+    GND = "gndpin"
+    IBIAS = "ibias"
+
+
+# Without these no bench can run; the others may be absent (an internal reference, feedback or bias).
+REQUIRED_ROLES = frozenset({Role.VIN, Role.VOUT, Role.GND})
+
+
+class BenchNotApplicable(ValueError):
+    """The regulator lacks the port a bench needs (the loop is broken at VSENSE)."""
+
+
 @dataclass(frozen=True)
 class DutView:
-    """A netlist of the block and the order of its subcircuit's ports."""
+    """A netlist of a regulator, the order of its subcircuit's ports, and the role of each port.
+
+    `roles` maps a role to the port that plays it; left empty, each port named as a role (in any
+    case) plays it. A port with no role is left open: the bench drives nothing into it."""
     view: NetlistView
     netlist: Path
     subckt: str
     ports: tuple[str, ...]
+    roles: tuple[tuple[Role, str], ...] = ()
 
     def __post_init__(self):
-        missing = set(REGULATOR_PORTS) - set(self.ports)
+        if len(set(p.upper() for p in self.ports)) != len(self.ports):
+            raise ValueError(f"{self.subckt}: a port is named twice: {self.ports}")
+        if not self.roles:
+            by_name = {r.name: r for r in Role}
+            object.__setattr__(self, "roles", tuple((by_name[p.upper()], p) for p in self.ports
+                                                    if p.upper() in by_name))
+        roles = dict(self.roles)
+        if len(roles) != len(self.roles):
+            raise ValueError(f"{self.subckt}: a role is given twice")
+        unknown = [p for p in roles.values() if p not in self.ports]
+        if unknown:
+            raise ValueError(f"{self.subckt}: roles name ports the subcircuit lacks: {unknown}")
+        if len(set(roles.values())) != len(roles):
+            raise ValueError(f"{self.subckt}: one port plays two roles")
+        missing = REQUIRED_ROLES - set(roles)
         if missing:
-            raise ValueError(f"{self.subckt}: ports missing: {sorted(missing)}")
+            raise ValueError(f"{self.subckt}: no port for {sorted(r.name for r in missing)}")
+
+    def has(self, role: Role) -> bool:
+        return role in dict(self.roles)
+
+    def net_of(self, port: str) -> str:
+        by_port = {p: r for r, p in self.roles}
+        # An open port gets a net of its own; the deck's rshunt gives it a path to ground.
+        return by_port[port].value if port in by_port else f"open_{port.lower()}"
 
     def instance(self) -> str:
-        return f"XDUT {' '.join(bench_net(p) for p in self.ports)} {self.subckt}"
+        return f"XDUT {' '.join(self.net_of(p) for p in self.ports)} {self.subckt}"
 
+    def output_link(self, probe: str = "VPROBE vout vsense DC 0") -> list[str]:
+        """The 0 V probe that closes the loop from VOUT to VSENSE; none without a VSENSE port."""
+        return [probe] if self.has(Role.VSENSE) else []
 
-def bench_net(port: str) -> str:
-    # ngspice reads a node named gnd as node 0, which would short the ground-current probe.
-    return "gndpin" if port.upper() == "GND" else port.lower()
+    def loop_break(self) -> None:
+        if not self.has(Role.VSENSE):
+            raise BenchNotApplicable(f"{self.subckt} has no VSENSE port: its loop cannot be broken "
+                                     "between VOUT and VSENSE")
 
 
 @dataclass(frozen=True)
 class BenchSetup:
-    """The bench's own sources: the reference voltage and the bias current of the block."""
-    vref_v: float
-    ibias_ua: float
-    ibias_into_block: bool
+    """The bench's own sources: the reference voltage and the bias current of the block; None
+    where the regulator makes its own (it then has no port of that role)."""
+    vref_v: float | None
+    ibias_ua: float | None
+    ibias_into_block: bool = True
 
     def __post_init__(self):
-        if not 0.0 < self.vref_v < 3.3:
+        if self.vref_v is not None and not 0.0 < self.vref_v < 3.3:
             raise ValueError("VREF must lie between the rails")
-        if not 0.0 < self.ibias_ua < 100.0:
+        if self.ibias_ua is not None and not 0.0 < self.ibias_ua < 100.0:
             raise ValueError("IBIAS must be a small positive current")
 
     def bias_line(self, ramp_s: float | None = None) -> str:
@@ -74,6 +126,22 @@ class BenchSetup:
             return f"IBIAS vin ibias {value}"
         return f"IBIAS ibias 0 {value}"
 
+    def lines(self, dut: DutView, ramp_s: float | None = None) -> list[str]:
+        """VREF and IBIAS for the roles the regulator has, and for no other: an open pin gets no
+        current forced into it."""
+        out = []
+        for role, value, line in ((Role.VREF, self.vref_v, f"VREF vref 0 DC {self.vref_v:g}"
+                                   if self.vref_v is not None else ""),
+                                  (Role.IBIAS, self.ibias_ua, self.bias_line(ramp_s)
+                                   if self.ibias_ua is not None else "")):
+            if dut.has(role) != (value is not None):
+                raise ValueError(f"{dut.subckt}: the bench's {role.name} is "
+                                 f"{'missing' if value is None else 'given'} and the regulator "
+                                 f"{'has' if dut.has(role) else 'lacks'} its port")
+            if line:
+                out.append(line)
+        return out
+
 
 def _deck_head(title: str, dut: DutView, cond: Condition) -> list[str]:
     # .options seed makes a mismatch draw repeatable (set rndseed does not).
@@ -82,7 +150,7 @@ def _deck_head(title: str, dut: DutView, cond: Condition) -> list[str]:
             *cond.corner.lib_lines(), *seed,
             f".include {dut.netlist.resolve()}",
             dut.instance(),
-            "VGND gndpin 0 DC 0",
+            f"VGND {Role.GND.value} 0 DC 0",
             # 10 Tohm from every node to ground: it removes the singular matrix that the poly
             # resistors' internal nodes give the first Newton step, so the operating point
             # converges at every corner. At the highest-impedance node of the block, the gate
@@ -119,10 +187,8 @@ def _max_tran_points(step_s: float, stop_s: float) -> int:
     return TRAN_POINTS_FACTOR * math.ceil(round(stop_s / step_s, 6))
 
 
-def _sources(setup: BenchSetup, cond: Condition, vin_extra: str = "") -> list[str]:
-    return [f"VIN vin 0 DC {cond.vin_v:g} {vin_extra}".rstrip(),
-            f"VREF vref 0 DC {setup.vref_v:g}",
-            setup.bias_line()]
+def _sources(dut: DutView, setup: BenchSetup, cond: Condition, vin_extra: str = "") -> list[str]:
+    return [f"VIN vin 0 DC {cond.vin_v:g} {vin_extra}".rstrip(), *setup.lines(dut)]
 
 
 def _load(cond: Condition) -> str:
@@ -141,8 +207,8 @@ def op_deck(dut: DutView, setup: BenchSetup, cond: Condition,
     ("gm_pass", "@n.xdut.xmpass.nsg13_hv_pmos", "gm").
     """
     prints = [f'echo "ABRAIL {key} $&{path}[{param}]"' for key, path, param in device_params]
-    lines = [*_deck_head("operating point", dut, cond), *_sources(setup, cond), _load(cond),
-             "VPROBE vout vsense DC 0",
+    lines = [*_deck_head("operating point", dut, cond), *_sources(dut, setup, cond), _load(cond),
+             *dut.output_link(),
              *_control("op",
                        'echo "ABRAIL vout $&v(vout)"',
                        'echo "ABRAIL i_vin $&i(vin)"',
@@ -152,8 +218,8 @@ def op_deck(dut: DutView, setup: BenchSetup, cond: Condition,
 
 def load_sweep_deck(dut: DutView, setup: BenchSetup, cond: Condition) -> Deck:
     """Output voltage over the whole load range of the specification, for load regulation."""
-    lines = [*_deck_head("load sweep", dut, cond), *_sources(setup, cond),
-             "ILOAD vout 0 DC 0.1m", "VPROBE vout vsense DC 0",
+    lines = [*_deck_head("load sweep", dut, cond), *_sources(dut, setup, cond),
+             "ILOAD vout 0 DC 0.1m", *dut.output_link(),
              *_control("dc ILOAD 0.1m 10m 0.1m", "wrdata load_sweep.txt v(vout)")]
     return Deck("load_sweep", "\n".join(lines), tables=("load_sweep",))
 
@@ -161,7 +227,8 @@ def load_sweep_deck(dut: DutView, setup: BenchSetup, cond: Condition) -> Deck:
 def tian_deck(dut: DutView, setup: BenchSetup, cond: Condition) -> Deck:
     """Loop gain by Tian's double injection at the VOUT-VSENSE probe: one voltage and one
     current injection, from which the return ratio follows with both sides' loading kept."""
-    lines = [*_deck_head("loop gain, Tian's probe", dut, cond), *_sources(setup, cond), _load(cond),
+    dut.loop_break()
+    lines = [*_deck_head("loop gain, Tian's probe", dut, cond), *_sources(dut, setup, cond), _load(cond),
              "VPROBE vout vsense DC 0 AC 1",
              "IPROBE 0 vout DC 0 AC 0",
              *_control(AC_SWEEP,
@@ -176,7 +243,8 @@ def tian_deck(dut: DutView, setup: BenchSetup, cond: Condition) -> Deck:
 def lc_break_deck(dut: DutView, setup: BenchSetup, cond: Condition) -> Deck:
     """Loop gain by the classic LC break: a huge inductor closes the loop at DC, a huge
     capacitor injects at VSENSE. It is a second, independent measure of the loop gain."""
-    lines = [*_deck_head("loop gain, LC break", dut, cond), *_sources(setup, cond), _load(cond),
+    dut.loop_break()
+    lines = [*_deck_head("loop gain, LC break", dut, cond), *_sources(dut, setup, cond), _load(cond),
              "LBREAK vout vsense 1e9",
              "CINJ vsense vinj 1",
              "VINJ vinj 0 DC 0 AC 1",
@@ -185,8 +253,8 @@ def lc_break_deck(dut: DutView, setup: BenchSetup, cond: Condition) -> Deck:
 
 
 def psr_ac_deck(dut: DutView, setup: BenchSetup, cond: Condition) -> Deck:
-    lines = [*_deck_head("PSR, small signal", dut, cond), *_sources(setup, cond, "AC 1"), _load(cond),
-             "VPROBE vout vsense DC 0",
+    lines = [*_deck_head("PSR, small signal", dut, cond), *_sources(dut, setup, cond, "AC 1"), _load(cond),
+             *dut.output_link(),
              *_control("ac dec 10 1 1e8", "wrdata psr_ac.txt v(vout)")]
     return Deck("psr_ac", "\n".join(lines), tables=("psr_ac",))
 
@@ -205,8 +273,8 @@ def psr_tran_deck(dut: DutView, setup: BenchSetup, cond: Condition, freq_hz: flo
     stop = PSR_TRAN_PERIODS * period
     name = f"psr_tran_{int(freq_hz)}"
     lines = [*_deck_head(f"PSR, transient at {freq_hz:g} Hz", dut, cond),
-             *_sources(setup, cond, f"SIN({cond.vin_v:g} {PSR_TRAN_AMPLITUDE_V:g} {freq_hz:g})"),
-             _load(cond), "VPROBE vout vsense DC 0",
+             *_sources(dut, setup, cond, f"SIN({cond.vin_v:g} {PSR_TRAN_AMPLITUDE_V:g} {freq_hz:g})"),
+             _load(cond), *dut.output_link(),
              # Tight absolute tolerances read a ripple of microvolts; reltol stays at its default,
              # with which the operating point converges by source stepping.
              ".options abstol=1e-14 vntol=1e-9 method=gear",
@@ -217,47 +285,114 @@ def psr_tran_deck(dut: DutView, setup: BenchSetup, cond: Condition, freq_hz: flo
                 max_tran_points=_max_tran_points(step, stop))
 
 
+# Every edge of a transient bench is resolved by at least this many time steps: with fewer, the
+# extreme of a fast response falls between the points read (a 50 ns grid read 11.5 mV of a
+# 104.6 mV undershoot on a 100 ns edge).
+POINTS_PER_EDGE = 20
+
 # The undershoot row of the specification: a 1 to 5 mA step with 1 us edges.
 STEP_LOW_MA = 1.0
 STEP_HIGH_MA = 5.0
 STEP_EDGE_S = 1e-6
-
-
 STEP_AT_S = 10e-6
 STEP_HOLD_S = 20e-6
-# 50 ns steps: twenty on each 1 us edge.
-STEP_TRAN_STEP_S = 50e-9
+STEP_TRAN_STEP_S = STEP_EDGE_S / POINTS_PER_EDGE
+
+
+_TRAN_LINE = re.compile(r"^\s*tran\s+(\S+)\s+(\S+)(?:\s+\S+\s+(\S+))?", re.MULTILINE)
+_PWL = re.compile(r"PWL\(([^)]*)\)", re.IGNORECASE)
+_SUFFIX = {"m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
+
+
+def _number(word: str) -> float:
+    m = re.fullmatch(r"([-+0-9.eE]+)([munp]?)", word)
+    if not m:
+        raise ValueError(f"unreadable number {word!r}")
+    return float(m[1]) * _SUFFIX.get(m[2], 1.0)
+
+
+def least_points_per_edge(text: str) -> float:
+    """The fewest largest-steps of a deck's transient that any edge of its PWL sources spans
+    (inf for a deck without an edge). A deck without a readable transient raises."""
+    tran = _TRAN_LINE.findall(text)
+    if len(tran) != 1:
+        raise ValueError(f"expected one transient, found {len(tran)}")
+    step = _number(tran[0][2] or tran[0][0])
+    least = math.inf
+    for body in _PWL.findall(text):
+        words = [_number(w) for w in body.split()]
+        if len(words) % 2:
+            raise ValueError(f"a PWL with an odd count of numbers: {body!r}")
+        points = list(zip(words[::2], words[1::2]))
+        for (t0, v0), (t1, v1) in zip(points, points[1:]):
+            if v1 != v0:
+                # Rounded: 1.1e-05 - 1e-05 is not 1e-06 in floating point.
+                least = min(least, round((t1 - t0) / step, 6))
+    return least
+
+
+def pwl_step(t0: float, t1: float, edge: float, low: float, high: float, unit: str = "") -> str:
+    """low, up to high over one edge at t0, and back over one edge at t1."""
+    return (f"PWL(0 {low:g}{unit} {t0:g} {low:g}{unit} {t0 + edge:g} {high:g}{unit} "
+            f"{t1:g} {high:g}{unit} {t1 + edge:g} {low:g}{unit})")
 
 
 def load_step_deck(dut: DutView, setup: BenchSetup, cond: Condition) -> Deck:
     t0, t1 = STEP_AT_S, STEP_AT_S + STEP_HOLD_S
-    lines = [*_deck_head("load step", dut, cond), *_sources(setup, cond),
-             f"ILOAD vout 0 PWL(0 {STEP_LOW_MA}m {t0:g} {STEP_LOW_MA}m {t0 + STEP_EDGE_S:g} {STEP_HIGH_MA}m "
-             f"{t1:g} {STEP_HIGH_MA}m {t1 + STEP_EDGE_S:g} {STEP_LOW_MA}m)",
-             "VPROBE vout vsense DC 0",
+    lines = [*_deck_head("load step", dut, cond), *_sources(dut, setup, cond),
+             f"ILOAD vout 0 {pwl_step(t0, t1, STEP_EDGE_S, STEP_LOW_MA, STEP_HIGH_MA, 'm')}",
+             *dut.output_link(),
              *_control(*_tran(STEP_TRAN_STEP_S, t1 + STEP_HOLD_S), "linearize v(vout)",
                        "wrdata load_step.txt v(vout)")]
     return Deck("load_step", "\n".join(lines), tables=("load_step",), accepts_transient_op=True,
                 max_tran_points=_max_tran_points(STEP_TRAN_STEP_S, t1 + STEP_HOLD_S))
 
 
-# Line step: VIN from 3.0 to 3.6 V and back, with 1 us edges (the specification names the
-# bench and gives it no limit; the deviation is printed).
-LINE_LOW_V = 3.0
-LINE_HIGH_V = 3.6
+# Line step: VIN from 0.3 V below the condition's VIN to 0.3 V above it and back, with 1 us
+# edges (3.0 to 3.6 V at the nominal 3.3 V). The specification names the bench and gives it no
+# limit; the deviation is printed.
+LINE_STEP_HALF_V = 0.3
 
 
 def line_step_deck(dut: DutView, setup: BenchSetup, cond: Condition) -> Deck:
     t0, t1 = STEP_AT_S, STEP_AT_S + STEP_HOLD_S
+    low, high = cond.vin_v - LINE_STEP_HALF_V, cond.vin_v + LINE_STEP_HALF_V
     lines = [*_deck_head("line step", dut, cond),
-             f"VIN vin 0 PWL(0 {LINE_LOW_V} {t0:g} {LINE_LOW_V} {t0 + STEP_EDGE_S:g} {LINE_HIGH_V} "
-             f"{t1:g} {LINE_HIGH_V} {t1 + STEP_EDGE_S:g} {LINE_LOW_V})",
-             f"VREF vref 0 DC {setup.vref_v:g}", setup.bias_line(), _load(cond),
-             "VPROBE vout vsense DC 0",
+             f"VIN vin 0 {pwl_step(t0, t1, STEP_EDGE_S, low, high)}",
+             *setup.lines(dut), _load(cond), *dut.output_link(),
              *_control(*_tran(STEP_TRAN_STEP_S, t1 + STEP_HOLD_S), "linearize v(vout)",
                        "wrdata line_step.txt v(vout)")]
     return Deck("line_step", "\n".join(lines), tables=("line_step",), accepts_transient_op=True,
                 max_tran_points=_max_tran_points(STEP_TRAN_STEP_S, t1 + STEP_HOLD_S))
+
+
+# The closed loop's response to a small kick, the second reading of stability: a triangle of
+# current into VOUT, KICK_EDGE_S up and KICK_EDGE_S down, of KICK_CHARGE_C in all (2 mV on the
+# 49 pF output of ldo_core, of which the loop lets through a peak of 0.08 to 1 mV: small
+# signal). Its spectrum is flat to about 1/(4 edge) and has its first null at 1/edge; a pole
+# pair that grows at any frequency grows from the residue too.
+# The kick comes after 2 us, and the output is read as settled over the second of them: the
+# transient leaves ngspice's operating point with a start-up wobble of up to 20 uV that is under
+# 0.05 uV 0.7 us later (ff -40 degC, 0.1 mA, schematic). The window after the kick is five times
+# the longest settling to 0.1 % seen on ldo_core (0.73 us, ss 125 degC, 10 mA, extracted
+# netlist). Both measured on 2026-12-17, ngspice 45.
+KICK_AT_S = 2e-6
+KICK_SETTLED_S = 1e-6
+KICK_EDGE_S = 40e-9
+KICK_CHARGE_C = 1e-13
+KICK_STOP_S = KICK_AT_S + 4e-6
+KICK_STEP_S = KICK_EDGE_S / POINTS_PER_EDGE
+
+
+def kick_deck(dut: DutView, setup: BenchSetup, cond: Condition) -> Deck:
+    peak = KICK_CHARGE_C / KICK_EDGE_S
+    t0 = KICK_AT_S
+    lines = [*_deck_head("closed loop, small kick", dut, cond), *_sources(dut, setup, cond), _load(cond),
+             *dut.output_link(),
+             f"IKICK 0 vout PWL(0 0 {t0:g} 0 {t0 + KICK_EDGE_S:g} {peak:g} {t0 + 2 * KICK_EDGE_S:g} 0)",
+             *_control(*_tran(KICK_STEP_S, KICK_STOP_S), "linearize v(vout)", "wrdata kick.txt v(vout)")]
+    return Deck("kick", "\n".join(lines), tables=("kick",),
+                max_tran_points=_max_tran_points(KICK_STEP_S, KICK_STOP_S))
 
 
 # Start-up: VIN ramps from 0 to its value in this time, with the reference already present.
@@ -308,8 +443,7 @@ def startup_load(cond: Condition) -> str:
 def startup_deck(dut: DutView, setup: BenchSetup, cond: Condition) -> Deck:
     lines = [*_deck_head("start-up", dut, cond),
              f"VIN vin 0 PWL(0 0 {STARTUP_RAMP_S:g} {cond.vin_v:g})",
-             f"VREF vref 0 DC {setup.vref_v:g}", setup.bias_line(STARTUP_RAMP_S), startup_load(cond),
-             "VPROBE vout vsense DC 0",
+             *setup.lines(dut, STARTUP_RAMP_S), startup_load(cond), *dut.output_link(),
              f".options reltol={STARTUP_RELTOL:g}",
              *_control(*_tran(STARTUP_STEP_S, STARTUP_STOP_S, uic=True), "linearize v(vout) i(vin)",
                        "wrdata startup.txt v(vout) i(vin)")]
@@ -323,8 +457,8 @@ NOISE_BAND_HZ = (10.0, 1e6)
 def noise_deck(dut: DutView, setup: BenchSetup, cond: Condition) -> Deck:
     """Integrated output noise over the band, with noiseless bench sources."""
     lo, hi = NOISE_BAND_HZ
-    lines = [*_deck_head("output noise", dut, cond), *_sources(setup, cond, "AC 1"), _load(cond),
-             "VPROBE vout vsense DC 0",
+    lines = [*_deck_head("output noise", dut, cond), *_sources(dut, setup, cond, "AC 1"), _load(cond),
+             *dut.output_link(),
              *_control(f"noise v(vout) vin dec 20 {lo:g} {hi:g}", "setplot noise2",
                        'echo "ABRAIL onoise_total $&onoise_total"')]
     return Deck("noise", "\n".join(lines), scalars=("onoise_total",))

@@ -2,7 +2,9 @@
 
 Each figure comes with the condition and run folder that made it. A second, independent
 simulation reads each reported figure again (`CrossCheck`): Tian's probe against the LC
-break, PSR from .ac against a transient with a sine on VIN, load regulation from the DC sweep
+break (phase margin, unity-gain frequency, gain margin, the number of unity crossings), the
+Nyquist count on Tian's loop gain against the closed loop's response to a kick (stability),
+PSR from .ac against a transient with a sine on VIN, load regulation from the DC sweep
 against two separate operating points, and output voltage and quiescent current from the
 operating point against the settled start-up transient.
 """
@@ -17,8 +19,8 @@ from pathlib import Path
 import numpy as np
 
 from abrail.sim import benches, measure
-from abrail.sim.benches import BenchSetup, DutView
-from abrail.sim.corners import Condition, Corner, LOAD_MAX_MA, LOAD_MIN_MA
+from abrail.sim.benches import BenchSetup, DutView, Role
+from abrail.sim.corners import Condition, LOAD_MAX_MA, LOAD_MIN_MA
 from abrail.sim.ngspice import Deck, RunResult, run_many
 
 
@@ -73,65 +75,110 @@ IQ_TOLERANCE_REL = 0.05
 
 
 @dataclass(frozen=True)
+class Failure:
+    """A bench that ran and gave no figure (ngspice failed, or its output could not be read)."""
+    condition: str
+    bench: str
+    run_folder: str
+    error: str
+
+
+@dataclass(frozen=True)
 class Characterization:
     readings: tuple[Reading, ...]
     cross_checks: tuple[CrossCheck, ...]
     op_values: dict  # condition label -> operating-point scalars (for the hand analysis)
     loop_gain: dict  # condition label -> (freq, T) from Tian's probe
+    failures: tuple[Failure, ...] = ()
 
 
 class Family(enum.Enum):
     """Groups of benches. The operating point always runs; a planted fault that one row must
     catch runs only the family that measures that row."""
-    LOOP = "loop"                # Tian's probe, LC break
-    PSR = "psr"                  # .ac, transients with a sine on VIN
+    LOOP = "loop"                # Tian's probe
+    PSR = "psr"                  # .ac with AC on VIN
     NOISE = "noise"
     REGULATION = "regulation"    # DC load sweep
-    TRANSIENT = "transient"      # load step, start-up
+    TRANSIENT = "transient"      # load step, line step, start-up
+    # The second, independent reading of each figure of the families above that ran: the LC
+    # break and the kick (loop), transients with a sine on VIN (PSR), two operating points (load
+    # regulation), the settled start-up (output voltage, quiescent current).
+    SECOND = "second"
 
 
 ALL_FAMILIES = frozenset(Family)
+# What the whole grid runs at every condition: the operating point, .ac and DC-sweep benches.
+SMALL_SIGNAL_FAMILIES = frozenset({Family.LOOP, Family.PSR, Family.NOISE, Family.REGULATION})
+
+Plan = dict  # Condition -> frozenset[Family]
 
 
 def _condition_decks(dut, setup, cond, device_params, families) -> list[Deck]:
+    second = Family.SECOND in families
     decks = [benches.op_deck(dut, setup, cond, device_params)]
     if Family.LOOP in families:
-        decks += [benches.tian_deck(dut, setup, cond), benches.lc_break_deck(dut, setup, cond)]
+        decks.append(benches.tian_deck(dut, setup, cond))
+        if second:
+            decks += [benches.lc_break_deck(dut, setup, cond), benches.kick_deck(dut, setup, cond)]
     if Family.PSR in families:
-        decks += [benches.psr_ac_deck(dut, setup, cond),
-                  *(benches.psr_tran_deck(dut, setup, cond, f) for f in benches.PSR_FREQS_HZ)]
+        decks.append(benches.psr_ac_deck(dut, setup, cond))
+        if second:
+            decks += [benches.psr_tran_deck(dut, setup, cond, f) for f in benches.PSR_FREQS_HZ]
     if Family.NOISE in families:
         decks.append(benches.noise_deck(dut, setup, cond))
+    if Family.TRANSIENT in families:
+        decks += [benches.line_step_deck(dut, setup, cond), benches.startup_deck(dut, setup, cond)]
     return decks
 
 
-def _corner_decks(dut, setup, corner: Corner, families) -> list[Deck]:
-    if not families & {Family.REGULATION, Family.TRANSIENT}:
-        return []
-    cond = Condition(corner, LOAD_MIN_MA)
+def _supply_decks(dut, setup, cond: Condition, families) -> list[Deck]:
+    """The benches that sweep or step the load: one a corner and input voltage."""
     decks = []
     if Family.REGULATION in families:
         decks.append(benches.load_sweep_deck(dut, setup, cond))
     if Family.TRANSIENT in families:
-        decks += [benches.load_step_deck(dut, setup, cond), benches.line_step_deck(dut, setup, cond),
-                  benches.startup_deck(dut, setup, cond)]
+        decks.append(benches.load_step_deck(dut, setup, cond))
     return decks
 
 
-def characterize(dut: DutView, setup: BenchSetup, conditions: tuple[Condition, ...], root: Path,
+def uniform_plan(conditions, families: frozenset[Family] = ALL_FAMILIES) -> Plan:
+    return {c: frozenset(families) for c in conditions}
+
+
+def _loop_families(dut: DutView, families: frozenset[Family]) -> frozenset[Family]:
+    # Without a VSENSE port the loop cannot be broken where the benches break it.
+    return families if dut.has(Role.VSENSE) else families - {Family.LOOP}
+
+
+def characterize(dut: DutView, setup: BenchSetup, conditions: tuple[Condition, ...] | Plan, root: Path,
                  device_params=(), workers: int | None = None,
-                 families: frozenset[Family] = ALL_FAMILIES) -> Characterization:
+                 families: frozenset[Family] = ALL_FAMILIES, keep_going: bool = False,
+                 progress: str = "") -> Characterization:
+    """Run the benches and read every figure. `conditions` is a tuple run with `families` at
+    each, or a plan giving each condition its own families. With keep_going a bench that fails
+    becomes a `Failure` and its figures are absent; without it the first failure raises."""
     root = Path(root)
-    corners = list(dict.fromkeys(c.corner for c in conditions))
+    plan: Plan = dict(conditions) if isinstance(conditions, dict) else uniform_plan(conditions, families)
+    plan = {c: _loop_families(dut, f) for c, f in plan.items()}
+    supplies: dict[str, tuple[Condition, set]] = {}
+    for cond, fams in plan.items():
+        key = cond.supply_label
+        supplies.setdefault(key, (cond.at_load(LOAD_MIN_MA), set()))[1].update(fams)
     jobs: list[tuple[str, Deck, Path]] = []
-    for cond in conditions:
+    for cond, fams in plan.items():
         jobs += [(cond.label, d, root / cond.label / d.name)
-                 for d in _condition_decks(dut, setup, cond, device_params, families)]
-    for corner in corners:
-        jobs += [(corner.name, d, root / corner.name / d.name) for d in _corner_decks(dut, setup, corner, families)]
-    results = run_many([(deck, folder) for _, deck, folder in jobs],
-                       workers or max(1, os.cpu_count() or 1))
-    by_key: dict[tuple[str, str], RunResult] = {(label, r.deck): r for (label, _, _), r in zip(jobs, results)}
+                 for d in _condition_decks(dut, setup, cond, device_params, fams)]
+    for key, (cond, fams) in supplies.items():
+        jobs += [(key, d, root / key / d.name) for d in _supply_decks(dut, setup, cond, fams)]
+    outcomes = run_many([(deck, folder) for _, deck, folder in jobs],
+                        workers or max(1, os.cpu_count() or 1), keep_going=keep_going, progress=progress)
+    by_key: dict[tuple[str, str], RunResult] = {}
+    failures: list[Failure] = []
+    for (label, deck, folder), out in zip(jobs, outcomes):
+        if isinstance(out, RunResult):
+            by_key[(label, deck.name)] = out
+        else:
+            failures.append(Failure(label, deck.name, str(folder), f"{type(out).__name__}: {out}"))
     readings: list[Reading] = []
     checks: list[CrossCheck] = []
     op_values: dict = {}
@@ -140,100 +187,152 @@ def characterize(dut: DutView, setup: BenchSetup, conditions: tuple[Condition, .
     def add(quantity, value, unit, label, run: RunResult):
         readings.append(Reading(quantity, float(value), unit, label, str(run.folder)))
 
-    for cond in conditions:
+    def read(label: str, *benches_needed: str):
+        """The runs of these benches at this label, or None when one of them failed."""
+        runs = [by_key.get((label, b)) for b in benches_needed]
+        return None if any(r is None for r in runs) else runs
+
+    def guarded(label: str, bench: str, fn) -> None:
+        # A figure that cannot be read is a failure of its bench, kept like a failed run.
+        try:
+            fn()
+        except (measure.MeasureError, ValueError) as exc:
+            if not keep_going:
+                raise
+            failures.append(Failure(label, bench, str(root / label / bench), f"{type(exc).__name__}: {exc}"))
+
+    for cond, fams in plan.items():
         label = cond.label
-        op = by_key[(label, "op")]
+        second = Family.SECOND in fams
+        runs = read(label, "op")
+        if runs is None:
+            continue
+        (op,) = runs
         op_values[label] = op.scalars
-        iq = -op.scalars["i_vin"] - cond.load_ma * 1e-3
         add("vout", op.scalars["vout"], "V", label, op)
-        add("iq", iq * 1e6, "uA", label, op)
+        add("iq", (-op.scalars["i_vin"] - cond.load_ma * 1e-3) * 1e6, "uA", label, op)
 
-        if Family.LOOP in families:
-            tian = by_key[(label, "tian")]
-            t_tian = measure.tian_loop_gain(tian.tables["tian_v"], tian.tables["tian_i"])
-            freq = tian.tables["tian_v"].scale
-            loop[label] = (freq, t_tian)
-            m_tian = measure.loop_margins(freq, t_tian)
-            add("phase_margin", m_tian.phase_margin_deg, "deg", label, tian)
-            add("ugf", m_tian.ugf_hz, "Hz", label, tian)
-            # With no -180 degree crossing below 1 GHz the gain margin is unbounded in the
-            # sweep and no reading is kept: the report's worst gain margin is taken over the
-            # conditions that have one, and is left out when none has.
-            if math.isfinite(m_tian.gain_margin_db):
-                add("gain_margin", m_tian.gain_margin_db, "dB", label, tian)
-            add("loop_gain_dc", m_tian.dc_gain_db, "dB", label, tian)
-            lc = by_key[(label, "lc_break")]
-            m_lc = measure.loop_margins(lc.tables["lc_break"].scale,
-                                        measure.lc_break_loop_gain(lc.tables["lc_break"]))
-            checks.append(CrossCheck("phase_margin", label, m_tian.phase_margin_deg, m_lc.phase_margin_deg,
-                                     PM_TOLERANCE_DEG, False, str(tian.folder), str(lc.folder)))
-            checks.append(CrossCheck("ugf", label, m_tian.ugf_hz, m_lc.ugf_hz,
-                                     UGF_TOLERANCE_REL, True, str(tian.folder), str(lc.folder)))
-            if math.isfinite(m_tian.gain_margin_db) or math.isfinite(m_lc.gain_margin_db):
-                # One probe finding a -180 degree crossing and the other none is a disagreement.
-                checks.append(CrossCheck("gain_margin", label, _finite_or_none(m_tian.gain_margin_db),
-                                         _finite_or_none(m_lc.gain_margin_db), GM_TOLERANCE_DB, False,
-                                         str(tian.folder), str(lc.folder)))
-
-        if Family.PSR in families:
-            psr = by_key[(label, "psr_ac")]
-            table = psr.tables["psr_ac"]
-            for f in benches.PSR_FREQS_HZ:
-                value = measure.db(measure.value_at(table.scale, table.columns["v(vout)"], f))
-                quantity = f"psr_{_freq_name(f)}"
-                add(quantity, value, "dB", label, psr)
-                tran = by_key[(label, f"psr_tran_{int(f)}")]
-                tt = tran.tables[f"psr_tran_{int(f)}"]
-                a_out = measure.sine_amplitude(tt.scale, tt.columns["v(vout)"], f, benches.PSR_TRAN_FIT_PERIODS)
-                a_in = measure.sine_amplitude(tt.scale, tt.columns["v(vin)"], f, benches.PSR_TRAN_FIT_PERIODS)
-                checks.append(CrossCheck(quantity, label, value, measure.db(a_out / a_in), PSR_TOLERANCE_DB,
-                                         False, str(psr.folder), str(tran.folder)))
-
-        if Family.NOISE in families:
+        if Family.LOOP in fams and read(label, "tian"):
+            guarded(label, "tian", lambda: _read_loop(label, by_key, add, checks, loop, second))
+        if Family.PSR in fams and read(label, "psr_ac"):
+            guarded(label, "psr_ac", lambda: _read_psr(label, by_key, add, checks, second))
+        if Family.NOISE in fams and read(label, "noise"):
             noise = by_key[(label, "noise")]
             add("output_noise", noise.scalars["onoise_total"] * 1e6, "uVrms", label, noise)
+        if Family.TRANSIENT in fams and read(label, "line_step", "startup"):
+            guarded(label, "startup", lambda: _read_transients(cond, by_key, add, checks, second))
 
-    for corner in corners:
-        name = corner.name
-        ops = {c.load_ma: by_key[(c.label, "op")] for c in conditions if c.corner == corner}
-        if Family.REGULATION in families:
-            sweep = by_key[(name, "load_sweep")]
-            table = sweep.tables["load_sweep"]
-            reg = measure.load_regulation_mv_per_ma(table.scale * 1e3, table.columns["v(vout)"])
-            add("load_regulation", reg, "mV/mA", name, sweep)
-            if LOAD_MIN_MA in ops and LOAD_MAX_MA in ops:
-                v_lo = ops[LOAD_MIN_MA].scalars["vout"]
-                v_hi = ops[LOAD_MAX_MA].scalars["vout"]
-                reg_op = abs(v_lo - v_hi) * 1e3 / (LOAD_MAX_MA - LOAD_MIN_MA)
-                checks.append(CrossCheck("load_regulation", name, reg, reg_op, LOAD_REG_TOLERANCE_REL, True,
-                                         str(sweep.folder), str(ops[LOAD_MIN_MA].folder)))
-
-        if Family.TRANSIENT in families:
-            step = by_key[(name, "load_step")]
+    for key, (cond, fams) in supplies.items():
+        loads = {c.load_ma: by_key.get((c.label, "op")) for c in plan if c.supply_label == key}
+        if Family.REGULATION in fams and read(key, "load_sweep"):
+            guarded(key, "load_sweep", lambda: _read_regulation(key, by_key, loads, add, checks))
+        if Family.TRANSIENT in fams and read(key, "load_step"):
+            step = by_key[(key, "load_step")]
             st = step.tables["load_step"]
             t_step = benches.STEP_AT_S
-            add("undershoot", measure.undershoot_v(st.scale, st.columns["v(vout)"], t_step,
-                                                   t_step + benches.STEP_HOLD_S) * 1e3, "mV", name, step)
-            line = by_key[(name, "line_step")]
-            ls = line.tables["line_step"]
-            add("line_step", measure.peak_deviation_v(ls.scale, ls.columns["v(vout)"], benches.STEP_AT_S) * 1e3,
-                "mV", name, line)
-            start = by_key[(name, "startup")]
-            su = start.tables["startup"]
-            add("startup_time", measure.settling_time_s(su.scale, su.columns["v(vout)"], 0.01) * 1e6,
-                "us", name, start)
-            # The settled start-up transient reads the output voltage and the quiescent
-            # current again, at the lightest load.
-            if LOAD_MIN_MA in ops:
-                op = ops[LOAD_MIN_MA]
-                label = Condition(corner, LOAD_MIN_MA).label
-                checks.append(CrossCheck("vout", label, op.scalars["vout"], float(su.columns["v(vout)"][-1]),
-                                         VOUT_TOLERANCE_V, False, str(op.folder), str(start.folder)))
-                iq_tran = (-float(np.real(su.columns["i(vin)"][-1])) - LOAD_MIN_MA * 1e-3) * 1e6
-                iq_op = (-op.scalars["i_vin"] - LOAD_MIN_MA * 1e-3) * 1e6
-                checks.append(CrossCheck("iq", label, iq_op, iq_tran, IQ_TOLERANCE_REL, True,
-                                         str(op.folder), str(start.folder)))
-    return Characterization(tuple(readings), tuple(checks), op_values, loop)
+            guarded(key, "load_step", lambda: add(
+                "undershoot", measure.undershoot_v(st.scale, st.columns["v(vout)"], t_step,
+                                                   t_step + benches.STEP_HOLD_S) * 1e3, "mV", key, step))
+    return Characterization(tuple(readings), tuple(checks), op_values, loop, tuple(failures))
+
+
+def _read_loop(label, by_key, add, checks, loop, second) -> None:
+    tian = by_key[(label, "tian")]
+    t_tian = measure.tian_loop_gain(tian.tables["tian_v"], tian.tables["tian_i"])
+    freq = tian.tables["tian_v"].scale
+    m_tian = measure.loop_margins(freq, t_tian)
+    add("phase_margin", m_tian.phase_margin_deg, "deg", label, tian)
+    add("ugf", m_tian.ugf_hz, "Hz", label, tian)
+    add("crossings", len(m_tian.crossings), "count", label, tian)
+    # With no -180 degree crossing below 1 GHz the gain margin is unbounded in the sweep and no
+    # reading is kept: the report's worst gain margin is taken over the conditions that have one.
+    if math.isfinite(m_tian.gain_margin_db):
+        add("gain_margin", m_tian.gain_margin_db, "dB", label, tian)
+    add("sensitivity_peak", m_tian.sensitivity_peak_db, "dB", label, tian)
+    add("loop_gain_dc", m_tian.dc_gain_db, "dB", label, tian)
+    n_cw = measure.encirclements(freq, t_tian)
+    add("encirclements", n_cw, "count", label, tian)
+    # Kept once its reading is done: a condition whose loop gain cannot be read has none.
+    loop[label] = (freq, t_tian)
+    lc = by_key.get((label, "lc_break"))
+    if not second or lc is None:
+        return
+    m_lc = measure.loop_margins(lc.tables["lc_break"].scale, measure.lc_break_loop_gain(lc.tables["lc_break"]))
+    for quantity, a, b, tol, rel in (("phase_margin", m_tian.phase_margin_deg, m_lc.phase_margin_deg,
+                                      PM_TOLERANCE_DEG, False),
+                                     ("ugf", m_tian.ugf_hz, m_lc.ugf_hz, UGF_TOLERANCE_REL, True),
+                                     # A crossing one probe sees and the other misses is a disagreement.
+                                     ("crossings", len(m_tian.crossings), len(m_lc.crossings), 0.0, False)):
+        checks.append(CrossCheck(quantity, label, a, b, tol, rel, str(tian.folder), str(lc.folder)))
+    if math.isfinite(m_tian.gain_margin_db) or math.isfinite(m_lc.gain_margin_db):
+        # One probe finding a -180 degree crossing and the other none is a disagreement.
+        checks.append(CrossCheck("gain_margin", label, _finite_or_none(m_tian.gain_margin_db),
+                                 _finite_or_none(m_lc.gain_margin_db), GM_TOLERANCE_DB, False,
+                                 str(tian.folder), str(lc.folder)))
+    kick = by_key.get((label, "kick"))
+    if kick is None:
+        return
+    kt = kick.tables["kick"]
+    k = measure.kick_response(kt.scale, kt.columns["v(vout)"], benches.KICK_AT_S, settle_window_s=benches.KICK_SETTLED_S)
+    add("kick_decay", k.last_peak_v / k.first_peak_v, "ratio", label, kick)
+    # Stability read twice: Nyquist on Tian's loop gain, with an open loop that has no unstable
+    # pole of its own (stable when N = 0), against the closed loop's own response to a kick. A
+    # loop with N < 0 has an unstable open loop (P >= -N): the two readings then differ, and its
+    # phase margin stays undecided, since a margin alone does not describe such a loop.
+    checks.append(CrossCheck("stable", label, float(n_cw == 0), float(k.decays), 0.0, False,
+                             str(tian.folder), str(kick.folder)))
+
+
+def _read_psr(label, by_key, add, checks, second) -> None:
+    psr = by_key[(label, "psr_ac")]
+    table = psr.tables["psr_ac"]
+    for f in benches.PSR_FREQS_HZ:
+        value = measure.db(measure.value_at(table.scale, table.columns["v(vout)"], f))
+        quantity = f"psr_{_freq_name(f)}"
+        add(quantity, value, "dB", label, psr)
+        tran = by_key.get((label, f"psr_tran_{int(f)}"))
+        if not second or tran is None:
+            continue
+        tt = tran.tables[f"psr_tran_{int(f)}"]
+        a_out = measure.sine_amplitude(tt.scale, tt.columns["v(vout)"], f, benches.PSR_TRAN_FIT_PERIODS)
+        a_in = measure.sine_amplitude(tt.scale, tt.columns["v(vin)"], f, benches.PSR_TRAN_FIT_PERIODS)
+        checks.append(CrossCheck(quantity, label, value, measure.db(a_out / a_in), PSR_TOLERANCE_DB,
+                                 False, str(psr.folder), str(tran.folder)))
+
+
+def _read_transients(cond: Condition, by_key, add, checks, second) -> None:
+    label = cond.label
+    line = by_key[(label, "line_step")]
+    ls = line.tables["line_step"]
+    add("line_step", measure.peak_deviation_v(ls.scale, ls.columns["v(vout)"], benches.STEP_AT_S) * 1e3,
+        "mV", label, line)
+    start = by_key[(label, "startup")]
+    su = start.tables["startup"]
+    add("startup_time", measure.settling_time_s(su.scale, su.columns["v(vout)"], 0.01) * 1e6, "us", label, start)
+    if not second:
+        return
+    # The settled start-up transient reads the output voltage and the quiescent current again.
+    op = by_key[(label, "op")]
+    checks.append(CrossCheck("vout", label, op.scalars["vout"], float(su.columns["v(vout)"][-1]),
+                             VOUT_TOLERANCE_V, False, str(op.folder), str(start.folder)))
+    load_a = cond.load_ma * 1e-3
+    iq_tran = (-float(np.real(su.columns["i(vin)"][-1])) - load_a) * 1e6
+    iq_op = (-op.scalars["i_vin"] - load_a) * 1e6
+    checks.append(CrossCheck("iq", label, iq_op, iq_tran, IQ_TOLERANCE_REL, True, str(op.folder), str(start.folder)))
+
+
+def _read_regulation(key, by_key, loads, add, checks) -> None:
+    sweep = by_key[(key, "load_sweep")]
+    table = sweep.tables["load_sweep"]
+    reg = measure.load_regulation_mv_per_ma(table.scale * 1e3, table.columns["v(vout)"])
+    add("load_regulation", reg, "mV/mA", key, sweep)
+    lo, hi = loads.get(LOAD_MIN_MA), loads.get(LOAD_MAX_MA)
+    if lo is None or hi is None:
+        return
+    # Two operating points are cheap: the second reading runs wherever both ends of the load ran.
+    reg_op = abs(lo.scalars["vout"] - hi.scalars["vout"]) * 1e3 / (LOAD_MAX_MA - LOAD_MIN_MA)
+    checks.append(CrossCheck("load_regulation", key, reg, reg_op, LOAD_REG_TOLERANCE_REL, True,
+                             str(sweep.folder), str(lo.folder)))
 
 
 def _finite_or_none(x: float) -> float | None:

@@ -84,45 +84,73 @@ TYPICAL_MISMATCH = Corner("tt_27_mismatch", MosCorner.TT, ResCorner.TYP, CapCorn
 MONTE_CARLO_SEEDS = tuple(range(1, 31))
 
 
+# The project's supply window around the specification's 3.3 V input: the specification names
+# 3.3 V and no range, and the line step already moves VIN by 0.3 V each way, so the rows are held
+# over 3.0 to 3.6 V as well. A condition's label names its VIN when it is not the nominal.
+VIN_NOMINAL_V = 3.3
+VIN_WINDOW_V = (3.0, VIN_NOMINAL_V, 3.6)
+
+
 @dataclass(frozen=True)
 class Condition:
     """One operating point of a bench: a corner, a load current and an input voltage."""
     corner: Corner
     load_ma: float
-    vin_v: float = 3.3
+    vin_v: float = VIN_NOMINAL_V
     seed: int | None = None  # ngspice's .options seed, for a corner with mismatch
 
     def __post_init__(self):
         if not LOAD_MIN_MA - 1e-12 <= self.load_ma <= LOAD_MAX_MA + 1e-12:
             raise ValueError(f"load {self.load_ma} mA is outside the specification's range")
+        if not VIN_WINDOW_V[0] - 1e-12 <= self.vin_v <= VIN_WINDOW_V[-1] + 1e-12:
+            raise ValueError(f"VIN {self.vin_v} V is outside the project's supply window")
         if (self.seed is None) == self.corner.mismatch:
             raise ValueError("a corner with mismatch needs a seed, and only such a corner takes one")
 
+    def _suffix(self) -> str:
+        vin = "" if self.vin_v == VIN_NOMINAL_V else f"_{self.vin_v:g}V"
+        seed = "" if self.seed is None else f"_seed{self.seed:02d}"
+        return vin + seed
+
+    @property
+    def supply_label(self) -> str:
+        """The condition without its load: the key of the benches that sweep or step the load."""
+        return f"{self.corner.name}{self._suffix()}".replace(".", "p")
+
     @property
     def label(self) -> str:
-        seed = "" if self.seed is None else f"_seed{self.seed:02d}"
-        return f"{self.corner.name}_{self.load_ma:g}mA{seed}".replace(".", "p")
+        return f"{self.corner.name}_{self.load_ma:g}mA{self._suffix()}".replace(".", "p")
+
+    def at_load(self, load_ma: float) -> "Condition":
+        return Condition(self.corner, load_ma, self.vin_v, self.seed)
 
 
 def short_form_conditions() -> tuple[Condition, ...]:
     return tuple(Condition(c, load) for c in SHORT_FORM for load in (LOAD_MIN_MA, LOAD_MAX_MA))
 
 
-def _corner(mos: MosCorner, temp_c: float) -> Corner:
-    # Resistors, capacitors and bipolars follow the MOS corner: worst-case speed with slow MOS,
-    # best-case with fast, typical with typical and the skewed corners.
-    side = {MosCorner.SS: ("WCS", "WCS", "WCS"), MosCorner.FF: ("BCS", "BCS", "BCS")}.get(mos, ("TYP", "TYP", "TYP"))
-    name = f"{mos.value[4:]}_{'m' if temp_c < 0 else ''}{abs(temp_c):g}"
-    return Corner(name, mos, ResCorner[side[0]], CapCorner[side[1]], HbtCorner[side[2]], temp_c)
+_FOLLOWS_MOS = {MosCorner.SS: "WCS", MosCorner.FF: "BCS"}
+
+
+def corner(mos: MosCorner, temp_c: float, res: ResCorner | None = None, cap: CapCorner | None = None) -> Corner:
+    """A corner named from its sections. Resistors, capacitors and bipolars follow the MOS corner
+    unless given (worst-case speed with slow MOS, best-case with fast, typical with typical and
+    the skewed corners); a corner whose resistors or capacitors do not follow names them."""
+    side = _FOLLOWS_MOS.get(mos, "TYP")
+    res = res or ResCorner[side]
+    cap = cap or CapCorner[side]
+    tag = "" if (res, cap) == (ResCorner[side], CapCorner[side]) else f"_{res.value}_{cap.value}"
+    name = f"{mos.value[4:]}{tag}_{'m' if temp_c < 0 else ''}{abs(temp_c):g}"
+    return Corner(name, mos, res, cap, HbtCorner[side], temp_c)
 
 
 # Every MOS corner of the kit at the ends and the middle of the specification's temperature range.
 FULL_TEMPERATURES_C = (TEMP_MIN_C, 27.0, TEMP_MAX_C)
-FULL_CORNERS = tuple(_corner(m, t) for m in MosCorner for t in FULL_TEMPERATURES_C)
+FULL_CORNERS = tuple(corner(m, t) for m in MosCorner for t in FULL_TEMPERATURES_C)
 
 
 def remaining_corner_conditions() -> tuple[Condition, ...]:
-    """The full corner sweep less the short form, which runs on its own."""
+    """The corner sweep of every sign-off less the short form, which runs on its own."""
     short = {c.name for c in SHORT_FORM}
     return tuple(Condition(c, load) for c in FULL_CORNERS if c.name not in short
                  for load in (LOAD_MIN_MA, LOAD_MAX_MA))
@@ -131,3 +159,36 @@ def remaining_corner_conditions() -> tuple[Condition, ...]:
 def monte_carlo_conditions(seeds: tuple[int, ...] = MONTE_CARLO_SEEDS) -> tuple[Condition, ...]:
     """Mismatch at typical and the lightest load, where the phase margin is least."""
     return tuple(Condition(TYPICAL_MISMATCH, LOAD_MIN_MA, seed=s) for s in seeds)
+
+
+# ---- The full binding grid (`make full`) --------------------------------------------------
+
+GRID_TEMPERATURES_C = (TEMP_MIN_C, 0.0, 27.0, 85.0, TEMP_MAX_C)
+GRID_LOADS_MA = (LOAD_MIN_MA, 0.3, 1.0, 3.0, LOAD_MAX_MA)
+
+
+def grid_corners() -> tuple[Corner, ...]:
+    """Every MOS corner crossed with every resistor and capacitor corner, each on its own, at
+    five temperatures. Bipolar corners follow the MOS corner: see `hbt_corners_matter`."""
+    return tuple(corner(m, t, r, c) for m in MosCorner for r in ResCorner for c in CapCorner
+                 for t in GRID_TEMPERATURES_C)
+
+
+def grid_conditions() -> tuple[Condition, ...]:
+    """The whole binding grid: 225 corners, five loads, three input voltages."""
+    return tuple(Condition(c, load, vin) for c in grid_corners() for vin in VIN_WINDOW_V
+                 for load in GRID_LOADS_MA)
+
+
+def transient_conditions() -> tuple[Condition, ...]:
+    """Where the transient benches and second readings run on the whole grid: every MOS corner
+    and temperature at the ends of the load range, resistors and capacitors typical, nominal VIN.
+    The grid's worst condition of each row is added to these once the grid has run."""
+    return tuple(Condition(corner(m, t, ResCorner.TYP, CapCorner.TYP), load)
+                 for m in MosCorner for t in GRID_TEMPERATURES_C for load in (LOAD_MIN_MA, LOAD_MAX_MA))
+
+
+def hbt_corners_matter(netlist_text: str) -> bool:
+    """The bipolar sections change only npn devices: a netlist without one gives the same figures
+    at every bipolar corner, so the grid need not cross them (the argument of the pruning)."""
+    return "npn13g2" in netlist_text.lower()

@@ -354,6 +354,10 @@ DECAY_RATIO = 0.5
 KICK_FLOOR = 0.01
 # Each period of the fastest oscillation seen must hold this many points (see SUSTAIN_RATIO).
 MIN_POINTS_PER_PERIOD = 20
+# In the first quarter only E is read, the crest of the kick's own first swing: a swing there
+# under a tenth of it (a ripple of a second mode, 2.7 % of E on the extracted ldo_core at tt 27 degC,
+# 10 mA, 12 ns between its crossings) is never E, and its crest needs no points.
+SWING_READ = 0.1
 # The tables hold 13 significant digits (option numdgt=12): a deviation is read to about this
 # much of the record's largest value, and KICK_FLOOR of the first peak must stand above it.
 RECORD_RESOLUTION = 1e-12
@@ -370,10 +374,11 @@ class KickReading:
     slowest_period_s: float | None
 
 
-def _half_swings(t: np.ndarray, dev: np.ndarray, band: float, t_kick: float) -> tuple[list[float], list[int]]:
+def _half_swings(t: np.ndarray, dev: np.ndarray, band: float,
+                 t_kick: float) -> tuple[list[float], list[tuple[int, float, float]]]:
     """The spans between sign changes of dev, with swings inside +/- band ignored: from the kick
     to the first change, between changes, and from the last change to the last point outside the
-    band; and the number of points in each span between changes."""
+    band; and for each span between changes its number of points, its crest and its start."""
     outside = np.nonzero(np.abs(dev) > band)[0]
     if len(outside) == 0:
         return [], []
@@ -383,7 +388,8 @@ def _half_swings(t: np.ndarray, dev: np.ndarray, band: float, t_kick: float) -> 
         return [], []
     times = [t_kick, *t[changes], t[outside[-1]]]
     spans = [b - a for a, b in zip(times, times[1:])]
-    return spans, [int(b - a) for a, b in zip(changes, changes[1:])]
+    return spans, [(int(b - a), float(np.max(np.abs(dev[a:b]))), float(t[a]))
+                   for a, b in zip(changes, changes[1:])]
 
 
 def kick_response(t: np.ndarray, v: np.ndarray, t_kick: float, settle_window_s: float = 5e-6) -> KickReading:
@@ -419,7 +425,10 @@ def kick_response(t: np.ndarray, v: np.ndarray, t_kick: float, settle_window_s: 
     if np.ptp(before) > KICK_FLOOR * first:
         raise MeasureError(f"the output moves {np.ptp(before) / first:.3g} of the kick's first peak before "
                            f"the kick (at most {KICK_FLOOR:g})")
-    spans, points = _half_swings(ta, dev, KICK_FLOOR * first, t_kick)
+    spans, swings = _half_swings(ta, dev, KICK_FLOOR * first, t_kick)
+    # Only swings that can move the verdict must be read at their crest: those in the third and
+    # last quarters, where M and L are read, and those of a tenth of E or more anywhere.
+    points = [n for n, crest, start in swings if crest >= SWING_READ * first or start >= t_kick + 2 * quarter]
     slowest = 2 * float(max(spans)) if spans else None
     if slowest is not None and slowest > quarter:
         raise MeasureError(f"a quarter of the record after the kick ({quarter:.3g} s) is shorter than the "

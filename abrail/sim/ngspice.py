@@ -12,6 +12,7 @@ import os
 import re
 import shutil
 import subprocess
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -203,9 +204,35 @@ def run_and_parse(deck: Deck, folder: Path) -> RunResult:
     return parse_run(deck, run_deck(deck, folder))
 
 
-def run_many(jobs: list[tuple[Deck, Path]], workers: int | None = None) -> list[RunResult]:
-    """Run decks in parallel, one ngspice process (one thread) a worker, one folder a run."""
+def run_many(jobs: list[tuple[Deck, Path]], workers: int | None = None,
+             keep_going: bool = False, progress: str = "") -> list[RunResult | SimError]:
+    """Run decks in parallel, one ngspice process (one thread) a worker, one folder a run.
+    Without keep_going the first failure raises; with it a failed run's place holds its SimError
+    (any other exception is a fault of the program and raises). With `progress`, a line is
+    printed at every twentieth of the runs."""
     workers = workers or max(1, os.cpu_count() or 1)
+    total = len(jobs)
+    done = [0]
+    lock = threading.Lock()
+
+    def one(deck: Deck, folder: Path) -> RunResult:
+        try:
+            return run_and_parse(deck, folder)
+        finally:
+            if progress:
+                with lock:
+                    done[0] += 1
+                    if done[0] == total or done[0] % max(1, total // 20) == 0:
+                        print(f"{progress}: {done[0]}/{total} runs", flush=True)
+
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(run_and_parse, deck, folder) for deck, folder in jobs]
-        return [f.result() for f in futures]
+        futures = [pool.submit(one, deck, folder) for deck, folder in jobs]
+        if not keep_going:
+            return [f.result() for f in futures]
+        out: list[RunResult | SimError] = []
+        for f in futures:
+            exc = f.exception()
+            if exc is not None and not isinstance(exc, SimError):
+                raise exc
+            out.append(exc or f.result())
+        return out
