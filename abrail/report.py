@@ -359,6 +359,29 @@ def spread(readings: list[dict], quantity: str) -> dict:
             "min": float(values.min()), "max": float(values.max()), "runs": len(values)}
 
 
+LOOP_COLUMNS = (("phase_margin", "PM (deg)", "{:.1f}"), ("ugf", "at (MHz)", "{:.3g}"),
+                ("crossings", "crossings", "{:.0f}"), ("gain_margin", "GM (dB)", "{:.1f}"),
+                ("sensitivity_peak", "|S| peak (dB)", "{:.2f}"), ("encirclements", "N", "{:.0f}"),
+                ("kick_decay", "kick L/E", "{:.1e}"))
+
+
+def loop_table(readings: list[dict]) -> str:
+    """The loop at every condition: the judged phase margin and the frequency of its crossing,
+    the number of crossings, the gain margin, the peak of the sensitivity function, the Nyquist
+    count and the kick's last-to-first peak ratio (none of them rows but the phase margin)."""
+    by_cond: dict[str, dict[str, float]] = {}
+    for r in readings:
+        if any(r["quantity"] == q for q, _, _ in LOOP_COLUMNS):
+            by_cond.setdefault(r["condition"], {})[r["quantity"]] = r["value"]
+    if not by_cond:
+        return "  loop: not read"
+    head = ("condition",) + tuple(title for _, title, _ in LOOP_COLUMNS)
+    rows = [head] + [(c,) + tuple("-" if q not in v else fmt.format(v[q] / 1e6 if q == "ugf" else v[q])
+                                  for q, _, fmt in LOOP_COLUMNS) for c, v in by_cond.items()]
+    widths = [max(len(row[i]) for row in rows) for i in range(len(head))]
+    return "\n".join("  " + "  ".join(x.ljust(w) for x, w in zip(row, widths)).rstrip() for row in rows)
+
+
 def nyquist_text(readings: list[dict]) -> str:
     """The Nyquist count of every loop read: N = 0 everywhere, or each condition where it is not
     (N > 0: the closed loop is unstable; N < 0: the open loop has unstable poles of its own)."""
@@ -408,6 +431,7 @@ def print_report(d: Path) -> bool:
             w = worst_reading(sim["readings"], quantity, higher_is_worse)
             if w:
                 print(f"  {quantity:16s} {w['value']:12.5g} {w['unit']:6s} at {w['condition']} ({w['run_folder']})")
+        print(loop_table(sim["readings"]))
         print(nyquist_text(sim["readings"]))
         if view == "montecarlo":
             print_spread(sim)

@@ -240,3 +240,63 @@ def test_record_without_a_verdict_fails(tmp_path):
     (d / "verdict.json").unlink()
     with pytest.raises(FileNotFoundError):
         report.record_met_rows(d, tmp_path / "met.json", full)
+
+
+# --------------------------------------------------------------------------- the loop at every condition
+
+def test_the_loop_table_prints_every_condition_with_a_dash_where_a_figure_is_absent():
+    rs = [_reading("phase_margin", 57.9, "deg", "a"), _reading("ugf", 3.7e6, "Hz", "a"),
+          _reading("gain_margin", 9.1, "dB", "a"), _reading("sensitivity_peak", 5.5, "dB", "a"),
+          _reading("phase_margin", 66.0, "deg", "b"), _reading("vout", 1.2, "V", "c")]
+    lines = report.loop_table(rs).splitlines()
+    assert len(lines) == 3 and lines[0].split()[:3] == ["condition", "PM", "(deg)"]
+    assert lines[1].split()[:5] == ["a", "57.9", "3.7", "-", "9.1"]
+    assert lines[2].split()[:3] == ["b", "66.0", "-"]
+    assert report.loop_table([_reading("vout", 1.2, "V", "c")]) == "  loop: not read"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_nyquist_line_names_every_condition_that_encircles(order):
+    rs = [_reading("encirclements", 0.0, "count", "a"), _reading("encirclements", -2.0, "count", "b"),
+          _reading("encirclements", 2.0, "count", "c")][::order]
+    text = report.nyquist_text(rs)
+    assert "at 2 of 3 conditions" in text and "N = -2 at b" in text and "N = 2 at c" in text
+    assert "no encirclement of -1 at any of 1 conditions" in report.nyquist_text(rs[:1] if order == 1 else rs[-1:])
+    assert report.nyquist_text([]) == "  Nyquist: no loop read"
+
+
+def test_the_conditions_ci_did_not_reach_are_named_by_axis(tmp_path):
+    from abrail.sim.corners import short_form_conditions as sf
+    (tmp_path / "sim_schematic.json").write_text(json.dumps({"conditions": [c.label for c in sf()]}))
+    text = report.not_run_text(tmp_path)
+    assert "3369 of 3375 (6 reached" in text
+    lines = {ln.split("never reached:")[0].strip(): ln.split("never reached:")[1].strip()
+             for ln in text.splitlines() if "never reached" in ln}
+    assert lines["MOS corner"] == "mos_sf, mos_fs"
+    assert lines["temperature (degC)"] == "0, 85"
+    assert lines["load (mA)"] == "0.3, 1, 3"
+    assert lines["VIN (V)"] == "3, 3.6"
+    assert lines["resistor corner"] == "none"
+
+
+def test_the_full_run_record_names_runs_inside_the_run_and_keeps_failures(tmp_path, capsys):
+    d, _ = _signoff_dir(tmp_path, None)
+    sch = dict(_sim("schematic"), failures=[{"condition": LABELS[0], "bench": "kick",
+                                             "run_folder": str(d / "schematic" / LABELS[0] / "kick"),
+                                             "error": "SimError: x"}])
+    for r in sch["readings"]:
+        r["run_folder"] = str(d / "schematic" / r["run_folder"])
+    ext = dict(_sim("extracted", check_agrees=False), failures=[])
+    netlists = {"schematic": d / "ldo_core.spice", "extracted": d / "ldo_core.pex.spice"}
+    rec = report.full_run_record([sch, ext], "full-abc123", "abc123", False, netlists, {}, d)
+    pm = next(r for r in rec["rows"] if r["id"] == "phase_margin")
+    # The disagreeing second reading leaves the extracted figure undecided: the row is not met.
+    assert pm["status"] == "not met" and pm["condition"] == f"extracted:{LABELS[1]}"
+    lr = next(r for r in rec["rows"] if r["id"] == "load_regulation")
+    assert lr["status"] == "met" and lr["run"].startswith("full-abc123/schematic/runs/")
+    assert rec["failures"][0]["run_folder"] == f"full-abc123/schematic/{LABELS[0]}/kick"
+    assert len(rec["disagreements"]) == 1 and rec["disagreements"][0]["view"] == "extracted"
+    report.print_full_run(dict(rec, usage={"schematic": {"cpu_s": 85.0, "wall_s": 10.0, "workers": 10,
+                                                         "core_use": 0.85}}))
+    out = capsys.readouterr().out
+    assert "core use 85 %" in out and "failed benches: 1; second readings that disagree: 1" in out

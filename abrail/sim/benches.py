@@ -151,17 +151,24 @@ def _deck_head(title: str, dut: DutView, cond: Condition) -> list[str]:
             f".include {dut.netlist.resolve()}",
             dut.instance(),
             f"VGND {Role.GND.value} 0 DC 0",
-            # 10 Tohm from every node to ground: it removes the singular matrix that the poly
-            # resistors' internal nodes give the first Newton step, so the operating point
-            # converges at every corner. At the highest-impedance node of the block, the gate
-            # (147 Mohm at 0.1 mA and 354 Mohm at 10 mA, tt 27 degC, in the short-form run kept
-            # in tests/fixtures/ldo_core_short_form.json), it adds under 0.002 % of its conductance.
-            ".options rshunt=1e13",
+            # 1 Tohm from every node to ground (see RSHUNT_OHM).
+            f".options rshunt={RSHUNT_OHM:g}",
             # Work is bounded by counts: Newton iterations for the operating point (itl1) and for
             # each point of a DC sweep (itl2), and for each time point (itl4), after which
             # ngspice cuts the step by 8 and stops below 1e-11 of the largest step.
             f".options itl1={ITL1} itl2={ITL2} itl4={ITL4}"]
 
+
+# From every node to ground: it removes the singular matrix that the poly resistors' internal
+# nodes give the first Newton step, and keeps that step from the voltages at which the models
+# return NaN. With 10 Tohm, 96 of the 3,375 grid conditions found no operating point on the
+# schematic or found it only by ngspice's transient fallback, all at 0 degC and 0.1 mA (and a
+# few rescued by changes as small as 0.001 degC); with 1 Tohm none did, on the operating-point
+# and the PSR decks, schematic and extracted (2026-12-17, ngspice 45). At the highest-impedance
+# node of the block, the gate (147 Mohm at 0.1 mA and 354 Mohm at 10 mA, tt 27 degC, in the
+# short-form run kept in tests/fixtures/ldo_core_short_form.json), it adds under 0.02 % of its
+# conductance.
+RSHUNT_OHM = 1e12
 
 # ngspice's own defaults, written out so that every deck says what bounds its work. Raising
 # itl4 to 100 rescued none of the start-up runs that stopped (see STARTUP_RELTOL).

@@ -17,6 +17,9 @@ House rules that every change keeps. The specification ("Capless LDO specificati
 - `abrail/spec.py`, `abrail/data/spec_table.json`: the specification table as data, checked against the text.
 - `abrail/verdict.py`, `abrail/unmet.py`, `abrail/report.py`: the verdict, the one unmet list, the report.
 - `abrail/faults.py`, `tests/cases/faults/*.patch`: the fixed list of planted faults.
+- `abrail/grid.py`: the full binding grid (`make full`), its two passes and the committed record
+  `abrail/data/full_run.json`, from which alone a row is recorded as met.
+- `abrail/bench.py`: any regulator netlist on the same benches through a map from roles to ports.
 - `abrail/flow.py`, `Makefile`: one step a target, each reading what the step before wrote under `build/`.
 
 ## Rules
@@ -47,6 +50,16 @@ House rules that every change keeps. The specification ("Capless LDO specificati
 - Cite a document by title and section, never by file name. Name no process or kit that is not on
   the machine (a wrong-kit test passes the made-up name `nokit`).
 - Reports and docs say what was run and what was not, and each figure names the run that made it.
+- Met means met over the grid: a binding row goes into `abrail/data/met_rows.json` only from a
+  full-grid run (`make full`, then `make record`) whose record names its commit, was made on a
+  clean tree, and read today's netlists and today's bench code (their hashes are in the record).
+  A change to the block or to `abrail/sim/` therefore asks for a new full run; until then the
+  unmet list keeps every binding row, saying why.
+- Every bench takes its condition's VIN, and every transient edge spans at least
+  `benches.POINTS_PER_EDGE` of its largest steps (`tests/test_grid.py` holds both).
+- A loop is judged at every unity crossing, each margin wrapped to (-180°, 180°], and its
+  stability is read twice: the Nyquist count of Tian's loop gain and the closed loop's response to
+  a kick. The planted analytic loops in `tests/cases/loops/` must give their known answers.
 - Simulations: one ngspice thread a run (`set num_threads=1` beside the kit's `.spiceinit`), one
   run folder a worker, fixed seeds, limits by count: every deck states itl1, itl2 and itl4, and a
   transient deck declares the most time points it may take (`Deck.max_tran_points`); the

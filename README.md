@@ -47,7 +47,9 @@ Each make target is one step; each reads what the step before wrote under `build
 | `verdict` | every figure, worst over every condition of the schematic, the corners, the Monte Carlo and the extracted netlist, against the specification table | `verdict.json` |
 | `faults` | the fixed list of planted faults, each a patch applied to a copy, each caught by its gate with the evidence it must cause, and a control copy without a patch that passes every gate | `faults.json` |
 | `signoff` | all of the above, then the report and the unmet list | — |
-| `record` | adds the binding rows the last sign-off meets to `abrail/data/met_rows.json` (on request; commit it); once there, a row that is missed fails CI | — |
+| `full` | every bench family over the whole binding grid (below) on the schematic and on the extracted netlist, in two passes; about an hour on 8 cores, so it runs on request, in the background | `abrail/data/full_run.json` (commit it), `full/<run>/` |
+| `record` | adds the binding rows that the full run meets to `abrail/data/met_rows.json` (on request; commit it); refused unless the full run was made on a clean tree with today's netlists and bench code; once there, a row that is missed fails CI | — |
+| `bench` | any regulator netlist on this kit on the same benches, against the specification table (below) | `build/bench/bench.json` |
 | `golden` | rewrites the golden netlist, CDL and LEF in `tests/cases/golden/` (on request only) | — |
 
 ## Benches
@@ -60,12 +62,59 @@ worker, as many workers as cores.
 | figure | bench | second, independent reading |
 |---|---|---|
 | output voltage, quiescent current | operating point | settled start-up transient |
-| phase margin, unity-gain frequency | loop gain by Tian's probe between VOUT and VSENSE | loop gain by an LC break at the same place |
+| phase margin at every unity crossing (the least judged, each wrapped to (−180°, 180°]), unity-gain frequency, number of crossings, gain margin | loop gain by Tian's probe between VOUT and VSENSE | loop gain by an LC break at the same place |
+| stability | Nyquist count of Tian's loop gain (no encirclement of −1, with an open loop that has no unstable pole of its own) | the closed loop's response to a small kick of charge into VOUT decays |
 | PSR at 10 Hz, 100 kHz, 1 MHz | .ac with AC on VIN | transient with a sine on VIN, read by a fit |
 | load regulation | DC sweep of the load, 0.1 to 10 mA | two separate operating points |
-| undershoot (1 to 5 mA, 1 µs edges), start-up time, output noise | transient, transient, .noise | — (stretch rows, printed) |
+| undershoot (1 to 5 mA, 1 µs edges), start-up time, output noise, line step (VIN ± 0.3 V) | transient, transient, .noise, transient | — (stretch rows and a figure with no limit, printed) |
+
+The peak of the sensitivity function |1/(1+T)| and the gain margin are printed beside the phase
+margin at every condition; neither is a row of the specification. Every bench runs at its
+condition's VIN, and every transient edge spans at least 20 of its largest time steps.
 
 A figure whose two readings disagree is undecided, and an undecided figure is never a pass.
+
+## The binding grid
+
+The specification's binding list holds "over all corners and -40 to 125 °C, with 0.1 to 10 mA
+load" at a 3.3 V input. `make full` runs it as a grid of 3,375 conditions: MOS corners tt, ss,
+ff, sf and fs, each crossed with the resistor and the capacitor corners typ, bcs and wcs on their
+own (not following the MOS corner); −40, 0, 27, 85 and 125 °C; loads 0.1, 0.3, 1, 3 and 10 mA;
+VIN 3.0, 3.3 and 3.6 V. The specification names 3.3 V and no range; 3.0 to 3.6 V is the
+project's own supply window around it (the line step already moves VIN by 0.3 V each way), and
+a row met over the grid is met over that window too. The bipolar corners are not crossed: the
+block holds no npn13G2, so they change no figure (`hbt_corners_matter`, tested); they will be
+once the bandgap joins the block.
+
+Pass one runs the operating point, .ac and DC-sweep benches (loop gain by Tian's probe, PSR,
+noise, the load sweep) at every condition, and the transient benches and second readings (LC
+break, kick, transient PSR, line and load steps, start-up) at every MOS corner and temperature
+at 0.1 and 10 mA with resistors and capacitors typical at 3.3 V. Pass two runs the transients
+and second readings at the grid's worst condition of each row, of the gain margin and of the
+sensitivity peak. One ngspice thread a run, all cores; a progress line, then the CPU time, wall
+time and core use of each view. The record, `abrail/data/full_run.json`, names the commit, the
+hashes of the netlists and of the bench code it ran, every failed bench and every second
+reading that disagreed; a binding row is recorded as met only from it, and the unmet list that
+CI prints keeps every binding row that the record does not meet for today's netlists and bench
+code. CI itself runs the short form (typical and two extremes at 0.1 and 10 mA, the other MOS
+corners at −40, 27 and 125 °C, the Monte Carlo) and prints which values of each axis it did
+not reach.
+
+## Any regulator on the same benches
+
+    python3 -m abrail.bench --netlist reg.spice --subckt vendor_ldo \
+        --pin VIN=VDD_HV --pin VOUT=OUT --pin VSENSE=FB --pin GND=AVSS \
+        --pin VREF=REF --vref 0.6 --pin IBIAS=BIAS --ibias-ua 2
+
+or `make bench NETLIST=... SUBCKT=... PINS="VIN=VDD_HV VOUT=OUT VSENSE=FB GND=AVSS"
+BENCH_ARGS="..."`. Each `--pin` maps one of the specification's roles (VIN, VOUT, VSENSE, VREF,
+GND, IBIAS) to a port of the subcircuit, in any case and any order. A role left out gets no
+bench source, so no current is forced into an open pin; a port with no role is left open; the
+ground port may have any name (the bench's ground net is never ngspice's `gnd`). Without a
+VSENSE port the loop cannot be broken where the benches break it and the loop benches do not
+run. It prints the verdict table against the specification, judged on the regulator as it is.
+`tests/test_bench_any.py` runs it on ldo_core behind a wrapper with other port names, another
+order and a spare port, and it gives ldo_core's own figures.
 
 ## The block: ldo_core
 
