@@ -19,7 +19,7 @@ from abrail.flows.drc import SENTINELS as DRC_SENTINELS
 from abrail.sim.benches import NetlistView
 from abrail.sim.characterize import Characterization, Family
 from abrail.sim.corners import FULL_CORNERS, CapCorner, MosCorner, ResCorner, short_form_conditions
-from abrail.spec import check_against_text, read_spec_text, spec_rows
+from abrail.spec import check_against_text, read_spec_text, row_by_id, spec_rows
 from abrail.unmet import check_catalogue_against_text, format_unmet, load_built, unmet_items
 from abrail.faults import LVS_RUNS
 from abrail.verdict import (MET_ROWS_PATH, Measurement, MetRecord, format_verdict_table, judge, load_met_rows,
@@ -204,6 +204,20 @@ def _num(x: float | None) -> str:
     return "none" if x is None else f"{x:.5g}"
 
 
+# The rows each bench reads, first or second: a bench that failed at a condition leaves those
+# rows without a decided figure there (a primary figure that is absent is caught anyway, as an
+# expected condition without its measurement; a second reading that is absent is not).
+ROWS_OF_BENCH = {
+    "op": ("vout_trimmed", "iq_total"),
+    "tian": ("phase_margin",), "lc_break": ("phase_margin",), "kick": ("phase_margin",),
+    "psr_ac": ("psr_10hz", "psr_100khz", "psr_1mhz"), "psr_tran_10": ("psr_10hz",),
+    "psr_tran_100000": ("psr_100khz",), "psr_tran_1000000": ("psr_1mhz",),
+    "noise": ("output_noise",), "line_step": (),
+    "startup": ("startup_time", "vout_trimmed", "iq_total"),
+    "load_sweep": ("load_regulation",), "load_step": ("undershoot_1_5ma",),
+}
+
+
 def record_plan(sim: dict) -> tuple[dict[str, set], dict[str, set]]:
     """The families asked for at each condition and at each supply of a sim record. A record
     that ran the same families everywhere may name only its conditions, corners and families."""
@@ -233,6 +247,10 @@ def measurements_of(sim: dict) -> tuple[list[Measurement], dict[str, list[str]]]
         if labels:
             expected[row] = [f"{view}:{label}" for label in labels]
     ms = []
+    for f in sim.get("failures", []):
+        for row in ROWS_OF_BENCH[f["bench"]]:
+            ms.append(Measurement(row, None, row_by_id(row).unit, f"{view}:{f['condition']}", f["run_folder"],
+                                  note=f"{f['bench']} failed: {f['error']}"))
     for r in sim["readings"]:
         row = ROW_OF_QUANTITY.get(r["quantity"])
         if row is None:

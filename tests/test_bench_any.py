@@ -89,3 +89,11 @@ def test_a_missing_subcircuit_is_refused(tmp_path):
     net.write_text(".subckt other A B\n.ends\n")
     with pytest.raises(bench.BenchError, match="no .subckt reg"):
         bench.subckt_ports(net, "reg")
+
+
+def test_the_command_fails_on_a_bad_pin_map(tmp_path, capsys):
+    net = tmp_path / "reg.spice"
+    net.write_text(".subckt reg VDD OUT VSS\n.ends\n")
+    assert bench.main(["--netlist", str(net), "--subckt", "reg", "--pin", "VIN=VDD", "--pin", "VOUT=OUT",
+                       "--out", str(tmp_path / "out")]) == 1
+    assert "GND" in capsys.readouterr().err

@@ -152,7 +152,8 @@ def test_a_full_run_stands_only_for_the_netlists_it_read(tmp_path):
     assert grid.full_run_problems(rec, nets) == []
     assert "no full-grid run" in grid.full_run_problems(None, nets)[0]
     assert "differs from its commit" in grid.full_run_problems(dict(rec, dirty=True), nets)[0]
-    assert "failed bench" in grid.full_run_problems(dict(rec, failures=[{}]), nets)[0]
+    # A failed bench leaves its rows not met in the record; the record still stands.
+    assert grid.full_run_problems(dict(rec, failures=[{}]), nets) == []
     assert "other benches" in grid.full_run_problems(dict(rec, benches_sha256="0" * 64), nets)[0]
     nets["schematic"].write_text("y")
     assert "another schematic netlist" in grid.full_run_problems(rec, nets)[0]
@@ -163,3 +164,28 @@ def test_a_full_run_stands_only_for_the_netlists_it_read(tmp_path):
 def test_core_use_is_cpu_over_wall_and_workers():
     assert grid.Usage(85.0, 10.0, 10).core_use == pytest.approx(0.85)
     assert grid.Usage(0.0, 0.0, 4).core_use == 0.0
+
+
+def test_a_garbled_full_run_record_fails_to_load(tmp_path):
+    path = tmp_path / "full_run.json"
+    path.write_text('{"run": "full-abc", "rows": [')
+    with pytest.raises(json.JSONDecodeError):
+        grid.load_full_run(path)
+    assert grid.load_full_run(tmp_path / "absent.json") is None
+
+
+def test_a_record_without_its_netlists_or_bench_hash_stands_for_nothing(tmp_path):
+    rec, nets = _record(tmp_path)
+    del rec["netlists"]
+    assert "another schematic netlist" in grid.full_run_problems(rec, nets)[0]
+    rec, nets = _record(tmp_path)
+    del rec["benches_sha256"]
+    assert "other benches" in grid.full_run_problems(rec, nets)[0]
+
+
+def test_the_committed_full_run_record_reads_whole():
+    rec = grid.load_full_run()
+    assert rec is not None, "abrail/data/full_run.json: make full has not been recorded"
+    assert rec["grid"]["conditions"] == len(grid_conditions())
+    assert {r["id"] for r in rec["rows"]} >= {"phase_margin", "load_regulation", "psr_10hz"}
+    assert set(rec["usage"]) == {"schematic", "extracted"}

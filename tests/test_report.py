@@ -207,7 +207,7 @@ def test_a_row_the_full_run_misses_is_not_recorded(tmp_path):
     assert {r.row_id for r in fresh} == {"load_regulation"}
 
 
-@pytest.mark.parametrize("damage", ["dirty", "netlist", "failures", "none"])
+@pytest.mark.parametrize("damage", ["dirty", "netlist", "benches", "none"])
 def test_record_is_refused_unless_the_full_run_stands_for_today(tmp_path, damage):
     met = tmp_path / "met.json"
     met.write_text(json.dumps({"rows": []}))
@@ -216,8 +216,8 @@ def test_record_is_refused_unless_the_full_run_stands_for_today(tmp_path, damage
         full["dirty"] = True
     elif damage == "netlist":
         (d / "ldo_core.spice").write_text("* changed since the full run")
-    elif damage == "failures":
-        full["failures"] = [{"condition": "tt_27_0p1mA", "bench": "tian"}]
+    elif damage == "benches":
+        full["benches_sha256"] = "0" * 64
     with pytest.raises(ValueError, match="cannot be recorded"):
         report.record_met_rows(d, met, full if damage != "none" else {})
     assert json.loads(met.read_text())["rows"] == []
@@ -290,8 +290,9 @@ def test_the_full_run_record_names_runs_inside_the_run_and_keeps_failures(tmp_pa
     netlists = {"schematic": d / "ldo_core.spice", "extracted": d / "ldo_core.pex.spice"}
     rec = report.full_run_record([sch, ext], "full-abc123", "abc123", False, netlists, {}, d)
     pm = next(r for r in rec["rows"] if r["id"] == "phase_margin")
-    # The disagreeing second reading leaves the extracted figure undecided: the row is not met.
-    assert pm["status"] == "not met" and pm["condition"] == f"extracted:{LABELS[1]}"
+    # The failed kick leaves the schematic's figure undecided, the disagreeing second reading the
+    # extracted one: the row is not met, and the first of them is named.
+    assert pm["status"] == "not met" and pm["condition"] == f"schematic:{LABELS[0]}"
     lr = next(r for r in rec["rows"] if r["id"] == "load_regulation")
     assert lr["status"] == "met" and lr["run"].startswith("full-abc123/schematic/runs/")
     assert rec["failures"][0]["run_folder"] == f"full-abc123/schematic/{LABELS[0]}/kick"
@@ -300,3 +301,29 @@ def test_the_full_run_record_names_runs_inside_the_run_and_keeps_failures(tmp_pa
                                                          "core_use": 0.85}}))
     out = capsys.readouterr().out
     assert "core use 85 %" in out and "failed benches: 1; second readings that disagree: 1" in out
+
+
+def test_every_bench_the_characterisation_runs_names_the_rows_it_reads():
+    from abrail.blocks import ldo_core
+    from abrail.sim import characterize as ch
+    from abrail.sim.benches import DutView
+    from abrail.sim.corners import TYPICAL, Condition
+    dut = DutView(NetlistView.SCHEMATIC, Path("x.spice"), ldo_core.NAME, ldo_core.PINS)
+    setup, cond = ldo_core.LdoCoreParams().bench_setup(), Condition(TYPICAL, 0.1)
+    names = {d.name for d in ch._condition_decks(dut, setup, cond, (), ch.ALL_FAMILIES)}
+    names |= {d.name for d in ch._supply_decks(dut, setup, cond, ch.ALL_FAMILIES)}
+    assert names == set(report.ROWS_OF_BENCH)
+
+
+@pytest.mark.parametrize("bench, row", [("kick", "phase_margin"), ("psr_tran_10", "psr_10hz"),
+                                        ("startup", "iq_total"), ("load_step", "undershoot_1_5ma")])
+def test_a_failed_second_reading_leaves_its_row_undecided_there_and_no_other(bench, row):
+    sim = dict(_sim("schematic"), failures=[{"condition": LABELS[2], "bench": bench, "run_folder": "runs/x",
+                                              "error": "SimError: Timestep too small"}])
+    ms, _ = report.measurements_of(sim)
+    bad = [m for m in ms if m.value is None]
+    assert {m.row_id for m in bad} == set(report.ROWS_OF_BENCH[bench]) and row in {m.row_id for m in bad}
+    assert all(m.condition == f"schematic:{LABELS[2]}" and "Timestep too small" in m.note for m in bad)
+    verdicts = _verdicts([sim])
+    assert verdicts[row].status is not Status.MET
+    assert verdicts["load_regulation"].status is Status.MET

@@ -102,6 +102,17 @@ class DutView:
                                      "between VOUT and VSENSE")
 
 
+# The start-up bench's bias current saturates within this voltage of its rail, as the PMOS (or
+# NMOS) mirror that will feed it does: no current once IBIAS reaches VIN. An ideal source may
+# drive the bias node to any voltage in a Newton iterate; this one cannot push it past VIN. See
+# STARTUP_RELTOL for what it mends and what it does not. In a converged start-up (schematic, fs
+# 0 degC, 10 mA) VIN - IBIAS was 0.14 V at VIN = 0.17 V, 0.29 V at 1 V, 0.88 V at 1.65 V and
+# 2.4 V once settled: the compliance takes up to 13 % off the ramped current while VIN is under
+# 0.5 V (a current under 0.3 uA then), under 1 % from VIN = 1 V on, and nothing that shows once
+# the block is awake. Measured on 2026-12-17, ngspice 45.
+BIAS_KNEE_V = 0.1
+
+
 @dataclass(frozen=True)
 class BenchSetup:
     """The bench's own sources: the reference voltage and the bias current of the block; None
@@ -118,13 +129,17 @@ class BenchSetup:
 
     def bias_line(self, ramp_s: float | None = None) -> str:
         """The bias source; with ramp_s it rises from zero with VIN, as a real bias would
-        (an ideal 2 uA forced into a block with no supply stalls the start-up transient)."""
+        (an ideal 2 uA forced into a block with no supply stalls the start-up transient), and
+        it has the compliance of the mirror that will feed it (see BIAS_KNEE_V)."""
         # Both directions draw the bias current from VIN, so I(VIN) - Iload is the whole
         # quiescent current of the block.
-        value = f"DC {self.ibias_ua:g}u" if ramp_s is None else f"PWL(0 0 {ramp_s:g} {self.ibias_ua:g}u)"
+        if ramp_s is None:
+            return (f"IBIAS vin ibias DC {self.ibias_ua:g}u" if self.ibias_into_block
+                    else f"IBIAS ibias 0 DC {self.ibias_ua:g}u")
+        ramp = f"{self.ibias_ua:g}u*min(time/{ramp_s:g},1)"
         if self.ibias_into_block:
-            return f"IBIAS vin ibias {value}"
-        return f"IBIAS ibias 0 {value}"
+            return f"BIBIAS vin ibias I={ramp}*tanh(max(v(vin)-v(ibias),0)/{BIAS_KNEE_V:g})"
+        return f"BIBIAS ibias 0 I={ramp}*tanh(max(v(ibias),0)/{BIAS_KNEE_V:g})"
 
     def lines(self, dut: DutView, ramp_s: float | None = None) -> list[str]:
         """VREF and IBIAS for the roles the regulator has, and for no other: an open pin gets no
@@ -422,6 +437,15 @@ STARTUP_STOP_S = 100e-6
 # tt 27 and ss 125 degC too, and a run took at most 2129 time points, accepted and rejected,
 # where the default reltol took about 2040. A cap of 25 ns on the step did the same at twice the
 # time points. Measured on 2026-12-17, ngspice 45, ldo_core extracted by Magic, 0.1 mA.
+# Over the grid this was not enough: at 150 conditions (every MOS corner at five temperatures,
+# both ends of the load, three VIN) the schematic's start-up stopped with "Timestep too small" at
+# the bias node as VIN passed 1 to 1.7 V, at fs 0 degC 10 mA with the ideal bias source, at ff
+# 0 degC 0.1 mA and sf -40 degC 10 mA with the bias of compliance (BIAS_KNEE_V), at sf -40 degC
+# 10 mA, 3.0 V with gear integration and the ideal bias; each converged when anything at all
+# was changed, rounding again. With both gear and the compliance no start-up stopped: none of
+# the 150 on the schematic, none of the 150 on the extracted netlist, none of 120 orderings of the
+# extracted netlist (ff -40 degC and tt 27 degC at 0.1 mA, ss 125 degC at 10 mA). Measured on
+# 2026-12-17, ngspice 45.
 STARTUP_RELTOL = 1e-4
 # The start-up load is a current sink with a knee at this voltage: it draws tanh(V/knee) of the
 # load current, none at 0 V, 99.5 % at 0.3 V and all of it to 1e-10 at 1.2 V.
@@ -451,7 +475,7 @@ def startup_deck(dut: DutView, setup: BenchSetup, cond: Condition) -> Deck:
     lines = [*_deck_head("start-up", dut, cond),
              f"VIN vin 0 PWL(0 0 {STARTUP_RAMP_S:g} {cond.vin_v:g})",
              *setup.lines(dut, STARTUP_RAMP_S), startup_load(cond), *dut.output_link(),
-             f".options reltol={STARTUP_RELTOL:g}",
+             f".options reltol={STARTUP_RELTOL:g} method=gear",
              *_control(*_tran(STARTUP_STEP_S, STARTUP_STOP_S, uic=True), "linearize v(vout) i(vin)",
                        "wrdata startup.txt v(vout) i(vin)")]
     return Deck("startup", "\n".join(lines), tables=("startup",),
