@@ -42,8 +42,9 @@ test: signoff
 
 # Every bench family over the whole binding grid, on both netlist views (about an hour on 8
 # cores); it writes abrail/data/full_run.json: commit it.
+# REREAD=<run> reads that run's folders again with today's readers (each deck must be today's).
 full: netlist pex
-	$(FLOW) full
+	$(FLOW) full $(if $(REREAD),--reread $(REREAD))
 
 # Any regulator netlist on this kit on the same benches, against the specification table:
 #   make bench NETLIST=reg.spice SUBCKT=vendor_ldo PINS="VIN=VDD VOUT=OUT VSENSE=FB GND=VSS" BENCH_ARGS="--pin VREF=REF --vref 0.6"

@@ -204,21 +204,32 @@ def step_corners(block: str) -> None:
 FULL = "full"
 
 
-def step_full(block: str) -> None:
+def step_full(block: str, reread: str | None = None) -> None:
     """Every bench family over the whole binding grid, on the schematic and on the extracted
     netlist; the record goes to abrail/data/full_run.json (commit it) and the run's folders to
-    build/<block>/full/<commit>/."""
+    build/<block>/full/<run>/. With `reread`, the runs of that earlier full run are read again by
+    today's readers (each checked to be today's deck; what it lacks is run), and its usage is
+    carried over from the record that names it."""
     from abrail import grid
     d = out_dir(block)
     commit, dirty = grid.source_commit(REPO)
-    run = f"full-{commit}{'-dirty' if dirty else ''}"
-    root = _fresh(d / FULL / run)
+    usages, usage_of_run = {}, None
+    if reread is None:
+        run = f"full-{commit}{'-dirty' if dirty else ''}"
+        root = _fresh(d / FULL / run)
+    else:
+        run, root = reread, d / FULL / reread
+        previous = grid.load_full_run()
+        if not root.is_dir() or previous is None or previous.get("run") != run or run.endswith("-dirty"):
+            raise FlowError(f"{root}: no clean full run recorded under that name to read again")
+        usage_of_run = previous["usage"]
     netlists = {NetlistView.SCHEMATIC.value: _need(d / f"{block}.spice"),
                 NetlistView.EXTRACTED.value: Path(json.loads(_need(d / "pex.json").read_text())["netlist"])}
     setup = ldo_core.LdoCoreParams().bench_setup()
-    sims, usages = [], {}
+    sims = []
     for view, netlist in netlists.items():
-        ch, plan, usage = grid.run_grid(_dut(NetlistView(view), netlist), setup, root / view, workers(), view)
+        ch, plan, usage = grid.run_grid(_dut(NetlistView(view), netlist), setup, root / view, workers(), view,
+                                        stored=reread is not None)
         sim = sim_record(view, netlist, plan, ch)
         (root / f"sim_{view}.json").write_text(json.dumps(sim, indent=1))
         sims.append(sim)
@@ -226,10 +237,12 @@ def step_full(block: str) -> None:
         print(f"full grid, {view}: {len(ch.readings)} figures, {len(ch.cross_checks)} cross-checks, "
               f"{len(ch.failures)} failed benches; {usage.text()}")
     record = rep.full_run_record(sims, run, commit, dirty, netlists, usages, root)
+    if usage_of_run is not None:
+        record.update(usage=usage_of_run, read_again={view: grid.usage_record(u) for view, u in usages.items()})
     grid.FULL_RUN_PATH.write_text(json.dumps(record, indent=1, ensure_ascii=False) + "\n")
     rep.print_full_run(record)
     total = grid.Usage(sum(u.cpu_s for u in usages.values()), sum(u.wall_s for u in usages.values()), workers())
-    print(f"full run {run}: {total.text()}")
+    print(f"full run {run}{' read again' if reread else ''}: {total.text()}")
 
 
 def step_gds(block: str) -> None:
@@ -335,6 +348,7 @@ def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="abrail.flow")
     ap.add_argument("--block", default=ldo_core.NAME, choices=[ldo_core.NAME])
     ap.add_argument("step", choices=list(STEPS))
+    ap.add_argument("--reread", metavar="RUN", help="full only: read the runs of that full run again")
     ap.add_argument("--families", default=",".join(sorted(f.value for f in ALL_FAMILIES)),
                     help="sim and pexsim only: the bench families to run (a planted fault runs those it needs)")
     args = ap.parse_args(argv)
@@ -342,6 +356,8 @@ def main(argv: list[str] | None = None) -> int:
     try:
         if args.step in ("sim", "pexsim"):
             STEPS[args.step](args.block, frozenset(Family(f) for f in args.families.split(",")))
+        elif args.step == "full":
+            step_full(args.block, args.reread)
         else:
             STEPS[args.step](args.block)
     except Exception as exc:  # every failure of a step is a failed step, printed and non-zero

@@ -102,16 +102,19 @@ def _children_cpu() -> float:
     return ru.ru_utime + ru.ru_stime
 
 
-def run_grid(dut, setup, root: Path, workers: int, view: str) -> tuple[Characterization, Plan, Usage]:
-    """Both passes on one netlist view."""
+def run_grid(dut, setup, root: Path, workers: int, view: str,
+             stored: bool = False) -> tuple[Characterization, Plan, Usage]:
+    """Both passes on one netlist view. With `stored`, the runs of an earlier full run under
+    `root` are read again by today's readers, each checked to be today's deck, and only what
+    it lacks is run."""
     from abrail.report import ROW_OF_QUANTITY
     cpu0, t0 = _children_cpu(), time.monotonic()
     plan = first_plan()
     ch1 = characterize(dut, setup, plan, root / "pass1", workers=workers, keep_going=True,
-                       progress=f"full grid, {view}, pass 1")
+                       progress=f"full grid, {view}, pass 1", stored=stored)
     plan2 = second_plan(plan, worst_labels(ch1.readings, ROW_OF_QUANTITY))
     ch2 = characterize(dut, setup, plan2, root / "pass2", workers=workers, keep_going=True,
-                       progress=f"full grid, {view}, pass 2")
+                       progress=f"full grid, {view}, pass 2", stored=stored)
     usage = Usage(_children_cpu() - cpu0, time.monotonic() - t0, workers)
     return merge(ch1, ch2, plan2), {**plan, **plan2}, usage
 

@@ -596,7 +596,8 @@ def full_run_record(sims: list[dict], run: str, commit: str, dirty: bool, netlis
     disagreements = [dict(c, view=sim["view"]) for sim in sims for c in sim["cross_checks"] if not c["agrees"]]
     return {
         "about": "The last run of every bench family over the whole binding grid (make full); a binding "
-                 "row is recorded as met only from this record.",
+                 "row is recorded as met only from this record. The run's name carries the commit whose "
+                 "benches ran the decks; commit is the one whose readers made this record.",
         "run": run, "commit": commit, "dirty": dirty,
         "netlists": {view: {"path": str(path), "sha256": grid.file_hash(path)} for view, path in netlists.items()},
         "benches_sha256": grid.bench_hash(),

@@ -189,3 +189,21 @@ def test_the_committed_full_run_record_reads_whole():
     assert rec["grid"]["conditions"] == len(grid_conditions())
     assert {r["id"] for r in rec["rows"]} >= {"phase_margin", "load_regulation", "psr_10hz"}
     assert set(rec["usage"]) == {"schematic", "extracted"}
+
+
+def test_a_stored_run_is_read_again_only_for_the_very_same_deck(tmp_path):
+    from abrail.sim.ngspice import Deck, SimError, read_stored
+    deck = Deck("op", "* a deck\n.end\n", scalars=("x",))
+    folder = tmp_path / "op"
+    folder.mkdir()
+    (folder / "op.sp").write_text("* a deck changed since\n.end\n")
+    with pytest.raises(SimError, match="not this deck"):
+        read_stored(deck, folder)
+    (folder / "op.sp").unlink()
+    with pytest.raises(SimError, match="not this deck"):
+        read_stored(deck, folder)
+    (folder / "op.sp").write_text(deck.text)
+    (folder / "ngspice.out").write_text("ABRAIL x 1.5\n")
+    (folder / "ngspice.err").write_text("")
+    (folder / "ngspice.rc").write_text("0\n")
+    assert read_stored(deck, folder).scalars == {"x": 1.5}

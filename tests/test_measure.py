@@ -142,8 +142,8 @@ def _with_a_jump(t, degrees, at=800):
                          ids=["inside", "past"])
 @pytest.mark.parametrize("sign", [1, -1], ids=["lead", "lag"])
 def test_a_sweep_too_coarse_for_the_angle_on_each_side(jump, refused, sign):
-    # At 100 MHz the single-pole loop's own step is a few thousandths of a degree.
-    t = _with_a_jump(_two_pole(1000, 1e3, 1e12), sign * jump)
+    # At 3.2 MHz (|T| = 0.32) the single-pole loop's own step is a few thousandths of a degree.
+    t = _with_a_jump(_two_pole(1000, 1e3, 1e12), sign * jump, at=650)
     if refused:
         with pytest.raises(MeasureError, match="sweep too coarse"):
             measure.loop_margins(F, t)
@@ -515,3 +515,18 @@ def test_a_small_fast_swing_where_m_and_l_are_read_is_read(half, refused):
             _read(v)
     else:
         assert _read(v).decays
+
+
+@pytest.mark.parametrize("gain_at_jump, refused", [(0.099, False), (0.101, True)], ids=["below", "above"])
+def test_the_angle_is_followed_only_where_the_loop_gain_reaches_the_floor(gain_at_jump, refused):
+    # A notch far below unity (the extracted ldo_core's near 120 MHz) may turn T by more than the
+    # sweep follows; where |T| reaches ANGLE_READ_FLOOR at either end of the step it may not.
+    t = _with_a_jump(_two_pole(1000, 1e3, 1e12), 120.0, at=800)
+    t[800:] *= gain_at_jump / abs(t[800])
+    assert abs(t[800]) == pytest.approx(gain_at_jump) and abs(t[799]) < gain_at_jump
+    if refused:
+        with pytest.raises(MeasureError, match="sweep too coarse"):
+            measure.loop_margins(F, t)
+    else:
+        m = measure.loop_margins(F, t)
+        assert m.phase_margin_deg == pytest.approx(90, abs=0.5)

@@ -153,10 +153,11 @@ def _loop_families(dut: DutView, families: frozenset[Family]) -> frozenset[Famil
 def characterize(dut: DutView, setup: BenchSetup, conditions: tuple[Condition, ...] | Plan, root: Path,
                  device_params=(), workers: int | None = None,
                  families: frozenset[Family] = ALL_FAMILIES, keep_going: bool = False,
-                 progress: str = "") -> Characterization:
+                 progress: str = "", stored: bool = False) -> Characterization:
     """Run the benches and read every figure. `conditions` is a tuple run with `families` at
     each, or a plan giving each condition its own families. With keep_going a bench that fails
-    becomes a `Failure` and its figures are absent; without it the first failure raises."""
+    becomes a `Failure` and its figures are absent; without it the first failure raises. With
+    `stored`, runs already under `root` are read again, not run (their decks must be today's)."""
     root = Path(root)
     plan: Plan = dict(conditions) if isinstance(conditions, dict) else uniform_plan(conditions, families)
     plan = {c: _loop_families(dut, f) for c, f in plan.items()}
@@ -171,7 +172,8 @@ def characterize(dut: DutView, setup: BenchSetup, conditions: tuple[Condition, .
     for key, (cond, fams) in supplies.items():
         jobs += [(key, d, root / key / d.name) for d in _supply_decks(dut, setup, cond, fams)]
     outcomes = run_many([(deck, folder) for _, deck, folder in jobs],
-                        workers or max(1, os.cpu_count() or 1), keep_going=keep_going, progress=progress)
+                        workers or max(1, os.cpu_count() or 1), keep_going=keep_going, progress=progress,
+                        stored=stored)
     by_key: dict[tuple[str, str], RunResult] = {}
     failures: list[Failure] = []
     for (label, deck, folder), out in zip(jobs, outcomes):

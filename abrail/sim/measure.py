@@ -46,6 +46,12 @@ def lc_break_loop_gain(table: Table) -> np.ndarray:
 # quality Q, so it follows pairs up to Q of about 7, and 1 + T turns faster still where T passes
 # close to -1; the ldo_core loops stored in tests/fixtures turn by at most 23 degrees a step.
 MAX_ANGLE_STEP_DEG = 90.0
+# Where |T| stays below this at both ends of a step, the angle of T is not followed: a crossing
+# of the negative real axis there would be a gain margin of over 20 dB, and T is too far from -1
+# for its angle to matter to a margin or to the Nyquist count (1 + T is within 5.7 degrees of the
+# positive real axis). The extracted ldo_core has a notch near 120 MHz at about -86 dB, cold, fast
+# and with wcs capacitors, where T turns 96 to 109 degrees between two points of the sweep.
+ANGLE_READ_FLOOR = 0.1
 # At the sweep's low end T must be real to within this angle (0 or 180 degrees): the end stands
 # for T(0), and the part of the Nyquist curve below the sweep is then a turn of at most this much.
 # The ldo_core loops stored in tests/fixtures are at 0.1 and 0.15 degrees at 0.01 Hz.
@@ -116,10 +122,14 @@ def _loop_input(freq, loop_gain) -> tuple[np.ndarray, np.ndarray]:
     return freq, t
 
 
-def _steps_deg(z: np.ndarray) -> np.ndarray:
-    """The turn of z between adjacent points, by the shorter way round; refused past the bound."""
+def _steps_deg(z: np.ndarray, floor: float = 0.0) -> np.ndarray:
+    """The turn of z between adjacent points, by the shorter way round; refused past the bound
+    where |z| reaches `floor` at either end of the step."""
     steps = np.degrees(np.angle(z[1:] / z[:-1]))
-    worst = int(np.argmax(np.abs(steps)))
+    read = np.maximum(np.abs(z[1:]), np.abs(z[:-1])) >= floor
+    if not np.any(read):
+        return steps
+    worst = int(np.argmax(np.where(read, np.abs(steps), -1.0)))
     if abs(steps[worst]) > MAX_ANGLE_STEP_DEG:
         raise MeasureError(f"sweep too coarse: the angle turns {abs(steps[worst]):.0f} degrees "
                            f"between two adjacent points (at most {MAX_ANGLE_STEP_DEG:g})")
@@ -150,7 +160,8 @@ def loop_margins(freq: np.ndarray, loop_gain: np.ndarray) -> LoopMargins:
     phase = np.degrees(np.angle(t))
     if abs(phase[0]) > DC_PHASE_LIMIT_DEG:
         raise MeasureError(f"loop gain at {freq[0]:g} Hz has phase {phase[0]:.0f} deg: not a negative-feedback loop")
-    steps = _steps_deg(t)
+    steps = _steps_deg(t, ANGLE_READ_FLOOR)
+    followed = np.maximum(np.abs(t[1:]), np.abs(t[:-1])) >= ANGLE_READ_FLOOR
     mag_db = 20 * np.log10(np.abs(t))
     crossings = []
     for i in range(len(freq) - 1):
@@ -170,6 +181,8 @@ def loop_margins(freq: np.ndarray, loop_gain: np.ndarray) -> LoopMargins:
     inside, outside = [], []
     for i in range(len(freq) - 1):
         a, b = to_axis[i], to_axis[i + 1]
+        if not followed[i] and abs(steps[i]) > MAX_ANGLE_STEP_DEG:
+            continue  # not followed: an axis crossing here would be a gain margin over 20 dB
         turn = 360.0 * math.ceil(min(a, b) / 360.0)
         if (a > turn >= b) or (a < turn <= b):
             frac = (a - turn) / (a - b)

@@ -204,12 +204,26 @@ def run_and_parse(deck: Deck, folder: Path) -> RunResult:
     return parse_run(deck, run_deck(deck, folder))
 
 
+def read_stored(deck: Deck, folder: Path) -> RunResult:
+    """The run of this very deck kept in its folder, read again (by today's parser and
+    readers); a folder whose deck differs by a byte is not this deck's run. A folder that is
+    not there is run."""
+    folder = Path(folder)
+    if not folder.exists():
+        return run_and_parse(deck, folder)
+    stored = folder / f"{deck.name}.sp"
+    if not stored.is_file() or stored.read_text() != deck.text:
+        raise SimError(f"{folder}: the stored deck is not this deck")
+    return parse_run(deck, folder)
+
+
 def run_many(jobs: list[tuple[Deck, Path]], workers: int | None = None,
-             keep_going: bool = False, progress: str = "") -> list[RunResult | SimError]:
+             keep_going: bool = False, progress: str = "", stored: bool = False) -> list[RunResult | SimError]:
     """Run decks in parallel, one ngspice process (one thread) a worker, one folder a run.
     Without keep_going the first failure raises; with it a failed run's place holds its SimError
     (any other exception is a fault of the program and raises). With `progress`, a line is
-    printed at every twentieth of the runs."""
+    printed at every twentieth of the runs. With `stored`, each run already in its folder is
+    read again instead of run (`read_stored`)."""
     workers = workers or max(1, os.cpu_count() or 1)
     total = len(jobs)
     done = [0]
@@ -217,7 +231,7 @@ def run_many(jobs: list[tuple[Deck, Path]], workers: int | None = None,
 
     def one(deck: Deck, folder: Path) -> RunResult:
         try:
-            return run_and_parse(deck, folder)
+            return (read_stored if stored else run_and_parse)(deck, folder)
         finally:
             if progress:
                 with lock:

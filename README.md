@@ -217,9 +217,12 @@ out the internal poles near crossover, so its phase margin is not compared (the 
   OMP_NUM_THREADS says; two runs on two cores then spin on each other and take about a hundred
   times as long. Each run folder's `.spiceinit` adds `set num_threads=1`.
 - With its tight absolute tolerances the transient PSR bench converges only with the default
-  reltol; each deck carries `.options rshunt=1e13`, which removes the singular first Newton step
-  that the rhigh models' internal nodes give (10 TΩ beside the gate's 147 to 354 MΩ, at tt 27 °C in
-  the short-form run kept in `tests/fixtures/`, adds under 0.002 % of its conductance).
+  reltol. Each deck carries `.options rshunt=1e12`, which removes the singular first Newton step
+  that the rhigh models' internal nodes give (1 TΩ beside the gate's 147 to 354 MΩ, at tt 27 °C in
+  the short-form run kept in `tests/fixtures/`, adds under 0.02 % of its conductance). With
+  10 TΩ, 96 of the grid's 3,375 conditions found no operating point on the schematic, or found it
+  only through ngspice's transient fallback, all at 0 °C and 0.1 mA; with 1 TΩ none did, for the
+  operating-point and PSR decks on the schematic and the operating point on the extracted netlist.
 - At light load the NMOS cascode of the folded node sees 2.2 V and PSP's avalanche current from
   drain to body sets the amplifier's output resistance (see `abrail/analysis/hand.py`).
 - Magic writes the same extracted network in a different order on each run. With ngspice's
@@ -234,6 +237,13 @@ out the internal poles near crossover, so its phase margin is not compared (the 
   transient PSR converged on 38 of them before and after. `tests/test_startup_orderings.py` runs
   five orderings. The start-up load is a sink that needs headroom: an ideal 0.1 mA sink pulled the
   unpowered output to −0.98 V and the divider's rhigh past their model's vmax.
+- Over the grid the start-up still stopped by rounding at a few conditions of the schematic (fs
+  0 °C 10 mA; ff 0 °C 0.1 mA; sf −40 °C 10 mA), each time at the bias node as VIN passed 1 to
+  1.7 V, and converged when anything at all was changed. The start-up deck now integrates with
+  gear and feeds the bias through a source with the compliance of a mirror (no current once the
+  bias node reaches VIN): with both, none of 150 start-ups on each view (every MOS corner at five
+  temperatures, both ends of the load, three VIN) and none of 120 orderings of the extracted
+  netlist stopped; with either alone, one or two of the 150 did.
 - Every deck states its iteration limits (itl1, itl2, itl4), and a transient fails when it takes
   more than four times the time points its largest step implies. `ngspice.WATCHDOG_S` (900 s) is
   a hang guard only: the slowest deck, the start-up of the extracted ldo_core at tt 27 °C, took
