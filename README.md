@@ -142,24 +142,35 @@ IBIAS; the bandgap and its bias come later.
 
 ## Where things stand
 
-`make signoff` prints the state; its last section is the one list of what is unmet. The
-figures below are those of `.ci/run` on a clean clone of commit 99a0343 (2026-12-17, the first
-of the three runs below): schematic at every MOS corner, extracted netlist at the short-form
-corners, and the 30-seed Monte Carlo. CI prints the same tables on every landing.
+`make signoff` prints the state; its last section is the one list of what is unmet. The table
+gives each row's worst figure over the whole binding grid, both views, from the full run
+`full-c4b169e23338` (the decks of commit c4b169e, run on 2026-12-17 in 83 minutes on 8 cores,
+CPU 39,439 s, core use 99 %; read again by the readers of commit 78c7587, which follow the loop
+gain's angle only where |T| reaches 0.1, and recorded in `abrail/data/full_run.json`): 89,527
+figures and 2,536 second readings, none of them disagreeing, no bench failed, and no Nyquist
+encirclement of −1 at any of the 6,750 loops.
 
-| row | limit | worst of all runs | where | status |
+| row | limit | worst over the grid | where | status |
 |---|---|---|---|---|
-| output voltage | 1.20 V ± 20 mV after trim | 1.1892 to 1.2123 V untrimmed with the bench's reference (σ 6.1 mV over 30 seeds) | Monte Carlo | needs the bandgap and the trims |
-| PSR at 10 Hz | ≤ −50 dB | −75.0 dB | schematic, ff 125 °C, 10 mA | needs the bandgap (its own supply ripple) |
-| PSR at 100 kHz | ≤ −20 dB | −28.2 dB | extracted, ss 125 °C, 10 mA | needs the bandgap |
-| phase margin (Tian's probe) | ≥ 45° | 57.9° (65.2° on the schematic at every corner, 66.2° under mismatch) | extracted, ff −40 °C, 0.1 mA | met |
-| load regulation | ≤ 1 mV/mA | 0.021 mV/mA | schematic, ff 125 °C | met |
-| quiescent current | ≤ 100 µA with the bandgap | 38.1 µA for ldo_core alone | schematic, ff 125 °C, 0.1 mA | needs the bandgap |
-| PSR at 1 MHz (stretch) | ≤ −20 dB | −9.6 dB | extracted, ss 125 °C, 0.1 mA | needs the bandgap; outside the limit with the bench's reference (the loop's unity-gain frequency is 3.62 to 3.73 MHz over the 30 seeds at tt 27 °C, 0.1 mA) |
-| undershoot, 1 → 5 mA (stretch) | ≤ 150 mV | 56 mV | extracted, ss 125 °C | met |
-| start-up time (stretch) | measured | 10.1 µs | schematic, ss 125 °C | printed |
-| output noise 10 Hz–1 MHz (stretch) | measured | 225 µVrms | extracted, ss 125 °C | printed |
-| area (stretch) | ≤ 0.12 mm² | 0.099 mm² | ldo_core alone | met for the core; the bandgap is not in it yet |
+| output voltage | 1.20 V ± 20 mV after trim | 1.1997 V untrimmed with the bench's reference | schematic, ff, res typ, cap bcs, 125 °C, 10 mA, 3.6 V | needs the bandgap and the trims |
+| PSR at 10 Hz | ≤ −50 dB | −64.5 dB (−75.0 dB at 3.3 V, −87.2 dB at 3.0 V) | schematic, ff, res bcs, cap wcs, 125 °C, 10 mA, 3.6 V | needs the bandgap (its own supply ripple) |
+| PSR at 100 kHz | ≤ −20 dB | −28.0 dB | extracted, ss 125 °C, 10 mA, 3.0 V | needs the bandgap |
+| phase margin (Tian's probe) | ≥ 45° | 56.5° (64.4° on the schematic) | extracted, sf, res bcs, cap bcs, 125 °C, 0.1 mA, 3.6 V | met over the grid |
+| load regulation | ≤ 1 mV/mA | 0.039 mV/mA | extracted, ff, res wcs, cap bcs, 125 °C, 3.6 V | met over the grid |
+| quiescent current | ≤ 100 µA with the bandgap | 38.1 µA for ldo_core alone | schematic, ff 125 °C, 1 mA, 3.6 V | needs the bandgap |
+| PSR at 1 MHz (stretch) | ≤ −20 dB | −9.6 dB | extracted, ss 125 °C, 0.1 mA, 3.0 V | needs the bandgap; outside the limit with the bench's reference |
+| undershoot, 1 → 5 mA (stretch) | ≤ 150 mV | 56.3 mV | extracted, ss 125 °C, 3.0 V | met at the 67 supplies run (see the grid) |
+| start-up time (stretch) | measured | 10.1 µs | schematic, tt 85 °C, 0.1 mA | printed |
+| output noise 10 Hz–1 MHz (stretch) | measured | 230 µVrms | extracted, ss, res wcs, cap bcs, 125 °C, 0.1 mA, 3.0 V | printed |
+| area (stretch) | ≤ 0.12 mm² | 0.099 mm² (CI's layout step) | ldo_core alone | met for the core; the bandgap is not in it yet |
+
+Beside the phase margin, no row: the worst gain margin is 7.5 dB on the extracted netlist
+(9.1 dB on the schematic), both at fs, res bcs, cap bcs, 125 °C, 3 mA, 3.6 V; it is under 10 dB at
+2,150 of the 3,375 extracted conditions (all at 0.3 mA and above) and 745 of the schematic's
+(all at 1 mA and above). The
+peak of the sensitivity function is at most 6.2 dB (extracted, ss, res bcs, cap bcs, 125 °C, 1 mA,
+3.6 V). Every loop of the grid crosses unity once. The rows met over the grid are recorded in
+`abrail/data/met_rows.json` with that run; CI fails when its short form misses one.
 
 Layout: zero errors on the kit's full DRC deck with density off (862 rule tables read); LVS
 matches the block and the wrapper that calls it by position; Magic extracts 1503 R and 488 C.
@@ -188,26 +199,25 @@ out the internal poles near crossover, so its phase margin is not compared (the 
 
 - Run in CI on every landing: every bench above on the schematic at each MOS corner (tt, ss, ff,
   sf, fs) at −40, 27 and 125 °C, with resistors, capacitors and bipolars at wcs with ss, bcs with
-  ff and typical otherwise, each at 0.1 and 10 mA; the same benches on the extracted netlist at
-  tt 27 °C, ss/wcs 125 °C and ff/bcs −40 °C; the 30-seed Monte Carlo (mismatch at typical,
-  0.1 mA, loop gain and PSR) and its nominal run; DRC, LVS, extraction; the planted faults and
-  their control copy; the test suite, including two extractions of one GDS compared byte for
-  byte and the start-up deck on five orderings of the extracted netlist.
-- `.ci/run` on a clean clone of commit 99a0343 with an empty HOME (the command the stop hook
-  prints, pinned to two cores of this machine with `taskset -c 0,1`), three times in a row: each
-  passed, in 27.7, 29.6 and 31.0 minutes (816 tests each). Of the first run's time the planted
-  faults took 13.5 minutes and the test suite 4.6. Before this, the same command had failed in
-  `pexsim` on the ordering that the pinned Magic writes (the start-up deck at ff −40 °C), which is
-  what the start-up deck's reltol mends.
-- Not run yet: temperatures between −40, 27 and 125 °C; the resistor and capacitor corners
-  crossed against the MOS corners (they follow them); Monte Carlo at the extreme corners, at 10 mA,
-  and of the transient benches; the extracted netlist at the skewed corners and under mismatch;
-  an input voltage other than 3.3 V (the line step moves it between 3.0 and 3.6 V).
+  ff and typical otherwise, each at 0.1 and 10 mA and 3.3 V; the same benches on the extracted
+  netlist at tt 27 °C, ss/wcs 125 °C and ff/bcs −40 °C; the 30-seed Monte Carlo (mismatch at
+  typical, 0.1 mA, loop gain and PSR with their second readings) and its nominal run; DRC, LVS,
+  extraction; the planted faults and their control copy; the test suite, including the planted
+  analytic loops, `abrail.bench` on the renamed wrapper, two extractions of one GDS compared byte
+  for byte and the start-up deck on five orderings of the extracted netlist. The report prints
+  which values of each axis of the grid CI did not reach.
+- Run on request (`make full`), once, as above: the whole grid on both views. Not in it: the
+  bipolar corners (no npn in the block), mismatch at any condition but typical, and the
+  transients and second readings away from the MOS-corner-and-temperature set and each row's
+  worst condition (the argument is in `abrail/grid.py`).
 - Figures read by one simulation only (no second reading yet): undershoot, start-up time, output
   noise, the line-step deviation and the DC loop gain (the last is held against the hand analysis).
+- The Nyquist reading takes the open loop as stable (P = 0): ldo_core's open loop was not shown
+  to have no unstable pole of its own other than by the kick agreeing with it at the 60
+  conditions of each view where both ran. A loop with N < 0 (an unstable open loop) leaves its phase margin undecided.
 - The planted faults that LVS alone must catch are shown to pass the binding rows on the copy's
-  extracted netlist at the short form with the loop, PSR and regulation benches; the transient and
-  noise benches (stretch rows only) are not run on those copies.
+  extracted netlist at the short form with the loop, PSR and regulation benches and their second
+  readings; the transient and noise benches (stretch rows only) are not run on those copies.
 - Every gate's own inputs are removed or garbled by a test and must fail; CI prints any cross-check
   that disagrees, and such a figure counts as not met.
 
