@@ -54,7 +54,9 @@ House rules that every change keeps. The specification ("Capless LDO specificati
   full-grid run (`make full`, then `make record`) whose record names its commit, was made on a
   clean tree, and read today's netlists and today's bench code (their hashes are in the record).
   A change to the block or to `abrail/sim/` therefore asks for a new full run; until then the
-  unmet list keeps every binding row, saying why.
+  unmet list keeps every binding row, saying why. A change to the readers alone may read the last
+  run again (`make full REREAD=<run>`): each stored deck must be today's deck byte for byte, and
+  what the run lacks is run.
 - Every bench takes its condition's VIN, and every transient edge spans at least
   `benches.POINTS_PER_EDGE` of its largest steps (`tests/test_grid.py` holds both).
 - A loop is judged at every unity crossing, each margin wrapped to (-180°, 180°], and its

@@ -164,20 +164,23 @@ encirclement of −1 at any of the 6,750 loops.
 | output noise 10 Hz–1 MHz (stretch) | measured | 230 µVrms | extracted, ss, res wcs, cap bcs, 125 °C, 0.1 mA, 3.0 V | printed |
 | area (stretch) | ≤ 0.12 mm² | 0.099 mm² (CI's layout step) | ldo_core alone | met for the core; the bandgap is not in it yet |
 
-Beside the phase margin, no row: the worst gain margin is 7.5 dB on the extracted netlist
-(9.1 dB on the schematic), both at fs, res bcs, cap bcs, 125 °C, 3 mA, 3.6 V; it is under 10 dB at
-2,150 of the 3,375 extracted conditions (all at 0.3 mA and above) and 745 of the schematic's
-(all at 1 mA and above). The
-peak of the sensitivity function is at most 6.2 dB (extracted, ss, res bcs, cap bcs, 125 °C, 1 mA,
-3.6 V). Every loop of the grid crosses unity once. The rows met over the grid are recorded in
+Printed beside the phase margin, and no rows of the specification: the worst gain margin is
+7.5 dB on the extracted netlist (9.1 dB on the schematic), both at fs, res bcs, cap bcs, 125 °C,
+3 mA, 3.6 V; it is under 10 dB at 2,150 of the 3,375 extracted conditions (all at 0.3 mA and
+above) and at 745 of the schematic's (all at 1 mA and above). The peak of the sensitivity
+function is at most 6.2 dB (extracted, ss, res bcs, cap bcs, 125 °C, 1 mA, 3.6 V). Every loop of the grid crosses unity once. The rows met over the grid are recorded in
 `abrail/data/met_rows.json` with that run; CI fails when its short form misses one.
 
-Layout: zero errors on the kit's full DRC deck with density off (862 rule tables read); LVS
-matches the block and the wrapper that calls it by position; Magic extracts 1503 R and 488 C.
-The GDS and the extracted netlist of the three runs are byte for byte the same, and the same as
-those of a clean-clone run in another folder of an earlier draft with the same layout and
-extraction code. All twelve planted faults are caught by their gates with the evidence
-each must cause, and the control copy passes every gate (see `make faults`):
+`.ci/run` on a clean clone of commit 47de954 with an empty HOME (the command the stop hook
+prints, pinned to two cores of this machine with `taskset -c 0,1`) passed in 24 minutes with
+1004 tests (2026-12-17). Its short form gives a phase margin of 57.9° (extracted, ff −40 °C,
+0.1 mA) and a load regulation of 0.021 mV/mA (schematic, ff 125 °C), inside the full run's worst,
+and its list of what is unmet holds no row that the full run meets. Layout in that run: zero
+errors on the kit's full DRC deck with density off (862 rule tables read); LVS matches the block
+and the wrapper that calls it by position; Magic extracts 1503 R and 488 C; the GDS, the
+schematic and the extracted netlist are byte for byte those of the full run's checkout, in
+another folder. All twelve planted faults are caught by their gates with the evidence each must
+cause, and the control copy passes every gate:
 
 | fault | gate | evidence seen |
 |---|---|---|
