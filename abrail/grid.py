@@ -16,7 +16,6 @@ import resource
 import subprocess
 import time
 from dataclasses import asdict, dataclass
-from decimal import Decimal
 from pathlib import Path
 
 from abrail.sim.characterize import (ALL_FAMILIES, SMALL_SIGNAL_FAMILIES, Characterization, Family, Plan,
@@ -24,7 +23,7 @@ from abrail.sim.characterize import (ALL_FAMILIES, SMALL_SIGNAL_FAMILIES, Charac
 from abrail.sim.corners import (GRID_LOADS_MA, GRID_TEMPERATURES_C, LOAD_MIN_MA, VIN_WINDOW_V, CapCorner,
                                 Condition, MosCorner, ResCorner, grid_conditions, transient_conditions)
 from abrail.spec import row_by_id
-from abrail.verdict import badness
+from abrail.verdict import Measurement, worst_measurement
 
 FULL_RUN_PATH = Path(__file__).resolve().parent / "data" / "full_run.json"
 # Figures that are no row of the specification and whose worst condition also gets the
@@ -41,18 +40,20 @@ def first_plan() -> Plan:
 
 def worst_labels(readings: tuple[Reading, ...] | list[Reading], row_of: dict[str, str]) -> dict[str, str]:
     """quantity -> the label (condition or supply) of its worst reading: the row's own sense of
-    worse for a row of the specification, the least gain margin and the greatest sensitivity peak."""
+    worse for a row of the specification (as the verdict takes it), the least gain margin and the
+    greatest sensitivity peak (as the report prints them)."""
+    from abrail.report import worst_reading
     out: dict[str, str] = {}
     for quantity, row_id in row_of.items():
-        pool = [r for r in readings if r.quantity == quantity]
+        pool = [Measurement(row_id, r.value, r.unit, r.condition, r.run_folder) for r in readings
+                if r.quantity == quantity]
         if pool:
-            row = row_by_id(row_id)
-            out[quantity] = max(pool, key=lambda r: badness(row, Decimal(repr(r.value)))).condition
+            out[quantity] = worst_measurement(row_by_id(row_id), pool).condition
+    records = [asdict(r) for r in readings]
     for quantity, higher_is_worse in OTHER_WORST:
-        pool = [r for r in readings if r.quantity == quantity]
-        if pool:
-            pick = max if higher_is_worse else min
-            out[quantity] = pick(pool, key=lambda r: r.value).condition
+        worst = worst_reading(records, quantity, higher_is_worse)
+        if worst:
+            out[quantity] = worst["condition"]
     return out
 
 

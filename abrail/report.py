@@ -22,8 +22,8 @@ from abrail.sim.corners import FULL_CORNERS, CapCorner, MosCorner, ResCorner, sh
 from abrail.spec import check_against_text, read_spec_text, row_by_id, spec_rows
 from abrail.unmet import check_catalogue_against_text, format_unmet, load_built, unmet_items
 from abrail.faults import LVS_RUNS
-from abrail.verdict import (MET_ROWS_PATH, Measurement, MetRecord, format_verdict_table, judge, load_met_rows,
-                            ratchet_failures, write_met_rows)
+from abrail.verdict import (MET_ROWS_PATH, Measurement, MetRecord, format_columns, format_verdict_table, judge,
+                            load_met_rows, ratchet_failures, write_met_rows)
 
 # Bench quantities that are rows of the specification table, by row id.
 ROW_OF_QUANTITY = {
@@ -396,8 +396,7 @@ def loop_table(readings: list[dict]) -> str:
     head = ("condition",) + tuple(title for _, title, _ in LOOP_COLUMNS)
     rows = [head] + [(c,) + tuple("-" if q not in v else fmt.format(v[q] / 1e6 if q == "ugf" else v[q])
                                   for q, _, fmt in LOOP_COLUMNS) for c, v in by_cond.items()]
-    widths = [max(len(row[i]) for row in rows) for i in range(len(head))]
-    return "\n".join("  " + "  ".join(x.ljust(w) for x, w in zip(row, widths)).rstrip() for row in rows)
+    return format_columns(rows, indent="  ")
 
 
 def nyquist_text(readings: list[dict]) -> str:
@@ -619,9 +618,7 @@ def print_full_run(record: dict) -> None:
     lines = [header] + [(r["id"], r["kind"], r["limit"],
                          "-" if r["worst"] is None else f"{r['worst']:.5g} {r['unit']}",
                          r["condition"] or "-", r["status_text"]) for r in record["rows"]]
-    widths = [max(len(str(line[i])) for line in lines) for i in range(len(header))]
-    for line in lines:
-        print("  " + "  ".join(str(c).ljust(w) for c, w in zip(line, widths)).rstrip())
+    print(format_columns(lines, indent="  "))
     for quantity, views in record["other_figures"].items():
         for view, w in views.items():
             print(f"  {quantity:16s} worst {w['value']:.5g} {w['unit']} at {view}:{w['condition']}")

@@ -283,14 +283,21 @@ def write_verdict_json(verdicts: Iterable[RowVerdict], path: Path,
                                allow_nan=False) + "\n", encoding="utf-8")
 
 
+def format_columns(lines: list[tuple], indent: str = "", rule: bool = False) -> str:
+    """Rows of cells in left-aligned columns two spaces apart; with `rule`, a line of dashes
+    under the first row."""
+    widths = [max(len(str(line[i])) for line in lines) for i in range(len(lines[0]))]
+    out = [indent + "  ".join(str(c).ljust(w) for c, w in zip(line, widths)).rstrip() for line in lines]
+    if rule:
+        out.insert(1, indent + "  ".join("-" * w for w in widths))
+    return "\n".join(out)
+
+
 def format_verdict_table(verdicts: Iterable[RowVerdict]) -> str:
     header = ("row", "kind", "limit", "worst", "at", "run", "status")
     lines = [header] + [(v.row_id, v.kind.value, v.limit, v.figure_text(), v.condition or "-",
                          v.run or "-", v.status_text) for v in verdicts]
-    widths = [max(len(str(line[i])) for line in lines) for i in range(len(header))]
-    out = ["  ".join(str(c).ljust(w) for c, w in zip(line, widths)).rstrip() for line in lines]
-    out.insert(1, "  ".join("-" * w for w in widths))
-    return "\n".join(out)
+    return format_columns(lines, rule=True)
 
 
 # ---- Measurements from a file -------------------------------------------------------------

@@ -105,8 +105,11 @@ def test_a_garbled_transient_is_refused(text):
         benches.least_points_per_edge(text)
 
 
+UNITS = {"phase_margin": "deg", "iq": "uA", "vout": "V", "gain_margin": "dB", "sensitivity_peak": "dB"}
+
+
 def _r(quantity, value, condition):
-    return Reading(quantity, value, "x", condition, f"runs/{condition}")
+    return Reading(quantity, value, UNITS.get(quantity, "x"), condition, f"runs/{condition}")
 
 
 @pytest.mark.parametrize("order", [1, -1])

@@ -376,6 +376,15 @@ def _read(v):
     return measure.kick_response(KICK_T, v, T_KICK)
 
 
+def _read_or_refused(v, refused, why):
+    """Refused for `why`, or read as decaying."""
+    if refused:
+        with pytest.raises(MeasureError, match=why):
+            _read(v)
+    else:
+        assert _read(v).decays
+
+
 E = 1e-3  # the kick's first peak, volts
 
 
@@ -435,11 +444,7 @@ def test_the_slowest_swing_must_fit_a_quarter_on_each_side(half, refused):
                          ids=["enough", "too_few"])
 def test_points_a_period_on_each_side(half, refused):
     v = _kick((E, E, 0, 0), half=half)
-    if refused:
-        with pytest.raises(MeasureError, match="points a period"):
-            _read(v)
-    else:
-        assert _read(v).decays
+    _read_or_refused(v, refused, "points a period")
 
 
 @pytest.mark.parametrize("rate, decays", [(-1e6, True), (1e5, False)], ids=["falling", "growing"])
@@ -493,11 +498,7 @@ def _one_swing_then_still(blip, at, width):
 def test_a_fast_ripple_in_the_first_quarter_is_read_only_from_a_tenth_of_e(blip, refused):
     # Five points each side of the settled value: ten a period, under MIN_POINTS_PER_PERIOD.
     v = _one_swing_then_still(blip, 200, 5)
-    if refused:
-        with pytest.raises(MeasureError, match="points a period"):
-            _read(v)
-    else:
-        assert _read(v).decays
+    _read_or_refused(v, refused, "points a period")
 
 
 @pytest.mark.parametrize("half, refused", [(10, False), (5, True)], ids=["twenty_points", "ten_points"])
@@ -510,11 +511,7 @@ def test_a_small_fast_swing_where_m_and_l_are_read_is_read(half, refused):
     amplitude = np.array([E, 0.3 * E, 0.05 * E, 0.005 * E])[quarter]
     v = np.full_like(KICK_T, 1.2)
     v[KICK_BEFORE:] += np.where((k // halves) % 2 == 0, 1.0, -1.0) * amplitude
-    if refused:
-        with pytest.raises(MeasureError, match="points a period"):
-            _read(v)
-    else:
-        assert _read(v).decays
+    _read_or_refused(v, refused, "points a period")
 
 
 @pytest.mark.parametrize("gain_at_jump, refused", [(0.099, False), (0.101, True)], ids=["below", "above"])
