@@ -170,6 +170,42 @@ class MimCap:
         return "cmim", {"w": _um(self.w), "l": _um(self.l)}
 
 
+@dataclass(frozen=True)
+class Npn:
+    """One npn13G2 unit (Nx = 1). The kit's mismatch library draws one area factor per instance
+    whatever Nx (the kit notes, bipolar): a matched array is made of separate unit instances,
+    never of a larger Nx. bn is the substrate net under the device."""
+    name: str
+    c: str
+    b: str
+    e: str
+    bn: str
+    # The kit model's own self-heating network (its `selft` switch, on by default).
+    self_heating: bool = True
+
+    # The emitter of one unit of the kit's npn13G2, as its LVS deck compares it.
+    EMITTER_L = "900n"
+    EMITTER_W = "70n"
+
+    def __post_init__(self):
+        if not self.name.isidentifier():
+            raise ValueError(f"{self.name}: a device name must be an identifier")
+
+    @property
+    def nets(self) -> tuple[str, ...]:
+        return (self.c, self.b, self.e, self.bn)
+
+    def spice(self) -> str:
+        heating = "" if self.self_heating else " selft=0"
+        return f"XQ{self.name} {self.c} {self.b} {self.e} {self.bn} npn13G2 Nx=1{heating}"
+
+    def cdl(self) -> str:
+        return f"Q{self.name} {self.c} {self.b} {self.e} {self.bn} npn13G2 le={self.EMITTER_L} we={self.EMITTER_W} m=1"
+
+    def pcell(self) -> tuple[str, dict[str, str]]:
+        return "npn13G2", {"Nx": "1"}
+
+
 class TapKind(enum.Enum):
     PTAP = "ptap1"
     NTAP = "ntap1"
@@ -202,4 +238,4 @@ class Tap:
         return self.kind.value, {"w": _um(self.w), "l": _um(self.l)}
 
 
-Device = Mos | Resistor | MimCap | Tap
+Device = Mos | Resistor | MimCap | Npn | Tap

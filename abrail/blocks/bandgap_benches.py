@@ -1,0 +1,417 @@
+"""The bandgap's benches over its corners, the figures read from them, and each figure's second,
+independent reading; the design of its resistors from its equation, run in code.
+
+Conditions: every MOS, bipolar and resistor section of the kit crossed (45 corners), at twelve
+temperatures from -40 to 125 degC, VIN 3.3 V, the default trim code; the line benches sweep VIN
+over 3.0 to 3.6 V. What runs where:
+- over temperature (operating points at the twelve temperatures): VREF, VBG, Q4's VBE, the
+  supply and IBIAS currents, every npn's collector current and voltages: 45 corners;
+- line regulation, PSR (.ac), loop gain (Tian's probe at the amplifier's output): 45 corners,
+  at -40, 27 and 125 degC (the loop at all twelve);
+- start-up from VIN ramps of 1 us and 1 ms: 45 corners, twelve temperatures;
+- trim sweep of all 16 codes, noise, the second readings by transient (PSR by a sine on VIN,
+  VREF's response to a VIN step): typical and the two extremes (everything slow, everything fast);
+- the Monte Carlo: 30 fixed seeds with the mismatch sections of MOS, bipolar and resistor
+  models at typical, 27 degC, and the nominal run with mismatch off.
+"""
+from __future__ import annotations
+
+import math
+import os
+import shutil
+from dataclasses import asdict, dataclass, replace
+from pathlib import Path
+
+import numpy as np
+
+from abrail.analysis import bandgap_design as design
+from abrail.blocks import bandgap as bg
+from abrail.blocks.ldo_core import LdoCoreParams
+from abrail.sim import measure
+from abrail.sim import reference as ref
+from abrail.sim.characterize import CrossCheck, Failure, Reading
+from abrail.sim.corners import HbtCorner, MosCorner, ResCorner
+from abrail.sim.ngspice import RunResult, SimError, run_many
+
+SCHEMATIC = "schematic"
+MONTE_CARLO_SEEDS = tuple(range(1, 31))
+MISMATCH = ref.ref_corner(MosCorner.TT, HbtCorner.TYP, ResCorner.TYP, mismatch=True)
+
+# Second readings must agree this closely (a factor of 2, a swapped sign or a min for a max fails).
+VREF_AGREE_V = 1e-3          # operating point against the settled start-up
+IQ_AGREE_REL = 0.02
+PSR_AGREE_DB = 1.5           # .ac against a sine on VIN
+LINE_AGREE_DB = 3.0          # DC line slope against |PSR| at 10 Hz
+NOISE_AGREE_REL = 0.05       # ngspice's integral against ours
+# The equation against ngspice: a fraction of VREF. The core's delta-VBE is the equation's times
+# the model's emission coefficient (1.018) and a little more; a factor of 2 in R1/R0 or ln(mn)
+# moves VREF by about 0.19 V, a lost factor 2 by about 0.09 V.
+EQUATION_AGREE_REL = 0.02
+TRIM_EQUATION_AGREE_REL = 0.02
+
+
+def npn_names(p: bg.BandgapParams) -> tuple[str, ...]:
+    return ("QA2", "QA1", *(f"QB2_{i + 1}" for i in range(p.array)),
+            *(f"QB1_{i + 1}" for i in range(p.array)), "Q4")
+
+
+def ref_bench(netlist: Path, p: bg.BandgapParams | None = None) -> ref.RefBench:
+    """The block's bench: IBIAS into a replica of ldo_core's bias diode, the load it will drive."""
+    nb = LdoCoreParams().n_bias
+    return ref.RefBench(netlist, bg.NAME, bg.PINS, bg.TRIM_PINS,
+                        f"XIBL ibl ibl 0 0 sg13_hv_nmos w={nb.w:g}u l={nb.l:g}u ng={nb.ng} m=1")
+
+
+def write_views(d: Path, p: bg.BandgapParams | None = None) -> tuple[Path, Path]:
+    """The block's netlist and the loop-gain bench's copy with the amplifier's output as a pin."""
+    p = p or bg.BandgapParams()
+    d.mkdir(parents=True, exist_ok=True)
+    net, loop = d / f"{bg.NAME}.spice", d / f"{bg.NAME}_loop.spice"
+    net.write_text(bg.netlist(p))
+    loop.write_text(bg.netlist(p, opamp_out="oa", name=f"{bg.NAME}_loop", extra_pins=("oa", bg.GATE_LINE)))
+    return net, loop
+
+
+def _temp_label(corner_name: str, temp_c: float) -> str:
+    return f"{corner_name}_{'m' if temp_c < 0 else ''}{abs(temp_c):g}"
+
+
+# ---- The design, run in code --------------------------------------------------------------
+
+DESIGN_TEMPS_C = (26.0, 27.0, 28.0)
+
+
+def read_slopes(p: bg.BandgapParams, work: Path, workers: int = 1) -> design.Slopes:
+    """The slopes and the bracket at 27 degC, typical, default code."""
+    net, _ = write_views(work, p)
+    bench = ref_bench(net, p)
+    deck = ref.temperature_deck(bench, ref.RefCondition(ref.TYPICAL, p.default_code), npn_names(p), bg.Q4_NODE,
+                                bg.R0_TOP, (p.unit_l, p.long_l), p.unit_w, DESIGN_TEMPS_C)
+    folder = work / "design"
+    if folder.exists():
+        shutil.rmtree(folder)
+    s = run_many([(deck, folder)], workers)[0].scalars
+    r_short, r_long = -1.0 / s["r_short_t1"], -1.0 / s["r_long_t1"]
+    c = design.tap_ratio(p, r_short, r_long)
+    return design.Slopes(dvbe4_dt=(s["vbe4_t2"] - s["vbe4_t0"]) / 2.0, dir0_dt=(s["vr0_t2"] - s["vr0_t0"]) / 2.0,
+                         bracket_v=s["vref_t1"] / c, r_short=r_short, r_long=r_long)
+
+
+def design_params(p: bg.BandgapParams, work: Path) -> tuple[bg.BandgapParams, design.Slopes]:
+    """R1 for zero temperature coefficient and the divider for 0.6 V, from the equation, run
+    until the rounded units no longer change."""
+    total = None
+    for _ in range(design.MAX_ROUNDS):
+        s = read_slopes(p, work)
+        _, r1_fixed = design.r1_units_for_ztc(s, p)
+        if total is None:
+            total = design.Divider(p.rt_long, p.rt_fine, p.rb_long, p.rb_fine).total(s.r_short, s.r_long)
+        r1_ohm = (r1_fixed + p.default_code) * s.r_short
+        # the bracket moves little with R1 once R1 is near its design; c follows the bracket
+        div = design.divider_for(bg.VREF_TARGET_V / s.bracket_v, r1_ohm, s.r_short, s.r_long, total)
+        q = replace(p, r1_units=r1_fixed, **asdict(div))
+        if q == p:
+            return p, s
+        p = q
+    raise RuntimeError(f"the design did not settle in {design.MAX_ROUNDS} rounds")
+
+
+def design_record(p: bg.BandgapParams, work: Path) -> dict:
+    """The design run again from today's drawn block: does the block hold what its equation
+    designs? The derivation is printed by the report."""
+    s = read_slopes(p, work)
+    ratio, r1_fixed = design.r1_units_for_ztc(s, p)
+    c_target = bg.VREF_TARGET_V / s.bracket_v
+    c_drawn = design.tap_ratio(p, s.r_short, s.r_long)
+    return {"slopes": asdict(s), "r1_over_r0_design": ratio, "r1_fixed_design": r1_fixed,
+            "r1_fixed_drawn": p.r1_units, "c_design": c_target, "c_drawn": c_drawn,
+            "agrees": r1_fixed == p.r1_units and abs(c_drawn / c_target - 1) < 2e-3,
+            "derivation": design.derivation(s, p)}
+
+
+# ---- The plan -----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Job:
+    kind: str
+    cond: ref.RefCondition
+    deck: object
+    folder: Path
+    temps: tuple[float, ...] = ()
+    freq: float = 0.0
+
+
+def jobs_for(p: bg.BandgapParams, net: Path, loop_net: Path, root: Path, kinds: frozenset[str],
+             corners: tuple = None) -> list[Job]:
+    """Every deck of the bandgap's sign-off (or of the kinds asked for)."""
+    bench = ref_bench(net, p)
+    corners = corners or ref.every_corner()
+    code = p.default_code
+    jobs: list[Job] = []
+
+    def add(kind, cond, deck, temps=(), freq=0.0):
+        jobs.append(Job(kind, cond, deck, root / cond.label / deck.name, temps, freq))
+
+    for c in corners:
+        cond = ref.RefCondition(c, code)
+        if "temperature" in kinds:
+            add("temperature", cond, ref.temperature_deck(bench, cond, npn_names(p), bg.Q4_NODE, bg.R0_TOP,
+                                                          (p.unit_l, p.long_l), p.unit_w), ref.TEMPERATURES_C)
+        if "line" in kinds:
+            add("line", cond, ref.line_deck(bench, cond), ref.HOT_COLD_C)
+        if "psr" in kinds:
+            add("psr", cond, ref.psr_deck(bench, cond), ref.HOT_COLD_C)
+        if "loop" in kinds:
+            add("loop", cond, ref.loop_deck(bench, cond, loop_net, f"{bg.NAME}_loop"), ref.TEMPERATURES_C)
+        if "startup" in kinds:
+            for ramp in ref.START_RAMPS_S:
+                add("startup", cond, ref.startup_deck(bench, cond, ramp), ref.TEMPERATURES_C, ramp)
+    for c in ref.EXTREMES:
+        cond = ref.RefCondition(c, code)
+        if "trim" in kinds:
+            add("trim", cond, ref.trim_deck(bench, cond, 2 ** p.trim_bits, bg.Q4_NODE), ref.HOT_COLD_C)
+        if "noise" in kinds:
+            add("noise", cond, ref.noise_deck(bench, cond))
+        if "second" in kinds:
+            for f in ref.PSR_FREQS_HZ:
+                add("psr_tran", cond, ref.psr_tran_deck(bench, cond, f), freq=f)
+            add("line_step", cond, ref.line_step_deck(bench, cond))
+    if "montecarlo" in kinds:
+        for s in MONTE_CARLO_SEEDS:
+            cond = ref.RefCondition(MISMATCH, code, seed=s)
+            add("montecarlo", cond, ref.op_deck(bench, cond, bg.Q4_NODE))
+        cond = ref.RefCondition(ref.TYPICAL, code)
+        add("montecarlo_nominal", cond, ref.op_deck(bench, cond, bg.Q4_NODE))
+    return jobs
+
+
+SIGNOFF_KINDS = frozenset({"temperature", "line", "psr", "loop", "startup", "trim", "noise", "second"})
+
+
+# ---- Reading the figures ------------------------------------------------------------------
+
+class Readout:
+    def __init__(self):
+        self.readings: list[Reading] = []
+        self.checks: list[CrossCheck] = []
+        self.failures: list[Failure] = []
+        self.vref_op: dict[str, tuple[float, str]] = {}
+        self.iq_op: dict[str, tuple[float, str]] = {}
+
+    def add(self, quantity: str, value: float, unit: str, label: str, folder: Path) -> None:
+        self.readings.append(Reading(quantity, float(value), unit, label, str(folder)))
+
+    def check(self, quantity, label, primary, secondary, tol, relative, p_run, s_run) -> None:
+        self.checks.append(CrossCheck(quantity, label, primary, secondary, tol, relative, str(p_run), str(s_run)))
+
+
+def _read_temperature(job: Job, r: RunResult, p: bg.BandgapParams, out: Readout) -> None:
+    s, name = r.scalars, job.cond.corner.name
+    vrefs = [s[f"vref_t{i}"] for i in range(len(job.temps))]
+    out.add("box_tc", ref.box_tc_ppm(list(job.temps), vrefs), "ppm/K", name, r.folder)
+    out.add("vref_drift", (max(vrefs) - min(vrefs)) * 1e3, "mV", name, r.folder)
+    unit_ic_floor = math.inf
+    for i, t in enumerate(job.temps):
+        label = _temp_label(name, t)
+        iq = -s[f"ivin_t{i}"] - s[f"ibias_t{i}"]
+        out.add("vref", vrefs[i], "V", label, r.folder)
+        out.add("iq", iq * 1e6, "µA", label, r.folder)
+        out.add("ibias", s[f"ibias_t{i}"] * 1e6, "µA", label, r.folder)
+        out.vref_op[label] = (vrefs[i], str(r.folder))
+        out.iq_op[label] = (iq, str(r.folder))
+        ics = [s[f"ic_{n}_t{i}"] for n in npn_names(p)]
+        vces = [s[f"vbe_{n}_t{i}"] - s[f"vbc_{n}_t{i}"] for n in npn_names(p)]
+        out.add("npn_ic_min", min(ics) * 1e6, "µA", label, r.folder)
+        out.add("npn_ic_max", max(ics) * 1e6, "µA", label, r.folder)
+        out.add("npn_vce_min", min(vces), "V", label, r.folder)
+        out.add("npn_vce_max", max(vces), "V", label, r.folder)
+        unit_ic_floor = min(unit_ic_floor, min(ics))
+        if t == ref.ROOM_C:
+            out.add("vref_untrimmed", vrefs[i], "V", name, r.folder)
+        if job.cond.corner == ref.TYPICAL:
+            r_short, r_long = -1.0 / s[f"r_short_t{i}"], -1.0 / s[f"r_long_t{i}"]
+            c = design.tap_ratio(p, r_short, r_long)
+            eq = bg.vref_equation(s[f"vbe4_t{i}"], t, p.r1_units_at(p.default_code) / p.r0_units, p.mn, c)
+            out.add("vref_equation", eq, "V", label, r.folder)
+            out.check("vref_equation", label, vrefs[i], eq, EQUATION_AGREE_REL, True, r.folder, r.folder)
+
+
+def _read_line(job, r, out) -> None:
+    for i, t in enumerate(job.temps):
+        out.add("line_regulation", ref.line_regulation_mv_per_v(r.tables[f"line_t{i}"]), "mV/V",
+                _temp_label(job.cond.corner.name, t), r.folder)
+
+
+def _read_psr(job, r, out) -> None:
+    for i, t in enumerate(job.temps):
+        label = _temp_label(job.cond.corner.name, t)
+        for f in ref.PSR_FREQS_HZ:
+            out.add(f"psr_{_freq(f)}", ref.response_db(r.tables[f"psr_t{i}"], f), "dB", label, r.folder)
+
+
+def _freq(f: float) -> str:
+    return {10.0: "10hz", 1e5: "100khz", 1e6: "1mhz"}[f]
+
+
+def _read_loop(job, r, out) -> None:
+    for i, t in enumerate(job.temps):
+        label = _temp_label(job.cond.corner.name, t)
+        tv, ti = r.tables[f"tian_v_t{i}"], r.tables[f"tian_i_t{i}"]
+        loop = measure.tian_loop_gain(tv, ti)
+        m = measure.loop_margins(tv.scale, loop)
+        out.add("loop_phase_margin", m.phase_margin_deg, "°", label, r.folder)
+        out.add("loop_gain_margin", m.gain_margin_db if math.isfinite(m.gain_margin_db) else 999.0, "dB", label, r.folder)
+        out.add("loop_ugf", m.ugf_hz, "Hz", label, r.folder)
+        out.add("loop_dc_gain", m.dc_gain_db, "dB", label, r.folder)
+        out.add("loop_encirclements", measure.encirclements(tv.scale, loop), "", label, r.folder)
+
+
+def _read_startup(job, r, out) -> None:
+    tag = "1us" if job.freq < 1e-5 else "1ms"
+    for i, t in enumerate(job.temps):
+        label = _temp_label(job.cond.corner.name, t)
+        table = r.tables[f"{job.deck.name}_t{i}"]
+        t_s, final, iq = ref.startup_time_s(table)
+        out.add(f"startup_time_{tag}", t_s * 1e6, "µs", label, r.folder)
+        out.add(f"startup_vref_{tag}", final, "V", label, r.folder)
+        out.add(f"startup_iq_{tag}", iq * 1e6, "µA", label, r.folder)
+
+
+def _read_trim(job, r, p, out) -> None:
+    s, codes = r.scalars, 2 ** p.trim_bits
+    for i, t in enumerate(job.temps):
+        label = _temp_label(job.cond.corner.name, t)
+        v = [s[f"vref_c{c}_t{i}"] for c in range(codes)]
+        steps = np.diff(v) * 1e3
+        out.add("trim_step_min", float(steps.min()), "mV", label, r.folder)
+        out.add("trim_step_max", float(steps.max()), "mV", label, r.folder)
+        out.add("trim_reach_down", (v[p.default_code] - v[0]) * 1e3, "mV", label, r.folder)
+        out.add("trim_reach_up", (v[-1] - v[p.default_code]) * 1e3, "mV", label, r.folder)
+        for c in range(codes):
+            out.add("trim_vref", v[c], "V", f"{label}_code{c:02d}", r.folder)
+
+
+def _read_trim_equation(job, r, p, temp_scalars, out) -> None:
+    """The trim sweep's second reading: each code's VREF by the equation, from its own VBE4."""
+    s = r.scalars
+    for i, t in enumerate(job.temps):
+        label = _temp_label(job.cond.corner.name, t)
+        r_short, r_long = temp_scalars[t]
+        for c in range(2 ** p.trim_bits):
+            eq = bg.vref_equation(s[f"vbe4_c{c}_t{i}"], t, p.r1_units_at(c) / p.r0_units, p.mn,
+                                  design.tap_ratio(p, r_short, r_long, c))
+            out.check("trim_vref", f"{label}_code{c:02d}", s[f"vref_c{c}_t{i}"], eq, TRIM_EQUATION_AGREE_REL, True,
+                      r.folder, r.folder)
+
+
+def _read_noise(job, r, out) -> None:
+    total = r.scalars["onoise_total"]
+    mine = ref.integrated_noise_v(r.tables["noise"])
+    out.add("noise", total * 1e6, "µVrms", job.cond.corner.name, r.folder)
+    out.check("noise", job.cond.corner.name, total, mine, NOISE_AGREE_REL, True, r.folder, r.folder)
+
+
+def _read_psr_tran(job, r, psr_by_label, out) -> None:
+    t = r.tables[job.deck.name]
+    amp = measure.sine_amplitude(t.scale, t.columns["v(vref)"], job.freq, ref.PSR_TRAN_FIT_PERIODS)
+    tran_db = 20 * math.log10(amp / ref.PSR_TRAN_AMPLITUDE_V)
+    label = _temp_label(job.cond.corner.name, ref.ROOM_C)
+    primary = psr_by_label.get((f"psr_{_freq(job.freq)}", label))
+    out.check(f"psr_{_freq(job.freq)}", label, primary[0] if primary else None, tran_db, PSR_AGREE_DB, False,
+              primary[1] if primary else "", r.folder)
+
+
+def _read_line_step(job, r, pm_by_label, out) -> None:
+    t = r.tables["line_step"]
+    k = measure.kick_response(t.scale, t.columns["v(vref)"], ref.LINE_STEP_AT_S, settle_window_s=5e-6)
+    label = _temp_label(job.cond.corner.name, ref.ROOM_C)
+    out.add("line_step_decays", 1.0 if k.decays else 0.0, "", label, r.folder)
+    pm = pm_by_label.get(label)
+    # the second reading of stability: a positive phase margin and a step response that settles
+    out.check("loop_stable", label, 1.0 if pm and pm[0] > 0 else 0.0, 1.0 if k.decays else 0.0, 0.0, False,
+              pm[1] if pm else "", r.folder)
+
+
+def run(p: bg.BandgapParams, net: Path, loop_net: Path, root: Path, kinds: frozenset[str], workers: int,
+        corners: tuple | None = None) -> dict:
+    """Run the benches asked for and read every figure; a bench that fails is a failure record,
+    and the figures it would have given are missing (undecided, never a pass)."""
+    jobs = jobs_for(p, net, loop_net, root, kinds, corners)
+    for j in jobs:
+        if j.folder.exists():
+            shutil.rmtree(j.folder)
+    results = run_many([(j.deck, j.folder) for j in jobs], workers, keep_going=True, progress="bandgap benches")
+    out = Readout()
+    resistances: dict[float, tuple[float, float]] = {}
+    later = []
+    for job, res in zip(jobs, results):
+        if isinstance(res, SimError):
+            out.failures.append(Failure(job.cond.label, job.deck.name, str(job.folder), str(res)))
+            continue
+        try:
+            if job.kind == "temperature":
+                _read_temperature(job, res, p, out)
+                if job.cond.corner == ref.TYPICAL:
+                    resistances = {t: (-1.0 / res.scalars[f"r_short_t{i}"], -1.0 / res.scalars[f"r_long_t{i}"])
+                                   for i, t in enumerate(job.temps)}
+            elif job.kind == "line":
+                _read_line(job, res, out)
+            elif job.kind == "psr":
+                _read_psr(job, res, out)
+            elif job.kind == "loop":
+                _read_loop(job, res, out)
+            elif job.kind == "startup":
+                _read_startup(job, res, out)
+            elif job.kind == "trim":
+                _read_trim(job, res, p, out)
+                later.append((job, res))
+            elif job.kind == "noise":
+                _read_noise(job, res, out)
+            elif job.kind in ("psr_tran", "line_step"):
+                later.append((job, res))
+            elif job.kind.startswith("montecarlo"):
+                tag = "vref_mc" if job.kind == "montecarlo" else "vref_mc_nominal"
+                out.add(tag, res.scalars["vref"], "V", job.cond.label, res.folder)
+        except (measure.MeasureError, KeyError, ValueError) as exc:
+            out.failures.append(Failure(job.cond.label, job.deck.name, str(job.folder), f"unread: {exc}"))
+    by = {(x.quantity, x.condition): (x.value, x.run_folder) for x in out.readings}
+    pm_by_label = {c: v for (q, c), v in by.items() if q == "loop_phase_margin"}
+    for job, res in later:
+        try:
+            if job.kind == "trim":
+                if ref.TYPICAL not in [j.cond.corner for j in jobs if j.kind == "temperature"] and not resistances:
+                    raise ValueError("the trim's second reading needs the typical corner's resistances")
+                _read_trim_equation(job, res, p, resistances, out)
+            elif job.kind == "psr_tran":
+                _read_psr_tran(job, res, by, out)
+            elif job.kind == "line_step":
+                _read_line_step(job, res, pm_by_label, out)
+        except (measure.MeasureError, KeyError, ValueError) as exc:
+            out.failures.append(Failure(job.cond.label, job.deck.name, str(job.folder), f"unread: {exc}"))
+    # the operating point's VREF and Iq against the settled start-up at the same temperature
+    for x in out.readings:
+        if x.quantity == "startup_vref_1us" and x.condition in out.vref_op:
+            v, run_op = out.vref_op[x.condition]
+            out.check("vref", x.condition, v, x.value, VREF_AGREE_V, False, run_op, x.run_folder)
+        if x.quantity == "startup_iq_1us" and x.condition in out.iq_op:
+            v, run_op = out.iq_op[x.condition]
+            out.check("iq", x.condition, v * 1e6, x.value, IQ_AGREE_REL, True, run_op, x.run_folder)
+    # line regulation (DC slope) against |PSR| at 10 Hz
+    for (q, label), (v, folder) in by.items():
+        if q == "line_regulation" and ("psr_10hz", label) in by:
+            psr = by[("psr_10hz", label)]
+            out.check("line_regulation", label, 20 * math.log10(max(v, 1e-12) * 1e-3), psr[0], LINE_AGREE_DB, False,
+                      folder, psr[1])
+    return {"view": SCHEMATIC, "netlist": str(net), "kinds": sorted(kinds),
+            "corners": [c.name for c in (corners or ref.every_corner())],
+            "temperatures": list(ref.TEMPERATURES_C),
+            "planned": sorted({(j.kind, j.cond.label) for j in jobs}),
+            "readings": [asdict(x) for x in out.readings],
+            "cross_checks": [dict(asdict(c), agrees=c.agrees,
+                                  difference=c.difference if math.isfinite(c.difference) else None)
+                             for c in out.checks],
+            "failures": [asdict(f) for f in out.failures]}
+
+
+def workers() -> int:
+    return max(1, len(os.sched_getaffinity(0)))

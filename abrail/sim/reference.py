@@ -1,0 +1,354 @@
+"""ngspice benches of a voltage reference (the bandgap), written as decks with control scripts,
+and the readers of their figures.
+
+The bench around the block: VIN from an ideal source, the trim pins from ideal sources at the
+trim register's logic levels, and IBIAS into a replica of ldo_core's bias diode (the load it
+will drive) through a 0 V probe. One deck per corner (a section name cannot be a parameter);
+the temperatures of a corner run in one deck, one `op` (or analysis) a temperature.
+
+This module is apart from the regulator's benches (abrail/sim/benches.py): the full-grid record
+of ldo_core holds the hash of those files, and the reference's benches do not change its figures.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from abrail.sim.benches import CONTROL_HEAD, ITL1, ITL2, ITL4, POINTS_PER_EDGE, RSHUNT_OHM
+from abrail.sim.corners import CapCorner, Corner, HbtCorner, MosCorner, ResCorner
+from abrail.sim.measure import MeasureError
+from abrail.sim.ngspice import Deck, Table
+
+# The specification's temperature range at twelve points (at least nine, the ends and 27 degC).
+TEMPERATURES_C = (-40.0, -25.0, -10.0, 0.0, 10.0, 27.0, 40.0, 55.0, 70.0, 85.0, 105.0, 125.0)
+ROOM_C = 27.0
+HOT_COLD_C = (-40.0, 27.0, 125.0)
+# The project's supply window (abrail.sim.corners.VIN_WINDOW_V) and its nominal.
+VIN_NOMINAL_V = 3.3
+VIN_LOW_V = 3.0
+VIN_HIGH_V = 3.6
+# A trim bit at 1 is the trim register's supply: sg13g2_stdcell's typical 1.20 V. The slow
+# library's 1.08 V is the least it drives; the level shifters' pull-downs are sized for it.
+LOGIC_HIGH_V = 1.2
+LOGIC_LOW_HIGH_V = 1.08
+PSR_FREQS_HZ = (10.0, 1e5, 1e6)
+NOISE_BAND_HZ = (10.0, 1e6)
+START_RAMPS_S = (1e-6, 1e-3)
+# Start-up: "within 1 % of final".
+START_BAND = 0.01
+
+
+@dataclass(frozen=True)
+class RefCondition:
+    """One condition of a reference bench: a corner (its temperature is the deck's first; the
+    deck may sweep others), VIN, the trim code, and a seed for a corner with mismatch."""
+    corner: Corner
+    code: int
+    vin_v: float = VIN_NOMINAL_V
+    seed: int | None = None
+
+    def __post_init__(self):
+        if not VIN_LOW_V - 1e-12 <= self.vin_v <= VIN_HIGH_V + 1e-12:
+            raise ValueError(f"VIN {self.vin_v} V is outside the project's supply window")
+        if (self.seed is None) == self.corner.mismatch:
+            raise ValueError("a corner with mismatch needs a seed, and only such a corner takes one")
+
+    @property
+    def label(self) -> str:
+        vin = "" if self.vin_v == VIN_NOMINAL_V else f"_{self.vin_v:g}V".replace(".", "p")
+        seed = "" if self.seed is None else f"_seed{self.seed:02d}"
+        return f"{self.corner.name}{vin}_code{self.code:02d}{seed}"
+
+
+def ref_corner(mos: MosCorner, hbt: HbtCorner, res: ResCorner, temp_c: float = ROOM_C,
+               mismatch: bool = False) -> Corner:
+    """A corner of the reference: MOS, bipolar and resistor sections each named (capacitors
+    typical: the reference's caps set no DC figure)."""
+    name = f"{mos.value[4:]}_{hbt.value[4:]}_{res.value[4:]}{'_mm' if mismatch else ''}"
+    return Corner(name, mos, res, CapCorner.TYP, hbt, temp_c, mismatch=mismatch)
+
+
+def every_corner() -> tuple[Corner, ...]:
+    """Every MOS, bipolar and resistor section of the kit crossed: 45 corners."""
+    return tuple(ref_corner(m, h, r) for m in MosCorner for h in HbtCorner for r in ResCorner)
+
+
+TYPICAL = ref_corner(MosCorner.TT, HbtCorner.TYP, ResCorner.TYP)
+# The extremes the short benches take: everything slow, everything fast.
+SLOW = ref_corner(MosCorner.SS, HbtCorner.WCS, ResCorner.WCS)
+FAST = ref_corner(MosCorner.FF, HbtCorner.BCS, ResCorner.BCS)
+EXTREMES = (TYPICAL, SLOW, FAST)
+
+
+@dataclass(frozen=True)
+class RefBench:
+    """What a deck needs of the block: its netlist, subcircuit name and pins, the pins' roles."""
+    netlist: Path
+    subckt: str
+    pins: tuple[str, ...]
+    trim_pins: tuple[str, ...]
+    ibias_load: str  # the ngspice line of the device that stands for ldo_core's bias input
+
+    def instance(self, extra: tuple[str, ...] = ()) -> str:
+        nets = {"VIN": "vin", "GND": "gndpin", "VREF": "vref", "VBG": "vbg", "IBIAS": "ibias"}
+        nets |= {p: p.lower() for p in self.trim_pins}
+        return f"XDUT {' '.join([nets[p] for p in self.pins] + list(extra))} {self.subckt}"
+
+
+def _code_sources(bench: RefBench, code: int, high_v: float = LOGIC_HIGH_V) -> list[str]:
+    return [f"V{p} {p.lower()} 0 DC {high_v if code >> k & 1 else 0:g}" for k, p in enumerate(bench.trim_pins)]
+
+
+def _head(title: str, bench: RefBench, cond: RefCondition, vin: str, extra_pins: tuple[str, ...] = (),
+          netlist: Path | None = None, subckt: str | None = None) -> list[str]:
+    seed = [] if cond.seed is None else [f".options seed={cond.seed}"]
+    inst = bench.instance(extra_pins)
+    if subckt:
+        inst = inst.rsplit(" ", 1)[0] + f" {subckt}"
+    return [f"* {title}: {subckt or bench.subckt} at {cond.label}",
+            *cond.corner.lib_lines(), *seed,
+            f".include {(netlist or bench.netlist).resolve()}",
+            inst,
+            "VGND gndpin 0 DC 0",
+            vin,
+            *_code_sources(bench, cond.code),
+            "VPIB ibias ibl DC 0",
+            bench.ibias_load,
+            f".options rshunt={RSHUNT_OHM:g}",
+            f".options itl1={ITL1} itl2={ITL2} itl4={ITL4}"]
+
+
+def _control(*lines: str) -> list[str]:
+    return [".control", *CONTROL_HEAD, *lines, ".endc", ".end", ""]
+
+
+def _per_temperature(temps: tuple[float, ...], body) -> list[str]:
+    """The control lines of `body(i)` at each temperature in turn, unrolled (the index i names
+    the scalars and tables of that temperature)."""
+    out: list[str] = []
+    for i, temp in enumerate(temps):
+        out += [f"option temp={temp:g}", *body(i)]
+    return out
+
+
+# ---- Decks ---------------------------------------------------------------------------------
+
+def npn_paths(npns: tuple[str, ...]) -> list[tuple[str, str]]:
+    """(key, ngspice path) of each npn13G2 instance's inner transistor, for its Ic, VBE, VCE."""
+    return [(n, f"@q.xdut.xq{n.lower()}.qnpn13g2") for n in npns]
+
+
+def temperature_deck(bench: RefBench, cond: RefCondition, npns: tuple[str, ...], vbe_node: str, r0_node: str,
+                     unit_l_um: tuple[float, float], unit_w_um: float,
+                     temps: tuple[float, ...] = TEMPERATURES_C) -> Deck:
+    """VREF, VBG, Q4's VBE, the voltage across R0, the supply and IBIAS currents, each npn's Ic, VBE and VCE, and the
+    resistance of one short and one long rppd unit (bench replicas), at every temperature."""
+    short_l, long_l = unit_l_um
+    keys = ["vref", "vbg", "vbe4", "vr0", "ivin", "ibias", "r_short", "r_long"]
+
+    def prints(i: int) -> list[str]:
+        out = ["op", f'echo "ABRAIL vref_t{i} $&v(vref)"', f'echo "ABRAIL vbg_t{i} $&v(vbg)"',
+               f'echo "ABRAIL vbe4_t{i} $&v(xdut.{vbe_node})"', f'echo "ABRAIL vr0_t{i} $&v(xdut.{r0_node})"',
+               f'echo "ABRAIL ivin_t{i} $&i(vin)"',
+               f'echo "ABRAIL ibias_t{i} $&i(vpib)"', f'echo "ABRAIL r_short_t{i} $&i(vru)"',
+               f'echo "ABRAIL r_long_t{i} $&i(vrl)"']
+        for key, path in npn_paths(npns):
+            out += [f'echo "ABRAIL ic_{key}_t{i} $&{path}[ic]"', f'echo "ABRAIL vbe_{key}_t{i} $&{path}[vbe]"',
+                    f'echo "ABRAIL vbc_{key}_t{i} $&{path}[vbc]"']
+        return out
+    lines = [*_head("reference over temperature", bench, cond, f"VIN vin 0 DC {cond.vin_v:g}"),
+             f"XRU ru 0 0 rppd w={unit_w_um:g}u l={short_l:g}u m=1", "VRU ru 0 DC 1",
+             f"XRL rl 0 0 rppd w={unit_w_um:g}u l={long_l:g}u m=1", "VRL rl 0 DC 1",
+             *_control(*_per_temperature(temps, prints))]
+    scalars = tuple(f"{k}_t{i}" for i in range(len(temps)) for k in keys)
+    scalars += tuple(f"{q}_{n}_t{i}" for i in range(len(temps)) for n in npns for q in ("ic", "vbe", "vbc"))
+    return Deck("temperature", "\n".join(lines), scalars=scalars)
+
+
+def line_deck(bench: RefBench, cond: RefCondition, temps: tuple[float, ...] = HOT_COLD_C) -> Deck:
+    """VREF over VIN from 3.0 to 3.6 V (DC sweep), at each temperature."""
+    lines = [*_head("line regulation", bench, cond, f"VIN vin 0 DC {cond.vin_v:g}"),
+             *_control(*_per_temperature(temps, lambda i: [f"dc VIN {VIN_LOW_V:g} {VIN_HIGH_V:g} 0.01",
+                                                           f"wrdata line_t{i}.txt v(vref)"]))]
+    return Deck("line", "\n".join(lines), tables=tuple(f"line_t{i}" for i in range(len(temps))))
+
+
+def psr_deck(bench: RefBench, cond: RefCondition, temps: tuple[float, ...] = HOT_COLD_C) -> Deck:
+    """VREF's response to 1 V of AC on VIN, at each temperature."""
+    lines = [*_head("PSR of VREF", bench, cond, f"VIN vin 0 DC {cond.vin_v:g} AC 1"),
+             *_control(*_per_temperature(temps, lambda i: ["ac dec 20 1 1e7", f"wrdata psr_t{i}.txt v(vref)"]))]
+    return Deck("psr", "\n".join(lines), tables=tuple(f"psr_t{i}" for i in range(len(temps))))
+
+
+PSR_TRAN_AMPLITUDE_V = 0.01
+PSR_TRAN_PERIODS = 6
+PSR_TRAN_FIT_PERIODS = 3
+PSR_TRAN_POINTS_PER_PERIOD = 100
+TRAN_POINTS_FACTOR = 4
+
+
+def _max_points(step_s: float, stop_s: float) -> int:
+    return TRAN_POINTS_FACTOR * math.ceil(round(stop_s / step_s, 6))
+
+
+def psr_tran_deck(bench: RefBench, cond: RefCondition, freq_hz: float) -> Deck:
+    """The second reading of PSR: a sine on VIN, VREF's ripple read by a fit."""
+    period = 1.0 / freq_hz
+    step, stop = period / PSR_TRAN_POINTS_PER_PERIOD, PSR_TRAN_PERIODS * period
+    name = f"psr_tran_{int(freq_hz)}"
+    vin = f"VIN vin 0 DC {cond.vin_v:g} SIN({cond.vin_v:g} {PSR_TRAN_AMPLITUDE_V:g} {freq_hz:g})"
+    lines = [*_head(f"PSR of VREF, transient at {freq_hz:g} Hz", bench, cond, vin),
+             ".options abstol=1e-14 vntol=1e-9 method=gear",
+             *_control(f"tran {step:.6g} {stop:.6g} 0 {step:.6g}", "rusage tranpoints rejected",
+                       "linearize v(vref) v(vin)", f"wrdata {name}.txt v(vref) v(vin)")]
+    return Deck(name, "\n".join(lines), tables=(name,), accepts_transient_op=True,
+                max_tran_points=_max_points(step, stop))
+
+
+def noise_deck(bench: RefBench, cond: RefCondition) -> Deck:
+    """Output noise density of VREF over the band, and ngspice's own integral of it."""
+    lo, hi = NOISE_BAND_HZ
+    lines = [*_head("noise of VREF", bench, cond, f"VIN vin 0 DC {cond.vin_v:g} AC 1"),
+             *_control(f"noise v(vref) VIN dec 20 {lo:g} {hi:g}", "setplot noise1",
+                       "wrdata noise.txt onoise_spectrum", "setplot noise2",
+                       'echo "ABRAIL onoise_total $&onoise_total"')]
+    return Deck("noise", "\n".join(lines), scalars=("onoise_total",), tables=("noise",))
+
+
+def trim_deck(bench: RefBench, cond: RefCondition, codes: int, vbe_node: str,
+              temps: tuple[float, ...] = HOT_COLD_C) -> Deck:
+    """VREF and Q4's VBE at every trim code, at each temperature (the code is set by altering
+    the trim sources; the condition's code is the deck's first)."""
+    bits = len(bench.trim_pins)
+
+    def body(i: int) -> list[str]:
+        out = []
+        for c in range(codes):
+            out += [f"alter V{p} dc={LOGIC_HIGH_V if c >> k & 1 else 0:g}" for k, p in enumerate(bench.trim_pins)]
+            out += ["op", f'echo "ABRAIL vref_c{c}_t{i} $&v(vref)"', f'echo "ABRAIL vbe4_c{c}_t{i} $&v(xdut.{vbe_node})"']
+        return out
+    lines = [*_head("trim sweep", bench, cond, f"VIN vin 0 DC {cond.vin_v:g}"), *_control(*_per_temperature(temps, body))]
+    assert codes <= 2 ** bits
+    scalars = tuple(f"{q}_c{c}_t{i}" for i in range(len(temps)) for c in range(codes) for q in ("vref", "vbe4"))
+    return Deck("trim", "\n".join(lines), scalars=scalars)
+
+
+START_POINTS_AFTER_RAMP_S = {1e-6: 40e-6, 1e-3: 0.3e-3}
+# The start-up's largest step. At 50 us (a twentieth of the 1 ms ramp) every corner's start-up at
+# -40 degC stopped with "timestep too small" as the core woke (VIN near 1.2 to 1.5 V). With the
+# npn's self-heating off (abrail.blocks.bandgap, _npn), none of the 540 1 ms start-ups stopped at
+# 0.5, 1 or 2 us, and one did at 5 us (sf, hbt typ, res wcs, -40 degC, at QA2) (2026-12-17,
+# ngspice 45): 1 us sits in the middle of the steps that ran through.
+START_MAX_STEP_S = 1e-6
+
+
+def startup_deck(bench: RefBench, cond: RefCondition, ramp_s: float, temps: tuple[float, ...] = TEMPERATURES_C) -> Deck:
+    """VIN from 0 to the condition's VIN in ramp_s, VREF recorded, at each temperature. Every
+    edge spans POINTS_PER_EDGE largest steps."""
+    step = min(ramp_s / POINTS_PER_EDGE, START_MAX_STEP_S)
+    stop = ramp_s + START_POINTS_AFTER_RAMP_S[ramp_s]
+    name = f"startup_{'1us' if ramp_s < 1e-5 else '1ms'}"
+    vin = f"VIN vin 0 DC 0 PWL(0 0 {ramp_s:g} {cond.vin_v:g})"
+    lines = [*_head(f"start-up, VIN ramp {ramp_s:g} s", bench, cond, vin),
+             # gear integration and a tighter reltol, as the regulator's start-up deck
+             ".options reltol=1e-4 method=gear",
+             *_control(*_per_temperature(temps, lambda i: [
+                 f"tran {step:.6g} {stop:.6g} 0 {step:.6g} uic", "linearize v(vref) v(vin) i(vpib) i(vin)",
+                 f"wrdata {name}_t{i}.txt v(vref) v(vin) i(vpib) i(vin)"]))]
+    return Deck(name, "\n".join(lines), tables=tuple(f"{name}_t{i}" for i in range(len(temps))),
+                accepts_transient_op=True)
+
+
+def loop_deck(bench: RefBench, cond: RefCondition, loop_netlist: Path, loop_subckt: str,
+              temps: tuple[float, ...] = TEMPERATURES_C) -> Deck:
+    """Loop gain of the amplifier's loop by Tian's double injection, broken between the
+    amplifier's output (`vout` here: the side that drives) and the mirror's gate line (`vsense`:
+    the side that is driven). Both sides keep their loading; the names are the regulator's so
+    that the same reader takes both."""
+    lines = [*_head("loop gain of the reference, Tian's probe", bench, cond, f"VIN vin 0 DC {cond.vin_v:g}",
+                    extra_pins=("vout", "vsense"), netlist=loop_netlist, subckt=loop_subckt),
+             "VPROBE vout vsense DC 0 AC 1", "IPROBE 0 vout DC 0 AC 0",
+             *_control(*_per_temperature(temps, lambda i: [
+                 "alter @vprobe[acmag]=1", "alter @iprobe[acmag]=0",
+                 "ac dec 20 0.01 1e9", f"wrdata tian_v_t{i}.txt v(vout) v(vsense) i(vprobe)",
+                 "alter @vprobe[acmag]=0", "alter @iprobe[acmag]=1",
+                 "ac dec 20 0.01 1e9", f"wrdata tian_i_t{i}.txt v(vout) v(vsense) i(vprobe)"]))]
+    tables = tuple(f"tian_{k}_t{i}" for i in range(len(temps)) for k in ("v", "i"))
+    return Deck("loop", "\n".join(lines), tables=tables)
+
+
+LINE_STEP_V = 0.3
+LINE_STEP_EDGE_S = 1e-6
+LINE_STEP_AT_S = 20e-6
+LINE_STEP_STOP_S = 100e-6
+
+
+def line_step_deck(bench: RefBench, cond: RefCondition) -> Deck:
+    """VREF's response to a VIN step of +0.3 V with 1 us edges: the second reading of the
+    loop's stability (it must settle without a ring that holds)."""
+    step = LINE_STEP_EDGE_S / POINTS_PER_EDGE
+    t0, t1 = LINE_STEP_AT_S, LINE_STEP_AT_S + LINE_STEP_EDGE_S
+    vin = f"VIN vin 0 DC {cond.vin_v:g} PWL(0 {cond.vin_v:g} {t0:g} {cond.vin_v:g} {t1:g} {cond.vin_v + LINE_STEP_V:g})"
+    lines = [*_head("VIN step response of VREF", bench, cond, vin), ".options reltol=1e-4 method=gear",
+             *_control(f"tran {step:.6g} {LINE_STEP_STOP_S:g} 0 {step:.6g}", "rusage tranpoints rejected",
+                       "linearize v(vref)", "wrdata line_step.txt v(vref)")]
+    return Deck("line_step", "\n".join(lines), tables=("line_step",), accepts_transient_op=True,
+                max_tran_points=_max_points(step, LINE_STEP_STOP_S))
+
+
+def op_deck(bench: RefBench, cond: RefCondition, vbe_node: str) -> Deck:
+    """VREF, VBG, Q4's VBE and the currents at the condition's own temperature (Monte Carlo)."""
+    lines = [*_head("operating point of the reference", bench, cond, f"VIN vin 0 DC {cond.vin_v:g}"),
+             *_control("op", 'echo "ABRAIL vref $&v(vref)"', 'echo "ABRAIL vbg $&v(vbg)"',
+                       f'echo "ABRAIL vbe4 $&v(xdut.{vbe_node})"', 'echo "ABRAIL ivin $&i(vin)"',
+                       'echo "ABRAIL ibias $&i(vpib)"')]
+    return Deck("op", "\n".join(lines), scalars=("vref", "vbg", "vbe4", "ivin", "ibias"))
+
+
+# ---- Readers -------------------------------------------------------------------------------
+
+def box_tc_ppm(temps_c: list[float], values: list[float]) -> float:
+    """Box-method temperature coefficient: (max - min) / (mean x span), in ppm/K."""
+    if len(temps_c) < 2 or len(temps_c) != len(values):
+        raise MeasureError("a box temperature coefficient needs two or more temperatures, one value each")
+    span = max(temps_c) - min(temps_c)
+    if span <= 0:
+        raise MeasureError("the temperatures span nothing")
+    v = np.asarray(values, dtype=float)
+    return float((v.max() - v.min()) / (abs(v.mean()) * span) * 1e6)
+
+
+def line_regulation_mv_per_v(table: Table) -> float:
+    """|VREF(3.6 V) - VREF(3.0 V)| / 0.6 V, in mV/V."""
+    vin, v = table.scale, table.columns["v(vref)"]
+    if len(vin) < 2 or vin[-1] <= vin[0]:
+        raise MeasureError("the line sweep has no span")
+    return float(abs(v[-1] - v[0]) / (vin[-1] - vin[0]) * 1e3)
+
+
+def response_db(table: Table, f_hz: float, column: str = "v(vref)") -> float:
+    from abrail.sim.measure import db, value_at
+    return db(value_at(table.scale, table.columns[column], f_hz))
+
+
+def startup_time_s(table: Table, band: float = START_BAND) -> tuple[float, float, float]:
+    """(time at which VREF enters +/-band of its final value and stays, the final value, the
+    block's settled supply current less IBIAS). The final values are means over the record's
+    last tenth, over which VREF must lie within the band."""
+    from abrail.sim.measure import settling_time_s
+    t, v = table.scale, table.columns["v(vref)"]
+    tail = t >= t[0] + 0.9 * (t[-1] - t[0])
+    iq = -table.columns["i(vin)"][tail] - table.columns["i(vpib)"][tail]
+    return settling_time_s(t, v, band), float(np.mean(v[tail])), float(np.mean(iq))
+
+
+def integrated_noise_v(table: Table) -> float:
+    """sqrt of the integral of the output noise density (V/sqrt(Hz)) over the swept band,
+    trapezoids in f (a second integration of ngspice's own onoise_total)."""
+    f, s = table.scale, np.abs(table.columns["onoise_spectrum"])
+    if len(f) < 2:
+        raise MeasureError("the noise sweep has fewer than two points")
+    return float(math.sqrt(np.trapezoid(s ** 2, f)))
