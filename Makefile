@@ -1,12 +1,16 @@
 # abrail: each step reads what the step before wrote under build/$(BLOCK)/.
+# The blocks and their steps are registered in abrail/blocks/registry.py. A step target runs on
+# BLOCK (ldo_core unless given); `make signoff` signs off every registered block, and
+# `make signoff BLOCK=NAME` one block, each in its own registry order of steps.
 PYTHON ?= python3
+SIGNOFF_BLOCK := $(BLOCK)
 BLOCK ?= ldo_core
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 export PYTHON_EXE ?= /opt/eda/bin/python3
 FLOW = $(PYTHON) -m abrail.flow --block $(BLOCK)
 
-.PHONY: setup netlist sim corners mc gds drc lvs pex pexsim verdict faults signoff full bench record test golden clean
+.PHONY: setup netlist sim corners mc gds drc lvs pex pexsim verdict faults signoff report full bench record test golden clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -33,8 +37,13 @@ verdict: sim corners mc pexsim
 	$(FLOW) verdict
 faults:
 	$(FLOW) faults
-# The main job: every step, then the verdict tables and the one list of what is unmet.
-signoff: verdict drc lvs faults
+# The main job: every block's sign-off steps, its report, then the project's section with one
+# line a block and the one list of what is unmet (abrail.flow signoff runs the steps in order).
+signoff:
+	$(PYTHON) -m abrail.flow $(if $(SIGNOFF_BLOCK),--block $(SIGNOFF_BLOCK) )signoff
+
+# A block's report and the project's section over it, from the records its steps wrote.
+report:
 	$(FLOW) report
 
 test: signoff

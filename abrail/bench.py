@@ -69,7 +69,7 @@ def dut_of(netlist: Path, subckt: str, pins: list[str], view: NetlistView = Netl
 def run(dut: DutView, setup: BenchSetup, conditions, out: Path, workers: int,
         families: frozenset[Family] = ALL_FAMILIES) -> dict:
     """The benches at every condition, and the record the report reads."""
-    from abrail.flow import sim_record
+    from abrail.steps import sim_record
     plan = uniform_plan(conditions, families)
     ch = characterize(dut, setup, plan, out / "sim", workers=workers, keep_going=True, progress="bench")
     return sim_record(dut.view.value, dut.netlist, plan, ch)
@@ -94,12 +94,12 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--families", default=",".join(sorted(f.value for f in ALL_FAMILIES)))
     ap.add_argument("--out", type=Path, default=Path("build/bench"))
     args = ap.parse_args(argv)
-    from abrail.flow import _fresh, workers
+    from abrail.steps import fresh, workers
     from abrail.verdict import format_verdict_table
     try:
         dut = dut_of(args.netlist, args.subckt, args.pin)
         setup = BenchSetup(args.vref, args.ibias_ua, not args.ibias_out)
-        sim = run(dut, setup, CONDITION_SETS[args.conditions](), _fresh(args.out), workers(),
+        sim = run(dut, setup, CONDITION_SETS[args.conditions](), fresh(args.out), workers(),
                   frozenset(Family(f) for f in args.families.split(",")))
     except (BenchError, ValueError, OSError) as exc:
         print(f"abrail.bench: FAILED: {exc}", file=sys.stderr)

@@ -7,12 +7,15 @@ gate's steps there and reads the gate's report. A fault counts as caught only wh
 - the gate reached a verdict and the verdict fails (a patch that does not apply, a crashed
   step or a missing report is a miss);
 - the failure is the one the fault must cause: the named row of the specification falls
-  outside its limit, LVS reports the named device, net or pin, DRC reports the named rule;
+  outside its limit, the named design target of the project (abrail.targets) falls outside its
+  limit, LVS reports the named device, net or pin, DRC reports the named rule;
 - a control copy, made from the same sources without a patch and run through the same steps
   in the same run, passes that gate;
 - for a fault that LVS alone must catch (a W or L off by one grid step, two ports swapped),
   DRC is clean on the fault's copy and every binding row of the specification is within its
   limit on the copy's extracted netlist, as on the control's.
+Each fault is planted in one block (abrail.blocks.registry) and its steps run there with
+`--block <block>`; the control copy runs the steps of every block that has a fault in the run.
 The product holds no switch for any of them.
 """
 from __future__ import annotations
@@ -29,9 +32,12 @@ from decimal import Decimal
 from pathlib import Path
 
 from abrail.spec import RowKind, SpecRow, row_by_id
+from abrail.steps import record_plan
+from abrail.targets import judge_target as judge_target_over
 from abrail.verdict import badness, passes
 
 PATCHES = Path(__file__).resolve().parent.parent / "tests" / "cases" / "faults"
+# The block a fault is planted in unless it names another.
 BLOCK = "ldo_core"
 # A hang guard only: the slowest step of a copy (the extracted netlist's benches) takes about
 # two minutes on two cores; a step that runs this long has hung, and a hang is a miss.
@@ -43,6 +49,7 @@ BINDING_FAMILIES = "loop,psr,regulation,second"
 
 class Gate(enum.Enum):
     SPEC_ROW = "specification row"
+    DESIGN_TARGET = "design target"
     LVS = "LVS"
     DRC = "DRC"
 
@@ -84,6 +91,24 @@ class RowEvidence:
 
 
 @dataclass(frozen=True)
+class TargetEvidence:
+    """The project's design target (abrail.targets, declared by the fault's block in the
+    registry) whose figure must fall outside its limit at some condition that the block's
+    schematic sim record asked for, and the steps of that block that write the record."""
+    target: str
+    steps: tuple[tuple[str, ...], ...] = (("netlist",), ("sim",))
+
+    gate = Gate.DESIGN_TARGET
+
+    def __post_init__(self):
+        if not self.target or not self.steps or not all(s and s[0] for s in self.steps):
+            raise ValueError("target evidence names its design target and the steps that write the record")
+
+    def describe(self) -> str:
+        return f"the project's design target {self.target} outside its limit"
+
+
+@dataclass(frozen=True)
 class LvsEvidence:
     """What LVS must report: in the named run (the block alone, or the wrapper that calls it by
     position), an item of one of `kinds` whose name, on either side, is one of `names`."""
@@ -114,7 +139,7 @@ class DrcEvidence:
 
 
 LVS_RUNS = ("block", "wrapper")
-Evidence = RowEvidence | LvsEvidence | DrcEvidence
+Evidence = RowEvidence | TargetEvidence | LvsEvidence | DrcEvidence
 
 
 @dataclass(frozen=True)
@@ -124,10 +149,13 @@ class Fault:
     patch: str          # file name in tests/cases/faults/
     evidence: Evidence
     lvs_alone: bool = False  # also shown to pass DRC and the specification rows
+    block: str = BLOCK       # the registered block it is planted in
 
     def __post_init__(self):
         if not self.patch.endswith(".patch"):
             raise ValueError(f"{self.id}: a fault is a .patch file")
+        if not self.block:
+            raise ValueError(f"{self.id}: a fault names the block it is planted in")
         if self.lvs_alone and self.evidence.gate is not Gate.LVS:
             raise ValueError(f"{self.id}: only an LVS fault can be one that LVS alone catches")
 
@@ -139,6 +167,8 @@ class Fault:
     def steps(self) -> tuple[tuple[str, ...], ...]:
         if isinstance(self.evidence, RowEvidence):
             return ("netlist",), ("sim", "--families", f"{self.evidence.family},second")
+        if isinstance(self.evidence, TargetEvidence):
+            return self.evidence.steps
         if self.lvs_alone:
             return ("gds",), ("lvs",), ("drc",), ("pex",), ("pexsim", "--families", BINDING_FAMILIES)
         return ("gds",), (self.gate.value.lower(),)
@@ -172,6 +202,11 @@ FAULT_IDS = tuple(f.id for f in FAULTS)
 assert len(set(FAULT_IDS)) == len(FAULT_IDS), "fault ids are unique"
 
 
+def of_block(block: str, faults: tuple[Fault, ...] = FAULTS) -> tuple[Fault, ...]:
+    """The faults planted in one block, in the list's order."""
+    return tuple(f for f in faults if f.block == block)
+
+
 def copy_sources(repo: Path, dest: Path) -> Path:
     """The files git knows (tracked, or untracked and not ignored), copied to dest."""
     listed = subprocess.run(["git", "ls-files", "-co", "--exclude-standard", "-z"], cwd=repo,
@@ -196,20 +231,20 @@ def apply_patch(patch: Path, tree: Path) -> str | None:
     return None if proc.returncode == 0 else f"patch did not apply: {proc.stdout.strip()} {proc.stderr.strip()}"
 
 
-def run_steps(steps: tuple[tuple[str, ...], ...], tree: Path) -> list[tuple[str, int, str]]:
-    """Run flow steps in a copy, in order; (step, exit code, last line) of each step run. A
-    failing step still lets the next run (a failing LVS or DRC step is a verdict, and the
+def run_steps(steps: tuple[tuple[str, ...], ...], tree: Path, block: str) -> list[tuple[str, int, str]]:
+    """Run one block's flow steps in a copy, in order; (step, exit code, last line) of each step
+    run. A failing step still lets the next run (a failing LVS or DRC step is a verdict, and the
     following steps are the other gates)."""
     env = dict(os.environ, PYTHONPATH=str(tree), PDK="ihp-sg13g2")
     out = []
     for step in steps:
         try:
-            proc = subprocess.run([sys.executable, "-m", "abrail.flow", *step], cwd=tree, env=env,
-                                  capture_output=True, text=True, timeout=WATCHDOG_S)
+            proc = subprocess.run([sys.executable, "-m", "abrail.flow", "--block", block, *step], cwd=tree,
+                                  env=env, capture_output=True, text=True, timeout=WATCHDOG_S)
             code, text = proc.returncode, (proc.stdout + proc.stderr).strip()
         except subprocess.TimeoutExpired:
             code, text = -1, f"hung past the {WATCHDOG_S} s guard"
-        (tree / f"{step[0]}.out").write_text(text + "\n")
+        (tree / f"{block}.{step[0]}.out").write_text(text + "\n")
         out.append((step[0], code, text.splitlines()[-1] if text else ""))
     return out
 
@@ -234,7 +269,7 @@ def worst_figure(row: SpecRow, readings: list[dict]) -> dict:
 def judge_row(evidence: RowEvidence, build: Path) -> GateResult:
     """The schematic's figures of the row's quantity against its limit, at every condition (or
     supply, for a figure read once a corner and input voltage) the record asked for."""
-    from abrail.report import FAMILY_OF_QUANTITY, PER_SUPPLY_QUANTITIES, record_plan
+    from abrail.report import FAMILY_OF_QUANTITY, PER_SUPPLY_QUANTITIES
     sim = _load(build / "sim_schematic.json")
     if sim is None:
         return GateResult(Verdict.NO_VERDICT, False, "no schematic simulation record")
@@ -256,6 +291,35 @@ def judge_row(evidence: RowEvidence, build: Path) -> GateResult:
                                                  f"{len(figures)} conditions: {text}")
     return GateResult(Verdict.FAILED, True, f"{evidence.row} outside {row.limit_text()} at {len(failing)} "
                                             f"of {len(figures)} conditions: {text}")
+
+
+def judge_target(evidence: TargetEvidence, build: Path, block: str) -> GateResult:
+    """The design target over the block's schematic sim record: failed with its evidence when
+    its figure lies outside its limit at some condition the record asked for, no verdict when
+    the record is missing or garbled, the target is not the block's, or any asked condition
+    lacks a decided figure."""
+    from abrail.blocks import registry  # the registry reaches this module through the blocks' steps
+    try:
+        target = registry.target_by_id(evidence.target)
+    except LookupError as exc:
+        return GateResult(Verdict.NO_VERDICT, False, str(exc))
+    if target.block != block:
+        return GateResult(Verdict.NO_VERDICT, False, f"{target.id} is a target of {target.block}, not of {block}")
+    try:
+        sim = _load(build / "sim_schematic.json")
+    except (json.JSONDecodeError, UnicodeDecodeError) as exc:
+        return GateResult(Verdict.NO_VERDICT, False, f"the schematic simulation record is garbled: {exc}")
+    if sim is None:
+        return GateResult(Verdict.NO_VERDICT, False, "no schematic simulation record")
+    v = judge_target_over(target, [sim])
+    if v.undecided:
+        return GateResult(Verdict.NO_VERDICT, False, f"{target.id} undecided: {'; '.join(v.undecided)}")
+    text = f"worst {v.figure_text()} at {v.condition}"
+    if not v.failing:
+        return GateResult(Verdict.PASSED, False, f"{target.id} within {target.limit_text()} at all "
+                                                 f"{len(v.judged)} conditions: {text}")
+    return GateResult(Verdict.FAILED, True, f"{target.id} outside {target.limit_text()} at {len(v.failing)} "
+                                            f"of {len(v.judged)} conditions: {text}")
 
 
 def judge_lvs(evidence: LvsEvidence | None, build: Path) -> GateResult:
@@ -328,6 +392,8 @@ def judge_gate(fault: Fault, build: Path) -> GateResult:
     ev = fault.evidence
     if isinstance(ev, RowEvidence):
         return judge_row(ev, build)
+    if isinstance(ev, TargetEvidence):
+        return judge_target(ev, build, fault.block)
     if isinstance(ev, LvsEvidence):
         return judge_lvs(ev, build)
     return judge_drc(ev, build)
@@ -358,66 +424,79 @@ def judge_fault(fault: Fault, build: Path, control: Path) -> dict:
 
 # ----------------------------------------------------------------------------- the runner
 
-def control_steps(faults: tuple[Fault, ...] = FAULTS) -> tuple[tuple[str, ...], ...]:
-    """Every step any fault runs, once, with the union of the bench families."""
-    families = sorted({f.evidence.family for f in faults if isinstance(f.evidence, RowEvidence)})
-    steps: list[tuple[str, ...]] = []
-    if families:
-        steps += [("netlist",), ("sim", "--families", ",".join([*families, "second"]))]
-    steps += [("gds",), ("lvs",), ("drc",)]
-    if any(f.lvs_alone for f in faults):
-        steps += [("pex",), ("pexsim", "--families", BINDING_FAMILIES)]
-    return tuple(steps)
+def control_steps(faults: tuple[Fault, ...] = FAULTS) -> dict[str, tuple[tuple[str, ...], ...]]:
+    """Block -> the steps its faults run, each once, for every block that has a fault: the
+    schematic benches once with the union of the rows' bench families, then every other step
+    in the order the faults first name it."""
+    out: dict[str, tuple[tuple[str, ...], ...]] = {}
+    for block in dict.fromkeys(f.block for f in faults):
+        mine = of_block(block, faults)
+        families = sorted({f.evidence.family for f in mine if isinstance(f.evidence, RowEvidence)})
+        steps: list[tuple[str, ...]] = []
+        if families:
+            steps += [("netlist",), ("sim", "--families", ",".join([*families, "second"]))]
+        for f in mine:
+            if not isinstance(f.evidence, RowEvidence):
+                steps += [s for s in f.steps if s not in steps]
+        out[block] = tuple(steps)
+    return out
 
 
-def build_of(tree: Path) -> Path:
-    return tree / "build" / BLOCK
+def build_of(tree: Path, block: str) -> Path:
+    return tree / "build" / block
 
 
 def run_control(repo: Path, work: Path, faults: tuple[Fault, ...] = FAULTS) -> dict:
     tree = copy_sources(repo, work / "control")
-    steps = run_steps(control_steps(faults), tree)
-    return {"copy": str(tree), "steps": [list(s) for s in steps]}
+    steps = [[block, *s] for block, block_steps in control_steps(faults).items()
+             for s in run_steps(block_steps, tree, block)]
+    return {"copy": str(tree), "steps": steps}
 
 
 def plant_and_run(fault: Fault, repo: Path, work: Path) -> tuple[Path, str | None, list]:
     """The fault's copy, why its patch did not apply (or None), and the steps run there."""
     tree = copy_sources(repo, work / fault.id)
     problem = apply_patch(PATCHES / fault.patch, tree)
-    return tree, problem, [] if problem else run_steps(fault.steps, tree)
+    return tree, problem, [] if problem else run_steps(fault.steps, tree, fault.block)
 
 
 def fault_record(fault: Fault, tree: Path, problem: str | None, steps: list, control: Path) -> dict:
+    """The fault's record, judged against the control copy `control` (its tree)."""
     if problem:
-        return {"id": fault.id, "catalogue": fault.catalogue, "patch": fault.patch, "gate": fault.gate.value,
-                "evidence": fault.evidence.describe(), "lvs_alone": fault.lvs_alone, "caught": False,
-                "why_not": [problem], "copy": str(tree)}
-    return dict(judge_fault(fault, build_of(tree), control), copy=str(tree), steps=[list(s) for s in steps])
+        return {"id": fault.id, "block": fault.block, "catalogue": fault.catalogue, "patch": fault.patch,
+                "gate": fault.gate.value, "evidence": fault.evidence.describe(), "lvs_alone": fault.lvs_alone,
+                "caught": False, "why_not": [problem], "copy": str(tree)}
+    return dict(judge_fault(fault, build_of(tree, fault.block), build_of(control, fault.block)), block=fault.block,
+                copy=str(tree), steps=[list(s) for s in steps])
 
 
-def run_all(repo: Path, work: Path, parallel: int = 1) -> dict:
-    """The control and every fault, `parallel` copies at a time (each step a process of its
-    own: most are single-threaded), then each fault judged against the control."""
+def run_all(repo: Path, work: Path, parallel: int = 1, faults: tuple[Fault, ...] = FAULTS) -> dict:
+    """The control and every fault given, `parallel` copies at a time (each step a process of
+    its own: most are single-threaded), then each fault judged against the control, which ran
+    the steps of every block that has a fault here."""
     with ThreadPoolExecutor(max_workers=max(1, parallel)) as pool:
-        control_job = pool.submit(run_control, repo, work)
-        jobs = [pool.submit(plant_and_run, f, repo, work) for f in FAULTS]
+        control_job = pool.submit(run_control, repo, work, faults)
+        jobs = [pool.submit(plant_and_run, f, repo, work) for f in faults]
         control = control_job.result()
         runs = [j.result() for j in jobs]
-    control_build = build_of(Path(control["copy"]))
-    return {"list": list(FAULT_IDS), "control": control,
-            "faults": [fault_record(f, *run, control_build) for f, run in zip(FAULTS, runs)]}
+    control_tree = Path(control["copy"])
+    return {"list": [f.id for f in faults], "control": control,
+            "faults": [fault_record(f, *run, control_tree) for f, run in zip(faults, runs)]}
 
 
 # ----------------------------------------------------------------------------- the record
 
-def record_problems(data: object) -> list[str]:
-    """Why a faults record cannot stand: not the fixed list exactly once each, no control run,
-    a fault missed, or a fault caught without its evidence. Empty when every fault is caught."""
+def record_problems(data: object, block: str = BLOCK) -> list[str]:
+    """Why a block's faults record cannot stand: not the fixed list of the faults planted in
+    that block exactly once each, no control run, a fault missed, or a fault caught without its
+    evidence. Empty when every fault is caught."""
     if not isinstance(data, dict) or not data:
         return ["the faults record is empty or not a record"]
+    fixed = of_block(block)
+    ids_fixed = [f.id for f in fixed]
     problems = []
-    if data.get("list") != list(FAULT_IDS):
-        problems.append(f"the record's list {data.get('list')} is not the fixed list {list(FAULT_IDS)}")
+    if data.get("list") != ids_fixed:
+        problems.append(f"the record's list {data.get('list')} is not the fixed list {ids_fixed}")
     control = data.get("control")
     if not isinstance(control, dict) or not control.get("steps"):
         problems.append("no control run of the unpatched copy")
@@ -425,15 +504,15 @@ def record_problems(data: object) -> list[str]:
     if not isinstance(records, list):
         return problems + ["the record holds no list of faults"]
     ids = [r.get("id") for r in records if isinstance(r, dict)]
-    for fid in FAULT_IDS:
+    for fid in ids_fixed:
         n = ids.count(fid)
         if n != 1:
             problems.append(f"{fid} appears {n} times, not once")
-    problems += [f"{fid} is not a fault of the fixed list" for fid in ids if fid not in FAULT_IDS]
+    problems += [f"{fid} is not a fault of the fixed list" for fid in ids if fid not in ids_fixed]
     for r in records:
-        if not isinstance(r, dict) or r.get("id") not in FAULT_IDS:
+        if not isinstance(r, dict) or r.get("id") not in ids_fixed:
             continue
-        fault = FAULTS[FAULT_IDS.index(r["id"])]
+        fault = fixed[ids_fixed.index(r["id"])]
         problems += [f"{fault.id}: {p}" for p in _fault_record_problems(fault, r)]
     return problems
 
@@ -458,8 +537,9 @@ def _fault_record_problems(fault: Fault, r: dict) -> list[str]:
     return problems
 
 
-def caught_catalogue_items(data: object) -> frozenset[str]:
-    """Catalogue items whose every fault the record shows caught (none when the record fails)."""
-    if record_problems(data):
+def caught_catalogue_items(data: object, block: str = BLOCK) -> frozenset[str]:
+    """Catalogue items whose every fault planted in the block the record shows caught (none when
+    the record fails)."""
+    if record_problems(data, block):
         return frozenset()
-    return frozenset(f.catalogue for f in FAULTS)
+    return frozenset(f.catalogue for f in of_block(block))

@@ -1,370 +1,159 @@
-"""The sign-off flow of a block, one step a command; each step reads what the one before wrote
-under build/<block>/.
+"""The sign-off flow of every registered block (abrail.blocks.registry), one step a command;
+each step reads what the one before wrote under build/<block>/.
 
-    python3 -m abrail.flow --block ldo_core STEP
+    python3 -m abrail.flow [--block NAME] STEP
 
-with STEP one of netlist, sim, corners, mc, gds, drc, lvs, pex, pexsim, verdict, faults, report,
-record, golden (the Makefile names the same steps).
+STEP is one of the block's own steps (ldo_core: netlist, sim, corners, mc, gds, drc, lvs, pex,
+pexsim, verdict, faults, record, golden, full; the Makefile names the same), or one of the
+flow's:
+- `report`: the block's report, then the project's section over that block;
+- `signoff`: the block's sign-off steps in its registry order, then its report and the
+  project's section. Without --block (or with --block all) every registered block is signed
+  off in registry order, then the project's section is printed once over all of them: one
+  line a block and the one unmet list.
+--block defaults to ldo_core, except for `signoff`, where it defaults to every block.
 
 A step that cannot run (a missing tool, file or report section, a crash, a time-out) exits
-non-zero; it never writes a pass.
+non-zero; it never writes a pass. An unknown block, or a step the block does not have, exits
+non-zero naming what there is.
 """
 from __future__ import annotations
 
 import argparse
-import json
-import math
+import inspect
 import os
-import shutil
 import sys
-from dataclasses import asdict
-from pathlib import Path
+from collections.abc import Callable
 
 from abrail import report as rep
-from abrail.analysis import compensation, hand
-from abrail.blocks import ldo_core
-from abrail.sim.benches import DutView, NetlistView
-from abrail.sim.characterize import ALL_FAMILIES, Family, characterize, uniform_plan
-from abrail.sim.corners import (LOAD_MIN_MA, TYPICAL, Condition, monte_carlo_conditions,
-                                remaining_corner_conditions, short_form_conditions)
+from abrail.blocks import registry
+from abrail.blocks.outcome import BlockOutcome
+from abrail.sim.characterize import ALL_FAMILIES, Family
+from abrail.steps import out_dir
 
-REPO = Path(__file__).resolve().parent.parent
-BUILD = REPO / "build"
-GOLDEN = REPO / "tests" / "cases" / "golden"
-
-
-MONTE_CARLO = "montecarlo"
-CORNERS = "corners"
-# C2 is designed where the output pole meets the crossover: at typical, at the lightest load.
-C2_DESIGN_CONDITION = Condition(TYPICAL, LOAD_MIN_MA)
+DEFAULT_BLOCK = "ldo_core"
+ALL = "all"
+# Exit codes: a step or a gate failed; the command asked for what is not there.
+FAILED, USAGE = 1, 2
 
 
-class FlowError(RuntimeError):
-    """A step could not run or found its input missing."""
+class UsageError(ValueError):
+    """A block or a step that is not there, or an option the step does not take."""
 
 
-def workers() -> int:
-    """One ngspice thread a worker, as many workers as cores."""
-    return max(1, len(os.sched_getaffinity(0)))
+def _fail(where: str, exc: BaseException) -> None:
+    print(f"abrail.flow {where}: FAILED: {type(exc).__name__}: {exc}", file=sys.stderr)
 
 
-def out_dir(block: str) -> Path:
-    return BUILD / block
+def step_of(entry: registry.BlockEntry, step: str) -> Callable[..., None]:
+    if step not in entry.steps:
+        raise UsageError(f"the block {entry.name} has no step {step!r}; its steps: "
+                         f"{', '.join([*entry.steps, *registry.FLOW_STEPS])}")
+    return entry.steps[step]
 
 
-def _need(path: Path) -> Path:
-    if not path.is_file():
-        raise FlowError(f"{path}: missing; run the step that writes it first")
-    return path
+def run_step(entry: registry.BlockEntry, step: str, options: dict) -> None:
+    """One of the block's own steps, with the options given on the command line (an option the
+    step does not take is refused before it runs)."""
+    fn = step_of(entry, step)
+    takes = inspect.signature(fn).parameters
+    refused = [f"--{k}" for k in options if k not in takes]
+    if refused:
+        raise UsageError(f"the step {step} of {entry.name} takes no {' or '.join(refused)}")
+    fn(entry.name, **options)
 
 
-def _fresh(path: Path) -> Path:
-    if path.exists():
-        shutil.rmtree(path)
-    path.mkdir(parents=True)
-    return path
+def block_outcome(entry: registry.BlockEntry) -> BlockOutcome:
+    """The block's report; a report that crashes is a failed block, never a pass."""
+    try:
+        outcome = entry.report(out_dir(entry.name))
+    except Exception as exc:  # a report that cannot run fails its block
+        _fail(f"--block {entry.name} report", exc)
+        return BlockOutcome(ok=False, problems=[f"its report could not run: {type(exc).__name__}: {exc}"])
+    if not isinstance(outcome, BlockOutcome):
+        return BlockOutcome(ok=False, problems=[f"its report handed back {type(outcome).__name__}, not an outcome"])
+    return outcome
 
 
-def step_netlist(block: str) -> None:
-    d = out_dir(block)
-    d.mkdir(parents=True, exist_ok=True)
-    (d / f"{block}.spice").write_text(ldo_core.netlist())
-    print(f"netlist: {d / f'{block}.spice'}")
-
-
-def sim_record(name: str, netlist: Path, plan: dict, ch) -> dict:
-    """The record of one set of benches: what was asked for at each condition (a figure missing
-    where its family ran is a figure not measured), the figures, the second readings."""
-    supplies: dict[str, set] = {}
-    for cond, fams in plan.items():
-        supplies.setdefault(cond.supply_label, set()).update(f.value for f in fams)
-    families = sorted({f.value for fams in plan.values() for f in fams})
-    return {
-        "view": name,
-        "netlist": str(netlist),
-        "conditions": [c.label for c in plan],
-        "plan": {c.label: sorted(f.value for f in fams) for c, fams in plan.items()},
-        "supplies": {k: sorted(v) for k, v in supplies.items()},
-        "corners": list(dict.fromkeys(c.corner.name for c in plan)),
-        "families": families,
-        "readings": [asdict(r) for r in ch.readings],
-        "cross_checks": [dict(asdict(c), agrees=c.agrees,
-                              difference=c.difference if math.isfinite(c.difference) else None)
-                         for c in ch.cross_checks],
-        "failures": [asdict(f) for f in ch.failures],
-    }
-
-
-def _dut(view: NetlistView, netlist: Path) -> DutView:
-    return DutView(view, _need(netlist), ldo_core.NAME, ldo_core.PINS)
-
-
-def _simulate(block: str, view: NetlistView, netlist: Path,
-              families: frozenset[Family] = ALL_FAMILIES, conditions=None, name: str = "") -> None:
-    d = out_dir(block)
-    params = ldo_core.LdoCoreParams()
-    dut = _dut(view, netlist)
-    name = name or view.value
-    plan = uniform_plan(conditions or short_form_conditions(), families)
-    root = _fresh(d / "sim" / name)
-    # The hand analysis and C2's design read named devices' small-signal values, which the
-    # extracted netlist (Magic's names, one device a finger) lacks: they are held against the
-    # schematic's short form only.
-    schematic = view is NetlistView.SCHEMATIC and name == view.value
-    ch = characterize(dut, params.bench_setup(), plan, root,
-                      device_params=hand.op_params() if schematic else (), workers=workers())
-    data = sim_record(name, netlist, plan, ch)
-    data["hand"] = (rep.hand_checks(params, ch) if schematic and {Family.LOOP, Family.PSR} <= families else [])
-    data["c2_design"] = (compensation.c2_design(ch.op_values[C2_DESIGN_CONDITION.label], c_miller=params.miller_farad,
-                                                mirror_ratio=params.vccs_mirror_ratio, c2_drawn=params.c2_farad)
-                         if schematic else None)
-    (d / f"sim_{name}.json").write_text(json.dumps(data, indent=1))
-    print(f"sim ({name}): {len(ch.readings)} figures, {len(ch.cross_checks)} cross-checks")
-
-
-def step_sim(block: str, families: frozenset[Family] = ALL_FAMILIES) -> None:
-    _simulate(block, NetlistView.SCHEMATIC, out_dir(block) / f"{block}.spice", families)
-
-
-MC_FAMILIES = frozenset({Family.LOOP, Family.PSR, Family.SECOND})
-# The Monte Carlo's nominal run: the seeds' condition with mismatch off.
-MC_NOMINAL = Condition(TYPICAL, LOAD_MIN_MA)
-
-
-def _figures_by_bench(readings: list[dict]) -> dict[str, dict[str, tuple]]:
-    """condition -> bench (its run folder's name) -> that bench's (quantity, value) pairs."""
-    out: dict[str, dict[str, list]] = {}
-    for r in readings:
-        out.setdefault(r["condition"], {}).setdefault(Path(r["run_folder"]).name, []).append(
-            (r["quantity"], r["value"]))
-    return {c: {b: tuple(sorted(f)) for b, f in benches.items()} for c, benches in out.items()}
-
-
-def mismatch_problems(record: dict) -> list[str]:
-    """Why the Monte Carlo record does not prove that mismatch was drawn ([] when it does).
-
-    A seed repeats a run at a bench when every figure of that bench is the same. The record
-    proves mismatch when, at every bench of the nominal run, no seed repeats the nominal run and
-    no two seeds repeat each other: both counts must be zero. Each bench is its own deck with its
-    own seed, so a deck that loses its mismatch shows on its own. One figure alone may tie by
-    chance: ngspice echoes the operating point's with six digits (10 uV of VOUT, 1 nA of
-    current), and two real draws can land on the same one; all of a bench's figures at once do
-    not."""
-    if "nominal" not in record:
-        return ["the record holds no nominal run (mismatch off) to compare the seeds with"]
-    nominal = _figures_by_bench(record["nominal"]["readings"]).get(record["nominal"]["condition"])
-    if not nominal:
-        return ["the nominal run has no figures"]
-    seeds = _figures_by_bench(record["readings"])
-    problems = [] if len(record["conditions"]) >= 2 else ["fewer than two seeds"]
-    first: dict[tuple[str, tuple], str] = {}
-    for label in record["conditions"]:
-        for bench, figures in nominal.items():
-            mine = seeds.get(label, {}).get(bench)
-            if mine is None:
-                problems.append(f"{label} has no figures from {bench}")
-                continue
-            if mine == figures:
-                problems.append(f"{label} repeats the nominal run at {bench}")
-            other = first.setdefault((bench, mine), label)
-            if other != label:
-                problems.append(f"{label} repeats {other} at {bench}")
-    return problems
-
-
-def step_mc(block: str) -> None:
-    """The short fixed-seed Monte Carlo: mismatch at typical, 30 seeds, loop and PSR benches,
-    and the same benches once with mismatch off. The record keeps the nominal run's figures;
-    it is set aside, and the step fails, unless they prove that mismatch was drawn."""
-    d = out_dir(block)
-    netlist = d / f"{block}.spice"
-    _simulate(block, NetlistView.SCHEMATIC, netlist, MC_FAMILIES, monte_carlo_conditions(), name=MONTE_CARLO)
-    path = d / f"sim_{MONTE_CARLO}.json"
-    record = json.loads(path.read_text())
-    path.unlink()  # written again only once it proves mismatch: a failure below leaves no record
-    dut = _dut(NetlistView.SCHEMATIC, netlist)
-    nominal = characterize(dut, ldo_core.LdoCoreParams().bench_setup(), (MC_NOMINAL,),
-                           _fresh(d / "sim" / f"{MONTE_CARLO}_nominal"), workers=workers(), families=MC_FAMILIES)
-    record["nominal"] = {"condition": MC_NOMINAL.label, "readings": [asdict(r) for r in nominal.readings]}
-    problems = mismatch_problems(record)
-    if problems:
-        rejected = d / f"sim_{MONTE_CARLO}.rejected.json"
-        rejected.write_text(json.dumps(record, indent=1))
-        raise FlowError(f"the Monte Carlo does not prove mismatch ({rejected}): " + "; ".join(problems))
-    path.write_text(json.dumps(record, indent=1))
-    print(f"mc: mismatch proven against the nominal run {MC_NOMINAL.label}")
-
-
-def step_corners(block: str) -> None:
-    """The rest of the full corner sweep: every MOS corner at -40, 27 and 125 degC, both loads."""
-    _simulate(block, NetlistView.SCHEMATIC, out_dir(block) / f"{block}.spice",
-              conditions=remaining_corner_conditions(), name=CORNERS)
-
-
-FULL = "full"
-
-
-def step_full(block: str, reread: str | None = None) -> None:
-    """Every bench family over the whole binding grid, on the schematic and on the extracted
-    netlist; the record goes to abrail/data/full_run.json (commit it) and the run's folders to
-    build/<block>/full/<run>/. With `reread`, the runs of that earlier full run are read again by
-    today's readers (each checked to be today's deck; what it lacks is run), and its usage is
-    carried over from the record that names it."""
-    from abrail import grid
-    d = out_dir(block)
-    commit, dirty = grid.source_commit(REPO)
-    usages, usage_of_run = {}, None
-    if reread is None:
-        run = f"full-{commit}{'-dirty' if dirty else ''}"
-        root = _fresh(d / FULL / run)
-    else:
-        run, root = reread, d / FULL / reread
-        previous = grid.load_full_run()
-        if not root.is_dir() or previous is None or previous.get("run") != run or run.endswith("-dirty"):
-            raise FlowError(f"{root}: no clean full run recorded under that name to read again")
-        usage_of_run = previous["usage"]
-    netlists = {NetlistView.SCHEMATIC.value: _need(d / f"{block}.spice"),
-                NetlistView.EXTRACTED.value: Path(json.loads(_need(d / "pex.json").read_text())["netlist"])}
-    setup = ldo_core.LdoCoreParams().bench_setup()
-    sims = []
-    for view, netlist in netlists.items():
-        ch, plan, usage = grid.run_grid(_dut(NetlistView(view), netlist), setup, root / view, workers(), view,
-                                        stored=reread is not None)
-        sim = sim_record(view, netlist, plan, ch)
-        (root / f"sim_{view}.json").write_text(json.dumps(sim, indent=1))
-        sims.append(sim)
-        usages[view] = usage
-        print(f"full grid, {view}: {len(ch.readings)} figures, {len(ch.cross_checks)} cross-checks, "
-              f"{len(ch.failures)} failed benches; {usage.text()}")
-    record = rep.full_run_record(sims, run, commit, dirty, netlists, usages, root)
-    if usage_of_run is not None:
-        record.update(usage=usage_of_run, read_again={view: grid.usage_record(u) for view, u in usages.items()})
-    grid.FULL_RUN_PATH.write_text(json.dumps(record, indent=1, ensure_ascii=False) + "\n")
-    rep.print_full_run(record)
-    total = grid.Usage(sum(u.cpu_s for u in usages.values()), sum(u.wall_s for u in usages.values()), workers())
-    print(f"full run {run}{' read again' if reread else ''}: {total.text()}")
-
-
-def step_gds(block: str) -> None:
-    from abrail.layout.views import generate
-    views = generate(ldo_core.block(), out_dir(block))
-    print(f"gds: {views.gds}\ncdl: {views.cdl}\nlef: {views.lef}")
-
-
-def step_drc(block: str) -> None:
-    from abrail.flows.drc import run_drc
-    d = out_dir(block)
-    result = run_drc(_need(d / f"{block}.gds"), _fresh(d / "drc"))
-    (d / "drc.json").write_text(json.dumps(rep.drc_record(result), indent=1))
-    print(result.summary())
-    if not result.passed:
-        raise FlowError("DRC failed")
-
-
-def step_lvs(block: str) -> None:
-    from abrail.flows.lvs import run_lvs
-    d = out_dir(block)
-    work = _fresh(d / "lvs")
-    results = {
-        "block": run_lvs(_need(d / f"{block}.gds"), _need(d / f"{block}.cdl"), work / "block"),
-        "wrapper": run_lvs(_need(d / f"{block}_wrap.gds"), _need(d / f"{block}_wrap.cdl"), work / "wrapper"),
-    }
-    (d / "lvs.json").write_text(json.dumps({k: rep.lvs_record(v) for k, v in results.items()}, indent=1))
-    for k, v in results.items():
-        print(f"LVS {k}: {v.summary()}")
-    if not all(v.passed for v in results.values()):
-        raise FlowError("LVS failed")
-
-
-def step_pex(block: str) -> None:
-    from abrail.flows.pex import extract
-    d = out_dir(block)
-    result = extract(_need(d / f"{block}.gds"), block, _fresh(d / "pex"), ldo_core.PINS)
-    (d / "pex.json").write_text(json.dumps(rep.pex_record(result), indent=1))
-    print(f"pex: {result.netlist} ({sum(result.extracted.devices.values())} devices, "
-          f"{result.extracted.resistors} R, {result.extracted.capacitors} C, {result.run.seconds:.0f} s)")
-
-
-def step_pexsim(block: str, families: frozenset[Family] = ALL_FAMILIES) -> None:
-    record = json.loads(_need(out_dir(block) / "pex.json").read_text())
-    _simulate(block, NetlistView.EXTRACTED, Path(record["netlist"]), families)
-
-
-def step_verdict(block: str) -> None:
-    d = out_dir(block)
-    sims = [json.loads(_need(d / f"sim_{name}.json").read_text()) for name in rep.SIM_RECORDS]
-    layout_area = rep.area_mm2(d / f"{block}.gds") if (d / f"{block}.gds").is_file() else None
-    outcome = rep.collect_measurements(sims, layout_area)
-    (d / "verdict.json").write_text(json.dumps(outcome, indent=1))
-    print(f"verdict: {d / 'verdict.json'}")
-
-
-def step_faults(block: str) -> None:
-    from abrail import faults
-    d = out_dir(block)
-    record = faults.run_all(REPO, _fresh(d / "faults"), parallel=workers())
-    (d / "faults.json").write_text(json.dumps(record, indent=1))
-    for r in record["faults"]:
-        print(f"fault {r['id']}: {'caught' if r['caught'] else 'NOT CAUGHT'} by {r['gate']} "
-              f"({r['evidence']}): {(r.get('on_copy') or {}).get('detail') or '; '.join(r['why_not'])}")
-    problems = faults.record_problems(record)
-    if problems:
-        raise FlowError("planted faults: " + "; ".join(problems))
-
-
-def step_report(block: str) -> None:
-    ok = rep.print_report(out_dir(block))
+def report(names: list[str]) -> int:
+    """The reports of the blocks named, then the project's section over them."""
+    outcomes = {}
+    for name in names:
+        print(f"\n===== {name}: {registry.get(name).title} =====")
+        outcomes[name] = block_outcome(registry.get(name))
+    ok = rep.print_project(outcomes, [n for n in registry.names() if n not in outcomes])
     if not ok:
-        raise FlowError("sign-off failed: see the report above")
+        print("abrail.flow report: FAILED: sign-off failed: see the report above", file=sys.stderr)
+    return 0 if ok else FAILED
 
 
-def step_record(block: str) -> None:
-    """Write the binding rows this sign-off meets into abrail/data/met_rows.json (on request)."""
-    for r in rep.record_met_rows(out_dir(block)):
-        print(f"recorded: {r.row_id} {r.figure:.6g} {r.unit} at {r.condition} (run {r.run})")
+def signoff(names: list[str]) -> int:
+    """Each block's sign-off steps in order (the first that fails ends the run, as make does),
+    then the reports and the project's section."""
+    for name in names:
+        entry = registry.get(name)
+        for step in entry.signoff:
+            print(f"abrail.flow --block {name} {step}", flush=True)
+            try:
+                run_step(entry, step, {})
+            except Exception as exc:  # every failure of a step is a failed step, printed and non-zero
+                _fail(f"--block {name} {step}", exc)
+                return FAILED
+    return report(names)
 
 
-def step_golden(block: str) -> None:
-    """Rewrite the golden netlist, CDL and LEF from today's generator (on request only)."""
-    from abrail.layout.views import generate
-    GOLDEN.mkdir(parents=True, exist_ok=True)
-    (GOLDEN / f"{block}.spice").write_text(ldo_core.netlist())
-    tmp = _fresh(BUILD / "golden_tmp")
-    views = generate(ldo_core.block(), tmp)
-    shutil.copy(views.cdl, GOLDEN / f"{block}.cdl")
-    shutil.copy(views.lef, GOLDEN / f"{block}.lef")
-    shutil.rmtree(tmp)
-    print(f"golden: rewritten in {GOLDEN}")
-
-
-STEPS = {
-    "netlist": step_netlist, "sim": step_sim, "corners": step_corners, "mc": step_mc, "gds": step_gds, "drc": step_drc, "lvs": step_lvs,
-    "pex": step_pex, "pexsim": step_pexsim, "verdict": step_verdict, "faults": step_faults,
-    "report": step_report, "record": step_record, "golden": step_golden, "full": step_full,
-}
+def blocks_of(block: str | None, step: str) -> list[str]:
+    """The blocks a command runs on; raises UsageError for a block that is not registered."""
+    if block is None:
+        block = ALL if step == "signoff" else DEFAULT_BLOCK
+    if block == ALL:
+        if step not in registry.FLOW_STEPS:
+            raise UsageError(f"--block {ALL} is for {' and '.join(registry.FLOW_STEPS)} only, not {step}")
+        return list(registry.names())
+    try:
+        return [registry.get(block).name]
+    except registry.UnknownBlockError as exc:
+        raise UsageError(str(exc)) from None
 
 
 def main(argv: list[str] | None = None) -> int:
-    ap = argparse.ArgumentParser(prog="abrail.flow")
-    ap.add_argument("--block", default=ldo_core.NAME, choices=[ldo_core.NAME])
-    ap.add_argument("step", choices=list(STEPS))
+    ap = argparse.ArgumentParser(prog="abrail.flow", description=__doc__.split("\n\n")[0])
+    ap.add_argument("--block", default=None,
+                    help=f"a registered block (default {DEFAULT_BLOCK}; for signoff, every block); "
+                         f"'{ALL}' for signoff and report: every block")
+    ap.add_argument("step", help="a step of the block, or report, or signoff")
     ap.add_argument("--reread", metavar="RUN", help="full only: read the runs of that full run again")
-    ap.add_argument("--families", default=",".join(sorted(f.value for f in ALL_FAMILIES)),
-                    help="sim and pexsim only: the bench families to run (a planted fault runs those it needs)")
+    ap.add_argument("--families", help="sim and pexsim only: the bench families to run, comma-separated "
+                                       f"(default all: {','.join(sorted(f.value for f in ALL_FAMILIES))}); "
+                                       "a planted fault runs those it needs")
     args = ap.parse_args(argv)
     os.environ["PDK"] = "ihp-sg13g2"
     try:
-        if args.step in ("sim", "pexsim"):
-            STEPS[args.step](args.block, frozenset(Family(f) for f in args.families.split(",")))
-        elif args.step == "full":
-            step_full(args.block, args.reread)
-        else:
-            STEPS[args.step](args.block)
+        options: dict = {}
+        if args.families is not None:
+            options["families"] = frozenset(Family(f) for f in args.families.split(","))
+        if args.reread is not None:
+            options["reread"] = args.reread
+        names = blocks_of(args.block, args.step)
+        if args.step in registry.FLOW_STEPS and options:
+            raise UsageError(f"{args.step} takes no --families or --reread")
+        entry = None if args.step in registry.FLOW_STEPS else registry.get(names[0])
+        if entry is not None:
+            step_of(entry, args.step)
+    except (UsageError, ValueError) as exc:
+        print(f"abrail.flow: {exc}", file=sys.stderr)
+        return USAGE
+    try:
+        if entry is None:
+            return signoff(names) if args.step == "signoff" else report(names)
+        run_step(entry, args.step, options)
+    except UsageError as exc:
+        print(f"abrail.flow: {exc}", file=sys.stderr)
+        return USAGE
     except Exception as exc:  # every failure of a step is a failed step, printed and non-zero
-        print(f"abrail.flow {args.step}: FAILED: {type(exc).__name__}: {exc}", file=sys.stderr)
-        return 1
+        _fail(args.step, exc)
+        return FAILED
     return 0
-
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -1,4 +1,6 @@
-"""Records of each step, the verdict over both netlist views, and the printed report.
+"""Records of each step, the verdict over both netlist views, and the printed report: ldo_core's
+part (report_ldo_core, its sections and its BlockOutcome) and the project's part over every block
+of a run (print_project: the project's design targets, one line a block, the one unmet list).
 
 The verdict judges every figure of the schematic and of the extracted netlist together: a row
 is met only when both views meet it at every condition run. A figure whose second, independent
@@ -7,7 +9,7 @@ reading disagrees is undecided, and an undecided figure is never a pass.
 from __future__ import annotations
 
 import json
-import math
+from collections.abc import Mapping, Sequence
 from dataclasses import asdict
 from pathlib import Path
 
@@ -15,15 +17,18 @@ import numpy as np
 
 from abrail import faults as planted
 from abrail.analysis import hand
+from abrail.blocks.outcome import BlockOutcome
 from abrail.flows.drc import SENTINELS as DRC_SENTINELS
 from abrail.sim.benches import NetlistView
-from abrail.sim.characterize import Characterization, Family
+from abrail.sim.characterize import Characterization
 from abrail.sim.corners import FULL_CORNERS, CapCorner, MosCorner, ResCorner, short_form_conditions
-from abrail.spec import check_against_text, read_spec_text, row_by_id, spec_rows
+from abrail.spec import RowKind, check_against_text, read_spec_text, row_by_id
+from abrail.steps import record_plan
+from abrail.targets import format_target_table
 from abrail.unmet import check_catalogue_against_text, format_unmet, load_built, unmet_items
 from abrail.faults import LVS_RUNS
-from abrail.verdict import (MET_ROWS_PATH, Measurement, MetRecord, format_columns, format_verdict_table, judge,
-                            load_met_rows, ratchet_failures, write_met_rows)
+from abrail.verdict import (MET_ROWS_PATH, Measurement, MetRecord, RowVerdict, Status, format_columns,
+                            format_verdict_table, judge, load_met_rows, ratchet_failures, write_met_rows)
 
 # Bench quantities that are rows of the specification table, by row id.
 ROW_OF_QUANTITY = {
@@ -218,16 +223,6 @@ ROWS_OF_BENCH = {
 }
 
 
-def record_plan(sim: dict) -> tuple[dict[str, set], dict[str, set]]:
-    """The families asked for at each condition and at each supply of a sim record. A record
-    that ran the same families everywhere may name only its conditions, corners and families."""
-    if "plan" in sim:
-        return ({k: set(v) for k, v in sim["plan"].items()},
-                {k: set(v) for k, v in sim["supplies"].items()})
-    families = set(sim["families"])
-    return {c: families for c in sim["conditions"]}, {c: families for c in sim["corners"]}
-
-
 def measurements_of(sim: dict) -> tuple[list[Measurement], dict[str, list[str]]]:
     """Measurements of one view, with the figures whose cross-check disagrees made undecided."""
     view = sim["view"]
@@ -350,7 +345,7 @@ def proven_items(d: Path) -> frozenset[str]:
         proven.add("ci_spec_check")
     faults = _load(d / "faults.json")
     if faults is not None:
-        proven |= planted.caught_catalogue_items(faults)
+        proven |= planted.caught_catalogue_items(faults, BLOCK_NAME)
     return frozenset(proven)
 
 
@@ -422,10 +417,12 @@ def print_spread(sim: dict) -> None:
               f"  min {sp['min']:12.5g}  max {sp['max']:12.5g} {unit} ({sp['runs']} runs)")
 
 
-def print_report(d: Path) -> bool:
-    """Print every step's outcome, the verdict tables and the unmet list; True when every gate
-    holds (DRC, LVS, extraction, planted faults, the met-row ratchet, the specification text)."""
-    ok = True
+def report_ldo_core(d: Path) -> BlockOutcome:
+    """Print ldo_core's sections (every step's outcome, the loop, the layout gates, the planted
+    faults, the verdict tables, the conditions of the grid not reached) and hand back its
+    outcome: ok when every gate of the block holds (DRC, LVS, extraction, planted faults with
+    their control, the met-row ratchet), its verdicts, what its run proves built, and each
+    row's status over the full grid. The project's section (print_project) follows it."""
     problems: list[str] = []
 
     def need(name: str):
@@ -495,9 +492,10 @@ def print_report(d: Path) -> bool:
                   f"{f.get('gate')}, evidence: {f.get('evidence')}: {seen}")
             for name, other in (f.get("other_gates_on_copy") or {}).items():
                 print(f"  {'':24s} {'':10s} {name} on the copy: {other.get('verdict')}: {other.get('detail')}")
-        problems += [f"planted faults: {p}" for p in planted.record_problems(faults)]
+        problems += [f"planted faults: {p}" for p in planted.record_problems(faults, BLOCK_NAME)]
 
-    built = load_built() | proven_items(d)
+    proven = proven_items(d)
+    built = load_built() | proven
     verdicts = ()
     if verdict:
         for view, record in verdict["views"].items():
@@ -508,9 +506,6 @@ def print_report(d: Path) -> bool:
         print(format_verdict_table(verdicts))
         for f in ratchet_failures(verdicts, load_met_rows()):
             problems.append(f"met before, missed now: {f}")
-    text = read_spec_text()
-    problems += [f"specification table differs from the text: {x}" for x in check_against_text(text)]
-    problems += [f"unmet catalogue differs from the text: {x}" for x in check_catalogue_against_text(text)]
 
     netlists = {NetlistView.SCHEMATIC.value: d / f"{BLOCK_NAME}.spice"}
     if isinstance(pex, dict) and isinstance(pex.get("netlist"), str):
@@ -518,18 +513,105 @@ def print_report(d: Path) -> bool:
     from abrail import grid
     grid_status, grid_problems = grid_verdicts(grid.load_full_run(), netlists)
     print(not_run_text(d))
-    print("\n== UNMET: binding rows not met (here and over the full grid), and every row, block, view "
-          "and fault not yet built ==")
-    print(format_unmet(unmet_items(verdicts, built, grid_status, grid_problems)))
-    if problems:
-        ok = False
+    return BlockOutcome(ok=not problems, problems=problems, verdicts=verdicts, proven=proven,
+                        grid_status=grid_status, grid_problems=grid_problems)
+
+
+# ----------------------------------------------------------------------------- the project
+
+def _row_done(v: RowVerdict) -> bool:
+    """A row a block has done: met, or a stretch row without a limit that it measured."""
+    return v.status is Status.MET or (v.kind is RowKind.STRETCH and v.status is Status.MEASURED)
+
+
+def project_rows(outcomes: Mapping[str, BlockOutcome]) -> tuple[list[RowVerdict], dict[str, str], list[str]]:
+    """One verdict a row over the blocks of a run, with each row's status over the full grid and
+    why none stands. A row measured on no block keeps the first block's verdict; a row measured
+    on some is judged on those alone, and is done only when each of them has done it (the first
+    block in registry order that has not decides its line). Over the grid a row is met only when
+    every block that measured it met it there; a block with no status for it leaves it without
+    one. A row counts as measured on a block when its verdict there names a condition (a figure,
+    or a condition where one was expected). With one block in the run, its own verdicts,
+    statuses and reasons stand as they are."""
+    judged: dict[str, list[tuple[str, RowVerdict]]] = {}
+    for name, o in outcomes.items():
+        for v in o.verdicts:
+            judged.setdefault(v.row_id, []).append((name, v))
+    verdicts: list[RowVerdict] = []
+    grid: dict[str, str] = {}
+    for row_id, pairs in judged.items():
+        measured = [(n, v) for n, v in pairs if v.conditions_judged] or pairs[:1]
+        verdicts.append(next((v for _, v in measured if not _row_done(v)), measured[0][1]))
+        statuses = [outcomes[n].grid_status.get(row_id) for n, _ in measured]
+        off = [st for st in statuses if st is not None and st != Status.MET.value]
+        if off:
+            grid[row_id] = off[0]
+        elif None not in statuses:
+            grid[row_id] = Status.MET.value
+    if len(outcomes) == 1:
+        (only,) = outcomes.values()
+        return verdicts, grid, list(only.grid_problems)
+    problems = []
+    for name, o in outcomes.items():
+        problems += [f"{name}: {p}" for p in o.grid_problems]
+        if not o.grid_status and not o.grid_problems and any(v.conditions_judged for v in o.verdicts):
+            problems.append(f"{name}: no full-grid run")
+    return verdicts, grid, problems
+
+
+def _ids(items) -> str:
+    return ", ".join(items) or "none"
+
+
+def block_line(name: str, o: BlockOutcome) -> str:
+    """One line of the project section: the block's gates, and its rows and targets met or not."""
+    measured = [v for v in o.verdicts if v.conditions_judged]
+    met = [v.row_id for v in measured if v.status is Status.MET]
+    printed = [v.row_id for v in measured if v.status is Status.MEASURED]
+    not_met = [f"{v.row_id} ({v.status_text})" for v in measured if v.status not in (Status.MET, Status.MEASURED)]
+    rows = f"rows met: {_ids(met)}; not met: {_ids(not_met)}" + (f"; measured, no limit: {_ids(printed)}"
+                                                                  if printed else "")
+    if not measured:
+        rows = "no row of the specification judged on it"
+    targets = (f"design targets met: {_ids(t.target.id for t in o.targets if t.met)}; not met: "
+               f"{_ids(f'{t.target.id} ({t.status_text})' for t in o.targets if not t.met)}"
+               if o.targets else "no design target")
+    gates = "ok, its gates hold" if o.ok else f"FAILED, {len(o.problems)} problem(s)"
+    return f"  {name}: {gates}; {rows}; {targets}"
+
+
+def print_project(outcomes: Mapping[str, BlockOutcome], not_run: Sequence[str] = ()) -> bool:
+    """The project's section after the blocks' own: the project's design targets, one line a
+    block, the specification's text held against the table and the catalogue, and the one
+    unmet list (rows judged on any block, everything built or proven by any block's run, the
+    design targets not met). True when every block's gates hold and the text agrees."""
+    print("\n" + format_target_table(t for o in outcomes.values() for t in o.targets))
+    print(f"\n== sign-off of each block of this run ({', '.join(outcomes)}) ==")
+    for name, o in outcomes.items():
+        print(block_line(name, o))
+        for p in o.problems:
+            print(f"    - {p}")
+    if not_run:
+        print(f"  not signed off in this run, so proving nothing here: {', '.join(not_run)}")
+    text = read_spec_text()
+    problems = [f"specification table differs from the text: {x}" for x in check_against_text(text)]
+    problems += [f"unmet catalogue differs from the text: {x}" for x in check_catalogue_against_text(text)]
+    built = load_built().union(*(o.proven for o in outcomes.values()))
+    verdicts, grid_status, grid_problems = project_rows(outcomes)
+    targets = [t for o in outcomes.values() for t in o.targets]
+    print("\n== UNMET: binding rows not met (here and over the full grid), the project's design targets not "
+          "met, and every row, block, view and fault not yet built ==")
+    print(format_unmet(unmet_items(verdicts, built, grid_status, grid_problems, targets)))
+    failed = [name for name, o in outcomes.items() if not o.ok]
+    if failed or problems:
         print("\n== SIGN-OFF FAILED ==")
+        for name in failed:
+            print(f"  - {name}: its gates fail (its problems are listed under its line above)")
         for p in problems:
             print(f"  - {p}")
-    else:
-        print("\n== sign-off gates hold (DRC, LVS, extraction, planted faults with their control, ratchet); "
-              "unmet rows are listed above ==")
-    return ok
+        return False
+    print("\n== sign-off gates hold for every block of this run; unmet rows and targets are listed above ==")
+    return True
 
 
 # ----------------------------------------------------------------------------- the full grid

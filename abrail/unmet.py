@@ -1,5 +1,6 @@
-"""The one list that CI prints: every row of the specification not met, and every block, bench,
-layout item, view and planted fault that the specification asks for and that is not built yet.
+"""The one list that CI prints: every row of the specification not met, every design target of
+the project not met (abrail.targets), and every block, bench, layout item, view and planted
+fault that the specification asks for and that is not built yet.
 
 The specification, CI paragraph: a binding row not yet met stands in one list that CI prints,
 and no release is cut while it holds a row. The list is empty only when everything is met and
@@ -17,8 +18,13 @@ from collections.abc import Iterable, Mapping
 from dataclasses import dataclass
 from pathlib import Path
 
+from typing import TYPE_CHECKING
+
 from abrail.spec import RowKind, spec_rows
 from abrail.verdict import RowVerdict, Status
+
+if TYPE_CHECKING:
+    from abrail.targets import TargetVerdict
 
 BUILT_PATH = Path(__file__).resolve().parent / "data" / "built.json"
 
@@ -26,6 +32,7 @@ BUILT_PATH = Path(__file__).resolve().parent / "data" / "built.json"
 class Category(enum.Enum):
     BINDING_ROW = "binding row"
     STRETCH_ROW = "stretch row"
+    DESIGN_TARGET = "design target"  # the project's own limit on a block's figure, never the specification's
     BLOCK = "block"
     BENCH = "bench"
     LAYOUT = "layout"
@@ -46,8 +53,9 @@ class CatalogueItem:
     def __post_init__(self):
         if not re.fullmatch(r"[a-z][a-z0-9_]*", self.id):
             raise ValueError(f"{self.id!r}: an item id is lower-case snake case")
-        if self.category in (Category.BINDING_ROW, Category.STRETCH_ROW):
-            raise ValueError(f"{self.id}: rows come from the specification table, not the catalogue")
+        if self.category in (Category.BINDING_ROW, Category.STRETCH_ROW, Category.DESIGN_TARGET):
+            raise ValueError(f"{self.id}: rows come from the specification table and design targets from "
+                             f"the blocks, not from the catalogue")
         if not (self.title and self.quote and self.source.startswith("the specification")):
             raise ValueError(f"{self.id}: an item needs a title, a quote and its source")
 
@@ -228,7 +236,8 @@ def check_catalogue_against_text(text: str) -> list[str]:
 
 @dataclass(frozen=True)
 class UnmetItem:
-    """One line of the unmet list. Stretch rows gate nothing and block no release."""
+    """One line of the unmet list. Stretch rows gate nothing and block no release; a design
+    target not met blocks a release."""
     id: str
     category: Category
     title: str
@@ -240,6 +249,8 @@ class UnmetItem:
             raise ValueError("an unmet item needs its id, title and detail")
         if self.category is Category.STRETCH_ROW and self.blocks_release:
             raise ValueError(f"{self.id}: a stretch row never blocks a release")
+        if self.category is Category.DESIGN_TARGET and not self.blocks_release:
+            raise ValueError(f"{self.id}: a design target not met blocks a release")
 
 
 def check_built(built: Iterable[str]) -> frozenset[str]:
@@ -268,12 +279,13 @@ def _row_item(row_id: str, v: RowVerdict | None, kind: RowKind, title: str, limi
 
 
 def unmet_items(verdicts: Iterable[RowVerdict], built: Iterable[str], grid: Mapping[str, str],
-                grid_problems: Iterable[str] = ()) -> list[UnmetItem]:
+                grid_problems: Iterable[str] = (), targets: Iterable[TargetVerdict] = ()) -> list[UnmetItem]:
     """Rows first, in table order: every binding row not met both in this run and over the full
     grid (`grid`: row id -> its status in the full-grid run that stands for today's netlists,
     empty when none does, with `grid_problems` saying why), every stretch row not met or not
-    measured (a stretch row with no limit that was measured is done). Then every catalogue item
-    not in `built`."""
+    measured (a stretch row with no limit that was measured is done). Then every design target
+    of the project not met (undecided counts as not met), with its figure; each blocks a
+    release. Then every catalogue item not in `built`."""
     built = check_built(built)
     why_no_grid = "; ".join(grid_problems) or "no full-grid run"
     by_id = {v.row_id: v for v in verdicts}
@@ -289,6 +301,8 @@ def unmet_items(verdicts: Iterable[RowVerdict], built: Iterable[str], grid: Mapp
             items.append(UnmetItem(row.id, Category.BINDING_ROW, row.title,
                                    f"{row.limit_text()}: met in this run, not over the full grid: {over}",
                                    blocks_release=True))
+    items += [UnmetItem(t.target.id, Category.DESIGN_TARGET, f"{t.target.title} ({t.target.block})", t.detail(),
+                        blocks_release=True) for t in targets if not t.met]
     items += [UnmetItem(item.id, item.category, item.title, f"not built ({item.source})", True)
               for item in CATALOGUE if item.id not in built]
     return items

@@ -19,6 +19,7 @@ from collections.abc import Iterable, Mapping
 from dataclasses import dataclass
 from decimal import Decimal
 from pathlib import Path
+from typing import Protocol
 
 from abrail.spec import RowKind, Sense, SpecRow, normal_unit, spec_rows
 
@@ -31,6 +32,19 @@ class Status(enum.Enum):
     NOT_MEASURED = "not measured"
     NEEDS_BLOCK = "needs block"
     MEASURED = "measured"  # a row with no limit in the specification: printed only
+
+
+class Limit(Protocol):
+    """What the badness, the pass, the margin and the worst-of read of a limit: a row of the
+    specification (abrail.spec.SpecRow) or one of the project's design targets
+    (abrail.targets.DesignTarget)."""
+    id: str
+    unit: str
+    sense: Sense
+    limit: Decimal | None
+
+    @property
+    def bounds(self) -> tuple[Decimal | None, Decimal | None]: ...
 
 
 @dataclass(frozen=True)
@@ -53,7 +67,7 @@ class Measurement:
                                        or not isinstance(self.value, (int, float))):
             raise ValueError(f"{self.row_id}: value must be a number or None, got {self.value!r}")
 
-    def problem(self, row: SpecRow) -> str:
+    def problem(self, row: Limit) -> str:
         """Why this figure cannot be judged, or '' when it can."""
         if self.value is None:
             return "no figure" + (f" ({self.note})" if self.note else "")
@@ -69,7 +83,7 @@ class Measurement:
         return Decimal(repr(float(self.value)))
 
 
-def badness(row: SpecRow, value: Decimal) -> Decimal:
+def badness(row: Limit, value: Decimal) -> Decimal:
     """Larger is worse: the greatest for a <= row, the least for a >= row, the farthest from
     nominal for a window. A row without a limit reports its greatest figure."""
     if row.sense is Sense.AT_LEAST:
@@ -79,7 +93,7 @@ def badness(row: SpecRow, value: Decimal) -> Decimal:
     return value
 
 
-def passes(row: SpecRow, value: Decimal) -> bool:
+def passes(row: Limit, value: Decimal) -> bool:
     """The limit itself passes; a row without a limit never passes."""
     if row.sense is Sense.MEASURED_ONLY:
         return False
@@ -87,7 +101,7 @@ def passes(row: SpecRow, value: Decimal) -> bool:
     return (low is None or value >= low) and (high is None or value <= high)
 
 
-def margin(row: SpecRow, value: Decimal) -> Decimal | None:
+def margin(row: Limit, value: Decimal) -> Decimal | None:
     """Distance inside the limit (negative outside), in the row's unit."""
     low, high = row.bounds
     sides = [value - low] if low is not None else []
@@ -95,7 +109,7 @@ def margin(row: SpecRow, value: Decimal) -> Decimal | None:
     return min(sides) if sides else None
 
 
-def worst_measurement(row: SpecRow, measurements: Iterable[Measurement]) -> Measurement:
+def worst_measurement(row: Limit, measurements: Iterable[Measurement]) -> Measurement:
     """The valid measurement with the worst figure; on a tie the first one given."""
     valid = [m for m in measurements if not m.problem(row)]
     if not valid:

@@ -53,13 +53,18 @@ def test_lvs_alone_faults_run_drc_and_the_binding_rows():
 
 
 def test_the_control_runs_every_step_of_every_fault():
-    control = {s[0] for s in faults.control_steps()}
+    by_block = faults.control_steps()
+    assert list(by_block) == ["ldo_core"]   # every fault of today's list is planted in ldo_core
+    control = {s[0] for s in by_block["ldo_core"]}
     for f in FAULTS:
         assert {s[0] for s in f.steps} <= control
-    sim = next(s for s in faults.control_steps() if s[0] == "sim")
+    sim = next(s for s in by_block["ldo_core"] if s[0] == "sim")
     # The families whose rows the faults must fail, with their second readings.
     assert set(sim[2].split(",")) == {f.evidence.family for f in FAULTS if isinstance(f.evidence, RowEvidence)} | {
         "second"}
+    # The same steps, in the same order, as before faults named their block.
+    assert by_block["ldo_core"] == (("netlist",), ("sim", "--families", "loop,psr,regulation,second"), ("gds",),
+                                    ("lvs",), ("drc",), ("pex",), ("pexsim", "--families", faults.BINDING_FAMILIES))
 
 
 @pytest.mark.parametrize("fault", FAULTS, ids=lambda f: f.id)
@@ -357,3 +362,88 @@ def test_a_fault_definition_checks_itself():
         LvsEvidence("top", ("net",), ("FB",))
     with pytest.raises(ValueError):
         LvsEvidence("block", ("net",), ("fb",))
+
+
+# --------------------------------------------------------------------------- the project's design targets
+
+def _toy_registered(monkeypatch):
+    """A toy block registered beside ldo_core, declaring one design target (tests/test_registry.py)."""
+    from abrail.blocks import registry
+    from test_registry import TOY_IQ, _toy
+    monkeypatch.setattr(registry, "REGISTRY", (registry.get("ldo_core"), _toy([])))
+    return TOY_IQ
+
+
+TOY_FAULT = Fault("fault_toy_iq", "fault_npn_ratio_1to1", "toy_iq.patch", faults.TargetEvidence("toy_ref_iq"),
+                  block="toy_ref")
+
+
+def _target_build(tmp_path, name, values, unit="uA"):
+    build = _sim_build(tmp_path / name, "iq", values, unit)
+    data = json.loads((build / "sim_schematic.json").read_text())
+    (build / "sim_schematic.json").write_text(json.dumps(dict(data, view="schematic")))
+    return build
+
+
+def test_a_design_target_fault_is_caught(monkeypatch, tmp_path):
+    _toy_registered(monkeypatch)
+    rec = judge_fault(TOY_FAULT, _target_build(tmp_path, "copy", [20.0, 61.91, 30.0]),
+                      _target_build(tmp_path, "control", [20.0, 61.9, 30.0]))
+    assert rec["caught"], rec["why_not"]
+    assert rec["gate"] == "design target" and "toy_ref_iq outside ≤ 61.9 µA at 1 of 3 conditions" in rec["on_copy"]["detail"]
+    assert rec["evidence"] == "the project's design target toy_ref_iq outside its limit"
+
+
+@pytest.mark.parametrize("copy_values, control_values, why", [
+    ([20.0, 61.9, 30.0], [20.0, 30.0], "gate passed"),                    # missed: within the limit on the copy
+    ([20.0, 80.0, 30.0], [20.0, 62.0], "control copy's design target gate failed"),   # the control fails
+])
+def test_a_design_target_fault_is_missed(monkeypatch, tmp_path, copy_values, control_values, why):
+    _toy_registered(monkeypatch)
+    rec = judge_fault(TOY_FAULT, _target_build(tmp_path, "copy", copy_values),
+                      _target_build(tmp_path, "control", control_values))
+    assert not rec["caught"] and any(why in w for w in rec["why_not"]), rec["why_not"]
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "no figure at one condition", "another block's target",
+                                    "unknown target"])
+def test_a_design_target_without_its_record_is_no_verdict(monkeypatch, tmp_path, damage):
+    _toy_registered(monkeypatch)
+    build = _target_build(tmp_path, "copy", [20.0, 80.0, 30.0])
+    fault = TOY_FAULT
+    if damage == "missing":
+        (build / "sim_schematic.json").unlink()
+    elif damage == "garbled":
+        (build / "sim_schematic.json").write_text('{"readings": [{"quantity": "iq", "val')
+    elif damage == "no figure at one condition":
+        data = json.loads((build / "sim_schematic.json").read_text())
+        data["conditions"].append("c3")
+        (build / "sim_schematic.json").write_text(json.dumps(data))
+    elif damage == "another block's target":
+        fault = Fault("fault_toy_iq", "fault_npn_ratio_1to1", "toy_iq.patch", faults.TargetEvidence("toy_ref_iq"))
+    else:
+        fault = Fault("fault_toy_iq", "fault_npn_ratio_1to1", "toy_iq.patch", faults.TargetEvidence("nokit_iq"),
+                      block="toy_ref")
+    got = faults.judge_target(fault.evidence, build, fault.block)
+    assert got.verdict is Verdict.NO_VERDICT and not got.evidence_found, got.detail
+    rec = judge_fault(fault, build, _target_build(tmp_path, "control", [20.0, 30.0]))
+    assert not rec["caught"]
+
+
+def test_a_fault_of_another_block_runs_its_steps_there_and_in_the_control(monkeypatch, tmp_path):
+    assert FAULTS[0].block == "ldo_core" and all(f.block == "ldo_core" for f in FAULTS)
+    assert TOY_FAULT.steps == (("netlist",), ("sim",))
+    by_block = faults.control_steps(FAULTS + (TOY_FAULT,))
+    assert list(by_block) == ["ldo_core", "toy_ref"] and by_block["toy_ref"] == (("netlist",), ("sim",))
+    assert by_block["ldo_core"] == faults.control_steps()["ldo_core"]
+    calls = []
+
+    class Done:
+        returncode, stdout, stderr = 0, "ok\n", ""
+
+    monkeypatch.setattr(faults.subprocess, "run", lambda argv, **kw: calls.append(argv) or Done())
+    steps = faults.run_steps(TOY_FAULT.steps, tmp_path, TOY_FAULT.block)
+    assert [c[1:] for c in calls] == [["-m", "abrail.flow", "--block", "toy_ref", "netlist"],
+                                      ["-m", "abrail.flow", "--block", "toy_ref", "sim"]]
+    assert steps == [("netlist", 0, "ok"), ("sim", 0, "ok")]
+    assert (tmp_path / "toy_ref.sim.out").is_file()

@@ -7,7 +7,8 @@ import json
 
 import pytest
 
-from abrail import flow
+from abrail import steps
+from abrail.blocks import ldo_core_flow as flow
 from abrail.sim.characterize import Characterization, Reading
 
 from conftest import FIXTURES
@@ -96,7 +97,7 @@ def test_a_record_that_cannot_prove_mismatch_fails(record, garble):
 def _fake_runs(monkeypatch, tmp_path, record: dict) -> None:
     """step_mc on stand-ins: the seeds' sweep writes `record` (without its nominal run), and the
     nominal run returns the stored nominal figures."""
-    monkeypatch.setattr(flow, "BUILD", tmp_path)
+    monkeypatch.setattr(steps, "BUILD", tmp_path)
     (tmp_path / "ldo_core").mkdir()
     (tmp_path / "ldo_core" / "ldo_core.spice").write_text("* stand-in\n")
     seeds = {k: v for k, v in record.items() if k != "nominal"}

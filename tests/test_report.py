@@ -114,9 +114,9 @@ def _copy_signoff(tmp_path):
 def test_the_report_fails_when_a_step_report_is_removed(tmp_path, victim, capsys):
     # Reads the reports of this checkout's sign-off (make signoff runs before the tests).
     _copy_signoff(tmp_path)
-    assert report.print_report(tmp_path)
+    assert report.report_ldo_core(tmp_path).ok
     (tmp_path / victim).unlink()
-    assert not report.print_report(tmp_path)
+    assert not report.report_ldo_core(tmp_path).ok
 
 
 def _damaged(data: dict, victim: str, how: str) -> dict:
@@ -142,7 +142,7 @@ def test_the_report_refuses_a_failed_partial_or_empty_gate(tmp_path, victim, how
     _copy_signoff(tmp_path)
     data = json.loads((tmp_path / victim).read_text())
     (tmp_path / victim).write_text(json.dumps(_damaged(data, victim, how)))
-    assert not report.print_report(tmp_path)
+    assert not report.report_ldo_core(tmp_path).ok
 
 
 @pytest.mark.slow
@@ -150,7 +150,7 @@ def test_the_report_fails_on_a_garbled_report(tmp_path):
     _copy_signoff(tmp_path)
     (tmp_path / "lvs.json").write_text('{"block": {"passed": tr')
     with pytest.raises(json.JSONDecodeError):
-        report.print_report(tmp_path)
+        report.report_ldo_core(tmp_path)
 
 
 @pytest.mark.parametrize("order", [1, -1])

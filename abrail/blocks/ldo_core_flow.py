@@ -1,0 +1,257 @@
+"""The flow steps of ldo_core, one a function of the block's name, each reading what the one
+before wrote under build/ldo_core/ (abrail.steps). The registry (abrail.blocks.registry) names
+them and the order in which `signoff` runs them; `python3 -m abrail.flow --block ldo_core STEP`
+runs one.
+"""
+from __future__ import annotations
+
+import json
+import shutil
+from dataclasses import asdict
+from pathlib import Path
+
+from abrail import report as rep
+from abrail.analysis import compensation, hand
+from abrail.blocks import ldo_core
+from abrail.sim.benches import DutView, NetlistView
+from abrail.sim.characterize import ALL_FAMILIES, Family, characterize, uniform_plan
+from abrail.sim.corners import (LOAD_MIN_MA, TYPICAL, Condition, monte_carlo_conditions,
+                                remaining_corner_conditions, short_form_conditions)
+from abrail.steps import REPO, FlowError, fresh, need, out_dir, sim_record, workers
+
+GOLDEN = REPO / "tests" / "cases" / "golden"
+
+MONTE_CARLO = "montecarlo"
+CORNERS = "corners"
+# C2 is designed where the output pole meets the crossover: at typical, at the lightest load.
+C2_DESIGN_CONDITION = Condition(TYPICAL, LOAD_MIN_MA)
+
+
+def step_netlist(block: str) -> None:
+    d = out_dir(block)
+    d.mkdir(parents=True, exist_ok=True)
+    (d / f"{block}.spice").write_text(ldo_core.netlist())
+    print(f"netlist: {d / f'{block}.spice'}")
+
+
+def _dut(view: NetlistView, netlist: Path) -> DutView:
+    return DutView(view, need(netlist), ldo_core.NAME, ldo_core.PINS)
+
+
+def _simulate(block: str, view: NetlistView, netlist: Path,
+              families: frozenset[Family] = ALL_FAMILIES, conditions=None, name: str = "") -> None:
+    d = out_dir(block)
+    params = ldo_core.LdoCoreParams()
+    dut = _dut(view, netlist)
+    name = name or view.value
+    plan = uniform_plan(conditions or short_form_conditions(), families)
+    root = fresh(d / "sim" / name)
+    # The hand analysis and C2's design read named devices' small-signal values, which the
+    # extracted netlist (Magic's names, one device a finger) lacks: they are held against the
+    # schematic's short form only.
+    schematic = view is NetlistView.SCHEMATIC and name == view.value
+    ch = characterize(dut, params.bench_setup(), plan, root,
+                      device_params=hand.op_params() if schematic else (), workers=workers())
+    data = sim_record(name, netlist, plan, ch)
+    data["hand"] = (rep.hand_checks(params, ch) if schematic and {Family.LOOP, Family.PSR} <= families else [])
+    data["c2_design"] = (compensation.c2_design(ch.op_values[C2_DESIGN_CONDITION.label], c_miller=params.miller_farad,
+                                                mirror_ratio=params.vccs_mirror_ratio, c2_drawn=params.c2_farad)
+                         if schematic else None)
+    (d / f"sim_{name}.json").write_text(json.dumps(data, indent=1))
+    print(f"sim ({name}): {len(ch.readings)} figures, {len(ch.cross_checks)} cross-checks")
+
+
+def step_sim(block: str, families: frozenset[Family] = ALL_FAMILIES) -> None:
+    _simulate(block, NetlistView.SCHEMATIC, out_dir(block) / f"{block}.spice", families)
+
+
+MC_FAMILIES = frozenset({Family.LOOP, Family.PSR, Family.SECOND})
+# The Monte Carlo's nominal run: the seeds' condition with mismatch off.
+MC_NOMINAL = Condition(TYPICAL, LOAD_MIN_MA)
+
+
+def _figures_by_bench(readings: list[dict]) -> dict[str, dict[str, tuple]]:
+    """condition -> bench (its run folder's name) -> that bench's (quantity, value) pairs."""
+    out: dict[str, dict[str, list]] = {}
+    for r in readings:
+        out.setdefault(r["condition"], {}).setdefault(Path(r["run_folder"]).name, []).append(
+            (r["quantity"], r["value"]))
+    return {c: {b: tuple(sorted(f)) for b, f in benches.items()} for c, benches in out.items()}
+
+
+def mismatch_problems(record: dict) -> list[str]:
+    """Why the Monte Carlo record does not prove that mismatch was drawn ([] when it does).
+
+    A seed repeats a run at a bench when every figure of that bench is the same. The record
+    proves mismatch when, at every bench of the nominal run, no seed repeats the nominal run and
+    no two seeds repeat each other: both counts must be zero. Each bench is its own deck with its
+    own seed, so a deck that loses its mismatch shows on its own. One figure alone may tie by
+    chance: ngspice echoes the operating point's with six digits (10 uV of VOUT, 1 nA of
+    current), and two real draws can land on the same one; all of a bench's figures at once do
+    not."""
+    if "nominal" not in record:
+        return ["the record holds no nominal run (mismatch off) to compare the seeds with"]
+    nominal = _figures_by_bench(record["nominal"]["readings"]).get(record["nominal"]["condition"])
+    if not nominal:
+        return ["the nominal run has no figures"]
+    seeds = _figures_by_bench(record["readings"])
+    problems = [] if len(record["conditions"]) >= 2 else ["fewer than two seeds"]
+    first: dict[tuple[str, tuple], str] = {}
+    for label in record["conditions"]:
+        for bench, figures in nominal.items():
+            mine = seeds.get(label, {}).get(bench)
+            if mine is None:
+                problems.append(f"{label} has no figures from {bench}")
+                continue
+            if mine == figures:
+                problems.append(f"{label} repeats the nominal run at {bench}")
+            other = first.setdefault((bench, mine), label)
+            if other != label:
+                problems.append(f"{label} repeats {other} at {bench}")
+    return problems
+
+
+def step_mc(block: str) -> None:
+    """The short fixed-seed Monte Carlo: mismatch at typical, 30 seeds, loop and PSR benches,
+    and the same benches once with mismatch off. The record keeps the nominal run's figures;
+    it is set aside, and the step fails, unless they prove that mismatch was drawn."""
+    d = out_dir(block)
+    netlist = d / f"{block}.spice"
+    _simulate(block, NetlistView.SCHEMATIC, netlist, MC_FAMILIES, monte_carlo_conditions(), name=MONTE_CARLO)
+    path = d / f"sim_{MONTE_CARLO}.json"
+    record = json.loads(path.read_text())
+    path.unlink()  # written again only once it proves mismatch: a failure below leaves no record
+    dut = _dut(NetlistView.SCHEMATIC, netlist)
+    nominal = characterize(dut, ldo_core.LdoCoreParams().bench_setup(), (MC_NOMINAL,),
+                           fresh(d / "sim" / f"{MONTE_CARLO}_nominal"), workers=workers(), families=MC_FAMILIES)
+    record["nominal"] = {"condition": MC_NOMINAL.label, "readings": [asdict(r) for r in nominal.readings]}
+    problems = mismatch_problems(record)
+    if problems:
+        rejected = d / f"sim_{MONTE_CARLO}.rejected.json"
+        rejected.write_text(json.dumps(record, indent=1))
+        raise FlowError(f"the Monte Carlo does not prove mismatch ({rejected}): " + "; ".join(problems))
+    path.write_text(json.dumps(record, indent=1))
+    print(f"mc: mismatch proven against the nominal run {MC_NOMINAL.label}")
+
+
+def step_corners(block: str) -> None:
+    """The rest of the full corner sweep: every MOS corner at -40, 27 and 125 degC, both loads."""
+    _simulate(block, NetlistView.SCHEMATIC, out_dir(block) / f"{block}.spice",
+              conditions=remaining_corner_conditions(), name=CORNERS)
+
+
+FULL = "full"
+
+
+def step_full(block: str, reread: str | None = None) -> None:
+    """Every bench family over the whole binding grid, on the schematic and on the extracted
+    netlist; the record goes to abrail/data/full_run.json (commit it) and the run's folders to
+    build/<block>/full/<run>/. With `reread`, the runs of that earlier full run are read again by
+    today's readers (each checked to be today's deck; what it lacks is run), and its usage is
+    carried over from the record that names it."""
+    from abrail import grid
+    d = out_dir(block)
+    commit, dirty = grid.source_commit(REPO)
+    usages, usage_of_run = {}, None
+    if reread is None:
+        run = f"full-{commit}{'-dirty' if dirty else ''}"
+        root = fresh(d / FULL / run)
+    else:
+        run, root = reread, d / FULL / reread
+        previous = grid.load_full_run()
+        if not root.is_dir() or previous is None or previous.get("run") != run or run.endswith("-dirty"):
+            raise FlowError(f"{root}: no clean full run recorded under that name to read again")
+        usage_of_run = previous["usage"]
+    netlists = {NetlistView.SCHEMATIC.value: need(d / f"{block}.spice"),
+                NetlistView.EXTRACTED.value: Path(json.loads(need(d / "pex.json").read_text())["netlist"])}
+    setup = ldo_core.LdoCoreParams().bench_setup()
+    sims = []
+    for view, netlist in netlists.items():
+        ch, plan, usage = grid.run_grid(_dut(NetlistView(view), netlist), setup, root / view, workers(), view,
+                                        stored=reread is not None)
+        sim = sim_record(view, netlist, plan, ch)
+        (root / f"sim_{view}.json").write_text(json.dumps(sim, indent=1))
+        sims.append(sim)
+        usages[view] = usage
+        print(f"full grid, {view}: {len(ch.readings)} figures, {len(ch.cross_checks)} cross-checks, "
+              f"{len(ch.failures)} failed benches; {usage.text()}")
+    record = rep.full_run_record(sims, run, commit, dirty, netlists, usages, root)
+    if usage_of_run is not None:
+        record.update(usage=usage_of_run, read_again={view: grid.usage_record(u) for view, u in usages.items()})
+    grid.FULL_RUN_PATH.write_text(json.dumps(record, indent=1, ensure_ascii=False) + "\n")
+    rep.print_full_run(record)
+    total = grid.Usage(sum(u.cpu_s for u in usages.values()), sum(u.wall_s for u in usages.values()), workers())
+    print(f"full run {run}{' read again' if reread else ''}: {total.text()}")
+
+
+def step_gds(block: str) -> None:
+    from abrail.layout.views import generate
+    views = generate(ldo_core.block(), out_dir(block))
+    print(f"gds: {views.gds}\ncdl: {views.cdl}\nlef: {views.lef}")
+
+
+def step_drc(block: str) -> None:
+    from abrail.flows.drc import run_drc
+    d = out_dir(block)
+    result = run_drc(need(d / f"{block}.gds"), fresh(d / "drc"))
+    (d / "drc.json").write_text(json.dumps(rep.drc_record(result), indent=1))
+    print(result.summary())
+    if not result.passed:
+        raise FlowError("DRC failed")
+
+
+def step_lvs(block: str) -> None:
+    from abrail.flows.lvs import run_lvs
+    d = out_dir(block)
+    work = fresh(d / "lvs")
+    results = {
+        "block": run_lvs(need(d / f"{block}.gds"), need(d / f"{block}.cdl"), work / "block"),
+        "wrapper": run_lvs(need(d / f"{block}_wrap.gds"), need(d / f"{block}_wrap.cdl"), work / "wrapper"),
+    }
+    (d / "lvs.json").write_text(json.dumps({k: rep.lvs_record(v) for k, v in results.items()}, indent=1))
+    for k, v in results.items():
+        print(f"LVS {k}: {v.summary()}")
+    if not all(v.passed for v in results.values()):
+        raise FlowError("LVS failed")
+
+
+def step_pex(block: str) -> None:
+    from abrail.flows.pex import extract
+    d = out_dir(block)
+    result = extract(need(d / f"{block}.gds"), block, fresh(d / "pex"), ldo_core.PINS)
+    (d / "pex.json").write_text(json.dumps(rep.pex_record(result), indent=1))
+    print(f"pex: {result.netlist} ({sum(result.extracted.devices.values())} devices, "
+          f"{result.extracted.resistors} R, {result.extracted.capacitors} C, {result.run.seconds:.0f} s)")
+
+
+def step_pexsim(block: str, families: frozenset[Family] = ALL_FAMILIES) -> None:
+    record = json.loads(need(out_dir(block) / "pex.json").read_text())
+    _simulate(block, NetlistView.EXTRACTED, Path(record["netlist"]), families)
+
+
+def step_verdict(block: str) -> None:
+    d = out_dir(block)
+    sims = [json.loads(need(d / f"sim_{name}.json").read_text()) for name in rep.SIM_RECORDS]
+    layout_area = rep.area_mm2(d / f"{block}.gds") if (d / f"{block}.gds").is_file() else None
+    outcome = rep.collect_measurements(sims, layout_area)
+    (d / "verdict.json").write_text(json.dumps(outcome, indent=1))
+    print(f"verdict: {d / 'verdict.json'}")
+
+
+def step_record(block: str) -> None:
+    """Write the binding rows this sign-off meets into abrail/data/met_rows.json (on request)."""
+    for r in rep.record_met_rows(out_dir(block)):
+        print(f"recorded: {r.row_id} {r.figure:.6g} {r.unit} at {r.condition} (run {r.run})")
+
+
+def step_golden(block: str) -> None:
+    """Rewrite the golden netlist, CDL and LEF from today's generator (on request only)."""
+    from abrail.layout.views import generate
+    GOLDEN.mkdir(parents=True, exist_ok=True)
+    (GOLDEN / f"{block}.spice").write_text(ldo_core.netlist())
+    tmp = fresh(out_dir(block).parent / "golden_tmp")
+    views = generate(ldo_core.block(), tmp)
+    shutil.copy(views.cdl, GOLDEN / f"{block}.cdl")
+    shutil.copy(views.lef, GOLDEN / f"{block}.lef")
+    shutil.rmtree(tmp)
+    print(f"golden: rewritten in {GOLDEN}")

@@ -6,8 +6,22 @@ House rules that every change keeps. The specification ("Capless LDO specificati
 
 ## Layout of the code
 - `abrail/devices.py`: typed kit devices; each writes its ngspice line, its CDL line and its PCell call.
-- `abrail/blocks/<block>.py`: one module a block: a frozen `XxxParams`, `devices()`, `placement()`,
-  `block()` and `netlist()` from that one source.
+- `abrail/blocks/<block>.py`: one module a block: `NAME`, `PINS`, a frozen `XxxParams`, `devices()`,
+  `placement()` (or `placement = None` while it has no layout), `block()` once it has a layout, and
+  `netlist()`, from that one source.
+- `abrail/blocks/registry.py`: the registry of blocks, in the order `signoff` takes them. A block is
+  plugged in by its module and one `BlockEntry`: name, title, module, its flow steps (step name ->
+  callable of the block's name), the ordered tuple of steps `signoff` runs for it, its report
+  (build folder -> `BlockOutcome`, `abrail/blocks/outcome.py`: ok, problems, the rows and design
+  targets judged on it, the catalogue items its run proves built, its rows' status over the full
+  grid) and its design targets. An entry checks itself and its module when it is made; `get()` of an
+  unknown name lists every registered block.
+- `abrail/blocks/ldo_core_flow.py`: ldo_core's steps (netlist, sim, corners, mc, gds, drc, lvs,
+  pex, pexsim, verdict, record, golden, full); `abrail/steps.py`: what every block's steps share
+  (`build/<block>/`, `FlowError`, the workers, the sim record and its plan, the faults step).
+- `abrail/targets.py`: the project's design targets (a figure of a block that is no row of the
+  specification, with its limit derived from a row and the arithmetic written in code), judged
+  over a block's sim records with the verdict's worst-of, and their table.
 - `abrail/sim/`: corners and conditions as types (`corners.py`), the benches as ngspice decks
   (`benches.py`), the runner and parser (`ngspice.py`), the readers of figures (`measure.py`) and
   the characterisation over conditions with its cross-checks (`characterize.py`).
@@ -15,15 +29,25 @@ House rules that every change keeps. The specification ("Capless LDO specificati
 - `abrail/layout/`: placement, routing, ties, pins, GDS, CDL, LEF; rule values read from the kit.
 - `abrail/flows/`: runner and parser, kept apart, for the kit's DRC, the kit's LVS and Magic's extraction.
 - `abrail/spec.py`, `abrail/data/spec_table.json`: the specification table as data, checked against the text.
-- `abrail/verdict.py`, `abrail/unmet.py`, `abrail/report.py`: the verdict, the one unmet list, the report.
-- `abrail/faults.py`, `tests/cases/faults/*.patch`: the fixed list of planted faults.
+- `abrail/verdict.py`, `abrail/unmet.py`, `abrail/report.py`: the verdict, the one unmet list, the report
+  (ldo_core's part, `report_ldo_core`, and the project's part over every block of a run,
+  `print_project`).
+- `abrail/faults.py`, `tests/cases/faults/*.patch`: the fixed list of planted faults, each planted in a
+  block (ldo_core unless it names another); its steps run with `--block`, and the control copy runs
+  the steps of every block that has a fault in the run.
 - `abrail/grid.py`: the full binding grid (`make full`), its two passes and the committed record
   `abrail/data/full_run.json`, from which alone a row is recorded as met.
 - `abrail/bench.py`: any regulator netlist on the same benches through a map from roles to ports.
-- `abrail/flow.py`, `Makefile`: one step a target, each reading what the step before wrote under `build/`.
+- `abrail/flow.py`, `Makefile`: one step a target for any registered block (`--block`, `BLOCK=`; ldo_core
+  unless given), each reading what the step before wrote under `build/<block>/`; `signoff` runs a
+  block's sign-off steps in order, or every block's without `--block`, then the reports and the
+  project's section.
 
 ## Rules
 - A limit is the specification's and never changes; rows are data in `abrail/data/spec_table.json`.
+  A design target (`abrail/targets.py`) is the project's own limit on a block's figure, never called
+  the specification's: it names the row it derives from and carries its arithmetic, with the figures
+  and the runs they come from; one not met stands in the unmet list and blocks a release.
 - A check that cannot run fails: a missing tool, file or report section, an unparsed line, a crash
   or a time-out is never a pass, a zero or a silent skip. Each gate has a test that removes or
   garbles its input.

@@ -14,9 +14,10 @@ specification table, and signs the block off in DRC, LVS and extraction.
 
 ## On a fresh machine
 
-Run the main job (set-up, then the sign-off of `ldo_core`: benches at the short-form corners,
-GDS, DRC, LVS, extraction and re-simulation, the planted faults; it prints the verdict tables
-for the schematic and the extracted netlist and the one list of what is unmet):
+Run the main job (set-up, then the sign-off of every registered block, today `ldo_core` alone:
+benches at the short-form corners, GDS, DRC, LVS, extraction and re-simulation, the planted
+faults; it prints the verdict tables for the schematic and the extracted netlist, then the
+project's section: its design targets, one line a block and the one list of what is unmet):
 
     make setup signoff
 
@@ -31,7 +32,12 @@ The machine must carry ngspice, KLayout, Magic and the IHP SG13G2 kit under `$PD
 
 ## The steps
 
-Each make target is one step; each reads what the step before wrote under `build/ldo_core/`.
+Each make target is one step of a block; each reads what the step before wrote under
+`build/<block>/`. The blocks and their steps are registered in `abrail/blocks/registry.py`
+(below); the make targets and `python3 -m abrail.flow --block NAME STEP` run on `BLOCK`, which
+is `ldo_core` unless given (`make sim BLOCK=NAME`). An unknown block, or a step the block does
+not have, exits non-zero naming the registered blocks or the block's steps. The steps below are
+ldo_core's; make's dependencies between them (sim after netlist, and so on) are ldo_core's too.
 
 | target | what it does | writes |
 |---|---|---|
@@ -46,11 +52,45 @@ Each make target is one step; each reads what the step before wrote under `build
 | `pexsim` | the same benches on the extracted netlist | `sim_extracted.json` |
 | `verdict` | every figure, worst over every condition of the schematic, the corners, the Monte Carlo and the extracted netlist, against the specification table | `verdict.json` |
 | `faults` | the fixed list of planted faults, each a patch applied to a copy, each caught by its gate with the evidence it must cause, and a control copy without a patch that passes every gate | `faults.json` |
-| `signoff` | all of the above, then the report and the unmet list | — |
+| `signoff` | `make signoff`: every registered block in registry order, each through its own sign-off steps in order (ldo_core: netlist, sim, corners, mc, gds, drc, lvs, pex, pexsim, verdict, faults; a step that fails ends the run non-zero), then each block's report and the project's section: the project's design targets, one line a block (its gates, its rows and targets met or not) and the one unmet list; non-zero when any block's gates fail. `make signoff BLOCK=NAME`: that block alone, then the project's section over it | — |
+| `report` | a block's report from the records its steps wrote, then the project's section over that block | — |
 | `full` | every bench family over the whole binding grid (below) on the schematic and on the extracted netlist, in two passes; about an hour on 8 cores, so it runs on request, in the background | `abrail/data/full_run.json` (commit it), `full/<run>/` |
 | `record` | adds the binding rows that the full run meets to `abrail/data/met_rows.json` (on request; commit it); refused unless the full run was made on a clean tree with today's netlists and bench code; once there, a row that is missed fails CI | — |
 | `bench` | any regulator netlist on this kit on the same benches, against the specification table (below) | `build/bench/bench.json` |
 | `golden` | rewrites the golden netlist, CDL and LEF in `tests/cases/golden/` (on request only) | — |
+
+## Blocks: the registry
+
+A block is plugged in by writing its module under `abrail/blocks/` and adding one `BlockEntry`
+to `REGISTRY` in `abrail/blocks/registry.py`. The module declares `NAME`, `PINS`, one frozen
+parameter dataclass named `...Params`, `devices()`, `placement()` (or `placement = None` while
+the block has no layout) and `netlist()`. The entry declares the block's name and title, its
+module, its flow steps (step name → a callable of the block's name that writes under
+`build/<name>/` and raises when it cannot run or its gate fails), the tuple of steps `signoff`
+runs for it in order, its report (a callable of its build folder that prints the block's
+sections and returns a `BlockOutcome`: whether its gates hold, its problems, the rows of the
+specification and the design targets judged on it, the catalogue items its run proves built,
+and its rows' status over the full grid when it has a full run), and its design targets. An
+entry checks itself and its module when it is made, and a name or a design target's id given
+twice is refused when the registry is read. The faults step
+(`abrail.steps.step_faults`) serves any block with faults planted in it. Registered today:
+`ldo_core` alone; `tests/test_registry.py` registers a toy second block beside a stubbed
+ldo_core and runs `signoff` over both.
+
+The project's section after the blocks' reports judges rows over every block of the run (a row
+measured on several blocks is done only when each has done it), takes what is built from
+`abrail/data/built.json` and every block's run, and prints one unmet list.
+
+A design target (`abrail/targets.py`) is a figure of a block that is no row of the
+specification: the project's own limit, derived from a row by arithmetic that whoever defines
+the target writes out in code (its `derivation`, printed under the target table). It is judged
+over the block's sim records with the rows' own worst-of; a missing or non-finite figure at any
+condition the records asked for, or a record missing or garbled, leaves it undecided, never
+met. A target not met stands in the unmet list in its own category and blocks a release; it is
+printed in its own table as the project's, never as the specification's. No design target is
+declared yet (ldo_core has none). A planted fault may name a design target as its evidence
+(`abrail.faults.TargetEvidence`): caught when the target's figure falls outside its limit at
+some condition of the block's schematic sim record, with the control copy passing.
 
 ## Benches
 
