@@ -264,6 +264,22 @@ out the internal poles near crossover, so its phase margin is not compared (the 
 - Every gate's own inputs are removed or garbled by a test and must fail; CI prints any cross-check
   that disagrees, and such a figure counts as not met.
 
+- The block registry (abrail/blocks/registry.py) was checked on 2026-12-17 by one run of
+  `make signoff BLOCK=ldo_core` on this machine pinned to four cores (`taskset -c 4-7`; 10.6 min
+  wall), which passed, against the same command at commit b4c8998 (before the registry) run in a
+  separate clone the same day. Every ldo_core section the two printed (cross-checks, other
+  figures, loop tables, Nyquist lines, the spread, C2, the hand analysis, layout, planted faults,
+  the five verdict tables, the conditions not reached; 909 lines) and the unmet list are the same
+  line for line once column padding (the clones' paths differ in length), DRC and LVS run
+  folders and seconds are set aside; the sim and verdict records are equal, and the netlist, GDS,
+  CDL, LEF and extracted netlist byte for byte. The step order now is the registry's (DRC and
+  LVS before the extraction; make ran them after it). The first attempt of that run stopped at
+  its DRC step on a KLayout crash (below); the second passed. Then `pytest` over the whole suite
+  (1120 tests, the slow ones with them) passed. No second block is registered yet: the only other
+  block run through `signoff` is the toy block of `tests/test_registry.py`, whose steps write
+  small records (no ngspice); no design target is declared, and no fault is planted outside
+  ldo_core.
+
 ## Notes on the kit and tools found here
 
 - The ngspice on these machines is built with OpenMP and runs two threads a run whatever
@@ -301,5 +317,12 @@ out the internal poles near crossover, so its phase margin is not compared (the 
   more than four times the time points its largest step implies. `ngspice.WATCHDOG_S` (900 s) is
   a hang guard only: the slowest deck, the start-up of the extracted ldo_core at tt 27 °C, took
   8.5 s alone on one core.
+
+- KLayout 0.30.8 crashed once in the kit's DRC (2026-12-17, sg13g2_maximal deck, two threads,
+  exit 11, a segmentation fault inside a compound-region job) on ldo_core's GDS, byte for byte the
+  same as the GDS on which the deck ran clean before and after. The DRC step failed as it must
+  (no merged report, the log not reaching its end); the run was repeated. It was the one crash in
+  the 17 runs of the deck in the three sign-offs of that day (the planted faults' copies
+  included); not reproduced on purpose.
 
 No package was substituted: every package the project imports is served as named.
