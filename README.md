@@ -265,9 +265,9 @@ out the internal poles near crossover, so its phase margin is not compared (the 
   that disagrees, and such a figure counts as not met.
 
 - The block registry (abrail/blocks/registry.py) was checked on 2026-12-17 by one run of
-  `make signoff BLOCK=ldo_core` at commit a8de21b on this machine pinned to four cores (`taskset -c 4-7`; 10.6 min
-  wall), which passed, against the same command at commit b4c8998 (before the registry) run in a
-  separate clone the same day. Every ldo_core section the two printed (cross-checks, other
+  `make signoff BLOCK=ldo_core` at commit a8de21b on this machine pinned to four cores
+  (`taskset -c 4-7`; 10.6 min wall), which passed, against the same command at commit b4c8998
+  (before the registry) run in a separate clone the same day. Every ldo_core section the two printed (cross-checks, other
   figures, loop tables, Nyquist lines, the spread, C2, the hand analysis, layout, planted faults,
   the five verdict tables, the conditions not reached; 909 lines) and the unmet list are the same
   line for line once column padding (the clones' paths differ in length), DRC and LVS run
