@@ -145,7 +145,8 @@ Evidence = RowEvidence | TargetEvidence | LvsEvidence | DrcEvidence
 @dataclass(frozen=True)
 class Fault:
     id: str             # unique in the list
-    catalogue: str      # the unmet list's catalogue item this fault stands for
+    catalogue: str | None  # the unmet list's catalogue item this fault stands for; None for a
+                           # fault that the project plants beyond the specification's list
     patch: str          # file name in tests/cases/faults/
     evidence: Evidence
     lvs_alone: bool = False  # also shown to pass DRC and the specification rows
@@ -175,6 +176,10 @@ class Fault:
 
 
 _CASC = LvsEvidence("block", ("device",), ("N_CASC1",))
+# The bandgap's faults and their control run the same benches, so that one record holds both
+# gates: over temperature at typical (the reference window) and the start-up at the slow MOS
+# corner, where a core without its start-up device rests at zero at -40 degC.
+_BANDGAP_STEPS = (("netlist",), ("sim", "--benches", "temperature,startup", "--corners", "tt_typ_typ,ss_typ_typ"))
 FAULTS = (
     Fault("fault_c2_tenth", "fault_c2_tenth", "c2_tenth.patch", RowEvidence("phase_margin", "phase_margin", "loop")),
     Fault("fault_cascode_shorted", "fault_cascode_shorted", "cascode_shorted.patch",
@@ -197,6 +202,14 @@ FAULTS = (
     Fault("fault_ports_swapped", "fault_ports_swapped", "ports_swapped.patch",
           LvsEvidence("wrapper", ("pin",), ("VREF", "IBIAS")), lvs_alone=True),
     Fault("fault_spacing_cut", "fault_spacing_cut", "spacing_cut.patch", DrcEvidence("M3.b")),
+    # Until the regulator joins the bandgap and ldo_core, the output-voltage row is judged through
+    # the bandgap's reference window, derived from it; a 1:1 npn pair leaves no delta-VBE.
+    Fault("fault_npn_ratio_1to1", "fault_npn_ratio_1to1", "npn_ratio_1to1.patch",
+          TargetEvidence("bandgap_reference_window", _BANDGAP_STEPS), block="bandgap"),
+    # Without its start-up device the core rests at zero after a VIN ramp at the slow MOS corner
+    # and -40 degC (at 25 of the 45 corners at some temperature, in a run of all of them on a copy).
+    Fault("fault_startup_removed", None, "startup_removed.patch",
+          TargetEvidence("bandgap_startup_vref", _BANDGAP_STEPS), block="bandgap"),
 )
 FAULT_IDS = tuple(f.id for f in FAULTS)
 assert len(set(FAULT_IDS)) == len(FAULT_IDS), "fault ids are unique"
@@ -542,4 +555,4 @@ def caught_catalogue_items(data: object, block: str = BLOCK) -> frozenset[str]:
     the record fails)."""
     if record_problems(data, block):
         return frozenset()
-    return frozenset(f.catalogue for f in of_block(block))
+    return frozenset(f.catalogue for f in of_block(block) if f.catalogue is not None)

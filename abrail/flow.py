@@ -4,8 +4,8 @@ each step reads what the one before wrote under build/<block>/.
     python3 -m abrail.flow [--block NAME] STEP
 
 STEP is one of the block's own steps (ldo_core: netlist, sim, corners, mc, gds, drc, lvs, pex,
-pexsim, verdict, faults, record, golden, full; the Makefile names the same), or one of the
-flow's:
+pexsim, verdict, faults, record, golden, full; bandgap: netlist, design, sim, mc, faults; the
+Makefile names the same), or one of the flow's:
 - `report`: the block's report, then the project's section over that block;
 - `signoff`: the block's sign-off steps in its registry order, then its report and the
   project's section. Without --block (or with --block all) every registered block is signed
@@ -123,6 +123,8 @@ def main(argv: list[str] | None = None) -> int:
                          f"'{ALL}' for signoff and report: every block")
     ap.add_argument("step", help="a step of the block, or report, or signoff")
     ap.add_argument("--reread", metavar="RUN", help="full only: read the runs of that full run again")
+    ap.add_argument("--benches", help="bandgap sim only: the benches to run, comma-separated (default all)")
+    ap.add_argument("--corners", help="bandgap sim only: the corners to run them at, comma-separated (default all)")
     ap.add_argument("--families", help="sim and pexsim only: the bench families to run, comma-separated "
                                        f"(default all: {','.join(sorted(f.value for f in ALL_FAMILIES))}); "
                                        "a planted fault runs those it needs")
@@ -134,9 +136,12 @@ def main(argv: list[str] | None = None) -> int:
             options["families"] = frozenset(Family(f) for f in args.families.split(","))
         if args.reread is not None:
             options["reread"] = args.reread
+        for name in ("benches", "corners"):
+            if getattr(args, name) is not None:
+                options[name] = getattr(args, name)
         names = blocks_of(args.block, args.step)
         if args.step in registry.FLOW_STEPS and options:
-            raise UsageError(f"{args.step} takes no --families or --reread")
+            raise UsageError(f"{args.step} takes no --families, --reread, --benches or --corners")
         entry = None if args.step in registry.FLOW_STEPS else registry.get(names[0])
         if entry is not None:
             step_of(entry, args.step)

@@ -5,6 +5,8 @@ Every path comes from $PDK_ROOT; a missing kit or tool is an error, never a sile
 from __future__ import annotations
 
 import os
+import re
+from dataclasses import dataclass
 from pathlib import Path
 
 PDK_NAME = "ihp-sg13g2"
@@ -49,3 +51,29 @@ def python_exe() -> str:
     if not exe or not Path(exe).is_file():
         raise KitError("PYTHON_EXE is not set to a Python with the klayout module")
     return exe
+
+
+# The valid-range line of the npn13G2 model card, as the kit writes it:
+#   * ic: <(0.003*Nx) A  vbe :(0.65 - 0.96) V  vce :(0.4 - 2.0) V
+_NPN_RANGE = re.compile(r"^\*\s*ic:\s*<\(([\d.eE+-]+)\*Nx\)\s*A\s+vbe\s*:\(([\d.]+)\s*-\s*([\d.]+)\)\s*V\s+"
+                        r"vce\s*:\(([\d.]+)\s*-\s*([\d.]+)\)\s*V\s*$")
+
+
+@dataclass(frozen=True)
+class NpnRange:
+    """The range the kit states its npn13G2 model valid over (its model card, at 27 degC)."""
+    ic_max_per_nx: float
+    vbe_min: float
+    vbe_max: float
+    vce_min: float
+    vce_max: float
+
+
+def npn_valid_range() -> NpnRange:
+    """Read from the kit's model card; a card without the line is an error."""
+    card = _file("libs.tech/ngspice/models/sg13g2_hbt_mod.lib")
+    for line in card.read_text(errors="replace").splitlines():
+        m = _NPN_RANGE.match(line.strip())
+        if m:
+            return NpnRange(*(float(x) for x in m.groups()))
+    raise KitError(f"{card}: no valid-range line for npn13G2")

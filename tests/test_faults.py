@@ -21,18 +21,21 @@ REPO = Path(__file__).resolve().parents[1]
 
 def test_the_fault_list_is_fixed_and_known():
     assert len(faults.FAULT_IDS) == len(set(faults.FAULT_IDS))
-    assert {f.catalogue for f in FAULTS} <= CATALOGUE_IDS
+    # A fault stands for a catalogue item, or for none when the project plants it beyond the
+    # specification's list (the bandgap's start-up device removed).
+    assert {f.catalogue for f in FAULTS} - {None} <= CATALOGUE_IDS
+    assert [f.id for f in FAULTS if f.catalogue is None] == ["fault_startup_removed"]
     # Every fault of the catalogue whose block exists today has its patch.
     planted = {f.catalogue for f in FAULTS}
     for needed in ("fault_c2_tenth", "fault_cascode_shorted", "fault_divider_tap_open", "fault_device_missized",
                    "fault_net_shorted", "fault_net_opened", "fault_wl_past_tolerance", "fault_ports_swapped",
-                   "fault_spacing_cut"):
+                   "fault_spacing_cut", "fault_npn_ratio_1to1"):
         assert needed in planted
     assert all(item.id in planted or item.id in NOT_YET for item in CATALOGUE if item.category is Category.FAULT)
 
 
 # Faults of the specification whose blocks are not built yet (they stay on the unmet list).
-NOT_YET = {"fault_npn_ratio_1to1", "fault_trim_bits_swapped", "fault_guard_ring_removed"}
+NOT_YET = {"fault_trim_bits_swapped", "fault_guard_ring_removed"}
 
 
 def test_w_and_l_each_way_one_grid_step():
@@ -54,14 +57,15 @@ def test_lvs_alone_faults_run_drc_and_the_binding_rows():
 
 def test_the_control_runs_every_step_of_every_fault():
     by_block = faults.control_steps()
-    assert list(by_block) == ["ldo_core"]   # every fault of today's list is planted in ldo_core
-    control = {s[0] for s in by_block["ldo_core"]}
+    assert list(by_block) == ["ldo_core", "bandgap"]
     for f in FAULTS:
-        assert {s[0] for s in f.steps} <= control
+        assert {s[0] for s in f.steps} <= {s[0] for s in by_block[f.block]}
     sim = next(s for s in by_block["ldo_core"] if s[0] == "sim")
     # The families whose rows the faults must fail, with their second readings.
     assert set(sim[2].split(",")) == {f.evidence.family for f in FAULTS if isinstance(f.evidence, RowEvidence)} | {
         "second"}
+    # The bandgap's faults share their steps, so that one record of the control holds both gates.
+    assert by_block["bandgap"] == faults.of_block("bandgap")[0].steps == faults.of_block("bandgap")[1].steps
     # The same steps, in the same order, as before faults named their block.
     assert by_block["ldo_core"] == (("netlist",), ("sim", "--families", "loop,psr,regulation,second"), ("gds",),
                                     ("lvs",), ("drc",), ("pex",), ("pexsim", "--families", faults.BINDING_FAMILIES))
@@ -431,10 +435,10 @@ def test_a_design_target_without_its_record_is_no_verdict(monkeypatch, tmp_path,
 
 
 def test_a_fault_of_another_block_runs_its_steps_there_and_in_the_control(monkeypatch, tmp_path):
-    assert FAULTS[0].block == "ldo_core" and all(f.block == "ldo_core" for f in FAULTS)
+    assert FAULTS[0].block == "ldo_core" and {f.block for f in FAULTS} == {"ldo_core", "bandgap"}
     assert TOY_FAULT.steps == (("netlist",), ("sim",))
     by_block = faults.control_steps(FAULTS + (TOY_FAULT,))
-    assert list(by_block) == ["ldo_core", "toy_ref"] and by_block["toy_ref"] == (("netlist",), ("sim",))
+    assert list(by_block) == ["ldo_core", "bandgap", "toy_ref"] and by_block["toy_ref"] == (("netlist",), ("sim",))
     assert by_block["ldo_core"] == faults.control_steps()["ldo_core"]
     calls = []
 

@@ -46,9 +46,15 @@ def _caught(f: faults.Fault) -> dict:
             "other_gates_on_copy": others}
 
 
-def faults_ok() -> dict:
-    return {"list": list(faults.FAULT_IDS), "control": {"copy": "c", "steps": [["gds", 0, ""]]},
-            "faults": [_caught(f) for f in FAULTS]}
+LDO_FAULTS = faults.of_block("ldo_core")
+# Each block's faults record with every fault caught; a fault's index in its own block's record.
+BLOCK_INDEX = [(f.block, faults.of_block(f.block).index(f)) for f in FAULTS]
+
+
+def faults_ok(block: str = "ldo_core") -> dict:
+    mine = faults.of_block(block)
+    return {"list": [f.id for f in mine], "control": {"copy": "c", "steps": [["gds", 0, ""]]},
+            "faults": [_caught(f) for f in mine]}
 
 
 # --------------------------------------------------------------------------- whole records pass
@@ -160,18 +166,19 @@ def test_no_control_run_fails():
     assert any("control" in p for p in faults.record_problems(rec))
 
 
-@pytest.mark.parametrize("index", range(len(FAULTS)), ids=[f.id for f in FAULTS])
-def test_one_fault_caught_by_the_wrong_evidence_fails(index):
-    rec = faults_ok()
+@pytest.mark.parametrize("block,index", BLOCK_INDEX, ids=[f.id for f in FAULTS])
+def test_one_fault_caught_by_the_wrong_evidence_fails(block, index):
+    rec = faults_ok(block)
+    assert faults.record_problems(rec, block) == []
     rec["faults"][index]["on_copy"]["evidence_found"] = False
-    assert faults.record_problems(rec)
+    assert faults.record_problems(rec, block)
 
 
-@pytest.mark.parametrize("index", range(len(FAULTS)), ids=[f.id for f in FAULTS])
-def test_one_fault_whose_control_failed_fails(index):
-    rec = faults_ok()
+@pytest.mark.parametrize("block,index", BLOCK_INDEX, ids=[f.id for f in FAULTS])
+def test_one_fault_whose_control_failed_fails(block, index):
+    rec = faults_ok(block)
     rec["faults"][index]["on_control"]["verdict"] = "failed"
-    assert faults.record_problems(rec)
+    assert faults.record_problems(rec, block)
 
 
 def test_a_fault_claiming_other_evidence_fails():
@@ -196,7 +203,7 @@ def test_a_missed_fault_fails():
 
 
 def test_caught_items_only_from_a_whole_record():
-    assert faults.caught_catalogue_items(faults_ok()) == {f.catalogue for f in FAULTS}
+    assert faults.caught_catalogue_items(faults_ok()) == {f.catalogue for f in LDO_FAULTS}
     rec = faults_ok()
     rec["faults"].pop()
     assert faults.caught_catalogue_items(rec) == frozenset()

@@ -73,7 +73,7 @@ def test_blocks_a_row_needs_are_catalogue_blocks():
     blocks = {i.id for i in CATALOGUE if i.category is Category.BLOCK}
     for row in spec_rows():
         assert set(row.needs) <= blocks, row.id
-    assert row_by_id("iq_total").needs == ("bandgap",)
+    assert row_by_id("iq_total").needs == ("regulator",)
 
 
 @pytest.mark.parametrize("fields", [
@@ -124,29 +124,29 @@ def test_a_binding_row_not_met_is_listed_with_its_worst_figure():
     assert items["phase_margin"].detail == "≥ 45°: not met, worst 44.5° at ss_125C (run runs/0009)"
     # Rows waiting for a block print today's figure, labelled as the bench's.
     for row_id in ("iq_total", "psr_10hz", "psr_100khz", "psr_1mhz"):
-        assert "needs bandgap" in items[row_id].detail
+        assert "needs regulator" in items[row_id].detail
         assert "with the bench's reference" in items[row_id].detail
     assert [i for i in items if not items[i].blocks_release] == ["psr_1mhz"]
 
 
-def test_a_psr_row_inside_its_limit_still_needs_the_bandgap_and_stays_unmet():
+def test_a_psr_row_inside_its_limit_still_needs_the_regulator_and_stays_unmet():
     records = [m for m in passing_measurements() if m.row_id != "psr_10hz"]
     records += [Measurement("psr_10hz", -62.0, "dB", "ss_125C", "runs/0011"),
                 Measurement("psr_10hz", -70.0, "dB", "tt_27C", "runs/0011")]
-    built = CATALOGUE_IDS - {"bandgap"}
+    built = CATALOGUE_IDS - {"regulator"}
     verdicts = judge(records, built=built)
     v = {v.row_id: v for v in verdicts}["psr_10hz"]
     # Today's figure is inside the limit, and still no verdict on the row.
-    assert v.status is Status.NEEDS_BLOCK and v.status_text == "needs bandgap"
-    assert v.missing_blocks == ("bandgap",)
+    assert v.status is Status.NEEDS_BLOCK and v.status_text == "needs regulator"
+    assert v.missing_blocks == ("regulator",)
     assert (v.worst, v.condition, v.run) == (-62.0, "ss_125C", "runs/0011") and v.margin > 0
     assert v.figure_text() == "-62 dB (with the bench's reference)"
     assert any("inside the limit; not a judgement" in n and "supply ripple" in n for n in v.notes)
     items = {i.id: i for i in unmet_items(verdicts, built=built, grid=GRID_MET)}
-    assert items["psr_10hz"].detail == ("≤ -50 dB: needs bandgap, worst -62 dB (with the bench's reference) "
+    assert items["psr_10hz"].detail == ("≤ -50 dB: needs regulator, worst -62 dB (with the bench's reference) "
                                         "at ss_125C (run runs/0011)")
     assert items["psr_10hz"].blocks_release is True
-    # Once the bandgap is built, the same figure meets the row and it leaves the list.
+    # Once the regulator is built, the same figure meets the row and it leaves the list.
     now_built = judge(records, built=CATALOGUE_IDS)
     assert {v.row_id: v for v in now_built}["psr_10hz"].status is Status.MET
     assert "psr_10hz" not in {i.id for i in unmet_items(now_built, built=CATALOGUE_IDS, grid=GRID_MET)}

@@ -244,10 +244,10 @@ def test_each_status_in_one_verdict():
     assert verdicts["startup_time"].status is Status.MEASURED
     needs = verdicts["vout_trimmed"]
     assert needs.status is Status.NEEDS_BLOCK
-    assert needs.status_text == "needs bandgap, bandgap_trim, divider_trim, trim_routine"
+    assert needs.status_text == "needs regulator, bandgap_trim, divider_trim, trim_routine"
     assert needs.worst == 1.2 and needs.figure_text() == "1.2 V (with the bench's reference)"
     assert any("measured with the bench's reference" in n for n in needs.notes)
-    assert verdicts["iq_total"].status_text == "needs bandgap"
+    assert verdicts["iq_total"].status_text == "needs regulator"
     # A row waiting for a block is "needs", not "not measured", even with no figure.
     assert verdicts["psr_100khz"].status is Status.NEEDS_BLOCK
 
@@ -255,7 +255,7 @@ def test_each_status_in_one_verdict():
 def test_needs_block_stays_unmet_until_every_block_is_built():
     row = row_by_id("vout_trimmed")
     records = [meas("vout_trimmed", 1.2)]
-    assert judge_row(row, records, built={"bandgap", "bandgap_trim", "divider_trim"}).missing_blocks == ("trim_routine",)
+    assert judge_row(row, records, built={"regulator", "bandgap_trim", "divider_trim"}).missing_blocks == ("trim_routine",)
     assert judge_row(row, records, built=row.needs).status is Status.MET
     # A failing figure on a row that needs a block is still "needs", not a verdict on the row.
     assert judge_row(row, [meas("vout_trimmed", 1.3)], built=()).status is Status.NEEDS_BLOCK
@@ -308,17 +308,17 @@ def test_verdict_json_and_table(tmp_path):
     assert reg["limit"] == {"text": "≤ 1 mV/mA", "sense": "at_most", "value": "1", "unit": "mV/mA",
                             "tolerance": None, "tolerance_unit": None}
     assert reg["gates"] is True and reg["bench"] == "load_step" and reg["worst_text"] == "1.5 mV/mA"
-    # A row waiting for the bandgap: today's worst figure, its negative limit, and no verdict.
+    # A row waiting for the regulator: today's worst figure, its negative limit, and no verdict.
     psr = data["psr_10hz"]
     assert (psr["worst"], psr["condition"], psr["run"], psr["status"]) == (-45.0, "ss_125C", "runs/0008", "needs block")
-    assert psr["status_text"] == "needs bandgap" and psr["missing_blocks"] == ["bandgap"]
+    assert psr["status_text"] == "needs regulator" and psr["missing_blocks"] == ["regulator"]
     assert psr["worst_text"] == "-45 dB (with the bench's reference)"
     assert psr["limit"] == {"text": "≤ -50 dB", "sense": "at_most", "value": "-50", "unit": "dB",
                             "tolerance": None, "tolerance_unit": None}
     assert psr["gates"] is True and psr["bench"] == "psr"
     pm = data["phase_margin"]
     assert (pm["worst"], pm["status"], pm["condition"]) == (None, "not met", "ff_m40C")
-    assert data["vout_trimmed"]["status_text"].startswith("needs bandgap")
+    assert data["vout_trimmed"]["status_text"].startswith("needs regulator")
     assert data["area"]["gates"] is False
     table = format_verdict_table(verdicts)
     for v in verdicts:

@@ -246,6 +246,10 @@ def devices(p: BandgapParams, opamp_out: str = GATE_LINE) -> tuple[Device, ...]:
     return tuple(devs)
 
 
+# The layout is the next issue's: the block has no placement yet.
+placement = None
+
+
 # ngspice reads a node named gnd as its node 0, even as a subcircuit's port (see ldo_core).
 SPICE_GROUND = "GND_net"
 
@@ -295,3 +299,19 @@ def r1_over_r0_for_ztc(dvbe4_dt: float, dir0_dt: float) -> float:
     if dir0_dt <= 0:
         raise ValueError(f"d(I R0)/dT = {dir0_dt:g} V/K: the core's current is not PTAT")
     return -dvbe4_dt / dir0_dt
+
+
+def trim_step_v(p: BandgapParams, temp_c: float = 27.0) -> float:
+    """One trim unit's step of VREF by the equation: dVREF/dR1 = c I4 (KCL at VBG), with
+    I R_u = 2 VT ln(mn) / (R0's units) and I4 = I - VBG / Rd, VBG = (VREF_TARGET / c) Rd / (R1 + Rd).
+    Resistances in short units, a long unit counted by its length (the heads of the units,
+    about 5 % of a short one, are left out: the step is a design figure, not a reading)."""
+    long_units = p.long_l / p.unit_l
+    r1 = p.r1_units_at(p.default_code)
+    rt = p.rt_long * long_units + p.rt_fine
+    rb = p.rb_long * long_units + p.rb_fine
+    c = rb / (r1 + rt + rb)
+    i_ru = 2.0 * thermal_voltage(temp_c) * math.log(p.mn) / p.r0_units   # I times one short unit, V
+    vbg = (VREF_TARGET_V / c) * (rt + rb) / (r1 + rt + rb)
+    i4_over_i = 1.0 - vbg / ((rt + rb) * i_ru)
+    return c * i_ru * i4_over_i

@@ -50,9 +50,11 @@ EQUATION_AGREE_REL = 0.02
 TRIM_EQUATION_AGREE_REL = 0.02
 
 
-def npn_names(p: bg.BandgapParams) -> tuple[str, ...]:
-    return ("QA2", "QA1", *(f"QB2_{i + 1}" for i in range(p.array)),
-            *(f"QB1_{i + 1}" for i in range(p.array)), "Q4")
+def npn_names(netlist_text: str) -> tuple[str, ...]:
+    """The npn13G2 instances of a netlist (the bench reads each one's currents and voltages):
+    taken from the netlist itself, so that a copy with other npns is read as it is."""
+    return tuple(ln.split()[0][2:] for ln in netlist_text.splitlines()
+                 if ln.startswith("XQ") and " npn13G2 " in f" {ln} ")
 
 
 def ref_bench(netlist: Path, p: bg.BandgapParams | None = None) -> ref.RefBench:
@@ -85,7 +87,7 @@ def read_slopes(p: bg.BandgapParams, work: Path, workers: int = 1) -> design.Slo
     """The slopes and the bracket at 27 degC, typical, default code."""
     net, _ = write_views(work, p)
     bench = ref_bench(net, p)
-    deck = ref.temperature_deck(bench, ref.RefCondition(ref.TYPICAL, p.default_code), npn_names(p), bg.Q4_NODE,
+    deck = ref.temperature_deck(bench, ref.RefCondition(ref.TYPICAL, p.default_code), npn_names(net.read_text()), bg.Q4_NODE,
                                 bg.R0_TOP, (p.unit_l, p.long_l), p.unit_w, DESIGN_TEMPS_C)
     folder = work / "design"
     if folder.exists():
@@ -139,6 +141,7 @@ class Job:
     folder: Path
     temps: tuple[float, ...] = ()
     freq: float = 0.0
+    npns: tuple[str, ...] = ()
 
 
 def jobs_for(p: bg.BandgapParams, net: Path, loop_net: Path, root: Path, kinds: frozenset[str],
@@ -147,15 +150,16 @@ def jobs_for(p: bg.BandgapParams, net: Path, loop_net: Path, root: Path, kinds: 
     bench = ref_bench(net, p)
     corners = corners or ref.every_corner()
     code = p.default_code
+    npns = npn_names(net.read_text())
     jobs: list[Job] = []
 
     def add(kind, cond, deck, temps=(), freq=0.0):
-        jobs.append(Job(kind, cond, deck, root / cond.label / deck.name, temps, freq))
+        jobs.append(Job(kind, cond, deck, root / cond.label / deck.name, temps, freq, npns))
 
     for c in corners:
         cond = ref.RefCondition(c, code)
         if "temperature" in kinds:
-            add("temperature", cond, ref.temperature_deck(bench, cond, npn_names(p), bg.Q4_NODE, bg.R0_TOP,
+            add("temperature", cond, ref.temperature_deck(bench, cond, npns, bg.Q4_NODE, bg.R0_TOP,
                                                           (p.unit_l, p.long_l), p.unit_w), ref.TEMPERATURES_C)
         if "line" in kinds:
             add("line", cond, ref.line_deck(bench, cond), ref.HOT_COLD_C)
@@ -183,6 +187,38 @@ def jobs_for(p: bg.BandgapParams, net: Path, loop_net: Path, root: Path, kinds: 
         cond = ref.RefCondition(ref.TYPICAL, code)
         add("montecarlo_nominal", cond, ref.op_deck(bench, cond, bg.Q4_NODE))
     return jobs
+
+
+def plan_of(jobs: list[Job]) -> dict[str, list[str]]:
+    """Condition label -> the groups of figures asked for there (what a design target's family
+    names): built from the decks planned, not from what they gave, so that a bench that failed
+    leaves its figures missing where they were asked for."""
+    plan: dict[str, set[str]] = {}
+
+    def ask(label: str, *groups: str) -> None:
+        plan.setdefault(label, set()).update(groups)
+
+    for j in jobs:
+        corner = j.cond.corner.name
+        if j.kind == "temperature":
+            ask(corner, "temperature_corner", "untrimmed")
+            for t in j.temps:
+                ask(_temp_label(corner, t), "temperature")
+        elif j.kind in ("line", "psr", "loop", "trim"):
+            for t in j.temps:
+                ask(_temp_label(corner, t), j.kind, *(("trim_room",) if j.kind == "trim" and t == ref.ROOM_C else ()))
+        elif j.kind == "startup":
+            for t in j.temps:
+                ask(f"{_temp_label(corner, t)}_{_ramp_tag(j.freq)}", "startup")
+        elif j.kind == "noise":
+            ask(corner, "noise")
+        elif j.kind == "line_step":
+            ask(_temp_label(corner, ref.ROOM_C), "line_step")
+        elif j.kind == "montecarlo":
+            ask(j.cond.label, "untrimmed", "montecarlo")
+        elif j.kind == "montecarlo_nominal":
+            ask(j.cond.label, "montecarlo_nominal")
+    return {k: sorted(v) for k, v in sorted(plan.items())}
 
 
 SIGNOFF_KINDS = frozenset({"temperature", "line", "psr", "loop", "startup", "trim", "noise", "second"})
@@ -219,8 +255,8 @@ def _read_temperature(job: Job, r: RunResult, p: bg.BandgapParams, out: Readout)
         out.add("ibias", s[f"ibias_t{i}"] * 1e6, "µA", label, r.folder)
         out.vref_op[label] = (vrefs[i], str(r.folder))
         out.iq_op[label] = (iq, str(r.folder))
-        ics = [s[f"ic_{n}_t{i}"] for n in npn_names(p)]
-        vces = [s[f"vbe_{n}_t{i}"] - s[f"vbc_{n}_t{i}"] for n in npn_names(p)]
+        ics = [s[f"ic_{n}_t{i}"] for n in job.npns]
+        vces = [s[f"vbe_{n}_t{i}"] - s[f"vbc_{n}_t{i}"] for n in job.npns]
         out.add("npn_ic_min", min(ics) * 1e6, "µA", label, r.folder)
         out.add("npn_ic_max", max(ics) * 1e6, "µA", label, r.folder)
         out.add("npn_vce_min", min(vces), "V", label, r.folder)
@@ -228,6 +264,7 @@ def _read_temperature(job: Job, r: RunResult, p: bg.BandgapParams, out: Readout)
         unit_ic_floor = min(unit_ic_floor, min(ics))
         if t == ref.ROOM_C:
             out.add("vref_untrimmed", vrefs[i], "V", name, r.folder)
+            out.add("npn_ic_unit_min", min(ics) * 1e6, "µA", name, r.folder)
         if job.cond.corner == ref.TYPICAL:
             r_short, r_long = -1.0 / s[f"r_short_t{i}"], -1.0 / s[f"r_long_t{i}"]
             c = design.tap_ratio(p, r_short, r_long)
@@ -266,15 +303,27 @@ def _read_loop(job, r, out) -> None:
         out.add("loop_encirclements", measure.encirclements(tv.scale, loop), "", label, r.folder)
 
 
+def _ramp_tag(ramp_s: float) -> str:
+    return "ramp1us" if ramp_s < 1e-5 else "ramp1ms"
+
+
 def _read_startup(job, r, out) -> None:
-    tag = "1us" if job.freq < 1e-5 else "1ms"
+    counts = ref.tran_points_each((Path(r.folder) / "ngspice.out").read_text())
+    bound = ref.startup_point_bound(job.freq)
+    if len(counts) != len(job.temps) or max(counts) > bound:
+        raise ValueError(f"time points a start-up {counts}: not one count a temperature within {bound}")
     for i, t in enumerate(job.temps):
-        label = _temp_label(job.cond.corner.name, t)
+        label = f"{_temp_label(job.cond.corner.name, t)}_{_ramp_tag(job.freq)}"
         table = r.tables[f"{job.deck.name}_t{i}"]
-        t_s, final, iq = ref.startup_time_s(table)
-        out.add(f"startup_time_{tag}", t_s * 1e6, "µs", label, r.folder)
-        out.add(f"startup_vref_{tag}", final, "V", label, r.folder)
-        out.add(f"startup_iq_{tag}", iq * 1e6, "µA", label, r.folder)
+        t_s, final, iq = ref.startup_reading(table)
+        out.add("startup_vref", final, "V", label, r.folder)
+        out.add("startup_iq", iq * 1e6, "µA", label, r.folder)
+        if t_s is None:
+            out.failures.append(Failure(label, job.deck.name, str(r.folder),
+                                        f"VREF had not settled within {ref.START_BAND:.0%} by the record's end "
+                                        f"({final:.4g} V there)"))
+        else:
+            out.add("startup_time", t_s * 1e6, "µs", label, r.folder)
 
 
 def _read_trim(job, r, p, out) -> None:
@@ -283,10 +332,13 @@ def _read_trim(job, r, p, out) -> None:
         label = _temp_label(job.cond.corner.name, t)
         v = [s[f"vref_c{c}_t{i}"] for c in range(codes)]
         steps = np.diff(v) * 1e3
-        out.add("trim_step_min", float(steps.min()), "mV", label, r.folder)
-        out.add("trim_step_max", float(steps.max()), "mV", label, r.folder)
-        out.add("trim_reach_down", (v[p.default_code] - v[0]) * 1e3, "mV", label, r.folder)
-        out.add("trim_reach_up", (v[-1] - v[p.default_code]) * 1e3, "mV", label, r.folder)
+        # The trim is set at 27 degC (the routine reads one die there): its steps and reach are
+        # judged there; away from it they grow and shrink with the PTAT current, and are printed.
+        tag = "" if t == ref.ROOM_C else "_away"
+        out.add(f"trim_step_min{tag}", float(steps.min()), "mV", label, r.folder)
+        out.add(f"trim_step_max{tag}", float(steps.max()), "mV", label, r.folder)
+        out.add(f"trim_reach_down{tag}", (v[p.default_code] - v[0]) * 1e3, "mV", label, r.folder)
+        out.add(f"trim_reach_up{tag}", (v[-1] - v[p.default_code]) * 1e3, "mV", label, r.folder)
         for c in range(codes):
             out.add("trim_vref", v[c], "V", f"{label}_code{c:02d}", r.folder)
 
@@ -323,12 +375,13 @@ def _read_psr_tran(job, r, psr_by_label, out) -> None:
 
 def _read_line_step(job, r, pm_by_label, out) -> None:
     t = r.tables["line_step"]
-    k = measure.kick_response(t.scale, t.columns["v(vref)"], ref.LINE_STEP_AT_S, settle_window_s=5e-6)
+    decays, first, last = ref.step_response_decays(t.scale, t.columns["v(vref)"], ref.LINE_STEP_AT_S)
     label = _temp_label(job.cond.corner.name, ref.ROOM_C)
-    out.add("line_step_decays", 1.0 if k.decays else 0.0, "", label, r.folder)
+    out.add("line_step_peak", first * 1e3, "mV", label, r.folder)
+    out.add("line_step_last", last * 1e3, "mV", label, r.folder)
     pm = pm_by_label.get(label)
     # the second reading of stability: a positive phase margin and a step response that settles
-    out.check("loop_stable", label, 1.0 if pm and pm[0] > 0 else 0.0, 1.0 if k.decays else 0.0, 0.0, False,
+    out.check("loop_stable", label, 1.0 if pm and pm[0] > 0 else 0.0, 1.0 if decays else 0.0, 0.0, False,
               pm[1] if pm else "", r.folder)
 
 
@@ -370,7 +423,7 @@ def run(p: bg.BandgapParams, net: Path, loop_net: Path, root: Path, kinds: froze
             elif job.kind in ("psr_tran", "line_step"):
                 later.append((job, res))
             elif job.kind.startswith("montecarlo"):
-                tag = "vref_mc" if job.kind == "montecarlo" else "vref_mc_nominal"
+                tag = "vref_untrimmed" if job.kind == "montecarlo" else "vref_mc_nominal"
                 out.add(tag, res.scalars["vref"], "V", job.cond.label, res.folder)
         except (measure.MeasureError, KeyError, ValueError) as exc:
             out.failures.append(Failure(job.cond.label, job.deck.name, str(job.folder), f"unread: {exc}"))
@@ -389,13 +442,14 @@ def run(p: bg.BandgapParams, net: Path, loop_net: Path, root: Path, kinds: froze
         except (measure.MeasureError, KeyError, ValueError) as exc:
             out.failures.append(Failure(job.cond.label, job.deck.name, str(job.folder), f"unread: {exc}"))
     # the operating point's VREF and Iq against the settled start-up at the same temperature
-    for x in out.readings:
-        if x.quantity == "startup_vref_1us" and x.condition in out.vref_op:
-            v, run_op = out.vref_op[x.condition]
-            out.check("vref", x.condition, v, x.value, VREF_AGREE_V, False, run_op, x.run_folder)
-        if x.quantity == "startup_iq_1us" and x.condition in out.iq_op:
-            v, run_op = out.iq_op[x.condition]
-            out.check("iq", x.condition, v * 1e6, x.value, IQ_AGREE_REL, True, run_op, x.run_folder)
+    for x in list(out.readings):
+        at = x.condition.removesuffix("_ramp1us")
+        if x.condition.endswith("_ramp1us") and x.quantity == "startup_vref" and at in out.vref_op:
+            v, run_op = out.vref_op[at]
+            out.check("vref", at, v, x.value, VREF_AGREE_V, False, run_op, x.run_folder)
+        if x.condition.endswith("_ramp1us") and x.quantity == "startup_iq" and at in out.iq_op:
+            v, run_op = out.iq_op[at]
+            out.check("iq", at, v * 1e6, x.value, IQ_AGREE_REL, True, run_op, x.run_folder)
     # line regulation (DC slope) against |PSR| at 10 Hz
     for (q, label), (v, folder) in by.items():
         if q == "line_regulation" and ("psr_10hz", label) in by:
@@ -405,7 +459,7 @@ def run(p: bg.BandgapParams, net: Path, loop_net: Path, root: Path, kinds: froze
     return {"view": SCHEMATIC, "netlist": str(net), "kinds": sorted(kinds),
             "corners": [c.name for c in (corners or ref.every_corner())],
             "temperatures": list(ref.TEMPERATURES_C),
-            "planned": sorted({(j.kind, j.cond.label) for j in jobs}),
+            "plan": plan_of(jobs), "supplies": {},
             "readings": [asdict(x) for x in out.readings],
             "cross_checks": [dict(asdict(c), agrees=c.agrees,
                                   difference=c.difference if math.isfinite(c.difference) else None)

@@ -27,7 +27,8 @@ from pathlib import Path
 from types import MappingProxyType, ModuleType
 
 from abrail import report as rep
-from abrail.blocks import ldo_core
+from abrail.blocks import bandgap, ldo_core
+from abrail.blocks import bandgap_flow as bgf
 from abrail.blocks import ldo_core_flow as lc
 from abrail.blocks.outcome import BlockOutcome
 from abrail.steps import step_faults
@@ -112,7 +113,18 @@ LDO_CORE = BlockEntry(
     report=rep.report_ldo_core,
 )
 
-REGISTRY: tuple[BlockEntry, ...] = (LDO_CORE,)
+BANDGAP = BlockEntry(
+    name=bandgap.NAME,
+    title="npn13G2 bandgap reference with CMOS bias, start-up and 4-bit R1 trim (schematic; no layout yet)",
+    module=bandgap,
+    steps={"netlist": bgf.step_netlist, "design": bgf.step_design, "sim": bgf.step_sim, "mc": bgf.step_mc,
+           "faults": step_faults},
+    signoff=("netlist", "design", "sim", "mc", "faults"),
+    report=bgf.report,
+    targets=bgf.design_targets(),
+)
+
+REGISTRY: tuple[BlockEntry, ...] = (LDO_CORE, BANDGAP)
 
 
 def check(entries: tuple[BlockEntry, ...]) -> tuple[BlockEntry, ...]:

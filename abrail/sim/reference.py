@@ -12,6 +12,7 @@ of ldo_core holds the hash of those files, and the reference's benches do not ch
 from __future__ import annotations
 
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -256,10 +257,39 @@ def startup_deck(bench: RefBench, cond: RefCondition, ramp_s: float, temps: tupl
              # gear integration and a tighter reltol, as the regulator's start-up deck
              ".options reltol=1e-4 method=gear",
              *_control(*_per_temperature(temps, lambda i: [
-                 f"tran {step:.6g} {stop:.6g} 0 {step:.6g} uic", "linearize v(vref) v(vin) i(vpib) i(vin)",
+                 f"tran {step:.6g} {stop:.6g} 0 {step:.6g} uic", "rusage tranpoints rejected",
+                 "linearize v(vref) v(vin) i(vpib) i(vin)",
                  f"wrdata {name}_t{i}.txt v(vref) v(vin) i(vpib) i(vin)"]))]
+    # One transient a temperature: the runner's parser bounds a deck of one transient, so the
+    # reader bounds each of these (`tran_points_each`, startup_point_bound).
     return Deck(name, "\n".join(lines), tables=tuple(f"{name}_t{i}" for i in range(len(temps))),
                 accepts_transient_op=True)
+
+
+def startup_point_bound(ramp_s: float) -> int:
+    """The most time points, accepted and rejected, one start-up transient may take."""
+    step = min(ramp_s / POINTS_PER_EDGE, START_MAX_STEP_S)
+    return _max_points(step, ramp_s + START_POINTS_AFTER_RAMP_S[ramp_s])
+
+
+_ACCEPTED = re.compile(r"^\s*Transient timepoints\s*=\s*(\d+)\s*$")
+_REJECTED = re.compile(r"^\s*Rejected timepoints\s*=\s*(\d+)\s*$")
+
+
+def tran_points_each(out_text: str) -> list[int]:
+    """Accepted plus rejected time points of each transient of a run, in order. ngspice's
+    `rusage` counts from the start of the session, so each transient's own count is the
+    difference from the one before; a count printed without its partner, or one that falls, is
+    an unread output."""
+    accepted = [int(m.group(1)) for ln in out_text.splitlines() if (m := _ACCEPTED.match(ln))]
+    rejected = [int(m.group(1)) for ln in out_text.splitlines() if (m := _REJECTED.match(ln))]
+    if len(accepted) != len(rejected):
+        raise MeasureError(f"{len(accepted)} counts of accepted time points and {len(rejected)} of rejected ones")
+    totals = [a + r for a, r in zip(accepted, rejected)]
+    each = [b - a for a, b in zip([0, *totals], totals)]
+    if any(n < 0 for n in each):
+        raise MeasureError(f"the session's time-point counts fall: {totals}")
+    return each
 
 
 def loop_deck(bench: RefBench, cond: RefCondition, loop_netlist: Path, loop_subckt: str,
@@ -283,7 +313,12 @@ def loop_deck(bench: RefBench, cond: RefCondition, loop_netlist: Path, loop_subc
 LINE_STEP_V = 0.3
 LINE_STEP_EDGE_S = 1e-6
 LINE_STEP_AT_S = 20e-6
-LINE_STEP_STOP_S = 100e-6
+LINE_STEP_STOP_S = 420e-6
+# The step's response decays when its deviation from the final value in the record's last
+# quarter is at most this share of its largest in the first quarter after the step.
+STEP_DECAY_RATIO = 0.1
+# A step that moves the output by less than this is not read (the tables hold 13 digits).
+STEP_FLOOR_V = 1e-9
 
 
 def line_step_deck(bench: RefBench, cond: RefCondition) -> Deck:
@@ -334,15 +369,21 @@ def response_db(table: Table, f_hz: float, column: str = "v(vref)") -> float:
     return db(value_at(table.scale, table.columns[column], f_hz))
 
 
-def startup_time_s(table: Table, band: float = START_BAND) -> tuple[float, float, float]:
-    """(time at which VREF enters +/-band of its final value and stays, the final value, the
-    block's settled supply current less IBIAS). The final values are means over the record's
-    last tenth, over which VREF must lie within the band."""
-    from abrail.sim.measure import settling_time_s
+def startup_reading(table: Table, band: float = START_BAND) -> tuple[float | None, float, float]:
+    """(the time at which VREF enters +/-band of its final value and stays, or None when it has
+    not settled by the record's end; VREF at the end; the block's supply current less IBIAS at
+    the end). The end is the mean over the record's last tenth; a record whose last tenth does
+    not lie within the band has not settled, and its end value is read all the same (a core
+    resting at zero, or still creeping up on leakage, reads far from its reference there)."""
+    from abrail.sim.measure import MeasureError as _Unsettled, settling_time_s
     t, v = table.scale, table.columns["v(vref)"]
     tail = t >= t[0] + 0.9 * (t[-1] - t[0])
     iq = -table.columns["i(vin)"][tail] - table.columns["i(vpib)"][tail]
-    return settling_time_s(t, v, band), float(np.mean(v[tail])), float(np.mean(iq))
+    try:
+        settled = settling_time_s(t, v, band)
+    except _Unsettled:
+        settled = None
+    return settled, float(np.mean(v[tail])), float(np.mean(iq))
 
 
 def integrated_noise_v(table: Table) -> float:
@@ -352,3 +393,33 @@ def integrated_noise_v(table: Table) -> float:
     if len(f) < 2:
         raise MeasureError("the noise sweep has fewer than two points")
     return float(math.sqrt(np.trapezoid(s ** 2, f)))
+
+
+def npn_floor_deck(vbe_v: float) -> Deck:
+    """The collector current of one diode-connected npn13G2 unit whose VBE is vbe_v at 27 degC:
+    the current density at the low end of the model card's VBE range."""
+    lines = ["* npn13G2 unit: current at the low end of its model card's VBE range",
+             ".lib cornerHBT.lib hbt_typ", f".temp {ROOM_C:g}",
+             "IQ 0 c DC 1u", "XQ c c 0 0 npn13G2 Nx=1 selft=0",
+             *_control("dc IQ 1n 100u 1n", f"meas dc ic_floor when v(c)={vbe_v:g}",
+                       'echo "ABRAIL ic_floor $&ic_floor"')]
+    return Deck("npn_floor", "\n".join(lines), scalars=("ic_floor",))
+
+
+def step_response_decays(t: np.ndarray, v: np.ndarray, t_step: float) -> tuple[bool, float, float]:
+    """(whether the response to a step at t_step settles, its largest deviation from the final
+    value in the first quarter of the record after the step, its largest in the last quarter).
+    The final value is the mean over the last tenth of the record: a step moves the level, so
+    the deviation is read from where it ends, not from where it began (as a kick's is)."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    after = t >= t_step
+    if after.sum() < 40:
+        raise MeasureError("too few points after the step to read its response")
+    ta, va = t[after], v[after]
+    final = float(np.mean(va[ta >= ta[0] + 0.9 * (ta[-1] - ta[0])]))
+    quarter = (ta[-1] - ta[0]) / 4
+    first = float(np.max(np.abs(va[ta < ta[0] + quarter] - final)))
+    last = float(np.max(np.abs(va[ta >= ta[-1] - quarter] - final)))
+    if first <= STEP_FLOOR_V:
+        raise MeasureError(f"the step moved the output by {first:.3g} V: too little to read its settling")
+    return last <= STEP_DECAY_RATIO * first, first, last

@@ -1,0 +1,342 @@
+"""The bandgap's flow steps, its design targets and its report (abrail.blocks.registry).
+
+Steps, each writing under build/bandgap/:
+- netlist: the block's netlist and the loop-gain bench's copy of it;
+- design: R1/R0 and the VREF tap designed again from the equation at today's operating point,
+  held against the block as drawn (design.json);
+- sim: every bench of abrail.blocks.bandgap_benches over the 45 corners (sim_schematic.json);
+- mc: the 30-seed Monte Carlo of the untrimmed VREF and its nominal run (sim_montecarlo.json);
+- faults: the faults planted in the bandgap, each on a copy, with a control copy.
+The block has no layout yet: its GDS, DRC, LVS and extraction are on the unmet list.
+
+Design targets: the bandgap's figures are no rows of the specification; each limit below is the
+project's, derived in code from a row (and, for the quiescent current and the PSR, from ldo_core's
+worst figure over the full binding grid, whose record names its run).
+"""
+from __future__ import annotations
+
+import json
+import math
+import shutil
+import statistics
+from decimal import Decimal
+from pathlib import Path
+
+from abrail import grid, kit
+from abrail.blocks import bandgap as bg
+from abrail.blocks import bandgap_benches as bb
+from abrail.blocks.ldo_core import LdoCoreParams
+from abrail.blocks.outcome import BlockOutcome
+from abrail.sim import reference as ref
+from abrail.sim.ngspice import run_many
+from abrail.spec import Sense, row_by_id
+from abrail.steps import FlowError, fresh, need, out_dir, workers
+from abrail.targets import DesignTarget, judge_targets
+
+SIM = "sim_schematic.json"
+MC = "sim_montecarlo.json"
+DESIGN = "design.json"
+# ldo_core's divider: VOUT = VREF / beta, so the reference reaches the output scaled by 1/beta.
+BETA = LdoCoreParams().beta
+
+
+def _d(x: float, places: int) -> Decimal:
+    return Decimal(f"{x:.{places}f}")
+
+
+def _row_limit(row_id: str) -> float:
+    return float(row_by_id(row_id).limit)
+
+
+def _ldo_worst(row_id: str) -> tuple[float, str]:
+    """ldo_core's worst figure of a row over the full binding grid, and the run that made it."""
+    record = grid.load_full_run()
+    if record is None:
+        raise FlowError("no full-run record of ldo_core to derive the bandgap's share from")
+    for r in record["rows"]:
+        if r["id"] == row_id and r.get("worst") is not None:
+            return float(r["worst"]), record["run"]
+    raise FlowError(f"the full-run record holds no worst figure of {row_id}")
+
+
+def design_targets() -> tuple[DesignTarget, ...]:
+    """The bandgap's design targets, each with its arithmetic."""
+    p = bg.BandgapParams()
+    name = bg.NAME
+    out = []
+    # The output-voltage row: 1.20 V +/-20 mV at VOUT = VREF / beta.
+    vout = row_by_id("vout_trimmed")
+    nominal_out, tol_out = float(vout.limit), float(vout.tolerance) * 1e-3
+    step = bg.trim_step_v(p)
+    reach = min(p.default_code, 2 ** p.trim_bits - 1 - p.default_code)
+    window_tol = tol_out * BETA + reach * step
+    window_text = (f"row vout_trimmed: {nominal_out:g} V +/-{tol_out * 1e3:g} mV at VOUT = VREF/beta, beta = {BETA:g} "
+                   f"(ldo_core's divider): VREF {nominal_out * BETA:g} V +/-{tol_out * BETA * 1e3:g} mV; a die is "
+                   f"trimmable when its untrimmed VREF lies within the trim's reach of that, {reach} steps of "
+                   f"{step * 1e3:.3f} mV (the equation's step at 27 degC, bandgap.trim_step_v) = "
+                   f"+/-{window_tol * 1e3:.2f} mV")
+    window = dict(sense=Sense.WINDOW, limit=_d(nominal_out * BETA, 4), tolerance=_d(window_tol, 4), unit="V",
+                  from_row="vout_trimmed")
+    out.append(DesignTarget("bandgap_reference_window", name, "untrimmed VREF (27 degC, every corner and "
+                            "Monte Carlo seed) within the trim's reach", "vref_untrimmed", derivation=window_text,
+                            family="untrimmed", **window))
+    out.append(DesignTarget("bandgap_startup_vref", name, "VREF at the end of each start-up (both ramps, every "
+                            "corner and temperature) within the same window", "startup_vref",
+                            derivation=window_text, family="startup", **window))
+    # A quarter of the output window's 40 mV for the reference's drift over temperature.
+    drift = 2 * tol_out / 4 * BETA
+    span = ref.TEMPERATURES_C[-1] - ref.TEMPERATURES_C[0]
+    tc = drift / (nominal_out * BETA * span) * 1e6
+    out.append(DesignTarget("bandgap_box_tc", name, "box temperature coefficient of VREF, -40 to 125 degC",
+                            "box_tc", "ppm/K", Sense.AT_MOST, _d(tc, 1), "vout_trimmed",
+                            f"row vout_trimmed: a quarter of its {2 * tol_out * 1e3:g} mV window at VOUT for the "
+                            f"reference's drift = {drift / BETA * 1e3:g} mV at VOUT, {drift * 1e3:g} mV at VREF; over "
+                            f"{span:g} K at {nominal_out * BETA:g} V: {tc:.1f} ppm/K", family="temperature_corner"))
+    iq_row = _row_limit("iq_total")
+    iq_ldo, run = _ldo_worst("iq_total")
+    out.append(DesignTarget("bandgap_iq", name, "supply current less the IBIAS it delivers", "iq", "µA",
+                            Sense.AT_MOST, _d(iq_row - iq_ldo, 2), "iq_total",
+                            f"row iq_total: {iq_row:g} µA less ldo_core's worst {iq_ldo:.2f} µA over the full grid "
+                            f"(run {run}, with its 2 µA bias inside) = {iq_row - iq_ldo:.2f} µA",
+                            family="temperature"))
+    psr = {}
+    for row_id, q in (("psr_10hz", "psr_10hz"), ("psr_100khz", "psr_100khz")):
+        limit, (ldo, run) = _row_limit(row_id), _ldo_worst(row_id)
+        share = (10 ** (limit / 20) - 10 ** (ldo / 20)) * BETA
+        psr[row_id] = 20 * math.log10(share)
+        out.append(DesignTarget(f"bandgap_{row_id}", name, f"PSR of VREF at {q[4:]}", q, "dB", Sense.AT_MOST,
+                                _d(psr[row_id], 1), row_id,
+                                f"row {row_id}: {limit:g} dB at VOUT; ldo_core's worst {ldo:.1f} dB (run {run}) "
+                                f"leaves 10^({limit:g}/20) - 10^({ldo:.1f}/20) = {share / BETA:.3g} for the reference's "
+                                f"ripple, which reaches VOUT as 1/beta: {share:.3g} = {psr[row_id]:.1f} dB",
+                                family="psr"))
+    line = 10 ** (psr["psr_10hz"] / 20) * 1e3
+    out.append(DesignTarget("bandgap_line_regulation", name, "VREF over VIN 3.0 to 3.6 V", "line_regulation",
+                            "mV/V", Sense.AT_MOST, _d(line, 2), "psr_10hz",
+                            f"row psr_10hz through the target bandgap_psr_10hz at DC: 10^({psr['psr_10hz']:.1f}/20) "
+                            f"V/V = {line:.2f} mV/V", family="line"))
+    step_cap = 2 * (tol_out / 4) * BETA
+    step_max = min(step_cap, 1.5 * step)
+    out.append(DesignTarget("bandgap_trim_step_max", name, "largest trim step at 27 degC", "trim_step_max", "mV",
+                            Sense.AT_MOST, _d(step_max * 1e3, 2), "vout_trimmed",
+                            f"row vout_trimmed: half a step at VOUT within a quarter of the +/-{tol_out * 1e3:g} mV "
+                            f"window: step <= 2 x {tol_out / 4 * 1e3:g} mV x beta = {step_cap * 1e3:g} mV at VREF; and "
+                            f"at most 1.5 x the design step {step * 1e3:.3f} mV = {1.5 * step * 1e3:.2f} mV",
+                            family="trim_room"))
+    out.append(DesignTarget("bandgap_trim_step_min", name, "least trim step at 27 degC (monotonic, not "
+                            "collapsed)", "trim_step_min", "mV", Sense.AT_LEAST, _d(0.5 * step * 1e3, 2),
+                            "vout_trimmed", f"row vout_trimmed through the design step: half of {step * 1e3:.3f} mV "
+                            f"(the equation's step, as for the window) = {0.5 * step * 1e3:.2f} mV",
+                            family="trim_room"))
+    for side, steps in (("up", 2 ** p.trim_bits - 1 - p.default_code), ("down", p.default_code)):
+        out.append(DesignTarget(f"bandgap_trim_reach_{side}", name, f"trim reach {side} from the default code at "
+                                "27 degC", f"trim_reach_{side}", "mV", Sense.WINDOW, _d(steps * step * 1e3, 2),
+                                "vout_trimmed",
+                                f"row vout_trimmed through the window's reach: {steps} steps of {step * 1e3:.3f} mV "
+                                f"= {steps * step * 1e3:.2f} mV, +/-25 %",
+                                tolerance=_d(0.25 * steps * step * 1e3, 2), family="trim_room"))
+    pm = _row_limit("phase_margin")
+    out.append(DesignTarget("bandgap_loop_phase_margin", name, "phase margin of the reference's amplifier loop",
+                            "loop_phase_margin", "°", Sense.AT_LEAST, _d(pm, 0), "phase_margin",
+                            f"row phase_margin: {pm:g}° for the regulator's loop, held for every loop of the "
+                            f"regulator", family="loop"))
+    return tuple(out)
+
+
+# ---- Steps ---------------------------------------------------------------------------------
+
+def step_netlist(block: str) -> None:
+    d = out_dir(block)
+    net, loop = bb.write_views(d)
+    print(f"netlist: {net}\nloop-gain bench's copy: {loop}")
+
+
+def step_design(block: str) -> None:
+    d = out_dir(block)
+    record = bb.design_record(bg.BandgapParams(), fresh(d / "design"))
+    (d / DESIGN).write_text(json.dumps(record, indent=1))
+    print("\n".join(record["derivation"]))
+    if not record["agrees"]:
+        raise FlowError("the block as drawn is not what its equation designs (see design.json)")
+
+
+def _corners(names: str | None) -> tuple | None:
+    if names is None:
+        return None
+    by_name = {c.name: c for c in ref.every_corner()}
+    unknown = [n for n in names.split(",") if n not in by_name]
+    if unknown:
+        raise FlowError(f"no bandgap corner named {', '.join(unknown)}; corners: {', '.join(by_name)}")
+    return tuple(by_name[n] for n in names.split(","))
+
+
+def step_sim(block: str, benches: str | None = None, corners: str | None = None) -> None:
+    """Every bench (or those named, at the corners named: a planted fault runs what it needs)."""
+    d = out_dir(block)
+    kinds = bb.SIGNOFF_KINDS if benches is None else frozenset(benches.split(","))
+    unknown = kinds - bb.SIGNOFF_KINDS
+    if unknown:
+        raise FlowError(f"no bandgap bench named {', '.join(sorted(unknown))}; benches: "
+                        f"{', '.join(sorted(bb.SIGNOFF_KINDS))}")
+    p = bg.BandgapParams()
+    rec = bb.run(p, need(d / f"{bg.NAME}.spice"), need(d / f"{bg.NAME}_loop.spice"), fresh(d / "sim" / "schematic"),
+                 kinds, workers(), _corners(corners))
+    floor_dir = d / "sim" / "npn_floor"
+    if floor_dir.exists():
+        shutil.rmtree(floor_dir)
+    floor = run_many([(ref.npn_floor_deck(kit.npn_valid_range().vbe_min), floor_dir)])[0]
+    rec["npn_range"] = dict(vars(kit.npn_valid_range()), ic_floor_a=floor.scalars["ic_floor"])
+    (d / SIM).write_text(json.dumps(rec, indent=1))
+    print(f"sim: {len(rec['readings'])} figures, {len(rec['cross_checks'])} second readings, "
+          f"{len(rec['failures'])} failed benches")
+
+
+def step_mc(block: str) -> None:
+    d = out_dir(block)
+    rec = bb.run(bg.BandgapParams(), need(d / f"{bg.NAME}.spice"), need(d / f"{bg.NAME}_loop.spice"),
+                 fresh(d / "sim" / "montecarlo"), frozenset({"montecarlo"}), workers())
+    rec["view"] = "montecarlo"
+    problems = mismatch_problems(rec)
+    if problems:
+        (d / "sim_montecarlo.rejected.json").write_text(json.dumps(rec, indent=1))
+        raise FlowError("the Monte Carlo does not prove mismatch: " + "; ".join(problems))
+    (d / MC).write_text(json.dumps(rec, indent=1))
+    print(f"mc: {len(bb.MONTE_CARLO_SEEDS)} seeds; mismatch proven against the nominal run")
+
+
+def mismatch_problems(rec: dict) -> list[str]:
+    """Why the Monte Carlo does not prove mismatch was drawn: a seed whose VREF repeats the
+    nominal run's or another seed's (to the six digits ngspice echoes), too few seeds, a failure."""
+    seeds = {r["condition"]: r["value"] for r in rec["readings"] if r["quantity"] == "vref_untrimmed"}
+    nominal = [r["value"] for r in rec["readings"] if r["quantity"] == "vref_mc_nominal"]
+    problems = [f"failed: {f['condition']}: {f['error']}" for f in rec["failures"]]
+    if len(seeds) < len(bb.MONTE_CARLO_SEEDS):
+        problems.append(f"{len(seeds)} seeds gave a figure, not {len(bb.MONTE_CARLO_SEEDS)}")
+    if len(nominal) != 1:
+        problems.append("no nominal run with mismatch off")
+    seen: dict[float, str] = {}
+    for label, v in seeds.items():
+        if nominal and v == nominal[0]:
+            problems.append(f"{label} repeats the nominal run")
+        if v in seen:
+            problems.append(f"{label} repeats {seen[v]}")
+        seen.setdefault(v, label)
+    return problems
+
+
+# ---- Report --------------------------------------------------------------------------------
+
+def _load(path: Path) -> dict | None:
+    return json.loads(path.read_text()) if path.is_file() else None
+
+
+def spread(values: list[float]) -> dict:
+    if len(values) < 2:
+        raise ValueError("a spread needs at least two values")
+    return {"mean": statistics.fmean(values), "sigma": statistics.stdev(values), "min": min(values),
+            "max": max(values), "runs": len(values)}
+
+
+def npn_range_problems(rec: dict, p: bg.BandgapParams) -> list[str]:
+    """Every npn outside the model card's range: its current per unit between the current at the
+    card's lowest VBE (27 degC) and its ceiling, its VCE within the card's range. The card's VBE
+    range was measured at 27 degC and is held as the current density it spans there: at 125 degC
+    any npn at these currents sits below 0.65 V (0.52 to 0.60 V here)."""
+    rng = rec.get("npn_range")
+    if not rng:
+        return ["no npn range in the record"]
+    out = []
+    checks = (("npn_ic_min", rng["ic_floor_a"] * 1e6, None, "µA"), ("npn_ic_max", None, rng["ic_max_per_nx"] * 1e6, "µA"),
+              ("npn_vce_min", rng["vce_min"], None, "V"), ("npn_vce_max", None, rng["vce_max"], "V"))
+    for q, lo, hi, unit in checks:
+        values = [r for r in rec["readings"] if r["quantity"] == q]
+        if not values and "temperature" in rec.get("kinds", ()):
+            out.append(f"no figure of {q}")
+        for r in values:
+            if (lo is not None and r["value"] < lo) or (hi is not None and r["value"] > hi):
+                out.append(f"{q} {r['value']:.4g} {unit} at {r['condition']} outside the npn13G2 model's range")
+    return out
+
+
+def report(d: Path) -> BlockOutcome:
+    p = bg.BandgapParams()
+    problems: list[str] = []
+    design_rec, sim, mc, faults_rec = (_load(d / n) for n in (DESIGN, SIM, MC, "faults.json"))
+    for name, rec in ((DESIGN, design_rec), (SIM, sim), (MC, mc), ("faults.json", faults_rec)):
+        if rec is None:
+            problems.append(f"{name}: missing (its step did not run or failed)")
+    if design_rec is not None:
+        print("\n== R1/R0 and the VREF tap from the equation (design step) ==")
+        for line in design_rec["derivation"]:
+            print(f"  {line}")
+        if not design_rec["agrees"]:
+            problems.append("the block as drawn is not what its equation designs")
+    proven: set[str] = set()
+    if (d / f"{bg.NAME}.spice").is_file():
+        proven.add("bandgap_netlist")
+    if sim is not None:
+        print_figures(sim)
+        problems += [f"failed bench: {f['condition']} {f['bench']}: {f['error']}" for f in sim["failures"]]
+        bad = [c for c in sim["cross_checks"] if not c["agrees"]]
+        problems += [f"second reading disagrees: {c['quantity']} at {c['condition']}: {c['primary']} against "
+                     f"{c['secondary']}" for c in bad]
+        problems += npn_range_problems(sim, p)
+        eq = [c for c in sim["cross_checks"] if c["quantity"] == "vref_equation"]
+        trim = [c for c in sim["cross_checks"] if c["quantity"] == "trim_vref"]
+        if not sim["failures"]:
+            proven.add("bandgap")
+        if eq and all(c["agrees"] for c in eq) and design_rec and design_rec["agrees"]:
+            proven.add("bandgap_equation")
+        if trim and all(c["agrees"] for c in trim):
+            proven |= {"bandgap_trim", "bench_trim_sweep"}
+    if mc is not None:
+        values = [r["value"] for r in mc["readings"] if r["quantity"] == "vref_untrimmed"]
+        if len(values) >= 2:
+            sp = spread(values)
+            print(f"\n== untrimmed VREF over {sp['runs']} Monte Carlo seeds (MOS, npn and resistor mismatch, "
+                  f"typical, 27 degC) ==\n  mean {sp['mean']:.5f} V, sigma {sp['sigma'] * 1e3:.2f} mV "
+                  f"({sp['sigma'] / sp['mean'] * 100:.2f} %), 3 sigma {3 * sp['sigma'] * 1e3:.1f} mV, "
+                  f"min {sp['min']:.5f} V, max {sp['max']:.5f} V")
+        problems += [f"Monte Carlo: {x}" for x in mismatch_problems(mc)]
+    if faults_rec is not None:
+        from abrail import faults
+        print("\n== planted faults in the bandgap (each a patch applied to a copy; a control copy) ==")
+        for f in faults_rec.get("faults", []):
+            seen = (f.get("on_copy") or {}).get("detail") or "; ".join(f.get("why_not", []))
+            print(f"  {f.get('id')}: {'caught' if f.get('caught') else 'NOT CAUGHT'} by {f.get('gate')}: {seen}")
+        problems += [f"planted faults: {x}" for x in faults.record_problems(faults_rec, bg.NAME)]
+        proven |= faults.caught_catalogue_items(faults_rec, bg.NAME)
+    targets = judge_targets(design_targets(), [sim, mc])
+    return BlockOutcome(ok=not problems, problems=problems, targets=targets, proven=frozenset(proven))
+
+
+FIGURES = (("vref_untrimmed", "V", "untrimmed VREF at 27 degC"), ("box_tc", "ppm/K", "box temperature coefficient"),
+           ("vref_drift", "mV", "VREF's drift over temperature"), ("iq", "µA", "supply current less IBIAS"),
+           ("ibias", "µA", "IBIAS into ldo_core's bias diode"), ("line_regulation", "mV/V", "line regulation"),
+           ("psr_10hz", "dB", "PSR at 10 Hz"), ("psr_100khz", "dB", "PSR at 100 kHz"),
+           ("psr_1mhz", "dB", "PSR at 1 MHz"), ("noise", "µVrms", "VREF noise, 10 Hz to 1 MHz"),
+           ("startup_time", "µs", "start-up to within 1 %"), ("loop_phase_margin", "°", "loop phase margin"),
+           ("loop_gain_margin", "dB", "loop gain margin"), ("loop_ugf", "Hz", "loop unity-gain frequency"),
+           ("trim_step_min", "mV", "least trim step"), ("trim_step_max", "mV", "largest trim step"),
+           ("trim_reach_down", "mV", "trim reach down"), ("trim_reach_up", "mV", "trim reach up"),
+           ("trim_step_min_away", "mV", "least trim step, -40 and 125 degC"),
+           ("trim_step_max_away", "mV", "largest trim step, -40 and 125 degC"),
+           ("line_step_peak", "mV", "VREF's peak on a 0.3 V VIN step"),
+           ("npn_ic_min", "µA", "least npn collector current"), ("npn_vce_min", "V", "least npn VCE"))
+
+
+def print_figures(sim: dict) -> None:
+    """Least and greatest of each figure over its conditions, with where."""
+    print(f"\n== bandgap figures over {len(sim['corners'])} corners (schematic) ==")
+    for q, unit, title in FIGURES:
+        rs = [r for r in sim["readings"] if r["quantity"] == q]
+        if not rs:
+            print(f"  {title:34s} not read in this run")
+            continue
+        lo = min(rs, key=lambda r: r["value"])
+        hi = max(rs, key=lambda r: r["value"])
+        print(f"  {title:34s} least {lo['value']:.5g} {unit} ({lo['condition']}), greatest {hi['value']:.5g} {unit} "
+              f"({hi['condition']}), {len(rs)} conditions")
+    checks = sim["cross_checks"]
+    print(f"  second readings: {len(checks)}, {sum(not c['agrees'] for c in checks)} disagreeing; "
+          f"failed benches: {len(sim['failures'])}")

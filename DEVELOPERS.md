@@ -19,6 +19,13 @@ House rules that every change keeps. The specification ("Capless LDO specificati
 - `abrail/blocks/ldo_core_flow.py`: ldo_core's steps (netlist, sim, corners, mc, gds, drc, lvs,
   pex, pexsim, verdict, record, golden, full); `abrail/steps.py`: what every block's steps share
   (`build/<block>/`, `FlowError`, the workers, the sim record and its plan, the faults step).
+- `abrail/blocks/bandgap.py` (the block, its equation as code, its trim step),
+  `abrail/blocks/bandgap_benches.py` (its benches over its 45 corners, the figures and their second
+  readings, the design run in code), `abrail/blocks/bandgap_flow.py` (its steps: netlist, design,
+  sim, mc, faults; its design targets; its report), `abrail/analysis/bandgap_design.py` (R1/R0 and
+  the VREF tap from the equation), `abrail/sim/reference.py` (the decks and readers of a voltage
+  reference). `reference.py` is not among the files whose hash the full-run record of ldo_core
+  holds (`grid.BENCH_SOURCES`): a change there asks for no new full run of ldo_core.
 - `abrail/targets.py`: the project's design targets (a figure of a block that is no row of the
   specification, with its limit derived from a row and the arithmetic written in code), judged
   over a block's sim records with the verdict's worst-of, and their table.
