@@ -98,6 +98,23 @@ class Mos:
 
 
 @dataclass(frozen=True)
+class MosSize:
+    """A transistor's size as a block's parameters give it: total width over all fingers,
+    length, fingers."""
+    w: float
+    l: float
+    ng: int = 1
+
+    def __post_init__(self):
+        finger = self.w / self.ng
+        if abs(finger / GRID_UM - round(finger / GRID_UM)) > 1e-6:
+            raise ValueError(f"a finger of {self.w}/{self.ng} um is off the {GRID_UM} um grid")
+
+    def mos(self, name: str, kind: MosKind, d: str, g: str, s: str, b: str) -> Mos:
+        return Mos(name, kind, d, g, s, b, w=round(self.w / self.ng, 6), l=self.l, ng=self.ng)
+
+
+@dataclass(frozen=True)
 class Resistor:
     """A poly resistor of the kit; bulk is the substrate net it sits over."""
     name: str
@@ -239,3 +256,20 @@ class Tap:
 
 
 Device = Mos | Resistor | MimCap | Npn | Tap
+
+
+# ngspice reads a node named gnd as its node 0, even as a subcircuit's port, which would tie a
+# block's ground pin to the bench's ground: the ngspice view calls that net GND_net.
+SPICE_GROUND = "GND_net"
+# cap_cmim density at cap_typ, as measured on the kit's model (the kit notes, MIM).
+CMIM_F_PER_UM2 = 1.5e-15
+
+
+def subckt(name: str, pins: tuple[str, ...], devices: tuple, source: str) -> str:
+    """A block's ngspice subcircuit (kit models called as subcircuits; taps have no element),
+    its ground net renamed to SPICE_GROUND."""
+    rename = {"GND": SPICE_GROUND}
+    lines = [f"* {name}: written by abrail from {source}", f".subckt {name} {' '.join(rename.get(n, n) for n in pins)}"]
+    lines += [" ".join(rename.get(w, w) for w in d.spice().split()) for d in devices if d.spice() is not None]
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"

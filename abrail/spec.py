@@ -59,6 +59,17 @@ class Bench(enum.Enum):
     LAYOUT = "layout"
 
 
+def bounds_of(sense: "Sense", limit: Decimal | None, half_width: Decimal | None) -> tuple[Decimal | None, Decimal | None]:
+    """(lowest, highest) figure that passes a limit of this sense; None where unbounded."""
+    if sense is Sense.AT_MOST:
+        return None, limit
+    if sense is Sense.AT_LEAST:
+        return limit, None
+    if sense is Sense.WINDOW:
+        return limit - half_width, limit + half_width
+    return None, None
+
+
 _ASCII_UNITS = {"deg": "°"}
 
 
@@ -165,13 +176,7 @@ class SpecRow:
     @property
     def bounds(self) -> tuple[Decimal | None, Decimal | None]:
         """(lowest, highest) passing figure in the row's unit; None where unbounded."""
-        if self.sense is Sense.AT_MOST:
-            return None, self.limit
-        if self.sense is Sense.AT_LEAST:
-            return self.limit, None
-        if self.sense is Sense.WINDOW:
-            return self.limit - self.half_width, self.limit + self.half_width
-        return None, None
+        return bounds_of(self.sense, self.limit, self.half_width if self.sense is Sense.WINDOW else None)
 
     def limit_text(self) -> str:
         """The limit written as the specification writes it."""

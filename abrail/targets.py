@@ -23,7 +23,7 @@ from collections.abc import Iterable, Sequence
 from dataclasses import dataclass
 from decimal import Decimal
 
-from abrail.spec import Sense, row_by_id, spec_rows
+from abrail.spec import Sense, bounds_of, row_by_id, spec_rows
 from abrail.steps import record_plan
 from abrail.unmet import CATALOGUE_IDS
 from abrail.verdict import Measurement, Status, format_columns, margin, passes, worst_measurement
@@ -82,11 +82,7 @@ class DesignTarget:
     @property
     def bounds(self) -> tuple[Decimal | None, Decimal | None]:
         """(lowest, highest) passing figure in the target's unit; None where unbounded."""
-        if self.sense is Sense.AT_MOST:
-            return None, self.limit
-        if self.sense is Sense.AT_LEAST:
-            return self.limit, None
-        return self.limit - self.tolerance, self.limit + self.tolerance
+        return bounds_of(self.sense, self.limit, self.tolerance)
 
     def limit_text(self) -> str:
         gap = "" if self.unit.startswith("°") else " "

@@ -380,3 +380,46 @@ def test_step_response_decays_reads_from_the_final_level():
     assert not ref.step_response_decays(t, ring, 20e-6)[0]
     with pytest.raises(MeasureError):
         ref.step_response_decays(t, np.full_like(t, 0.6), 20e-6)
+
+
+def _cover_record(corners, up, down):
+    rs = [{"quantity": "vref_untrimmed", "value": v, "condition": f"c{i}"} for i, v in enumerate(corners)]
+    rs += [{"quantity": "trim_reach_up", "value": u, "condition": f"r{i}"} for i, u in enumerate(up)]
+    rs += [{"quantity": "trim_reach_down", "value": d, "condition": f"r{i}"} for i, d in enumerate(down)]
+    return {"readings": rs}
+
+
+def test_trim_covers_the_spread_on_each_side():
+    sp = {"sigma": 0.008}
+    corners = [0.595, 0.600, 0.606]
+    # needed: up 0.6 - (0.595 - 0.024) = 29 mV, down (0.606 + 0.024) - 0.6 = 30 mV
+    assert bgf.trim_cover_problems(_cover_record(corners, [31.0, 29.1], [36.0, 30.1]), sp) == []
+    up = bgf.trim_cover_problems(_cover_record(corners, [31.0, 28.9], [36.0, 30.1]), sp)
+    assert len(up) == 1 and "up" in up[0]
+    down = bgf.trim_cover_problems(_cover_record(corners, [31.0, 29.1], [29.9, 36.0]), sp)
+    assert len(down) == 1 and "down" in down[0]
+    assert bgf.trim_cover_problems({"readings": []}, sp)
+
+
+def test_report_of_missing_records_fails(tmp_path):
+    outcome = bgf.report(tmp_path)
+    assert not outcome.ok
+    assert {p.split(":")[0] for p in outcome.problems} >= {"design.json", "sim_schematic.json",
+                                                          "sim_montecarlo.json", "faults.json"}
+    assert not any(t.met for t in outcome.targets)
+
+
+def test_report_of_a_garbled_record_fails(tmp_path):
+    from abrail import flow
+    (tmp_path / "sim_schematic.json").write_text("{ not json")
+    entry = registry.get("bandgap")
+    monkey_entry = replace(entry, report=lambda d: bgf.report(tmp_path))
+    assert not flow.block_outcome(monkey_entry).ok
+
+
+def test_sim_refuses_an_unknown_bench_or_corner():
+    from abrail.steps import FlowError
+    with pytest.raises(FlowError):
+        bgf.step_sim("bandgap", benches="temperature,nosuch")
+    with pytest.raises(FlowError):
+        bgf._corners("tt_typ_typ,nokit_corner")

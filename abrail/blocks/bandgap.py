@@ -55,7 +55,7 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass
 
-from abrail.devices import GRID_UM, Device, MimCap, Mos, MosKind, Npn, Resistor, ResKind
+from abrail.devices import CMIM_F_PER_UM2, Device, MimCap, MosKind, MosSize, Npn, Resistor, ResKind, subckt
 
 NAME = "bandgap"
 TRIM_PINS = ("TRIM0", "TRIM1", "TRIM2", "TRIM3")
@@ -72,22 +72,8 @@ START_GATE = "nbias2"
 
 # The specification's output row is 1.20 V; ldo_core's divider halves it (its beta).
 VREF_TARGET_V = 0.6
-CMIM_F_PER_UM2 = 1.5e-15
 # Boltzmann's constant over the electron charge.
 K_OVER_Q = 1.380649e-23 / 1.602176634e-19
-
-
-@dataclass(frozen=True)
-class MosSize:
-    """Total width over all fingers, length, fingers."""
-    w: float
-    l: float
-    ng: int = 1
-
-    def __post_init__(self):
-        finger = self.w / self.ng
-        if abs(finger / GRID_UM - round(finger / GRID_UM)) > 1e-6:
-            raise ValueError(f"a finger of {self.w}/{self.ng} um is off the {GRID_UM} um grid")
 
 
 @dataclass(frozen=True)
@@ -162,8 +148,8 @@ class BandgapParams:
         return self.cf_side ** 2 * CMIM_F_PER_UM2
 
 
-def _mos(name: str, kind: MosKind, d: str, g: str, s: str, b: str, size: MosSize) -> Mos:
-    return Mos(name, kind, d, g, s, b, w=round(size.w / size.ng, 6), l=size.l, ng=size.ng)
+def _mos(name: str, kind: MosKind, d: str, g: str, s: str, b: str, size: MosSize):
+    return size.mos(name, kind, d, g, s, b)
 
 
 def _npn(name: str, c: str, b: str, e: str) -> Npn:
@@ -250,21 +236,11 @@ def devices(p: BandgapParams, opamp_out: str = GATE_LINE) -> tuple[Device, ...]:
 placement = None
 
 
-# ngspice reads a node named gnd as its node 0, even as a subcircuit's port (see ldo_core).
-SPICE_GROUND = "GND_net"
-
-
 def netlist(p: BandgapParams | None = None, opamp_out: str = GATE_LINE, name: str = NAME,
             extra_pins: tuple[str, ...] = ()) -> str:
     """The ngspice subcircuit. The loop-gain bench asks for the amplifier's output as a pin of
     its own (`opamp_out`, listed in `extra_pins`); the block itself has none."""
-    p = p or BandgapParams()
-    rename = {"GND": SPICE_GROUND}
-    pins = " ".join(rename.get(n, n) for n in PINS + extra_pins)
-    lines = [f"* {name}: written by abrail from BandgapParams", f".subckt {name} {pins}"]
-    lines += [" ".join(rename.get(w, w) for w in d.spice().split()) for d in devices(p, opamp_out)]
-    lines.append(f".ends {name}")
-    return "\n".join(lines) + "\n"
+    return subckt(name, PINS + extra_pins, devices(p or BandgapParams(), opamp_out), "BandgapParams")
 
 
 # ---- The equation as code ------------------------------------------------------------------

@@ -233,6 +233,7 @@ class Readout:
         self.failures: list[Failure] = []
         self.vref_op: dict[str, tuple[float, str]] = {}
         self.iq_op: dict[str, tuple[float, str]] = {}
+        self.ibias_op: dict[str, tuple[float, str]] = {}
 
     def add(self, quantity: str, value: float, unit: str, label: str, folder: Path) -> None:
         self.readings.append(Reading(quantity, float(value), unit, label, str(folder)))
@@ -255,6 +256,7 @@ def _read_temperature(job: Job, r: RunResult, p: bg.BandgapParams, out: Readout)
         out.add("ibias", s[f"ibias_t{i}"] * 1e6, "µA", label, r.folder)
         out.vref_op[label] = (vrefs[i], str(r.folder))
         out.iq_op[label] = (iq, str(r.folder))
+        out.ibias_op[label] = (s[f"ibias_t{i}"], str(r.folder))
         ics = [s[f"ic_{n}_t{i}"] for n in job.npns]
         vces = [s[f"vbe_{n}_t{i}"] - s[f"vbc_{n}_t{i}"] for n in job.npns]
         out.add("npn_ic_min", min(ics) * 1e6, "µA", label, r.folder)
@@ -318,6 +320,8 @@ def _read_startup(job, r, out) -> None:
         t_s, final, iq = ref.startup_reading(table)
         out.add("startup_vref", final, "V", label, r.folder)
         out.add("startup_iq", iq * 1e6, "µA", label, r.folder)
+        out.add("startup_ibias", float(np.mean(table.columns["i(vpib)"][table.scale >= 0.9 * table.scale[-1]])) * 1e6,
+                "µA", label, r.folder)
         if t_s is None:
             out.failures.append(Failure(label, job.deck.name, str(r.folder),
                                         f"VREF had not settled within {ref.START_BAND:.0%} by the record's end "
@@ -447,6 +451,9 @@ def run(p: bg.BandgapParams, net: Path, loop_net: Path, root: Path, kinds: froze
         if x.condition.endswith("_ramp1us") and x.quantity == "startup_vref" and at in out.vref_op:
             v, run_op = out.vref_op[at]
             out.check("vref", at, v, x.value, VREF_AGREE_V, False, run_op, x.run_folder)
+        if x.condition.endswith("_ramp1us") and x.quantity == "startup_ibias" and at in out.ibias_op:
+            v, run_op = out.ibias_op[at]
+            out.check("ibias", at, v * 1e6, x.value, IQ_AGREE_REL, True, run_op, x.run_folder)
         if x.condition.endswith("_ramp1us") and x.quantity == "startup_iq" and at in out.iq_op:
             v, run_op = out.iq_op[at]
             out.check("iq", at, v * 1e6, x.value, IQ_AGREE_REL, True, run_op, x.run_folder)

@@ -237,6 +237,29 @@ def spread(values: list[float]) -> dict:
             "max": max(values), "runs": len(values)}
 
 
+def trim_cover_problems(sim: dict, sp: dict) -> list[str]:
+    """Whether the trim reaches every untrimmed die: the corner furthest from 0.6 V on each side at
+    27 degC, 3 sigma of the Monte Carlo beyond it, within the least reach of that side (over the
+    trim sweep's corners at 27 degC). Printed, and a problem when it does not."""
+    corners = [r["value"] for r in sim["readings"] if r["quantity"] == "vref_untrimmed"]
+    reach = {side: [r["value"] for r in sim["readings"] if r["quantity"] == f"trim_reach_{side}"]
+             for side in ("up", "down")}
+    if not corners or not all(reach.values()):
+        return ["no untrimmed VREF or no trim reach at 27 degC to hold the spread against"]
+    need_up = (bg.VREF_TARGET_V - (min(corners) - 3 * sp["sigma"])) * 1e3
+    need_down = ((max(corners) + 3 * sp["sigma"]) - bg.VREF_TARGET_V) * 1e3
+    have_up, have_down = min(reach["up"]), min(reach["down"])
+    print(f"\n== the trim against the untrimmed spread (corners at 27 degC, 3 sigma beyond them) ==\n"
+          f"  up: needed {need_up:.1f} mV, reached {have_up:.1f} mV; down: needed {need_down:.1f} mV, "
+          f"reached {have_down:.1f} mV")
+    out = []
+    if need_up > have_up:
+        out.append(f"the trim reaches {have_up:.1f} mV up and a die may need {need_up:.1f} mV")
+    if need_down > have_down:
+        out.append(f"the trim reaches {have_down:.1f} mV down and a die may need {need_down:.1f} mV")
+    return out
+
+
 def npn_range_problems(rec: dict, p: bg.BandgapParams) -> list[str]:
     """Every npn outside the model card's range: its current per unit between the current at the
     card's lowest VBE (27 degC) and its ceiling, its VCE within the card's range. The card's VBE
@@ -297,6 +320,8 @@ def report(d: Path) -> BlockOutcome:
                   f"typical, 27 degC) ==\n  mean {sp['mean']:.5f} V, sigma {sp['sigma'] * 1e3:.2f} mV "
                   f"({sp['sigma'] / sp['mean'] * 100:.2f} %), 3 sigma {3 * sp['sigma'] * 1e3:.1f} mV, "
                   f"min {sp['min']:.5f} V, max {sp['max']:.5f} V")
+            if sim is not None:
+                problems += trim_cover_problems(sim, sp)
         problems += [f"Monte Carlo: {x}" for x in mismatch_problems(mc)]
     if faults_rec is not None:
         from abrail import faults

@@ -25,10 +25,9 @@ Every element is a kit device: no ideal source or element stays in the block.
 """
 from __future__ import annotations
 
-import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
-from abrail.devices import GRID_UM, Device, MimCap, Mos, MosKind, Resistor, ResKind
+from abrail.devices import CMIM_F_PER_UM2, Device, MimCap, MosKind, MosSize, Resistor, ResKind, subckt
 from abrail.layout.block import Block, Placement, Row
 from abrail.sim.benches import BenchSetup
 
@@ -40,24 +39,9 @@ FB = "fb"
 FOLD = "fold"
 GATE = "gate"
 
-# cap_cmim density at cap_typ, as measured on the kit's model (the kit notes, MIM).
-CMIM_F_PER_UM2 = 1.5e-15
 # The specification's first paragraph: "about 50 pF of cap_cmim" at the output.
 COUT_TARGET_F = 50e-12
 COUT_WINDOW = 0.1
-
-
-@dataclass(frozen=True)
-class MosSize:
-    """Total width over all fingers, length, fingers."""
-    w: float
-    l: float
-    ng: int = 1
-
-    def __post_init__(self):
-        finger = self.w / self.ng
-        if abs(finger / GRID_UM - round(finger / GRID_UM)) > 1e-6:
-            raise ValueError(f"a finger of {self.w}/{self.ng} um is off the {GRID_UM} um grid")
 
 
 @dataclass(frozen=True)
@@ -137,8 +121,8 @@ class LdoCoreParams:
         return BenchSetup(vref_v=self.vref_v, ibias_ua=self.ibias_ua, ibias_into_block=True)
 
 
-def _mos(name: str, kind: MosKind, d: str, g: str, s: str, b: str, size: MosSize) -> Mos:
-    return Mos(name, kind, d, g, s, b, w=round(size.w / size.ng, 6), l=size.l, ng=size.ng)
+def _mos(name: str, kind: MosKind, d: str, g: str, s: str, b: str, size: MosSize):
+    return size.mos(name, kind, d, g, s, b)
 
 
 def devices(p: LdoCoreParams) -> tuple[Device, ...]:
@@ -224,17 +208,6 @@ def block(p: LdoCoreParams | None = None) -> Block:
     return Block(NAME, PINS, devices(p), placement(p))
 
 
-# ngspice reads a node named gnd as its node 0, even as a subcircuit's port, which would tie
-# the block's ground pin to the bench's ground: the ngspice view calls that net GND_net.
-SPICE_GROUND = "GND_net"
-
-
 def netlist(p: LdoCoreParams | None = None) -> str:
     """The ngspice subcircuit (kit models called as subcircuits; taps have no element)."""
-    p = p or LdoCoreParams()
-    rename = {"GND": SPICE_GROUND}
-    pins = " ".join(rename.get(n, n) for n in PINS)
-    lines = [f"* {NAME}: written by abrail from LdoCoreParams", f".subckt {NAME} {pins}"]
-    lines += [" ".join(rename.get(w, w) for w in d.spice().split()) for d in devices(p)]
-    lines.append(f".ends {NAME}")
-    return "\n".join(lines) + "\n"
+    return subckt(NAME, PINS, devices(p or LdoCoreParams()), "LdoCoreParams")

@@ -14,10 +14,11 @@ specification table, and signs the block off in DRC, LVS and extraction.
 
 ## On a fresh machine
 
-Run the main job (set-up, then the sign-off of every registered block, today `ldo_core` alone:
-benches at the short-form corners, GDS, DRC, LVS, extraction and re-simulation, the planted
-faults; it prints the verdict tables for the schematic and the extracted netlist, then the
-project's section: its design targets, one line a block and the one list of what is unmet):
+Run the main job (set-up, then the sign-off of every registered block: `ldo_core` with its
+benches at the short-form corners, GDS, DRC, LVS, extraction and re-simulation and its planted
+faults, then the `bandgap` with its design from its equation, its benches over 45 corners, its
+Monte Carlo and its planted faults; it prints each block's tables, then the project's section:
+the design targets, one line a block and the one list of what is unmet):
 
     make setup signoff
 
@@ -38,6 +39,7 @@ Each make target is one step of a block; each reads what the step before wrote u
 is `ldo_core` unless given (`make sim BLOCK=NAME`). An unknown block, or a step the block does
 not have, exits non-zero naming the registered blocks or the block's steps. The steps below are
 ldo_core's; make's dependencies between them (sim after netlist, and so on) are ldo_core's too.
+The bandgap's steps follow the table.
 
 | target | what it does | writes |
 |---|---|---|
@@ -59,6 +61,17 @@ ldo_core's; make's dependencies between them (sim after netlist, and so on) are 
 | `bench` | any regulator netlist on this kit on the same benches, against the specification table (below) | `build/bench/bench.json` |
 | `golden` | rewrites the golden netlist, CDL and LEF in `tests/cases/golden/` (on request only) | — |
 
+The bandgap's steps (`python3 -m abrail.flow --block bandgap STEP`, or `make signoff BLOCK=bandgap`
+for all of them in order):
+
+| step | what it does | writes |
+|---|---|---|
+| `netlist` | the ngspice subcircuit from `BandgapParams`, and the loop-gain bench's copy with the amplifier's output as a pin | `bandgap.spice`, `bandgap_loop.spice` |
+| `design` | R1/R0 and the VREF tap designed again from the equation at today's operating point (typical, 26 to 28 °C), held against the block as drawn; fails when they differ | `design.json` |
+| `sim` | every bench below over the 45 corners, each figure with its second reading; `--benches` and `--corners` run a part (a planted fault runs what it needs) | `sim_schematic.json`, `sim/schematic/<condition>/<bench>/` |
+| `mc` | the untrimmed VREF at 30 fixed seeds with the mismatch sections of the MOS, npn and resistor models (typical, 27 °C), and its nominal run; fails unless no seed repeats the nominal run or another seed | `sim_montecarlo.json` |
+| `faults` | the bandgap's planted faults (the npn ratio set to 1:1; the start-up device removed), each on a copy, with a control copy | `faults.json` |
+
 ## Blocks: the registry
 
 A block is plugged in by writing its module under `abrail/blocks/` and adding one `BlockEntry`
@@ -74,7 +87,7 @@ and its rows' status over the full grid when it has a full run), and its design 
 entry checks itself and its module when it is made, and a name or a design target's id given
 twice is refused when the registry is read. The faults step
 (`abrail.steps.step_faults`) serves any block with faults planted in it. Registered today:
-`ldo_core` alone; `tests/test_registry.py` registers a toy second block beside a stubbed
+`ldo_core` and `bandgap`; `tests/test_registry.py` also registers a toy block beside a stubbed
 ldo_core and runs `signoff` over both.
 
 The project's section after the blocks' reports judges rows over every block of the run (a row
@@ -87,8 +100,8 @@ the target writes out in code (its `derivation`, printed under the target table)
 over the block's sim records with the rows' own worst-of; a missing or non-finite figure at any
 condition the records asked for, or a record missing or garbled, leaves it undecided, never
 met. A target not met stands in the unmet list in its own category and blocks a release; it is
-printed in its own table as the project's, never as the specification's. No design target is
-declared yet (ldo_core has none). A planted fault may name a design target as its evidence
+printed in its own table as the project's, never as the specification's. The bandgap declares
+twelve (below); ldo_core none. A planted fault may name a design target as its evidence
 (`abrail.faults.TargetEvidence`): caught when the target's figure falls outside its limit at
 some condition of the block's schematic sim record, with the control copy passing.
 
@@ -180,6 +193,131 @@ IBIAS; the bandgap and its bias come later.
 - The ngspice view calls the ground net `GND_net`: ngspice reads a node named gnd as node 0,
   even as a subcircuit's port.
 
+## The block: bandgap
+
+`abrail/blocks/bandgap.py` (the block, its equation, its trim step), `bandgap_benches.py` (its
+benches), `bandgap_flow.py` (its steps, design targets and report). Pins VIN, GND, VREF (0.6 V
+for ldo_core), VBG (the divider's top, a test point), IBIAS (a current sourced into ldo_core's
+bias pin) and TRIM0 to TRIM3 (1.2 V logic of the trim register). Schematic only: its layout (the
+common-centroid array, the guard ring) is the next issue, and its GDS, LEF, DRC, LVS and
+extracted views stay on the unmet list.
+
+- **Core**, after the reference paper, section 3.1, equation 9: two stacked ΔVBE stages. Stack A
+  is two unit npn13G2 in series, stack B two arrays of eight units in series with R0 under them;
+  one cascoded PMOS mirror feeds both alike (n = 1), so the units of B run at an eighth of A's
+  current density (m = 8) and an amplifier that holds the stacks' tops equal puts
+  I·R0 = 2·VT·ln(mn) across R0. The same mirror feeds R1 and Q4: the bracket
+  VBE4 + I·R1 = VBE4 + 2·VT·(R1/R0)·ln(mn). The paper's vertical PNPs have their collectors in the
+  substrate; npn13G2 has its own, so each npn is diode-connected and the stacks stand on ground.
+  Every npn is a separate Nx = 1 instance (the kit draws one mismatch factor per instance).
+- **Output.** npn13G2's bracket at zero temperature coefficient is near 1.04 V (its activation
+  energy is 1.056 eV), and ldo_core takes 0.6 V. A divider from VBG gives VREF; it loads VBG, and
+  with every resistor of one material (rppd) the loaded node still follows the equation:
+  VREF = c·(VBE4 + I·R1) with c = Rb/(R1 + Rt + Rb), a ratio of units that holds over corners and
+  temperature. Why a tap and not ldo_core's divider retargeted: ldo_core keeps the 0.6 V it was
+  signed off with, the reference's noise and ripple reach VOUT scaled by 2c, as they would through
+  a retargeted divider, and a retargeted divider (β near 0.86) would raise ldo_core's loop gain and
+  move its crossover, a re-design of its compensation that belongs with the regulator. What the tap
+  adds is the divider's own thermal noise; a 5 pF cap_cmim on VREF filters it and the core's noise
+  and ripple above its corner.
+- **Designed from the equation, in code** (`abrail/analysis/bandgap_design.py`, the `design`
+  step): R1/R0 = −(dVBE4/dT)/(d(I·R0)/dT) at 27 °C, from Q4's slope at the current it carries and
+  the core's own PTAT slope (1.066 times the equation's 2·(k/q)·ln 8: the model's emission
+  coefficient 1.018 and the amplifier's offset), rounded to whole units; then c = 0.6 V / bracket.
+  The sign-off of commit 6c7867e designed R1/R0 = 2.940 (35.3 units against R0's 12: drawn 27 fixed
+  + 8 at the default code) and c = 0.5793 (drawn 0.5796: Rt 17, Rb 26 long units). The step
+  fails when the block as drawn differs from what the equation designs.
+- **Bias.** An rhigh resistor from VIN and a cascoded mirror of the core feed two stacked NMOS
+  diodes: the lower biases the amplifier's tail and the cascode bias, the upper is the start-up
+  device's gate. The resistor keeps the amplifier alive with the core at zero. IBIAS is a cascoded
+  mirror of the core: PTAT, 2.1 µA at typical and 27 °C, 1.50 to 3.09 µA over the corners and
+  temperatures. ldo_core was signed off with a constant 2 µA; the regulator (next issues) runs its
+  benches with this current.
+- **Start-up.** One NMOS pulls the mirror's gate line down from stack A's top, its gate at the bias
+  stack's two VGS: on while stack A sits near ground, off (negative VGS) once the core runs, so it
+  draws nothing once started. With it removed, the core rested at zero after a VIN ramp at the slow
+  MOS corners at −40 °C (in a run of all 45 corners on a copy: 25 corners at some temperature);
+  the planted fault is caught there.
+- **Trim** (4 bits): R1's lowest units are four binary groups (1, 2, 4, 8 units), each shorted by an
+  hv NMOS switch whose gate a 100 nA mirror pulls to VIN and an NMOS on its trim pin pulls to ground
+  (a bit at 1 opens the switch and adds its group). A trim of R1 is a trim of the PTAT slope: the
+  npn area mismatch and the mirror's mismatch scale the PTAT term, so one room-temperature trim of
+  R1 corrects the slope they cause too. Step by the equation at 27 °C (`trim_step_v`): 4.54 mV at
+  VREF (9.1 mV at VOUT); reach 7 steps up and 8 down from the default code 8.
+- **npn13G2 in its model's range.** The model card states Ic below 3 mA per Nx, VBE 0.65 to 0.96 V
+  and VCE 0.4 to 2.0 V, measured at 27 °C; the check reads these from the card. The VBE range is
+  held as the collector current it spans at 27 °C (at least 0.55 µA a unit, read by a small deck
+  from the model): at 125 °C every npn of any bandgap in the quiescent-current budget sits below
+  0.65 V (here 0.52 to 0.60 V), since holding 0.65 V there takes about 35 µA a unit, 280 µA in one
+  eight-unit array. Said plainly: VBE itself leaves the card's range hot; the current density and
+  VCE do not, at any corner and temperature.
+- **Self-heating off** in every npn (`selft=0`): each dissipates under 10 µW, 0.1 K through the
+  model's thermal resistance. With it on, ngspice stopped ("The temperature limiting function
+  received NaN") in 3 to 28 of the 45 corners' 1 ms start-ups as the core woke, on other corners
+  for each time step and gmin tried; with it off none of 540 did at 0.5, 1 or 2 µs steps, one did at
+  5 µs (the deck takes 1 µs).
+
+### Its benches
+
+ngspice control scripts in `abrail/sim/reference.py`, one deck per corner (MOS tt/ss/ff/sf/fs ×
+HBT typ/bcs/wcs × resistor typ/bcs/wcs = 45 corners, each section of the kit's libraries), twelve
+temperatures from −40 to 125 °C in each deck, VIN 3.3 V, the default trim code, IBIAS into a
+replica of ldo_core's bias diode.
+
+| figure | bench | where | second, independent reading |
+|---|---|---|---|
+| VREF over temperature (box TC), supply current, IBIAS, npn currents and VCE | operating points | 45 corners × 12 temperatures | VREF and supply current from the settled 1 µs start-up; VREF from the equation at typical (below) |
+| VREF by the equation | Q4's VBE, VT, R1/R0 and ln 8 from the operating point, c from replica units | typical × 12 temperatures | ngspice's VREF, within 2 % (a factor 2 in R1/R0 or ln(mn), or a lost 2, is about 15 to 30 % off, `tests/test_bandgap_sim.py`) |
+| line regulation 3.0 to 3.6 V | DC sweep of VIN | 45 corners × −40, 27, 125 °C | the PSR at 10 Hz, within 3 dB |
+| PSR at 10 Hz, 100 kHz, 1 MHz | .ac, AC on VIN | 45 corners × −40, 27, 125 °C | a sine on VIN, read by a fit, at typical and the two extremes, 27 °C, within 1.5 dB |
+| loop gain: phase and gain margin, unity-gain frequency, Nyquist count | Tian's probe between the amplifier's output and the mirror's gate line (both sides keep their loading) | 45 corners × 12 temperatures | VREF's response to a 0.3 V VIN step settles (typical and the two extremes, 27 °C) |
+| start-up from VIN ramps of 1 µs and 1 ms | transient, time to within 1 % of the end value, and the end value | 45 corners × 12 temperatures | the end value against the operating point |
+| trim sweep, 16 codes: steps, reach | operating points, code by code | typical and the two extremes × −40, 27, 125 °C | each code's VREF by the equation with its own R1, within 2 % |
+| integrated noise of VREF, 10 Hz to 1 MHz | .noise | typical and the two extremes, 27 °C | our own integral of ngspice's density, within 5 % (a check of the reading, not of the model) |
+| untrimmed VREF spread | 30 fixed seeds, mismatch of MOS, npn and resistors | typical, 27 °C | the nominal run (mismatch off): no seed may repeat it |
+
+### Its design targets
+
+The bandgap's figures are no rows of the specification; each limit is the project's, derived in
+code from a row (`bandgap_flow.design_targets`, printed with its arithmetic by every sign-off):
+
+| target | the project's limit | derived from |
+|---|---|---|
+| untrimmed VREF (corners at 27 °C and every seed) and VREF at the end of every start-up | 0.6 V ± 41.8 mV | the output row: 1.20 V ± 20 mV at VOUT = VREF/β is 0.6 V ± 10 mV, widened by the trim's reach, 7 steps of 4.54 mV |
+| box TC of VREF | ≤ 50.5 ppm/K | a quarter of the output row's 40 mV window for the reference's drift: 5 mV at VREF over 165 K |
+| supply current less IBIAS | ≤ 61.87 µA | the quiescent-current row's 100 µA less ldo_core's worst 38.13 µA over the full grid |
+| PSR of VREF at 10 Hz, 100 kHz | ≤ −57.8 dB, ≤ −30.4 dB | each PSR row less ldo_core's worst over the full grid, scaled by β |
+| line regulation | ≤ 1.28 mV/V | the 10 Hz PSR target at DC |
+| trim steps at 27 °C | 2.27 to 5.00 mV | half a step at VOUT within a quarter of the output row's ±20 mV; half the equation's step |
+| trim reach at 27 °C | 7 and 8 steps of 4.54 mV, ±25 % | the window's reach |
+| phase margin of the reference's loop | ≥ 45° | the phase-margin row, for every loop of the regulator |
+
+### Where the bandgap stands
+
+From the sign-off of commit 6c7867e (`make signoff BLOCK=bandgap` on this machine pinned to six
+cores, 2026-12-17: 4.1 min wall, 23.5 min CPU): every design target met, every one of 1,386 second
+readings agrees, no bench failed, both planted faults caught and the control copy passes.
+
+| figure | over the corners | anchor from an open SG13G2 bandgap (the issue) |
+|---|---|---|
+| untrimmed VREF at 27 °C | 0.5953 to 0.6066 V (45 corners) | — |
+| box TC, −40 to 125 °C, untrimmed | 10.0 to 35.9 ppm/K (drift 1.0 to 3.5 mV) | 20 to 39 ppm/K |
+| untrimmed spread, 30 seeds | σ 7.89 mV (1.32 %), 3σ 23.7 mV | 3σ 2.4 % after trim |
+| supply current less IBIAS | 20.0 to 42.4 µA | 28 µA |
+| line regulation, 3.0 to 3.6 V | 0.19 to 0.53 mV/V | — |
+| PSR of VREF at 10 Hz / 100 kHz / 1 MHz | ≤ −65.8 / ≤ −55.0 / ≤ −49.7 dB | — |
+| integrated noise of VREF, 10 Hz to 1 MHz | 50.0 to 52.3 µVrms (up to twice that at VOUT, 1/β, inside ldo_core's loop bandwidth) | — |
+| start-up to within 1 % | 9.0 to 15.1 µs (1 µs ramp); 623 to 730 µs from the ramp's start (1 ms ramp) | — |
+| loop phase margin, gain margin | 85.2° to 85.9°, at least 45.9 dB; unity gain near 0.3 MHz | — |
+| trim step at 27 °C | 4.32 to 4.85 mV; 3.18 to 6.94 mV at −40 and 125 °C | — |
+| npn: least current a unit, VCE | 0.70 µA; 0.52 to 0.80 V | — |
+
+Not yet: the trimmed spread (the trim routine picks the codes from one room-temperature reading,
+issue 10), the regulator with the bandgap in its loop (the rows of PSR, quiescent current and
+output voltage wait for it), the layout and its views, the common-centroid array and the guard
+ring. The Monte Carlo runs at typical only; the trim sweep and noise at typical and the two
+extremes only.
+
 ## Where things stand
 
 `make signoff` prints the state; its last section is the one list of what is unmet. The table
@@ -192,13 +330,13 @@ encirclement of −1 at any of the 6,750 loops.
 
 | row | limit | worst over the grid | where | status |
 |---|---|---|---|---|
-| output voltage | 1.20 V ± 20 mV after trim | 1.1997 V untrimmed with the bench's reference | schematic, ff, res typ, cap bcs, 125 °C, 10 mA, 3.6 V | needs the bandgap and the trims |
-| PSR at 10 Hz | ≤ −50 dB | −64.5 dB (−75.0 dB at 3.3 V, −87.2 dB at 3.0 V) | schematic, ff, res bcs, cap wcs, 125 °C, 10 mA, 3.6 V | needs the bandgap (its own supply ripple) |
-| PSR at 100 kHz | ≤ −20 dB | −28.0 dB | extracted, ss 125 °C, 10 mA, 3.0 V | needs the bandgap |
+| output voltage | 1.20 V ± 20 mV after trim | 1.1997 V untrimmed with the bench's reference | schematic, ff, res typ, cap bcs, 125 °C, 10 mA, 3.6 V | needs the regulator (the bandgap in the loop) and the trims |
+| PSR at 10 Hz | ≤ −50 dB | −64.5 dB (−75.0 dB at 3.3 V, −87.2 dB at 3.0 V) | schematic, ff, res bcs, cap wcs, 125 °C, 10 mA, 3.6 V | needs the regulator (the bandgap's own supply ripple in the loop) |
+| PSR at 100 kHz | ≤ −20 dB | −28.0 dB | extracted, ss 125 °C, 10 mA, 3.0 V | needs the regulator |
 | phase margin (Tian's probe) | ≥ 45° | 56.5° (64.4° on the schematic) | extracted, sf, res bcs, cap bcs, 125 °C, 0.1 mA, 3.6 V | met over the grid |
 | load regulation | ≤ 1 mV/mA | 0.039 mV/mA | extracted, ff, res wcs, cap bcs, 125 °C, 3.6 V | met over the grid |
-| quiescent current | ≤ 100 µA with the bandgap | 38.1 µA for ldo_core alone | schematic, ff 125 °C, 1 mA, 3.6 V | needs the bandgap |
-| PSR at 1 MHz (stretch) | ≤ −20 dB | −9.6 dB | extracted, ss 125 °C, 0.1 mA, 3.0 V | needs the bandgap; outside the limit with the bench's reference |
+| quiescent current | ≤ 100 µA with the bandgap | 38.1 µA for ldo_core alone | schematic, ff 125 °C, 1 mA, 3.6 V | needs the regulator (the bandgap's current in it) |
+| PSR at 1 MHz (stretch) | ≤ −20 dB | −9.6 dB | extracted, ss 125 °C, 0.1 mA, 3.0 V | needs the regulator; outside the limit with the bench's reference |
 | undershoot, 1 → 5 mA (stretch) | ≤ 150 mV | 56.3 mV | extracted, ss 125 °C, 3.0 V | met at the 67 supplies run (see the grid) |
 | start-up time (stretch) | measured | 10.1 µs | schematic, tt 85 °C, 0.1 mA | printed |
 | output noise 10 Hz–1 MHz (stretch) | measured | 230 µVrms | extracted, ss, res wcs, cap bcs, 125 °C, 0.1 mA, 3.0 V | printed |
@@ -249,6 +387,13 @@ out the internal poles near crossover, so its phase margin is not compared (the 
   analytic loops, `abrail.bench` on the renamed wrapper, two extractions of one GDS compared byte
   for byte and the start-up deck on five orderings of the extracted netlist. The report prints
   which values of each axis of the grid CI did not reach.
+- Run in CI for the bandgap: every bench of its table above at the conditions named there, its
+  design step, its Monte Carlo, its two planted faults with their control copy, and
+  `tests/test_bandgap_sim.py` (the equation against ngspice at twelve temperatures with a factor 2
+  planted in each term, the design, the trim step). Not run for the bandgap: any layout view (not
+  drawn yet), a full grid with a regulator load (it has none; its benches load IBIAS only), the
+  Monte Carlo away from typical and 27 °C, the trim sweep and noise away from typical and the two
+  extremes, and the trimmed spread (the trim routine is issue 10's).
 - Run on request (`make full`), once, as above: the whole grid on both views. Not in it: the
   bipolar corners (no npn in the block), mismatch at any condition but typical, and the
   transients and second readings away from the MOS-corner-and-temperature set and each row's
