@@ -77,3 +77,21 @@ def npn_valid_range() -> NpnRange:
         if m:
             return NpnRange(*(float(x) for x in m.groups()))
     raise KitError(f"{card}: no valid-range line for npn13G2")
+
+
+_STDCELL_LIB = re.compile(r"^sg13g2_stdcell_(typ|fast|slow)_(\d+)p(\d+)V_\w+\.lib$")
+
+
+def stdcell_supplies() -> dict[str, float]:
+    """The 1.2 V logic family's supply at each corner of sg13g2_stdcell (typ, fast, slow), read
+    from the names of the kit's Liberty files (the lower of the two supplies a corner lists)."""
+    folder = _file("libs.ref/sg13g2_stdcell/lib")
+    found: dict[str, float] = {}
+    for path in sorted(folder.iterdir()):
+        m = _STDCELL_LIB.match(path.name)
+        if m:
+            v = float(f"{m.group(2)}.{m.group(3)}")
+            found[m.group(1)] = min(v, found.get(m.group(1), v))
+    if set(found) != {"typ", "fast", "slow"}:
+        raise KitError(f"{folder}: no Liberty file for every corner of sg13g2_stdcell ({sorted(found)})")
+    return found

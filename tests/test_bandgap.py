@@ -349,7 +349,8 @@ def test_decks_bound_their_work_and_load_ibias(tmp_path):
     for j in jobs:
         assert ".options itl1=100 itl2=50 itl4=10" in j.deck.text
         assert "XIBL ibl ibl 0 0 sg13_hv_nmos w=4u l=8u" in j.deck.text
-        assert re.search(r"^VTRIM3 trim3 0 DC 1\.2$", j.deck.text, re.M)  # default code 8: bit 3 high
+        high = re.escape(f"{ref.logic_high_v(j.cond.corner):g}")
+        assert re.search(rf"^VTRIM3 trim3 0 DC {high}$", j.deck.text, re.M)  # default code 8: bit 3 high
     del cond
 
 
@@ -423,3 +424,41 @@ def test_sim_refuses_an_unknown_bench_or_corner():
         bgf.step_sim("bandgap", benches="temperature,nosuch")
     with pytest.raises(FlowError):
         bgf._corners("tt_typ_typ,nokit_corner")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_and_greatest_printed_in_either_order(order, capsys):
+    rs = [{"quantity": "box_tc", "value": v, "condition": c, "unit": "ppm/K"}
+          for v, c in [(12.0, "low"), (35.0, "high"), (20.0, "mid")][::order]]
+    bgf.print_figures({"corners": ["a"], "readings": rs, "cross_checks": [], "failures": []})
+    line = next(ln for ln in capsys.readouterr().out.splitlines() if "box temperature" in ln)
+    assert "least 12 ppm/K (low)" in line and "greatest 35 ppm/K (high)" in line
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_spread_in_either_order(order):
+    sp = bgf.spread([0.59, 0.61, 0.60][::order])
+    assert (sp["min"], sp["max"]) == (0.59, 0.61) and sp["sigma"] == pytest.approx(0.01)
+    with pytest.raises(ValueError):
+        bgf.spread([0.6])
+
+
+def test_trim_cover_reads_the_extreme_corners_in_either_order():
+    sp = {"sigma": 0.008}
+    for corners in ([0.595, 0.600, 0.606], [0.606, 0.600, 0.595]):
+        assert bgf.trim_cover_problems(_cover_record(corners, [29.1, 31.0], [30.1, 36.0]), sp) == []
+        assert bgf.trim_cover_problems(_cover_record(corners, [31.0, 28.9], [36.0, 30.1]), sp)
+
+
+def test_trim_logic_follows_the_corner_from_the_kits_liberty_names(tmp_path, monkeypatch):
+    assert kit.stdcell_supplies() == {"typ": 1.2, "fast": 1.32, "slow": 1.08}
+    assert [ref.logic_high_v(c) for c in ref.EXTREMES] == [1.2, 1.08, 1.32]
+    bench, _ = _bench(tmp_path)
+    slow = ref.trim_deck(bench, ref.RefCondition(ref.SLOW, P.default_code), 16, bg.Q4_NODE)
+    assert "VTRIM3 trim3 0 DC 1.08" in slow.text and "alter VTRIM0 dc=1.08" in slow.text
+    libs = tmp_path / "lib"
+    libs.mkdir()
+    (libs / "sg13g2_stdcell_typ_1p20V_25C.lib").write_text("")
+    monkeypatch.setattr(kit, "_file", lambda rel: libs)
+    with pytest.raises(kit.KitError):
+        kit.stdcell_supplies()

@@ -18,6 +18,7 @@ from pathlib import Path
 
 import numpy as np
 
+from abrail import kit
 from abrail.sim.benches import CONTROL_HEAD, ITL1, ITL2, ITL4, POINTS_PER_EDGE, RSHUNT_OHM
 from abrail.sim.corners import CapCorner, Corner, HbtCorner, MosCorner, ResCorner
 from abrail.sim.measure import MeasureError
@@ -31,10 +32,6 @@ HOT_COLD_C = (-40.0, 27.0, 125.0)
 VIN_NOMINAL_V = 3.3
 VIN_LOW_V = 3.0
 VIN_HIGH_V = 3.6
-# A trim bit at 1 is the trim register's supply: sg13g2_stdcell's typical 1.20 V. The slow
-# library's 1.08 V is the least it drives; the level shifters' pull-downs are sized for it.
-LOGIC_HIGH_V = 1.2
-LOGIC_LOW_HIGH_V = 1.08
 PSR_FREQS_HZ = (10.0, 1e5, 1e6)
 NOISE_BAND_HZ = (10.0, 1e6)
 START_RAMPS_S = (1e-6, 1e-3)
@@ -99,8 +96,18 @@ class RefBench:
         return f"XDUT {' '.join([nets[p] for p in self.pins] + list(extra))} {self.subckt}"
 
 
-def _code_sources(bench: RefBench, code: int, high_v: float = LOGIC_HIGH_V) -> list[str]:
-    return [f"V{p} {p.lower()} 0 DC {high_v if code >> k & 1 else 0:g}" for k, p in enumerate(bench.trim_pins)]
+# A trim bit at 1 is the trim register's supply, which follows the die's corner: the slow
+# library's with slow MOS, the fast one's with fast MOS, the typical one's otherwise.
+_LOGIC_CORNER = {MosCorner.SS: "slow", MosCorner.FF: "fast"}
+
+
+def logic_high_v(corner: Corner) -> float:
+    return kit.stdcell_supplies()[_LOGIC_CORNER.get(corner.mos, "typ")]
+
+
+def _code_sources(bench: RefBench, cond: RefCondition) -> list[str]:
+    high = logic_high_v(cond.corner)
+    return [f"V{p} {p.lower()} 0 DC {high if cond.code >> k & 1 else 0:g}" for k, p in enumerate(bench.trim_pins)]
 
 
 def _head(title: str, bench: RefBench, cond: RefCondition, vin: str, extra_pins: tuple[str, ...] = (),
@@ -115,7 +122,7 @@ def _head(title: str, bench: RefBench, cond: RefCondition, vin: str, extra_pins:
             inst,
             "VGND gndpin 0 DC 0",
             vin,
-            *_code_sources(bench, cond.code),
+            *_code_sources(bench, cond),
             "VPIB ibias ibl DC 0",
             bench.ibias_load,
             f".options rshunt={RSHUNT_OHM:g}",
@@ -224,11 +231,12 @@ def trim_deck(bench: RefBench, cond: RefCondition, codes: int, vbe_node: str,
     """VREF and Q4's VBE at every trim code, at each temperature (the code is set by altering
     the trim sources; the condition's code is the deck's first)."""
     bits = len(bench.trim_pins)
+    high = logic_high_v(cond.corner)
 
     def body(i: int) -> list[str]:
         out = []
         for c in range(codes):
-            out += [f"alter V{p} dc={LOGIC_HIGH_V if c >> k & 1 else 0:g}" for k, p in enumerate(bench.trim_pins)]
+            out += [f"alter V{p} dc={high if c >> k & 1 else 0:g}" for k, p in enumerate(bench.trim_pins)]
             out += ["op", f'echo "ABRAIL vref_c{c}_t{i} $&v(vref)"', f'echo "ABRAIL vbe4_c{c}_t{i} $&v(xdut.{vbe_node})"']
         return out
     lines = [*_head("trim sweep", bench, cond, f"VIN vin 0 DC {cond.vin_v:g}"), *_control(*_per_temperature(temps, body))]
