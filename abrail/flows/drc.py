@@ -20,9 +20,12 @@ from pathlib import Path
 from abrail import kit
 from abrail.layout.kit import deck_runner
 
-# Two KLayout threads per run: the machine is shared (run_drc.py passes --density_thr on to
-# both decks as their thread count).
-THREADS = 2
+# One KLayout thread per run (run_drc.py passes --density_thr on to both decks as their thread
+# count). With two, KLayout 0.30.8 crashed (signal 11 in a worker thread of the deep-mode local
+# processor) in the sg13g2_maximal deck on a GDS byte for byte like ones that passed: in 2 of
+# about 8 sign-offs of ldo_core on 2026-12-17. A race that passes or fails by chance is a failure;
+# one thread has no race.
+THREADS = 1
 # A hang guard only: the full deck on ldo_core took 70 s on two cores (the sign-off of
 # 2026-12-17); a run that takes this long has hung, and a hang is a failure.
 TIMEOUT_S = 1800

@@ -262,7 +262,9 @@ extracted views stay on the unmet list.
 ngspice control scripts in `abrail/sim/reference.py`, one deck per corner (MOS tt/ss/ff/sf/fs ×
 HBT typ/bcs/wcs × resistor typ/bcs/wcs = 45 corners, each section of the kit's libraries), twelve
 temperatures from −40 to 125 °C in each deck, VIN 3.3 V, the default trim code, IBIAS into a
-replica of ldo_core's bias diode.
+replica of ldo_core's bias diode, the trim pins at the trim register's supply of the die's corner
+(sg13g2_stdcell's slow 1.08 V with ss MOS, fast 1.32 V with ff, typical 1.20 V otherwise, read from
+the names of the kit's Liberty files).
 
 | figure | bench | where | second, independent reading |
 |---|---|---|---|
