@@ -451,3 +451,12 @@ def test_a_fault_of_another_block_runs_its_steps_there_and_in_the_control(monkey
                                       ["-m", "abrail.flow", "--block", "toy_ref", "sim"]]
     assert steps == [("netlist", 0, "ok"), ("sim", 0, "ok")]
     assert (tmp_path / "toy_ref.sim.out").is_file()
+
+
+@pytest.mark.parametrize("fault", FAULTS, ids=lambda f: f.id)
+def test_each_patch_applies_to_todays_sources_without_offset(fault):
+    import subprocess
+    out = subprocess.run(["patch", "-p1", "--dry-run", "--batch", "--forward", "-i", str(PATCHES / fault.patch)],
+                         cwd=REPO, capture_output=True, text=True)
+    assert out.returncode == 0, out.stdout
+    assert "offset" not in out.stdout and "fuzz" not in out.stdout, out.stdout

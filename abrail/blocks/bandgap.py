@@ -17,8 +17,8 @@ temperature slope, which halves how much of the amplifier's offset reaches the o
 paper's reason for the structure).
 
 The output. ldo_core takes 0.6 V at VREF (its divider is 1:1). The bracket of npn13G2 at zero
-temperature coefficient is near 1.07 V, not 1.2 V: the model's activation energy is 1.056 eV
-(the SiGe base narrows the gap). A divider from VBG to ground gives VREF; the divider loads
+temperature coefficient is near 1.04 V (1.036 V by the design step), not 1.2 V: the model's
+activation energy is 1.056 eV (the SiGe base narrows the gap). A divider from VBG to ground gives VREF; the divider loads
 VBG, and with every resistor of one material the loaded node still follows the equation:
 
     VREF = c (VBE4 + I R1),  c = Rb / (R1 + Rt + Rb)
@@ -26,7 +26,7 @@ VBG, and with every resistor of one material the loaded node still follows the e
 (KCL at VBG: the mirror's I splits into R1 + Q4 and Rt + Rb). c is a ratio of rppd units, so
 it holds over corners and temperature. Why a tap rather than VBG itself or ldo_core's divider
 retargeted: ldo_core keeps the 0.6 V it was signed off with, and the bandgap's noise reaches
-VOUT scaled by c / beta = 2c, the same as VBG would through a retargeted divider (beta = 0.89);
+VOUT scaled by c / beta = 2c, the same as VBG would through a retargeted divider (beta = 0.86);
 what the tap adds is the divider's own thermal noise, which CF (a cap_cmim on VREF) filters
 with the tap's resistance, and CF filters the core's noise and ripple above its corner too.
 A retargeted divider would raise ldo_core's loop gain and move its crossover, a re-design of

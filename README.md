@@ -224,7 +224,7 @@ extracted views stay on the unmet list.
   step): R1/R0 = −(dVBE4/dT)/(d(I·R0)/dT) at 27 °C, from Q4's slope at the current it carries and
   the core's own PTAT slope (1.066 times the equation's 2·(k/q)·ln 8: the model's emission
   coefficient 1.018 and the amplifier's offset), rounded to whole units; then c = 0.6 V / bracket.
-  The sign-off of commit 6c7867e designed R1/R0 = 2.940 (35.3 units against R0's 12: drawn 27 fixed
+  The sign-offs of commits 6c7867e and 3277594 designed R1/R0 = 2.940 (35.3 units against R0's 12: drawn 27 fixed
   + 8 at the default code) and c = 0.5793 (drawn 0.5796: Rt 17, Rb 26 long units). The step
   fails when the block as drawn differs from what the equation designs.
 - **Bias.** An rhigh resistor from VIN and a cascoded mirror of the core feed two stacked NMOS
@@ -296,9 +296,11 @@ code from a row (`bandgap_flow.design_targets`, printed with its arithmetic by e
 
 ### Where the bandgap stands
 
-From the sign-off of commit 6c7867e (`make signoff BLOCK=bandgap` on this machine pinned to six
-cores, 2026-12-17: 4.1 min wall, 23.5 min CPU): every design target met, every one of 1,386 second
-readings agrees, no bench failed, both planted faults caught and the control copy passes.
+From the sign-off of commit 3277594 (`make signoff BLOCK=bandgap` on this machine pinned to six
+cores, 2026-12-17: 4.2 min wall, 24.0 min CPU): every design target met, every one of 1,926 second
+readings agrees, no bench failed, both planted faults caught and the control copy passes. The
+trim reaches 31.0 mV up and 36.5 mV down at 27 °C, where the worst corner with 3σ of the Monte
+Carlo beyond it asks for 28.4 mV up and 30.2 mV down.
 
 | figure | over the corners | anchor from an open SG13G2 bandgap (the issue) |
 |---|---|---|
@@ -465,11 +467,12 @@ out the internal poles near crossover, so its phase margin is not compared (the 
   a hang guard only: the slowest deck, the start-up of the extracted ldo_core at tt 27 °C, took
   8.5 s alone on one core.
 
-- KLayout 0.30.8 crashed once in the kit's DRC (2026-12-17, sg13g2_maximal deck, two threads,
-  exit 11, a segmentation fault inside a compound-region job) on ldo_core's GDS, byte for byte the
-  same as the GDS on which the deck ran clean before and after. The DRC step failed as it must
-  (no merged report, the log not reaching its end); the run was repeated. It was the one crash in
-  the 17 runs of the deck in the three sign-offs of that day (the planted faults' copies
-  included); not reproduced on purpose.
+- KLayout 0.30.8 crashed in the kit's DRC (2026-12-17, sg13g2_maximal deck, two threads, exit
+  11, a segmentation fault in a deep-mode worker thread) on ldo_core's GDS, byte for byte the same
+  as GDS on which the deck ran clean before and after: once in the 17 runs of the registry's
+  three sign-offs, and again in the clean-clone CI run of commit 6c7867e. The DRC step failed as it
+  must (no merged report, the log not reaching its end). Since commit 55e81d9 the deck runs with
+  one thread (`abrail/flows/drc.py`, THREADS): no worker threads, no race; the full deck on
+  ldo_core took 38 s on one core.
 
 No package was substituted: every package the project imports is served as named.
