@@ -10,13 +10,16 @@ export PDK_ROOT ?= /opt/pdk
 export PYTHON_EXE ?= /opt/eda/bin/python3
 FLOW = $(PYTHON) -m abrail.flow --block $(BLOCK)
 
-.PHONY: setup netlist sim corners mc gds drc lvs pex pexsim verdict faults signoff report full bench record test golden clean
+.PHONY: setup netlist design sim corners mc gds drc lvs pex pexsim verdict faults signoff report full bench record test golden clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 netlist:
 	$(FLOW) netlist
+# The bandgap's resistors designed again from its equation and held against the block.
+design: netlist
+	$(FLOW) design
 sim: netlist
 	$(FLOW) sim
 corners: netlist

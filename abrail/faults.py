@@ -207,7 +207,8 @@ FAULTS = (
     Fault("fault_npn_ratio_1to1", "fault_npn_ratio_1to1", "npn_ratio_1to1.patch",
           TargetEvidence("bandgap_reference_window", _BANDGAP_STEPS), block="bandgap"),
     # Without its start-up device the core rests at zero after a VIN ramp at the slow MOS corner
-    # and -40 degC (at 25 of the 45 corners at some temperature, in a run of all of them on a copy).
+    # and -40 degC (in a run of every corner and temperature on a copy, at every ss and sf corner
+    # at -40 degC: 30 of 1,080 ramps ended within 1 mV of zero).
     Fault("fault_startup_removed", None, "startup_removed.patch",
           TargetEvidence("bandgap_startup_vref", _BANDGAP_STEPS), block="bandgap"),
 )

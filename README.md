@@ -234,10 +234,13 @@ extracted views stay on the unmet list.
   temperatures. ldo_core was signed off with a constant 2 µA; the regulator (next issues) runs its
   benches with this current.
 - **Start-up.** One NMOS pulls the mirror's gate line down from stack A's top, its gate at the bias
-  stack's two VGS: on while stack A sits near ground, off (negative VGS) once the core runs, so it
-  draws nothing once started. With it removed, the core rested at zero after a VIN ramp at the slow
-  MOS corners at −40 °C (in a run of all 45 corners on a copy: 25 corners at some temperature);
-  the planted fault is caught there.
+  stack's two VGS: on while stack A sits near ground, and once the core runs its VGS is at most
+  +11 mV with its source 1.2 V above its body, so it draws nothing once started: 1.4 to 1.8 pA in
+  the operating points at tt, ff and fs (bcs and wcs) at −40, 27 and 125 °C, the current of the
+  deck's 1 TΩ shunts. With it removed (a copy, start-ups at all 45 corners and twelve temperatures,
+  2026-12-17), VREF ended within 1 mV of zero after 30 of the 1,080 ramps, at every ss and sf corner
+  at −40 °C (and four ss corners at −25 °C); 42 ended outside the reference window. The planted
+  fault runs the start-ups at tt and ss and is caught there.
 - **Trim** (4 bits): R1's lowest units are four binary groups (1, 2, 4, 8 units), each shorted by an
   hv NMOS switch whose gate a 100 nA mirror pulls to VIN and an NMOS on its trim pin pulls to ground
   (a bit at 1 opens the switch and adds its group). A trim of R1 is a trim of the PTAT slope: the
@@ -424,10 +427,10 @@ out the internal poles near crossover, so its phase margin is not compared (the 
   CDL, LEF and extracted netlist byte for byte. The step order now is the registry's (DRC and
   LVS before the extraction; make ran them after it). The first attempt of that run stopped at
   its DRC step on a KLayout crash (below); the second passed. Then `pytest` over the whole suite
-  (1120 tests, the slow ones with them) passed. No second block is registered yet: the only other
-  block run through `signoff` is the toy block of `tests/test_registry.py`, whose steps write
-  small records (no ngspice); no design target is declared, and no fault is planted outside
-  ldo_core.
+  (1120 tests, the slow ones with them) passed. That check was made before the bandgap was
+  registered (the second block, above, with its design targets and its two faults); since then
+  ldo_core's netlist comes from the subcircuit writer both blocks share, byte for byte the golden
+  netlist (`tests/test_golden.py`).
 
 ## Notes on the kit and tools found here
 
