@@ -356,9 +356,11 @@ above) and at 745 of the schematic's (all at 1 mA and above). The peak of the se
 function is at most 6.2 dB (extracted, ss, res bcs, cap bcs, 125 °C, 1 mA, 3.6 V). Every loop of the grid crosses unity once. The rows met over the grid are recorded in
 `abrail/data/met_rows.json` with that run; CI fails when its short form misses one.
 
-`.ci/run` on a clean clone of commit 47de954 with an empty HOME (the command the stop hook
-prints, pinned to two cores of this machine with `taskset -c 0,1`) passed in 24 minutes with
-1004 tests (2026-12-17). Its short form gives a phase margin of 57.9° (extracted, ff −40 °C,
+`.ci/run` on a clean clone of commit 55e81d9 with an empty HOME (the command the stop hook
+prints, pinned to two cores of this machine with `taskset -c 0,1`) passed in 29.5 minutes with
+1185 tests (2026-12-17), both blocks signed off; the figures and faults below are ldo_core's from
+the earlier run of commit 47de954 (24 minutes, 1004 tests), which the run of 55e81d9 repeats (its
+planted faults give the same evidence, the bandgap's two faults are caught as above). Its short form gives a phase margin of 57.9° (extracted, ff −40 °C,
 0.1 mA) and a load regulation of 0.021 mV/mA (schematic, ff 125 °C), inside the full run's worst,
 and its list of what is unmet holds no row that the full run meets. Layout in that run: zero
 errors on the kit's full DRC deck with density off (862 rule tables read); LVS matches the block
