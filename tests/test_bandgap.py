@@ -295,15 +295,15 @@ def _npn_record(**worst) -> dict:
 @pytest.mark.parametrize("q,value", [("npn_ic_min", 0.5499), ("npn_ic_max", 3000.1), ("npn_vce_min", 0.3999),
                                      ("npn_vce_max", 2.0001)])
 def test_npn_range_one_condition_just_past(q, value):
-    assert bgf.npn_range_problems(_npn_record(), P) == []
-    problems = bgf.npn_range_problems(_npn_record(**{q: value}), P)
+    assert bgf.npn_range_problems(_npn_record()) == []
+    problems = bgf.npn_range_problems(_npn_record(**{q: value}))
     assert len(problems) == 1 and q in problems[0] and " at b " in problems[0]
 
 
 def test_npn_range_missing_is_a_problem():
     rec = _npn_record()
     del rec["npn_range"]
-    assert bgf.npn_range_problems(rec, P)
+    assert bgf.npn_range_problems(rec)
 
 
 def test_kit_npn_range_read_and_garbled(tmp_path, monkeypatch):
@@ -437,10 +437,12 @@ def test_least_and_greatest_printed_in_either_order(order, capsys):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_spread_in_either_order(order):
-    sp = bgf.spread([0.59, 0.61, 0.60][::order])
+    from abrail import report
+    rs = [{"quantity": "vref_untrimmed", "value": v} for v in [0.59, 0.61, 0.60][::order]]
+    sp = report.spread(rs, "vref_untrimmed")
     assert (sp["min"], sp["max"]) == (0.59, 0.61) and sp["sigma"] == pytest.approx(0.01)
     with pytest.raises(ValueError):
-        bgf.spread([0.6])
+        report.spread(rs[:1], "vref_untrimmed")
 
 
 def test_trim_cover_reads_the_extreme_corners_in_either_order():

@@ -19,7 +19,7 @@ pytestmark = pytest.mark.slow
 def over_temperature(tmp_path_factory):
     d = tmp_path_factory.mktemp("bg_temperature")
     net, _ = bb.write_views(d, P)
-    deck = ref.temperature_deck(bb.ref_bench(net, P), ref.RefCondition(ref.TYPICAL, P.default_code),
+    deck = ref.temperature_deck(bb.ref_bench(net), ref.RefCondition(ref.TYPICAL, P.default_code),
                                 bb.npn_names(net.read_text()), bg.Q4_NODE, bg.R0_TOP, (P.unit_l, P.long_l), P.unit_w)
     return run_many([(deck, d / "run")], 1)[0].scalars
 
@@ -66,10 +66,15 @@ def test_drawn_block_is_what_the_equation_designs(tmp_path):
 
 def test_trim_step_is_the_equations(tmp_path):
     net, _ = bb.write_views(tmp_path, P)
-    deck = ref.trim_deck(bb.ref_bench(net, P), ref.RefCondition(ref.TYPICAL, P.default_code), 2 ** P.trim_bits,
+    deck = ref.trim_deck(bb.ref_bench(net), ref.RefCondition(ref.TYPICAL, P.default_code), 2 ** P.trim_bits,
                          bg.Q4_NODE, (27.0,))
     s = run_many([(deck, tmp_path / "run")], 1)[0].scalars
     v = [s[f"vref_c{c}_t0"] for c in range(2 ** P.trim_bits)]
     steps = [b - a for a, b in zip(v, v[1:])]
     assert min(steps) > 0
     assert (v[-1] - v[0]) / 15 == pytest.approx(bg.trim_step_v(P), rel=0.1)
+
+
+def test_the_design_draws_the_divider_the_block_holds(tmp_path):
+    record = bb.design_record(P, tmp_path)
+    assert record["divider_design"] == record["divider_drawn"]

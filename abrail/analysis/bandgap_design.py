@@ -6,9 +6,9 @@ Two numbers are designed from the operating point the kit's models give:
 - the divider's ratio c = Rb / (R1 + Rt + Rb) that puts VREF = c x bracket at 0.6 V, realised
   in whole long units plus at most a few short units, its total kept near the divider the block
   asks for.
-Each is a closed form of the slopes or the bracket read at one operating point; the design is
-run again until the rounded numbers no longer change (R1 moves Q4's current through the divider
-a little), a bounded number of times.
+Each is a closed form of the slopes or the bracket read at one operating point (typical, 26 to
+28 degC); the `design` step of the flow reads them from today's block and holds the drawn units
+against them.
 """
 from __future__ import annotations
 
@@ -20,8 +20,6 @@ from abrail.blocks import bandgap as bg
 MAX_FINE_UNITS = 5
 # Around the divider total the block asks for, the search may go this far either way.
 DIVIDER_WINDOW = 0.1
-# Rounds of the design before it must have settled.
-MAX_ROUNDS = 4
 
 
 @dataclass(frozen=True)

@@ -91,9 +91,9 @@ class BandgapParams:
     trim_bits: int = 4
     default_code: int = 8
     rt_long: int = 17
-    rt_fine: int = 0
+    rt_fine: int = 2
     rb_long: int = 26
-    rb_fine: int = 0
+    rb_fine: int = 2
     # Mirrors: the core's unit (stack A, stack B, the R1 branch), its cascode, the IBIAS output,
     # the feed of the bias stack, the level shifters' pull-ups, the start-up gate's.
     p_mirror: MosSize = MosSize(10, 10)

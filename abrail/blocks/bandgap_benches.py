@@ -17,9 +17,8 @@ over 3.0 to 3.6 V. What runs where:
 from __future__ import annotations
 
 import math
-import os
 import shutil
-from dataclasses import asdict, dataclass, replace
+from dataclasses import asdict, dataclass
 from pathlib import Path
 
 import numpy as np
@@ -29,9 +28,10 @@ from abrail.blocks import bandgap as bg
 from abrail.blocks.ldo_core import LdoCoreParams
 from abrail.sim import measure
 from abrail.sim import reference as ref
+from abrail.sim.benches import PSR_TRAN_AMPLITUDE_V, PSR_TRAN_FIT_PERIODS
 from abrail.sim.characterize import CrossCheck, Failure, Reading
 from abrail.sim.corners import HbtCorner, MosCorner, ResCorner
-from abrail.sim.ngspice import RunResult, SimError, run_many
+from abrail.sim.ngspice import Deck, RunResult, SimError, run_many
 
 SCHEMATIC = "schematic"
 MONTE_CARLO_SEEDS = tuple(range(1, 31))
@@ -57,7 +57,7 @@ def npn_names(netlist_text: str) -> tuple[str, ...]:
                  if ln.startswith("XQ") and " npn13G2 " in f" {ln} ")
 
 
-def ref_bench(netlist: Path, p: bg.BandgapParams | None = None) -> ref.RefBench:
+def ref_bench(netlist: Path) -> ref.RefBench:
     """The block's bench: IBIAS into a replica of ldo_core's bias diode, the load it will drive."""
     nb = LdoCoreParams().n_bias
     return ref.RefBench(netlist, bg.NAME, bg.PINS, bg.TRIM_PINS,
@@ -86,7 +86,7 @@ DESIGN_TEMPS_C = (26.0, 27.0, 28.0)
 def read_slopes(p: bg.BandgapParams, work: Path, workers: int = 1) -> design.Slopes:
     """The slopes and the bracket at 27 degC, typical, default code."""
     net, _ = write_views(work, p)
-    bench = ref_bench(net, p)
+    bench = ref_bench(net)
     deck = ref.temperature_deck(bench, ref.RefCondition(ref.TYPICAL, p.default_code), npn_names(net.read_text()), bg.Q4_NODE,
                                 bg.R0_TOP, (p.unit_l, p.long_l), p.unit_w, DESIGN_TEMPS_C)
     folder = work / "design"
@@ -99,36 +99,27 @@ def read_slopes(p: bg.BandgapParams, work: Path, workers: int = 1) -> design.Slo
                          bracket_v=s["vref_t1"] / c, r_short=r_short, r_long=r_long)
 
 
-def design_params(p: bg.BandgapParams, work: Path) -> tuple[bg.BandgapParams, design.Slopes]:
-    """R1 for zero temperature coefficient and the divider for 0.6 V, from the equation, run
-    until the rounded units no longer change."""
-    total = None
-    for _ in range(design.MAX_ROUNDS):
-        s = read_slopes(p, work)
-        _, r1_fixed = design.r1_units_for_ztc(s, p)
-        if total is None:
-            total = design.Divider(p.rt_long, p.rt_fine, p.rb_long, p.rb_fine).total(s.r_short, s.r_long)
-        r1_ohm = (r1_fixed + p.default_code) * s.r_short
-        # the bracket moves little with R1 once R1 is near its design; c follows the bracket
-        div = design.divider_for(bg.VREF_TARGET_V / s.bracket_v, r1_ohm, s.r_short, s.r_long, total)
-        q = replace(p, r1_units=r1_fixed, **asdict(div))
-        if q == p:
-            return p, s
-        p = q
-    raise RuntimeError(f"the design did not settle in {design.MAX_ROUNDS} rounds")
-
-
 def design_record(p: bg.BandgapParams, work: Path) -> dict:
-    """The design run again from today's drawn block: does the block hold what its equation
-    designs? The derivation is printed by the report."""
+    """The design run again from today's drawn block: R1/R0 for zero temperature coefficient,
+    rounded to units, and the divider of whole units nearest the tap the bracket asks for (its
+    total kept near the drawn one). The block holds what its equation designs when R1's units
+    are the design's and the drawn tap is within 0.2 % of the design's (two dividers of units
+    may tie that closely). The derivation is printed by the report."""
     s = read_slopes(p, work)
     ratio, r1_fixed = design.r1_units_for_ztc(s, p)
     c_target = bg.VREF_TARGET_V / s.bracket_v
     c_drawn = design.tap_ratio(p, s.r_short, s.r_long)
+    drawn = design.Divider(p.rt_long, p.rt_fine, p.rb_long, p.rb_fine)
+    divider = design.divider_for(c_target, p.r1_units_at(p.default_code) * s.r_short, s.r_short, s.r_long,
+                                 drawn.total(s.r_short, s.r_long))
     return {"slopes": asdict(s), "r1_over_r0_design": ratio, "r1_fixed_design": r1_fixed,
             "r1_fixed_drawn": p.r1_units, "c_design": c_target, "c_drawn": c_drawn,
+            "divider_design": asdict(divider), "divider_drawn": asdict(drawn),
             "agrees": r1_fixed == p.r1_units and abs(c_drawn / c_target - 1) < 2e-3,
-            "derivation": design.derivation(s, p)}
+            "derivation": design.derivation(s, p) + [
+                f"the divider the design draws: Rt {divider.rt_long} long + {divider.rt_fine} short, Rb "
+                f"{divider.rb_long} long + {divider.rb_fine} short units (c = "
+                f"{divider.ratio(p.r1_units_at(p.default_code) * s.r_short, s.r_short, s.r_long):.5f})"]}
 
 
 # ---- The plan -----------------------------------------------------------------------------
@@ -137,7 +128,7 @@ def design_record(p: bg.BandgapParams, work: Path) -> dict:
 class Job:
     kind: str
     cond: ref.RefCondition
-    deck: object
+    deck: Deck
     folder: Path
     temps: tuple[float, ...] = ()
     freq: float = 0.0
@@ -147,7 +138,7 @@ class Job:
 def jobs_for(p: bg.BandgapParams, net: Path, loop_net: Path, root: Path, kinds: frozenset[str],
              corners: tuple = None) -> list[Job]:
     """Every deck of the bandgap's sign-off (or of the kinds asked for)."""
-    bench = ref_bench(net, p)
+    bench = ref_bench(net)
     corners = corners or ref.every_corner()
     code = p.default_code
     npns = npn_names(net.read_text())
@@ -247,7 +238,6 @@ def _read_temperature(job: Job, r: RunResult, p: bg.BandgapParams, out: Readout)
     vrefs = [s[f"vref_t{i}"] for i in range(len(job.temps))]
     out.add("box_tc", ref.box_tc_ppm(list(job.temps), vrefs), "ppm/K", name, r.folder)
     out.add("vref_drift", (max(vrefs) - min(vrefs)) * 1e3, "mV", name, r.folder)
-    unit_ic_floor = math.inf
     for i, t in enumerate(job.temps):
         label = _temp_label(name, t)
         iq = -s[f"ivin_t{i}"] - s[f"ibias_t{i}"]
@@ -263,10 +253,8 @@ def _read_temperature(job: Job, r: RunResult, p: bg.BandgapParams, out: Readout)
         out.add("npn_ic_max", max(ics) * 1e6, "µA", label, r.folder)
         out.add("npn_vce_min", min(vces), "V", label, r.folder)
         out.add("npn_vce_max", max(vces), "V", label, r.folder)
-        unit_ic_floor = min(unit_ic_floor, min(ics))
         if t == ref.ROOM_C:
             out.add("vref_untrimmed", vrefs[i], "V", name, r.folder)
-            out.add("npn_ic_unit_min", min(ics) * 1e6, "µA", name, r.folder)
         if job.cond.corner == ref.TYPICAL:
             r_short, r_long = -1.0 / s[f"r_short_t{i}"], -1.0 / s[f"r_long_t{i}"]
             c = design.tap_ratio(p, r_short, r_long)
@@ -369,8 +357,8 @@ def _read_noise(job, r, out) -> None:
 
 def _read_psr_tran(job, r, psr_by_label, out) -> None:
     t = r.tables[job.deck.name]
-    amp = measure.sine_amplitude(t.scale, t.columns["v(vref)"], job.freq, ref.PSR_TRAN_FIT_PERIODS)
-    tran_db = 20 * math.log10(amp / ref.PSR_TRAN_AMPLITUDE_V)
+    amp = measure.sine_amplitude(t.scale, t.columns["v(vref)"], job.freq, PSR_TRAN_FIT_PERIODS)
+    tran_db = 20 * math.log10(amp / PSR_TRAN_AMPLITUDE_V)
     label = _temp_label(job.cond.corner.name, ref.ROOM_C)
     primary = psr_by_label.get((f"psr_{_freq(job.freq)}", label))
     out.check(f"psr_{_freq(job.freq)}", label, primary[0] if primary else None, tran_db, PSR_AGREE_DB, False,
@@ -436,7 +424,7 @@ def run(p: bg.BandgapParams, net: Path, loop_net: Path, root: Path, kinds: froze
     for job, res in later:
         try:
             if job.kind == "trim":
-                if ref.TYPICAL not in [j.cond.corner for j in jobs if j.kind == "temperature"] and not resistances:
+                if not resistances:
                     raise ValueError("the trim's second reading needs the typical corner's resistances")
                 _read_trim_equation(job, res, p, resistances, out)
             elif job.kind == "psr_tran":
@@ -473,6 +461,3 @@ def run(p: bg.BandgapParams, net: Path, loop_net: Path, root: Path, kinds: froze
                              for c in out.checks],
             "failures": [asdict(f) for f in out.failures]}
 
-
-def workers() -> int:
-    return max(1, len(os.sched_getaffinity(0)))

@@ -18,11 +18,11 @@ from __future__ import annotations
 import json
 import math
 import shutil
-import statistics
 from decimal import Decimal
 from pathlib import Path
 
 from abrail import grid, kit
+from abrail import report as rep
 from abrail.blocks import bandgap as bg
 from abrail.blocks import bandgap_benches as bb
 from abrail.blocks.ldo_core import LdoCoreParams
@@ -230,13 +230,6 @@ def _load(path: Path) -> dict | None:
     return json.loads(path.read_text()) if path.is_file() else None
 
 
-def spread(values: list[float]) -> dict:
-    if len(values) < 2:
-        raise ValueError("a spread needs at least two values")
-    return {"mean": statistics.fmean(values), "sigma": statistics.stdev(values), "min": min(values),
-            "max": max(values), "runs": len(values)}
-
-
 def trim_cover_problems(sim: dict, sp: dict) -> list[str]:
     """Whether the trim reaches every untrimmed die: the corner furthest from 0.6 V on each side at
     27 degC, 3 sigma of the Monte Carlo beyond it, within the least reach of that side (over the
@@ -260,7 +253,7 @@ def trim_cover_problems(sim: dict, sp: dict) -> list[str]:
     return out
 
 
-def npn_range_problems(rec: dict, p: bg.BandgapParams) -> list[str]:
+def npn_range_problems(rec: dict) -> list[str]:
     """Every npn outside the model card's range: its current per unit between the current at the
     card's lowest VBE (27 degC) and its ceiling, its VCE within the card's range. The card's VBE
     range was measured at 27 degC and is held as the current density it spans there: at 125 degC
@@ -282,7 +275,6 @@ def npn_range_problems(rec: dict, p: bg.BandgapParams) -> list[str]:
 
 
 def report(d: Path) -> BlockOutcome:
-    p = bg.BandgapParams()
     problems: list[str] = []
     design_rec, sim, mc, faults_rec = (_load(d / n) for n in (DESIGN, SIM, MC, "faults.json"))
     for name, rec in ((DESIGN, design_rec), (SIM, sim), (MC, mc), ("faults.json", faults_rec)):
@@ -303,7 +295,7 @@ def report(d: Path) -> BlockOutcome:
         bad = [c for c in sim["cross_checks"] if not c["agrees"]]
         problems += [f"second reading disagrees: {c['quantity']} at {c['condition']}: {c['primary']} against "
                      f"{c['secondary']}" for c in bad]
-        problems += npn_range_problems(sim, p)
+        problems += npn_range_problems(sim)
         eq = [c for c in sim["cross_checks"] if c["quantity"] == "vref_equation"]
         trim = [c for c in sim["cross_checks"] if c["quantity"] == "trim_vref"]
         if not sim["failures"]:
@@ -313,9 +305,8 @@ def report(d: Path) -> BlockOutcome:
         if trim and all(c["agrees"] for c in trim):
             proven |= {"bandgap_trim", "bench_trim_sweep"}
     if mc is not None:
-        values = [r["value"] for r in mc["readings"] if r["quantity"] == "vref_untrimmed"]
-        if len(values) >= 2:
-            sp = spread(values)
+        if sum(r["quantity"] == "vref_untrimmed" for r in mc["readings"]) >= 2:
+            sp = rep.spread(mc["readings"], "vref_untrimmed")
             print(f"\n== untrimmed VREF over {sp['runs']} Monte Carlo seeds (MOS, npn and resistor mismatch, "
                   f"typical, 27 degC) ==\n  mean {sp['mean']:.5f} V, sigma {sp['sigma'] * 1e3:.2f} mV "
                   f"({sp['sigma'] / sp['mean'] * 100:.2f} %), 3 sigma {3 * sp['sigma'] * 1e3:.1f} mV, "

@@ -19,9 +19,13 @@ from pathlib import Path
 import numpy as np
 
 from abrail import kit
-from abrail.sim.benches import CONTROL_HEAD, ITL1, ITL2, ITL4, POINTS_PER_EDGE, RSHUNT_OHM
+# The regulator's bench conventions, shared: the control block, the bounds on work, the transient
+# PSR's sine, the bound on a transient's time points.
+from abrail.sim.benches import (ITL1, ITL2, ITL4, POINTS_PER_EDGE, PSR_TRAN_AMPLITUDE_V,
+                                PSR_TRAN_POINTS_PER_PERIOD, RSHUNT_OHM, _control)
+from abrail.sim.benches import _max_tran_points as _max_points
 from abrail.sim.corners import CapCorner, Corner, HbtCorner, MosCorner, ResCorner
-from abrail.sim.measure import MeasureError
+from abrail.sim.measure import MeasureError, db, settling_time_s, value_at
 from abrail.sim.ngspice import Deck, Table
 
 # The specification's temperature range at twelve points (at least nine, the ends and 27 degC).
@@ -90,10 +94,10 @@ class RefBench:
     trim_pins: tuple[str, ...]
     ibias_load: str  # the ngspice line of the device that stands for ldo_core's bias input
 
-    def instance(self, extra: tuple[str, ...] = ()) -> str:
+    def instance(self, extra: tuple[str, ...] = (), subckt: str | None = None) -> str:
         nets = {"VIN": "vin", "GND": "gndpin", "VREF": "vref", "VBG": "vbg", "IBIAS": "ibias"}
         nets |= {p: p.lower() for p in self.trim_pins}
-        return f"XDUT {' '.join([nets[p] for p in self.pins] + list(extra))} {self.subckt}"
+        return f"XDUT {' '.join([nets[p] for p in self.pins] + list(extra))} {subckt or self.subckt}"
 
 
 # A trim bit at 1 is the trim register's supply, which follows the die's corner: the slow
@@ -113,9 +117,7 @@ def _code_sources(bench: RefBench, cond: RefCondition) -> list[str]:
 def _head(title: str, bench: RefBench, cond: RefCondition, vin: str, extra_pins: tuple[str, ...] = (),
           netlist: Path | None = None, subckt: str | None = None) -> list[str]:
     seed = [] if cond.seed is None else [f".options seed={cond.seed}"]
-    inst = bench.instance(extra_pins)
-    if subckt:
-        inst = inst.rsplit(" ", 1)[0] + f" {subckt}"
+    inst = bench.instance(extra_pins, subckt)
     return [f"* {title}: {subckt or bench.subckt} at {cond.label}",
             *cond.corner.lib_lines(), *seed,
             f".include {(netlist or bench.netlist).resolve()}",
@@ -127,10 +129,6 @@ def _head(title: str, bench: RefBench, cond: RefCondition, vin: str, extra_pins:
             bench.ibias_load,
             f".options rshunt={RSHUNT_OHM:g}",
             f".options itl1={ITL1} itl2={ITL2} itl4={ITL4}"]
-
-
-def _control(*lines: str) -> list[str]:
-    return [".control", *CONTROL_HEAD, *lines, ".endc", ".end", ""]
 
 
 def _per_temperature(temps: tuple[float, ...], body) -> list[str]:
@@ -191,15 +189,8 @@ def psr_deck(bench: RefBench, cond: RefCondition, temps: tuple[float, ...] = HOT
     return Deck("psr", "\n".join(lines), tables=tuple(f"psr_t{i}" for i in range(len(temps))))
 
 
-PSR_TRAN_AMPLITUDE_V = 0.01
+# One period more than the regulator's deck: the reference's filter settles over the first.
 PSR_TRAN_PERIODS = 6
-PSR_TRAN_FIT_PERIODS = 3
-PSR_TRAN_POINTS_PER_PERIOD = 100
-TRAN_POINTS_FACTOR = 4
-
-
-def _max_points(step_s: float, stop_s: float) -> int:
-    return TRAN_POINTS_FACTOR * math.ceil(round(stop_s / step_s, 6))
 
 
 def psr_tran_deck(bench: RefBench, cond: RefCondition, freq_hz: float) -> Deck:
@@ -252,6 +243,13 @@ START_POINTS_AFTER_RAMP_S = {1e-6: 40e-6, 1e-3: 0.3e-3}
 # 0.5, 1 or 2 us, and one did at 5 us (sf, hbt typ, res wcs, -40 degC, at QA2) (2026-12-17,
 # ngspice 45): 1 us sits in the middle of the steps that ran through.
 START_MAX_STEP_S = 1e-6
+# ngspice's conductance across every junction in the start-up decks (its default is 1e-12 S). At
+# the default, the divider's two fine units added by the design step (commit after 1737435) were
+# enough to stop one 1 ms start-up ("timestep too small" at the mirror's node sa, ss, hbt wcs,
+# res typ, -40 degC, as the core woke with VIN near 1.54 V): the deck converged or not by chance.
+# With 1e-10 S none of the 1,080 start-ups stopped at 0.5, 1 or 2 us steps (2026-12-17, ngspice
+# 45). It adds 0.1 nA a volt beside junctions that carry microamperes.
+START_GMIN = 1e-10
 
 
 def startup_deck(bench: RefBench, cond: RefCondition, ramp_s: float, temps: tuple[float, ...] = TEMPERATURES_C) -> Deck:
@@ -262,8 +260,9 @@ def startup_deck(bench: RefBench, cond: RefCondition, ramp_s: float, temps: tupl
     name = f"startup_{'1us' if ramp_s < 1e-5 else '1ms'}"
     vin = f"VIN vin 0 DC 0 PWL(0 0 {ramp_s:g} {cond.vin_v:g})"
     lines = [*_head(f"start-up, VIN ramp {ramp_s:g} s", bench, cond, vin),
-             # gear integration and a tighter reltol, as the regulator's start-up deck
-             ".options reltol=1e-4 method=gear",
+             # gear integration and a tighter reltol, as the regulator's start-up deck; gmin
+             # (START_GMIN) beside them
+             f".options reltol=1e-4 method=gear gmin={START_GMIN:g}",
              *_control(*_per_temperature(temps, lambda i: [
                  f"tran {step:.6g} {stop:.6g} 0 {step:.6g} uic", "rusage tranpoints rejected",
                  "linearize v(vref) v(vin) i(vpib) i(vin)",
@@ -373,7 +372,6 @@ def line_regulation_mv_per_v(table: Table) -> float:
 
 
 def response_db(table: Table, f_hz: float, column: str = "v(vref)") -> float:
-    from abrail.sim.measure import db, value_at
     return db(value_at(table.scale, table.columns[column], f_hz))
 
 
@@ -383,13 +381,12 @@ def startup_reading(table: Table, band: float = START_BAND) -> tuple[float | Non
     the end). The end is the mean over the record's last tenth; a record whose last tenth does
     not lie within the band has not settled, and its end value is read all the same (a core
     resting at zero, or still creeping up on leakage, reads far from its reference there)."""
-    from abrail.sim.measure import MeasureError as _Unsettled, settling_time_s
     t, v = table.scale, table.columns["v(vref)"]
     tail = t >= t[0] + 0.9 * (t[-1] - t[0])
     iq = -table.columns["i(vin)"][tail] - table.columns["i(vpib)"][tail]
     try:
         settled = settling_time_s(t, v, band)
-    except _Unsettled:
+    except MeasureError:
         settled = None
     return settled, float(np.mean(v[tail])), float(np.mean(iq))
 
