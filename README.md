@@ -224,9 +224,11 @@ extracted views stay on the unmet list.
   step): R1/R0 = −(dVBE4/dT)/(d(I·R0)/dT) at 27 °C, from Q4's slope at the current it carries and
   the core's own PTAT slope (1.066 times the equation's 2·(k/q)·ln 8: the model's emission
   coefficient 1.018 and the amplifier's offset), rounded to whole units; then c = 0.6 V / bracket.
-  The sign-offs of commits 6c7867e and 3277594 designed R1/R0 = 2.940 (35.3 units against R0's 12: drawn 27 fixed
-  + 8 at the default code) and c = 0.5793 (drawn 0.5796: Rt 17, Rb 26 long units). The step
-  fails when the block as drawn differs from what the equation designs.
+  The step also draws the divider: the whole long and short units nearest that c, their total
+  near the drawn one. The sign-off of commit 9713b61 designed R1/R0 = 2.941 (35.3 units against
+  R0's 12: drawn 27 fixed + 8 at the default code) and c = 0.57931 (drawn, as designed: Rt 17 long
+  + 2 short, Rb 26 long + 2 short units, c = 0.57924). The step fails when the block as drawn
+  differs from what the equation designs.
 - **Bias.** An rhigh resistor from VIN and a cascoded mirror of the core feed two stacked NMOS
   diodes: the lower biases the amplifier's tail and the cascode bias, the upper is the start-up
   device's gate. The resistor keeps the amplifier alive with the core at zero. IBIAS is a cascoded
@@ -258,7 +260,9 @@ extracted views stay on the unmet list.
   model's thermal resistance. With it on, ngspice stopped ("The temperature limiting function
   received NaN") in 3 to 28 of the 45 corners' 1 ms start-ups as the core woke, on other corners
   for each time step and gmin tried; with it off none of 540 did at 0.5, 1 or 2 µs steps, one did at
-  5 µs (the deck takes 1 µs).
+  5 µs (the deck takes 1 µs). The start-up decks also set ngspice's gmin to 1e-10 S: when the
+  design step added the divider's fine units, one 1 ms start-up (ss, hbt wcs, res typ, −40 °C)
+  stopped at the default 1e-12 S; with 1e-10 S none of 1,080 did at 0.5, 1 or 2 µs steps.
 
 ### Its benches
 
@@ -299,21 +303,21 @@ code from a row (`bandgap_flow.design_targets`, printed with its arithmetic by e
 
 ### Where the bandgap stands
 
-From the sign-off of commit 3277594 (`make signoff BLOCK=bandgap` on this machine pinned to six
-cores, 2026-12-17: 4.2 min wall, 24.0 min CPU): every design target met, every one of 1,926 second
-readings agrees, no bench failed, both planted faults caught and the control copy passes. The
-trim reaches 31.0 mV up and 36.5 mV down at 27 °C, where the worst corner with 3σ of the Monte
-Carlo beyond it asks for 28.4 mV up and 30.2 mV down.
+From the sign-off of commit 9713b61 (`make signoff BLOCK=bandgap` on this machine pinned to six
+cores, 2026-12-17: 4.2 min wall): every design target met, every one of 1,926 second readings
+agrees, no bench failed, both planted faults caught and the control copy passes. The trim
+reaches 31.0 mV up and 36.5 mV down at 27 °C, where the worst corner with 3σ of the Monte Carlo
+beyond it asks for 28.0 mV up and 29.1 mV down.
 
 | figure | over the corners | anchor from an open SG13G2 bandgap (the issue) |
 |---|---|---|
-| untrimmed VREF at 27 °C | 0.5953 to 0.6066 V (45 corners) | — |
+| untrimmed VREF at 27 °C | 0.5949 to 0.6062 V (45 corners) | — |
 | box TC, −40 to 125 °C, untrimmed | 10.0 to 35.9 ppm/K (drift 1.0 to 3.5 mV) | 20 to 39 ppm/K |
-| untrimmed spread, 30 seeds | σ 7.89 mV (1.32 %), 3σ 23.7 mV | 3σ 2.4 % after trim |
+| untrimmed spread, 30 seeds | σ 7.64 mV (1.28 %), 3σ 22.9 mV | 3σ 2.4 % after trim |
 | supply current less IBIAS | 20.0 to 42.4 µA | 28 µA |
 | line regulation, 3.0 to 3.6 V | 0.19 to 0.53 mV/V | — |
 | PSR of VREF at 10 Hz / 100 kHz / 1 MHz | ≤ −65.8 / ≤ −55.0 / ≤ −49.7 dB | — |
-| integrated noise of VREF, 10 Hz to 1 MHz | 50.0 to 52.3 µVrms (up to twice that at VOUT, 1/β, inside ldo_core's loop bandwidth) | — |
+| integrated noise of VREF, 10 Hz to 1 MHz | 50.0 to 52.2 µVrms (up to twice that at VOUT, 1/β, inside ldo_core's loop bandwidth) | — |
 | start-up to within 1 % | 9.0 to 15.1 µs (1 µs ramp); 623 to 730 µs from the ramp's start (1 ms ramp) | — |
 | loop phase margin, gain margin | 85.2° to 85.9°, at least 45.9 dB; unity gain near 0.3 MHz | — |
 | trim step at 27 °C | 4.32 to 4.85 mV; 3.18 to 6.94 mV at −40 and 125 °C | — |
@@ -356,9 +360,9 @@ above) and at 745 of the schematic's (all at 1 mA and above). The peak of the se
 function is at most 6.2 dB (extracted, ss, res bcs, cap bcs, 125 °C, 1 mA, 3.6 V). Every loop of the grid crosses unity once. The rows met over the grid are recorded in
 `abrail/data/met_rows.json` with that run; CI fails when its short form misses one.
 
-`.ci/run` on a clean clone of commit 55e81d9 with an empty HOME (the command the stop hook
-prints, pinned to two cores of this machine with `taskset -c 0,1`) passed in 29.5 minutes with
-1185 tests (2026-12-17), both blocks signed off; the figures and faults below are ldo_core's from
+`.ci/run` on clean clones of commits 55e81d9 and 1737435 with an empty HOME (the command the
+stop hook prints, pinned to two cores of this machine with `taskset -c 0,1`) passed in 29.5
+minutes each, with 1185 and 1199 tests (2026-12-17), both blocks signed off; the figures and faults below are ldo_core's from
 the earlier run of commit 47de954 (24 minutes, 1004 tests), which the run of 55e81d9 repeats (its
 planted faults give the same evidence, the bandgap's two faults are caught as above). Its short form gives a phase margin of 57.9° (extracted, ff −40 °C,
 0.1 mA) and a load regulation of 0.021 mV/mA (schematic, ff 125 °C), inside the full run's worst,
