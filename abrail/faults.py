@@ -480,8 +480,12 @@ def fault_record(fault: Fault, tree: Path, problem: str | None, steps: list, con
         return {"id": fault.id, "block": fault.block, "catalogue": fault.catalogue, "patch": fault.patch,
                 "gate": fault.gate.value, "evidence": fault.evidence.describe(), "lvs_alone": fault.lvs_alone,
                 "caught": False, "why_not": [problem], "copy": str(tree)}
-    return dict(judge_fault(fault, build_of(tree, fault.block), build_of(control, fault.block)), block=fault.block,
-                copy=str(tree), steps=[list(s) for s in steps])
+    record = judge_fault(fault, build_of(tree, fault.block), build_of(control, fault.block))
+    if record["on_copy"]["verdict"] == Verdict.NO_VERDICT.value:
+        # Why the gate had nothing to read: each step's exit code and last line on the copy.
+        record["why_not"].append("steps on the copy: " + "; ".join(f"{name} exit {code}: {last or '(no output)'}"
+                                                                  for name, code, last in steps))
+    return dict(record, block=fault.block, copy=str(tree), steps=[list(s) for s in steps])
 
 
 def run_all(repo: Path, work: Path, parallel: int = 1, faults: tuple[Fault, ...] = FAULTS) -> dict:

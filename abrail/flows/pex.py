@@ -27,13 +27,14 @@ import shutil
 import signal
 import subprocess
 import time
-from collections import Counter
-from dataclasses import dataclass, field
+from collections import Counter, defaultdict
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 from types import MappingProxyType
 from typing import Mapping, Sequence
 
 from abrail import kit
+from abrail.flows.magic_ext import ExtCaps, ExtError, Piece, read_ext, read_res_ext
 
 TCL_TEMPLATE = Path(__file__).with_name("magic_extract.tcl")
 DONE_MARKER = "ABRAIL-PEX-DONE"
@@ -103,10 +104,15 @@ class MagicRun:
     netlist: Path
     log: Path
     seconds: float
+    ext: Path               # the cell's .ext: every capacitance, couplings included
+    res_ext: Path | None    # extresist's network nodes, when resistance was extracted
 
     def __post_init__(self):
         if not self.netlist.is_file():
             raise PexError(f"{self.netlist}: Magic wrote no netlist (log: {self.log})")
+        for f in (self.ext, self.res_ext):
+            if f is not None and not f.is_file():
+                raise PexError(f"{f}: Magic wrote no {f.name.split('.', 1)[1]} file (log: {self.log})")
 
 
 # Magic walks its hash tables in the order of heap addresses, so the order of its extracted
@@ -183,7 +189,7 @@ def run_magic(gds: Path, top: str, run_dir: Path,
                 proc.wait()
                 code = None
         seconds = time.monotonic() - start
-        for name in ("extract.tcl", "magic.log", out_name):
+        for name in ("extract.tcl", "magic.log", out_name, f"{top}.ext", f"{top}.res.ext"):
             if (work / name).is_file():
                 shutil.copyfile(work / name, run_dir / name)
     log = run_dir / "magic.log"
@@ -197,7 +203,8 @@ def run_magic(gds: Path, top: str, run_dir: Path,
         raise PexError(f"Magic failed with exit code {code} (log: {log}):\n{_tail(text)}")
     if DONE_MARKER not in text or "Error parsing" in text:
         raise PexError(f"Magic stopped before the end of the script (log: {log}):\n{_tail(text)}")
-    return MagicRun(out, log, seconds)
+    return MagicRun(out, log, seconds, run_dir / f"{top}.ext",
+                    run_dir / f"{top}.res.ext" if settings.resistance else None)
 
 
 @contextlib.contextmanager
@@ -239,6 +246,7 @@ class PexNetlist:
     ports: tuple[str, ...]            # in Magic's order
     expected_ports: tuple[str, ...]   # in the order the bench uses
     elements: tuple[Element, ...]
+    capacitance: str = "as Magic wrote it"  # where the C elements come from, for the header
     devices: Mapping[str, int] = field(init=False)
     resistors: int = field(init=False)
     capacitors: int = field(init=False)
@@ -334,7 +342,7 @@ class PexNetlist:
         header = [
             f"* {name}: extracted with Magic from {self.path.name} (subckt {self.subckt})",
             f"* devices: {', '.join(f'{m} {n}' for m, n in sorted(self.devices.items()))}",
-            f"* parasitics: {self.resistors} R, {self.capacitors} C",
+            f"* parasitics: {self.resistors} R, {self.capacitors} C; capacitance {self.capacitance}",
             f"* fix-ups: dropped {dropped} C on {len(self.floating_nodes)} nodes with no DC path;"
             " postsim=1 on poly resistors; gnd renamed: "
             + (", ".join(f"{a} -> {b}" for a, b in rename.items()) or "none"),
@@ -417,6 +425,61 @@ def parse_netlist(path: Path, top: str, ports: Sequence[str]) -> PexNetlist:
     return PexNetlist(path, top, magic_ports, tuple(ports), tuple(elements))
 
 
+# ----------------------------------------------------------------------------- capacitance
+
+def with_ext_capacitance(net: PexNetlist, caps: ExtCaps,
+                         pieces: Mapping[str, tuple[Piece, ...]] | None) -> PexNetlist:
+    """`net` with its capacitors written again from the .ext: every coupling between two nets
+    stays a coupling, and every net's capacitance to substrate goes to the substrate net's own
+    node (its pin), as Magic's netlist without resistance has it. A net that extresist split
+    into pieces (`pieces`, from the .res.ext) has each capacitance spread over its pieces in
+    proportion to the capacitance extresist gave each (its share of the net). A coupling is
+    spread over the net with fewer pieces, each share tied to the other net's piece nearest to
+    it: one capacitor a piece of the smaller net, not one a piece of the larger (spread over the
+    larger, the supply nets' couplings made the extracted benches four times slower, from the
+    fill-in between distant pieces). Totals per pair of nets are the .ext's."""
+    known = set(net.ports) | {n for e in net.elements for n in e.nodes}
+
+    def pieces_of(node: str) -> tuple[Piece, ...]:
+        found = (pieces or {}).get(node[:-1] if node.endswith("#") else node)
+        return found or (Piece(node, 0.0, caps.nodes[node].place),)
+
+    shares: dict[tuple[str, str], float] = defaultdict(float)
+
+    def spread(split: tuple[Piece, ...], onto: tuple[Piece, ...], farads: float):
+        total = sum(p.weight_f for p in split)
+        for p in split:
+            share = farads * (p.weight_f / total if total > 0 else 1.0 / len(split))
+            if share > 0:
+                q = min(onto, key=lambda o: (o.place.distance2(p.place), o.name))
+                shares[tuple(sorted((p.name, q.name)))] += share
+
+    own = [p for p in pieces_of(caps.substrate) if p.name == caps.substrate]
+    substrate = tuple(own) or pieces_of(caps.substrate)
+    for node in caps.nodes.values():
+        if node.name != caps.substrate:
+            spread(pieces_of(node.name), substrate, node.substrate_f)
+    for c in caps.couplings:
+        a, b = pieces_of(c.a), pieces_of(c.b)
+        if (len(b), c.b) < (len(a), c.a):
+            a, b = b, a
+        spread(a, b, c.farads)
+
+    elements = [e for e in net.elements if e.name[0] not in "Cc"]
+    for k, ((a, b), farads) in enumerate(sorted(shares.items())):
+        lost = {a, b} - known
+        if lost:
+            raise PexError(f"{net.path}: the .ext gives capacitance to {', '.join(sorted(lost))}, "
+                           "which the netlist does not hold")
+        text = f"C{k} {a} {b} {farads * 1e15:.6g}f"
+        elements.append(Element(f"C{k}", (a, b), None, farads, text))
+    n_coupled = sum(1 for (a, b) in shares if not {net_of(a), net_of(b)} & {caps.substrate})
+    return replace(net, elements=tuple(elements),
+                   capacitance=f"from {caps.path.name} ({len(caps.couplings)} couplings kept between nets, "
+                               f"{n_coupled} capacitors; each net's capacitance to substrate on "
+                               f"{caps.substrate})")
+
+
 # ----------------------------------------------------------------------------- both
 
 @dataclass(frozen=True)
@@ -435,7 +498,12 @@ def extract(gds: Path, top: str, run_dir: Path, ports: Sequence[str], name: str 
     """Run Magic on `gds`, check what it wrote and write `<run_dir>/<name>.pex.spice`,
     whose subckt `name` (default `top`) has `ports` in this order."""
     run = run_magic(gds, top, run_dir, settings)
-    extracted = parse_netlist(run.netlist, top, ports)
+    try:
+        caps = read_ext(run.ext)
+        pieces = read_res_ext(run.res_ext) if run.res_ext else None
+    except ExtError as err:
+        raise PexError(str(err)) from err
+    extracted = with_ext_capacitance(parse_netlist(run.netlist, top, ports), caps, pieces)
     if settings.resistance and extracted.resistors == 0:
         raise PexError(f"{run.netlist}: no parasitic resistance was extracted (log: {run.log})")
     if extracted.capacitors == 0:

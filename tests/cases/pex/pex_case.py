@@ -235,3 +235,52 @@ def large(gds: Path, top: str = "pex_large", groups: int = 10, mims: int = 6,
         x += mim_side + 4.0
     d.finish(gds, {})
     return Case(gds, top, NETS, tuple(devices))
+
+
+@dataclass(frozen=True)
+class CoupledCase:
+    """Three Metal3 wires over bare substrate: A and B side by side over `run` um at `space` um,
+    C alone; each wire ends on an rppd whose far terminal is a port (so extresist splits every
+    wire into pieces), and a ptap1 ties the substrate to VSS."""
+    gds: Path
+    top: str
+    ports: tuple[str, ...]
+    width: float
+    space: float
+    run: float
+    wires: dict[str, tuple[float, float, float, float]]  # net -> its Metal3 box x0, y0, x1, y1 (um)
+
+
+def coupled(gds: Path, top: str = "pex_coupled", width: float = 1.0, space: float = 0.5,
+            run: float = 100.0) -> CoupledCase:
+    # net: the end its rppd sits past, the wire's y, and the side away from the other wires
+    ends = {"A": ("right", 0.0, 3.0), "B": ("left", -(width + space), -3.0), "C": ("right", -30.0, 3.0)}
+    d = _Drawer(top, (), bus_y0=0.0)
+    wires = {}
+    for net, (side, y, away) in ends.items():
+        # The rppd lies along the wire, past the end named, a stub away from the other wires.
+        r = Resistor(f"R{net}", ResKind.RPPD, net, f"R{net}", "VSS", w=0.5, l=2.0)
+        pcell, params = r.pcell()
+        x = run + 4.0 if side == "right" else -4.0
+        at = pya.DTrans(pya.DTrans.R270, x, y + away)
+        cell = d.place(pcell, params, at)
+        left, right = d.shapes(cell, "Metal1", at)
+        near, far = (left, right) if side == "right" else (right, left)
+        sx, sy = near.center().x, near.center().y
+        d.rect("Metal1", sx - 0.155, sy - 0.155, sx + 0.155, sy + 0.155)
+        d.rect("Via1", sx - 0.095, sy - 0.095, sx + 0.095, sy + 0.095)
+        d.rect("Metal2", sx - 0.145, min(sy, y) - 0.145, sx + 0.145, max(sy, y) + 0.145)
+        d.rect("Via2", sx - 0.095, y - 0.095, sx + 0.095, y + 0.095)
+        d.label("Metal1", f"R{net}", far.center().x, far.center().y)
+        x0, x1 = (0.0, near.center().x + 0.3) if side == "right" else (near.center().x - 0.3, run)
+        wires[net] = (x0, y - width / 2, x1, y + width / 2)
+        d.rect("Metal3", *wires[net])
+        d.label("Metal3", net, 0.5 if side == "right" else run - 0.5, y)
+    tap = Tap("T1", TapKind.PTAP, "VSS")
+    pcell, params = tap.pcell()
+    at = pya.DTrans(run / 2, -15.0)
+    pad = d.shapes(d.place(pcell, params, at), "Metal1", at)[0]
+    d.label("Metal1", "VSS", pad.center().x, pad.center().y)
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    d.ly.write(str(gds))
+    return CoupledCase(gds, top, ("A", "B", "C", "RA", "RB", "RC", "VSS"), width, space, run, wires)
