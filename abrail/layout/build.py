@@ -29,13 +29,13 @@ class Pin:
 
 @dataclass(frozen=True)
 class Built:
-    """A laid-out block: the layout holding its cell, the devices as the layout connects them
-    (bodies on their well or substrate node, plus the ties it added), and its pins."""
+    """A laid-out block: layout, cell, devices as laid out (bodies on their nodes, ties added), pins."""
     layout: kdb.Layout
     cell: kdb.Cell
     devices: tuple[Device, ...]
     pins: tuple[Pin, ...]
     access: tuple[tuple[str, Access], ...]  # (device name, access point in block coordinates)
+    contact_boxes: tuple[tuple[str, kdb.Box], ...] = ()  # (device name, box of its own contacts), block coordinates
 
     def __post_init__(self):
         if not self.pins:
@@ -123,7 +123,26 @@ def build(block: Block) -> Built:
     devices = tuple(_as_laid_out(d, tiles[d.name]) for d in block.devices)
     devices += tuple(t for d in block.devices for t in tiles[d.name].taps)
     order = {p: k for k, p in enumerate(block.pins)}
-    return Built(layout, top, devices, tuple(sorted(pins, key=lambda p: order[p.net])), tuple(owners))
+    return Built(layout, top, devices, tuple(sorted(pins, key=lambda p: order[p.net])), tuple(owners),
+                 _contact_boxes(top, block, tiles))
+
+
+def _contact_boxes(top: kdb.Cell, block: Block, tiles: dict[str, Tile]) -> tuple[tuple[str, kdb.Box], ...]:
+    """Each device's box around the contacts of its own PCell: its terminal currents enter the
+    wiring there. The tile's ties sit outside it (their contacts carry no channel current); a
+    device without contacts (a MIM cap) has none."""
+    cont = top.layout().find_layer(*kit.layer("Cont"))
+    placed = {inst.cell_index: inst.trans for inst in top.each_inst()}
+    out = []
+    for d in block.devices:
+        tile = tiles[d.name].cell
+        own = [i for i in tile.each_inst() if i.cell.basic_name() == d.pcell()[0]]
+        if len(own) != 1:
+            raise kit.KitError(f"{d.name}: its tile holds {len(own)} instances of its PCell {d.pcell()[0]}")
+        box = kdb.Region(own[0].cell.begin_shapes_rec(cont)).bbox() if cont is not None else kdb.Box()
+        if not box.empty():
+            out.append((d.name, box.transformed(own[0].trans).transformed(placed[tile.cell_index()])))
+    return tuple(out)
 
 
 def _as_laid_out(device: Device, tile: Tile) -> Device:
