@@ -105,6 +105,42 @@ def pex_record(result) -> dict:
             "devices": dict(ex.devices), "resistors": ex.resistors, "capacitors": ex.capacitors}
 
 
+def em_record(result, conditions: list[str], currents: Path) -> dict:
+    """The current-density gate's record: per net its worst piece or cut of each layer, how many
+    are over their rating, the worst of each layer kept, and the drop to each device."""
+    def fig(f) -> dict:
+        return {"layer": f.layer, "value": f.value, "unit": f.unit, "ratio": f.ratio, "x_um": f.x_um, "y_um": f.y_um}
+
+    return {"gds": str(result.gds), "top": result.top, "passed": result.passed, "summary": result.summary(),
+            "problems": list(result.problems), "violations": result.violations,
+            "currents": str(currents), "conditions": conditions, "tech": result.tech_source,
+            "derating": None if result.derating is None else {
+                "rated_c": result.derating.rated_c, "use_c": result.derating.use_c, "ea_ev": result.derating.ea_ev,
+                "n": result.derating.n, "factor": result.derating.factor, "text": result.derating.text()},
+            "nets": [{"net": r.net, "pin_metal": r.pin_metal, "pieces": r.pieces, "cuts": r.cuts,
+                      "pin_current_a": r.pin_current_a, "worst": {k: fig(f) for k, f in r.worst.items()},
+                      "over": r.over, "worst_items": [fig(f) for f in r.worst_items],
+                      "drops": [{"device": x.device, "terminals": list(x.terminals), "current_a": x.current_a,
+                                 "drop_v": x.drop_v} for x in r.drops]} for r in result.nets]}
+
+
+def em_lines(rec: dict) -> list[str]:
+    """The worst ratio of each layer and the worst drop of each net, with the derating."""
+    out = [f"  {rec.get('summary')}"]
+    if rec.get("derating"):
+        out.append(f"  ratings: {rec['derating']['text']}")
+    out.append(f"  currents: the largest of each terminal over {', '.join(rec.get('conditions') or [])}")
+    for r in rec.get("nets") or []:
+        worst_drop = max(r["drops"], key=lambda x: x["drop_v"]) if r["drops"] else None
+        drop = (f"worst drop {worst_drop['drop_v'] * 1e3:.2f} mV at {worst_drop['device']} "
+                f"({'/'.join(worst_drop['terminals'])}, {worst_drop['current_a'] * 1e3:.4g} mA)") if worst_drop else "no drop"
+        out.append(f"  {r['net']}: {r['pin_current_a'] * 1e3:.4g} mA at its pin ({r['pin_metal']}), {drop}")
+        for layer, f in r["worst"].items():
+            out.append(f"    {layer:10s} {f['value']:9.4g} {f['unit']:5s} ratio {f['ratio']:7.3f} at "
+                       f"({f['x_um']:.2f}, {f['y_um']:.2f}) um, {r['over'][layer]} over")
+    return out
+
+
 # ----------------------------------------------------------------------------- records checked
 
 def _is_count(x) -> bool:
@@ -145,6 +181,24 @@ def drc_record_problems(rec: object) -> list[str]:
         problems.append(f"DRC is not clean: {rec['violations']}")
     if rec["passed"] is not True and not problems:
         problems.append("drc.json: not passed, with no violation or problem named")
+    return problems
+
+
+def em_record_problems(rec: object) -> list[str]:
+    """Why a current-density record cannot stand: empty, partial, with no net solved, or failed."""
+    if not isinstance(rec, dict) or not rec:
+        return ["current_density.json: empty"]
+    problems = _missing_keys("current_density.json", rec, ("passed", "problems", "violations", "nets", "derating"))
+    if problems:
+        return problems
+    if rec["problems"]:
+        problems.append(f"current density could not be judged: {rec['problems']}")
+    if rec["violations"]:
+        problems.append(f"current density over the derated rating: {rec['violations']}")
+    if not rec["nets"] or not all(n.get("worst") and n.get("drops") for n in rec["nets"]):
+        problems.append("current_density.json: a net without figures")
+    if rec["passed"] is not True and not problems:
+        problems.append("current_density.json: not passed, with no violation or problem named")
     return problems
 
 
@@ -470,6 +524,7 @@ def report_ldo_core(d: Path) -> BlockOutcome:
     drc = need("drc.json")
     lvs = need("lvs.json")
     pex = need("pex.json")
+    em = need("current_density.json")
     faults = need("faults.json")
     print("\n== layout ==")
     # A section that is there must also be whole: an empty or partial record is a failure.
@@ -484,6 +539,10 @@ def report_ldo_core(d: Path) -> BlockOutcome:
         print(f"  extraction: {pex.get('netlist')}: devices {pex.get('devices')}, {pex.get('resistors')} R, "
               f"{pex.get('capacitors')} C")
         problems += pex_record_problems(pex)
+    print("\n== current density and IR drop (VIN, VOUT, GND; 10 mA, 125 degC) ==")
+    if em is not None:
+        print("\n".join(em_lines(em)) if isinstance(em, dict) else f"  {em!r}")
+        problems += em_record_problems(em)
     print("\n== planted faults (each a patch applied to a copy; a control copy without a patch) ==")
     if faults is not None:
         for f in faults.get("faults", []) if isinstance(faults, dict) else []:

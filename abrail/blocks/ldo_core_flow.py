@@ -15,8 +15,8 @@ from abrail.analysis import compensation, hand
 from abrail.blocks import ldo_core
 from abrail.sim.benches import DutView, NetlistView
 from abrail.sim.characterize import ALL_FAMILIES, Family, characterize, uniform_plan
-from abrail.sim.corners import (LOAD_MIN_MA, TYPICAL, Condition, monte_carlo_conditions,
-                                remaining_corner_conditions, short_form_conditions)
+from abrail.sim.corners import (LOAD_MAX_MA, LOAD_MIN_MA, TEMP_MAX_C, TYPICAL, Condition, MosCorner, corner,
+                                monte_carlo_conditions, remaining_corner_conditions, short_form_conditions)
 from abrail.steps import REPO, FlowError, fresh, need, out_dir, sim_record, workers
 
 GOLDEN = REPO / "tests" / "cases" / "golden"
@@ -213,6 +213,48 @@ def step_lvs(block: str) -> None:
         print(f"LVS {k}: {v.summary()}")
     if not all(v.passed for v in results.values()):
         raise FlowError("LVS failed")
+
+
+# The nets of the supply and output paths that the current-density gate solves, and the
+# conditions of its currents: the heaviest load at the hottest temperature, every MOS corner.
+EM_NETS = ("VIN", "VOUT", "GND")
+EM_OUTPUTS = ("VOUT", "VSENSE")
+
+
+def em_conditions() -> tuple[Condition, ...]:
+    return tuple(Condition(corner(m, TEMP_MAX_C), LOAD_MAX_MA) for m in MosCorner)
+
+
+def step_em(block: str) -> None:
+    """Device terminal currents from operating points at em_conditions() (each terminal at its
+    largest), then the current density and IR drop of EM_NETS on the GDS; fails unless every
+    piece and cut is within its derated rating and every input was read."""
+    from abrail.flows.current_density import analyse
+    from abrail.sim import terminal_currents as tc
+    from abrail.sim.ngspice import run_many
+    d = out_dir(block)
+    netlist, gds, boxes = need(d / f"{block}.spice"), need(d / f"{block}.gds"), need(d / f"{block}.contacts.json")
+    work = fresh(d / "em")
+    params = ldo_core.LdoCoreParams()
+    devices, setup = ldo_core.devices(params), params.bench_setup()
+    dut = _dut(NetlistView.SCHEMATIC, netlist)
+    conditions = em_conditions()
+    runs = run_many([(tc.deck(dut, setup, c, devices), work / c.label) for c in conditions], workers())
+    per, problems = {}, []
+    for c, run in zip(conditions, runs):
+        per[c.label] = tc.terminals(devices, run.scalars)
+        problems += tc.kcl_problems(per[c.label], run.scalars, setup, c, "VIN", "GND", EM_OUTPUTS)
+    if problems:
+        raise FlowError("terminal currents: " + "; ".join(problems))
+    currents = d / "terminal_currents.json"
+    currents.write_text(json.dumps({"netlist": str(netlist), "conditions": [c.label for c in conditions],
+                                    "terminals": tc.worst(per)}, indent=1))
+    result = analyse(gds, block, EM_NETS, currents, boxes, TEMP_MAX_C)
+    record = rep.em_record(result, [c.label for c in conditions], currents)
+    (d / "current_density.json").write_text(json.dumps(record, indent=1))
+    print("\n".join(rep.em_lines(record)))
+    if not result.passed:
+        raise FlowError(result.summary())
 
 
 def step_pex(block: str) -> None:

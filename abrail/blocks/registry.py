@@ -106,10 +106,10 @@ LDO_CORE = BlockEntry(
     title="LDO core: folded-cascode error amplifier, sg13_hv_pmos pass device, VCCS compensation",
     module=ldo_core,
     steps={"netlist": lc.step_netlist, "sim": lc.step_sim, "corners": lc.step_corners, "mc": lc.step_mc,
-           "gds": lc.step_gds, "drc": lc.step_drc, "lvs": lc.step_lvs, "pex": lc.step_pex,
+           "gds": lc.step_gds, "drc": lc.step_drc, "lvs": lc.step_lvs, "em": lc.step_em, "pex": lc.step_pex,
            "pexsim": lc.step_pexsim, "verdict": lc.step_verdict, "faults": step_faults,
            "record": lc.step_record, "golden": lc.step_golden, "full": lc.step_full},
-    signoff=("netlist", "sim", "corners", "mc", "gds", "drc", "lvs", "pex", "pexsim", "verdict", "faults"),
+    signoff=("netlist", "sim", "corners", "mc", "gds", "drc", "lvs", "em", "pex", "pexsim", "verdict", "faults"),
     report=rep.report_ldo_core,
 )
 
