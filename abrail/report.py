@@ -138,6 +138,10 @@ def em_lines(rec: dict) -> list[str]:
         for layer, f in r["worst"].items():
             out.append(f"    {layer:10s} {f['value']:9.4g} {f['unit']:5s} ratio {f['ratio']:7.3f} at "
                        f"({f['x_um']:.2f}, {f['y_um']:.2f}) um, {r['over'][layer]} over")
+    for x in rec.get("second_readings") or []:
+        out.append(f"  second reading, {x['net']} to {x['device']} ({x['fingers']} fingers), Magic's resistances: "
+                   f"solver {x['solver_drop_v'] * 1e3:.2f} mV, ngspice on Magic's extraction {x['magic_drop_v'] * 1e3:.2f} mV "
+                   f"({'agrees' if x['agrees'] else 'DISAGREES'})")
     return out
 
 
@@ -197,6 +201,12 @@ def em_record_problems(rec: object) -> list[str]:
         problems.append(f"current density over the derated rating: {rec['violations']}")
     if not rec["nets"] or not all(n.get("worst") and n.get("drops") for n in rec["nets"]):
         problems.append("current_density.json: a net without figures")
+    seconds = rec.get("second_readings")
+    if not seconds:
+        problems.append("current_density.json: the drops were not read a second time")
+    else:
+        problems += [f"the drop to {x['device']} on {x['net']} disagrees with its second reading: "
+                     f"{x['solver_drop_v']:.4g} V against {x['magic_drop_v']:.4g} V" for x in seconds if not x["agrees"]]
     if rec["passed"] is not True and not problems:
         problems.append("current_density.json: not passed, with no violation or problem named")
     return problems
