@@ -12,8 +12,8 @@ The solver builds a resistive network of each net and solves it:
   where its share of the device's current enters;
 - a device terminal's current is split equally over the device's contacts on that net (the
   assumption: the diffusion's resistance evens them out); the pin is the reference node, V = 0;
-- per piece the sheet current density (the larger side current on each axis over the piece's
-  side, their magnitude), per cut its current, each against the kit's rating derated to the
+- per piece the sheet current density (its largest edge current over its side, or its centre's
+  flow where that is larger), per cut its current, each against the kit's rating derated to the
   temperature of use; per net the drop from the pin to every contact that carries current.
 A gate that cannot be computed (an input missing, a net without shapes or pin, a device with a
 current and no contact, a floating island that carries current, a solve that does not hold) fails
@@ -483,9 +483,14 @@ def solve_net(shapes: Shapes, net: str, currents: Sequence[TerminalCurrent], box
     np.add.at(near_y, lj[nx_links:n_same], flow[nx_links:n_same])
     w_um = (p.x1 - p.x0) * shapes.dbu_um
     h_um = (p.y1 - p.y0) * shapes.dbu_um
+    # A piece's density: the larger of its largest edge current over its side, on either axis,
+    # and its centre's flow (each axis the mean of its two edges), which reads a flow that
+    # crosses the piece diagonally at its full size. At a corner where a strap meets a wider pad
+    # the centre's flow stays under the edge's; the two maxima combined would not.
     jx = np.maximum(np.abs(near_x), np.abs(far_x)) * 1e3 / h_um
     jy = np.maximum(np.abs(near_y), np.abs(far_y)) * 1e3 / w_um
-    density = np.hypot(jx, jy)
+    centre = np.hypot((near_x + far_x) / 2 * 1e3 / h_um, (near_y + far_y) / 2 * 1e3 / w_um)
+    density = np.maximum(np.maximum(jx, jy), centre)
 
     um = shapes.dbu_um
     figures = [Figure(net, kit.METALS[p.layer[i]], float(density[i]), "mA/um",

@@ -31,6 +31,8 @@ class Strap:
     via1: int = 4
     contacts: int = 4      # contacts in a row and in a column (nc = contacts ** 2)
     pin_um: float = 1.0    # the pin shape's length at the left end
+    with_pin: bool = True  # False: the label alone, no pin shape under it
+    landing_um: float = 0.0  # the stack's pads this much wider than the strap (0: the strap's own end)
 
     def draw(self, folder: Path, current_a: float) -> dict:
         """Writes strap.gds, strap.contacts.json and currents.json into `folder`; the paths and the
@@ -43,7 +45,8 @@ class Strap:
         w, length = dbu(self.width_um), dbu(self.length_um)
         cv.box("Metal3", 0, -w // 2, length, w // 2)
         pin = dbu(self.pin_um)
-        cv.box("Metal3", 0, -w // 2, pin, w // 2, purpose="pin")
+        if self.with_pin:
+            cv.box("Metal3", 0, -w // 2, pin, w // 2, purpose="pin")
         cv.text("Metal3", NET, pin // 2, 0)
         # The stack: square arrays centred at x_c, each metal's pad as large as its array needs.
         v2 = kit.via_rules()[("Metal2", "Metal3")]
@@ -51,7 +54,7 @@ class Strap:
         r = kit.drc_rules()
         side = max(self._side(v2.size, v2.space, self.via2, max(v2.enc_below, v2.enc_above)),
                    self._side(v1.size, v1.space, self.via1, max(v1.enc_below, v1.enc_above)),
-                   self._side(r["Cnt_a"], r["Cnt_b"] + 0.02, self.contacts, r["M1_c1"]), w)
+                   self._side(r["Cnt_a"], r["Cnt_b"] + 0.02, self.contacts, r["M1_c1"]), w + dbu(self.landing_um))
         x_c = length - side // 2
         box = kdb.Box(x_c - side // 2, -side // 2, x_c + side // 2, side // 2)
         for lower, upper, n in (("Metal2", "Metal3", self.via2), ("Metal1", "Metal2", self.via1)):

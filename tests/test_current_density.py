@@ -1,0 +1,244 @@
+"""The current-density and IR-drop gate: the reader of the process specification's section 2.15
+(and its agreement with the tech LEF), the solver on a strap whose figures are known by hand,
+gates just past and just inside the rating, and inputs missing or garbled."""
+from __future__ import annotations
+
+import json
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+from abrail import kitdoc
+from abrail import report as rep
+from abrail.devices import MimCap, Mos, MosKind, Resistor, ResKind
+from abrail.flows import current_density as cd
+from abrail.layout import kit
+from abrail.sim import terminal_currents as tc
+from abrail.sim.benches import BenchSetup
+from abrail.sim.corners import LOAD_MAX_MA, TEMP_MAX_C, TYPICAL, Condition
+
+sys.path.insert(0, str(Path(__file__).parent / "cases" / "em"))
+import strap  # noqa: E402
+
+I_A = 3e-3
+
+
+# ----------------------------------------------------------------------------- the kit's figures
+
+@pytest.fixture(scope="module")
+def spec_lines():
+    return kitdoc.pdf_lines(kitdoc.process_spec())
+
+
+def test_section_2_15_read_whole(spec_lines):
+    r = kitdoc.current_ratings(spec_lines)
+    assert (r.rated_years, r.rated_temp_c) == (11.0, 105.0)
+    assert set(r.entries) == set(kitdoc.METAL_ENTRIES) | set(kitdoc.CUT_ENTRIES) | set(kitdoc.NARROW_ENTRIES)
+    assert (r.per_width("Metal1"), r.per_width("Metal3"), r.per_width("TopMetal1")) == (1.0, 2.0, 15.0)
+    assert (r.per_cut("Cont"), r.per_cut("Via1"), r.per_cut("TopVia1")) == (0.3, 0.4, 1.4)
+    assert r.entries["IMAXM1"].value == 0.36 and r.entries["IMAXM2"].value == 0.6
+
+
+def test_section_2_15_agrees_with_the_tech_lef(spec_lines):
+    r = kitdoc.current_ratings(spec_lines)
+    lef = kitdoc.read_tech_lef()
+    stated = {n: l.dc_density for n, l in lef.items() if l.dc_density is not None}
+    assert "Cont" not in stated and len(stated) == 13  # Metal1 to TopMetal2, Via1 to TopVia2
+    for name, value in stated.items():
+        want = r.per_width(name) if lef[name].type == "ROUTING" else r.per_cut(name)
+        assert value == want, name
+
+
+def test_sheet_tcs_and_t0(spec_lines):
+    tcs = kitdoc.sheet_tc_per_k(spec_lines)
+    assert tcs["Metal1"] == pytest.approx(3400e-6) and tcs["Metal3"] == pytest.approx(3500e-6)
+    assert tcs["TopMetal1"] == pytest.approx(3700e-6)
+    assert kitdoc.measured_at_c(spec_lines) == 27.0
+
+
+@pytest.mark.parametrize("cut", ["the section", "one entry", "the rating temperature"])
+def test_a_section_or_entry_missing_fails(spec_lines, cut):
+    drop = {"the section": "Maximum Current Densities", "one entry": "JMAXVIA3",
+            "the rating temperature": "(11 years @105°C)"}[cut]
+    with pytest.raises(kitdoc.KitDocError):
+        kitdoc.current_ratings([ln for ln in spec_lines if ln != drop])
+
+
+@pytest.mark.parametrize("how", ["missing", "not a pdf", "cut in half"])
+def test_a_missing_or_garbled_pdf_fails(tmp_path, how):
+    path = tmp_path / "spec.pdf"
+    data = kitdoc.process_spec().read_bytes()
+    if how == "not a pdf":
+        path.write_bytes(b"garbage" + data[100:2000])
+    elif how == "cut in half":
+        path.write_bytes(data[: len(data) // 2])
+    with pytest.raises(kitdoc.KitDocError):
+        lines = kitdoc.pdf_lines(path)
+        kitdoc.current_ratings(lines)
+
+
+def test_the_derating_is_black_at_the_same_lifetime():
+    d = cd.Derating(105.0, 125.0)
+    assert d.factor == pytest.approx(0.4997, abs=2e-4)
+    assert cd.Derating(105.0, 105.0).factor == 1.0
+    assert "the project's assumption" in d.text()
+
+
+# ----------------------------------------------------------------------------- the strap
+
+@pytest.fixture(scope="module")
+def tech():
+    return cd.kit_tech(TEMP_MAX_C)[0]
+
+
+def _run(tmp_path: Path, s: strap.Strap, current_a: float = I_A, **damage):
+    g = s.draw(tmp_path, current_a)
+    for key, text in damage.items():
+        g[key].write_text(text) if text is not None else g[key].unlink()
+    return cd.analyse(g["gds"], strap.TOP, [strap.NET], g["currents"], g["boxes"], TEMP_MAX_C), g
+
+
+def test_the_strap_gives_its_hand_figures(tmp_path, tech):
+    s = strap.Strap()
+    result, g = _run(tmp_path, s)
+    assert not result.problems
+    (net,) = result.nets
+    assert net.worst["Metal3"].value == pytest.approx(I_A * 1e3 / g["width_um"], rel=5e-3)
+    assert net.worst["Cont"].value == pytest.approx(I_A * 1e3 / s.contacts ** 2, rel=1e-9)
+    hand = (I_A * tech.sheet_ohm["Metal3"] * g["length_um"] / g["width_um"]
+            + I_A * tech.cut_ohm["Via2"] / s.via2 ** 2 + I_A * tech.cut_ohm["Via1"] / s.via1 ** 2
+            + I_A / s.contacts ** 2 * tech.cut_ohm["Cont"])
+    (drop,) = net.drops
+    assert drop.drop_v == pytest.approx(hand, rel=0.02)
+    assert net.pin_current_a == pytest.approx(I_A, rel=1e-9)
+
+
+def test_the_drop_scales_with_the_strap(tmp_path, tech):
+    # Twice the length: the strap's part of the drop doubles (a lost factor 2 shows).
+    short, g1 = _run(tmp_path / "a", strap.Strap(length_um=20.0))
+    long, g2 = _run(tmp_path / "b", strap.Strap(length_um=40.0))
+    strap_part = I_A * tech.sheet_ohm["Metal3"] * (g2["length_um"] - g1["length_um"]) / g1["width_um"]
+    assert long.nets[0].drops[0].drop_v - short.nets[0].drops[0].drop_v == pytest.approx(strap_part, rel=0.02)
+
+
+@pytest.mark.parametrize("width_um, passes", [(2.10, True), (1.90, False)])
+def test_a_strap_just_inside_passes_and_just_past_fails(tmp_path, tech, width_um, passes):
+    # The current that puts a 2 um strap exactly at its derated rating; 5 % wider or narrower. Where
+    # the strap meets the stack's wider landing its current crowds towards the edges by 2.5 % (the
+    # solver's pieces there read 1.0046 of the rating at 2.04 um), so "just" is 5 %, not 2 %.
+    current = tech.metal_limit["Metal3"] * 2.0 * 1e-3
+    result, _ = _run(tmp_path, strap.Strap(width_um=width_um, landing_um=2.0), current)
+    assert not result.problems
+    assert result.passed is passes, result.summary()
+    assert (result.nets[0].worst["Metal3"].ratio > 1.0) is not passes
+    assert all(f.ratio < 1.0 for layer, f in result.nets[0].worst.items() if layer != "Metal3")
+
+
+def test_a_via_array_cut_to_one_via_fails_there_alone(tmp_path):
+    whole, _ = _run(tmp_path / "a", strap.Strap(), 1e-3)
+    one, _ = _run(tmp_path / "b", strap.Strap(via2=1), 1e-3)
+    assert whole.passed, whole.summary()
+    assert not one.passed and not one.problems
+    assert [layer for layer, f in one.nets[0].worst.items() if f.ratio > 1.0] == ["Via2"]
+    assert one.nets[0].cuts["Via2"] == 1
+
+
+@pytest.mark.parametrize("damage, says", [
+    (dict(currents=None), "terminal currents is missing"),
+    (dict(currents='{"terminals": [{"device": "D", "terminal": "s", "net": "VIN", "curr'), "garbled"),
+    (dict(currents='{"terminals": [{"device": "D", "terminal": "s", "net": "VIN", "current_a": "NaN"}]}'),
+     "unreadable"),
+    (dict(currents='{"terminals": []}'), "no terminal currents"),
+    (dict(boxes=None), "contact boxes is missing"),
+    (dict(boxes='{"top": "strap", "dbu_um": 0.001, "devices": {"D": [0, 0, 10, 10]}}'), "no contact on the net"),
+    (dict(gds=None), "layout is missing"),
+])
+def test_a_missing_or_garbled_input_fails(tmp_path, damage, says):
+    result, _ = _run(tmp_path, strap.Strap(), **damage)
+    assert not result.passed
+    assert any(says in p for p in result.problems), result.problems
+
+
+def test_a_net_without_a_pin_fails(tmp_path):
+    result, _ = _run(tmp_path, strap.Strap(with_pin=False))
+    assert not result.passed and any("no pin shape" in p for p in result.problems)
+
+
+def test_a_net_not_on_the_layout_fails(tmp_path):
+    g = strap.Strap().draw(tmp_path, I_A)
+    result = cd.analyse(g["gds"], strap.TOP, [strap.NET, "VOUT"], g["currents"], g["boxes"], TEMP_MAX_C)
+    assert not result.passed and any("no label VOUT" in p for p in result.problems)
+    assert [r.net for r in result.nets] == [strap.NET]  # the rest still judged
+
+
+def test_no_net_is_no_pass(tmp_path):
+    g = strap.Strap().draw(tmp_path, I_A)
+    assert not cd.analyse(g["gds"], strap.TOP, [], g["currents"], g["boxes"], TEMP_MAX_C).passed
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_by_layer_in_either_order(order):
+    figs = [cd.Figure("N", "Metal3", 1.0, "mA/um", 0.5, 0, 0), cd.Figure("N", "Metal3", 3.0, "mA/um", 1.5, 1, 0),
+            cd.Figure("N", "Via2", 0.1, "mA", 0.2, 2, 0), cd.Figure("N", "Via2", 0.3, "mA", 0.9, 3, 0)][::order]
+    worst = cd.worst_by_layer(figs)
+    assert (worst["Metal3"].ratio, worst["Via2"].ratio) == (1.5, 0.9)
+
+
+# ----------------------------------------------------------------------------- the record
+
+def test_the_record_of_a_failing_or_partial_gate_is_refused(tmp_path):
+    result, g = _run(tmp_path, strap.Strap(via2=1), 1e-3)
+    rec = rep.em_record(result, ["hand"], g["currents"])
+    rec["second_readings"] = [{"net": "VIN", "device": "D", "fingers": 1, "agrees": True, "solver_drop_v": 1.0,
+                               "magic_drop_v": 1.0}]
+    assert any("over the derated rating" in p for p in rep.em_record_problems(rec))
+    ok, g = _run(tmp_path / "ok", strap.Strap(), 1e-3)
+    rec = rep.em_record(ok, ["hand"], g["currents"])
+    rec["second_readings"] = [{"net": "VIN", "device": "D", "fingers": 1, "agrees": True, "solver_drop_v": 1.0,
+                               "magic_drop_v": 1.0}]
+    assert rep.em_record_problems(rec) == []
+    assert rep.em_record_problems({})
+    assert rep.em_record_problems({k: v for k, v in rec.items() if k != "nets"})
+    assert rep.em_record_problems(dict(rec, second_readings=[]))
+    assert rep.em_record_problems(dict(rec, second_readings=[dict(rec["second_readings"][0], agrees=False)]))
+    lines = "\n".join(rep.em_lines(rec))
+    assert "Metal3" in lines and "the project's assumption" in lines
+
+
+# ----------------------------------------------------------------------------- terminal currents
+
+DEVICES = (Mos("MP", MosKind.HV_PMOS, "OUT", "g", "VIN", "VIN", 1.0, 0.5),
+           Mos("MN", MosKind.HV_NMOS, "g", "g", "GND", "GND", 1.0, 1.0),
+           Resistor("R1", ResKind.RHIGH, "OUT", "GND", "GND", 0.5, 10.0),
+           MimCap("C1", "OUT", "GND", 10.0, 10.0))
+
+
+def test_terminal_signs_follow_each_type():
+    terms = {(t.device, t.terminal): t.current_a for t in tc.terminals(DEVICES, {"ids_MP": 2e-3, "ids_MN": 1e-6,
+                                                                                "ibody_R1": 5e-6})}
+    assert terms == {("MP", "s"): 2e-3, ("MP", "d"): -2e-3, ("MN", "d"): 1e-6, ("MN", "s"): -1e-6,
+                     ("R1", "n"): 5e-6, ("R1", "p"): -5e-6}
+
+
+def test_kirchhoff_at_the_pins_catches_a_missing_device_or_sign():
+    setup = BenchSetup(0.6, None)
+    cond = Condition(TYPICAL, LOAD_MAX_MA)
+    # The MOS alone feeds OUT with the load; VIN gives it; GND sees nothing but the resistor.
+    ids = cond.load_ma * 1e-3
+    scalars = {"i_vin": -ids, "ids_MP": ids, "ids_MN": 0.0, "ibody_R1": 0.0}
+    terms = tc.terminals(DEVICES, scalars)
+    assert tc.kcl_problems(terms, scalars, setup, cond, "VIN", "GND", ("OUT",)) == []
+    assert tc.kcl_problems(terms[2:], scalars, setup, cond, "VIN", "GND", ("OUT",))
+    flipped = [tc.Terminal(t.device, t.terminal, t.net, -t.current_a) for t in terms]
+    assert tc.kcl_problems(flipped, scalars, setup, cond, "VIN", "GND", ("OUT",))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_largest_current_of_each_terminal_in_either_order(order):
+    runs = {"a": [tc.Terminal("MP", "s", "VIN", 1e-3)], "b": [tc.Terminal("MP", "s", "VIN", 3e-3)],
+            "c": [tc.Terminal("MP", "s", "VIN", 2e-3)]}
+    runs = dict(list(runs.items())[::order])
+    (w,) = tc.worst(runs)
+    assert (w["condition"], w["current_a"]) == ("b", 3e-3)
