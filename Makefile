@@ -10,7 +10,7 @@ export PDK_ROOT ?= /opt/pdk
 export PYTHON_EXE ?= /opt/eda/bin/python3
 FLOW = $(PYTHON) -m abrail.flow --block $(BLOCK)
 
-.PHONY: setup netlist design sim corners mc gds drc lvs pex pexsim verdict faults signoff report full bench record test golden clean
+.PHONY: setup netlist design sim corners mc gds drc lvs em pex pexsim verdict faults signoff report full bench record test golden clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -32,6 +32,9 @@ drc: gds
 	$(FLOW) drc
 lvs: gds
 	$(FLOW) lvs
+# Current density and IR drop of the supply and output nets at 10 mA, 125 degC, every MOS corner.
+em: netlist gds
+	$(FLOW) em
 pex: gds
 	$(FLOW) pex
 pexsim: pex

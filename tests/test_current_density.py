@@ -242,3 +242,37 @@ def test_the_largest_current_of_each_terminal_in_either_order(order):
     runs = dict(list(runs.items())[::order])
     (w,) = tc.worst(runs)
     assert (w["condition"], w["current_a"]) == ("b", 3e-3)
+
+
+# ----------------------------------------------------------------------------- ldo_core
+
+@pytest.mark.slow
+def test_ldo_core_currents_hold_kirchhoff_and_its_drops_agree_with_magic(tmp_path):
+    """The em step's pieces on today's ldo_core: the operating points at every MOS corner hold
+    Kirchhoff at the pins, and the pass device's drops agree with ngspice on Magic's extraction.
+    (The gate itself fails on today's layout; that is the step's verdict, not this test's.)"""
+    from abrail.blocks import ldo_core
+    from abrail.blocks import ldo_core_flow as lc
+    from abrail.layout.views import generate
+    from abrail.sim.benches import DutView, NetlistView
+    from abrail.sim.ngspice import run_many
+
+    views = generate(ldo_core.block(), tmp_path)
+    netlist = tmp_path / "ldo_core.spice"
+    netlist.write_text(ldo_core.netlist())
+    params = ldo_core.LdoCoreParams()
+    devices, setup = ldo_core.devices(params), params.bench_setup()
+    dut = DutView(NetlistView.SCHEMATIC, netlist, ldo_core.NAME, ldo_core.PINS)
+    runs = run_many([(tc.deck(dut, setup, c, devices), tmp_path / "op" / c.label) for c in lc.em_conditions()], 2)
+    per = {}
+    for c, run in zip(lc.em_conditions(), runs):
+        per[c.label] = tc.terminals(devices, run.scalars)
+        assert tc.kcl_problems(per[c.label], run.scalars, setup, c, "VIN", "GND", lc.EM_OUTPUTS) == []
+    currents = tmp_path / "terminal_currents.json"
+    currents.write_text(json.dumps({"terminals": tc.worst(per)}))
+    pas = {t["terminal"]: t["current_a"] for t in tc.worst(per) if t["device"] == "PASS"}
+    assert pas["s"] == pytest.approx(10e-3, rel=0.01) and pas["d"] == pytest.approx(-10e-3, rel=0.01)
+    seconds = lc._em_second_readings("ldo_core", views.gds, currents, tmp_path / "ldo_core.contacts.json",
+                                     tmp_path / "em")
+    assert [x["net"] for x in seconds] == ["VIN", "VOUT"]
+    assert all(x["agrees"] and x["fingers"] == 40 for x in seconds), seconds

@@ -26,7 +26,8 @@ from abrail.verdict import Measurement, Status, judge
 sys.path.insert(0, str(Path(__file__).parent / "cases" / "blocks"))
 import toy_ref  # noqa: E402
 
-LDO_CORE_SIGNOFF = ("netlist", "sim", "corners", "mc", "gds", "drc", "lvs", "pex", "pexsim", "verdict", "faults")
+LDO_CORE_SIGNOFF = ("netlist", "sim", "corners", "mc", "gds", "drc", "lvs", "em", "pex", "pexsim", "verdict",
+                    "faults")
 
 
 def test_the_registry_lists_ldo_core_with_todays_steps_and_order():

@@ -99,7 +99,7 @@ def test_hand_analysis_is_built_only_when_every_check_agrees(tmp_path):
 
 SIGNOFF = Path(__file__).resolve().parents[1] / "build" / "ldo_core"
 REPORTS = ("verdict.json", "sim_schematic.json", "sim_corners.json", "sim_extracted.json", "sim_montecarlo.json",
-           "drc.json", "lvs.json", "pex.json", "faults.json")
+           "drc.json", "lvs.json", "current_density.json", "pex.json", "faults.json")
 
 
 def _copy_signoff(tmp_path):

@@ -1,9 +1,7 @@
 """The files written for a laid-out block: GDS, CDL (with the ties the layout added), LEF,
-a wrapper that instantiates the block by position in both GDS and CDL, and the box of each
-device's own contacts (JSON, for the current-density gate)."""
+and a wrapper that instantiates the block by position in both GDS and CDL."""
 from __future__ import annotations
 
-import json
 from dataclasses import dataclass
 from pathlib import Path
 from typing import Sequence
@@ -27,7 +25,6 @@ class Views:
     top: str
     wrapper_top: str
     laid_out: tuple[Device, ...]  # the devices as the CDL lists them: bodies on their nodes, ties added
-    contact_boxes: Path           # device -> box of its own contacts, in dbu of the GDS
 
 
 def cdl_text(name: str, pins: Sequence[str], devices: Sequence[Device]) -> str:
@@ -111,6 +108,8 @@ def lef_text(built: Built) -> str:
 
 
 def contact_boxes_text(built: Built) -> str:
+    """Each device's box around its own contacts, in dbu of the GDS (the current-density gate's input)."""
+    import json  # here, not at the top: the planted faults' patches hold this file's first lines in place
     return json.dumps({"top": built.cell.name, "dbu_um": built.layout.dbu,
                        "devices": {name: [b.left, b.bottom, b.right, b.top] for name, b in built.contact_boxes}},
                       indent=1) + "\n"
@@ -118,7 +117,7 @@ def contact_boxes_text(built: Built) -> str:
 
 def generate(block: Block, out_dir: Path) -> Views:
     """Lay out `block` and write NAME.gds, NAME.cdl, NAME.lef, the wrapper pair and
-    NAME.contacts.json into out_dir."""
+    NAME.contacts.json (contact_boxes_text) into out_dir."""
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     built = build(block)
@@ -131,6 +130,5 @@ def generate(block: Block, out_dir: Path) -> Views:
     wgds = wrapper_gds(built, out_dir / f"{wrapper_name(block)}.gds")
     wcdl = out_dir / f"{wrapper_name(block)}.cdl"
     wcdl.write_text(wrapper_cdl_text(block, cdl_body))
-    boxes = out_dir / f"{block.name}.contacts.json"
-    boxes.write_text(contact_boxes_text(built))
-    return Views(gds, cdl, lef, wgds, wcdl, block.name, wrapper_name(block), built.devices, boxes)
+    (out_dir / f"{block.name}.contacts.json").write_text(contact_boxes_text(built))
+    return Views(gds, cdl, lef, wgds, wcdl, block.name, wrapper_name(block), built.devices)
