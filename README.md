@@ -47,14 +47,15 @@ The bandgap's steps follow the table.
 | `sim` | every bench at typical (tt, 27 °C) and two extremes (ss/wcs at 125 °C, ff/bcs at −40 °C), each at 0.1 and 10 mA, with a second, independent reading of each figure and the hand analysis | `sim_schematic.json`, `sim/schematic/<condition>/<bench>/` |
 | `corners` | the same benches on the schematic at every other MOS corner, at −40, 27 and 125 °C | `sim_corners.json` |
 | `mc` | loop gain and PSR under mismatch at typical, 30 fixed seeds, and the same benches once with mismatch off; it fails unless no seed repeats another's or the nominal run's figures | `sim_montecarlo.json` |
-| `gds` | layout from the same description; the CDL (with the ties the layout adds), the LEF, and a wrapper that calls the block by position; no time stamps, so the same sources give the same bytes | `ldo_core.gds`, `ldo_core.cdl`, `ldo_core.lef`, `ldo_core_wrap.*` |
+| `gds` | layout from the same description; the CDL (with the ties the layout adds), the LEF, and a wrapper that calls the block by position; no time stamps, so the same sources give the same bytes | `ldo_core.gds`, `ldo_core.cdl`, `ldo_core.lef`, `ldo_core_wrap.*`, `ldo_core.contacts.json` (each device's box around its own contacts) |
 | `drc` | the kit's full KLayout DRC deck, density off (density and fill belong to the finished tile) | `drc.json`, `drc/` |
 | `lvs` | the kit's KLayout LVS (`run_lvs.py`, deep mode) on the block and on the wrapper | `lvs.json`, `lvs/` |
+| `em` | current density and IR drop of VIN, VOUT and GND from the GDS: device terminal currents from operating points at every MOS corner, 125 °C, 10 mA (each terminal at its largest), a resistive network of each net solved, every metal piece and via or contact against the process specification's rating derated to 125 °C; the pass device's drops read again by ngspice on Magic's extraction; fails when any ratio passes 1 (below) | `terminal_currents.json`, `current_density.json`, `em/` |
 | `pex` | Magic with the kit's tech: R and C extraction, with every input of Magic's process pinned so that one GDS gives one netlist, written in a canonical order | `pex.json`, `pex/ldo_core.pex.spice` |
 | `pexsim` | the same benches on the extracted netlist | `sim_extracted.json` |
 | `verdict` | every figure, worst over every condition of the schematic, the corners, the Monte Carlo and the extracted netlist, against the specification table | `verdict.json` |
 | `faults` | the fixed list of planted faults, each a patch applied to a copy, each caught by its gate with the evidence it must cause, and a control copy without a patch that passes every gate | `faults.json` |
-| `signoff` | `make signoff`: every registered block in registry order, each through its own sign-off steps in order (ldo_core: netlist, sim, corners, mc, gds, drc, lvs, pex, pexsim, verdict, faults; a step that fails ends the run non-zero), then each block's report and the project's section: the project's design targets, one line a block (its gates, its rows and targets met or not) and the one unmet list; non-zero when any block's gates fail. `make signoff BLOCK=NAME`: that block alone, then the project's section over it | — |
+| `signoff` | `make signoff`: every registered block in registry order, each through its own sign-off steps in order (ldo_core: netlist, sim, corners, mc, gds, drc, lvs, em, pex, pexsim, verdict, faults; a step that fails ends the run non-zero), then each block's report and the project's section: the project's design targets, one line a block (its gates, its rows and targets met or not) and the one unmet list; non-zero when any block's gates fail. `make signoff BLOCK=NAME`: that block alone, then the project's section over it | — |
 | `report` | a block's report from the records its steps wrote, then the project's section over that block | — |
 | `full` | every bench family over the whole binding grid (below) on the schematic and on the extracted netlist, in two passes; about an hour on 8 cores, so it runs on request, in the background | `abrail/data/full_run.json` (commit it), `full/<run>/` |
 | `record` | adds the binding rows that the full run meets to `abrail/data/met_rows.json` (on request; commit it); refused unless the full run was made on a clean tree with today's netlists and bench code; once there, a row that is missed fails CI | — |
@@ -192,6 +193,47 @@ IBIAS; the bandgap and its bias come later.
   bias leaves no systematic offset).
 - The ngspice view calls the ground net `GND_net`: ngspice reads a node named gnd as node 0,
   even as a subcircuit's port.
+
+### Current density and IR drop (the `em` step)
+
+`abrail/flows/current_density.py` (reader and solver), `abrail/sim/terminal_currents.py` (the
+currents), `abrail/flows/ir_check.py` (the second reading), `abrail/kitdoc.py` (the kit's figures).
+
+- **Ratings** from the process specification, section 2.15 (11 years at 105 °C), read from the
+  PDF by `abrail.kitdoc` and held equal to the tech LEF's `DCCURRENTDENSITY` wherever the LEF
+  states one (the LEF gives none for Cont). JMAX applies at every width: the narrow-line
+  allowance (IMAX) is not taken, which is at or below the kit's figure.
+- **Derating, the project's assumption, not the kit's**: the kit gives none, the specification
+  asks for loads up to 125 °C. Black's equation at the same lifetime, Ea = 0.9 eV (the upper end
+  for Al-Cu: derating upward in temperature, the larger Ea derates more), n = 2: × 0.500.
+- **Resistances** from the tech LEF (the specification's largest values: a worst-case drop),
+  the metals' scaled from 27 °C (T0, section 1.2) to 125 °C by the specification's first-order
+  coefficients (section 2.13, 3400 to 3700 ppm/K: × 1.33 to 1.36); contacts and vias as given
+  (the specification gives them no coefficient).
+- **Network**: each metal's share of the net split into rectangles and pieces of at most 1 µm,
+  touching pieces joined by Rsh (d1 + d2) / shared edge, each via and contact its own resistor;
+  the pin at 0 V; a device terminal's current split equally over that device's contacts on the
+  net (the assumption: its diffusion evens them out). A piece's density is its largest edge
+  current over its side, or its centre's flow where that is larger.
+- **Currents**: PSP's `ids` of each MOS (drain and source; gate and bulk currents left out) and
+  r3_cmc's `ibody` of each poly resistor, from the benches' operating-point deck; every run is
+  held by Kirchhoff at the pins (VIN, GND, and VOUT with VSENSE) against the bench's sources.
+- **Second reading**: Magic extracts the GDS with resistance; ngspice solves its VIN and VOUT
+  networks with the pass device's current drawn at its 40 fingers; the solver, given Magic's own
+  resistances (the kit's Magic extract tech), must agree within 10 %. On today's layout (commit
+  496c43b): 81.70 mV against 80.98 mV on VIN, 81.60 against 80.73 mV on VOUT.
+
+Today's ldo_core fails this gate (the `em` step of commit 496c43b, 2 cores, 15 s); the power
+path is being redrawn. Worst ratio to the derated rating, each layer:
+
+| net | Metal1 | Metal2 | Metal3 | Metal4 | Via1 | Via2 | Via3 | Cont | worst drop |
+|---|---|---|---|---|---|---|---|---|---|
+| VIN | 5.96 | 1.74 | 2.09 | 2.04 | 2.61 | 2.61 | 0.65 | 0.11 | 134.6 mV to PASS's source |
+| VOUT | 6.26 | 1.82 | 2.10 | 2.03 | 2.73 | 2.73 | 0.68 | 0.12 | 134.7 mV to PASS's drain |
+| GND | 0.07 | 0.02 | 0.01 | 0.01 | 0.03 | 0.03 | 0.01 | 0.03 | 0.70 mV to N_F1 |
+
+Until it passes, `make signoff` stops at `em`, and the report's sign-off tests
+(`tests/test_report.py`, slow) fail with it.
 
 ## The block: bandgap
 
