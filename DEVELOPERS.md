@@ -35,6 +35,10 @@ House rules that every change keeps. The specification ("Capless LDO specificati
 - `abrail/analysis/`: the hand analysis (`hand.py`) and the design of C2 (`compensation.py`).
 - `abrail/layout/`: placement, routing, ties, pins, GDS, CDL, LEF; rule values read from the kit.
 - `abrail/flows/`: runner and parser, kept apart, for the kit's DRC, the kit's LVS and Magic's extraction.
+  `abrail/flows/current_density.py`: reader and solver of the current-density and IR-drop gate;
+  `abrail/flows/ir_check.py`: its second reading on Magic's extraction; `abrail/sim/terminal_currents.py`:
+  its device terminal currents; `abrail/kitdoc.py`: the figures it reads from the kit's process
+  specification (PDF) and tech LEF.
 - `abrail/spec.py`, `abrail/data/spec_table.json`: the specification table as data, checked against the text.
 - `abrail/verdict.py`, `abrail/unmet.py`, `abrail/report.py`: the verdict, the one unmet list, the report
   (ldo_core's part, `report_ldo_core`, and the project's part over every block of a run,
