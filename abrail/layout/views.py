@@ -107,8 +107,17 @@ def lef_text(built: Built) -> str:
     return "\n".join(out)
 
 
+def contact_boxes_text(built: Built) -> str:
+    """Each device's box around its own contacts, in dbu of the GDS (the current-density gate's input)."""
+    import json  # here, not at the top: the planted faults' patches hold this file's first lines in place
+    return json.dumps({"top": built.cell.name, "dbu_um": built.layout.dbu,
+                       "devices": {name: [b.left, b.bottom, b.right, b.top] for name, b in built.contact_boxes}},
+                      indent=1) + "\n"
+
+
 def generate(block: Block, out_dir: Path) -> Views:
-    """Lay out `block` and write NAME.gds, NAME.cdl, NAME.lef and the wrapper pair into out_dir."""
+    """Lay out `block` and write NAME.gds, NAME.cdl, NAME.lef, the wrapper pair and
+    NAME.contacts.json (contact_boxes_text) into out_dir."""
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     built = build(block)
@@ -121,4 +130,5 @@ def generate(block: Block, out_dir: Path) -> Views:
     wgds = wrapper_gds(built, out_dir / f"{wrapper_name(block)}.gds")
     wcdl = out_dir / f"{wrapper_name(block)}.cdl"
     wcdl.write_text(wrapper_cdl_text(block, cdl_body))
+    (out_dir / f"{block.name}.contacts.json").write_text(contact_boxes_text(built))
     return Views(gds, cdl, lef, wgds, wcdl, block.name, wrapper_name(block), built.devices)
