@@ -55,13 +55,12 @@ class Canvas:
         self.square(lower, x, y, pad_side(lower, v.size, v.enc_below))
         self.square(upper, x, y, pad_side(upper, v.size, v.enc_above))
 
-    def via_array(self, lower: str, upper: str, box: kdb.Box):
-        """As many cuts as fit in `box` (both metals cover it), centred; at least one."""
+    def via_array(self, lower: str, upper: str, box: kdb.Box) -> int:
+        """As many cuts as fit in `box` (both metals cover it), centred; at least one. Returns
+        the number of cuts."""
         v = kit.via_rules()[(lower, upper)]
         size, step = up(v.size), up(v.size) + up(v.space)
-        margin = up(max(v.enc_below, v.enc_above)) + GRID  # GRID: centres snap down by up to one step
-        nx = max(1, (box.width() - 2 * margin + up(v.space)) // step)
-        ny = max(1, (box.height() - 2 * margin + up(v.space)) // step)
+        nx, ny = via_grid(lower, upper, box)
         c = box.center()
         x0 = c.x - ((nx - 1) * step) // 2
         y0 = c.y - ((ny - 1) * step) // 2
@@ -72,6 +71,7 @@ class Canvas:
             side = pad_side(metal, v.size, enc)
             self.box(metal, min(box.left, c.x - side // 2), min(box.bottom, c.y - side // 2),
                      max(box.right, c.x + side // 2), max(box.top, c.y + side // 2))
+        return nx * ny
 
     def stack(self, bottom: str, top: str, x: int, y: int):
         """Vias from metal `bottom` up to metal `top` at one spot."""
@@ -80,6 +80,15 @@ class Canvas:
             raise ValueError(f"a via stack goes up: {bottom} -> {top}")
         for lower, upper in zip(kit.METALS[i:j], kit.METALS[i + 1:j + 1]):
             self.via(lower, upper, x, y)
+
+
+def via_grid(lower: str, upper: str, box: kdb.Box) -> tuple[int, int]:
+    """Columns and rows of cuts that Canvas.via_array puts in `box`."""
+    v = kit.via_rules()[(lower, upper)]
+    step = up(v.size) + up(v.space)
+    margin = up(max(v.enc_below, v.enc_above)) + GRID  # GRID: centres snap down by up to one step
+    return (max(1, (box.width() - 2 * margin + up(v.space)) // step),
+            max(1, (box.height() - 2 * margin + up(v.space)) // step))
 
 
 def _grid(value: int) -> int:

@@ -150,3 +150,51 @@ def metal_space(metal: str, kit: str = PDK_NAME) -> float:
 def metal_min_area(metal: str, kit: str = PDK_NAME) -> float:
     r = drc_rules(kit)
     return {"Metal1": r["M1_d"], "TopMetal1": 0.0}.get(metal, r["Mn_d"])
+
+
+@dataclass(frozen=True)
+class Electrical:
+    """A layer's current rating and resistance as the kit's technology LEF states them: for a
+    routing layer mA per um of width (DCCURRENTDENSITY AVERAGE, the process specification's
+    rating at 105 degC) and ohm per square; for a cut mA and ohm per cut. `rating` is None where
+    the LEF gives none (Cont)."""
+    name: str
+    cut: bool
+    rating: float | None
+    resistance: float
+
+
+def tech_lef(kit: str = PDK_NAME) -> Path:
+    path = root(kit) / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
+    if not path.is_file():
+        raise KitError(f"no technology LEF at {path}")
+    return path
+
+
+@functools.lru_cache(maxsize=None)
+def electrical(kit: str = PDK_NAME) -> dict[str, Electrical]:
+    """Layer name (as the LEF and the DRC deck name it, e.g. 'Metal2', 'Via1', 'Cont') -> its
+    rating and resistance, for every routing and cut layer that states a resistance."""
+    out: dict[str, Electrical] = {}
+    name, kind, values = None, None, {}
+    for raw in tech_lef(kit).read_text().splitlines():
+        words = raw.split("#", 1)[0].replace(";", " ").split()
+        if not words:
+            continue
+        if words[0] == "LAYER" and name is None and len(words) == 2:
+            name, kind, values = words[1], None, {}
+        elif name is None:
+            continue
+        elif words[0] == "END" and words[1:] == [name]:
+            if kind in ("ROUTING", "CUT") and "r" in values:
+                out[name] = Electrical(name, kind == "CUT", values.get("j"), values["r"])
+            name = None
+        elif words[0] == "TYPE":
+            kind = words[1]
+        elif words[0] == "RESISTANCE":
+            values["r"] = float(words[-1])  # RESISTANCE RPERSQ x (routing) or RESISTANCE x (cut)
+        elif words[:2] == ["DCCURRENTDENSITY", "AVERAGE"]:
+            values["j"] = float(words[2])
+    if not {"Cont", "Metal1", "Via1", "TopVia1", "TopMetal1"} <= set(out):
+        raise KitError(f"{tech_lef(kit)}: no resistance for the contact, Metal1, Via1, TopVia1 or TopMetal1")
+    return out
