@@ -11,7 +11,7 @@ import klayout.db as kdb
 import pytest
 
 from abrail.devices import MimCap, Mos, MosKind, TapKind
-from abrail.layout import Block, Placement, Row, generate, kit
+from abrail.layout import Block, Placement, Row, generate, kit, supply
 from abrail.layout.build import build
 
 sys.path.insert(0, str(Path(__file__).parent / "cases" / "layout"))
@@ -161,4 +161,49 @@ def test_wide_nets_get_a_column_per_strip_and_wide_wires():
     li = built.layout.find_layer(*kit.layer("Metal3"))
     heights = {s.bbox().height() for s in built.cell.shapes(li).each()}
     assert round(dict(block.placement.wide_nets)["VIN"] / built.layout.dbu) in heights
+
+
+
+def test_ratings_and_resistances_come_from_the_kit():
+    e = kit.electrical()
+    assert e["Via1"].cut and not e["Metal2"].cut and e["Cont"].rating is None
+    assert e["TopMetal1"].rating > e["Metal2"].rating > e["Metal1"].rating
+    assert e["TopMetal1"].resistance < e["Metal2"].resistance < e["Metal1"].resistance
+    # Black's equation from 105 to 125 degC with Ea 0.9 eV and n 2 halves the ratings.
+    assert supply.DERATING == pytest.approx(0.5, abs=0.01)
+    assert supply.rating("Via2") == pytest.approx(e["Via2"].rating * supply.DERATING)
+    assert supply.cuts_needed("Via2", 10.0) * supply.RATIO * supply.rating("Via2") >= 10.0
+    assert (supply.cuts_needed("Via2", 10.0) - 1) * supply.RATIO * supply.rating("Via2") < 10.0
+    with pytest.raises(ValueError, match="no stack"):
+        supply.strap_layers(10.0, 0.3, 0.6)
+
+
+def _carrying(top_row: bool) -> Block:
+    """ldo_like with the load current on VIN and VOUT; the pass device's row on top, or where
+    ldo_like has it, under the output caps."""
+    block = ldo_like.block()
+    rows = block.placement.rows
+    if top_row:
+        rows = tuple(r for r in rows if "MP_PASS" not in r.devices) + (Row(("MP_PASS",)),)
+    return replace(block, placement=replace(block.placement, rows=rows, currents=(("VIN", 10.0), ("VOUT", 10.0))))
+
+
+def test_the_load_current_may_not_rise_through_a_mim_cap():
+    with pytest.raises(ValueError, match="crosses another tile"):
+        build(_carrying(top_row=False))
+
+
+def test_the_load_current_has_its_own_path_to_its_pins():
+    built = build(_carrying(top_row=True))
+    assert {t.net for t in built.supply} == {"VIN", "VOUT"} and supply.problems(list(built.supply)) == []
+    for t in built.supply:
+        for layer, n in t.bus_cuts:
+            assert n >= supply.cuts_needed(layer, t.current), (t.net, layer)
+        assert t.straps and all(n > 1 for _, n in t.strip_cuts)
+    layers = {p.net: p.layer for p in built.pins}
+    assert layers.pop("VIN") == layers.pop("VOUT") == "TopMetal1" and set(layers.values()) == {"Metal4"}
+    assert all(p.box.top == built.cell.bbox().top for p in built.pins)
+    # one access point a terminal, on its bus, instead of a column a strip
+    points = [a for name, a in built.access if name == "MP_PASS"]
+    assert sum(a.net == "VOUT" for a in points) == 1
 

@@ -33,6 +33,10 @@ class Placement:
     # Nets that carry supply current, with their Metal3 track and Metal4 spine width in um. A MOS
     # terminal on such a net gets a Metal2 column on every finger's strip, not just one.
     wide_nets: tuple[tuple[str, float], ...] = ()
+    # Nets that carry the load current, in mA. A MOS with its source on one and its drain on
+    # another carries it: its strips are strapped and bussed for that current, and each bus reaches
+    # its own pin on TopMetal1 (abrail.layout.supply works out the sizes).
+    currents: tuple[tuple[str, float], ...] = ()
 
     def __post_init__(self):
         if not self.rows:
@@ -49,6 +53,8 @@ class Placement:
             raise ValueError("a wide net is listed twice")
         if any(w < self.wire_width for _, w in self.wide_nets):
             raise ValueError("a wide net narrower than the wire width")
+        if len({n for n, _ in self.currents}) != len(self.currents) or any(i <= 0 for _, i in self.currents):
+            raise ValueError("a current net listed twice, or a current that is not positive")
 
     def width(self, net: str) -> float:
         return dict(self.wide_nets).get(net, self.wire_width)
@@ -86,6 +92,8 @@ class Block:
             raise ValueError(f"{self.name}: pins {sorted(set(self.pins) - nets)} touch no device")
         if not {n for n, _ in self.placement.wide_nets} <= nets:
             raise ValueError(f"{self.name}: a wide net touches no device")
+        if not {n for n, _ in self.placement.currents} <= set(self.pins):
+            raise ValueError(f"{self.name}: a current net that is no pin")
         if self.substrate_net not in nets:
             raise ValueError(f"{self.name}: the substrate net {self.substrate_net} touches no device")
 

@@ -3,8 +3,11 @@
 Routing scheme: each access point runs up on Metal2 to its net's Metal3 track in the
 channel right above its row (one track per net and channel, so tracks never meet); a net
 that spans several channels, and every pin, gets a Metal4 spine right of the rows, tied to
-its tracks by Via3. Pins sit on the spines at the top edge of the block. Wide nets (supply
-current) get wider tracks and spines, Via3 arrays, and a Metal2 column on every MOS strip.
+its tracks by Via3. Pins sit on the spines at the top edge of the block. Wide nets get wider
+tracks and spines, Via3 arrays, and a Metal2 column on every MOS strip. A net that carries the
+load current (Placement.currents) has its pin instead where its TopMetal1 from the device that
+carries it meets the top edge: that TopMetal1 runs straight up over whatever lies above the
+device's row, which must hold no TopMetal1 of its own (a MIM cap's top plate).
 """
 from __future__ import annotations
 
@@ -14,10 +17,10 @@ from pathlib import Path
 import klayout.db as kdb
 
 from abrail.devices import Device, Mos, Resistor
-from abrail.layout import kit
+from abrail.layout import kit, supply
 from abrail.layout.block import Block
-from abrail.layout.draw import DBU_UM, Canvas, dbu, pad_side, up
-from abrail.layout.tiles import Access, Tile, build_tile
+from abrail.layout.draw import DBU_UM, GRID, Canvas, dbu, pad_side, region, up
+from abrail.layout.tiles import Access, Port, Tile, build_tile
 
 
 @dataclass(frozen=True)
@@ -36,6 +39,7 @@ class Built:
     devices: tuple[Device, ...]
     pins: tuple[Pin, ...]
     access: tuple[tuple[str, Access], ...]  # (device name, access point in block coordinates)
+    supply: tuple[supply.Terminal, ...] = ()  # the load current's path, from each pin to its device
 
     def __post_init__(self):
         if not self.pins:
@@ -52,7 +56,7 @@ def build(block: Block) -> Built:
     pitch, width = dbu(pl.track_pitch), dbu(pl.wire_width)
     row_gap = dbu(pl.row_gap)
     wide = frozenset(n for n, _ in pl.wide_nets)
-    tiles = {d.name: build_tile(layout, d, block.substrate_net, wide) for d in block.devices}
+    tiles = {d.name: build_tile(layout, d, block.substrate_net, wide, dict(pl.currents)) for d in block.devices}
 
     def w(net: str) -> int:
         return up(pl.width(net))
@@ -62,6 +66,7 @@ def build(block: Block) -> Built:
     channels: list[dict[str, int]] = []     # net -> track centre y, per row
     points: list[list[Access]] = []         # access points in block coordinates, per row
     owners: list[tuple[str, Access]] = []
+    ports: list[tuple[str, Port]] = []      # (device name, port in block coordinates)
     right = 0
     for row in pl.rows:
         x = 0
@@ -75,6 +80,7 @@ def build(block: Block) -> Built:
             placed = [Access(a.net, a.x + t.disp.x, a.y + t.disp.y) for a in tile.access]
             row_points += placed
             owners += [(name, a) for a in placed]
+            ports += [(name, Port(p.net, p.box.transformed(t))) for p in tile.ports]
             x += bb.width() + dbu(row.gap)
             row_top = max(row_top, y + bb.height())
         right = max(right, x - dbu(row.gap))
@@ -106,13 +112,14 @@ def build(block: Block) -> Built:
                                                          spine_x[net] + w(net) // 2, ty + w(net) // 2))
             cv.box("Metal3", min(xs) - end, ty - w(net) // 2, x_hi, ty + w(net) // 2)
 
-    pins = []
+    pins, terminals = _rise_to_pins(cv, top, tiles, ports, y_top)
+    on_spine = set(block.pins) - {p.net for p in pins}
     for net, sx in spine_x.items():
         ys = [tracks[net] for tracks in channels if net in tracks]
         half = w(net) // 2
-        y_hi = y_top if net in block.pins else max(ys) + half
+        y_hi = y_top if net in on_spine else max(ys) + half
         cv.box("Metal4", sx - half, min(ys) - half, sx + half, y_hi)
-        if net in block.pins:
+        if net in on_spine:
             box = kdb.Box(sx - half, y_top - up(1.0), sx + half, y_top)
             cv.box("Metal4", box.left, box.bottom, box.right, box.top, purpose="pin")
             cv.text("Metal4", net, box.center().x, box.center().y)
@@ -123,7 +130,40 @@ def build(block: Block) -> Built:
     devices = tuple(_as_laid_out(d, tiles[d.name]) for d in block.devices)
     devices += tuple(t for d in block.devices for t in tiles[d.name].taps)
     order = {p: k for k, p in enumerate(block.pins)}
-    return Built(layout, top, devices, tuple(sorted(pins, key=lambda p: order[p.net])), tuple(owners))
+    return Built(layout, top, devices, tuple(sorted(pins, key=lambda p: order[p.net])), tuple(owners),
+                 tuple(terminals))
+
+
+def _rise_to_pins(cv: Canvas, top: kdb.Cell, tiles: dict[str, Tile], ports: list[tuple[str, Port]],
+                  y_top: int) -> tuple[list[Pin], list[supply.Terminal]]:
+    """TopMetal1 from each port straight up to the top edge, with the net's pin there; the
+    current path of each, with that run added, held against the design target."""
+    r = kit.drc_rules()
+    nets = [p.net for _, p in ports]
+    if len(set(nets)) != len(nets):
+        raise ValueError(f"{top.name}: two devices carry the load current of one net")
+    pins, terminals = [], []
+    for name, port in ports:
+        b = port.box
+        run = kdb.Box(b.left, b.top, b.right, y_top)
+        others = kdb.Region()
+        for inst in top.each_inst():
+            if inst.cell.name != tiles[name].cell.name:
+                others += region(inst.cell, "TopMetal1").transformed(inst.trans)
+        if others.interacting(kdb.Region(run.enlarged(up(r["TM1_b"]) - GRID, 0))).count():
+            raise ValueError(f"{top.name}: the TopMetal1 of {port.net} from {name} to the top edge crosses another tile's")
+        if min(run.width(), y_top - b.bottom) > dbu(r["Slt_c"]):
+            raise ValueError(f"{top.name}: the TopMetal1 of {port.net} is wider than the kit allows without slits")
+        cv.box("TopMetal1", run.left, run.bottom, run.right, run.top)
+        pin = kdb.Box(b.left, y_top - up(1.0), b.right, y_top)
+        cv.box("TopMetal1", pin.left, pin.bottom, pin.right, pin.top, purpose="pin")
+        cv.text("TopMetal1", port.net, pin.center().x, pin.center().y)
+        pins.append(Pin(port.net, "TopMetal1", pin))
+        terminals += [t.with_riser(run.height() * DBU_UM) for t in tiles[name].supply if t.net == port.net]
+    wrong = supply.problems(terminals)
+    if wrong:
+        raise ValueError(f"{top.name}: the load current's path misses the design target: " + "; ".join(wrong))
+    return pins, terminals
 
 
 def _as_laid_out(device: Device, tile: Tile) -> Device:

@@ -9,7 +9,7 @@ from typing import Sequence
 import klayout.db as kdb
 
 from abrail.devices import Device
-from abrail.layout import kit
+from abrail.layout import kit, supply
 from abrail.layout.block import Block
 from abrail.layout.build import Built, build, write_gds, write_layout
 from abrail.layout.draw import DBU_UM, Canvas
@@ -25,6 +25,7 @@ class Views:
     top: str
     wrapper_top: str
     laid_out: tuple[Device, ...]  # the devices as the CDL lists them: bodies on their nodes, ties added
+    supply: tuple[supply.Terminal, ...] = ()  # the load current's path as drawn
 
 
 def cdl_text(name: str, pins: Sequence[str], devices: Sequence[Device]) -> str:
@@ -121,4 +122,4 @@ def generate(block: Block, out_dir: Path) -> Views:
     wgds = wrapper_gds(built, out_dir / f"{wrapper_name(block)}.gds")
     wcdl = out_dir / f"{wrapper_name(block)}.cdl"
     wcdl.write_text(wrapper_cdl_text(block, cdl_body))
-    return Views(gds, cdl, lef, wgds, wcdl, block.name, wrapper_name(block), built.devices)
+    return Views(gds, cdl, lef, wgds, wcdl, block.name, wrapper_name(block), built.devices, built.supply)
