@@ -203,7 +203,7 @@ def test_the_load_current_has_its_own_path_to_its_pins():
     layers = {p.net: p.layer for p in built.pins}
     assert layers.pop("VIN") == layers.pop("VOUT") == "TopMetal1" and set(layers.values()) == {"Metal4"}
     assert all(p.box.top == built.cell.bbox().top for p in built.pins)
-    # one access point a terminal, on its bus, instead of a column a strip
+    # a riser at each end of a bus, instead of a column a strip
     points = [a for name, a in built.access if name == "MP_PASS"]
-    assert sum(a.net == "VOUT" for a in points) == 1
+    assert sum(a.net == "VOUT" for a in points) == 2
 

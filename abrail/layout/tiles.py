@@ -169,8 +169,7 @@ def _supply_path(tile: kdb.Cell, cv: Canvas, mos: Mos, pc: kdb.Cell, act: kdb.Bo
     high as its current asks, each terminal's strips joined in a bus beside the device (sources
     below, drains above) with via arrays up to TopMetal1, and TopMetal1 on towards the block's
     top edge: the drains' straight up off their bus, the sources' along their bus to a riser left
-    of the device. Sizes come from abrail.layout.supply; each terminal gets one access point on
-    its bus, which ties it to the rest of its net."""
+    of the device. Sizes come from abrail.layout.supply."""
     if mos.ng % 2:
         raise ValueError(f"{mos.name}: a device that carries the load current needs an even ng (sources at both ends)")
     r = kit.drc_rules()
@@ -247,7 +246,9 @@ def _supply_path(tile: kdb.Cell, cv: Canvas, mos: Mos, pc: kdb.Cell, act: kdb.Bo
             cv.box(m, bus.left, bus.bottom, bus.right, bus.top)
         for lo, hi in zip(plates, plates[1:] + ("TopMetal1",)):
             cv.via_array(lo, hi, bus)
-        access.append(Access(net, own[-1].center().x, bus.center().y))
+        # A riser at each end of the bus ties it to the rest of its net (on VIN, the
+        # amplifier's supply), clear of the other terminal's bus.
+        access += [Access(net, e.center().x, bus.center().y) for e in own[::max(1, len(own) - 1)]]
     cv.box("TopMetal1", riser_r - riser_w, bus_s.bottom, bus_s.right, bus_s.top)
     riser = cv.box("TopMetal1", riser_r - riser_w, bus_s.bottom, riser_r, top)
     return access, [Port(mos.s, riser), Port(mos.d, bus_d)], [t_s, t_d]
