@@ -207,3 +207,10 @@ def test_the_load_current_has_its_own_path_to_its_pins():
     points = [a for name, a in built.access if name == "MP_PASS"]
     assert sum(a.net == "VOUT" for a in points) == 2
 
+
+def test_ldo_core_supply_path_meets_the_design_target():
+    from abrail.blocks import ldo_core
+    built = build(ldo_core.block())
+    assert supply.problems(list(built.supply)) == []
+    assert {t.net: t.current for t in built.supply} == pytest.approx(dict(ldo_core.CURRENTS))
+    assert all(sum(v for _, v in supply.drops(t)) <= supply.DROP_V for t in built.supply)

@@ -30,6 +30,8 @@ from dataclasses import dataclass
 from abrail.devices import CMIM_F_PER_UM2, Device, MimCap, MosKind, MosSize, Resistor, ResKind, subckt
 from abrail.layout.block import Block, Placement, Row
 from abrail.sim.benches import BenchSetup
+from abrail.sim.corners import LOAD_MAX_MA
+from abrail.spec import row_by_id, unit_scale
 
 NAME = "ldo_core"
 PINS = ("VIN", "VOUT", "VSENSE", "VREF", "GND", "IBIAS")
@@ -178,21 +180,26 @@ def devices(p: LdoCoreParams) -> tuple[Device, ...]:
     return tuple(devs)
 
 
-# The supply path carries up to 10 mA: wide tracks and spines keep its IR drop and current
-# density low (widths in um).
+# Supply nets: wide tracks and spines to every device on them (widths in um).
 WIDE_NETS = (("VIN", 5.0), ("VOUT", 5.0), ("GND", 3.0))
+# The load's full current, and on VIN the most the block may draw besides it (the quiescent-
+# current row's limit): the pass device's straps and buses, and its TopMetal1 to the VIN and
+# VOUT pins, are sized for them (abrail.layout.supply).
+_IQ = row_by_id("iq_total")
+CURRENTS = (("VIN", LOAD_MAX_MA + float(_IQ.limit * unit_scale(_IQ.unit, "mA"))), ("VOUT", LOAD_MAX_MA))
 
 
 def placement(p: LdoCoreParams) -> Placement:
     n = p.divider_segments
     # Three output capacitors a row, and the divider in two rows of equal segments, keep the
     # block near square: in one row each, the same generator draws it 618 um wide and 0.131 mm2
-    # (the gds step on a copy with one row each, commit bb646c6, 2026-12-17).
+    # (the gds step on a copy with one row each, commit bb646c6, 2026-12-17). The pass device's
+    # row is the top one: its TopMetal1 rises straight to the VIN and VOUT pins at the top edge,
+    # over no MIM cap.
     half = p.cout_count // 2
     return Placement(rows=(
         Row(tuple(f"OUT{i + 1}" for i in range(half)) + ("C2",)),
         Row(tuple(f"OUT{i + 1}" for i in range(half, p.cout_count)) + ("CM",)),
-        Row(("PASS",)),
         Row(("P_BIAS", "P_CBN", "P_CBD", "P_TAIL", "P_IN1", "P_IN2", "P_LOAD1", "P_LOAD2",
              "P_LCASC1", "P_LCASC2", "P_VM1", "P_VC1", "P_VM2", "P_VC2",
              "P_VMR1", "P_VCR1", "P_VMR2", "P_VCR2")),
@@ -200,7 +207,8 @@ def placement(p: LdoCoreParams) -> Placement:
              "N_SF", "N_SFB", "N_SFR", "N_SFBR")),
         Row(tuple(f"TOP{i + 1}" for i in range(n))),
         Row(tuple(f"BOT{i + 1}" for i in range(n))),
-    ), wide_nets=WIDE_NETS)
+        Row(("PASS",)),
+    ), wide_nets=WIDE_NETS, currents=CURRENTS)
 
 
 def block(p: LdoCoreParams | None = None) -> Block:

@@ -185,9 +185,11 @@ def step_full(block: str, reread: str | None = None) -> None:
 
 
 def step_gds(block: str) -> None:
+    from abrail.layout import supply
     from abrail.layout.views import generate
     views = generate(ldo_core.block(), out_dir(block))
     print(f"gds: {views.gds}\ncdl: {views.cdl}\nlef: {views.lef}")
+    print(supply.report(list(views.supply)))
 
 
 def step_drc(block: str) -> None:

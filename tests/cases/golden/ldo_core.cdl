@@ -77,5 +77,5 @@ RP_VMR1_ntap1_bot VIN P_VMR1_well ntap1 A=3.6582e-12 P=1.094e-05
 RP_VCR1_ntap1_bot VIN P_VCR1_well ntap1 A=2.4882e-12 P=7.94e-06
 RP_VMR2_ntap1_bot VIN P_VMR2_well ntap1 A=5.5146e-12 P=1.57e-05
 RP_VCR2_ntap1_bot VIN P_VCR2_well ntap1 A=3.1746e-12 P=9.7e-06
-RPASS_ntap1_bot VIN PASS_well ntap1 A=2.92578e-11 P=7.658e-05
+RPASS_ntap1_bot VIN PASS_well ntap1 A=2.93826e-11 P=7.69e-05
 .ENDS ldo_core

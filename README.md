@@ -179,7 +179,15 @@ IBIAS; the bandgap and its bias come later.
 
 - Folded-cascode error amplifier on sg13_hv devices: PMOS input pair (40/2 µm), NMOS folding
   sinks and cascodes, PMOS cascoded mirror load.
-- Pass device sg13_hv_pmos, 400/0.5 µm in 40 fingers.
+- Pass device sg13_hv_pmos, 400/0.5 µm in 40 fingers. Its load current has a path of its own
+  (`abrail/layout/supply.py`, sized from `CURRENTS` in the module): a Via1 column along every
+  strip and Metal2 to Metal4 straps over it, the sources joined in a bus below the device and the
+  drains in one above, each with via arrays up to TopMetal1, and TopMetal1 from each bus to the
+  VIN and VOUT pins at the top edge (the pass device's row is the top one, so it crosses no MIM
+  cap). Every element at 10 mA is at or below half its rating derated to 125 °C and each leg
+  drops at most 3.7 mV by the generator's bounds (the gds step prints them); Magic's R extraction
+  gives 2.5 mV from the VIN pin to the sources and 2.3 mV from the drains to the VOUT pin at
+  10 mA, where the 5 µm Metal3 straps before dropped 80 mV a side.
 - Divider of eight rhigh segments (2 × 70 µm), tap `fb`.
 - VCCS as in the reference paper, section 3.2: an NMOS source follower on VSENSE drives C2
   (cap_cmim 23 × 23 µm, 0.79 pF), and a cascoded 1:2 PMOS mirror puts its current into the
@@ -351,7 +359,7 @@ encirclement of −1 at any of the 6,750 loops.
 | undershoot, 1 → 5 mA (stretch) | ≤ 150 mV | 56.3 mV | extracted, ss 125 °C, 3.0 V | met at the 67 supplies run (see the grid) |
 | start-up time (stretch) | measured | 10.1 µs | schematic, tt 85 °C, 0.1 mA | printed |
 | output noise 10 Hz–1 MHz (stretch) | measured | 230 µVrms | extracted, ss, res wcs, cap bcs, 125 °C, 0.1 mA, 3.0 V | printed |
-| area (stretch) | ≤ 0.12 mm² | 0.099 mm² (CI's layout step) | ldo_core alone | met for the core; the bandgap is not in it yet |
+| area (stretch) | ≤ 0.12 mm² | 0.101 mm² (CI's layout step) | ldo_core alone | met for the core; the bandgap is not in it yet |
 
 Printed beside the phase margin, and no rows of the specification: the worst gain margin is
 7.5 dB on the extracted netlist (9.1 dB on the schematic), both at fs, res bcs, cap bcs, 125 °C,
