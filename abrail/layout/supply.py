@@ -67,11 +67,6 @@ def cuts_needed(layer: str, current_ma: float) -> int:
     return math.ceil(current_ma / (RATIO * rating(layer)) - 1e-9)
 
 
-def width_needed(metal: str, current_ma: float) -> float:
-    """um of `metal` that carry `current_ma` within the design target."""
-    return current_ma / (RATIO * rating(metal))
-
-
 def parallel_shares(widths: dict[str, float]) -> dict[str, float]:
     """How a current along parallel, densely via-joined wires splits: by conductance."""
     g = {m: w / ohms(m) for m, w in widths.items()}
