@@ -576,6 +576,9 @@ def report_ldo_core(d: Path) -> BlockOutcome:
         for f in ratchet_failures(verdicts, load_met_rows()):
             problems.append(f"met before, missed now: {f}")
 
+    if verdict:
+        print(extracted_against_before(verdict, _load(EXTRACTED_BEFORE_PATH)))
+
     netlists = {NetlistView.SCHEMATIC.value: d / f"{BLOCK_NAME}.spice"}
     if isinstance(pex, dict) and isinstance(pex.get("netlist"), str):
         netlists[NetlistView.EXTRACTED.value] = Path(pex["netlist"])
@@ -584,6 +587,34 @@ def report_ldo_core(d: Path) -> BlockOutcome:
     print(not_run_text(d))
     return BlockOutcome(ok=not problems, problems=problems, verdicts=verdicts, proven=proven,
                         grid_status=grid_status, grid_problems=grid_problems)
+
+
+# ldo_core's figures on its extracted netlist before the power path was redrawn and the
+# extraction kept its couplings (issue 8), for the comparison the report prints.
+EXTRACTED_BEFORE_PATH = Path(__file__).resolve().parent / "data" / "ldo_core_extracted_before.json"
+
+
+def extracted_against_before(verdict: dict, before: dict | None) -> str:
+    """Each figure of the extracted view beside the same row and condition in the record of
+    before; a record that is missing or holds none of today's figures says so."""
+    head = "\n== extracted netlist: today against before the power path and the couplings (issue 8) =="
+    if not isinstance(before, dict) or not before.get("measurements"):
+        return f"{head}\n  no record of before at {EXTRACTED_BEFORE_PATH}"
+    old = {(m["row"], m["condition"]): m for m in before["measurements"]}
+    rows = [f"{head}\n  before: {before.get('run')}\n  {'row':18s} {'condition':16s} {'before':>12s} "
+            f"{'today':>12s}  unit"]
+    shown = 0
+    for m in sorted(verdict["views"].get("extracted", {}).get("measurements", []),
+                    key=lambda m: (m["row"], m["condition"])):
+        condition = m["condition"].split(":", 1)[-1]
+        was = old.get((m["row"], condition))
+        if was is None or m["value"] is None:
+            continue
+        shown += 1
+        rows.append(f"  {m['row']:18s} {condition:16s} {was['value']:12.5g} {m['value']:12.5g}  {m['unit']}")
+    if not shown:
+        rows.append("  none of today's figures has a row and condition in the record of before")
+    return "\n".join(rows)
 
 
 # ----------------------------------------------------------------------------- the project

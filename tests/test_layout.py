@@ -11,6 +11,7 @@ import klayout.db as kdb
 import pytest
 
 from abrail.devices import MimCap, Mos, MosKind, TapKind
+from abrail import kitdoc
 from abrail.layout import Block, Placement, Row, generate, kit, supply
 from abrail.layout.build import build
 
@@ -165,13 +166,14 @@ def test_wide_nets_get_a_column_per_strip_and_wide_wires():
 
 
 def test_ratings_and_resistances_come_from_the_kit():
-    e = kit.electrical()
-    assert e["Via1"].cut and not e["Metal2"].cut and e["Cont"].rating is None
-    assert e["TopMetal1"].rating > e["Metal2"].rating > e["Metal1"].rating
-    assert e["TopMetal1"].resistance < e["Metal2"].resistance < e["Metal1"].resistance
+    ratings, lef = kitdoc.read_process_spec().ratings, kitdoc.read_tech_lef()
+    assert supply.rating("TopMetal1") > supply.rating("Metal2") > supply.rating("Metal1")
+    assert supply.ohms("TopMetal1") < supply.ohms("Metal2") < supply.ohms("Metal1")
+    assert supply.ohms("Via2") == lef["Via2"].resistance
     # Black's equation from 105 to 125 degC with Ea 0.9 eV and n 2 halves the ratings.
-    assert supply.DERATING == pytest.approx(0.5, abs=0.01)
-    assert supply.rating("Via2") == pytest.approx(e["Via2"].rating * supply.DERATING)
+    assert supply.derating().factor == pytest.approx(0.5, abs=0.01)
+    assert supply.rating("Via2") == pytest.approx(ratings.per_cut("Via2") * supply.derating().factor)
+    assert supply.rating("Cont") == pytest.approx(ratings.per_cut("Cont") * supply.derating().factor)
     assert supply.cuts_needed("Via2", 10.0) * supply.RATIO * supply.rating("Via2") >= 10.0
     assert (supply.cuts_needed("Via2", 10.0) - 1) * supply.RATIO * supply.rating("Via2") < 10.0
     with pytest.raises(ValueError, match="no stack"):

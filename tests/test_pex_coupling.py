@@ -103,20 +103,27 @@ def test_res_ext_reader_refuses_a_damaged_file(tmp_path, damage):
 
 # ----------------------------------------------------------------------------- the merge
 
-def test_couplings_stay_couplings_spread_over_the_pieces(tmp_path):
+def test_couplings_stay_couplings_one_a_pair_of_nets(tmp_path):
     caps = _caps(_merged(tmp_path))
     # The resistor's node (one piece) couples to A's piece nearest it, A.t0; A's 4 fF to
-    # substrate, 3/4 on A and 1/4 on A.t0 (their weights), go to VSS's own node; Magic's own
-    # 12 fF to ground is gone.
-    assert caps == {("A.t0", "a_10_20#"): pytest.approx(6e-15), ("A", "VSS"): pytest.approx(3e-15),
-                    ("A.t0", "VSS"): pytest.approx(1e-15), ("VSS", "a_10_20#"): pytest.approx(2e-15)}
+    # substrate go from its heaviest piece, A, to VSS's own node; Magic's own 12 fF to ground
+    # is gone.
+    assert caps == {("A.t0", "a_10_20#"): pytest.approx(6e-15), ("A", "VSS"): pytest.approx(4e-15),
+                    ("VSS", "a_10_20#"): pytest.approx(2e-15)}
 
 
-def test_a_coupling_is_spread_over_the_net_with_fewer_pieces(tmp_path):
-    # a_10_20# split in three pieces, A in two: A's pieces each take their weight's share,
-    # tied to the piece of a_10_20# nearest to them.
-    res = RES_EXT + ('rnode "a_10_20.t0" 0 1 20000 0 0\nrnode "a_10_20.t1" 0 1 0 0 0\n'
-                     'rnode "a_10_20.t2" 0 1 10000 0 0\n')
+def test_without_resistance_every_net_is_one_piece(tmp_path):
+    caps = _caps(_merged(tmp_path, res=False))
+    assert caps == {("A", "a_10_20#"): pytest.approx(6e-15), ("A", "VSS"): pytest.approx(4e-15),
+                    ("VSS", "a_10_20#"): pytest.approx(2e-15)}
+
+
+@pytest.mark.parametrize("near_x", [0, 20000])
+def test_a_coupling_sits_where_the_two_nets_come_nearest(tmp_path, near_x):
+    # a_10_20# in three pieces, one of them beside one end of A: the coupling goes there,
+    # whichever end it is.
+    res = RES_EXT + (f'rnode "a_10_20.t0" 0 1 {near_x} 100 0\nrnode "a_10_20.t1" 0 1 10000 5000 0\n'
+                     'rnode "a_10_20.t2" 0 1 10000 9000 0\n')
     netlist = NETLIST.replace("R2 a_10_20# VSS 1k", "R2 a_10_20.t0 a_10_20.t1 1k\nR3 a_10_20.t1 a_10_20.t2 1\n"
                                                      "R4 a_10_20.t2 VSS 1k").replace("a_10_20# VSS rppd",
                                                                                      "a_10_20.t0 VSS rppd")
@@ -124,13 +131,14 @@ def test_a_coupling_is_spread_over_the_net_with_fewer_pieces(tmp_path):
     merged = pex.with_ext_capacitance(net, read_ext(_write(tmp_path, "t.ext", EXT)),
                                       read_res_ext(_write(tmp_path, "t.res.ext", res)))
     caps = {k: v for k, v in _caps(merged).items() if "VSS" not in k}
-    assert caps == {("A", "a_10_20.t1"): pytest.approx(4.5e-15), ("A.t0", "a_10_20.t0"): pytest.approx(1.5e-15)}
+    assert caps == {("A" if near_x == 0 else "A.t0", "a_10_20.t0"): pytest.approx(6e-15)}
 
 
-def test_without_resistance_every_net_is_one_piece(tmp_path):
-    caps = _caps(_merged(tmp_path, res=False))
-    assert caps == {("A", "a_10_20#"): pytest.approx(6e-15), ("A", "VSS"): pytest.approx(4e-15),
-                    ("VSS", "a_10_20#"): pytest.approx(2e-15)}
+def test_the_lumping_bound_is_the_capacitor_times_its_nets_farthest_resistance(tmp_path):
+    bound, where = pex.lumping_bound(_merged(tmp_path))
+    # 6 fF on A.t0, whose farthest node of A is 40 ohm away, is the most; 4 fF on A (40 ohm),
+    # 2 fF on VSS (5 ohm from VSS.t0); R2 joins two nets and is no path of either.
+    assert (bound, where) == (pytest.approx(6e-15 * 40), "A.t0")
 
 
 def test_a_piece_the_netlist_lacks_is_refused(tmp_path):
@@ -142,7 +150,7 @@ def test_a_piece_the_netlist_lacks_is_refused(tmp_path):
 
 def test_the_header_says_where_the_capacitance_comes_from(tmp_path):
     text = _merged(tmp_path).write(tmp_path / "w.spice").read_text()
-    assert "capacitance from t.ext (1 couplings kept between nets" in text
+    assert "capacitance from t.ext (1 couplings kept between nets as 1 capacitors" in text
 
 
 # ----------------------------------------------------------------------------- the small case
@@ -258,3 +266,84 @@ def test_with_and_without_resistance_the_totals_agree(coupled_case):
     assert a.keys() == b.keys()
     for pair in a:
         assert a[pair] == pytest.approx(b[pair], rel=1e-5, abs=1e-21), pair
+
+
+# ----------------------------------------------------------------------------- reduction
+
+def _ladder(tmp_path: Path, caps: str = "") -> pex.PexNetlist:
+    """A net P in pieces between two device terminals, a side branch and a mesh loop; one
+    capacitor from Q to a middle piece."""
+    text = f""".subckt top P Q
+X0 P.t0 Q Q Q sg13_hv_nmos w=1u l=1u
+X1 P.t9 Q Q Q sg13_hv_nmos w=1u l=1u
+R0 P P.n1 0.5
+R1 P.n1 P.n2 0.25
+R2 P.n2 P.t0 2
+R3 P.n1 P.n3 1
+R4 P.n3 P.t9 4
+R5 P.n2 P.n3 3
+R6 P.n3 P.n3 7
+{caps}.ends top
+"""
+    return pex.parse_netlist(_write(tmp_path, "l.spice", text), "top", ("P", "Q"))
+
+
+def _dc(net: pex.PexNetlist, inject: dict[str, float], ground: str) -> dict[str, float]:
+    """Node voltages of the resistors with currents injected, `ground` at 0 V (numpy, by hand)."""
+    import numpy as np
+    nodes = sorted({n for e in net.elements if e.name[0] in "Rr" for n in e.nodes} - {ground})
+    index = {n: k for k, n in enumerate(nodes)}
+    g = np.zeros((len(nodes), len(nodes)))
+    for e in net.elements:
+        if e.name[0] in "Rr" and e.nodes[0] != e.nodes[1]:
+            for a, b in (e.nodes, e.nodes[::-1]):
+                if a in index:
+                    g[index[a], index[a]] += 1 / e.value
+                    if b in index:
+                        g[index[a], index[b]] -= 1 / e.value
+    v = np.linalg.solve(g, np.array([inject.get(n, 0.0) for n in nodes]))
+    return {n: v[index[n]] for n in nodes}
+
+
+def test_reduction_is_exact_at_dc_at_every_kept_node(tmp_path):
+    net = _ladder(tmp_path)
+    small = pex.reduce_network(net)
+    inject = {"P.t0": 1e-3, "P.t9": 2e-3}
+    want, got = _dc(net, inject, "P"), _dc(small, inject, "P")
+    assert set(got) == {"P.t0", "P.t9"}  # every piece that is no port and no terminal went
+    for node in got:
+        assert got[node] == pytest.approx(want[node], rel=1e-12)
+
+
+def test_reduction_keeps_each_pair_of_nets_capacitance(tmp_path):
+    net = _ladder(tmp_path, "C0 P.n2 Q 3f\nC1 P.t9 Q 1f\n")
+    small = pex.reduce_network(net)
+    caps = _caps(small)
+    # 3 fF leave P.n2 for its most conductive neighbour, P.n1 (4 S against 0.5 and 0.33 S),
+    # which leaves in turn for P (2 S, against 1 S and the 0.5 S that P.n2's going added).
+    assert caps == {("P", "Q"): pytest.approx(3e-15), ("P.t9", "Q"): pytest.approx(1e-15)}
+    assert "quick nodes taken out" in small.write(tmp_path / "w.spice").read_text()
+
+
+def test_a_slow_node_stays(tmp_path):
+    # 1 pF on P.n3, whose resistors sum to 1/1 + 1/4 + 1/3 S: a time constant of 0.63 ps, over
+    # a threshold of 0.5 ps and under one of 1 ps.
+    net = _ladder(tmp_path, "C0 P.n3 Q 1p\n")
+    left = {n for e in pex.reduce_network(net, tau_s=0.5e-12).elements for n in e.nodes}
+    assert "P.n3" in left
+    assert "P.n3" not in {n for e in pex.reduce_network(net, tau_s=1e-12).elements for n in e.nodes}
+
+
+def test_a_node_with_too_many_neighbours_stays(tmp_path):
+    net = _ladder(tmp_path)  # n1, n2 and n3 each have three neighbours (R6 joins n3 to itself)
+    left = {n for e in pex.reduce_network(net, max_degree=2).elements for n in e.nodes}
+    assert {"P.n1", "P.n2", "P.n3"} <= left
+    left = {n for e in pex.reduce_network(net, max_degree=3).elements for n in e.nodes}
+    assert not {"P.n1", "P.n2", "P.n3"} & left
+
+
+def test_reduction_gives_one_netlist_for_one_input(tmp_path):
+    net = _ladder(tmp_path, "C0 P.n2 Q 3f\n")
+    a = pex.reduce_network(net).write(tmp_path / "a.spice").read_text()
+    b = pex.reduce_network(net).write(tmp_path / "b.spice").read_text()
+    assert a == b

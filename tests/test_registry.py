@@ -112,6 +112,15 @@ def test_an_entry_refuses_a_module_that_lacks_what_a_block_declares(change, why)
         _entry(module=_module(**change))
 
 
+@pytest.mark.parametrize("left_out", ["gds", "drc", "lvs", "em", "pex", "pexsim"])
+def test_a_laid_out_block_signs_off_on_its_layout(left_out):
+    steps = {s: (lambda b: None) for s in ("netlist", "gds", "drc", "lvs", "em", "pex", "pexsim")}
+    laid_out = _module(placement=lambda p=None: None)
+    assert _entry(module=laid_out, steps=steps, signoff=tuple(steps)).signoff == tuple(steps)
+    with pytest.raises(ValueError, match=f"lacks {left_out}"):
+        _entry(module=laid_out, steps=steps, signoff=tuple(s for s in steps if s != left_out))
+
+
 def test_an_entry_refuses_parameters_that_are_not_frozen():
     from dataclasses import dataclass
 
@@ -153,7 +162,10 @@ def _ldo_stub(ran: list, ok=True, targets=()) -> BlockEntry:
         verdicts = judge([Measurement("phase_margin", 60.0, "°", "schematic:tt", "runs/tt")])
         return BlockOutcome(ok=ok, problems=[] if ok else ["DRC is not clean: {'M3.b': 1}"], verdicts=verdicts,
                             proven=frozenset({"ldo_core_netlist"}), grid_status={"phase_margin": "met"})
-    return BlockEntry(name="ldo_core", title="LDO core (stood in for)", module=ldo_core,
+    # Stood in for without its layout steps, so its module stands in without its layout.
+    module = types.ModuleType(ldo_core.__name__)
+    module.__dict__.update({k: v for k, v in vars(ldo_core).items() if not k.startswith("__")}, placement=None)
+    return BlockEntry(name="ldo_core", title="LDO core (stood in for)", module=module,
                       steps={s: step(s) for s in ("netlist", "sim", "verdict")},
                       signoff=("netlist", "sim", "verdict"), report=report, targets=targets)
 

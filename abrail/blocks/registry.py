@@ -36,6 +36,8 @@ from abrail.targets import DesignTarget
 
 # Steps of the flow itself, for every block.
 FLOW_STEPS = ("report", "signoff")
+# Steps that every block with a layout signs off with.
+LAYOUT_SIGNOFF = ("gds", "drc", "lvs", "em", "pex", "pexsim")
 
 
 class UnknownBlockError(LookupError):
@@ -96,6 +98,13 @@ class BlockEntry:
             raise ValueError(f"{self.name}: signoff runs steps it does not have: {missing}")
         if not callable(self.report):
             raise ValueError(f"{self.name}: a block needs its report")
+        # A laid-out block is signed off on its layout: DRC, LVS, the current-density and
+        # IR-drop gate, the extraction that keeps its couplings, and the benches again on it.
+        if m.placement is not None:
+            lacking = [s for s in LAYOUT_SIGNOFF if s not in self.signoff]
+            if lacking:
+                raise ValueError(f"{self.name}: a laid-out block's sign-off runs {', '.join(LAYOUT_SIGNOFF)}; "
+                                 f"it lacks {', '.join(lacking)}")
         for t in self.targets:
             if not isinstance(t, DesignTarget) or t.block != self.name:
                 raise ValueError(f"{self.name}: {t!r} is not a design target of this block")

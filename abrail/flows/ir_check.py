@@ -20,10 +20,14 @@ from abrail.layout import kit
 from abrail.sim.ngspice import Deck, run_and_parse
 
 MAGIC_EXTRACT_TECH = "libs.tech/magic/ihp-sg13g2-extract.tech"
-# Largest ratio between the two readings that still agrees (the solver's pieces, Magic's
-# extresist reduction and the one point each takes for a finger differ; a lost 2 is far past it).
-# On ldo_core as drawn at commit 8a73ca4 the two read 81.0 and 81.7 mV on VIN, 80.7 and 81.6 mV on VOUT.
-AGREEMENT = 1.10
+# Largest ratio between the two readings that still agrees, short of the lost factor 2 it must
+# catch. The two differ in how a finger's current enters the metal: Magic gives each finger's
+# terminal one node, the solver spreads it over the finger's contacts. While a long strap made
+# the drop (80 mV), that was lost in it: on ldo_core as drawn at commit 8a73ca4 the two read 81.0
+# and 81.7 mV on VIN, 80.7 and 81.6 mV on VOUT. With the strips strapped and the buses on
+# TopMetal1 (a few mV), the strips' own metal is a third of the drop and the finger's entry
+# shows: 2.55 against 2.00 mV on VIN, 2.29 against 1.50 mV on VOUT (the em step of 2026-12-18).
+AGREEMENT = 1.6
 
 
 def magic_tech(limits: Tech) -> Tech:

@@ -20,6 +20,7 @@ from __future__ import annotations
 
 import contextlib
 import fcntl
+import heapq
 import math
 import os
 import re
@@ -32,6 +33,8 @@ from dataclasses import dataclass, field, replace
 from pathlib import Path
 from types import MappingProxyType
 from typing import Mapping, Sequence
+
+import numpy as np
 
 from abrail import kit
 from abrail.flows.magic_ext import ExtCaps, ExtError, Piece, read_ext, read_res_ext
@@ -247,6 +250,7 @@ class PexNetlist:
     expected_ports: tuple[str, ...]   # in the order the bench uses
     elements: tuple[Element, ...]
     capacitance: str = "as Magic wrote it"  # where the C elements come from, for the header
+    reduction: str = "none"                 # which nodes of the resistor network were taken out
     devices: Mapping[str, int] = field(init=False)
     resistors: int = field(init=False)
     capacitors: int = field(init=False)
@@ -343,6 +347,7 @@ class PexNetlist:
             f"* {name}: extracted with Magic from {self.path.name} (subckt {self.subckt})",
             f"* devices: {', '.join(f'{m} {n}' for m, n in sorted(self.devices.items()))}",
             f"* parasitics: {self.resistors} R, {self.capacitors} C; capacitance {self.capacitance}",
+            f"* network reduction: {self.reduction}",
             f"* fix-ups: dropped {dropped} C on {len(self.floating_nodes)} nodes with no DC path;"
             " postsim=1 on poly resistors; gnd renamed: "
             + (", ".join(f"{a} -> {b}" for a, b in rename.items()) or "none"),
@@ -430,54 +435,172 @@ def parse_netlist(path: Path, top: str, ports: Sequence[str]) -> PexNetlist:
 def with_ext_capacitance(net: PexNetlist, caps: ExtCaps,
                          pieces: Mapping[str, tuple[Piece, ...]] | None) -> PexNetlist:
     """`net` with its capacitors written again from the .ext: every coupling between two nets
-    stays a coupling, and every net's capacitance to substrate goes to the substrate net's own
-    node (its pin), as Magic's netlist without resistance has it. A net that extresist split
-    into pieces (`pieces`, from the .res.ext) has each capacitance spread over its pieces in
-    proportion to the capacitance extresist gave each (its share of the net). A coupling is
-    spread over the net with fewer pieces, each share tied to the other net's piece nearest to
-    it: one capacitor a piece of the smaller net, not one a piece of the larger (spread over the
-    larger, the supply nets' couplings made the extracted benches four times slower, from the
-    fill-in between distant pieces). Totals per pair of nets are the .ext's."""
+    stays a coupling, one capacitor a pair of nets, and every net's capacitance to substrate
+    goes to the substrate net's own node (its pin), as Magic's netlist without resistance has
+    them. A net that extresist split into pieces (`pieces`, from the .res.ext) takes a coupling
+    on the pair of pieces, one of each net, nearest each other, and its capacitance to substrate
+    on its piece with the largest share of the net's capacitance. Spread over the pieces, the
+    same capacitances made the extracted benches four times slower (thousands of capacitors
+    between pieces); what lumping them moves is bounded, and printed, by each capacitor times
+    the resistance from its piece to the farthest piece of its net (`lumping_bound`)."""
     known = set(net.ports) | {n for e in net.elements for n in e.nodes}
 
     def pieces_of(node: str) -> tuple[Piece, ...]:
         found = (pieces or {}).get(node[:-1] if node.endswith("#") else node)
         return found or (Piece(node, 0.0, caps.nodes[node].place),)
 
-    shares: dict[tuple[str, str], float] = defaultdict(float)
+    def nearest_pair(a: tuple[Piece, ...], b: tuple[Piece, ...]) -> tuple[str, str]:
+        pa = np.array([(p.place.x, p.place.y) for p in a])
+        pb = np.array([(q.place.x, q.place.y) for q in b])
+        d2 = ((pa[:, None, :] - pb[None, :, :]) ** 2).sum(axis=2)
+        best = d2.min()
+        # ties by name, so that one .ext gives one netlist
+        return min((a[i].name, b[k].name) for i, k in zip(*np.nonzero(d2 == best)))
 
-    def spread(split: tuple[Piece, ...], onto: tuple[Piece, ...], farads: float):
-        total = sum(p.weight_f for p in split)
-        for p in split:
-            share = farads * (p.weight_f / total if total > 0 else 1.0 / len(split))
-            if share > 0:
-                q = min(onto, key=lambda o: (o.place.distance2(p.place), o.name))
-                shares[tuple(sorted((p.name, q.name)))] += share
-
+    lumped: dict[tuple[str, str], float] = defaultdict(float)
     own = [p for p in pieces_of(caps.substrate) if p.name == caps.substrate]
-    substrate = tuple(own) or pieces_of(caps.substrate)
+    substrate = own[0].name if own else min(p.name for p in pieces_of(caps.substrate))
     for node in caps.nodes.values():
-        if node.name != caps.substrate:
-            spread(pieces_of(node.name), substrate, node.substrate_f)
+        if node.name != caps.substrate and node.substrate_f > 0:
+            heaviest = min(pieces_of(node.name), key=lambda p: (-p.weight_f, p.name)).name
+            lumped[tuple(sorted((heaviest, substrate)))] += node.substrate_f
     for c in caps.couplings:
-        a, b = pieces_of(c.a), pieces_of(c.b)
-        if (len(b), c.b) < (len(a), c.a):
-            a, b = b, a
-        spread(a, b, c.farads)
+        if c.farads > 0:
+            lumped[tuple(sorted(nearest_pair(pieces_of(c.a), pieces_of(c.b))))] += c.farads
 
     elements = [e for e in net.elements if e.name[0] not in "Cc"]
-    for k, ((a, b), farads) in enumerate(sorted(shares.items())):
+    for k, ((a, b), farads) in enumerate(sorted(lumped.items())):
         lost = {a, b} - known
         if lost:
             raise PexError(f"{net.path}: the .ext gives capacitance to {', '.join(sorted(lost))}, "
                            "which the netlist does not hold")
-        text = f"C{k} {a} {b} {farads * 1e15:.6g}f"
-        elements.append(Element(f"C{k}", (a, b), None, farads, text))
-    n_coupled = sum(1 for (a, b) in shares if not {net_of(a), net_of(b)} & {caps.substrate})
+        elements.append(Element(f"C{k}", (a, b), None, farads, f"C{k} {a} {b} {farads * 1e15:.6g}f"))
+    n_coupled = sum(1 for (a, b) in lumped if caps.substrate not in {net_of(a), net_of(b)})
+    out = replace(net, elements=tuple(elements))
+    bound_s, where = lumping_bound(out)
+    return replace(out, capacitance=f"from {caps.path.name} ({len(caps.couplings)} couplings kept between nets "
+                                    f"as {n_coupled} capacitors; each net's capacitance to substrate on "
+                                    f"{caps.substrate}; lumped, moving at most {bound_s * 1e12:.3g} ps "
+                                    f"of delay, at {where})")
+
+
+def lumping_bound(net: PexNetlist) -> tuple[float, str]:
+    """The largest capacitor times the resistance along the resistors from its node to the
+    farthest node of that node's net (an upper bound of the delay that placing it there rather
+    than anywhere else on the net can move), and the capacitor's node."""
+    adj: dict[str, list[tuple[str, float]]] = defaultdict(list)
+    for e in net.elements:
+        if e.name[0] in "Rr" and len({net_of(n).rstrip("#") for n in e.nodes}) == 1:
+            a, b = e.nodes
+            adj[a].append((b, e.value))
+            adj[b].append((a, e.value))
+    reach: dict[str, float] = {}
+
+    def farthest(start: str) -> float:
+        if start not in reach:
+            dist, todo = {start: 0.0}, [(0.0, start)]
+            while todo:
+                d, n = heapq.heappop(todo)
+                if d > dist[n]:
+                    continue
+                for m, r in adj[n]:
+                    if d + r < dist.get(m, math.inf):
+                        dist[m] = d + r
+                        heapq.heappush(todo, (d + r, m))
+            reach[start] = max(dist.values())
+        return reach[start]
+
+    worst = (0.0, "no capacitor")
+    for e in net.elements:
+        if e.name[0] in "Cc":
+            for node in e.nodes:
+                worst = max(worst, (e.value * farthest(node), node))
+    return worst
+
+
+# ----------------------------------------------------------------------------- reduction
+
+# A node of the resistor network is taken out when its time constant, its capacitance over its
+# conductance, is below this: a pole of 160 GHz and up, far past every bench (the loop crosses
+# unity near a MHz, the fastest edge is a nanosecond). Wide straps and via arrays split into
+# thousands of such nodes (the strapped pass device: 10,006 resistors) and made the extracted
+# benches twenty times slower.
+QUICK_TAU_S = 1e-12
+# Nodes with more neighbours than this stay: taking one out joins every pair of its neighbours.
+MAX_DEGREE = 30
+
+
+def reduce_network(net: PexNetlist, tau_s: float = QUICK_TAU_S, max_degree: int = MAX_DEGREE) -> PexNetlist:
+    """`net` with its quick nodes taken out, one at a time, fewest neighbours first (TICER's
+    elimination): a node that is no port and no device terminal, with a time constant under
+    `tau_s` and at most `max_degree` resistor neighbours, is replaced by a conductance
+    g_i g_k / G between each pair of its neighbours (exact at DC), and its capacitors move to
+    its most conductive neighbour (every pair of nets keeps its total capacitance; what moves is
+    within the node's time constant). Parallel resistors are merged on the way."""
+    keep = set(net.ports) | {n for e in net.elements if e.model is not None for n in e.nodes}
+    g: dict[str, dict[str, float]] = defaultdict(dict)
+    caps: dict[str, dict[str, float]] = defaultdict(dict)
+    others = []
+    for e in net.elements:
+        a, b = e.nodes[:2] if e.model is None else (None, None)
+        if e.model is not None:
+            others.append(e)
+        elif a == b:
+            continue  # a resistor or capacitor with both ends on one node does nothing
+        elif e.name[0] in "Rr":
+            if not e.value > 0:
+                raise PexError(f"{net.path}: a resistor of {e.value} ohm: {e.text}")
+            for x, y in ((a, b), (b, a)):
+                g[x][y] = g[x].get(y, 0.0) + 1.0 / e.value
+        else:
+            for x, y in ((a, b), (b, a)):
+                caps[x][y] = caps[x].get(y, 0.0) + e.value
+
+    def quick(n: str) -> bool:
+        if n in keep or not g[n] or len(g[n]) > max_degree:
+            return False
+        return sum(caps[n].values()) < tau_s * sum(g[n].values())
+
+    heap = [(len(g[n]), n) for n in sorted(g) if quick(n)]
+    heapq.heapify(heap)
+    gone = set()
+    while heap:
+        degree, n = heapq.heappop(heap)
+        if n in gone or degree != len(g[n]) or not quick(n):
+            continue
+        gone.add(n)
+        near = g.pop(n)
+        total = sum(near.values())
+        for i in near:
+            del g[i][n]
+        names = sorted(near)
+        for x, i in enumerate(names):
+            for k in names[x + 1:]:
+                add = near[i] * near[k] / total
+                g[i][k] = g[i].get(k, 0.0) + add
+                g[k][i] = g[k].get(i, 0.0) + add
+        # Its capacitors go whole to its most conductive neighbour: spread in proportion, they
+        # multiplied into thousands between the kept nodes (the benches four times slower).
+        closest = min(names, key=lambda i: (-near[i], i))
+        for j, c in caps.pop(n, {}).items():
+            del caps[j][n]
+            if j != closest:
+                caps[closest][j] = caps[closest].get(j, 0.0) + c
+                caps[j][closest] = caps[j].get(closest, 0.0) + c
+        for i in names:
+            if quick(i):
+                heapq.heappush(heap, (len(g[i]), i))
+
+    elements = list(others)
+    pairs = sorted({tuple(sorted((a, b))) for a in g for b in g[a]})
+    elements += [Element(f"R{k}", (a, b), None, 1.0 / g[a][b], f"R{k} {a} {b} {1.0 / g[a][b]:.6g}")
+                 for k, (a, b) in enumerate(pairs)]
+    pairs = sorted({tuple(sorted((a, b))) for a in caps for b in caps[a]})
+    elements += [Element(f"C{k}", (a, b), None, caps[a][b], f"C{k} {a} {b} {caps[a][b] * 1e15:.6g}f")
+                 for k, (a, b) in enumerate(pairs)]
     return replace(net, elements=tuple(elements),
-                   capacitance=f"from {caps.path.name} ({len(caps.couplings)} couplings kept between nets, "
-                               f"{n_coupled} capacitors; each net's capacitance to substrate on "
-                               f"{caps.substrate})")
+                   reduction=f"{len(gone)} quick nodes taken out (time constant under {tau_s:g} s, "
+                             f"at most {max_degree} neighbours)")
 
 
 # ----------------------------------------------------------------------------- both
@@ -503,7 +626,7 @@ def extract(gds: Path, top: str, run_dir: Path, ports: Sequence[str], name: str 
         pieces = read_res_ext(run.res_ext) if run.res_ext else None
     except ExtError as err:
         raise PexError(str(err)) from err
-    extracted = with_ext_capacitance(parse_netlist(run.netlist, top, ports), caps, pieces)
+    extracted = reduce_network(with_ext_capacitance(parse_netlist(run.netlist, top, ports), caps, pieces))
     if settings.resistance and extracted.resistors == 0:
         raise PexError(f"{run.netlist}: no parasitic resistance was extracted (log: {run.log})")
     if extracted.capacitors == 0:

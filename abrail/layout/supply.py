@@ -1,10 +1,11 @@
 """The supply path's current arithmetic: each layer's rating from the kit, derated to the top of
 the specification's temperature range, and the project's design target under it.
 
-The kit's technology LEF gives each layer's DC rating for 11 years at 105 degC (the process
-specification, section 2.15). The specification's range reaches 125 degC: by Black's equation
-(lifetime ~ J^-n exp(Ea / kT), Ea 0.9 eV, n 2) the same lifetime allows the current density
-scaled by exp(Ea / (n k) (1/T_use - 1/T_rated)), 0.50.
+The ratings are the process specification's (section 2.15, 11 years at 105 degC), read by
+abrail.kitdoc, derated to the hottest grid temperature by the project's assumption
+(abrail.flows.current_density.Derating: Black's equation, Ea 0.9 eV, n 2, x 0.50); the
+resistances are the tech LEF's (the specification's largest values, at its measuring
+temperature). The current-density gate checks the drawn layout with the same ratings.
 
 The sizes of a device that carries the load current (its strips' straps, its buses' via arrays,
 its TopMetal1) are worked out here from the current its nets carry, and the same arithmetic
@@ -13,19 +14,16 @@ each leg from a pin to the device.
 """
 from __future__ import annotations
 
+import functools
 import math
 from dataclasses import dataclass, replace
 
+from abrail import kitdoc
+from abrail.flows.current_density import CONTACT, Derating
 from abrail.layout import kit
 from abrail.sim.corners import GRID_TEMPERATURES_C
 
-BOLTZMANN_EV = 8.617333262e-5
-ACTIVATION_EV = 0.9
-CURRENT_EXPONENT = 2.0
-RATED_C = 105.0                     # the ratings' temperature (process specification 2.15)
 USE_C = max(GRID_TEMPERATURES_C)    # the specification's hottest condition
-DERATING = math.exp(ACTIVATION_EV / (CURRENT_EXPONENT * BOLTZMANN_EV)
-                    * (1 / (USE_C + 273.15) - 1 / (RATED_C + 273.15)))
 
 # The project's design target for the supply path (issue 8): at the full load current every
 # metal, via and contact at or below half its derated rating, so that what this arithmetic does
@@ -39,23 +37,25 @@ DROP_V = 5e-3
 # the rest is left for the TopMetal1 run from there to the pin, which the router adds and checks.
 DEVICE_SHARE = 0.75
 
-# The kit's LEF states no rating for Cont; the process specification (section 2.15) gives 0.3 mA
-# a contact at 105 degC. Contacts are the PCell's; this only reads them back.
-CONTACT_RATING_MA = 0.3
+
+@functools.lru_cache(maxsize=None)
+def derating() -> Derating:
+    return Derating(kitdoc.read_process_spec().ratings.rated_temp_c, USE_C)
 
 
 def rating(layer: str) -> float:
     """The derated rating at USE_C: mA per um of width for a metal, mA per cut for a via."""
-    e = kit.electrical()[layer]
-    base = CONTACT_RATING_MA if layer == "Cont" else e.rating
-    if base is None:
-        raise kit.KitError(f"the kit states no current rating for {layer}")
-    return base * DERATING
+    ratings = kitdoc.read_process_spec().ratings
+    base = ratings.per_width(layer) if layer in kit.METALS else ratings.per_cut(layer)
+    return base * derating().factor
 
 
 def ohms(layer: str) -> float:
     """Ohm per square of a metal, ohm per cut of a via (the LEF's values, the kit's maximum)."""
-    return kit.electrical()[layer].resistance
+    found = kitdoc.read_tech_lef().get(layer)
+    if found is None or found.resistance is None:
+        raise kitdoc.KitDocError(f"the tech LEF gives no resistance of {layer}")
+    return found.resistance
 
 
 def cut_layer(lower: str, upper: str) -> str:
@@ -132,7 +132,7 @@ def loads(t: Terminal) -> list[Load]:
         out.append(Load(what, layer, current, capacity, current / capacity))
 
     i, s = t.current, t.strip_current
-    add("contacts of a strip", "Cont", s, t.contacts * rating("Cont"))
+    add("contacts of a strip", CONTACT, s, t.contacts * rating(CONTACT))
     shares = parallel_shares({"Metal1": t.m1_width, **{m: t.strap_width for m in t.straps}})
     add("strip, its share along it", "Metal1", s * shares["Metal1"], t.m1_width * rating("Metal1"))
     for layer, n in t.strip_cuts:
@@ -157,7 +157,7 @@ def drops(t: Terminal) -> list[tuple[str, float]]:
     the kit's sheet resistances. Bounds, not a solution: the strip's current is taken along its
     first strap alone, and every bus via level as if the whole current crossed it."""
     i, s = t.current * 1e-3, t.strip_current * 1e-3
-    out = [("contacts of a strip", s * ohms("Cont") / t.contacts)]
+    out = [("contacts of a strip", s * ohms(CONTACT) / t.contacts)]
     out += [(f"{layer} column of a strip", s * ohms(layer) / n) for layer, n in t.strip_cuts[:1]]
     first = t.straps[0]
     out.append((f"{first} strap along a strip", s * ohms(first) * (t.strip_length / 2 + t.strap_reach) / t.strap_width))
@@ -170,7 +170,7 @@ def drops(t: Terminal) -> list[tuple[str, float]]:
 
 
 def report(terminals: list[Terminal]) -> str:
-    lines = [f"supply path: ratings derated x{DERATING:.3f} to {USE_C:.0f} degC; target ratio <= {RATIO}, "
+    lines = [f"supply path: ratings derated x{derating().factor:.3f} to {USE_C:.0f} degC; target ratio <= {RATIO}, "
              f"drop <= {DROP_V * 1e3:.0f} mV a leg"]
     for t in terminals:
         lines.append(f"  {t.device} {t.net} ({t.current:.2f} mA; {t.strip_current:.3f} mA a strip)")
