@@ -347,3 +347,15 @@ def test_reduction_gives_one_netlist_for_one_input(tmp_path):
     a = pex.reduce_network(net).write(tmp_path / "a.spice").read_text()
     b = pex.reduce_network(net).write(tmp_path / "b.spice").read_text()
     assert a == b
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["as written", "reversed"])
+def test_the_largest_bound_and_the_most_conductive_neighbour_whatever_the_order(tmp_path, reverse):
+    net = _ladder(tmp_path, "C0 P.n2 Q 3f\nC1 P.t9 Q 1f\n")
+    if reverse:
+        net = pex.PexNetlist(net.path, net.subckt, net.ports, net.expected_ports, net.elements[::-1])
+    assert _caps(pex.reduce_network(net)) == {("P", "Q"): pytest.approx(3e-15), ("P.t9", "Q"): pytest.approx(1e-15)}
+    # 3 fF on P.n2 times 5.25 ohm to its farthest node, P.t9 (through n1 and n3), outweighs
+    # 1 fF on P.t9 times 7.25 ohm to P.t0.
+    bound, where = pex.lumping_bound(net)
+    assert (bound, where) == (pytest.approx(3e-15 * 5.25), "P.n2")

@@ -34,7 +34,10 @@ House rules that every change keeps. The specification ("Capless LDO specificati
   the characterisation over conditions with its cross-checks (`characterize.py`).
 - `abrail/analysis/`: the hand analysis (`hand.py`) and the design of C2 (`compensation.py`).
 - `abrail/layout/`: placement, routing, ties, pins, GDS, CDL, LEF; rule values read from the kit.
-- `abrail/flows/`: runner and parser, kept apart, for the kit's DRC, the kit's LVS and Magic's extraction.
+- `abrail/flows/`: runner and parser, kept apart, for the kit's DRC, the kit's LVS and Magic's extraction;
+  `abrail/flows/magic_ext.py` reads Magic's `.ext` and `.res.ext`, from which `pex.py` writes the
+  capacitors again (extresist's own netlist turns couplings into capacitance to ground) and takes
+  the resistor network's quick nodes out.
   `abrail/flows/current_density.py`: reader and solver of the current-density and IR-drop gate;
   `abrail/flows/ir_check.py`: its second reading on Magic's extraction; `abrail/sim/terminal_currents.py`:
   its device terminal currents; `abrail/kitdoc.py`: the figures it reads from the kit's process

@@ -231,17 +231,63 @@ currents), `abrail/flows/ir_check.py` (the second reading), `abrail/kitdoc.py` (
   resistances (the kit's Magic extract tech), must agree within 10 %. On today's layout (commit
   496c43b): 81.70 mV against 80.98 mV on VIN, 81.60 against 80.73 mV on VOUT.
 
-Today's ldo_core fails this gate (the `em` step of commit 496c43b, 2 cores, 15 s); the power
-path is being redrawn. Worst ratio to the derated rating, each layer:
+With the power path redrawn, ldo_core passes it with margin (the `em` step of commit c7157ca,
+2026-12-18, one core, 15 s). Worst ratio to the derated rating, each layer, and the worst drop:
 
-| net | Metal1 | Metal2 | Metal3 | Metal4 | Via1 | Via2 | Via3 | Cont | worst drop |
-|---|---|---|---|---|---|---|---|---|---|
-| VIN | 5.96 | 1.74 | 2.09 | 2.04 | 2.61 | 2.61 | 0.65 | 0.11 | 134.6 mV to PASS's source |
-| VOUT | 6.26 | 1.82 | 2.10 | 2.03 | 2.73 | 2.73 | 0.68 | 0.12 | 134.7 mV to PASS's drain |
-| GND | 0.07 | 0.02 | 0.01 | 0.01 | 0.03 | 0.03 | 0.01 | 0.03 | 0.70 mV to N_F1 |
+| net | Metal1 | Metal2 | Metal3 | Metal4 | Metal5 | TopMetal1 | Via1 | Via2 | Via3 | Via4 | TopVia1 | Cont | worst drop |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| VIN | 0.195 | 0.358 | 0.152 | 0.307 | 0.212 | 0.397 | 0.142 | 0.096 | 0.069 | 0.129 | 0.210 | 0.110 | 3.61 mV to P_TAIL's source |
+| VOUT | 0.182 | 0.309 | 0.137 | 0.349 | 0.171 | 0.044 | 0.143 | 0.076 | 0.080 | 0.147 | 0.184 | 0.115 | 2.81 mV to PASS's drain |
+| GND | 0.067 | 0.019 | 0.011 | 0.013 | 0.000 | — | 0.028 | 0.028 | 0.005 | 0.000 | — | 0.034 | 0.76 mV to N_F1's source |
 
-Until it passes, `make signoff` stops at `em`, and the report's sign-off tests
-(`tests/test_report.py`, slow) fail with it.
+The same step on the layout before the redraw (commit 496c43b) read 5.96 on Metal1, 2.61 on
+Via1 and 134.6 mV on VIN, 6.26, 2.73 and 134.7 mV on VOUT. The second reading of the pass
+device's drops, with Magic's resistances: 2.00 mV (solver) against 2.55 mV (ngspice on Magic's
+network) on VIN, 1.50 against 2.29 mV on VOUT, within the factor 1.6 allowed: Magic gives each
+finger's terminal one node where the solver spreads its current over the finger's contacts,
+which now shows (before the redraw, when a strap made the drop, the two agreed within 1 %).
+
+### Extraction that keeps its couplings (the `pex` step)
+
+`abrail/flows/pex.py`, `abrail/flows/magic_ext.py`. With `extresist`, the netlist that Magic's
+ext2spice writes moves every coupling of a resisted net onto that net's pieces as capacitance
+to ground, drops the net's own capacitance to substrate, and keeps the couplings between pins as
+well (counted twice). On ldo_core before this was mended, as the issue that asked for this
+measured it: the gate's 66 fF to VIN, 19.5 fF to VOUT and fold's 25 fF to fb all went to ground,
+the gate's 34.1 fF to substrate was lost, and VOUT carried 98.7 fF too much (read again here from
+the `.ext` of commit f7f9299's layout: the gate's 66.1 fF to VIN, 19.5 fF to VOUT and 34.1 fF to
+substrate). The `.ext` that the same run writes still holds every coupling and
+every capacitance to substrate; the flow keeps Magic's devices and resistor network and writes
+the capacitors again from it:
+
+- one capacitor a pair of nets, on the pair of pieces (one of each net) nearest each other, and
+  each net's capacitance to substrate from its piece with the largest share of the net's
+  capacitance to the substrate net's own node, as Magic's netlist without resistance has them;
+  what lumping can move is bounded by each capacitor times the resistance from its piece to the
+  farthest piece of its net, and printed in the netlist's header. Spread over the pieces, the
+  same capacitances gave thousands of capacitors and benches four times slower;
+- the resistor network's quick nodes taken out (TICER's elimination: time constant under 1 ps,
+  at most 30 neighbours; exact at DC, each pair of nets keeps its capacitance): the strapped
+  pass device's straps and via arrays gave 10,006 resistors, which made the benches twenty
+  times slower; 1,575 remain.
+
+`tests/test_pex_coupling.py` extracts a case made for it (two Metal3 wires 100 µm side by side
+at 0.5 µm, a third alone over the substrate, each ending on an rppd) and holds the coupling
+within 3 % of the kit's sidewall coefficient over the run, the lone wire's capacitance to
+substrate between its area and edge terms and 10 % over, the coupled wire's between its
+unshielded terms and its whole edge; copies with a coupling written as capacitance to ground, a
+net's capacitance to substrate lost, or a coupling counted twice each fail it, and so does
+Magic's own netlist with resistance. The totals per pair of nets with and without resistance
+agree within 10⁻⁵.
+
+The sidewall convention is Magic's, the kit's own extraction coefficients at their full value
+(C = c_sw L / (s + offset), 39.5 aF/µm at 1 µm and 148 aF/µm at 0.3 µm for Metal3), not
+KLayout's 2.5D engine's, which halves it by a convention in its source (20 and 74 aF/µm). A 2D
+field solve of two Metal3 wires 100 µm long (reported in the issue that asked for this, not run
+here) gave 48 aF/µm at 1 µm and 109 aF/µm at 0.3 µm: the full coefficient is 19 % under it at
+1 µm and 36 % over at 0.3 µm, the halved one 58 % and 32 % under. The full coefficient is the
+kit's, it is nearer at the wider spacings that most of the block's wiring keeps, and where it
+errs at tight spacing it errs toward more coupling.
 
 ## The block: bandgap
 
