@@ -427,9 +427,23 @@ extremes only.
 
 ## Where things stand
 
-`make signoff` prints the state; its last section is the one list of what is unmet. The table
-gives each row's worst figure over the whole binding grid, both views, from the full run
-`full-c4b169e23338` (the decks of commit c4b169e, run on 2026-12-17 in 83 minutes on 8 cores,
+`make signoff` prints the state; its last section is the one list of what is unmet.
+
+The power path's redraw and the extraction that keeps its couplings (issue 8) changed the
+extracted netlist, so the full run below no longer stands for today's: phase margin and load
+regulation, met over the grid on the netlist before, stand on the unmet list as "met in this
+run, not over the full grid" until a full run on today's netlists is recorded (`make full`, then
+`make record`). That run (`full-c7157caf2172`, the decks of commit c7157ca, six cores) was
+started on 2026-12-18 and had not finished when the session that started it ended: its
+schematic half took 55 minutes (CPU 19,009 s, twice the CPU time of the same decks in the run
+below, on the same machine), and its extracted half went at about 85 runs a minute, two and a
+half hours for its first pass. On today's extracted netlist the sign-off's short form gives a
+phase margin of 59.3° at worst (extracted, ff −40 °C, 0.1 mA) and a load regulation of
+0.021 mV/mA at worst (schematic at the corners, ff 125 °C), both met (the sign-off of a clean
+clone of commit 88ca52d, `make signoff BLOCK=ldo_core` on two cores, 2026-12-18).
+
+The table gives each row's worst figure over the whole binding grid, both views, from the full
+run `full-c4b169e23338` on the netlists before issue 8 (the decks of commit c4b169e, run on 2026-12-17 in 83 minutes on 8 cores,
 CPU 39,439 s, core use 99 %; read again by the readers of commit 78c7587, which follow the loop
 gain's angle only where |T| reaches 0.1, and recorded in `abrail/data/full_run.json`): 89,527
 figures and 2,536 second readings, none of them disagreeing, no bench failed, and no Nyquist
@@ -440,8 +454,8 @@ encirclement of −1 at any of the 6,750 loops.
 | output voltage | 1.20 V ± 20 mV after trim | 1.1997 V untrimmed with the bench's reference | schematic, ff, res typ, cap bcs, 125 °C, 10 mA, 3.6 V | needs the regulator (the bandgap in the loop) and the trims |
 | PSR at 10 Hz | ≤ −50 dB | −64.5 dB (−75.0 dB at 3.3 V, −87.2 dB at 3.0 V) | schematic, ff, res bcs, cap wcs, 125 °C, 10 mA, 3.6 V | needs the regulator (the bandgap's own supply ripple in the loop) |
 | PSR at 100 kHz | ≤ −20 dB | −28.0 dB | extracted, ss 125 °C, 10 mA, 3.0 V | needs the regulator |
-| phase margin (Tian's probe) | ≥ 45° | 56.5° (64.4° on the schematic) | extracted, sf, res bcs, cap bcs, 125 °C, 0.1 mA, 3.6 V | met over the grid |
-| load regulation | ≤ 1 mV/mA | 0.039 mV/mA | extracted, ff, res wcs, cap bcs, 125 °C, 3.6 V | met over the grid |
+| phase margin (Tian's probe) | ≥ 45° | 56.5° (64.4° on the schematic) | extracted, sf, res bcs, cap bcs, 125 °C, 0.1 mA, 3.6 V | met over the grid on the netlists before issue 8; over the grid on today's, not yet run |
+| load regulation | ≤ 1 mV/mA | 0.039 mV/mA | extracted, ff, res wcs, cap bcs, 125 °C, 3.6 V | met over the grid on the netlists before issue 8; over the grid on today's, not yet run |
 | quiescent current | ≤ 100 µA with the bandgap | 38.1 µA for ldo_core alone | schematic, ff 125 °C, 1 mA, 3.6 V | needs the regulator (the bandgap's current in it) |
 | PSR at 1 MHz (stretch) | ≤ −20 dB | −9.6 dB | extracted, ss 125 °C, 0.1 mA, 3.0 V | needs the regulator; outside the limit with the bench's reference |
 | undershoot, 1 → 5 mA (stretch) | ≤ 150 mV | 56.3 mV | extracted, ss 125 °C, 3.0 V | met at the 67 supplies run (see the grid) |
