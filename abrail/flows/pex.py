@@ -1,9 +1,12 @@
 """Parasitic extraction (R and C) of a block's GDS with Magic and the kit's tech.
 
-The runner writes a Tcl script, runs Magic under a watchdog and returns the raw netlist.
-The parser reads that netlist, checks it, and writes a netlist that a bench calls exactly
-like the schematic subcircuit: the same name and the schematic's port order, connected by
-name (Magic writes the ports in label order).
+The runner writes a Tcl script, runs Magic under a watchdog and returns the raw netlist with
+the .ext and .res.ext it came from. The parser reads that netlist and checks it; its capacitors
+are written again from the .ext (with_ext_capacitance: extresist's own netlist turns couplings
+into capacitance to ground) and the resistor network's quick nodes are taken out
+(reduce_network); the result is written as a netlist that a bench calls exactly like the
+schematic subcircuit: the same name and the schematic's port order, connected by name (Magic
+writes the ports in label order).
 
 Magic writes one device per finger (w per finger, no ng or m), the poly resistors as
 `X.. rhigh l= w=` and the MIM as `X.. cap_cmim l= w=`; the kit's models take those as they are.
