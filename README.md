@@ -434,10 +434,11 @@ extracted netlist, so the full run below no longer stands for today's: phase mar
 regulation, met over the grid on the netlist before, stand on the unmet list as "met in this
 run, not over the full grid" until a full run on today's netlists is recorded (`make full`, then
 `make record`). That run (`full-c7157caf2172`, the decks of commit c7157ca, six cores) was
-started on 2026-12-18 and had not finished when the session that started it ended: its
-schematic half took 55 minutes (CPU 19,009 s, twice the CPU time of the same decks in the run
-below, on the same machine), and its extracted half went at about 85 runs a minute, two and a
-half hours for its first pass. On today's extracted netlist the sign-off's short form gives a
+started on 2026-12-18 and stopped unrecorded after its schematic half and 2,181 of the 14,550
+runs of its extracted half's first pass, once it was plain that it could not end within the
+session: its schematic half took 55 minutes (CPU 19,009 s, twice the CPU time of the same decks
+in the run below, on the same machine), and its extracted half went at about 85 runs a minute,
+near three hours for its first pass. On today's extracted netlist the sign-off's short form gives a
 phase margin of 59.3° at worst (extracted, ff −40 °C, 0.1 mA) and a load regulation of
 0.021 mV/mA at worst (schematic at the corners, ff 125 °C), both met (the sign-off of a clean
 clone of commit 88ca52d, `make signoff BLOCK=ldo_core` on two cores, 2026-12-18).
