@@ -471,7 +471,15 @@ above) and at 745 of the schematic's (all at 1 mA and above). The peak of the se
 function is at most 6.2 dB (extracted, ss, res bcs, cap bcs, 125 °C, 1 mA, 3.6 V). Every loop of the grid crosses unity once. The rows met over the grid are recorded in
 `abrail/data/met_rows.json` with that run; CI fails when its short form misses one.
 
-`.ci/run` on clean clones of commits 55e81d9 and 1737435 with an empty HOME (the command the
+ldo_core's sign-off on today's layout and extraction (`make signoff BLOCK=ldo_core` on a clean
+clone of commit 88ca52d, two cores, 2026-12-18): zero errors on the kit's full DRC deck with
+density off (862 rule tables read); LVS matches the block and the wrapper; the current-density
+gate passes (above); Magic's extraction, written with its couplings and its quick nodes taken
+out, holds 1,575 R and 324 C; all twelve planted faults are caught with the evidence each must
+cause (net_opened by LVS at net TAIL, spacing_cut by DRC at M3.b, the four W and L faults by LVS
+alone with DRC and every binding row passing on the copy), and the control copy passes.
+
+Before issue 8: `.ci/run` on clean clones of commits 55e81d9 and 1737435 with an empty HOME (the command the
 stop hook prints, pinned to two cores of this machine with `taskset -c 0,1`) passed in 29.5
 minutes each, with 1185 and 1199 tests (2026-12-17), both blocks signed off; the figures and faults below are ldo_core's from
 the earlier run of commit 47de954 (24 minutes, 1004 tests), which the run of 55e81d9 repeats (its
@@ -479,10 +487,10 @@ planted faults give the same evidence, the bandgap's two faults are caught as ab
 0.1 mA) and a load regulation of 0.021 mV/mA (schematic, ff 125 °C), inside the full run's worst,
 and its list of what is unmet holds no row that the full run meets. Layout in that run: zero
 errors on the kit's full DRC deck with density off (862 rule tables read); LVS matches the block
-and the wrapper that calls it by position; Magic extracts 1503 R and 488 C; the GDS, the
-schematic and the extracted netlist are byte for byte those of the full run's checkout, in
-another folder. All twelve planted faults are caught by their gates with the evidence each must
-cause, and the control copy passes every gate:
+and the wrapper that calls it by position; Magic extracts 1503 R and 488 C (the layout and the
+extraction before issue 8); the GDS, the schematic and the extracted netlist are byte for byte
+those of the full run's checkout, in another folder. All twelve planted faults are caught by
+their gates with the evidence each must cause, and the control copy passes every gate:
 
 | fault | gate | evidence seen |
 |---|---|---|
