@@ -479,6 +479,18 @@ out, holds 1,575 R and 324 C; all twelve planted faults are caught with the evid
 cause (net_opened by LVS at net TAIL, spacing_cut by DRC at M3.b, the four W and L faults by LVS
 alone with DRC and every binding row passing on the copy), and the control copy passes.
 
+`.ci/run` on clean clones with an empty HOME (the command the stop hook prints), 2026-12-18:
+commit 2eb5154 pinned to two cores (`taskset -c 0,1`) passed in 81.5 minutes with 1279 tests,
+and commit 107c18d pinned to six passed in 32.6 minutes with 1279 tests; both blocks signed off,
+every planted fault caught. The two-core run is past the 60 minutes the project allows, on a
+machine that ran the same decks at twice the CPU time of 2026-12-17 (the full run's schematic
+half, above): its ldo_core part took 45 minutes, where the clean clone of f7f9299 (before this
+issue) took 34 the same morning; the planted faults took 26 of them (four copies each run DRC,
+the extraction and the binding benches on the extracted netlist, to show that LVS alone fails
+them), and the bandgap's part, run beside the six-core CI for most of it, 30. On 2026-12-17 the
+whole two-core run took 29.5 minutes. Whether a two-core CI machine stays inside 60 minutes is
+not shown here.
+
 Before issue 8: `.ci/run` on clean clones of commits 55e81d9 and 1737435 with an empty HOME (the command the
 stop hook prints, pinned to two cores of this machine with `taskset -c 0,1`) passed in 29.5
 minutes each, with 1185 and 1199 tests (2026-12-17), both blocks signed off; the figures and faults below are ldo_core's from
