@@ -484,8 +484,9 @@ commit 2eb5154 pinned to two cores (`taskset -c 0,1`) passed in 81.5 minutes wit
 and commit 107c18d pinned to six passed in 32.6 minutes with 1279 tests; both blocks signed off,
 every planted fault caught. The two-core run is past the 60 minutes the project allows, on a
 machine that ran the same decks at twice the CPU time of 2026-12-17 (the full run's schematic
-half, above): its ldo_core part took 45 minutes, where the clean clone of f7f9299 (before this
-issue) took 34 the same morning; the planted faults took 26 of them (four copies each run DRC,
+half, above): its ldo_core part took 45 minutes, where that of a clean clone of f7f9299 (before
+this issue) took 36 the same morning, beside other runs on the other cores; the planted faults
+took 26 of the 45 (four copies each run DRC,
 the extraction and the binding benches on the extracted netlist, to show that LVS alone fails
 them), and the bandgap's part, run beside the six-core CI for most of it, 30. On 2026-12-17 the
 whole two-core run took 29.5 minutes. Whether a two-core CI machine stays inside 60 minutes is
