@@ -15,7 +15,7 @@ from pathlib import Path
 
 from abrail import kit as kitpaths
 from abrail.flows.current_density import CONTACT, Tech, via_stack
-from abrail.flows.pex import _NET_OF_NODE, _NUMBER, _SUFFIX
+from abrail.flows.pex import _NUMBER, _SUFFIX, net_of
 from abrail.layout import kit
 from abrail.sim.ngspice import Deck, run_and_parse
 
@@ -75,8 +75,7 @@ def magic_drop(netlist: Path, net: str, model: str, w_um: float, l_um: float, cu
     """The worst drop of `net` from its pin to the fingers of the device (model, finger w, l),
     drawing `current_a` from the net split equally over its fingers; and the number of fingers."""
     def on_net(node: str) -> bool:
-        m = _NET_OF_NODE.match(node)
-        return node == net or (m is not None and m.group(1) == net)
+        return net_of(node) == net
 
     resistors, fingers = [], []
     for line in Path(netlist).read_text().splitlines():

@@ -41,6 +41,24 @@ def _number(text: str, what: str, path: Path) -> float:
     return value
 
 
+def _records(path: Path, what: str):
+    """(where, tokens) of each non-empty line of a Magic file that must exist."""
+    path = Path(path)
+    if not path.is_file():
+        raise ExtError(f"{path}: no {what} file")
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        t = _tokens(line)
+        if t:
+            yield f"line {number}", t
+
+
+def _scales(t: list[str], where: str, path: Path) -> tuple[float, float]:
+    """The capacitance and length scales of a 'scale r c l' line."""
+    if len(t) != 4:
+        raise ExtError(f"{path}: {where}: a scale line is 'scale r c l'")
+    return _number(t[2], "the capacitance scale", path), _number(t[3], "the length scale", path)
+
+
 @dataclass(frozen=True)
 class Place:
     """A point in um."""
@@ -49,6 +67,11 @@ class Place:
 
     def distance2(self, other: "Place") -> float:
         return (self.x - other.x) ** 2 + (self.y - other.y) ** 2
+
+    @classmethod
+    def of(cls, x: str, y: str, lscale: float, where: str, path: Path) -> "Place":
+        """Magic's coordinates, in centimicrons times the length scale, in um."""
+        return cls(_number(x, where, path) * lscale * 0.01, _number(y, where, path) * lscale * 0.01)
 
 
 @dataclass(frozen=True)
@@ -89,22 +112,13 @@ class ExtCaps:
 
 def read_ext(path: Path) -> ExtCaps:
     path = Path(path)
-    if not path.is_file():
-        raise ExtError(f"{path}: no .ext file")
     cscale = lscale = None
     substrate = None
     nodes: dict[str, ExtNode] = {}
     couplings: list[Coupling] = []
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        t = _tokens(line)
-        if not t:
-            continue
-        where = f"line {number}"
+    for where, t in _records(path, ".ext"):
         if t[0] == "scale":
-            if len(t) != 4:
-                raise ExtError(f"{path}: {where}: a scale line is 'scale r c l'")
-            cscale = _number(t[2], "the capacitance scale", path)
-            lscale = _number(t[3], "the length scale", path)
+            cscale, lscale = _scales(t, where, path)
         elif t[0] in ("node", "substrate", "cap"):
             if cscale is None or lscale is None:
                 raise ExtError(f"{path}: {where}: a {t[0]} before the scale line")
@@ -117,8 +131,7 @@ def read_ext(path: Path) -> ExtCaps:
                     substrate = t[1]
                 # capacitances in aF times cscale; positions in centimicrons times lscale
                 c = _number(t[3], f"{where}: the node's capacitance", path) * cscale * 1e-18
-                place = Place(_number(t[4], where, path) * lscale * 0.01,
-                              _number(t[5], where, path) * lscale * 0.01)
+                place = Place.of(t[4], t[5], lscale, where, path)
                 if t[1] in nodes:
                     raise ExtError(f"{path}: {where}: node {t[1]} twice")
                 nodes[t[1]] = ExtNode(t[1], c, place)
@@ -148,20 +161,11 @@ class Piece:
 def read_res_ext(path: Path) -> dict[str, tuple[Piece, ...]]:
     """Net (as the .ext names it, without a trailing '#') -> its pieces, from a .res.ext."""
     path = Path(path)
-    if not path.is_file():
-        raise ExtError(f"{path}: no .res.ext file")
     lscale = cscale = None
     pieces: dict[str, list[Piece]] = {}
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        t = _tokens(line)
-        if not t:
-            continue
-        where = f"line {number}"
+    for where, t in _records(path, ".res.ext"):
         if t[0] == "scale":
-            if len(t) != 4:
-                raise ExtError(f"{path}: {where}: a scale line is 'scale r c l'")
-            cscale = _number(t[2], "the capacitance scale", path)
-            lscale = _number(t[3], "the length scale", path)
+            cscale, lscale = _scales(t, where, path)
         elif t[0] == "rnode":
             if lscale is None or cscale is None:
                 raise ExtError(f"{path}: {where}: an rnode before the scale line")
@@ -171,18 +175,16 @@ def read_res_ext(path: Path) -> dict[str, tuple[Piece, ...]]:
             if weight < 0:
                 raise ExtError(f"{path}: {where}: a negative capacitance")
             net = net_of_piece(t[1])
-            pieces.setdefault(net, []).append(
-                Piece(t[1], weight, Place(_number(t[4], where, path) * lscale * 0.01,
-                                          _number(t[5], where, path) * lscale * 0.01)))
+            pieces.setdefault(net, []).append(Piece(t[1], weight, Place.of(t[4], t[5], lscale, where, path)))
     if lscale is None:
         raise ExtError(f"{path}: no scale line (not a .res.ext, or truncated)")
     return {net: tuple(sorted(p, key=lambda q: q.name)) for net, p in pieces.items()}
 
 
-_PIECE = re.compile(r"^(.*)\.[tn]\d+$")
+PIECE_NAME = re.compile(r"^(.*)\.[tn]\d+$")
 
 
 def net_of_piece(name: str) -> str:
     """extresist names the pieces of net X X.t0, X.n3 (and keeps X for a pin's own node)."""
-    m = _PIECE.match(name)
+    m = PIECE_NAME.match(name)
     return m.group(1) if m else name

@@ -41,6 +41,7 @@ import numpy as np
 
 from abrail import kit
 from abrail.flows.magic_ext import ExtCaps, ExtError, Piece, read_ext, read_res_ext
+from abrail.flows.magic_ext import net_of_piece as net_of  # the net of a piece: OUT.t2 -> OUT
 
 TCL_TEMPLATE = Path(__file__).with_name("magic_extract.tcl")
 DONE_MARKER = "ABRAIL-PEX-DONE"
@@ -62,8 +63,6 @@ _SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n":
            "p": 1e-12, "f": 1e-15, "a": 1e-18}
 _NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*",
                      re.IGNORECASE)
-# Node names extresist writes for the pieces of a net: OUT.t2, OUT.n0.
-_NET_OF_NODE = re.compile(r"^(.*)\.[tn]\d+$")
 
 
 class PexError(RuntimeError):
@@ -80,11 +79,6 @@ def spice_value(text: str) -> float:
     if not math.isfinite(value):
         raise ValueError(f"not a finite SPICE number: {text!r}")
     return value
-
-
-def net_of(node: str) -> str:
-    match = _NET_OF_NODE.match(node)
-    return match.group(1) if match else node
 
 
 # ----------------------------------------------------------------------------- runner
