@@ -8,6 +8,7 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from abrail import kitdoc
@@ -184,6 +185,85 @@ def test_worst_by_layer_in_either_order(order):
             cd.Figure("N", "Via2", 0.1, "mA", 0.2, 2, 0), cd.Figure("N", "Via2", 0.3, "mA", 0.9, 3, 0)][::order]
     worst = cd.worst_by_layer(figs)
     assert (worst["Metal3"].ratio, worst["Via2"].ratio) == (1.5, 0.9)
+
+
+# Orders of three unequal values: the extreme in the middle, first and last.
+ORDERS = {"middle": (1, 0, 2), "first": (0, 1, 2), "last": (1, 2, 0)}
+
+
+@pytest.mark.parametrize("order", ORDERS.values(), ids=ORDERS.keys())
+def test_a_devices_drop_is_its_contact_of_largest_drop_in_either_order(order):
+    # MA's contacts at 4, 1 and 2.5 mV below the pin, MB's at 0.5 above and 0.7 below, each
+    # device's contacts interleaved with the other's.
+    ma = [(-4e-3, -1e-3, -2.5e-3)[k] for k in order]
+    mb = (-0.7e-3, 0.5e-3) if order == ORDERS["first"] else (0.5e-3, -0.7e-3)
+    owners = ["MA", "MB", "MA", "MB", "MA"]
+    contact_v = np.array([ma[0], mb[0], ma[1], mb[1], ma[2]])
+    by_device = {"MA": [cd.TerminalCurrent("MA", "s", "VIN", 2e-3)],
+                 "MB": [cd.TerminalCurrent("MB", "d", "VIN", 1e-3), cd.TerminalCurrent("MB", "s", "VIN", 0.5e-3)]}
+    a, b = cd.device_drops("VIN", owners, contact_v, by_device)
+    assert (a.device, a.terminals, a.net, a.current_a) == ("MA", ("s",), "VIN", 2e-3)
+    assert (b.device, b.terminals, b.current_a) == ("MB", ("d", "s"), pytest.approx(1.5e-3))
+    assert (a.drop_v, b.drop_v) == (4e-3, 0.7e-3)
+
+
+def _net_result(drops_mv) -> cd.NetResult:
+    drops = tuple(cd.Drop(f"M{i}", ("s",), "VIN", 1e-3, mv * 1e-3) for i, mv in enumerate(drops_mv))
+    return cd.NetResult("VIN", "TopMetal1", 1, {}, 1e-3, {}, {}, (), drops)
+
+
+@pytest.mark.parametrize("order", ORDERS.values(), ids=ORDERS.keys())
+def test_a_nets_worst_drop_is_its_largest_in_either_order(order):
+    mv = [(3.0, 1.0, 2.0)[k] for k in order]
+    worst = _net_result(mv).worst_drop
+    assert (worst.device, worst.drop_v) == (f"M{mv.index(3.0)}", 3e-3)
+    assert _net_result(()).worst_drop is None
+
+
+@pytest.mark.parametrize("order", ORDERS.values(), ids=ORDERS.keys())
+def test_the_printed_worst_drop_is_the_largest_in_either_order(order):
+    mv = [(3.0, 1.0, 2.0)[k] for k in order]
+    rec = {"summary": "s", "conditions": ["c"], "nets": [{
+        "net": "VIN", "pin_current_a": 1e-3, "pin_metal": "TopMetal1", "worst": {}, "over": {},
+        "drops": [{"device": f"M{i}", "terminals": ["s"], "current_a": 1e-3, "drop_v": x * 1e-3}
+                  for i, x in enumerate(mv)]}]}
+    assert f"worst drop 3.00 mV at M{mv.index(3.0)} " in "\n".join(rep.em_lines(rec))
+
+
+@pytest.mark.parametrize("swap", [False, True], ids=["near_less", "far_less"])
+def test_a_pieces_density_is_its_largest_edge_or_its_centre_in_either_order(swap):
+    # Per piece (A across the near and far edge of each axis; um): x edges 1 and 3 mA; the same
+    # flowing the other way; y edges 1 and 4 mA over a 2 um width beside x at 1 mA/um; x edges 2
+    # and 0 mA beside a lesser y; a diagonal flow whose centre reads more than either edge.
+    near_x = np.array([1e-3, -3e-3, 0.5e-3, 2e-3, 1e-3])
+    far_x = np.array([3e-3, -1e-3, 0.5e-3, 0.0, 1e-3])
+    near_y = np.array([0.0, 0.0, 1e-3, 0.2e-3, 1e-3])
+    far_y = np.array([0.0, 0.0, 4e-3, 0.2e-3, 1e-3])
+    w_um = np.array([1.0, 1.0, 2.0, 1.0, 1.0])
+    h_um = np.array([1.0, 1.0, 0.5, 1.0, 1.0])
+    if swap:
+        near_x, far_x, near_y, far_y = far_x, near_x, far_y, near_y
+    density = cd.piece_density(near_x, far_x, near_y, far_y, w_um, h_um)
+    assert density == pytest.approx([3.0, 3.0, 2.0, 2.0, math.sqrt(2.0)])
+    back = cd.piece_density(near_x[::-1], far_x[::-1], near_y[::-1], far_y[::-1], w_um[::-1], h_um[::-1])
+    assert back == pytest.approx(density[::-1])
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["least_first", "worst_first"])
+def test_the_kept_items_are_each_layers_worst_in_either_order(order):
+    ratios = [0.05 * k for k in range(1, 13)]
+    by_layer = {"Metal1": [cd.Figure("N", "Metal1", r, "mA/um", r, k, 0) for k, r in enumerate(ratios)][::order],
+                "Via1": [cd.Figure("N", "Via1", r, "mA", r, k, 0) for k, r in enumerate(ratios[:3])][::order]}
+    kept = cd.keep_worst(by_layer)
+    assert [(f.layer, f.ratio) for f in kept] == ([("Metal1", r) for r in ratios[::-1][:cd.KEEP_WORST]]
+                                                  + [("Via1", r) for r in ratios[:3][::-1]])
+
+
+@pytest.mark.parametrize("order", ORDERS.values(), ids=ORDERS.keys())
+def test_the_solves_residual_is_its_largest_in_either_order(order):
+    residual = np.array([(-5e-9, 1e-12, 2e-10)[k] for k in order])
+    assert cd.worst_residual(residual) == 5e-9
+    assert cd.worst_residual(np.array([])) == 0.0
 
 
 # ----------------------------------------------------------------------------- the record

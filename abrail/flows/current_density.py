@@ -469,7 +469,7 @@ def solve_net(shapes: Shapes, net: str, currents: Sequence[TerminalCurrent], box
     v = np.zeros(n)
     sub = lap[free][:, free].tocsc()
     v[free] = spsolve(sub, -draw_a[free])
-    residual = np.abs(lap[free] @ v + draw_a[free]).max() if free.any() else 0.0
+    residual = worst_residual(lap[free] @ v + draw_a[free])
     if not np.all(np.isfinite(v)) or residual > RESIDUAL * max(np.abs(draw_a).sum(), 1e-15):
         raise EmInputError(f"net {net}: the network's solve does not hold (residual {residual:.3g} A)")
 
@@ -481,16 +481,8 @@ def solve_net(shapes: Shapes, net: str, currents: Sequence[TerminalCurrent], box
     np.add.at(near_x, lj[:nx_links], flow[:nx_links])
     np.add.at(far_y, li[nx_links:n_same], flow[nx_links:n_same])
     np.add.at(near_y, lj[nx_links:n_same], flow[nx_links:n_same])
-    w_um = (p.x1 - p.x0) * shapes.dbu_um
-    h_um = (p.y1 - p.y0) * shapes.dbu_um
-    # A piece's density: the larger of its largest edge current over its side, on either axis,
-    # and its centre's flow (each axis the mean of its two edges), which reads a flow that
-    # crosses the piece diagonally at its full size. At a corner where a strap meets a wider pad
-    # the centre's flow stays under the edge's; the two maxima combined would not.
-    jx = np.maximum(np.abs(near_x), np.abs(far_x)) * 1e3 / h_um
-    jy = np.maximum(np.abs(near_y), np.abs(far_y)) * 1e3 / w_um
-    centre = np.hypot((near_x + far_x) / 2 * 1e3 / h_um, (near_y + far_y) / 2 * 1e3 / w_um)
-    density = np.maximum(np.maximum(jx, jy), centre)
+    density = piece_density(near_x, far_x, near_y, far_y, (p.x1 - p.x0) * shapes.dbu_um,
+                            (p.y1 - p.y0) * shapes.dbu_um)
 
     um = shapes.dbu_um
     figures = [Figure(net, kit.METALS[p.layer[i]], float(density[i]), "mA/um",
@@ -503,19 +495,49 @@ def solve_net(shapes: Shapes, net: str, currents: Sequence[TerminalCurrent], box
     by_layer: dict[str, list[Figure]] = defaultdict(list)
     for f in figures:
         by_layer[f.layer].append(f)
-    worst_items = tuple(f for layer in by_layer for f in sorted(by_layer[layer], key=lambda f: -f.ratio)[:KEEP_WORST])
-
-    drops = []
-    for device in dict.fromkeys(owners):
-        nodes = [n_p + k for k, o in enumerate(owners) if o == device]
-        terms = by_device[device]
-        drops.append(Drop(device, tuple(t.terminal for t in terms), net, sum(t.current_a for t in terms),
-                          float(np.abs(v[nodes]).max())))
+    drops = device_drops(net, owners, v[n_p:], by_device)
     pin_current = float((lap[pinned] @ v).sum())
     counts = {cut: sum(1 for c, _, _ in cut_rows if c == cut) for cut in dict.fromkeys(c for c, _, _ in cut_rows)}
     return NetResult(net, ns.pin_metal, n_p, counts, pin_current, worst_by_layer(figures),
                      {layer: sum(f.ratio > 1.0 for f in fs) for layer, fs in by_layer.items()},
-                     worst_items, tuple(drops))
+                     keep_worst(by_layer), drops)
+
+
+def piece_density(near_x: np.ndarray, far_x: np.ndarray, near_y: np.ndarray, far_y: np.ndarray,
+                  w_um: np.ndarray, h_um: np.ndarray) -> np.ndarray:
+    """Each piece's sheet current density (mA/um) from the currents (A) across its edges, +x
+    (+y) across its near and far one: the larger of its largest edge current over its side, on
+    either axis, and its centre's flow (each axis the mean of its two edges), which reads a flow
+    that crosses the piece diagonally at its full size. At a corner where a strap meets a wider
+    pad the centre's flow stays under the edge's; the two maxima combined would not."""
+    jx = np.maximum(np.abs(near_x), np.abs(far_x)) * 1e3 / h_um
+    jy = np.maximum(np.abs(near_y), np.abs(far_y)) * 1e3 / w_um
+    centre = np.hypot((near_x + far_x) / 2 * 1e3 / h_um, (near_y + far_y) / 2 * 1e3 / w_um)
+    return np.maximum(np.maximum(jx, jy), centre)
+
+
+def keep_worst(by_layer: Mapping[str, Sequence[Figure]], keep: int = KEEP_WORST) -> tuple[Figure, ...]:
+    """The `keep` figures of largest ratio of each layer, worst first (on a tie the first given)."""
+    return tuple(f for layer in by_layer for f in sorted(by_layer[layer], key=lambda f: -f.ratio)[:keep])
+
+
+def device_drops(net: str, owners: Sequence[str], contact_v: np.ndarray,
+                 by_device: Mapping[str, Sequence[TerminalCurrent]]) -> tuple[Drop, ...]:
+    """Each device's drop on the net, in the order of its first contact: the largest |V| over
+    its contacts' nodes (the pin at 0 V). contact_v[k] is the node of contact k, owned by owners[k]."""
+    drops = []
+    for device in dict.fromkeys(owners):
+        nodes = [k for k, o in enumerate(owners) if o == device]
+        terms = by_device[device]
+        drops.append(Drop(device, tuple(t.terminal for t in terms), net, sum(t.current_a for t in terms),
+                          float(np.abs(contact_v[nodes]).max())))
+    return tuple(drops)
+
+
+def worst_residual(residual_a: np.ndarray) -> float:
+    """The largest |residual| (A) of a solve over its free nodes (0 when none is free): the solve
+    holds when this is small against the currents it carries."""
+    return float(np.abs(residual_a).max()) if residual_a.size else 0.0
 
 
 # ----------------------------------------------------------------------------- the gate
