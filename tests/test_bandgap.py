@@ -452,6 +452,88 @@ def test_trim_cover_reads_the_extreme_corners_in_either_order():
         assert bgf.trim_cover_problems(_cover_record(corners, [31.0, 28.9], [36.0, 30.1]), sp)
 
 
+@pytest.mark.parametrize("order", [1, -1], ids=["least_first", "least_last"])
+def test_trim_cover_holds_each_sides_least_reach_in_either_order(order):
+    sp, corners = {"sigma": 0.008}, [0.595, 0.600, 0.606]  # needs 29 mV up, 30 mV down
+    up = bgf.trim_cover_problems(_cover_record(corners, [28.9, 31.0, 30.0][::order], [36.0, 31.0]), sp)
+    down = bgf.trim_cover_problems(_cover_record(corners, [31.0, 36.0], [29.9, 36.0, 31.0][::order]), sp)
+    assert len(up) == 1 and "28.9 mV up" in up[0]
+    assert len(down) == 1 and "29.9 mV down" in down[0]
+
+
+# ---- every least and greatest value the bandgap's readers take, in either order -------------
+
+# Orders of four unequal values whose least is the first and greatest the third: both inside,
+# and each of them first and last.
+ORDERS = {"inside": (1, 0, 2, 3), "least_first": (0, 1, 2, 3), "least_last": (1, 2, 3, 0),
+          "greatest_first": (2, 1, 3, 0), "greatest_last": (0, 1, 3, 2)}
+
+
+def _figures(figures) -> dict:
+    return {f.quantity: (f.value, f.unit) for f in figures}
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["as_swept", "reversed"])
+def test_vref_drift_is_largest_less_least_wherever_they_lie(order):
+    # Over twelve temperatures VREF peaks 1.5 mV above 0.6 V at the fifth and dips 1.0 mV below
+    # at the ninth; its ends lie 0.2 mV above and 0.1 mV below (end to end: 0.3 mV).
+    dev_mv = [0.2, 0.6, 1.0, 1.3, 1.5, 1.2, 0.7, 0.0, -1.0, -0.6, -0.3, -0.1]
+    vrefs = [0.6 + x * 1e-3 for x in dev_mv][::order]
+    temps = list(ref.TEMPERATURES_C)
+    got = _figures(bb.vref_figures(temps, vrefs))
+    assert got["vref_drift"] == (pytest.approx(2.5), "mV")
+    assert got["box_tc"] == (pytest.approx(2.5e-3 / (np.mean(vrefs) * 165.0) * 1e6), "ppm/K")
+
+
+@pytest.mark.parametrize("order", ORDERS.values(), ids=ORDERS.keys())
+def test_npn_least_and_greatest_in_either_order(order):
+    # Collector currents 1, 5, 9 and 3 µA; VCEs 2.1, 0.9, 0.4 and 1.2 V (the greatest first, the
+    # least third): each least and greatest at another npn, and moving with the order.
+    ics = [(1e-6, 5e-6, 9e-6, 3e-6)[k] for k in order]
+    vces = [(2.1, 0.9, 0.4, 1.2)[k] for k in order]
+    got = _figures(bb.npn_figures(ics, vces))
+    assert got == {"npn_ic_min": (pytest.approx(1.0), "µA"), "npn_ic_max": (pytest.approx(9.0), "µA"),
+                   "npn_vce_min": (0.4, "V"), "npn_vce_max": (2.1, "V")}
+    with pytest.raises(ValueError):
+        bb.Figure("", 1.0, "V")
+
+
+# Trim steps (mV) of 16 codes: 2 mV but for a least of 1.0 and a greatest of 3.5 mV, at
+# neither end, at the ends, and each in the other's place.
+TRIM_STEPS = {"inside": [2.0] * 4 + [1.0] + [2.0] * 5 + [3.5] + [2.0] * 4,
+              "ends": [1.0] + [2.0] * 13 + [3.5]}
+TRIM_STEPS.update({f"{k}_reversed": v[::-1] for k, v in list(TRIM_STEPS.items())})
+
+
+@pytest.mark.parametrize("steps", TRIM_STEPS.values(), ids=TRIM_STEPS.keys())
+@pytest.mark.parametrize("tag", ["", "_away"])
+def test_trim_steps_least_and_greatest_in_either_order(steps, tag):
+    vrefs = list(0.585 + np.cumsum([0.0] + steps) * 1e-3)
+    got = _figures(bb.trim_figures(vrefs, P.default_code, tag))
+    assert got == {f"trim_step_min{tag}": (pytest.approx(1.0), "mV"), f"trim_step_max{tag}": (pytest.approx(3.5), "mV"),
+                   f"trim_reach_down{tag}": (pytest.approx(sum(steps[:P.default_code])), "mV"),
+                   f"trim_reach_up{tag}": (pytest.approx(sum(steps[P.default_code:])), "mV")}
+
+
+@pytest.mark.parametrize("order", ORDERS.values(), ids=ORDERS.keys())
+def test_startup_points_judge_the_largest_count_in_either_order(order):
+    # One start-up of four past its bound of 500 points, or all within it (one just at it).
+    assert bb.startup_points_problem([(100, 300, 900, 200)[k] for k in order], 4, 500)
+    assert bb.startup_points_problem([(100, 300, 500, 200)[k] for k in order], 4, 500) is None
+    assert bb.startup_points_problem([100, 300, 200], 4, 500)
+
+
+@pytest.mark.parametrize("default_code, reach", [(8, 7), (7, 7), (3, 3), (12, 3)])
+def test_the_trims_reach_is_its_shorter_side_either_way(default_code, reach):
+    assert bgf.trim_reach_steps(replace(P, default_code=default_code)) == reach
+
+
+@pytest.mark.parametrize("cap, step, allowed", [(5e-3, 4e-3, 5e-3), (5e-3, 2e-3, 3e-3)],
+                         ids=["the_cap_smaller", "the_step_smaller"])
+def test_the_largest_trim_step_allowed_is_the_smaller_bound_either_way(cap, step, allowed):
+    assert bgf.trim_step_max_v(cap, step) == pytest.approx(allowed)
+
+
 def test_trim_logic_follows_the_corner_from_the_kits_liberty_names(tmp_path, monkeypatch):
     assert kit.stdcell_supplies() == {"typ": 1.2, "fast": 1.32, "slow": 1.08}
     assert [ref.logic_high_v(c) for c in ref.EXTREMES] == [1.2, 1.08, 1.32]

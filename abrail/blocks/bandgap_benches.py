@@ -18,6 +18,7 @@ from __future__ import annotations
 
 import math
 import shutil
+from collections.abc import Sequence
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
@@ -217,6 +218,53 @@ SIGNOFF_KINDS = frozenset({"temperature", "line", "psr", "loop", "startup", "tri
 
 # ---- Reading the figures ------------------------------------------------------------------
 
+@dataclass(frozen=True)
+class Figure:
+    """One figure a reader takes from a run, before it is given its condition and run folder."""
+    quantity: str
+    value: float
+    unit: str
+
+    def __post_init__(self):
+        if not self.quantity or not isinstance(self.unit, str):
+            raise ValueError(f"a figure names its quantity and unit: {self.quantity!r}, {self.unit!r}")
+
+
+def vref_figures(temps_c: Sequence[float], vrefs: Sequence[float]) -> tuple[Figure, ...]:
+    """VREF over one sweep of temperature: its box temperature coefficient, and its drift, the
+    largest less the least wherever in the sweep they lie (not the last less the first)."""
+    return (Figure("box_tc", ref.box_tc_ppm(list(temps_c), list(vrefs)), "ppm/K"),
+            Figure("vref_drift", (max(vrefs) - min(vrefs)) * 1e3, "mV"))
+
+
+def npn_figures(ics_a: Sequence[float], vces_v: Sequence[float]) -> tuple[Figure, ...]:
+    """The least and greatest collector current and VCE over the block's npns at one
+    temperature, each held against the model card's range by the report."""
+    return (Figure("npn_ic_min", min(ics_a) * 1e6, "µA"),
+            Figure("npn_ic_max", max(ics_a) * 1e6, "µA"),
+            Figure("npn_vce_min", min(vces_v), "V"),
+            Figure("npn_vce_max", max(vces_v), "V"))
+
+
+def trim_figures(vrefs: Sequence[float], default_code: int, tag: str = "") -> tuple[Figure, ...]:
+    """The trim sweep at one temperature (VREF at each code, in code order): the least and
+    greatest step between neighbouring codes, and the reach down and up from the default code,
+    in mV; `tag` marks a temperature away from the one the trim is set at."""
+    steps = np.diff(vrefs) * 1e3
+    return (Figure(f"trim_step_min{tag}", float(steps.min()), "mV"),
+            Figure(f"trim_step_max{tag}", float(steps.max()), "mV"),
+            Figure(f"trim_reach_down{tag}", (vrefs[default_code] - vrefs[0]) * 1e3, "mV"),
+            Figure(f"trim_reach_up{tag}", (vrefs[-1] - vrefs[default_code]) * 1e3, "mV"))
+
+
+def startup_points_problem(counts: Sequence[int], temps: int, bound: int) -> str | None:
+    """Why the time points of a start-up run cannot stand: not one count a temperature, or the
+    largest count past the bound its steps allow; None when they stand."""
+    if len(counts) != temps or max(counts) > bound:
+        return f"time points a start-up {list(counts)}: not one count a temperature within {bound}"
+    return None
+
+
 class Readout:
     def __init__(self):
         self.readings: list[Reading] = []
@@ -229,6 +277,10 @@ class Readout:
     def add(self, quantity: str, value: float, unit: str, label: str, folder: Path) -> None:
         self.readings.append(Reading(quantity, float(value), unit, label, str(folder)))
 
+    def add_figures(self, figures: Sequence[Figure], label: str, folder: Path) -> None:
+        for f in figures:
+            self.add(f.quantity, f.value, f.unit, label, folder)
+
     def check(self, quantity, label, primary, secondary, tol, relative, p_run, s_run) -> None:
         self.checks.append(CrossCheck(quantity, label, primary, secondary, tol, relative, str(p_run), str(s_run)))
 
@@ -236,8 +288,7 @@ class Readout:
 def _read_temperature(job: Job, r: RunResult, p: bg.BandgapParams, out: Readout) -> None:
     s, name = r.scalars, job.cond.corner.name
     vrefs = [s[f"vref_t{i}"] for i in range(len(job.temps))]
-    out.add("box_tc", ref.box_tc_ppm(list(job.temps), vrefs), "ppm/K", name, r.folder)
-    out.add("vref_drift", (max(vrefs) - min(vrefs)) * 1e3, "mV", name, r.folder)
+    out.add_figures(vref_figures(job.temps, vrefs), name, r.folder)
     for i, t in enumerate(job.temps):
         label = _temp_label(name, t)
         iq = -s[f"ivin_t{i}"] - s[f"ibias_t{i}"]
@@ -249,10 +300,7 @@ def _read_temperature(job: Job, r: RunResult, p: bg.BandgapParams, out: Readout)
         out.ibias_op[label] = (s[f"ibias_t{i}"], str(r.folder))
         ics = [s[f"ic_{n}_t{i}"] for n in job.npns]
         vces = [s[f"vbe_{n}_t{i}"] - s[f"vbc_{n}_t{i}"] for n in job.npns]
-        out.add("npn_ic_min", min(ics) * 1e6, "µA", label, r.folder)
-        out.add("npn_ic_max", max(ics) * 1e6, "µA", label, r.folder)
-        out.add("npn_vce_min", min(vces), "V", label, r.folder)
-        out.add("npn_vce_max", max(vces), "V", label, r.folder)
+        out.add_figures(npn_figures(ics, vces), label, r.folder)
         if t == ref.ROOM_C:
             out.add("vref_untrimmed", vrefs[i], "V", name, r.folder)
         if job.cond.corner == ref.TYPICAL:
@@ -300,8 +348,9 @@ def _ramp_tag(ramp_s: float) -> str:
 def _read_startup(job, r, out) -> None:
     counts = ref.tran_points_each((Path(r.folder) / "ngspice.out").read_text())
     bound = ref.startup_point_bound(job.freq)
-    if len(counts) != len(job.temps) or max(counts) > bound:
-        raise ValueError(f"time points a start-up {counts}: not one count a temperature within {bound}")
+    why = startup_points_problem(counts, len(job.temps), bound)
+    if why:
+        raise ValueError(why)
     for i, t in enumerate(job.temps):
         label = f"{_temp_label(job.cond.corner.name, t)}_{_ramp_tag(job.freq)}"
         table = r.tables[f"{job.deck.name}_t{i}"]
@@ -323,14 +372,9 @@ def _read_trim(job, r, p, out) -> None:
     for i, t in enumerate(job.temps):
         label = _temp_label(job.cond.corner.name, t)
         v = [s[f"vref_c{c}_t{i}"] for c in range(codes)]
-        steps = np.diff(v) * 1e3
         # The trim is set at 27 degC (the routine reads one die there): its steps and reach are
         # judged there; away from it they grow and shrink with the PTAT current, and are printed.
-        tag = "" if t == ref.ROOM_C else "_away"
-        out.add(f"trim_step_min{tag}", float(steps.min()), "mV", label, r.folder)
-        out.add(f"trim_step_max{tag}", float(steps.max()), "mV", label, r.folder)
-        out.add(f"trim_reach_down{tag}", (v[p.default_code] - v[0]) * 1e3, "mV", label, r.folder)
-        out.add(f"trim_reach_up{tag}", (v[-1] - v[p.default_code]) * 1e3, "mV", label, r.folder)
+        out.add_figures(trim_figures(v, p.default_code, "" if t == ref.ROOM_C else "_away"), label, r.folder)
         for c in range(codes):
             out.add("trim_vref", v[c], "V", f"{label}_code{c:02d}", r.folder)
 

@@ -59,6 +59,16 @@ def _ldo_worst(row_id: str) -> tuple[float, str]:
     raise FlowError(f"the full-run record holds no worst figure of {row_id}")
 
 
+def trim_reach_steps(p: bg.BandgapParams) -> int:
+    """How many steps the trim reaches from the default code on its shorter side."""
+    return min(p.default_code, 2 ** p.trim_bits - 1 - p.default_code)
+
+
+def trim_step_max_v(window_cap_v: float, design_step_v: float) -> float:
+    """The largest trim step allowed: the window's cap or 1.5 x the design step, the smaller."""
+    return min(window_cap_v, 1.5 * design_step_v)
+
+
 def design_targets() -> tuple[DesignTarget, ...]:
     """The bandgap's design targets, each with its arithmetic."""
     p = bg.BandgapParams()
@@ -68,7 +78,7 @@ def design_targets() -> tuple[DesignTarget, ...]:
     vout = row_by_id("vout_trimmed")
     nominal_out, tol_out = float(vout.limit), float(vout.tolerance) * 1e-3
     step = bg.trim_step_v(p)
-    reach = min(p.default_code, 2 ** p.trim_bits - 1 - p.default_code)
+    reach = trim_reach_steps(p)
     window_tol = tol_out * BETA + reach * step
     window_text = (f"row vout_trimmed: {nominal_out:g} V +/-{tol_out * 1e3:g} mV at VOUT = VREF/beta, beta = {BETA:g} "
                    f"(ldo_core's divider): VREF {nominal_out * BETA:g} V +/-{tol_out * BETA * 1e3:g} mV; a die is "
@@ -116,7 +126,7 @@ def design_targets() -> tuple[DesignTarget, ...]:
                             f"row psr_10hz through the target bandgap_psr_10hz at DC: 10^({psr['psr_10hz']:.1f}/20) "
                             f"V/V = {line:.2f} mV/V", family="line"))
     step_cap = 2 * (tol_out / 4) * BETA
-    step_max = min(step_cap, 1.5 * step)
+    step_max = trim_step_max_v(step_cap, step)
     out.append(DesignTarget("bandgap_trim_step_max", name, "largest trim step at 27 degC", "trim_step_max", "mV",
                             Sense.AT_MOST, _d(step_max * 1e3, 2), "vout_trimmed",
                             f"row vout_trimmed: half a step at VOUT within a quarter of the +/-{tol_out * 1e3:g} mV "
