@@ -40,6 +40,9 @@ ROW_OF_QUANTITY = {
 # Figures that are no row of the specification, printed at their worst.
 OTHER_FIGURES = (("ugf", False), ("gain_margin", False), ("sensitivity_peak", True), ("crossings", True),
                  ("kick_decay", True), ("loop_gain_dc", False), ("line_step", True))
+# The figures the full-run record keeps at their worst on each view, beside the rows' worst.
+FULL_RUN_OTHER_FIGURES = (("gain_margin", False), ("sensitivity_peak", True), ("phase_margin", False),
+                          ("crossings", True))
 BLOCK_NAME = "ldo_core"
 # The specification's CI list: 30 fixed-seed Monte Carlo runs.
 MONTE_CARLO_RUNS = 30
@@ -765,8 +768,7 @@ def full_run_record(sims: list[dict], run: str, commit: str, dirty: bool, netlis
                      "conditions_judged": len(v.conditions_judged)})
     others = {}
     for sim in sims:
-        for quantity, higher_is_worse in (("gain_margin", False), ("sensitivity_peak", True),
-                                          ("phase_margin", False), ("crossings", True)):
+        for quantity, higher_is_worse in FULL_RUN_OTHER_FIGURES:
             w = worst_reading(sim["readings"], quantity, higher_is_worse)
             if w:
                 others.setdefault(quantity, {})[sim["view"]] = {

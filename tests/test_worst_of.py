@@ -7,10 +7,16 @@ ones outside the unit circle kept apart, the greatest sensitivity, the kick's pe
 line step, settling time, the settled-before-the-step gate), the hand analysis (dominant pole, the
 order of its two poles, the divider tap's Elmore sum, the ratio it compares by), the verdict's
 badness, worst measurement and margin on both sides of a window, the report's worst of each
-other figure, and the guards that take the smaller or larger of two values (the MIM side, the
-via rules, C2's design terms). The report's worst_reading and spread, and the one-sided rows of
-the verdict, are held in both orders by tests/test_report.py and tests/test_verdict.py; the
-relative cross-check's denominator by tests/test_cross_check_edges.py.
+other figure (printed, and kept in the full-run record), and the guards that take the smaller
+or larger of two values (the MIM side, the via rules, C2's design terms). The report's
+worst_reading and spread, and the one-sided rows of the verdict, are held in both orders by
+tests/test_report.py and tests/test_verdict.py; the relative cross-check's denominator by
+tests/test_cross_check_edges.py; the current-density gate's (a piece's density, the worst kept
+of each layer, a device's drop over its contacts, a net's worst drop, printed or not, the
+solve's residual) by tests/test_current_density.py; the bandgap's (VREF's drift and box
+coefficient, the npns' least and greatest current and VCE, the trim's least and greatest step,
+its reach and its cover, the start-up's time points, the least and greatest figure printed, the
+design targets' bounds that take the smaller of two) by tests/test_bandgap.py.
 """
 import json
 import math
@@ -277,19 +283,22 @@ def test_window_tie_goes_to_the_first_given(order):
 
 # ----------------------------------------------------------------------------- the report's other figures
 
-# Which way each figure the report prints at its worst gets worse: a slower crossover, a
-# smaller gain margin and a smaller DC loop gain are worse; a larger line-step deviation, a
-# higher peak of the sensitivity function, more unity crossings and a kick that decays less
-# (a greater last-to-first peak ratio) are worse.
-WORSE_WHEN = {"ugf": "lower", "gain_margin": "lower", "loop_gain_dc": "lower", "line_step": "higher",
-              "sensitivity_peak": "higher", "crossings": "higher", "kick_decay": "higher"}
+# Which way each figure the report prints (or the full-run record keeps) at its worst gets
+# worse: a slower crossover, a smaller gain or phase margin and a smaller DC loop gain are
+# worse; a larger line-step deviation, a higher peak of the sensitivity function, more unity
+# crossings and a kick that decays less (a greater last-to-first peak ratio) are worse.
+WORSE_WHEN = {"ugf": "lower", "gain_margin": "lower", "phase_margin": "lower", "loop_gain_dc": "lower",
+              "line_step": "higher", "sensitivity_peak": "higher", "crossings": "higher", "kick_decay": "higher"}
+PRINTED_OR_KEPT = ([(f"printed_{q}", q, h) for q, h in report.OTHER_FIGURES]
+                   + [(f"full_run_{q}", q, h) for q, h in report.FULL_RUN_OTHER_FIGURES])
 
 
 def test_every_other_figure_has_a_direction():
-    assert {q for q, _ in report.OTHER_FIGURES} == set(WORSE_WHEN)
+    assert {q for _, q, _ in PRINTED_OR_KEPT} == set(WORSE_WHEN)
 
 
-@pytest.mark.parametrize("quantity, higher_is_worse", report.OTHER_FIGURES, ids=[q for q, _ in report.OTHER_FIGURES])
+@pytest.mark.parametrize("quantity, higher_is_worse", [(q, h) for _, q, h in PRINTED_OR_KEPT],
+                         ids=[i for i, _, _ in PRINTED_OR_KEPT])
 @pytest.mark.parametrize("order", ["low_first", "high_first"])
 def test_the_report_prints_each_other_figure_at_its_worst_in_either_order(quantity, higher_is_worse, order):
     readings = [{"quantity": quantity, "value": v, "unit": "u", "condition": c, "run_folder": f"runs/{c}"}
