@@ -11,12 +11,15 @@ other figure (printed, and kept in the full-run record), and the guards that tak
 or larger of two values (the MIM side, the via rules, C2's design terms). The report's
 worst_reading and spread, and the one-sided rows of the verdict, are held in both orders by
 tests/test_report.py and tests/test_verdict.py; the relative cross-check's denominator by
-tests/test_cross_check_edges.py; the current-density gate's (a piece's density, the worst kept
-of each layer, a device's drop over its contacts, a net's worst drop, printed or not, the
-solve's residual) by tests/test_current_density.py; the bandgap's (VREF's drift and box
+tests/test_cross_check_edges.py; the current-density gate's (a piece's density, the worst of
+each layer and the ten kept, each terminal's largest current over the conditions, a device's
+drop over its contacts, a net's worst drop, printed or not, the solve's residual) by
+tests/test_current_density.py; the bandgap's (VREF's drift and box
 coefficient, the npns' least and greatest current and VCE, the trim's least and greatest step,
 its reach and its cover, the start-up's time points, the least and greatest figure printed, the
-design targets' bounds that take the smaller of two) by tests/test_bandgap.py.
+design targets' bounds that take the smaller of two) by tests/test_bandgap.py. The worst-of
+case (tests/test_worst_of_case.py) plants a swap of six of them, each in its own copy of the
+sources, and runs the tests that must catch it there.
 """
 import json
 import math
