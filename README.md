@@ -530,8 +530,8 @@ out the internal poles near crossover, so its phase margin is not compared (the 
   typical, 0.1 mA, loop gain and PSR with their second readings) and its nominal run; DRC, LVS,
   extraction; the planted faults and their control copy; the test suite, including the planted
   analytic loops, `abrail.bench` on the renamed wrapper, two extractions of one GDS compared byte
-  for byte and the start-up deck on five orderings of the extracted netlist. The report prints
-  which values of each axis of the grid CI did not reach.
+  for byte, the start-up deck on five orderings of the extracted netlist and the worst-of case
+  (below). The report prints which values of each axis of the grid CI did not reach.
 - Run in CI for the bandgap: every bench of its table above at the conditions named there, its
   design step, its Monte Carlo, its two planted faults with their control copy, and
   `tests/test_bandgap_sim.py` (the equation against ngspice at twelve temperatures with a factor 2
@@ -553,6 +553,26 @@ out the internal poles near crossover, so its phase margin is not compared (the 
   readings; the transient and noise benches (stretch rows only) are not run on those copies.
 - Every gate's own inputs are removed or garbled by a test and must fail; CI prints any cross-check
   that disagrees, and such a figure counts as not met.
+- Each worst, least or greatest value that the current-density gate, the bandgap's readers,
+  report and design targets, and the project's report judge or print has a test on unequal
+  inputs, in both orders, that fails when min and max change places (the drift over
+  temperature: largest less least, its extremes away from the sweep's ends); the opening of
+  `tests/test_worst_of.py` lists these sites and the files that test them, beside ldo_core's
+  readers, hand analysis and verdict, which were not looked over again for this. One worst-of
+  has no such test yet: the IR second reading's largest drop over the pass device's fingers
+  (`abrail/flows/ir_check.py`).
+- The test suite runs the worst-of case (`tests/test_worst_of_case.py`): six patches of the shared
+  case "c-worstof: each worst, least or greatest value has a test in both orders" (a net's worst
+  drop, a device's drop over its contacts, the bandgap's least npn current, its largest npn VCE,
+  its least trim step, its VREF drift read end to end), each a deliberate test bug applied to its
+  own copy of the sources, where the tests named for it run alone and must fail; the same tests
+  must pass on one control copy. One patch is kept as the case gave it (`tests/fixtures/c-worstof/`);
+  five no longer applied once their worst-ofs moved into small functions and are written again at
+  today's lines with the same bug and first lines (`tests/cases/c-worstof/`). The case's seventh
+  patch (the IR second reading's finger drop) is not run. The case took 11.6 to 12.6 s wall
+  (10.1 to 11.1 s of CPU) in three runs of `taskset -c 2,3 python3 -m pytest -q -p no:cacheprovider
+  tests/test_worst_of_case.py` at commit 7da7018 on 2026-12-18, on two cores that other jobs
+  shared (load average 8.5 to 9.6 on eight cores).
 
 - The block registry (abrail/blocks/registry.py) was checked on 2026-12-17 by one run of
   `make signoff BLOCK=ldo_core` at commit a8de21b on this machine pinned to four cores
