@@ -10,7 +10,7 @@ export PDK_ROOT ?= /opt/pdk
 export PYTHON_EXE ?= /opt/eda/bin/python3
 FLOW = $(PYTHON) -m abrail.flow --block $(BLOCK)
 
-.PHONY: setup netlist design sim corners mc gds drc lvs em pex pexsim verdict faults signoff report full bench record test golden clean
+.PHONY: setup netlist design sim corners mc gds drc lvs em pex pexsim verdict faults signoff report full bench record test golden clean corner-probe
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -69,6 +69,11 @@ bench:
 # Binding rows that the full run meets go into the met-row record, on request; commit it.
 record:
 	$(FLOW) record
+
+# Which section of each corner library every deck of every plan simulates, corner by corner
+# (a few seconds; tests/test_corner_decks.py runs it in CI).
+corner-probe:
+	$(PYTHON) -m abrail.corner_decks
 
 # Golden netlists and LEF are regenerated only on request.
 golden:

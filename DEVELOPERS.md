@@ -32,6 +32,11 @@ House rules that every change keeps. The specification ("Capless LDO specificati
 - `abrail/sim/`: corners and conditions as types (`corners.py`), the benches as ngspice decks
   (`benches.py`), the runner and parser (`ngspice.py`), the readers of figures (`measure.py`) and
   the characterisation over conditions with its cross-checks (`characterize.py`).
+- `abrail/sim/corner_probe.py`: the corner probe: the `.lib` lines a deck loads, each simulated beside
+  small devices of its library, and the kit section its figures identify; `abrail/corner_decks.py`:
+  every deck the plans of every registered block and the full grid write, judged corner by corner
+  (`make corner-probe`; `tests/test_corner_decks.py` runs it on a control copy and on planted copies).
+  Neither is among `grid.BENCH_SOURCES`.
 - `abrail/analysis/`: the hand analysis (`hand.py`) and the design of C2 (`compensation.py`).
 - `abrail/layout/`: placement, routing, ties, pins, GDS, CDL, LEF; rule values read from the kit.
 - `abrail/flows/`: runner and parser, kept apart, for the kit's DRC, the kit's LVS and Magic's extraction;
@@ -95,6 +100,9 @@ House rules that every change keeps. The specification ("Capless LDO specificati
   unmet list keeps every binding row, saying why. A change to the readers alone may read the last
   run again (`make full REREAD=<run>`): each stored deck must be today's deck byte for byte, and
   what the run lacks is run.
+- Every deck that names a corner simulates that corner's section of each corner library, read by
+  simulation (`abrail.corner_decks`). A deck writer or a block added, or a card that may choose a
+  model added to a deck, must be one the probe reads: `tests/test_corner_decks.py` fails otherwise.
 - Every bench takes its condition's VIN, and every transient edge spans at least
   `benches.POINTS_PER_EDGE` of its largest steps (`tests/test_grid.py` holds both).
 - A loop is judged at every unity crossing, each margin wrapped to (-180°, 180°], and its
