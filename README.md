@@ -128,6 +128,66 @@ condition's VIN, and every transient edge spans at least 20 of its largest time 
 
 A figure whose two readings disagree is undecided, and an undecided figure is never a pass.
 
+### The models a corner's decks simulate (the corner probe)
+
+A corner's figures do not show which sections its decks loaded (a deck on the wrong section moves
+them by amounts that nothing compares), so CI reads the sections by simulation
+(`abrail/corner_decks.py`, `abrail/sim/corner_probe.py`; `make corner-probe` prints it):
+
+- Every deck the plans write, through the plans' own code: ldo_core's benches at the conditions of
+  its sim, corners, mc and pexsim steps, its terminal-current operating points at the em step's
+  conditions and the full grid (every bench family at one condition of each of its 225 corners
+  and at each transient condition, schematic and extracted); every bench of the bandgap at the
+  corners its sign-off runs it at, and its Monte Carlo. Of each deck the cards before `.control`
+  that may choose a model are read: they must be one `.lib` line of each of cornerMOShv,
+  cornerMOSlv, cornerHBT, cornerRES and cornerCAP.lib (besides `.temp`, the block's own netlist,
+  the solver options and the mismatch seed); any other card fails.
+- Each distinct line is simulated at 27 °C beside eight instances each of an hv and an lv nmos and
+  pmos (drain current at |VGS| = |VDS|), an npn13G2 (collector current at VBE 0.75 V), rppd, rhigh
+  and rsil (resistance) and cap_cmim (capacitance), and the section it simulated is read from its
+  figures against the probe's own lines for every section of the kit, written by the kit's names.
+- Those reference sections are held to the kit against typical: each MOS section moves each
+  polarity's drain current by at least 3 % its way (ss both slower, ff both faster, sf the nmos
+  slower and the pmos faster, fs the other way); each bcs and wcs section moves resistance,
+  capacitance and the npn's current by the ratio of the sheet resistance, the area capacitance and
+  the saturation current that the section sets in the kit's files, within a quarter of that move.
+  A line without mismatch must give a section's figures to a millionth with its eight instances
+  equal; a mismatch line must draw instances that differ and lie within a third of the way from its
+  section towards any other.
+- Each corner must then simulate, in every library, the section it names, with mismatch where it
+  names it and only there, and its name must begin with its MOS corner. A line, deck, reference or
+  kit file the probe cannot read is a failure.
+
+What each section moved against typical (`make corner-probe` at commit 52221e0 on 2026-12-18,
+ngspice 45; the kit's section parameters in parentheses); all 272 corners (8,190 decks, 24 distinct
+lines) simulated the sections they name:
+
+| section | hv nmos, pmos Id | lv nmos, pmos Id | npn13G2 Ic | rppd, rhigh, rsil R | cap_cmim C |
+|---|---|---|---|---|---|
+| ss | −14.2 %, −16.2 % | −22.4 %, −21.5 % | | | |
+| ff | +16.5 %, +18.3 % | +24.7 %, +27.2 % | | | |
+| sf | −7.3 %, +8.9 % | −11.7 %, +13.1 % | | | |
+| fs | +8.0 %, −8.4 % | +12.0 %, −11.1 % | | | |
+| bcs | | | +26.0 % (+26 %) | −9.7 %, −24.7 %, −12.4 % (−10, −25, −14 %) | −9.5 % (−10 %) |
+| wcs | | | −25.7 % (−26 %) | +9.7 %, +24.7 %, +12.4 % (+10, +25, +14 %) | +9.5 % (+10 %) |
+
+`tests/test_corner_decks.py` runs the probe in CI on a control copy, which must pass, and on
+copies with a wrong section planted, each of which must fail at exactly the corners it reaches,
+naming the library and the section simulated: the shared case c-corner-decks (the hv MOS at its
+typical section in every deck: 216 of the 272 corners), the lv MOS of the other skew at sf and fs,
+the npn's bcs and wcs swapped, the bandgap's decks on typical resistors, ldo_core's decks on
+typical MIM, the npn without mismatch in both Monte Carlos, and one corner of 272 (ldo_core fs_125)
+on wcs resistors. It also holds that every deck writer of `abrail/sim/benches.py`,
+`abrail/sim/reference.py` and `abrail/sim/terminal_currents.py` is reached by the plans (but the
+npn's current floor, a figure of the typical card), that no other module writes a deck or library
+lines, and that every registered block's decks are read. The whole file took 17.1 and 17.8 s in
+two runs on two cores (`taskset -c 4,5 python3 -m pytest -q -p no:cacheprovider
+tests/test_corner_decks.py`, commit 52221e0, 2026-12-18, beside other runs on the machine); the
+probe alone (`taskset -c 4,5 make corner-probe`) 3.9 s. Not held by it: the temperature a deck
+runs at (every section is read at 27 °C), cards inside the blocks' own netlists, and the grid's
+other loads and input voltages of a corner (they change the decks' sources, not their library
+lines).
+
 ## The binding grid
 
 The specification's binding list holds "over all corners and -40 to 125 °C, with 0.1 to 10 mA
