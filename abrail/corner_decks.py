@@ -9,7 +9,8 @@ its 225 corners and at each transient condition: the loads and input voltages of
 its sources, never its library lines), on the schematic and the extracted view; the bandgap's
 every bench (abrail.blocks.bandgap_benches.jobs_for, its sign-off's kinds and its Monte Carlo).
 For each corner, the section of each corner library that its decks simulated is held against
-the section the corner names, and its name must begin with its MOS corner. Any deck, line,
+the section the corner names, and its name must begin with its MOS corner; every corner a
+block's runs must cover (`BlockDecks.corners`) must be named by its decks. Any deck, line,
 reference or kit file the probe cannot read is a failure.
 
     python3 -m abrail.corner_decks [--store DIR] [--json PATH]
@@ -128,12 +129,35 @@ def bandgap_decks(work: Path) -> Iterator[DeckUse]:
         yield use_of(bg.NAME, job.kind, job.cond.label, job.cond.corner, job.deck, own)
 
 
-# Every registered block's decks (tests/test_corner_decks.py holds that none is left out).
-BLOCK_DECKS: dict[str, Callable[[Path], Iterator[DeckUse]]] = {"ldo_core": ldo_core_decks, "bandgap": bandgap_decks}
+def ldo_core_corners() -> frozenset[str]:
+    """The corners ldo_core's runs must write decks for: every MOS corner at -40, 27 and 125 degC,
+    the full grid's, and the Monte Carlo's."""
+    from abrail.sim.corners import FULL_CORNERS, TYPICAL_MISMATCH, grid_corners
+    return frozenset(c.name for c in (*FULL_CORNERS, *grid_corners(), TYPICAL_MISMATCH))
+
+
+def bandgap_corners() -> frozenset[str]:
+    """Every MOS, bipolar and resistor section crossed, and the Monte Carlo's corner."""
+    from abrail.blocks import bandgap_benches as bb
+    from abrail.sim import reference as ref
+    return frozenset(c.name for c in (*ref.every_corner(), bb.MISMATCH))
+
+
+@dataclass(frozen=True)
+class BlockDecks:
+    """A block's decks, and the corners its runs must write them for (a corner no deck names is
+    a corner never run)."""
+    decks: Callable[[Path], Iterator[DeckUse]]
+    corners: Callable[[], frozenset[str]]
+
+
+# Every registered block (tests/test_corner_decks.py holds that none is left out).
+BLOCKS: dict[str, BlockDecks] = {"ldo_core": BlockDecks(ldo_core_decks, ldo_core_corners),
+                                 "bandgap": BlockDecks(bandgap_decks, bandgap_corners)}
 
 
 def every_deck(work: Path) -> list[DeckUse]:
-    return [u for fn in BLOCK_DECKS.values() for u in fn(work)]
+    return [u for b in BLOCKS.values() for u in b.decks(work)]
 
 
 # ---- The judgment ---------------------------------------------------------------------------
@@ -177,9 +201,15 @@ def _sample(names: set[str]) -> str:
     return ", ".join(ordered[:4]) + (f" and {len(ordered) - 4} more" if len(ordered) > 4 else "")
 
 
-def judge(uses: list[DeckUse], runs: cp.ProbeRuns, params: dict | None) -> Outcome:
-    """Each corner's decks against the sections the corner names (see the module's text)."""
+def judge(uses: list[DeckUse], runs: cp.ProbeRuns, params: dict | None,
+          corners: dict[str, frozenset[str]]) -> Outcome:
+    """Each corner's decks against the sections the corner names (see the module's text), and
+    each block's corners (`corners`) against those its decks name."""
     problems: list[str] = []
+    for block, names in corners.items():
+        missing = names - {u.corner.name for u in uses if u.block == block}
+        if missing:
+            problems.append(f"{block}: no deck names the corners {_sample(set(missing))}")
     if params is None:
         problems.append("the kit's corner libraries could not be read: nothing is held against the kit")
     else:
@@ -255,7 +285,7 @@ def probe(work: Path, store: Path, workers: int) -> Outcome:
         params = cp.read_kit_params()
     except (ProbeError, KitError):
         params = None
-    return judge(uses, runs, params)
+    return judge(uses, runs, params, {name: b.corners() for name, b in BLOCKS.items()})
 
 
 def print_outcome(out: Outcome) -> None:

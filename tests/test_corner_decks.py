@@ -215,14 +215,22 @@ def test_a_run_that_cannot_run_fails(tmp_path, monkeypatch):
     runs = cp.run_lines([LIBS[0]], tmp_path / "store", 1)
     assert not runs.figures and LIBS[0] in runs.failed
     use = corner_decks.use_of("b", "p", "ss_125", corner_of("ss"), corner_deck_of(LIBS), OWN)
-    out = corner_decks.judge([use], runs, None)
+    out = corner_decks.judge([use], runs, None, {})
     assert not out.ok and any("could not run" in p for p in out.problems)
     assert any("could not be read" in p for p in out.problems)
 
 
 def test_no_deck_at_all_fails(tmp_path):
-    out = corner_decks.judge([], cp.ProbeRuns({}, {}, {}), KIT)
+    out = corner_decks.judge([], cp.ProbeRuns({}, {}, {}), KIT, {})
     assert not out.ok
+
+
+def test_a_corner_no_deck_names_fails():
+    use = corner_decks.use_of("b", "p", "ss_125", corner_of("ss"), corner_deck_of(LIBS), OWN)
+    out = corner_decks.judge([use], cp.ProbeRuns({}, {}, {}), KIT, {"b": frozenset({"ss_125", "ff_m40"})})
+    assert any("no deck names the corners ff_m40" in p for p in out.problems)
+    out = corner_decks.judge([use], cp.ProbeRuns({}, {}, {}), KIT, {"b": frozenset({"ss_125"})})
+    assert not any("no deck names" in p for p in out.problems)
 
 
 def corner_of(mos: str):
@@ -295,7 +303,7 @@ def test_only_known_modules_write_decks_or_library_lines():
 
 
 def test_every_registered_block_has_its_decks_probed():
-    assert set(corner_decks.BLOCK_DECKS) == set(registry.names())
+    assert set(corner_decks.BLOCKS) == set(registry.names())
 
 
 # ---- The probe on copies: today's sources pass, every planted case fails ---------------------
