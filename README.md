@@ -155,10 +155,11 @@ them by amounts that nothing compares), so CI reads the sections by simulation
   equal; a mismatch line must draw instances that differ and lie within a third of the way from its
   section towards any other.
 - Each corner must then simulate, in every library, the section it names, with mismatch where it
-  names it and only there, and its name must begin with its MOS corner. A line, deck, reference or
-  kit file the probe cannot read is a failure.
+  names it and only there, and its name must begin with its MOS corner; every MOS corner at −40,
+  27 and 125 °C, every corner of the grid, the bandgap's 45 and both Monte Carlo corners must be
+  named by some deck. A line, deck, reference or kit file the probe cannot read is a failure.
 
-What each section moved against typical (`make corner-probe` at commit 52221e0 on 2026-12-18,
+What each section moved against typical (`make corner-probe` at commit 3d6cf06 on 2026-12-18,
 ngspice 45; the kit's section parameters in parentheses); all 272 corners (8,190 decks, 24 distinct
 lines) simulated the sections they name:
 
@@ -180,10 +181,12 @@ typical MIM, the npn without mismatch in both Monte Carlos, and one corner of 27
 on wcs resistors. It also holds that every deck writer of `abrail/sim/benches.py`,
 `abrail/sim/reference.py` and `abrail/sim/terminal_currents.py` is reached by the plans (but the
 npn's current floor, a figure of the typical card), that no other module writes a deck or library
-lines, and that every registered block's decks are read. The whole file took 17.1 and 17.8 s in
+lines, and that every registered block's decks are read. The whole file took 18.8 and 21.2 s in
 two runs on two cores (`taskset -c 4,5 python3 -m pytest -q -p no:cacheprovider
-tests/test_corner_decks.py`, commit 52221e0, 2026-12-18, beside other runs on the machine); the
-probe alone (`taskset -c 4,5 make corner-probe`) 3.9 s. Not held by it: the temperature a deck
+tests/test_corner_decks.py`, commit 3d6cf06, 2026-12-18, beside other runs that kept the
+machine's eight cores loaded about nine deep; each planted copy writes all its decks again and
+runs only the lines the control's runs lack); the probe alone (`taskset -c 4,5 make
+corner-probe`) 4.3 s. Not held by it: the temperature a deck
 runs at (every section is read at 27 °C), cards inside the blocks' own netlists, and the grid's
 other loads and input voltages of a corner (they change the decks' sources, not their library
 lines).
