@@ -104,12 +104,13 @@ def test_figures_without_mismatch_must_be_a_sections_to_a_millionth(d, found):
     assert (got.section is MosCorner.SS) == found and not got.mismatch
 
 
+@pytest.mark.parametrize("order", [1, -1])
 @pytest.mark.parametrize("reach, found", [(0.32, True), (0.34, False)])
-def test_a_mean_with_mismatch_must_lie_within_a_third_of_the_way(reach, found):
-    # The way from typical to the nearest other section (fs here, 0.083 in log).
-    gap = min(cp.log_distance(REFS[MosCorner.TT].means, REFS[s].means) for s in REFS if s is not MosCorner.TT)
-    n = math.exp(reach * gap)
-    got = cp.identify(hv(n, 1.0, spread=0.02), REFS)
+def test_a_mean_with_mismatch_must_lie_within_a_third_of_the_way(reach, found, order):
+    # The way from typical to the nearest other section (fs, 0.083 in log; sf lies 0.086 away),
+    # whichever order the references come in.
+    gap = cp.log_distance(REFS[MosCorner.TT].means, REFS[MosCorner.FS].means)
+    got = cp.identify(hv(math.exp(reach * gap), 1.0, spread=0.02), dict(list(REFS.items())[::order]))
     assert got.mismatch
     assert (got.section is MosCorner.TT) == found
 
