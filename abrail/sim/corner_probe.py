@@ -77,7 +77,6 @@ KIT_SECTION: dict[Section, str] = {
     ResCorner.TYP: "res_typ", ResCorner.BCS: "res_bcs", ResCorner.WCS: "res_wcs",
     CapCorner.TYP: "cap_typ", CapCorner.BCS: "cap_bcs", CapCorner.WCS: "cap_wcs",
 }
-MISMATCH_TAIL = "_mismatch"
 
 
 def named_section(corner: Corner, library: Library) -> Section:
