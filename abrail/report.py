@@ -127,24 +127,44 @@ def em_record(result, conditions: list[str], currents: Path) -> dict:
                                  "drop_v": x.drop_v} for x in r.drops]} for r in result.nets]}
 
 
+def _second_of(rec: dict) -> dict[tuple[str, str], dict]:
+    return {(x.get("net"), x.get("figure")): x for x in rec.get("second_readings") or [] if isinstance(x, dict)}
+
+
 def em_lines(rec: dict) -> list[str]:
-    """The worst ratio of each layer and the worst drop of each net, with the derating."""
+    """The worst ratio of each layer and the worst drop of each net, with the derating, each
+    beside its second reading on the grid (abrail.flows.ir_check)."""
+    second = _second_of(rec)
+
+    def grid(net: str, figure: str, scale: float, unit: str) -> str:
+        x = second.get((net, figure))
+        if x is None:
+            return "not read a second time"
+        if x.get("nil"):
+            return "nil on both"
+        return f"grid {x['grid'] * scale:.4g} {unit}, {'agrees' if x['agrees'] else 'DISAGREES'}"
+
     out = [f"  {rec.get('summary')}"]
     if rec.get("derating"):
         out.append(f"  ratings: {rec['derating']['text']}")
     out.append(f"  currents: the largest of each terminal over {', '.join(rec.get('conditions') or [])}")
+    if rec.get("second_readings"):
+        out.append(f"  second reading: KLayout's net, a grid of at most {rec.get('grid_um', '?')} um cells, ngspice; "
+                   f"agreement within a factor {rec.get('agreement', '?')}")
     for r in rec.get("nets") or []:
         worst_drop = max(r["drops"], key=lambda x: x["drop_v"]) if r["drops"] else None
         drop = (f"worst drop {worst_drop['drop_v'] * 1e3:.2f} mV at {worst_drop['device']} "
-                f"({'/'.join(worst_drop['terminals'])}, {worst_drop['current_a'] * 1e3:.4g} mA)") if worst_drop else "no drop"
+                f"({'/'.join(worst_drop['terminals'])}, {worst_drop['current_a'] * 1e3:.4g} mA; "
+                f"{grid(r['net'], 'drop ' + worst_drop['device'], 1e3, 'mV')})") if worst_drop else "no drop"
         out.append(f"  {r['net']}: {r['pin_current_a'] * 1e3:.4g} mA at its pin ({r['pin_metal']}), {drop}")
         for layer, f in r["worst"].items():
             out.append(f"    {layer:10s} {f['value']:9.4g} {f['unit']:5s} ratio {f['ratio']:7.3f} at "
-                       f"({f['x_um']:.2f}, {f['y_um']:.2f}) um, {r['over'][layer]} over")
-    for x in rec.get("second_readings") or []:
-        out.append(f"  second reading, {x['net']} to {x['device']} ({x['fingers']} fingers), Magic's resistances: "
-                   f"solver {x['solver_drop_v'] * 1e3:.2f} mV, ngspice on Magic's extraction {x['magic_drop_v'] * 1e3:.2f} mV "
-                   f"({'agrees' if x['agrees'] else 'DISAGREES'})")
+                       f"({f['x_um']:.2f}, {f['y_um']:.2f}) um, {r['over'][layer]} over; "
+                       f"{grid(r['net'], layer, 1.0, f['unit'])}")
+    bad = [x for x in rec.get("second_readings") or [] if not x.get("agrees")]
+    for x in bad:
+        out.append(f"  second reading DISAGREES: {x['net']} {x['figure']}: solver {x['solver']:.4g}, grid {x['grid']:.4g} "
+                   f"{x['unit']} ({x['where']})")
     return out
 
 
@@ -204,14 +224,34 @@ def em_record_problems(rec: object) -> list[str]:
         problems.append(f"current density over the derated rating: {rec['violations']}")
     if not rec["nets"] or not all(n.get("worst") and n.get("drops") for n in rec["nets"]):
         problems.append("current_density.json: a net without figures")
-    seconds = rec.get("second_readings")
-    if not seconds:
-        problems.append("current_density.json: the drops were not read a second time")
-    else:
-        problems += [f"the drop to {x['device']} on {x['net']} disagrees with its second reading: "
-                     f"{x['solver_drop_v']:.4g} V against {x['magic_drop_v']:.4g} V" for x in seconds if not x["agrees"]]
+    problems += em_second_problems(rec)
     if rec["passed"] is not True and not problems:
         problems.append("current_density.json: not passed, with no violation or problem named")
+    return problems
+
+
+def em_second_problems(rec: dict) -> list[str]:
+    """Every drop and every layer's worst of every net read a second time, each agreeing (judged
+    again here from the two values, not taken from the record's flag)."""
+    from abrail.flows.ir_check import Agreement
+    seconds = rec.get("second_readings")
+    if not seconds or not isinstance(seconds, list):
+        return ["current_density.json: the figures were not read a second time"]
+    problems = []
+    second = _second_of(rec)
+    for r in rec["nets"]:
+        figures = [f"drop {x['device']}" for x in r.get("drops") or []] + list(r.get("worst") or {})
+        problems += [f"{r['net']} {f}: not read a second time" for f in figures if (r["net"], f) not in second]
+    for x in seconds:
+        try:
+            a = Agreement(**{k: x[k] for k in ("net", "figure", "unit", "solver", "grid", "solver_ratio",
+                                               "grid_ratio", "where")})
+        except (KeyError, TypeError) as exc:
+            problems.append(f"current_density.json: a garbled second reading ({exc}): {x!r}")
+            continue
+        if not a.agrees:
+            problems.append(f"{a.net} {a.figure} disagrees with its second reading: {a.solver:.4g} against "
+                            f"{a.grid:.4g} {a.unit}")
     return problems
 
 

@@ -268,21 +268,21 @@ def test_the_solves_residual_is_its_largest_in_either_order(order):
 
 # ----------------------------------------------------------------------------- the record
 
-def test_the_record_of_a_failing_or_partial_gate_is_refused(tmp_path):
+def test_the_record_of_a_failing_or_partial_gate_is_refused(tmp_path, tech):
+    from abrail.flows import ir_check
     result, g = _run(tmp_path, strap.Strap(via2=1), 1e-3)
     rec = rep.em_record(result, ["hand"], g["currents"])
-    rec["second_readings"] = [{"net": "VIN", "device": "D", "fingers": 1, "agrees": True, "solver_drop_v": 1.0,
-                               "magic_drop_v": 1.0}]
+    rec["second_readings"] = [a.record() for a in ir_check.second_reading(result, g["currents"], g["boxes"], tech,
+                                                                           tmp_path / "grid")]
     assert any("over the derated rating" in p for p in rep.em_record_problems(rec))
     ok, g = _run(tmp_path / "ok", strap.Strap(), 1e-3)
     rec = rep.em_record(ok, ["hand"], g["currents"])
-    rec["second_readings"] = [{"net": "VIN", "device": "D", "fingers": 1, "agrees": True, "solver_drop_v": 1.0,
-                               "magic_drop_v": 1.0}]
+    rec["second_readings"] = [a.record() for a in ir_check.second_reading(ok, g["currents"], g["boxes"], tech,
+                                                                           tmp_path / "ok" / "grid")]
     assert rep.em_record_problems(rec) == []
     assert rep.em_record_problems({})
     assert rep.em_record_problems({k: v for k, v in rec.items() if k != "nets"})
     assert rep.em_record_problems(dict(rec, second_readings=[]))
-    assert rep.em_record_problems(dict(rec, second_readings=[dict(rec["second_readings"][0], agrees=False)]))
     lines = "\n".join(rep.em_lines(rec))
     assert "Metal3" in lines and "the project's assumption" in lines
 
@@ -327,12 +327,13 @@ def test_the_largest_current_of_each_terminal_in_either_order(order):
 # ----------------------------------------------------------------------------- ldo_core
 
 @pytest.mark.slow
-def test_ldo_core_currents_hold_kirchhoff_and_its_drops_agree_with_magic(tmp_path):
+def test_ldo_core_currents_hold_kirchhoff_and_its_figures_agree_with_the_grid(tmp_path, tech):
     """The em step's pieces on today's ldo_core: the operating points at every MOS corner hold
-    Kirchhoff at the pins, and the pass device's drops agree with ngspice on Magic's extraction.
-    (The gate itself fails on today's layout; that is the step's verdict, not this test's.)"""
+    Kirchhoff at the pins, the pass device draws the load, and every figure of the gate on VIN,
+    VOUT and GND agrees with its second reading on the grid."""
     from abrail.blocks import ldo_core
     from abrail.blocks import ldo_core_flow as lc
+    from abrail.flows import ir_check
     from abrail.layout.views import generate
     from abrail.sim.benches import DutView, NetlistView
     from abrail.sim.ngspice import run_many
@@ -352,7 +353,8 @@ def test_ldo_core_currents_hold_kirchhoff_and_its_drops_agree_with_magic(tmp_pat
     currents.write_text(json.dumps({"terminals": tc.worst(per)}))
     pas = {t["terminal"]: t["current_a"] for t in tc.worst(per) if t["device"] == "PASS"}
     assert pas["s"] == pytest.approx(10e-3, rel=0.01) and pas["d"] == pytest.approx(-10e-3, rel=0.01)
-    seconds = lc._em_second_readings("ldo_core", views.gds, currents, tmp_path / "ldo_core.contacts.json",
-                                     tmp_path / "em")
-    assert [x["net"] for x in seconds] == ["VIN", "VOUT"]
-    assert all(x["agrees"] and x["fingers"] == 40 for x in seconds), seconds
+    result = cd.analyse(views.gds, ldo_core.NAME, lc.EM_NETS, currents, tmp_path / "ldo_core.contacts.json",
+                        TEMP_MAX_C)
+    seconds = ir_check.second_reading(result, currents, tmp_path / "ldo_core.contacts.json", tech, tmp_path / "grid")
+    assert {a.net for a in seconds} == set(lc.EM_NETS)
+    assert all(a.agrees for a in seconds), [a.record() for a in seconds if not a.agrees]

@@ -221,18 +221,17 @@ def step_lvs(block: str) -> None:
 # conditions of its currents: the heaviest load at the hottest temperature, every MOS corner.
 EM_NETS = ("VIN", "VOUT", "GND")
 EM_OUTPUTS = ("VOUT", "VSENSE")
-# The drop to the pass device's source and drain is read a second time on Magic's extraction.
-EM_SECOND = ("PASS", (("VIN", "s"), ("VOUT", "d")))
-
-
 def em_conditions() -> tuple[Condition, ...]:
     return tuple(Condition(corner(m, TEMP_MAX_C), LOAD_MAX_MA) for m in MosCorner)
 
 
 def step_em(block: str) -> None:
     """Device terminal currents from operating points at em_conditions() (each terminal at its
-    largest), then the current density and IR drop of EM_NETS on the GDS; fails unless every
-    piece and cut is within its derated rating and every input was read."""
+    largest), then the current density and IR drop of EM_NETS on the GDS, and every figure of it
+    read a second time (abrail.flows.ir_check); fails unless every piece and cut is within its
+    derated rating, every input was read and every figure agrees with its second reading."""
+    from abrail.flows import current_density as cd
+    from abrail.flows import ir_check
     from abrail.flows.current_density import analyse
     from abrail.sim import terminal_currents as tc
     from abrail.sim.ngspice import run_many
@@ -255,35 +254,14 @@ def step_em(block: str) -> None:
                                     "terminals": tc.worst(per)}, indent=1))
     result = analyse(gds, block, EM_NETS, currents, boxes, TEMP_MAX_C)
     record = rep.em_record(result, [c.label for c in conditions], currents)
-    record["second_readings"] = _em_second_readings(block, gds, currents, boxes, work)
+    record["second_readings"] = [a.record() for a in ir_check.second_reading(
+        result, currents, boxes, cd.kit_tech(TEMP_MAX_C)[0], work / "grid")] if result.nets else []
+    record["grid_um"], record["agreement"] = ir_check.GRID_UM, ir_check.AGREEMENT
     (d / "current_density.json").write_text(json.dumps(record, indent=1))
     print("\n".join(rep.em_lines(record)))
     problems = rep.em_record_problems(record)
     if problems:
         raise FlowError("; ".join(problems))
-
-
-def _em_second_readings(block: str, gds: Path, currents: Path, boxes: Path, work: Path) -> list[dict]:
-    """The pass device's drops read again: ngspice on Magic's extraction of the GDS, against the
-    solver with Magic's resistances (abrail.flows.ir_check)."""
-    from abrail.flows import current_density as cd
-    from abrail.flows import ir_check
-    from abrail.flows.pex import extract
-    name, terminals = EM_SECOND
-    mos = ldo_core.block().device(name)
-    magic = extract(gds, block, fresh(work / "pex"), ldo_core.PINS)
-    tech = ir_check.magic_tech(cd.kit_tech(TEMP_MAX_C)[0])
-    solved = cd.analyse(gds, block, [net for net, _ in terminals], currents, boxes, TEMP_MAX_C, tech=tech)
-    drawn = {(t.device, t.terminal): t.current_a for t in cd.read_currents(currents)}
-    out = []
-    for net, terminal in terminals:
-        drop = next((x.drop_v for r in solved.nets if r.net == net for x in r.drops if x.device == name), float("nan"))
-        magic_v, fingers = ir_check.magic_drop(magic.netlist, net, mos.kind.model, mos.w, mos.l,
-                                               drawn[(name, terminal)], work / f"second_{net}")
-        reading = ir_check.SecondReading(net, fingers, magic_v, drop)
-        out.append({"net": net, "device": name, "terminal": terminal, "fingers": fingers, "magic_drop_v": magic_v,
-                    "solver_drop_v": drop, "agrees": reading.agrees, "tech": tech.source})
-    return out
 
 
 def step_pex(block: str) -> None:

@@ -5,8 +5,9 @@ device's contact box (JSON, written by the gds step), and refuses anything missi
 The solver builds a resistive network of each net and solves it:
 - the net is the metal (Metal1 to TopMetal1) and cuts (Cont, Via1 to TopVia1) connected to the
   label of its name, which must sit on a pin shape; another label on the net is a short;
-- each metal's net region is split into rectangles (Manhattan only) and each rectangle into
-  pieces no larger than PIECE_UM on a side; touching pieces are joined by
+- each metal's net region is split into rectangles (Manhattan only), each cut at every corner
+  of its shape, and each part into pieces no larger than PIECE_UM on a side (a piece never
+  straddles an inner corner, where the current turns and crowds); touching pieces are joined by
   R = Rsh (d1 + d2) / shared edge (d: centre to edge), each via cut is a resistor between the
   pieces above and below its centre, each contact a resistor from the Metal1 piece to the node
   where its share of the device's current enters;
@@ -287,6 +288,15 @@ class Pieces:
 _BUCKET = 1000  # dbu; PIECE_UM in dbu at 1 nm a unit (checked in split_pieces)
 
 
+def _cut(edges: list[int], step: int) -> list[int]:
+    """The edges, each gap between them cut into equal parts of at most `step`."""
+    out = [edges[0]]
+    for a, b in zip(edges[:-1], edges[1:]):
+        n = -(-(b - a) // step)
+        out += [a + (b - a) * i // n for i in range(1, n + 1)]
+    return out
+
+
 def split_pieces(net: NetShapes, dbu_um: float) -> Pieces:
     step = round(PIECE_UM / dbu_um)
     if step != _BUCKET:
@@ -294,13 +304,19 @@ def split_pieces(net: NetShapes, dbu_um: float) -> Pieces:
     cols: list[list[int]] = [[], [], [], [], []]
     for k, metal in enumerate(kit.METALS):
         for poly in net.metals[metal].each():
+            # Horizontal trapezoids start and end at the shape's corners in y; in x each is cut
+            # at every corner of the shape above or below it too, so that no piece straddles a
+            # corner where the current turns and crowds.
+            corners_x = sorted({pt.x for pt in poly.each_point_hull()} | {pt.x for h in range(poly.holes())
+                                                                         for pt in poly.each_point_hole(h)})
             for trap in poly.decompose_trapezoids(kdb.Polygon.TD_htrapezoids):
                 if not trap.is_box():
                     raise EmInputError(f"{metal}: a shape that is not Manhattan at {trap.bbox()}")
                 b = trap.bbox()
-                nx, ny = -(-b.width() // step), -(-b.height() // step)
-                xs = [b.left + b.width() * i // nx for i in range(nx + 1)]
+                xs = _cut([b.left, *(x for x in corners_x if b.left < x < b.right), b.right], step)
+                ny = -(-b.height() // step)
                 ys = [b.bottom + b.height() * j // ny for j in range(ny + 1)]
+                nx = len(xs) - 1
                 for i in range(nx):
                     for j in range(ny):
                         for col, v in zip(cols, (k, xs[i], ys[j], xs[i + 1], ys[j + 1])):

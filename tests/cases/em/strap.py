@@ -33,6 +33,8 @@ class Strap:
     pin_um: float = 1.0    # the pin shape's length at the left end
     with_pin: bool = True  # False: the label alone, no pin shape under it
     landing_um: float = 0.0  # the stack's pads this much wider than the strap (0: the strap's own end)
+    bend_um: float = 0.0   # > 0: the pin at the top of a leg this long that rises from the strap's left
+                           # end, so the current turns an inner corner (no hand figures then)
 
     def draw(self, folder: Path, current_a: float) -> dict:
         """Writes strap.gds, strap.contacts.json and currents.json into `folder`; the paths and the
@@ -45,9 +47,16 @@ class Strap:
         w, length = dbu(self.width_um), dbu(self.length_um)
         cv.box("Metal3", 0, -w // 2, length, w // 2)
         pin = dbu(self.pin_um)
-        if self.with_pin:
-            cv.box("Metal3", 0, -w // 2, pin, w // 2, purpose="pin")
-        cv.text("Metal3", NET, pin // 2, 0)
+        if self.bend_um > 0:
+            top_y = w // 2 + dbu(self.bend_um)
+            cv.box("Metal3", 0, 0, w, top_y)
+            if self.with_pin:
+                cv.box("Metal3", 0, top_y - pin, w, top_y, purpose="pin")
+            cv.text("Metal3", NET, w // 2, top_y - pin // 2)
+        else:
+            if self.with_pin:
+                cv.box("Metal3", 0, -w // 2, pin, w // 2, purpose="pin")
+            cv.text("Metal3", NET, pin // 2, 0)
         # The stack: square arrays centred at x_c, each metal's pad as large as its array needs.
         v2 = kit.via_rules()[("Metal2", "Metal3")]
         v1 = kit.via_rules()[("Metal1", "Metal2")]
