@@ -22,10 +22,11 @@ import pytest
 from abrail.faults import apply_patch, copy_sources
 from abrail.steps import workers
 
-from conftest import CASES, FIXTURES, REPO
+from conftest import CASES, REPO
 
 CD = "tests/test_current_density.py"
 BG = "tests/test_bandgap.py"
+IR = "tests/test_ir_check.py"
 # A hang guard only: the named tests of one copy take a second or two.
 WATCHDOG_S = 600
 
@@ -49,11 +50,10 @@ class WorstOfBug:
         return self.patch.stem
 
 
-# The shared case's patches that apply to today's sources as they were given are kept in
-# tests/fixtures/c-worstof/; those written again at today's lines (the same bug and header) in
-# tests/cases/c-worstof/.
+# The shared case's seven patches, each written again at today's lines with the same bug
+# (tests/cases/c-worstof/README.md says what changed of each).
 CASE = (
-    WorstOfBug(FIXTURES / "c-worstof" / "cd_worst_drop.patch",
+    WorstOfBug(CASES / "c-worstof" / "cd_worst_drop.patch",
                (f"{CD}::test_a_nets_worst_drop_is_its_largest_in_either_order",)),
     WorstOfBug(CASES / "c-worstof" / "cd_node_max.patch",
                (f"{CD}::test_a_devices_drop_is_its_contact_of_largest_drop_in_either_order",)),
@@ -63,6 +63,8 @@ CASE = (
                (f"{BG}::test_trim_steps_least_and_greatest_in_either_order",)),
     WorstOfBug(CASES / "c-worstof" / "bg_drift.patch",
                (f"{BG}::test_vref_drift_is_largest_less_least_wherever_they_lie",)),
+    WorstOfBug(CASES / "c-worstof" / "ir_magic_drop.patch",
+               (f"{IR}::test_a_device_drop_is_its_largest_contact_in_either_order",)),
 )
 CONTROL = "control"
 

@@ -44,7 +44,7 @@ House rules that every change keeps. The specification ("Capless LDO specificati
   capacitors again (extresist's own netlist turns couplings into capacitance to ground) and takes
   the resistor network's quick nodes out.
   `abrail/flows/current_density.py`: reader and solver of the current-density and IR-drop gate;
-  `abrail/flows/ir_check.py`: its second reading on Magic's extraction; `abrail/sim/terminal_currents.py`:
+  `abrail/flows/ir_check.py`: its second reading (KLayout's net on a grid of its own, solved by ngspice); `abrail/sim/terminal_currents.py`:
   its device terminal currents; `abrail/kitdoc.py`: the figures it reads from the kit's process
   specification (PDF) and tech LEF.
 - `abrail/spec.py`, `abrail/data/spec_table.json`: the specification table as data, checked against the text.

@@ -281,34 +281,55 @@ currents), `abrail/flows/ir_check.py` (the second reading), `abrail/kitdoc.py` (
   the metals' scaled from 27 °C (T0, section 1.2) to 125 °C by the specification's first-order
   coefficients (section 2.13, 3400 to 3700 ppm/K: × 1.33 to 1.36); contacts and vias as given
   (the specification gives them no coefficient).
-- **Network**: each metal's share of the net split into rectangles and pieces of at most 1 µm,
-  touching pieces joined by Rsh (d1 + d2) / shared edge, each via and contact its own resistor;
-  the pin at 0 V; a device terminal's current split equally over that device's contacts on the
-  net (the assumption: its diffusion evens them out). A piece's density is its largest edge
-  current over its side, or its centre's flow where that is larger.
+- **Network**: each metal's share of the net split into rectangles, each cut at every corner of
+  its shape, and into pieces of at most 1 µm, touching pieces joined by Rsh (d1 + d2) / shared
+  edge, each via and contact its own resistor; the pin at 0 V; a device terminal's current split
+  equally over that device's contacts on the net (the assumption: its diffusion evens them out).
+  A piece's density is its largest edge current over its side, or its centre's flow where that
+  is larger. At an inner corner, where the current turns, the density grows without bound as the
+  pieces shrink (as the distance to the corner to the power −1/3): the figure is the density over
+  pieces of 1 µm, the gate's resolution, and no piece straddles such a corner.
 - **Currents**: PSP's `ids` of each MOS (drain and source; gate and bulk currents left out) and
   r3_cmc's `ibody` of each poly resistor, from the benches' operating-point deck; every run is
   held by Kirchhoff at the pins (VIN, GND, and VOUT with VSENSE) against the bench's sources.
-- **Second reading**: Magic extracts the GDS with resistance; ngspice solves its VIN and VOUT
-  networks with the pass device's current drawn at its 40 fingers; the solver, given Magic's own
-  resistances (the kit's Magic extract tech), must agree within 10 %. On today's layout (commit
-  496c43b): 81.70 mV against 80.98 mV on VIN, 81.60 against 80.73 mV on VOUT.
+- **Second reading** (`abrail/flows/ir_check.py`): every figure of the gate read again by other
+  code from the same inputs: the net from KLayout's own netlist extraction of the metals and cuts
+  (not the solver's walk from its pin), each metal on a tensor grid of its own (every edge of the
+  layer's shapes a grid line, cells of at most 1 µm), each via and contact its own resistor, the
+  cells inside the pin shape the reference, solved by ngspice (KLU), and read as the solver reads:
+  each device's drop, the worst of each layer. Each figure must agree with the solver's within
+  10 %, so a factor 2 in either reading, on any figure of any net, fails the step
+  (`tests/test_ir_check.py`; the shared case c-em2x, the solver's drop of the pass device doubled,
+  is run on a copy by `tests/test_em_case.py`). A figure under a millionth of its rating in both
+  readings (the MIM plates of GND, which carry no current) is printed as nil on both. Shared by
+  the two readings and so not checked by this one: the layout, the terminal currents, each
+  device's box of contacts and the equal split over them, the sheet and cut resistances and the
+  ratings, and the definition of a piece's density.
+- **Why not Magic**: this reading was Magic's extraction with resistance until commit b8ae0fc. On
+  the strapped power path Magic's extresist gives a whole via array or plate one node (the
+  TopMetal1 plate of VIN meets its bus at one point at the bus's middle, VOUT's likewise) and
+  takes the pin at one corner of the pin shape: it read the pass device's drops 1.27 and 1.53
+  times the solver's (2.55 against 2.00 mV on VIN, 2.29 against 1.50 mV on VOUT, Magic's own
+  resistances), 1.10 and 1.25 times once the solver too took the pin at that corner. No
+  agreement can both hold such a reading and catch a factor 2 (2 × 1.50 against 2.29 is 1.31),
+  so the reading was replaced, not the agreement widened.
 
-With the power path redrawn, ldo_core passes it with margin (the `em` step of commit c7157ca,
-2026-12-18, one core, 15 s). Worst ratio to the derated rating, each layer, and the worst drop:
+With the power path redrawn, ldo_core passes it with margin (`python3 -m abrail.flow --block
+ldo_core em` at commit b8ae0fc, 2026-12-18, two cores, 23 s wall). Worst ratio to the derated
+rating, each layer, and the worst drop:
 
 | net | Metal1 | Metal2 | Metal3 | Metal4 | Metal5 | TopMetal1 | Via1 | Via2 | Via3 | Via4 | TopVia1 | Cont | worst drop |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| VIN | 0.195 | 0.358 | 0.152 | 0.307 | 0.212 | 0.397 | 0.142 | 0.096 | 0.069 | 0.129 | 0.210 | 0.110 | 3.61 mV to P_TAIL's source |
-| VOUT | 0.182 | 0.309 | 0.137 | 0.349 | 0.171 | 0.044 | 0.143 | 0.076 | 0.080 | 0.147 | 0.184 | 0.115 | 2.81 mV to PASS's drain |
+| VIN | 0.195 | 0.359 | 0.150 | 0.307 | 0.215 | 0.437 | 0.143 | 0.096 | 0.069 | 0.128 | 0.206 | 0.110 | 3.62 mV to P_TAIL's source |
+| VOUT | 0.182 | 0.318 | 0.137 | 0.348 | 0.171 | 0.044 | 0.143 | 0.076 | 0.080 | 0.147 | 0.184 | 0.115 | 2.81 mV to PASS's drain |
 | GND | 0.067 | 0.019 | 0.011 | 0.013 | 0.000 | — | 0.028 | 0.028 | 0.005 | 0.000 | — | 0.034 | 0.76 mV to N_F1's source |
 
-The same step on the layout before the redraw (commit 496c43b) read 5.96 on Metal1, 2.61 on
-Via1 and 134.6 mV on VIN, 6.26, 2.73 and 134.7 mV on VOUT. The second reading of the pass
-device's drops, with Magic's resistances: 2.00 mV (solver) against 2.55 mV (ngspice on Magic's
-network) on VIN, 1.50 against 2.29 mV on VOUT, within the factor 1.6 allowed: Magic gives each
-finger's terminal one node where the solver spreads its current over the finger's contacts,
-which now shows (before the redraw, when a strap made the drop, the two agreed within 1 %).
+The same run's second reading: all 55 figures of the three nets agree, the 21 drops within
+0.7 %, the worst of each layer within 7.9 % (Metal2 of VIN, at a corner of its bus); the MIM
+plates on GND's Metal5 and Via4 read nil on both. Against the run of commit c7157ca (pieces that
+could straddle a corner) TopMetal1 of VIN went from 0.397 to 0.437, at the inner corner of its L.
+The same step on the layout before the redraw (commit 496c43b) read 5.96 on Metal1, 2.61 on Via1
+and 134.6 mV on VIN, 6.26, 2.73 and 134.7 mV on VOUT.
 
 ### Extraction that keeps its couplings (the `pex` step)
 
@@ -621,21 +642,21 @@ out the internal poles near crossover, so its phase margin is not compared (the 
   inputs, in both orders, that fails when min and max change places (the drift over
   temperature: largest less least, its extremes away from the sweep's ends); the opening of
   `tests/test_worst_of.py` lists these sites and the files that test them, beside ldo_core's
-  readers, hand analysis and verdict, which were not looked over again for this. One worst-of
-  has no such test yet: the IR second reading's largest drop over the pass device's fingers
-  (`abrail/flows/ir_check.py`).
-- The test suite runs the worst-of case (`tests/test_worst_of_case.py`): six patches of the shared
-  case "c-worstof: each worst, least or greatest value has a test in both orders" (a net's worst
-  drop, a device's drop over its contacts, the bandgap's least npn current, its largest npn VCE,
-  its least trim step, its VREF drift read end to end), each a deliberate test bug applied to its
-  own copy of the sources, where the tests named for it run alone and must fail; the same tests
-  must pass on one control copy. One patch is kept as the case gave it (`tests/fixtures/c-worstof/`);
-  five no longer applied once their worst-ofs moved into small functions and are written again at
-  today's lines with the same bug and first lines (`tests/cases/c-worstof/`). The case's seventh
-  patch (the IR second reading's finger drop) is not run. The case took 11.6 to 12.6 s wall
-  (10.1 to 11.1 s of CPU) in three runs of `taskset -c 2,3 python3 -m pytest -q -p no:cacheprovider
-  tests/test_worst_of_case.py` at commit 7da7018 on 2026-12-18, on two cores that other jobs
-  shared (load average 8.5 to 9.6 on eight cores).
+  readers, hand analysis and verdict, which were not looked over again for this. The second
+  reading of the current-density gate takes each device's drop at its contact of largest drop,
+  tested in both orders (`tests/test_ir_check.py`).
+- The test suite runs the worst-of case (`tests/test_worst_of_case.py`): the seven patches of the
+  shared case "c-worstof: each worst, least or greatest value has a test in both orders" (a net's
+  worst drop, a device's drop over its contacts, the second reading's drop over a device's
+  contacts, the bandgap's least npn current, its largest npn VCE, its least trim step, its VREF
+  drift read end to end), each a deliberate test bug applied to its own copy of the sources,
+  where the tests named for it run alone and must fail; the same tests must pass on one control
+  copy. None applies as the case gave it any more: each is written again at today's lines with
+  the same bug (`tests/cases/c-worstof/`, whose README says what changed). Six of them took 11.6
+  to 12.6 s wall (10.1 to 11.1 s of CPU) in three runs of `taskset -c 2,3 python3 -m pytest -q -p
+  no:cacheprovider tests/test_worst_of_case.py` at commit 7da7018 on 2026-12-18, on two cores
+  that other jobs shared (load average 8.5 to 9.6 on eight cores); the seven, 24 s on two cores
+  shared the same way (commit of this README).
 
 - The block registry (abrail/blocks/registry.py) was checked on 2026-12-17 by one run of
   `make signoff BLOCK=ldo_core` at commit a8de21b on this machine pinned to four cores
