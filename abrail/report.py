@@ -25,7 +25,8 @@ from abrail.sim.corners import FULL_CORNERS, CapCorner, MosCorner, ResCorner, sh
 from abrail.spec import RowKind, check_against_text, read_spec_text, row_by_id
 from abrail.steps import record_plan
 from abrail.targets import format_target_table
-from abrail.unmet import check_catalogue_against_text, format_unmet, load_built, unmet_items
+from abrail.unmet import (Category, UnmetItem, check_catalogue_against_text, format_unmet, load_built,
+                          unmet_items)
 from abrail.faults import LVS_RUNS
 from abrail.verdict import (MET_ROWS_PATH, Measurement, MetRecord, RowVerdict, Status, format_columns,
                             format_verdict_table, judge, load_met_rows, ratchet_failures, write_met_rows)
@@ -70,8 +71,9 @@ CHECK_FEEDS = {"ugf": "phase_margin", "gain_margin": "phase_margin", "crossings"
 
 # ----------------------------------------------------------------------------- hand analysis
 
-def hand_checks(params, ch: Characterization) -> list[dict]:
-    """The hand model at every condition, held against the Tian loop gain and the .ac PSR."""
+def hand_checks(params, ch: Characterization, feedback: Mapping[str, tuple]) -> list[dict]:
+    """The hand model at every condition, held against the Tian loop gain, the feedback
+    admittance into the held gate (condition -> (freq, Y)) and the .ac PSR."""
     out = []
     for cond in short_form_conditions():
         label = cond.label
@@ -79,9 +81,59 @@ def hand_checks(params, ch: Characterization) -> list[dict]:
                              c2=params.c2_farad, c_miller=params.miller_farad,
                              mirror_ratio=params.vccs_mirror_ratio)
         freq, t = ch.loop_gain[label]
+        f_y, y = feedback[label]
+        if len(f_y) != len(freq) or not np.allclose(f_y, freq):
+            raise ValueError(f"{label}: the feedback admittance and the loop gain were swept over other frequencies")
         sim_psr = next(r.value for r in ch.readings if r.quantity == "psr_10hz" and r.condition == label)
-        out += [dict(c, condition=label) for c in hand.compare(model, freq, t, sim_psr)]
+        out += [dict(c, condition=label) for c in hand.compare(model, freq, t, sim_psr, y)]
     return out
+
+
+# Every term of the catalogue's hand-analysis item, as the comparisons that show it.
+HAND_TERMS = {"A0": ("a0_db",), "wp1": ("wp1_hz", "dominant_pole_hz"), "wp2": ("wp2_hz",), "wZ": ("wz_hz",),
+              "PSR": ("psr_10hz_db", "psr_paper_db")}
+
+
+def hand_missing(rows: list[dict]) -> str:
+    """What of the hand analysis is not shown against ngspice ('' when all is): each term of
+    HAND_TERMS needs its comparisons at every condition, and each that gates must agree; the
+    specification's PSR ~ 1/(A beta) must have been compared, agreeing or not (its miss is listed
+    by hand_misses)."""
+    rows = [r for r in rows if r["quantity"] != "model"]
+    if not rows:
+        return "no comparison was run"
+    conditions = sorted({r["condition"] for r in rows})
+    out = []
+    for term, quantities in HAND_TERMS.items():
+        for q in quantities:
+            mine = {r["condition"]: r for r in rows if r["quantity"] == q}
+            absent = [c for c in conditions if c not in mine]
+            if absent:
+                out.append(f"{term} ({q}) not compared at {', '.join(absent)}")
+            bad = [c for c, r in mine.items() if r.get("gates", True) and not r["agrees"]]
+            if bad:
+                out.append(f"{term} ({q}) disagrees at {', '.join(sorted(bad))}")
+    out += [f"{r['quantity']} disagrees at {r['condition']}" for r in rows
+            if r.get("gates", True) and not r["agrees"] and not any(r["quantity"] in q for q in HAND_TERMS.values())]
+    return "; ".join(out)
+
+
+def hand_misses(rows: list[dict]) -> list[UnmetItem]:
+    """The comparisons of the hand analysis that gate nothing and miss: each a listed miss."""
+    out = []
+    for q in sorted({r["quantity"] for r in rows if not r.get("gates", True) and r["quantity"] != "model"}):
+        miss = [r for r in rows if r["quantity"] == q and not r["agrees"]]
+        if not miss:
+            continue
+        gaps = [r["hand"] - r["ngspice"] for r in miss]
+        out.append(UnmetItem(f"hand_{q}", Category.LISTED_MISS, f"hand analysis: {HAND_TITLES.get(q, q)}",
+                             f"misses ngspice by {min(gaps, key=abs):+.1f} to {max(gaps, key=abs):+.1f} dB at "
+                             f"{len(miss)} of {sum(r['quantity'] == q for r in rows)} conditions (gates nothing)",
+                             blocks_release=False))
+    return out
+
+
+HAND_TITLES = {"psr_paper_db": "the specification's PSR ~ 1/(A beta) against the PSR at 10 Hz"}
 
 
 # ----------------------------------------------------------------------------- step records
@@ -421,8 +473,7 @@ def proven_items(d: Path) -> frozenset[str]:
                 proven.add(item)
         if pex is not None and not pex_record_problems(pex):
             proven.add("ldo_core_pex")
-        hand_rows = [h for h in sims[NetlistView.SCHEMATIC]["hand"] if h["quantity"] != "model"]
-        if hand_rows and all(h["agrees"] for h in hand_rows):
+        if not hand_missing(sims[NetlistView.SCHEMATIC]["hand"]):
             proven.add("hand_analysis")
         c2 = sims[NetlistView.SCHEMATIC].get("c2_design")
         if c2 and c2["agrees"]:
@@ -568,10 +619,15 @@ def report_ldo_core(d: Path) -> BlockOutcome:
             if h["quantity"] == "model":
                 v = h["values"]
                 print(f"  {h['condition']:14s} A0 {v['a0_db']:.1f} dB, wp1 {v['wp1_hz']:.4g} Hz, wp2 {v['wp2_hz']:.4g} Hz,"
-                      f" wZ {v['wz_hz']:.4g} Hz, R_E {v['r_e_ohm']:.3g} ohm, 1/(A beta) {v['psr_dc_paper_db']:.1f} dB")
+                      f" wZ {v['wz_hz']:.4g} Hz (eq. 5; the loop's zero {v['loop_zero_hz']:.4g} Hz), R_E {v['r_e_ohm']:.3g}"
+                      f" ohm, 1/(A beta) {v['psr_dc_paper_db']:.1f} dB")
                 continue
             # A disagreement keeps the hand analysis on the unmet list; it does not stop sign-off.
-            mark = "agrees" if h["agrees"] else "DISAGREES"
+            if h.get("gates", True):
+                mark = "agrees" if h["agrees"] else "DISAGREES"
+            else:
+                mark = "agrees (gates nothing)" if h["agrees"] else \
+                    f"MISSES by {h['hand'] - h['ngspice']:+.1f} dB (a listed miss; gates nothing)"
             print(f"  {h['condition']:14s} {h['quantity']:18s} hand {h['hand']:12.5g}  ngspice {h['ngspice']:12.5g}  {mark}")
 
     drc = need("drc.json")
@@ -628,8 +684,12 @@ def report_ldo_core(d: Path) -> BlockOutcome:
     from abrail import grid
     grid_status, grid_problems = grid_verdicts(grid.load_full_run(), netlists)
     print(not_run_text(d))
+    schematic = _load(d / f"sim_{NetlistView.SCHEMATIC.value}.json")
+    hand_rows = schematic["hand"] if schematic else []
+    missing = {} if "hand_analysis" in proven else {"hand_analysis": hand_missing(hand_rows)}
     return BlockOutcome(ok=not problems, problems=problems, verdicts=verdicts, proven=proven,
-                        grid_status=grid_status, grid_problems=grid_problems)
+                        grid_status=grid_status, grid_problems=grid_problems, missing=missing,
+                        listed=hand_misses(hand_rows))
 
 
 # ldo_core's figures on its extracted netlist before the power path was redrawn and the
@@ -744,7 +804,13 @@ def print_project(outcomes: Mapping[str, BlockOutcome], not_run: Sequence[str] =
     targets = [t for o in outcomes.values() for t in o.targets]
     print("\n== UNMET: binding rows not met (here and over the full grid), the project's design targets not "
           "met, and every row, block, view and fault not yet built ==")
-    print(format_unmet(unmet_items(verdicts, built, grid_status, grid_problems, targets)))
+    missing: dict[str, str] = {}
+    for o in outcomes.values():
+        for k, v in o.missing.items():
+            missing[k] = f"{missing[k]}; {v}" if k in missing else v
+    print(format_unmet(unmet_items(verdicts, built, grid_status, grid_problems, targets,
+                                   {k: v for k, v in missing.items() if k not in built},
+                                   [i for o in outcomes.values() for i in o.listed])))
     failed = [name for name, o in outcomes.items() if not o.ok]
     if failed or problems:
         print("\n== SIGN-OFF FAILED ==")

@@ -38,6 +38,9 @@ class Category(enum.Enum):
     LAYOUT = "layout"
     VIEW = "view"
     FAULT = "fault"
+    # A check that was run and whose result is known not to hold, kept in the list as a miss
+    # (the specification: a failing test case stays in as a listed miss that does not fail CI).
+    LISTED_MISS = "listed miss"
 
 
 @dataclass(frozen=True)
@@ -254,6 +257,8 @@ class UnmetItem:
             raise ValueError(f"{self.id}: a stretch row never blocks a release")
         if self.category is Category.DESIGN_TARGET and not self.blocks_release:
             raise ValueError(f"{self.id}: a design target not met blocks a release")
+        if self.category is Category.LISTED_MISS and self.blocks_release:
+            raise ValueError(f"{self.id}: a listed miss gates nothing")
 
 
 def check_built(built: Iterable[str]) -> frozenset[str]:
@@ -282,13 +287,16 @@ def _row_item(row_id: str, v: RowVerdict | None, kind: RowKind, title: str, limi
 
 
 def unmet_items(verdicts: Iterable[RowVerdict], built: Iterable[str], grid: Mapping[str, str],
-                grid_problems: Iterable[str] = (), targets: Iterable[TargetVerdict] = ()) -> list[UnmetItem]:
+                grid_problems: Iterable[str] = (), targets: Iterable[TargetVerdict] = (),
+                missing: Mapping[str, str] = {}, listed: Iterable[UnmetItem] = ()) -> list[UnmetItem]:
     """Rows first, in table order: every binding row not met both in this run and over the full
     grid (`grid`: row id -> its status in the full-grid run that stands for today's netlists,
     empty when none does, with `grid_problems` saying why), every stretch row not met or not
     measured (a stretch row with no limit that was measured is done). Then every design target
     of the project not met (undecided counts as not met), with its figure; each blocks a
-    release. Then every catalogue item not in `built`."""
+    release. Then every catalogue item not in `built`, with what a block's run says is missing
+    of it (`missing`: item id -> what). Then the items the blocks list themselves (`listed`:
+    their listed misses and the like)."""
     built = check_built(built)
     why_no_grid = "; ".join(grid_problems) or "no full-grid run"
     by_id = {v.row_id: v for v in verdicts}
@@ -306,8 +314,13 @@ def unmet_items(verdicts: Iterable[RowVerdict], built: Iterable[str], grid: Mapp
                                    blocks_release=True))
     items += [UnmetItem(t.target.id, Category.DESIGN_TARGET, f"{t.target.title} ({t.target.block})", t.detail(),
                         blocks_release=True) for t in targets if not t.met]
-    items += [UnmetItem(item.id, item.category, item.title, f"not built ({item.source})", True)
+    items += [UnmetItem(item.id, item.category, item.title,
+                        f"not built ({item.source})" + (f": {missing[item.id]}" if item.id in missing else ""), True)
               for item in CATALOGUE if item.id not in built]
+    unknown = sorted(set(missing) - CATALOGUE_IDS)
+    if unknown:
+        raise ValueError(f"what is missing is told of items the catalogue does not know: {unknown}")
+    items += list(listed)
     return items
 
 

@@ -88,11 +88,19 @@ def test_failed_gates_prove_nothing(tmp_path):
     assert not proven & {"ldo_core_drc", "ldo_core_lvs", "ldo_core_layout", "fault_c2_tenth"}
 
 
-def test_hand_analysis_is_built_only_when_every_check_agrees(tmp_path):
-    for agrees, built in ((True, True), (False, False)):
+def test_hand_analysis_is_built_only_when_every_term_is_compared_and_agrees(tmp_path):
+    def rows(flip: str | None, drop: str | None = None):
+        out = [{"quantity": q, "condition": c, "agrees": q != flip, "gates": q != "psr_paper_db"}
+               for q in [x for qs in report.HAND_TERMS.values() for x in qs] + ["midband_db"] if q != drop
+               for c in ("tt_27_0p1mA", "ss_125_10mA")]
+        return out + [{"quantity": "model", "condition": "tt_27_0p1mA", "agrees": True, "gates": False}]
+
+    for hand_rows, built in ((rows(None), True), (rows("psr_paper_db"), True), (rows("wp2_hz"), False),
+                             (rows("midband_db"), False), (rows(None, drop="wz_hz"), False),
+                             (rows(None, drop="psr_paper_db"), False), ([], False)):
         for view in ("schematic", "extracted"):
             sim = _sim(view)
-            sim["hand"] = [{"quantity": "a0_db", "agrees": True}, {"quantity": "ugf_hz", "agrees": agrees}]
+            sim["hand"] = hand_rows
             (tmp_path / f"sim_{view}.json").write_text(json.dumps(sim))
         assert ("hand_analysis" in report.proven_items(tmp_path)) is built
 

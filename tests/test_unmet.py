@@ -200,3 +200,16 @@ def test_with_no_full_grid_run_every_binding_row_stays_listed_with_the_reason():
     binding = [r.id for r in spec_rows() if r.kind is RowKind.BINDING]
     assert [i.id for i in items] == binding
     assert all("the full run ran on another netlist" in i.detail for i in items)
+
+
+def test_a_listed_miss_gates_nothing_and_what_is_missing_is_told():
+    from abrail.unmet import Category, UnmetItem, unmet_items
+    with pytest.raises(ValueError):
+        UnmetItem("x", Category.LISTED_MISS, "a check", "misses", blocks_release=True)
+    miss = UnmetItem("x", Category.LISTED_MISS, "a check", "misses by 30 dB", blocks_release=False)
+    items = unmet_items([], set(), {}, missing={"hand_analysis": "wp2 not compared"}, listed=[miss])
+    hand = next(i for i in items if i.id == "hand_analysis")
+    assert hand.detail.endswith(": wp2 not compared") and hand.blocks_release
+    assert items[-1] == miss
+    with pytest.raises(ValueError):
+        unmet_items([], set(), {}, missing={"no_such_item": "x"})

@@ -206,6 +206,15 @@ class HandLoop:
         return self.gm_in * self.beta / (self.mirror_ratio * self.eta * self.c2)
 
     @property
+    def loop_zero(self) -> float:
+        """The zero of the loop gain as the model has it: the lowest zero of the feedback
+        admittance _y_fb, gm beta [1/(1 + s tau) + (s/wZ)/(1 + s/wpv)], whose numerator is
+        1 + s (1/wpv + 1/wZ) + s^2 tau/wZ: equation 5's wZ moved by the follower's pole
+        (equation 10) and the tap's."""
+        roots = np.roots([self.tau_fb / self.wz, 1 / self.wpv + 1 / self.wz, 1.0])
+        return float(np.min(np.abs(roots[np.isfinite(roots)])))
+
+    @property
     def wpv(self) -> float:
         """The follower's pole, equation 10: (gm_sf + gmb_sf) / C2."""
         return self.gm_sf_total / self.c2
@@ -338,6 +347,71 @@ MIDBAND_FRACTION = 0.01
 PSR_FREQ_HZ = 10.0
 
 
+# The poles are read from Z(s) = T(s)/Y(s) up to where its phase has fallen by this much: past
+# the second pole's 45 degrees (135 in all), short of the poles above it.
+POLE_BAND_DEG = 150.0
+# The zero is read from Y(s) up to this many times the frequency where |Y| has risen 3 dB, by a
+# ratio of two quadratics; a fit that misses the data by more than ZERO_FIT_RMS (rms of the log
+# of their ratio) reads no zero. On ldo_core the fit is within 2e-4 (the short form, 2026-12-18).
+ZERO_BAND = 3.0
+ZERO_FIT_RMS = 0.01
+
+
+def fit_poles(freq: np.ndarray, z: np.ndarray) -> tuple[float, float]:
+    """The two poles (rad/s, the lower first) of a response read as K / (1 + b1 s + b2 s^2): K
+    its value at the sweep's first point (decades below the first pole), b1 and b2 by least
+    squares, each point weighted by its own size, up to where its phase has fallen by
+    POLE_BAND_DEG. A complex pair gives its natural frequency twice, as HandLoop.poles does.
+    (nan, nan) when the response never falls that far or the fit is not a pair of stable poles."""
+    phase = np.unwrap(np.angle(z / z[0]))
+    past = np.flatnonzero(phase <= -math.radians(POLE_BAND_DEG))
+    if not len(past) or past[0] < 3:
+        return math.nan, math.nan
+    band = slice(0, past[0] + 1)
+    s = 2j * math.pi * freq[band]
+    x = z[0] / z[band] - 1.0
+    weight = np.abs(z[band] / z[0])
+    a = np.stack([s, s * s], axis=1) * weight[:, None]
+    rhs = x * weight
+    (b1, b2), *_ = np.linalg.lstsq(np.concatenate([a.real, a.imag]), np.concatenate([rhs.real, rhs.imag]),
+                                   rcond=None)
+    if not (b1 > 0 and b2 > 0):
+        return math.nan, math.nan
+    disc = b1 * b1 - 4 * b2
+    if disc < 0:
+        return 1 / math.sqrt(b2), 1 / math.sqrt(b2)
+    root = math.sqrt(disc)
+    return 2 / (b1 + root), (b1 + root) / (2 * b2)
+
+
+def fit_zero(freq: np.ndarray, y: np.ndarray) -> float:
+    """The lowest zero (rad/s) of a response read as a ratio of two quadratics (Sanathanan and
+    Koerner's iteration on Levy's linear fit) up to ZERO_BAND times the frequency where |y| has
+    risen 3 dB above its first point; nan when it never rises so, or the fit misses the data by
+    more than ZERO_FIT_RMS."""
+    risen = np.flatnonzero(np.abs(y / y[0]) >= math.sqrt(2))
+    if not len(risen):
+        return math.nan
+    band = freq <= ZERO_BAND * freq[risen[0]]
+    if band.sum() < 8:
+        return math.nan
+    w_ref = 2 * math.pi * math.sqrt(freq[band][0] * freq[band][-1])
+    s, h = 2j * math.pi * freq[band] / w_ref, y[band]
+    weight = 1 / np.abs(h)
+    for _ in range(20):
+        a = np.stack([np.ones_like(s), s, s * s, -h * s, -h * s * s], axis=1) * weight[:, None]
+        rhs = h * weight
+        coef, *_ = np.linalg.lstsq(np.concatenate([a.real, a.imag]), np.concatenate([rhs.real, rhs.imag]),
+                                   rcond=None)
+        den = 1 + coef[3] * s + coef[4] * s * s
+        weight = 1 / np.abs(h) / np.abs(den)
+    fit = (coef[0] + coef[1] * s + coef[2] * s * s) / den
+    if not np.sqrt(np.mean(np.abs(np.log(fit / h)) ** 2)) <= ZERO_FIT_RMS:
+        return math.nan
+    zeros = np.roots(coef[2::-1])
+    return float(np.min(np.abs(zeros))) * w_ref if len(zeros) else math.nan
+
+
 def _interp_db(freq: np.ndarray, mag_db: np.ndarray, f: float) -> float:
     return float(np.interp(math.log10(f), np.log10(freq), mag_db))
 
@@ -353,12 +427,18 @@ def _sim_f3db(freq: np.ndarray, mag_db: np.ndarray) -> float:
     return 10 ** (x0 + (level - y0) * (x1 - x0) / (y1 - y0))
 
 
-def compare(model: HandLoop, freq: np.ndarray, loop_gain: np.ndarray, sim_psr_10hz_db: float) -> list[dict]:
-    """The hand model against the simulated loop gain (Tian's probe) and the .ac PSR at 10 Hz.
+def compare(model: HandLoop, freq: np.ndarray, loop_gain: np.ndarray, sim_psr_10hz_db: float,
+            feedback: np.ndarray) -> list[dict]:
+    """The hand model against the simulated loop gain (Tian's probe), the feedback admittance
+    into the held gate (abrail.sim.hand_benches, on the same sweep) and the .ac PSR at 10 Hz.
 
     Compared, each where the two-pole-one-zero model is honest:
       a0_db            |T| at the sweep's first point (well below the dominant pole): eq. 2
       dominant_pole_hz the -3 dB frequency of |T|: eqs. 3-4, through R_E, gmp, r_out, C_m
+      wp1_hz, wp2_hz   eqs. 3-4 against the two poles fitted to T/Y, the gate-to-VOUT
+                       transimpedance as the loop sees it (fit_poles)
+      wz_hz            the model's loop zero (eq. 5 with the follower's and the tap's poles)
+                       against the lowest zero fitted to Y (fit_zero)
       midband_db       |T| at a hundredth of the gain-bandwidth, gm_in beta/(2 pi f C_m):
                        the mid-band gain, free of R_E and of every pole but the dominant one
       gbw_db           |T| at the gain-bandwidth itself: there the VCCS zero lifts |T| above
@@ -369,42 +449,55 @@ def compare(model: HandLoop, freq: np.ndarray, loop_gain: np.ndarray, sim_psr_10
                        the ignored internal poles cost under 0.3 dB here, but 27 degrees
                        (tt 27 C, the stored run of tests/test_hand.py)
       psr_10hz_db      the closed-loop PSR at 10 Hz (eqs. 6-7 for our two nodes; magnitude)
+      psr_paper_db     the specification's PSR ~ 1/(A beta) (the paper's eq. 7) against the same
+                       PSR: printed with its agreement or its miss, and gating nothing (it
+                       assumes the gate does not follow VIN; ours does, by alpha)
     Not compared, because the model cannot predict them by construction: the unity-gain
     frequency and phase margin. At heavy load the VCCS zero holds |T| close to unity over a wide
     band, so the crossing (and its phase) is set by the error amplifier's internal poles that
     the paper's equation 1 ignores; a fraction of a dB there moves the crossing a long way. The
     model's UGF is kept in the record, not judged.
     """
+    if feedback.shape != loop_gain.shape:
+        raise ValueError("the feedback admittance and the loop gain are not on one sweep")
     mag_db = 20 * np.log10(np.abs(loop_gain))
     hand_ugf = model.ugf_hz()  # raises if the model never crosses unity
     f_mid = MIDBAND_FRACTION * model.gbw_hz
     f_gbw = model.gbw_hz
+    wp1, wp2 = fit_poles(freq, loop_gain / feedback)
+    wz = fit_zero(freq, feedback)
 
     def hand_db(f: float) -> float:
         return 20 * math.log10(abs(model.loop_gain(f)))
 
     in_sweep = lambda f: freq[0] <= f <= freq[-1]
+    two_pi = 2 * math.pi
     pairs = [
-        ("a0_db", 20 * math.log10(model.a0), float(mag_db[0]), "db"),
-        ("dominant_pole_hz", model.f3db_hz(), _sim_f3db(freq, mag_db), "ratio"),
-        ("midband_db", hand_db(f_mid), _interp_db(freq, mag_db, f_mid) if in_sweep(f_mid) else math.nan, "db"),
-        ("gbw_db", hand_db(f_gbw), _interp_db(freq, mag_db, f_gbw) if in_sweep(f_gbw) else math.nan, "db"),
+        ("a0_db", 20 * math.log10(model.a0), float(mag_db[0]), "db", True),
+        ("dominant_pole_hz", model.f3db_hz(), _sim_f3db(freq, mag_db), "ratio", True),
+        ("wp1_hz", model.wp1 / two_pi, wp1 / two_pi, "ratio", True),
+        ("wp2_hz", model.wp2 / two_pi, wp2 / two_pi, "ratio", True),
+        ("wz_hz", model.loop_zero / two_pi, wz / two_pi, "ratio", True),
+        ("midband_db", hand_db(f_mid), _interp_db(freq, mag_db, f_mid) if in_sweep(f_mid) else math.nan, "db", True),
+        ("gbw_db", hand_db(f_gbw), _interp_db(freq, mag_db, f_gbw) if in_sweep(f_gbw) else math.nan, "db", True),
         ("gbw2_db", hand_db(2 * f_gbw),
-         _interp_db(freq, mag_db, 2 * f_gbw) if in_sweep(2 * f_gbw) else math.nan, "db"),
-        ("psr_10hz_db", 20 * math.log10(abs(model.psr(PSR_FREQ_HZ))), sim_psr_10hz_db, "db"),
+         _interp_db(freq, mag_db, 2 * f_gbw) if in_sweep(2 * f_gbw) else math.nan, "db", True),
+        ("psr_10hz_db", 20 * math.log10(abs(model.psr(PSR_FREQ_HZ))), sim_psr_10hz_db, "db", True),
+        ("psr_paper_db", 20 * math.log10(model.psr_dc_paper), sim_psr_10hz_db, "db", False),
     ]
     out = []
-    for name, h, s, kind in pairs:
+    for name, h, s, kind, gates in pairs:
         if kind == "db":
             agrees = math.isfinite(s) and abs(h - s) <= DB_TOLERANCE
         else:
             agrees = math.isfinite(s) and s > 0 and max(h / s, s / h) <= RATIO_TOLERANCE
-        out.append({"quantity": name, "hand": h, "ngspice": s, "agrees": bool(agrees)})
-    out.append({"quantity": "model", "hand": None, "ngspice": None, "agrees": True,
-                "values": {"a0_db": 20 * math.log10(model.a0), "wp1_hz": model.wp1 / (2 * math.pi),
-                           "wp2_hz": model.wp2 / (2 * math.pi), "wz_hz": model.wz / (2 * math.pi),
-                           "wpv_hz": model.wpv / (2 * math.pi), "gbw_hz": f_gbw,
-                           "tap_pole_hz": 1 / (2 * math.pi * model.tau_fb) if model.tau_fb else math.inf,
+        out.append({"quantity": name, "hand": h, "ngspice": s, "agrees": bool(agrees), "gates": gates})
+    out.append({"quantity": "model", "hand": None, "ngspice": None, "agrees": True, "gates": False,
+                "values": {"a0_db": 20 * math.log10(model.a0), "wp1_hz": model.wp1 / two_pi,
+                           "wp2_hz": model.wp2 / two_pi, "wz_hz": model.wz / two_pi,
+                           "loop_zero_hz": model.loop_zero / two_pi,
+                           "wpv_hz": model.wpv / two_pi, "gbw_hz": f_gbw,
+                           "tap_pole_hz": 1 / (two_pi * model.tau_fb) if model.tau_fb else math.inf,
                            "midband_hz": f_mid, "ugf_hz": hand_ugf,
                            "psr_dc_db": 20 * math.log10(abs(model.psr_dc)),
                            "psr_dc_paper_db": 20 * math.log10(model.psr_dc_paper),

@@ -53,12 +53,30 @@ def _simulate(block: str, view: NetlistView, netlist: Path,
     ch = characterize(dut, params.bench_setup(), plan, root,
                       device_params=hand.op_params() if schematic else (), workers=workers())
     data = sim_record(name, netlist, plan, ch)
-    data["hand"] = (rep.hand_checks(params, ch) if schematic and {Family.LOOP, Family.PSR} <= families else [])
+    data["hand"] = (rep.hand_checks(params, ch, _feedback(dut, params, root / "hand"))
+                    if schematic and {Family.LOOP, Family.PSR} <= families else [])
     data["c2_design"] = (compensation.c2_design(ch.op_values[C2_DESIGN_CONDITION.label], c_miller=params.miller_farad,
                                                 mirror_ratio=params.vccs_mirror_ratio, c2_drawn=params.c2_farad)
                          if schematic else None)
     (d / f"sim_{name}.json").write_text(json.dumps(data, indent=1))
     print(f"sim ({name}): {len(ch.readings)} figures, {len(ch.cross_checks)} cross-checks")
+
+
+def _feedback(dut: DutView, params: ldo_core.LdoCoreParams, root: Path) -> dict[str, tuple]:
+    """The feedback admittance into the held gate (abrail.sim.hand_benches) at each short-form
+    condition, on a copy of the block's netlist with its gate as a pin: condition -> (freq, Y)."""
+    from abrail.sim import hand_benches as hb
+    from abrail.sim.ngspice import run_many
+    root.mkdir(parents=True)
+    copy_name = f"{dut.subckt}_gate"
+    copy = root / f"{copy_name}.spice"
+    copy.write_text(hb.gate_pin_netlist(dut.netlist.read_text(), dut.subckt, ldo_core.GATE, copy_name))
+    gate_dut = DutView(dut.view, copy, copy_name, (*dut.ports, ldo_core.GATE), dut.roles)
+    conds = short_form_conditions()
+    runs = run_many([(hb.feedback_deck(gate_dut, params.bench_setup(), c, ldo_core.GATE), root / c.label)
+                     for c in conds], workers())
+    return {c.label: (r.tables["feedback"].scale, hb.feedback_admittance(r.tables["feedback"]))
+            for c, r in zip(conds, runs)}
 
 
 def step_sim(block: str, families: frozenset[Family] = ALL_FAMILIES) -> None:

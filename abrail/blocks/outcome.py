@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 from types import MappingProxyType
 
 from abrail.targets import TargetVerdict
-from abrail.unmet import check_built
+from abrail.unmet import CATALOGUE_IDS, UnmetItem, check_built
 from abrail.verdict import RowVerdict, Status
 
 
@@ -20,7 +20,9 @@ class BlockOutcome:
     targets judged; `proven`: catalogue ids of the unmet list that this block's run proves
     built. `grid_status` maps a row id to its status over the full binding grid from a full
     run that stands for today's netlists (empty when the block has none), and `grid_problems`
-    says why none stands. Lists given are kept as tuples."""
+    says why none stands. `missing` tells, for catalogue items its run does not prove, what is
+    missing of them; `listed` holds the items the block adds to the unmet list itself (its
+    listed misses). Lists given are kept as tuples."""
     ok: bool
     problems: tuple[str, ...]
     verdicts: tuple[RowVerdict, ...] = ()
@@ -28,10 +30,17 @@ class BlockOutcome:
     proven: frozenset[str] = frozenset()
     grid_status: Mapping[str, str] = field(default_factory=dict)
     grid_problems: tuple[str, ...] = ()
+    missing: Mapping[str, str] = field(default_factory=dict)
+    listed: tuple[UnmetItem, ...] = ()
 
     def __post_init__(self):
-        for name in ("problems", "verdicts", "targets", "grid_problems"):
+        for name in ("problems", "verdicts", "targets", "grid_problems", "listed"):
             object.__setattr__(self, name, tuple(getattr(self, name)))
+        object.__setattr__(self, "missing", MappingProxyType(dict(self.missing)))
+        if set(self.missing) - CATALOGUE_IDS or set(self.missing) & self.proven:
+            raise ValueError("what is missing is told of catalogue items the run does not prove")
+        if not all(isinstance(i, UnmetItem) for i in self.listed):
+            raise ValueError("listed items are UnmetItems")
         object.__setattr__(self, "proven", check_built(self.proven))
         object.__setattr__(self, "grid_status", MappingProxyType(dict(self.grid_status)))
         if not isinstance(self.ok, bool):

@@ -601,9 +601,32 @@ their gates with the evidence each must cause, and the control copy passes every
 | VREF and IBIAS swapped in the .SUBCKT line | LVS alone, wrapper | pins IBIAS / VREF; DRC clean and every binding row within its limit on the copy's extracted netlist |
 | routing tracks 0.15 µm apart | DRC | M3.b (202) |
 
-The hand analysis agrees with ngspice at all six short-form conditions on A0, the dominant pole,
-the mid-band gain, the gain at the gain-bandwidth and twice it, and the PSR at 10 Hz; it leaves
-out the internal poles near crossover, so its phase margin is not compared (the module says so).
+The hand analysis (`abrail/analysis/hand.py`) is held against ngspice at the six short-form
+conditions on every term the specification names. A0 is |T| at the sweep's first point. The poles
+wp1 and wp2 (equations 3 and 4) are held against the two poles fitted to T(s)/Y(s), where Y(s) is
+the current that VSENSE drives into the pass device's gate when that node is held at AC ground (a
+bench of its own, `abrail/sim/hand_benches.py`, on a copy of the netlist with the gate as a pin),
+so that T/Y is the gate-to-VOUT transimpedance as the loop sees it. The zero wZ (equation 5, with
+the follower's pole of equation 10 and the tap's pole, as the model's loop gain has it) is held
+against the lowest zero fitted to Y(s). Beside them: the dominant pole as the −3 dB point of |T|,
+the mid-band gain, |T| at the gain-bandwidth and twice it, and the PSR at 10 Hz by the project's
+own expression, (gds + gmp (1 − α)) r_out / (1 + A0). In `make sim` of commit 5ee3f87 (two cores,
+2026-12-18) every one of these agrees (the poles and the zero within a factor 1.4, the gains and
+the PSR within 3 dB): wp2 3.24 MHz against 3.17 MHz fitted at tt 27 °C, 0.1 mA, 40.3 against
+39.6 MHz at 10 mA, within 9 % at every condition; the loop's zero 3.48 MHz against 2.96 MHz at tt
+27 °C (equation 5 alone gives 2.70 MHz), within a factor 1.25 at every condition. A factor 2 in gmp
+or C_out moves wp2 out of agreement, one in C2, the VCCS mirror ratio or the follower's gain moves
+wZ out (`tests/test_hand.py`).
+
+The specification's own PSR ≈ 1/(A·β) (the paper's equation 7) is compared too and misses: −115.8
+dB against ngspice's −82.8 dB at tt 27 °C, 0.1 mA, 32 to 42 dB below ngspice at every condition. The
+paper's form assumes that the error amplifier's output does not move with the supply; ours follows
+VIN by α (0.76 at 0.1 mA, 1.9 at 10 mA, from the cascodes' avalanche currents: the module says
+why), which the project's expression carries. The miss stands in the unmet list as a listed miss
+that gates nothing, and the hand-analysis item of the list is struck only when every term is
+compared at every condition and every comparison that gates agrees (otherwise the list says what is
+missing). The model leaves out the amplifier's internal poles near crossover, so its phase margin
+is not compared (the module says so).
 
 ## What was run and what was not
 
@@ -656,7 +679,7 @@ out the internal poles near crossover, so its phase margin is not compared (the 
   to 12.6 s wall (10.1 to 11.1 s of CPU) in three runs of `taskset -c 2,3 python3 -m pytest -q -p
   no:cacheprovider tests/test_worst_of_case.py` at commit 7da7018 on 2026-12-18, on two cores
   that other jobs shared (load average 8.5 to 9.6 on eight cores); the seven, 24 s on two cores
-  shared the same way (commit of this README).
+  shared the same way (at commit 55dee88, with `tests/test_em_case.py`: 71 s for both files).
 
 - The block registry (abrail/blocks/registry.py) was checked on 2026-12-17 by one run of
   `make signoff BLOCK=ldo_core` at commit a8de21b on this machine pinned to four cores
