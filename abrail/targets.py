@@ -94,9 +94,10 @@ class DesignTarget:
 @dataclass(frozen=True)
 class TargetVerdict:
     """A target judged over a block's records. `worst` is the worst valid figure (None when
-    there is none); `failing` the conditions whose figure lies outside the limit; `undecided`
-    each condition (or record) without a decided figure, with the reason. Met only when every
-    asked condition has a decided figure inside the limit."""
+    there is none); `failing` the conditions whose figure lies outside the limit, and `outside`
+    the worst figure at each of them, in the same order; `undecided` each condition (or record)
+    without a decided figure, with the reason. Met only when every asked condition has a decided
+    figure inside the limit."""
     target: DesignTarget
     worst: float | None
     condition: str | None
@@ -105,8 +106,11 @@ class TargetVerdict:
     judged: tuple[str, ...]
     failing: tuple[str, ...] = ()
     undecided: tuple[str, ...] = ()
+    outside: tuple[float, ...] = ()
 
     def __post_init__(self):
+        if len(self.outside) != len(self.failing) or not all(map(math.isfinite, self.outside)):
+            raise ValueError(f"{self.target.id}: one finite figure for each condition outside the limit")
         if self.worst is not None and (not math.isfinite(self.worst) or self.condition is None or self.run is None):
             raise ValueError(f"{self.target.id}: a worst figure is finite and names its condition and run")
         if not self.judged and not self.undecided:
@@ -126,11 +130,12 @@ class TargetVerdict:
             return "undecided"
         return "met" if self.met else "not met"
 
-    def figure_text(self) -> str:
-        if self.worst is None:
-            return "no valid figure"
+    def _text(self, value: float) -> str:
         gap = "" if self.target.unit.startswith("°") else " "
-        return f"{self.worst:.6g}{gap}{self.target.unit}"
+        return f"{value:.6g}{gap}{self.target.unit}"
+
+    def figure_text(self) -> str:
+        return "no valid figure" if self.worst is None else self._text(self.worst)
 
     def detail(self) -> str:
         """What decided the verdict, in one line."""
@@ -140,7 +145,8 @@ class TargetVerdict:
             parts.append(f"worst {self.figure_text()} at {self.condition} (run {self.run}), "
                          f"over {len(self.judged)} condition(s)")
         if self.failing:
-            parts.append(f"outside at {len(self.failing)}: {', '.join(self.failing)}")
+            parts.append(f"outside at {len(self.failing)}: "
+                         + ", ".join(f"{c} ({self._text(v)})" for c, v in zip(self.failing, self.outside)))
         if self.undecided:
             parts.append(f"undecided: {'; '.join(self.undecided)}")
         return "; ".join(parts)
@@ -215,11 +221,16 @@ def judge_target(target: DesignTarget, records: Sequence[dict | None]) -> Target
             valid.append(m)
     judged = tuple(dict.fromkeys([*asked, *(m.condition for m in measurements)]))
     worst = worst_measurement(target, valid) if valid else None
-    failing = tuple(dict.fromkeys(m.condition for m in valid if not passes(target, m.exact)))
+    # each condition outside the limit with its worst figure there, in the order first met
+    outside: dict[str, list[Measurement]] = {}
+    for m in valid:
+        if not passes(target, m.exact):
+            outside.setdefault(m.condition, []).append(m)
     gap = margin(target, worst.exact) if worst else None
     return TargetVerdict(target, float(worst.value) if worst else None, worst.condition if worst else None,
                          worst.run if worst else None, float(gap) if gap is not None else None,
-                         judged, failing, tuple(undecided))
+                         judged, tuple(outside), tuple(undecided),
+                         tuple(float(worst_measurement(target, ms).value) for ms in outside.values()))
 
 
 def judge_targets(targets: Iterable[DesignTarget], records: Sequence[dict | None]) -> tuple[TargetVerdict, ...]:
