@@ -359,7 +359,7 @@ def test_plan_asks_where_benches_ran(tmp_path):
     jobs = bb.jobs_for(P, bench.netlist, loop, tmp_path, frozenset({"temperature", "startup"}),
                        corners=(ref.TYPICAL,))
     plan = bb.plan_of(jobs)
-    assert plan["tt_typ_typ"] == ["temperature_corner", "untrimmed"]
+    assert plan["tt_typ_typ"] == ["over_temperature", "untrimmed"]
     assert plan["tt_typ_typ_m40"] == ["temperature"]
     assert plan["tt_typ_typ_125_ramp1ms"] == ["startup"]
     assert len([k for k in plan if k.endswith("_ramp1us")]) == len(ref.TEMPERATURES_C)

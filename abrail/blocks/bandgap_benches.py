@@ -12,7 +12,9 @@ over 3.0 to 3.6 V. What runs where:
 - trim sweep of all 16 codes, noise, the second readings by transient (PSR by a sine on VIN,
   VREF's response to a VIN step): typical and the two extremes (everything slow, everything fast);
 - the Monte Carlo: 30 fixed seeds with the mismatch sections of MOS, bipolar and resistor
-  models at typical, 27 degC, and the nominal run with mismatch off.
+  models at typical, and the nominal run with mismatch off, each in one deck: its operating point
+  at 27 degC, then every whole degree from -40 to 125 degC stepped from it (the untrimmed VREF is
+  read at 27 degC, the box TC over the range).
 """
 from __future__ import annotations
 
@@ -39,6 +41,12 @@ MISMATCH = ref.ref_corner(MosCorner.TT, HbtCorner.TYP, ResCorner.TYP, mismatch=T
 
 # Second readings must agree this closely (a factor of 2, a swapped sign or a min for a max fails).
 VREF_AGREE_V = 1e-3          # operating point against the settled start-up
+# The nominal run's stepped VREF against its operating point found from scratch at the range's
+# ends: a twentieth of 1 ppm/K over the range (0.6 V x 165 K x 1e-6 = 99 uV). The stepped sweep at
+# ngspice's default tolerance was 17 to 23 uV off (abrail.sim.reference, STEPPED_RELTOL).
+STEPPED_AGREE_V = 5e-6
+# Where the nominal run's VREF is found from scratch too: the range's ends.
+SCRATCH_C = (ref.TEMPERATURES_C[0], ref.TEMPERATURES_C[-1])
 IQ_AGREE_REL = 0.02
 PSR_AGREE_DB = 1.5           # .ac against a sine on VIN
 LINE_AGREE_DB = 3.0          # DC line slope against |PSR| at 10 Hz
@@ -174,9 +182,9 @@ def jobs_for(p: bg.BandgapParams, net: Path, loop_net: Path, root: Path, kinds: 
     if "montecarlo" in kinds:
         for s in MONTE_CARLO_SEEDS:
             cond = ref.RefCondition(MISMATCH, code, seed=s)
-            add("montecarlo", cond, ref.op_deck(bench, cond, bg.Q4_NODE))
+            add("montecarlo", cond, ref.stepped_temperature_deck(bench, cond))
         cond = ref.RefCondition(ref.TYPICAL, code)
-        add("montecarlo_nominal", cond, ref.op_deck(bench, cond, bg.Q4_NODE))
+        add("montecarlo_nominal", cond, ref.stepped_temperature_deck(bench, cond, SCRATCH_C))
     return jobs
 
 
@@ -192,7 +200,7 @@ def plan_of(jobs: list[Job]) -> dict[str, list[str]]:
     for j in jobs:
         corner = j.cond.corner.name
         if j.kind == "temperature":
-            ask(corner, "temperature_corner", "untrimmed")
+            ask(corner, "over_temperature", "untrimmed")
             for t in j.temps:
                 ask(_temp_label(corner, t), "temperature")
         elif j.kind in ("line", "psr", "loop", "trim"):
@@ -206,7 +214,7 @@ def plan_of(jobs: list[Job]) -> dict[str, list[str]]:
         elif j.kind == "line_step":
             ask(_temp_label(corner, ref.ROOM_C), "line_step")
         elif j.kind == "montecarlo":
-            ask(j.cond.label, "untrimmed", "montecarlo")
+            ask(j.cond.label, "untrimmed", "montecarlo", "over_temperature")
         elif j.kind == "montecarlo_nominal":
             ask(j.cond.label, "montecarlo_nominal")
     return {k: sorted(v) for k, v in sorted(plan.items())}
@@ -261,6 +269,29 @@ def _read_temperature(job: Job, r: RunResult, p: bg.BandgapParams, out: Readout)
             eq = bg.vref_equation(s[f"vbe4_t{i}"], t, p.r1_units_at(p.default_code) / p.r0_units, p.mn, c)
             out.add("vref_equation", eq, "V", label, r.folder)
             out.check("vref_equation", label, vrefs[i], eq, EQUATION_AGREE_REL, True, r.folder, r.folder)
+
+
+def _read_stepped(job: Job, r: RunResult, out: Readout) -> None:
+    """A Monte Carlo deck: VREF at 27 degC (the untrimmed spread) and, over every whole degree of
+    the range, its box TC, drift and the temperatures of its least and greatest VREF; for the
+    nominal run, its stepped VREF against the one found from scratch at the range's ends."""
+    temps, vrefs = ref.stepped_vref(r.tables["stepped_up"], r.tables["stepped_down"])
+    label = job.cond.label
+    seed = job.kind == "montecarlo"
+    out.add("vref_untrimmed" if seed else "vref_mc_nominal", vrefs[temps.index(ref.ROOM_C)], "V", label, r.folder)
+    out.add("box_tc" if seed else "box_tc_mc_nominal", ref.box_tc_ppm(list(temps), list(vrefs)), "ppm/K", label,
+            r.folder)
+    if seed:
+        out.add("vref_drift", (max(vrefs) - min(vrefs)) * 1e3, "mV", label, r.folder)
+        least_at, greatest_at = ref.box_extremes(temps, vrefs)
+        out.add("vref_least_at", least_at, "°C", label, r.folder)
+        out.add("vref_greatest_at", greatest_at, "°C", label, r.folder)
+    for i, t in enumerate(() if seed else SCRATCH_C):
+        scratch = r.tables[f"scratch_t{i}"]
+        if len(scratch.scale) != 1 or abs(scratch.scale[0] - t) > 1e-6 or "v(vref)" not in scratch.columns:
+            raise ValueError(f"the operating point from scratch at {t:g} degC is not one point at {t:g} degC")
+        out.check("vref_stepped", _temp_label(label, t), vrefs[temps.index(t)], float(scratch.columns["v(vref)"][0]),
+                  STEPPED_AGREE_V, False, r.folder, r.folder)
 
 
 def _read_line(job, r, out) -> None:
@@ -415,8 +446,7 @@ def run(p: bg.BandgapParams, net: Path, loop_net: Path, root: Path, kinds: froze
             elif job.kind in ("psr_tran", "line_step"):
                 later.append((job, res))
             elif job.kind.startswith("montecarlo"):
-                tag = "vref_untrimmed" if job.kind == "montecarlo" else "vref_mc_nominal"
-                out.add(tag, res.scalars["vref"], "V", job.cond.label, res.folder)
+                _read_stepped(job, res, out)
         except (measure.MeasureError, KeyError, ValueError) as exc:
             out.failures.append(Failure(job.cond.label, job.deck.name, str(job.folder), f"unread: {exc}"))
     by = {(x.quantity, x.condition): (x.value, x.run_folder) for x in out.readings}

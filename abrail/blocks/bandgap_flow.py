@@ -5,7 +5,8 @@ Steps, each writing under build/bandgap/:
 - design: R1/R0 and the VREF tap designed again from the equation at today's operating point,
   held against the block as drawn (design.json);
 - sim: every bench of abrail.blocks.bandgap_benches over the 45 corners (sim_schematic.json);
-- mc: the 30-seed Monte Carlo of the untrimmed VREF and its nominal run (sim_montecarlo.json);
+- mc: the 30-seed Monte Carlo and its nominal run: the untrimmed VREF at 27 degC and the box TC
+  over every whole degree from -40 to 125 degC, stepped from 27 degC (sim_montecarlo.json);
 - faults: the faults planted in the bandgap, each on a copy, with a control copy.
 The block has no layout yet: its GDS, DRC, LVS and extraction are on the unmet list.
 
@@ -87,11 +88,14 @@ def design_targets() -> tuple[DesignTarget, ...]:
     drift = 2 * tol_out / 4 * BETA
     span = ref.TEMPERATURES_C[-1] - ref.TEMPERATURES_C[0]
     tc = drift / (nominal_out * BETA * span) * 1e6
-    out.append(DesignTarget("bandgap_box_tc", name, "box temperature coefficient of VREF, -40 to 125 degC",
+    # Judged on every corner (twelve temperatures) and on every Monte Carlo seed (every whole
+    # degree): a die whose mismatch tilts its PTAT slope drifts more than any corner.
+    out.append(DesignTarget("bandgap_box_tc", name, "box temperature coefficient of VREF, -40 to 125 degC "
+                            "(every corner and Monte Carlo seed, untrimmed)",
                             "box_tc", "ppm/K", Sense.AT_MOST, _d(tc, 1), "vout_trimmed",
                             f"row vout_trimmed: a quarter of its {2 * tol_out * 1e3:g} mV window at VOUT for the "
                             f"reference's drift = {drift / BETA * 1e3:g} mV at VOUT, {drift * 1e3:g} mV at VREF; over "
-                            f"{span:g} K at {nominal_out * BETA:g} V: {tc:.1f} ppm/K", family="temperature_corner"))
+                            f"{span:g} K at {nominal_out * BETA:g} V: {tc:.1f} ppm/K", family="over_temperature"))
     iq_row = _row_limit("iq_total")
     iq_ldo, run = _ldo_worst("iq_total")
     out.append(DesignTarget("bandgap_iq", name, "supply current less the IBIAS it delivers", "iq", "µA",
@@ -196,12 +200,14 @@ def step_mc(block: str) -> None:
     rec = bb.run(bg.BandgapParams(), need(d / f"{bg.NAME}.spice"), need(d / f"{bg.NAME}_loop.spice"),
                  fresh(d / "sim" / "montecarlo"), frozenset({"montecarlo"}), workers())
     rec["view"] = "montecarlo"
-    problems = mismatch_problems(rec)
+    problems = mismatch_problems(rec) + stepped_problems(rec)
     if problems:
         (d / "sim_montecarlo.rejected.json").write_text(json.dumps(rec, indent=1))
-        raise FlowError("the Monte Carlo does not prove mismatch: " + "; ".join(problems))
+        raise FlowError("the Monte Carlo does not prove mismatch or was not read over temperature: "
+                        + "; ".join(problems))
     (d / MC).write_text(json.dumps(rec, indent=1))
-    print(f"mc: {len(bb.MONTE_CARLO_SEEDS)} seeds; mismatch proven against the nominal run")
+    print(f"mc: {len(bb.MONTE_CARLO_SEEDS)} seeds; mismatch proven against the nominal run; each seed's box TC "
+          f"read from -40 to 125 degC, stepped from 27 degC")
 
 
 def mismatch_problems(rec: dict) -> list[str]:
@@ -222,6 +228,46 @@ def mismatch_problems(rec: dict) -> list[str]:
             problems.append(f"{label} repeats {seen[v]}")
         seen.setdefault(v, label)
     return problems
+
+
+def stepped_problems(rec: dict) -> list[str]:
+    """Why the seeds' box TC cannot be taken: a seed without one, or the nominal run's stepped VREF
+    not read again from scratch at both ends of the range, or disagreeing there."""
+    boxes = {r["condition"] for r in rec["readings"] if r["quantity"] == "box_tc"}
+    seeds = {r["condition"] for r in rec["readings"] if r["quantity"] == "vref_untrimmed"}
+    problems = [f"{s}: no box TC" for s in sorted(seeds - boxes)]
+    if len(boxes) < len(bb.MONTE_CARLO_SEEDS):
+        problems.append(f"{len(boxes)} seeds gave a box TC, not {len(bb.MONTE_CARLO_SEEDS)}")
+    checks = [c for c in rec.get("cross_checks", []) if c["quantity"] == "vref_stepped"]
+    if len(checks) != len(bb.SCRATCH_C):
+        problems.append(f"{len(checks)} second readings of the stepped VREF (from scratch), not {len(bb.SCRATCH_C)}")
+    problems += [f"the stepped VREF at {c['condition']} is {c['primary']} V, from scratch {c['secondary']} V"
+                 for c in checks if not c["agrees"]]
+    return problems
+
+
+def seed_box_lines(rec: dict) -> list[str]:
+    """Each seed's box TC, drift and where its least and greatest VREF fall, and their least and
+    greatest over the seeds."""
+    by: dict[str, dict[str, float]] = {}
+    for r in rec["readings"]:
+        if r["quantity"] in ("vref_untrimmed", "box_tc", "vref_drift", "vref_least_at", "vref_greatest_at"):
+            by.setdefault(r["condition"], {})[r["quantity"]] = r["value"]
+    rows = {c: v for c, v in by.items() if "box_tc" in v}
+    if not rows:
+        return ["  no seed gave a box TC"]
+    least = min(rows, key=lambda c: rows[c]["box_tc"])
+    greatest = max(rows, key=lambda c: rows[c]["box_tc"])
+    out = [f"  least {rows[least]['box_tc']:.2f} ppm/K ({least}), greatest {rows[greatest]['box_tc']:.2f} ppm/K "
+           f"({greatest}), over {len(rows)} seeds",
+           f"  {'seed':32s} {'VREF 27 degC':>12s} {'box TC':>12s} {'drift':>9s} {'least VREF at':>14s} "
+           f"{'greatest at':>12s}"]
+    for c in sorted(rows):
+        v = rows[c]
+        out.append(f"  {c:32s} {v.get('vref_untrimmed', math.nan):10.6f} V {v['box_tc']:6.2f} ppm/K "
+                   f"{v.get('vref_drift', math.nan):6.3f} mV {v.get('vref_least_at', math.nan):10.0f} °C "
+                   f"{v.get('vref_greatest_at', math.nan):9.0f} °C")
+    return out
 
 
 # ---- Report --------------------------------------------------------------------------------
@@ -313,7 +359,12 @@ def report(d: Path) -> BlockOutcome:
                   f"min {sp['min']:.5f} V, max {sp['max']:.5f} V")
             if sim is not None:
                 problems += trim_cover_problems(sim, sp)
-        problems += [f"Monte Carlo: {x}" for x in mismatch_problems(mc)]
+        nominal = [r["value"] for r in mc["readings"] if r["quantity"] == "box_tc_mc_nominal"]
+        print(f"\n== box TC of VREF over the Monte Carlo seeds (every whole degree from -40 to 125 degC, "
+              f"stepped from each seed's 27 degC point, untrimmed; the nominal run with mismatch off: "
+              f"{', '.join(f'{x:.2f}' for x in nominal) or 'none'} ppm/K) ==")
+        print("\n".join(seed_box_lines(mc)))
+        problems += [f"Monte Carlo: {x}" for x in mismatch_problems(mc) + stepped_problems(mc)]
     if faults_rec is not None:
         from abrail import faults
         print("\n== planted faults in the bandgap (each a patch applied to a copy; a control copy) ==")

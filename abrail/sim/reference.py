@@ -4,7 +4,8 @@ and the readers of their figures.
 The bench around the block: VIN from an ideal source, the trim pins from ideal sources at the
 trim register's logic levels, and IBIAS into a replica of ldo_core's bias diode (the load it
 will drive) through a 0 V probe. One deck per corner (a section name cannot be a parameter);
-the temperatures of a corner run in one deck, one `op` (or analysis) a temperature.
+the temperatures of a corner run in one deck, one `op` (or analysis) a temperature; a Monte Carlo
+seed's run in one deck too, stepped through the range from 27 degC (stepped_temperature_deck).
 
 This module is apart from the regulator's benches (abrail/sim/benches.py): the full-grid record
 of ldo_core holds the hash of those files, and the reference's benches do not change its figures.
@@ -341,13 +342,46 @@ def line_step_deck(bench: RefBench, cond: RefCondition) -> Deck:
                 max_tran_points=_max_points(step, LINE_STEP_STOP_S))
 
 
-def op_deck(bench: RefBench, cond: RefCondition, vbe_node: str) -> Deck:
-    """VREF, VBG, Q4's VBE and the currents at the condition's own temperature (Monte Carlo)."""
-    lines = [*_head("operating point of the reference", bench, cond, f"VIN vin 0 DC {cond.vin_v:g}"),
-             *_control("op", 'echo "ABRAIL vref $&v(vref)"', 'echo "ABRAIL vbg $&v(vbg)"',
-                       f'echo "ABRAIL vbe4 $&v(xdut.{vbe_node})"', 'echo "ABRAIL ivin $&i(vin)"',
-                       'echo "ABRAIL ibias $&i(vpib)"')]
-    return Deck("op", "\n".join(lines), scalars=("vref", "vbg", "vbe4", "ivin", "ibias"))
+# The Monte Carlo reads each seed at every whole degree of the range, each operating point found
+# from the one a degree before (a DC sweep of the temperature), starting from the seed's own
+# operating point at 27 degC: with mismatch at typical, some seeds of the bandgap joined with
+# ldo_core found no operating point from scratch at -40 and 125 degC, while every seed converged
+# at 27 degC and stepping the temperature from there reached them (the kit notes, Convergence).
+# The bandgap alone found them from scratch for seeds 1 to 230 (2026-12-18); its decks step all
+# the same, so that no seed's figure hangs on a point found from scratch away from 27 degC.
+SEED_STEP_C = 1.0
+# The stepped sweeps' relative tolerance. At ngspice's default (1e-3) the first step off 27 degC
+# left VREF 17 to 23 uV from the operating point found from scratch at the same temperature, and
+# the sweep carried that offset to its end; at 1e-4 they agree within 0.1 uV (typical with
+# mismatch, seed 1, 2026-12-18, ngspice 45).
+STEPPED_RELTOL = 1e-4
+
+
+def stepped_temperatures(temps: tuple[float, ...] = TEMPERATURES_C) -> tuple[tuple[float, ...], tuple[float, ...]]:
+    """The temperatures of the two stepped sweeps: from 27 degC up to the range's top and down to
+    its bottom, a degree a step (each sweep starts at 27 degC)."""
+    lo, hi = min(temps), max(temps)
+    up = tuple(ROOM_C + k * SEED_STEP_C for k in range(round((hi - ROOM_C) / SEED_STEP_C) + 1))
+    down = tuple(ROOM_C - k * SEED_STEP_C for k in range(round((ROOM_C - lo) / SEED_STEP_C) + 1))
+    if up[-1] != hi or down[-1] != lo:
+        raise ValueError(f"the range {lo:g} to {hi:g} degC is not whole steps of {SEED_STEP_C:g} K from {ROOM_C:g} degC")
+    return up, down
+
+
+def stepped_temperature_deck(bench: RefBench, cond: RefCondition, scratch_temps: tuple[float, ...] = ()) -> Deck:
+    """VREF at every whole degree from -40 to 125 degC: two DC sweeps of the temperature, each
+    starting from an operating point found from scratch at 27 degC (the sweep's first point) and
+    stepping a degree at a time, up to 125 and down to -40 degC. `scratch_temps`: VREF found from
+    scratch at each of these too (a one-point sweep), the second reading of the stepped one."""
+    up, down = stepped_temperatures()
+    lines = [*_head("reference over temperature, stepped from 27 degC", bench, cond, f"VIN vin 0 DC {cond.vin_v:g}"),
+             f".options reltol={STEPPED_RELTOL:g}",
+             *_control(f"dc temp {up[0]:g} {up[-1]:g} {SEED_STEP_C:g}", "wrdata stepped_up.txt v(vref)",
+                       f"dc temp {down[0]:g} {down[-1]:g} {-SEED_STEP_C:g}", "wrdata stepped_down.txt v(vref)",
+                       *(x for i, t in enumerate(scratch_temps)
+                         for x in (f"dc temp {t:g} {t:g} 1", f"wrdata scratch_t{i}.txt v(vref)")))]
+    tables = ("stepped_up", "stepped_down", *(f"scratch_t{i}" for i in range(len(scratch_temps))))
+    return Deck("stepped", "\n".join(lines), tables=tables)
 
 
 # ---- Readers -------------------------------------------------------------------------------
@@ -361,6 +395,38 @@ def box_tc_ppm(temps_c: list[float], values: list[float]) -> float:
         raise MeasureError("the temperatures span nothing")
     v = np.asarray(values, dtype=float)
     return float((v.max() - v.min()) / (abs(v.mean()) * span) * 1e6)
+
+
+# The two sweeps' first points are one operating point found twice from scratch at 27 degC.
+STEPPED_ROOM_AGREE_V = 1e-9
+
+
+def stepped_vref(up: Table, down: Table, temps: tuple[float, ...] = TEMPERATURES_C) -> tuple[tuple[float, ...], tuple[float, ...]]:
+    """(temperatures, VREF) over the range from the two stepped sweeps, coldest first. A sweep
+    that does not hold every step of its plan (one stopped short, a temperature skipped or
+    garbled), or two 27 degC points that differ, is an unread run."""
+    want_up, want_down = stepped_temperatures(temps)
+    for name, table, want in (("up", up, want_up), ("down", down, want_down)):
+        if len(table.scale) != len(want) or not np.allclose(table.scale, want, rtol=0, atol=1e-6):
+            raise MeasureError(f"the stepped sweep {name} does not hold every temperature of {want[0]:g} to "
+                               f"{want[-1]:g} degC a degree apart ({len(table.scale)} points)")
+        if "v(vref)" not in table.columns:
+            raise MeasureError(f"the stepped sweep {name} holds no VREF")
+    v_up, v_down = up.columns["v(vref)"], down.columns["v(vref)"]
+    if abs(v_up[0] - v_down[0]) > STEPPED_ROOM_AGREE_V:
+        raise MeasureError(f"the two sweeps' 27 degC points differ: {v_up[0]!r} and {v_down[0]!r} V")
+    t = [*want_down[:0:-1], *want_up]
+    v = [*(float(x) for x in v_down[:0:-1]), *(float(x) for x in v_up)]
+    return tuple(t), tuple(v)
+
+
+def box_extremes(temps_c: tuple[float, ...], values: tuple[float, ...]) -> tuple[float, float]:
+    """(the temperature of the least value, that of the greatest); on a tie the coldest."""
+    if len(temps_c) != len(values) or not values:
+        raise MeasureError("one value a temperature, at least one")
+    least = min(range(len(values)), key=lambda i: (values[i], temps_c[i]))
+    greatest = max(range(len(values)), key=lambda i: (values[i], -temps_c[i]))
+    return temps_c[least], temps_c[greatest]
 
 
 def line_regulation_mv_per_v(table: Table) -> float:
