@@ -2,6 +2,8 @@
 with the rows' own badness and worst-of (just past its limit on each side fails, one condition
 of several fails it, the worst is the worst in either order), an undecided figure or a record
 missing or garbled is never met, and its table calls the limit the project's."""
+import math
+from dataclasses import replace
 from decimal import Decimal
 
 import pytest
@@ -89,6 +91,25 @@ def test_the_worst_of_unequal_figures_in_either_order(sense, values, worst, orde
     assert v.worst == worst and v.met
     assert v.margin == pytest.approx(float(min(abs(Decimal(repr(worst)) - b) for b in target(sense).bounds
                                                if b is not None)))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_each_condition_outside_carries_its_worst_figure_there_in_either_order(order):
+    t = target()
+    rec = record([61.95, 30.0, 70.0, 62.5][::order], t)
+    for r in rec["readings"]:  # two figures at each of two conditions
+        r["condition"] = "a" if r["value"] in (61.95, 70.0) else "b"
+    v = judge_target(t, [rec])
+    assert dict(zip(v.failing, v.outside)) == {"schematic:a": 70.0, "schematic:b": 62.5}
+    assert "schematic:a (70 µA)" in v.detail() and "schematic:b (62.5 µA)" in v.detail()
+
+
+def test_a_verdict_with_a_figure_missing_beside_a_failing_condition_is_refused():
+    v = judged([70.0])
+    with pytest.raises(ValueError, match="one finite figure"):
+        replace(v, outside=())
+    with pytest.raises(ValueError, match="one finite figure"):
+        replace(v, outside=(math.nan,))
 
 
 # --------------------------------------------------------------------------- undecided is never met
