@@ -70,7 +70,7 @@ for all of them in order):
 | `netlist` | the ngspice subcircuit from `BandgapParams`, and the loop-gain bench's copy with the amplifier's output as a pin | `bandgap.spice`, `bandgap_loop.spice` |
 | `design` | R1/R0 and the VREF tap designed again from the equation at today's operating point (typical, 26 to 28 °C), held against the block as drawn; fails when they differ | `design.json` |
 | `sim` | every bench below over the 45 corners, each figure with its second reading; `--benches` and `--corners` run a part (a planted fault runs what it needs) | `sim_schematic.json`, `sim/schematic/<condition>/<bench>/` |
-| `mc` | the untrimmed VREF at 30 fixed seeds with the mismatch sections of the MOS, npn and resistor models (typical, 27 °C), and its nominal run; fails unless no seed repeats the nominal run or another seed | `sim_montecarlo.json` |
+| `mc` | 30 fixed seeds with the mismatch sections of the MOS, npn and resistor models at typical, and the nominal run, one deck each: the untrimmed VREF at 27 °C, and VREF at every whole degree from −40 to 125 °C, stepped from that 27 °C point (the box TC); fails unless no seed repeats the nominal run or another seed, every seed gave its box TC, and the nominal run's stepped VREF agrees with the one found from scratch at −40 and 125 °C | `sim_montecarlo.json` |
 | `faults` | the bandgap's planted faults (the npn ratio set to 1:1; the start-up device removed), each on a copy, with a control copy | `faults.json` |
 
 ## Blocks: the registry
@@ -380,6 +380,7 @@ the names of the kit's Liberty files).
 | trim sweep, 16 codes: steps, reach | operating points, code by code | typical and the two extremes × −40, 27, 125 °C | each code's VREF by the equation with its own R1, within 2 % |
 | integrated noise of VREF, 10 Hz to 1 MHz | .noise | typical and the two extremes, 27 °C | our own integral of ngspice's density, within 5 % (a check of the reading, not of the model) |
 | untrimmed VREF spread | 30 fixed seeds, mismatch of MOS, npn and resistors | typical, 27 °C | the nominal run (mismatch off): no seed may repeat it |
+| box TC of each seed | the same deck: two DC sweeps of the temperature from the seed's 27 °C point, a degree a step, up to 125 and down to −40 °C | typical, 166 temperatures a seed | the nominal run, stepped the same way, against its VREF found from scratch at −40 and 125 °C, within 5 µV |
 
 ### Its design targets
 
@@ -389,7 +390,7 @@ code from a row (`bandgap_flow.design_targets`, printed with its arithmetic by e
 | target | the project's limit | derived from |
 |---|---|---|
 | untrimmed VREF (corners at 27 °C and every seed) and VREF at the end of every start-up | 0.6 V ± 41.8 mV | the output row: 1.20 V ± 20 mV at VOUT = VREF/β is 0.6 V ± 10 mV, widened by the trim's reach, 7 steps of 4.54 mV |
-| box TC of VREF | ≤ 50.5 ppm/K | a quarter of the output row's 40 mV window for the reference's drift: 5 mV at VREF over 165 K |
+| box TC of VREF, untrimmed (every corner over its twelve temperatures, and every Monte Carlo seed over every whole degree from −40 to 125 °C) | ≤ 50.5 ppm/K | a quarter of the output row's 40 mV window for the reference's drift: 5 mV at VREF over 165 K |
 | supply current less IBIAS | ≤ 61.87 µA | the quiescent-current row's 100 µA less ldo_core's worst 38.13 µA over the full grid |
 | PSR of VREF at 10 Hz, 100 kHz | ≤ −57.8 dB, ≤ −30.4 dB | each PSR row less ldo_core's worst over the full grid, scaled by β |
 | line regulation | ≤ 1.28 mV/V | the 10 Hz PSR target at DC |
@@ -399,16 +400,39 @@ code from a row (`bandgap_flow.design_targets`, printed with its arithmetic by e
 
 ### Where the bandgap stands
 
-From the sign-off of commit 9713b61 (`make signoff BLOCK=bandgap` on this machine pinned to six
-cores, 2026-12-17: 4.2 min wall): every design target met, every one of 1,926 second readings
-agrees, no bench failed, both planted faults caught and the control copy passes. The trim
-reaches 31.0 mV up and 36.5 mV down at 27 °C, where the worst corner with 3σ of the Monte Carlo
-beyond it asks for 28.0 mV up and 29.1 mV down.
+From the sign-off of commit 12b2e0f (`make signoff BLOCK=bandgap` on a clean tree, this machine
+pinned to two cores with `taskset -c 2,3` beside other runs on the other cores, 2026-12-18: 15.1
+min wall, exit status 0): every design target met but one, the box TC, which 5 of the 30 Monte
+Carlo seeds miss (below); every one of 1,926 second readings of the corners agrees, and both
+second readings of the Monte Carlo's stepped VREF; no bench failed, both planted faults caught
+and the control copy passes. The trim reaches 31.0 mV up and 36.5 mV down at 27 °C, where the
+worst corner with 3σ of the Monte Carlo beyond it asks for 28.0 mV up and 29.1 mV down. The
+figures over the corners and the untrimmed spread in the table below are the same, to the digits
+shown, as those of the sign-off of commit 9713b61 (six cores, 2026-12-17: 4.2 min wall).
+
+The box TC over the seeds (untrimmed, typical with mismatch, VREF at every whole degree from
+−40 to 125 °C, each seed stepped from its own 27 °C point): mean 34.6 ppm/K, σ 26.8, least 8.3
+(seed 7), greatest 105.2 (seed 19). Over the target's 50.5 ppm/K, each on the unmet list with its
+figure: seeds 19 (105.2 ppm/K, drift 10.1 mV), 2 (100.2), 20 (84.5), 11 (71.3) and 13 (67.5);
+seeds 12 and 14 sit just inside (49.2 and 49.1). The nominal run with mismatch off reads 10.9
+ppm/K stepped, as the typical corner does over its twelve temperatures. The five seeds over the
+limit have their least and greatest VREF at −40 and 125 °C; 19 of the 30 have one of them inside
+the range (seed 29's greatest at 69 °C, where −40, 27 and 125 °C alone read 12.1 ppm/K against
+its 14.1). The same deck on seeds 31 to 230 (`stepped_temperature_deck` of commit f89c719 run
+outside the flow, two cores, once, 2026-12-18, not in CI): 55 of 200 over the
+limit, the greatest 141 ppm/K, every seed converged, and each seed's stepped VREF at −40 and
+125 °C within 0.06 µV of the one found from scratch there. The target holds the untrimmed die, as
+the corners' figures do; what the one room-temperature trim does to a mismatched die's drift is
+not shown, since the trim routine is not built, and the target's limit does not change for it.
+
+A design target not met is no failed gate: the sign-off exits 0, prints the target as "not met"
+in the project's table and puts it on the unmet list, where it blocks a release; `make test`
+goes on to the test suite, so CI does not go red on it.
 
 | figure | over the corners | anchor from an open SG13G2 bandgap (the issue) |
 |---|---|---|
 | untrimmed VREF at 27 °C | 0.5949 to 0.6062 V (45 corners) | — |
-| box TC, −40 to 125 °C, untrimmed | 10.0 to 35.9 ppm/K (drift 1.0 to 3.5 mV) | 20 to 39 ppm/K |
+| box TC, −40 to 125 °C, untrimmed | 10.0 to 35.9 ppm/K (drift 1.0 to 3.5 mV); 8.3 to 105.2 ppm/K over the 30 seeds (drift 0.82 to 10.2 mV), 5 seeds over 50.5 | 20 to 39 ppm/K |
 | untrimmed spread, 30 seeds | σ 7.64 mV (1.28 %), 3σ 22.9 mV | 3σ 2.4 % after trim |
 | supply current less IBIAS | 20.0 to 42.4 µA | 28 µA |
 | line regulation, 3.0 to 3.6 V | 0.19 to 0.53 mV/V | — |
@@ -419,11 +443,11 @@ beyond it asks for 28.0 mV up and 29.1 mV down.
 | trim step at 27 °C | 4.32 to 4.85 mV; 3.18 to 6.94 mV at −40 and 125 °C | — |
 | npn: least current a unit, VCE | 0.70 µA; 0.52 to 0.80 V | — |
 
-Not yet: the trimmed spread (the trim routine picks the codes from one room-temperature reading,
-issue 10), the regulator with the bandgap in its loop (the rows of PSR, quiescent current and
-output voltage wait for it), the layout and its views, the common-centroid array and the guard
-ring. The Monte Carlo runs at typical only; the trim sweep and noise at typical and the two
-extremes only.
+Not yet: the trimmed spread and the trimmed drift of the mismatched dies (the trim routine, which
+picks the codes from one room-temperature reading, is not built), the regulator with the bandgap
+in its loop (the rows of PSR, quiescent current and output voltage wait for it), the layout and
+its views, the common-centroid array and the guard ring. The Monte Carlo runs at typical only;
+the trim sweep and noise at typical and the two extremes only.
 
 ## Where things stand
 
@@ -533,12 +557,17 @@ out the internal poles near crossover, so its phase margin is not compared (the 
   for byte and the start-up deck on five orderings of the extracted netlist. The report prints
   which values of each axis of the grid CI did not reach.
 - Run in CI for the bandgap: every bench of its table above at the conditions named there, its
-  design step, its Monte Carlo, its two planted faults with their control copy, and
+  design step, its Monte Carlo (each seed at 27 °C and, for its box TC, at every whole degree from
+  −40 to 125 °C), its two planted faults with their control copy, and
   `tests/test_bandgap_sim.py` (the equation against ngspice at twelve temperatures with a factor 2
   planted in each term, the design, the trim step). Not run for the bandgap: any layout view (not
   drawn yet), a full grid with a regulator load (it has none; its benches load IBIAS only), the
-  Monte Carlo away from typical and 27 °C, the trim sweep and noise away from typical and the two
-  extremes, and the trimmed spread (the trim routine is issue 10's).
+  Monte Carlo away from typical process, the trim sweep and noise away from typical and the two
+  extremes, and the trimmed spread and trimmed drift (the trim routine is not built). The
+  Monte Carlo's deck over 200 more seeds (31 to 230) was run once outside the flow on 2026-12-18,
+  not in CI. The Monte Carlo's temperatures cost CI about 19 s on two cores (its step took 9.4 to 10.5 s
+  wall at commit db42e40 and 27.2 to 30.5 s at 12b2e0f, three runs each, `taskset -c 2,3`,
+  2026-12-18, beside other runs).
 - Run on request (`make full`), once, as above: the whole grid on both views. Not in it: the
   bipolar corners (no npn in the block), mismatch at any condition but typical, and the
   transients and second readings away from the MOS-corner-and-temperature set and each row's
