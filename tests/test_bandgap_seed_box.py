@@ -125,6 +125,20 @@ def test_a_garbled_sweep_is_unread(garble):
         ref.stepped_vref(up, down)
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("apart, read", [(0.9 * ref.STEPPED_ROOM_AGREE_V, True), (1.1 * ref.STEPPED_ROOM_AGREE_V, False)])
+def test_the_two_27_degc_points_just_inside_and_just_past_their_agreement(sign, apart, read):
+    down = _table("stepped_down.txt")
+    v = down.columns["v(vref)"].copy()
+    v[0] += sign * apart
+    down = Table(down.scale, {"v(vref)": v})
+    if read:
+        ref.stepped_vref(_table("stepped_up.txt"), down)
+    else:
+        with pytest.raises(MeasureError):
+            ref.stepped_vref(_table("stepped_up.txt"), down)
+
+
 def test_a_garbled_table_file_is_unread(tmp_path):
     text = (STEPPED / "stepped_up.txt").read_text().splitlines()
     text[50] = text[50].replace("e-01", "e-0x")
