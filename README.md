@@ -634,7 +634,7 @@ so that T/Y is the gate-to-VOUT transimpedance as the loop sees it. The zero wZ 
 the follower's pole of equation 10 and the tap's pole, as the model's loop gain has it) is held
 against the lowest zero fitted to Y(s). Beside them: the dominant pole as the −3 dB point of |T|,
 the mid-band gain, |T| at the gain-bandwidth and twice it, and the PSR at 10 Hz by the project's
-own expression, (gds + gmp (1 − α)) r_out / (1 + A0). In `make sim` of commit 5ee3f87 (two cores,
+own expression, (gds + gmp (1 − α)) r_out / (1 + A0). In `make sim` of commit 8871a14 (two cores,
 2026-12-18) every one of these agrees (the poles and the zero within a factor 1.4, the gains and
 the PSR within 3 dB): wp2 3.24 MHz against 3.17 MHz fitted at tt 27 °C, 0.1 mA, 40.3 against
 39.6 MHz at 10 mA, within 9 % at every condition; the loop's zero 3.48 MHz against 2.96 MHz at tt
