@@ -59,3 +59,56 @@ def test_the_startup_load_is_the_conditions_load_with_headroom_and_none_without(
     deck = benches.startup_deck(DUT, SETUP, cond).text
     assert line in deck and "ILOAD" not in deck
     assert f".options reltol={benches.STARTUP_RELTOL:g}" in deck
+
+
+# ---- The kick follows the loop it kicks ----------------------------------------------------
+
+SLOWEST_AT_TODAYS_TIMES_HZ = benches.KICK_PERIODS / benches.KICK_WINDOW_S            # 2 MHz
+FASTEST_AT_TODAYS_EDGE_HZ = benches.KICK_EDGE_PERIODS / benches.KICK_EDGE_S          # 10 MHz
+
+
+def test_a_loop_crossing_inside_the_band_is_kicked_at_todays_times():
+    for crossings in ([SLOWEST_AT_TODAYS_TIMES_HZ], [FASTEST_AT_TODAYS_EDGE_HZ],
+                      [SLOWEST_AT_TODAYS_TIMES_HZ, FASTEST_AT_TODAYS_EDGE_HZ]):
+        assert benches.kick_timing(crossings) == benches.KickTiming()
+    deck = benches.kick_deck(DUT, SETUP, COND, benches.kick_timing([3.7e6]))
+    assert deck.text == benches.kick_deck(DUT, SETUP, COND).text
+    assert "tran 2e-09 6e-06 0 2e-09" in deck.text and "PWL(0 0 2e-06 0 2.04e-06 2.5e-06 2.08e-06 0)" in deck.text
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_slow_loop_gets_a_record_of_its_own_periods_and_a_fast_one_a_short_edge(order):
+    # Just past either end of the band: the record after the kick holds KICK_PERIODS periods of
+    # the slowest crossing, the edge KICK_EDGE_PERIODS of the fastest's period, whichever crossing
+    # is given first.
+    slow, fast = SLOWEST_AT_TODAYS_TIMES_HZ * (1 - 1e-6), FASTEST_AT_TODAYS_EDGE_HZ * (1 + 1e-6)
+    timing = benches.kick_timing([slow, fast][::order])
+    assert timing.scale > 1 and timing.edge_s < benches.KICK_EDGE_S
+    assert (timing.stop_s - timing.at_s) * slow == pytest.approx(benches.KICK_PERIODS)
+    assert timing.edge_s * fast == pytest.approx(benches.KICK_EDGE_PERIODS)
+    # mreg_a of the shared case: unity gain at 34 kHz, eight of its periods after the kick.
+    a = benches.kick_timing([34158.0][::order])
+    assert a.stop_s - a.at_s == pytest.approx(benches.KICK_PERIODS / 34158.0)
+    assert a.edge_s == pytest.approx(benches.KICK_EDGE_S * a.scale)
+    # The time points stay those of today's deck for a single crossing, however slow.
+    assert round(a.stop_s / a.step_s) == round(benches.KickTiming().stop_s / benches.KickTiming().step_s)
+
+
+@pytest.mark.parametrize("crossings", [[], [0.0], [-1e6], [math.inf], [math.nan]])
+def test_kick_timing_refuses_what_is_no_crossing(crossings):
+    with pytest.raises(ValueError, match="unity crossings"):
+        benches.kick_timing(crossings)
+
+
+@pytest.mark.parametrize("scale, edge_scale", [(0.5, 0.5), (2.0, 2.5), (1.0, 0.0), (math.inf, 1.0)])
+def test_a_kick_timing_that_does_not_hold_together_is_refused(scale, edge_scale):
+    with pytest.raises(ValueError, match="kick timing"):
+        benches.KickTiming(scale, edge_scale)
+
+
+@pytest.mark.parametrize("crossing_hz", [34158.0, 3.7e6, 6e7])
+def test_every_kick_resolves_its_edges_and_bounds_its_points(crossing_hz):
+    timing = benches.kick_timing([crossing_hz])
+    deck = benches.kick_deck(DUT, SETUP, COND, timing)
+    assert benches.least_points_per_edge(deck.text) >= benches.POINTS_PER_EDGE
+    assert deck.max_tran_points == benches.TRAN_POINTS_FACTOR * round(timing.stop_s / timing.step_s)

@@ -327,6 +327,79 @@ def test_tian_probe_matches_the_closed_form_loop_gain(tmp_path):
     assert np.max(np.abs(t / (2 * expected) - 1)) > 0.4
 
 
+# The same gm loop opened by the LC break as abrail's bench opens it, with a reverse path GR
+# (v(a) drives a current into b) that makes the break two-sided; GRV is 0 for the one-sided loop.
+TOY_LC = """* a gm stage from b to a, and a reverse gm from a to b
+G1 a 0 b 0 10m
+GR 0 b a 0 {GRV}
+RL a 0 1k
+CL a 0 1n
+RR b 0 2k
+CR b 0 1p
+LBREAK a b 1e9
+IINJS 0 b DC 0 AC 1
+IINJO 0 a DC 0 AC 0
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+ac dec 10 1 1e9
+wrdata lc_sense.txt v(a) v(b) i(lbreak)
+alter @iinjs[acmag]=0
+alter @iinjo[acmag]=1
+ac dec 10 1 1e9
+wrdata lc_out.txt v(a) v(b) i(lbreak)
+.endc
+.end
+"""
+RENAME = {"v(a)": "v(vout)", "v(b)": "v(vsense)", "i(lbreak)": "i(lbreak)", "i(vprobe)": "i(vprobe)"}
+
+
+def _renamed(table: Table) -> Table:
+    return Table(table.scale, {RENAME[k]: v for k, v in table.columns.items()})
+
+
+def _lc_loop(tmp_path, reverse_gm: float) -> tuple[np.ndarray, np.ndarray]:
+    text = TOY_LC.replace("{GRV}", f"{reverse_gm:g}")
+    r = run_and_parse(Deck("lc", text, tables=("lc_sense", "lc_out")), tmp_path / f"lc_{reverse_gm:g}")
+    sense, out = _renamed(r.tables["lc_sense"]), _renamed(r.tables["lc_out"])
+    return sense.scale, measure.lc_break_loop_gain(sense, out)
+
+
+def test_the_lc_break_keeps_both_sides_loading(tmp_path):
+    f, t = _lc_loop(tmp_path, 0.0)
+    s = 2j * np.pi * f
+    gl, gr = 1e-3 + s * 1e-9, 0.5e-3 + s * 1e-12
+    expected = 10e-3 / (gl + gr)
+    assert np.max(np.abs(t / expected - 1)) < 1e-6
+    # The voltage ratio at the break leaves out the sense side's loading: off by a factor 1.5.
+    assert np.max(np.abs((10e-3 / gl) / expected - 1)) > 0.4
+    assert np.max(np.abs(-t / expected - 1)) > 1
+
+
+def test_the_lc_break_reads_a_two_sided_break_as_tians_probe_does(tmp_path):
+    # With a reverse path the return ratio is no transconductance over admittances; Tian's probe
+    # on the same network is the reference (itself held to a closed form above).
+    f, t_lc = _lc_loop(tmp_path, 1e-4)
+    text = TOY_LOOP.replace("G1 a 0 b 0 10m", "G1 a 0 b 0 10m\nGR 0 b a 0 1e-4")
+    r = run_and_parse(Deck("toy", text, tables=("tian_v", "tian_i")), tmp_path / "tian")
+    t_tian = measure.tian_loop_gain(_renamed(r.tables["tian_v"]), _renamed(r.tables["tian_i"]))
+    assert np.allclose(r.tables["tian_v"].scale, f)
+    assert np.max(np.abs(t_lc / t_tian - 1)) < 1e-6
+    # The reverse path moves the loop gain by more than the agreement asked: it is read, not ignored.
+    assert np.max(np.abs(_lc_loop(tmp_path, 0.0)[1] / t_tian - 1)) > 1e-3
+
+
+def test_an_lc_break_whose_two_runs_do_not_match_is_undecided():
+    f = np.logspace(0, 3, 4)
+    ones = {k: np.ones(4, dtype=complex) for k in ("v(vout)", "v(vsense)", "i(lbreak)")}
+    with pytest.raises(MeasureError, match="different frequencies"):
+        measure.lc_break_loop_gain(Table(f, ones), Table(f * 2, ones))
+    # Both sides moved alike in both runs: no admittance can be read.
+    with pytest.raises(MeasureError, match="alike"):
+        measure.lc_break_loop_gain(Table(f, ones), Table(f, ones))
+
+
 @pytest.mark.parametrize("sign", [1, -1])
 def test_peak_deviation_is_a_magnitude_either_way(sign):
     t = np.linspace(0, 40e-6, 4001)

@@ -305,13 +305,15 @@ def test_the_full_run_record_names_runs_inside_the_run_and_keeps_failures(tmp_pa
 
 def test_every_bench_the_characterisation_runs_names_the_rows_it_reads():
     from abrail.blocks import ldo_core
-    from abrail.sim import characterize as ch
+    from abrail.sim import benches, characterize as ch
     from abrail.sim.benches import DutView
     from abrail.sim.corners import TYPICAL, Condition
     dut = DutView(NetlistView.SCHEMATIC, Path("x.spice"), ldo_core.NAME, ldo_core.PINS)
     setup, cond = ldo_core.LdoCoreParams().bench_setup(), Condition(TYPICAL, 0.1)
     names = {d.name for d in ch._condition_decks(dut, setup, cond, (), ch.ALL_FAMILIES)}
     names |= {d.name for d in ch._supply_decks(dut, setup, cond, ch.ALL_FAMILIES)}
+    # The kick runs in a second wave, timed to the loop Tian's probe found (ch._kick_jobs).
+    names.add(benches.kick_deck(dut, setup, cond).name)
     assert names == set(report.ROWS_OF_BENCH)
 
 

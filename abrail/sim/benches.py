@@ -198,9 +198,9 @@ ITL4 = 10
 TRAN_POINTS_FACTOR = 4
 
 
-def _tran(step_s: float, stop_s: float, uic: bool = False) -> tuple[str, ...]:
+def _tran(step_s: float, stop_s: float, uic: bool = False, digits: int = 6) -> tuple[str, ...]:
     """A transient whose largest step is its output step, and the counts the parser checks."""
-    return (f"tran {step_s:.6g} {stop_s:.6g} 0 {step_s:.6g}{' uic' if uic else ''}",
+    return (f"tran {step_s:.{digits}g} {stop_s:.{digits}g} 0 {step_s:.{digits}g}{' uic' if uic else ''}",
             "rusage tranpoints rejected")
 
 
@@ -263,15 +263,30 @@ def tian_deck(dut: DutView, setup: BenchSetup, cond: Condition) -> Deck:
 
 
 def lc_break_deck(dut: DutView, setup: BenchSetup, cond: Condition) -> Deck:
-    """Loop gain by the classic LC break: a huge inductor closes the loop at DC, a huge
-    capacitor injects at VSENSE. It is a second, independent measure of the loop gain."""
+    """The second, independent reading of the loop gain: the loop opened at AC by an LC break at
+    the same place as Tian's probe, and the return ratio read from the admittances of the network
+    on both sides of it, so that each side keeps the other's loading.
+
+    A huge inductor closes the loop at DC (the operating point is the closed loop's) and all but
+    opens it at AC; its current is read, so it need not be wholly open. Two AC runs inject a
+    current into either side of it, first into VSENSE, then into VOUT, and
+    `measure.lc_break_loop_gain` reads the return ratio from the two runs' voltages and the
+    inductor's current. The classic break's huge capacitor from VSENSE to a source is not used:
+    the current into VSENSE through it is the difference of two large ones, and on the macro
+    models of the shared case c-bench-pm the admittances read through it came out 1e-4 off, and
+    the return ratio 9 % off where |T| is 0.003 (ngspice 45, 2026-12-18)."""
     dut.loop_break()
     lines = [*_deck_head("loop gain, LC break", dut, cond), *_sources(dut, setup, cond), _load(cond),
              "LBREAK vout vsense 1e9",
-             "CINJ vsense vinj 1",
-             "VINJ vinj 0 DC 0 AC 1",
-             *_control(AC_SWEEP, "wrdata lc_break.txt v(vout) v(vsense)")]
-    return Deck("lc_break", "\n".join(lines), tables=("lc_break",))
+             "IINJS 0 vsense DC 0 AC 1",
+             "IINJO 0 vout DC 0 AC 0",
+             *_control(AC_SWEEP,
+                       "wrdata lc_sense.txt v(vout) v(vsense) i(lbreak)",
+                       "alter @iinjs[acmag]=0",
+                       "alter @iinjo[acmag]=1",
+                       AC_SWEEP,
+                       "wrdata lc_out.txt v(vout) v(vsense) i(lbreak)")]
+    return Deck("lc_break", "\n".join(lines), tables=("lc_sense", "lc_out"))
 
 
 def psr_ac_deck(dut: DutView, setup: BenchSetup, cond: Condition) -> Deck:
@@ -389,32 +404,99 @@ def line_step_deck(dut: DutView, setup: BenchSetup, cond: Condition) -> Deck:
 
 
 # The closed loop's response to a small kick, the second reading of stability: a triangle of
-# current into VOUT, KICK_EDGE_S up and KICK_EDGE_S down, of KICK_CHARGE_C in all (2 mV on the
-# 49 pF output of ldo_core, of which the loop lets through a peak of 0.08 to 1 mV: small
-# signal). Its spectrum is flat to about 1/(4 edge) and has its first null at 1/edge; a pole
-# pair that grows at any frequency grows from the residue too.
-# The kick comes after 2 us, and the output is read as settled over the second of them: the
-# transient leaves ngspice's operating point with a start-up wobble of up to 20 uV that is under
-# 0.05 uV 0.7 us later (ff -40 degC, 0.1 mA, schematic). The window after the kick is five times
-# the longest settling to 0.1 % seen on ldo_core (0.73 us, ss 125 degC, 10 mA, extracted
-# netlist). Both measured on 2026-12-17, ngspice 45.
+# current into VOUT, one edge up and one edge down, of KICK_CHARGE_C in all (2 mV on the 49 pF
+# output of ldo_core, of which the loop lets through a peak of 0.08 to 1 mV: small signal). Its
+# spectrum is flat to about 1/(4 edge) and has its first null at 1/edge; a pole pair that grows
+# at any frequency grows from the residue too.
+# At the times below (`KickTiming()`): the kick comes after 2 us, and the output is read as
+# settled over the second of them: the transient leaves ngspice's operating point with a
+# start-up wobble of up to 20 uV that is under 0.05 uV 0.7 us later (ff -40 degC, 0.1 mA,
+# schematic). The window after the kick is five times the longest settling to 0.1 % seen on
+# ldo_core (0.73 us, ss 125 degC, 10 mA, extracted netlist). Both measured on 2026-12-17,
+# ngspice 45.
 KICK_AT_S = 2e-6
 KICK_SETTLED_S = 1e-6
 KICK_EDGE_S = 40e-9
 KICK_CHARGE_C = 1e-13
-KICK_STOP_S = KICK_AT_S + 4e-6
-KICK_STEP_S = KICK_EDGE_S / POINTS_PER_EDGE
+KICK_WINDOW_S = 4e-6
+# The times above are stretched for a loop slower than they can read, and the edge shortened for
+# one faster, by counts of periods of the loop's own unity crossings (Tian's), so that any loop
+# is kicked alike; a loop whose crossings all lie between 2 and 10 MHz is kicked at the times
+# above. The record after the kick holds at least KICK_PERIODS periods of the slowest crossing:
+# `kick_response` needs a quarter of it to hold the slowest oscillation it sees, which rings near
+# a crossing (a quarter of 8 periods is 2 of them). The edge is stretched with the record, but no
+# more than the fastest crossing alone would stretch it, which keeps the kick's spectrum flat to
+# 25 / 8 = 3.1 times that crossing; and it spans at most KICK_EDGE_PERIODS of the fastest
+# crossing's period, so that an oscillation near it holds 20 / 0.4 = 50 time steps a period.
+KICK_PERIODS = 8
+KICK_EDGE_PERIODS = 0.4
 
 
-def kick_deck(dut: DutView, setup: BenchSetup, cond: Condition) -> Deck:
-    peak = KICK_CHARGE_C / KICK_EDGE_S
-    t0 = KICK_AT_S
+@dataclass(frozen=True)
+class KickTiming:
+    """The kick bench's times: those above, stretched by `scale` for a loop slower than they can
+    read, with the kick's edges (and the time step, POINTS_PER_EDGE of them an edge) scaled by
+    `edge_scale`, at most `scale`."""
+    scale: float = 1.0
+    edge_scale: float = 1.0
+
+    def __post_init__(self):
+        if not (math.isfinite(self.scale) and self.scale >= 1.0 and 0.0 < self.edge_scale <= self.scale):
+            raise ValueError(f"kick timing: need 1 <= scale ({self.scale}) and 0 < edge scale "
+                             f"({self.edge_scale}) <= scale")
+
+    @property
+    def at_s(self) -> float:
+        return KICK_AT_S * self.scale
+
+    @property
+    def settled_s(self) -> float:
+        return KICK_SETTLED_S * self.scale
+
+    @property
+    def edge_s(self) -> float:
+        return KICK_EDGE_S * self.edge_scale
+
+    @property
+    def stop_s(self) -> float:
+        return self.at_s + KICK_WINDOW_S * self.scale
+
+    @property
+    def step_s(self) -> float:
+        return self.edge_s / POINTS_PER_EDGE
+
+
+def kick_timing(crossings_hz) -> KickTiming:
+    """The kick's times for a loop with these unity crossings (see KICK_PERIODS)."""
+    freqs = [float(f) for f in crossings_hz]
+    if not freqs or not all(math.isfinite(f) and f > 0 for f in freqs):
+        raise ValueError(f"kick timing: unity crossings must be positive frequencies, got {freqs}")
+    slowest, fastest = min(freqs), max(freqs)
+
+    def stretch(f: float) -> float:
+        return max(1.0, KICK_PERIODS / (f * KICK_WINDOW_S))
+
+    shortest_edge = KICK_EDGE_PERIODS / (fastest * KICK_EDGE_S)
+    return KickTiming(stretch(slowest), min(stretch(fastest), shortest_edge))
+
+
+# The kick's times are written to this many digits: a stretched edge is no round number, and at
+# six digits its 20 steps came out 19.98.
+KICK_DIGITS = 12
+
+
+def kick_deck(dut: DutView, setup: BenchSetup, cond: Condition, timing: KickTiming = KickTiming()) -> Deck:
+    edge = timing.edge_s
+    peak = KICK_CHARGE_C / edge
+    t0 = timing.at_s
+    n = KICK_DIGITS
     lines = [*_deck_head("closed loop, small kick", dut, cond), *_sources(dut, setup, cond), _load(cond),
              *dut.output_link(),
-             f"IKICK 0 vout PWL(0 0 {t0:g} 0 {t0 + KICK_EDGE_S:g} {peak:g} {t0 + 2 * KICK_EDGE_S:g} 0)",
-             *_control(*_tran(KICK_STEP_S, KICK_STOP_S), "linearize v(vout)", "wrdata kick.txt v(vout)")]
+             f"IKICK 0 vout PWL(0 0 {t0:.{n}g} 0 {t0 + edge:.{n}g} {peak:.{n}g} {t0 + 2 * edge:.{n}g} 0)",
+             *_control(*_tran(timing.step_s, timing.stop_s, digits=n), "linearize v(vout)",
+                       "wrdata kick.txt v(vout)")]
     return Deck("kick", "\n".join(lines), tables=("kick",),
-                max_tran_points=_max_tran_points(KICK_STEP_S, KICK_STOP_S))
+                max_tran_points=_max_tran_points(timing.step_s, timing.stop_s))
 
 
 # Start-up: VIN ramps from 0 to its value in this time, with the reference already present.

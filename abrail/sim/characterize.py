@@ -119,7 +119,8 @@ def _condition_decks(dut, setup, cond, device_params, families) -> list[Deck]:
     if Family.LOOP in families:
         decks.append(benches.tian_deck(dut, setup, cond))
         if second:
-            decks += [benches.lc_break_deck(dut, setup, cond), benches.kick_deck(dut, setup, cond)]
+            # The kick follows in a second wave, timed to the loop Tian's probe found (_kick_jobs).
+            decks.append(benches.lc_break_deck(dut, setup, cond))
     if Family.PSR in families:
         decks.append(benches.psr_ac_deck(dut, setup, cond))
         if second:
@@ -171,16 +172,23 @@ def characterize(dut: DutView, setup: BenchSetup, conditions: tuple[Condition, .
                  for d in _condition_decks(dut, setup, cond, device_params, fams)]
     for key, (cond, fams) in supplies.items():
         jobs += [(key, d, root / key / d.name) for d in _supply_decks(dut, setup, cond, fams)]
-    outcomes = run_many([(deck, folder) for _, deck, folder in jobs],
-                        workers or max(1, os.cpu_count() or 1), keep_going=keep_going, progress=progress,
-                        stored=stored)
     by_key: dict[tuple[str, str], RunResult] = {}
     failures: list[Failure] = []
-    for (label, deck, folder), out in zip(jobs, outcomes):
-        if isinstance(out, RunResult):
-            by_key[(label, deck.name)] = out
-        else:
-            failures.append(Failure(label, deck.name, str(folder), f"{type(out).__name__}: {out}"))
+
+    def run_wave(wave: list[tuple[str, Deck, Path]]) -> None:
+        outcomes = run_many([(deck, folder) for _, deck, folder in wave],
+                            workers or max(1, os.cpu_count() or 1), keep_going=keep_going, progress=progress,
+                            stored=stored)
+        for (label, deck, folder), out in zip(wave, outcomes):
+            if isinstance(out, RunResult):
+                by_key[(label, deck.name)] = out
+            else:
+                failures.append(Failure(label, deck.name, str(folder), f"{type(out).__name__}: {out}"))
+
+    run_wave(jobs)
+    kicks = _kick_jobs(dut, setup, plan, by_key, root)
+    run_wave([(cond.label, deck, folder) for cond, (deck, folder, _) in kicks.items()])
+    kick_timing = {cond.label: timing for cond, (_, _, timing) in kicks.items()}
     readings: list[Reading] = []
     checks: list[CrossCheck] = []
     op_values: dict = {}
@@ -215,7 +223,8 @@ def characterize(dut: DutView, setup: BenchSetup, conditions: tuple[Condition, .
         add("iq", (-op.scalars["i_vin"] - cond.load_ma * 1e-3) * 1e6, "uA", label, op)
 
         if Family.LOOP in fams and read(label, "tian"):
-            guarded(label, "tian", lambda: _read_loop(label, by_key, add, checks, loop, second))
+            guarded(label, "tian", lambda: _read_loop(label, by_key, add, checks, loop, second,
+                                                      kick_timing.get(label)))
         if Family.PSR in fams and read(label, "psr_ac"):
             guarded(label, "psr_ac", lambda: _read_psr(label, by_key, add, checks, second))
         if Family.NOISE in fams and read(label, "noise"):
@@ -238,11 +247,34 @@ def characterize(dut: DutView, setup: BenchSetup, conditions: tuple[Condition, .
     return Characterization(tuple(readings), tuple(checks), op_values, loop, tuple(failures))
 
 
-def _read_loop(label, by_key, add, checks, loop, second) -> None:
-    tian = by_key[(label, "tian")]
-    t_tian = measure.tian_loop_gain(tian.tables["tian_v"], tian.tables["tian_i"])
+def _tian_loop(tian: RunResult) -> tuple[np.ndarray, np.ndarray, measure.LoopMargins]:
+    """Tian's loop gain over its sweep, and its margins."""
     freq = tian.tables["tian_v"].scale
-    m_tian = measure.loop_margins(freq, t_tian)
+    t = measure.tian_loop_gain(tian.tables["tian_v"], tian.tables["tian_i"])
+    return freq, t, measure.loop_margins(freq, t)
+
+
+def _kick_jobs(dut, setup, plan: Plan, by_key, root: Path) -> dict[Condition, tuple[Deck, Path, benches.KickTiming]]:
+    """The kick of each condition that runs the loop's second reading, timed to the unity
+    crossings of Tian's loop gain there. Where Tian's probe gave no margins the phase margin has
+    no figure, and no kick is run (its reading fails, and is recorded, with the loop's)."""
+    out = {}
+    for cond, fams in plan.items():
+        tian = by_key.get((cond.label, "tian"))
+        if Family.LOOP not in fams or Family.SECOND not in fams or tian is None:
+            continue
+        try:
+            _, _, margins = _tian_loop(tian)
+        except measure.MeasureError:
+            continue
+        timing = benches.kick_timing([c.freq_hz for c in margins.crossings])
+        out[cond] = (benches.kick_deck(dut, setup, cond, timing), root / cond.label / "kick", timing)
+    return out
+
+
+def _read_loop(label, by_key, add, checks, loop, second, kick_timing) -> None:
+    tian = by_key[(label, "tian")]
+    freq, t_tian, m_tian = _tian_loop(tian)
     add("phase_margin", m_tian.phase_margin_deg, "deg", label, tian)
     add("ugf", m_tian.ugf_hz, "Hz", label, tian)
     add("crossings", len(m_tian.crossings), "count", label, tian)
@@ -259,7 +291,8 @@ def _read_loop(label, by_key, add, checks, loop, second) -> None:
     lc = by_key.get((label, "lc_break"))
     if not second or lc is None:
         return
-    m_lc = measure.loop_margins(lc.tables["lc_break"].scale, measure.lc_break_loop_gain(lc.tables["lc_break"]))
+    m_lc = measure.loop_margins(lc.tables["lc_sense"].scale,
+                                measure.lc_break_loop_gain(lc.tables["lc_sense"], lc.tables["lc_out"]))
     for quantity, a, b, tol, rel in (("phase_margin", m_tian.phase_margin_deg, m_lc.phase_margin_deg,
                                       PM_TOLERANCE_DEG, False),
                                      ("ugf", m_tian.ugf_hz, m_lc.ugf_hz, UGF_TOLERANCE_REL, True),
@@ -275,7 +308,7 @@ def _read_loop(label, by_key, add, checks, loop, second) -> None:
     if kick is None:
         return
     kt = kick.tables["kick"]
-    k = measure.kick_response(kt.scale, kt.columns["v(vout)"], benches.KICK_AT_S, settle_window_s=benches.KICK_SETTLED_S)
+    k = measure.kick_response(kt.scale, kt.columns["v(vout)"], kick_timing.at_s, settle_window_s=kick_timing.settled_s)
     add("kick_decay", k.last_peak_v / k.first_peak_v, "ratio", label, kick)
     # Stability read twice: Nyquist on Tian's loop gain, with an open loop that has no unstable
     # pole of its own (stable when N = 0), against the closed loop's own response to a kick. A

@@ -35,8 +35,33 @@ def tian_loop_gain(tv: Table, ti: Table) -> np.ndarray:
     return (tv_ratio * ti_ratio - 1.0) / (tv_ratio + ti_ratio + 2.0)
 
 
-def lc_break_loop_gain(table: Table) -> np.ndarray:
-    return -table.columns["v(vout)"] / table.columns["v(vsense)"]
+def lc_break_loop_gain(sense: Table, out: Table) -> np.ndarray:
+    """Return ratio from the LC break's two runs, with both sides' loading kept.
+
+    The loop is opened at AC between VOUT (o) and VSENSE (s) by an inductor whose current i_L
+    (from o to s) is read. Run `sense` injects 1 A into VSENSE, run `out` 1 A into VOUT; the
+    currents into the network are i_o = I_o - i_L and i_s = I_s + i_L. The two runs give the
+    network's admittances at the break, [i_o, i_s] = Y [v_o, v_s], Y = I V^-1, and the return
+    ratio of the wire that joins o and s is T = (y_os - y_so) / (y_oo + y_ss + 2 y_so): the same
+    figure as Tian's probe, from a loop opened at AC instead of closed, from other runs and by
+    other arithmetic. (With the sense side unilateral, y_so = 0, it is the transconductance from
+    VSENSE to VOUT over the admittances of both sides in parallel, y_os / (y_oo + y_ss); the
+    voltage ratio -v_o/v_s alone leaves out y_ss, the sense side's loading of the output.)
+    """
+    if sense.scale.shape != out.scale.shape or not np.allclose(sense.scale, out.scale):
+        raise MeasureError("the two injections were swept over different frequencies")
+    vo1, vs1, il1 = (sense.columns[k] for k in ("v(vout)", "v(vsense)", "i(lbreak)"))
+    vo2, vs2, il2 = (out.columns[k] for k in ("v(vout)", "v(vsense)", "i(lbreak)"))
+    io1, is1 = -il1, 1.0 + il1
+    io2, is2 = 1.0 - il2, il2
+    det = vo1 * vs2 - vo2 * vs1
+    if np.any(det == 0):
+        raise MeasureError("the two injections moved the two sides alike: no admittance can be read")
+    y_oo = (io1 * vs2 - io2 * vs1) / det
+    y_os = (io2 * vo1 - io1 * vo2) / det
+    y_so = (is1 * vs2 - is2 * vs1) / det
+    y_ss = (is2 * vo1 - is1 * vo2) / det
+    return (y_os - y_so) / (y_oo + y_ss + 2.0 * y_so)
 
 
 # A sweep must follow the loop: between two adjacent points the angle of T (and, for the Nyquist
