@@ -2,7 +2,8 @@
 
     python3 -m abrail.bench --netlist reg.spice --subckt vendor_ldo \
         --pin VIN=VDD_HV --pin VOUT=OUT --pin VSENSE=FB --pin GND=AVSS \
-        [--pin VREF=REF --vref 0.6] [--pin IBIAS=IB --ibias-ua 2 [--ibias-out]] [--conditions short]
+        [--pin VREF=REF --vref 0.6] [--pin IBIAS=IB --ibias-ua 2 [--ibias-out]] [--vout-window LOW:HIGH]
+        [--conditions typical|short|corners]
 
 (`make bench NETLIST=... SUBCKT=... PINS="VIN=VDD_HV VOUT=OUT ..."` calls the same.) Each
 `--pin` maps one of the specification's roles to a port of the subcircuit; a role left out gets no
@@ -22,9 +23,12 @@ from pathlib import Path
 
 from abrail.sim.benches import BenchSetup, DutView, NetlistView, Role
 from abrail.sim.characterize import ALL_FAMILIES, Family, characterize, uniform_plan
-from abrail.sim.corners import remaining_corner_conditions, short_form_conditions
+from abrail.sim.corners import TYPICAL, remaining_corner_conditions, short_form_conditions
 
-CONDITION_SETS = {"short": short_form_conditions,
+# typical: tt 27 degC at both ends of the load, enough for a regulator whose figures no corner
+# moves (a macro model of ideal elements); short: the short form of CI; corners: every MOS corner.
+CONDITION_SETS = {"typical": lambda: tuple(c for c in short_form_conditions() if c.corner is TYPICAL),
+                  "short": short_form_conditions,
                   "corners": lambda: short_form_conditions() + remaining_corner_conditions()}
 
 
@@ -75,10 +79,40 @@ def run(dut: DutView, setup: BenchSetup, conditions, out: Path, workers: int,
     return sim_record(dut.view.value, dut.netlist, plan, ch)
 
 
-def judge_record(sim: dict):
-    from abrail.report import collect_measurements, judge_record as judge_collected
+def parse_window(text: str | None):
+    """The output window the regulator states (LOW:HIGH in volts), or the specification's."""
+    from abrail.report import OutputWindow
+    if text is None:
+        return OutputWindow.of_specification()
+    low, sep, high = text.partition(":")
+    try:
+        return OutputWindow(float(low), float(high), f"the regulator's stated window, --vout-window {text}")
+    except ValueError as exc:
+        raise BenchError(f"--vout-window {text!r}: give LOW:HIGH in volts, 0 < LOW < HIGH ({exc})") from exc
+
+
+def judge_record(sim: dict, window=None):
+    """The verdict of a bench record. A figure taken where the output lies outside the window
+    (the specification's when none is given) is undecided."""
+    from abrail.report import OutputWindow, collect_measurements, judge_record as judge_collected
     from abrail.unmet import CATALOGUE_IDS
-    return judge_collected(collect_measurements([sim], None), CATALOGUE_IDS)
+    return judge_collected(collect_measurements([sim], None, window or OutputWindow.of_specification()),
+                           CATALOGUE_IDS)
+
+
+def undecided_lines(verdicts) -> list[str]:
+    """For each row left without a decided figure, why: the first reason, and how many more the
+    row's notes (in bench.json's verdict) hold."""
+    from abrail.verdict import Status
+    lines = []
+    for v in verdicts:
+        if v.status is not Status.NOT_MET or v.worst is not None:
+            continue
+        reasons = [n.removeprefix("undecided: ") for n in v.notes
+                   if n.startswith(("no valid figure at ", "undecided: "))]
+        more = f" (and {len(reasons) - 1} more)" if len(reasons) > 1 else ""
+        lines.append(f"  {v.row_id} undecided: {reasons[0] if reasons else 'no reason recorded'}{more}")
+    return lines
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -90,6 +124,10 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--ibias-ua", type=float, help="the bench's bias current, with an IBIAS pin")
     ap.add_argument("--ibias-out", action="store_true",
                     help="the bias current flows out of the IBIAS pin (into the block by default)")
+    ap.add_argument("--vout-window", metavar="LOW:HIGH",
+                    help="the output window the regulator states, in volts (the specification's "
+                         "output voltage row by default): a figure taken where the output lies outside "
+                         "it is undecided")
     ap.add_argument("--conditions", choices=sorted(CONDITION_SETS), default="short")
     ap.add_argument("--families", default=",".join(sorted(f.value for f in ALL_FAMILIES)))
     ap.add_argument("--out", type=Path, default=Path("build/bench"))
@@ -97,6 +135,7 @@ def main(argv: list[str] | None = None) -> int:
     from abrail.steps import fresh, workers
     from abrail.verdict import format_verdict_table
     try:
+        window = parse_window(args.vout_window)
         dut = dut_of(args.netlist, args.subckt, args.pin)
         setup = BenchSetup(args.vref, args.ibias_ua, not args.ibias_out)
         sim = run(dut, setup, CONDITION_SETS[args.conditions](), fresh(args.out), workers(),
@@ -107,7 +146,10 @@ def main(argv: list[str] | None = None) -> int:
     (args.out / "bench.json").write_text(json.dumps(sim, indent=1))
     print(f"{args.subckt} ({args.netlist}) against the specification table, "
           f"{len(sim['conditions'])} conditions:")
-    print(format_verdict_table(judge_record(sim)))
+    verdicts = judge_record(sim, window)
+    print(format_verdict_table(verdicts))
+    for line in undecided_lines(verdicts):
+        print(line)
     for f in sim["failures"]:
         print(f"  failed: {f['bench']} at {f['condition']}: {f['error']}")
     if not dut.has(Role.VSENSE):

@@ -9,8 +9,9 @@ reading disagrees is undecided, and an undecided figure is never a pass.
 from __future__ import annotations
 
 import json
+import math
 from collections.abc import Mapping, Sequence
-from dataclasses import asdict
+from dataclasses import asdict, dataclass
 from pathlib import Path
 
 import numpy as np
@@ -287,11 +288,62 @@ ROWS_OF_BENCH = {
 }
 
 
-def measurements_of(sim: dict) -> tuple[list[Measurement], dict[str, list[str]]]:
-    """Measurements of one view, with the figures whose cross-check disagrees made undecided."""
+# The second readings each row has by design: the cross-checks that must stand at the condition
+# of a figure for it to be confirmed (abrail.verdict.Measurement.unconfirmed), and the benches
+# that give them. The rows of undershoot, start-up time and output noise have none: they are
+# read once.
+_PSR_SECOND = "the transient with a sine on VIN (bench family second)"
+_OP_SECOND = "the settled start-up (bench families transient and second)"
+SECOND_READINGS = {
+    "phase_margin": (("phase_margin", "stable"), "the LC break and the kick (bench family second)"),
+    "psr_10hz": (("psr_10hz",), _PSR_SECOND), "psr_100khz": (("psr_100khz",), _PSR_SECOND),
+    "psr_1mhz": (("psr_1mhz",), _PSR_SECOND),
+    "load_regulation": (("load_regulation",), "the operating points at both ends of the load"),
+    "vout_trimmed": (("vout",), _OP_SECOND), "iq_total": (("iq",), _OP_SECOND),
+}
+
+
+@dataclass(frozen=True)
+class OutputWindow:
+    """Where a regulator's output must sit for a figure taken there to stand for a regulator
+    that regulates: the window the regulator states, or the specification's output voltage row.
+    At a condition whose output lies outside it, or was not read, every row is undecided."""
+    low_v: float
+    high_v: float
+    source: str
+
+    def __post_init__(self):
+        if not (math.isfinite(self.low_v) and math.isfinite(self.high_v) and 0.0 < self.low_v < self.high_v):
+            raise ValueError(f"an output window is 0 < low < high volts, got {self.low_v}, {self.high_v}")
+        if not self.source.strip():
+            raise ValueError("an output window names where it comes from")
+
+    @classmethod
+    def of_specification(cls) -> "OutputWindow":
+        row = row_by_id("vout_trimmed")
+        low, high = row.bounds
+        return cls(float(low), float(high), f"the specification's {row.title.lower()} row, {row.limit_text()}")
+
+    def outside(self, vout: float | None) -> str:
+        """Why a figure taken at this output voltage is undecided; '' when it lies in the window."""
+        if vout is None:
+            return "the output voltage at this condition was not read, so it is not known to regulate"
+        if self.low_v <= vout <= self.high_v:
+            return ""
+        return (f"the output sits at {vout:.6g} V, outside {self.low_v:g} to {self.high_v:g} V "
+                f"({self.source}): the regulator does not regulate here")
+
+
+def measurements_of(sim: dict, window: OutputWindow | None = None) -> tuple[list[Measurement], dict[str, list[str]]]:
+    """Measurements of one view: the figures whose cross-check disagrees made undecided, each
+    figure of a row with a second reading marked when that reading is absent at its condition,
+    and with a window, every figure at a condition (or a supply) whose output lies outside it
+    made undecided."""
     view = sim["view"]
     undecided: dict[tuple[str, str], str] = {}
+    checked: set[tuple[str, str]] = set()
     for c in sim["cross_checks"]:
+        checked.add((c["quantity"], c["condition"]))
         if not c["agrees"]:
             row = ROW_OF_QUANTITY.get(c["quantity"]) or CHECK_FEEDS.get(c["quantity"])
             undecided[(row, c["condition"])] = (
@@ -305,6 +357,23 @@ def measurements_of(sim: dict) -> tuple[list[Measurement], dict[str, list[str]]]
         labels = [label for label, fams in where.items() if family is None or family in fams]
         if labels:
             expected[row] = [f"{view}:{label}" for label in labels]
+
+    def unconfirmed(row: str, label: str) -> str:
+        quantities, benches = SECOND_READINGS.get(row, ((), ""))
+        absent = [q for q in quantities if (q, label) not in checked]
+        return f"{benches} gave no reading of {', '.join(absent)} here" if absent else ""
+
+    outside: dict[str, str] = {}
+    if window is not None:
+        vout = {r["condition"]: r["value"] for r in sim["readings"] if r["quantity"] == "vout"}
+        outside = {label: window.outside(vout.get(label)) for label in plan}
+        by_supply: dict[str, list[str]] = {}
+        for label in plan:
+            by_supply.setdefault(sim["supply_of"][label], []).append(label)
+        for supply in supplies:
+            reasons = [f"{label}: {outside[label]}" for label in by_supply.get(supply, []) if outside[label]]
+            outside[supply] = ("; ".join(reasons) if reasons or supply in by_supply
+                               else "no operating point was read at this supply, so it is not known to regulate")
     ms = []
     for f in sim.get("failures", []):
         for row in ROWS_OF_BENCH[f["bench"]]:
@@ -315,31 +384,35 @@ def measurements_of(sim: dict) -> tuple[list[Measurement], dict[str, list[str]]]
         if row is None:
             continue
         cond = f"{view}:{r['condition']}"
-        why = undecided.get((row, r["condition"]))
+        why = outside.get(r["condition"]) or undecided.get((row, r["condition"]))
         if why:
             ms.append(Measurement(row, None, r["unit"], cond, r["run_folder"], note=why))
         else:
-            ms.append(Measurement(row, r["value"], r["unit"], cond, r["run_folder"]))
+            ms.append(Measurement(row, r["value"], r["unit"], cond, r["run_folder"],
+                                  unconfirmed=unconfirmed(row, r["condition"])))
     return ms, expected
 
 
 def _m_record(m: Measurement) -> dict:
     return {"row": m.row_id, "value": m.value, "unit": m.unit, "condition": m.condition,
-            "run": m.run, "note": m.note}
+            "run": m.run, "note": m.note, "unconfirmed": m.unconfirmed}
 
 
 def _m_of(r: dict) -> Measurement:
-    return Measurement(r["row"], r["value"], r["unit"], r["condition"], r["run"], note=r["note"])
+    return Measurement(r["row"], r["value"], r["unit"], r["condition"], r["run"], note=r["note"],
+                       unconfirmed=r["unconfirmed"])
 
 
-def collect_measurements(sims: list[dict], layout_area_mm2: float | None) -> dict:
+def collect_measurements(sims: list[dict], layout_area_mm2: float | None,
+                         window: OutputWindow | None = None) -> dict:
     """Every row's measurements from every simulation record (the schematic, the extracted
     netlist, the Monte Carlo) and the layout's area, with the conditions each row must have
-    been measured at; the verdict is judged from this."""
+    been measured at; the verdict is judged from this. With a window, a figure taken where the
+    output lies outside it is undecided (`measurements_of`)."""
     views = {}
     all_ms, all_expected = [], {}
     for sim in sims:
-        ms, expected = measurements_of(sim)
+        ms, expected = measurements_of(sim, window)
         views[sim["view"]] = {"measurements": [_m_record(m) for m in ms], "expected": expected}
         all_ms += ms
         for row, conds in expected.items():

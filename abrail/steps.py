@@ -57,6 +57,7 @@ def sim_record(name: str, netlist: Path, plan: dict, ch) -> dict:
         "conditions": [c.label for c in plan],
         "plan": {c.label: sorted(f.value for f in fams) for c, fams in plan.items()},
         "supplies": {k: sorted(v) for k, v in supplies.items()},
+        "supply_of": {c.label: c.supply_label for c in plan},
         "corners": list(dict.fromkeys(c.corner.name for c in plan)),
         "families": families,
         "readings": [asdict(r) for r in ch.readings],

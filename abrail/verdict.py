@@ -51,13 +51,17 @@ class Limit(Protocol):
 class Measurement:
     """One figure of one row at one condition. `value` is in the row's unit; None stands for
     a figure the runner could not get (a crash, a missing or unparsed line: say which in
-    `note`). `note` also names the bench's reference where a block is still missing."""
+    `note`). `note` also names the bench's reference where a block is still missing.
+    `unconfirmed` says why a figure lacks the second reading its row has (the row's other,
+    independent simulation); empty when it has it, or when its row has none. A row whose worst
+    figure is unconfirmed is undecided, never met."""
     row_id: str
     value: float | None
     unit: str
     condition: str
     run: str
     note: str = ""
+    unconfirmed: str = ""
 
     def __post_init__(self):
         for name in ("row_id", "unit", "condition", "run"):
@@ -66,6 +70,8 @@ class Measurement:
         if self.value is not None and (isinstance(self.value, bool)
                                        or not isinstance(self.value, (int, float))):
             raise ValueError(f"{self.row_id}: value must be a number or None, got {self.value!r}")
+        if not isinstance(self.unconfirmed, str):
+            raise ValueError(f"{self.row_id}: unconfirmed must be a reason or empty")
 
     def problem(self, row: Limit) -> str:
         """Why this figure cannot be judged, or '' when it can."""
@@ -226,6 +232,15 @@ def judge_row(row: SpecRow, measurements: Iterable[Measurement], built: Iterable
         bad = invalid[0][0]
         return RowVerdict(status=status, worst=None, condition=bad.condition, run=bad.run,
                           margin=None, notes=tuple(notes), **base)
+    if worst and worst.unconfirmed:
+        gap = "" if row.unit.startswith("°") else " "
+        why = (f"undecided: the worst figure {worst.value:.6g}{gap}{row.unit} at {worst.condition} "
+               f"(run {worst.run}) has no second reading: {worst.unconfirmed}")
+        if not missing_blocks and status is not Status.MEASURED:
+            # Neither a pass nor a fail: the figure that decides the row was read once.
+            return RowVerdict(status=Status.NOT_MET, worst=None, condition=worst.condition, run=worst.run,
+                              margin=None, notes=(*notes, why), **base)
+        notes.append(why)
     m = margin(row, worst_value) if worst else None
     return RowVerdict(status=status,
                       worst=float(worst.value) if worst else None,

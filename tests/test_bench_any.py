@@ -53,10 +53,16 @@ def test_the_wrapper_gives_ldo_core_own_figures(both):
 
 @pytest.mark.slow
 def test_the_wrapper_is_judged_against_the_specification_table(both):
+    # The families ran without their second readings: ldo_core's figures lie inside the rows'
+    # limits, and the rows are undecided, never met, on figures read once.
     _, other, _ = both
     verdicts = {v.row_id: v for v in bench.judge_record(other)}
-    assert verdicts["phase_margin"].status.value == "met"
-    assert verdicts["psr_10hz"].status.value == "met"
+    for row, quantity, inside in (("phase_margin", "phase_margin", lambda x: x >= 45.0),
+                                  ("psr_10hz", "psr_10hz", lambda x: x <= -50.0)):
+        assert all(inside(r["value"]) for r in other["readings"] if r["quantity"] == quantity)
+        v = verdicts[row]
+        assert v.status.value == "not met" and v.worst is None
+        assert any("has no second reading" in n for n in v.notes), v.notes
 
 
 def test_a_role_left_out_gets_no_source(tmp_path):

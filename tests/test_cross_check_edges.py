@@ -54,16 +54,25 @@ def _pair(quantity: str, past: bool, secondary_above: bool, swapped: bool) -> tu
     return (other, x) if swapped else (x, other)
 
 
+def _check(quantity: str, primary: float | None, secondary: float | None) -> dict:
+    tolerance, relative, _, _, cond = CHECKED[quantity] if quantity in CHECKED else (0.0, False, 0, "", LABEL)
+    check = CrossCheck(quantity, cond, primary, secondary, tolerance, relative, "runs/primary", "runs/secondary")
+    return dict(asdict(check), agrees=check.agrees)
+
+
 def _record(quantity: str, primary: float | None, secondary: float | None) -> dict:
-    """One view at one condition: every figure inside its limit, and one cross-check."""
+    """One view at one condition: every figure inside its limit, the cross-check under test
+    first, and every other second reading the rows have, each agreeing (a row figure without
+    its second reading is not judged on its figure)."""
     readings = [{"quantity": q, "value": x, "unit": unit, "condition": cond, "run_folder": f"runs/{cond}/{q}"}
                 for q, (_, _, x, unit, cond) in CHECKED.items()]
     readings.append({"quantity": "loop_gain_dc", "value": 80.0, "unit": "dB", "condition": LABEL,
                      "run_folder": f"runs/{LABEL}/tian"})
-    tolerance, relative, _, _, cond = CHECKED[quantity]
-    check = CrossCheck(quantity, cond, primary, secondary, tolerance, relative, "runs/primary", "runs/secondary")
-    return {"view": VIEW, "families": ["loop", "psr", "regulation"], "conditions": [LABEL], "corners": [CORNER],
-            "readings": readings, "cross_checks": [dict(asdict(check), agrees=check.agrees)], "hand": []}
+    others = [_check(q, CHECKED[q][2], CHECKED[q][2]) if q in CHECKED else _check(q, 1.0, 1.0)
+              for quantities, _ in report.SECOND_READINGS.values() for q in quantities if q != quantity]
+    return {"view": VIEW, "families": ["loop", "psr", "regulation", "second"], "conditions": [LABEL],
+            "corners": [CORNER], "readings": readings,
+            "cross_checks": [_check(quantity, primary, secondary), *others], "hand": []}
 
 
 def _verdicts(record: dict, built: frozenset[str]) -> dict:

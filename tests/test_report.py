@@ -20,13 +20,23 @@ LABELS = [c.label for c in short_form_conditions()]
 CORNERS = list(dict.fromkeys(c.corner.name for c in short_form_conditions()))
 
 
+def _agreeing(quantity, value, cond):
+    return {"quantity": quantity, "condition": cond, "primary": value, "secondary": value, "agrees": True,
+            "primary_run": "p", "secondary_run": "s"}
+
+
 def _sim(view, pm=None, check_agrees=True, quantity="phase_margin"):
+    """Phase margin and load regulation at every condition, each with its second readings, and
+    one more cross-check of `quantity` at LABELS[1] (70 against 30) that agrees or not."""
     pm = pm or [60.0 + i for i in range(len(LABELS))]
-    return {"view": view, "families": ["loop", "regulation"], "conditions": LABELS, "corners": CORNERS,
+    seconds = ([_agreeing("phase_margin", v, c) for v, c in zip(pm, LABELS)]
+               + [_agreeing("stable", 1.0, c) for c in LABELS]
+               + [_agreeing("load_regulation", 0.1, c) for c in CORNERS])
+    return {"view": view, "families": ["loop", "regulation", "second"], "conditions": LABELS, "corners": CORNERS,
             "readings": [_reading("phase_margin", v, "deg", c) for v, c in zip(pm, LABELS)]
                         + [_reading("load_regulation", 0.1, "mV/mA", c) for c in CORNERS],
             "cross_checks": [{"quantity": quantity, "condition": LABELS[1], "primary": 70.0, "secondary": 30.0,
-                              "agrees": check_agrees, "primary_run": "p", "secondary_run": "s"}],
+                              "agrees": check_agrees, "primary_run": "p", "secondary_run": "s"}, *seconds],
             "hand": []}
 
 
@@ -329,3 +339,76 @@ def test_a_failed_second_reading_leaves_its_row_undecided_there_and_no_other(ben
     verdicts = _verdicts([sim])
     assert verdicts[row].status is not Status.MET
     assert verdicts["load_regulation"].status is Status.MET
+
+
+# --------------------------------------------------------------------------- second readings, the output window
+
+def test_a_figure_without_its_second_reading_is_marked_and_one_with_it_is_not():
+    sim = _sim("schematic")
+    sim["cross_checks"] = [c for c in sim["cross_checks"]
+                           if not (c["quantity"] == "stable" and c["condition"] == LABELS[3])]
+    ms, _ = report.measurements_of(sim)
+    pm = {m.condition: m for m in ms if m.row_id == "phase_margin"}
+    assert "gave no reading of stable here" in pm[f"schematic:{LABELS[3]}"].unconfirmed
+    assert all(not m.unconfirmed for c, m in pm.items() if c != f"schematic:{LABELS[3]}")
+    # The least margin (60 at LABELS[0]) has its second readings: the row stands on it.
+    assert _verdicts([sim])["phase_margin"].status is Status.MET
+    sim["cross_checks"] = [c for c in sim["cross_checks"] if c["condition"] != LABELS[0]]
+    v = _verdicts([sim])["phase_margin"]
+    assert v.status is Status.NOT_MET and v.worst is None and v.condition == f"schematic:{LABELS[0]}"
+
+
+def _windowed(vouts):
+    sim = _sim("schematic")
+    sim["readings"] += [_reading("vout", v, "V", c) for v, c in zip(vouts, LABELS) if v is not None]
+    sim["cross_checks"] += [_agreeing("vout", v, c) for v, c in zip(vouts, LABELS) if v is not None]
+    sim["supply_of"] = {c.label: c.supply_label for c in short_form_conditions()}
+    return sim
+
+
+WINDOW = report.OutputWindow(1.18, 1.22, "a test window")
+
+
+@pytest.mark.parametrize("vout, inside", [(1.18, True), (1.22, True), (1.18 - 1e-9, False), (1.22 + 1e-9, False)])
+def test_one_condition_just_outside_the_window_leaves_its_rows_there_undecided(vout, inside):
+    vouts = [1.2] * len(LABELS)
+    vouts[3] = vout
+    ms, _ = report.measurements_of(_windowed(vouts), WINDOW)
+    at = [m for m in ms if m.condition == f"schematic:{LABELS[3]}"]
+    assert {m.row_id for m in at} == {"phase_margin", "vout_trimmed"}
+    assert all((m.value is not None) is inside for m in at)
+    # The supply of that condition (its corner) loses its load regulation too; the others keep theirs.
+    supply = short_form_conditions()[3].supply_label
+    lr = {m.condition: m for m in ms if m.row_id == "load_regulation"}
+    assert (lr[f"schematic:{supply}"].value is not None) is inside
+    assert sum(m.value is None for m in lr.values()) == (0 if inside else 1)
+    if not inside:
+        assert "does not regulate here" in at[0].note and f"{vout:.6g} V" in at[0].note
+    assert (_verdicts_in(_windowed(vouts))["phase_margin"].status is Status.MET) is inside
+
+
+def _verdicts_in(sim):
+    rec = report.collect_measurements([sim], None, WINDOW)
+    return {v.row_id: v for v in report.judge_record(rec, frozenset())}
+
+
+def test_a_condition_whose_output_was_not_read_is_undecided_in_a_window():
+    vouts = [1.2] * len(LABELS)
+    vouts[1] = None
+    ms, _ = report.measurements_of(_windowed(vouts), WINDOW)
+    (pm,) = [m for m in ms if m.row_id == "phase_margin" and m.condition == f"schematic:{LABELS[1]}"]
+    assert pm.value is None and "not read" in pm.note
+
+
+def test_a_record_without_its_supplies_cannot_be_held_to_a_window():
+    sim = _windowed([1.2] * len(LABELS))
+    del sim["supply_of"]
+    with pytest.raises(KeyError):
+        report.measurements_of(sim, WINDOW)
+
+
+@pytest.mark.parametrize("low, high, source", [(1.22, 1.18, "x"), (0.0, 1.2, "x"), (1.1, float("inf"), "x"),
+                                               (1.1, 1.3, " ")])
+def test_a_window_that_does_not_hold_together_is_refused(low, high, source):
+    with pytest.raises(ValueError, match="window"):
+        report.OutputWindow(low, high, source)

@@ -425,3 +425,39 @@ def test_missing_or_unreadable_met_rows_file_fails(tmp_path):
 def test_met_record_checks_itself():
     with pytest.raises(ValueError):
         MetRecord("phase_margin", math.inf, "°", "tt", "r")
+
+
+# ---- A figure without its second reading ----
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("row_id, worse, better", [("phase_margin", 50.0, 60.0), ("psr_10hz", -60.0, -70.0)])
+def test_a_row_is_met_only_when_its_worst_figure_has_its_second_reading(row_id, worse, better, order):
+    row = row_by_id(row_id)
+
+    def judged(unconfirmed_worse: bool, unconfirmed_better: bool):
+        ms = [Measurement(row_id, worse, row.unit, "c_worse", "runs/w", unconfirmed="read once" * unconfirmed_worse),
+              Measurement(row_id, better, row.unit, "c_better", "runs/b", unconfirmed="read once" * unconfirmed_better)]
+        return judge_row(row, ms[::order], built=row.needs)
+
+    # The better figure read once does not stop the row: the worst, read twice, decides it.
+    v = judged(False, True)
+    assert (v.status, v.worst, v.condition) == (Status.MET, worse, "c_worse")
+    # The worst figure read once leaves the row undecided, whichever side of the limit it lies.
+    for v in (judged(True, False), judged(True, True)):
+        assert v.status is Status.NOT_MET and v.worst is None and v.condition == "c_worse"
+        assert any(n.startswith("undecided: the worst figure") and "read once" in n for n in v.notes)
+    # Past the limit it stays unmet, with no figure either.
+    past = float(row.limit) + (-1.0 if row.sense is Sense.AT_LEAST else 1.0)
+    v = judge_row(row, [Measurement(row_id, past, row.unit, "c", "r", unconfirmed="read once")], built=row.needs)
+    assert v.status is Status.NOT_MET and v.worst is None
+
+
+def test_a_row_waiting_for_a_block_names_the_missing_second_reading():
+    row = row_by_id("psr_10hz")
+    v = judge_row(row, [Measurement("psr_10hz", -70.0, row.unit, "c", "r", unconfirmed="read once")], built=())
+    assert v.status is Status.NEEDS_BLOCK and any("has no second reading: read once" in n for n in v.notes)
+
+
+def test_unconfirmed_is_a_reason():
+    with pytest.raises(ValueError, match="unconfirmed"):
+        Measurement("psr_10hz", -70.0, "dB", "c", "r", unconfirmed=True)
