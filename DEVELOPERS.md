@@ -100,6 +100,10 @@ House rules that every change keeps. The specification ("Capless LDO specificati
 - A loop is judged at every unity crossing, each margin wrapped to (-180°, 180°], and its
   stability is read twice: the Nyquist count of Tian's loop gain and the closed loop's response to
   a kick. The planted analytic loops in `tests/cases/loops/` must give their known answers.
+- A row with a second reading (`report.SECOND_READINGS`) is met only when its worst figure has
+  that reading at its condition, agreeing; a figure read once there leaves the row undecided.
+  `abrail.bench` judges a figure only where the output sits in its window (the regulator's
+  stated one, or the specification's output row); elsewhere every row there is undecided.
 - Simulations: one ngspice thread a run (`set num_threads=1` beside the kit's `.spiceinit`), one
   run folder a worker, fixed seeds, limits by count: every deck states itl1, itl2 and itl4, and a
   transient deck declares the most time points it may take (`Deck.max_tran_points`); the
