@@ -116,8 +116,8 @@ worker, as many workers as cores.
 | figure | bench | second, independent reading |
 |---|---|---|
 | output voltage, quiescent current | operating point | settled start-up transient |
-| phase margin at every unity crossing (the least judged, each wrapped to (−180°, 180°]), unity-gain frequency, number of crossings, gain margin | loop gain by Tian's probe between VOUT and VSENSE | loop gain by an LC break at the same place |
-| stability | Nyquist count of Tian's loop gain (no encirclement of −1, with an open loop that has no unstable pole of its own) | the closed loop's response to a small kick of charge into VOUT decays |
+| phase margin at every unity crossing (the least judged, each wrapped to (−180°, 180°]), unity-gain frequency, number of crossings, gain margin | loop gain by Tian's probe between VOUT and VSENSE | return ratio at an LC break at the same place, from the admittances of both sides (a current into VSENSE, then one into VOUT, the inductor's current read), so that each side keeps the other's loading |
+| stability | Nyquist count of Tian's loop gain (no encirclement of −1, with an open loop that has no unstable pole of its own) | the closed loop's response to a small kick of charge into VOUT decays; the kick runs after Tian's probe, its record after the kick at least 8 periods of the loop's slowest unity crossing (never under 4 µs), its edge 40 ns, stretched with the record for a slow loop and at most 0.4 period of the fastest crossing |
 | PSR at 10 Hz, 100 kHz, 1 MHz | .ac with AC on VIN | transient with a sine on VIN, read by a fit |
 | load regulation | DC sweep of the load, 0.1 to 10 mA | two separate operating points |
 | undershoot (1 to 5 mA, 1 µs edges), start-up time, output noise, line step (VIN ± 0.3 V) | transient, transient, .noise, transient | — (stretch rows and a figure with no limit, printed) |
@@ -126,7 +126,21 @@ The peak of the sensitivity function |1/(1+T)| and the gain margin are printed b
 margin at every condition; neither is a row of the specification. Every bench runs at its
 condition's VIN, and every transient edge spans at least 20 of its largest time steps.
 
-A figure whose two readings disagree is undecided, and an undecided figure is never a pass.
+A figure whose two readings disagree is undecided, and an undecided figure is never a pass. A
+row that has a second reading is met only when its worst figure has it, agreeing: where the
+second bench did not run or gave nothing, the row is undecided (the full grid runs the second
+readings at each row's worst condition for this).
+
+The LC break reads the same return ratio as Tian's probe, from another deck and other
+arithmetic; until commit c66a7e3 it read the voltage ratio across the break with the sense side
+cut off at AC, which is the loop gain only when the sense side's impedance is far above the
+output's. On ldo_core (`python3 -m abrail.flow --block ldo_core` `sim`, `corners` and `mc` at
+commits db42e40 and 85e0033, two cores, 2026-12-18) every figure of the three records is the
+same to the last digit at both commits, at all 60 conditions, but the kick's decay ratio (least
+phase margin 64.65°, schematic, ff −40 °C, 0.1 mA); the LC break's phase margin now agrees with
+Tian's within 0.051° (0.19° before), and the kick's edge is shorter at the five conditions whose
+crossing lies above 10 MHz (up to 11.7 MHz, ff −40 °C, 10 mA), where its last-to-first peak
+ratio, 8.2e-8 to 2.7e-6 before, is 7.1e-8 to 1.05e-7 now: every kick decays.
 
 ## The binding grid
 
@@ -158,7 +172,7 @@ not reach.
 
     python3 -m abrail.bench --netlist reg.spice --subckt vendor_ldo \
         --pin VIN=VDD_HV --pin VOUT=OUT --pin VSENSE=FB --pin GND=AVSS \
-        --pin VREF=REF --vref 0.6 --pin IBIAS=BIAS --ibias-ua 2
+        --pin VREF=REF --vref 0.6 --pin IBIAS=BIAS --ibias-ua 2 [--vout-window 1.15:1.25]
 
 or `make bench NETLIST=... SUBCKT=... PINS="VIN=VDD_HV VOUT=OUT VSENSE=FB GND=AVSS"
 BENCH_ARGS="..."`. Each `--pin` maps one of the specification's roles (VIN, VOUT, VSENSE, VREF,
@@ -166,9 +180,64 @@ GND, IBIAS) to a port of the subcircuit, in any case and any order. A role left 
 bench source, so no current is forced into an open pin; a port with no role is left open; the
 ground port may have any name (the bench's ground net is never ngspice's `gnd`). Without a
 VSENSE port the loop cannot be broken where the benches break it and the loop benches do not
-run. It prints the verdict table against the specification, judged on the regulator as it is.
+run. `--conditions` takes `typical` (tt 27 °C at 0.1 and 10 mA), `short` (CI's short form, the
+default) or `corners`. It prints the verdict table against the specification, judged on the
+regulator as it is, then for each row left without a decided figure why (the first reason, and
+how many more the row's notes in `bench.json` hold), then every bench that failed.
+
+What it decides, and what it leaves undecided (never met):
+- A figure counts only where the regulator regulates. At a condition whose output (the
+  operating point's) lies outside the window the regulator states (`--vout-window LOW:HIGH`, in
+  volts) or, without one, the specification's output row (1.18 to 1.22 V), or was not read,
+  every row at that condition, and the load regulation and undershoot of its corner, are
+  undecided, with the output printed.
+- A row that has a second reading is met only when its worst figure has it (above): run without
+  the `second` family (`--families loop`), the phase margin is undecided.
+- The loops whose phase margin it gives: a loop whose every path runs through the VOUT–VSENSE
+  wire, where both probes break it (a regulator that also senses its output by another path
+  inside has a loop they do not cut); whose loop gain over the sweep, 0.01 Hz to 1 GHz at 20
+  points a decade, is real within 5° at 0.01 Hz (its lowest pole above about 0.1 Hz), has its
+  unity crossings inside the sweep, turns at most 90° between two points (pole pairs up to a Q
+  of about 7) and falls below 0.1 by 1 GHz. Otherwise the phase margin is undecided and the
+  reason printed. There is no bound on how slow or how fast the unity crossing may be beyond
+  the sweep's: the kick's record and edge follow the loop (above). Run through the benches'
+  `characterize` on copies of the macro models mreg_a and mreg_f455 (below) with C1 moved, loop
+  and second families at tt 27 °C, 0.1 mA (commit 85e0033, two cores, 2026-12-18): from 6.2 kHz
+  to 61 MHz unity gain and from 5.7° to 84° of margin both readings agreed to 0.001° and every
+  kick decayed; at 87 MHz and 4.0° the sweep was too coarse (T turns 101° between two points),
+  and at 623 Hz, the dominant pole at 0.016 Hz, T lay 32° off the real axis at 0.01 Hz: both
+  undecided.
+- The start-up bench's record is 100 µs and does not follow the loop: a regulator that has not
+  settled by then leaves its start-up time, and the second reading of its output voltage and
+  quiescent current there, undecided (mreg_a at 10 mA, below).
+
 `tests/test_bench_any.py` runs it on ldo_core behind a wrapper with other port names, another
-order and a spare port, and it gives ldo_core's own figures.
+order and a spare port, and it gives ldo_core's own figures. `tests/test_bench_known.py` runs it
+on the four linear macro models of the shared case c-bench-pm (copied into
+`tests/fixtures/c-bench-pm/` with their answers from nodal analysis) and holds the phase margin
+on both readings to 0.1°, the unity-gain frequency to 0.2 %, PSR to 0.01 dB and load regulation
+to 0.1 %; it checks that the dead regulator has no row met, that a margin without its second
+reading is undecided, and a loop at 44.9° and 45.1° (mreg_f455 with C1 set by the closed form)
+and a stated window a microvolt either side of an output. It runs in the normal suite: 12 s on
+two cores (`taskset -c 0,1 python3 -m pytest tests/test_bench_known.py`, 19 tests, commit
+85e0033, 2026-12-18).
+
+The case's command on each model (`python3 -m abrail.bench --netlist
+tests/fixtures/c-bench-pm/mreg_X.sp --subckt mreg_X --pin VIN=VDD --pin VOUT=OUT --pin
+VSENSE=FB --pin GND=VSS --pin VREF=REF --vref 0.6`, short form, commit 85e0033, two cores,
+2026-12-18, 8 to 9 s each), against the answers of the case:
+
+| model | phase margin: answer, Tian, LC break | unity gain: answer, read | PSR 10 Hz, 100 kHz, 1 MHz (answer to 0.01 dB) | load regulation | verdict |
+|---|---|---|---|---|---|
+| mreg_a | 60.75°, 60.74°, 60.74° | 34.17, 34.16 kHz | −83.49, −15.75, −35.96 dB | 1.333 mV/mA | phase margin and PSR at 10 Hz and 1 MHz met; PSR at 100 kHz and load regulation not met; output voltage and quiescent current undecided at 10 mA (the start-up had not settled in 100 µs) |
+| mreg_f455 | 45.50°, 45.51°, 45.51° | 5.995, 5.992 MHz | −122.67, −50.16, −30.06 dB | 0.1333 mV/mA | every binding row met |
+| mreg_h455 | 45.51°, 45.52°, 45.52° | 4.704, 4.701 MHz | −121.56, −45.95, −25.78 dB | 0.1333 mV/mA | every binding row met |
+| mreg_dead | none (no unity crossing) | — | read −140.0 dB, undecided | undecided | no row met: the output sits at −9.96 V at 0.1 mA and −996 V at 10 mA (the ideal load sink pulls a dead output below ground), outside the window |
+
+At commit db42e40 (the same command, two cores, 2026-12-18) mreg_a had no phase margin (its
+kick's record, 4 µs after the kick, was shorter than the loop's ring), mreg_f455's LC break read
+36.68° against Tian's 45.51° (the divider's load on the output left out), so that its phase
+margin was undecided, and mreg_dead's PSR rows were printed met.
 
 ## The block: ldo_core
 
@@ -529,7 +598,8 @@ out the internal poles near crossover, so its phase margin is not compared (the 
   netlist at tt 27 °C, ss/wcs 125 °C and ff/bcs −40 °C; the 30-seed Monte Carlo (mismatch at
   typical, 0.1 mA, loop gain and PSR with their second readings) and its nominal run; DRC, LVS,
   extraction; the planted faults and their control copy; the test suite, including the planted
-  analytic loops, `abrail.bench` on the renamed wrapper, two extractions of one GDS compared byte
+  analytic loops, `abrail.bench` on the renamed wrapper and on the four macro models of the
+  shared case c-bench-pm, two extractions of one GDS compared byte
   for byte and the start-up deck on five orderings of the extracted netlist. The report prints
   which values of each axis of the grid CI did not reach.
 - Run in CI for the bandgap: every bench of its table above at the conditions named there, its
