@@ -86,6 +86,7 @@ def _grid_plan():
 def ldo_core_decks(work: Path) -> Iterator[DeckUse]:
     from abrail.blocks import ldo_core
     from abrail.blocks import ldo_core_flow as flow
+    from abrail.sim import benches, hand_benches
     from abrail.sim import characterize as ch
     from abrail.sim import terminal_currents as tc
     from abrail.sim.benches import DutView, NetlistView
@@ -108,10 +109,21 @@ def ldo_core_decks(work: Path) -> Iterator[DeckUse]:
         for cond, fams in plan.items():
             # As abrail.sim.characterize.characterize files them: the condition's benches under
             # its label, the load's benches under its supply at the lightest load.
-            for deck in ch._condition_decks(dut, setup, cond, (), ch._loop_families(dut, fams)):
+            fams = ch._loop_families(dut, fams)
+            for deck in ch._condition_decks(dut, setup, cond, (), fams):
                 yield use_of(block, name, cond.label, cond.corner, deck, own)
             for deck in ch._supply_decks(dut, setup, cond.at_load(LOAD_MIN_MA), fams):
                 yield use_of(block, name, cond.supply_label, cond.corner, deck, own)
+            # The kick follows Tian's probe, timed to the loop it found; its library lines are
+            # those of any timing.
+            if {ch.Family.LOOP, ch.Family.SECOND} <= fams:
+                yield use_of(block, name, cond.label, cond.corner, benches.kick_deck(dut, setup, cond), own)
+    # The hand analysis's feedback bench, on the sim step's copy with the gate as a pin.
+    gate_copy = work / f"{block}_gate.spice"
+    gate_dut = DutView(NetlistView.SCHEMATIC, gate_copy, f"{block}_gate", (*ldo_core.PINS, ldo_core.GATE))
+    for cond in short_form_conditions():
+        deck = hand_benches.feedback_deck(gate_dut, setup, cond, ldo_core.GATE)
+        yield use_of(block, "sim", cond.label, cond.corner, deck, _includes(*paths.values(), gate_copy))
     devices = ldo_core.devices(params)
     for cond in flow.em_conditions():
         deck = tc.deck(duts[NetlistView.SCHEMATIC], setup, cond, devices)

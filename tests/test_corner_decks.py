@@ -21,7 +21,7 @@ import pytest
 from abrail import corner_decks
 from abrail.blocks import registry
 from abrail.faults import apply_patch, copy_sources
-from abrail.sim import benches, reference, terminal_currents
+from abrail.sim import benches, hand_benches, reference, terminal_currents
 from abrail.sim import corner_probe as cp
 from abrail.sim.corner_probe import Library, LineFigures, Probe, ProbeError
 from abrail.sim.corners import CapCorner, HbtCorner, MosCorner, ResCorner
@@ -258,8 +258,9 @@ def _writers(module) -> list[str]:
 
 def test_every_deck_writer_and_every_corner_is_reached_by_the_plans(tmp_path, monkeypatch):
     called = set()
-    writers = {f"{m.__name__}.{n}" for m in (benches, reference, terminal_currents) for n in _writers(m)}
-    for module in (benches, reference, terminal_currents):
+    modules = (benches, hand_benches, reference, terminal_currents)
+    writers = {f"{m.__name__}.{n}" for m in modules for n in _writers(m)}
+    for module in modules:
         for name in _writers(module):
             fn = getattr(module, name)
 
@@ -298,7 +299,7 @@ def test_only_known_modules_write_decks_or_library_lines():
                 if name == "lib_lines":
                     lib_lines.add(rel)
     assert builds == {"abrail/sim/benches.py", "abrail/sim/reference.py", "abrail/sim/corner_probe.py",
-                      "abrail/flows/ir_check.py"}
+                      "abrail/sim/hand_benches.py", "abrail/flows/ir_check.py"}
     assert lib_lines == {"abrail/sim/benches.py", "abrail/sim/reference.py"}
     assert ".lib" not in (REPO / "abrail/flows/ir_check.py").read_text()
 

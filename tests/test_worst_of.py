@@ -212,8 +212,8 @@ def test_the_tap_time_constant_matches_a_nodal_solve_with_the_tap_either_side(be
     assert hand.tap_time_constant(*args) == pytest.approx(_tap_tau_by_nodal_solve(*args), rel=1e-9)
 
 
-def _dominant_pole_row(model, freq, t, psr) -> dict:
-    return next(r for r in hand.compare(model, freq, t, psr) if r["quantity"] == "dominant_pole_hz")
+def _dominant_pole_row(model, freq, t, psr, feedback) -> dict:
+    return next(r for r in hand.compare(model, freq, t, psr, feedback) if r["quantity"] == "dominant_pole_hz")
 
 
 @pytest.mark.parametrize("ratio, agrees", [
@@ -228,8 +228,9 @@ def test_a_dominant_pole_off_by_the_ratio_tolerance_either_way(short_form, ratio
     model = _model(short_form, label)
     freq = np.array(cond["freq"])
     t = np.array(cond["t_re"]) + 1j * np.array(cond["t_im"])
-    row = _dominant_pole_row(model, freq, t, cond["psr_10hz_db"])
-    scaled = _dominant_pole_row(model, freq * ratio * row["hand"] / row["ngspice"], t, cond["psr_10hz_db"])
+    y = np.array(cond["y_re"]) + 1j * np.array(cond["y_im"])
+    row = _dominant_pole_row(model, freq, t, cond["psr_10hz_db"], y)
+    scaled = _dominant_pole_row(model, freq * ratio * row["hand"] / row["ngspice"], t, cond["psr_10hz_db"], y)
     assert scaled["ngspice"] / scaled["hand"] == pytest.approx(ratio, rel=1e-9)
     assert scaled["agrees"] is agrees
 
