@@ -41,7 +41,7 @@ ROW_OF_QUANTITY = {
 }
 # Figures that are no row of the specification, printed at their worst.
 OTHER_FIGURES = (("ugf", False), ("gain_margin", False), ("sensitivity_peak", True), ("crossings", True),
-                 ("kick_decay", True), ("loop_gain_dc", False), ("line_step", True))
+                 ("loop_gain_dc", False), ("line_step", True))
 # The figures the full-run record keeps at their worst on each view, beside the rows' worst.
 FULL_RUN_OTHER_FIGURES = (("gain_margin", False), ("sensitivity_peak", True), ("phase_margin", False),
                           ("crossings", True))
@@ -68,7 +68,7 @@ FAMILY_OF_QUANTITY = {
 # A cross-check on a quantity that is not a row makes these rows' figures undecided: the loop's
 # stability read twice (Nyquist and a kick) stands behind its phase margin.
 CHECK_FEEDS = {"ugf": "phase_margin", "gain_margin": "phase_margin", "crossings": "phase_margin",
-               "stable": "phase_margin"}
+               "stable": "phase_margin", "undershoot_at": "undershoot_1_5ma"}
 
 # ----------------------------------------------------------------------------- hand analysis
 
@@ -377,16 +377,16 @@ ROWS_OF_BENCH = {
     "tian": ("phase_margin",), "lc_break": ("phase_margin",), "kick": ("phase_margin",),
     "psr_ac": ("psr_10hz", "psr_100khz", "psr_1mhz"), "psr_tran_10": ("psr_10hz",),
     "psr_tran_100000": ("psr_100khz",), "psr_tran_1000000": ("psr_1mhz",),
-    "noise": ("output_noise",), "line_step": (),
-    "startup": ("startup_time", "vout_trimmed", "iq_total"),
-    "load_sweep": ("load_regulation",), "load_step": ("undershoot_1_5ma",),
+    "noise": ("output_noise",), "noise_density": ("output_noise",), "line_step": (), "line_step_meas": (),
+    "startup": ("startup_time", "vout_trimmed", "iq_total"), "startup_meas": ("startup_time",),
+    "load_sweep": ("load_regulation",), "load_step": ("undershoot_1_5ma",), "load_step_meas": ("undershoot_1_5ma",),
 }
 
 
 # The second readings each row has by design: the cross-checks that must stand at the condition
 # of a figure for it to be confirmed (abrail.verdict.Measurement.unconfirmed), and the benches
-# that give them. The rows of undershoot, start-up time and output noise have none: they are
-# read once.
+# that give them. Every row measured by a bench has one (the area row is the layout's: its
+# second reading is the LEF's outline, held by the report).
 _PSR_SECOND = "the transient with a sine on VIN (bench family second)"
 _OP_SECOND = "the settled start-up (bench families transient and second)"
 SECOND_READINGS = {
@@ -395,6 +395,18 @@ SECOND_READINGS = {
     "psr_1mhz": (("psr_1mhz",), _PSR_SECOND),
     "load_regulation": (("load_regulation",), "the operating points at both ends of the load"),
     "vout_trimmed": (("vout",), _OP_SECOND), "iq_total": (("iq",), _OP_SECOND),
+    "undershoot_1_5ma": (("undershoot", "undershoot_at"),
+                         "the load step as a PULSE, read by .meas (bench families transient and second)"),
+    "startup_time": (("startup_time",), "the start-up as a PULSE, read from its crossings (bench families "
+                                        "transient and second)"),
+    "output_noise": (("output_noise",), "the density at VOUT, integrated by the project (bench families noise "
+                                        "and second)"),
+}
+# The figures printed beside the rows (OTHER_FIGURES) and the cross-checks that read them again.
+OTHER_SECOND_READINGS = {
+    "ugf": ("ugf",), "gain_margin": ("gain_margin",), "sensitivity_peak": ("sensitivity_peak",),
+    "crossings": ("crossings",), "loop_gain_dc": ("loop_gain_dc",),
+    "line_step": ("line_step_rise", "line_step_rise_at", "line_step_fall", "line_step_fall_at"),
 }
 
 
@@ -498,12 +510,37 @@ def _m_of(r: dict) -> Measurement:
                        unconfirmed=r["unconfirmed"])
 
 
+# The layout's area read twice: the GDS's top cell read back by KLayout, and the LEF's SIZE,
+# which the generator writes from the cell in memory. They are the same outline: a figure read
+# in another unit (um2 for mm2) or from another cell is off by far more.
+AREA_TOLERANCE_REL = 1e-3
+
+
+def lef_area_mm2(lef: Path) -> float:
+    """The area of the one MACRO's SIZE in a LEF file."""
+    import re
+    sizes = re.findall(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", Path(lef).read_text(), re.MULTILINE)
+    if len(sizes) != 1:
+        raise ValueError(f"{lef}: {len(sizes)} SIZE lines, not one")
+    return float(sizes[0][0]) * float(sizes[0][1]) * 1e-6
+
+
+def area_unconfirmed(gds_mm2: float, lef_mm2: float | None) -> str:
+    """Why the layout's area lacks its second reading ('' when the LEF's outline agrees)."""
+    if lef_mm2 is None:
+        return "the LEF's outline could not be read"
+    if abs(gds_mm2 - lef_mm2) > AREA_TOLERANCE_REL * max(gds_mm2, lef_mm2):
+        return f"the LEF's outline gives {lef_mm2:.6g} mm2"
+    return ""
+
+
 def collect_measurements(sims: list[dict], layout_area_mm2: float | None,
-                         window: OutputWindow | None = None) -> dict:
+                         window: OutputWindow | None = None, lef_area_mm2: float | None = None) -> dict:
     """Every row's measurements from every simulation record (the schematic, the extracted
-    netlist, the Monte Carlo) and the layout's area, with the conditions each row must have
-    been measured at; the verdict is judged from this. With a window, a figure taken where the
-    output lies outside it is undecided (`measurements_of`)."""
+    netlist, the Monte Carlo) and the layout's area (with the LEF's outline as its second
+    reading), with the conditions each row must have been measured at; the verdict is judged
+    from this. With a window, a figure taken where the output lies outside it is undecided
+    (`measurements_of`)."""
     views = {}
     all_ms, all_expected = [], {}
     for sim in sims:
@@ -514,7 +551,8 @@ def collect_measurements(sims: list[dict], layout_area_mm2: float | None,
             all_expected.setdefault(row, []).extend(conds)
     if layout_area_mm2 is not None:
         all_ms.append(Measurement("area", layout_area_mm2, "mm2", "layout", "build/ldo_core/ldo_core.gds",
-                                  note="ldo_core alone: the bandgap and the tile are not built yet"))
+                                  note="ldo_core alone: the bandgap and the tile are not built yet",
+                                  unconfirmed=area_unconfirmed(layout_area_mm2, lef_area_mm2)))
         all_expected["area"] = ["layout"]
     return {"measurements": [_m_record(m) for m in all_ms], "expected": all_expected, "views": views}
 
@@ -648,6 +686,20 @@ def print_spread(sim: dict) -> None:
               f"  min {sp['min']:12.5g}  max {sp['max']:12.5g} {unit} ({sp['runs']} runs)")
 
 
+def second_reading_missing(sim: dict, quantity: str, condition: str) -> str:
+    """Why a figure printed beside the rows is not confirmed at this condition ('' when its
+    second readings (OTHER_SECOND_READINGS) are there and agree)."""
+    checks = {c["quantity"]: c for c in sim["cross_checks"] if c["condition"] == condition}
+    wanted = OTHER_SECOND_READINGS.get(quantity)
+    if wanted is None:
+        return "no second reading is designed for it"
+    absent = [q for q in wanted if q not in checks]
+    if absent:
+        return f"no second reading ({', '.join(absent)}) was run here"
+    bad = [q for q in wanted if not checks[q]["agrees"]]
+    return f"its second reading disagrees ({', '.join(bad)})" if bad else ""
+
+
 def report_ldo_core(d: Path) -> BlockOutcome:
     """Print ldo_core's sections (every step's outcome, the loop, the layout gates, the planted
     faults, the verdict tables, the conditions of the grid not reached) and hand back its
@@ -655,6 +707,7 @@ def report_ldo_core(d: Path) -> BlockOutcome:
     their control, the met-row ratchet), its verdicts, what its run proves built, and each
     row's status over the full grid. The project's section (print_project) follows it."""
     problems: list[str] = []
+    listed: list[UnmetItem] = []
 
     def need(name: str):
         data = _load(d / name)
@@ -671,11 +724,17 @@ def report_ldo_core(d: Path) -> BlockOutcome:
         for c in sim["cross_checks"]:
             mark = "agrees" if c["agrees"] else "DISAGREES"
             print(f"  {c['quantity']:16s} {c['condition']:28s} {_num(c['primary']):>12s} vs {_num(c['secondary']):>12s}  {mark}")
-        print(f"\n== other figures, {view}: worst over its conditions ==")
+        print(f"\n== other figures, {view}: worst over its conditions, with its second reading there ==")
         for quantity, higher_is_worse in OTHER_FIGURES:
             w = worst_reading(sim["readings"], quantity, higher_is_worse)
             if w:
-                print(f"  {quantity:16s} {w['value']:12.5g} {w['unit']:6s} at {w['condition']} ({w['run_folder']})")
+                why = second_reading_missing(sim, quantity, w["condition"])
+                print(f"  {quantity:16s} {w['value']:12.5g} {w['unit']:6s} at {w['condition']} ({w['run_folder']}); "
+                      + (f"UNDECIDED: {why}" if why else "its second reading agrees"))
+                if why:
+                    listed.append(UnmetItem(f"second_{view}_{quantity}", Category.SECOND_READING,
+                                            f"{quantity} of ldo_core ({view})", f"worst {w['value']:.5g} {w['unit']} "
+                                            f"at {w['condition']}: {why}", blocks_release=True))
         print(loop_table(sim["readings"]))
         print(nyquist_text(sim["readings"]))
         if view == "montecarlo":
@@ -762,7 +821,7 @@ def report_ldo_core(d: Path) -> BlockOutcome:
     missing = {} if "hand_analysis" in proven else {"hand_analysis": hand_missing(hand_rows)}
     return BlockOutcome(ok=not problems, problems=problems, verdicts=verdicts, proven=proven,
                         grid_status=grid_status, grid_problems=grid_problems, missing=missing,
-                        listed=hand_misses(hand_rows))
+                        listed=[*listed, *hand_misses(hand_rows)])
 
 
 # ldo_core's figures on its extracted netlist before the power path was redrawn and the

@@ -41,6 +41,9 @@ class Category(enum.Enum):
     # A check that was run and whose result is known not to hold, kept in the list as a miss
     # (the specification: a failing test case stays in as a listed miss that does not fail CI).
     LISTED_MISS = "listed miss"
+    # A figure the sign-off prints without the independent second reading the specification asks
+    # of every reported figure (or with one that disagrees): undecided, and it blocks a release.
+    SECOND_READING = "second reading"
 
 
 @dataclass(frozen=True)

@@ -236,8 +236,9 @@ def judge_row(row: SpecRow, measurements: Iterable[Measurement], built: Iterable
         gap = "" if row.unit.startswith("°") else " "
         why = (f"undecided: the worst figure {worst.value:.6g}{gap}{row.unit} at {worst.condition} "
                f"(run {worst.run}) has no second reading: {worst.unconfirmed}")
-        if not missing_blocks and status is not Status.MEASURED:
-            # Neither a pass nor a fail: the figure that decides the row was read once.
+        if not missing_blocks:
+            # Neither a pass nor a fail, nor a figure to print as measured: the figure that
+            # decides the row was read once.
             return RowVerdict(status=Status.NOT_MET, worst=None, condition=worst.condition, run=worst.run,
                               margin=None, notes=(*notes, why), **base)
         notes.append(why)

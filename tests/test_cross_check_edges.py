@@ -14,7 +14,7 @@ import pytest
 from abrail import report
 from abrail.sim import characterize as ch
 from abrail.sim.characterize import CrossCheck
-from abrail.spec import row_by_id
+from abrail.spec import Sense, row_by_id
 from abrail.verdict import Status, load_met_rows, ratchet_failures
 
 LABEL = "tt_27_0p1mA"
@@ -32,12 +32,14 @@ CHECKED = {
     "load_regulation": (ch.LOAD_REG_TOLERANCE_REL, True, 0.02, "mV/mA", CORNER),
     "vout": (ch.VOUT_TOLERANCE_V, False, 1.2, "V", LABEL),
     "iq": (ch.IQ_TOLERANCE_REL, True, 38.0, "uA", LABEL),
+    "undershoot": (ch.UNDERSHOOT_TOLERANCE_REL, True, 45.0, "mV", CORNER),
+    "undershoot_at": (ch.STEP_TIME_TOLERANCE_S * 1e6, False, 10.2, "us", CORNER),
+    "startup_time": (ch.STARTUP_TOLERANCE_REL, True, 10.0, "us", LABEL),
+    "output_noise": (ch.NOISE_TOLERANCE_REL, True, 200.0, "uVrms", LABEL),
 }
 # The row a disagreement makes undecided: its own, or the one it feeds.
 ROW = {q: report.ROW_OF_QUANTITY.get(q) or report.CHECK_FEEDS[q] for q in CHECKED}
 QUANTITY_OF_ROW = {row: q for q, row in report.ROW_OF_QUANTITY.items()}
-# Row figures that no second simulation reads yet: they have no cross-check to be past.
-READ_ONCE = {"undershoot", "startup_time", "output_noise"}
 # Rows met today (abrail/data/met_rows.json): an undecided figure must fail the ratchet.
 MET_TODAY = set(load_met_rows())
 STEP = 1e-6  # "just": a millionth of the tolerance past or inside it
@@ -98,7 +100,7 @@ COUNTED = {"crossings": (2.0, 3.0), "stable": (1.0, 0.0)}
 
 
 def test_every_cross_checked_quantity_is_covered():
-    assert set(CHECKED) | set(COUNTED) == (set(report.ROW_OF_QUANTITY) - READ_ONCE) | set(report.CHECK_FEEDS)
+    assert set(CHECKED) | set(COUNTED) == set(report.ROW_OF_QUANTITY) | set(report.CHECK_FEEDS)
 
 
 @pytest.mark.parametrize("quantity", sorted(COUNTED))
@@ -153,11 +155,13 @@ def test_just_inside_the_agreement_the_row_is_judged_on_its_figure(quantity, abo
     figure = CHECKED[QUANTITY_OF_ROW[row.id]][2]
     assert _measurement(record, row.id).value == figure
 
+    # A row with no limit in the specification is printed as measured once its figure is read twice.
+    judged = Status.MEASURED if row.sense is Sense.MEASURED_ONLY else Status.MET
     every_block = _verdicts(record, frozenset(row.needs))[row.id]
-    assert (every_block.status, every_block.worst) == (Status.MET, figure)
+    assert (every_block.status, every_block.worst) == (judged, figure)
     today = _verdicts(record, frozenset())[row.id]
     assert today.worst == figure
-    assert today.status is (Status.NEEDS_BLOCK if row.needs else Status.MET)
+    assert today.status is (Status.NEEDS_BLOCK if row.needs else judged)
     assert not any("disagrees" in n for n in today.notes)
 
 
@@ -167,3 +171,24 @@ def test_a_gain_margin_one_probe_finds_and_the_other_does_not_is_undecided(found
     record = _record("gain_margin", primary, secondary)
     assert not record["cross_checks"][0]["agrees"]
     assert _verdicts(record, frozenset())["phase_margin"].status is Status.NOT_MET
+
+
+# ----------------------------------------------------------------------------- the figures beside the rows
+
+@pytest.mark.parametrize("quantity", sorted(report.OTHER_SECOND_READINGS))
+def test_a_figure_beside_the_rows_is_undecided_without_its_second_reading_or_when_it_disagrees(quantity):
+    wanted = report.OTHER_SECOND_READINGS[quantity]
+    agree = [dict(_check(q, 1.0, 1.0), condition=LABEL) for q in wanted]
+    sim = {"cross_checks": agree}
+    assert report.second_reading_missing(sim, quantity, LABEL) == ""
+    assert "was run here" in report.second_reading_missing(sim, quantity, "another_condition")
+    for q in wanted:
+        assert q in report.second_reading_missing({"cross_checks": [c for c in agree if c["quantity"] != q]},
+                                                  quantity, LABEL)
+        bad = [dict(c, agrees=False) if c["quantity"] == q else c for c in agree]
+        assert "disagrees" in report.second_reading_missing({"cross_checks": bad}, quantity, LABEL)
+
+
+def test_every_figure_printed_beside_the_rows_has_a_designed_second_reading():
+    assert {q for q, _ in report.OTHER_FIGURES} == set(report.OTHER_SECOND_READINGS)
+    assert "no second reading is designed" in report.second_reading_missing({"cross_checks": []}, "kick_decay", LABEL)

@@ -70,6 +70,8 @@ DECKS = {
     "load_step": benches.load_step_deck, "line_step": benches.line_step_deck,
     "startup": benches.startup_deck, "kick": benches.kick_deck,
     "psr_tran": lambda d, s, c: benches.psr_tran_deck(d, s, c, 1e5),
+    "load_step_meas": benches.load_step_meas_deck, "line_step_meas": benches.line_step_meas_deck,
+    "startup_meas": benches.startup_meas_deck, "noise_density": benches.noise_density_deck,
 }
 
 
@@ -78,14 +80,16 @@ def test_every_bench_takes_its_condition_vin(name):
     texts = {vin: DECKS[name](DUT, SETUP, Condition(TYPICAL, 1.0, vin)).text for vin in VIN_WINDOW_V}
     for vin, text in texts.items():
         (line,) = [ln for ln in text.splitlines() if ln.startswith("VIN ")]
-        if name == "line_step":
-            assert f" {vin - 0.3:g} " in line and f" {vin + 0.3:g} " in line
+        if name in ("line_step", "line_step_meas"):
+            words = line.replace("(", " ").replace(")", " ").split()
+            assert f"{vin - 0.3:g}" in words and f"{vin + 0.3:g}" in words
         else:
             assert f"{vin:g}" in line.split(None, 3)[3], line
     assert len(set(texts.values())) == 3
 
 
-@pytest.mark.parametrize("name", ["load_step", "line_step", "startup", "kick"])
+@pytest.mark.parametrize("name", ["load_step", "line_step", "startup", "kick", "load_step_meas", "line_step_meas",
+                                  "startup_meas"])
 def test_every_transient_resolves_its_edges(name):
     text = DECKS[name](DUT, SETUP, Condition(TYPICAL, 1.0)).text
     assert benches.least_points_per_edge(text) >= benches.POINTS_PER_EDGE
@@ -98,8 +102,15 @@ def test_an_edge_of_two_steps_is_seen():
     assert benches.least_points_per_edge(text.replace("1.01e-05", "1.1e-05")) == 20.0
 
 
+def test_a_pulse_edge_of_two_steps_is_seen():
+    text = "tran 5e-08 5e-05 0 5e-08\nILOAD vout 0 PULSE(1m 5m 1e-05 1e-07 1e-06 1.9e-05 1)"
+    assert benches.least_points_per_edge(text) == pytest.approx(2.0)
+    assert benches.least_points_per_edge(text.replace("1e-07", "1e-06")) == 20.0
+
+
 @pytest.mark.parametrize("text", ["ILOAD vout 0 PWL(0 1m 1e-05 5m)", "tran 5e-08 5e-05\nI1 a 0 PWL(0 1m 1e-05)",
-                                  "tran 5e-08 5e-05\nI1 a 0 PWL(0 1m 1e-05 5x)"])
+                                  "tran 5e-08 5e-05\nI1 a 0 PWL(0 1m 1e-05 5x)",
+                                  "tran 5e-08 5e-05\nI1 a 0 PULSE(1m 5m 1e-05 1e-06)"])
 def test_a_garbled_transient_is_refused(text):
     with pytest.raises(ValueError):
         benches.least_points_per_edge(text)

@@ -275,7 +275,7 @@ def test_undershoot_and_settling():
     t = np.linspace(0, 100e-6, 10001)
     v = np.full_like(t, 1.2)
     v[(t > 20e-6) & (t < 22e-6)] = 1.1
-    assert measure.undershoot_v(t, v, 20e-6, 60e-6) == pytest.approx(0.1)
+    assert measure.undershoot_v(t, v, 20e-6, 60e-6)[0] == pytest.approx(0.1)
     ramp = np.minimum(t / 30e-6, 1.0) * 1.2
     assert measure.settling_time_s(t, ramp, 0.01) == pytest.approx(0.99 * 30e-6, rel=0.01)
 
@@ -406,7 +406,7 @@ def test_peak_deviation_is_a_magnitude_either_way(sign):
     v = np.full_like(t, 1.2)
     v[(t > 12e-6) & (t < 13e-6)] += sign * 0.02
     v[(t > 20e-6) & (t < 21e-6)] -= sign * 0.005
-    assert measure.peak_deviation_v(t, v, 10e-6) == pytest.approx(0.02)
+    assert measure.peak_deviation_v(t, v, 10e-6)[0] == pytest.approx(0.02)
 
 
 def test_peak_deviation_outside_the_record_is_undecided():
@@ -600,3 +600,49 @@ def test_the_angle_is_followed_only_where_the_loop_gain_reaches_the_floor(gain_a
     else:
         m = measure.loop_margins(F, t)
         assert m.phase_margin_deg == pytest.approx(90, abs=0.5)
+
+
+# ----------------------------------------------------------------------------- the second readers
+
+@pytest.mark.parametrize("order", ["deeper_first", "deeper_second"])
+def test_the_undershoot_is_its_deepest_point_and_its_time_in_either_order(order):
+    t = np.linspace(0, 60e-6, 6001)
+    v = np.full_like(t, 1.2)
+    dips = [(25e-6, 0.05), (40e-6, 0.03)] if order == "deeper_first" else [(25e-6, 0.03), (40e-6, 0.05)]
+    for at, depth in dips:
+        v -= depth * np.exp(-((t - at) / 1e-6) ** 2)
+    value, at = measure.undershoot_v(t, v, 20e-6, 60e-6)
+    assert value == pytest.approx(0.05, rel=1e-3)
+    assert at == pytest.approx(25e-6 if order == "deeper_first" else 40e-6, abs=2e-8)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_the_peak_deviation_is_the_larger_of_either_sense_and_its_time(sign):
+    t = np.linspace(0, 60e-6, 6001)
+    v = 1.2 + sign * 0.02 * np.exp(-((t - 15e-6) / 1e-6) ** 2) - sign * 0.03 * np.exp(-((t - 35e-6) / 1e-6) ** 2)
+    value, at = measure.peak_deviation_v(t, v, 10e-6)
+    assert value == pytest.approx(0.03, rel=1e-3) and at == pytest.approx(35e-6, abs=2e-8)
+
+
+def test_the_second_settling_reader_interpolates_the_last_crossing():
+    t = np.linspace(0, 100e-6, 2001)
+    v = 1.2 * np.minimum(t / 30e-6, 1.0)
+    assert measure.settled_from_crossings(t, v, 0.01) == pytest.approx(0.99 * 30e-6, rel=1e-6)
+    assert measure.settled_from_crossings(t, v, 0.01) == pytest.approx(measure.settling_time_s(t, v, 0.01), abs=5e-8)
+    ringing = 1.2 + 0.05 * np.exp(-t / 10e-6) * np.cos(2 * np.pi * t / 4e-6)
+    later = measure.settled_from_crossings(t, ringing, 0.01)
+    assert abs(0.05 * np.exp(-later / 10e-6)) == pytest.approx(0.012, rel=0.3)
+    with pytest.raises(measure.MeasureError):
+        measure.settled_from_crossings(t, 1.2 * t / 100e-6, 0.01)
+
+
+def test_the_noise_integral_of_a_flat_density_and_its_band():
+    f = np.logspace(0, 7, 351)
+    density = np.full_like(f, 1e-7)
+    lo, hi = 10.0, 1e6
+    assert measure.integrated_noise_v(f, density, lo, hi) == pytest.approx(1e-7 * np.sqrt(hi - lo), rel=1e-6)
+    assert measure.integrated_noise_v(f, 2 * density, lo, hi) == pytest.approx(2e-7 * np.sqrt(hi - lo), rel=1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.integrated_noise_v(f[f > 20], density[f > 20], lo, hi)
+    with pytest.raises(measure.MeasureError):
+        measure.integrated_noise_v(f[f < 5e5], density[f < 5e5], lo, hi)

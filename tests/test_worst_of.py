@@ -120,7 +120,7 @@ def test_undershoot_is_the_deepest_dip_even_beside_a_larger_overshoot(order):
     if order == "overshoot_first":
         dip, overshoot = (30e-6, 31e-6, -0.05), (22e-6, 23e-6, +0.08)
     v = _with_pulses(dip, overshoot)
-    assert measure.undershoot_v(T, v, 20e-6, 60e-6) == pytest.approx(0.05)
+    assert measure.undershoot_v(T, v, 20e-6, 60e-6)[0] == pytest.approx(0.05)
 
 
 @pytest.mark.parametrize("sign", [1, -1])
@@ -129,7 +129,7 @@ def test_line_step_deviation_is_the_largest_whenever_it_comes(order, sign):
     larger, smaller = (12e-6, 13e-6, sign * 0.02), (20e-6, 21e-6, -sign * 0.005)
     if order == "larger_last":
         larger, smaller = (20e-6, 21e-6, sign * 0.02), (12e-6, 13e-6, -sign * 0.005)
-    assert measure.peak_deviation_v(T, _with_pulses(larger, smaller), 10e-6) == pytest.approx(0.02)
+    assert measure.peak_deviation_v(T, _with_pulses(larger, smaller), 10e-6)[0] == pytest.approx(0.02)
 
 
 @pytest.mark.parametrize("order", ["larger_first", "larger_last"])
@@ -292,7 +292,7 @@ def test_window_tie_goes_to_the_first_given(order):
 # worse; a larger line-step deviation, a higher peak of the sensitivity function, more unity
 # crossings and a kick that decays less (a greater last-to-first peak ratio) are worse.
 WORSE_WHEN = {"ugf": "lower", "gain_margin": "lower", "phase_margin": "lower", "loop_gain_dc": "lower",
-              "line_step": "higher", "sensitivity_peak": "higher", "crossings": "higher", "kick_decay": "higher"}
+              "line_step": "higher", "sensitivity_peak": "higher", "crossings": "higher"}
 PRINTED_OR_KEPT = ([(f"printed_{q}", q, h) for q, h in report.OTHER_FIGURES]
                    + [(f"full_run_{q}", q, h) for q, h in report.FULL_RUN_OTHER_FIGURES])
 

@@ -300,7 +300,11 @@ def step_verdict(block: str) -> None:
     d = out_dir(block)
     sims = [json.loads(need(d / f"sim_{name}.json").read_text()) for name in rep.SIM_RECORDS]
     layout_area = rep.area_mm2(d / f"{block}.gds") if (d / f"{block}.gds").is_file() else None
-    outcome = rep.collect_measurements(sims, layout_area)
+    try:
+        lef_area = rep.lef_area_mm2(d / f"{block}.lef")
+    except (OSError, ValueError):
+        lef_area = None   # the area is then unconfirmed, and its row undecided
+    outcome = rep.collect_measurements(sims, layout_area, lef_area_mm2=lef_area)
     (d / "verdict.json").write_text(json.dumps(outcome, indent=1))
     print(f"verdict: {d / 'verdict.json'}")
 

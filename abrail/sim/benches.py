@@ -338,6 +338,7 @@ STEP_TRAN_STEP_S = STEP_EDGE_S / POINTS_PER_EDGE
 
 _TRAN_LINE = re.compile(r"^\s*tran\s+(\S+)\s+(\S+)(?:\s+\S+\s+(\S+))?", re.MULTILINE)
 _PWL = re.compile(r"PWL\(([^)]*)\)", re.IGNORECASE)
+_PULSE = re.compile(r"PULSE\(([^)]*)\)", re.IGNORECASE)
 _SUFFIX = {"m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
 
 
@@ -349,8 +350,8 @@ def _number(word: str) -> float:
 
 
 def least_points_per_edge(text: str) -> float:
-    """The fewest largest-steps of a deck's transient that any edge of its PWL sources spans
-    (inf for a deck without an edge). A deck without a readable transient raises."""
+    """The fewest largest-steps of a deck's transient that any edge of its PWL and PULSE sources
+    spans (inf for a deck without an edge). A deck without a readable transient raises."""
     tran = _TRAN_LINE.findall(text)
     if len(tran) != 1:
         raise ValueError(f"expected one transient, found {len(tran)}")
@@ -365,6 +366,13 @@ def least_points_per_edge(text: str) -> float:
             if v1 != v0:
                 # Rounded: 1.1e-05 - 1e-05 is not 1e-06 in floating point.
                 least = min(least, round((t1 - t0) / step, 6))
+    for body in _PULSE.findall(text):
+        words = [_number(w) for w in body.split()]
+        if len(words) != 7:
+            raise ValueError(f"a PULSE without its seven numbers: {body!r}")
+        low, high, _, rise, fall, _, _ = words
+        if low != high:
+            least = min(least, round(rise / step, 6), round(fall / step, 6))
     return least
 
 
@@ -401,6 +409,87 @@ def line_step_deck(dut: DutView, setup: BenchSetup, cond: Condition) -> Deck:
                        "wrdata line_step.txt v(vout)")]
     return Deck("line_step", "\n".join(lines), tables=("line_step",), accepts_transient_op=True,
                 max_tran_points=_max_tran_points(STEP_TRAN_STEP_S, t1 + STEP_HOLD_S))
+
+
+# ---- Second readings of the transients and the noise --------------------------------------
+# Each is a deck of its own, written apart from the primary one: the stimulus is a PULSE source
+# where the primary's is a PWL, the integration is gear where the primary's is ngspice's default
+# (trapezoidal; the start-up's is gear, so its second reading integrates by the trapezoid), and
+# ngspice's own .meas statements read the extremes and their times where the primary is read by
+# abrail.sim.measure from its table. abrail.sim.characterize holds each figure against its
+# primary, value and time.
+
+
+def pulse_step(t0: float, t1: float, edge: float, low: float, high: float, unit: str = "") -> str:
+    """The waveform of pwl_step as a PULSE: low, up over one edge at t0, high until t1, back down
+    over one edge, never again."""
+    return (f"PULSE({low:g}{unit} {high:g}{unit} {t0:g} {edge:g} {edge:g} {t1 - t0 - edge:g} 1)")
+
+
+def _meas_step(name: str, t_step: float, t0: float, t_end: float) -> list[str]:
+    """.meas lines reading the output's settled level before the step at t_step and its least and
+    greatest value and their times from t0 to t_end; echoed for the parser."""
+    before = t_step - SETTLED_WINDOW_S
+    lines = [f"meas tran {name}_pre avg v(vout) from={before:g} to={t_step:g}",
+             f"meas tran {name}_min min v(vout) from={t0:g} to={t_end:g}",
+             f"meas tran {name}_tmin min_at v(vout) from={t0:g} to={t_end:g}",
+             f"meas tran {name}_max max v(vout) from={t0:g} to={t_end:g}",
+             f"meas tran {name}_tmax max_at v(vout) from={t0:g} to={t_end:g}"]
+    return lines + [f'echo "ABRAIL {name}_{k} $&{name}_{k}"' for k in MEAS_KEYS]
+
+
+# The settled level before a step is read over this long (measure._settled_before reads the same span).
+SETTLED_WINDOW_S = 5e-6
+MEAS_KEYS = ("pre", "min", "tmin", "max", "tmax")
+
+
+def load_step_meas_deck(dut: DutView, setup: BenchSetup, cond: Condition) -> Deck:
+    """The second reading of the undershoot: the same 1 to 5 mA step as a PULSE, read by .meas."""
+    t0, t1 = STEP_AT_S, STEP_AT_S + STEP_HOLD_S
+    lines = [*_deck_head("load step, second reading", dut, cond), *_sources(dut, setup, cond),
+             f"ILOAD vout 0 {pulse_step(t0, t1, STEP_EDGE_S, STEP_LOW_MA, STEP_HIGH_MA, 'm')}",
+             *dut.output_link(), ".options method=gear",
+             *_control(*_tran(STEP_TRAN_STEP_S, t1 + STEP_HOLD_S), *_meas_step("rise", t0, t0, t1))]
+    return Deck("load_step_meas", "\n".join(lines), scalars=tuple(f"rise_{k}" for k in MEAS_KEYS),
+                accepts_transient_op=True, max_tran_points=_max_tran_points(STEP_TRAN_STEP_S, t1 + STEP_HOLD_S))
+
+
+def line_step_meas_deck(dut: DutView, setup: BenchSetup, cond: Condition) -> Deck:
+    """The second reading of the line step: VIN's step as a PULSE, each edge read by .meas."""
+    t0, t1 = STEP_AT_S, STEP_AT_S + STEP_HOLD_S
+    low, high = cond.vin_v - LINE_STEP_HALF_V, cond.vin_v + LINE_STEP_HALF_V
+    lines = [*_deck_head("line step, second reading", dut, cond),
+             f"VIN vin 0 {pulse_step(t0, t1, STEP_EDGE_S, low, high)}",
+             *setup.lines(dut), _load(cond), *dut.output_link(), ".options method=gear",
+             *_control(*_tran(STEP_TRAN_STEP_S, t1 + STEP_HOLD_S), *_meas_step("rise", t0, t0, t1),
+                       *_meas_step("fall", t0, t1, t1 + STEP_HOLD_S))]
+    return Deck("line_step_meas", "\n".join(lines),
+                scalars=tuple(f"{edge}_{k}" for edge in ("rise", "fall") for k in MEAS_KEYS),
+                accepts_transient_op=True, max_tran_points=_max_tran_points(STEP_TRAN_STEP_S, t1 + STEP_HOLD_S))
+
+
+def startup_meas_deck(dut: DutView, setup: BenchSetup, cond: Condition) -> Deck:
+    """The second reading of the start-up time: VIN's ramp as a PULSE, trapezoidal integration,
+    the output written for the second reader (measure.settled_from_crossings)."""
+    lines = [*_deck_head("start-up, second reading", dut, cond),
+             f"VIN vin 0 PULSE(0 {cond.vin_v:g} 0 {STARTUP_RAMP_S:g} {STARTUP_RAMP_S:g} 1 2)",
+             *setup.lines(dut, STARTUP_RAMP_S), startup_load(cond), *dut.output_link(),
+             f".options reltol={STARTUP_RELTOL:g} method=trap",
+             *_control(*_tran(STARTUP_STEP_S, STARTUP_STOP_S, uic=True), "wrdata startup_meas.txt v(vout)")]
+    return Deck("startup_meas", "\n".join(lines), tables=("startup_meas",),
+                max_tran_points=_max_tran_points(STARTUP_STEP_S, STARTUP_STOP_S))
+
+
+def noise_density_deck(dut: DutView, setup: BenchSetup, cond: Condition) -> Deck:
+    """The second reading of the output noise: the density at VOUT over the band, 50 points a
+    decade, with the load's source named as the input (the output's noise does not depend on
+    which source is named); integrated by abrail.sim.measure, not by ngspice."""
+    lo, hi = NOISE_BAND_HZ
+    lines = [*_deck_head("output noise density, second reading", dut, cond), *_sources(dut, setup, cond),
+             f"ILOAD vout 0 DC {cond.load_ma:g}m AC 1", *dut.output_link(),
+             *_control(f"noise v(vout) iload dec 50 {lo:g} {hi:g}", "setplot noise1",
+                       "wrdata noise_density.txt onoise_spectrum")]
+    return Deck("noise_density", "\n".join(lines), tables=("noise_density",))
 
 
 # The closed loop's response to a small kick, the second reading of stability: a triangle of

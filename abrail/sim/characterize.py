@@ -10,6 +10,7 @@ operating point against the settled start-up transient.
 """
 from __future__ import annotations
 
+import dataclasses
 import enum
 import math
 import os
@@ -69,9 +70,21 @@ PM_TOLERANCE_DEG = 5.0
 UGF_TOLERANCE_REL = 0.25
 PSR_TOLERANCE_DB = 1.5
 GM_TOLERANCE_DB = 1.5
+LOOP_GAIN_DC_TOLERANCE_DB = 1.5
+SENSITIVITY_TOLERANCE_DB = 1.5
 LOAD_REG_TOLERANCE_REL = 0.10
 VOUT_TOLERANCE_V = 1e-3
 IQ_TOLERANCE_REL = 0.05
+# The transients' second decks: a deviation within 10 % of its primary, and its extreme within one
+# edge of the primary's, so that the step's other edge (20 us away) is never taken for it.
+UNDERSHOOT_TOLERANCE_REL = 0.10
+LINE_STEP_TOLERANCE_REL = 0.10
+STEP_TIME_TOLERANCE_S = benches.STEP_EDGE_S
+STARTUP_TOLERANCE_REL = 0.10
+# The output noise integrated by ngspice and by our own integral of a denser density.
+NOISE_TOLERANCE_REL = 0.05
+# The start-up time is the time to within 1 % of the settled output.
+STARTUP_BAND = 0.01
 
 
 @dataclass(frozen=True)
@@ -127,8 +140,12 @@ def _condition_decks(dut, setup, cond, device_params, families) -> list[Deck]:
             decks += [benches.psr_tran_deck(dut, setup, cond, f) for f in benches.PSR_FREQS_HZ]
     if Family.NOISE in families:
         decks.append(benches.noise_deck(dut, setup, cond))
+        if second:
+            decks.append(benches.noise_density_deck(dut, setup, cond))
     if Family.TRANSIENT in families:
         decks += [benches.line_step_deck(dut, setup, cond), benches.startup_deck(dut, setup, cond)]
+        if second:
+            decks += [benches.line_step_meas_deck(dut, setup, cond), benches.startup_meas_deck(dut, setup, cond)]
     return decks
 
 
@@ -139,6 +156,8 @@ def _supply_decks(dut, setup, cond: Condition, families) -> list[Deck]:
         decks.append(benches.load_sweep_deck(dut, setup, cond))
     if Family.TRANSIENT in families:
         decks.append(benches.load_step_deck(dut, setup, cond))
+        if Family.SECOND in families:
+            decks.append(benches.load_step_meas_deck(dut, setup, cond))
     return decks
 
 
@@ -228,8 +247,7 @@ def characterize(dut: DutView, setup: BenchSetup, conditions: tuple[Condition, .
         if Family.PSR in fams and read(label, "psr_ac"):
             guarded(label, "psr_ac", lambda: _read_psr(label, by_key, add, checks, second))
         if Family.NOISE in fams and read(label, "noise"):
-            noise = by_key[(label, "noise")]
-            add("output_noise", noise.scalars["onoise_total"] * 1e6, "uVrms", label, noise)
+            guarded(label, "noise", lambda: _read_noise(label, by_key, add, checks, second))
         if Family.TRANSIENT in fams and read(label, "line_step", "startup"):
             guarded(label, "startup", lambda: _read_transients(cond, by_key, add, checks, second))
 
@@ -238,12 +256,7 @@ def characterize(dut: DutView, setup: BenchSetup, conditions: tuple[Condition, .
         if Family.REGULATION in fams and read(key, "load_sweep"):
             guarded(key, "load_sweep", lambda: _read_regulation(key, by_key, loads, add, checks))
         if Family.TRANSIENT in fams and read(key, "load_step"):
-            step = by_key[(key, "load_step")]
-            st = step.tables["load_step"]
-            t_step = benches.STEP_AT_S
-            guarded(key, "load_step", lambda: add(
-                "undershoot", measure.undershoot_v(st.scale, st.columns["v(vout)"], t_step,
-                                                   t_step + benches.STEP_HOLD_S) * 1e3, "mV", key, step))
+            guarded(key, "load_step", lambda: _read_load_step(key, by_key, add, checks, Family.SECOND in fams))
     return Characterization(tuple(readings), tuple(checks), op_values, loop, tuple(failures))
 
 
@@ -297,7 +310,11 @@ def _read_loop(label, by_key, add, checks, loop, second, kick_timing) -> None:
                                       PM_TOLERANCE_DEG, False),
                                      ("ugf", m_tian.ugf_hz, m_lc.ugf_hz, UGF_TOLERANCE_REL, True),
                                      # A crossing one probe sees and the other misses is a disagreement.
-                                     ("crossings", len(m_tian.crossings), len(m_lc.crossings), 0.0, False)):
+                                     ("crossings", len(m_tian.crossings), len(m_lc.crossings), 0.0, False),
+                                     ("sensitivity_peak", m_tian.sensitivity_peak_db, m_lc.sensitivity_peak_db,
+                                      SENSITIVITY_TOLERANCE_DB, False),
+                                     ("loop_gain_dc", m_tian.dc_gain_db, m_lc.dc_gain_db,
+                                      LOOP_GAIN_DC_TOLERANCE_DB, False)):
         checks.append(CrossCheck(quantity, label, a, b, tol, rel, str(tian.folder), str(lc.folder)))
     if math.isfinite(m_tian.gain_margin_db) or math.isfinite(m_lc.gain_margin_db):
         # One probe finding a -180 degree crossing and the other none is a disagreement.
@@ -335,17 +352,71 @@ def _read_psr(label, by_key, add, checks, second) -> None:
                                  False, str(psr.folder), str(tran.folder)))
 
 
+def _read_noise(label, by_key, add, checks, second) -> None:
+    noise = by_key[(label, "noise")]
+    total = noise.scalars["onoise_total"] * 1e6
+    add("output_noise", total, "uVrms", label, noise)
+    density = by_key.get((label, "noise_density"))
+    if not second or density is None:
+        return
+    table = density.tables["noise_density"]
+    again = measure.integrated_noise_v(table.scale, table.columns["onoise_spectrum"], *benches.NOISE_BAND_HZ) * 1e6
+    checks.append(CrossCheck("output_noise", label, total, again, NOISE_TOLERANCE_REL, True,
+                             str(noise.folder), str(density.folder)))
+
+
+def _step_checks(quantity: str, label: str, value_v: float, at_s: float, second: RunResult, value2_v: float,
+                 at2_s: float, tolerance_rel: float) -> list[CrossCheck]:
+    """A step's deviation and the time of its extreme, each against the second deck's."""
+    return [CrossCheck(quantity, label, value_v * 1e3, value2_v * 1e3, tolerance_rel, True, "", str(second.folder)),
+            CrossCheck(f"{quantity}_at", label, at_s * 1e6, at2_s * 1e6, STEP_TIME_TOLERANCE_S * 1e6, False, "",
+                       str(second.folder))]
+
+
+def _read_load_step(key, by_key, add, checks, second) -> None:
+    step = by_key[(key, "load_step")]
+    st = step.tables["load_step"]
+    t0, t_end = benches.STEP_AT_S, benches.STEP_AT_S + benches.STEP_HOLD_S
+    value, at = measure.undershoot_v(st.scale, st.columns["v(vout)"], t0, t_end)
+    add("undershoot", value * 1e3, "mV", key, step)
+    again = by_key.get((key, "load_step_meas"))
+    if not second or again is None:
+        return
+    s = again.scalars
+    checks += [dataclasses.replace(c, primary_run=str(step.folder))
+               for c in _step_checks("undershoot", key, value, at, again, s["rise_pre"] - s["rise_min"],
+                                     s["rise_tmin"], UNDERSHOOT_TOLERANCE_REL)]
+
+
 def _read_transients(cond: Condition, by_key, add, checks, second) -> None:
     label = cond.label
     line = by_key[(label, "line_step")]
     ls = line.tables["line_step"]
-    add("line_step", measure.peak_deviation_v(ls.scale, ls.columns["v(vout)"], benches.STEP_AT_S) * 1e3,
-        "mV", label, line)
+    # Each edge of VIN's step on its own (up at t0, down at t1), and the figure the larger.
+    t0, t1 = benches.STEP_AT_S, benches.STEP_AT_S + benches.STEP_HOLD_S
+    edges = {"rise": measure.peak_deviation_v(ls.scale, ls.columns["v(vout)"], t0, t0, t1),
+             "fall": measure.peak_deviation_v(ls.scale, ls.columns["v(vout)"], t0, t1)}
+    add("line_step", max(d for d, _ in edges.values()) * 1e3, "mV", label, line)
     start = by_key[(label, "startup")]
     su = start.tables["startup"]
-    add("startup_time", measure.settling_time_s(su.scale, su.columns["v(vout)"], 0.01) * 1e6, "us", label, start)
+    settled = measure.settling_time_s(su.scale, su.columns["v(vout)"], STARTUP_BAND)
+    add("startup_time", settled * 1e6, "us", label, start)
     if not second:
         return
+    line2, start2 = by_key.get((label, "line_step_meas")), by_key.get((label, "startup_meas"))
+    if line2 is not None:
+        s = line2.scalars
+        for edge, (deviation, at) in edges.items():
+            up, down = s[f"{edge}_max"] - s[f"{edge}_pre"], s[f"{edge}_pre"] - s[f"{edge}_min"]
+            checks += [dataclasses.replace(c, primary_run=str(line.folder))
+                       for c in _step_checks(f"line_step_{edge}", label, deviation, at, line2, max(up, down),
+                                             s[f"{edge}_tmax"] if up >= down else s[f"{edge}_tmin"],
+                                             LINE_STEP_TOLERANCE_REL)]
+    if start2 is not None:
+        sm = start2.tables["startup_meas"]
+        checks.append(CrossCheck("startup_time", label, settled * 1e6,
+                                 measure.settled_from_crossings(sm.scale, sm.columns["v(vout)"], STARTUP_BAND) * 1e6,
+                                 STARTUP_TOLERANCE_REL, True, str(start.folder), str(start2.folder)))
     # The settled start-up transient reads the output voltage and the quiescent current again.
     op = by_key[(label, "op")]
     checks.append(CrossCheck("vout", label, op.scalars["vout"], float(su.columns["v(vout)"][-1]),

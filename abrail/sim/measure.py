@@ -337,22 +337,56 @@ def _settled_before(t: np.ndarray, v: np.ndarray, t_step: float, window_s: float
     return before
 
 
-def undershoot_v(t: np.ndarray, v: np.ndarray, t_step: float, t_end: float) -> float:
-    """Drop below the settled output just before the step, within the step's window."""
+def undershoot_v(t: np.ndarray, v: np.ndarray, t_step: float, t_end: float) -> tuple[float, float]:
+    """Drop below the settled output just before the step, within the step's window, and the
+    time of the lowest point (its second reading holds both)."""
     before = _settled_before(t, v, t_step)
-    during = v[(t >= t_step) & (t < t_end)]
-    if len(during) == 0:
+    window = (t >= t_step) & (t < t_end)
+    if not np.any(window):
         raise MeasureError("the load step lies outside the transient")
-    return float(np.mean(before) - np.min(during))
+    i = np.flatnonzero(window)[np.argmin(v[window])]
+    return float(np.mean(before) - v[i]), float(t[i])
 
 
-def peak_deviation_v(t: np.ndarray, v: np.ndarray, t_step: float) -> float:
-    """Greatest |v - v_settled| after a step, v_settled being the mean over 5 us before it."""
+def peak_deviation_v(t: np.ndarray, v: np.ndarray, t_step: float, t_from: float | None = None,
+                     t_to: float = math.inf) -> tuple[float, float]:
+    """Greatest |v - v_settled| from t_from (the step, by default) up to t_to, v_settled being
+    the mean over 5 us before the step, and the time where it lies."""
     before = _settled_before(t, v, t_step)
-    after = v[t >= t_step]
+    after = np.flatnonzero((t >= (t_step if t_from is None else t_from)) & (t < t_to))
     if len(after) == 0:
         raise MeasureError("the step lies outside the transient")
-    return float(np.max(np.abs(after - np.mean(before))))
+    dev = np.abs(v[after] - np.mean(before))
+    i = after[np.argmax(dev)]
+    return float(np.max(dev)), float(t[i])
+
+
+def settled_from_crossings(t: np.ndarray, v: np.ndarray, band: float) -> float:
+    """The start-up's second reader: the last time v crosses into +/-band (relative) of its final
+    value, the crossing found by interpolating between the samples on either side of the band's
+    edge (settling_time_s takes the first sample inside instead). The final value is the mean of
+    the last tenth of the record, which must lie within the band."""
+    tail = t >= t[0] + 0.9 * (t[-1] - t[0])
+    final = float(np.mean(v[tail]))
+    edge = band * abs(final)
+    dev = np.abs(v - final) - edge
+    if np.any(dev[tail] > 0):
+        raise MeasureError("the output had not settled by the end of the transient")
+    out = np.flatnonzero(dev > 0)
+    if len(out) == 0:
+        return float(t[0])
+    i = out[-1]
+    return float(t[i] + (t[i + 1] - t[i]) * dev[i] / (dev[i] - dev[i + 1]))
+
+
+def integrated_noise_v(freq: np.ndarray, density: np.ndarray, f_lo: float, f_hi: float) -> float:
+    """RMS of a noise density (V/sqrt(Hz)) over [f_lo, f_hi]: the trapezoid of its square in
+    frequency. The sweep must cover the band."""
+    if freq[0] > f_lo * (1 + 1e-9) or freq[-1] < f_hi * (1 - 1e-9):
+        raise MeasureError(f"the noise sweep {freq[0]:g} to {freq[-1]:g} Hz does not cover {f_lo:g} to {f_hi:g} Hz")
+    band = (freq >= f_lo * (1 - 1e-9)) & (freq <= f_hi * (1 + 1e-9))
+    f, d2 = freq[band], np.abs(density[band]) ** 2
+    return float(math.sqrt(np.sum((d2[1:] + d2[:-1]) / 2 * np.diff(f))))
 
 
 def settling_time_s(t: np.ndarray, v: np.ndarray, band: float) -> float:

@@ -120,11 +120,21 @@ worker, as many workers as cores.
 | stability | Nyquist count of Tian's loop gain (no encirclement of −1, with an open loop that has no unstable pole of its own) | the closed loop's response to a small kick of charge into VOUT decays; the kick runs after Tian's probe, its record after the kick at least 8 periods of the loop's slowest unity crossing (never under 4 µs), its edge 40 ns, stretched with the record for a slow loop and at most 0.4 period of the fastest crossing |
 | PSR at 10 Hz, 100 kHz, 1 MHz | .ac with AC on VIN | transient with a sine on VIN, read by a fit |
 | load regulation | DC sweep of the load, 0.1 to 10 mA | two separate operating points |
-| undershoot (1 to 5 mA, 1 µs edges), start-up time, output noise, line step (VIN ± 0.3 V) | transient, transient, .noise, transient | — (stretch rows and a figure with no limit, printed) |
+| DC loop gain, peak of the sensitivity function | Tian's loop gain at the sweep's first point, and its largest 1/|1+T| | the same from the LC break's return ratio |
+| undershoot (1 to 5 mA, 1 µs edges) | transient, the load step as a PWL, read from its table | a deck of its own: the same step as a PULSE, integrated by gear, read by ngspice's `.meas` (the settled level, the lowest point and its time); the depth within 10 %, the time of the lowest point within one edge (1 µs), so that the falling edge, 20 µs away, is never read for the rising one |
+| line step (VIN ± 0.3 V, up at 10 µs, down at 30 µs) | transient, VIN as a PWL; each edge's largest deviation and its time, the figure the larger | a deck of its own: VIN as a PULSE, gear, `.meas` over each edge's window; each edge within 10 % and its extreme within 1 µs |
+| start-up time (to within 1 % of the settled output) | transient, VIN ramped by a PWL, gear, the first sample inside the band | a deck of its own: VIN ramped by a PULSE, trapezoidal integration, the last crossing into the band interpolated between samples; within 10 % |
+| output noise, 10 Hz to 1 MHz | .noise with VIN named as the input, 20 points a decade, ngspice's integral | .noise with the load's source named as the input (the output's noise does not depend on it), 50 points a decade, the density integrated by the project; within 5 % |
 
 The peak of the sensitivity function |1/(1+T)| and the gain margin are printed beside the phase
 margin at every condition; neither is a row of the specification. Every bench runs at its
-condition's VIN, and every transient edge spans at least 20 of its largest time steps.
+condition's VIN, and every transient edge spans at least 20 of its largest time steps (PWL and
+PULSE edges alike). Every figure the sign-off prints has its second reading: a row whose worst
+figure lacks it, or whose second reading disagrees, is undecided, and a figure printed beside the
+rows (unity-gain frequency, gain margin, sensitivity peak, crossings, DC loop gain, line step)
+that lacks it at its worst condition is printed as undecided and stands in the unmet list as a
+missing second reading (it blocks a release). The layout's area is read from the GDS and again
+from the LEF's outline (written by the generator from the cell in memory), within 0.1 %.
 
 A figure whose two readings disagree is undecided, and an undecided figure is never a pass. A
 row that has a second reading is met only when its worst figure has it, agreeing: where the
@@ -749,8 +759,11 @@ is not compared (the module says so).
   bipolar corners (no npn in the block), mismatch at any condition but typical, and the
   transients and second readings away from the MOS-corner-and-temperature set and each row's
   worst condition (the argument is in `abrail/grid.py`).
-- Figures read by one simulation only (no second reading yet): undershoot, start-up time, output
-  noise, the line-step deviation and the DC loop gain (the last is held against the hand analysis).
+- Every figure of ldo_core that the sign-off prints is read by two independent simulations
+  (the Benches table). The second readings of the transients and the noise run wherever the
+  transient and noise benches run in CI (the short form, the corners and the extracted netlist);
+  the planted faults' copies run the binding families only, whose second readings they carry.
+  The bandgap's figures are not all read twice yet: its section says which are.
 - The Nyquist reading takes the open loop as stable (P = 0): ldo_core's open loop was not shown
   to have no unstable pole of its own other than by the kick agreeing with it at the 60
   conditions of each view where both ran. A loop with N < 0 (an unstable open loop) leaves its phase margin undecided.
