@@ -192,3 +192,24 @@ def test_a_figure_beside_the_rows_is_undecided_without_its_second_reading_or_whe
 def test_every_figure_printed_beside_the_rows_has_a_designed_second_reading():
     assert {q for q, _ in report.OTHER_FIGURES} == set(report.OTHER_SECOND_READINGS)
     assert "no second reading is designed" in report.second_reading_missing({"cross_checks": []}, "kick_decay", LABEL)
+
+
+# ----------------------------------------------------------------------------- a step read twice
+
+class _Run:
+    folder = "runs/second"
+
+
+@pytest.mark.parametrize("bug, agrees", [
+    ("none", True), ("doubled", False), ("halved", False), ("other_edge", False), ("a_later_ring", True)])
+def test_a_step_read_twice_catches_a_factor_2_and_the_other_edge(bug, agrees):
+    """The undershoot's (and each line-step edge's) two readings: its depth and the time of its
+    extreme. The second deck reads the rising edge (10.2 us); a primary that doubled or halved the
+    depth, or read the falling edge 20 us later, disagrees; a lowest point a tenth of an edge later
+    (the same dip, sampled elsewhere) agrees."""
+    value, at = 0.045, 10.2e-6
+    primary = {"none": (value, at), "doubled": (2 * value, at), "halved": (value / 2, at),
+               "other_edge": (value, at + 20e-6), "a_later_ring": (value * 1.02, at + 0.1e-6)}[bug]
+    checks = ch._step_checks("undershoot", CORNER, *primary, _Run(), value, at, ch.UNDERSHOOT_TOLERANCE_REL)
+    assert {c.quantity for c in checks} == {"undershoot", "undershoot_at"}
+    assert all(c.agrees for c in checks) is agrees
