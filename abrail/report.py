@@ -825,14 +825,14 @@ def report_ldo_core(d: Path) -> BlockOutcome:
 
 
 # ldo_core's figures on its extracted netlist before the power path was redrawn and the
-# extraction kept its couplings (issue 8), for the comparison the report prints.
+# extraction kept its couplings (commits e544f52 and c7157ca), for the comparison the report prints.
 EXTRACTED_BEFORE_PATH = Path(__file__).resolve().parent / "data" / "ldo_core_extracted_before.json"
 
 
 def extracted_against_before(verdict: dict, before: dict | None) -> str:
     """Each figure of the extracted view beside the same row and condition in the record of
     before; a record that is missing or holds none of today's figures says so."""
-    head = "\n== extracted netlist: today against before the power path and the couplings (issue 8) =="
+    head = "\n== extracted netlist: today against before the power path and the couplings (commits e544f52, c7157ca) =="
     if not isinstance(before, dict) or not before.get("measurements"):
         return f"{head}\n  no record of before at {EXTRACTED_BEFORE_PATH}"
     old = {(m["row"], m["condition"]): m for m in before["measurements"]}
@@ -981,6 +981,12 @@ def not_run_text(d: Path) -> str:
     return "\n".join(lines)
 
 
+def _in_checkout(path: Path) -> str:
+    from abrail.steps import REPO
+    path = Path(path).resolve()
+    return str(path.relative_to(REPO)) if path.is_relative_to(REPO) else str(path)
+
+
 def _relative_run(run: str | None, root: Path, name: str) -> str | None:
     """A run folder named inside its full run, which no later run overwrites."""
     if run is None:
@@ -1020,7 +1026,9 @@ def full_run_record(sims: list[dict], run: str, commit: str, dirty: bool, netlis
                  "row is recorded as met only from this record. The run's name carries the commit whose "
                  "benches ran the decks; commit is the one whose readers made this record.",
         "run": run, "commit": commit, "dirty": dirty,
-        "netlists": {view: {"path": str(path), "sha256": grid.file_hash(path)} for view, path in netlists.items()},
+        # Paths within the checkout, so that the record names no folder of the machine that ran it.
+        "netlists": {view: {"path": _in_checkout(path), "sha256": grid.file_hash(path)}
+                     for view, path in netlists.items()},
         "benches_sha256": grid.bench_hash(),
         "grid": grid.grid_description(),
         "usage": {view: grid.usage_record(u) for view, u in usages.items()},

@@ -1,4 +1,4 @@
-"""The report's comparison of the extracted figures with the record of before issue 8."""
+"""The report's comparison of the extracted figures with the record of before the power path's redraw (commit e544f52)."""
 from __future__ import annotations
 
 import json

@@ -25,7 +25,7 @@ from abrail.sim.corners import GRID_TEMPERATURES_C
 
 USE_C = max(GRID_TEMPERATURES_C)    # the specification's hottest condition
 
-# The project's design target for the supply path (issue 8): at the full load current every
+# The project's design target for the supply path (the power path's redraw, commit e544f52): at the full load current every
 # metal, via and contact at or below half its derated rating, so that what this arithmetic does
 # not model (current crowding at the ends of via arrays, the spread of sheet resistance, a
 # hotter spot on the die) still leaves margin; and each leg from a pin to the pass device a few

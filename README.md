@@ -616,7 +616,7 @@ the trim sweep and noise at typical and the two extremes only.
 
 `make signoff` prints the state; its last section is the one list of what is unmet.
 
-The power path's redraw and the extraction that keeps its couplings (issue 8) changed the
+The power path's redraw and the extraction that keeps its couplings (commits e544f52 and c7157ca) changed the
 extracted netlist, so the full run below no longer stands for today's: phase margin and load
 regulation, met over the grid on the netlist before, stand on the unmet list as "met in this
 run, not over the full grid" until a full run on today's netlists is recorded (`make full`, then
@@ -631,7 +631,7 @@ phase margin of 59.3° at worst (extracted, ff −40 °C, 0.1 mA) and a load reg
 clone of commit 88ca52d, `make signoff BLOCK=ldo_core` on two cores, 2026-12-18).
 
 The table gives each row's worst figure over the whole binding grid, both views, from the full
-run `full-c4b169e23338` on the netlists before issue 8 (the decks of commit c4b169e, run on 2026-12-17 in 83 minutes on 8 cores,
+run `full-c4b169e23338` on the netlists before the power path's redraw (the decks of commit c4b169e, run on 2026-12-17 in 83 minutes on 8 cores,
 CPU 39,439 s, core use 99 %; read again by the readers of commit 78c7587, which follow the loop
 gain's angle only where |T| reaches 0.1, and recorded in `abrail/data/full_run.json`): 89,527
 figures and 2,536 second readings, none of them disagreeing, no bench failed, and no Nyquist
@@ -642,8 +642,8 @@ encirclement of −1 at any of the 6,750 loops.
 | output voltage | 1.20 V ± 20 mV after trim | 1.1997 V untrimmed with the bench's reference | schematic, ff, res typ, cap bcs, 125 °C, 10 mA, 3.6 V | needs the regulator (the bandgap in the loop) and the trims |
 | PSR at 10 Hz | ≤ −50 dB | −64.5 dB (−75.0 dB at 3.3 V, −87.2 dB at 3.0 V) | schematic, ff, res bcs, cap wcs, 125 °C, 10 mA, 3.6 V | needs the regulator (the bandgap's own supply ripple in the loop) |
 | PSR at 100 kHz | ≤ −20 dB | −28.0 dB | extracted, ss 125 °C, 10 mA, 3.0 V | needs the regulator |
-| phase margin (Tian's probe) | ≥ 45° | 56.5° (64.4° on the schematic) | extracted, sf, res bcs, cap bcs, 125 °C, 0.1 mA, 3.6 V | met over the grid on the netlists before issue 8; over the grid on today's, not yet run |
-| load regulation | ≤ 1 mV/mA | 0.039 mV/mA | extracted, ff, res wcs, cap bcs, 125 °C, 3.6 V | met over the grid on the netlists before issue 8; over the grid on today's, not yet run |
+| phase margin (Tian's probe) | ≥ 45° | 56.5° (64.4° on the schematic) | extracted, sf, res bcs, cap bcs, 125 °C, 0.1 mA, 3.6 V | met over the grid on the netlists before the redraw; over the grid on today's, not yet run |
+| load regulation | ≤ 1 mV/mA | 0.039 mV/mA | extracted, ff, res wcs, cap bcs, 125 °C, 3.6 V | met over the grid on the netlists before the redraw; over the grid on today's, not yet run |
 | quiescent current | ≤ 100 µA with the bandgap | 38.1 µA for ldo_core alone | schematic, ff 125 °C, 1 mA, 3.6 V | needs the regulator (the bandgap's current in it) |
 | PSR at 1 MHz (stretch) | ≤ −20 dB | −9.6 dB | extracted, ss 125 °C, 0.1 mA, 3.0 V | needs the regulator; outside the limit with the bench's reference |
 | undershoot, 1 → 5 mA (stretch) | ≤ 150 mV | 56.3 mV | extracted, ss 125 °C, 3.0 V | met at the 67 supplies run (see the grid) |
@@ -679,7 +679,7 @@ them), and the bandgap's part, run beside the six-core CI for most of it, 30. On
 whole two-core run took 29.5 minutes. Whether a two-core CI machine stays inside 60 minutes is
 not shown here.
 
-Before issue 8: `.ci/run` on clean clones of commits 55e81d9 and 1737435 with an empty HOME (the command the
+Before the power path's redraw: `.ci/run` on clean clones of commits 55e81d9 and 1737435 with an empty HOME (the command the
 stop hook prints, pinned to two cores of this machine with `taskset -c 0,1`) passed in 29.5
 minutes each, with 1185 and 1199 tests (2026-12-17), both blocks signed off; the figures and faults below are ldo_core's from
 the earlier run of commit 47de954 (24 minutes, 1004 tests), which the run of 55e81d9 repeats (its
@@ -688,7 +688,7 @@ planted faults give the same evidence, the bandgap's two faults are caught as ab
 and its list of what is unmet holds no row that the full run meets. Layout in that run: zero
 errors on the kit's full DRC deck with density off (862 rule tables read); LVS matches the block
 and the wrapper that calls it by position; Magic extracts 1503 R and 488 C (the layout and the
-extraction before issue 8); the GDS, the schematic and the extracted netlist are byte for byte
+extraction before the redraw); the GDS, the schematic and the extracted netlist are byte for byte
 those of the full run's checkout, in another folder. All twelve planted faults are caught by
 their gates with the evidence each must cause, and the control copy passes every gate:
 
