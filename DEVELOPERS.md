@@ -37,7 +37,10 @@ House rules that every change keeps. The specification ("Capless LDO specificati
   every deck the plans of every registered block and the full grid write, judged corner by corner
   (`make corner-probe`; `tests/test_corner_decks.py` runs it on a control copy and on planted copies).
   Neither is among `grid.BENCH_SOURCES`.
-- `abrail/analysis/`: the hand analysis (`hand.py`) and the design of C2 (`compensation.py`).
+- `abrail/analysis/`: the hand analysis (`hand.py`, with the fits of its poles and zero to what ngspice
+  measures) and the design of C2 (`compensation.py`); `abrail/sim/hand_benches.py`: the bench that
+  holds the hand analysis's poles and zero (the feedback admittance into the held gate, on a copy of
+  the netlist with the gate as a pin; not among the files the full-run record hashes).
 - `abrail/layout/`: placement, routing, ties, pins, GDS, CDL, LEF; rule values read from the kit.
 - `abrail/flows/`: runner and parser, kept apart, for the kit's DRC, the kit's LVS and Magic's extraction;
   `abrail/flows/magic_ext.py` reads Magic's `.ext` and `.res.ext`, from which `pex.py` writes the
