@@ -136,6 +136,14 @@ that lacks it at its worst condition is printed as undecided and stands in the u
 missing second reading (it blocks a release). The layout's area is read from the GDS and again
 from the LEF's outline (written by the generator from the cell in memory), within 0.1 %.
 
+In `make signoff BLOCK=ldo_core` of commit dfa39aa (two cores, 2026-12-18) every second reading of
+the short form, the corners and the extracted netlist agreed (36 conditions, 18 supplies). The
+largest gaps: a line-step edge 6.3 % (20.8 mV against 19.5 mV, schematic, ff −40 °C, 0.1 mA: the
+second deck's gear integration reads a sharper crest at 10.175 µs than the primary's at 10.2 µs),
+the undershoot 4.6 % (extracted, ff −40 °C), the start-up time 0.5 %, the output noise 0.02 %,
+the DC loop gain and the sensitivity peak within 0.01 dB; each extreme's time within 0.83 µs of the
+other reading's.
+
 A figure whose two readings disagree is undecided, and an undecided figure is never a pass. A
 row that has a second reading is met only when its worst figure has it, agreeing: where the
 second bench did not run or gave nothing, the row is undecided (the full grid runs the second
