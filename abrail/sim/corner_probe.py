@@ -91,9 +91,11 @@ def section_text(section: Section, mismatch: bool) -> str:
 
 # ---- The lines of a deck that choose its models --------------------------------------------
 
-# Solver options, which choose no model: the decks' bounds on work, tolerances and integration.
+# Solver options, which choose no model: the decks' bounds on work, tolerances and integration,
+# and how an operating point is sought (noopiter, gminfactor: abrail.sim.reference, OP_OPTIONS).
 # The seed of a mismatch draw is the probe's own (PROBE_SEED): the section is what is read.
-SOLVER_OPTIONS = frozenset({"rshunt", "itl1", "itl2", "itl4", "reltol", "abstol", "vntol", "method", "gmin"})
+SOLVER_OPTIONS = frozenset({"rshunt", "itl1", "itl2", "itl4", "reltol", "abstol", "vntol", "method", "gmin",
+                            "noopiter", "gminfactor"})
 _SEED = "seed"
 
 

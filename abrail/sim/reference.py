@@ -115,8 +115,22 @@ def _code_sources(bench: RefBench, cond: RefCondition) -> list[str]:
     return [f"V{p} {p.lower()} 0 DC {high if cond.code >> k & 1 else 0:g}" for k, p in enumerate(bench.trim_pins)]
 
 
+# How the benches of the sign-off find an operating point. Every one of the 2,000 or so
+# operating points of the sign-off's benches (every `op`, every `ac`, `dc` and `noise` and each
+# transient that starts from one) failed ngspice's direct Newton iteration (itl1, 100 iterations)
+# and was found by its dynamic gmin stepping, which starts again from zero (run of commit 0976eba,
+# 2026-12-18, ngspice 45). `noopiter` skips the direct attempt; `gminfactor=2` steps gmin down by
+# at most a factor of 2 where the default takes 10 and then retries the steps that fail (50
+# iterations each, itl2). At tt, typical, the twelve operating points over temperature took 2,027
+# Newton iterations in all, not 4,153, and the loop deck's 24 took 4,054, not 8,314; VREF and
+# every figure the decks echo (six digits) came out the same, and the loop's tables within 1e-10
+# of themselves but for a current of 5e-13 A (1e-6 of it). The Monte Carlo's decks keep ngspice's
+# default path (see stepped_temperature_deck).
+OP_OPTIONS = ".options noopiter gminfactor=2"
+
+
 def _head(title: str, bench: RefBench, cond: RefCondition, vin: str, extra_pins: tuple[str, ...] = (),
-          netlist: Path | None = None, subckt: str | None = None) -> list[str]:
+          netlist: Path | None = None, subckt: str | None = None, op_options: bool = True) -> list[str]:
     seed = [] if cond.seed is None else [f".options seed={cond.seed}"]
     inst = bench.instance(extra_pins, subckt)
     return [f"* {title}: {subckt or bench.subckt} at {cond.label}",
@@ -129,7 +143,8 @@ def _head(title: str, bench: RefBench, cond: RefCondition, vin: str, extra_pins:
             "VPIB ibias ibl DC 0",
             bench.ibias_load,
             f".options rshunt={RSHUNT_OHM:g}",
-            f".options itl1={ITL1} itl2={ITL2} itl4={ITL4}"]
+            f".options itl1={ITL1} itl2={ITL2} itl4={ITL4}",
+            *([OP_OPTIONS] if op_options else [])]
 
 
 def _per_temperature(temps: tuple[float, ...], body) -> list[str]:
@@ -242,8 +257,18 @@ START_POINTS_AFTER_RAMP_S = {1e-6: 40e-6, 1e-3: 0.3e-3}
 # -40 degC stopped with "timestep too small" as the core woke (VIN near 1.2 to 1.5 V). With the
 # npn's self-heating off (abrail.blocks.bandgap, _npn), none of the 540 1 ms start-ups stopped at
 # 0.5, 1 or 2 us, and one did at 5 us (sf, hbt typ, res wcs, -40 degC, at QA2) (2026-12-17,
-# ngspice 45): 1 us sits in the middle of the steps that ran through.
-START_MAX_STEP_S = 1e-6
+# ngspice 45). With gmin at START_GMIN, on the block of commit 0976eba (2026-12-18, ngspice 45),
+# none of the 540 stopped at 2 or 3 us, one did at 4 us (ff, bcs, wcs, -25 degC, at the cascode
+# line) and one at 5 us (tt, wcs, bcs, -40 degC, at the mirror's node sa); at 20 us 36 of the 45
+# decks stopped. A stopped step is retried from the iterate that failed (ngspice restores no
+# earlier solution for the kit's OSDI devices), so a large step that meets the core waking is
+# not saved by smaller ones. 2 us: one step below the last that ran through, half the time
+# points of 1 us (730 a transient, not 1,366), each figure as at 1 us (START_READ_STEP_S).
+START_MAX_STEP_S = 2e-6
+# The grid a start-up's record is read on (`linearize`): the start-up time to 1 us, as when the
+# largest step was 1 us. At 2 us the 540 1 ms start-ups' times moved by at most 1 us (one grid
+# step), their end VREF by at most 3 nV and the currents by at most 1e-8 of themselves.
+START_READ_STEP_S = 1e-6
 # ngspice's conductance across every junction in the start-up decks (its default is 1e-12 S). At
 # the default, the divider's two fine units added by the design step (commit after 1737435) were
 # enough to stop one 1 ms start-up ("timestep too small" at the mirror's node sa, ss, hbt wcs,
@@ -255,17 +280,20 @@ START_GMIN = 1e-10
 
 def startup_deck(bench: RefBench, cond: RefCondition, ramp_s: float, temps: tuple[float, ...] = TEMPERATURES_C) -> Deck:
     """VIN from 0 to the condition's VIN in ramp_s, VREF recorded, at each temperature. Every
-    edge spans POINTS_PER_EDGE largest steps."""
+    edge spans POINTS_PER_EDGE largest steps; the record is read on a grid no coarser than
+    START_READ_STEP_S."""
     step = min(ramp_s / POINTS_PER_EDGE, START_MAX_STEP_S)
+    read = min(ramp_s / POINTS_PER_EDGE, START_READ_STEP_S)
     stop = ramp_s + START_POINTS_AFTER_RAMP_S[ramp_s]
     name = f"startup_{'1us' if ramp_s < 1e-5 else '1ms'}"
     vin = f"VIN vin 0 DC 0 PWL(0 0 {ramp_s:g} {cond.vin_v:g})"
-    lines = [*_head(f"start-up, VIN ramp {ramp_s:g} s", bench, cond, vin),
+    # uic: the transient starts from zero and finds no operating point (no OP_OPTIONS)
+    lines = [*_head(f"start-up, VIN ramp {ramp_s:g} s", bench, cond, vin, op_options=False),
              # gear integration and a tighter reltol, as the regulator's start-up deck; gmin
              # (START_GMIN) beside them
              f".options reltol=1e-4 method=gear gmin={START_GMIN:g}",
              *_control(*_per_temperature(temps, lambda i: [
-                 f"tran {step:.6g} {stop:.6g} 0 {step:.6g} uic", "rusage tranpoints rejected",
+                 f"tran {read:.6g} {stop:.6g} 0 {step:.6g} uic", "rusage tranpoints rejected",
                  "linearize v(vref) v(vin) i(vpib) i(vin)",
                  f"wrdata {name}_t{i}.txt v(vref) v(vin) i(vpib) i(vin)"]))]
     # One transient a temperature: the runner's parser bounds a deck of one transient, so the
@@ -374,7 +402,9 @@ def stepped_temperature_deck(bench: RefBench, cond: RefCondition, scratch_temps:
     stepping a degree at a time, up to 125 and down to -40 degC. `scratch_temps`: VREF found from
     scratch at each of these too (a one-point sweep), the second reading of the stepped one."""
     up, down = stepped_temperatures()
-    lines = [*_head("reference over temperature, stepped from 27 degC", bench, cond, f"VIN vin 0 DC {cond.vin_v:g}"),
+    # The Monte Carlo's figures are those of ngspice's default path to an operating point.
+    lines = [*_head("reference over temperature, stepped from 27 degC", bench, cond, f"VIN vin 0 DC {cond.vin_v:g}",
+                    op_options=False),
              f".options reltol={STEPPED_RELTOL:g}",
              *_control(f"dc temp {up[0]:g} {up[-1]:g} {SEED_STEP_C:g}", "wrdata stepped_up.txt v(vref)",
                        f"dc temp {down[0]:g} {down[-1]:g} {-SEED_STEP_C:g}", "wrdata stepped_down.txt v(vref)",
