@@ -339,6 +339,28 @@ def test_every_transient_edge_spans_enough_steps(tmp_path):
             assert benches.least_points_per_edge(one) >= benches.POINTS_PER_EDGE, d.name
 
 
+def test_startups_read_on_the_grid_of_old_beside_their_largest_step(tmp_path):
+    """The start-up time is read to 1 us (as when the largest step was 1 us) or finer, whatever the
+    largest step; the bound on time points follows the largest step."""
+    bench, _ = _bench(tmp_path)
+    cond = ref.RefCondition(ref.TYPICAL, P.default_code)
+    for ramp in ref.START_RAMPS_S:
+        tran = re.findall(r"^tran (\S+) (\S+) 0 (\S+) uic$", ref.startup_deck(bench, cond, ramp).text, re.M)
+        assert len(tran) == len(ref.TEMPERATURES_C) and len(set(tran)) == 1
+        read, stop, step = (float(x) for x in tran[0])
+        assert read <= 1e-6 and read <= step <= ramp / benches.POINTS_PER_EDGE
+        assert ref.startup_point_bound(ramp) == benches.TRAN_POINTS_FACTOR * math.ceil(round(stop / step, 6))
+
+
+def test_monte_carlo_and_startups_keep_ngspices_default_path_to_an_operating_point(tmp_path):
+    bench, loop = _bench(tmp_path)
+    jobs = bb.jobs_for(P, bench.netlist, loop, tmp_path / "sim", bb.SIGNOFF_KINDS | {"montecarlo"},
+                       corners=(ref.TYPICAL,))
+    for j in jobs:
+        op_free = j.kind.startswith("montecarlo") or j.kind == "startup"
+        assert (ref.OP_OPTIONS in j.deck.text.splitlines()) != op_free, j.deck.name
+
+
 def test_decks_bound_their_work_and_load_ibias(tmp_path):
     bench, loop = _bench(tmp_path)
     cond = ref.RefCondition(ref.TYPICAL, P.default_code)

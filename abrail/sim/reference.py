@@ -115,17 +115,19 @@ def _code_sources(bench: RefBench, cond: RefCondition) -> list[str]:
     return [f"V{p} {p.lower()} 0 DC {high if cond.code >> k & 1 else 0:g}" for k, p in enumerate(bench.trim_pins)]
 
 
-# How the benches of the sign-off find an operating point. Every one of the 2,000 or so
-# operating points of the sign-off's benches (every `op`, every `ac`, `dc` and `noise` and each
-# transient that starts from one) failed ngspice's direct Newton iteration (itl1, 100 iterations)
-# and was found by its dynamic gmin stepping, which starts again from zero (run of commit 0976eba,
-# 2026-12-18, ngspice 45). `noopiter` skips the direct attempt; `gminfactor=2` steps gmin down by
-# at most a factor of 2 where the default takes 10 and then retries the steps that fail (50
-# iterations each, itl2). At tt, typical, the twelve operating points over temperature took 2,027
-# Newton iterations in all, not 4,153, and the loop deck's 24 took 4,054, not 8,314; VREF and
-# every figure the decks echo (six digits) came out the same, and the loop's tables within 1e-10
-# of themselves but for a current of 5e-13 A (1e-6 of it). The Monte Carlo's decks keep ngspice's
-# default path (see stepped_temperature_deck).
+# How the sign-off's benches find an operating point. Each of the 2,049 analyses of the sign-off
+# that start from one (every op, ac, dc, noise and each transient but the start-ups), and 90
+# points of the line sweeps, failed ngspice's direct Newton iteration (itl1, 100 iterations) and
+# found it by dynamic gmin stepping, which starts again from zero (run of commit 0976eba,
+# 2026-12-18, ngspice 45). `noopiter` skips the direct attempt; `gminfactor=2` has the stepping
+# divide gmin by at most 2 a step (ngspice's default is 10). At tt, typical, the twelve
+# operating points over temperature took 2,027 Newton iterations in all, not 4,153, and the loop
+# deck's 24 took 4,054, not 8,314. Over the 45 corners 4 of the 35,100 values the operating
+# points over temperature echo (six digits) moved by one count of the last digit and none of the
+# trim sweeps' 288 did; the tables of the line, PSR, loop and noise analyses moved by at most
+# 2.3e-6 of a value, the figures read from them by at most 3.5e-6 of themselves (the line
+# regulation, a difference of two VREFs). The Monte Carlo's decks keep ngspice's default path
+# (stepped_temperature_deck).
 OP_OPTIONS = ".options noopiter gminfactor=2"
 
 
@@ -257,17 +259,18 @@ START_POINTS_AFTER_RAMP_S = {1e-6: 40e-6, 1e-3: 0.3e-3}
 # -40 degC stopped with "timestep too small" as the core woke (VIN near 1.2 to 1.5 V). With the
 # npn's self-heating off (abrail.blocks.bandgap, _npn), none of the 540 1 ms start-ups stopped at
 # 0.5, 1 or 2 us, and one did at 5 us (sf, hbt typ, res wcs, -40 degC, at QA2) (2026-12-17,
-# ngspice 45). With gmin at START_GMIN, on the block of commit 0976eba (2026-12-18, ngspice 45),
-# none of the 540 stopped at 2 or 3 us, one did at 4 us (ff, bcs, wcs, -25 degC, at the cascode
-# line) and one at 5 us (tt, wcs, bcs, -40 degC, at the mirror's node sa); at 20 us 36 of the 45
-# decks stopped. A stopped step is retried from the iterate that failed (ngspice restores no
-# earlier solution for the kit's OSDI devices), so a large step that meets the core waking is
-# not saved by smaller ones. 2 us: one step below the last that ran through, half the time
-# points of 1 us (730 a transient, not 1,366), each figure as at 1 us (START_READ_STEP_S).
+# ngspice 45). On the block of commit 0976eba with gmin at START_GMIN (2026-12-18, ngspice 45):
+# none of the 540 stopped at 1, 2 or 3 us; one did at 4 us (ff, bcs, wcs, -25 degC, at the
+# cascode line pc) and one at 5 us (tt, wcs, bcs, -40 degC, at the mirror's node sa); at 20 us 36
+# of the 45 decks stopped. itl4 raised to 50 or cut to 5 or 3 saved none of the stops it was
+# tried on. With gmin at ngspice's default, harder on the deck, one of the 540 stopped at 1 us
+# and two at 2 us. 2 us, a step below the last that ran through, takes 730 time points a
+# transient on average (at most 821, bound 2,600), where 1 us took 1,349; the record is read on
+# the same grid as before (START_READ_STEP_S).
 START_MAX_STEP_S = 2e-6
 # The grid a start-up's record is read on (`linearize`): the start-up time to 1 us, as when the
-# largest step was 1 us. At 2 us the 540 1 ms start-ups' times moved by at most 1 us (one grid
-# step), their end VREF by at most 3 nV and the currents by at most 1e-8 of themselves.
+# largest step was 1 us. At 2 us the 540 1 ms start-ups' times moved by at most 1 us, their end
+# VREF by at most 3 nV and their currents by at most 1e-8 of themselves.
 START_READ_STEP_S = 1e-6
 # ngspice's conductance across every junction in the start-up decks (its default is 1e-12 S). At
 # the default, the divider's two fine units added by the design step (commit after 1737435) were
