@@ -509,9 +509,15 @@ extracted views stay on the unmet list.
   model's thermal resistance. With it on, ngspice stopped ("The temperature limiting function
   received NaN") in 3 to 28 of the 45 corners' 1 ms start-ups as the core woke, on other corners
   for each time step and gmin tried; with it off none of 540 did at 0.5, 1 or 2 µs steps, one did at
-  5 µs (the deck takes 1 µs). The start-up decks also set ngspice's gmin to 1e-10 S: when the
+  5 µs. The start-up decks also set ngspice's gmin to 1e-10 S: when the
   design step added the divider's fine units, one 1 ms start-up (ss, hbt wcs, res typ, −40 °C)
   stopped at the default 1e-12 S; with 1e-10 S none of 1,080 did at 0.5, 1 or 2 µs steps.
+  The 1 ms start-up's largest step is 2 µs since commit e298d83 (it was 1 µs), its record still
+  read on a 1 µs grid: on the block of commit 0976eba with gmin at 1e-10 S, none of its 540
+  transients stopped at 1, 2 or 3 µs, one did at 4 µs and one at 5 µs, and 36 of the 45 decks
+  did at 20 µs; with gmin at ngspice's default, one stopped at 1 µs and two at 2 µs (the 1 ms
+  decks as `startup_deck` writes them but for the step, run outside the flow, two cores,
+  2026-12-18).
 
 ### Its benches
 
@@ -534,6 +540,49 @@ the names of the kit's Liberty files).
 | integrated noise of VREF, 10 Hz to 1 MHz | .noise | typical and the two extremes, 27 °C | our own integral of ngspice's density, within 5 % (a check of the reading, not of the model) |
 | untrimmed VREF spread | 30 fixed seeds, mismatch of MOS, npn and resistors | typical, 27 °C | the nominal run (mismatch off): no seed may repeat it |
 | box TC of each seed | the same deck: two DC sweeps of the temperature from the seed's 27 °C point, a degree a step, up to 125 and down to −40 °C | typical, 166 temperatures a seed | the nominal run, stepped the same way, against its VREF found from scratch at −40 and 125 °C, within 5 µV |
+
+**What the sim step costs.** `python3 -m abrail.flow --block bandgap sim`, pinned to two cores
+(`taskset -c 6,7`, other runs on the machine's other cores), 2026-12-18: at commit 0976eba
+753.5 s wall and 1,496 s of CPU in one run, 650.5 s and 1,292 s in another; on the tree of
+commit e298d83 532.3 s and 1,055 s; at commit b7e6de1 (the same decks) 508.2 s and 1,006 s.
+Its faults step (`--block bandgap faults`, the same cores): 77.5 s and 145 s, then 70.3 s and
+132 s at 0976eba; 62.6 s and 122 s on the tree of e298d83; 52.2 s and 102 s at b7e6de1. Run to
+run the same decks took up to 16 % more CPU time on this shared machine; the counts below do
+not vary. What changed, in `abrail/sim/reference.py`:
+- the 1 ms start-up's largest step, 2 µs where it was 1 µs (above, Self-heating off), read on the
+  same 1 µs grid: at tt, typical, its deck took 8,550 time points over its twelve temperatures
+  where it took 16,149, and 21,817 Newton iterations where it took 36,098;
+- how an operating point is found (`OP_OPTIONS`, `.options noopiter gminfactor=2`), in every deck
+  of the sign-off that finds one: each of the 2,049 analyses of the run of 0976eba that start from
+  an operating point (and 90 points of its line sweeps) failed ngspice's direct Newton iteration
+  after 100 iterations and was found by its dynamic gmin stepping; now the stepping starts at
+  once and divides gmin by at most 2 a step (10 by default). At tt, typical: the loop deck took
+  4,054 Newton iterations where it took 8,314, the operating points over temperature 2,027 where
+  4,153, the trim sweep 6,837 where 20,894. The Monte Carlo's decks are the same byte for byte,
+  and the start-ups find no operating point (`uic`).
+
+Every figure of the run of b7e6de1 against the run of 0976eba (11,676 figures each): the
+start-up times moved by at most 1 µs (one step of the grid they are read on, 0.15 %), the
+start-ups' end VREF by at most 3 nV and their currents by at most 1e-8 of themselves; VREF, VBG
+and the npn currents at the operating points by at most one count of the six digits ngspice
+echoes (4 of the 35,100 values); the box TC by at most 1.5e-6 ppm/K, the line regulation by at most
+1e-6 mV/V, the PSR by at most 3e-6 dB, the loop's margins, unity-gain frequency and DC gain by at
+most 3e-10 of themselves; the trim sweep, the noise and the drift not at all. The line step's
+residue in its record's last quarter reads 2.8 pV where it read 1.3 pV (it is held against a
+tenth of the first peak, 0.58 mV). All 1,926 second readings agree in both, no bench failed in
+either, the plan is the same, both planted faults are caught with the same evidence, and the
+least and greatest of every figure the report prints are the same to the digits it prints.
+The start-ups now take 85 % of the Newton iterations of a corner's decks at tt, typical, the 1 µs
+ramp about half of them: its largest step, as the line step's, is the twentieth of a 1 µs edge
+(50 ns), which the rule on edges holds. Tried and not kept: KLU and ngspice's bypass (within 2 % of
+the analysis time of one start-up transient, 1,050 equations); itl4 at 3, 5 or 50 (saved no stopped
+start-up); source stepping, or ngspice's older gmin stepping in ten steps (4,876 and 7,991
+iterations for the twelve operating points over temperature, against 2,027); several benches of a
+corner in one ngspice process. Loading the kit's models takes 0.22 s a process, about 63 s over the
+288 runs: the two start-ups of a corner in one process gave the same tables byte for byte (the 1 ms
+ramp set by `alter`), and the operating points over temperature, the line and the PSR in one moved
+the PSR by up to 3e-8 of itself (tt, typical); the two together would save about 30 s, and the
+reader of the rule on edges does not read a ramp set by `alter`.
 
 ### Its design targets
 
@@ -561,7 +610,9 @@ second readings of the Monte Carlo's stepped VREF; no bench failed, both planted
 and the control copy passes. The trim reaches 31.0 mV up and 36.5 mV down at 27 °C, where the
 worst corner with 3σ of the Monte Carlo beyond it asks for 28.0 mV up and 29.1 mV down. The
 figures over the corners and the untrimmed spread in the table below are the same, to the digits
-shown, as those of the sign-off of commit 9713b61 (six cores, 2026-12-17: 4.2 min wall).
+shown, as those of the sign-off of commit 9713b61 (six cores, 2026-12-17: 4.2 min wall). The sim
+step of commit b7e6de1 prints the same least and greatest of every figure as that of commit
+0976eba, to the digits it prints (2026-12-18; what changed: Its benches, What the sim step costs).
 
 The box TC over the seeds (untrimmed, typical with mismatch, VREF at every whole degree from
 −40 to 125 °C, each seed stepped from its own 27 °C point): mean 34.6 ppm/K, σ 26.8, least 8.3
