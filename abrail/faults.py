@@ -10,10 +10,16 @@ gate's steps there and reads the gate's report. A fault counts as caught only wh
   outside its limit, the named design target of the project (abrail.targets) falls outside its
   limit, LVS reports the named device, net or pin, DRC reports the named rule;
 - a control copy, made from the same sources without a patch and run through the same steps
-  in the same run, passes that gate;
+  in the same run, passes that gate: the block's own sign-off records serve as the control when
+  their stamps (abrail.stamps) show that the sign-off ran every step the control runs, on
+  today's sources, each from the files the step before wrote (control_from_signoff); otherwise a
+  copy without a patch runs them;
 - for a fault that LVS alone must catch (a W or L off by one grid step, two ports swapped),
   DRC is clean on the fault's copy and every binding row of the specification is within its
-  limit on the copy's extracted netlist, as on the control's.
+  limit on the copy's extracted netlist, as on the control's. Where that netlist is byte for
+  byte the one the sign-off simulated (ports swapped in the CDL alone leave the layout as it
+  is), the copy reads the sign-off's runs of it again, each deck byte for byte the copy's own
+  but for the netlist's path, instead of running them (`pexsim --runs-of`).
 Each fault is planted in one block (abrail.blocks.registry) and its steps run there with
 `--block <block>`; the control copy runs the steps of every block that has a fault in the run.
 The product holds no switch for any of them.
@@ -31,6 +37,8 @@ from dataclasses import dataclass
 from decimal import Decimal
 from pathlib import Path
 
+from abrail import stamps
+from abrail.sim.characterize import ALL_FAMILIES
 from abrail.spec import RowKind, SpecRow, row_by_id
 from abrail.steps import record_plan
 from abrail.targets import judge_target as judge_target_over
@@ -223,13 +231,9 @@ def of_block(block: str, faults: tuple[Fault, ...] = FAULTS) -> tuple[Fault, ...
 
 def copy_sources(repo: Path, dest: Path) -> Path:
     """The files git knows (tracked, or untracked and not ignored), copied to dest."""
-    listed = subprocess.run(["git", "ls-files", "-co", "--exclude-standard", "-z"], cwd=repo,
-                            capture_output=True, check=True).stdout.decode().split("\0")
-    for rel in filter(None, listed):
-        src = repo / rel
-        if src.is_file():
-            (dest / rel).parent.mkdir(parents=True, exist_ok=True)
-            shutil.copy2(src, dest / rel)
+    for rel in stamps.source_files(repo):
+        (dest / rel).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy2(repo / rel, dest / rel)
     return dest
 
 
@@ -460,18 +464,111 @@ def build_of(tree: Path, block: str) -> Path:
     return tree / "build" / block
 
 
-def run_control(repo: Path, work: Path, faults: tuple[Fault, ...] = FAULTS) -> dict:
-    tree = copy_sources(repo, work / "control")
-    steps = [[block, *s] for block, block_steps in control_steps(faults).items()
-             for s in run_steps(block_steps, tree, block)]
-    return {"copy": str(tree), "steps": steps}
+def _step_options(step: tuple[str, ...]) -> tuple[str, dict[str, str]]:
+    """("sim", "--families", "loop,second") -> ("sim", {"families": "loop,second"})."""
+    name, rest = step[0], step[1:]
+    if len(rest) % 2 or not all(k.startswith("--") for k in rest[::2]):
+        raise ValueError(f"{' '.join(step)}: a step's options come in pairs")
+    return name, {k[2:]: v for k, v in zip(rest[::2], rest[1::2])}
 
 
-def plant_and_run(fault: Fault, repo: Path, work: Path) -> tuple[Path, str | None, list]:
-    """The fault's copy, why its patch did not apply (or None), and the steps run there."""
+def covers(given: dict[str, str], wanted: dict[str, str]) -> bool:
+    """Whether a run of a step with the options `given` measured all that a run with `wanted`
+    measures, the same way: the same options, except that a run of more bench families covers
+    one of fewer (a family's decks and readings are the same whichever others run beside it,
+    abrail.sim.characterize; no option is every family)."""
+    every = ",".join(sorted(f.value for f in ALL_FAMILIES))
+
+    def families(options: dict[str, str]) -> set[str]:
+        return set(options.get("families", every).split(","))
+
+    def others(options: dict[str, str]) -> dict[str, str]:
+        return {k: v for k, v in options.items() if k != "families"}
+
+    return families(wanted) <= families(given) and others(wanted) == others(given)
+
+
+def control_from_signoff(repo: Path, block: str, steps: tuple[tuple[str, ...], ...]) -> tuple[list, str]:
+    """The stamps of the block's sign-off that stand for the control's steps (abrail.stamps), in
+    the block's sign-off order, and "" when they do; else [] and why not: a step not stamped
+    (never run, failed or crashed), run with less than the control runs, stamped from other
+    sources than today's, or a record it wrote changed or not the one the next step started from."""
+    from abrail.blocks import registry  # the registry reaches this module through the blocks' steps
+    sources = stamps.source_hash(repo)
+    if sources is None:
+        return [], f"{repo} is not a git work tree, so its sources have no hash"
+    order = registry.get(block).signoff
+    build = build_of(repo, block)
+    found = []
+    for step in steps:
+        name, wanted = _step_options(step)
+        stamp = stamps.load(build, name)
+        if stamp is None or name not in order:
+            return [], f"the sign-off of {block} has no stamp of its {name} step"
+        if not covers(dict(stamp.options), wanted):
+            return [], (f"the sign-off's {name} step of {block} ran with "
+                        f"{' '.join(f'--{k} {v}' for k, v in stamp.options.items())}, less than {' '.join(step)}")
+        found.append(stamp)
+    found.sort(key=lambda st: order.index(st.step))
+    problems = stamps.chain_problems(build, found, sources)
+    return ([], "; ".join(problems)) if problems else (found, "")
+
+
+def take_signoff_records(repo: Path, block: str, found: list, tree: Path) -> list[list]:
+    """The records (.json) the stamped steps wrote, copied into the control's tree, each checked
+    against its stamp as it is read; a line of the control's steps for each stamped step."""
+    src, dest = build_of(repo, block), build_of(tree, block)
+    dest.mkdir(parents=True, exist_ok=True)
+    steps = []
+    for stamp in found:
+        for name, digest in stamp.wrote.items():
+            if name.endswith(".json"):
+                (dest / name).write_bytes(stamps.read_as_stamped(src / name, digest))
+        options = " ".join(f"--{k} {v}" for k, v in stamp.options.items())
+        steps.append([block, stamp.step, 0, f"the sign-off's {' '.join(filter(None, (stamp.step, options)))}, "
+                                           f"from sources {stamp.sources[:12]}"])
+    return steps
+
+
+def signoff_control(repo: Path, work: Path, faults: tuple[Fault, ...] = FAULTS) -> dict:
+    """The control's record as far as the sign-off's own records stand for it: for each block
+    that has a fault here, its records where their stamps stand for the control's steps
+    (control_from_signoff), else why not; those blocks are left to a copy (run_control_copy)."""
+    tree = work / "control"
+    tree.mkdir(parents=True)
+    steps, signoff, why_a_copy = [], {}, {}
+    for block, block_steps in control_steps(faults).items():
+        found, why = control_from_signoff(repo, block, block_steps)
+        if found:
+            signoff[block] = found[0].sources
+            steps += take_signoff_records(repo, block, found, tree)
+        else:
+            why_a_copy[block] = why
+    return {"copy": str(tree), "steps": steps, "signoff": signoff, "why_a_copy": why_a_copy}
+
+
+def run_control_copy(repo: Path, control: dict, faults: tuple[Fault, ...] = FAULTS) -> list[list]:
+    """The control's steps of the blocks the sign-off's records do not stand for, run on a copy
+    of the sources without a patch (the control's own tree)."""
+    tree = copy_sources(repo, Path(control["copy"]))
+    by_block = control_steps(faults)
+    return [[block, *s] for block in control["why_a_copy"] for s in run_steps(by_block[block], tree, block)]
+
+
+def reading_runs_of(steps: tuple[tuple[str, ...], ...], build: Path | None) -> tuple[tuple[str, ...], ...]:
+    """The steps, the extracted netlist's benches told to read again the runs that `build` (the
+    sign-off's folder of the block) kept of a netlist byte for byte the copy's (step_pexsim)."""
+    if build is None:
+        return steps
+    return tuple((*s, "--runs-of", str(build)) if s[0] == "pexsim" else s for s in steps)
+
+
+def plant_and_run(fault: Fault, repo: Path, work: Path, runs_of: Path | None = None) -> tuple[Path, str | None, list]:
+    """The fault's copy, why its patch did not apply (or None), and the steps run there; with
+    runs_of, its extracted netlist's benches read the runs kept there again (reading_runs_of)."""
     tree = copy_sources(repo, work / fault.id)
     problem = apply_patch(PATCHES / fault.patch, tree)
-    return tree, problem, [] if problem else run_steps(fault.steps, tree, fault.block)
+    return tree, problem, [] if problem else run_steps(reading_runs_of(fault.steps, runs_of), tree, fault.block)
 
 
 def fault_record(fault: Fault, tree: Path, problem: str | None, steps: list, control: Path) -> dict:
@@ -488,15 +585,37 @@ def fault_record(fault: Fault, tree: Path, problem: str | None, steps: list, con
     return dict(record, block=fault.block, copy=str(tree), steps=[list(s) for s in steps])
 
 
+# The steps that take longest, longest first: the extracted netlist's benches, DRC (one thread),
+# the schematic's benches. Copies start in that order, so that the last to end is a short one and
+# no core idles while one long copy runs on alone.
+SLOW_STEPS = ("pexsim", "drc", "sim")
+
+
+def longest_first(faults: tuple[Fault, ...]) -> list[Fault]:
+    """The faults in the order their copies start: by the slowest step each runs, in the list's
+    order among equals."""
+    def rank(f: Fault) -> int:
+        names = {s[0] for s in f.steps}
+        return next((i for i, name in enumerate(SLOW_STEPS) if name in names), len(SLOW_STEPS))
+    return sorted(faults, key=rank)
+
+
 def run_all(repo: Path, work: Path, parallel: int = 1, faults: tuple[Fault, ...] = FAULTS) -> dict:
     """The control and every fault given, `parallel` copies at a time (each step a process of
-    its own: most are single-threaded), then each fault judged against the control, which ran
-    the steps of every block that has a fault here."""
+    its own: most are single-threaded), the longest first, then each fault judged against the
+    control: the sign-off's own records where their stamps stand for the control's steps, else
+    a copy without a patch that runs them (first, as it runs every step). Where the sign-off
+    stands for the control, a copy whose extracted netlist is byte for byte the sign-off's reads
+    the sign-off's runs of it again instead of running them (step_pexsim)."""
+    control = signoff_control(repo, work, faults)
     with ThreadPoolExecutor(max_workers=max(1, parallel)) as pool:
-        control_job = pool.submit(run_control, repo, work, faults)
-        jobs = [pool.submit(plant_and_run, f, repo, work) for f in faults]
-        control = control_job.result()
-        runs = [j.result() for j in jobs]
+        control_job = pool.submit(run_control_copy, repo, control, faults) if control["why_a_copy"] else None
+        jobs = {f.id: pool.submit(plant_and_run, f, repo, work,
+                                  build_of(repo, f.block) if f.block in control["signoff"] else None)
+                for f in longest_first(faults)}
+        if control_job is not None:
+            control["steps"] += control_job.result()
+        runs = [jobs[f.id].result() for f in faults]
     control_tree = Path(control["copy"])
     return {"list": [f.id for f in faults], "control": control,
             "faults": [fault_record(f, *run, control_tree) for f, run in zip(faults, runs)]}
@@ -506,8 +625,9 @@ def run_all(repo: Path, work: Path, parallel: int = 1, faults: tuple[Fault, ...]
 
 def record_problems(data: object, block: str = BLOCK) -> list[str]:
     """Why a block's faults record cannot stand: not the fixed list of the faults planted in
-    that block exactly once each, no control run, a fault missed, or a fault caught without its
-    evidence. Empty when every fault is caught."""
+    that block exactly once each, no control run (neither the sign-off's records nor a copy named
+    for the block), a fault missed, or a fault caught without its evidence. Empty when every
+    fault is caught."""
     if not isinstance(data, dict) or not data:
         return ["the faults record is empty or not a record"]
     fixed = of_block(block)
@@ -518,6 +638,8 @@ def record_problems(data: object, block: str = BLOCK) -> list[str]:
     control = data.get("control")
     if not isinstance(control, dict) or not control.get("steps"):
         problems.append("no control run of the unpatched copy")
+    elif block not in (control.get("signoff") or {}) and block not in (control.get("why_a_copy") or {}):
+        problems.append(f"the control names neither the sign-off's records of {block} nor the copy that ran for it")
     records = data.get("faults")
     if not isinstance(records, list):
         return problems + ["the record holds no list of faults"]

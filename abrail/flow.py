@@ -26,10 +26,11 @@ import sys
 from collections.abc import Callable
 
 from abrail import report as rep
+from abrail import stamps
 from abrail.blocks import registry
 from abrail.blocks.outcome import BlockOutcome
 from abrail.sim.characterize import ALL_FAMILIES, Family
-from abrail.steps import out_dir
+from abrail.steps import REPO, out_dir
 
 DEFAULT_BLOCK = "ldo_core"
 ALL = "all"
@@ -54,13 +55,14 @@ def step_of(entry: registry.BlockEntry, step: str) -> Callable[..., None]:
 
 def run_step(entry: registry.BlockEntry, step: str, options: dict) -> None:
     """One of the block's own steps, with the options given on the command line (an option the
-    step does not take is refused before it runs)."""
+    step does not take is refused before it runs), stamped when it succeeds (abrail.stamps)."""
     fn = step_of(entry, step)
     takes = inspect.signature(fn).parameters
     refused = [f"--{k}" for k in options if k not in takes]
     if refused:
         raise UsageError(f"the step {step} of {entry.name} takes no {' or '.join(refused)}")
-    fn(entry.name, **options)
+    with stamps.stamped(REPO, out_dir(entry.name), entry.name, step, options):
+        fn(entry.name, **options)
 
 
 def block_outcome(entry: registry.BlockEntry) -> BlockOutcome:
@@ -128,6 +130,9 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--families", help="sim and pexsim only: the bench families to run, comma-separated "
                                        f"(default all: {','.join(sorted(f.value for f in ALL_FAMILIES))}); "
                                        "a planted fault runs those it needs")
+    ap.add_argument("--runs-of", metavar="BUILD", help="pexsim only: read again the runs kept in that build "
+                                                         "folder of the block where they ran on this very netlist "
+                                                         "(a planted fault's copy names the sign-off's)")
     args = ap.parse_args(argv)
     os.environ["PDK"] = "ihp-sg13g2"
     try:
@@ -136,12 +141,12 @@ def main(argv: list[str] | None = None) -> int:
             options["families"] = frozenset(Family(f) for f in args.families.split(","))
         if args.reread is not None:
             options["reread"] = args.reread
-        for name in ("benches", "corners"):
+        for name in ("benches", "corners", "runs_of"):
             if getattr(args, name) is not None:
                 options[name] = getattr(args, name)
         names = blocks_of(args.block, args.step)
         if args.step in registry.FLOW_STEPS and options:
-            raise UsageError(f"{args.step} takes no --families, --reread, --benches or --corners")
+            raise UsageError(f"{args.step} takes no --families, --reread, --benches, --corners or --runs-of")
         entry = None if args.step in registry.FLOW_STEPS else registry.get(names[0])
         if entry is not None:
             step_of(entry, args.step)

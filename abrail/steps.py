@@ -79,8 +79,9 @@ def record_plan(sim: dict) -> tuple[dict[str, set], dict[str, set]]:
 
 
 def step_faults(block: str) -> None:
-    """The faults planted in this block (abrail.faults), each on a copy, and a control copy
-    without a patch that runs the same steps; the record goes to build/<block>/faults.json."""
+    """The faults planted in this block (abrail.faults), each on a copy, and a control without a
+    patch that ran the same steps (the block's sign-off records, when their stamps show they are
+    today's, else a copy); the record goes to build/<block>/faults.json."""
     from abrail import faults
     planted = faults.of_block(block)
     if not planted:
@@ -88,6 +89,11 @@ def step_faults(block: str) -> None:
     d = out_dir(block)
     record = faults.run_all(REPO, fresh(d / "faults"), parallel=workers(), faults=planted)
     (d / "faults.json").write_text(json.dumps(record, indent=1))
+    control = record["control"]
+    for name, sources in control["signoff"].items():
+        print(f"control of {name}: the sign-off's own records (sources {sources[:12]})")
+    for name, why in control["why_a_copy"].items():
+        print(f"control of {name}: a copy without a patch, as the sign-off's records do not stand for it: {why}")
     for r in record["faults"]:
         print(f"fault {r['id']}: {'caught' if r['caught'] else 'NOT CAUGHT'} by {r['gate']} "
               f"({r['evidence']}): {(r.get('on_copy') or {}).get('detail') or '; '.join(r['why_not'])}")

@@ -53,7 +53,8 @@ BLOCK_INDEX = [(f.block, faults.of_block(f.block).index(f)) for f in FAULTS]
 
 def faults_ok(block: str = "ldo_core") -> dict:
     mine = faults.of_block(block)
-    return {"list": [f.id for f in mine], "control": {"copy": "c", "steps": [["gds", 0, ""]]},
+    return {"list": [f.id for f in mine], "control": {"copy": "c", "steps": [[block, "gds", 0, ""]],
+                                                       "signoff": {block: "0" * 64}, "why_a_copy": {}},
             "faults": [_caught(f) for f in mine]}
 
 
@@ -164,6 +165,17 @@ def test_no_control_run_fails():
     rec = faults_ok()
     del rec["control"]
     assert any("control" in p for p in faults.record_problems(rec))
+
+
+def test_a_control_that_names_neither_the_signoff_nor_a_copy_fails():
+    rec = faults_ok()
+    assert faults.record_problems(rec) == []
+    rec["control"]["signoff"] = {}
+    assert any("names neither" in p for p in faults.record_problems(rec))
+    rec["control"]["why_a_copy"] = {"ldo_core": "the sign-off of ldo_core has no stamp of its lvs step"}
+    assert faults.record_problems(rec) == []
+    rec["control"]["why_a_copy"] = {"bandgap": "another block's copy"}
+    assert faults.record_problems(rec)
 
 
 @pytest.mark.parametrize("block,index", BLOCK_INDEX, ids=[f.id for f in FAULTS])

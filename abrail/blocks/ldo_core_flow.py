@@ -11,6 +11,7 @@ from dataclasses import asdict
 from pathlib import Path
 
 from abrail import report as rep
+from abrail import stamps
 from abrail.analysis import compensation, hand
 from abrail.blocks import ldo_core
 from abrail.sim.benches import DutView, NetlistView
@@ -38,28 +39,58 @@ def _dut(view: NetlistView, netlist: Path) -> DutView:
     return DutView(view, need(netlist), ldo_core.NAME, ldo_core.PINS)
 
 
-def _simulate(block: str, view: NetlistView, netlist: Path,
-              families: frozenset[Family] = ALL_FAMILIES, conditions=None, name: str = "") -> None:
+def _simulate(block: str, view: NetlistView, netlist: Path, families: frozenset[Family] = ALL_FAMILIES,
+              conditions=None, name: str = "", runs_of: Path | None = None) -> None:
     d = out_dir(block)
     params = ldo_core.LdoCoreParams()
     dut = _dut(view, netlist)
     name = name or view.value
     plan = uniform_plan(conditions or short_form_conditions(), families)
     root = fresh(d / "sim" / name)
+    taken, why = _take_runs(runs_of, name, netlist, root) if runs_of is not None else (0, "")
     # The hand analysis and C2's design read named devices' small-signal values, which the
     # extracted netlist (Magic's names, one device a finger) lacks: they are held against the
     # schematic's short form only.
     schematic = view is NetlistView.SCHEMATIC and name == view.value
-    ch = characterize(dut, params.bench_setup(), plan, root,
-                      device_params=hand.op_params() if schematic else (), workers=workers())
+    ch = characterize(dut, params.bench_setup(), plan, root, device_params=hand.op_params() if schematic else (),
+                      workers=workers(), stored=taken > 0)
     data = sim_record(name, netlist, plan, ch)
+    if runs_of is not None:
+        data["runs_of"] = {"build": str(runs_of), "taken": taken, "why_none": why}
     data["hand"] = (rep.hand_checks(params, ch, _feedback(dut, params, root / "hand"))
                     if schematic and {Family.LOOP, Family.PSR} <= families else [])
     data["c2_design"] = (compensation.c2_design(ch.op_values[C2_DESIGN_CONDITION.label], c_miller=params.miller_farad,
                                                 mirror_ratio=params.vccs_mirror_ratio, c2_drawn=params.c2_farad)
                          if schematic else None)
     (d / f"sim_{name}.json").write_text(json.dumps(data, indent=1))
-    print(f"sim ({name}): {len(ch.readings)} figures, {len(ch.cross_checks)} cross-checks")
+    print(f"sim ({name}): {len(ch.readings)} figures, {len(ch.cross_checks)} cross-checks"
+          + ("" if runs_of is None else f"; {taken} runs of {runs_of} read again{f' (none: {why})' if why else ''}"))
+
+
+def _take_runs(build: Path, name: str, netlist: Path, root: Path) -> tuple[int, str]:
+    """The runs of another build of the block (the sign-off's, for a planted fault's copy) under
+    its sim/<name>/, copied into `root` to be read again (characterize's stored runs), when
+    they ran on a netlist byte for byte this one: its hash in that build's extraction record
+    (pex.json), the file still that, and this netlist's hash the same. Each deck then read must
+    be this run's deck byte for byte once the path of the netlist it includes is this one's (a
+    run whose deck differs in any other byte fails); a deck no run was kept for is run. Returns
+    how many runs were copied and, when none, why."""
+    record = json.loads(need(build / "pex.json").read_text())
+    theirs, digest = Path(record["netlist"]).resolve(), record.get("netlist_sha256")
+    if not digest or not theirs.is_file() or stamps.file_hash(theirs) != digest:
+        return 0, f"{build / 'pex.json'} names no netlist that is still the one extracted"
+    if stamps.file_hash(netlist) != digest:
+        return 0, "this extracted netlist is not the one those runs ran on"
+    ours, taken = f".include {netlist.resolve()}\n", 0
+    for deck in sorted((build / "sim" / name).glob("**/*.sp")):
+        text = deck.read_text()
+        if text.count(f".include {theirs}\n") != 1:
+            continue
+        dest = root / deck.parent.relative_to(build / "sim" / name)
+        shutil.copytree(deck.parent, dest)
+        (dest / deck.name).write_text(text.replace(f".include {theirs}\n", ours))
+        taken += 1
+    return taken, "" if taken else f"{build / 'sim' / name} holds no run of that netlist"
 
 
 def _feedback(dut: DutView, params: ldo_core.LdoCoreParams, root: Path) -> dict[str, tuple]:
@@ -286,14 +317,20 @@ def step_pex(block: str) -> None:
     from abrail.flows.pex import extract
     d = out_dir(block)
     result = extract(need(d / f"{block}.gds"), block, fresh(d / "pex"), ldo_core.PINS)
-    (d / "pex.json").write_text(json.dumps(rep.pex_record(result), indent=1))
+    # The netlist's hash pins the bytes a later step reads again (pexsim --runs-of).
+    record = dict(rep.pex_record(result), netlist_sha256=stamps.file_hash(result.netlist))
+    (d / "pex.json").write_text(json.dumps(record, indent=1))
     print(f"pex: {result.netlist} ({sum(result.extracted.devices.values())} devices, "
           f"{result.extracted.resistors} R, {result.extracted.capacitors} C, {result.run.seconds:.0f} s)")
 
 
-def step_pexsim(block: str, families: frozenset[Family] = ALL_FAMILIES) -> None:
+def step_pexsim(block: str, families: frozenset[Family] = ALL_FAMILIES, runs_of: str | None = None) -> None:
+    """The benches on the extracted netlist; with runs_of (the build folder of another run of the
+    block: a planted fault's copy names the sign-off's), that build's runs of a netlist byte for
+    byte this one are read again, not run (_take_runs)."""
     record = json.loads(need(out_dir(block) / "pex.json").read_text())
-    _simulate(block, NetlistView.EXTRACTED, Path(record["netlist"]), families)
+    _simulate(block, NetlistView.EXTRACTED, Path(record["netlist"]), families,
+              runs_of=None if runs_of is None else Path(runs_of))
 
 
 def step_verdict(block: str) -> None:
