@@ -506,8 +506,8 @@ def control_from_signoff(repo: Path, block: str, steps: tuple[tuple[str, ...], .
         if stamp is None or name not in order:
             return [], f"the sign-off of {block} has no stamp of its {name} step"
         if not covers(dict(stamp.options), wanted):
-            return [], (f"the sign-off's {name} step of {block} ran with "
-                        f"{' '.join(f'--{k} {v}' for k, v in stamp.options.items())}, less than {' '.join(step)}")
+            given = " ".join(f"--{k} {v}" for k, v in stamp.options.items()) or "no options"
+            return [], f"the sign-off's {name} step of {block} ran with {given}, which does not cover {' '.join(step)}"
         found.append(stamp)
     found.sort(key=lambda st: order.index(st.step))
     problems = stamps.chain_problems(build, found, sources)

@@ -725,8 +725,14 @@ def report_ldo_core(d: Path) -> BlockOutcome:
     if em is not None:
         print("\n".join(em_lines(em)) if isinstance(em, dict) else f"  {em!r}")
         problems += em_record_problems(em)
-    print("\n== planted faults (each a patch applied to a copy; a control copy without a patch) ==")
+    print("\n== planted faults (each a patch applied to a copy; a control without a patch) ==")
     if faults is not None:
+        control = faults.get("control") if isinstance(faults, dict) else None
+        control = control if isinstance(control, dict) else {}
+        for name, sources in (control.get("signoff") or {}).items():
+            print(f"  control of {name}: the sign-off's own records (sources {str(sources)[:12]})")
+        for name, why in (control.get("why_a_copy") or {}).items():
+            print(f"  control of {name}: a copy without a patch ({why})")
         for f in faults.get("faults", []) if isinstance(faults, dict) else []:
             seen = (f.get("on_copy") or {}).get("detail") or "; ".join(f.get("why_not", []))
             print(f"  {f.get('id', '?'):24s} {'caught' if f.get('caught') else 'NOT CAUGHT':10s} by "

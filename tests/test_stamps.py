@@ -137,7 +137,7 @@ def test_a_whole_signoff_of_todays_sources_stands_for_the_control(tmp_path):
     ("record changed", "sim_schematic.json is no longer what sim wrote"),
     ("step never ran", "has no stamp of its lvs step"),
     ("step failed", "has no stamp of its drc step"),
-    ("fewer families", "ran with --families loop,second, less than"),
+    ("fewer families", "ran with --families loop,second, which does not cover sim --families"),
     ("netlist rewritten after sim", "sim did not start from the ldo_core.spice that netlist wrote"),
     ("a stamp garbled", "has no stamp of its pex step"),
 ])

@@ -64,7 +64,7 @@ def _simulate(block: str, view: NetlistView, netlist: Path, families: frozenset[
                          if schematic else None)
     (d / f"sim_{name}.json").write_text(json.dumps(data, indent=1))
     print(f"sim ({name}): {len(ch.readings)} figures, {len(ch.cross_checks)} cross-checks"
-          + ("" if runs_of is None else f"; {taken} runs of {runs_of} read again{f' (none: {why})' if why else ''}"))
+          + ("" if runs_of is None else f"; {taken} runs of {runs_of} taken to be read again{f' (none: {why})' if why else ''}"))
 
 
 def _take_runs(build: Path, name: str, netlist: Path, root: Path) -> tuple[int, str]:

@@ -52,8 +52,12 @@ House rules that every change keeps. The specification ("Capless LDO specificati
   (ldo_core's part, `report_ldo_core`, and the project's part over every block of a run,
   `print_project`).
 - `abrail/faults.py`, `tests/cases/faults/*.patch`: the fixed list of planted faults, each planted in a
-  block (ldo_core unless it names another); its steps run with `--block`, and the control copy runs
-  the steps of every block that has a fault in the run.
+  block (ldo_core unless it names another); its steps run with `--block`, and the control runs
+  the steps of every block that has a fault in the run: the block's own sign-off records where
+  their stamps stand for those steps, else a copy without a patch.
+- `abrail/stamps.py`: the stamp every flow step leaves when it succeeds (its options, the hash of
+  the sources it ran from, the hash of each file of `build/<block>/` it started from and wrote),
+  from which the faults step tells whether the sign-off's records are today's and whole.
 - `abrail/grid.py`: the full binding grid (`make full`), its two passes and the committed record
   `abrail/data/full_run.json`, from which alone a row is recorded as met.
 - `abrail/bench.py`: any regulator netlist on the same benches through a map from roles to ports.
@@ -78,7 +82,11 @@ House rules that every change keeps. The specification ("Capless LDO specificati
   report (the row, the LVS device, net or pin, the DRC rule), a control copy without a patch
   passes the same gate in the same run, and a fault that LVS alone must catch is also shown to
   pass DRC and the binding rows. A new patch is written against today's sources and applies
-  without an offset.
+  without an offset. The sign-off's own records stand as the control only when the stamps of
+  every step the control runs show one run of today's sources, each step started from the files
+  the step before wrote, with at least the control's bench families; a copy may read a run of
+  the sign-off again only where its deck is byte for byte the copy's own but for the path of a
+  netlist whose bytes are the same (never across different inputs).
 - Same sources, same bytes: views carry no time stamp, nothing takes its order from a set or a
   hash, and Magic runs with every input of its process pinned (`abrail.flows.pex`), so two
   extractions of one GDS are identical (`tests/test_determinism.py`).
