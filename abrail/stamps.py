@@ -35,8 +35,11 @@ def source_files(repo: Path) -> list[str]:
 
 def source_hash(repo: Path) -> str | None:
     """sha256 over each source file's path and bytes, and the kit's root and name; None when
-    repo is not the top of a git work tree (a planted fault's copy is not one)."""
-    top = subprocess.run(["git", "rev-parse", "--show-toplevel"], cwd=repo, capture_output=True, text=True)
+    repo is not the top of a git work tree (a planted fault's copy is not one) or git is missing."""
+    try:
+        top = subprocess.run(["git", "rev-parse", "--show-toplevel"], cwd=repo, capture_output=True, text=True)
+    except OSError:  # no git on the machine: nothing to hash the sources by
+        return None
     if top.returncode != 0 or Path(top.stdout.strip()).resolve() != Path(repo).resolve():
         return None
     h = hashlib.sha256()

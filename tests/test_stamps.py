@@ -90,6 +90,15 @@ def test_a_folder_that_is_not_the_top_of_a_work_tree_has_no_source_hash(tmp_path
     assert stamps.source_hash(tree) is not None
 
 
+def test_without_git_there_is_no_source_hash_and_the_step_still_runs(tmp_path, monkeypatch):
+    tree = _git_tree(tmp_path / "t")
+    monkeypatch.setenv("PATH", str(tmp_path / "no_tools_here"))
+    assert stamps.source_hash(tree) is None
+    _step(tree, "netlist", {"ldo_core.spice": "* a\n"})
+    assert (tree / "build" / "ldo_core" / "ldo_core.spice").is_file()
+    assert stamps.load(tree / "build" / "ldo_core", "netlist") is None
+
+
 def test_the_source_hash_follows_every_byte_and_new_files(tmp_path):
     tree = _git_tree(tmp_path / "t")
     first = stamps.source_hash(tree)
