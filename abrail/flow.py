@@ -58,7 +58,7 @@ def run_step(entry: registry.BlockEntry, step: str, options: dict) -> None:
     step does not take is refused before it runs), stamped when it succeeds (abrail.stamps)."""
     fn = step_of(entry, step)
     takes = inspect.signature(fn).parameters
-    refused = [f"--{k}" for k in options if k not in takes]
+    refused = [f"--{k.replace('_', '-')}" for k in options if k not in takes]
     if refused:
         raise UsageError(f"the step {step} of {entry.name} takes no {' or '.join(refused)}")
     with stamps.stamped(REPO, out_dir(entry.name), entry.name, step, options):

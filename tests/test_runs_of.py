@@ -91,3 +91,9 @@ def test_without_its_extraction_record_the_step_fails(tmp_path):
     (build / "pex.json").unlink()
     with pytest.raises(lcf.FlowError):
         lcf._take_runs(build, "extracted", _copy_netlist(tmp_path), tmp_path)
+
+
+def test_only_pexsim_takes_runs_of(capsys):
+    from abrail import flow
+    assert flow.main(["--block", "ldo_core", "sim", "--runs-of", "elsewhere"]) == flow.USAGE
+    assert "takes no --runs-of" in capsys.readouterr().err
