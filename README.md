@@ -52,9 +52,9 @@ The bandgap's steps follow the table.
 | `lvs` | the kit's KLayout LVS (`run_lvs.py`, deep mode) on the block and on the wrapper | `lvs.json`, `lvs/` |
 | `em` | current density and IR drop of VIN, VOUT and GND from the GDS: device terminal currents from operating points at every MOS corner, 125 °C, 10 mA (each terminal at its largest), a resistive network of each net solved, every metal piece and via or contact against the process specification's rating derated to 125 °C; the pass device's drops read again by ngspice on Magic's extraction; fails when any ratio passes 1 (below) | `terminal_currents.json`, `current_density.json`, `em/` |
 | `pex` | Magic with the kit's tech: R and C extraction, with every input of Magic's process pinned so that one GDS gives one netlist, written in a canonical order | `pex.json`, `pex/ldo_core.pex.spice` |
-| `pexsim` | the same benches on the extracted netlist | `sim_extracted.json` |
+| `pexsim` | the same benches on the extracted netlist; `--runs-of BUILD` reads again the runs kept in that build of a netlist byte for byte this one (a planted fault's copy names the sign-off's) | `sim_extracted.json` |
 | `verdict` | every figure, worst over every condition of the schematic, the corners, the Monte Carlo and the extracted netlist, against the specification table | `verdict.json` |
-| `faults` | the fixed list of planted faults, each a patch applied to a copy, each caught by its gate with the evidence it must cause, and a control copy without a patch that passes every gate | `faults.json` |
+| `faults` | the fixed list of planted faults, each a patch applied to a copy, each caught by its gate with the evidence it must cause, and a control without a patch that passes every gate: the sign-off's own records when their stamps show they are today's and whole, else a copy (below) | `faults.json` |
 | `signoff` | `make signoff`: every registered block in registry order, each through its own sign-off steps in order (ldo_core: netlist, sim, corners, mc, gds, drc, lvs, em, pex, pexsim, verdict, faults; a step that fails ends the run non-zero), then each block's report and the project's section: the project's design targets, one line a block (its gates, its rows and targets met or not) and the one unmet list; non-zero when any block's gates fail. `make signoff BLOCK=NAME`: that block alone, then the project's section over it | — |
 | `report` | a block's report from the records its steps wrote, then the project's section over that block | — |
 | `full` | every bench family over the whole binding grid (below) on the schematic and on the extracted netlist, in two passes; about an hour on 8 cores, so it runs on request, in the background | `abrail/data/full_run.json` (commit it), `full/<run>/` |
@@ -442,6 +442,95 @@ here) gave 48 aF/µm at 1 µm and 109 aF/µm at 0.3 µm: the full coefficient is
 kit's, it is nearer at the wider spacings that most of the block's wiring keeps, and where it
 errs at tight spacing it errs toward more coupling.
 
+### The planted faults (the `faults` step) and what they cost
+
+Each fault of `abrail/faults.py` is planted on its own copy of the sources and its gate's steps run
+there (the row faults: the schematic benches of the row's family with their second readings; the
+layout faults: the GDS and LVS, or DRC; the five that LVS alone must catch, the W and L of N_CASC1
+one grid step either way and VREF/IBIAS swapped in the CDL: the GDS, LVS, DRC, the extraction and
+the binding benches on the copy's own extracted netlist). What changed, and why each part is sound:
+
+- The control. Every flow step now leaves, when it succeeds, a stamp in
+  `build/<block>/stamps/<step>.json` (`abrail/stamps.py`): its options, the hash of the sources it
+  ran from (every file git knows, as a fault's copy takes them, with the kit's root), and the hash
+  of each file directly in `build/<block>/` that it started from and wrote; the stamp goes when the
+  step starts again, so a step that failed or crashed has none, and none is written if the sources
+  changed while it ran. The faults step takes the block's own sign-off records as its control when
+  the stamps of every step the control runs (netlist, sim, gds, lvs, drc, pex, pexsim) are there,
+  hold today's sources, ran at least the control's bench families (a family's decks and readings
+  are the same whichever others run beside it), each later step started from the files the earlier
+  ones wrote, and those files are still what was written; the records are copied into the control's
+  folder, each checked against its stamp as it is read. That meets what the rules ask of a control
+  (made from the same sources without a patch, run through the same steps in the same run): in CI
+  the faults step runs right after those steps in one `make signoff`, and a later `make faults`
+  takes them only while the sources are still those they ran from. Otherwise (a step not run,
+  failed or run with fewer families, a source or record changed since, or `make faults` alone in a
+  fresh tree) a copy without a patch runs the steps as before; the step prints which control it
+  used and why, and the faults record and the report say so. The bandgap's faults run benches at
+  two corners that its sign-off runs at 45, so its control is still a copy.
+- Runs read again. A copy whose extracted netlist is byte for byte the one the sign-off simulated
+  (the hash `pex.json` now holds, with the file still that) reads the sign-off's runs of it again
+  (`pexsim --runs-of`, given only when the sign-off stands as the control): each deck must be byte
+  for byte the copy's own once the netlist's path is the copy's, or the step fails
+  (`abrail.sim.ngspice.read_stored`), and a deck no run was kept for is run; the copy's own readers
+  read them. Of the 576 decks of a sign-off's sim and pexsim and of the control and twelve copies
+  of the step before this change (the sign-off of commit ab99a0f and the faults step of commit
+  0976eba, 2026-12-18, content hash of each deck with its included netlist's bytes in place of its
+  path), 159 repeat: the control's 57 schematic decks and its 51 extracted ones, and the
+  ports-swapped copy's 51 extracted ones, all the sign-off's; no other deck repeats, so nothing
+  else is served.
+- Order. The copies start longest first (those that run the extracted benches, then DRC, then the
+  schematic benches, then those that run LVS alone), so the last to end is a short one. Two copies
+  run at once, each step with two ngspice processes, so up to four share the two cores. That costs
+  at most 3 % more CPU time and fills a core that a lone step's last run or DRC (one thread) leaves
+  idle:
+  `taskset -c 4,5 python3 -m abrail.flow --block ldo_core pexsim --families loop,psr,regulation,second`
+  in the W-wider copy of commit ab99a0f took 96.2 s wall and 186.3 s user alone, and in that copy
+  and the W-narrower one at once 192.4 and 190.4 s wall, 191.5 and 187.2 s user (2026-12-18).
+
+Every verdict and piece of evidence of the faults record is the same before and after (each fault's
+gate, verdict, evidence, details on the copy and on the control, and DRC and the binding rows on
+the LVS-alone copies, compared field by field), and so is every figure: the sign-off's readings and
+cross-checks at the control's families equal those of the control copy before, and the
+ports-swapped copy's extracted readings read again equal those it ran before. Measured with
+`taskset -c 4,5 python3 -m abrail.flow --block ldo_core faults` under GNU time on this machine
+(other jobs on the other cores, load average 1 to 10, so the same step took about 15 % less time in
+the last pair of runs than in the first), 2026-12-18, each run after the one before, times of day
+UTC:
+
+| run | commit | wall | CPU (user + system) | core use |
+|---|---|---|---|---|
+| before, 12:14 | 0976eba | 868.6 s | 1,700.7 s | 195 % |
+| before, 12:52 | 0976eba | 832.3 s | 1,656.9 s | 199 % |
+| before, 13:23 | 0976eba | 735.7 s | 1,445.1 s | 196 % |
+| after, 12:33 (after `make netlist sim gds drc lvs pex pexsim`) | ab99a0f | 565.7 s | 1,110.4 s | 196 % |
+| after, 13:13 (the same) | d3d6735 | 605.4 s | 1,186.2 s | 195 % |
+| after, 13:40 (the same) | adbfae8 | 493.7 s | 970.4 s | 196 % |
+
+Run after run (12:14 with 12:33, 12:52 with 13:13, 13:23 with 13:40) the step now takes 0.65, 0.73
+and 0.67 of its wall time and 0.65, 0.72 and 0.67 of its CPU time. The whole `.ci/run` was not run
+for this change.
+
+The sign-off's own steps that the control stands for add nothing: they run in the sign-off anyway
+(at ab99a0f on the same two cores: netlist 1.0 s, sim 32.0 s, gds 2.3 s, drc 47.5 s, lvs 16.0 s,
+pex 3.2 s, pexsim 142.1 s wall), and a stamp costs about 30 ms a step. What is left is the four W
+and L copies (their layout differs, so DRC, the extraction and 51 benches on their extracted
+netlist run on each: about 250 s of CPU a copy) and the small ones. Not done: DRC of the
+ports-swapped copy, whose GDS is byte for byte the sign-off's, still runs (about 46 s of CPU); each
+step of a copy is a Python process of its own (about 1 s each, 39 of them).
+
+The extracted netlist's decks with `.options klu` (not in the benches, which this change does not
+touch; each deck of tt 27 °C of the sign-off of commit ab99a0f, in a copy of its run folder, run
+with `taskset -c 4 ngspice -b` one at a time, 2026-12-18, once as it is and once with the line
+added): the transients ran 1.6 to 2.0 times as fast (kick 8.0 to 4.2 s, start-up 5.1 to 2.9 s, line
+step 3.8 to 1.9 s, load step 3.7 to 2.3 s, PSR transients 2.5 to 2.8 s down to 1.5 to 1.6 s) with
+their tables within 1.3e-6 of each other; the small-signal decks 1.5 to 1.7 times (Tian's probe 2.9
+to 1.8 s, LC break 2.8 to 1.7 s, PSR 1.4 to 0.9 s, operating point 1.5 to 1.0 s, load sweep 1.7 to
+1.1 s) but not to the same figures: the LC break's phase margin 62.08° against 61.85° and its unity
+crossing 0.7 % higher, the PSR table up to 2.4 % apart at some frequency; the noise deck stopped
+("Noise simulation is not (yet) supported with 'option KLU'"). The kit's own spice init leaves KLU
+off, saying it does not yet work for every simulation.
+
 ## The block: bandgap
 
 `abrail/blocks/bandgap.py` (the block, its equation, its trim step), `bandgap_benches.py` (its
@@ -756,7 +845,9 @@ is not compared (the module says so).
   conditions of each view where both ran. A loop with N < 0 (an unstable open loop) leaves its phase margin undecided.
 - The planted faults that LVS alone must catch are shown to pass the binding rows on the copy's
   extracted netlist at the short form with the loop, PSR and regulation benches and their second
-  readings; the transient and noise benches (stretch rows only) are not run on those copies.
+  readings; the transient and noise benches (stretch rows only) are not run on those copies. The
+  ports-swapped copy, whose extracted netlist is byte for byte the sign-off's, reads the
+  sign-off's runs of it again rather than running them (above).
 - Every gate's own inputs are removed or garbled by a test and must fail; CI prints any cross-check
   that disagrees, and such a figure counts as not met.
 - Each worst, least or greatest value that the current-density gate, the bandgap's readers,
