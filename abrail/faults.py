@@ -401,6 +401,9 @@ def judge_binding_rows(build: Path) -> GateResult:
                 return GateResult(Verdict.NO_VERDICT, False, f"{row_id}: no figure at {cond}")
             if m.value is None or not passes(row, m.exact):
                 outside.append(f"{row_id} at {cond}: {m.value if m.value is not None else m.note}")
+            elif m.unconfirmed:
+                # Inside its limit on one reading only: not shown to pass.
+                return GateResult(Verdict.NO_VERDICT, False, f"{row_id} at {cond}: no second reading: {m.unconfirmed}")
     if outside:
         return GateResult(Verdict.FAILED, False, "; ".join(outside))
     return GateResult(Verdict.PASSED, False, f"{', '.join(binding)} within their limits on the extracted netlist")

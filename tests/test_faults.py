@@ -299,7 +299,11 @@ def _ext_sim(pm=70.0, reg=0.1, agrees=True):
                          {"quantity": "vout", "value": 1.2, "unit": "V", "condition": "tt_27_0p1mA", "run_folder": "r"},
                          {"quantity": "iq", "value": 38.0, "unit": "uA", "condition": "tt_27_0p1mA", "run_folder": "r"}],
             "cross_checks": [{"quantity": "phase_margin", "condition": "tt_27_0p1mA", "primary": pm,
-                              "secondary": pm, "agrees": agrees, "primary_run": "p", "secondary_run": "s"}]}
+                              "secondary": pm, "agrees": agrees, "primary_run": "p", "secondary_run": "s"}]
+            + [{"quantity": q, "condition": c, "primary": x, "secondary": x, "agrees": True, "primary_run": "p",
+                "secondary_run": "s"}
+               for q, c, x in (("stable", "tt_27_0p1mA", 1.0), ("load_regulation", "tt_27", reg),
+                               ("vout", "tt_27_0p1mA", 1.2), ("iq", "tt_27_0p1mA", 38.0))]}
 
 
 @pytest.mark.parametrize("kwargs,verdict", [
@@ -311,6 +315,15 @@ def _ext_sim(pm=70.0, reg=0.1, agrees=True):
 def test_binding_rows_on_the_extracted_netlist(tmp_path, kwargs, verdict):
     (tmp_path / "sim_extracted.json").write_text(json.dumps(_ext_sim(**kwargs)))
     assert judge_binding_rows(tmp_path).verdict is verdict
+
+
+@pytest.mark.parametrize("quantity", ["phase_margin", "stable", "load_regulation", "vout", "iq"])
+def test_a_binding_row_read_once_on_the_copy_is_no_pass(tmp_path, quantity):
+    sim = _ext_sim()
+    sim["cross_checks"] = [c for c in sim["cross_checks"] if c["quantity"] != quantity]
+    (tmp_path / "sim_extracted.json").write_text(json.dumps(sim))
+    got = judge_binding_rows(tmp_path)
+    assert got.verdict is Verdict.NO_VERDICT and "no second reading" in got.detail
 
 
 def test_binding_rows_without_a_record_is_no_verdict(tmp_path):
