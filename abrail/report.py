@@ -388,7 +388,8 @@ ROWS_OF_BENCH = {
 # that give them. Every row measured by a bench has one (the area row is the layout's: its
 # second reading is the LEF's outline, held by the report).
 _PSR_SECOND = "the transient with a sine on VIN (bench family second)"
-_OP_SECOND = "the settled start-up (bench families transient and second)"
+_OP_SECOND = ("the settled start-up (bench families transient and second) or the DC sweep of the load at "
+              "its ends (bench family regulation)")
 SECOND_READINGS = {
     "phase_margin": (("phase_margin", "stable"), "the LC break and the kick (bench family second)"),
     "psr_10hz": (("psr_10hz",), _PSR_SECOND), "psr_100khz": (("psr_100khz",), _PSR_SECOND),

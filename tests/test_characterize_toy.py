@@ -79,3 +79,19 @@ def test_relative_cross_check_in_both_orders(a, b):
     from abrail.sim.characterize import CrossCheck
     assert CrossCheck("ugf", "c", a, b, 0.25, True, "x", "y").agrees
     assert not CrossCheck("ugf", "c", a, 2 * b, 0.25, True, "x", "y").agrees
+
+
+def test_every_figure_of_the_toy_is_read_twice(toy):
+    """Each figure the pipeline reports at a condition has a cross-check there: the toy runs every
+    family, so nothing may be read once (the output voltage and quiescent current twice over: the
+    settled start-up and the load sweep's ends)."""
+    from abrail import report
+    beside_evidence = {"encirclements", "kick_decay"}   # the two readings of the 'stable' check
+    checked = {(c.quantity, c.condition) for c in toy.cross_checks}
+    wanted = {q: checks for q, checks in report.OTHER_SECOND_READINGS.items()}
+    single = [(r.quantity, r.condition) for r in toy.readings if r.quantity not in beside_evidence
+              and not all((q, r.condition) in checked for q in wanted.get(r.quantity, (r.quantity,)))]
+    assert not single, single
+    sweep_ends = [c for c in toy.cross_checks if c.quantity in ("vout", "iq") and c.secondary_run.endswith("load_sweep")]
+    assert {(c.quantity, c.condition) for c in sweep_ends} == {(q, c) for q in ("vout", "iq")
+                                                                for c in ("tt_27_0p1mA", "tt_27_10mA")}

@@ -242,7 +242,7 @@ def load_sweep_deck(dut: DutView, setup: BenchSetup, cond: Condition) -> Deck:
     """Output voltage over the whole load range of the specification, for load regulation."""
     lines = [*_deck_head("load sweep", dut, cond), *_sources(dut, setup, cond),
              "ILOAD vout 0 DC 0.1m", *dut.output_link(),
-             *_control("dc ILOAD 0.1m 10m 0.1m", "wrdata load_sweep.txt v(vout)")]
+             *_control("dc ILOAD 0.1m 10m 0.1m", "wrdata load_sweep.txt v(vout) i(vin)")]
     return Deck("load_sweep", "\n".join(lines), tables=("load_sweep",))
 
 

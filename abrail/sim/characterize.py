@@ -5,8 +5,10 @@ simulation reads each reported figure again (`CrossCheck`): Tian's probe against
 break (phase margin, unity-gain frequency, gain margin, the number of unity crossings), the
 Nyquist count on Tian's loop gain against the closed loop's response to a kick (stability),
 PSR from .ac against a transient with a sine on VIN, load regulation from the DC sweep
-against two separate operating points, and output voltage and quiescent current from the
-operating point against the settled start-up transient.
+against two separate operating points, output voltage and quiescent current from the
+operating point against the settled start-up transient and against the DC sweep's ends, the
+undershoot, each edge of the line step, the start-up time and the output noise against decks of
+their own, the DC loop gain and the sensitivity peak against the LC break.
 """
 from __future__ import annotations
 
@@ -252,7 +254,7 @@ def characterize(dut: DutView, setup: BenchSetup, conditions: tuple[Condition, .
             guarded(label, "startup", lambda: _read_transients(cond, by_key, add, checks, second))
 
     for key, (cond, fams) in supplies.items():
-        loads = {c.load_ma: by_key.get((c.label, "op")) for c in plan if c.supply_label == key}
+        loads = {c.load_ma: (c.label, by_key.get((c.label, "op"))) for c in plan if c.supply_label == key}
         if Family.REGULATION in fams and read(key, "load_sweep"):
             guarded(key, "load_sweep", lambda: _read_regulation(key, by_key, loads, add, checks))
         if Family.TRANSIENT in fams and read(key, "load_step"):
@@ -432,7 +434,22 @@ def _read_regulation(key, by_key, loads, add, checks) -> None:
     table = sweep.tables["load_sweep"]
     reg = measure.load_regulation_mv_per_ma(table.scale * 1e3, table.columns["v(vout)"])
     add("load_regulation", reg, "mV/mA", key, sweep)
-    lo, hi = loads.get(LOAD_MIN_MA), loads.get(LOAD_MAX_MA)
+    # The sweep's ends read the output voltage and the quiescent current of the operating points
+    # at those loads again: a DC sweep, continued from point to point, against a lone .op.
+    load_ma = table.scale * 1e3
+    for end in (LOAD_MIN_MA, LOAD_MAX_MA):
+        label, op = loads.get(end, (None, None))
+        if op is None:
+            continue
+        i = int(np.argmin(np.abs(load_ma - end)))
+        if abs(load_ma[i] - end) > 1e-9:
+            raise measure.MeasureError(f"the load sweep has no point at {end:g} mA")
+        iq_sweep = (-float(table.columns["i(vin)"][i]) - end * 1e-3) * 1e6
+        iq_op = (-op.scalars["i_vin"] - end * 1e-3) * 1e6
+        checks += [CrossCheck("vout", label, op.scalars["vout"], float(table.columns["v(vout)"][i]),
+                              VOUT_TOLERANCE_V, False, str(op.folder), str(sweep.folder)),
+                   CrossCheck("iq", label, iq_op, iq_sweep, IQ_TOLERANCE_REL, True, str(op.folder), str(sweep.folder))]
+    lo, hi = (loads.get(end, (None, None))[1] for end in (LOAD_MIN_MA, LOAD_MAX_MA))
     if lo is None or hi is None:
         return
     # Two operating points are cheap: the second reading runs wherever both ends of the load ran.
