@@ -198,9 +198,19 @@ ITL4 = 10
 TRAN_POINTS_FACTOR = 4
 
 
+# The transients solve with KLU: the same figures (every reading of the short form, the corners
+# and the extracted netlist within 2e-6 of itself, but the kick's decay ratio, a residue of 1e-9
+# to 1e-6 of its first peak either way; every second reading agreeing), a kick deck of the
+# extracted netlist in 4.2 s where ngspice's default solver took 8.0 s (commit 05e9d28 against the
+# same with KLU, 2026-12-18). Not the other analyses: ngspice's .noise refuses KLU, and on the
+# extracted netlist KLU reached the .op through gmin stepping, whose small-signal figures moved
+# by up to 2.4 % (the tt 27 degC extracted decks, 2026-12-18).
+TRAN_SOLVER = "option klu"
+
+
 def _tran(step_s: float, stop_s: float, uic: bool = False, digits: int = 6) -> tuple[str, ...]:
     """A transient whose largest step is its output step, and the counts the parser checks."""
-    return (f"tran {step_s:.{digits}g} {stop_s:.{digits}g} 0 {step_s:.{digits}g}{' uic' if uic else ''}",
+    return (TRAN_SOLVER, f"tran {step_s:.{digits}g} {stop_s:.{digits}g} 0 {step_s:.{digits}g}{' uic' if uic else ''}",
             "rusage tranpoints rejected")
 
 
