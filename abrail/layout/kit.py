@@ -9,6 +9,7 @@ from __future__ import annotations
 import functools
 import json
 import sys
+import tempfile
 import xml.etree.ElementTree as ET
 from dataclasses import dataclass
 from pathlib import Path
@@ -98,7 +99,18 @@ def load_pcells(kit: str = PDK_NAME) -> kdb.Library:
         if path not in sys.path:
             sys.path.append(path)
     import pya  # noqa: F401  (the kit's PCell code imports pya)
-    import sg13g2_pycell_lib  # noqa: F401  (registers the library on import)
+    # On import the kit's library writes each PCell module, preprocessed, to
+    # <tempdir>/<module>_pre.py, loads it and deletes it: two processes importing it at once (the
+    # planted faults' copies drawing their layouts side by side) race on one file, and one of
+    # them stopped with "No such file or directory: '/tmp/via_stack_code_pre.py'" (a CI run of
+    # commit 05e9d28, 2026-12-18). Each process imports it through a folder of its own.
+    saved = tempfile.tempdir
+    with tempfile.TemporaryDirectory(prefix="abrail_pcells_") as private:
+        tempfile.tempdir = private
+        try:
+            import sg13g2_pycell_lib  # noqa: F401  (registers the library on import)
+        finally:
+            tempfile.tempdir = saved
     lib = kdb.Library.library_by_name(LIBRARY)
     if lib is None:
         raise KitError(f"importing sg13g2_pycell_lib did not register {LIBRARY}")
