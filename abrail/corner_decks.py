@@ -139,6 +139,18 @@ def bandgap_decks(work: Path) -> Iterator[DeckUse]:
     kinds = bb.SIGNOFF_KINDS | {"montecarlo"}
     for job in bb.jobs_for(bg.BandgapParams(), net, loop, work / bg.NAME / "runs", kinds):
         yield use_of(bg.NAME, job.kind, job.cond.label, job.cond.corner, job.deck, own)
+    # The second wave's decks (they run where a figure is extreme): each kind at the short benches'
+    # corners, and the Monte Carlo's at its corner.
+    from abrail.blocks import bandgap_second as second
+    from abrail.sim import reference as ref
+    p = bg.BandgapParams()
+    b = second.Bench(bb.ref_bench(net), loop, f"{bg.NAME}_loop", bb.npn_names(net.read_text()), 2 ** p.trim_bits)
+    ats = [second.At(ref.RefCondition(c, p.default_code), ref.ROOM_C, ref.START_RAMPS_S[0]) for c in ref.EXTREMES]
+    for kind in second.Kind:
+        for at in ats if kind is not second.Kind.SWEPT else [second.At(ref.RefCondition(bb.MISMATCH, p.default_code,
+                                                                                            seed=1))]:
+            deck = second.deck_for(kind, b, at, (ref.ROOM_C,), ref.PSR_FREQS_HZ[0])
+            yield use_of(bg.NAME, kind.value, at.cond.label, at.cond.corner, deck, own)
 
 
 def ldo_core_corners() -> frozenset[str]:

@@ -686,11 +686,12 @@ def print_spread(sim: dict) -> None:
               f"  min {sp['min']:12.5g}  max {sp['max']:12.5g} {unit} ({sp['runs']} runs)")
 
 
-def second_reading_missing(sim: dict, quantity: str, condition: str) -> str:
+def second_reading_missing(sim: dict, quantity: str, condition: str,
+                           designed: Mapping[str, tuple[str, ...]] = OTHER_SECOND_READINGS) -> str:
     """Why a figure printed beside the rows is not confirmed at this condition ('' when its
-    second readings (OTHER_SECOND_READINGS) are there and agree)."""
+    second readings, those `designed` for it, are there and agree)."""
     checks = {c["quantity"]: c for c in sim["cross_checks"] if c["condition"] == condition}
-    wanted = OTHER_SECOND_READINGS.get(quantity)
+    wanted = designed.get(quantity)
     if wanted is None:
         return "no second reading is designed for it"
     absent = [q for q in wanted if q not in checks]

@@ -10,10 +10,12 @@ target may change with the design, and its derivation says from what.
 A target is judged over a block's sim records (the shape of ldo_core's sim_*.json: a
 "readings" list of {quantity, value, unit, condition, run_folder}, with the plan of what ran
 where) with the rows' own badness, limit and worst-of (abrail.verdict): at every condition a
-record asked for the figure there must be a finite figure in the target's unit, whose second
-reading (if any) agrees; a figure missing, non-finite, unparsed or in another unit at any asked
-condition, a record missing or garbled, or no condition asked at all leaves the target
-undecided, and an undecided target is never met.
+record asked for the figure there must be a finite figure in the target's unit; a figure
+missing, non-finite, unparsed or in another unit at any asked condition, a second reading of it
+that disagrees (unless the figure and that reading of it both lie outside the limit: it fails
+either way), a record missing or garbled, or no condition asked at all leaves the target
+undecided, and so does a worst figure without its second reading (`second`, the record's
+cross-checks at its condition), as a row's. An undecided target is never met.
 """
 from __future__ import annotations
 
@@ -37,7 +39,10 @@ class DesignTarget:
     figure when its plan ran that family; None: every condition of the record asks for it), and
     `per_supply` says the figure is read once a supply (a corner and an input voltage) rather
     than once a condition. `from_row` is the id of the specification row it derives from, and
-    `derivation` the arithmetic, with its figures and the runs they come from."""
+    `derivation` the arithmetic, with its figures and the runs they come from. `second` names
+    the cross-checks (their quantity in the record's cross_checks) that read the figure again,
+    independently, at its condition: the worst figure is decided only when each of them stands
+    there and agrees."""
     id: str
     block: str
     title: str
@@ -47,6 +52,7 @@ class DesignTarget:
     limit: Decimal
     from_row: str
     derivation: str
+    second: tuple[str, ...]
     tolerance: Decimal | None = None
     family: str | None = None
     per_supply: bool = False
@@ -78,6 +84,9 @@ class DesignTarget:
             raise ValueError(f"{self.id}: the derivation names the row it starts from ({self.from_row})")
         if self.family is not None and not self.family:
             raise ValueError(f"{self.id}: a family is named or None")
+        if (not isinstance(self.second, tuple) or not self.second
+                or not all(isinstance(q, str) and q for q in self.second)):
+            raise ValueError(f"{self.id}: a target names the second readings of its figure (a tuple of quantities)")
 
     @property
     def bounds(self) -> tuple[Decimal | None, Decimal | None]:
@@ -173,11 +182,19 @@ def _of_record(target: DesignTarget, record: object, index: int) -> tuple[list[M
         asked = [f"{view}:{label}" for label, fams in where.items() if target.family is None or target.family in fams]
     except (KeyError, TypeError, AttributeError) as exc:
         return [], [], [f"record {view}: garbled plan ({type(exc).__name__}: {exc})"]
-    disagree: dict[str, str] = {}
-    for c in record.get("cross_checks") or []:
-        if isinstance(c, dict) and c.get("quantity") == target.quantity and c.get("agrees") is not True:
-            disagree[f"{view}:{c.get('condition')}"] = (f"its second reading disagrees: {c.get('primary')} "
-                                                        f"against {c.get('secondary')}")
+    checks = record.get("cross_checks")
+    if not isinstance(checks, list) or not all(isinstance(c, dict) for c in checks):
+        return [], asked, [f"record {view}: garbled (no list of second readings)"]
+    disagree: dict[str, list[dict]] = {}
+    stands: set[tuple[str, str]] = set()
+    for c in checks:
+        if c.get("quantity") not in target.second:
+            continue
+        label = f"{view}:{c.get('condition')}"
+        if c.get("agrees") is True:
+            stands.add((c["quantity"], label))
+        else:
+            disagree.setdefault(label, []).append(c)
     ms: list[Measurement] = []
     for r in readings:
         if not isinstance(r, dict) or r.get("quantity") != target.quantity:
@@ -187,13 +204,40 @@ def _of_record(target: DesignTarget, record: object, index: int) -> tuple[list[M
             return [], asked, [f"record {view}: a reading of {target.quantity} without its condition, unit or run"]
         label = f"{view}:{cond}"
         value = r.get("value")
-        if label in disagree:
-            ms.append(Measurement(target.id, None, unit, label, run, note=disagree[label]))
+        if label in disagree and not _outside_either_way(target, value, disagree[label]):
+            why = "; ".join(f"its second reading ({c.get('quantity')}) disagrees: {c.get('primary')} against "
+                            f"{c.get('secondary')}" for c in disagree[label])
+            ms.append(Measurement(target.id, None, unit, label, run, note=why))
+        elif label in disagree:
+            # Which reading is right is not known, but either lies outside the limit: a fail stands.
+            stands.update((c["quantity"], label) for c in disagree[label])
+            ms.append(Measurement(target.id, value, unit, label, run, note="its two readings disagree, and each lies "
+                                  "outside the limit: " + "; ".join(f"{c['secondary']!r} ({c['quantity']})"
+                                                                    for c in disagree[label])))
         elif not _is_number(value):
             ms.append(Measurement(target.id, None, unit, label, run, note=f"unparsed value {value!r}"))
         else:
-            ms.append(Measurement(target.id, value, unit, label, run))
+            absent = [q for q in target.second if (q, label) not in stands]
+            ms.append(Measurement(target.id, value, unit, label, run,
+                                  unconfirmed=f"no second reading ({', '.join(absent)}) here" if absent else ""))
     return ms, asked, []
+
+
+def _outside_either_way(target: DesignTarget, value, checks: list[dict]) -> bool:
+    """Whether a figure and each second reading of it that disagrees lie outside the target's
+    limit: each check must read the figure itself (its primary is the figure, in the target's
+    unit), so that its secondary is the same figure read again. A disagreement then leaves no
+    doubt that the figure fails; it never makes one pass."""
+    if not _is_number(value) or not math.isfinite(value) or passes(target, Decimal(repr(float(value)))):
+        return False
+    for c in checks:
+        first, again = c.get("primary"), c.get("secondary")
+        if not (_is_number(first) and _is_number(again) and math.isfinite(again)
+                and math.isclose(first, value, rel_tol=1e-12, abs_tol=0.0)):
+            return False
+        if passes(target, Decimal(repr(float(again)))):
+            return False
+    return True
 
 
 def judge_target(target: DesignTarget, records: Sequence[dict | None]) -> TargetVerdict:
@@ -221,6 +265,10 @@ def judge_target(target: DesignTarget, records: Sequence[dict | None]) -> Target
             valid.append(m)
     judged = tuple(dict.fromkeys([*asked, *(m.condition for m in measurements)]))
     worst = worst_measurement(target, valid) if valid else None
+    if worst is not None and worst.unconfirmed:
+        # As a row's: the figure that decides the target was read once.
+        undecided.append(f"the worst figure {worst.value:.6g} {target.unit} at {worst.condition} (run {worst.run}) "
+                         f"has {worst.unconfirmed}")
     # each condition outside the limit with its worst figure there, in the order first met
     outside: dict[str, list[Measurement]] = {}
     for m in valid:

@@ -14,6 +14,7 @@ from abrail.analysis import bandgap_design as design
 from abrail.blocks import bandgap as bg
 from abrail.blocks import bandgap_benches as bb
 from abrail.blocks import bandgap_flow as bgf
+from abrail.blocks import bandgap_second as second
 from abrail.blocks import registry
 from abrail.devices import Npn
 from abrail.sim import benches
@@ -22,6 +23,7 @@ from abrail.sim.measure import MeasureError
 from abrail.sim.ngspice import Table
 from abrail.spec import Sense
 from abrail.targets import judge_target
+from abrail.unmet import Category
 
 P = bg.BandgapParams()
 
@@ -161,10 +163,13 @@ def test_targets_derive_from_rows_and_the_full_run():
 
 
 def _record(quantity: str, group: str, values: dict[str, float], unit: str) -> dict:
+    """A record of the figures given, each with its second reading there, agreeing."""
     return {"view": "schematic", "plan": {c: [group] for c in values}, "supplies": {},
             "readings": [{"quantity": quantity, "value": v, "unit": unit, "condition": c, "run_folder": "r"}
                          for c, v in values.items()],
-            "cross_checks": [], "failures": []}
+            "cross_checks": [{"quantity": q, "condition": c, "primary": v, "secondary": v, "agrees": True}
+                             for c, v in values.items() for q in second.SECOND_OF[quantity]],
+            "failures": []}
 
 
 @pytest.mark.parametrize("tid", ["bandgap_reference_window", "bandgap_startup_vref"])
@@ -430,9 +435,16 @@ def test_sim_refuses_an_unknown_bench_or_corner():
 def test_least_and_greatest_printed_in_either_order(order, capsys):
     rs = [{"quantity": "box_tc", "value": v, "condition": c, "unit": "ppm/K"}
           for v, c in [(12.0, "low"), (35.0, "high"), (20.0, "mid")][::order]]
-    bgf.print_figures({"corners": ["a"], "readings": rs, "cross_checks": [], "failures": []})
+    checks = [{"quantity": "box_tc", "condition": "high", "agrees": True}]
+    listed = bgf.print_figures({"view": "schematic", "corners": ["a"], "readings": rs, "cross_checks": checks,
+                                "failures": []})
     line = next(ln for ln in capsys.readouterr().out.splitlines() if "box temperature" in ln)
     assert "least 12 ppm/K (low)" in line and "greatest 35 ppm/K (high)" in line
+    # the least has no second reading: undecided, and on the unmet list; the greatest has it
+    assert "UNDECIDED: the least: no second reading (box_tc)" in line and "the greatest" not in line
+    assert [(i.id, i.category, i.blocks_release) for i in listed] == [
+        ("bandgap_second_schematic_box_tc_least", Category.SECOND_READING, True)]
+    assert "12 ppm/K at low" in listed[0].detail
 
 
 @pytest.mark.parametrize("order", [1, -1])

@@ -15,6 +15,7 @@ from abrail import steps
 from abrail.blocks import bandgap as bg
 from abrail.blocks import bandgap_benches as bb
 from abrail.blocks import bandgap_flow as bgf
+from abrail.blocks import bandgap_second as second
 from abrail.sim import reference as ref
 from abrail.sim.measure import MeasureError
 from abrail.sim.ngspice import RunResult, SimError, Table, parse_table
@@ -217,17 +218,25 @@ def test_a_nominal_run_without_its_scratch_point_is_unread(tmp_path):
 SEED_GROUPS = ["montecarlo", "over_temperature", "untrimmed"]
 
 
+def _agreeing(values: dict[str, float | None]) -> list[dict]:
+    """Each box TC's second reading, agreeing."""
+    return [{"quantity": "box_tc", "condition": c, "primary": v, "secondary": v, "agrees": True}
+            for c, v in values.items() if v is not None]
+
+
 def _sim(corners: dict[str, float]) -> dict:
     return {"view": "schematic", "plan": {c: ["over_temperature", "untrimmed"] for c in corners}, "supplies": {},
             "readings": [{"quantity": "box_tc", "value": v, "unit": "ppm/K", "condition": c, "run_folder": f"r/{c}"}
-                         for c, v in corners.items()], "cross_checks": [], "failures": []}
+                         for c, v in corners.items()], "cross_checks": _agreeing(corners), "failures": []}
 
 
 def _mc(seeds: dict[str, float | None]) -> dict:
-    """A Monte Carlo record: every seed asked for its box TC; None leaves a seed without one."""
+    """A Monte Carlo record: every seed asked for its box TC, each read twice; None leaves a seed
+    without one."""
     return {"view": "montecarlo", "plan": {s: SEED_GROUPS for s in seeds}, "supplies": {},
             "readings": [{"quantity": "box_tc", "value": v, "unit": "ppm/K", "condition": s, "run_folder": f"m/{s}"}
-                         for s, v in seeds.items() if v is not None], "cross_checks": [], "failures": []}
+                         for s, v in seeds.items() if v is not None], "cross_checks": _agreeing(seeds),
+            "failures": []}
 
 
 CORNERS = {"tt_typ_typ": 10.9, "ss_wcs_wcs": 35.9}
@@ -302,6 +311,19 @@ def test_a_missing_or_garbled_monte_carlo_record_leaves_the_target_undecided(gar
     assert not v.met and v.status_text == "undecided" and v.undecided
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_worst_seed_without_its_second_reading_leaves_the_target_undecided_in_either_order(order):
+    mc = _mc(dict(list(_seeds(seed02=100.2, seed19=105.2).items())[::order]))
+    mc["cross_checks"] = [c for c in mc["cross_checks"] if c["condition"] != "seed19"]
+    v = judge_target(BOX, [_sim(CORNERS), mc])
+    assert not v.met and v.condition == "montecarlo:seed19"
+    assert any("montecarlo:seed19" in u and "no second reading (box_tc)" in u for u in v.undecided)
+    # a seed that is not the worst may lack it
+    mc = _mc(_seeds(seed02=100.2, seed19=105.2))
+    mc["cross_checks"] = [c for c in mc["cross_checks"] if c["condition"] != "seed02"]
+    assert not judge_target(BOX, [_sim(CORNERS), mc]).undecided
+
+
 def test_every_failing_seed_stands_on_the_unmet_list_with_its_figure():
     v = judge_target(BOX, [_sim(CORNERS), _mc(_seeds(seed02=100.15, seed19=105.2))])
     (item,) = [i for i in unmet_items([], set(), {}, targets=[v]) if i.id == "bandgap_box_tc"]
@@ -326,6 +348,20 @@ def _mc_record(tmp_path) -> dict:
         else:
             tables = _nominal_tables()
         bb._read_stepped(j, RunResult("stepped", j.folder, {}, tables), out)
+    # the second wave, each run swept again: its table the stepped one read from -40 degC up
+    b = second.Bench(bench, loop, f"{bg.NAME}_loop", (), 16)
+    again = second.plan(out.readings, out.checks, bb.places_of(jobs), b, tmp_path / "sim")
+    assert {j.kind for j in again} == {second.Kind.SWEPT} and len(again) == len(bb.MONTE_CARLO_SEEDS) + 1
+    results = []
+    for j in again:
+        shift = j.at.cond.seed * 1e-4 if j.at.cond.seed else 0.0
+        temps, vrefs = ref.stepped_vref(*((_table("stepped_up.txt"), _table("stepped_down.txt")) if j.at.cond.seed
+                                          else (_table("nominal_stepped_up.txt"), _table("nominal_stepped_down.txt"))))
+        results.append(RunResult("swept", j.folder, {}, {"swept": Table(np.array(temps),
+                                                                          {"v(vref)": np.array(vrefs) + shift})}))
+    checks, failures = second.read(again, results, out.readings, bb.places_of(jobs), {}, b, P.default_code)
+    assert not failures
+    out.checks += checks
     return {"view": "montecarlo", "plan": bb.plan_of(jobs), "supplies": {},
             "readings": [r.__dict__ for r in out.readings],
             "cross_checks": [dict(c.__dict__, agrees=c.agrees) for c in out.checks], "failures": []}
@@ -380,7 +416,12 @@ def test_the_seeds_least_and_greatest_box_tc_printed_in_either_order(order):
                 for c, box in [("s1", 20.0), ("s2", 105.2), ("s3", 8.3)][::order]
                 for q, v in (("box_tc", box), ("vref_untrimmed", 0.6), ("vref_drift", 1.0),
                              ("vref_least_at", -40.0), ("vref_greatest_at", 125.0))]
-    lines = bgf.seed_box_lines({"readings": readings})
+    checks = [{"quantity": r["quantity"], "condition": r["condition"], "agrees": True} for r in readings
+              if r["condition"] != "s2"]
+    lines = bgf.seed_box_lines({"readings": readings, "cross_checks": checks})
     assert lines[0].startswith("  least 8.30 ppm/K (s3), greatest 105.20 ppm/K (s2), over 3 seeds")
+    assert "UNDECIDED: the greatest: " in lines[0] and "the least" not in lines[0]
     assert [ln.split()[0] for ln in lines[2:]] == ["s1", "s2", "s3"]
-    assert bgf.seed_box_lines({"readings": []}) == ["  no seed gave a box TC"]
+    assert [ln.split()[-1] for ln in lines[2:] if "UNDECIDED" not in ln] == ["agrees", "agrees"]
+    assert "UNDECIDED: vref_untrimmed: no second reading" in next(ln for ln in lines if ln.split()[0] == "s2")
+    assert bgf.seed_box_lines({"readings": [], "cross_checks": []}) == ["  no seed gave a box TC"]

@@ -383,9 +383,11 @@ TOY_FAULT = Fault("fault_toy_iq", "fault_npn_ratio_1to1", "toy_iq.patch", faults
 
 
 def _target_build(tmp_path, name, values, unit="uA"):
+    """A schematic record of the toy's current, each figure with its second reading, agreeing."""
     build = _sim_build(tmp_path / name, "iq", values, unit)
     data = json.loads((build / "sim_schematic.json").read_text())
-    (build / "sim_schematic.json").write_text(json.dumps(dict(data, view="schematic")))
+    checks = [{"quantity": "iq", "condition": r["condition"], "agrees": True} for r in data["readings"]]
+    (build / "sim_schematic.json").write_text(json.dumps(dict(data, view="schematic", cross_checks=checks)))
     return build
 
 

@@ -147,7 +147,7 @@ TOY_IQ = DesignTarget(
     id="toy_ref_iq", block="toy_ref", title="quiescent current of the toy reference", quantity="iq", unit="µA",
     sense=Sense.AT_MOST, limit=Decimal("61.9"), from_row="iq_total",
     derivation="100 µA (row iq_total) − 38.1 µA (ldo_core's worst over the full grid, run full-c4b169e23338) "
-               "= 61.9 µA")
+               "= 61.9 µA", second=("iq",))
 
 
 def _ldo_stub(ran: list, ok=True, targets=()) -> BlockEntry:
@@ -188,7 +188,9 @@ def _toy(ran: list, iq=(20.0, 70.0, 30.0), report_ok=True, report_raises=False, 
         (steps.out_dir(block) / "sim_schematic.json").write_text(json.dumps({
             "view": "schematic", "conditions": conds, "corners": conds, "families": ["op"],
             "readings": [{"quantity": "iq", "value": v, "unit": "uA", "condition": c, "run_folder": f"sim/{c}/op"}
-                         for v, c in zip(iq, conds)], "cross_checks": [], "failures": []}))
+                         for v, c in zip(iq, conds)],
+            "cross_checks": [{"quantity": "iq", "condition": c, "primary": v, "secondary": v, "agrees": True}
+                             for v, c in zip(iq, conds)], "failures": []}))
 
     def report(d):
         ran.append(("toy_ref", "report"))

@@ -1,7 +1,8 @@
 """The project's design targets: a target checks itself, is judged over a block's sim records
 with the rows' own badness and worst-of (just past its limit on each side fails, one condition
-of several fails it, the worst is the worst in either order), an undecided figure or a record
-missing or garbled is never met, and its table calls the limit the project's."""
+of several fails it, the worst is the worst in either order), an undecided figure, a worst figure
+without its second reading or a record missing or garbled is never met, and its table calls the
+limit the project's."""
 import math
 from dataclasses import replace
 from decimal import Decimal
@@ -20,24 +21,28 @@ IQ_DERIVATION = ("100 µA (row iq_total) − 38.1 µA (ldo_core's worst over the
 def target(sense=Sense.AT_MOST, **kw) -> DesignTarget:
     table = {
         Sense.AT_MOST: dict(id="toy_iq", title="quiescent current of the toy block", quantity="iq", unit="µA",
-                            limit=Decimal("61.9"), from_row="iq_total", derivation=IQ_DERIVATION),
+                            limit=Decimal("61.9"), from_row="iq_total", derivation=IQ_DERIVATION, second=("iq",)),
         Sense.AT_LEAST: dict(id="toy_pm", title="phase margin of the toy loop", quantity="phase_margin", unit="°",
                              limit=Decimal("50"), from_row="phase_margin",
-                             derivation="45° (row phase_margin) + 5° kept for the tile's wiring = 50°"),
+                             derivation="45° (row phase_margin) + 5° kept for the tile's wiring = 50°",
+                             second=("phase_margin", "ugf")),
         Sense.WINDOW: dict(id="toy_vref", title="reference voltage of the toy block", quantity="vref", unit="V",
                            limit=Decimal("0.6"), tolerance=Decimal("0.01"), from_row="vout_trimmed",
-                           derivation="1.20 V (row vout_trimmed) × 0.5 (divider) = 0.6 V; ±20 mV × 0.5 = ±10 mV"),
+                           derivation="1.20 V (row vout_trimmed) × 0.5 (divider) = 0.6 V; ±20 mV × 0.5 = ±10 mV",
+                           second=("vref",)),
     }
     base = table.get(sense, table[Sense.AT_MOST])
     return DesignTarget(**{"block": "toy_ref", "sense": sense, **base, **kw})
 
 
 def record(values, t: DesignTarget, view="schematic", unit=None, families=("loop",)) -> dict:
+    """A record of the figures given, each with its second readings there, agreeing."""
     conds = [f"c{i}" for i in range(len(values))]
     return {"view": view, "conditions": conds, "corners": ["k0"], "families": list(families),
             "readings": [{"quantity": t.quantity, "value": v, "unit": unit or t.unit, "condition": c,
                           "run_folder": f"runs/{c}"} for v, c in zip(values, conds)],
-            "cross_checks": []}
+            "cross_checks": [{"quantity": q, "condition": c, "primary": v, "secondary": v, "agrees": True}
+                             for v, c in zip(values, conds) for q in t.second]}
 
 
 def judged(values, sense=Sense.AT_MOST, **kw):
@@ -164,6 +169,36 @@ def test_a_disagreeing_second_reading_is_not_met():
     assert "disagrees" in _undecided(judge_target(t, [rec]))
 
 
+@pytest.mark.parametrize("sense, figure, again, fails", [
+    (Sense.AT_MOST, 70.0, 61.91, True),        # both past the limit: it fails whichever reading is right
+    (Sense.AT_MOST, 70.0, 61.9, False),        # the second reading just inside: undecided
+    (Sense.AT_MOST, 61.9, 70.0, False),        # the figure inside, its second reading past: undecided
+    (Sense.WINDOW, 0.62, 0.5899, True),        # past each side of a window
+    (Sense.WINDOW, 0.62, 0.59, False),
+    (Sense.AT_LEAST, 40.0, 49.99, True),
+    (Sense.AT_LEAST, 40.0, 50.0, False),
+])
+def test_two_disagreeing_readings_both_past_the_limit_fail_and_else_are_undecided(sense, figure, again, fails):
+    t = target(sense)
+    good = {Sense.AT_MOST: 30.0, Sense.AT_LEAST: 70.0, Sense.WINDOW: 0.6}[sense]
+    rec = record([good, figure], t)
+    for c in rec["cross_checks"]:
+        if c["condition"] == "c1":
+            c.update(secondary=again, agrees=False)
+    v = judge_target(t, [rec])
+    if fails:
+        assert v.failing == ("schematic:c1",) and not v.undecided and v.worst == figure
+    else:
+        assert "disagrees" in _undecided(v) and not v.failing
+
+
+def test_a_disagreeing_reading_in_another_unit_never_decides_a_fail():
+    t = target()
+    rec = record([30.0, 70.0], t)
+    rec["cross_checks"][1].update(primary=36.9, secondary=80.0, agrees=False)   # read as dB, say
+    assert "disagrees" in _undecided(judge_target(t, [rec]))
+
+
 def test_a_target_no_condition_asks_for_is_not_met():
     t = target(family="psr")
     assert "no condition of the records asks for iq" in _undecided(judge_target(t, [record([10.0], t)]))
@@ -184,7 +219,7 @@ def test_a_family_asks_only_where_it_ran():
 def test_a_figure_read_once_a_supply_is_asked_at_every_supply():
     t = target(per_supply=True)
     rec = record([10.0], t)
-    rec["readings"][0]["condition"] = "k0"
+    rec["readings"][0]["condition"] = rec["cross_checks"][0]["condition"] = "k0"
     assert judge_target(t, [rec]).met
     rec["corners"] = ["k0", "k1"]
     assert "schematic:k1: no figure" in _undecided(judge_target(t, [rec]))
@@ -197,6 +232,61 @@ def test_several_records_are_judged_together():
     assert v.failing == ("extracted:c1",) and len(v.judged) == 4
     v = judge_target(t, [ext, sch])
     assert v.worst == 61.95 and v.condition == "extracted:c1"
+
+
+# --------------------------------------------------------------------------- the worst read twice
+
+def _drop_second(rec: dict, condition: str, quantity: str | None = None) -> dict:
+    rec["cross_checks"] = [c for c in rec["cross_checks"] if not (c["condition"] == condition
+                                                                  and quantity in (None, c["quantity"]))]
+    return rec
+
+
+@pytest.mark.parametrize("sense, values, worst_at", [
+    (Sense.AT_MOST, [10.0, 50.0, 30.0], 1), (Sense.AT_LEAST, [70.0, 55.0, 90.0], 1),
+    (Sense.WINDOW, [0.598, 0.6, 0.6095], 2), (Sense.WINDOW, [0.6015, 0.6, 0.5905], 2)])
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_worst_figure_without_its_second_reading_is_undecided_in_either_order(sense, values, worst_at, order):
+    t = target(sense)
+    worst = values[worst_at]
+    rec = record(values[::order], t)
+    label = next(r["condition"] for r in rec["readings"] if r["value"] == worst)
+    why = _undecided(judge_target(t, [_drop_second(rec, label)]))
+    assert f"schematic:{label}" in why and "no second reading" in why
+    # the figure is still shown as the worst, and a figure that is not the worst may lack it
+    assert judge_target(t, [rec]).worst == worst
+    other = next(r["condition"] for r in rec["readings"] if r["value"] != worst)
+    assert judge_target(t, [_drop_second(record(values[::order], t), other)]).met
+
+
+def test_each_second_reading_a_target_names_must_stand_at_the_worst():
+    t = target(Sense.AT_LEAST)        # read again as a phase margin and a unity-gain frequency
+    rec = _drop_second(record([70.0, 55.0], t), "c1", "ugf")
+    assert "no second reading (ugf)" in _undecided(judge_target(t, [rec]))
+
+
+def test_a_worst_figure_past_its_limit_without_its_second_reading_is_undecided_not_failed():
+    t = target()
+    v = judge_target(t, [_drop_second(record([10.0, 70.0], t), "c1")])
+    assert v.failing == ("schematic:c1",) and "no second reading" in _undecided(v)
+
+
+def test_a_second_reading_of_another_quantity_or_condition_does_not_stand_for_it():
+    t = target()
+    rec = record([10.0, 20.0], t)
+    rec["cross_checks"][1] = dict(rec["cross_checks"][1], quantity="vout")
+    assert "no second reading (iq)" in _undecided(judge_target(t, [rec]))
+    rec = record([10.0, 20.0], t)
+    rec["cross_checks"][1] = dict(rec["cross_checks"][1], condition="c0")
+    assert "no second reading (iq)" in _undecided(judge_target(t, [rec]))
+
+
+@pytest.mark.parametrize("checks", [None, "x", ["x"]])
+def test_garbled_second_readings_are_not_met(checks):
+    t = target()
+    rec = record([10.0], t)
+    rec["cross_checks"] = checks
+    assert "garbled" in _undecided(judge_target(t, [rec]))
 
 
 # --------------------------------------------------------------------------- a target checks itself
@@ -213,6 +303,9 @@ def test_several_records_are_judged_together():
     (dict(id="bandgap"), "neither a row's"),
     (dict(id="Toy"), "snake case"),
     (dict(quantity=""), "quantity"),
+    (dict(second=()), "second readings"),
+    (dict(second="iq"), "second readings"),
+    (dict(second=("",)), "second readings"),
 ])
 def test_a_target_checks_itself(change, why):
     with pytest.raises(ValueError, match=why):

@@ -17,7 +17,11 @@ drop over its contacts, a net's worst drop, printed or not, the solve's residual
 tests/test_current_density.py; the bandgap's (VREF's drift and box
 coefficient, the npns' least and greatest current and VCE, the trim's least and greatest step,
 its reach and its cover, the start-up's time points, the least and greatest figure printed, the
-design targets' bounds that take the smaller of two) by tests/test_bandgap.py. The worst-of
+design targets' bounds that take the smaller of two) by tests/test_bandgap.py; its second
+readings' own (each figure's least and greatest condition where the second wave runs, the npns',
+the trim's and the drift's extremes read again, where VREF is least and greatest) by
+tests/test_bandgap_second.py, and a design target's worst figure without its second reading by
+tests/test_targets.py and tests/test_bandgap_seed_box.py. The worst-of
 case (tests/test_worst_of_case.py) plants a swap of six of them, each in its own copy of the
 sources, and runs the tests that must catch it there.
 """

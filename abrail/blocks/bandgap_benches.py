@@ -11,6 +11,10 @@ over 3.0 to 3.6 V. What runs where:
 - start-up from VIN ramps of 1 us and 1 ms: 45 corners, twelve temperatures;
 - trim sweep of all 16 codes, noise, the second readings by transient (PSR by a sine on VIN,
   VREF's response to a VIN step): typical and the two extremes (everything slow, everything fast);
+- the second wave (abrail.blocks.bandgap_second), after the benches above: a deck of its own at
+  the condition where each figure is least and where it is greatest, for each figure not read
+  twice there yet; the untrimmed VREF, box TC and drift of a corner derived from its settled
+  start-ups;
 - the Monte Carlo: 30 fixed seeds with the mismatch sections of MOS, bipolar and resistor
   models at typical, and the nominal run with mismatch off, each in one deck: its operating point
   at 27 degC, then every whole degree from -40 to 125 degC stepped from it (the untrimmed VREF is
@@ -28,10 +32,10 @@ import numpy as np
 
 from abrail.analysis import bandgap_design as design
 from abrail.blocks import bandgap as bg
+from abrail.blocks import bandgap_second as second
 from abrail.blocks.ldo_core import LdoCoreParams
 from abrail.sim import measure
 from abrail.sim import reference as ref
-from abrail.sim.benches import PSR_TRAN_AMPLITUDE_V, PSR_TRAN_FIT_PERIODS
 from abrail.sim.characterize import CrossCheck, Failure, Reading
 from abrail.sim.corners import HbtCorner, MosCorner, ResCorner
 from abrail.sim.ngspice import Deck, RunResult, SimError, run_many
@@ -49,7 +53,7 @@ STEPPED_AGREE_V = 5e-6
 # Where the nominal run's VREF is found from scratch too: the range's ends.
 SCRATCH_C = (ref.TEMPERATURES_C[0], ref.TEMPERATURES_C[-1])
 IQ_AGREE_REL = 0.02
-PSR_AGREE_DB = 1.5           # .ac against a sine on VIN
+PSR_AGREE_DB = second.PSR_AGREE_DB  # .ac against a sine on VIN
 LINE_AGREE_DB = 3.0          # DC line slope against |PSR| at 10 Hz
 NOISE_AGREE_REL = 0.05       # ngspice's integral against ours
 # The equation against ngspice: a fraction of VREF. The core's delta-VBE is the equation's times
@@ -281,6 +285,8 @@ class Readout:
         self.vref_op: dict[str, tuple[float, str]] = {}
         self.iq_op: dict[str, tuple[float, str]] = {}
         self.ibias_op: dict[str, tuple[float, str]] = {}
+        # corner -> the temperatures of its operating points (its box TC and drift)
+        self.sweeps: dict[str, tuple[float, ...]] = {}
 
     def add(self, quantity: str, value: float, unit: str, label: str, folder: Path) -> None:
         self.readings.append(Reading(quantity, float(value), unit, label, str(folder)))
@@ -297,6 +303,7 @@ def _read_temperature(job: Job, r: RunResult, p: bg.BandgapParams, out: Readout)
     s, name = r.scalars, job.cond.corner.name
     vrefs = [s[f"vref_t{i}"] for i in range(len(job.temps))]
     out.add_figures(vref_figures(job.temps, vrefs), name, r.folder)
+    out.sweeps[name] = tuple(job.temps)
     for i, t in enumerate(job.temps):
         label = _temp_label(name, t)
         iq = -s[f"ivin_t{i}"] - s[f"ibias_t{i}"]
@@ -366,7 +373,8 @@ def _read_loop(job, r, out) -> None:
         loop = measure.tian_loop_gain(tv, ti)
         m = measure.loop_margins(tv.scale, loop)
         out.add("loop_phase_margin", m.phase_margin_deg, "°", label, r.folder)
-        out.add("loop_gain_margin", m.gain_margin_db if math.isfinite(m.gain_margin_db) else 999.0, "dB", label, r.folder)
+        out.add("loop_gain_margin", m.gain_margin_db if math.isfinite(m.gain_margin_db) else second.NO_GAIN_MARGIN_DB,
+                "dB", label, r.folder)
         out.add("loop_ugf", m.ugf_hz, "Hz", label, r.folder)
         out.add("loop_dc_gain", m.dc_gain_db, "dB", label, r.folder)
         out.add("loop_encirclements", measure.encirclements(tv.scale, loop), "", label, r.folder)
@@ -431,9 +439,7 @@ def _read_noise(job, r, out) -> None:
 
 
 def _read_psr_tran(job, r, psr_by_label, out) -> None:
-    t = r.tables[job.deck.name]
-    amp = measure.sine_amplitude(t.scale, t.columns["v(vref)"], job.freq, PSR_TRAN_FIT_PERIODS)
-    tran_db = 20 * math.log10(amp / PSR_TRAN_AMPLITUDE_V)
+    tran_db = second.psr_tran_db(r.tables[job.deck.name], job.freq)
     label = _temp_label(job.cond.corner.name, ref.ROOM_C)
     primary = psr_by_label.get((f"psr_{_freq(job.freq)}", label))
     out.check(f"psr_{_freq(job.freq)}", label, primary[0] if primary else None, tran_db, PSR_AGREE_DB, False,
@@ -452,10 +458,70 @@ def _read_line_step(job, r, pm_by_label, out) -> None:
               pm[1] if pm else "", r.folder)
 
 
+def places_of(jobs: Sequence[Job]) -> dict[str, second.At]:
+    """Condition label -> where its figures were read, for every label the plan's decks give."""
+    places: dict[str, second.At] = {}
+    for j in jobs:
+        corner = j.cond.corner.name
+        if j.kind == "temperature":
+            places[corner] = second.At(j.cond)
+        if j.kind in ("temperature", "line", "psr", "loop", "trim"):
+            places |= {_temp_label(corner, t): second.At(j.cond, t) for t in j.temps}
+        elif j.kind == "startup":
+            places |= {f"{_temp_label(corner, t)}_{_ramp_tag(j.freq)}": second.At(j.cond, t, j.freq) for t in j.temps}
+        elif j.kind == "line_step":
+            places[_temp_label(corner, ref.ROOM_C)] = second.At(j.cond)
+        elif j.kind.startswith("montecarlo"):
+            places[j.cond.label] = second.At(j.cond)
+    return places
+
+
+def _derived_checks(out: Readout) -> None:
+    """A corner's untrimmed VREF, box TC and drift read again from the settled 1 us start-up's
+    VREF at each temperature (itself the operating point's second reading)."""
+    settled = {x.condition.removesuffix("_ramp1us"): x for x in out.readings
+               if x.quantity == "startup_vref" and x.condition.endswith("_ramp1us")}
+    first = {(x.quantity, x.condition): x for x in out.readings}
+    for name, temps in out.sweeps.items():
+        labels = [_temp_label(name, t) for t in temps]
+        room = _temp_label(name, ref.ROOM_C)
+        if not all(label in settled for label in labels) or room not in settled:
+            continue  # a start-up that gave no VREF leaves the corner's figures without a second reading
+        box, drift = second.box_again(temps, [settled[label].value for label in labels])
+        for q, value, tol, rel in (("box_tc", box, second.DERIVED_DRIFT_REL, True),
+                                   ("vref_drift", drift, second.DERIVED_DRIFT_REL, True),
+                                   ("vref_untrimmed", settled[room].value, second.DERIVED_VREF_V, False)):
+            p = first.get((q, name))
+            out.check(q, name, p.value if p else None, value, tol, rel, p.run_folder if p else "",
+                      settled[labels[0]].run_folder)
+
+
+def _second_wave(p: bg.BandgapParams, net: Path, loop_net: Path, root: Path, jobs: list[Job], later: list,
+                 out: Readout, workers: int, quantities: frozenset[str] | None) -> list[second.SecondJob]:
+    """The second readings' own decks, at each figure's least and greatest condition
+    (abrail.blocks.bandgap_second; of the quantities named, or of all), run and read; their
+    checks and failures join the readout."""
+    b = second.Bench(ref_bench(net), loop_net, f"{bg.NAME}_loop", npn_names(net.read_text()), 2 ** p.trim_bits)
+    places = places_of(jobs)
+    again = second.plan(out.readings, out.checks, places, b, root, quantities)
+    for j in again:
+        if j.folder.exists():
+            shutil.rmtree(j.folder)
+    results = run_many([(j.deck, j.folder) for j in again], workers, keep_going=True,
+                       progress="bandgap second readings")
+    steps = {_temp_label(j.cond.corner.name, ref.ROOM_C): r for j, r in later if j.kind == "line_step"}
+    checks, failures = second.read(again, results, out.readings, places, steps, b, p.default_code)
+    out.checks += checks
+    out.failures += failures
+    return again
+
+
 def run(p: bg.BandgapParams, net: Path, loop_net: Path, root: Path, kinds: frozenset[str], workers: int,
-        corners: tuple | None = None) -> dict:
+        corners: tuple | None = None, second_of: frozenset[str] | None = None) -> dict:
     """Run the benches asked for and read every figure; a bench that fails is a failure record,
-    and the figures it would have given are missing (undecided, never a pass)."""
+    and the figures it would have given are missing (undecided, never a pass). Then the second
+    wave: the figures of `second_of` (all, by default) read again where they are least and
+    greatest."""
     jobs = jobs_for(p, net, loop_net, root, kinds, corners)
     for j in jobs:
         if j.folder.exists():
@@ -525,6 +591,8 @@ def run(p: bg.BandgapParams, net: Path, loop_net: Path, root: Path, kinds: froze
             psr = by[("psr_10hz", label)]
             out.check("line_regulation", label, 20 * math.log10(max(v, 1e-12) * 1e-3), psr[0], LINE_AGREE_DB, False,
                       folder, psr[1])
+    _derived_checks(out)
+    again = _second_wave(p, net, loop_net, root, jobs, later, out, workers, second_of)
     return {"view": SCHEMATIC, "netlist": str(net), "kinds": sorted(kinds),
             "corners": [c.name for c in (corners or ref.every_corner())],
             "temperatures": list(ref.TEMPERATURES_C),
@@ -533,5 +601,7 @@ def run(p: bg.BandgapParams, net: Path, loop_net: Path, root: Path, kinds: froze
             "cross_checks": [dict(asdict(c), agrees=c.agrees,
                                   difference=c.difference if math.isfinite(c.difference) else None)
                              for c in out.checks],
-            "failures": [asdict(f) for f in out.failures]}
+            "failures": [asdict(f) for f in out.failures],
+            "second_wave": [{"kind": j.kind.value, "figures": [list(f) for f in j.figures], "run_folder": str(j.folder)}
+                            for j in again]}
 

@@ -12,7 +12,13 @@ The block has no layout yet: its GDS, DRC, LVS and extraction are on the unmet l
 
 Design targets: the bandgap's figures are no rows of the specification; each limit below is the
 project's, derived in code from a row (and, for the quiescent current and the PSR, from ldo_core's
-worst figure over the full binding grid, whose record names its run).
+worst figure over the full binding grid, whose record names its run). Each names its figure's
+second readings (abrail.blocks.bandgap_second.SECOND_OF): a worst figure without them, agreeing,
+leaves the target undecided.
+
+The report prints each figure's least and greatest with its second reading there; one without
+it, agreeing, is printed undecided and stands in the unmet list (a missing second reading, which
+blocks a release).
 """
 from __future__ import annotations
 
@@ -26,6 +32,7 @@ from abrail import grid, kit
 from abrail import report as rep
 from abrail.blocks import bandgap as bg
 from abrail.blocks import bandgap_benches as bb
+from abrail.blocks import bandgap_second as second
 from abrail.blocks.ldo_core import LdoCoreParams
 from abrail.blocks.outcome import BlockOutcome
 from abrail.sim import reference as ref
@@ -33,6 +40,7 @@ from abrail.sim.ngspice import run_many
 from abrail.spec import Sense, row_by_id
 from abrail.steps import FlowError, fresh, need, out_dir, workers
 from abrail.targets import DesignTarget, judge_targets
+from abrail.unmet import Category, UnmetItem
 
 SIM = "sim_schematic.json"
 MC = "sim_montecarlo.json"
@@ -90,10 +98,11 @@ def design_targets() -> tuple[DesignTarget, ...]:
                   from_row="vout_trimmed")
     out.append(DesignTarget("bandgap_reference_window", name, "untrimmed VREF (27 degC, every corner and "
                             "Monte Carlo seed) within the trim's reach", "vref_untrimmed", derivation=window_text,
-                            family="untrimmed", **window))
+                            second=second.SECOND_OF["vref_untrimmed"], family="untrimmed", **window))
     out.append(DesignTarget("bandgap_startup_vref", name, "VREF at the end of each start-up (both ramps, every "
                             "corner and temperature) within the same window", "startup_vref",
-                            derivation=window_text, family="startup", **window))
+                            derivation=window_text, second=second.SECOND_OF["startup_vref"], family="startup",
+                            **window))
     # A quarter of the output window's 40 mV for the reference's drift over temperature.
     drift = 2 * tol_out / 4 * BETA
     span = ref.TEMPERATURES_C[-1] - ref.TEMPERATURES_C[0]
@@ -105,14 +114,15 @@ def design_targets() -> tuple[DesignTarget, ...]:
                             "box_tc", "ppm/K", Sense.AT_MOST, _d(tc, 1), "vout_trimmed",
                             f"row vout_trimmed: a quarter of its {2 * tol_out * 1e3:g} mV window at VOUT for the "
                             f"reference's drift = {drift / BETA * 1e3:g} mV at VOUT, {drift * 1e3:g} mV at VREF; over "
-                            f"{span:g} K at {nominal_out * BETA:g} V: {tc:.1f} ppm/K", family="over_temperature"))
+                            f"{span:g} K at {nominal_out * BETA:g} V: {tc:.1f} ppm/K", second.SECOND_OF["box_tc"],
+                            family="over_temperature"))
     iq_row = _row_limit("iq_total")
     iq_ldo, run = _ldo_worst("iq_total")
     out.append(DesignTarget("bandgap_iq", name, "supply current less the IBIAS it delivers", "iq", "µA",
                             Sense.AT_MOST, _d(iq_row - iq_ldo, 2), "iq_total",
                             f"row iq_total: {iq_row:g} µA less ldo_core's worst {iq_ldo:.2f} µA over the full grid "
                             f"(run {run}, with its 2 µA bias inside) = {iq_row - iq_ldo:.2f} µA",
-                            family="temperature"))
+                            second.SECOND_OF["iq"], family="temperature"))
     psr = {}
     for row_id, q in (("psr_10hz", "psr_10hz"), ("psr_100khz", "psr_100khz")):
         limit, (ldo, run) = _row_limit(row_id), _ldo_worst(row_id)
@@ -123,12 +133,12 @@ def design_targets() -> tuple[DesignTarget, ...]:
                                 f"row {row_id}: {limit:g} dB at VOUT; ldo_core's worst {ldo:.1f} dB (run {run}) "
                                 f"leaves 10^({limit:g}/20) - 10^({ldo:.1f}/20) = {share / BETA:.3g} for the reference's "
                                 f"ripple, which reaches VOUT as 1/beta: {share:.3g} = {psr[row_id]:.1f} dB",
-                                family="psr"))
+                                second.SECOND_OF[q], family="psr"))
     line = 10 ** (psr["psr_10hz"] / 20) * 1e3
     out.append(DesignTarget("bandgap_line_regulation", name, "VREF over VIN 3.0 to 3.6 V", "line_regulation",
                             "mV/V", Sense.AT_MOST, _d(line, 2), "psr_10hz",
                             f"row psr_10hz through the target bandgap_psr_10hz at DC: 10^({psr['psr_10hz']:.1f}/20) "
-                            f"V/V = {line:.2f} mV/V", family="line"))
+                            f"V/V = {line:.2f} mV/V", second.SECOND_OF["line_regulation"], family="line"))
     step_cap = 2 * (tol_out / 4) * BETA
     step_max = trim_step_max_v(step_cap, step)
     out.append(DesignTarget("bandgap_trim_step_max", name, "largest trim step at 27 degC", "trim_step_max", "mV",
@@ -136,24 +146,24 @@ def design_targets() -> tuple[DesignTarget, ...]:
                             f"row vout_trimmed: half a step at VOUT within a quarter of the +/-{tol_out * 1e3:g} mV "
                             f"window: step <= 2 x {tol_out / 4 * 1e3:g} mV x beta = {step_cap * 1e3:g} mV at VREF; and "
                             f"at most 1.5 x the design step {step * 1e3:.3f} mV = {1.5 * step * 1e3:.2f} mV",
-                            family="trim_room"))
+                            second.SECOND_OF["trim_step_max"], family="trim_room"))
     out.append(DesignTarget("bandgap_trim_step_min", name, "least trim step at 27 degC (monotonic, not "
                             "collapsed)", "trim_step_min", "mV", Sense.AT_LEAST, _d(0.5 * step * 1e3, 2),
                             "vout_trimmed", f"row vout_trimmed through the design step: half of {step * 1e3:.3f} mV "
                             f"(the equation's step, as for the window) = {0.5 * step * 1e3:.2f} mV",
-                            family="trim_room"))
+                            second.SECOND_OF["trim_step_min"], family="trim_room"))
     for side, steps in (("up", 2 ** p.trim_bits - 1 - p.default_code), ("down", p.default_code)):
         out.append(DesignTarget(f"bandgap_trim_reach_{side}", name, f"trim reach {side} from the default code at "
                                 "27 degC", f"trim_reach_{side}", "mV", Sense.WINDOW, _d(steps * step * 1e3, 2),
                                 "vout_trimmed",
                                 f"row vout_trimmed through the window's reach: {steps} steps of {step * 1e3:.3f} mV "
-                                f"= {steps * step * 1e3:.2f} mV, +/-25 %",
+                                f"= {steps * step * 1e3:.2f} mV, +/-25 %", second.SECOND_OF[f"trim_reach_{side}"],
                                 tolerance=_d(0.25 * steps * step * 1e3, 2), family="trim_room"))
     pm = _row_limit("phase_margin")
     out.append(DesignTarget("bandgap_loop_phase_margin", name, "phase margin of the reference's amplifier loop",
                             "loop_phase_margin", "°", Sense.AT_LEAST, _d(pm, 0), "phase_margin",
                             f"row phase_margin: {pm:g}° for the regulator's loop, held for every loop of the "
-                            f"regulator", family="loop"))
+                            f"regulator", second.SECOND_OF["loop_phase_margin"], family="loop"))
     return tuple(out)
 
 
@@ -193,8 +203,10 @@ def step_sim(block: str, benches: str | None = None, corners: str | None = None)
         raise FlowError(f"no bandgap bench named {', '.join(sorted(unknown))}; benches: "
                         f"{', '.join(sorted(bb.SIGNOFF_KINDS))}")
     p = bg.BandgapParams()
+    # A run of some benches (a planted fault's) reads again the figures its design targets judge.
+    second_of = None if benches is None else frozenset(t.quantity for t in design_targets())
     rec = bb.run(p, need(d / f"{bg.NAME}.spice"), need(d / f"{bg.NAME}_loop.spice"), fresh(d / "sim" / "schematic"),
-                 kinds, workers(), _corners(corners))
+                 kinds, workers(), _corners(corners), second_of)
     floor_dir = d / "sim" / "npn_floor"
     if floor_dir.exists():
         shutil.rmtree(floor_dir)
@@ -256,28 +268,58 @@ def stepped_problems(rec: dict) -> list[str]:
     return problems
 
 
+def seed_second(rec: dict, label: str, quantities: tuple[str, ...] = second.SEED_QUANTITIES) -> str:
+    """Why a seed's printed figures (or the nominal run's) lack their second reading, agreeing
+    ('' when each has it)."""
+    whys = [f"{q}: {why}" for q in quantities
+            if (why := rep.second_reading_missing(rec, q, label, second.SECOND_OF))]
+    return "; ".join(whys)
+
+
 def seed_box_lines(rec: dict) -> list[str]:
-    """Each seed's box TC, drift and where its least and greatest VREF fall, and their least and
-    greatest over the seeds."""
+    """Each seed's box TC, drift and where its least and greatest VREF fall, with whether its
+    second reading (the seed swept again) agrees, and their least and greatest over the seeds."""
     by: dict[str, dict[str, float]] = {}
     for r in rec["readings"]:
-        if r["quantity"] in ("vref_untrimmed", "box_tc", "vref_drift", "vref_least_at", "vref_greatest_at"):
+        if r["quantity"] in second.SEED_QUANTITIES:
             by.setdefault(r["condition"], {})[r["quantity"]] = r["value"]
     rows = {c: v for c, v in by.items() if "box_tc" in v}
     if not rows:
         return ["  no seed gave a box TC"]
     least = min(rows, key=lambda c: rows[c]["box_tc"])
     greatest = max(rows, key=lambda c: rows[c]["box_tc"])
+    why = {c: seed_second(rec, c) for c in rows}
+    ends = [f"the {which}: {why[c]}" for which, c in (("least", least), ("greatest", greatest)) if why[c]]
     out = [f"  least {rows[least]['box_tc']:.2f} ppm/K ({least}), greatest {rows[greatest]['box_tc']:.2f} ppm/K "
-           f"({greatest}), over {len(rows)} seeds",
+           f"({greatest}), over {len(rows)} seeds; "
+           + (f"UNDECIDED: {'; '.join(ends)}" if ends else "each read twice, agreeing"),
            f"  {'seed':32s} {'VREF 27 degC':>12s} {'box TC':>12s} {'drift':>9s} {'least VREF at':>14s} "
-           f"{'greatest at':>12s}"]
+           f"{'greatest at':>12s}  second reading"]
     for c in sorted(rows):
         v = rows[c]
         out.append(f"  {c:32s} {v.get('vref_untrimmed', math.nan):10.6f} V {v['box_tc']:6.2f} ppm/K "
                    f"{v.get('vref_drift', math.nan):6.3f} mV {v.get('vref_least_at', math.nan):10.0f} °C "
-                   f"{v.get('vref_greatest_at', math.nan):9.0f} °C")
+                   f"{v.get('vref_greatest_at', math.nan):9.0f} °C  "
+                   + (f"UNDECIDED: {why[c]}" if why[c] else "agrees"))
     return out
+
+
+def spread_second(rec: dict) -> str:
+    """Why the seeds' spread (mean and sigma of the untrimmed VREF) lacks its second reading
+    ('' when the spread of the seeds' second readings agrees with it, bandgap_second's
+    SPREAD_*)."""
+    seeds = {r["condition"]: r["value"] for r in rec["readings"] if r["quantity"] == "vref_untrimmed"}
+    again = {c["condition"]: c["secondary"] for c in rec["cross_checks"]
+             if c["quantity"] == "vref_untrimmed" and c["condition"] in seeds and c["secondary"] is not None}
+    absent = sorted(set(seeds) - set(again))
+    if absent:
+        return f"no second reading of the untrimmed VREF of {', '.join(absent)}"
+    first = rep.spread([{"quantity": "v", "value": v} for v in seeds.values()], "v")
+    other = rep.spread([{"quantity": "v", "value": v} for v in again.values()], "v")
+    off = [f"{k} {first[k]:.7g} V against {other[k]:.7g} V" for k, tol in (("mean", second.SPREAD_MEAN_V),
+                                                                           ("sigma", second.SPREAD_SIGMA_V))
+           if not abs(first[k] - other[k]) <= tol]
+    return f"the seeds read again give another spread: {'; '.join(off)}" if off else ""
 
 
 # ---- Report --------------------------------------------------------------------------------
@@ -330,12 +372,29 @@ def npn_range_problems(rec: dict) -> list[str]:
     return out
 
 
+def checks_problems(rec: dict, name: str) -> list[str]:
+    """Why a record's second readings cannot be read: not a list, or one without its quantity,
+    condition or a true-or-false agreement."""
+    checks = rec.get("cross_checks")
+    if not isinstance(checks, list):
+        return [f"{name}: garbled second readings (no list of them)"]
+    return [f"{name}: garbled second reading {c!r}" for c in checks
+            if not (isinstance(c, dict) and isinstance(c.get("quantity"), str) and isinstance(c.get("condition"), str)
+                    and isinstance(c.get("agrees"), bool))]
+
+
 def report(d: Path) -> BlockOutcome:
     problems: list[str] = []
     design_rec, sim, mc, faults_rec = (_load(d / n) for n in (DESIGN, SIM, MC, "faults.json"))
     for name, rec in ((DESIGN, design_rec), (SIM, sim), (MC, mc), ("faults.json", faults_rec)):
         if rec is None:
             problems.append(f"{name}: missing (its step did not run or failed)")
+    for name, rec in ((SIM, sim), (MC, mc)):
+        garbled = checks_problems(rec, name) if rec is not None else []
+        problems += garbled
+        if garbled:
+            # its figures cannot be told read twice or not: nothing of it is printed as decided
+            sim, mc = (None, mc) if name == SIM else (sim, None)
     if design_rec is not None:
         print("\n== R1/R0 and the VREF tap from the equation (design step) ==")
         for line in design_rec["derivation"]:
@@ -345,8 +404,9 @@ def report(d: Path) -> BlockOutcome:
     proven: set[str] = set()
     if (d / f"{bg.NAME}.spice").is_file():
         proven.add("bandgap_netlist")
+    listed: list[UnmetItem] = []
     if sim is not None:
-        print_figures(sim)
+        listed += print_figures(sim)
         problems += [f"failed bench: {f['condition']} {f['bench']}: {f['error']}" for f in sim["failures"]]
         bad = [c for c in sim["cross_checks"] if not c["agrees"]]
         problems += [f"second reading disagrees: {c['quantity']} at {c['condition']}: {c['primary']} against "
@@ -363,17 +423,34 @@ def report(d: Path) -> BlockOutcome:
     if mc is not None:
         if sum(r["quantity"] == "vref_untrimmed" for r in mc["readings"]) >= 2:
             sp = rep.spread(mc["readings"], "vref_untrimmed")
+            why = spread_second(mc)
             print(f"\n== untrimmed VREF over {sp['runs']} Monte Carlo seeds (MOS, npn and resistor mismatch, "
                   f"typical, 27 degC) ==\n  mean {sp['mean']:.5f} V, sigma {sp['sigma'] * 1e3:.2f} mV "
                   f"({sp['sigma'] / sp['mean'] * 100:.2f} %), 3 sigma {3 * sp['sigma'] * 1e3:.1f} mV, "
-                  f"min {sp['min']:.5f} V, max {sp['max']:.5f} V")
+                  f"min {sp['min']:.5f} V, max {sp['max']:.5f} V; "
+                  + (f"UNDECIDED: {why}" if why else "the seeds read again give the same spread"))
+            if why:
+                listed.append(UnmetItem("bandgap_second_montecarlo_spread", Category.SECOND_READING,
+                                        "spread of the bandgap's untrimmed VREF (montecarlo)",
+                                        f"sigma {sp['sigma'] * 1e3:.3g} mV: {why}", blocks_release=True))
             if sim is not None:
                 problems += trim_cover_problems(sim, sp)
-        nominal = [r["value"] for r in mc["readings"] if r["quantity"] == "box_tc_mc_nominal"]
+        nominal = [r for r in mc["readings"] if r["quantity"] == "box_tc_mc_nominal"]
+        nominal_why = {r["condition"]: seed_second(mc, r["condition"], second.NOMINAL_QUANTITIES) for r in nominal}
         print(f"\n== box TC of VREF over the Monte Carlo seeds (every whole degree from -40 to 125 degC, "
-              f"stepped from each seed's 27 degC point, untrimmed; the nominal run with mismatch off: "
-              f"{', '.join(f'{x:.2f}' for x in nominal) or 'none'} ppm/K) ==")
+              f"stepped from each seed's 27 degC point, untrimmed, each swept again from -40 degC; the nominal run "
+              f"with mismatch off: "
+              + (", ".join(f"{r['value']:.2f} ppm/K, " + (f"UNDECIDED: {nominal_why[r['condition']]}"
+                                                         if nominal_why[r["condition"]] else "read twice, agreeing")
+                           for r in nominal) or "none") + ") ==")
         print("\n".join(seed_box_lines(mc)))
+        for r in [*nominal, *(r for r in mc["readings"] if r["quantity"] == "box_tc")]:
+            why = (nominal_why[r["condition"]] if r["quantity"] == "box_tc_mc_nominal"
+                   else seed_second(mc, r["condition"]))
+            if why:
+                listed.append(UnmetItem(f"bandgap_second_montecarlo_{r['condition']}", Category.SECOND_READING,
+                                        f"the bandgap's Monte Carlo run {r['condition']}",
+                                        f"box TC {r['value']:.4g} {r['unit']}: {why}", blocks_release=True))
         problems += [f"Monte Carlo: {x}" for x in mismatch_problems(mc) + stepped_problems(mc)]
     if faults_rec is not None:
         from abrail import faults
@@ -384,7 +461,8 @@ def report(d: Path) -> BlockOutcome:
         problems += [f"planted faults: {x}" for x in faults.record_problems(faults_rec, bg.NAME)]
         proven |= faults.caught_catalogue_items(faults_rec, bg.NAME)
     targets = judge_targets(design_targets(), [sim, mc])
-    return BlockOutcome(ok=not problems, problems=problems, targets=targets, proven=frozenset(proven))
+    return BlockOutcome(ok=not problems, problems=problems, targets=targets, proven=frozenset(proven),
+                        listed=listed)
 
 
 FIGURES = (("vref_untrimmed", "V", "untrimmed VREF at 27 degC"), ("box_tc", "ppm/K", "box temperature coefficient"),
@@ -399,12 +477,27 @@ FIGURES = (("vref_untrimmed", "V", "untrimmed VREF at 27 degC"), ("box_tc", "ppm
            ("trim_step_min_away", "mV", "least trim step, -40 and 125 degC"),
            ("trim_step_max_away", "mV", "largest trim step, -40 and 125 degC"),
            ("line_step_peak", "mV", "VREF's peak on a 0.3 V VIN step"),
-           ("npn_ic_min", "µA", "least npn collector current"), ("npn_vce_min", "V", "least npn VCE"))
+           ("npn_ic_min", "µA", "least npn collector current"),
+           ("npn_ic_max", "µA", "greatest npn collector current"),
+           ("npn_vce_min", "V", "least npn VCE"), ("npn_vce_max", "V", "greatest npn VCE"),
+           ("startup_vref", "V", "VREF at the end of a start-up"))
 
 
-def print_figures(sim: dict) -> None:
-    """Least and greatest of each figure over its conditions, with where."""
-    print(f"\n== bandgap figures over {len(sim['corners'])} corners (schematic) ==")
+def second_item(view: str, quantity: str, which: str, value: float, unit: str, condition: str,
+                why: str) -> UnmetItem:
+    """The unmet list's line for a printed figure without its second reading, agreeing."""
+    return UnmetItem(f"bandgap_second_{view}_{quantity}_{which}", Category.SECOND_READING,
+                     f"{quantity} of the bandgap ({view}, its {which})",
+                     f"{value:.5g} {unit} at {condition}: {why}", blocks_release=True)
+
+
+def print_figures(sim: dict) -> list[UnmetItem]:
+    """Least and greatest of each figure over its conditions, with where, and whether each has
+    its second reading there (bandgap_second.SECOND_OF), agreeing; those that do not are printed
+    undecided and handed back for the unmet list."""
+    print(f"\n== bandgap figures over {len(sim['corners'])} corners (schematic), each extreme with its second "
+          f"reading there ==")
+    listed = []
     for q, unit, title in FIGURES:
         rs = [r for r in sim["readings"] if r["quantity"] == q]
         if not rs:
@@ -412,8 +505,16 @@ def print_figures(sim: dict) -> None:
             continue
         lo = min(rs, key=lambda r: r["value"])
         hi = max(rs, key=lambda r: r["value"])
+        undecided = []
+        for which, r in (("least", lo), ("greatest", hi)):
+            why = rep.second_reading_missing(sim, q, r["condition"], second.SECOND_OF)
+            if why:
+                undecided.append(f"the {which}: {why}")
+                listed.append(second_item(sim["view"], q, which, r["value"], unit, r["condition"], why))
         print(f"  {title:34s} least {lo['value']:.5g} {unit} ({lo['condition']}), greatest {hi['value']:.5g} {unit} "
-              f"({hi['condition']}), {len(rs)} conditions")
+              f"({hi['condition']}), {len(rs)} conditions; "
+              + (f"UNDECIDED: {'; '.join(undecided)}" if undecided else "each read twice, agreeing"))
     checks = sim["cross_checks"]
-    print(f"  second readings: {len(checks)}, {sum(not c['agrees'] for c in checks)} disagreeing; "
-          f"failed benches: {len(sim['failures'])}")
+    print(f"  second readings: {len(checks)} ({len(sim.get('second_wave', []))} decks of the second wave), "
+          f"{sum(not c['agrees'] for c in checks)} disagreeing; failed benches: {len(sim['failures'])}")
+    return listed

@@ -494,3 +494,85 @@ def step_response_decays(t: np.ndarray, v: np.ndarray, t_step: float) -> tuple[b
     if first <= STEP_FLOOR_V:
         raise MeasureError(f"the step moved the output by {first:.3g} V: too little to read its settling")
     return last <= STEP_DECAY_RATIO * first, first, last
+
+
+# ---- Second readings, each at one condition (abrail.blocks.bandgap_second) -----------------
+
+def lc_loop_deck(bench: RefBench, cond: RefCondition, loop_netlist: Path, loop_subckt: str, temp_c: float) -> Deck:
+    """The loop gain's second reading, independent of Tian's probe: the loop opened at AC by an
+    LC break at the same place (a huge inductor closes it at DC), a current injected into each
+    side in turn and the inductor's current read (abrail.sim.measure.lc_break_loop_gain), at
+    one temperature."""
+    lines = [*_head("loop gain of the reference, LC break", bench, cond, f"VIN vin 0 DC {cond.vin_v:g}",
+                    extra_pins=("vout", "vsense"), netlist=loop_netlist, subckt=loop_subckt),
+             "LBREAK vout vsense 1e9", "IINJS 0 vsense DC 0 AC 1", "IINJO 0 vout DC 0 AC 0",
+             *_control(f"option temp={temp_c:g}",
+                       "ac dec 20 0.01 1e9", "wrdata lc_sense.txt v(vout) v(vsense) i(lbreak)",
+                       "alter @iinjs[acmag]=0", "alter @iinjo[acmag]=1",
+                       "ac dec 20 0.01 1e9", "wrdata lc_out.txt v(vout) v(vsense) i(lbreak)")]
+    return Deck("lc_loop", "\n".join(lines), tables=("lc_sense", "lc_out"))
+
+
+def startup_second_deck(bench: RefBench, cond: RefCondition, ramp_s: float, temp_c: float,
+                        npns: tuple[str, ...] = ()) -> Deck:
+    """The start-up's second reading at one temperature: VIN ramped by a PULSE, trapezoidal
+    integration, the transient started from its operating point at VIN = 0 (no uic), VREF and
+    each npn named its Ic, VBE and VBC written for the second reader."""
+    step = min(ramp_s / POINTS_PER_EDGE, START_MAX_STEP_S)
+    stop = ramp_s + START_POINTS_AFTER_RAMP_S[ramp_s]
+    vectors = ["v(vref)", *(f"{path}[{q}]" for _, path in npn_paths(npns) for q in ("ic", "vbe", "vbc"))]
+    lines = [*_head(f"start-up, second reading, VIN ramp {ramp_s:g} s", bench, cond,
+                    f"VIN vin 0 PULSE(0 {cond.vin_v:g} 0 {ramp_s:g} {ramp_s:g} 1 2)"),
+             f".options reltol=1e-4 method=trap gmin={START_GMIN:g}",
+             *_control(f"option temp={temp_c:g}", f"save {' '.join(vectors)}",
+                       f"tran {step:.6g} {stop:.6g} 0 {step:.6g}", "rusage tranpoints rejected",
+                       "linearize", f"wrdata startup_second.txt {' '.join(vectors)}")]
+    return Deck("startup_second", "\n".join(lines), tables=("startup_second",), accepts_transient_op=True,
+                max_tran_points=_max_points(step, stop))
+
+
+def vref_op_deck(bench: RefBench, cond: RefCondition, temps: tuple[float, ...]) -> Deck:
+    """VREF found from scratch at each temperature, the trim code set by the trim sources' DC
+    values (the trim sweep's second reading: one deck a code, no `alter`)."""
+    lines = [*_head("VREF at one trim code", bench, cond, f"VIN vin 0 DC {cond.vin_v:g}"),
+             *_control(*_per_temperature(temps, lambda i: ["op", f'echo "ABRAIL vref_t{i} $&v(vref)"']))]
+    return Deck("vref_op", "\n".join(lines), scalars=tuple(f"vref_t{i}" for i in range(len(temps))))
+
+
+# What the line step's second deck reads (each scalar is "step_" and the key).
+LINE_STEP_MEAS_KEYS = ("final", "max", "tmax", "min", "tmin")
+
+
+def line_step_second_deck(bench: RefBench, cond: RefCondition) -> Deck:
+    """The line step's second reading: the same +0.3 V step as a PULSE, trapezoidal
+    integration, read by ngspice's .meas: the level over the record's last tenth after the
+    step, and VREF's least and greatest value, with their times, over its first quarter."""
+    step = LINE_STEP_EDGE_S / POINTS_PER_EDGE
+    t0, stop = LINE_STEP_AT_S, LINE_STEP_STOP_S
+    quarter, tail = t0 + (stop - t0) / 4, t0 + 0.9 * (stop - t0)
+    vin = (f"VIN vin 0 PULSE({cond.vin_v:g} {cond.vin_v + LINE_STEP_V:g} {t0:g} {LINE_STEP_EDGE_S:g} "
+           f"{LINE_STEP_EDGE_S:g} 1 2)")
+    keys = tuple(f"step_{k}" for k in LINE_STEP_MEAS_KEYS)
+    lines = [*_head("VIN step response of VREF, second reading", bench, cond, vin),
+             ".options reltol=1e-4 method=trap",
+             *_control(f"tran {step:.6g} {stop:g} 0 {step:.6g}", "rusage tranpoints rejected",
+                       f"meas tran step_final avg v(vref) from={tail:g} to={stop:g}",
+                       f"meas tran step_max max v(vref) from={t0:g} to={quarter:g}",
+                       f"meas tran step_tmax max_at v(vref) from={t0:g} to={quarter:g}",
+                       f"meas tran step_min min v(vref) from={t0:g} to={quarter:g}",
+                       f"meas tran step_tmin min_at v(vref) from={t0:g} to={quarter:g}",
+                       *(f'echo "ABRAIL {k} $&{k}"' for k in keys))]
+    return Deck("line_step_second", "\n".join(lines), scalars=keys, accepts_transient_op=True,
+                max_tran_points=_max_points(step, stop))
+
+
+def swept_temperature_deck(bench: RefBench, cond: RefCondition) -> Deck:
+    """A Monte Carlo seed's second reading: VREF at every whole degree in one DC sweep of the
+    temperature from -40 up to 125 degC, its first point found from scratch at -40 degC (the
+    primary steps out from 27 degC both ways)."""
+    up, down = stepped_temperatures()
+    lo, hi = down[-1], up[-1]
+    lines = [*_head("reference over temperature, swept from -40 degC", bench, cond, f"VIN vin 0 DC {cond.vin_v:g}"),
+             f".options reltol={STEPPED_RELTOL:g}",
+             *_control(f"dc temp {lo:g} {hi:g} {SEED_STEP_C:g}", "wrdata swept.txt v(vref)")]
+    return Deck("swept", "\n".join(lines), tables=("swept",))
