@@ -245,7 +245,7 @@ def _cases():
                   "startup": ["startup_time", "startup_vref", *second.NPN_QUANTITIES],
                   "trim": ["trim_step_min", "trim_step_max", "trim_reach_down", "trim_reach_up", "trim_step_min_away",
                            "trim_reach_up_away"],
-                  "line_step": ["line_step_peak"], "swept": list(second.SEED_QUANTITIES)}[kind]:
+                  "line_step": ["line_step_peak"], "swept": ["vref_untrimmed", "box_tc", "vref_drift"]}[kind]:
             for k, agrees in ((0.99, True), (1.01, False)):
                 for side in (1, -1):
                     out.append(pytest.param(kind, q, k, side, agrees, id=f"{q}-{'inside' if agrees else 'past'}-"
@@ -289,7 +289,8 @@ def test_the_readers_give_what_the_synthetic_runs_hold(bench, tmp_path):
     t = np.arange(-40.0, 126.0)
     v = 0.6 - 2e-7 * (t - 37) ** 2 + 1e-7 * t
     assert swept[("box_tc", SEEDS[0])] == pytest.approx(ref.box_tc_ppm(list(t), list(v)))
-    assert swept[("vref_least_at", SEEDS[0])] == 125.0 and swept[("vref_greatest_at", SEEDS[0])] == 37.0
+    assert swept[("vref_least_at", SEEDS[0])] == pytest.approx(v.min())
+    assert swept[("vref_greatest_at", SEEDS[0])] == pytest.approx(v.max())
 
 
 @pytest.mark.parametrize("at_us, agrees", [(21.3 + 0.99, True), (21.3 - 0.99, True), (21.3 + 1.01, False),
@@ -308,6 +309,33 @@ def test_the_loop_is_read_again_by_the_lc_break(bench, tmp_path):
     _, values = _second_values(bench, tmp_path, "loop")
     gm, pm, ugf = (values[(q, "tt_typ_typ_27")] for q in ("loop_gain_margin", "loop_phase_margin", "loop_ugf"))
     assert 0 < pm < 90 and 0 < gm < second.NO_GAIN_MARGIN_DB and 1e5 < ugf < 1e6
+
+
+def _crest(k: float) -> Table:
+    """A sweep whose greatest VREF, 0.6 V, lies at 37 degC and whose least, 0.59 V, at 125 degC;
+    at 50 degC it lies k times SWEPT_AT_V under the crest, at 110 degC k times over the trough."""
+    temps = np.arange(-40.0, 126.0)
+    v = np.full(len(temps), 0.595)
+    v[temps == 37.0], v[temps == 125.0] = 0.6, 0.59
+    v[temps == 50.0] = 0.6 - k * second.SWEPT_AT_V
+    v[temps == 110.0] = 0.59 + k * second.SWEPT_AT_V
+    return Table(temps, {"v(vref)": v})
+
+
+@pytest.mark.parametrize("quantity, at, k, agrees", [
+    ("vref_greatest_at", 37.0, 0.0, True), ("vref_least_at", 125.0, 0.0, True),
+    ("vref_greatest_at", 50.0, 0.99, True), ("vref_greatest_at", 50.0, 1.01, False),     # under the crest
+    ("vref_least_at", 110.0, 0.99, True), ("vref_least_at", 110.0, 1.01, False),         # over the trough
+    ("vref_greatest_at", 125.0, 0.0, False), ("vref_least_at", 37.0, 0.0, False),        # a min for a max
+    ("vref_greatest_at", 74.0, 0.0, False), ("vref_greatest_at", -37.0, 0.0, False),     # doubled, other sign
+    ("vref_least_at", 250.0, 0.0, False)])                                                # off the range
+def test_where_vref_is_least_and_greatest_read_in_volts_on_the_sweep_again(bench, tmp_path, quantity, at, k, agrees):
+    jobs = second.plan(WAVE["swept"], [], PLACES, bench, tmp_path)
+    results = [RunResult(j.deck.name, j.folder, {}, {"swept": _crest(k)}) for j in jobs]
+    primary = [*WAVE["swept"], Reading(quantity, at, "°C", SEEDS[0], "runs/p")]
+    checks, _ = second.read(jobs, results, primary, PLACES, {}, bench, P.default_code)
+    (c,) = [c for c in checks if c.quantity == quantity]
+    assert c.agrees is agrees
 
 
 # ---- derived second readings ----------------------------------------------------------------
@@ -350,7 +378,8 @@ def test_box_tc_and_drift_again_are_largest_less_least_wherever_they_lie_in_eith
     temps, vrefs = [-40.0, 0.0, 40.0, 125.0][::order], [0.6, 0.602, 0.603, 0.601][::order]
     box, drift = second.box_again(temps, vrefs)
     assert drift == pytest.approx(3.0) and box == pytest.approx(3e-3 / (0.6015 * 165) * 1e6)
-    assert second.extremes_at(temps, vrefs) == (-40.0, 40.0)
+    sweep = second.Sweep(tuple(temps), tuple(vrefs))
+    assert sweep.at("vref_least_at", -40.0) == (0.6, 0.6) and sweep.at("vref_greatest_at", 40.0) == (0.603, 0.603)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -382,7 +411,9 @@ SIGNOFF = {
     "trim_reach_down_away": (26.68, 22.75, False), "trim_reach_up_away": (22.75, 26.68, False),
     "line_step_peak": (0.579, None, False), "line_step_peak_at": (21.05, None, False),
     "vref_untrimmed": (0.5855, None, False), "box_tc": (8.339, None, False), "vref_drift": (0.8204, None, False),
-    "vref_least_at": (125.0, 37.0, False), "vref_greatest_at": (37.0, 125.0, False),
+    # where VREF is least and greatest, read in volts: the least (greatest) VREF of seed 7, its
+    # greatest (least) 0.82 mV away
+    "vref_least_at": (0.59565, 0.59647, False), "vref_greatest_at": (0.59647, 0.59565, False),
     "vref_mc_nominal": (0.5996, None, False), "box_tc_mc_nominal": (10.90, None, False),
 }
 

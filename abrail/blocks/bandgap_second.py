@@ -70,16 +70,16 @@ DERIVED_VREF_V = 1e-3
 # 27 degC: each VREF within the stepped sweep's agreement with one found from scratch
 # (bandgap_benches.STEPPED_AGREE_V, 5 uV); the drift, largest less least, within twice that, and
 # the box TC within twice that over 0.6 V and the range's 165 K: 0.1 ppm/K, against the least
-# seed's 8.3 ppm/K. Where VREF is least and greatest: within 10 degC. The flattest crest of the
-# 30 seeds (seed 7's, at 37 degC) lies within 10 uV of its top from 28 to 46 degC, so two sweeps
-# that agree on VREF may place it 9 degC apart; a least taken for a greatest moves it across
-# the range (a seed's two lie 88 degC apart or more), and a factor 2 or a sign moves any of
-# them but one at 0 degC by 25 degC or more (the Monte Carlo of commit e2310d7, its seeds 2, 7, 11
-# and 19 swept again, 2026-12-18).
+# seed's 8.3 ppm/K. Where VREF is least (greatest): the sweep's VREF at that temperature within
+# twice 5 uV of the sweep's least (greatest), read in volts: a crest can be flat within 10 uV over
+# 21 degC (seed 30's, the Monte Carlo of commit e2310d7 swept again, 2026-12-18), so two sweeps
+# that agree on VREF may put its temperature that far apart, while a least taken for a greatest
+# lands a drift (0.8 mV or more) away, and a temperature doubled or of the other sign lands away
+# from the extreme unless the crest is that flat there, or outside the range (undecided).
 SWEPT_VREF_V = 5e-6
 SWEPT_DRIFT_MV = 2 * SWEPT_VREF_V * 1e3
 SWEPT_BOX_TC_PPM = 2 * SWEPT_VREF_V / (0.6 * (ref.TEMPERATURES_C[-1] - ref.TEMPERATURES_C[0])) * 1e6
-SWEPT_AT_C = 10.0
+SWEPT_AT_V = 2 * SWEPT_VREF_V
 # The seeds' spread read again from their sweeps: each VREF within SWEPT_VREF_V moves the mean by
 # as much and each deviation from it by twice that, so the sigma too (against 7.6 mV).
 SPREAD_MEAN_V = SWEPT_VREF_V
@@ -111,8 +111,8 @@ AGREEMENT: Mapping[str, tuple[float, bool]] = {
     **{q: (TRIM_AGREE_MV, False) for q in TRIM_QUANTITIES},
     "line_step_peak": (LINE_STEP_AGREE_REL, True), "line_step_peak_at": (LINE_STEP_AT_AGREE_US, False),
     "vref_untrimmed": (SWEPT_VREF_V, False), "box_tc": (SWEPT_BOX_TC_PPM, False),
-    "vref_drift": (SWEPT_DRIFT_MV, False), "vref_least_at": (SWEPT_AT_C, False),
-    "vref_greatest_at": (SWEPT_AT_C, False), "vref_mc_nominal": (SWEPT_VREF_V, False),
+    "vref_drift": (SWEPT_DRIFT_MV, False), "vref_least_at": (SWEPT_AT_V, False),
+    "vref_greatest_at": (SWEPT_AT_V, False), "vref_mc_nominal": (SWEPT_VREF_V, False),
     "box_tc_mc_nominal": (SWEPT_BOX_TC_PPM, False),
 }
 # A gain margin with no -180 degree crossing is recorded as this (bandgap_benches._read_loop).
@@ -288,16 +288,23 @@ def box_again(temps_c: Sequence[float], vrefs: Sequence[float]) -> tuple[float, 
     return drift / (abs(sum(v) / len(v)) * (t[-1] - t[0])) * 1e6, drift * 1e3
 
 
-def extremes_at(temps_c: Sequence[float], vrefs: Sequence[float]) -> tuple[float, float]:
-    """(the temperature of the least VREF, that of the greatest), the coldest on a tie, by a
-    search of its own (the primary's is reference.box_extremes)."""
-    least = greatest = 0
-    for i in range(1, len(vrefs)):
-        if vrefs[i] < vrefs[least] or (vrefs[i] == vrefs[least] and temps_c[i] < temps_c[least]):
-            least = i
-        if vrefs[i] > vrefs[greatest] or (vrefs[i] == vrefs[greatest] and temps_c[i] < temps_c[greatest]):
-            greatest = i
-    return temps_c[least], temps_c[greatest]
+@dataclass(frozen=True)
+class Sweep:
+    """A seed's VREF over the range, swept again: where its least and greatest lie is held
+    against it as VREF there against the sweep's own least and greatest (SWEPT_AT_V)."""
+    temps_c: tuple[float, ...]
+    vrefs: tuple[float, ...]
+
+    def __post_init__(self):
+        if len(self.temps_c) != len(self.vrefs) or not self.vrefs:
+            raise measure.MeasureError("a sweep holds one VREF a temperature, at least one")
+
+    def at(self, quantity: str, temp_c: float | None) -> tuple[float | None, float]:
+        """(VREF at temp_c, or None off the sweep's temperatures; the sweep's least VREF for
+        vref_least_at, its greatest for vref_greatest_at)."""
+        end = min(self.vrefs) if quantity == "vref_least_at" else max(self.vrefs)
+        hits = [v for t, v in zip(self.temps_c, self.vrefs) if temp_c is not None and abs(t - temp_c) < 1e-6]
+        return (hits[0] if hits else None), end
 
 
 def npn_again(table: Table, npns: Sequence[str]) -> dict[str, float]:
@@ -342,7 +349,7 @@ def line_step_again(s: Mapping[str, float]) -> tuple[float, float]:
     return (over * 1e3, s["step_tmax"] * 1e6) if over >= under else (under * 1e3, s["step_tmin"] * 1e6)
 
 
-def _values(job: SecondJob, r: RunResult, b: Bench) -> dict[tuple[str, str], float | measure.MeasureError]:
+def _values(job: SecondJob, r: RunResult, b: Bench) -> dict[tuple[str, str], float | Sweep | measure.MeasureError]:
     """The second values one deck gives, by (quantity, condition), or why one could not be read;
     a trim deck gives none alone."""
     if job.kind is Kind.PSR:
@@ -385,11 +392,12 @@ def _values(job: SecondJob, r: RunResult, b: Bench) -> dict[tuple[str, str], flo
                                        f"{want[-1]:g} degC")
         vrefs = [float(x) for x in table.columns["v(vref)"]]
         box, drift = box_again(want, vrefs)
-        least_at, greatest_at = extremes_at(want, vrefs)
         label = job.figures[0][1]
         room = vrefs[want.index(ref.ROOM_C)]
+        # where VREF is least and greatest: read as the sweep itself (see SWEPT_AT_V)
+        sweep = Sweep(tuple(want), tuple(vrefs))
         return {("box_tc", label): box, ("vref_drift", label): drift, ("vref_untrimmed", label): room,
-                ("vref_least_at", label): least_at, ("vref_greatest_at", label): greatest_at,
+                ("vref_least_at", label): sweep, ("vref_greatest_at", label): sweep,
                 ("vref_mc_nominal", label): room, ("box_tc_mc_nominal", label): box}
     return {}
 
@@ -401,7 +409,7 @@ def read(jobs: Sequence[SecondJob], results: Sequence[RunResult | SimError], rea
     that failed, or gave no value of a figure it was to read, is a failure: that figure has no
     second reading (undecided, never a pass)."""
     primary = {(x.quantity, x.condition): x for x in readings}
-    second: dict[tuple[str, str], tuple[float, str]] = {}
+    second: dict[tuple[str, str], tuple[float | Sweep, str]] = {}
     failures: list[Failure] = []
     trims: dict[str, dict[int, RunResult]] = {}
     for job, res in zip(jobs, results):
@@ -448,6 +456,10 @@ def read(jobs: Sequence[SecondJob], results: Sequence[RunResult | SimError], rea
                 p_value = (step_peak_at(step.tables["line_step"].scale, step.tables["line_step"].columns["v(vref)"],
                                         ref.LINE_STEP_AT_S) * 1e6 if step else None)
                 p_run = str(step.folder) if step else ""
+            elif isinstance(value, Sweep):
+                p = primary.get((q, label))
+                p_value, value = value.at(q, p.value if p else None)
+                p_run = p.run_folder if p else ""
             else:
                 p = primary.get((q, label))
                 p_value, p_run = (p.value, p.run_folder) if p else (None, "")

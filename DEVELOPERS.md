@@ -21,7 +21,9 @@ House rules that every change keeps. The specification ("Capless LDO specificati
   (`build/<block>/`, `FlowError`, the workers, the sim record and its plan, the faults step).
 - `abrail/blocks/bandgap.py` (the block, its equation as code, its trim step),
   `abrail/blocks/bandgap_benches.py` (its benches over its 45 corners, the figures and their second
-  readings, the design run in code), `abrail/blocks/bandgap_flow.py` (its steps: netlist, design,
+  readings, the design run in code), `abrail/blocks/bandgap_second.py` (the second wave: a deck of
+  its own where each figure is least and greatest, its readers and each agreement, and what reads
+  each figure again, `SECOND_OF`), `abrail/blocks/bandgap_flow.py` (its steps: netlist, design,
   sim, mc, faults; its design targets; its report), `abrail/analysis/bandgap_design.py` (R1/R0 and
   the VREF tap from the equation), `abrail/sim/reference.py` (the decks and readers of a voltage
   reference). `reference.py` is not among the files whose hash the full-run record of ldo_core
@@ -112,7 +114,9 @@ House rules that every change keeps. The specification ("Capless LDO specificati
   stability is read twice: the Nyquist count of Tian's loop gain and the closed loop's response to
   a kick. The planted analytic loops in `tests/cases/loops/` must give their known answers.
 - A row with a second reading (`report.SECOND_READINGS`) is met only when its worst figure has
-  that reading at its condition, agreeing; a figure read once there leaves the row undecided.
+  that reading at its condition, agreeing; a figure read once there leaves the row undecided. A
+  design target names its figure's second readings (`DesignTarget.second`) and is judged alike;
+  a figure the bandgap prints without its second reading is printed undecided and listed.
   `abrail.bench` judges a figure only where the output sits in its window (the regulator's
   stated one, or the specification's output row); elsewhere every row there is undecided.
 - Simulations: one ngspice thread a run (`set num_threads=1` beside the kit's `.spiceinit`), one

@@ -100,7 +100,10 @@ specification: the project's own limit, derived from a row by arithmetic that wh
 the target writes out in code (its `derivation`, printed under the target table). It is judged
 over the block's sim records with the rows' own worst-of; a missing or non-finite figure at any
 condition the records asked for, or a record missing or garbled, leaves it undecided, never
-met. A target not met stands in the unmet list in its own category and blocks a release; it is
+met. Each target names the second readings of its figure (`second`, cross-checks of the record):
+as a row's, its worst figure without them at its condition, agreeing, leaves it undecided; a
+figure whose second reading disagrees is undecided too, unless the figure and that reading of it
+(in the figure's own unit) both lie outside the limit, when the target fails either way. A target not met stands in the unmet list in its own category and blocks a release; it is
 printed in its own table as the project's, never as the specification's. The bandgap declares
 twelve (below); ldo_core none. A planted fault may name a design target as its evidence
 (`abrail.faults.TargetEvidence`): caught when the target's figure falls outside its limit at
