@@ -545,16 +545,32 @@ the names of the kit's Liberty files).
 
 | figure | bench | where | second, independent reading |
 |---|---|---|---|
-| VREF over temperature (box TC), supply current, IBIAS, npn currents and VCE | operating points | 45 corners × 12 temperatures | VREF and supply current from the settled 1 µs start-up; VREF from the equation at typical (below) |
+| VREF over temperature, supply current, IBIAS | operating points | 45 corners × 12 temperatures | each from the settled 1 µs start-up at the same corner and temperature (VREF within 1 mV, the currents within 2 %); VREF from the equation at typical (below) |
+| untrimmed VREF (27 °C), box TC and drift of a corner | the operating points above | 45 corners | derived from the settled 1 µs start-ups' VREF at the twelve temperatures, by arithmetic of its own (sorted values' ends): VREF within 1 mV, box TC and drift within 5 % (the start-up's VREF sits 67 to 86 µV above the operating point's, its gmin being 1e-10 S; the drift moves by under 2 %) |
+| npn least and greatest collector current and VCE | operating points | 45 corners × 12 temperatures | at each one's least and greatest condition, a start-up of its own (below) with every npn's Ic, VBE and VBC averaged over its last tenth: currents within 2 %, VCE within 1 mV |
 | VREF by the equation | Q4's VBE, VT, R1/R0 and ln 8 from the operating point, c from replica units | typical × 12 temperatures | ngspice's VREF, within 2 % (a factor 2 in R1/R0 or ln(mn), or a lost 2, is about 15 to 30 % off, `tests/test_bandgap_sim.py`) |
-| line regulation 3.0 to 3.6 V | DC sweep of VIN | 45 corners × −40, 27, 125 °C | the PSR at 10 Hz, within 3 dB |
-| PSR at 10 Hz, 100 kHz, 1 MHz | .ac, AC on VIN | 45 corners × −40, 27, 125 °C | a sine on VIN, read by a fit, at typical and the two extremes, 27 °C, within 1.5 dB |
-| loop gain: phase and gain margin, unity-gain frequency, Nyquist count | Tian's probe between the amplifier's output and the mirror's gate line (both sides keep their loading) | 45 corners × 12 temperatures | VREF's response to a 0.3 V VIN step settles (typical and the two extremes, 27 °C) |
-| start-up from VIN ramps of 1 µs and 1 ms | transient, time to within 1 % of the end value, and the end value | 45 corners × 12 temperatures | the end value against the operating point |
-| trim sweep, 16 codes: steps, reach | operating points, code by code | typical and the two extremes × −40, 27, 125 °C | each code's VREF by the equation with its own R1, within 2 % |
+| line regulation 3.0 to 3.6 V | DC sweep of VIN | 45 corners × −40, 27, 125 °C | the PSR at 10 Hz, within 3 dB, at every condition |
+| PSR at 10 Hz, 100 kHz, 1 MHz | .ac, AC on VIN | 45 corners × −40, 27, 125 °C | a sine on VIN, read by a fit, within 1.5 dB: at typical and the two extremes at 27 °C, and at each frequency's least and greatest condition, at its temperature |
+| loop gain: phase and gain margin, unity-gain frequency, Nyquist count | Tian's probe between the amplifier's output and the mirror's gate line (both sides keep their loading) | 45 corners × 12 temperatures | the return ratio again by an LC break at the same place (a 1e9 H inductor closes the loop at DC; a current into each side in turn, the inductor's current read; ldo_core's reader) at each figure's least and greatest condition: the margins within 5° and 1.5 dB, the unity-gain frequency within 25 %; and VREF's response to a 0.3 V VIN step settles (typical and the two extremes, 27 °C) |
+| start-up from VIN ramps of 1 µs and 1 ms: time to within 1 % of the end value, and the end value | transient, VIN by a PWL, gear, `uic` | 45 corners × 12 temperatures | at the least and greatest start-up time and end value, a deck of its own: VIN by a PULSE, trapezoidal integration from the operating point at VIN = 0, the time by the last crossing into the band interpolated, within 10 %, the end value within 1 mV |
+| trim sweep, 16 codes: least and greatest step, reach down and up | operating points, code by code (`alter` of the trim sources) | typical and the two extremes × −40, 27, 125 °C | each code's VREF by the equation with its own R1, within 2 %; and at the corner and temperature of each figure's least and greatest, the 16 codes again, one deck a code with the code set by its sources' levels, the steps and reach within 10 µV (VREF is echoed to 1 µV; a step is 3.2 to 6.9 mV, the least and greatest at one condition 0.3 to 0.9 mV apart) |
+| VREF's peak on a 0.3 V VIN step | transient, VIN by a PWL, gear | typical and the two extremes, 27 °C | at its least and greatest, a deck of its own: VIN by a PULSE, trapezoidal integration, read by `.meas` (the level over the last tenth, the crest and trough of the first quarter and their times): within 10 %, its time within one edge (1 µs) |
 | integrated noise of VREF, 10 Hz to 1 MHz | .noise | typical and the two extremes, 27 °C | our own integral of ngspice's density, within 5 % (a check of the reading, not of the model) |
-| untrimmed VREF spread | 30 fixed seeds, mismatch of MOS, npn and resistors | typical, 27 °C | the nominal run (mismatch off): no seed may repeat it |
-| box TC of each seed | the same deck: two DC sweeps of the temperature from the seed's 27 °C point, a degree a step, up to 125 and down to −40 °C | typical, 166 temperatures a seed | the nominal run, stepped the same way, against its VREF found from scratch at −40 and 125 °C, within 5 µV |
+| untrimmed VREF spread | 30 fixed seeds, mismatch of MOS, npn and resistors | typical, 27 °C | the nominal run (mismatch off): no seed may repeat it; every seed swept again (below): its VREF at 27 °C within 5 µV, the spread's mean within 5 µV and σ within 10 µV |
+| box TC, drift, where VREF is least and greatest, of each seed and of the nominal run | the same deck: two DC sweeps of the temperature from the seed's 27 °C point, a degree a step, up to 125 and down to −40 °C | typical, 166 temperatures a seed | the nominal run's stepped VREF against its VREF found from scratch at −40 and 125 °C, within 5 µV; every seed and the nominal run swept again in one DC sweep from −40 up to 125 °C (its first point found from scratch), by arithmetic of its own: the box TC within 0.1 ppm/K, the drift within 0.01 mV, and the second sweep's VREF where the first puts the least and greatest within 10 µV of the second's least and greatest (a crest can be flat within 10 µV over 21 °C) |
+
+Every agreement catches a factor of 2, a swapped sign or edge, and a least taken for a greatest
+at the sign-off's own figures (`tests/test_bandgap_second.py`, which also puts each second
+reading just inside and just past its agreement on each side); each is written with its reason
+in `abrail/blocks/bandgap_second.py`. The second wave (`bandgap_second.plan`) runs after the
+benches, at the condition where each figure is least and where it is greatest, for every figure
+not yet read twice there; every design target's worst figure is one of them. A planted fault's
+run, which runs some benches only, reads again the figures of the design targets. The sign-off
+prints each figure's least and greatest with its second reading there: one without it, agreeing,
+is printed "UNDECIDED", stands in the unmet list as a missing second reading (it blocks a
+release), and a design target whose worst figure lacks it is undecided. A figure between its
+least and greatest is read once unless it has a second reading at every condition (VREF, the
+currents, line regulation, noise, the corners' box TC and drift, every Monte Carlo seed).
 
 ### Its design targets
 
@@ -573,6 +589,24 @@ code from a row (`bandgap_flow.design_targets`, printed with its arithmetic by e
 | phase margin of the reference's loop | ≥ 45° | the phase-margin row, for every loop of the regulator |
 
 ### Where the bandgap stands
+
+Every figure the bandgap's sign-off prints has its second reading at its least and at its
+greatest, agreeing: `python3 -m abrail.flow --block bandgap` `netlist`, `design`, `sim`, `mc`
+and `faults`, then `report`, at commit 368d149 (this machine, `taskset -c 2,3`, 2026-12-18). The
+schematic record holds 2,126 second readings (1,926 at commit e2310d7), 53 of them from decks of
+the second wave (32 of the trim, one a code at the ff/bcs/bcs and ss/wcs/wcs corners; 8
+start-ups; 6 PSR transients; 5 LC breaks; 2 line steps), the Monte Carlo's 154 (31 sweeps); none
+disagrees, no deck failed, and the unmet list carries no missing second reading. The largest
+gaps: the corners' box TC and drift from their start-ups 1.0 % (ff/typ/typ, 10.95 against 11.05
+ppm/K; the agreement is 5 %), the line step's peak 0.29 % and its time 25 ns, the start-up time
+0.13 %, the npns' currents 0.05 % and VCE 10 µV, the PSR 0.014 dB, the end of a start-up 1.2 nV;
+the LC break's margins and unity-gain frequency match Tian's probe to 1e-9, and the trim's steps
+and reach to the last echoed digit (the same operating point reached another way). Over the
+seeds: the box TC within 0.0005 ppm/K, the drift 0.05 µV, VREF at 27 °C 0.03 µV, the spread's σ
+0.4 nV, and the second sweep's VREF at each seed's least and greatest the same to 13 digits. The
+planted faults are both caught as before: the 1:1 npn pair's untrimmed VREF reads 19.4 to 19.8
+mV at the operating point and 32 to 34 mV at the end of the start-up, two readings that disagree
+but lie far outside the window on the same side, so the target fails either way.
 
 From the sign-off of commit 12b2e0f (`make signoff BLOCK=bandgap` on a clean tree, this machine
 pinned to two cores with `taskset -c 2,3` beside other runs on the other cores, 2026-12-18: 15.1
@@ -765,7 +799,13 @@ is not compared (the module says so).
   Monte Carlo's deck over 200 more seeds (31 to 230) was run once outside the flow on 2026-12-18,
   not in CI. The Monte Carlo's temperatures cost CI about 19 s on two cores (its step took 9.4 to 10.5 s
   wall at commit db42e40 and 27.2 to 30.5 s at 12b2e0f, three runs each, `taskset -c 2,3`,
-  2026-12-18, beside other runs).
+  2026-12-18, beside other runs). The second wave costs CI about 44 s on two cores: the `sim`
+  step took 626.9 and 647.9 s wall at commit e2310d7 and 642.6 and 650.1 s at 368d149 and
+  63bb1e2, the wave itself 22.5 and 22.9 s of it (its 53 decks and their reading, from the last
+  bench to the record, 1.2 s before); the `mc` step 17.4 and 17.5 s, then 36.2 and 38.3 s (its
+  31 sweeps 18.9 s); the `faults` step 69.0 s, then 72.7 s (two runs a commit of `sim` and `mc`,
+  one of `faults`, `taskset -c 2,3`, 2026-12-18, beside other runs; the wall time of the benches
+  moves by 20 s from run to run).
 - Run on request (`make full`), once, as above: the whole grid on both views. Not in it: the
   bipolar corners (no npn in the block), mismatch at any condition but typical, and the
   transients and second readings away from the MOS-corner-and-temperature set and each row's
@@ -774,7 +814,15 @@ is not compared (the module says so).
   (the Benches table). The second readings of the transients and the noise run wherever the
   transient and noise benches run in CI (the short form, the corners and the extracted netlist);
   the planted faults' copies run the binding families only, whose second readings they carry.
-  The bandgap's figures are not all read twice yet: its section says which are.
+  Every figure the bandgap's sign-off prints is read twice where it is least and where it is
+  greatest (its Benches table says how), and a design target's worst figure with them; VREF, the
+  supply and IBIAS currents, line regulation, the noise, the corners' untrimmed VREF, box TC and
+  drift, and every Monte Carlo seed are read twice at every condition. Not read twice: the
+  other conditions of the PSR, the loop, the start-up, the npns, the trim and the line step (the
+  figures between their least and greatest), and the npns' VBE (judged as the current it spans,
+  whose least is read twice). Of the second readings, the trim's reads the same operating point set
+  another way (code by code, by the sources' levels instead of `alter`) and the noise's the same
+  .noise run integrated again: they catch a wrong deck or reader, not a wrong model.
 - The Nyquist reading takes the open loop as stable (P = 0): ldo_core's open loop was not shown
   to have no unstable pole of its own other than by the kick agreeing with it at the 60
   conditions of each view where both ran. A loop with N < 0 (an unstable open loop) leaves its phase margin undecided.
