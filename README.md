@@ -851,18 +851,39 @@ out, holds 1,575 R and 324 C; all twelve planted faults are caught with the evid
 cause (net_opened by LVS at net TAIL, spacing_cut by DRC at M3.b, the four W and L faults by LVS
 alone with DRC and every binding row passing on the copy), and the control copy passes.
 
-`.ci/run` on clean clones with an empty HOME (the command the stop hook prints), 2026-12-18:
-commit 2eb5154 pinned to two cores (`taskset -c 0,1`) passed in 81.5 minutes with 1279 tests,
-and commit 107c18d pinned to six passed in 32.6 minutes with 1279 tests; both blocks signed off,
-every planted fault caught. The two-core run is past the 60 minutes the project allows, on a
-machine that ran the same decks at twice the CPU time of 2026-12-17 (the full run's schematic
-half, above): its ldo_core part took 45 minutes, where that of a clean clone of f7f9299 (before
-this issue) took 36 the same morning, beside other runs on the other cores; the planted faults
-took 26 of the 45 (four copies each run DRC,
-the extraction and the binding benches on the extracted netlist, to show that LVS alone fails
-them), and the bandgap's part, run beside the six-core CI for most of it, 30. On 2026-12-17 the
-whole two-core run took 29.5 minutes. Whether a two-core CI machine stays inside 60 minutes is
-not shown here.
+### How long CI takes
+
+The specification's CI paragraph: CI ends within 60 minutes. `.ci/run` measures its own wall time
+and fails past 3600 s (`.ci/check_time`, `tests/test_ci_time.py`). Measured on clean clones with an
+empty HOME, `CI=true`, pinned to two cores (`/usr/bin/time -v taskset -c 0,1 bash .ci/run`):
+
+| commit | wall | CPU (user + system) | tests | where the time went |
+|---|---|---|---|---|
+| db42e40 (before this work), 2026-12-18 | 43.5 min | 4,890 s | 1,279 | ldo_core before its faults 8.5 min, its planted faults 16.5, the bandgap's sim 13.2, its mc and faults 2, pytest 3.3 |
+| 450a5fd, 2026-12-18 | 27.3 min | 2,986 s | 1,758 | ldo_core before its faults 7.1 min, its planted faults 7.1, the bandgap's sim 7.9, its mc and faults 1.3, pytest 3.8 |
+
+The same command on commit 2eb5154 took 81.5 minutes earlier the same day, with 8,821 s of user
+time against 4,757 s for the run of db42e40 above: CPU time on this machine varies by up to a factor
+1.85 with what else it runs, so a run of 27 minutes on idle cores could take 50 on a loaded machine;
+a 60-minute run is not in sight on two idle cores, and `.ci/run` fails any run that passes it. What
+made it shorter, every gate, bench, condition and planted fault kept:
+
+- the planted faults: the sign-off's own records stand as the control copy when stamps show a run
+  of today's sources (section "The planted faults"), a copy whose extracted netlist is the
+  sign-off's reads its runs again, copies start longest first (16.5 → 7.1 min);
+- every transient of ldo_core's benches solves with KLU, the same figures within 2e-6 (`benches.py`,
+  TRAN_SOLVER): the kick of the extracted netlist in half the time;
+- the bandgap's 1 ms start-up at a 2 µs largest step read on its 1 µs grid, and its operating points
+  found by gmin stepping alone (`reference.py`, section "Its benches");
+- the kit's PCell library imported through a temporary folder of each process's own: two copies
+  drawing their layouts at once raced on one file in /tmp (a CI run of commit 05e9d28 lost a planted
+  fault to it), which is mended, not a saving.
+
+What the work of this round added to CI, in the same runs: the em step's second reading on a grid
+(seconds), the hand analysis's feedback bench (six decks), the second readings of the undershoot,
+the line step, the start-up time and the noise (four decks a condition and one a supply), the
+bandgap's second wave and its seeds swept again (about 45 s), the corner probe (about 20 s), and
+the shared cases c-em2x, c-worstof, c-bench-pm and c-corner-decks in the test suite (about a minute).
 
 Before the power path's redraw: `.ci/run` on clean clones of commits 55e81d9 and 1737435 with an empty HOME (the command the
 stop hook prints, pinned to two cores of this machine with `taskset -c 0,1`) passed in 29.5
