@@ -72,6 +72,10 @@ House rules that every change keeps. The specification ("Capless LDO specificati
   project's section.
 
 ## Rules
+- CI (`.ci/run`) ends within 60 minutes on two cores (the specification's CI paragraph): it measures
+  its own wall time and fails past 3600 s (`.ci/check_time`). Time it on a clean clone with an empty
+  HOME, pinned to two cores (`taskset -c 0,1`), and write the run into README's "How long CI takes";
+  no gate, bench, condition or planted fault is dropped to save time.
 - A limit is the specification's and never changes; rows are data in `abrail/data/spec_table.json`.
   A design target (`abrail/targets.py`) is the project's own limit on a block's figure, never called
   the specification's: it names the row it derives from and carries its arithmetic, with the figures
