@@ -861,6 +861,7 @@ empty HOME, `CI=true`, pinned to two cores (`/usr/bin/time -v taskset -c 0,1 bas
 |---|---|---|---|---|
 | db42e40 (before this work), 2026-12-18 | 43.5 min | 4,890 s | 1,279 | ldo_core before its faults 8.5 min, its planted faults 16.5, the bandgap's sim 13.2, its mc and faults 2, pytest 3.3 |
 | 450a5fd, 2026-12-18 | 27.3 min | 2,986 s | 1,758 | ldo_core before its faults 7.1 min, its planted faults 7.1, the bandgap's sim 7.9, its mc and faults 1.3, pytest 3.8 |
+| f4414f5 (the bandgap's second wave merged), 2026-12-18 | 27.7 min | 3,053 s | 1,990 | ldo_core before its faults 7.6 min, its planted faults 7.4, the bandgap's sim 8.0, its mc and faults 1.4, pytest 3.3 |
 
 The same command on commit 2eb5154 took 81.5 minutes earlier the same day, with 8,821 s of user
 time against 4,757 s for the run of db42e40 above: CPU time on this machine varies by up to a factor
