@@ -102,7 +102,7 @@ def load_pcells(kit: str = PDK_NAME) -> kdb.Library:
     # On import the kit's library writes each PCell module, preprocessed, to
     # <tempdir>/<module>_pre.py, loads it and deletes it: two processes importing it at once (the
     # planted faults' copies drawing their layouts side by side) race on one file, and one of
-    # them stopped with "No such file or directory: '/tmp/via_stack_code_pre.py'" (a CI run of
+    # them stopped with "No such file or directory: '<tempdir>/via_stack_code_pre.py'" (a CI run of
     # commit 05e9d28, 2026-12-18). Each process imports it through a folder of its own.
     saved = tempfile.tempdir
     with tempfile.TemporaryDirectory(prefix="abrail_pcells_") as private:
