@@ -12,7 +12,7 @@ import pytest
 
 from abrail.devices import MimCap, Mos, MosKind, TapKind
 from abrail import kitdoc
-from abrail.layout import Block, Placement, Row, generate, kit, supply
+from abrail.layout import Block, PinUse, Placement, Row, generate, kit, supply
 from abrail.layout.build import build
 
 sys.path.insert(0, str(Path(__file__).parent / "cases" / "layout"))
@@ -57,7 +57,8 @@ def test_nmos_body_off_the_substrate_net_is_refused():
 def test_m_above_one_is_refused():
     cap = MimCap("C1", "A", "B", w=10.0, l=10.0, m=2)
     mos = Mos("M1", MosKind.HV_NMOS, "A", "A", "B", "B", w=1.0, l=1.0)
-    block = Block("b", ("A", "B"), (cap, mos), Placement((Row(("C1", "M1")),)), substrate_net="B")
+    block = Block("b", ("A", "B"), (cap, mos), Placement((Row(("C1", "M1")),)),
+                  (("A", PinUse.SIGNAL), ("B", PinUse.GROUND)), substrate_net="B")
     with pytest.raises(ValueError, match="m>1"):
         build(block)
 

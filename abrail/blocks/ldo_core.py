@@ -28,7 +28,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from abrail.devices import CMIM_F_PER_UM2, Device, MimCap, MosKind, MosSize, Resistor, ResKind, subckt
-from abrail.layout.block import Block, Placement, Row
+from abrail.layout.block import Block, PinUse, Placement, Row
 from abrail.sim.benches import BenchSetup
 from abrail.sim.corners import LOAD_MAX_MA
 from abrail.spec import row_by_id, unit_scale
@@ -213,9 +213,15 @@ def placement(p: LdoCoreParams) -> Placement:
 
 def block(p: LdoCoreParams | None = None) -> Block:
     p = p or LdoCoreParams()
-    return Block(NAME, PINS, devices(p), placement(p))
+    return Block(NAME, PINS, devices(p), placement(p), PIN_USES)
 
 
 def netlist(p: LdoCoreParams | None = None) -> str:
     """The ngspice subcircuit (kit models called as subcircuits; taps have no element)."""
     return subckt(NAME, PINS, devices(p or LdoCoreParams()), "LdoCoreParams")
+
+
+# VIN is the supply the block draws from and VOUT the supply it makes: both POWER; GND is GROUND.
+# The feedback, the reference and the bias current are signals.
+PIN_USES = (("VIN", PinUse.POWER), ("VOUT", PinUse.POWER), ("VSENSE", PinUse.SIGNAL), ("VREF", PinUse.SIGNAL),
+            ("GND", PinUse.GROUND), ("IBIAS", PinUse.SIGNAL))

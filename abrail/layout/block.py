@@ -5,9 +5,19 @@ device of the block is placed exactly once.
 """
 from __future__ import annotations
 
+import enum
 from dataclasses import dataclass
 
 from abrail.devices import Device, Tap
+
+
+class PinUse(enum.Enum):
+    """What a pin carries, as the LEF's USE keyword types it: a tool that places the block joins a
+    POWER or GROUND pin to its supply nets and routes a SIGNAL pin as a signal. The kit's own LEFs
+    type their supplies POWER and GROUND and every other pin, the analog pad's too, SIGNAL."""
+    SIGNAL = "SIGNAL"
+    POWER = "POWER"
+    GROUND = "GROUND"
 
 
 @dataclass(frozen=True)
@@ -70,6 +80,8 @@ class Block:
     pins: tuple[str, ...]
     devices: tuple[Device, ...]
     placement: Placement
+    # Each pin's use, every pin once (the LEF writes it).
+    pin_uses: tuple[tuple[str, PinUse], ...]
     # Nets that ptap1 ties bring to the substrate; the layout adds the ties itself.
     substrate_net: str = "GND"
 
@@ -96,6 +108,20 @@ class Block:
             raise ValueError(f"{self.name}: a current net that is no pin")
         if self.substrate_net not in nets:
             raise ValueError(f"{self.name}: the substrate net {self.substrate_net} touches no device")
+        typed = [n for n, _ in self.pin_uses]
+        if sorted(typed) != sorted(self.pins):
+            raise ValueError(f"{self.name}: every pin needs one use, and only pins: uses name {typed}, "
+                             f"the pins are {list(self.pins)}")
+        uses = dict(self.pin_uses)
+        # The load current enters and leaves through supply pins; the substrate is ground.
+        signal_currents = [n for n, _ in self.placement.currents if uses[n] is PinUse.SIGNAL]
+        if signal_currents:
+            raise ValueError(f"{self.name}: {signal_currents} carry the load current but are typed SIGNAL")
+        if self.substrate_net in uses and uses[self.substrate_net] is not PinUse.GROUND:
+            raise ValueError(f"{self.name}: the substrate net {self.substrate_net} is a pin not typed GROUND")
+
+    def pin_use(self, pin: str) -> PinUse:
+        return dict(self.pin_uses)[pin]
 
     def device(self, name: str) -> Device:
         for d in self.devices:

@@ -66,9 +66,9 @@ def wrapper_gds(built: Built, path: Path) -> Path:
     return write_layout(layout, path)
 
 
-def lef_text(built: Built) -> str:
-    """MACRO with SIZE, one PIN per block pin with its port rectangle, and OBS on every metal
-    layer the block uses (Metal4 less the pin spines' keep-clear)."""
+def lef_text(built: Built, block: Block) -> str:
+    """MACRO with SIZE, one PIN per block pin with its use (`Block.pin_uses`) and port rectangle,
+    and OBS on every metal layer the block uses (Metal4 less the pin spines' keep-clear)."""
     um = DBU_UM
     bb = built.cell.bbox()
     ox, oy = bb.left, bb.bottom
@@ -81,7 +81,7 @@ def lef_text(built: Built) -> str:
            f"  FOREIGN {name} {ox * um:.3f} {oy * um:.3f} ;",
            f"  SIZE {bb.width() * um:.3f} BY {bb.height() * um:.3f} ;", "  SYMMETRY X Y ;"]
     for pin in built.pins:
-        out += [f"  PIN {pin.net}", "    DIRECTION INOUT ;", "    USE SIGNAL ;", "    PORT",
+        out += [f"  PIN {pin.net}", "    DIRECTION INOUT ;", f"    USE {block.pin_use(pin.net).value} ;", "    PORT",
                 f"      LAYER {pin.layer} ;", f"        {rect(pin.box)}", "    END", f"  END {pin.net}"]
     out.append("  OBS")
     layout = built.layout
@@ -127,7 +127,7 @@ def generate(block: Block, out_dir: Path) -> Views:
     cdl = out_dir / f"{block.name}.cdl"
     cdl.write_text(cdl_body)
     lef = out_dir / f"{block.name}.lef"
-    lef.write_text("VERSION 5.8 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n" + lef_text(built) + "END LIBRARY\n")
+    lef.write_text("VERSION 5.8 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n" + lef_text(built, block) + "END LIBRARY\n")
     wgds = wrapper_gds(built, out_dir / f"{wrapper_name(block)}.gds")
     wcdl = out_dir / f"{wrapper_name(block)}.cdl"
     wcdl.write_text(wrapper_cdl_text(block, cdl_body))

@@ -10,7 +10,7 @@ MACRO ldo_core
   SYMMETRY X Y ;
   PIN VIN
     DIRECTION INOUT ;
-    USE SIGNAL ;
+    USE POWER ;
     PORT
       LAYER TopMetal1 ;
         RECT 0.000 312.460 29.990 313.460 ;
@@ -18,7 +18,7 @@ MACRO ldo_core
   END VIN
   PIN VOUT
     DIRECTION INOUT ;
-    USE SIGNAL ;
+    USE POWER ;
     PORT
       LAYER TopMetal1 ;
         RECT 31.630 312.460 65.710 313.460 ;
@@ -42,7 +42,7 @@ MACRO ldo_core
   END VREF
   PIN GND
     DIRECTION INOUT ;
-    USE SIGNAL ;
+    USE GROUND ;
     PORT
       LAYER Metal4 ;
         RECT 296.130 312.460 299.130 313.460 ;

@@ -6,10 +6,12 @@ The nets make a plausible folded-cascode amplifier; its sizes are not designed, 
 from __future__ import annotations
 
 from abrail.devices import MimCap, Mos, MosKind, Resistor, ResKind
-from abrail.layout.block import Block, Placement, Row
+from abrail.layout.block import Block, PinUse, Placement, Row
 
 N, P = MosKind.HV_NMOS, MosKind.HV_PMOS
 PINS = ("VIN", "VOUT", "VREF", "GND", "IBIAS")
+PIN_USES = (("VIN", PinUse.POWER), ("VOUT", PinUse.POWER), ("VREF", PinUse.SIGNAL), ("GND", PinUse.GROUND),
+            ("IBIAS", PinUse.SIGNAL))
 N_COUT = 6
 
 
@@ -68,4 +70,4 @@ def placement() -> Placement:
 
 
 def block() -> Block:
-    return Block("ldo_like", PINS, devices(), placement())
+    return Block("ldo_like", PINS, devices(), placement(), PIN_USES)

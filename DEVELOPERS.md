@@ -44,7 +44,7 @@ House rules that every change keeps. The specification ("Capless LDO specificati
   holds the hand analysis's poles and zero (the feedback admittance into the held gate, on a copy of
   the netlist with the gate as a pin; not among the files the full-run record hashes).
 - `abrail/layout/`: placement, routing, ties, pins, GDS, CDL, LEF; rule values read from the kit.
-- `abrail/flows/`: runner and parser, kept apart, for the kit's DRC, the kit's LVS and Magic's extraction;
+- `abrail/flows/`: runner and parser, kept apart, for the kit's DRC, the kit's LVS, Magic's extraction and OpenROAD's LEF reader (`lef_pins.py`: each pin's USE as a placing tool reads it);
   `abrail/flows/magic_ext.py` reads Magic's `.ext` and `.res.ext`, from which `pex.py` writes the
   capacitors again (extresist's own netlist turns couplings into capacitance to ground) and takes
   the resistor network's quick nodes out.

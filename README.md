@@ -47,7 +47,7 @@ The bandgap's steps follow the table.
 | `sim` | every bench at typical (tt, 27 °C) and two extremes (ss/wcs at 125 °C, ff/bcs at −40 °C), each at 0.1 and 10 mA, with a second, independent reading of each figure and the hand analysis | `sim_schematic.json`, `sim/schematic/<condition>/<bench>/` |
 | `corners` | the same benches on the schematic at every other MOS corner, at −40, 27 and 125 °C | `sim_corners.json` |
 | `mc` | loop gain and PSR under mismatch at typical, 30 fixed seeds, and the same benches once with mismatch off; it fails unless no seed repeats another's or the nominal run's figures | `sim_montecarlo.json` |
-| `gds` | layout from the same description; the CDL (with the ties the layout adds), the LEF, and a wrapper that calls the block by position; no time stamps, so the same sources give the same bytes | `ldo_core.gds`, `ldo_core.cdl`, `ldo_core.lef`, `ldo_core_wrap.*`, `ldo_core.contacts.json` (each device's box around its own contacts) |
+| `gds` | layout from the same description; the CDL (with the ties the layout adds), the LEF (each pin typed by its role: VIN, the supply drawn from, and VOUT, the supply made, `USE POWER`; GND `USE GROUND`; VSENSE, VREF and IBIAS `USE SIGNAL`, as the kit's own LEFs type supplies and every other pin, its analog pad's too), and a wrapper that calls the block by position; no time stamps, so the same sources give the same bytes | `ldo_core.gds`, `ldo_core.cdl`, `ldo_core.lef`, `ldo_core_wrap.*`, `ldo_core.contacts.json` (each device's box around its own contacts) |
 | `drc` | the kit's full KLayout DRC deck, density off (density and fill belong to the finished tile) | `drc.json`, `drc/` |
 | `lvs` | the kit's KLayout LVS (`run_lvs.py`, deep mode) on the block and on the wrapper | `lvs.json`, `lvs/` |
 | `em` | current density and IR drop of VIN, VOUT and GND from the GDS: device terminal currents from operating points at every MOS corner, 125 °C, 10 mA (each terminal at its largest), a resistive network of each net solved, every metal piece and via or contact against the process specification's rating derated to 125 °C; the pass device's drops read again by ngspice on Magic's extraction; fails when any ratio passes 1 (below) | `terminal_currents.json`, `current_density.json`, `em/` |
@@ -354,6 +354,15 @@ IBIAS; the bandgap and its bias come later.
   bias leaves no systematic offset).
 - The ngspice view calls the ground net `GND_net`: ngspice reads a node named gnd as node 0,
   even as a subcircuit's port.
+- Each pin's use is part of the description (`PIN_USES`; `Block` refuses a pin without one, a pin
+  that carries the load current typed SIGNAL, and a substrate pin not typed GROUND), and the LEF
+  writes it. `tests/test_lef_pins.py` reads ldo_core's LEF back with OpenROAD's LEF reader
+  (`abrail/flows/lef_pins.py`, after the kit's tech LEF) and holds each pin's USE against its
+  role, written in the test: VIN and VOUT POWER, GND GROUND, VSENSE, VREF and IBIAS SIGNAL. Two
+  copies with one use swapped (`tests/cases/lef_pins/`: VSENSE typed POWER in the description, and
+  a LEF writer that writes GROUND as POWER) must fail it, and a control copy must pass it. The
+  DIRECTION of every pin stays INOUT, as the kit writes its supplies; the LEF carries no
+  ANTENNA figures.
 
 ### Current density and IR drop (the `em` step)
 
