@@ -10,8 +10,12 @@ its sources, never its library lines), on the schematic and the extracted view; 
 every bench (abrail.blocks.bandgap_benches.jobs_for, its sign-off's kinds and its Monte Carlo).
 For each corner, the section of each corner library that its decks simulated is held against
 the section the corner names, and its name must begin with its MOS corner; every corner a
-block's runs must cover (`BlockDecks.corners`) must be named by its decks. Any deck, line,
-reference or kit file the probe cannot read is a failure.
+block's runs must cover (`BlockDecks.corners`) must be named by its decks. The temperatures too:
+each deck names those its analyses run at (`Deck.temps_c`), which must be those its plan names
+(an ldo_core deck's corner's temperature, which a corner's name ends with; a bandgap deck's own,
+over the range or at its corner's), and its temperature program (abrail.sim.temperature_probe)
+must run its analyses at them in ngspice. Any deck, line, reference or kit file the probe cannot
+read is a failure.
 
     python3 -m abrail.corner_decks [--store DIR] [--json PATH]
 
@@ -23,6 +27,7 @@ from __future__ import annotations
 
 import argparse
 import json
+import re
 import sys
 import tempfile
 from collections import defaultdict
@@ -32,6 +37,7 @@ from typing import Callable, Iterator
 
 from abrail.kit import KitError
 from abrail.sim import corner_probe as cp
+from abrail.sim import temperature_probe as tp
 from abrail.sim.corner_probe import Library, ProbeError
 from abrail.sim.corners import LOAD_MIN_MA, Corner
 from abrail.sim.ngspice import Deck
@@ -41,7 +47,9 @@ from abrail.sim.ngspice import Deck
 class DeckUse:
     """One deck a plan writes: its block, the run that writes it, the condition it is filed
     under, the corner of that condition, the deck's name and the `.lib` line of each library
-    it loads (or why they could not be read)."""
+    it loads (or why they could not be read); the temperatures the deck names for its analyses
+    (`Deck.temps_c`), those its plan names (`named_temps`), and its temperature program
+    (abrail.sim.temperature_probe, or why it could not be read)."""
     block: str
     plan: str
     label: str
@@ -49,18 +57,34 @@ class DeckUse:
     deck: str
     lines: tuple[tuple[Library, str], ...]
     error: str = ""
+    temps: tuple[float, ...] = ()
+    named_temps: tuple[float, ...] = ()
+    program: str = ""
+    program_error: str = ""
 
     def __post_init__(self):
         if bool(self.lines) == bool(self.error):
             raise ValueError("a deck use holds its lines or why they could not be read, not both")
+        if not self.temps or not self.named_temps:
+            raise ValueError("a deck use holds the temperatures its deck and its plan name")
+        if bool(self.program) == bool(self.program_error):
+            raise ValueError("a deck use holds its temperature program or why it could not be read, not both")
 
 
-def use_of(block: str, plan: str, label: str, corner: Corner, deck: Deck, own: frozenset[str]) -> DeckUse:
+def use_of(block: str, plan: str, label: str, corner: Corner, deck: Deck, own: frozenset[str],
+           named_temps: tuple[float, ...] | None = None) -> DeckUse:
+    """The deck as its plan uses it; `named_temps`: the temperatures the plan names for the deck's
+    analyses, by default its corner's alone."""
+    temps = dict(temps=deck.temps_c, named_temps=named_temps or (corner.temp_c,))
+    try:
+        temps |= dict(program=tp.program(deck.text))
+    except ProbeError as exc:
+        temps |= dict(program_error=str(exc))
     try:
         lines = tuple(cp.deck_lines(deck.text, own).items())
-        return DeckUse(block, plan, label, corner, deck.name, lines)
+        return DeckUse(block, plan, label, corner, deck.name, lines, **temps)
     except ProbeError as exc:
-        return DeckUse(block, plan, label, corner, deck.name, (), str(exc))
+        return DeckUse(block, plan, label, corner, deck.name, (), str(exc), **temps)
 
 
 def _includes(*paths: Path) -> frozenset[str]:
@@ -137,8 +161,10 @@ def bandgap_decks(work: Path) -> Iterator[DeckUse]:
     own = _includes(net, loop)
     # The sign-off's sim kinds and its mc step's.
     kinds = bb.SIGNOFF_KINDS | {"montecarlo"}
+    # A bandgap deck runs the temperatures its bench names (over the range, or at its corner's):
+    # the plan's temperatures are the deck's own, and ngspice is held to them.
     for job in bb.jobs_for(bg.BandgapParams(), net, loop, work / bg.NAME / "runs", kinds):
-        yield use_of(bg.NAME, job.kind, job.cond.label, job.cond.corner, job.deck, own)
+        yield use_of(bg.NAME, job.kind, job.cond.label, job.cond.corner, job.deck, own, job.deck.temps_c)
     # The second wave's decks (they run where a figure is extreme): each kind at the short benches'
     # corners, and the Monte Carlo's at its corner.
     from abrail.blocks import bandgap_second as second
@@ -150,7 +176,7 @@ def bandgap_decks(work: Path) -> Iterator[DeckUse]:
         for at in ats if kind is not second.Kind.SWEPT else [second.At(ref.RefCondition(bb.MISMATCH, p.default_code,
                                                                                             seed=1))]:
             deck = second.deck_for(kind, b, at, (ref.ROOM_C,), ref.PSR_FREQS_HZ[0])
-            yield use_of(bg.NAME, kind.value, at.cond.label, at.cond.corner, deck, own)
+            yield use_of(bg.NAME, kind.value, at.cond.label, at.cond.corner, deck, own, deck.temps_c)
 
 
 def ldo_core_corners() -> frozenset[str]:
@@ -195,6 +221,8 @@ class CornerRow:
     named: tuple[tuple[str, str], ...]       # (library file, the section the corner names)
     simulated: tuple[tuple[str, str], ...]   # (library file, what its decks' lines simulated)
     problems: tuple[str, ...]
+    temp_c: float = 0.0                      # the corner's temperature
+    ran_at: tuple[float, ...] = ()           # every temperature its decks' analyses ran at, by the probe
 
     @property
     def ok(self) -> bool:
@@ -215,7 +243,8 @@ class Outcome:
         return {"ok": self.ok, "problems": list(self.problems),
                 "lines": [{"line": ln, "simulated": s, "shifts": f} for ln, s, f in self.lines],
                 "corners": [{"block": r.block, "corner": r.corner, "plans": list(r.plans), "decks": r.decks,
-                             "named": dict(r.named), "simulated": dict(r.simulated), "ok": r.ok,
+                             "named": dict(r.named), "simulated": dict(r.simulated), "temp_c": r.temp_c,
+                             "ran_at": list(r.ran_at), "ok": r.ok,
                              "problems": list(r.problems)}
                             for r in self.rows]}
 
@@ -225,10 +254,50 @@ def _sample(names: set[str]) -> str:
     return ", ".join(ordered[:4]) + (f" and {len(ordered) - 4} more" if len(ordered) > 4 else "")
 
 
+_NAMED_TEMP = re.compile(r"^(m?)(\d+)$")
+
+
+def _temperature_in_name(name: str) -> float | None:
+    """The temperature a corner's name ends with (`ss_125`, `ff_m40`), or None for a name that
+    ends with none (the bandgap's `tt_typ_typ`)."""
+    m = _NAMED_TEMP.match(name.split("_")[-1])
+    return None if m is None else (-1.0 if m[1] else 1.0) * float(m[2])
+
+
+def _temperature_problems(block: str, corner: Corner, group: list[DeckUse], temp_runs: tp.ProgramRuns) -> list[str]:
+    """A corner's decks against the temperatures their plans name, and by simulation of their
+    temperature programs, against what ngspice ran them at."""
+    name = corner.name
+    problems = []
+    in_name = _temperature_in_name(name)
+    if in_name is not None and in_name != corner.temp_c:
+        problems.append(f"{block} {name}: the name says {in_name:g} degC, the corner is at {corner.temp_c:g}")
+    by_why: dict[str, set[str]] = defaultdict(set)
+    for u in group:
+        if u.program_error:
+            by_why[f"the temperature probe cannot read the deck: {u.program_error}"].add(f"{u.plan}/{u.deck}")
+            continue
+        if u.temps != u.named_temps:
+            by_why[f"the deck names {_temps(u.temps)} degC for its analyses; its plan names "
+                   f"{_temps(u.named_temps)}"].add(f"{u.plan}/{u.deck}")
+        why = temp_runs.problems.get((u.program, u.temps))
+        if why is None:
+            why = "its temperature program was not run"
+        if why:
+            by_why[why].add(f"{u.plan}/{u.deck}")
+    for why, decks in sorted(by_why.items()):
+        problems.append(f"{block} {name}: {len(decks)} decks ({_sample(decks)}): {why}")
+    return problems
+
+
+def _temps(temps: tuple[float, ...]) -> str:
+    return ", ".join(f"{t:g}" for t in temps)
+
+
 def judge(uses: list[DeckUse], runs: cp.ProbeRuns, params: dict | None,
-          corners: dict[str, frozenset[str]]) -> Outcome:
-    """Each corner's decks against the sections the corner names (see the module's text), and
-    each block's corners (`corners`) against those its decks name."""
+          corners: dict[str, frozenset[str]], temp_runs: tp.ProgramRuns) -> Outcome:
+    """Each corner's decks against the sections and the temperature the corner names (see the
+    module's text), and each block's corners (`corners`) against those its decks name."""
     problems: list[str] = []
     for block, names in corners.items():
         missing = names - {u.corner.name for u in uses if u.block == block}
@@ -290,9 +359,12 @@ def judge(uses: list[DeckUse], runs: cp.ProbeRuns, params: dict | None,
                         f"which simulated {ident.text()}{why} ({shifts(line)}); the corner names "
                         f"{cp.section_text(named, corner.mismatch)}")
             simulated.append((lib.value, " | ".join(dict.fromkeys(seen)) or "nothing"))
+        row_problems += _temperature_problems(block, corner, group, temp_runs)
+        ran_at = sorted({t for u in group if u.program and not temp_runs.problems.get((u.program, u.temps), "x")
+                         for t in u.temps})
         names = tuple((lib.value, cp.section_text(cp.named_section(corner, lib), corner.mismatch)) for lib in Library)
         rows.append(CornerRow(block, name, tuple(sorted({u.plan for u in group})), len(group), names,
-                              tuple(simulated), tuple(row_problems)))
+                              tuple(simulated), tuple(row_problems), corner.temp_c, tuple(ran_at)))
         problems += row_problems
     if not rows:
         problems.append("no deck that names a corner was found")
@@ -305,11 +377,12 @@ def probe(work: Path, store: Path, workers: int) -> Outcome:
     uses = every_deck(work)
     lines = sorted({line for u in uses for _, line in u.lines})
     runs = cp.run_lines(lines, store, workers)
+    temp_runs = tp.run_programs(sorted({(u.program, u.temps) for u in uses if u.program}), store, workers)
     try:
         params = cp.read_kit_params()
     except (ProbeError, KitError):
         params = None
-    return judge(uses, runs, params, {name: b.corners() for name, b in BLOCKS.items()})
+    return judge(uses, runs, params, {name: b.corners() for name, b in BLOCKS.items()}, temp_runs)
 
 
 def print_outcome(out: Outcome) -> None:
@@ -322,7 +395,7 @@ def print_outcome(out: Outcome) -> None:
     for r in out.rows:
         sections = " ".join(s.replace(" with mismatch", "+mm") for _, s in r.simulated)
         print(f"  {r.block:9s} {r.corner:28s} {r.decks:5d} decks  {sections:62s} "
-              f"{'as named' if r.ok else 'NOT AS NAMED'}")
+              f"{_temps(r.ran_at) or '-':>14s} degC  {'as named' if r.ok else 'NOT AS NAMED'}")
     for p in out.problems:
         print(f"PROBLEM: {p}")
     print(f"corner probe: {len(out.rows)} corners, {sum(r.decks for r in out.rows)} decks, "

@@ -23,6 +23,7 @@ from abrail.blocks import registry
 from abrail.faults import apply_patch, copy_sources
 from abrail.sim import benches, hand_benches, reference, terminal_currents
 from abrail.sim import corner_probe as cp
+from abrail.sim import temperature_probe as tp
 from abrail.sim.corner_probe import Library, LineFigures, Probe, ProbeError
 from abrail.sim.corners import CapCorner, HbtCorner, MosCorner, ResCorner
 from abrail.steps import workers
@@ -216,21 +217,21 @@ def test_a_run_that_cannot_run_fails(tmp_path, monkeypatch):
     runs = cp.run_lines([LIBS[0]], tmp_path / "store", 1)
     assert not runs.figures and LIBS[0] in runs.failed
     use = corner_decks.use_of("b", "p", "ss_125", corner_of("ss"), corner_deck_of(LIBS), OWN)
-    out = corner_decks.judge([use], runs, None, {})
+    out = corner_decks.judge([use], runs, None, {}, NO_PROGRAMS)
     assert not out.ok and any("could not run" in p for p in out.problems)
     assert any("could not be read" in p for p in out.problems)
 
 
 def test_no_deck_at_all_fails(tmp_path):
-    out = corner_decks.judge([], cp.ProbeRuns({}, {}, {}), KIT, {})
+    out = corner_decks.judge([], cp.ProbeRuns({}, {}, {}), KIT, {}, NO_PROGRAMS)
     assert not out.ok
 
 
 def test_a_corner_no_deck_names_fails():
     use = corner_decks.use_of("b", "p", "ss_125", corner_of("ss"), corner_deck_of(LIBS), OWN)
-    out = corner_decks.judge([use], cp.ProbeRuns({}, {}, {}), KIT, {"b": frozenset({"ss_125", "ff_m40"})})
+    out = corner_decks.judge([use], cp.ProbeRuns({}, {}, {}), KIT, {"b": frozenset({"ss_125", "ff_m40"})}, NO_PROGRAMS)
     assert any("no deck names the corners ff_m40" in p for p in out.problems)
-    out = corner_decks.judge([use], cp.ProbeRuns({}, {}, {}), KIT, {"b": frozenset({"ss_125"})})
+    out = corner_decks.judge([use], cp.ProbeRuns({}, {}, {}), KIT, {"b": frozenset({"ss_125"})}, NO_PROGRAMS)
     assert not any("no deck names" in p for p in out.problems)
 
 
@@ -239,9 +240,60 @@ def corner_of(mos: str):
     return corner(MosCorner[mos.upper()], 125.0)
 
 
+NO_PROGRAMS = tp.ProgramRuns({})
+
+
+# ---- The temperature each corner's decks name and ran at --------------------------------------
+
+def hot_use(claim: float = 125.0, corner=None, named=None):
+    from abrail.sim.ngspice import Deck
+    d = Deck("op", deck(*LIBS, ".temp 125"), scalars=("x",), temps_c=(claim,))
+    return corner_decks.use_of("b", "p", "ss_125", corner or corner_of("ss"), d, OWN, named)
+
+
+def temperature_rows(use, why: str | None):
+    """The judgment of one deck whose temperature program's run says `why` (None: not run)."""
+    runs = tp.ProgramRuns({} if why is None else {(use.program, use.temps): why})
+    out = corner_decks.judge([use], cp.ProbeRuns({}, {}, {}), KIT, {}, runs)
+    return [p for p in out.problems if "degC" in p or "temperature" in p]
+
+
+def test_a_deck_that_ran_at_its_temperature_passes_the_temperature_check():
+    assert temperature_rows(hot_use(), "") == []
+
+
+def test_a_deck_that_ran_at_another_temperature_fails():
+    problems = temperature_rows(hot_use(), "the analyses ran at 27 degC; the deck's condition names 125 degC")
+    assert len(problems) == 1 and "ran at 27" in problems[0]
+
+
+def test_a_program_that_was_not_run_fails():
+    assert any("not run" in p for p in temperature_rows(hot_use(), None))
+
+
+@pytest.mark.parametrize("claim", [124.0, 27.0])
+def test_a_deck_that_names_another_temperature_than_its_corner_fails(claim):
+    problems = temperature_rows(hot_use(claim), "")
+    assert any(f"names {claim:g} degC" in p and "plan names 125" in p for p in problems)
+
+
+def test_a_corner_whose_name_says_another_temperature_fails():
+    from dataclasses import replace
+    corner = replace(corner_of("ss"), temp_c=124.0)
+    problems = temperature_rows(hot_use(124.0, corner), "")
+    assert any("the name says 125 degC, the corner is at 124" in p for p in problems)
+
+
+def test_a_deck_the_temperature_probe_cannot_read_fails():
+    from abrail.sim.ngspice import Deck
+    d = Deck("op", deck(*LIBS).replace("op\n", "op\nreset\n"), scalars=("x",), temps_c=(125.0,))
+    use = corner_decks.use_of("b", "p", "ss_125", corner_of("ss"), d, OWN)
+    assert use.program_error and any("cannot read" in p for p in temperature_rows(use, None))
+
+
 def corner_deck_of(lines):
     from abrail.sim.ngspice import Deck
-    return Deck("op", deck(*lines), scalars=("x",))
+    return Deck("op", deck(*lines), scalars=("x",), temps_c=(27.0,))
 
 
 # ---- Every deck writer that takes a corner, every block --------------------------------------
@@ -299,7 +351,7 @@ def test_only_known_modules_write_decks_or_library_lines():
                 if name == "lib_lines":
                     lib_lines.add(rel)
     assert builds == {"abrail/sim/benches.py", "abrail/sim/reference.py", "abrail/sim/corner_probe.py",
-                      "abrail/sim/hand_benches.py", "abrail/flows/ir_check.py"}
+                      "abrail/sim/hand_benches.py", "abrail/flows/ir_check.py", "abrail/sim/temperature_probe.py"}
     assert lib_lines == {"abrail/sim/benches.py", "abrail/sim/reference.py"}
     assert ".lib" not in (REPO / "abrail/flows/ir_check.py").read_text()
 
@@ -374,9 +426,10 @@ def probed(tmp_path_factory):
         own = root / name
         if store.exists():
             shutil.copytree(store, own / "store", copy_function=os.link)
-        return name, _run_copy(CASE_EXPECT[name].patch, own, own / "store")
+        patch = CASE_EXPECT[name].patch if name in CASE_EXPECT else TEMP_CASES[name].patch
+        return name, _run_copy(patch, own, own / "store")
     with ThreadPoolExecutor(max_workers=workers()) as pool:
-        out.update(dict(pool.map(one, CASE_EXPECT)))
+        out.update(dict(pool.map(one, [*CASE_EXPECT, *TEMP_CASES])))
     return out
 
 
@@ -391,6 +444,13 @@ def test_todays_decks_simulate_the_corners_they_name(probed):
     assert all(r["simulated"] == r["named"] for r in rows)
     lines = {ln["line"]: ln["simulated"] for ln in record["lines"]}
     assert lines[".lib cornerMOShv.lib mos_ss"] == "mos_ss"
+    # Every corner's decks ran at the temperatures they name: an ldo_core corner's at its own.
+    for r in rows:
+        if r["block"] == "ldo_core":
+            assert r["ran_at"] == [r["temp_c"]], r
+        else:
+            assert r["ran_at"] and all(-40.0 <= t <= 125.0 for t in r["ran_at"]), r
+    assert {t for r in rows if r["block"] == "ldo_core" for t in r["ran_at"]} == {-40.0, 0.0, 27.0, 85.0, 125.0}
     assert lines[".lib cornerHBT.lib hbt_typ_mismatch"] == "hbt_typ with mismatch"
 
 
@@ -423,4 +483,58 @@ def test_a_wrong_section_is_caught_at_every_corner_it_reaches_and_no_other(probe
             assert {k: v for k, v in r["simulated"].items() if k != library} == \
                    {k: v for k, v in r["named"].items() if k != library}
     if name == "res_wcs_at_one_corner":
+        assert bad == {("ldo_core", "fs_125")} and len(rows) - len(bad) >= 270
+
+
+# ---- The temperature a deck runs at: copies with a wrong one planted ---------------------------
+
+TEMP_DIR = CASES / "corner_temp"
+SHARED_TEMP = FIXTURES / "c-corner-temp" / "ldo_decks_at_27C.patch"
+
+
+@dataclass(frozen=True)
+class TempCase:
+    """A planted case of the temperature: its patch, and which corners must fail (by the row of
+    the probe's record)."""
+    patch: Path
+    fails: Callable[[dict], bool]
+
+
+TEMP_CASES = {
+    "ldo_decks_at_27C": TempCase(SHARED_TEMP, lambda r: r["block"] == "ldo_core" and r["temp_c"] != 27.0),
+    "temp_off_at_one_corner": TempCase(TEMP_DIR / "temp_off_at_one_corner.patch",
+                                       lambda r: (r["block"], r["corner"]) == ("ldo_core", "fs_125")),
+    "noise_decks_at_27C_in_control": TempCase(TEMP_DIR / "noise_decks_at_27C_in_control.patch",
+                                              lambda r: r["block"] == "ldo_core" and r["temp_c"] != 27.0),
+    "reference_hottest_at_105C": TempCase(TEMP_DIR / "reference_hottest_at_105C.patch",
+                                          lambda r: r["block"] == "bandgap" and not r["corner"].endswith("_mm")),
+}
+
+
+def test_the_shared_temperature_case_is_kept_as_it_came():
+    shared = Path(__file__).resolve().parents[2] / "shared" / "cases" / "c-corner-temp" / "ldo_decks_at_27C.patch"
+    if shared.is_file():
+        assert shared.read_bytes() == SHARED_TEMP.read_bytes()
+    assert "deliberate test bug" in SHARED_TEMP.read_text().splitlines()[0].lower()
+
+
+def test_every_temperature_case_patch_is_run():
+    assert {p.stem for p in TEMP_DIR.glob("*.patch")} | {SHARED_TEMP.stem} == set(TEMP_CASES)
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("name", sorted(TEMP_CASES))
+def test_a_wrong_temperature_is_caught_at_every_corner_it_reaches_and_no_other(probed, name):
+    code, record, text = probed[name]
+    assert code == 1 and record and not record["ok"], text
+    rows = record["corners"]
+    bad = {(r["block"], r["corner"]) for r in rows if not r["ok"]}
+    want = {(r["block"], r["corner"]) for r in rows if TEMP_CASES[name].fails(r)}
+    assert want and bad == want
+    for r in rows:
+        if not r["ok"]:
+            # Every library as named: the temperature alone is wrong, and the probe says so.
+            assert r["simulated"] == r["named"], r
+            assert all("the analyses ran at" in p for p in r["problems"]), r["problems"]
+    if name == "temp_off_at_one_corner":
         assert bad == {("ldo_core", "fs_125")} and len(rows) - len(bad) >= 270

@@ -207,7 +207,7 @@ def test_the_committed_full_run_record_reads_whole():
 
 def test_a_stored_run_is_read_again_only_for_the_very_same_deck(tmp_path):
     from abrail.sim.ngspice import Deck, SimError, read_stored
-    deck = Deck("op", "* a deck\n.end\n", scalars=("x",))
+    deck = Deck("op", "* a deck\n.control\nop\n.endc\n.end\n", scalars=("x",), temps_c=(27.0,))
     folder = tmp_path / "op"
     folder.mkdir()
     (folder / "op.sp").write_text("* a deck changed since\n.end\n")
@@ -217,7 +217,7 @@ def test_a_stored_run_is_read_again_only_for_the_very_same_deck(tmp_path):
     with pytest.raises(SimError, match="not this deck"):
         read_stored(deck, folder)
     (folder / "op.sp").write_text(deck.text)
-    (folder / "ngspice.out").write_text("ABRAIL x 1.5\n")
+    (folder / "ngspice.out").write_text("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\nABRAIL x 1.5\n")
     (folder / "ngspice.err").write_text("")
     (folder / "ngspice.rc").write_text("0\n")
     assert read_stored(deck, folder).scalars == {"x": 1.5}

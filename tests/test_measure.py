@@ -313,7 +313,7 @@ wrdata tian_i.txt v(a) v(b) i(vprobe)
 
 
 def test_tian_probe_matches_the_closed_form_loop_gain(tmp_path):
-    deck = Deck("toy", TOY_LOOP, tables=("tian_v", "tian_i"))
+    deck = Deck("toy", TOY_LOOP, tables=("tian_v", "tian_i"), temps_c=(27.0,))
     r = run_and_parse(deck, tmp_path / "run")
     rename = {"v(a)": "v(vout)", "v(b)": "v(vsense)", "i(vprobe)": "i(vprobe)"}
     tv = Table(r.tables["tian_v"].scale, {rename[k]: v for k, v in r.tables["tian_v"].columns.items()})
@@ -361,7 +361,7 @@ def _renamed(table: Table) -> Table:
 
 def _lc_loop(tmp_path, reverse_gm: float) -> tuple[np.ndarray, np.ndarray]:
     text = TOY_LC.replace("{GRV}", f"{reverse_gm:g}")
-    r = run_and_parse(Deck("lc", text, tables=("lc_sense", "lc_out")), tmp_path / f"lc_{reverse_gm:g}")
+    r = run_and_parse(Deck("lc", text, tables=("lc_sense", "lc_out"), temps_c=(27.0,)), tmp_path / f"lc_{reverse_gm:g}")
     sense, out = _renamed(r.tables["lc_sense"]), _renamed(r.tables["lc_out"])
     return sense.scale, measure.lc_break_loop_gain(sense, out)
 
@@ -382,7 +382,7 @@ def test_the_lc_break_reads_a_two_sided_break_as_tians_probe_does(tmp_path):
     # on the same network is the reference (itself held to a closed form above).
     f, t_lc = _lc_loop(tmp_path, 1e-4)
     text = TOY_LOOP.replace("G1 a 0 b 0 10m", "G1 a 0 b 0 10m\nGR 0 b a 0 1e-4")
-    r = run_and_parse(Deck("toy", text, tables=("tian_v", "tian_i")), tmp_path / "tian")
+    r = run_and_parse(Deck("toy", text, tables=("tian_v", "tian_i"), temps_c=(27.0,)), tmp_path / "tian")
     t_tian = measure.tian_loop_gain(_renamed(r.tables["tian_v"]), _renamed(r.tables["tian_i"]))
     assert np.allclose(r.tables["tian_v"].scale, f)
     assert np.max(np.abs(t_lc / t_tian - 1)) < 1e-6

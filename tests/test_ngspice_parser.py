@@ -10,13 +10,16 @@ from abrail.sim.ngspice import Deck, SimError, parse_run, parse_table, run_and_p
 
 from conftest import CASES
 
-GOOD_DECK = Deck("op", "* x\nR1 a 0 1k\nV1 a 0 1\n.control\nop\necho \"ABRAIL v $&v(a)\"\n.endc\n.end\n", scalars=("v",))
+GOOD_DECK = Deck("op", "* x\nR1 a 0 1k\nV1 a 0 1\n.control\nop\necho \"ABRAIL v $&v(a)\"\n.endc\n.end\n", scalars=("v",),
+                 temps_c=(27.0,))
+# What ngspice prints as the deck's one analysis begins (tests/test_deck_temperature.py holds it).
+REPORT_27 = "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
 
 
 def _fake_run(tmp_path: Path, out: str, rc: str = "0", err: str = "") -> Path:
     folder = tmp_path / "run"
     folder.mkdir()
-    (folder / "ngspice.out").write_text(out)
+    (folder / "ngspice.out").write_text(REPORT_27 + out)
     (folder / "ngspice.err").write_text(err)
     (folder / "ngspice.rc").write_text(rc + "\n")
     return folder
@@ -76,7 +79,7 @@ def test_fatal_lines_fail_even_with_results(tmp_path, line):
 
 def test_a_crashed_ngspice_fails(tmp_path):
     deck = Deck("op", "* x\nR1 a 0 1k\nX1 a nosuchsubckt\n.control\nop\necho \"ABRAIL v $&v(a)\"\n.endc\n.end\n",
-                scalars=("v",))
+                scalars=("v",), temps_c=(27.0,))
     with pytest.raises(SimError):
         run_and_parse(deck, tmp_path / "r")
 
@@ -117,13 +120,13 @@ def test_each_run_is_held_to_one_thread(tmp_path):
 
 def test_only_a_transient_deck_accepts_a_transient_op(tmp_path):
     out = "Note: Transient op started\nNote: Transient op finished successfully\nABRAIL v 1.0\n"
-    tran = Deck("step", GOOD_DECK.text, scalars=("v",), accepts_transient_op=True)
+    tran = Deck("step", GOOD_DECK.text, scalars=("v",), accepts_transient_op=True, temps_c=(27.0,))
     assert parse_run(tran, _fake_run(tmp_path, out)).scalars["v"] == 1.0
     with pytest.raises(SimError, match="Transient op"):
         parse_run(GOOD_DECK, tmp_path / "run")
 
 
-TRAN_DECK = Deck("step", GOOD_DECK.text, scalars=("v",), max_tran_points=100)
+TRAN_DECK = Deck("step", GOOD_DECK.text, scalars=("v",), max_tran_points=100, temps_c=(27.0,))
 
 
 @pytest.mark.parametrize("accepted,rejected,ok", [(90, 10, True), (90, 11, False), (101, 0, False), (0, 101, False)])
@@ -147,6 +150,6 @@ def test_a_transient_without_its_counts_fails(tmp_path, counts):
 def test_a_real_transient_prints_its_counts(tmp_path):
     text = ("* rc\nV1 a 0 PWL(0 0 1u 1)\nR1 a b 1k\nC1 b 0 1n\n.control\ntran 10n 10u 0 10n\n"
             "rusage tranpoints rejected\nlet vend = v(b)[length(v(b)) - 1]\necho \"ABRAIL v $&vend\"\n.endc\n.end\n")
-    assert run_and_parse(Deck("rc", text, scalars=("v",), max_tran_points=4000), tmp_path / "a").scalars["v"] > 0.99
+    assert run_and_parse(Deck("rc", text, scalars=("v",), max_tran_points=4000, temps_c=(27.0,)), tmp_path / "a").scalars["v"] > 0.99
     with pytest.raises(SimError, match="more than the 999"):
-        run_and_parse(Deck("rc", text, scalars=("v",), max_tran_points=999), tmp_path / "b")
+        run_and_parse(Deck("rc", text, scalars=("v",), max_tran_points=999, temps_c=(27.0,)), tmp_path / "b")

@@ -249,7 +249,7 @@ def _op(tmp_path: Path, include: Path, subckt: str, ports: tuple[str, ...]) -> d
         f"X1 {' '.join(ports)} {subckt}", "VVDD VDD 0 3.3", "VVSS VSS 0 0", "VIN IN 0 1.2",
         ".control", "op", 'echo "ABRAIL out $&v(out)"', 'echo "ABRAIL bias $&v(bias)"',
         'echo "ABRAIL i_vdd $&i(vvdd)"', 'echo "ABRAIL i_in $&i(vin)"', ".endc", ".end", ""]),
-        scalars=("out", "bias", "i_vdd", "i_in"))
+        scalars=("out", "bias", "i_vdd", "i_in"), temps_c=(TYPICAL.temp_c,))
     folder = tmp_path / f"op_{subckt}"
     result = ngspice.run_and_parse(deck, folder)
     # Stricter than the runner: with a node that has no DC path ngspice fails gmin and source

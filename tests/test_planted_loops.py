@@ -73,7 +73,7 @@ def _deck(name: str) -> Deck:
     text = (LOOPS / f"{name}.sp").read_text()
     (step, stop), = re.findall(r"^tran (\S+) (\S+) 0 \S+$", text, re.MULTILINE)
     points = benches.TRAN_POINTS_FACTOR * math.ceil(round(float(stop) / float(step), 6))
-    return Deck(name, text, tables=("tian_v", "tian_i", "kick"), max_tran_points=points)
+    return Deck(name, text, tables=("tian_v", "tian_i", "kick"), max_tran_points=points, temps_c=(27.0,))
 
 
 class ClosedForm:

@@ -15,8 +15,8 @@ NETLIST = ".subckt ldo_core VIN VOUT\nR1 VIN VOUT 1k\n.ends ldo_core\n"
 
 
 def _deck(netlist: Path, temp: str = "27") -> Deck:
-    text = f"* op: ldo_core (extracted) at tt_27\n.temp {temp}\n.include {netlist.resolve()}\n.end\n"
-    return Deck("op", text, scalars=("vout",))
+    text = f"* op: ldo_core (extracted) at tt_27\n.temp {temp}\n.include {netlist.resolve()}\n.control\nop\n.endc\n.end\n"
+    return Deck("op", text, scalars=("vout",), temps_c=(float(temp),))
 
 
 def _signoff(tmp_path: Path, netlist_text: str = NETLIST) -> Path:
@@ -29,7 +29,7 @@ def _signoff(tmp_path: Path, netlist_text: str = NETLIST) -> Path:
     run = build / "sim" / "extracted" / "tt_27" / "op"
     run.mkdir(parents=True)
     (run / "op.sp").write_text(_deck(netlist).text)
-    (run / "ngspice.out").write_text("ABRAIL vout 1.2\n")
+    (run / "ngspice.out").write_text("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\nABRAIL vout 1.2\n")
     (run / "ngspice.err").write_text("")
     (run / "ngspice.rc").write_text("0\n")
     return build

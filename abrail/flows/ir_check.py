@@ -37,7 +37,7 @@ import numpy as np
 
 from abrail.flows import current_density as cd
 from abrail.layout import kit
-from abrail.sim.ngspice import Deck, SimError, run_and_parse
+from abrail.sim.ngspice import DEFAULT_TEMP_C, Deck, SimError, run_and_parse
 
 # Largest side of a grid cell: the solver's piece. The density at a corner where the current
 # turns (the inner corner of an L) grows without bound as the cells shrink (as the distance to
@@ -263,7 +263,7 @@ def deck(g: GridNet) -> Deck:
     lines += [f"I{k} {_node(n)} 0 DC {i:.9g}" for k, (n, i) in enumerate(zip(g.contact_node, g.contact_a))]
     lines += [".options klu", ".control", "op", "set filetype=ascii", f"write {RAW}",
               f'echo "ABRAIL nodes {g.nodes}"', ".endc", ".end", ""]
-    return Deck("ir_grid", "\n".join(lines), scalars=("nodes",))
+    return Deck("ir_grid", "\n".join(lines), scalars=("nodes",), temps_c=(DEFAULT_TEMP_C,))
 
 
 def _node(n: int) -> str:

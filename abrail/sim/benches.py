@@ -227,6 +227,11 @@ def _load(cond: Condition) -> str:
     return f"ILOAD vout 0 DC {cond.load_ma:g}m"
 
 
+def _at(cond: Condition) -> tuple[float, ...]:
+    """The temperature every analysis of a deck at this condition runs at: its corner's."""
+    return (cond.corner.temp_c,)
+
+
 def _control(*lines: str) -> list[str]:
     return [".control", *CONTROL_HEAD, *lines, ".endc", ".end", ""]
 
@@ -245,7 +250,7 @@ def op_deck(dut: DutView, setup: BenchSetup, cond: Condition,
                        'echo "ABRAIL vout $&v(vout)"',
                        'echo "ABRAIL i_vin $&i(vin)"',
                        *prints)]
-    return Deck("op", "\n".join(lines), scalars=("vout", "i_vin", *(k for k, _, _ in device_params)))
+    return Deck("op", "\n".join(lines), temps_c=_at(cond), scalars=("vout", "i_vin", *(k for k, _, _ in device_params)))
 
 
 def load_sweep_deck(dut: DutView, setup: BenchSetup, cond: Condition) -> Deck:
@@ -253,7 +258,7 @@ def load_sweep_deck(dut: DutView, setup: BenchSetup, cond: Condition) -> Deck:
     lines = [*_deck_head("load sweep", dut, cond), *_sources(dut, setup, cond),
              "ILOAD vout 0 DC 0.1m", *dut.output_link(),
              *_control("dc ILOAD 0.1m 10m 0.1m", "wrdata load_sweep.txt v(vout) i(vin)")]
-    return Deck("load_sweep", "\n".join(lines), tables=("load_sweep",))
+    return Deck("load_sweep", "\n".join(lines), temps_c=_at(cond), tables=("load_sweep",))
 
 
 def tian_deck(dut: DutView, setup: BenchSetup, cond: Condition) -> Deck:
@@ -269,7 +274,7 @@ def tian_deck(dut: DutView, setup: BenchSetup, cond: Condition) -> Deck:
                        "alter @iprobe[acmag]=1",
                        AC_SWEEP,
                        "wrdata tian_i.txt v(vout) v(vsense) i(vprobe)")]
-    return Deck("tian", "\n".join(lines), tables=("tian_v", "tian_i"))
+    return Deck("tian", "\n".join(lines), temps_c=_at(cond), tables=("tian_v", "tian_i"))
 
 
 def lc_break_deck(dut: DutView, setup: BenchSetup, cond: Condition) -> Deck:
@@ -296,14 +301,14 @@ def lc_break_deck(dut: DutView, setup: BenchSetup, cond: Condition) -> Deck:
                        "alter @iinjo[acmag]=1",
                        AC_SWEEP,
                        "wrdata lc_out.txt v(vout) v(vsense) i(lbreak)")]
-    return Deck("lc_break", "\n".join(lines), tables=("lc_sense", "lc_out"))
+    return Deck("lc_break", "\n".join(lines), temps_c=_at(cond), tables=("lc_sense", "lc_out"))
 
 
 def psr_ac_deck(dut: DutView, setup: BenchSetup, cond: Condition) -> Deck:
     lines = [*_deck_head("PSR, small signal", dut, cond), *_sources(dut, setup, cond, "AC 1"), _load(cond),
              *dut.output_link(),
              *_control("ac dec 10 1 1e8", "wrdata psr_ac.txt v(vout)")]
-    return Deck("psr_ac", "\n".join(lines), tables=("psr_ac",))
+    return Deck("psr_ac", "\n".join(lines), temps_c=_at(cond), tables=("psr_ac",))
 
 
 # The transient PSR cross-check: a sine of this amplitude on VIN, and the periods simulated.
@@ -328,7 +333,7 @@ def psr_tran_deck(dut: DutView, setup: BenchSetup, cond: Condition, freq_hz: flo
              *_control(*_tran(step, stop),
                        "linearize v(vout) v(vin)",
                        f"wrdata {name}.txt v(vout) v(vin)")]
-    return Deck(name, "\n".join(lines), tables=(name,), accepts_transient_op=True,
+    return Deck(name, "\n".join(lines), temps_c=_at(cond), tables=(name,), accepts_transient_op=True,
                 max_tran_points=_max_tran_points(step, stop))
 
 
@@ -399,7 +404,7 @@ def load_step_deck(dut: DutView, setup: BenchSetup, cond: Condition) -> Deck:
              *dut.output_link(),
              *_control(*_tran(STEP_TRAN_STEP_S, t1 + STEP_HOLD_S), "linearize v(vout)",
                        "wrdata load_step.txt v(vout)")]
-    return Deck("load_step", "\n".join(lines), tables=("load_step",), accepts_transient_op=True,
+    return Deck("load_step", "\n".join(lines), temps_c=_at(cond), tables=("load_step",), accepts_transient_op=True,
                 max_tran_points=_max_tran_points(STEP_TRAN_STEP_S, t1 + STEP_HOLD_S))
 
 
@@ -417,7 +422,7 @@ def line_step_deck(dut: DutView, setup: BenchSetup, cond: Condition) -> Deck:
              *setup.lines(dut), _load(cond), *dut.output_link(),
              *_control(*_tran(STEP_TRAN_STEP_S, t1 + STEP_HOLD_S), "linearize v(vout)",
                        "wrdata line_step.txt v(vout)")]
-    return Deck("line_step", "\n".join(lines), tables=("line_step",), accepts_transient_op=True,
+    return Deck("line_step", "\n".join(lines), temps_c=_at(cond), tables=("line_step",), accepts_transient_op=True,
                 max_tran_points=_max_tran_points(STEP_TRAN_STEP_S, t1 + STEP_HOLD_S))
 
 
@@ -460,7 +465,7 @@ def load_step_meas_deck(dut: DutView, setup: BenchSetup, cond: Condition) -> Dec
              f"ILOAD vout 0 {pulse_step(t0, t1, STEP_EDGE_S, STEP_LOW_MA, STEP_HIGH_MA, 'm')}",
              *dut.output_link(), ".options method=gear",
              *_control(*_tran(STEP_TRAN_STEP_S, t1 + STEP_HOLD_S), *_meas_step("rise", t0, t0, t1))]
-    return Deck("load_step_meas", "\n".join(lines), scalars=tuple(f"rise_{k}" for k in MEAS_KEYS),
+    return Deck("load_step_meas", "\n".join(lines), temps_c=_at(cond), scalars=tuple(f"rise_{k}" for k in MEAS_KEYS),
                 accepts_transient_op=True, max_tran_points=_max_tran_points(STEP_TRAN_STEP_S, t1 + STEP_HOLD_S))
 
 
@@ -473,7 +478,7 @@ def line_step_meas_deck(dut: DutView, setup: BenchSetup, cond: Condition) -> Dec
              *setup.lines(dut), _load(cond), *dut.output_link(), ".options method=gear",
              *_control(*_tran(STEP_TRAN_STEP_S, t1 + STEP_HOLD_S), *_meas_step("rise", t0, t0, t1),
                        *_meas_step("fall", t0, t1, t1 + STEP_HOLD_S))]
-    return Deck("line_step_meas", "\n".join(lines),
+    return Deck("line_step_meas", "\n".join(lines), temps_c=_at(cond),
                 scalars=tuple(f"{edge}_{k}" for edge in ("rise", "fall") for k in MEAS_KEYS),
                 accepts_transient_op=True, max_tran_points=_max_tran_points(STEP_TRAN_STEP_S, t1 + STEP_HOLD_S))
 
@@ -486,7 +491,7 @@ def startup_meas_deck(dut: DutView, setup: BenchSetup, cond: Condition) -> Deck:
              *setup.lines(dut, STARTUP_RAMP_S), startup_load(cond), *dut.output_link(),
              f".options reltol={STARTUP_RELTOL:g} method=trap",
              *_control(*_tran(STARTUP_STEP_S, STARTUP_STOP_S, uic=True), "wrdata startup_meas.txt v(vout)")]
-    return Deck("startup_meas", "\n".join(lines), tables=("startup_meas",),
+    return Deck("startup_meas", "\n".join(lines), temps_c=_at(cond), tables=("startup_meas",),
                 max_tran_points=_max_tran_points(STARTUP_STEP_S, STARTUP_STOP_S))
 
 
@@ -499,7 +504,7 @@ def noise_density_deck(dut: DutView, setup: BenchSetup, cond: Condition) -> Deck
              f"ILOAD vout 0 DC {cond.load_ma:g}m AC 1", *dut.output_link(),
              *_control(f"noise v(vout) iload dec 50 {lo:g} {hi:g}", "setplot noise1",
                        "wrdata noise_density.txt onoise_spectrum")]
-    return Deck("noise_density", "\n".join(lines), tables=("noise_density",))
+    return Deck("noise_density", "\n".join(lines), temps_c=_at(cond), tables=("noise_density",))
 
 
 # The closed loop's response to a small kick, the second reading of stability: a triangle of
@@ -594,7 +599,7 @@ def kick_deck(dut: DutView, setup: BenchSetup, cond: Condition, timing: KickTimi
              f"IKICK 0 vout PWL(0 0 {t0:.{n}g} 0 {t0 + edge:.{n}g} {peak:.{n}g} {t0 + 2 * edge:.{n}g} 0)",
              *_control(*_tran(timing.step_s, timing.stop_s, digits=n), "linearize v(vout)",
                        "wrdata kick.txt v(vout)")]
-    return Deck("kick", "\n".join(lines), tables=("kick",),
+    return Deck("kick", "\n".join(lines), temps_c=_at(cond), tables=("kick",),
                 max_tran_points=_max_tran_points(timing.step_s, timing.stop_s))
 
 
@@ -659,7 +664,7 @@ def startup_deck(dut: DutView, setup: BenchSetup, cond: Condition) -> Deck:
              f".options reltol={STARTUP_RELTOL:g} method=gear",
              *_control(*_tran(STARTUP_STEP_S, STARTUP_STOP_S, uic=True), "linearize v(vout) i(vin)",
                        "wrdata startup.txt v(vout) i(vin)")]
-    return Deck("startup", "\n".join(lines), tables=("startup",),
+    return Deck("startup", "\n".join(lines), temps_c=_at(cond), tables=("startup",),
                 max_tran_points=_max_tran_points(STARTUP_STEP_S, STARTUP_STOP_S))
 
 
@@ -673,4 +678,4 @@ def noise_deck(dut: DutView, setup: BenchSetup, cond: Condition) -> Deck:
              *dut.output_link(),
              *_control(f"noise v(vout) vin dec 20 {lo:g} {hi:g}", "setplot noise2",
                        'echo "ABRAIL onoise_total $&onoise_total"')]
-    return Deck("noise", "\n".join(lines), scalars=("onoise_total",))
+    return Deck("noise", "\n".join(lines), temps_c=_at(cond), scalars=("onoise_total",))

@@ -267,7 +267,7 @@ def probe_deck(line: str) -> Deck:
                     "wrdata probe_ac.txt " + " ".join(f"i({p.source(k)})" for p in ac for k in range(INSTANCES))]
         tables.append("probe_ac")
     lines += [".control", *control, ".endc", ".end", ""]
-    return Deck("probe", "\n".join(lines), tables=tuple(tables))
+    return Deck("probe", "\n".join(lines), tables=tuple(tables), temps_c=(PROBE_TEMP_C,))
 
 
 @dataclass(frozen=True)

@@ -20,7 +20,7 @@ import re
 
 import numpy as np
 
-from abrail.sim.benches import AC_SWEEP, BenchSetup, DutView, _control, _deck_head, _load, _sources
+from abrail.sim.benches import AC_SWEEP, BenchSetup, DutView, _at, _control, _deck_head, _load, _sources
 from abrail.sim.corners import Condition
 from abrail.sim.ngspice import Deck, SimError, Table
 
@@ -54,7 +54,7 @@ def feedback_deck(dut: DutView, setup: BenchSetup, cond: Condition, gate_port: s
              f"CHOLD {gate} hold 1",
              "VHOLD hold 0 DC 0",
              *_control(AC_SWEEP, "wrdata feedback.txt i(vhold) v(vsense)")]
-    return Deck("feedback", "\n".join(lines), tables=("feedback",))
+    return Deck("feedback", "\n".join(lines), tables=("feedback",), temps_c=_at(cond))
 
 
 def feedback_admittance(table: Table) -> np.ndarray:

@@ -43,6 +43,19 @@ TRANSIENT_OP = re.compile(r"transient op", re.IGNORECASE)
 # timepoints" are the accepted ones).
 TRAN_COUNTS = {"accepted": re.compile(r"^\s*Transient timepoints\s*=\s*(\d+)\s*$"),
                "rejected": re.compile(r"^\s*Rejected timepoints\s*=\s*(\d+)\s*$")}
+# ngspice prints this line as each analysis begins: the temperature the analysis ran at and the
+# nominal one of the models' temperature coefficients, in degC.
+TEMP_REPORT = re.compile(r"^Doing analysis at TEMP = (\S+) and TNOM = (\S+)\s*$")
+_TEMP_REPORT_START = "Doing analysis at"
+# The control commands that run an analysis, each of which prints one TEMP_REPORT.
+ANALYSES = frozenset({"op", "ac", "dc", "tran", "noise", "pz", "tf", "sens", "disto"})
+# The models' nominal temperature: ngspice's default, which no deck changes.
+TNOM_C = 27.0
+# The temperature of a deck that names none (a network of ideal resistors).
+DEFAULT_TEMP_C = 27.0
+# ngspice prints a temperature to six decimals; a report further than this from the deck's claim
+# is another temperature.
+TEMP_RESOLUTION_C = 5e-7
 # A watchdog only: a deck that runs this long has hung, and a hang is a failure. Every deck is
 # bounded by counts (Newton iterations, time points); the slowest of them, the start-up of the
 # extracted ldo_core at tt 27 degC, took 8.5 s alone on one core (2026-12-17), a hundredth of this.
@@ -63,12 +76,23 @@ class Deck:
     # A transient deck's bound on its time points, accepted and rejected, read from its
     # `rusage tranpoints rejected` lines.
     max_tran_points: int | None = None
+    # The temperatures, in degC, that the deck's analyses must run at, in order, each written once
+    # for a run of analyses at it: (125.0,) for a deck whose every analysis runs at 125 degC,
+    # (-40.0, 27.0, 125.0) for one that runs its analyses at each in turn. Its condition names
+    # them; the parser holds every analysis's TEMP_REPORT to them.
+    temps_c: tuple[float, ...] = ()
 
     def __post_init__(self):
         if not self.name.replace("_", "").isalnum():
             raise ValueError(f"deck name {self.name!r} must be usable as a file name")
         if not self.scalars and not self.tables:
             raise ValueError(f"deck {self.name} promises no result")
+        if not self.temps_c or not all(isinstance(t, (int, float)) and not isinstance(t, bool) and math.isfinite(t)
+                                       for t in self.temps_c):
+            raise ValueError(f"deck {self.name}: it must name the temperatures its analyses run at (got {self.temps_c})")
+        object.__setattr__(self, "temps_c", tuple(float(t) for t in self.temps_c))
+        if any(a == b for a, b in zip(self.temps_c, self.temps_c[1:])):
+            raise ValueError(f"deck {self.name}: a temperature written twice in a row: {self.temps_c}")
         if self.max_tran_points is not None and self.max_tran_points < 1:
             raise ValueError(f"deck {self.name}: a bound on time points must be positive")
 
@@ -143,6 +167,60 @@ def parse_table(path: Path) -> Table:
     return Table(scale=data[:, 0], columns=columns)
 
 
+def analysis_count(text: str) -> int:
+    """The analyses a deck's control block runs (its lines between .control and .endc whose
+    command is one of ANALYSES); the project's control blocks hold no loops."""
+    count, inside = 0, False
+    for line in text.splitlines():
+        word = (line.split() or [""])[0].lower()
+        if word == ".control":
+            inside = True
+        elif word == ".endc":
+            inside = False
+        elif inside and word in ANALYSES:
+            count += 1
+    return count
+
+
+def ran_at(text: str) -> list[tuple[float, float]]:
+    """(TEMP, TNOM) of every analysis ngspice reported beginning, in order; a report line that is
+    not whole raises."""
+    out = []
+    for line in text.splitlines():
+        line = line.strip()
+        if not line.startswith(_TEMP_REPORT_START):
+            continue
+        m = TEMP_REPORT.match(line)
+        try:
+            temp, tnom = (float(g) for g in m.groups()) if m else (math.nan, math.nan)
+        except ValueError:
+            temp = tnom = math.nan
+        if not (math.isfinite(temp) and math.isfinite(tnom)):
+            raise SimError(f"an unparsed report of an analysis's temperature: {line!r}")
+        out.append((temp, tnom))
+    return out
+
+
+def temperature_problems(deck: Deck, text: str) -> list[str]:
+    """Why the analyses of a run did not run at the temperatures the deck names (empty when they
+    did): one report for each analysis the deck runs, each at TNOM_C, and the temperatures in
+    order, each run of equal ones written once, those of `deck.temps_c`."""
+    reports = ran_at(text)
+    expected = analysis_count(deck.text)
+    if len(reports) != expected:
+        return [f"ngspice reported the temperature of {len(reports)} analyses; the deck runs {expected}"]
+    problems = [f"an analysis ran with TNOM {tnom:g} degC, not {TNOM_C:g}" for _, tnom in reports
+                if abs(tnom - TNOM_C) > TEMP_RESOLUTION_C]
+    runs: list[float] = []
+    for temp, _ in reports:
+        if not runs or abs(temp - runs[-1]) > TEMP_RESOLUTION_C:
+            runs.append(temp)
+    if len(runs) != len(deck.temps_c) or any(abs(a - b) > TEMP_RESOLUTION_C for a, b in zip(runs, deck.temps_c)):
+        problems.append(f"the analyses ran at {', '.join(f'{t:g}' for t in runs)} degC; the deck's condition "
+                        f"names {', '.join(f'{t:g}' for t in deck.temps_c)} degC")
+    return problems
+
+
 def parse_run(deck: Deck, folder: Path) -> RunResult:
     folder = Path(folder)
     out_path = folder / "ngspice.out"
@@ -158,6 +236,12 @@ def parse_run(deck: Deck, folder: Path) -> RunResult:
         for pat in fatal:
             if pat.search(line):
                 raise SimError(f"{folder}: {line.strip()}")
+    try:
+        problems = temperature_problems(deck, text)
+    except SimError as exc:
+        raise SimError(f"{folder}: {exc}") from exc
+    if problems:
+        raise SimError(f"{folder}: " + "; ".join(problems))
     scalars: dict[str, float] = {}
     for line in text.splitlines():
         m = RESULT_LINE.match(line.strip())

@@ -189,7 +189,7 @@ def temperature_deck(bench: RefBench, cond: RefCondition, npns: tuple[str, ...],
              *_control(*_per_temperature(temps, prints))]
     scalars = tuple(f"{k}_t{i}" for i in range(len(temps)) for k in keys)
     scalars += tuple(f"{q}_{n}_t{i}" for i in range(len(temps)) for n in npns for q in ("ic", "vbe", "vbc"))
-    return Deck("temperature", "\n".join(lines), scalars=scalars)
+    return Deck("temperature", "\n".join(lines), scalars=scalars, temps_c=temps)
 
 
 def line_deck(bench: RefBench, cond: RefCondition, temps: tuple[float, ...] = HOT_COLD_C) -> Deck:
@@ -197,14 +197,14 @@ def line_deck(bench: RefBench, cond: RefCondition, temps: tuple[float, ...] = HO
     lines = [*_head("line regulation", bench, cond, f"VIN vin 0 DC {cond.vin_v:g}"),
              *_control(*_per_temperature(temps, lambda i: [f"dc VIN {VIN_LOW_V:g} {VIN_HIGH_V:g} 0.01",
                                                            f"wrdata line_t{i}.txt v(vref)"]))]
-    return Deck("line", "\n".join(lines), tables=tuple(f"line_t{i}" for i in range(len(temps))))
+    return Deck("line", "\n".join(lines), tables=tuple(f"line_t{i}" for i in range(len(temps))), temps_c=temps)
 
 
 def psr_deck(bench: RefBench, cond: RefCondition, temps: tuple[float, ...] = HOT_COLD_C) -> Deck:
     """VREF's response to 1 V of AC on VIN, at each temperature."""
     lines = [*_head("PSR of VREF", bench, cond, f"VIN vin 0 DC {cond.vin_v:g} AC 1"),
              *_control(*_per_temperature(temps, lambda i: ["ac dec 20 1 1e7", f"wrdata psr_t{i}.txt v(vref)"]))]
-    return Deck("psr", "\n".join(lines), tables=tuple(f"psr_t{i}" for i in range(len(temps))))
+    return Deck("psr", "\n".join(lines), tables=tuple(f"psr_t{i}" for i in range(len(temps))), temps_c=temps)
 
 
 # One period more than the regulator's deck: the reference's filter settles over the first.
@@ -222,7 +222,7 @@ def psr_tran_deck(bench: RefBench, cond: RefCondition, freq_hz: float) -> Deck:
              *_control(f"tran {step:.6g} {stop:.6g} 0 {step:.6g}", "rusage tranpoints rejected",
                        "linearize v(vref) v(vin)", f"wrdata {name}.txt v(vref) v(vin)")]
     return Deck(name, "\n".join(lines), tables=(name,), accepts_transient_op=True,
-                max_tran_points=_max_points(step, stop))
+                max_tran_points=_max_points(step, stop), temps_c=(cond.corner.temp_c,))
 
 
 def noise_deck(bench: RefBench, cond: RefCondition) -> Deck:
@@ -232,7 +232,7 @@ def noise_deck(bench: RefBench, cond: RefCondition) -> Deck:
              *_control(f"noise v(vref) VIN dec 20 {lo:g} {hi:g}", "setplot noise1",
                        "wrdata noise.txt onoise_spectrum", "setplot noise2",
                        'echo "ABRAIL onoise_total $&onoise_total"')]
-    return Deck("noise", "\n".join(lines), scalars=("onoise_total",), tables=("noise",))
+    return Deck("noise", "\n".join(lines), scalars=("onoise_total",), tables=("noise",), temps_c=(cond.corner.temp_c,))
 
 
 def trim_deck(bench: RefBench, cond: RefCondition, codes: int, vbe_node: str,
@@ -251,7 +251,7 @@ def trim_deck(bench: RefBench, cond: RefCondition, codes: int, vbe_node: str,
     lines = [*_head("trim sweep", bench, cond, f"VIN vin 0 DC {cond.vin_v:g}"), *_control(*_per_temperature(temps, body))]
     assert codes <= 2 ** bits
     scalars = tuple(f"{q}_c{c}_t{i}" for i in range(len(temps)) for c in range(codes) for q in ("vref", "vbe4"))
-    return Deck("trim", "\n".join(lines), scalars=scalars)
+    return Deck("trim", "\n".join(lines), scalars=scalars, temps_c=temps)
 
 
 START_POINTS_AFTER_RAMP_S = {1e-6: 40e-6, 1e-3: 0.3e-3}
@@ -302,7 +302,7 @@ def startup_deck(bench: RefBench, cond: RefCondition, ramp_s: float, temps: tupl
     # One transient a temperature: the runner's parser bounds a deck of one transient, so the
     # reader bounds each of these (`tran_points_each`, startup_point_bound).
     return Deck(name, "\n".join(lines), tables=tuple(f"{name}_t{i}" for i in range(len(temps))),
-                accepts_transient_op=True)
+                accepts_transient_op=True, temps_c=temps)
 
 
 def startup_point_bound(ramp_s: float) -> int:
@@ -346,7 +346,7 @@ def loop_deck(bench: RefBench, cond: RefCondition, loop_netlist: Path, loop_subc
                  "alter @vprobe[acmag]=0", "alter @iprobe[acmag]=1",
                  "ac dec 20 0.01 1e9", f"wrdata tian_i_t{i}.txt v(vout) v(vsense) i(vprobe)"]))]
     tables = tuple(f"tian_{k}_t{i}" for i in range(len(temps)) for k in ("v", "i"))
-    return Deck("loop", "\n".join(lines), tables=tables)
+    return Deck("loop", "\n".join(lines), tables=tables, temps_c=temps)
 
 
 LINE_STEP_V = 0.3
@@ -370,7 +370,7 @@ def line_step_deck(bench: RefBench, cond: RefCondition) -> Deck:
              *_control(f"tran {step:.6g} {LINE_STEP_STOP_S:g} 0 {step:.6g}", "rusage tranpoints rejected",
                        "linearize v(vref)", "wrdata line_step.txt v(vref)")]
     return Deck("line_step", "\n".join(lines), tables=("line_step",), accepts_transient_op=True,
-                max_tran_points=_max_points(step, LINE_STEP_STOP_S))
+                max_tran_points=_max_points(step, LINE_STEP_STOP_S), temps_c=(cond.corner.temp_c,))
 
 
 # The Monte Carlo reads each seed at every whole degree of the range, each operating point found
@@ -414,7 +414,9 @@ def stepped_temperature_deck(bench: RefBench, cond: RefCondition, scratch_temps:
                        *(x for i, t in enumerate(scratch_temps)
                          for x in (f"dc temp {t:g} {t:g} 1", f"wrdata scratch_t{i}.txt v(vref)")))]
     tables = ("stepped_up", "stepped_down", *(f"scratch_t{i}" for i in range(len(scratch_temps))))
-    return Deck("stepped", "\n".join(lines), tables=tables)
+    # Each sweep begins at the corner's temperature; its own points are its table's scale,
+    # which stepped_vref holds to the plan.
+    return Deck("stepped", "\n".join(lines), tables=tables, temps_c=(cond.corner.temp_c,))
 
 
 # ---- Readers -------------------------------------------------------------------------------
@@ -507,7 +509,7 @@ def npn_floor_deck(vbe_v: float) -> Deck:
              "IQ 0 c DC 1u", "XQ c c 0 0 npn13G2 Nx=1 selft=0",
              *_control("dc IQ 1n 100u 1n", f"meas dc ic_floor when v(c)={vbe_v:g}",
                        'echo "ABRAIL ic_floor $&ic_floor"')]
-    return Deck("npn_floor", "\n".join(lines), scalars=("ic_floor",))
+    return Deck("npn_floor", "\n".join(lines), scalars=("ic_floor",), temps_c=(ROOM_C,))
 
 
 def step_response_decays(t: np.ndarray, v: np.ndarray, t_step: float) -> tuple[bool, float, float]:
@@ -543,7 +545,7 @@ def lc_loop_deck(bench: RefBench, cond: RefCondition, loop_netlist: Path, loop_s
                        "ac dec 20 0.01 1e9", "wrdata lc_sense.txt v(vout) v(vsense) i(lbreak)",
                        "alter @iinjs[acmag]=0", "alter @iinjo[acmag]=1",
                        "ac dec 20 0.01 1e9", "wrdata lc_out.txt v(vout) v(vsense) i(lbreak)")]
-    return Deck("lc_loop", "\n".join(lines), tables=("lc_sense", "lc_out"))
+    return Deck("lc_loop", "\n".join(lines), tables=("lc_sense", "lc_out"), temps_c=(temp_c,))
 
 
 def startup_second_deck(bench: RefBench, cond: RefCondition, ramp_s: float, temp_c: float,
@@ -561,7 +563,7 @@ def startup_second_deck(bench: RefBench, cond: RefCondition, ramp_s: float, temp
                        f"tran {step:.6g} {stop:.6g} 0 {step:.6g}", "rusage tranpoints rejected",
                        "linearize", f"wrdata startup_second.txt {' '.join(vectors)}")]
     return Deck("startup_second", "\n".join(lines), tables=("startup_second",), accepts_transient_op=True,
-                max_tran_points=_max_points(step, stop))
+                max_tran_points=_max_points(step, stop), temps_c=(temp_c,))
 
 
 def vref_op_deck(bench: RefBench, cond: RefCondition, temps: tuple[float, ...]) -> Deck:
@@ -569,7 +571,7 @@ def vref_op_deck(bench: RefBench, cond: RefCondition, temps: tuple[float, ...]) 
     values (the trim sweep's second reading: one deck a code, no `alter`)."""
     lines = [*_head("VREF at one trim code", bench, cond, f"VIN vin 0 DC {cond.vin_v:g}"),
              *_control(*_per_temperature(temps, lambda i: ["op", f'echo "ABRAIL vref_t{i} $&v(vref)"']))]
-    return Deck("vref_op", "\n".join(lines), scalars=tuple(f"vref_t{i}" for i in range(len(temps))))
+    return Deck("vref_op", "\n".join(lines), scalars=tuple(f"vref_t{i}" for i in range(len(temps))), temps_c=temps)
 
 
 # What the line step's second deck reads (each scalar is "step_" and the key).
@@ -596,7 +598,7 @@ def line_step_second_deck(bench: RefBench, cond: RefCondition) -> Deck:
                        f"meas tran step_tmin min_at v(vref) from={t0:g} to={quarter:g}",
                        *(f'echo "ABRAIL {k} $&{k}"' for k in keys))]
     return Deck("line_step_second", "\n".join(lines), scalars=keys, accepts_transient_op=True,
-                max_tran_points=_max_points(step, stop))
+                max_tran_points=_max_points(step, stop), temps_c=(cond.corner.temp_c,))
 
 
 def swept_temperature_deck(bench: RefBench, cond: RefCondition) -> Deck:
@@ -608,4 +610,5 @@ def swept_temperature_deck(bench: RefBench, cond: RefCondition) -> Deck:
     lines = [*_head("reference over temperature, swept from -40 degC", bench, cond, f"VIN vin 0 DC {cond.vin_v:g}"),
              f".options reltol={STEPPED_RELTOL:g}",
              *_control(f"dc temp {lo:g} {hi:g} {SEED_STEP_C:g}", "wrdata swept.txt v(vref)")]
-    return Deck("swept", "\n".join(lines), tables=("swept",))
+    # The sweep begins at the corner's temperature; its own points are its table's scale.
+    return Deck("swept", "\n".join(lines), tables=("swept",), temps_c=(cond.corner.temp_c,))

@@ -37,8 +37,9 @@ House rules that every change keeps. The specification ("Capless LDO specificati
 - `abrail/sim/corner_probe.py`: the corner probe: the `.lib` lines a deck loads, each simulated beside
   small devices of its library, and the kit section its figures identify; `abrail/corner_decks.py`:
   every deck the plans of every registered block and the full grid write, judged corner by corner
-  (`make corner-probe`; `tests/test_corner_decks.py` runs it on a control copy and on planted copies).
-  Neither is among `grid.BENCH_SOURCES`.
+  (`make corner-probe`; `tests/test_corner_decks.py` runs it on a control copy and on planted copies);
+  `abrail/sim/temperature_probe.py`: each deck's temperature program, run in ngspice and held to the
+  temperatures the deck names. None is among `grid.BENCH_SOURCES`.
 - `abrail/analysis/`: the hand analysis (`hand.py`, with the fits of its poles and zero to what ngspice
   measures) and the design of C2 (`compensation.py`); `abrail/sim/hand_benches.py`: the bench that
   holds the hand analysis's poles and zero (the feedback admittance into the held gate, on a copy of
@@ -120,6 +121,10 @@ House rules that every change keeps. The specification ("Capless LDO specificati
 - Every deck that names a corner simulates that corner's section of each corner library, read by
   simulation (`abrail.corner_decks`). A deck writer or a block added, or a card that may choose a
   model added to a deck, must be one the probe reads: `tests/test_corner_decks.py` fails otherwise.
+- Every deck names the temperatures its analyses run at (`Deck.temps_c`, from its condition, never
+  from its own text), and every run is held to them by ngspice's own report of each analysis
+  (`abrail.sim.ngspice.temperature_problems`); a command or card that sets a temperature must be
+  one the temperature probe reads (`abrail.sim.temperature_probe`).
 - Every bench takes its condition's VIN, and every transient edge spans at least
   `benches.POINTS_PER_EDGE` of its largest steps (`tests/test_grid.py` holds both).
 - A loop is judged at every unity crossing, each margin wrapped to (-180°, 180°], and its

@@ -221,10 +221,52 @@ two runs on two cores (`taskset -c 4,5 python3 -m pytest -q -p no:cacheprovider
 tests/test_corner_decks.py`, commit 3d6cf06, 2026-12-18, beside other runs that kept the
 machine's eight cores loaded about nine deep; each planted copy writes all its decks again and
 runs only the lines the control's runs lack); the probe alone (`taskset -c 4,5 make
-corner-probe`) 4.3 s. Not held by it: the temperature a deck
-runs at (every section is read at 27 °C), cards inside the blocks' own netlists, and the grid's
+corner-probe`) 4.3 s. Not held by it: cards inside the blocks' own netlists, and the grid's
 other loads and input voltages of a corner (they change the decks' sources, not their library
 lines).
+
+### The temperature each deck runs at
+
+A deck at ss 125 °C that runs at 27 °C gives room-temperature figures under the extreme's name,
+and every second reading agrees with them (it runs at the same wrong temperature). So each deck
+names the temperatures its analyses must run at (`Deck.temps_c`, from its condition: an ldo_core
+deck its corner's; a bandgap deck over temperature each of its temperatures in turn, and one at a
+single temperature that one), and two things hold them, both by what ngspice did:
+
+- **Every run.** ngspice prints `Doing analysis at TEMP = … and TNOM = …` as each analysis begins.
+  The parser (`abrail.sim.ngspice.temperature_problems`) takes one such report for each analysis
+  in the deck's control block, each with TNOM at ngspice's 27 °C, and the temperatures in order
+  (a run of equal ones written once) must be the deck's; a missing, extra, garbled or other report
+  fails the run, so the step that ran it fails. This holds every deck that runs: ldo_core's benches
+  and their second readings on the schematic and the extracted netlist, the hand analysis's
+  feedback bench, the em step's operating points and its grid, the bandgap's benches, second wave
+  and Monte Carlo, the corner probe's own decks. A DC sweep of the temperature (the bandgap's
+  stepped and swept decks) begins at its corner's temperature; its own points are its table's
+  scale, which its reader holds to the plan.
+- **Every deck a plan writes**, run or not (the corner probe, `abrail/sim/temperature_probe.py`):
+  each deck's temperature program keeps, in order, its `.temp` and `.options` cards and its
+  control block's `option`, `set` and `unset` commands, with each analysis run as an `op` of a
+  one-resistor circuit; any other card or command, or an element or `alter` that names a
+  temperature, is one the probe cannot read and fails. Each distinct program runs once and each
+  deck is held to its run by the parser's rule. A deck must also name the temperatures its plan
+  names (an ldo_core deck its corner's), and a corner whose name ends with a temperature
+  (`ss_125`, `ff_m40`) must be at it. `make corner-probe` prints, per corner, the temperatures its
+  decks ran at.
+
+`tests/test_deck_temperature.py` holds the parser's rule on reports just past the resolution on
+either side, in the other order, missing, extra, garbled and at another TNOM, and on ngspice
+itself (a second `.temp`, `.options temp=` alone, `option temp=` in the control block, a deck with
+no `.temp`, another `tnom`; ngspice's `.temp` card outranks an `.options temp=` wherever it
+stands, and the parser follows what ngspice reports). `tests/test_corner_decks.py` runs the probe
+on copies that must fail at exactly the corners they reach: the shared case c-corner-temp (a
+second `.temp 27` at the end of every ldo_core deck's head: 180 of the 272 corners, every ldo_core
+corner away from 27 °C), ldo_core's noise decks set to 27 °C in their control block (the same
+corners), the bandgap's decks over temperature running their 125 °C analyses at 105 °C (its 45
+corners, not the Monte Carlo's), and one corner of 272 (ldo_core fs_125) at 124 °C. On the
+sources of the commit that added this section (2026-12-18, ngspice 45, two cores, an empty store) `make corner-probe`
+read 10,556 decks of 272 corners, ran 199 distinct temperature programs and took 6.1 s; the whole
+test file took 39.3 s. Not held by the probe (the parser holds them in every run): a `.temp` or
+`.options` card inside a block's own netlist, and a model card that fixes a device's temperature.
 
 ## The binding grid
 
