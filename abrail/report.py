@@ -20,7 +20,7 @@ from abrail import faults as planted
 from abrail.analysis import hand
 from abrail.blocks.outcome import BlockOutcome
 from abrail.flows.drc import SENTINELS as DRC_SENTINELS
-from abrail.sim.benches import NetlistView
+from abrail.sim.benches import LINE_STEP_EDGES, NetlistView
 from abrail.sim.characterize import Characterization
 from abrail.sim.corners import FULL_CORNERS, CapCorner, MosCorner, ResCorner, short_form_conditions
 from abrail.spec import RowKind, check_against_text, read_spec_text, row_by_id
@@ -407,7 +407,8 @@ SECOND_READINGS = {
 OTHER_SECOND_READINGS = {
     "ugf": ("ugf",), "gain_margin": ("gain_margin",), "sensitivity_peak": ("sensitivity_peak",),
     "crossings": ("crossings",), "loop_gain_dc": ("loop_gain_dc",),
-    "line_step": ("line_step_rise", "line_step_rise_at", "line_step_fall", "line_step_fall_at"),
+    "line_step": ("line_step", "line_step_edge", "line_step_rise", "line_step_rise_at", "line_step_fall",
+                  "line_step_fall_at"),
 }
 
 
@@ -455,6 +456,7 @@ def measurements_of(sim: dict, window: OutputWindow | None = None) -> tuple[list
         if not c["agrees"]:
             row = ROW_OF_QUANTITY.get(c["quantity"]) or CHECK_FEEDS.get(c["quantity"])
             undecided[(row, c["condition"])] = (
+                f"cross-check of {c['quantity']} is undecided: {c['undecided']}" if c.get("undecided") else
                 f"cross-check of {c['quantity']} disagrees: {_num(c['primary'])} ({c['primary_run']}) "
                 f"against {_num(c['secondary'])} ({c['secondary_run']})")
     plan, supplies = record_plan(sim)
@@ -698,8 +700,58 @@ def second_reading_missing(sim: dict, quantity: str, condition: str,
     absent = [q for q in wanted if q not in checks]
     if absent:
         return f"no second reading ({', '.join(absent)}) was run here"
+    undecided = [f"{q}: {checks[q]['undecided']}" for q in wanted if checks[q].get("undecided")]
+    if undecided:
+        return f"its second reading is undecided ({'; '.join(undecided)})"
     bad = [q for q in wanted if not checks[q]["agrees"]]
     return f"its second reading disagrees ({', '.join(bad)})" if bad else ""
+
+
+EDGE_TITLES = {"rise": "rising", "fall": "falling"}
+
+
+def edge_text(start_us: float | None) -> str:
+    """A line-step edge named by the time it begins (the record's line_step_edge), in words."""
+    for edge, start in LINE_STEP_EDGES.items():
+        if start_us is not None and math.isclose(start_us, start * 1e6, abs_tol=1e-6):
+            return f"VIN's {EDGE_TITLES[edge]} edge ({start_us:g} us)"
+    return "an edge not read" if start_us is None else f"no edge of VIN's step ({start_us:g} us)"
+
+
+def check_line(c: dict) -> str:
+    """One cross-check as the report prints it: its two readings (a line-step edge in words) and
+    whether they agree, disagree or cannot decide it."""
+    if c["quantity"] == "line_step_edge":
+        a, b = edge_text(c["primary"]), edge_text(c["secondary"])
+    else:
+        a, b = _num(c["primary"]), _num(c["secondary"])
+    mark = f"UNDECIDED: {c['undecided']}" if c.get("undecided") else "agrees" if c["agrees"] else "DISAGREES"
+    return f"  {c['quantity']:16s} {c['condition']:28s} {a:>12s} vs {b:>12s}  {mark}"
+
+
+def other_figures(sim: dict) -> tuple[list[str], list[UnmetItem]]:
+    """Each figure printed beside the rows at its worst over one view's conditions (the line step
+    with the edge it came from), with its second reading there; one without it, or whose second
+    reading disagrees or is undecided, is printed UNDECIDED and listed."""
+    view = sim["view"]
+    lines, listed = [], []
+    for quantity, higher_is_worse in OTHER_FIGURES:
+        w = worst_reading(sim["readings"], quantity, higher_is_worse)
+        if not w:
+            continue
+        why = second_reading_missing(sim, quantity, w["condition"])
+        source = ""
+        if quantity == "line_step":
+            edge = next((r["value"] for r in sim["readings"]
+                         if r["quantity"] == "line_step_edge" and r["condition"] == w["condition"]), None)
+            source = f", from {edge_text(edge)}"
+        lines.append(f"  {quantity:16s} {w['value']:12.5g} {w['unit']:6s} at {w['condition']}{source} "
+                     f"({w['run_folder']}); " + (f"UNDECIDED: {why}" if why else "its second reading agrees"))
+        if why:
+            listed.append(UnmetItem(f"second_{view}_{quantity}", Category.SECOND_READING,
+                                    f"{quantity} of ldo_core ({view})", f"worst {w['value']:.5g} {w['unit']} "
+                                    f"at {w['condition']}{source}: {why}", blocks_release=True))
+    return lines, listed
 
 
 def report_ldo_core(d: Path) -> BlockOutcome:
@@ -724,19 +776,12 @@ def report_ldo_core(d: Path) -> BlockOutcome:
             continue
         print(f"\n== cross-checks, {view} (each figure read by a second simulation) ==")
         for c in sim["cross_checks"]:
-            mark = "agrees" if c["agrees"] else "DISAGREES"
-            print(f"  {c['quantity']:16s} {c['condition']:28s} {_num(c['primary']):>12s} vs {_num(c['secondary']):>12s}  {mark}")
+            print(check_line(c))
         print(f"\n== other figures, {view}: worst over its conditions, with its second reading there ==")
-        for quantity, higher_is_worse in OTHER_FIGURES:
-            w = worst_reading(sim["readings"], quantity, higher_is_worse)
-            if w:
-                why = second_reading_missing(sim, quantity, w["condition"])
-                print(f"  {quantity:16s} {w['value']:12.5g} {w['unit']:6s} at {w['condition']} ({w['run_folder']}); "
-                      + (f"UNDECIDED: {why}" if why else "its second reading agrees"))
-                if why:
-                    listed.append(UnmetItem(f"second_{view}_{quantity}", Category.SECOND_READING,
-                                            f"{quantity} of ldo_core ({view})", f"worst {w['value']:.5g} {w['unit']} "
-                                            f"at {w['condition']}: {why}", blocks_release=True))
+        lines, undecided = other_figures(sim)
+        for line in lines:
+            print(line)
+        listed += undecided
         print(loop_table(sim["readings"]))
         print(nyquist_text(sim["readings"]))
         if view == "montecarlo":
@@ -1046,6 +1091,7 @@ def full_run_record(sims: list[dict], run: str, commit: str, dirty: bool, netlis
         "other_figures": others,
         "failures": failures,
         "disagreements": [{k: c[k] for k in ("view", "quantity", "condition", "primary", "secondary")}
+                          | ({"undecided": c["undecided"]} if c.get("undecided") else {})
                           for c in disagreements],
     }
 

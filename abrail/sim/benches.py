@@ -407,6 +407,10 @@ def load_step_deck(dut: DutView, setup: BenchSetup, cond: Condition) -> Deck:
 # edges (3.0 to 3.6 V at the nominal 3.3 V). The specification names the bench and gives it no
 # limit; the deviation is printed.
 LINE_STEP_HALF_V = 0.3
+# VIN's two edges, each by the time it begins: up at STEP_AT_S, down STEP_HOLD_S later. Each is
+# read from its start to the next one's (the falling edge to the record's end); a line-step
+# figure names the edge it came from by that edge's start.
+LINE_STEP_EDGES = {"rise": STEP_AT_S, "fall": STEP_AT_S + STEP_HOLD_S}
 
 
 def line_step_deck(dut: DutView, setup: BenchSetup, cond: Condition) -> Deck:
@@ -464,17 +468,31 @@ def load_step_meas_deck(dut: DutView, setup: BenchSetup, cond: Condition) -> Dec
                 accepts_transient_op=True, max_tran_points=_max_tran_points(STEP_TRAN_STEP_S, t1 + STEP_HOLD_S))
 
 
+# The line step's second reading, all by ngspice: the settled output before VIN's first edge,
+# the output's distance from it as a vector, and that distance's greatest value and its time on
+# each edge and over both (the figure itself, whose time names the edge it lies on).
+LINE_STEP_MEAS_KEYS = ("settled", "rise_dev", "rise_at", "fall_dev", "fall_at", "both_dev", "both_at")
+
+
+def _meas_line_step(t0: float, t1: float, t_end: float) -> list[str]:
+    lines = [f"meas tran settled avg v(vout) from={t0 - SETTLED_WINDOW_S:g} to={t0:g}",
+             "let deviation = abs(v(vout) - settled)"]
+    for name, start, stop in (("rise", t0, t1), ("fall", t1, t_end), ("both", t0, t_end)):
+        lines += [f"meas tran {name}_dev max deviation from={start:g} to={stop:g}",
+                  f"meas tran {name}_at max_at deviation from={start:g} to={stop:g}"]
+    return lines + [f'echo "ABRAIL {k} $&{k}"' for k in LINE_STEP_MEAS_KEYS]
+
+
 def line_step_meas_deck(dut: DutView, setup: BenchSetup, cond: Condition) -> Deck:
-    """The second reading of the line step: VIN's step as a PULSE, each edge read by .meas."""
+    """The second reading of the line step: VIN's step as a PULSE, each edge and both together
+    read by .meas."""
     t0, t1 = STEP_AT_S, STEP_AT_S + STEP_HOLD_S
     low, high = cond.vin_v - LINE_STEP_HALF_V, cond.vin_v + LINE_STEP_HALF_V
     lines = [*_deck_head("line step, second reading", dut, cond),
              f"VIN vin 0 {pulse_step(t0, t1, STEP_EDGE_S, low, high)}",
              *setup.lines(dut), _load(cond), *dut.output_link(), ".options method=gear",
-             *_control(*_tran(STEP_TRAN_STEP_S, t1 + STEP_HOLD_S), *_meas_step("rise", t0, t0, t1),
-                       *_meas_step("fall", t0, t1, t1 + STEP_HOLD_S))]
-    return Deck("line_step_meas", "\n".join(lines),
-                scalars=tuple(f"{edge}_{k}" for edge in ("rise", "fall") for k in MEAS_KEYS),
+             *_control(*_tran(STEP_TRAN_STEP_S, t1 + STEP_HOLD_S), *_meas_line_step(t0, t1, t1 + STEP_HOLD_S))]
+    return Deck("line_step_meas", "\n".join(lines), scalars=LINE_STEP_MEAS_KEYS,
                 accepts_transient_op=True, max_tran_points=_max_tran_points(STEP_TRAN_STEP_S, t1 + STEP_HOLD_S))
 
 

@@ -7,8 +7,9 @@ Nyquist count on Tian's loop gain against the closed loop's response to a kick (
 PSR from .ac against a transient with a sine on VIN, load regulation from the DC sweep
 against two separate operating points, output voltage and quiescent current from the
 operating point against the settled start-up transient and against the DC sweep's ends, the
-undershoot, each edge of the line step, the start-up time and the output noise against decks of
-their own, the DC loop gain and the sensitivity peak against the LC break.
+undershoot, each edge of the line step and its figure with the edge it came from, the start-up
+time and the output noise against decks of their own, the DC loop gain and the sensitivity peak
+against the LC break.
 """
 from __future__ import annotations
 
@@ -52,6 +53,9 @@ class CrossCheck:
     relative: bool
     primary_run: str
     secondary_run: str
+    # Why the two readings cannot decide this figure at all ('' when they can): it then neither
+    # agrees nor disagrees, and the figure is undecided.
+    undecided: str = ""
 
     @property
     def difference(self) -> float:
@@ -63,7 +67,7 @@ class CrossCheck:
 
     @property
     def agrees(self) -> bool:
-        return self.difference <= self.tolerance
+        return not self.undecided and self.difference <= self.tolerance
 
 
 # Agreement asked of the two readings of each figure: tight enough that a factor of 2, a
@@ -83,6 +87,11 @@ UNDERSHOOT_TOLERANCE_REL = 0.10
 LINE_STEP_TOLERANCE_REL = 0.10
 STEP_TIME_TOLERANCE_S = benches.STEP_EDGE_S
 STARTUP_TOLERANCE_REL = 0.10
+# Which edge of the line step is the larger is decided only where the edges lie further apart,
+# in each reading, than the two readings of one edge lie from each other (on the edge where they
+# differ more), and than the second reading resolves: its .meas values are echoed to six
+# significant digits, so two of them may be off from each other by a part in 1e5.
+LINE_STEP_EDGE_RESOLUTION_REL = 1e-5
 # The output noise integrated by ngspice and by our own integral of a denser density.
 NOISE_TOLERANCE_REL = 0.05
 # The start-up time is the time to within 1 % of the settled output.
@@ -390,30 +399,74 @@ def _read_load_step(key, by_key, add, checks, second) -> None:
                                      s["rise_tmin"], UNDERSHOOT_TOLERANCE_REL)]
 
 
-def _read_transients(cond: Condition, by_key, add, checks, second) -> None:
-    label = cond.label
+def _read_line_step(label: str, by_key, add, checks, second) -> None:
     line = by_key[(label, "line_step")]
     ls = line.tables["line_step"]
-    # Each edge of VIN's step on its own (up at t0, down at t1), and the figure the larger.
-    t0, t1 = benches.STEP_AT_S, benches.STEP_AT_S + benches.STEP_HOLD_S
+    # Each edge of VIN's step on its own, from its start to the next edge's, and the figure the
+    # larger, with the edge it came from (named by the time the edge begins).
+    t0, t1 = benches.LINE_STEP_EDGES["rise"], benches.LINE_STEP_EDGES["fall"]
     edges = {"rise": measure.peak_deviation_v(ls.scale, ls.columns["v(vout)"], t0, t0, t1),
              "fall": measure.peak_deviation_v(ls.scale, ls.columns["v(vout)"], t0, t1)}
-    add("line_step", max(d for d, _ in edges.values()) * 1e3, "mV", label, line)
+    edge = measure.larger_edge(edges)
+    add("line_step", edges[edge][0] * 1e3, "mV", label, line)
+    add("line_step_edge", _edge_us(edge), "us", label, line)
+    again = by_key.get((label, "line_step_meas"))
+    if second and again is not None:
+        checks += line_step_checks(label, edges, edge, line, again)
+
+
+def line_step_checks(label: str, edges: dict[str, tuple[float, float]], edge: str, line: RunResult,
+                     again: RunResult) -> list[CrossCheck]:
+    """The line step read again by its .meas deck: each edge's deviation and the time of its
+    extreme; the figure (edge `edge` of `edges`) against the greatest deviation over both edges,
+    and its edge against the edge that greatest lies on, which is undecided where the two edges lie
+    closer together than the two readings can tell apart."""
+    s = again.scalars
+    out = []
+    for name, (deviation, at) in edges.items():
+        out += _step_checks(f"line_step_{name}", label, deviation, at, again, s[f"{name}_dev"], s[f"{name}_at"],
+                            LINE_STEP_TOLERANCE_REL)
+    out += [CrossCheck("line_step", label, edges[edge][0] * 1e3, s["both_dev"] * 1e3, LINE_STEP_TOLERANCE_REL, True,
+                       "", str(again.folder)),
+            CrossCheck("line_step_edge", label, _edge_us(edge),
+                       _edge_us(measure.edge_at(s["both_at"], benches.LINE_STEP_EDGES)), 0.0, False, "",
+                       str(again.folder), undecided=edge_undecided({name: d for name, (d, _) in edges.items()},
+                                                                   {name: s[f"{name}_dev"] for name in edges}))]
+    return [dataclasses.replace(c, primary_run=str(line.folder)) for c in out]
+
+
+def _edge_us(edge: str) -> float:
+    """A line-step edge as the record names it: the time it begins, in us."""
+    return round(benches.LINE_STEP_EDGES[edge] * 1e6, 9)
+
+
+def edge_undecided(primary: dict[str, float], second: dict[str, float]) -> str:
+    """Why the two readings of a step's edges (edge -> deviation, volts) cannot tell which edge is
+    the larger ('' when they can): the edges must lie further apart in each reading than the two
+    readings of one edge lie from each other, and than LINE_STEP_EDGE_RESOLUTION_REL resolves."""
+    if set(primary) != set(second) or len(primary) < 2:
+        raise ValueError(f"edges read {sorted(primary)} and {sorted(second)}: two readings of the same edges")
+    apart = max([abs(primary[e] - second[e]) for e in primary]
+                + [LINE_STEP_EDGE_RESOLUTION_REL * max(*primary.values(), *second.values())])
+    gaps = {reading: max(values.values()) - min(values.values())
+            for reading, values in (("primary", primary), ("second", second))}
+    close = [f"{gap * 1e3:.3g} mV apart in the {reading} reading" for reading, gap in gaps.items() if gap <= apart]
+    if not close:
+        return ""
+    return (f"the edges lie {' and '.join(close)}, not more than the {apart * 1e3:.3g} mV by which the two "
+            f"readings of one edge differ: which edge is the larger is not known")
+
+
+def _read_transients(cond: Condition, by_key, add, checks, second) -> None:
+    label = cond.label
+    _read_line_step(label, by_key, add, checks, second)
     start = by_key[(label, "startup")]
     su = start.tables["startup"]
     settled = measure.settling_time_s(su.scale, su.columns["v(vout)"], STARTUP_BAND)
     add("startup_time", settled * 1e6, "us", label, start)
     if not second:
         return
-    line2, start2 = by_key.get((label, "line_step_meas")), by_key.get((label, "startup_meas"))
-    if line2 is not None:
-        s = line2.scalars
-        for edge, (deviation, at) in edges.items():
-            up, down = s[f"{edge}_max"] - s[f"{edge}_pre"], s[f"{edge}_pre"] - s[f"{edge}_min"]
-            checks += [dataclasses.replace(c, primary_run=str(line.folder))
-                       for c in _step_checks(f"line_step_{edge}", label, deviation, at, line2, max(up, down),
-                                             s[f"{edge}_tmax"] if up >= down else s[f"{edge}_tmin"],
-                                             LINE_STEP_TOLERANCE_REL)]
+    start2 = by_key.get((label, "startup_meas"))
     if start2 is not None:
         sm = start2.tables["startup_meas"]
         checks.append(CrossCheck("startup_time", label, settled * 1e6,

@@ -9,6 +9,7 @@ loop's response to a small kick (`kick_response`).
 from __future__ import annotations
 
 import math
+from collections.abc import Mapping
 from dataclasses import dataclass
 
 import numpy as np
@@ -359,6 +360,23 @@ def peak_deviation_v(t: np.ndarray, v: np.ndarray, t_step: float, t_from: float 
     dev = np.abs(v[after] - np.mean(before))
     i = after[np.argmax(dev)]
     return float(np.max(dev)), float(t[i])
+
+
+def larger_edge(edges: Mapping[str, tuple[float, float]]) -> str:
+    """The name of the edge whose deviation (the first of its deviation and time, as
+    peak_deviation_v gives them) is the larger; on a tie, the first given."""
+    if not edges:
+        raise MeasureError("no edge of the step was read")
+    return max(edges, key=lambda edge: edges[edge][0])
+
+
+def edge_at(t: float, starts: Mapping[str, float]) -> str:
+    """The name of the edge a time lies on: of the edges (name -> the time it begins), the last
+    to begin at or before it."""
+    begun = {edge: start for edge, start in starts.items() if start <= t}
+    if not begun:
+        raise MeasureError(f"{t:g} s lies before every edge of the step")
+    return max(begun, key=begun.__getitem__)
 
 
 def settled_from_crossings(t: np.ndarray, v: np.ndarray, band: float) -> float:
