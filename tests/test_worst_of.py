@@ -4,8 +4,9 @@ when min and max (or first and last, or the sense of a comparison) change places
 The sites: the readers of abrail.sim.measure (least phase margin and its unity-gain frequency
 over crossings falling and rising, least gain margin over several -180 degree crossings and the
 ones outside the unit circle kept apart, the greatest sensitivity, the kick's peaks, undershoot,
-line step, settling time, the settled-before-the-step gate), the hand analysis (dominant pole, the
-order of its two poles, the divider tap's Elmore sum, the ratio it compares by), the verdict's
+line step, settling time and its second reader's last crossing, the settled-before-the-step
+gate), the hand analysis (dominant pole, the order of its two poles, the divider tap's Elmore
+sum, the ratio it compares by), the verdict's
 badness, worst measurement and margin on both sides of a window, the report's worst of each
 other figure (printed, and kept in the full-run record), and the guards that take the smaller
 or larger of two values (the MIM side, the via rules, C2's design terms). The report's
@@ -21,7 +22,10 @@ design targets' bounds that take the smaller of two) by tests/test_bandgap.py; i
 readings' own (each figure's least and greatest condition where the second wave runs, the npns',
 the trim's and the drift's extremes read again, where VREF is least and greatest) by
 tests/test_bandgap_second.py, and a design target's worst figure without its second reading by
-tests/test_targets.py and tests/test_bandgap_seed_box.py. The worst-of
+tests/test_targets.py and tests/test_bandgap_seed_box.py; the line step's larger edge, the edge
+a time lies on, the edge its second reading names and when that is undecided, by
+tests/test_line_step.py (the line-step case, tests/test_linestep_case.py, plants the figure
+from the smaller edge and from the rising edge alone). The worst-of
 case (tests/test_worst_of_case.py) plants a swap of six of them, each in its own copy of the
 sources, and runs the tests that must catch it there.
 """
@@ -143,6 +147,16 @@ def test_settling_time_is_after_the_last_excursion_not_the_largest(order):
     if order == "larger_last":
         larger, smaller = (30e-6, 32e-6, 0.1), (10e-6, 12e-6, 0.02)
     assert measure.settling_time_s(T, _with_pulses(larger, smaller), 0.01) == pytest.approx(32e-6)
+
+
+@pytest.mark.parametrize("order", ["larger_first", "larger_last"])
+def test_the_second_settling_reader_takes_the_last_excursion_not_the_largest(order):
+    # The start-up's second reading: the last crossing into the band, wherever the larger
+    # excursion lies (the output settles as the later one ends, at 32 us).
+    larger, smaller = (10e-6, 12e-6, 0.1), (30e-6, 32e-6, 0.02)
+    if order == "larger_last":
+        larger, smaller = (30e-6, 32e-6, 0.1), (10e-6, 12e-6, 0.02)
+    assert measure.settled_from_crossings(T, _with_pulses(larger, smaller), 0.01) == pytest.approx(32e-6, abs=2e-7)
 
 
 @pytest.mark.parametrize("sign", [1, -1], ids=["falling_to_rest", "rising_to_rest"])
