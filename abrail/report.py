@@ -710,19 +710,28 @@ def second_reading_missing(sim: dict, quantity: str, condition: str,
 EDGE_TITLES = {"rise": "rising", "fall": "falling"}
 
 
-def edge_text(start_us: float | None) -> str:
-    """A line-step edge named by the time it begins (the record's line_step_edge), in words."""
+def edge_name(start_us: float | None) -> str:
+    """A line-step edge named by the time it begins (the record's line_step_edge): rising or
+    falling, or what else the record holds."""
     for edge, start in LINE_STEP_EDGES.items():
         if start_us is not None and math.isclose(start_us, start * 1e6, abs_tol=1e-6):
-            return f"VIN's {EDGE_TITLES[edge]} edge ({start_us:g} us)"
-    return "an edge not read" if start_us is None else f"no edge of VIN's step ({start_us:g} us)"
+            return EDGE_TITLES[edge]
+    return "not read" if start_us is None else f"no edge at {start_us:g} us"
+
+
+def edge_text(start_us: float | None) -> str:
+    """The same in a sentence: VIN's rising edge (10 us)."""
+    name = edge_name(start_us)
+    if name not in EDGE_TITLES.values():
+        return "an edge not read" if start_us is None else f"{name} of VIN's step"
+    return f"VIN's {name} edge ({start_us:g} us)"
 
 
 def check_line(c: dict) -> str:
-    """One cross-check as the report prints it: its two readings (a line-step edge in words) and
+    """One cross-check as the report prints it: its two readings (a line-step edge by name) and
     whether they agree, disagree or cannot decide it."""
     if c["quantity"] == "line_step_edge":
-        a, b = edge_text(c["primary"]), edge_text(c["secondary"])
+        a, b = edge_name(c["primary"]), edge_name(c["secondary"])
     else:
         a, b = _num(c["primary"]), _num(c["secondary"])
     mark = f"UNDECIDED: {c['undecided']}" if c.get("undecided") else "agrees" if c["agrees"] else "DISAGREES"
@@ -745,6 +754,8 @@ def other_figures(sim: dict) -> tuple[list[str], list[UnmetItem]]:
             edge = next((r["value"] for r in sim["readings"]
                          if r["quantity"] == "line_step_edge" and r["condition"] == w["condition"]), None)
             source = f", from {edge_text(edge)}"
+            if edge_name(edge) not in EDGE_TITLES.values():
+                why = why or "the edge it came from was not read"
         lines.append(f"  {quantity:16s} {w['value']:12.5g} {w['unit']:6s} at {w['condition']}{source} "
                      f"({w['run_folder']}); " + (f"UNDECIDED: {why}" if why else "its second reading agrees"))
         if why:

@@ -223,7 +223,13 @@ def test_the_report_prints_the_figure_with_the_edge_it_came_from(order):
     title = {"rise": "rising", "fall": "falling"}[larger]
     assert f"from VIN's {title} edge" in line and line.endswith("its second reading agrees") and not listed
     printed = report.check_line(dict(asdict(checks["line_step_edge"]), agrees=True))
-    assert printed.count(f"VIN's {title} edge") == 2 and printed.endswith("agrees")
+    assert printed.split()[2:] == [title, "vs", title, "agrees"]
+    # A record without the figure's edge, or naming none, leaves the figure undecided.
+    for edge in (None, 20.0):
+        sim_edge = dict(sim, readings=[r if r["quantity"] != "line_step_edge" else dict(r, value=edge)
+                                       for r in sim["readings"] if edge is not None or r["quantity"] == "line_step"])
+        (line,), listed = report.other_figures(sim_edge)
+        assert line.endswith("UNDECIDED: the edge it came from was not read") and len(listed) == 1
 
 
 # ----------------------------------------------------------------------------- the second deck
@@ -242,3 +248,9 @@ def test_the_second_deck_reads_each_edge_and_both_from_the_settled_output():
         assert f"meas tran {name}_at max_at deviation from={start:g} to={stop:g}" in text
     for key in benches.LINE_STEP_MEAS_KEYS:
         assert f'echo "ABRAIL {key} $&{key}"' in text
+
+
+def test_an_edge_the_record_does_not_name_is_printed_as_such():
+    assert report.edge_text(10.0) == "VIN's rising edge (10 us)" and report.edge_text(30.0) == "VIN's falling edge (30 us)"
+    assert report.edge_text(None) == "an edge not read"
+    assert report.edge_text(20.0) == "no edge at 20 us of VIN's step"
