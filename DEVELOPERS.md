@@ -131,6 +131,13 @@ House rules that every change keeps. The specification ("Capless LDO specificati
   a figure the bandgap prints without its second reading is printed undecided and listed.
   `abrail.bench` judges a figure only where the output sits in its window (the regulator's
   stated one, or the specification's output row); elsewhere every row there is undecided.
+- A figure that is the greatest or least over parts of one run (ldo_core's line step over VIN's
+  two edges) is picked by one small function tested in both orders, carries the part it came from,
+  and its second reading is held against it on the value and on the part (`line_step`,
+  `line_step_edge`), not only part by part. Where the parts lie no further apart, in either
+  reading, than the two readings of one part differ, the part is undecided (`CrossCheck.undecided`:
+  it neither agrees nor disagrees; the report prints it UNDECIDED and, where the figure is worst,
+  lists it as a missing second reading): never decided by chance, and no tolerance moved to decide it.
 - Simulations: one ngspice thread a run (`set num_threads=1` beside the kit's `.spiceinit`), one
   run folder a worker, fixed seeds, limits by count: every deck states itl1, itl2 and itl4, and a
   transient deck declares the most time points it may take (`Deck.max_tran_points`); the

@@ -125,7 +125,7 @@ worker, as many workers as cores.
 | load regulation | DC sweep of the load, 0.1 to 10 mA | two separate operating points |
 | DC loop gain, peak of the sensitivity function | Tian's loop gain at the sweep's first point, and its largest 1/|1+T| | the same from the LC break's return ratio |
 | undershoot (1 to 5 mA, 1 µs edges) | transient, the load step as a PWL, read from its table | a deck of its own: the same step as a PULSE, integrated by gear, read by ngspice's `.meas` (the settled level, the lowest point and its time); the depth within 10 %, the time of the lowest point within one edge (1 µs), so that the falling edge, 20 µs away, is never read for the rising one |
-| line step (VIN ± 0.3 V, up at 10 µs, down at 30 µs) | transient, VIN as a PWL; each edge's largest deviation and its time, the figure the larger | a deck of its own: VIN as a PULSE, gear, `.meas` over each edge's window; each edge within 10 % and its extreme within 1 µs |
+| line step (VIN ± 0.3 V, up at 10 µs, down at 30 µs) | transient, VIN as a PWL; each edge's largest deviation and its time, the figure the larger (`measure.larger_edge`), printed with the edge it came from | a deck of its own: VIN as a PULSE, gear, `.meas` of the output's distance from its settled level over each edge's window and over both; each edge within 10 % and its extreme within 1 µs; the figure within 10 % of the greatest over both edges, and from the edge that greatest lies on. Where the two edges lie no further apart, in either reading, than the two readings of one edge differ (or than the six digits ngspice echoes resolve), which edge is the larger is undecided, and so is the figure |
 | start-up time (to within 1 % of the settled output) | transient, VIN ramped by a PWL, gear, the first sample inside the band | a deck of its own: VIN ramped by a PULSE, trapezoidal integration, the last crossing into the band interpolated between samples; within 10 % |
 | output noise, 10 Hz to 1 MHz | .noise with VIN named as the input, 20 points a decade, ngspice's integral | .noise with the load's source named as the input (the output's noise does not depend on it), 50 points a decade, the density integrated by the project; within 5 % |
 
@@ -135,9 +135,10 @@ condition's VIN, and every transient edge spans at least 20 of its largest time 
 PULSE edges alike). Every figure the sign-off prints has its second reading: a row whose worst
 figure lacks it, or whose second reading disagrees, is undecided, and a figure printed beside the
 rows (unity-gain frequency, gain margin, sensitivity peak, crossings, DC loop gain, line step)
-that lacks it at its worst condition is printed as undecided and stands in the unmet list as a
-missing second reading (it blocks a release). The layout's area is read from the GDS and again
-from the LEF's outline (written by the generator from the cell in memory), within 0.1 %.
+that lacks it at its worst condition, or whose second reading there disagrees or is undecided, is
+printed as undecided and stands in the unmet list as a missing second reading (it blocks a
+release). The layout's area is read from the GDS and again from the LEF's outline (written by
+the generator from the cell in memory), within 0.1 %.
 
 In `make signoff BLOCK=ldo_core` of commit dfa39aa (two cores, 2026-12-18) every second reading of
 the short form, the corners and the extracted netlist agreed (36 conditions, 18 supplies). The
@@ -146,6 +147,36 @@ second deck's gear integration reads a sharper crest at 10.175 µs than the prim
 the undershoot 4.6 % (extracted, ff −40 °C), the start-up time 0.5 %, the output noise 0.02 %,
 the DC loop gain and the sensitivity peak within 0.01 dB; each extreme's time within 0.83 µs of the
 other reading's.
+
+The line step's two edges lie close, closer than the 10 % a value is held to: until commit c900960
+the figure could be taken from the smaller edge, or from the rising edge alone, and every test and
+cross-check still passed (the shared case c-linestep), since its second reading was held edge by
+edge only. Now the figure names its edge, and the .meas deck's greatest deviation over both edges
+reads the figure again, value and edge. In `make netlist sim` at commit 80e5f86 (two cores,
+2026-12-18, 52 s wall), the primary's edges and figure against the second reading's (mV; every
+value within 10 %):
+
+| condition | primary: rising, falling | figure, its edge | second: rising, falling | second: greatest, its edge | edge |
+|---|---|---|---|---|---|
+| tt 27 °C, 0.1 mA | 26.004, 26.167 | 26.167, falling | 26.358, 26.433 | 26.433, falling | undecided: 0.164 and 0.075 mV apart, the readings of one edge 0.354 mV |
+| tt 27 °C, 10 mA | 26.311, 26.611 | 26.611, falling | 26.337, 26.607 | 26.607, falling | agrees |
+| ss 125 °C, 0.1 mA | 36.389, 36.668 | 36.668, falling | 36.406, 36.669 | 36.669, falling | agrees |
+| ss 125 °C, 10 mA | 36.929, 37.559 | 37.559, falling | 36.955, 37.570 | 37.570, falling | agrees |
+| ff −40 °C, 0.1 mA | 19.471, 19.531 | 19.531, falling | 20.795, 20.806 | 20.806, falling | undecided: 0.060 and 0.011 mV apart, the readings of one edge 1.32 mV |
+| ff −40 °C, 10 mA | 19.625, 19.783 | 19.783, falling | 19.747, 19.787 | 19.787, falling | undecided: 0.040 mV apart in the second, the readings of one edge 0.122 mV |
+
+The readings of one edge differ by 0.002 to 1.32 mV, mostly alike on both edges (gear reads a
+sharper crest at −40 °C); the edges lie 0.011 to 0.63 mV apart. With the same bench code and
+readers, the corners step left the edge undecided at 12 of its 24 conditions (each at −40 °C,
+tt, ss, sf and fs at both loads, and ss, ff, sf and fs at 27 °C, 0.1 mA; the one condition whose
+rising edge read the larger, sf −40 °C, 0.1 mA, among them) and `make pexsim` at one of six (ff
+−40 °C, 0.1 mA); no edge disagreed, and each view's worst figure is decided, from the falling
+edge, and agrees: 37.56 mV (schematic, ss 125 °C, 10 mA), 34.09 mV (corners, fs 125 °C, 10 mA),
+41.39 mV (extracted, ss 125 °C, 10 mA). On copies of the same sources with the figure taken from the smaller edge or the
+rising edge alone (the case's two patches at today's lines), `make netlist sim` gave the rising
+edge at all six conditions (36.929 mV at ss 125 °C, 10 mA, within 1.7 % of the second reading's
+37.570): the edge disagreed at the three conditions where it is decided, and the worst figure was
+printed undecided and listed.
 
 A figure whose two readings disagree is undecided, and an undecided figure is never a pass. A
 row that has a second reading is met only when its worst figure has it, agreeing: where the
@@ -948,8 +979,8 @@ is not compared (the module says so).
   extraction; the planted faults and their control copy; the test suite, including the planted
   analytic loops, `abrail.bench` on the renamed wrapper and on the four macro models of the
   shared case c-bench-pm, two extractions of one GDS compared byte for byte, the start-up deck on
-  five orderings of the extracted netlist and the worst-of case (below). The report prints which
-  values of each axis of the grid CI did not reach.
+  five orderings of the extracted netlist, the worst-of case and the line-step case (below). The
+  report prints which values of each axis of the grid CI did not reach.
 - Run in CI for the bandgap: every bench of its table above at the conditions named there, its
   design step, its Monte Carlo (each seed at 27 °C and, for its box TC, at every whole degree from
   −40 to 125 °C), its two planted faults with their control copy, and
@@ -1015,6 +1046,15 @@ is not compared (the module says so).
   no:cacheprovider tests/test_worst_of_case.py` at commit 7da7018 on 2026-12-18, on two cores
   that other jobs shared (load average 8.5 to 9.6 on eight cores); the seven, 24 s on two cores
   shared the same way (at commit 55dee88, with `tests/test_em_case.py`: 71 s for both files).
+- The test suite runs the line-step case (`tests/test_linestep_case.py`): the two patches of the
+  shared case "c-linestep: the line step's figure is the larger of its two edges, tested both
+  ways" (the figure from the smaller edge; from the rising edge alone), kept byte for byte in
+  `tests/fixtures/c-linestep/` and written again at today's lines with the same bugs
+  (`tests/cases/c-linestep/`, whose README says what changed), each applied to its own copy where
+  the tests of `tests/test_line_step.py` named for it must fail, with a control copy where they
+  pass. The file took 3.3 to 3.4 s wall (5.1 to 5.3 s of CPU) in three runs of `taskset -c 4,5
+  python3 -m pytest -q -p no:cacheprovider tests/test_linestep_case.py` at commit 80e5f86 on
+  2026-12-18 (load average 3.7 on eight cores).
 
 - The block registry (abrail/blocks/registry.py) was checked on 2026-12-17 by one run of
   `make signoff BLOCK=ldo_core` at commit a8de21b on this machine pinned to four cores
