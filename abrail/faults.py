@@ -38,6 +38,8 @@ from decimal import Decimal
 from pathlib import Path
 
 from abrail import stamps
+from abrail.flows.drc import table_problems
+from abrail.flows.drc_deck import KitDeckError, kit_deck
 from abrail.sim.characterize import ALL_FAMILIES
 from abrail.spec import RowKind, SpecRow, row_by_id
 from abrail.steps import record_plan
@@ -366,11 +368,19 @@ def judge_lvs(evidence: LvsEvidence | None, build: Path) -> GateResult:
 
 
 def judge_drc(evidence: DrcEvidence | None, build: Path) -> GateResult:
+    """The DRC record of a copy, its rule tables held here against the kit's full deck too (the
+    copy's own parser may be the one planted with a fault)."""
     data = _load(build / "drc.json")
     if data is None:
         return GateResult(Verdict.NO_VERDICT, False, "no DRC report")
     if data.get("problems") or not data.get("rules_checked"):
         return GateResult(Verdict.NO_VERDICT, False, f"DRC did not run to a verdict: {data.get('problems')}")
+    try:
+        partial = table_problems(data.get("rules") or [], kit_deck())
+    except KitDeckError as exc:
+        partial = [f"the kit's DRC deck cannot be read: {exc}"]
+    if partial:
+        return GateResult(Verdict.NO_VERDICT, False, f"DRC did not run the kit's full deck: {partial}")
     if data["passed"] and not data["violations"]:
         return GateResult(Verdict.PASSED, False, f"clean, {data['rules_checked']} rules checked")
     detail = f"violations {data['violations']}"

@@ -19,7 +19,8 @@ import numpy as np
 from abrail import faults as planted
 from abrail.analysis import hand
 from abrail.blocks.outcome import BlockOutcome
-from abrail.flows.drc import SENTINELS as DRC_SENTINELS
+from abrail.flows.drc import table_problems as drc_table_problems
+from abrail.flows.drc_deck import KitDeckError, kit_deck
 from abrail.sim.benches import NetlistView
 from abrail.sim.characterize import Characterization
 from abrail.sim.corners import FULL_CORNERS, CapCorner, MosCorner, ResCorner, short_form_conditions
@@ -240,7 +241,8 @@ def _deck_problems(name: str, rec: dict, runner: str) -> list[str]:
 
 def drc_record_problems(rec: object) -> list[str]:
     """Why a DRC record cannot stand as a clean DRC: empty, partial, not naming the kit's deck
-    and the rule tables it read, inconsistent, or not clean."""
+    and the rule tables it read, those tables not the kit's full deck's (abrail.flows.drc_deck),
+    inconsistent, or not clean."""
     if not isinstance(rec, dict) or not rec:
         return ["drc.json: empty"]
     keys = ("deck", "passed", "violations", "rules_checked", "rules", "problems")
@@ -253,8 +255,10 @@ def drc_record_problems(rec: object) -> list[str]:
             or len(rules) != rec["rules_checked"]:
         problems.append(f"drc.json: {rec['rules_checked']!r} rule tables read, and {len(rules)} listed")
     else:
-        problems += [f"drc.json: rule {rule} of the {deck} is not among the tables read"
-                     for deck, rule in DRC_SENTINELS.items() if rule not in rules]
+        try:
+            problems += [f"drc.json: {p}" for p in drc_table_problems(rules, kit_deck())]
+        except KitDeckError as exc:
+            problems.append(f"drc.json: the kit's DRC deck cannot be read to hold the tables against: {exc}")
     if rec["problems"]:
         problems.append(f"drc.json: the run cannot be trusted: {rec['problems']}")
     if rec["violations"]:

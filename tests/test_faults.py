@@ -11,6 +11,7 @@ from abrail import faults
 from abrail.faults import (FAULTS, PATCHES, DrcEvidence, Fault, LvsEvidence, RowEvidence, Verdict, apply_patch,
                            copy_sources, judge_binding_rows, judge_drc, judge_fault, judge_lvs, judge_row,
                            worst_figure)
+from abrail.flows.drc_deck import kit_deck
 from abrail.sim.characterize import Family
 from abrail.sim.corners import short_form_conditions
 from abrail.spec import row_by_id
@@ -262,11 +263,13 @@ def test_a_missing_lvs_report_is_no_verdict(tmp_path):
 
 # --------------------------------------------------------------------------- DRC
 
-def _drc_build(tmp_path, violations, problems=()):
+def _drc_build(tmp_path, violations, problems=(), rules=None):
     build = tmp_path / "build"
     build.mkdir(parents=True, exist_ok=True)
+    rules = sorted(kit_deck().rules) if rules is None else rules
     (build / "drc.json").write_text(json.dumps({"passed": not violations and not problems, "violations": violations,
-                                                "rules_checked": 862, "problems": list(problems)}))
+                                                "rules_checked": len(rules), "rules": rules,
+                                                "problems": list(problems)}))
     return build
 
 
@@ -284,6 +287,14 @@ def test_drc_gate_reads_its_rule(tmp_path, violations, verdict, found):
 def test_a_drc_run_with_problems_is_no_verdict(tmp_path):
     got = judge_drc(DrcEvidence("M3.b"), _drc_build(tmp_path, {"M3.b": 3}, ["the run log does not reach its end"]))
     assert got.verdict is Verdict.NO_VERDICT
+
+
+@pytest.mark.parametrize("left_out", ["no_feol", "no_beol", "disable_extra_rules"])
+def test_a_drc_run_of_part_of_the_deck_is_no_verdict(tmp_path, left_out):
+    # The copy's own parser found nothing wrong; the judge holds its tables against the kit's deck.
+    rules = sorted(r for f in kit_deck().files if f.switch != left_out for r in f.rules)
+    got = judge_drc(DrcEvidence("M3.b"), _drc_build(tmp_path, {"M3.b": 3}, rules=rules))
+    assert got.verdict is Verdict.NO_VERDICT and "full deck" in got.detail
 
 
 # --------------------------------------------------------------------------- binding rows on the extracted netlist

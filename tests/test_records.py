@@ -9,10 +9,11 @@ import pytest
 
 from abrail import faults, report
 from abrail.faults import FAULTS, Verdict
+from abrail.flows.drc_deck import kit_deck
 
 
 def drc_ok() -> dict:
-    rules = sorted({"M1.a", "LU.a", "M3.b", "NW.b"})
+    rules = sorted(kit_deck().rules)
     return {"deck": "/kit/libs.tech/klayout/tech/drc/run_drc.py", "gds": "x.gds", "passed": True,
             "summary": "DRC clean", "run_dir": "r", "seconds": 1.0, "violations": {},
             "rules_checked": len(rules), "rules": rules, "problems": []}
@@ -76,6 +77,10 @@ def test_an_empty_section_fails(check, empty):
 
 # --------------------------------------------------------------------------- DRC
 
+def _front_end() -> set[str]:
+    return {r for f in kit_deck().files if f.switch == "no_feol" for r in f.rules}
+
+
 @pytest.mark.parametrize("damage", [
     lambda r: r.pop("deck"),
     lambda r: r.update(deck="/elsewhere/my_drc.py"),
@@ -84,12 +89,16 @@ def test_an_empty_section_fails(check, empty):
     lambda r: r.update(rules_checked=len(r["rules"]) + 1),      # a count that is not the list's
     lambda r: r.update(rules=[x for x in r["rules"] if x != "LU.a"], rules_checked=len(r["rules"]) - 1),
     lambda r: r.update(rules=[x for x in r["rules"] if x != "M1.a"], rules_checked=len(r["rules"]) - 1),
+    lambda r: r.update(rules=[x for x in r["rules"] if not x.startswith("Act.")] + ["Act.A", "Act.B"]),
+    lambda r: r.update(rules=r["rules"] + ["X.y"], rules_checked=len(r["rules"]) + 1),
+    lambda r: r.update(rules=[x for x in r["rules"] if x not in _front_end()], rules_checked=len(r["rules"]) - 50),
     lambda r: r.update(violations={"M1.a": 1}),
     lambda r: r.update(problems=["a table log does not report completion"]),
     lambda r: r.update(passed=False),
     lambda r: r.pop("violations"),
 ], ids=["no deck", "other deck", "no count", "zero tables", "count not the list", "no maximal deck",
-        "no main deck", "a violation", "a problem", "not passed", "no violations key"])
+        "no main deck", "tables renamed", "a table the deck does not write", "no front end", "a violation",
+        "a problem", "not passed", "no violations key"])
 def test_a_partial_or_failing_drc_record_fails(damage):
     rec = drc_ok()
     damage(rec)

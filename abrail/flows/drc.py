@@ -2,8 +2,11 @@
 
 The runner calls the kit's run_drc.py on one GDS in a fresh run folder, with the extra
 (maximal) rules on and density off (density belongs to a finished tile with fill). The
-parser reads the merged .lyrdb and the run logs. Anything it cannot read, or a run that did
-not finish, is a failure with a reason, never a pass.
+parser reads the merged .lyrdb and the run logs, and holds them against the kit's full deck as
+abrail.flows.drc_deck reads it from the kit's files: the report must hold every rule table that
+deck writes on every layout and no category it never writes, and the main deck's log must show
+every switch of the deck at its default. Anything it cannot read, a run of part of the deck, or a
+run that did not finish, is a failure with a reason, never a pass.
 """
 from __future__ import annotations
 
@@ -18,6 +21,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from abrail import kit
+from abrail.flows.drc_deck import KitDeck, kit_deck
 from abrail.layout.kit import deck_runner
 
 # One KLayout thread per run (run_drc.py passes --density_thr on to both decks as their thread
@@ -30,9 +34,8 @@ THREADS = 1
 # 2026-12-17); a run that takes this long has hung, and a hang is a failure.
 TIMEOUT_S = 1800
 
-# One rule of each deck that must appear among the report's categories: proof that the main
-# deck and the extra (maximal) deck both wrote their tables into the merged report.
-SENTINELS = {"main deck": "M1.a", "maximal deck": "LU.a"}
+# How many names a message about missing or unknown rule tables shows.
+SAMPLE = 8
 
 
 class DrcParseError(RuntimeError):
@@ -108,14 +111,58 @@ def parse_lyrdb(path: Path) -> dict[str, int]:
         if ref not in counts:
             raise DrcParseError(f"{path}: an item of unknown rule {ref!r}")
         counts[ref] += 1
-    for deck, rule in SENTINELS.items():
-        if rule not in counts:
-            raise DrcParseError(f"{path}: rule {rule} is missing, so the {deck} did not report")
     return counts
 
 
-def _log_problems(run_dir: Path) -> list[str]:
-    """Signs in the run's logs that the run did not finish or dropped part of the report."""
+def _sample(names: set[str]) -> str:
+    shown = sorted(names)[:SAMPLE]
+    return ", ".join(shown) + (", ..." if len(names) > SAMPLE else "")
+
+
+def table_problems(categories: set[str] | list[str], full_deck: KitDeck) -> list[str]:
+    """Why a report's categories are not those of a run of the kit's full deck: a rule table the
+    deck writes on every layout is missing (the files it comes from, and the switch of the kit's
+    deck that leaves each out), or a category is one the deck never writes."""
+    categories = set(categories)
+    problems = []
+    missing = full_deck.rules - categories
+    if missing:
+        by_switch: dict[str, set[str]] = {}
+        for rule in missing:
+            f = full_deck.file_of(rule)
+            by_switch.setdefault(f.switch, set()).add(f"{f.path.parent.name}/{f.path.name}")
+        sources = "; ".join(f"{len(files)} file(s) that the switch {switch} leaves out ({_sample(files)})"
+                            for switch, files in sorted(by_switch.items()))
+        problems.append(f"the report lacks {len(missing)} of the {len(full_deck.rules)} rule tables of the kit's full "
+                        f"deck: {_sample(missing)}, from {sources}")
+    unknown = categories - full_deck.allowed
+    if unknown:
+        problems.append(f"the report holds {len(unknown)} categories that the kit's full deck does not write: "
+                        f"{_sample(unknown)}")
+    return problems
+
+
+def _switch_problems(logs: list[Path], full_deck: KitDeck) -> list[str]:
+    """Whether the main deck's log shows each of its switches at its default (all tables, FEOL,
+    BEOL, ... on, the pre-check subset off), as the kit's deck says it logs them."""
+    def said(text: str, label: str) -> list[str]:
+        return [line.split(" : ")[-1].strip() for line in text.splitlines() if line.split(" : ")[-1].startswith(label)]
+
+    first_label = full_deck.log_lines[0][:full_deck.log_lines[0].rindex(": ") + 1]
+    mains = [t for t in (log.read_text(errors="replace") for log in logs) if said(t, first_label)]
+    if len(mains) != 1:
+        return [f"expected one log of the main deck (saying {first_label!r}), found {len(mains)}"]
+    problems = []
+    for line in full_deck.log_lines:
+        found = said(mains[0], line[:line.rindex(": ") + 1])
+        if found != [line]:
+            problems.append(f"the main deck's log says {found or 'nothing'} where a run of the full deck says {line!r}")
+    return problems
+
+
+def _log_problems(run_dir: Path, full_deck: KitDeck) -> list[str]:
+    """Signs in the run's logs that the run did not finish, dropped part of the report, or ran
+    the main deck with a switch off its default."""
     logs = sorted(run_dir.glob("drc_run_*.log"))
     if len(logs) != 1:
         return [f"expected one run log in {run_dir}, found {len(logs)}"]
@@ -125,16 +172,17 @@ def _log_problems(run_dir: Path) -> list[str]:
         problems.append("the run log does not reach its end")
     for pattern in (r"Error parsing '.*'", r"generated an exception", r"Traceback"):
         problems += [f"run log: {m.group(0)}" for m in re.finditer(pattern, text)]
-    for table_log in run_dir.glob("*.log"):
-        if table_log == logs[0]:
-            continue
+    table_logs = sorted(set(run_dir.glob("*.log")) - set(logs))
+    for table_log in table_logs:
         if "completed in" not in table_log.read_text(errors="replace"):
             problems.append(f"{table_log.name} does not report completion")
-    return problems
+    return problems + _switch_problems(table_logs, full_deck)
 
 
-def parse_drc_run(gds: Path, run_dir: Path, returncode: int | None, seconds: float) -> DrcResult:
-    """Read a finished run folder. Exit codes: 0 clean, 1 violations; anything else is a failure."""
+def parse_drc_run(gds: Path, run_dir: Path, returncode: int | None, seconds: float,
+                  full_deck: KitDeck) -> DrcResult:
+    """Read a finished run folder against the kit's full deck. Exit codes: 0 clean, 1
+    violations; anything else is a failure."""
     problems: list[str] = []
     if returncode is None:
         problems.append("the DRC run timed out")
@@ -147,9 +195,10 @@ def parse_drc_run(gds: Path, run_dir: Path, returncode: int | None, seconds: flo
     else:
         try:
             counts = parse_lyrdb(reports[0])
+            problems += table_problems(set(counts), full_deck)
         except DrcParseError as exc:
             problems.append(str(exc))
-    problems += _log_problems(run_dir)
+    problems += _log_problems(run_dir, full_deck)
     violations = any(counts.values())
     if returncode == 0 and violations:
         problems.append("run_drc.py exited 0 but the report holds violations")
@@ -163,6 +212,7 @@ def run_drc(gds: Path, work: Path, timeout_s: float = TIMEOUT_S) -> DrcResult:
     gds = Path(gds).resolve()
     if not gds.is_file():
         raise FileNotFoundError(gds)
+    full_deck = kit_deck()  # read first: a deck that cannot be read fails before a run is spent on it
     script = deck_runner("drc")
     python = kit.python_exe()
     Path(work).mkdir(parents=True, exist_ok=True)
@@ -171,4 +221,4 @@ def run_drc(gds: Path, work: Path, timeout_s: float = TIMEOUT_S) -> DrcResult:
            f"--density_thr={THREADS}"]
     start = time.monotonic()
     returncode = run_logged(cmd, run_dir, run_dir / "runner.out", timeout_s)
-    return replace(parse_drc_run(gds, run_dir, returncode, time.monotonic() - start), deck=str(script))
+    return replace(parse_drc_run(gds, run_dir, returncode, time.monotonic() - start, full_deck), deck=str(script))

@@ -61,6 +61,27 @@ def cut_metal3_space(gds: Path, out: Path) -> Path:
     raise RuntimeError("no pair of Metal3 tracks to cut the space between")
 
 
+def narrow_activ(gds: Path, out: Path) -> Path:
+    """Deliberate test bug: an Activ strip 2 um long drawn 50 nm narrower than the kit's Act.a
+    (0.10 um at its 0.15 um), 2 um in from the layout's lower-left corner or as near as it finds
+    room, clear of every other Activ by the kit's Act.b."""
+    layout, top = _load(gds)
+    li = _layer(layout, "Activ")
+    act_a, act_b = round(kit.rule("Act_a") / DBU), round(kit.rule("Act_b") / DBU)
+    activ = kdb.Region(top.begin_shapes_rec(li)).merged()
+    before = activ.width_check(act_a).count()
+    corner = top.bbox().p1
+    for x in range(corner.x + 2000, top.bbox().right - 2000, 500):
+        strip = kdb.Box(x, corner.y + 2000, x + act_a - 50, corner.y + 4000)
+        if (activ & kdb.Region(strip.enlarged(act_b, act_b))).is_empty():
+            top.shapes(li).insert(strip)
+            if kdb.Region(top.begin_shapes_rec(li)).merged().width_check(act_a).count() <= before:
+                raise RuntimeError("the narrow Activ strip did not make an Activ width error")
+            layout.write(str(out))
+            return out
+    raise RuntimeError("no room for the narrow Activ strip")
+
+
 def open_terminal(block: Block, gds: Path, out: Path, device: str, net: str) -> Path:
     """Deliberate test bug: cut the Metal2 wire that leaves `device`'s terminal on `net`, just
     above its via, so that terminal floats."""
