@@ -212,6 +212,9 @@ FAULTS = (
     Fault("fault_ports_swapped", "fault_ports_swapped", "ports_swapped.patch",
           LvsEvidence("wrapper", ("pin",), ("VREF", "IBIAS")), lvs_alone=True),
     Fault("fault_spacing_cut", "fault_spacing_cut", "spacing_cut.patch", DrcEvidence("M3.b")),
+    # A front-end rule beside the back-end one: a run that leaves the kit's front-end tables out
+    # (run_drc.py's --no_feol, the shared case c-drc-feol) reports no Cnt.a.
+    Fault("fault_contact_narrowed", None, "contact_narrowed.patch", DrcEvidence("Cnt.a")),
     # Until the regulator joins the bandgap and ldo_core, the output-voltage row is judged through
     # the bandgap's reference window, derived from it; a 1:1 npn pair leaves no delta-VBE.
     Fault("fault_npn_ratio_1to1", "fault_npn_ratio_1to1", "npn_ratio_1to1.patch",

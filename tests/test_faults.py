@@ -23,9 +23,10 @@ REPO = Path(__file__).resolve().parents[1]
 def test_the_fault_list_is_fixed_and_known():
     assert len(faults.FAULT_IDS) == len(set(faults.FAULT_IDS))
     # A fault stands for a catalogue item, or for none when the project plants it beyond the
-    # specification's list (the bandgap's start-up device removed).
+    # specification's list (ldo_core's gate contacts under the kit's Cont width, the bandgap's
+    # start-up device removed).
     assert {f.catalogue for f in FAULTS} - {None} <= CATALOGUE_IDS
-    assert [f.id for f in FAULTS if f.catalogue is None] == ["fault_startup_removed"]
+    assert [f.id for f in FAULTS if f.catalogue is None] == ["fault_contact_narrowed", "fault_startup_removed"]
     # Every fault of the catalogue whose block exists today has its patch.
     planted = {f.catalogue for f in FAULTS}
     for needed in ("fault_c2_tenth", "fault_cascode_shorted", "fault_divider_tap_open", "fault_device_missized",
@@ -379,6 +380,13 @@ def test_a_drc_fault_with_a_failing_control_is_missed(tmp_path):
     assert not rec["caught"] and any("control" in w for w in rec["why_not"])
     control = _drc_build(tmp_path / "control2", {})
     assert judge_fault(SPACING, copy_build, control)["caught"]
+
+
+def test_the_drc_faults_stand_in_the_front_end_and_in_the_back_end():
+    # A gate that runs part of the kit's deck misses one of them (the shared case c-drc-feol).
+    switch_of = {rule: f.switch for f in kit_deck().files for rule in f.rules}
+    rules = [f.evidence.rule for f in FAULTS if isinstance(f.evidence, DrcEvidence)]
+    assert {switch_of[r] for r in rules} == {"no_feol", "no_beol"}
 
 
 def test_a_fault_definition_checks_itself():

@@ -224,7 +224,7 @@ def test_a_missed_fault_fails():
 
 
 def test_caught_items_only_from_a_whole_record():
-    assert faults.caught_catalogue_items(faults_ok()) == {f.catalogue for f in LDO_FAULTS}
+    assert faults.caught_catalogue_items(faults_ok()) == {f.catalogue for f in LDO_FAULTS} - {None}
     rec = faults_ok()
     rec["faults"].pop()
     assert faults.caught_catalogue_items(rec) == frozenset()
