@@ -127,7 +127,7 @@ PARTIAL = {
                         ["lacks 1 of the 5", "M2.b", "1 categories that the kit's full deck does not write: M2.B"]),
     "a category the deck does not write": (_lyrdb(names=RULES + ("X.y",)), _main_log(), ["does not write: X.y"]),
     "the front end left out": (_lyrdb(names=_without("Act.a", "Act.b")), _main_log(),
-                               ["lacks 2 of the 5", "Act.a, Act.b", "switch no_feol"]),
+                               ["lacks 2 of the 5", "Act.a, Act.b", "switch is no_feol"]),
     "the extra deck left out": (_lyrdb(names=_without("LU.a")), _main_log(), ["LU.a", "disable_extra_rules"]),
     "a switch off in the log": (_lyrdb(), _main_log(("tables selected: main", "FEOL enabled: false",
                                                       "PreCheck DRC enabled: false")), ["'FEOL enabled: true'"]),
@@ -285,7 +285,7 @@ def test_the_runner_given_no_feol_fails_and_its_control_passes(tmp_path):
     assert control["passed"] and report.drc_record_problems(control) == [], control["summary"]
     assert not patched["passed"], patched["summary"]
     said = "; ".join(patched["problems"])
-    assert "lacks 50 of the 862" in said and "Act.a" in said and "switch no_feol" in said, said
+    assert "lacks 50 of the 862" in said and "Act.a" in said and "switch is no_feol" in said, said
     assert "'FEOL enabled: true'" in said, said
     # The report holds the copy's tables against the deck itself, whatever the copy's parser said.
     assert any("lacks 50 of the 862" in p for p in report.drc_record_problems(dict(patched, problems=[])))

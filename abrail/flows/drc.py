@@ -131,7 +131,7 @@ def table_problems(categories: set[str] | list[str], full_deck: KitDeck) -> list
         for rule in missing:
             f = full_deck.file_of(rule)
             by_switch.setdefault(f.switch, set()).add(f"{f.path.parent.name}/{f.path.name}")
-        sources = "; ".join(f"{len(files)} file(s) that the switch {switch} leaves out ({_sample(files)})"
+        sources = "; ".join(f"{len(files)} file(s) whose switch is {switch} ({_sample(files)})"
                             for switch, files in sorted(by_switch.items()))
         problems.append(f"the report lacks {len(missing)} of the {len(full_deck.rules)} rule tables of the kit's full "
                         f"deck: {_sample(missing)}, from {sources}")

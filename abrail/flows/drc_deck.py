@@ -85,6 +85,9 @@ _LAMBDA = re.compile(r"^\s*->\s*(\([^)]*\)\s*)?do\s*$")       # `-> do ... end.(
 _BRANCH = re.compile(r"^\s*(if|unless)\s+(.+?)\s*$")
 _SKIP = re.compile(r"^\s*(?:next|return|break)\b(?:\s+nil)?\s+(if|unless)\s+(.+?)\s*$")
 _MODIFIER = re.compile(r"\)\s+(if|unless)\s+(.+?)\s*$")
+# `return if layer_polys.nil?` in a method called for each layer of a literal list: the lists name
+# layers the deck defines, so the guard lets every call through (a real run writes them all,
+# tests/test_drc.py).
 _NIL_GUARD = re.compile(r"\w+\.nil\?")
 _ASSIGN = r"^\s*{}\s*=(?!=)\s*(.*)$"
 
