@@ -45,6 +45,10 @@ House rules that every change keeps. The specification ("Capless LDO specificati
   the netlist with the gate as a pin; not among the files the full-run record hashes).
 - `abrail/layout/`: placement, routing, ties, pins, GDS, CDL, LEF; rule values read from the kit.
 - `abrail/flows/`: runner and parser, kept apart, for the kit's DRC, the kit's LVS and Magic's extraction;
+  `abrail/flows/drc_deck.py` reads the kit's DRC deck as text (the files `run_drc.py` runs, every
+  rule table they write at the deck's default switches, the switch that leaves each out, and what
+  the main deck logs of its switches), against which `drc.py`'s parser, the report and the faults
+  step hold a run: a run of part of the deck fails;
   `abrail/flows/magic_ext.py` reads Magic's `.ext` and `.res.ext`, from which `pex.py` writes the
   capacitors again (extresist's own netlist turns couplings into capacitance to ground) and takes
   the resistor network's quick nodes out.

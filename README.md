@@ -48,7 +48,7 @@ The bandgap's steps follow the table.
 | `corners` | the same benches on the schematic at every other MOS corner, at −40, 27 and 125 °C | `sim_corners.json` |
 | `mc` | loop gain and PSR under mismatch at typical, 30 fixed seeds, and the same benches once with mismatch off; it fails unless no seed repeats another's or the nominal run's figures | `sim_montecarlo.json` |
 | `gds` | layout from the same description; the CDL (with the ties the layout adds), the LEF, and a wrapper that calls the block by position; no time stamps, so the same sources give the same bytes | `ldo_core.gds`, `ldo_core.cdl`, `ldo_core.lef`, `ldo_core_wrap.*`, `ldo_core.contacts.json` (each device's box around its own contacts) |
-| `drc` | the kit's full KLayout DRC deck, density off (density and fill belong to the finished tile) | `drc.json`, `drc/` |
+| `drc` | the kit's full KLayout DRC deck, density off (density and fill belong to the finished tile); the report must hold every rule table that deck writes on every layout, as read from the kit's deck files (`abrail/flows/drc_deck.py`), and no category the deck does not write, and the main deck's log must show each of its switches at its default; a run of part of the deck fails (below) | `drc.json`, `drc/` |
 | `lvs` | the kit's KLayout LVS (`run_lvs.py`, deep mode) on the block and on the wrapper | `lvs.json`, `lvs/` |
 | `em` | current density and IR drop of VIN, VOUT and GND from the GDS: device terminal currents from operating points at every MOS corner, 125 °C, 10 mA (each terminal at its largest), a resistive network of each net solved, every metal piece and via or contact against the process specification's rating derated to 125 °C; the pass device's drops read again by ngspice on Magic's extraction; fails when any ratio passes 1 (below) | `terminal_currents.json`, `current_density.json`, `em/` |
 | `pex` | Magic with the kit's tech: R and C extraction, with every input of Magic's process pinned so that one GDS gives one netlist, written in a canonical order | `pex.json`, `pex/ldo_core.pex.spice` |
@@ -463,6 +463,42 @@ here) gave 48 aF/µm at 1 µm and 109 aF/µm at 0.3 µm: the full coefficient is
 kit's, it is nearer at the wider spacings that most of the block's wiring keeps, and where it
 errs at tight spacing it errs toward more coupling.
 
+### What the DRC gate holds a run against (the kit's full deck, read from the kit)
+
+A report is a pass only when it is a report of the kit's whole deck. `abrail/flows/drc_deck.py`
+reads which files the kit's `run_drc.py` runs in one process, as the runner calls it (density
+off): the main deck `ihp-sg13g2.drc` with every table file its `# %include` lines name (each must
+be a table file of the folders `run_drc.py` lists, and each of those must be included), and the
+optional decks `run_drc.py` runs unless told not to (`sg13g2_maximal.drc`, the extra rules;
+`density.drc` left out by the project's choice; `antenna.drc` runs only when asked). From each
+file it takes every `.output` name: names built in a loop (`M#{met_no}.a`, the offgrid and angle
+checks of every layer, `Pin.#{pin_rule}`, ...) are expanded from the literal lists the loop runs
+over, and a name counts when the deck's switches at their defaults let it through (`FEOL`,
+`BEOL`, `OFFGRID`, `ANGLE`, `PIN`, `FORBIDDEN`, `RECOMMENDED` on, `PRECHECK_DRC` off; the extra
+deck's `$fillerRules`, `$latchUpRules`, `$recommendedRules` on). On this kit that is 862 rule
+tables written on every layout, each with the switch that leaves it out (50 behind `no_feol`, the
+front end), and two written only when the layout asks for them (MIM.gR past the recommended MIM
+area, Seal.l on a layout with a seal ring). A deck file missing, a table not included, or a form of
+Ruby the reader does not read (it reads literal lists and hashes, `zip`, `each`,
+`each_with_index`, index arithmetic, methods called with a name) is an error, never a smaller set.
+
+The parser (`abrail/flows/drc.py`) then fails a run whose report lacks any of the 862 (naming how
+many, a sample, the files and their switch), holds a category outside the 864, or whose main
+deck's log shows a switch off its default ("FEOL enabled: false", a table other than `main`, the
+pre-check subset); the report and the faults step hold `drc.json`'s tables against the deck again.
+The reader's 862 are name for name the categories real runs wrote on the generated test block
+(`tests/test_drc.py`) and on a cell of one Metal1 square. The shared case c-drc-feol (the runner
+given `--no_feol`) is in the test suite: its copy's DRC fails with 50 of the 862 tables missing and
+FEOL off in the log, and the unpatched copy's passes. A planted fault stands in each half of the
+deck: the Metal3 spacing cut (M3.b, back end) and ldo_core's gate contacts drawn 0.14 µm wide
+(Cnt.a, front end).
+
+Not checked: the extra deck's log states none of its switches, so a run of it without its
+recommended or filler rules fails only by the tables it lacks (which it does); whether a table
+that ran found every error it should is the kit's rule code, taken as it is (the planted faults
+and the test block's planted errors show that the tables they need fire); the density and antenna
+decks are not run.
+
 ### The planted faults (the `faults` step) and what they cost
 
 Each fault of `abrail/faults.py` is planted on its own copy of the sources and its gate's steps run
@@ -845,7 +881,9 @@ function is at most 6.2 dB (extracted, ss, res bcs, cap bcs, 125 °C, 1 mA, 3.6 
 
 ldo_core's sign-off on today's layout and extraction (`make signoff BLOCK=ldo_core` on a clean
 clone of commit 88ca52d, two cores, 2026-12-18): zero errors on the kit's full DRC deck with
-density off (862 rule tables read); LVS matches the block and the wrapper; the current-density
+density off (862 rule tables read; that run did not yet hold them against the deck, which since
+reads the same 862 from the kit's files: section "What the DRC gate holds a run against"); LVS
+matches the block and the wrapper; the current-density
 gate passes (above); Magic's extraction, written with its couplings and its quick nodes taken
 out, holds 1,575 R and 324 C; all twelve planted faults are caught with the evidence each must
 cause (net_opened by LVS at net TAIL, spacing_cut by DRC at M3.b, the four W and L faults by LVS
@@ -886,6 +924,13 @@ the line step, the start-up time and the noise (four decks a condition and one a
 bandgap's second wave and its seeds swept again (about 45 s), the corner probe (about 20 s), and
 the shared cases c-em2x, c-worstof, c-bench-pm and c-corner-decks in the test suite (about a minute).
 
+Added since those runs by the DRC gate's check of the kit's whole deck (section "What the DRC gate
+holds a run against"), measured on two cores (`taskset -c 2,3`, 2026-12-18) and not yet in a timed
+CI run: the front-end fault's copy in the faults step (GDS and DRC, about 60 s of one core), and in
+the test suite the narrow Activ's DRC on the test block (45 and 51 s in two runs), the shared case
+c-drc-feol (two runs of the deck on a one-square cell at once, 20 and 17 s wall) and the deck
+reader's quick tests (about 4 s).
+
 Before the power path's redraw: `.ci/run` on clean clones of commits 55e81d9 and 1737435 with an empty HOME (the command the
 stop hook prints, pinned to two cores of this machine with `taskset -c 0,1`) passed in 29.5
 minutes each, with 1185 and 1199 tests (2026-12-17), both blocks signed off; the figures and faults below are ldo_core's from
@@ -910,6 +955,13 @@ their gates with the evidence each must cause, and the control copy passes every
 | N_CASC1's W one 5 nm step wider, narrower; its L one step longer, shorter | LVS alone, block | device N_CASC1; DRC clean and every binding row within its limit on the copy's extracted netlist |
 | VREF and IBIAS swapped in the .SUBCKT line | LVS alone, wrapper | pins IBIAS / VREF; DRC clean and every binding row within its limit on the copy's extracted netlist |
 | routing tracks 0.15 µm apart | DRC | M3.b (202) |
+
+A thirteenth fault of ldo_core was planted after these runs: every MOS gate contact drawn 0.14 µm
+wide, 20 nm under the kit's Cnt.a, a front-end table (`contact_narrowed.patch`). Its copy alone
+with a control copy (`abrail.faults.run_all` on that fault, `taskset -c 2,3`, 2026-12-18): caught
+with Cnt.a 31 on the copy, the control clean with 862 tables; 63 s wall and 123 s of CPU for both,
+57 s of DRC a copy. In a CI run it adds one copy (GDS and DRC, about 60 s of one core) to the
+faults step, whose control is the sign-off's records; no whole CI run was timed with it.
 
 The hand analysis (`abrail/analysis/hand.py`) is held against ngspice at the six short-form
 conditions on every term the specification names. A0 is |T| at the sweep's first point. The poles
