@@ -143,8 +143,8 @@ def table_problems(categories: set[str] | list[str], full_deck: KitDeck) -> list
 
 
 def _switch_problems(logs: list[Path], full_deck: KitDeck) -> list[str]:
-    """Whether the main deck's log shows each of its switches at its default (all tables, FEOL,
-    BEOL, ... on, the pre-check subset off), as the kit's deck says it logs them."""
+    """Why the main deck's log does not show each of its switches at its default (the table
+    main, FEOL, BEOL, ... on, the pre-check subset off), as the kit's deck says it logs them."""
     def said(text: str, label: str) -> list[str]:
         return [line.split(" : ")[-1].strip() for line in text.splitlines() if line.split(" : ")[-1].startswith(label)]
 
