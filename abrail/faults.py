@@ -38,6 +38,8 @@ from decimal import Decimal
 from pathlib import Path
 
 from abrail import stamps
+from abrail.flows.drc import table_problems
+from abrail.flows.drc_deck import KitDeckError, kit_deck
 from abrail.sim.characterize import ALL_FAMILIES
 from abrail.spec import RowKind, SpecRow, row_by_id
 from abrail.steps import record_plan
@@ -210,6 +212,9 @@ FAULTS = (
     Fault("fault_ports_swapped", "fault_ports_swapped", "ports_swapped.patch",
           LvsEvidence("wrapper", ("pin",), ("VREF", "IBIAS")), lvs_alone=True),
     Fault("fault_spacing_cut", "fault_spacing_cut", "spacing_cut.patch", DrcEvidence("M3.b")),
+    # A front-end rule beside the back-end one: a run that leaves the kit's front-end tables out
+    # (run_drc.py's --no_feol, the shared case c-drc-feol) reports no Cnt.a.
+    Fault("fault_contact_narrowed", None, "contact_narrowed.patch", DrcEvidence("Cnt.a")),
     # Until the regulator joins the bandgap and ldo_core, the output-voltage row is judged through
     # the bandgap's reference window, derived from it; a 1:1 npn pair leaves no delta-VBE.
     Fault("fault_npn_ratio_1to1", "fault_npn_ratio_1to1", "npn_ratio_1to1.patch",
@@ -366,11 +371,19 @@ def judge_lvs(evidence: LvsEvidence | None, build: Path) -> GateResult:
 
 
 def judge_drc(evidence: DrcEvidence | None, build: Path) -> GateResult:
+    """The DRC record of a copy, its rule tables held here against the kit's full deck too (the
+    copy's own parser may be the one planted with a fault)."""
     data = _load(build / "drc.json")
     if data is None:
         return GateResult(Verdict.NO_VERDICT, False, "no DRC report")
     if data.get("problems") or not data.get("rules_checked"):
         return GateResult(Verdict.NO_VERDICT, False, f"DRC did not run to a verdict: {data.get('problems')}")
+    try:
+        partial = table_problems(data.get("rules") or [], kit_deck())
+    except KitDeckError as exc:
+        partial = [f"the kit's DRC deck cannot be read: {exc}"]
+    if partial:
+        return GateResult(Verdict.NO_VERDICT, False, f"DRC did not run the kit's full deck: {partial}")
     if data["passed"] and not data["violations"]:
         return GateResult(Verdict.PASSED, False, f"clean, {data['rules_checked']} rules checked")
     detail = f"violations {data['violations']}"

@@ -11,6 +11,7 @@ from abrail import faults
 from abrail.faults import (FAULTS, PATCHES, DrcEvidence, Fault, LvsEvidence, RowEvidence, Verdict, apply_patch,
                            copy_sources, judge_binding_rows, judge_drc, judge_fault, judge_lvs, judge_row,
                            worst_figure)
+from abrail.flows.drc_deck import kit_deck
 from abrail.sim.characterize import Family
 from abrail.sim.corners import short_form_conditions
 from abrail.spec import row_by_id
@@ -22,9 +23,10 @@ REPO = Path(__file__).resolve().parents[1]
 def test_the_fault_list_is_fixed_and_known():
     assert len(faults.FAULT_IDS) == len(set(faults.FAULT_IDS))
     # A fault stands for a catalogue item, or for none when the project plants it beyond the
-    # specification's list (the bandgap's start-up device removed).
+    # specification's list (ldo_core's gate contacts under the kit's Cont width, the bandgap's
+    # start-up device removed).
     assert {f.catalogue for f in FAULTS} - {None} <= CATALOGUE_IDS
-    assert [f.id for f in FAULTS if f.catalogue is None] == ["fault_startup_removed"]
+    assert [f.id for f in FAULTS if f.catalogue is None] == ["fault_contact_narrowed", "fault_startup_removed"]
     # Every fault of the catalogue whose block exists today has its patch.
     planted = {f.catalogue for f in FAULTS}
     for needed in ("fault_c2_tenth", "fault_cascode_shorted", "fault_divider_tap_open", "fault_device_missized",
@@ -262,11 +264,13 @@ def test_a_missing_lvs_report_is_no_verdict(tmp_path):
 
 # --------------------------------------------------------------------------- DRC
 
-def _drc_build(tmp_path, violations, problems=()):
+def _drc_build(tmp_path, violations, problems=(), rules=None):
     build = tmp_path / "build"
     build.mkdir(parents=True, exist_ok=True)
+    rules = sorted(kit_deck().rules) if rules is None else rules
     (build / "drc.json").write_text(json.dumps({"passed": not violations and not problems, "violations": violations,
-                                                "rules_checked": 862, "problems": list(problems)}))
+                                                "rules_checked": len(rules), "rules": rules,
+                                                "problems": list(problems)}))
     return build
 
 
@@ -284,6 +288,14 @@ def test_drc_gate_reads_its_rule(tmp_path, violations, verdict, found):
 def test_a_drc_run_with_problems_is_no_verdict(tmp_path):
     got = judge_drc(DrcEvidence("M3.b"), _drc_build(tmp_path, {"M3.b": 3}, ["the run log does not reach its end"]))
     assert got.verdict is Verdict.NO_VERDICT
+
+
+@pytest.mark.parametrize("left_out", ["no_feol", "no_beol", "disable_extra_rules"])
+def test_a_drc_run_of_part_of_the_deck_is_no_verdict(tmp_path, left_out):
+    # The copy's own parser found nothing wrong; the judge holds its tables against the kit's deck.
+    rules = sorted(r for f in kit_deck().files if f.switch != left_out for r in f.rules)
+    got = judge_drc(DrcEvidence("M3.b"), _drc_build(tmp_path, {"M3.b": 3}, rules=rules))
+    assert got.verdict is Verdict.NO_VERDICT and "full deck" in got.detail
 
 
 # --------------------------------------------------------------------------- binding rows on the extracted netlist
@@ -368,6 +380,13 @@ def test_a_drc_fault_with_a_failing_control_is_missed(tmp_path):
     assert not rec["caught"] and any("control" in w for w in rec["why_not"])
     control = _drc_build(tmp_path / "control2", {})
     assert judge_fault(SPACING, copy_build, control)["caught"]
+
+
+def test_the_drc_faults_stand_in_the_front_end_and_in_the_back_end():
+    # A gate that runs part of the kit's deck misses one of them (the shared case c-drc-feol).
+    switch_of = {rule: f.switch for f in kit_deck().files for rule in f.rules}
+    rules = [f.evidence.rule for f in FAULTS if isinstance(f.evidence, DrcEvidence)]
+    assert {switch_of[r] for r in rules} == {"no_feol", "no_beol"}
 
 
 def test_a_fault_definition_checks_itself():
