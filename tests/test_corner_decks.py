@@ -454,28 +454,36 @@ def test_todays_decks_simulate_the_corners_they_name(probed):
     assert lines[".lib cornerHBT.lib hbt_typ_mismatch"] == "hbt_typ with mismatch"
 
 
-def test_the_shared_case_is_kept_as_it_came():
-    shared = Path(__file__).resolve().parents[2] / "shared" / "cases" / "c-corner-decks" / "hv_mos_always_tt.patch"
+@pytest.mark.parametrize("kept", [SHARED, FIXTURES / "c-corner-temp" / "ldo_decks_at_27C.patch"], ids=lambda p: p.parent.name)
+def test_each_shared_case_is_kept_as_it_came(kept):
+    shared = Path(__file__).resolve().parents[2] / "shared" / "cases" / kept.parent.name / kept.name
     if shared.is_file():
-        assert shared.read_bytes() == SHARED.read_bytes()
-    assert "deliberate test bug" in SHARED.read_text().splitlines()[0].lower()
+        assert shared.read_bytes() == kept.read_bytes()
+    assert "deliberate test bug" in kept.read_text().splitlines()[0].lower()
 
 
 def test_every_case_patch_is_run():
     assert {p.stem for p in CASE_DIR.glob("*.patch")} | {SHARED.stem} == set(CASE_EXPECT)
 
 
-@pytest.mark.slow
-@pytest.mark.parametrize("name", sorted(CASE_EXPECT))
-def test_a_wrong_section_is_caught_at_every_corner_it_reaches_and_no_other(probed, name):
-    code, record, text = probed[name]
-    case = CASE_EXPECT[name]
-    library = case.library
+def caught_where_it_must(probed_copy: tuple[int, dict, str], fails: Callable[[dict], bool]) -> tuple[list, set]:
+    """The probe failed on a planted copy, at every corner `fails` names and at no other: the
+    copy's rows and its failing (block, corner) pairs."""
+    code, record, text = probed_copy
     assert code == 1 and record and not record["ok"], text
     rows = record["corners"]
     bad = {(r["block"], r["corner"]) for r in rows if not r["ok"]}
-    want = {(r["block"], r["corner"]) for r in rows if case.fails(r)}
+    want = {(r["block"], r["corner"]) for r in rows if fails(r)}
     assert want and bad == want
+    return rows, bad
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("name", sorted(CASE_EXPECT))
+def test_a_wrong_section_is_caught_at_every_corner_it_reaches_and_no_other(probed, name):
+    case = CASE_EXPECT[name]
+    library = case.library
+    rows, bad = caught_where_it_must(probed[name], case.fails)
     for r in rows:
         if not r["ok"]:
             assert r["simulated"][library] == case.simulated(r), r
@@ -511,13 +519,6 @@ TEMP_CASES = {
 }
 
 
-def test_the_shared_temperature_case_is_kept_as_it_came():
-    shared = Path(__file__).resolve().parents[2] / "shared" / "cases" / "c-corner-temp" / "ldo_decks_at_27C.patch"
-    if shared.is_file():
-        assert shared.read_bytes() == SHARED_TEMP.read_bytes()
-    assert "deliberate test bug" in SHARED_TEMP.read_text().splitlines()[0].lower()
-
-
 def test_every_temperature_case_patch_is_run():
     assert {p.stem for p in TEMP_DIR.glob("*.patch")} | {SHARED_TEMP.stem} == set(TEMP_CASES)
 
@@ -525,12 +526,7 @@ def test_every_temperature_case_patch_is_run():
 @pytest.mark.slow
 @pytest.mark.parametrize("name", sorted(TEMP_CASES))
 def test_a_wrong_temperature_is_caught_at_every_corner_it_reaches_and_no_other(probed, name):
-    code, record, text = probed[name]
-    assert code == 1 and record and not record["ok"], text
-    rows = record["corners"]
-    bad = {(r["block"], r["corner"]) for r in rows if not r["ok"]}
-    want = {(r["block"], r["corner"]) for r in rows if TEMP_CASES[name].fails(r)}
-    assert want and bad == want
+    rows, bad = caught_where_it_must(probed[name], TEMP_CASES[name].fails)
     for r in rows:
         if not r["ok"]:
             # Every library as named: the temperature alone is wrong, and the probe says so.
