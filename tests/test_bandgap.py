@@ -131,6 +131,23 @@ def test_divider_search_hits_its_ratio_and_total():
         design.divider_for(0.58, 35 * 1149.0, 1149.0, 21700.0, 10.0)
 
 
+def test_the_divider_takes_the_fewest_fine_units_among_the_best():
+    # Among the dividers within the total's window whose ratio lies within a part in 10^4 of the
+    # best, the one of fewest fine units (short rppd) is drawn, not the one of most. At a ratio
+    # of 0.57 four dividers lie that near, of 0, 2, 7 and 9 fine units.
+    d = design.divider_for(0.57, 35 * 1149.0, 1149.0, 21700.0, 930e3)
+    lo, hi = 930e3 * (1 - design.DIVIDER_WINDOW), 930e3 * (1 + design.DIVIDER_WINDOW)
+    longs = range(1, int(hi / 21700.0) + 1)
+    cands = [design.Divider(tl, tf, bl, bf) for bl in longs for tl in longs
+             for bf in range(design.MAX_FINE_UNITS + 1) for tf in range(design.MAX_FINE_UNITS + 1)]
+    cands = [c for c in cands if lo <= c.total(1149.0, 21700.0) <= hi]
+    error = {c: abs(c.ratio(35 * 1149.0, 1149.0, 21700.0) / 0.57 - 1) for c in cands}
+    best = min(error.values())
+    fine = sorted({c.rt_fine + c.rb_fine for c in cands if error[c] <= best + 1e-4})
+    assert len(fine) > 1  # else the pick proves nothing
+    assert d.rt_fine + d.rb_fine == fine[0] and error[d] <= best + 1e-4
+
+
 def test_trim_step_by_the_equation():
     step = bg.trim_step_v(P)
     assert 4.0e-3 < step < 5.0e-3
@@ -224,6 +241,14 @@ def test_box_tc_is_span_over_mean_and_span():
         ref.box_tc_ppm([27.0], [0.6])
     with pytest.raises(MeasureError):
         ref.box_tc_ppm([27.0, 27.0], [0.6, 0.6])
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["as_listed", "reversed"])
+def test_box_tc_spans_the_coldest_to_the_hottest_wherever_they_lie(order):
+    # The temperatures in the order a sweep may give them, the coldest and the hottest inside the
+    # list (end to end it spans 27 to 0 degC): the span is 165 K either way.
+    temps, vrefs = [27.0, -40.0, 125.0, 0.0][::order], [0.601, 0.600, 0.599, 0.6005][::order]
+    assert ref.box_tc_ppm(temps, vrefs) == pytest.approx(0.002 / (np.mean(vrefs) * 165.0) * 1e6)
 
 
 def test_line_regulation_reads_the_ends():
@@ -408,6 +433,20 @@ def test_step_response_decays_reads_from_the_final_level():
     assert not ref.step_response_decays(t, ring, 20e-6)[0]
     with pytest.raises(MeasureError):
         ref.step_response_decays(t, np.full_like(t, 0.6), 20e-6)
+
+
+def test_a_corners_logic_supply_is_the_lower_of_its_two_liberty_files_in_either_order(tmp_path, monkeypatch):
+    # The files are read in name order: 1p20V before 1p50V, but 10p00V before 9p90V (digit by
+    # digit), so that one corner lists its lower supply first and another its higher.
+    libs = tmp_path / "lib"
+    libs.mkdir()
+    for name in ("typ_1p20V_25C", "typ_1p50V_25C", "fast_10p00V_m40C", "fast_9p90V_m40C", "slow_1p35V_125C",
+                 "slow_1p08V_125C"):
+        (libs / f"sg13g2_stdcell_{name}.lib").write_text("")
+    assert [p.name for p in sorted(libs.iterdir())][:2] == ["sg13g2_stdcell_fast_10p00V_m40C.lib",
+                                                            "sg13g2_stdcell_fast_9p90V_m40C.lib"]
+    monkeypatch.setattr(kit, "_file", lambda rel: libs)
+    assert kit.stdcell_supplies() == {"typ": 1.2, "fast": 9.9, "slow": 1.08}
 
 
 def _cover_record(corners, up, down):

@@ -190,6 +190,29 @@ def test_a_seed_run_gives_its_spread_figure_at_27_degc_and_its_box_tc(tmp_path):
     assert not out.checks
 
 
+def _curved_sweeps(slope_v_per_k: float) -> dict[str, Table]:
+    """A seed's two stepped sweeps of a VREF bowed about 27 degC, 0.6 V - 0.1 uV/K^2 (T - 27)^2 +
+    slope (T - 27): its greatest inside the range, at 27 + slope / 0.2 uV/K^2."""
+    up, down = (np.array(t) for t in ref.stepped_temperatures())
+    vref = lambda t: 0.6 - 1e-7 * (t - 27.0) ** 2 + slope_v_per_k * (t - 27.0)  # noqa: E731
+    return {"stepped_up": Table(up, {"v(vref)": vref(up)}), "stepped_down": Table(down, {"v(vref)": vref(down)})}
+
+
+# slope, drift (mV), where the least and the greatest lie: the greatest 0.25 mV above 0.6 V inside
+# the range, the least at the cold end (1.1189 mV below 0.6 V) or at the hot one (1.9404 mV)
+@pytest.mark.parametrize("slope, drift_mv, least_at, greatest_at", [(1e-5, 1.3689, -40.0, 77.0),
+                                                                    (-1e-5, 2.1904, 125.0, -23.0)],
+                         ids=["least_cold", "least_hot"])
+def test_a_seeds_drift_is_its_largest_less_its_least_wherever_they_lie(tmp_path, slope, drift_mv, least_at,
+                                                                       greatest_at):
+    job = _job(tmp_path, "montecarlo")
+    out = bb.Readout()
+    bb._read_stepped(job, RunResult("stepped", job.folder, {}, _curved_sweeps(slope)), out)
+    got = {r.quantity: r.value for r in out.readings}
+    assert got["vref_drift"] == pytest.approx(drift_mv, rel=1e-9)
+    assert (got["vref_least_at"], got["vref_greatest_at"]) == (least_at, greatest_at)
+
+
 # The nominal run's stepped VREF at 125 degC against the one from scratch there: the fixture's
 # own two readings differ by 13 nV, the offset planted comes on top.
 @pytest.mark.parametrize("offset, agrees", [(0.0, True), (bb.STEPPED_AGREE_V - 1e-7, True),

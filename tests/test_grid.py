@@ -108,6 +108,18 @@ def test_a_pulse_edge_of_two_steps_is_seen():
     assert benches.least_points_per_edge(text.replace("1e-07", "1e-06")) == 20.0
 
 
+@pytest.mark.parametrize("order", ["short_first", "short_last"])
+def test_the_shortest_edge_of_a_source_is_seen_wherever_it_comes(order):
+    # Two edges of one source, of 2 and 20 steps, the short one first or last: a PWL's up and
+    # down, a PULSE's rise and fall. The deck's figure is the short one's.
+    first, second = (1e-07, 1e-06) if order == "short_first" else (1e-06, 1e-07)
+    pwl = (f"tran 5e-08 5e-05 0 5e-08\n"
+           f"ILOAD vout 0 PWL(0 1m 1e-05 1m {1e-05 + first:g} 5m 3e-05 5m {3e-05 + second:g} 1m)")
+    assert benches.least_points_per_edge(pwl) == pytest.approx(2.0)
+    pulse = f"tran 5e-08 5e-05 0 5e-08\nILOAD vout 0 PULSE(1m 5m 1e-05 {first:g} {second:g} 1.9e-05 1)"
+    assert benches.least_points_per_edge(pulse) == pytest.approx(2.0)
+
+
 @pytest.mark.parametrize("text", ["ILOAD vout 0 PWL(0 1m 1e-05 5m)", "tran 5e-08 5e-05\nI1 a 0 PWL(0 1m 1e-05)",
                                   "tran 5e-08 5e-05\nI1 a 0 PWL(0 1m 1e-05 5x)",
                                   "tran 5e-08 5e-05\nI1 a 0 PULSE(1m 5m 1e-05 1e-06)"])

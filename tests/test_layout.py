@@ -13,7 +13,10 @@ import pytest
 from abrail.devices import MimCap, Mos, MosKind, TapKind
 from abrail import kitdoc
 from abrail.layout import Block, PinUse, Placement, Row, generate, kit, supply
+from abrail.layout import build as build_module
 from abrail.layout.build import build
+from abrail.layout.draw import pad_side, up
+from abrail.layout.tiles import Access
 
 sys.path.insert(0, str(Path(__file__).parent / "cases" / "layout"))
 import ldo_like  # noqa: E402
@@ -217,3 +220,34 @@ def test_ldo_core_supply_path_meets_the_design_target():
     assert supply.problems(list(built.supply)) == []
     assert {t.net: t.current for t in built.supply} == pytest.approx(dict(ldo_core.CURRENTS))
     assert all(sum(v for _, v in supply.drops(t)) <= supply.DROP_V for t in built.supply)
+
+
+@pytest.mark.parametrize("wide_at", [0, 1], ids=["wide_first", "wide_second"])
+def test_a_wire_beside_a_wide_one_keeps_the_wide_spacing_on_either_side(wide_at):
+    # Two side-by-side Metal3 tracks, one wider than Mn.f's width and one narrow, the wide one
+    # first or second: the gap between them is Mn.f, whichever of the two is the wide one.
+    r = kit.drc_rules()
+    narrow_gap, wide_gap = up(kit.metal_space("Metal3")), up(r["Mn_f"])
+    assert wide_gap > narrow_gap  # else the test proves nothing
+    widths = [up(r["Mn_f_w"]) + 2000, 400]
+    if wide_at == 1:
+        widths.reverse()
+    width_of = dict(zip("ab", widths)).__getitem__
+    centres, _ = build_module._stack(["a", "b"], 0, width_of, narrow_gap)
+    assert centres["b"] - widths[1] // 2 - (centres["a"] + widths[0] // 2) == wide_gap
+    narrow, _ = build_module._stack(["a", "b"], 0, {"a": 400, "b": 400}.__getitem__, narrow_gap)
+    assert narrow["b"] - narrow["a"] - 400 == narrow_gap
+
+
+@pytest.mark.parametrize("wider", ["via_pad", "wire"])
+def test_metal2_columns_keep_their_space_from_the_wider_of_wire_and_via_pad(wider):
+    # Two Metal2 columns of different nets in one row: what each occupies is the wider of its wire
+    # and its Via2 pad, the pad wider or the wire; one dbu closer than that plus Mn.b is refused.
+    v = kit.via_rules()[("Metal2", "Metal3")]
+    pad = pad_side("Metal2", v.size, v.enc_below)
+    width = pad - 100 if wider == "via_pad" else pad + 100
+    need = max(width, pad) + up(kit.metal_space("Metal2"))
+    block = ldo_like.block()
+    build_module._check_columns([Access("a", 0, 0), Access("b", need, 0)], width, block)
+    with pytest.raises(ValueError, match="too close"):
+        build_module._check_columns([Access("a", 0, 0), Access("b", need - 1, 0)], width, block)

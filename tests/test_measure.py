@@ -587,13 +587,106 @@ def test_a_small_fast_swing_where_m_and_l_are_read_is_read(half, refused):
     _read_or_refused(v, refused, "points a period")
 
 
+def _swings_after_kick(*swings) -> np.ndarray:
+    """1.2 V, and from the kick the given swings one after the other, each (points, volts added),
+    then still."""
+    v = np.full_like(KICK_T, 1.2)
+    k = KICK_BEFORE
+    for points, dv in swings:
+        v[k:k + points] += dv
+        k += points
+    return v
+
+
+@pytest.mark.parametrize("half, refused", [(450, False), (600, True)], ids=["fits", "too_slow"])
+@pytest.mark.parametrize("order", ["slow_first", "slow_last"])
+def test_the_slowest_swing_is_held_to_a_quarter_wherever_it_comes(half, refused, order):
+    # A slow swing of `half` points and two fast ones of 50, the slow one first (from the kick)
+    # or last (up to its last point outside the floor): the slowest period is 2 half, read to a
+    # point of the half.
+    if order == "slow_first":
+        v = _swings_after_kick((half, E), (50, -0.5 * E), (50, 0.4 * E))
+    else:
+        v = _swings_after_kick((50, E), (50, -0.5 * E), (half, 0.3 * E))
+    if refused:
+        with pytest.raises(MeasureError, match="shorter than the slowest"):
+            _read(v)
+    else:
+        r = _read(v)
+        assert r.decays and r.slowest_period_s == pytest.approx(2 * half * KICK_DT, abs=3 * KICK_DT)
+
+
+@pytest.mark.parametrize("order", ["fast_first", "fast_last"])
+def test_the_fastest_swing_read_at_its_crest_is_held_wherever_it_comes(order):
+    # In the first half, after the kick's own swing, a fast pair of swings of half E (5 points a
+    # side: ten a period, under MIN_POINTS_PER_PERIOD) before or after a slow pair of 0.3 E (50
+    # points a side): the fast one must be read, whichever comes first.
+    fast, slow = [(5, -0.5 * E), (5, 0.5 * E), (100, 0.0)], [(50, -0.3 * E), (50, 0.3 * E), (100, 0.0)]
+    v = _swings_after_kick((100, E), (100, 0.0), *(fast + slow if order == "fast_first" else slow + fast))
+    with pytest.raises(MeasureError, match="points a period"):
+        _read(v)
+
+
+@pytest.mark.parametrize("crest_at", ["first", "last"])
+def test_a_fast_swing_is_judged_by_its_crest_wherever_in_the_swing_it_lies(crest_at):
+    # A fast swing of five points (ten a period) whose crest, 0.2 E, lies at its first or its
+    # last point, the others at 0.02 E (past the floor, under a tenth of E): its crest puts it
+    # among the swings that must have MIN_POINTS_PER_PERIOD points a period.
+    down = [-0.02 * E] * 5
+    down[0 if crest_at == "first" else -1] = -0.2 * E
+    v = _swings_after_kick((100, E), (100, 0.0), *((1, d) for d in down), (5, 0.02 * E))
+    with pytest.raises(MeasureError, match="points a period"):
+        _read(v)
+
+
+@pytest.mark.parametrize("sparse", [0, 3], ids=["first_quarter", "last_quarter"])
+def test_a_quarter_with_too_few_points_is_refused_whichever_it_is(sparse):
+    # A record whose every quarter after the kick holds a thousand points but one, which holds
+    # MIN_POINTS_PER_PERIOD - 1: the envelope cannot be read there.
+    v = _kick((E, E / 4, E / 8, E / 200))
+    k = np.arange(len(KICK_T)) - KICK_BEFORE
+    quarter = np.minimum(k // KICK_QUARTER, 3)
+    inside = np.flatnonzero((k >= 0) & (quarter == sparse))
+    keep = np.ones(len(KICK_T), dtype=bool)
+    keep[inside] = False
+    keep[inside[np.linspace(0, len(inside) - 1, measure.MIN_POINTS_PER_PERIOD - 1).round().astype(int)]] = True
+    assert _read(v).decays
+    with pytest.raises(MeasureError, match="too few points to read an envelope"):
+        measure.kick_response(KICK_T[keep], v[keep], T_KICK)
+
+
+@pytest.mark.parametrize("largest", ["early", "late"])
+def test_the_kicks_floor_is_read_against_the_records_largest_value_wherever_it_lies(largest):
+    # The kick's floor (KICK_FLOOR of its first peak) must stand above the record's resolution,
+    # RECORD_RESOLUTION of its largest value: 2.4 V early in the record (before the settled
+    # window), or the settled 1.2 V after a start from 0 V. A kick whose floor lies between the
+    # record's least and largest value's resolution is too small to read.
+    v = np.full_like(KICK_T, 1.2)
+    if largest == "early":
+        v[:100] = 2.4
+        first = 1.5 * measure.RECORD_RESOLUTION * 1.2 / measure.KICK_FLOOR
+    else:
+        v[:100] = 0.0
+        first = 0.5 * measure.RECORD_RESOLUTION * 1.2 / measure.KICK_FLOOR
+    v[KICK_BEFORE:KICK_BEFORE + 100] += first
+    with pytest.raises(MeasureError, match="too little to read"):
+        _read(v)
+
+
 @pytest.mark.parametrize("gain_at_jump, refused", [(0.099, False), (0.101, True)], ids=["below", "above"])
-def test_the_angle_is_followed_only_where_the_loop_gain_reaches_the_floor(gain_at_jump, refused):
+@pytest.mark.parametrize("end", ["later", "earlier"])
+def test_the_angle_is_followed_only_where_the_loop_gain_reaches_the_floor(gain_at_jump, refused, end):
     # A notch far below unity (the extracted ldo_core's near 120 MHz) may turn T by more than the
-    # sweep follows; where |T| reaches ANGLE_READ_FLOOR at either end of the step it may not.
+    # sweep follows; where |T| reaches ANGLE_READ_FLOOR at either end of the step it may not:
+    # the step's later end raised to the gain (T rising out of the notch), or its earlier one
+    # (T falling into it).
     t = _with_a_jump(_two_pole(1000, 1e3, 1e12), 120.0, at=800)
-    t[800:] *= gain_at_jump / abs(t[800])
-    assert abs(t[800]) == pytest.approx(gain_at_jump) and abs(t[799]) < gain_at_jump
+    at, other = (800, 799) if end == "later" else (799, 800)
+    if end == "later":
+        t[800:] *= gain_at_jump / abs(t[800])
+    else:
+        t[799] *= gain_at_jump / abs(t[799])
+    assert abs(t[at]) == pytest.approx(gain_at_jump) and abs(t[other]) < gain_at_jump
     if refused:
         with pytest.raises(MeasureError, match="sweep too coarse"):
             measure.loop_margins(F, t)

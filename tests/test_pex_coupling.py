@@ -112,6 +112,19 @@ def test_couplings_stay_couplings_one_a_pair_of_nets(tmp_path):
                     ("VSS", "a_10_20#"): pytest.approx(2e-15)}
 
 
+@pytest.mark.parametrize("weights, heaviest", [((3000, 1000), "A"), ((1000, 3000), "A.t0")],
+                         ids=["heaviest_first", "heaviest_last"])
+def test_a_nets_capacitance_to_substrate_goes_from_its_heaviest_piece_in_either_order(tmp_path, weights, heaviest):
+    # A's pieces in name order, A then A.t0, the heavier (the larger share of extresist's
+    # capacitance) first or last: A's 4 fF to substrate go from the heavier.
+    res = RES_EXT.replace('rnode "A" 0 3000', f'rnode "A" 0 {weights[0]}').replace(
+        'rnode "A.t0" 0 1000', f'rnode "A.t0" 0 {weights[1]}')
+    net = pex.parse_netlist(_write(tmp_path, "n.spice", NETLIST), "top", ("A", "VSS"))
+    merged = pex.with_ext_capacitance(net, read_ext(_write(tmp_path, "t.ext", EXT)),
+                                      read_res_ext(_write(tmp_path, "t.res.ext", res)))
+    assert _caps(merged)[(heaviest, "VSS")] == pytest.approx(4e-15)
+
+
 def test_without_resistance_every_net_is_one_piece(tmp_path):
     caps = _caps(_merged(tmp_path, res=False))
     assert caps == {("A", "a_10_20#"): pytest.approx(6e-15), ("A", "VSS"): pytest.approx(4e-15),

@@ -8,8 +8,11 @@ line step, settling time and its second reader's last crossing, the settled-befo
 gate), the hand analysis (dominant pole, the order of its two poles, the divider tap's Elmore
 sum, the ratio it compares by), the verdict's
 badness, worst measurement and margin on both sides of a window, the report's worst of each
-other figure (printed, and kept in the full-run record), and the guards that take the smaller
-or larger of two values (the MIM side, the via rules, C2's design terms). The report's
+other figure (printed, and kept in the full-run record), the two readings of the layout's area
+(held against the larger), a hand-analysis miss printed from its smallest to its largest gap,
+each zero the lower of two roots whichever numpy lists first, and the guards that take the
+smaller or larger of two values (the MIM side, the via rules and their own guard, the bandgap's
+resistor units, C2's design terms). The report's
 worst_reading and spread, and the one-sided rows of the verdict, are held in both orders by
 tests/test_report.py and tests/test_verdict.py; the relative cross-check's denominator by
 tests/test_cross_check_edges.py; the current-density gate's (a piece's density, the worst of
@@ -25,12 +28,14 @@ tests/test_bandgap_second.py, and a design target's worst figure without its sec
 tests/test_targets.py and tests/test_bandgap_seed_box.py; the line step's larger edge, the edge
 a time lies on, the edge its second reading names and when that is undecided, by
 tests/test_line_step.py (the line-step case, tests/test_linestep_case.py, plants the figure
-from the smaller edge and from the rising edge alone). The worst-of
-case (tests/test_worst_of_case.py) plants a swap of six of them, each in its own copy of the
-sources, and runs the tests that must catch it there.
+from the smaller edge and from the rising edge alone). The audit of every such site in abrail/,
+with the test that failed when its pick was swapped, is the table of tests/cases/c-worstof/
+README.md. The worst-of case (tests/test_worst_of_case.py) plants a swap or a one-sided pick of
+thirty of them, each in its own copy of the sources, and runs the tests that must catch it there.
 """
 import json
 import math
+from dataclasses import replace
 from decimal import Decimal
 
 import numpy as np
@@ -38,6 +43,7 @@ import pytest
 
 from abrail import report
 from abrail.analysis import hand
+from abrail.blocks.bandgap import BandgapParams
 from abrail.devices import MimCap
 from abrail.layout import kit
 from abrail.sim import measure
@@ -210,6 +216,25 @@ def test_the_dominant_pole_is_the_lower_of_the_two_whichever_is_listed_first(sho
     assert model.dominant_pole_hz == pytest.approx(low / (2 * math.pi))
 
 
+@pytest.mark.parametrize("listed", ["as_numpy_lists_them", "reversed"])
+def test_each_zero_is_the_lower_of_two_roots_whichever_numpy_lists_first(short_form, listed, monkeypatch):
+    # The model's loop zero and the zero fitted to a simulated admittance are each the lower of
+    # the two roots of a quadratic numerator (the other lies decades higher): numpy lists the
+    # higher first, and reversed the answer must stand.
+    model = _model(short_form, "tt_27_0p1mA")
+    numerator = [model.tau_fb / model.wz, 1 / model.wpv + 1 / model.wz, 1.0]
+    roots = np.roots
+    low = min(abs(roots(numerator)))
+    assert max(abs(roots(numerator))) > 1.5 * low  # else the order proves nothing
+    freq = np.logspace(-2, 9, 221)
+    s = 2j * np.pi * freq
+    y = 2e-5 * (1 + s / (2 * np.pi * 3e6)) / ((1 + s / (2 * np.pi * 30e6)) * (1 + s / (2 * np.pi * 50e6)))
+    if listed == "reversed":
+        monkeypatch.setattr(np, "roots", lambda c: roots(c)[::-1])
+    assert model.loop_zero == pytest.approx(low, rel=1e-12)
+    assert hand.fit_zero(freq, y) / (2 * math.pi) == pytest.approx(3e6, rel=0.01)
+
+
 def _tap_tau_by_nodal_solve(n, beta, r_seg, c_node, c_tap) -> float:
     """tau of beta(s) = beta (1 - s tau + ...) from the ladder's nodal equations (G + sC) v = b:
     v = v0 + s v1 with G v0 = b and G v1 = -C v0, so tau = -v1[tap] / v0[tap]."""
@@ -330,6 +355,33 @@ def test_the_report_prints_each_other_figure_at_its_worst_in_either_order(quanti
     assert report.worst_reading(readings, quantity, higher_is_worse)["condition"] == WORSE_WHEN[quantity]
 
 
+# The layout's area read twice (the GDS and the LEF's outline): their gap is held relative to the
+# larger of the two, so that the agreement does not hang on which reading is the larger. A gap of
+# 0.09995 % of the larger is 0.10005 % of the smaller: inside AREA_TOLERANCE_REL only against the
+# larger.
+@pytest.mark.parametrize("gap, agrees", [(0.9995e-3, True), (1.0005e-3, False)], ids=["inside", "past"])
+@pytest.mark.parametrize("larger", ["gds", "lef"])
+def test_the_areas_two_readings_are_held_against_the_larger_in_either_order(gap, agrees, larger):
+    big, small = 0.2, 0.2 * (1 - gap)
+    gds, lef = (big, small) if larger == "gds" else (small, big)
+    assert (report.area_unconfirmed(gds, lef) == "") is agrees
+
+
+def _hand_row(quantity, hand_db, sim_db, condition, agrees) -> dict:
+    return {"quantity": quantity, "hand": hand_db, "ngspice": sim_db, "agrees": agrees, "gates": False,
+            "condition": condition}
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["as_listed", "reversed"])
+def test_a_hand_miss_is_printed_from_its_smallest_to_its_largest_gap_in_either_order(order):
+    # The specification's PSR ~ 1/(A beta) misses ngspice by +3, -6 and +1.5 dB at three of four
+    # conditions: printed from the smallest gap (+1.5) to the largest (-6), by magnitude.
+    rows = [_hand_row("psr_paper_db", -60.0 + gap, -60.0, c, gap == 0.0)
+            for c, gap in (("a", 3.0), ("b", -6.0), ("c", 0.0), ("d", 1.5))][::order]
+    (item,) = report.hand_misses(rows)
+    assert item.detail == "misses ngspice by +1.5 to -6.0 dB at 3 of 4 conditions (gates nothing)"
+
+
 # ----------------------------------------------------------------------------- guards on the smaller or larger of two
 
 @pytest.mark.parametrize("w, l", [(1.135, 10.0), (10.0, 1.135)], ids=["narrow_w", "narrow_l"])
@@ -360,3 +412,21 @@ def test_via_rules_take_the_stricter_of_two_rules_in_either_order(order, monkeyp
         kit.via_rules.cache_clear()
     assert (v1.space, v1.enc_below, v1.enc_above) == (stricter["V1_b"], stricter["V1_c"], stricter["Vn_c"])
     assert (v2.space, v2.enc_below, v2.enc_above) == (stricter["Vn_b"], stricter["Vn_c"], stricter["Vn_c"])
+
+
+# A via rule refuses a cut side or a cut space that is not positive, and an enclosure below zero,
+# whichever of the pair it is: the kit's Via1 rule with one of them moved past its bound.
+@pytest.mark.parametrize("field, value", [("size", 0.0), ("space", 0.0), ("enc_below", -0.005), ("enc_above", -0.005)])
+def test_a_via_rule_below_its_bound_is_refused_on_either_side_of_each_pair(field, value):
+    rule = kit.via_rules()[("Metal1", "Metal2")]
+    assert min(rule.size, rule.space) > 0 and min(rule.enc_below, rule.enc_above) > 0
+    with pytest.raises(ValueError, match="non-positive"):
+        replace(rule, **{field: value})
+
+
+# The bandgap's resistors: each of R0, R1 and the two halves of the VREF divider needs a unit.
+@pytest.mark.parametrize("units", [dict(r0_units=0), dict(r1_units=0), dict(rt_long=0, rt_fine=0),
+                                   dict(rb_long=0, rb_fine=0)], ids=["r0", "r1", "rt", "rb"])
+def test_a_bandgap_resistor_without_a_unit_is_refused_whichever_it_is(units):
+    with pytest.raises(ValueError, match="at least one unit"):
+        replace(BandgapParams(), **units)
