@@ -27,6 +27,8 @@ from conftest import CASES, REPO
 CD = "tests/test_current_density.py"
 BG = "tests/test_bandgap.py"
 IR = "tests/test_ir_check.py"
+MS = "tests/test_measure.py"
+WO = "tests/test_worst_of.py"
 # A hang guard only: the named tests of one copy take a second or two.
 WATCHDOG_S = 600
 
@@ -65,6 +67,57 @@ CASE = (
                (f"{BG}::test_vref_drift_is_largest_less_least_wherever_they_lie",)),
     WorstOfBug(CASES / "c-worstof" / "ir_magic_drop.patch",
                (f"{IR}::test_a_device_drop_is_its_largest_contact_in_either_order",)),
+)
+# The audit of every other worst-of (tests/cases/c-worstof/README.md): a patch for each site that
+# had no test on unequal inputs in both orders, each caught by the test written for it.
+CASE += (
+    WorstOfBug(CASES / "c-worstof" / "kick_quarter_points.patch",
+               (f"{MS}::test_a_quarter_with_too_few_points_is_refused_whichever_it_is",)),
+    WorstOfBug(CASES / "c-worstof" / "kick_resolution.patch",
+               (f"{MS}::test_the_kicks_floor_is_read_against_the_records_largest_value_wherever_it_lies",)),
+    WorstOfBug(CASES / "c-worstof" / "kick_swing_crest.patch",
+               (f"{MS}::test_a_fast_swing_is_judged_by_its_crest_wherever_in_the_swing_it_lies",)),
+    WorstOfBug(CASES / "c-worstof" / "kick_slowest_first.patch",
+               (f"{MS}::test_the_slowest_swing_is_held_to_a_quarter_wherever_it_comes",)),
+    WorstOfBug(CASES / "c-worstof" / "kick_fastest_last.patch",
+               (f"{MS}::test_the_fastest_swing_read_at_its_crest_is_held_wherever_it_comes",)),
+    WorstOfBug(CASES / "c-worstof" / "sweep_floor_later_end.patch",
+               (f"{MS}::test_the_angle_is_followed_only_where_the_loop_gain_reaches_the_floor",)),
+    WorstOfBug(CASES / "c-worstof" / "edge_pulse_rise_only.patch",
+               ("tests/test_grid.py::test_the_shortest_edge_of_a_source_is_seen_wherever_it_comes",)),
+    WorstOfBug(CASES / "c-worstof" / "edge_pwl_last_only.patch",
+               ("tests/test_grid.py::test_the_shortest_edge_of_a_source_is_seen_wherever_it_comes",)),
+    WorstOfBug(CASES / "c-worstof" / "area_min.patch",
+               (f"{WO}::test_the_areas_two_readings_are_held_against_the_larger_in_either_order",)),
+    WorstOfBug(CASES / "c-worstof" / "hand_miss_swap.patch",
+               (f"{WO}::test_a_hand_miss_is_printed_from_its_smallest_to_its_largest_gap_in_either_order",)),
+    WorstOfBug(CASES / "c-worstof" / "via_guard_size.patch",
+               (f"{WO}::test_a_via_rule_below_its_bound_is_refused_on_either_side_of_each_pair",)),
+    WorstOfBug(CASES / "c-worstof" / "via_guard_enc.patch",
+               (f"{WO}::test_a_via_rule_below_its_bound_is_refused_on_either_side_of_each_pair",)),
+    WorstOfBug(CASES / "c-worstof" / "bg_units_guard.patch",
+               (f"{WO}::test_a_bandgap_resistor_without_a_unit_is_refused_whichever_it_is",)),
+    WorstOfBug(CASES / "c-worstof" / "bg_divider_most_fine.patch",
+               (f"{BG}::test_the_divider_takes_the_fewest_fine_units_among_the_best",)),
+    WorstOfBug(CASES / "c-worstof" / "bg_mc_drift.patch",
+               ("tests/test_bandgap_seed_box.py::test_a_seeds_drift_is_its_largest_less_its_least_wherever_they_lie",)),
+    WorstOfBug(CASES / "c-worstof" / "bg_box_span.patch",
+               (f"{BG}::test_box_tc_spans_the_coldest_to_the_hottest_wherever_they_lie",)),
+    WorstOfBug(CASES / "c-worstof" / "stdcell_first.patch",
+               (f"{BG}::test_a_corners_logic_supply_is_the_lower_of_its_two_liberty_files_in_either_order",)),
+    WorstOfBug(CASES / "c-worstof" / "hand_zero_last.patch",
+               (f"{WO}::test_each_zero_is_the_lower_of_two_roots_whichever_numpy_lists_first",)),
+    WorstOfBug(CASES / "c-worstof" / "hand_fit_zero_last.patch",
+               (f"{WO}::test_each_zero_is_the_lower_of_two_roots_whichever_numpy_lists_first",)),
+    WorstOfBug(CASES / "c-worstof" / "pex_heaviest_first.patch",
+               ("tests/test_pex_coupling.py::"
+                "test_a_nets_capacitance_to_substrate_goes_from_its_heaviest_piece_in_either_order",)),
+    WorstOfBug(CASES / "c-worstof" / "layout_wide_neighbour.patch",
+               ("tests/test_layout.py::test_a_wire_beside_a_wide_one_keeps_the_wide_spacing_on_either_side",)),
+    WorstOfBug(CASES / "c-worstof" / "layout_wide_gap.patch",
+               ("tests/test_layout.py::test_a_wire_beside_a_wide_one_keeps_the_wide_spacing_on_either_side",)),
+    WorstOfBug(CASES / "c-worstof" / "layout_column_need.patch",
+               ("tests/test_layout.py::test_metal2_columns_keep_their_space_from_the_wider_of_wire_and_via_pad",)),
 )
 CONTROL = "control"
 
