@@ -1133,11 +1133,28 @@ is not compared (the module says so).
   report and design targets, and the project's report judge or print has a test on unequal
   inputs, in both orders, that fails when min and max change places (the drift over
   temperature: largest less least, its extremes away from the sweep's ends); the opening of
-  `tests/test_worst_of.py` lists these sites and the files that test them, beside ldo_core's
-  readers, hand analysis and verdict, which were not looked over again for this. The second
+  `tests/test_worst_of.py` lists these sites and the files that test them. The second
   reading of the current-density gate takes each device's drop at its contact of largest drop,
   tested in both orders (`tests/test_ir_check.py`).
-- The test suite runs the worst-of case (`tests/test_worst_of_case.py`): the seven patches of the
+- Every other pick of `abrail/` (each max, min, argmax, argmin, sorted end, first or last item
+  taken as an extreme) was audited at the sources of commit 38669eb: each was swapped in a copy of
+  the sources and the tests run there, and the table in `tests/cases/c-worstof/README.md` names,
+  for each site, whether it is judged, reported, decides something or neither, and the test that
+  failed on its swap. Twenty-three picks had no test on unequal inputs in both orders (among them
+  the kick reader's fewest points a quarter, its resolution, a swing's crest and its slowest and
+  fastest swing, the shortest edge of a PULSE's fall, the layout area's agreement, a seed's drift
+  and the box TC's span with their extremes inside the sweep, the Liberty supply of a logic
+  corner, the heaviest piece of an extracted net, the wide-metal spacing); each has one now, with
+  a patch in the worst-of case (below). Left without a test, each with its reason in that README:
+  one pick whose swap changes no result (`loop_margins`'s followed steps), two over strips the
+  power tile draws alike (fewest Via1 cuts and contacts), the busiest strip (shown by the golden
+  LEF alone), twelve picks of the stricter of two kit rules for a drawn size (shown by the golden
+  views in the kit's one order), `USE_C` (a value held, not an order), and the line step's edge
+  resolution in `edge_undecided`, whose swap no test caught (the line step's own change). The
+  DRC gate's reader of the kit's deck (`abrail/flows/drc_deck.py`) landed after that commit: of
+  its six picks, two were swapped without a test failing (see that README).
+- The test suite runs the worst-of case (`tests/test_worst_of_case.py`): the twenty-three patches
+  of the audit above, and the seven patches of the
   shared case "c-worstof: each worst, least or greatest value has a test in both orders" (a net's
   worst drop, a device's drop over its contacts, the second reading's drop over a device's
   contacts, the bandgap's least npn current, its largest npn VCE, its least trim step, its VREF
@@ -1148,7 +1165,10 @@ is not compared (the module says so).
   to 12.6 s wall (10.1 to 11.1 s of CPU) in three runs of `taskset -c 2,3 python3 -m pytest -q -p
   no:cacheprovider tests/test_worst_of_case.py` at commit 7da7018 on 2026-12-18, on two cores
   that other jobs shared (load average 8.5 to 9.6 on eight cores); the seven, 24 s on two cores
-  shared the same way (at commit 55dee88, with `tests/test_em_case.py`: 71 s for both files).
+  shared the same way (at commit 55dee88, with `tests/test_em_case.py`: 71 s for both files). The
+  thirty and the control took 45.2 to 47.0 s wall (44.9 to 45.7 s of CPU) in three runs of
+  `taskset -c 6 python3 -m pytest -q -p no:cacheprovider tests/test_worst_of_case.py` at commit
+  f318d61 on 2026-12-18, on one core (load average 0.8 to 1.4 on eight cores).
 - The test suite runs the line-step case (`tests/test_linestep_case.py`): the two patches of the
   shared case "c-linestep: the line step's figure is the larger of its two edges, tested both
   ways" (the figure from the smaller edge; from the rising edge alone), kept byte for byte in
