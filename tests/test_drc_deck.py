@@ -154,3 +154,34 @@ def test_a_skip_in_a_loop_leaves_out_what_follows_it(kit_copy):
     _edit(kit_copy / METALN, "    mn_a_l.forget\n", "    mn_a_l.forget\n    next if RECOMMENDED\n")
     deck = read_kit_deck(kit_copy)
     assert {"M2.a", "M5.a"} <= deck.rules and not {"M2.b", "M5.i"} & deck.allowed
+
+
+# ---- A rule's standing: the best over the places that write it, the worst over what guards one place
+
+@pytest.mark.parametrize("unconditional_first", [True, False])
+def test_a_rule_written_twice_stands_as_its_best_place(kit_copy, unconditional_first):
+    never = "  if PRECHECK_DRC\n    acta_l1.output('Act.z', 'pre-check only')\n  end\n"
+    every = "  acta_l1.output('Act.z', 'z')\n"
+    _insert_after_act_a(kit_copy, every + never if unconditional_first else never + every)
+    assert "Act.z" in read_kit_deck(kit_copy).rules
+
+
+@pytest.mark.parametrize("unconditional_first", [True, False])
+def test_a_rule_written_under_the_layout_and_never_stands_as_allowed(kit_copy, unconditional_first):
+    never = "  if PRECHECK_DRC\n    acta_l1.output('Act.z', 'pre-check only')\n  end\n"
+    some = "  if activ_drw.count > 3\n    acta_l1.output('Act.z', 'z')\n  end\n"
+    _insert_after_act_a(kit_copy, some + never if unconditional_first else never + some)
+    deck = read_kit_deck(kit_copy)
+    assert "Act.z" in deck.allowed and "Act.z" not in deck.rules
+
+
+def test_a_rule_in_a_loop_over_a_computed_list_is_allowed_not_required(kit_copy):
+    _insert_after_act_a(kit_copy, "  activ_drw.polygons.each do |p|\n    acta_l1.output('Act.z', 'z')\n  end\n")
+    deck = read_kit_deck(kit_copy)
+    assert "Act.z" in deck.allowed and "Act.z" not in deck.rules
+
+
+def test_a_rule_never_run_stays_out_inside_a_loop_over_a_computed_list(kit_copy):
+    _insert_after_act_a(kit_copy, "  activ_drw.polygons.each do |p|\n    if PRECHECK_DRC\n"
+                                  "      acta_l1.output('Act.z', 'pre-check only')\n    end\n  end\n")
+    assert "Act.z" not in read_kit_deck(kit_copy).allowed

@@ -180,6 +180,19 @@ def test_readings_equal_to_their_last_digit_still_need_edges_apart_by_more_than_
     assert ch.edge_undecided({"rise": 26.0 * MV, "fall": 26.01 * MV}, {"rise": 26.0 * MV, "fall": 26.01 * MV}) == ""
 
 
+@pytest.mark.parametrize("larger", ["rise", "fall"])
+def test_the_resolution_is_a_part_of_the_largest_deviation_read(larger):
+    # Both readings alike, the edges apart by a hair more than 1e-5 of the smaller deviation and
+    # by less than 1e-5 of the larger: the resolution is a part of the larger, so the edge is not
+    # known; of the smaller it would be.
+    low, gap = 1.0, 1.000005e-5
+    edges = {e: low + (gap if e == larger else 0.0) for e in ("rise", "fall")}
+    assert ch.LINE_STEP_EDGE_RESOLUTION_REL == 1e-5
+    assert ch.edge_undecided(edges, dict(edges)) != ""
+    wider = {e: low + (2.0e-5 if e == larger else 0.0) for e in ("rise", "fall")}
+    assert ch.edge_undecided(wider, dict(wider)) == ""
+
+
 def test_edges_read_by_one_reading_only_are_refused():
     with pytest.raises(ValueError):
         ch.edge_undecided({"rise": 1.0, "fall": 2.0}, {"rise": 1.0})

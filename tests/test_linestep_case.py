@@ -12,14 +12,12 @@ what changed).
 from __future__ import annotations
 
 import hashlib
-import subprocess
-from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from abrail.steps import workers
-from conftest import CASES, FIXTURES, REPO
-from test_worst_of_case import WorstOfBug, not_caught, not_passed, run_copy
+from conftest import CASES, FIXTURES
+from test_worst_of_case import (CONTROL, WorstOfBug, assert_applies_without_offset, control_tests, not_caught,
+                                not_passed, run_case)
 
 LS = "tests/test_line_step.py"
 PICK = f"{LS}::test_the_larger_edge_is_picked_in_either_order"
@@ -28,7 +26,6 @@ CASE = (
     WorstOfBug(CASES / "c-linestep" / "edge_min.patch", (PICK, READER)),
     WorstOfBug(CASES / "c-linestep" / "rise_only.patch", (READER,)),
 )
-CONTROL = "control"
 SHARED = FIXTURES / "c-linestep"
 # The shared case's files as they came (sha256), copied on 2026-12-18.
 SHARED_SHA256 = {
@@ -38,17 +35,9 @@ SHARED_SHA256 = {
 }
 
 
-def _control_tests() -> tuple[str, ...]:
-    return tuple(dict.fromkeys(t for bug in CASE for t in bug.tests))
-
-
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory) -> dict[str, tuple[int, str, dict]]:
-    root = tmp_path_factory.mktemp("linestep_case")
-    jobs = [(CONTROL, None, _control_tests())] + [(bug.name, bug.patch, bug.tests) for bug in CASE]
-    with ThreadPoolExecutor(workers()) as pool:
-        results = list(pool.map(lambda job: run_copy(root, *job), jobs))
-    return {name: result for (name, _, _), result in zip(jobs, results)}
+    return run_case(tmp_path_factory.mktemp("linestep_case"), CASE)
 
 
 def test_the_shared_case_is_kept_as_it_came():
@@ -70,15 +59,12 @@ def test_each_patch_states_the_shared_patchs_bug_in_its_first_lines(bug):
 
 @pytest.mark.parametrize("bug", CASE, ids=lambda b: b.name)
 def test_each_patch_applies_to_todays_sources_without_offset(bug):
-    out = subprocess.run(["patch", "-p1", "--dry-run", "--batch", "--forward", "-i", str(bug.patch)],
-                         cwd=REPO, capture_output=True, text=True)
-    assert out.returncode == 0, out.stdout
-    assert "offset" not in out.stdout and "fuzz" not in out.stdout, out.stdout
+    assert_applies_without_offset(bug.patch)
 
 
 def test_the_control_copy_passes_every_named_test(runs):
     code, text, seen = runs[CONTROL]
-    assert not not_passed(code, seen, _control_tests()), text
+    assert not not_passed(code, seen, control_tests(CASE)), text
 
 
 @pytest.mark.parametrize("bug", CASE, ids=lambda b: b.name)

@@ -118,6 +118,13 @@ CASE += (
                ("tests/test_layout.py::test_a_wire_beside_a_wide_one_keeps_the_wide_spacing_on_either_side",)),
     WorstOfBug(CASES / "c-worstof" / "layout_column_need.patch",
                ("tests/test_layout.py::test_metal2_columns_keep_their_space_from_the_wider_of_wire_and_via_pad",)),
+    WorstOfBug(CASES / "c-worstof" / "drc_rule_worst_place.patch",
+               ("tests/test_drc_deck.py::test_a_rule_written_twice_stands_as_its_best_place",
+                "tests/test_drc_deck.py::test_a_rule_written_under_the_layout_and_never_stands_as_allowed")),
+    WorstOfBug(CASES / "c-worstof" / "drc_computed_loop_least.patch",
+               ("tests/test_drc_deck.py::test_a_rule_never_run_stays_out_inside_a_loop_over_a_computed_list",)),
+    WorstOfBug(CASES / "c-worstof" / "line_step_resolution_least.patch",
+               ("tests/test_line_step.py::test_the_resolution_is_a_part_of_the_largest_deviation_read",)),
 )
 CONTROL = "control"
 
@@ -188,17 +195,22 @@ def not_passed(code: int, seen: dict[str, list[str]], tests: tuple[str, ...]) ->
 
 # ----------------------------------------------------------------------------- the case
 
-def _control_tests() -> tuple[str, ...]:
-    return tuple(dict.fromkeys(t for bug in CASE for t in bug.tests))
+def control_tests(case: tuple[WorstOfBug, ...]) -> tuple[str, ...]:
+    """Every test a patch of the case names, each once: what the control copy runs."""
+    return tuple(dict.fromkeys(t for bug in case for t in bug.tests))
+
+
+def run_case(root: Path, case: tuple[WorstOfBug, ...]) -> dict[str, tuple[int, str, dict]]:
+    """The control copy and each patch's copy, side by side, one a core: name -> run_copy's result."""
+    jobs = [(CONTROL, None, control_tests(case))] + [(bug.name, bug.patch, bug.tests) for bug in case]
+    with ThreadPoolExecutor(workers()) as pool:
+        results = list(pool.map(lambda job: run_copy(root, *job), jobs))
+    return {name: result for (name, _, _), result in zip(jobs, results)}
 
 
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory) -> dict[str, tuple[int, str, dict]]:
-    root = tmp_path_factory.mktemp("worst_of_case")
-    jobs = [(CONTROL, None, _control_tests())] + [(bug.name, bug.patch, bug.tests) for bug in CASE]
-    with ThreadPoolExecutor(workers()) as pool:
-        results = list(pool.map(lambda job: run_copy(root, *job), jobs))
-    return {name: result for (name, _, _), result in zip(jobs, results)}
+    return run_case(tmp_path_factory.mktemp("worst_of_case"), CASE)
 
 
 def test_the_case_names_each_patch_once():
@@ -206,19 +218,24 @@ def test_the_case_names_each_patch_once():
     assert CONTROL not in {bug.name for bug in CASE}
 
 
-@pytest.mark.parametrize("bug", CASE, ids=lambda b: b.name)
-def test_each_patch_applies_to_todays_sources_without_offset(bug):
-    head = "".join(bug.patch.read_text().splitlines(keepends=True)[:2]).lower()
-    assert "deliberate test bug" in head and "c-worstof" in head
-    out = subprocess.run(["patch", "-p1", "--dry-run", "--batch", "--forward", "-i", str(bug.patch)],
+def assert_applies_without_offset(patch: Path) -> None:
+    """The patch applies to today's sources as it is: every hunk at its line, without fuzz."""
+    out = subprocess.run(["patch", "-p1", "--dry-run", "--batch", "--forward", "-i", str(patch)],
                          cwd=REPO, capture_output=True, text=True)
     assert out.returncode == 0, out.stdout
     assert "offset" not in out.stdout and "fuzz" not in out.stdout, out.stdout
 
 
+@pytest.mark.parametrize("bug", CASE, ids=lambda b: b.name)
+def test_each_patch_applies_to_todays_sources_without_offset(bug):
+    head = "".join(bug.patch.read_text().splitlines(keepends=True)[:2]).lower()
+    assert "deliberate test bug" in head and "c-worstof" in head
+    assert_applies_without_offset(bug.patch)
+
+
 def test_the_control_copy_passes_every_named_test(runs):
     code, text, seen = runs[CONTROL]
-    assert not not_passed(code, seen, _control_tests()), text
+    assert not not_passed(code, seen, control_tests(CASE)), text
 
 
 @pytest.mark.parametrize("bug", CASE, ids=lambda b: b.name)

@@ -61,7 +61,7 @@ test held one order only, the patch is the one-sided pick that the old test let 
 | sim/measure.py: `larger_edge`, `edge_at` | the line step's larger edge; the edge a time lies on | judged | `test_line_step.py::test_the_larger_edge_is_picked_in_either_order`, `test_line_step.py::test_the_line_step_reader_gives_the_larger_edge_and_names_it_in_either_order` (+5 more) | — | the line step's own change (case c-linestep); listed, not edited here |
 | sim/measure.py: `_settled_before`, `kick_response` | span before the step (`np.ptp`) | judged | — | — | a span: no min and max to change places; an output drifting either way is tested (`test_worst_of.py::test_an_output_drifting_either_way_before_its_step_is_undecided`) |
 | sim/characterize.py: `CrossCheck.difference` | larger reading as a relative agreement's denominator | judged | `test_cross_check_edges.py::test_just_inside_the_agreement_the_row_is_judged_on_its_figure` | — |  |
-| sim/characterize.py: `edge_undecided` | largest gap of two readings of an edge, the larger edge's resolution, each reading's span of edges | judged | `test_line_step.py::test_edges_close_in_either_reading_leave_the_edge_undecided`, `test_line_step.py::test_an_undecided_edge_neither_agrees_nor_disagrees_and_leaves_the_figure_undecided` (+7 more); no test failed on the swap of the resolution | — | the line step's own change; listed, not edited here |
+| sim/characterize.py: `edge_undecided` | largest gap of two readings of an edge, the larger edge's resolution, each reading's span of edges | judged | `test_line_step.py::test_edges_close_in_either_reading_leave_the_edge_undecided`, `test_line_step.py::test_an_undecided_edge_neither_agrees_nor_disagrees_and_leaves_the_figure_undecided` (+7 more); on the swap of the resolution, `test_line_step.py::test_the_resolution_is_a_part_of_the_largest_deviation_read` (added after the audit) | `line_step_resolution_least.patch` | the line step's own change |
 | sim/characterize.py: `_read_regulation` | the sweep point nearest a load | neither | — | — | finds a point, then refuses one not exactly at the load |
 | sim/benches.py: `least_points_per_edge` | fewest steps over a PWL's edges | judged | `test_grid.py::test_the_shortest_edge_of_a_source_is_seen_wherever_it_comes` (+1 more) | edge_pwl_last_only | the test had one edge; now two, the short one first and last |
 | sim/benches.py: `least_points_per_edge` | fewest steps over a PULSE's rise and fall | judged | `test_grid.py::test_the_shortest_edge_of_a_source_is_seen_wherever_it_comes` (+1 more) | edge_pulse_rise_only | the test had the short rise only; now the short fall too |
@@ -170,8 +170,9 @@ Left without a test, and why:
 - `layout/supply.py`'s `USE_C`: the hottest of the grid's fixed temperatures; the test holds the
   value (125 °C), which a pick of the last item of the tuple would give as well.
 - `edge_undecided`'s resolution (`LINE_STEP_EDGE_RESOLUTION_REL` times the largest deviation over
-  both readings): its swap to the least was caught by no test. It belongs to the line step's own
-  change and is not edited here.
+  both readings): its swap to the least was caught by no test in the audit. Mended after it:
+  `test_line_step.py::test_the_resolution_is_a_part_of_the_largest_deviation_read` (either edge the
+  larger) fails on that swap, and `line_step_resolution_least.patch` plants it.
 
 Landed after the audit's sources: `abrail/flows/drc_deck.py`, the DRC gate's reader of the kit's
 deck (the merge of commit 56c5732, "Merge the DRC gate that holds a run against every rule table
@@ -180,5 +181,10 @@ swapped once each on the sources of that commit, with `tests/test_drc_deck.py` a
 `tests/test_drc.py` run on the copy: four were caught (the worst standing of a method's call, of
 a skip, of a branch and of a loop over a known collection); two were not: the best standing over
 the places that write one rule (`DeckFile.rules`, `min` taken as `max`) and a loop over a
-collection the reader cannot compute (`_walk`, `max(standing, SOME)` taken as `min`). They belong
-to the DRC gate's own change and are not edited here.
+collection the reader cannot compute (`_walk`, `max(standing, SOME)` taken as `min`). Mended after
+the audit: `test_drc_deck.py::test_a_rule_written_twice_stands_as_its_best_place` and
+`::test_a_rule_written_under_the_layout_and_never_stands_as_allowed` (each place first and last)
+fail on the first swap (`drc_rule_worst_place.patch`);
+`::test_a_rule_never_run_stays_out_inside_a_loop_over_a_computed_list` fails on the second
+(`drc_computed_loop_least.patch`), and `::test_a_rule_in_a_loop_over_a_computed_list_is_allowed_not_required`
+holds the loop's own standing.
