@@ -982,11 +982,12 @@ empty HOME, `CI=true`, pinned to two cores (`/usr/bin/time -v taskset -c 0,1 bas
 | db42e40 (before this work), 2026-12-18 | 43.5 min | 4,890 s | 1,279 | ldo_core before its faults 8.5 min, its planted faults 16.5, the bandgap's sim 13.2, its mc and faults 2, pytest 3.3 |
 | 450a5fd, 2026-12-18 | 27.3 min | 2,986 s | 1,758 | ldo_core before its faults 7.1 min, its planted faults 7.1, the bandgap's sim 7.9, its mc and faults 1.3, pytest 3.8 |
 | f4414f5 (the bandgap's second wave merged), 2026-12-18 | 27.7 min | 3,053 s | 1,990 | ldo_core before its faults 7.6 min, its planted faults 7.4, the bandgap's sim 8.0, its mc and faults 1.4, pytest 3.3 |
+| 128d746 (the DRC deck, the temperature check, the line step's edge, the LEF's uses, the worst-of audit), 2026-12-18, the machine otherwise idle | 45.4 min | 4,982 s | 2,277 | ldo_core before its faults 12.2 min, its planted faults 11.8, the bandgap's sim 12.5, its mc and faults 2.2, pytest 6.7 |
 
 The same command on commit 2eb5154 took 81.5 minutes earlier the same day, with 8,821 s of user
 time against 4,757 s for the run of db42e40 above: CPU time on this machine varies by up to a factor
-1.85 with what else it runs, so a run of 27 minutes on idle cores could take 50 on a loaded machine;
-a 60-minute run is not in sight on two idle cores, and `.ci/run` fails any run that passes it. What
+1.85 with what else it runs, and from day to day with nothing else running (the run of 128d746 had
+the machine to itself and took 45.4 minutes, below); `.ci/run` fails any run that passes 60. What
 made it shorter, every gate, bench, condition and planted fault kept:
 
 - the planted faults: the sign-off's own records stand as the control copy when stamps show a run
@@ -1006,12 +1007,18 @@ the line step, the start-up time and the noise (four decks a condition and one a
 bandgap's second wave and its seeds swept again (about 45 s), the corner probe (about 20 s), and
 the shared cases c-em2x, c-worstof, c-bench-pm and c-corner-decks in the test suite (about a minute).
 
-Added since those runs by the DRC gate's check of the kit's whole deck (section "What the DRC gate
-holds a run against"), measured on two cores (`taskset -c 2,3`, 2026-12-18) and not yet in a timed
-CI run: the front-end fault's copy in the faults step (GDS and DRC, about 60 s of one core), and in
-the test suite the narrow Activ's DRC on the test block (45 and 51 s in two runs), the shared case
-c-drc-feol (two runs of the deck on a one-square cell at once, 20 and 17 s wall) and the deck
-reader's quick tests (about 4 s).
+What the next round added (in the run of 128d746 above): the DRC gate's check of the kit's whole
+deck, with the front-end fault's copy in the faults step (GDS and DRC, about 60 s of one core) and
+in the test suite the narrow Activ's DRC on the test block (45 and 51 s in two runs on two cores),
+the shared case c-drc-feol (20 and 17 s wall) and the deck reader's quick tests (about 4 s); the
+temperature programs of the corner probe and its four planted copies (about 20 s); the LEF read
+back by OpenROAD with its two planted copies (about 12 s); the line-step case and the worst-of
+case's 26 more patches (about 35 s). Most of the run's growth from 27.7 to 45.4 minutes is this
+machine's speed, not the work: the bandgap's `sim` step, whose code this round did not change but
+for the temperature check of every run, took 808 s wall on the sources of commit 468b698 and 836 s
+on those of 128d746, run side by side on two cores each (`taskset -c 2,3` and `4,5`, 2026-12-19),
+where it took 8.0 minutes in the run of f4414f5. The 60-minute limit is 14.6 minutes away on this
+machine today; `.ci/run` fails past it.
 
 Before the power path's redraw: `.ci/run` on clean clones of commits 55e81d9 and 1737435 with an empty HOME (the command the
 stop hook prints, pinned to two cores of this machine with `taskset -c 0,1`) passed in 29.5
@@ -1102,6 +1109,14 @@ is not compared (the module says so).
   31 sweeps 18.9 s); the `faults` step 69.0 s, then 72.7 s (two runs a commit of `sim` and `mc`,
   one of `faults`, `taskset -c 2,3`, 2026-12-18, beside other runs; the wall time of the benches
   moves by 20 s from run to run).
+- The temperature each deck runs at: held in every run that CI makes (ngspice's report of each
+  analysis against the deck's own temperatures), and for every deck a plan writes, the full grid's
+  too, by the corner probe's temperature programs (section "The temperature each deck runs at").
+  Not held: a `.temp` or `.options` card inside a block's own netlist, by the probe (every run
+  holds it), and a model card that fixes a device's temperature.
+- The LEF: each pin's USE read back by OpenROAD and held against its role (`tests/test_lef_pins.py`).
+  Not held: each pin's DIRECTION (all INOUT, as the kit writes its supplies), and the LEF's OBS
+  against what a router needs; no ANTENNA figures are written.
 - Run on request (`make full`), once, as above: the whole grid on both views. Not in it: the
   bipolar corners (no npn in the block), mismatch at any condition but typical, and the
   transients and second readings away from the MOS-corner-and-temperature set and each row's
