@@ -969,7 +969,11 @@ matches the block and the wrapper; the current-density
 gate passes (above); Magic's extraction, written with its couplings and its quick nodes taken
 out, holds 1,575 R and 324 C; all twelve planted faults are caught with the evidence each must
 cause (net_opened by LVS at net TAIL, spacing_cut by DRC at M3.b, the four W and L faults by LVS
-alone with DRC and every binding row passing on the copy), and the control copy passes.
+alone with DRC and every binding row passing on the copy), and the control copy passes. The CI run
+of commit 128d746 (two cores, 2026-12-18, section "How long CI takes") signed both blocks off: the
+DRC report held every one of the 862 tables the kit's deck writes, all thirteen planted faults of
+ldo_core were caught (the gate contacts under Cnt.a by DRC, Cnt.a 31), and every run's analyses
+ran at the temperatures their decks name.
 
 ### How long CI takes
 
@@ -1050,7 +1054,8 @@ wide, 20 nm under the kit's Cnt.a, a front-end table (`contact_narrowed.patch`).
 with a control copy (`abrail.faults.run_all` on that fault, `taskset -c 2,3`, 2026-12-18): caught
 with Cnt.a 31 on the copy, the control clean with 862 tables; 63 s wall and 123 s of CPU for both,
 57 s of DRC a copy. In a CI run it adds one copy (GDS and DRC, about 60 s of one core) to the
-faults step, whose control is the sign-off's records; no whole CI run was timed with it.
+faults step, whose control is the sign-off's records; the CI run of commit 128d746 caught it with
+Cnt.a 31 (section "How long CI takes" gives that run's time).
 
 The hand analysis (`abrail/analysis/hand.py`) is held against ngspice at the six short-form
 conditions on every term the specification names. A0 is |T| at the sweep's first point. The poles
